@@ -1,0 +1,40 @@
+# cellstickrouter — top-level build.
+#   make        the main job: set-up, engine, every cell into build/gds/
+#   make test   set-up, engine, CTest and pytest
+#   make bench  timings (separate from the tests)
+SHELL := /bin/bash
+JOBS ?= $(shell nproc)
+PY := build/venv/bin/python
+CSR := build/engine/engine/csr
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup engine cells test ctest pytest bench clean
+
+all: cells
+
+setup:
+	@bash scripts/setup.sh
+
+engine: setup
+	@cmake -S . -B build/engine -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@cmake --build build/engine -j $(JOBS)
+
+# Every GDS the project generates. Library cells join this target as they are added.
+cells: engine
+	@mkdir -p build/gds
+	$(CSR) gds --out build/gds/csr_probes.gds --index build/gds/csr_probes.tsv
+	@echo "cells: wrote $$(ls build/gds/*.gds | wc -l) GDS file(s) into build/gds/"
+
+ctest: engine
+	ctest --test-dir build/engine --output-on-failure
+
+pytest: engine
+	$(PY) -m pytest -n $(JOBS) tests
+
+test: ctest pytest
+
+bench: engine
+	$(PY) scripts/bench_probes.py $(CSR)
+
+clean:
+	rm -rf build

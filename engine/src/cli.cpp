@@ -1,0 +1,122 @@
+// csr: the command-line face of the engine (same code as libcsr).
+//
+//   csr rules  [--tech DIR]                       print the rule table
+//   csr gds    [--tech DIR] --out FILE.gds [--probes all|R1,R2] [--set RULE=VALUE]... [--index FILE.tsv]
+//                                                 write the probe set (and its slot index) as one GDS
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "error.hpp"
+#include "gds.hpp"
+#include "probes.hpp"
+#include "tech.hpp"
+
+#ifndef CSR_DEFAULT_TECH
+#define CSR_DEFAULT_TECH "tech/sg13g2"
+#endif
+
+namespace {
+
+const char* kUsage =
+    "usage: csr rules [--tech DIR]\n"
+    "       csr gds [--tech DIR] --out FILE.gds [--probes all|RULE,RULE...] [--set RULE=VALUE]...\n"
+    "               [--index FILE.tsv]\n";
+
+struct Args {
+    std::string cmd, tech, out, probes = "all", index;
+    std::vector<std::pair<std::string, long>> sets;
+};
+
+long parse_value(const std::string& s, const std::string& what) {
+    char* end = nullptr;
+    long v = std::strtol(s.c_str(), &end, 10);
+    if (s.empty() || *end) throw csr::Error(csr::kErrArgument, what + ": '" + s + "' is not an integer (nm)");
+    return v;
+}
+
+Args parse(int argc, char** argv) {
+    if (argc < 2) throw csr::Error(csr::kErrArgument, std::string("missing command\n") + kUsage);
+    Args a;
+    a.cmd = argv[1];
+    const char* env = std::getenv("CSR_TECH");
+    a.tech = env && *env ? env : CSR_DEFAULT_TECH;
+    for (int i = 2; i < argc; ++i) {
+        std::string k = argv[i];
+        auto val = [&]() -> std::string {
+            if (i + 1 >= argc) throw csr::Error(csr::kErrArgument, "option " + k + " needs a value");
+            return argv[++i];
+        };
+        if (k == "--tech") a.tech = val();
+        else if (k == "--out") a.out = val();
+        else if (k == "--probes") a.probes = val();
+        else if (k == "--index") a.index = val();
+        else if (k == "--set") {
+            std::string s = val();
+            auto eq = s.find('=');
+            if (eq == std::string::npos) throw csr::Error(csr::kErrArgument, "--set: '" + s + "' is not RULE=VALUE");
+            a.sets.emplace_back(s.substr(0, eq), parse_value(s.substr(eq + 1), "--set " + s.substr(0, eq)));
+        } else throw csr::Error(csr::kErrArgument, "unknown option '" + k + "'\n" + kUsage);
+    }
+    return a;
+}
+
+int cmd_rules(const csr::Tech& t) {
+    for (const auto& r : t.rules())
+        std::cout << r.name << '\t' << r.value << '\t' << r.unit << '\t' << csr::kind_name(r.kind) << '\t' << r.rules
+                  << '\n';
+    return 0;
+}
+
+void write_index(const std::string& path, const std::vector<csr::ProbeInfo>& idx) {
+    std::ostringstream os;
+    os << "# cell\trule\tvariant\tvalue\texpect\tx0\ty0\tx1\ty1\n";
+    for (const auto& p : idx)
+        os << p.cell << '\t' << p.rule << '\t' << (p.variant == csr::ProbeVariant::At ? "at" : "tight") << '\t'
+           << p.value << '\t' << (p.expect.empty() ? "-" : p.expect) << '\t' << p.slot.x0 << '\t' << p.slot.y0 << '\t'
+           << p.slot.x1 << '\t' << p.slot.y1 << '\n';
+    const std::string tmp = path + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!(f << os.str())) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+    }
+    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+}
+
+int cmd_gds(csr::Tech& t, const Args& a) {
+    if (a.out.empty()) throw csr::Error(csr::kErrArgument, "gds: --out FILE.gds is required");
+    for (const auto& s : a.sets) t.set(s.first, s.second);
+    std::vector<std::string> rules;
+    if (a.probes != "all") {
+        std::stringstream ss(a.probes);
+        std::string n;
+        while (std::getline(ss, n, ',')) rules.push_back(n);
+    }
+    std::vector<csr::ProbeInfo> idx;
+    csr::Library lib = csr::probe_library(t, rules, "PROBES", &idx);
+    csr::write_gds(lib, a.out);  // everything is built before the first byte is written
+    if (!a.index.empty()) write_index(a.index, idx);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Args a = parse(argc, argv);
+        if (a.cmd == "-h" || a.cmd == "--help") { std::cout << kUsage; return 0; }
+        if (a.cmd != "rules" && a.cmd != "gds")
+            throw csr::Error(csr::kErrArgument, "unknown command '" + a.cmd + "'\n" + kUsage);
+        csr::Tech t = csr::Tech::load(a.tech);
+        return a.cmd == "rules" ? cmd_rules(t) : cmd_gds(t, a);
+    } catch (const csr::Error& e) {
+        std::cerr << "csr: error: " << e.what() << '\n';
+        return 2;
+    } catch (const std::exception& e) {
+        std::cerr << "csr: internal error: " << e.what() << '\n';
+        return 3;
+    }
+}
