@@ -1,0 +1,44 @@
+# Cell topology files (`cells/<cell>.cell`)
+
+A cell of the library is defined by two hand-written files that are kept apart on purpose:
+
+- `cells/<cell>.cell` — the topology and sizing that the engine reads to generate the layout;
+- `cells/<cell>.cdl` — the CDL subcircuit written by hand from the same topology, never produced
+  by the engine or from the layout. LVS compares the generated layout with this file, so a slip in
+  either one shows up as an LVS mismatch.
+
+## Syntax of a `.cell` file
+
+Line oriented; `#` starts a comment; tokens are separated by blanks. Widths and lengths are in um
+with a `u` suffix (`0.42u`), on the 5 nm grid; L defaults to `0.13u`.
+
+```
+cell  csr_a21oi_1                       # the cell name (= file name)
+pins  A1 A2 B1 Y                        # signal pins in CDL port order; VDD VSS are implicit, last
+gate  Y = !((A1 & A2) | B1)  wn=0.74u wp=1.12u
+```
+
+Statements:
+
+| statement | meaning |
+|---|---|
+| `cell NAME` | first statement |
+| `pins P1 P2 ...` | signal pins in the CDL `.SUBCKT` order; the CDL adds `VDD VSS` at the end |
+| `gate OUT = !(EXPR) wn=W wp=W [m=K]` | a static complementary CMOS gate. EXPR uses pin/net names, `&` (series in the pull-down), `\|` (parallel in the pull-down) and parentheses; the pull-up is the dual. Every NMOS has width `wn`, every PMOS `wp`. `!X` alone is an inverter. `m=K` draws K parallel copies (drive strength). |
+| `dynamic OUT = !(EXPR) clk=NET wpre=W wn=W [wfoot=W]` | a dynamic stage: precharge PMOS (gate `clk`, VDD to OUT, width `wpre`), pull-down network of EXPR (NMOS width `wn`) from OUT, and with `wfoot` a footer NMOS (gate `clk`) between the network and VSS. |
+| `nmos D G S w=W [l=L]` / `pmos D G S w=W [l=L]` | one transistor (keepers and other devices outside the gate patterns); `D G S` are net names, the bulk is VSS for nmos and VDD for pmos. |
+
+Net names: pins, `VDD`, `VSS`, and internal nets in lower case (`dyn`, `clkd`, `k1`, ...).
+Every device is `sg13_lv_nmos` / `sg13_lv_pmos`.
+
+## The CDL
+
+```
+.SUBCKT csr_a21oi_1 A1 A2 B1 Y VDD VSS
+MN0 Y  A1 n0  VSS sg13_lv_nmos W=0.74U L=0.13U
+...
+.ENDS
+```
+
+Device names are free; widths must equal the topology's (a device the generator folds into fingers
+is one device in the CDL: the LVS deck joins parallel devices).
