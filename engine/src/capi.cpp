@@ -5,7 +5,9 @@
 #include <string>
 
 #include "error.hpp"
+#include "cellgen.hpp"
 #include "gds.hpp"
+#include "primitives.hpp"
 #include "probes.hpp"
 #include "row.hpp"
 #include "tech.hpp"
@@ -130,6 +132,17 @@ int csr_library_add_row_template(csr_library* lib, const csr_tech* tech, int sit
     return guarded([&] {
         need(lib, "lib"); need(tech, "tech"); need(name, "name");
         lib->lib.add(csr::row_template(tech->tech, sites, name));
+    });
+}
+
+int csr_library_add_primitive(csr_library* lib, const csr_tech* tech, const char* kind, const char* params,
+                              const char* name) {
+    return guarded([&] {
+        need(lib, "lib"); need(tech, "tech"); need(kind, "kind"); need(name, "name");
+        if (lib->lib.find(name) != lib->lib.cells.size())
+            throw csr::Error(CSR_EARGUMENT, std::string("cell '") + name + "' already exists");
+        csr::Netlist nl = csr::primitive_netlist(tech->tech, kind, csr::parse_params(params ? params : ""), name);
+        lib->lib.add(csr::generate_cell(tech->tech, nl, {}));
     });
 }
 

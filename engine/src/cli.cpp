@@ -3,6 +3,8 @@
 //   csr rules  [--tech DIR]                       print the rule table
 //   csr gds    [--tech DIR] --out FILE.gds [--probes all|R1,R2] [--set RULE=VALUE]... [--index FILE.tsv]
 //                                                 write the probe set (and its slot index) as one GDS
+//   csr prim   [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params "k=v ..."] [--shrink-tracks N]
+//                                                 generate one primitive cell and print its report
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -11,7 +13,9 @@
 #include <vector>
 
 #include "error.hpp"
+#include "cellgen.hpp"
 #include "gds.hpp"
+#include "primitives.hpp"
 #include "probes.hpp"
 #include "tech.hpp"
 
@@ -24,10 +28,12 @@ namespace {
 const char* kUsage =
     "usage: csr rules [--tech DIR]\n"
     "       csr gds [--tech DIR] --out FILE.gds [--probes all|RULE,RULE...] [--set RULE=VALUE]...\n"
-    "               [--index FILE.tsv]\n";
+    "               [--index FILE.tsv]\n"
+    "       csr prim [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params \"k=v ...\"] [--shrink-tracks N]\n";
 
 struct Args {
-    std::string cmd, tech, out, probes = "all", index;
+    std::string cmd, tech, out, probes = "all", index, kind, name, params;
+    int shrink = 0;
     std::vector<std::pair<std::string, long>> sets;
 };
 
@@ -54,6 +60,10 @@ Args parse(int argc, char** argv) {
         else if (k == "--out") a.out = val();
         else if (k == "--probes") a.probes = val();
         else if (k == "--index") a.index = val();
+        else if (k == "--kind") a.kind = val();
+        else if (k == "--name") a.name = val();
+        else if (k == "--params") a.params = val();
+        else if (k == "--shrink-tracks") a.shrink = int(parse_value(val(), "--shrink-tracks"));
         else if (k == "--set") {
             std::string s = val();
             auto eq = s.find('=');
@@ -102,15 +112,31 @@ int cmd_gds(csr::Tech& t, const Args& a) {
     return 0;
 }
 
+int cmd_prim(const csr::Tech& t, const Args& a) {
+    if (a.out.empty() || a.kind.empty() || a.name.empty())
+        throw csr::Error(csr::kErrArgument, "prim: --out, --kind and --name are required");
+    csr::CellOptions opt;
+    opt.router.shrink_steps = a.shrink;
+    csr::CellReport rep;
+    csr::Library lib;
+    lib.add(csr::generate_cell(t, csr::primitive_netlist(t, a.kind, csr::parse_params(a.params), a.name), opt, &rep));
+    csr::write_gds(lib, a.out);
+    std::cout << a.name << ": sites " << rep.sites << ", devices " << rep.devices << ", diffusion breaks N "
+              << rep.n_breaks << " P " << rep.p_breaks << ", shared contacts " << rep.shared_contacts << ", vias "
+              << rep.vias << ", rip-ups " << rep.ripups << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
         Args a = parse(argc, argv);
         if (a.cmd == "-h" || a.cmd == "--help") { std::cout << kUsage; return 0; }
-        if (a.cmd != "rules" && a.cmd != "gds")
+        if (a.cmd != "rules" && a.cmd != "gds" && a.cmd != "prim")
             throw csr::Error(csr::kErrArgument, "unknown command '" + a.cmd + "'\n" + kUsage);
         csr::Tech t = csr::Tech::load(a.tech);
+        if (a.cmd == "prim") return cmd_prim(t, a);
         return a.cmd == "rules" ? cmd_rules(t) : cmd_gds(t, a);
     } catch (const csr::Error& e) {
         std::cerr << "csr: error: " << e.what() << '\n';

@@ -54,6 +54,7 @@ def load_library() -> ctypes.CDLL:
         "csr_library_free": (None, [P]),
         "csr_library_add_probes": (I, [P, P, S, S]),
         "csr_library_add_row_template": (I, [P, P, I, S]),
+        "csr_library_add_primitive": (I, [P, P, S, S, S]),
         "csr_library_write_gds": (I, [P, S]),
         "csr_library_cell_count": (I, [P, pI]),
         "csr_library_find_cell": (I, [P, S, pI]),
@@ -130,6 +131,9 @@ class Library:
 
     def add_row_template(self, tech: Tech, sites: int, name: str) -> None:
         _call(_lib.csr_library_add_row_template, self._h, tech._h, int(sites), _b(name))
+
+    def add_primitive(self, tech: Tech, kind: str, params: str, name: str) -> None:
+        _call(_lib.csr_library_add_primitive, self._h, tech._h, _b(kind), _b(params), _b(name))
 
     def write_gds(self, path) -> None:
         _call(_lib.csr_library_write_gds, self._h, _b(path))

@@ -42,6 +42,11 @@ void csr_library_free(csr_library* lib);
 int csr_library_add_probes(csr_library* lib, const csr_tech* tech, const char* rules, const char* top);
 /* Adds the empty row-template cell `name`, `sites` sites wide. */
 int csr_library_add_row_template(csr_library* lib, const csr_tech* tech, int sites, const char* name);
+/* Adds primitive cell `name` of `kind` (nmos_network, precharge, footer, keeper, inverter, nand2)
+ * with parameters as "key=value" words, lengths as strings ("w=0.42u l=0.13u"). On error nothing is
+ * added and csr_last_error() names the parameter and its allowed range. */
+int csr_library_add_primitive(csr_library* lib, const csr_tech* tech, const char* kind, const char* params,
+                              const char* name);
 /* Writes all cells as one GDS file, atomically (no partial file on failure). */
 int csr_library_write_gds(const csr_library* lib, const char* path);
 

@@ -1,0 +1,294 @@
+#include "cellgen.hpp"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+#include <cstdlib>
+
+#include "error.hpp"
+#include "gds.hpp"
+#include "row.hpp"
+
+namespace csr {
+namespace {
+
+Coord snap_up(Coord v, Coord g) { return v >= 0 ? (v + g - 1) / g * g : -((-v) / g * g); }
+Coord snap_down(Coord v, Coord g) { return v >= 0 ? v / g * g : -((-v + g - 1) / g * g); }
+Coord half5(Coord l) { return l / 2 / 5 * 5; }
+
+// Everything the geometry stage derives from one placement.
+struct Geometry {
+    Coord offset = 0, width = 0;
+    Coord pad_lo = 0, pad_hi = 0;  // pad rows (cont centres) for NMOS-side and PMOS-side pads
+    bool split_ok = false;
+};
+
+}  // namespace
+
+RowGeometry row_geometry(const Tech& t, Coord pitch) {
+    RowGeometry g;
+    g.n_y0 = std::max({t["row.vss_tie_y1"] + t["act.space"], t["row.psd_tie_y1"] + t["psd.to_nact_pw"],
+                       t["row.psd_tie_y1"] + t["psd.to_ngate"], t["row.vss_tie_y1"] + t["gat.to_act"] + t["gat.endcap"]});
+    g.n_y1max = std::min({t["row.nwell_y0"] - t["nw.to_nact"], t["row.psd_p_y0"] - t["psd.to_nact_pw"],
+                          t["row.psd_p_y0"] - t["psd.to_ngate"]});
+    g.p_y1 = std::min({t["row.vdd_tie_y0"] - t["act.space"], t["row.vdd_tie_y0"] - t["gat.to_act"] - t["gat.endcap"],
+                       t["row.psd_p_y1"] - t["psd.pact_enc_nw"], t["row.psd_p_y1"] - t["psd.pgate_enc"]});
+    g.p_y0min = std::max({t["row.nwell_y0"] + t["nw.pact_enc"], t["row.psd_p_y0"] + t["psd.pact_enc_nw"],
+                          t["row.psd_p_y0"] + t["psd.pgate_enc"]});
+    // Routing rows pass through the centre of the lowest NMOS contact.
+    const Coord first = g.n_y0 + t["cnt.act_enc"] + t["cnt.size"] / 2;
+    g.grid_y0 = first - first / pitch * pitch;
+    return g;
+}
+
+Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
+    if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
+    const Coord P = opt.router.pitch;
+    const RowGeometry rg = row_geometry(t, P);
+    const Coord cs = t["cnt.size"], ch = cs / 2, cenc = t["cnt.act_enc"], cspace = t["cnt.space"];
+    const Coord box_half = ch + cenc, min_box = 2 * box_half;
+    const Coord endcap = t["gat.endcap"], pad_half = ch + t["cnt.poly_enc"];
+    const Coord m1h = t["m1.width"] / 2;
+    for (const Device& d : nl.devices) {
+        if (d.w < t["act.width"] || d.w % kGrid)
+            throw Error(kErrArgument, nl.name + ": device " + d.name + " W=" + std::to_string(d.w) + " nm: must be >= " +
+                                          std::to_string(t["act.width"]) + " nm on the 5 nm grid");
+        if (d.l < t["gat.length"] || d.l % kGrid)
+            throw Error(kErrArgument, nl.name + ": device " + d.name + " L=" + std::to_string(d.l) + " nm: must be >= " +
+                                          std::to_string(t["gat.length"]) + " nm on the 5 nm grid");
+    }
+
+    // Finger limits: the row's room, narrowed until the gate pads fit between the rows.
+    Coord n_max = opt.n_max_w ? opt.n_max_w : rg.n_y1max - rg.n_y0;
+    Coord p_max = opt.p_max_w ? opt.p_max_w : rg.p_y1 - rg.p_y0min;
+    Netlist folded;
+    Geometry geo;
+    Placement pl;
+    auto top_cont_row = [&](Coord h) { return (h - min_box) / (cs + cspace); };  // index of the last cont
+    for (int attempt = 0;; ++attempt) {
+        folded = fold(nl, n_max, p_max);
+        Coord nt = rg.n_y0, pb = rg.p_y1;  // NMOS top, PMOS bottom
+        Coord n_strip = 0, p_strip = rg.p_y1;
+        for (const Device& d : folded.devices) {
+            const Coord h = std::max(d.w, min_box);
+            if (d.type == MosType::N) {
+                nt = std::max(nt, rg.n_y0 + h);
+                n_strip = std::max(n_strip, rg.n_y0 + box_half + top_cont_row(h) * (cs + cspace) + ch);
+            } else {
+                pb = std::min(pb, rg.p_y1 - h);
+                p_strip = std::min(p_strip, rg.p_y1 - box_half - top_cont_row(h) * (cs + cspace) - ch);
+            }
+        }
+        // Pad rows: Cont on poly clear of Activ (Cnt.e), and the pad's Metal1 clear of the contact strips.
+        const int halo = int((2 * m1h + t["m1.space"] + P - 1) / P);
+        // Lowest/highest routing row the contact strips reach (their Metal1 end caps included).
+        const Coord strip_top = snap_up(n_strip + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
+        Coord lo = std::max(nt + t["cnt.poly_to_act"] + ch, strip_top + (halo + 1) * P);
+        lo = snap_up(lo - rg.grid_y0, P) + rg.grid_y0;
+        const Coord strip_bot = snap_down(p_strip - t["m1.cnt_endcap"] + m1h - rg.grid_y0, P) + rg.grid_y0;
+        Coord hi = std::min(pb - t["cnt.poly_to_act"] - ch, strip_bot - (halo + 1) * P);
+        hi = snap_down(hi - rg.grid_y0, P) + rg.grid_y0;
+        if (lo <= hi) {
+            geo.pad_lo = lo;
+            geo.pad_hi = hi;
+            geo.split_ok = hi - lo >= snap_up(2 * pad_half + t["gat.space"], P);
+            break;
+        }
+        if (attempt > 40 || n_max <= min_box || p_max <= min_box)
+            throw Error(kErrArgument, nl.name + ": gate pads do not fit between the device rows");
+        n_max = std::max(min_box, n_max - P);
+        p_max = std::max(min_box, p_max - P);
+    }
+    PlaceOptions po;
+    po.grid = P;
+    po.split_columns = geo.split_ok;
+    pl = place(t, folded, po);
+
+    // Horizontal frame: Activ half a space from the edges; content centred in whole sites.
+    const Coord act_margin = snap_up(t["act.space"] / 2, kGrid);
+    const Coord site = t["row.site"];
+    const Coord need_left = act_margin - pl.x_min, content = pl.x_max - pl.x_min + 2 * act_margin;
+    const int sites = int((content + site - 1) / site) + opt.extra_sites;
+    geo.width = sites * site;
+    geo.offset = snap_down(need_left + (geo.width - content) / 2, kGrid);
+
+    Cell c;
+    c.name = nl.name;
+    draw_row_frame(c, t, sites);
+    const LayerKey activ = t.layer("Activ"), poly = t.layer("GatPoly"), cont = t.layer("Cont");
+    auto dev = [&](const RowItem& e) -> const Device& { return folded.devices[std::size_t(e.device)]; };
+
+    // Router grid over the cell; Metal1 kept half a space from the side edges.
+    const Coord xg0 = (geo.offset % P + P) % P;
+    const Coord m1_margin = snap_up(t["m1.space"] / 2, kGrid) + m1h;
+    const int i0 = int((m1_margin - xg0 + P - 1) / P), i1 = int((geo.width - m1_margin - xg0) / P);
+    const int ny = int((t["row.height"] - rg.grid_y0) / P) + 1;
+    GridRouter router(t, xg0 + i0 * P, rg.grid_y0, i1 - i0 + 1, ny, opt.router);
+    auto col = [&](Coord x) { return int((x - router.x(0)) / P); };
+    auto row = [&](Coord y) { return int((y - rg.grid_y0) / P); };
+
+    // Rails: nodes whose Metal1 square lies inside a rail are its (virtual) terminal; the band
+    // within a spacing of the rail belongs to the rail's net alone.
+    const Coord rail = t["row.rail_width"] / 2, h = t["row.height"], sp = t["m1.space"];
+    for (int net = 0; net < 2; ++net) {
+        const std::string name = net == 0 ? "VSS" : "VDD";
+        const Coord yc = net == 0 ? 0 : h;
+        std::vector<RouteNode> nodes;
+        for (int j = 0; j < ny; ++j) {
+            const Coord yy = router.y(j);
+            const bool inside = yy - m1h >= yc - rail && yy + m1h <= yc + rail;
+            const bool near = yy + m1h > yc - rail - sp && yy - m1h < yc + rail + sp;
+            for (int i = 0; i < router.nx(); ++i) {
+                if (inside) nodes.push_back({0, i, j});
+                else if (near) router.block(0, i, j, router.net_id(name));
+            }
+        }
+        router.add_terminal(name, nodes, true);
+    }
+    // Metal2 stays a half space (with its via landing) from every cell edge.
+    const Coord m2_margin = t["m2.space"] / 2 + t["v1.size"] / 2 + t["m2.v1_endcap"];
+    for (int i = 0; i < router.nx(); ++i)
+        for (int j = 0; j < ny; ++j) {
+            const Coord xx = router.x(i), yy = router.y(j);
+            if (xx < m2_margin || xx > geo.width - m2_margin || yy < m2_margin || yy > h - m2_margin)
+                router.block(1, i, j);
+        }
+
+    // Diffusion rows.
+    for (int r = 0; r < 2; ++r) {
+        const bool is_n = r == 0;
+        const auto& items = is_n ? pl.n : pl.p;
+        auto yspan = [&](Coord hgt) {
+            return is_n ? std::make_pair(rg.n_y0, rg.n_y0 + hgt) : std::make_pair(rg.p_y1 - hgt, rg.p_y1);
+        };
+        for (std::size_t k = 0; k < items.size(); ++k) {
+            const RowItem& e = items[k];
+            const Coord x = e.x + geo.offset;
+            if (e.kind == RowItem::Gate) {
+                const Device& d = dev(e);
+                const Coord left = x - half5(d.l);
+                const Coord xl = items[k - 1].x + geo.offset, xr = items[k + 1].x + geo.offset;
+                auto [y0, y1] = yspan(d.w);
+                c.add(activ, {xl, y0, xr, y1});
+                // Poly: through the device with end caps; toward its pad (see the columns below).
+                c.add(poly, {left, y0 - endcap, left + d.l, y1 + endcap});
+            } else if (e.kind == RowItem::Contact) {
+                // Two halves, each as tall as the device beside it (at least a contact's box).
+                // At a chain end the outer half copies the inner one.
+                Coord hside[2] = {0, 0};
+                for (int side = 0; side < 2; ++side) {
+                    const long nb = long(k) + (side == 0 ? -1 : 1);
+                    if (nb < 0 || nb >= long(items.size())) continue;
+                    const RowItem& g = items[std::size_t(nb)];
+                    if (g.kind == RowItem::Gate && g.chain == e.chain) hside[side] = std::max(dev(g).w, min_box);
+                }
+                if (!hside[0]) hside[0] = hside[1];
+                if (!hside[1]) hside[1] = hside[0];
+                for (int side = 0; side < 2; ++side) {
+                    auto [y0, y1] = yspan(hside[side]);
+                    c.add(activ, side == 0 ? Box{x - box_half, y0, x, y1} : Box{x, y0, x + box_half, y1});
+                }
+                const Coord hmin = std::min(hside[0], hside[1]);
+                // Conts up the strip, and the Metal1 strip over them as a terminal.
+                // Supply contacts stay in the half of the diffusion next to their rail, which frees
+                // the other half for Metal1 tracks across the row.
+                int n_cont = int(top_cont_row(hmin)) + 1;
+                if (is_supply(e.net)) n_cont = std::max(1, int(top_cont_row(std::max(min_box, hmin / 2))) + 1);
+                Coord lo = 0, hi = 0;
+                for (int q = 0; q < n_cont; ++q) {
+                    const Coord cy = is_n ? rg.n_y0 + box_half + q * (cs + cspace) : rg.p_y1 - box_half - q * (cs + cspace);
+                    c.add(cont, {x - ch, cy - ch, x + ch, cy + ch});
+                    if (q == 0) { lo = hi = cy; }
+                    lo = std::min(lo, cy);
+                    hi = std::max(hi, cy);
+                }
+                // Strip nodes cover the conts with the Metal1 end-cap enclosure.
+                const Coord need_lo = lo - ch - t["m1.cnt_endcap"] + m1h, need_hi = hi + ch + t["m1.cnt_endcap"] - m1h;
+                std::vector<RouteNode> nodes;
+                for (int j = row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
+                     j <= row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0); ++j)
+                    nodes.push_back({0, col(x), j});
+                router.add_terminal(e.net, nodes);
+            }
+        }
+    }
+    // Gate columns: pads, and the poly from each device to its pad. Pads of one net in neighbouring
+    // columns on the same row are joined by a poly strap and become one terminal.
+    struct Pad { std::string net; Coord x, y; };
+    std::vector<Pad> pads;
+    for (const GateColumn& gc : pl.columns) {
+        const Coord x = gc.x + geo.offset;
+        const RowItem* n = gc.n_item >= 0 ? &pl.n[std::size_t(gc.n_item)] : nullptr;
+        const RowItem* p = gc.p_item >= 0 ? &pl.p[std::size_t(gc.p_item)] : nullptr;
+        auto poly_line = [&](const RowItem& e, Coord ya, Coord yb) {
+            const Device& d = dev(e);
+            const Coord left = x - half5(d.l);
+            c.add(poly, {left, std::min(ya, yb), left + d.l, std::max(ya, yb)});
+        };
+        if (n && p && n->net == p->net) {
+            poly_line(*n, rg.n_y0, rg.p_y1);
+            pads.push_back({n->net, x, geo.pad_lo});
+        } else {
+            if (n) { poly_line(*n, rg.n_y0, geo.pad_lo); pads.push_back({n->net, x, geo.pad_lo}); }
+            if (p) { poly_line(*p, rg.p_y1, geo.pad_hi); pads.push_back({p->net, x, geo.pad_hi}); }
+        }
+    }
+    std::stable_sort(pads.begin(), pads.end(), [](const Pad& a, const Pad& b) { return a.y != b.y ? a.y < b.y : a.x < b.x; });
+    std::vector<RouteNode> group;
+    for (std::size_t k = 0; k < pads.size(); ++k) {
+        const Pad& pd = pads[k];
+        c.add(poly, {pd.x - pad_half, pd.y - pad_half, pd.x + pad_half, pd.y + pad_half});
+        c.add(cont, {pd.x - ch, pd.y - ch, pd.x + ch, pd.y + ch});
+        // A 3x3 block of nodes: Metal1 over the Cont with end caps, and the minimum area on its own.
+        for (int di = -1; di <= 1; ++di)
+            for (int dj = -1; dj <= 1; ++dj) group.push_back({0, col(pd.x) + di, row(pd.y) + dj});
+        const bool strap = k + 1 < pads.size() && pads[k + 1].net == pd.net && pads[k + 1].y == pd.y &&
+                           pads[k + 1].x - pd.x <= 2 * po.column_pitch;
+        if (strap) {
+            c.add(poly, {pd.x, pd.y - pad_half, pads[k + 1].x, pd.y + pad_half});
+            continue;
+        }
+        router.add_terminal(pd.net, group);
+        group.clear();
+    }
+
+    try {
+        router.route();
+    } catch (const Error&) {
+        // Debug aid: the unfinished layout, for looking at what blocked the router.
+        if (const char* dump = std::getenv("CSR_DEBUG_GDS")) {
+            router.draw(c, t);
+            Library lib;
+            lib.add(c);
+            write_gds(lib, dump);
+        }
+        throw;
+    }
+    router.draw(c, t);
+
+    // Pins: labels on Metal1.text and the net's Metal1 as pin shape.
+    const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text");
+    for (const std::string& pname : nl.pins) {
+        int id = -1;
+        for (int k = 0; k < router.nets(); ++k)
+            if (router.net_name(k) == pname) id = k;
+        if (id < 0) throw Error(kErrArgument, nl.name + ": pin " + pname + " is not connected to any device");
+        auto boxes = router.net_boxes(id, 0);
+        for (const Box& b : boxes) c.add(pin, b);
+        const Box& b0 = boxes.front();
+        c.label(txt, pname, (b0.x0 + b0.x1) / 2 / kGrid * kGrid, (b0.y0 + b0.y1) / 2 / kGrid * kGrid);
+    }
+    if (report) {
+        report->sites = sites;
+        report->n_breaks = pl.n_breaks;
+        report->p_breaks = pl.p_breaks;
+        report->shared_contacts = pl.shared_contacts;
+        report->vias = router.via_count();
+        report->ripups = router.ripups();
+        report->devices = int(folded.devices.size());
+    }
+    return c;
+}
+
+}  // namespace csr

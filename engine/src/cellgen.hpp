@@ -1,0 +1,35 @@
+// Cell builder: netlist -> folded devices -> placement -> stick geometry -> routed layout in a row.
+#pragma once
+#include <string>
+
+#include "geom.hpp"
+#include "netlist.hpp"
+#include "placer.hpp"
+#include "router.hpp"
+#include "tech.hpp"
+
+namespace csr {
+
+struct CellOptions {
+    RouterOptions router;
+    Coord n_max_w = 0, p_max_w = 0;  // finger limits; 0 = the row's room
+    int extra_sites = 0;             // extra routing room
+};
+
+struct CellReport {
+    int sites = 0;
+    int n_breaks = 0, p_breaks = 0, shared_contacts = 0;
+    int vias = 0, ripups = 0, devices = 0;
+};
+
+// The vertical frame of the device rows, derived from the rule table.
+struct RowGeometry {
+    Coord n_y0, n_y1max;   // NMOS Activ: bottom, highest top
+    Coord p_y1, p_y0min;   // PMOS Activ: top, lowest bottom
+    Coord grid_y0;         // routing rows at grid_y0 + k*pitch
+};
+RowGeometry row_geometry(const Tech& t, Coord pitch);
+
+Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report = nullptr);
+
+}  // namespace csr

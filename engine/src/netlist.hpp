@@ -1,0 +1,32 @@
+// Transistor-level netlist of one cell: what the placer orders and the router connects.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "geom.hpp"
+
+namespace csr {
+
+enum class MosType { N, P };
+
+struct Device {
+    std::string name;
+    MosType type = MosType::N;
+    std::string gate, src, drn;  // net names; bulk is VSS (N) / VDD (P)
+    Coord w = 0, l = 0;          // nm
+};
+
+struct Netlist {
+    std::string name;
+    std::vector<std::string> pins;  // signal pins in port order (VDD, VSS implicit)
+    std::vector<Device> devices;
+
+    void add(MosType t, const std::string& name, const std::string& d, const std::string& g, const std::string& s,
+             Coord w, Coord l) {
+        devices.push_back({name, t, g, s, d, w, l});
+    }
+};
+
+inline bool is_supply(const std::string& net) { return net == "VDD" || net == "VSS"; }
+
+}  // namespace csr

@@ -1,0 +1,53 @@
+// Placer: orders each diffusion row (NMOS, PMOS) into chains by Euler trails so that adjacent
+// devices share source/drain, pairs NMOS and PMOS gates into common poly columns, and assigns x.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "netlist.hpp"
+#include "tech.hpp"
+
+namespace csr {
+
+// One element of a diffusion row: a source/drain junction or a gate.
+struct RowItem {
+    enum Kind { Contact, Junction, Gate } kind = Contact;  // Junction: shared diffusion, no contact
+    std::string net;       // S/D net (Contact, Junction) or gate net (Gate)
+    int device = -1;       // index in the folded netlist (Gate)
+    int column = -1;       // gate column index (Gate)
+    Coord x = 0;           // contact centre, or gate left edge
+    int chain = 0;         // chain number within the row (diffusion breaks between chains)
+};
+
+struct GateColumn {
+    int n_item = -1, p_item = -1;  // indices into the rows' items (-1: none)
+    Coord x = 0;                   // centre of the column (on the routing grid)
+    bool split() const { return n_item >= 0 && p_item >= 0; }
+};
+
+struct Placement {
+    Netlist folded;                // devices after folding into fingers
+    std::vector<RowItem> n, p;     // the two rows, left to right
+    std::vector<GateColumn> columns;
+    Coord x_min = 0, x_max = 0;    // extent of all Activ and poly
+    int n_breaks = 0, p_breaks = 0;
+    int shared_contacts = 0;       // contacts shared by two devices
+};
+
+struct PlaceOptions {
+    Coord grid = 85;               // routing grid pitch: contacts and gate centres sit on it
+    Coord column_pitch = 510;      // minimum distance between gate columns (pads side by side)
+    bool split_columns = true;     // an NMOS and a PMOS gate of different nets may share a column
+};
+
+// Splits devices wider than the row allows into equal fingers (the sum is exact on the 5 nm grid).
+Netlist fold(const Netlist& in, Coord n_max, Coord p_max);
+
+// Minimal set of trails covering every edge (device) of one diffusion type; deterministic.
+// `start_nets` receives the net each chain starts from.
+std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets = nullptr);
+
+// Places an already folded netlist.
+Placement place(const Tech& t, const Netlist& folded, const PlaceOptions& opt);
+
+}  // namespace csr

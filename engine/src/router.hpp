@@ -1,0 +1,88 @@
+// Grid router on Metal1 and Metal2 with Via1, with rip-up and reroute.
+//
+// Wires run on a uniform grid (pitch 85 nm by default). A node owned by a net draws a square of the
+// layer's wire width; adjacent nodes of a net overlap and merge. Spacing is kept by halos: a node
+// may not be within `halo` grid steps (Chebyshev) of another net's node on the same layer, which
+// the rule table turns into DRC-clean distances (see router.cpp). Terminal nodes (contact strips,
+// gate pads, rails) are given beforehand and are never ripped up.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "geom.hpp"
+#include "tech.hpp"
+
+namespace csr {
+
+struct RouteNode {
+    int layer, i, j;  // layer 0 = Metal1, 1 = Metal2
+};
+
+struct RouterOptions {
+    Coord pitch = 85;
+    int shrink_steps = 0;  // planted fault: halos derived from a spacing this many grid steps smaller
+    int max_ripups = 200;
+};
+
+class GridRouter {
+public:
+    // Grid nodes at (x0 + i*pitch, y0 + j*pitch), 0 <= i < nx, 0 <= j < ny.
+    GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const RouterOptions& opt);
+
+    int net_id(const std::string& name);  // creates the net on first use
+    const std::string& net_name(int id) const { return names_[std::size_t(id)]; }
+
+    // A terminal: a group of nodes that are already connected (a contact strip, a pad, a rail).
+    // Virtual nodes lie inside existing metal (a rail): they connect but are not drawn.
+    void add_terminal(const std::string& net, const std::vector<RouteNode>& nodes, bool is_virtual = false);
+    // Nodes no net may use on `layer` (keep-out), and nodes only `net` may use.
+    void block(int layer, int i, int j, int only_net = -1);
+
+    // Routes every net; throws csr::Error naming the first net that cannot be routed.
+    void route();
+
+    Coord x(int i) const { return x0_ + i * pitch_; }
+    Coord y(int j) const { return y0_ + j * pitch_; }
+    int nx() const { return nx_; }
+    int ny() const { return ny_; }
+    int owner(int layer, int i, int j) const { return owner_[idx(layer, i, j)]; }
+    bool via(int i, int j) const { return via_[std::size_t(i * ny_ + j)] >= 0; }
+    int via_net(int i, int j) const { return via_[std::size_t(i * ny_ + j)]; }
+    int ripups() const { return ripups_; }
+    int via_count() const;
+    int nets() const { return int(names_.size()); }
+
+    // Draws every net's metal and vias into `cell`.
+    void draw(Cell& cell, const Tech& t) const;
+    // Metal1 boxes of one net (for pin shapes).
+    std::vector<Box> net_boxes(int net, int layer) const;
+
+private:
+    std::size_t idx(int l, int i, int j) const { return std::size_t((l * nx_ + i) * ny_ + j); }
+    bool inside(int i, int j) const { return i >= 0 && j >= 0 && i < nx_ && j < ny_; }
+    bool legal(int net, int l, int i, int j) const;
+    bool legal_via(int net, int i, int j) const;
+    int conflicts(int net, int l, int i, int j, std::vector<int>* who) const;
+    bool connect(int net, bool soft, std::vector<int>* victims);
+    bool route_net(int net, bool soft, std::vector<int>* victims);
+    void rip(int net);
+    void fill_gaps(int net);
+    void fix_area(int net);
+
+    Coord x0_, y0_, pitch_;
+    int nx_, ny_;
+    int halo_[2], via_halo_[2];
+    std::vector<std::string> names_;
+    std::vector<int> owner_;        // per layer/node: net or -1
+    std::vector<bool> fixed_;       // terminal node: never ripped
+    std::vector<bool> virtual_;     // node inside existing metal: not drawn
+    std::vector<int> only_;         // per layer/node: -1 free, -2 blocked, else only that net
+    std::vector<int> via_;          // per (i, j): net with a via there, or -1
+    std::vector<std::vector<std::vector<RouteNode>>> terms_;  // per net: terminal groups
+    int ripups_ = 0;
+    RouterOptions opt_;
+    long m1_area_, m2_area_;
+    Coord half_[2];  // half wire width per layer
+};
+
+}  // namespace csr
