@@ -34,3 +34,26 @@ if ! cmp -s requirements.txt $stamp; then
     $venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
     cp requirements.txt $stamp
 fi
+
+# klayout-pex (parasitic extraction for char/extract.py) needs Python 3.12: its own venv.
+# Skipped with a note (char/ then falls back to Magic) when no Python 3.12 is installed.
+kpex_venv=build/kpex-venv
+kpex_pin="klayout-pex==0.6.12"
+if [ ! -x $kpex_venv/bin/kpex ] || ! cmp -s <(echo "$kpex_pin") $kpex_venv/.pin 2>/dev/null; then
+    py312=""
+    if have pyenv && [ -x "$(pyenv prefix 3.12.1 2>/dev/null)/bin/python" ]; then
+        py312="$(pyenv prefix 3.12.1)/bin/python"
+    elif [ -x /root/.pyenv/versions/3.12.1/bin/python ]; then
+        py312=/root/.pyenv/versions/3.12.1/bin/python
+    elif have python3.12; then
+        py312=$(command -v python3.12)
+    fi
+    if [ -n "$py312" ]; then
+        echo "setup: creating $kpex_venv ($kpex_pin, $py312)"
+        [ -x $kpex_venv/bin/python ] || "$py312" -m venv $kpex_venv
+        $kpex_venv/bin/pip install -q --disable-pip-version-check "$kpex_pin"
+        echo "$kpex_pin" > $kpex_venv/.pin
+    else
+        echo "setup: note: no Python 3.12 found, klayout-pex not installed (extraction falls back to Magic)"
+    fi
+fi

@@ -1,0 +1,1 @@
+"""cellstickrouter characterization engine: ngspice benches -> NLDM Liberty (see README.md)."""

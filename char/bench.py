@@ -1,0 +1,257 @@
+"""ngspice benches: deck writing, parallel runs, result parsing.
+
+One deck holds one cell instance driven by one PWL source per input pin, a load capacitor on
+the measured output and VDD/VSS sources. A `.control` block runs a sequence of transients
+(`alter` of the load and of every PWL, then `tran`, `meas`, `echo`), so one ngspice start-up
+serves many table points and each transient gets its own length and time step. Each transient
+starts from the DC operating point of its initial input levels, so the measured edge always
+follows a settled state.
+
+Conventions (the kit's): input slew = 20-80 % time of a linear ramp (full ramp = slew / 0.6),
+delay = 50 % input to 50 % output, output transition = 20-80 % (rise) / 80-20 % (fall).
+"""
+from __future__ import annotations
+
+import math
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import Corner
+from .netlist import port_map, subckt_ports
+
+SLEW_LO, SLEW_HI = 0.2, 0.8          # kit: slew_lower/upper_threshold_pct = 20 / 80
+RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)
+T_LEAD = 0.02                         # ns before the first edge
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def kit_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not root.is_dir():
+        raise BenchError(f"IHP kit not found at {root} (set PDK_ROOT)")
+    return root
+
+
+def workers() -> int:
+    """Process pool size: the CPUs this process may run on (nproc, honours taskset)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:   # pragma: no cover
+        return os.cpu_count() or 1
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+# ---------------------------------------------------------------- transient runs
+@dataclass
+class Run:
+    """One transient: initial input levels, timed input edges, one measured arc edge."""
+    tag: str
+    levels0: dict                 # pin -> 0/1 at t = 0 (DC operating point)
+    events: list                  # (pin, t_start_ns, new_level, full_ramp_ns), time order per pin
+    trig: str                     # the arc's input pin
+    trig_dir: str                 # rise / fall (its edge at t_edge)
+    t_edge: float                 # ns, start of the arc's input edge
+    out: str                      # measured output pin
+    out_dir: str | None           # rise / fall, or None: no output edge (energy, cap only)
+    load: float                   # pF on `out`
+    t_stop: float                 # ns
+    tmax: float                   # ns, largest time step
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def in_ramp(self) -> float:
+        """ns, full ramp of the arc's input edge."""
+        for p, t, _, ramp in self.events:
+            if p == self.trig and abs(t - self.t_edge) < 1e-12:
+                return ramp
+        raise ValueError(f"{self.tag}: no input edge at t_edge")
+
+    def pwl(self, pin: str, vdd: float) -> str:
+        level = self.levels0.get(pin, 0)
+        pts = [(0.0, level * vdd)]
+        for p, t, new, ramp in self.events:
+            if p != pin:
+                continue
+            pts.append((t, level * vdd))
+            pts.append((t + ramp, new * vdd))
+            level = new
+        pts.append((self.t_stop + 1.0, level * vdd))
+        return " ".join(f"{_num(t * 1e-9)} {_num(v)}" for t, v in pts)
+
+
+def settle_time(ramp: float, load: float) -> float:
+    """ns after the input edge starts until the output is surely settled (retried longer if not)."""
+    return ramp + 0.6 + 12.0 * load
+
+
+def time_step(slew: float, load: float) -> float:
+    """ns, largest time step: fine enough that linear interpolation of 20/50/80 % crossings holds."""
+    return min(0.02, max(0.0005, (0.005 + 4.0 * load + 0.4 * slew) / 25.0))
+
+
+class Bench:
+    """Decks for one cell netlist at one corner."""
+
+    def __init__(self, netlist, cell: str, pins: list, power: str, ground: str, corner: Corner,
+                 workdir):
+        self.netlist = Path(netlist).resolve()
+        self.cell = cell
+        self.corner = corner
+        self.power, self.ground = power, ground
+        self.ports = subckt_ports(self.netlist, cell)
+        self.pmap = port_map(self.ports, list(pins) + [power, ground])
+        self.pins = list(pins)
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise BenchError(f"kit file missing: {spiceinit}")
+        shutil.copyfile(spiceinit, self.workdir / ".spiceinit")
+
+    # node names: n_<pin>; supplies vdd / vss (sources Vdd / Vss)
+    def _instance(self, suffix="", vdd="vdd", vss="vss") -> str:
+        back = {v: k for k, v in self.pmap.items()}
+        nodes = []
+        for port in self.ports:
+            pin = back[port]
+            if pin == self.power:
+                nodes.append(vdd)
+            elif pin == self.ground:
+                nodes.append(vss)
+            else:
+                nodes.append(f"n_{pin.lower()}{suffix}")
+        return f"Xdut{suffix} {' '.join(nodes)} {self.cell}"
+
+    def _header(self, title: str) -> list:
+        c = self.corner
+        return [f"* {title}", f".lib cornerMOSlv.lib {c.mos}", f".temp {_num(c.temp)}",
+                f".include {self.netlist}", ".option reltol=1e-4"]
+
+    def tran_deck(self, title: str, runs: list, inputs: list, outputs: list) -> str:
+        vdd = self.corner.vdd
+        h, lo, hi = 0.5 * vdd, SLEW_LO * vdd, SLEW_HI * vdd
+        lines = self._header(title)
+        lines += [f"Vdd vdd 0 {_num(vdd)}", "Vss vss 0 0", self._instance()]
+        for pin in inputs:
+            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 PWL(0 0 1e-9 0)")
+        for out in outputs:
+            lines.append(f"Cl_{out.lower()} n_{out.lower()} 0 1e-15")
+        lines.append(".control")
+        for r in runs:
+            for out in outputs:
+                cl = r.load if out == r.out else 0.0
+                lines.append(f"alter Cl_{out.lower()} = {_num(cl * 1e-12)}")
+            for pin in inputs:
+                lines.append(f"alter @V_{pin.lower()}[pwl] = [ {r.pwl(pin, vdd)} ]")
+            lines.append(f"tran {_num(r.tmax * 1e-9)} {_num(r.t_stop * 1e-9)} 0 {_num(r.tmax * 1e-9)}")
+            td = _num(r.t_edge * 1e-9)
+            stop = _num(r.t_stop * 1e-9)
+            src, out = f"n_{r.trig.lower()}", f"n_{r.out.lower()}"
+            names = []
+            if r.out_dir:
+                lines.append(f"meas tran dl trig v({src}) val={_num(h)} td={td} {r.trig_dir}=1 "
+                             f"targ v({out}) val={_num(h)} td={td} {r.out_dir}=1")
+                a, b = (lo, hi) if r.out_dir == "rise" else (hi, lo)
+                lines.append(f"meas tran tr trig v({out}) val={_num(a)} td={td} {r.out_dir}=1 "
+                             f"targ v({out}) val={_num(b)} td={td} {r.out_dir}=1")
+                names += ["dl", "tr"]
+            lines.append(f"meas tran qdd integ i(Vdd) from={td} to={stop}")
+            lines.append(f"meas tran qss integ i(Vss) from={td} to={stop}")
+            t20 = _num((r.t_edge + SLEW_LO * r.in_ramp) * 1e-9)
+            t80 = _num((r.t_edge + SLEW_HI * r.in_ramp) * 1e-9)
+            lines.append(f"meas tran qinr integ i(V_{r.trig.lower()}) from={t20} to={t80}")
+            lines.append(f"meas tran vend find v({out}) at={_num((r.t_stop - r.tmax) * 1e-9)}")
+            names += ["qdd", "qss", "qinr", "vend"]
+            lines.append(f"echo RES {r.tag} " + " ".join(f"{n}=$&{n}" for n in names))
+            lines.append("destroy all")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def leak_deck(self, title: str, states: list, clock: str = "") -> str:
+        """Leakage per input state: one instance per state, each with its own VDD source.
+        Static cells: DC operating point. With a clock pin the clock first goes low (precharge)
+        and then to its state, and the current is read at the end of a long transient."""
+        vdd = self.corner.vdd
+        lines = self._header(title)
+        lines.append("Vss vss 0 0")
+        for k, st in enumerate(states):
+            lines.append(f"Vdd{k} vdd{k} 0 {_num(vdd)}")
+            lines.append(self._instance(suffix=f"_{k}", vdd=f"vdd{k}"))
+            for pin in self.pins:
+                node = f"n_{pin.lower()}_{k}"
+                if pin == clock:
+                    lines.append(f"V_{pin.lower()}_{k} {node} 0 PWL(0 0 1e-10 0 2e-10 {_num(st[pin] * vdd)})")
+                elif pin in st:
+                    lines.append(f"V_{pin.lower()}_{k} {node} 0 {_num(st[pin] * vdd)}")
+        lines.append(".control")
+        if clock:
+            lines.append("tran 10p 200n 0 5n")
+            for k in range(len(states)):
+                lines.append(f"meas tran l{k} find i(Vdd{k}) at=200n")
+        else:
+            lines.append("op")
+            for k in range(len(states)):
+                lines.append(f"let l{k} = i(Vdd{k})")
+        for k in range(len(states)):
+            lines.append(f"echo LEAK {k} l=$&l{k}")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # ------------------------------------------------------------ running
+    def run(self, name: str, deck: str) -> str:
+        path = self.workdir / f"{name}.sp"
+        path.write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
+                   OMP_NUM_THREADS="1")
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, env=env,
+                              capture_output=True, text=True)
+        log = proc.stdout + proc.stderr
+        (self.workdir / f"{name}.log").write_text(log)
+        if proc.returncode != 0:
+            raise BenchError(f"ngspice failed on {path} (exit {proc.returncode}):\n{log[-2000:]}")
+        return log
+
+
+def parse_records(log: str, key: str) -> dict:
+    """`KEY tag a=1 b=2` lines -> {tag: {a: 1.0, b: 2.0}}; a value that is not a number -> None."""
+    out = {}
+    for line in log.splitlines():
+        w = line.split()
+        if len(w) < 2 or w[0] != key:
+            continue
+        rec = {}
+        for item in w[2:]:
+            k, _, v = item.partition("=")
+            try:
+                rec[k] = float(v)
+            except ValueError:
+                rec[k] = None
+        out[w[1]] = rec
+    return out
+
+
+def run_parallel(fn, jobs: list, nworkers: int | None = None) -> list:
+    """fn(job) for every job, in a thread pool (each job runs its own ngspice process)."""
+    n = nworkers or workers()
+    if n <= 1 or len(jobs) <= 1:
+        return [fn(j) for j in jobs]
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        return list(pool.map(fn, jobs))
+
+
+def ramp_of(slew: float) -> float:
+    return slew * RAMP_PER_SLEW
+
+
+def is_num(x) -> bool:
+    return x is not None and math.isfinite(x)

@@ -1,0 +1,256 @@
+"""Characterization of one cell at one corner: runs the benches, returns table data."""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import libparse
+from .bench import (SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, is_num, parse_records, ramp_of, run_parallel,
+                    settle_time, time_step, workers)
+from .corners import Corner
+from .spec import Arc, CellSpec
+
+RETRIES = 2             # a point whose output has not settled is re-run with a 4x longer window
+CAP_SLEW_INDEX = 1      # input capacitance is read at index_1[1] (0.0966 ns) ...
+CAP_LOAD_INDEX = 1      # ... and index_2[1] (0.0234 pF), like the kit's reference point
+
+
+@dataclass
+class Grid:
+    slews: list                   # ns, index_1 of the delay/power templates
+    loads: list                   # pF, index_2
+    delay_template: str
+    power_template: str
+    cons_index: list              # ns, constraint template index (both axes)
+    cons_template: str
+
+
+def kit_grid(kit_lib) -> Grid:
+    lib = libparse.read(kit_lib)
+    d = lib.one("lu_table_template", "TIMING_DELAY_7x7ds1")
+    c = lib.one("lu_table_template", "CONSTRAINT_4x4")
+    return Grid(libparse.floats(d.cplx("index_1")[0]), libparse.floats(d.cplx("index_2")[0]),
+                "TIMING_DELAY_7x7ds1", "POWER_7x7ds1", libparse.floats(c.cplx("index_1")[0]),
+                "CONSTRAINT_4x4")
+
+
+@dataclass
+class ArcTables:
+    related: str
+    output: str
+    kind: str                     # combinational | rising_edge | falling_edge
+    sense: str
+    tables: dict = field(default_factory=dict)   # cell_rise, rise_transition, ... -> rows
+    power: dict = field(default_factory=dict)    # rise_power / fall_power -> rows (pJ)
+
+
+@dataclass
+class CellResult:
+    spec: CellSpec
+    corner: Corner
+    grid: Grid
+    arcs: list                    # ArcTables, fixed order
+    pin_cap: dict                 # pin -> {"rise": pF, "fall": pF}
+    leakage: list                 # (when, pW) in state order
+    constraints: list = field(default_factory=list)   # (pin, related, type, {rise_constraint: rows, ...})
+    seconds: float = 0.0
+    sims: int = 0
+
+
+def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: list,
+               scale: float = 1.0, only: set | None = None) -> list:
+    """Transient runs of arc `ai` at slew index si, one per load and measured output edge."""
+    runs = []
+    ramp = ramp_of(slew)
+    fast = ramp_of(0.0186)
+    for lj, load in enumerate(loads):
+        for out_dir in arc.out_edges:
+            tag = f"a{ai}_s{si}_l{lj}_{out_dir}"
+            if only is not None and tag not in only:
+                continue
+            events, levels = [], dict(arc.side)
+            t_edge = T_LEAD
+            if arc.kind == "combinational" and spec.kind == "combinational":
+                pos = arc.sense == "positive_unate" or (arc.sense == "non_unate" and _is_pos(spec, arc))
+                in_dir = out_dir if pos else ("fall" if out_dir == "rise" else "rise")
+                levels[arc.related] = 0 if in_dir == "rise" else 1
+            elif arc.kind == "rising_edge":          # domino evaluate: CLK 0 -> 1, out rises
+                in_dir = "rise"
+                levels[arc.related] = 0
+            elif arc.kind == "falling_edge":         # domino precharge: CLK 1 -> 0, out falls
+                in_dir = "fall"
+                levels[arc.related] = 1
+            else:                                    # domino data input during evaluation
+                in_dir = "rise"
+                levels[arc.related] = 0
+                levels[spec.clock] = 0
+                events.append((spec.clock, T_LEAD, 1, fast))
+                t_edge = T_LEAD + fast + 0.5
+            events.append((arc.related, t_edge, 1 if in_dir == "rise" else 0, ramp))
+            t_stop = t_edge + settle_time(ramp, load) * scale
+            runs.append(Run(tag, levels, events, arc.related, in_dir, t_edge, arc.output, out_dir,
+                            load, t_stop, time_step(slew, load)))
+    return runs
+
+
+def _is_pos(spec: CellSpec, arc: Arc) -> bool:
+    f = spec.funcs[arc.output]
+    return f({**arc.side, arc.related: 1}) > f({**arc.side, arc.related: 0})
+
+
+def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
+                 nworkers: int | None = None) -> CellResult:
+    t0 = time.monotonic()
+    grid = kit_grid(kit_lib)
+    workdir = Path(workdir)
+    bench = Bench(netlist, spec.cell, spec.inputs + list(spec.outputs), spec.power, spec.ground,
+                  corner, workdir)
+    arcs = spec.arcs()
+    outputs = list(spec.outputs)
+    vdd = corner.vdd
+
+    # ---- timing / power / input capacitance: decks of one or more (arc, slew) pairs, each
+    # sweeping the loads; as many decks as keeps every worker busy, few start-ups otherwise
+    pairs = [(ai, si) for ai in range(len(arcs)) for si in range(len(grid.slews))]
+    nw = nworkers or workers()
+    per_deck = max(1, min(len(grid.slews), len(pairs) // (2 * nw)))
+    jobs = [pairs[k:k + per_deck] for k in range(0, len(pairs), per_deck)]
+
+    def run_job(job, scale=1.0, only=None):
+        runs = []
+        for ai, si in job:
+            runs += _edge_runs(spec, arcs[ai], ai, si, grid.slews[si], grid.loads, scale, only)
+        ai0, si0 = job[0]
+        deck = bench.tran_deck(f"{spec.cell}: {len(job)} (arc, slew) pairs from arc "
+                               f"{arcs[ai0].key} slew {grid.slews[si0]}", runs, spec.inputs, outputs)
+        name = f"arc{ai0}_s{si0}_n{len(job)}" + ("" if scale == 1.0 else f"_x{int(scale)}")
+        return runs, parse_records(bench.run(name, deck), "RES")
+
+    results, nsims = {}, 0
+    for runs, recs in run_parallel(run_job, jobs, nw):
+        nsims += len(runs)
+        for r in runs:
+            results[r.tag] = (r, recs.get(r.tag))
+
+    def bad(tag):
+        r, rec = results[tag]
+        if rec is None or not all(is_num(rec.get(k)) for k in ("qdd", "qss", "qinr", "vend")):
+            return True
+        if r.out_dir and not (is_num(rec.get("dl")) and is_num(rec.get("tr"))):
+            return True
+        if r.out_dir:   # settled at the end of the window
+            want = vdd if r.out_dir == "rise" else 0.0
+            return abs(rec["vend"] - want) > 0.02 * vdd
+        return False
+
+    scale = 1.0
+    for _ in range(RETRIES):
+        failed = sorted(t for t in results if bad(t))
+        if not failed:
+            break
+        scale *= 4.0
+        again = sorted({(int(t.split("_")[0][1:]), int(t.split("_")[1][1:])) for t in failed})
+        again = [[p] for p in again]
+        for runs, recs in run_parallel(lambda j: run_job(j, scale, set(failed)), again, nw):
+            nsims += len(runs)
+            for r in runs:
+                results[r.tag] = (r, recs.get(r.tag))
+    failed = sorted(t for t in results if bad(t))
+    if failed:
+        raise BenchError(f"{spec.cell}: measurements failed for {', '.join(failed[:8])} "
+                         f"(decks and logs in {workdir})")
+
+    ns, nl = len(grid.slews), len(grid.loads)
+    merged: dict = {}
+    caps: dict = {}
+    for ai, arc in enumerate(arcs):
+        key = (arc.related, arc.output, arc.kind)
+        at = merged.get(key)
+        if at is None:
+            at = merged[key] = ArcTables(arc.related, arc.output, arc.kind, arc.sense)
+        for out_dir in arc.out_edges:
+            dl = [[0.0] * nl for _ in range(ns)]
+            tr = [[0.0] * nl for _ in range(ns)]
+            pw = [[0.0] * nl for _ in range(ns)]
+            for si in range(ns):
+                for lj in range(nl):
+                    r, rec = results[f"a{ai}_s{si}_l{lj}_{out_dir}"]
+                    dl[si][lj] = rec["dl"]
+                    tr[si][lj] = rec["tr"]
+                    pw[si][lj] = internal_energy(rec, r.load, vdd)
+                    if si == CAP_SLEW_INDEX and lj == CAP_LOAD_INDEX:
+                        caps.setdefault(arc.related, {}).setdefault(r.trig_dir, []).append(
+                            input_cap(rec, r.trig_dir, vdd))
+            names = (("cell_rise", "rise_transition", "rise_power") if out_dir == "rise"
+                     else ("cell_fall", "fall_transition", "fall_power"))
+            for name, tab in zip(names, (dl, tr, pw)):
+                if name.endswith("power"):
+                    old = at.power.get(name)
+                    at.power[name] = tab if old is None else _max(old, tab)
+                else:
+                    old = at.tables.get(name)
+                    at.tables[name] = tab if old is None else _max(old, tab)
+    # seconds -> ns
+    for at in merged.values():
+        for name, tab in at.tables.items():
+            at.tables[name] = [[v * 1e9 for v in row] for row in tab]
+
+    pin_cap = {}
+    for pin in spec.inputs:
+        ref = caps.get(pin)
+        if ref is None:
+            raise BenchError(f"{spec.cell}: input {pin} has no arc, so no capacitance measurement")
+        rise = sum(ref["rise"]) / len(ref["rise"]) if "rise" in ref else None
+        fall = sum(ref["fall"]) / len(ref["fall"]) if "fall" in ref else None
+        # a domino data input is only driven rising (it must not fall while CLK is high)
+        pin_cap[pin] = {"rise": rise if rise is not None else fall,
+                        "fall": fall if fall is not None else rise}
+
+    leakage = measure_leakage(bench, spec, vdd)
+    nsims += 1
+    constraints = []
+    if spec.kind == "domino":
+        from .domino import setup_constraints
+        constraints, n = setup_constraints(bench, spec, grid, nw)
+        nsims += n
+    order = {}
+    for arc in arcs:
+        order.setdefault((arc.related, arc.output, arc.kind), len(order))
+    arcs_out = [merged[k] for k in sorted(merged, key=lambda k: order[k])]
+    return CellResult(spec, corner, grid, arcs_out, pin_cap, leakage, constraints,
+                      time.monotonic() - t0, nsims)
+
+
+def _max(a, b):
+    return [[max(x, y) for x, y in zip(ra, rb)] for ra, rb in zip(a, b)]
+
+
+def input_cap(rec: dict, direction: str, vdd: float) -> float:
+    """pF: charge the driver delivers while the (linear) input goes from 20 % to 80 % of VDD,
+    over that 60 % swing; includes the Miller charge of that interval."""
+    q = -rec["qinr"] if direction == "rise" else rec["qinr"]
+    return q / ((SLEW_HI - SLEW_LO) * vdd) * 1e12
+
+
+def internal_energy(rec: dict, load: float, vdd: float) -> float:
+    """pJ. Charge drawn from VDD and charge returned into VSS over the window, averaged
+    (Q = (Q_vdd + Q_vss) / 2), times VDD, less the half C_L.VDD^2 that the load takes (on a
+    rise it is stored, on a fall dissipated): the same formula for both edges."""
+    q_vdd = -rec["qdd"]          # i(Vdd) < 0 when the source delivers
+    q_vss = rec["qss"]           # i(Vss) > 0 when current flows from the cell into VSS
+    e = vdd * 0.5 * (q_vdd + q_vss) - 0.5 * load * 1e-12 * vdd * vdd
+    return e * 1e12
+
+
+def measure_leakage(bench: Bench, spec: CellSpec, vdd: float) -> list:
+    states = list(spec.states())
+    deck = bench.leak_deck(f"{spec.cell} leakage", states, spec.clock if spec.kind == "domino" else "")
+    recs = parse_records(bench.run("leakage", deck), "LEAK")
+    out = []
+    for k, st in enumerate(states):
+        rec = recs.get(str(k))
+        if rec is None or not is_num(rec.get("l")):
+            raise BenchError(f"{spec.cell}: leakage of state {k} not measured")
+        out.append((CellSpec.when(st, spec.inputs), -rec["l"] * vdd * 1e12))
+    return out

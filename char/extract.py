@@ -1,0 +1,93 @@
+"""Parasitic extraction of one cell: klayout-pex 2.5D (preferred), Magic as the fallback.
+
+klayout-pex lives in its own Python 3.12 venv (build/kpex-venv, made by scripts/setup.sh). It is
+given the cell's CDL as --schematic, so the LVS it runs first is a real comparison; a run whose
+log does not say the netlists match is an error. Magic (kit magicrc) is used only when kpex is
+not installed, and says so. Each extractor writes its own port order on the .subckt line:
+callers read it with char.netlist.subckt_ports.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def kpex_exe() -> Path | None:
+    exe = Path(os.environ.get("CSR_KPEX", REPO / "build" / "kpex-venv" / "bin" / "kpex"))
+    return exe if exe.is_file() and os.access(exe, os.X_OK) else None
+
+
+def _kit() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def extract_kpex(gds, cell: str, cdl, outdir) -> Path:
+    exe = kpex_exe()
+    if exe is None:
+        raise ExtractError("klayout-pex is not installed (build/kpex-venv): run `make setup`")
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = outdir / f"{cell}_kpex.spice"
+    cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()),
+           "--cell", cell, "--schematic", str(Path(cdl).resolve()), "--2.5D",
+           "--out-dir", str(outdir / "kpex"), "-o", str(out)]
+    env = dict(os.environ, PDK_ROOT=str(_kit().parent), PDK="ihp-sg13g2", COLUMNS="200")
+    proc = subprocess.run(cmd, cwd=outdir, env=env, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (outdir / f"{cell}_kpex.log").write_text(log)
+    if proc.returncode != 0 or not out.is_file():
+        raise ExtractError(f"kpex failed on {cell} (exit {proc.returncode}), log {outdir}/{cell}_kpex.log")
+    if "Netlists match" not in log or "don't match" in log:
+        raise ExtractError(f"kpex LVS of {cell} against {cdl} does not match "
+                           f"(log {outdir}/{cell}_kpex.log)")
+    return out
+
+
+def extract_magic(gds, cell: str, outdir) -> Path:
+    magic = shutil.which("magic")
+    rc = _kit() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if magic is None or not rc.is_file():
+        raise ExtractError("neither klayout-pex nor Magic (with the kit magicrc) is available")
+    outdir = Path(outdir).resolve()
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = outdir / f"{cell}_magic.spice"
+    tcl = outdir / f"{cell}_magic.tcl"
+    tcl.write_text("\n".join([
+        f"gds read {Path(gds).resolve()}", f"load {cell}", "select top cell", "extract all",
+        "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {out}", "quit -noprompt", ""]))
+    env = dict(os.environ, PDK_ROOT=str(_kit().parent), PDK="ihp-sg13g2")
+    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
+                          cwd=outdir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (outdir / f"{cell}_magic.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not out.is_file():
+        raise ExtractError(f"Magic extraction of {cell} failed, log {outdir}/{cell}_magic.log")
+    return out
+
+
+def extract(gds, cell: str, cdl, outdir, engine: str = "auto") -> tuple:
+    """(netlist path, engine used). engine: auto | kpex | magic."""
+    if engine == "kpex" or (engine == "auto" and kpex_exe() is not None):
+        return extract_kpex(gds, cell, cdl, outdir), "kpex"
+    if engine == "auto":
+        print(f"extract: klayout-pex not available, falling back to Magic for {cell} "
+              "(its C values run higher, fall delays ~4-8 % slow)", file=sys.stderr)
+    return extract_magic(gds, cell, outdir), "magic"
+
+
+def kit_cell_files() -> tuple:
+    """(GDS, CDL) of the kit standard-cell library, read in place from $PDK_ROOT."""
+    base = _kit() / "libs.ref" / "sg13g2_stdcell"
+    gds, cdl = base / "gds" / "sg13g2_stdcell.gds", base / "cdl" / "sg13g2_stdcell.cdl"
+    for p in (gds, cdl):
+        if not p.is_file():
+            raise ExtractError(f"kit file missing: {p}")
+    return gds, cdl
