@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import math
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -116,7 +115,9 @@ class Bench:
         spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         if not spiceinit.is_file():
             raise BenchError(f"kit file missing: {spiceinit}")
-        shutil.copyfile(spiceinit, self.workdir / ".spiceinit")
+        # the kit's .spiceinit (model paths, OSDI), plus one OpenMP thread: a cell is far too
+        # small to gain from threads, and the pool already runs one ngspice per CPU
+        (self.workdir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
 
     # node names: n_<pin>; supplies vdd / vss (sources Vdd / Vss)
     def _instance(self, suffix="", vdd="vdd", vss="vss") -> str:
@@ -137,9 +138,11 @@ class Bench:
         return [f"* {title}", f".lib cornerMOSlv.lib {c.mos}", f".temp {_num(c.temp)}",
                 f".include {self.netlist}", ".option reltol=1e-4"]
 
-    def tran_deck(self, title: str, runs: list, inputs: list, outputs: list) -> str:
+    def tran_deck(self, title: str, runs: list, inputs: list, outputs: list, measure=None) -> str:
+        """Deck running `runs` in sequence; measure(run) -> (meas lines, result names), by
+        default arc_measures (delay, transition, supply charges, input charge)."""
+        measure = measure or self.arc_measures
         vdd = self.corner.vdd
-        h, lo, hi = 0.5 * vdd, SLEW_LO * vdd, SLEW_HI * vdd
         lines = self._header(title)
         lines += [f"Vdd vdd 0 {_num(vdd)}", "Vss vss 0 0", self._instance()]
         for pin in inputs:
@@ -154,28 +157,35 @@ class Bench:
             for pin in inputs:
                 lines.append(f"alter @V_{pin.lower()}[pwl] = [ {r.pwl(pin, vdd)} ]")
             lines.append(f"tran {_num(r.tmax * 1e-9)} {_num(r.t_stop * 1e-9)} 0 {_num(r.tmax * 1e-9)}")
-            td = _num(r.t_edge * 1e-9)
-            stop = _num(r.t_stop * 1e-9)
-            src, out = f"n_{r.trig.lower()}", f"n_{r.out.lower()}"
-            names = []
-            if r.out_dir:
-                lines.append(f"meas tran dl trig v({src}) val={_num(h)} td={td} {r.trig_dir}=1 "
-                             f"targ v({out}) val={_num(h)} td={td} {r.out_dir}=1")
-                a, b = (lo, hi) if r.out_dir == "rise" else (hi, lo)
-                lines.append(f"meas tran tr trig v({out}) val={_num(a)} td={td} {r.out_dir}=1 "
-                             f"targ v({out}) val={_num(b)} td={td} {r.out_dir}=1")
-                names += ["dl", "tr"]
-            lines.append(f"meas tran qdd integ i(Vdd) from={td} to={stop}")
-            lines.append(f"meas tran qss integ i(Vss) from={td} to={stop}")
-            t20 = _num((r.t_edge + SLEW_LO * r.in_ramp) * 1e-9)
-            t80 = _num((r.t_edge + SLEW_HI * r.in_ramp) * 1e-9)
-            lines.append(f"meas tran qinr integ i(V_{r.trig.lower()}) from={t20} to={t80}")
-            lines.append(f"meas tran vend find v({out}) at={_num((r.t_stop - r.tmax) * 1e-9)}")
-            names += ["qdd", "qss", "qinr", "vend"]
+            meas, names = measure(r)
+            lines += meas
             lines.append(f"echo RES {r.tag} " + " ".join(f"{n}=$&{n}" for n in names))
             lines.append("destroy all")
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+    def arc_measures(self, r: Run) -> tuple:
+        vdd = self.corner.vdd
+        h, lo, hi = 0.5 * vdd, SLEW_LO * vdd, SLEW_HI * vdd
+        lines, names = [], []
+        td = _num(r.t_edge * 1e-9)
+        stop = _num(r.t_stop * 1e-9)
+        src, out = f"n_{r.trig.lower()}", f"n_{r.out.lower()}"
+        if r.out_dir:
+            lines.append(f"meas tran dl trig v({src}) val={_num(h)} td={td} {r.trig_dir}=1 "
+                         f"targ v({out}) val={_num(h)} td={td} {r.out_dir}=1")
+            a, b = (lo, hi) if r.out_dir == "rise" else (hi, lo)
+            lines.append(f"meas tran tr trig v({out}) val={_num(a)} td={td} {r.out_dir}=1 "
+                         f"targ v({out}) val={_num(b)} td={td} {r.out_dir}=1")
+            names += ["dl", "tr"]
+        lines.append(f"meas tran qdd integ i(Vdd) from={td} to={stop}")
+        lines.append(f"meas tran qss integ i(Vss) from={td} to={stop}")
+        t20 = _num((r.t_edge + SLEW_LO * r.in_ramp) * 1e-9)
+        t80 = _num((r.t_edge + SLEW_HI * r.in_ramp) * 1e-9)
+        lines.append(f"meas tran qinr integ i(V_{r.trig.lower()}) from={t20} to={t80}")
+        lines.append(f"meas tran vend find v({out}) at={_num((r.t_stop - r.tmax) * 1e-9)}")
+        names += ["qdd", "qss", "qinr", "vend"]
+        return lines, names
 
     def leak_deck(self, title: str, states: list, clock: str = "") -> str:
         """Leakage per input state: one instance per state, each with its own VDD source.
@@ -195,9 +205,11 @@ class Bench:
                     lines.append(f"V_{pin.lower()}_{k} {node} 0 {_num(st[pin] * vdd)}")
         lines.append(".control")
         if clock:
-            lines.append("tran 10p 200n 0 5n")
+            # Gear integration (no trapezoidal ringing on the currents), averaged at the end
+            lines.append("option method=gear")
+            lines.append("tran 10p 100n 0 2n")
             for k in range(len(states)):
-                lines.append(f"meas tran l{k} find i(Vdd{k}) at=200n")
+                lines.append(f"meas tran l{k} avg i(Vdd{k}) from=80n to=100n")
         else:
             lines.append("op")
             for k in range(len(states)):
