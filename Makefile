@@ -2,13 +2,15 @@
 #   make        the main job: set-up, engine, every cell into build/gds/
 #   make test   set-up, engine, CTest and pytest
 #   make bench  timings (separate from the tests)
+#   make char-kit    char/ proof: kit cells extracted, characterized, compared with the kit Liberty
+#   make bench-char  per-cell characterization time on 2 cores (taskset -c 0,1)
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells test ctest pytest bench clean
+.PHONY: all setup engine cells test ctest pytest bench char-kit bench-char clean
 
 all: cells
 
@@ -35,6 +37,19 @@ test: ctest pytest
 
 bench: engine
 	$(PY) scripts/bench_probes.py $(CSR)
+
+char-kit: setup
+	$(PY) -m char.kitproof
+
+# extraction (klayout-pex, one process) and characterization of two kit cells, 2 cores
+KIT_SC := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+bench-char: setup
+	@mkdir -p build/bench-char
+	@for c in sg13g2_inv_1 sg13g2_or4_1; do \
+	  taskset -c 0,1 $(PY) -m char.characterize --gds $(KIT_SC)/gds/sg13g2_stdcell.gds \
+	    --cdl $(KIT_SC)/cdl/sg13g2_stdcell.cdl --cell $$c --spec tests/cases/char/$$c.toml \
+	    --corner typ --out build/bench-char/$$c.lib --workdir build/bench-char/$$c || exit 1; \
+	done
 
 clean:
 	rm -rf build

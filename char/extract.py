@@ -37,6 +37,10 @@ def extract_kpex(gds, cell: str, cdl, outdir) -> Path:
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     out = outdir / f"{cell}_kpex.spice"
+    # kpex caches its LVS database in the out-dir and then skips the LVS (and its verdict):
+    # start clean so every extraction is LVS-checked
+    shutil.rmtree(outdir / "kpex", ignore_errors=True)
+    out.unlink(missing_ok=True)
     cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--gds", str(Path(gds).resolve()),
            "--cell", cell, "--schematic", str(Path(cdl).resolve()), "--2.5D",
            "--out-dir", str(outdir / "kpex"), "-o", str(out)]

@@ -22,9 +22,13 @@ from .verify import compare
 REPO = Path(__file__).resolve().parents[1]
 SPECS = REPO / "tests" / "cases" / "char"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_or4_1"]
-# table points compared: input slew index 1..4 (0.0966 .. 0.6408 ns) x load index 1..6
-# (0.0234 .. 0.3 pF): the grid without the 1 fF column and the extreme slews
-POINTS = [(i, j) for i in range(1, 5) for j in range(1, 7)]
+# (input slew index, load index) points asserted within 10 % by tests/test_char_engine.py:
+# fast input at mid and heavy load, heavy loads, slow input at light load. Left out: the 1 fF
+# column and the slew ~ output-transition diagonal (see the test's docstring).
+TEST_POINTS = [(0, 3), (0, 6), (1, 5), (2, 6), (3, 6), (4, 1), (5, 2)]
+# reported too: the inner block (slew 0.0966..0.6408 ns x load 0.0234..0.3 pF) and the grid
+BLOCK = [(i, j) for i in range(1, 5) for j in range(1, 7)]
+GRID = [(i, j) for i in range(7) for j in range(7)]
 
 
 def extract_kit_cells(cells, workdir, engine="auto") -> dict:
@@ -62,23 +66,21 @@ def main(argv=None) -> int:
     lib, results, _ = build(a.workdir, cells, a.corner, a.out)
     print(f"wrote {lib} in {time.monotonic() - t0:.1f} s ({workers()} workers)")
     kit = kit_lib_path(get_corner(a.corner))
-    print(f"agreement with {kit.name}, points slew idx 1-4 x load idx 1-6 (and whole grid):")
-    print(f"{'cell':16} {'arc':8} {'table':16} {'max|%|':>7} {'mean%':>7} {'grid max|%|':>12}")
-    grid = [(i, j) for i in range(7) for j in range(7)]
+    print(f"agreement with {kit.name} (ours / kit - 1, %): max |%| and mean at the test points,")
+    print("max |%| over the inner block (slew idx 1-4 x load idx 1-6) and over the whole grid")
+    print(f"{'cell':15} {'arc':6} {'table':16} {'test max':>8} {'mean':>6} {'block':>6} {'grid':>6}")
     for c in cells:
-        diffs = compare(lib, kit, c, POINTS)
-        full = compare(lib, kit, c, grid)
+        sets = [compare(lib, kit, c, pts) for pts in (TEST_POINTS, BLOCK, GRID)]
         keys = []
-        for d in diffs:
+        for d in sets[0]:
             if (d.arc, d.table) not in keys:
                 keys.append((d.arc, d.table))
         for arc, table in keys:
-            sel = [100 * d.rel for d in diffs if (d.arc, d.table) == (arc, table)]
-            fsel = [100 * d.rel for d in full if (d.arc, d.table) == (arc, table)]
-            print(f"{c:16} {arc:8} {table:16} {max(abs(x) for x in sel):7.1f} "
-                  f"{sum(sel) / len(sel):+7.1f} {max(abs(x) for x in fsel):12.1f}")
+            v = [[100 * d.rel for d in ds if (d.arc, d.table) == (arc, table)] for ds in sets]
+            print(f"{c:15} {arc:6} {table:16} {max(map(abs, v[0])):8.1f} {sum(v[0]) / len(v[0]):+6.1f} "
+                  f"{max(map(abs, v[1])):6.1f} {max(map(abs, v[2])):6.1f}")
         r = results[c]
-        print(f"{c:16} characterization {r.seconds:.1f} s, {r.sims} sims")
+        print(f"{c:15} characterization {r.seconds:.1f} s, {r.sims} sims")
     return 0
 
 

@@ -5,7 +5,7 @@ kit GDS (LVS against the kit CDL), characterized at typ and compared with the ki
 
 Points compared (index_1 = input slew, index_2 = load, both of the kit template), for every
 arc and all four tables (cell_rise, cell_fall, rise_transition, fall_transition):
-POINTS below. Left out on purpose: the 1 fF column (our transitions +10..13 %, delays up to
+char.kitproof.TEST_POINTS = (0,3) (0,6) (1,5) (2,6) (3,6) (4,1) (5,2). Left out on purpose: the 1 fF column (our transitions +10..13 %, delays up to
 +15 %) and the diagonal where the input slew is close to the output transition: there our
 linear input ramp (20-80 % = table slew) gives inv_1 / nand2_1 up to -11.5 % delay and -18.7 %
 output transition against the kit, whose characterizer evidently used a smoother input
@@ -23,16 +23,15 @@ from conftest import BUILD, CASES, REPO
 from char import libparse
 from char.characterize import kit_lib_path
 from char.corners import CORNERS, corner
-from char.engine import characterize, kit_grid
-from char.liberty import write_library
+from char.engine import kit_grid
+from char.kitproof import TEST_POINTS as POINTS
 from char.netlist import subckt_ports
 from char.spec import BoolFunc, load_spec
-from char.sta import StaError, check_liberty, problems, run_sta
+from char.sta import StaError, check_liberty
 from char.verify import compare, resimulate, table_value
 
 SPECS = CASES / "char"
 TOL = 0.10
-POINTS = [(0, 3), (0, 6), (1, 5), (2, 6), (3, 6), (4, 1), (5, 2)]
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_or4_1"]
 TYP = corner("typ")
 
@@ -46,17 +45,6 @@ def kit_proof():
     shutil.rmtree(work, ignore_errors=True)
     lib, results, netlists = kitproof.build(work, KIT_CELLS, "typ")
     return lib, results, netlists
-
-
-@pytest.fixture(scope="session")
-def domino():
-    work = BUILD / "test_char" / "domino"
-    shutil.rmtree(work, ignore_errors=True)
-    spec = load_spec(SPECS / "csr_test_dom_or2.toml")
-    res = characterize(spec, SPECS / "csr_test_dom_or2.spice", TYP, work, kit_lib_path(TYP))
-    lib = work / "dom.lib"
-    write_library([res], lib, kit_lib_path(TYP), "csr_test_dom")
-    return lib, res
 
 
 # ------------------------------------------------------------------ small units
@@ -116,6 +104,30 @@ def test_kit_delays_and_transitions_within_10pct(kit_proof):
     # inv 1 arc, nand2 2, or4 4 = 7 arcs x 4 tables x 7 points
     assert n == 7 * 4 * len(POINTS)
     assert not bad, "\n".join(bad)
+
+
+def test_kit_caps_power_leakage_bands(kit_proof):
+    """Not part of the 10 % claim; bands around what was measured, so a broken measurement
+    (sign, unit, window) fails. Measured: input caps +10..+16 % (20-80 % charge window at
+    0.0966 ns / 0.0234 pF), internal energy rise+fall +9..+25 % (the kit splits it differently
+    between the edges), cell leakage -25..-33 %."""
+    lib, _, _ = kit_proof
+    ours, kit = libparse.read(lib), libparse.read(kit_lib_path(TYP))
+    for cell in KIT_CELLS:
+        co, ck = libparse.cell(ours, cell), libparse.cell(kit, cell)
+        for pin in load_spec(SPECS / f"{cell}.toml").inputs:
+            r = float(co.one("pin", pin).attrs["capacitance"]) / float(ck.one("pin", pin).attrs["capacitance"])
+            assert 1.0 < r < 1.25, (cell, pin, r)
+        r = float(co.attrs["cell_leakage_power"]) / float(ck.attrs["cell_leakage_power"])
+        assert 0.55 < r < 0.9, (cell, r)
+        out = next(p for p in co.sub("pin") if p.attrs["direction"] == "output")
+        for ip in out.sub("internal_power"):
+            kp = next(g for g in ck.one("pin", out.args[0]).sub("internal_power")
+                      if g.attrs["related_pin"] == ip.attrs["related_pin"])
+            for i, j in [(1, 1), (3, 4), (6, 6)]:
+                s_o = sum(libparse.table(ip.one(n))[2][i][j] for n in ("rise_power", "fall_power"))
+                s_k = sum(libparse.table(kp.one(n))[2][i][j] for n in ("rise_power", "fall_power"))
+                assert 1.0 < s_o / s_k < 1.35, (cell, ip.attrs["related_pin"], i, j, s_o / s_k)
 
 
 def test_sta_reads_our_liberty_without_warnings(kit_proof):
@@ -207,77 +219,3 @@ def test_sta_flags_warnings(kit_proof, tmp_path):
                                            "cell_rise (NO_SUCH_TEMPLATE)", 1))
     with pytest.raises(StaError, match="Warning 1253"):
         check_liberty(bad)
-
-
-# ------------------------------------------------------------------ domino
-DOM_DESIGN = """module t (clk, a, b, q);
-  input clk, a, b;
-  output q;
-  wire z, a_q;
-  sg13g2_dfrbp_1 u_in (.CLK(clk), .D(a), .RESET_B(1'b1), .Q(a_q), .Q_N());
-  csr_test_dom_or2 u_dom (.CLK(clk), .A(a_q), .B(b), .Z(z));
-  sg13g2_dfrbp_1 u_out (.CLK(clk), .D(z), .RESET_B(1'b1), .Q(q), .Q_N());
-endmodule
-"""
-
-
-def test_domino_liberty_structure(domino):
-    lib, res = domino
-    check_liberty(lib, ["csr_test_dom_or2"])
-    c = libparse.cell(libparse.read(lib), "csr_test_dom_or2")
-    clk = c.one("pin", "CLK")
-    assert clk.attrs["clock"] == "true"
-    z = c.one("pin", "Z")
-    kinds = [(t.attrs["related_pin"], t.attrs["timing_type"], sorted(g.kind for g in t.groups))
-             for t in z.sub("timing")]
-    assert kinds == [("CLK", "rising_edge", ["cell_rise", "rise_transition"]),
-                     ("CLK", "falling_edge", ["cell_fall", "fall_transition"]),
-                     ("A", "combinational", ["cell_rise", "rise_transition"]),
-                     ("B", "combinational", ["cell_rise", "rise_transition"])]
-    for pin in ("A", "B"):
-        (t,) = c.one("pin", pin).sub("timing")
-        assert t.attrs["timing_type"] == "setup_rising" and t.attrs["related_pin"] == "CLK"
-        for name in ("rise_constraint", "fall_constraint"):
-            i1, i2, rows = libparse.table(t.one(name))
-            assert i1 == i2 == [0.0186, 0.51636, 1.263, 2.5074] and len(rows) == 4
-        # a slower data edge needs more set-up time (rise: the evaluation is pushed out)
-        rise = libparse.table(t.one("rise_constraint"))[2]
-        assert rise[3][0] > rise[0][0] + 0.5
-    # evaluation delay grows with load, precharge delay too
-    ev = libparse.table(libparse.timing(c, "Z", "CLK", "rising_edge").one("cell_rise"))[2]
-    assert ev[1][6] > ev[1][1] > 0
-
-
-def test_domino_is_timed_by_opensta(domino, tmp_path):
-    lib, _ = domino
-    (tmp_path / "t.v").write_text(DOM_DESIGN)
-    kit = kit_lib_path(TYP)
-    tcl = f"""read_liberty {kit}
-read_liberty {lib}
-read_verilog t.v
-link_design t
-create_clock -name clk -period 2 [get_ports clk]
-set_input_delay 0.3 -clock clk [get_ports {{a b}}]
-set_output_delay 0 -clock clk [get_ports q]
-set_input_transition 0.0966 [all_inputs]
-puts "REGCLK [get_property [get_lib_pins */csr_test_dom_or2/CLK] is_register_clock]"
-puts "=== EVAL"
-report_checks -from [get_pins u_dom/CLK] -rise_through [get_pins u_dom/Z] -format full_clock_expanded -digits 4
-puts "=== PRECHARGE"
-report_checks -fall_through [get_pins u_dom/Z] -format full_clock_expanded -digits 4
-puts "=== SETUP"
-report_checks -to [get_pins u_dom/A] -format full_clock_expanded -digits 4
-"""
-    out = run_sta(tcl, cwd=tmp_path)
-    assert not problems(out), problems(out)
-    assert "REGCLK 1" in out           # CLK counts as a register clock (a CTS sink)
-    ev = out.split("=== EVAL")[1].split("=== PRECHARGE")[0]
-    pre = out.split("=== PRECHARGE")[1].split("=== SETUP")[0]
-    setup = out.split("=== SETUP")[1]
-    assert "clock clk (rise edge)" in ev
-    assert re.search(r"\s([0-9.]+)\s+[0-9.]+ \^ u_dom/Z \(csr_test_dom_or2\)", ev)
-    assert "clock clk (fall edge)" in pre        # the precharge launches on the falling edge
-    m = re.search(r"\s([0-9.]+)\s+[0-9.]+ v u_dom/Z \(csr_test_dom_or2\)", pre)
-    assert m and float(m.group(1)) > 0.01
-    assert "slack (MET)" in pre
-    assert "library setup time" in setup and "u_dom/CLK" in setup

@@ -14,7 +14,8 @@ make test     # tests: installs what is missing, builds, runs CTest and pytest (
 Both run `scripts/setup.sh` first, which is idempotent: it installs the Debian packages that are
 missing (`cmake`, `g++`, `make`, `libboost-graph-dev`, `klayout`, `python3-venv`) and creates
 `build/venv` with the Python packages of `requirements.txt` (`klayout` — the `klayout.db` module that
-the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`). The IHP kit is expected at
+the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`), and `build/kpex-venv`
+(Python 3.12 from pyenv, `klayout-pex==0.6.12`) for parasitic extraction. The IHP kit is expected at
 `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); set-up stops with an error naming the path if
 it is not there. `make bench` prints timings (separate from the tests).
 
@@ -25,6 +26,7 @@ it is not there. `make bench` prints timings (separate from the tests).
 | `tech/sg13g2/` | `rules.tsv` (every value the generator uses, in nm, with its kit rule and source) and `layers.tsv` (kit layer numbers); read by the engine and by Python |
 | `engine/` | C++17: geometry, rule table, row frame, DRC probes, GDS writer; `libcsr` (C ABI, `engine/include/csr/csr.h`) and the `csr` CLI from the same code; CTest tests in `engine/tests/` |
 | `pcells/csr_pcells/` | Python over `libcsr` through ctypes (the KLayout PCell library builds on it) |
+| `char/` | characterization engine: ngspice benches → NLDM Liberty (see below) |
 | `checks/` | runs the kit's own decks (`run_drc.py`) and reads their result databases |
 | `tests/` | pytest; inputs the project writes are in `tests/cases/` |
 | `scripts/` | set-up and benchmarks |
@@ -40,3 +42,40 @@ library cell. `tests/test_probes_drc.py` runs all probes in one DRC run and show
 table value by one grid step makes its probe check fail.
 
 Built artefacts (GDS, DRC runs, the venv) stay in `build/`, which git ignores.
+
+## Characterization (`char/`)
+
+`python -m char.characterize --netlist N --cell C --spec SPEC.toml --corner typ --out F.lib`
+(or `--gds G --cdl D` to extract first) writes an NLDM Liberty of one cell; the Python API
+(`char.engine.characterize`, `char.liberty.write_library`) writes several cells into one file.
+
+| module | what |
+|---|---|
+| `corners.py` | typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C, each tied to the kit Liberty of the same PVT |
+| `spec.py` | cell description (TOML: inputs, outputs with Liberty functions, footprint, area, `kind = "domino"` + `clock`); arcs, unateness and sensitizing side inputs derived from the functions |
+| `netlist.py` | port order read from the netlist's own `.subckt` line (kpex and Magic each have theirs) |
+| `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length and time step, each starting from the DC point of its input state); thread pool of `nproc` ngspice processes (honours `taskset`), one OpenMP thread each |
+| `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state |
+| `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
+| `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
+| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked); Magic only when kpex is not installed, with a note |
+| `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
+| `verify.py`, `kitproof.py` | comparison with a reference Liberty, independent one-point re-simulation; `make char-kit` proves the engine on kit cells |
+
+Conventions: input = linear ramp whose 20-80 % time is the table slew; delay 50 %-50 %;
+transition 20-80 %. Internal energy per output edge = VDD x (Q from VDD + Q into VSS)/2 minus
+C_L VDD^2 / 2 (same formula on both edges; rise + fall = cycle energy less C_L VDD^2). Input
+capacitance = charge delivered while the input crosses 20-80 % over 0.6 VDD, at slew 0.0966 ns
+and load 0.0234 pF. Leakage `when` strings name the inputs only.
+
+Domino cells: CLK has `clock : true`; CLK->Z has two timing groups, `rising_edge` (evaluate,
+cell_rise / rise_transition) and `falling_edge` (precharge, cell_fall / fall_transition), so
+OpenSTA treats CLK as a register clock (a CTS sink), launches Z rise on the rising edge and
+Z fall on the falling edge; data->Z arcs are combinational, rise only; each data input has a
+`setup_rising` group to CLK (rise_constraint: pushout of CLK->Z by 10 %; fall_constraint: a
+late falling input must not glitch Z above 10 % VDD). Function written with the clock, e.g.
+`CLK&(A+B)`.
+
+Measured on kit cells (`make char-kit`, `make bench-char`): see `tests/test_char_engine.py` for
+the points asserted within 10 %; inv_1 takes ~1.5 s and or4_1 ~8 s of characterization on two
+cores (plus ~5.5 s of klayout-pex extraction each).
