@@ -187,14 +187,16 @@ def test_resimulation_matches_table(kit_proof, tmp_path, cell, related, out, tab
 
 
 def test_cli_output_is_byte_identical(kit_proof, tmp_path):
+    """Two runs give the same bytes, also with another pool size (-j 1 puts 3 slews in a deck,
+    -j 4 one slew per deck)."""
     _, _, netlists = kit_proof
     outs = []
-    for k in (1, 2):
+    for k in (1, 4):
         out = tmp_path / f"inv{k}.lib"
         proc = subprocess.run(
             [sys.executable, "-m", "char.characterize", "--netlist", str(netlists["sg13g2_inv_1"]),
              "--cell", "sg13g2_inv_1", "--spec", str(SPECS / "sg13g2_inv_1.toml"), "--corner", "typ",
-             "--out", str(out), "--workdir", str(tmp_path / f"w{k}")],
+             "--out", str(out), "--workdir", str(tmp_path / f"w{k}"), "-j", str(k)],
             cwd=REPO, capture_output=True, text=True)
         assert proc.returncode == 0, proc.stderr
         assert re.search(r"characterized sg13g2_inv_1 at typ: .* [0-9.]+ s on", proc.stdout)
@@ -219,3 +221,18 @@ def test_sta_flags_warnings(kit_proof, tmp_path):
                                            "cell_rise (NO_SUCH_TEMPLATE)", 1))
     with pytest.raises(StaError, match="Warning 1253"):
         check_liberty(bad)
+
+
+def test_magic_fallback_when_kpex_is_missing(monkeypatch, tmp_path, capsys):
+    """Without klayout-pex, extraction falls back to Magic (and says so); its netlist has its
+    own port order and characterizes inv_1 within 10 % of the kit at a test point."""
+    from char.extract import extract, kit_cell_files
+    monkeypatch.setenv("CSR_KPEX", str(tmp_path / "no-kpex"))
+    gds, cdl = kit_cell_files()
+    net, engine = extract(gds, "sg13g2_inv_1", cdl, tmp_path / "x")
+    assert engine == "magic" and "falling back to Magic" in capsys.readouterr().err
+    assert subckt_ports(net, "sg13g2_inv_1") == ["Y", "A", "VSS", "VDD"]
+    spec = load_spec(SPECS / "sg13g2_inv_1.toml")
+    value, slew, load = table_value(kit_lib_path(TYP), "sg13g2_inv_1", "Y", "A", "cell_rise", 1, 5)
+    sim = resimulate(net, spec, TYP, "A", "Y", "cell_rise", slew, load, tmp_path / "r")
+    assert abs(sim / value - 1) <= TOL, (sim, value)
