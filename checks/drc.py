@@ -32,12 +32,19 @@ def read_lyrdb(path: Path) -> list:
     return markers
 
 
-def result_database(run_dir: Path) -> Path:
-    """The merged (or main-only) database run_drc.py leaves in run_dir."""
-    found = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*_main.lyrdb"))
-    if not found:
-        raise DrcError(f"no DRC result database in {run_dir} (see the run_drc log there)")
-    return found[0]
+def result_databases(run_dir: Path) -> list:
+    """The result databases of a complete run: the merged one, or (should the merge not have
+    happened) the main deck's and the extra-rules deck's together. A run that lacks the extra
+    rules' database did not finish and is an error, never a silent pass."""
+    full = sorted(run_dir.glob("*_full.lyrdb"))
+    if full:
+        return full[:1]
+    main = sorted(run_dir.glob("*_main.lyrdb"))
+    extra = sorted(run_dir.glob("*_sg13g2_maximal.lyrdb"))
+    if main and extra:
+        return [main[0], extra[0]]
+    raise DrcError(f"incomplete DRC run in {run_dir}: missing the "
+                   f"{'main' if not main else 'extra-rules (sg13g2_maximal)'} result database (see run_drc.out there)")
 
 
 def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.executable) -> list:
@@ -51,8 +58,11 @@ def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.execut
     if threads:
         cmd.append(f"--density_thr={threads}")
     with open(run_dir / "run_drc.out", "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, cwd=run_dir)
-    return read_lyrdb(result_database(run_dir))
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, cwd=run_dir).returncode
+    # run_drc.py exits 0 (clean) or 1 (violations); anything else is a broken run.
+    if rc not in (0, 1):
+        raise DrcError(f"run_drc.py failed with exit code {rc} on {gds} (see {run_dir}/run_drc.out)")
+    return [m for db in result_databases(run_dir) for m in read_lyrdb(db)]
 
 
 def count_by_rule(markers) -> Counter:

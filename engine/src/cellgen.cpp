@@ -66,6 +66,8 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     Geometry geo;
     Placement pl;
     auto top_cont_row = [&](Coord h) { return (h - min_box) / (cs + cspace); };  // index of the last cont
+    // Nodes a lone Metal1 strip needs for the minimum area.
+    const int min_strip_nodes = int(((t["m1.area"] + 2 * m1h - 1) / (2 * m1h) - 2 * m1h + P - 1) / P) + 1;
     for (int attempt = 0;; ++attempt) {
         folded = fold(nl, n_max, p_max);
         Coord nt = rg.n_y0, pb = rg.p_y1;  // NMOS top, PMOS bottom
@@ -82,11 +84,18 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         }
         // Pad rows: Cont on poly clear of Activ (Cnt.e), and the pad's Metal1 clear of the contact strips.
         const int halo = int((2 * m1h + t["m1.space"] + P - 1) / P);
-        // Lowest/highest routing row the contact strips reach (their Metal1 end caps included).
-        const Coord strip_top = snap_up(n_strip + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
+        // Lowest/highest routing row the contact strips reach (their Metal1 end caps included);
+        // signal strips are at least long enough for the Metal1 minimum area on their own.
+        Coord strip_top = snap_up(n_strip + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
+        Coord strip_bot = snap_down(p_strip - t["m1.cnt_endcap"] + m1h - rg.grid_y0, P) + rg.grid_y0;
+        bool has_n = false, has_p = false;
+        for (const Device& d : folded.devices) (d.type == MosType::N ? has_n : has_p) = true;
+        const Coord n_first = snap_down(rg.n_y0 + box_half - ch - t["m1.cnt_endcap"] + m1h - rg.grid_y0, P) + rg.grid_y0;
+        const Coord p_first = snap_up(rg.p_y1 - box_half + ch + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
+        if (has_n) strip_top = std::max(strip_top, n_first + (min_strip_nodes - 1) * P);
+        if (has_p) strip_bot = std::min(strip_bot, p_first - (min_strip_nodes - 1) * P);
         Coord lo = std::max(nt + t["cnt.poly_to_act"] + ch, strip_top + (halo + 1) * P);
         lo = snap_up(lo - rg.grid_y0, P) + rg.grid_y0;
-        const Coord strip_bot = snap_down(p_strip - t["m1.cnt_endcap"] + m1h - rg.grid_y0, P) + rg.grid_y0;
         Coord hi = std::min(pb - t["cnt.poly_to_act"] - ch, strip_bot - (halo + 1) * P);
         hi = snap_down(hi - rg.grid_y0, P) + rg.grid_y0;
         if (lo <= hi) {
@@ -130,7 +139,8 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
 
     // Rails: nodes whose Metal1 square lies inside a rail are its (virtual) terminal; the band
     // within a spacing of the rail belongs to the rail's net alone.
-    const Coord rail = t["row.rail_width"] / 2, h = t["row.height"], sp = t["m1.space"];
+    // The rails are wide lines running the whole cell: wires beside them keep the wide spacing.
+    const Coord rail = t["row.rail_width"] / 2, h = t["row.height"], sp = t["m1.space_wide"];
     for (int net = 0; net < 2; ++net) {
         const std::string name = net == 0 ? "VSS" : "VDD";
         const Coord yc = net == 0 ? 0 : h;
@@ -205,10 +215,14 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 }
                 // Strip nodes cover the conts with the Metal1 end-cap enclosure.
                 const Coord need_lo = lo - ch - t["m1.cnt_endcap"] + m1h, need_hi = hi + ch + t["m1.cnt_endcap"] - m1h;
+                int j0 = row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
+                int j1 = row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0);
+                if (!is_supply(e.net) && j1 - j0 + 1 < min_strip_nodes) {  // reach the minimum area
+                    if (is_n) j1 = j0 + min_strip_nodes - 1;
+                    else j0 = j1 - min_strip_nodes + 1;
+                }
                 std::vector<RouteNode> nodes;
-                for (int j = row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
-                     j <= row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0); ++j)
-                    nodes.push_back({0, col(x), j});
+                for (int j = j0; j <= j1; ++j) nodes.push_back({0, col(x), j});
                 router.add_terminal(e.net, nodes);
             }
         }
@@ -257,6 +271,7 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.route();
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
+        if (std::getenv("CSR_DEBUG_MAP")) router.dump();
         if (const char* dump = std::getenv("CSR_DEBUG_GDS")) {
             router.draw(c, t);
             Library lib;
@@ -264,6 +279,17 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             write_gds(lib, dump);
         }
         throw;
+    }
+    // Supply wires in a rail's band join the rail.
+    {
+        int vss_top = -1, vdd_bot = ny;
+        for (int j = 0; j < ny; ++j) {
+            const Coord yy = router.y(j);
+            if (yy - m1h < rail + sp) vss_top = j;
+            if (yy + m1h > h - rail - sp && vdd_bot == ny) vdd_bot = j;
+        }
+        router.drop_to_rail(router.net_id("VSS"), 0, vss_top, 0);
+        router.drop_to_rail(router.net_id("VDD"), vdd_bot, ny - 1, ny - 1);
     }
     router.draw(c, t);
 

@@ -43,7 +43,8 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max) {
     return out;
 }
 
-std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets) {
+std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets,
+                                          const std::set<std::string>* contacted) {
     std::vector<std::string> starts;
     // Multigraph: vertices are S/D nets, edges the devices of this type.
     std::vector<int> edges;
@@ -77,9 +78,15 @@ std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std:
         std::string start;
         for (const auto& n : order)
             if (degree_left(n) % 2 == 1) { start = n; break; }
-        if (start.empty())
-            for (const auto& n : order)
-                if (degree_left(n) > 0) { start = n; break; }
+        // A circuit starts and ends at the same net, which needs a contact at both ends: take the
+        // busiest net (a shared source or drain), never a private series node.
+        if (start.empty()) {
+            int best = 0;
+            for (const auto& n : order) {
+                const int score = degree_left(n) * 2 + (contacted && contacted->count(n) ? 1 : 0);
+                if (degree_left(n) > 0 && score > best) { best = score; start = n; }
+            }
+        }
         if (start.empty()) break;
         // Hierholzer on the unused edges from `start`; popping yields the trail backwards.
         std::vector<std::pair<std::string, int>> stack{{start, -1}}, trail;
@@ -145,7 +152,7 @@ std::vector<RowItem> row_items(const Netlist& nl, MosType type, const std::set<s
                                int* breaks, int* shared) {
     std::vector<RowItem> items;
     std::vector<std::string> starts;
-    auto raw = euler_chains(nl, type, &starts);
+    auto raw = euler_chains(nl, type, &starts, &contacted);
     // Longest chains first keeps the big diffusion together; deterministic.
     std::vector<std::size_t> order(raw.size());
     for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;

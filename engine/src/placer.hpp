@@ -1,6 +1,7 @@
 // Placer: orders each diffusion row (NMOS, PMOS) into chains by Euler trails so that adjacent
 // devices share source/drain, pairs NMOS and PMOS gates into common poly columns, and assigns x.
 #pragma once
+#include <set>
 #include <string>
 #include <vector>
 
@@ -44,8 +45,10 @@ struct PlaceOptions {
 Netlist fold(const Netlist& in, Coord n_max, Coord p_max);
 
 // Minimal set of trails covering every edge (device) of one diffusion type; deterministic.
-// `start_nets` receives the net each chain starts from.
-std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets = nullptr);
+// `start_nets` receives the net each chain starts from; a circuit starts at a net of `contacted`
+// (one that needs a contact anyway) rather than at a private series node.
+std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets = nullptr,
+                                          const std::set<std::string>* contacted = nullptr);
 
 // Places an already folded netlist.
 Placement place(const Tech& t, const Netlist& folded, const PlaceOptions& opt);

@@ -122,6 +122,10 @@ const std::map<std::string, ProbeFn>& probe_table() {
              p.box("Metal1", 0, 0, 280, 2000);
              p.box("Metal1", 280 + v, 0, 560 + v, 2000);
          }},
+        {"m1.space_wide", [](Pen& p, long v, bool) {  // a 400 nm line beside a 160 nm one over 2 um
+             p.box("Metal1", 0, 0, 400, 2500);
+             p.box("Metal1", 400 + v, 250, 560 + v, 2250);
+         }},
         {"m1.cnt_endcap", [](Pen& p, long v, bool) {
              p.box("Activ", 0, 0, 1000, 1000);
              p.box("Cont", 420, 420, 420 + p.cs(), 420 + p.cs());

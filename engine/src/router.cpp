@@ -23,21 +23,32 @@ constexpr int kHard = -1;
 GridRouter::GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const RouterOptions& opt)
     : x0_(x0), y0_(y0), pitch_(opt.pitch), nx_(nx), ny_(ny), opt_(opt) {
     const Coord m1h = t["m1.width"] / 2, m2h = t["m2.width"] / 2, vh = t["v1.size"] / 2;
-    const Coord m1_land = vh + t["v1.m1_endcap"], m2_land = vh + t["m2.v1_endcap"];
-    // A node may not lie closer than halo_ steps to another net's node (wire squares), nor closer
-    // than via_halo_ steps to another net's via (its landing pads are larger than a wire).
+    // Via landing pads: enclosure across, end cap along the (vertical) wire.
+    const Coord m1_lx = vh + t["v1.m1_enc"], m1_ly = vh + t["v1.m1_endcap"];
+    const Coord m2_lx = vh + t["m2.v1_enc"], m2_ly = vh + t["m2.v1_endcap"];
+    // A node may not lie within halo_ steps of another net's node (wire squares), nor within the
+    // via reach of another net's via (its landing pads are larger than a wire).
     halo_[0] = steps(m1h, m1h, t["m1.space"], pitch_) - 1 - opt.shrink_steps;
     halo_[1] = steps(m2h, m2h, t["m2.space"], pitch_) - 1 - opt.shrink_steps;
-    via_halo_[0] = steps(m1_land, m1h, t["m1.space"], pitch_) - 1;
-    via_halo_[1] = steps(m2_land, m2h, t["m2.space"], pitch_) - 1;
-    // Two vias (any nets): cut space, and their Metal2 landing pads.
-    via_halo_[1] = std::max(via_halo_[1], std::max(steps(vh, vh, t["v1.space"], pitch_),
-                                                   steps(m2_land, m2_land, t["m2.space"], pitch_)) - 1);
+    via_hx_[0] = steps(m1_lx, m1h, t["m1.space"], pitch_) - 1;
+    via_hy_[0] = steps(m1_ly, m1h, t["m1.space"], pitch_) - 1;
+    via_hx_[1] = steps(m2_lx, m2h, t["m2.space"], pitch_) - 1;
+    via_hy_[1] = steps(m2_ly, m2h, t["m2.space"], pitch_) - 1;
+    // Two vias (any nets): cut space, and their landing pads on both layers.
+    via_via_x_ = std::max({steps(vh, vh, t["v1.space"], pitch_), steps(m1_lx, m1_lx, t["m1.space"], pitch_),
+                           steps(m2_lx, m2_lx, t["m2.space"], pitch_)}) - 1;
+    via_via_y_ = std::max({steps(vh, vh, t["v1.space"], pitch_), steps(m1_ly, m1_ly, t["m1.space"], pitch_),
+                           steps(m2_ly, m2_ly, t["m2.space"], pitch_)}) - 1;
     owner_.assign(std::size_t(2 * nx_ * ny_), -1);
     fixed_.assign(owner_.size(), false);
     virtual_.assign(owner_.size(), false);
     only_.assign(owner_.size(), -1);
     via_.assign(std::size_t(nx_ * ny_), -1);
+    near_wire_.assign(owner_.size(), {});
+    near_wide_.assign(owner_.size(), {});
+    near_land_.assign(owner_.size(), {});
+    near_fixed_.assign(owner_.size(), {});
+    near_cut_.assign(std::size_t(nx_ * ny_), {});
     half_[0] = m1h;
     half_[1] = m2h;
     m1_area_ = t["m1.area"];
@@ -50,6 +61,56 @@ int GridRouter::net_id(const std::string& name) {
     names_.push_back(name);
     terms_.emplace_back();
     return int(names_.size()) - 1;
+}
+
+void GridRouter::bump(Near& v, int net, int d) {
+    for (auto it = v.begin(); it != v.end(); ++it)
+        if (it->first == net) {
+            it->second += d;
+            if (it->second == 0) v.erase(it);
+            return;
+        }
+    if (d > 0) v.push_back({net, d});
+}
+
+bool GridRouter::only_mine(const Near& v, int net) {
+    for (const auto& e : v)
+        if (e.first != net) return false;
+    return true;
+}
+
+void GridRouter::spread(std::vector<Near>& map, int l, int i, int j, int rx, int ry, int net, int d) {
+    const bool per_layer = map.size() == owner_.size();
+    for (int a = std::max(0, i - rx); a <= std::min(nx_ - 1, i + rx); ++a)
+        for (int b = std::max(0, j - ry); b <= std::min(ny_ - 1, j + ry); ++b)
+            bump(map[per_layer ? idx(l, a, b) : std::size_t(a * ny_ + b)], net, d);
+}
+
+void GridRouter::set_owner(int l, int i, int j, int net) {
+    const std::size_t k = idx(l, i, j);
+    const int old = owner_[k];
+    if (old == net) return;
+    if (old >= 0) {
+        spread(near_wire_, l, i, j, halo_[l], halo_[l], old, -1);
+        spread(near_wide_, l, i, j, via_hx_[l], via_hy_[l], old, -1);
+    }
+    owner_[k] = net;
+    if (net >= 0) {
+        spread(near_wire_, l, i, j, halo_[l], halo_[l], net, 1);
+        spread(near_wide_, l, i, j, via_hx_[l], via_hy_[l], net, 1);
+    }
+}
+
+void GridRouter::set_via(int i, int j, int net) {
+    int& v = via_[std::size_t(i * ny_ + j)];
+    if (v == net) return;
+    for (int l = 0; l < 2; ++l) {
+        if (v >= 0) spread(near_land_, l, i, j, via_hx_[l], via_hy_[l], v, -1);
+        if (net >= 0) spread(near_land_, l, i, j, via_hx_[l], via_hy_[l], net, 1);
+    }
+    if (v >= 0) spread(near_cut_, 0, i, j, via_via_x_, via_via_y_, 0, -1);
+    if (net >= 0) spread(near_cut_, 0, i, j, via_via_x_, via_via_y_, 0, 1);
+    v = net;
 }
 
 void GridRouter::add_terminal(const std::string& net, const std::vector<RouteNode>& nodes, bool is_virtual) {
@@ -66,8 +127,9 @@ void GridRouter::add_terminal(const std::string& net, const std::vector<RouteNod
         if (owner_[k] >= 0 && owner_[k] != n)
             throw Error(kErrInternal, "router: terminals of nets '" + names_[std::size_t(owner_[k])] + "' and '" +
                                           net + "' overlap");
-        owner_[k] = n;
+        set_owner(r.layer, r.i, r.j, n);
         fixed_[k] = true;
+        spread(near_fixed_, r.layer, r.i, r.j, halo_[r.layer], halo_[r.layer], n, 1);
         virtual_[k] = is_virtual;
         group.push_back(r);
     }
@@ -85,25 +147,18 @@ void GridRouter::block(int layer, int i, int j, int only_net) {
 // Number of other nets violating a node for `net`; with `who`, collects routed (rippable) ones.
 // Returns kHard when the node cannot be used at all (blocked, or a terminal of another net near).
 int GridRouter::conflicts(int net, int l, int i, int j, std::vector<int>* who) const {
-    const int only = only_[idx(l, i, j)];
+    const std::size_t k = idx(l, i, j);
+    const int only = only_[k];
     if (only == -2 || (only >= 0 && only != net)) return kHard;
+    if (owner_[k] >= 0 && owner_[k] != net && fixed_[k]) return kHard;
+    if (!only_mine(near_fixed_[k], net)) return kHard;
     int found = 0;
-    const int r = std::max(halo_[l], via_halo_[l]);
-    for (int di = -r; di <= r; ++di)
-        for (int dj = -r; dj <= r; ++dj) {
-            const int a = i + di, b = j + dj;
-            if (!inside(a, b)) continue;
-            const int d = std::max(std::abs(di), std::abs(dj));
-            const std::size_t k = idx(l, a, b);
-            int other = -1;
-            if (d <= halo_[l] && owner_[k] >= 0 && owner_[k] != net) other = owner_[k];
-            const int v = via_[std::size_t(a * ny_ + b)];
-            if (other < 0 && d <= via_halo_[l] && v >= 0 && v != net) other = v;
-            if (other < 0) continue;
-            if (fixed_[k] && owner_[k] == other) return kHard;
-            ++found;
-            if (who) who->push_back(other);
-        }
+    for (const Near* m : {&near_wire_[k], &near_land_[k]})
+        for (const auto& e : *m)
+            if (e.first != net) {
+                found += e.second;
+                if (who) who->push_back(e.first);
+            }
     return found;
 }
 
@@ -111,43 +166,67 @@ bool GridRouter::legal(int net, int l, int i, int j) const { return conflicts(ne
 
 bool GridRouter::legal_via(int net, int i, int j) const {
     if (!legal(net, 0, i, j) || !legal(net, 1, i, j)) return false;
-    // The landing pads reach farther than a wire: no other net's wire within the via halo.
-    for (int l = 0; l < 2; ++l) {
-        const int r = via_halo_[l];
-        for (int di = -r; di <= r; ++di)
-            for (int dj = -r; dj <= r; ++dj) {
-                const int a = i + di, b = j + dj;
-                if (!inside(a, b)) continue;
-                const int o = owner_[idx(l, a, b)];
-                if (o >= 0 && o != net) return false;
-                const int v = via_[std::size_t(a * ny_ + b)];
-                if (v >= 0 && (di != 0 || dj != 0)) return false;  // no two cuts this close, any net
-            }
-    }
-    return true;
+    // The landing pads reach farther than a wire: no other net's wire within their reach, and
+    // no other cut (any net) within the via-to-via distance.
+    for (int l = 0; l < 2; ++l)
+        if (!only_mine(near_wide_[idx(l, i, j)], net)) return false;
+    const int own = via_[std::size_t(i * ny_ + j)] >= 0 ? 1 : 0;
+    const Near& c = near_cut_[std::size_t(i * ny_ + j)];
+    return c.empty() || c.front().second <= own;
 }
 
 // One Dijkstra from the net's connected tree to the nearest node of another of its terminals.
 bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
     auto& groups = terms_[std::size_t(net)];
     const std::size_t N = owner_.size();
-    // Which group each terminal node belongs to; group 0 is the tree.
+    // Which group each terminal node belongs to; group 0 is the tree (with the net's routed nodes).
     std::vector<int> group_of(N, -1);
     for (std::size_t g = 0; g < groups.size(); ++g)
         for (const RouteNode& r : groups[g]) group_of[idx(r.layer, r.i, r.j)] = int(g);
-    // Routed nodes of the net join the tree.
     for (std::size_t k = 0; k < N; ++k)
         if (owner_[k] == net && group_of[k] < 0) group_of[k] = 0;
 
+    // A*: the heuristic is the grid distance to the nearest other terminal's bounding box.
+    struct BBox { int i0, j0, i1, j1; };
+    std::vector<BBox> boxes;
+    for (std::size_t g = 1; g < groups.size(); ++g) {
+        BBox bb{nx_, ny_, -1, -1};
+        for (const RouteNode& r : groups[g]) {
+            bb.i0 = std::min(bb.i0, r.i); bb.j0 = std::min(bb.j0, r.j);
+            bb.i1 = std::max(bb.i1, r.i); bb.j1 = std::max(bb.j1, r.j);
+        }
+        boxes.push_back(bb);
+    }
+    const long kStep[2] = {10, 14}, kVia = 60, kBend = 25, kSoft = 5000;
+    auto heur = [&](int i, int j) {
+        long best = std::numeric_limits<long>::max();
+        for (const BBox& bb : boxes) {
+            const long di = i < bb.i0 ? bb.i0 - i : (i > bb.i1 ? i - bb.i1 : 0);
+            const long dj = j < bb.j0 ? bb.j0 - j : (j > bb.j1 ? j - bb.j1 : 0);
+            best = std::min(best, di + dj);
+        }
+        return best * kStep[0];
+    };
+    // Search states are (node, direction of arrival): 0..3 planar, 4 = start or via. A change of
+    // direction costs kBend, which keeps wires straight (staircases leave notches to fill).
+    const std::size_t S = N * 5;
     const long kInf = std::numeric_limits<long>::max();
-    std::vector<long> dist(N, kInf);
-    std::vector<long> prev(N, -1);
+    std::vector<long> dist(S, kInf), prev(S, -1);
+    std::vector<bool> done(S, false);
     using QE = std::pair<long, std::size_t>;
     std::priority_queue<QE, std::vector<QE>, std::greater<QE>> pq;
+    auto node_lij = [&](std::size_t k, int* l, int* i, int* j) {
+        *l = int(k / std::size_t(nx_ * ny_));
+        *i = int((k / std::size_t(ny_)) % std::size_t(nx_));
+        *j = int(k % std::size_t(ny_));
+    };
     for (std::size_t k = 0; k < N; ++k)
-        if (group_of[k] == 0) { dist[k] = 0; pq.push({0, k}); }
-    const long kStep[2] = {10, 14}, kVia = 60, kSoft = 5000;
-    std::size_t hit = N;
+        if (group_of[k] == 0) {
+            int l, i, j;
+            node_lij(k, &l, &i, &j);
+            dist[k * 5 + 4] = 0;
+            pq.push({heur(i, j), k * 5 + 4});
+        }
     auto cost_of = [&](int l, int i, int j, bool is_via) -> long {
         const std::size_t k = idx(l, i, j);
         if (group_of[k] > 0) return is_via && !legal_via(net, i, j) ? -1 : 0;  // reaching another terminal
@@ -160,59 +239,62 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         if (c > 0 && !soft) return -1;
         return c * kSoft;
     };
+    std::size_t hit = S;
     while (!pq.empty()) {
-        auto [d, k] = pq.top();
+        const std::size_t st = pq.top().second;
         pq.pop();
-        if (d != dist[k]) continue;
-        if (group_of[k] > 0) { hit = k; break; }
-        const int l = int(k / std::size_t(nx_ * ny_));
-        const int i = int((k / std::size_t(ny_)) % std::size_t(nx_));
-        const int j = int(k % std::size_t(ny_));
+        if (done[st]) continue;
+        done[st] = true;
+        const std::size_t k = st / 5;
+        const int dir = int(st % 5);
+        if (group_of[k] > 0) { hit = st; break; }
+        int l, i, j;
+        node_lij(k, &l, &i, &j);
         const int moves[5][3] = {{l, i + 1, j}, {l, i - 1, j}, {l, i, j + 1}, {l, i, j - 1}, {1 - l, i, j}};
         for (int m = 0; m < 5; ++m) {
             const int ml = moves[m][0], mi = moves[m][1], mj = moves[m][2];
             if (!inside(mi, mj)) continue;
             if (ml == 1 && m < 2) continue;  // Metal2 runs vertically, as the block's Metal2 tracks do
             const bool is_via = m == 4;
-            long c = cost_of(ml, mi, mj, is_via);
+            const long c = cost_of(ml, mi, mj, is_via);
             if (c < 0) continue;
-            const std::size_t nk = idx(ml, mi, mj);
-            const long nd = d + c + (is_via ? kVia : kStep[ml]);
-            if (nd < dist[nk]) { dist[nk] = nd; prev[nk] = long(k); pq.push({nd, nk}); }
-        }
-    }
-    if (hit == N) return false;
-    // Walk back, claim the path, note vias and victims.
-    const int g = group_of[hit];
-    std::size_t k = hit;
-    while (prev[k] >= 0) {
-        const std::size_t p = std::size_t(prev[k]);
-        const int l = int(k / std::size_t(nx_ * ny_)), pl = int(p / std::size_t(nx_ * ny_));
-        const int i = int((k / std::size_t(ny_)) % std::size_t(nx_)), j = int(k % std::size_t(ny_));
-        if (soft && victims) {
-            conflicts(net, l, i, j, victims);
-            if (l != pl) {
-                for (int ll = 0; ll < 2; ++ll)
-                    for (int di = -via_halo_[ll]; di <= via_halo_[ll]; ++di)
-                        for (int dj = -via_halo_[ll]; dj <= via_halo_[ll]; ++dj)
-                            if (inside(i + di, j + dj)) {
-                                const int o = owner_[idx(ll, i + di, j + dj)];
-                                if (o >= 0 && o != net) victims->push_back(o);
-                                const int v = via_[std::size_t((i + di) * ny_ + j + dj)];
-                                if (v >= 0 && v != net) victims->push_back(v);
-                            }
+            const std::size_t nk = idx(ml, mi, mj), ns = nk * 5 + std::size_t(m);
+            const long bend = (!is_via && dir != 4 && dir != m) ? kBend : 0;
+            const long nd = dist[st] + c + bend + (is_via ? kVia : kStep[ml]);
+            if (nd < dist[ns]) {
+                dist[ns] = nd;
+                prev[ns] = long(st);
+                pq.push({nd + heur(mi, mj), ns});
             }
         }
-        if (owner_[k] < 0) owner_[k] = net;
+    }
+    if (hit == S) return false;
+    // Walk back, claim the path, note vias and victims.
+    const int g = group_of[hit / 5];
+    std::size_t st = hit;
+    while (prev[st] >= 0) {
+        const std::size_t ps = std::size_t(prev[st]);
+        const std::size_t k = st / 5;
+        int l, i, j, pl, pi, pj;
+        node_lij(k, &l, &i, &j);
+        node_lij(ps / 5, &pl, &pi, &pj);
+        if (soft && victims) {
+            conflicts(net, l, i, j, victims);
+            if (l != pl)
+                for (int ll = 0; ll < 2; ++ll)
+                    for (const auto& e : near_wide_[idx(ll, i, j)])
+                        if (e.first != net) victims->push_back(e.first);
+        }
+        if (owner_[k] < 0) set_owner(l, i, j, net);
         if (l != pl) {
             // The via's landing pads reach past its node: the nodes beside it along the pads'
             // long side join the net on both layers (so gap filling and spacing see them).
-            via_[std::size_t(i * ny_ + j)] = net;
+            set_via(i, j, net);
             for (int ll = 0; ll < 2; ++ll)
                 for (int dj = -1; dj <= 1; ++dj)
-                    if (inside(i, j + dj) && owner_[idx(ll, i, j + dj)] < 0) owner_[idx(ll, i, j + dj)] = net;
+                    if (inside(i, j + dj) && owner_[idx(ll, i, j + dj)] < 0) set_owner(ll, i, j + dj, net);
         }
-        k = p;
+        st = ps;
     }
     // The reached terminal joins the tree.
     if (g > 0) {
@@ -229,10 +311,13 @@ bool GridRouter::route_net(int net, bool soft, std::vector<int>* victims) {
 }
 
 void GridRouter::rip(int net) {
-    for (std::size_t k = 0; k < owner_.size(); ++k)
-        if (owner_[k] == net && !fixed_[k]) owner_[k] = -1;
-    for (auto& v : via_)
-        if (v == net) v = -1;
+    for (int l = 0; l < 2; ++l)
+        for (int i = 0; i < nx_; ++i)
+            for (int j = 0; j < ny_; ++j)
+                if (owner_[idx(l, i, j)] == net && !fixed_[idx(l, i, j)]) set_owner(l, i, j, -1);
+    for (int i = 0; i < nx_; ++i)
+        for (int j = 0; j < ny_; ++j)
+            if (via_[std::size_t(i * ny_ + j)] == net) set_via(i, j, -1);
 }
 
 int GridRouter::via_count() const {
@@ -257,6 +342,12 @@ void GridRouter::route() {
         queue.pop_back();
         auto saved = terms_[std::size_t(net)];
         if (route_net(net, false, nullptr)) continue;
+        if (std::getenv("CSR_DEBUG_MAP")) {
+            std::fprintf(stderr, "fail %s, %zu groups left:", names_[std::size_t(net)].c_str(), terms_[std::size_t(net)].size());
+            for (const auto& g : terms_[std::size_t(net)]) std::fprintf(stderr, " (%d,%d)", g[0].i, g[0].j);
+            std::fprintf(stderr, "\n");
+            dump();
+        }
         // Rip-up: route through the others with a penalty, remove the nets in the way, requeue them.
         rip(net);
         terms_[std::size_t(net)] = original[std::size_t(net)];
@@ -279,26 +370,52 @@ void GridRouter::route() {
     }
     for (int n = 0; n < nets(); ++n) fix_area(n);
     for (int n = 0; n < nets(); ++n) fill_gaps(n);
-    if (std::getenv("CSR_DEBUG_MAP")) {
-        for (int l = 0; l < 2; ++l) {
-            for (int j = ny_ - 1; j >= 0; --j) {
-                std::fprintf(stderr, "%5lld ", (long long)y(j));
-                for (int i = 0; i < nx_; ++i) {
-                    const int o = owner_[idx(l, i, j)];
-                    std::fprintf(stderr, "%c", via(i, j) ? '*' : o < 0 ? '.' : char('A' + o % 26));
-                }
-                std::fprintf(stderr, "\n");
-            }
-            std::fprintf(stderr, "\n");
-        }
-        for (int n = 0; n < nets(); ++n) std::fprintf(stderr, "%c=%s ", char('A' + n % 26), names_[std::size_t(n)].c_str());
-        std::fprintf(stderr, "\n");
-    }
+    if (std::getenv("CSR_DEBUG_MAP")) dump();
 }
 
 // Two nodes of one net closer than the halo but not merged would leave a notch narrower than the
 // spacing rule: fill the rectangle between them where the halo allows it.
+// Whether two nodes of a net leave no notch between their squares (no fill needed). Facing
+// nodes (offset along one axis, at most a step across) need a node of the net in the gap on one
+// of their lines; diagonal ones need a path of the net inside their bounding box (their corners
+// then meet at inner corners, which the spacing rules do not flag).
+bool GridRouter::covered_between(int net, int l, std::pair<int, int> a, std::pair<int, int> b) const {
+    auto mine = [&](int i, int j) { return owner_[idx(l, i, j)] == net; };
+    const int di = std::abs(a.first - b.first), dj = std::abs(a.second - b.second);
+    if (dj <= 1 || di <= 1) {
+        const bool along_i = dj <= 1;  // facing across vertical edges
+        const int lo = along_i ? std::min(a.first, b.first) : std::min(a.second, b.second);
+        const int hi = along_i ? std::max(a.first, b.first) : std::max(a.second, b.second);
+        for (int c = lo + 1; c < hi; ++c) {
+            const bool filled = along_i ? (mine(c, a.second) || mine(c, b.second)) : (mine(a.first, c) || mine(b.first, c));
+            if (!filled) return false;
+        }
+        return true;
+    }
+    // Diagonal: flood inside the bounding box from a, looking for b.
+    const int i0 = std::min(a.first, b.first), i1 = std::max(a.first, b.first);
+    const int j0 = std::min(a.second, b.second), j1 = std::max(a.second, b.second);
+    std::vector<std::pair<int, int>> todo{a};
+    std::vector<bool> seen(std::size_t((i1 - i0 + 1) * (j1 - j0 + 1)), false);
+    seen[std::size_t((a.first - i0) * (j1 - j0 + 1) + a.second - j0)] = true;
+    while (!todo.empty()) {
+        auto [i, j] = todo.back();
+        todo.pop_back();
+        if (i == b.first && j == b.second) return true;
+        const int nb[4][2] = {{i + 1, j}, {i - 1, j}, {i, j + 1}, {i, j - 1}};
+        for (auto& q : nb) {
+            if (q[0] < i0 || q[0] > i1 || q[1] < j0 || q[1] > j1 || !mine(q[0], q[1])) continue;
+            const std::size_t k = std::size_t((q[0] - i0) * (j1 - j0 + 1) + q[1] - j0);
+            if (!seen[k]) { seen[k] = true; todo.push_back({q[0], q[1]}); }
+        }
+    }
+    return false;
+}
+
 void GridRouter::fill_gaps(int net) {
+    // Repeated until nothing changes: a fill can bring new nodes close to old ones.
+    for (bool changed = true; changed;) {
+    changed = false;
     for (int l = 0; l < 2; ++l) {
         const int h = halo_[l] + opt_.shrink_steps;
         std::vector<std::pair<int, int>> nodes;
@@ -309,6 +426,7 @@ void GridRouter::fill_gaps(int net) {
             for (std::size_t b = a + 1; b < nodes.size(); ++b) {
                 const int di = std::abs(nodes[a].first - nodes[b].first), dj = std::abs(nodes[a].second - nodes[b].second);
                 if (std::max(di, dj) > h || std::max(di, dj) <= 1) continue;
+                if (covered_between(net, l, nodes[a], nodes[b])) continue;  // joined directly: no notch
                 const int i0 = std::min(nodes[a].first, nodes[b].first), i1 = std::max(nodes[a].first, nodes[b].first);
                 const int j0 = std::min(nodes[a].second, nodes[b].second), j1 = std::max(nodes[a].second, nodes[b].second);
                 bool ok = true;
@@ -317,8 +435,13 @@ void GridRouter::fill_gaps(int net) {
                         ok = owner_[idx(l, i, j)] == net || (owner_[idx(l, i, j)] < 0 && legal(net, l, i, j));
                 if (!ok) continue;
                 for (int i = i0; i <= i1; ++i)
-                    for (int j = j0; j <= j1; ++j) owner_[idx(l, i, j)] = net;
+                    for (int j = j0; j <= j1; ++j)
+                        if (owner_[idx(l, i, j)] != net) {
+                            set_owner(l, i, j, net);
+                            changed = true;
+                        }
             }
+    }
     }
 }
 
@@ -371,6 +494,8 @@ void GridRouter::fix_area(int net) {
                         }
                     return total;
                 };
+                // A piece of a dozen nodes or more is above either layer's minimum area.
+                if (cells.size() >= 12) continue;
                 // Grow along the piece first, then across, alternating ends, while legal.
                 const bool vertical = (jmax - jmin) >= (imax - imin);
                 for (int pass = 0; pass < 2 && area() < min_area; ++pass) {
@@ -384,7 +509,7 @@ void GridRouter::fix_area(int net) {
                             const int c = side == 0 ? hi + 1 : lo - 1;
                             const int i = along_j ? fixed_coord : c, j = along_j ? c : fixed_coord;
                             if (!inside(i, j) || owner_[idx(l, i, j)] >= 0 || !legal(net, l, i, j)) continue;
-                            owner_[idx(l, i, j)] = net;
+                            set_owner(l, i, j, net);
                             cells.push_back({i, j});
                             (side == 0 ? hi : lo) = c;
                             grew = true;
@@ -393,6 +518,32 @@ void GridRouter::fix_area(int net) {
                 }
             }
     }
+}
+
+void GridRouter::dump() const {
+        for (int l = 0; l < 2; ++l) {
+            for (int j = ny_ - 1; j >= 0; --j) {
+                std::fprintf(stderr, "%5lld ", (long long)y(j));
+                for (int i = 0; i < nx_; ++i) {
+                    const int o = owner_[idx(l, i, j)];
+                    std::fprintf(stderr, "%c", via(i, j) ? '*' : o < 0 ? '.' : char('A' + o % 26));
+                }
+                std::fprintf(stderr, "\n");
+            }
+            std::fprintf(stderr, "\n");
+        }
+        for (int n = 0; n < nets(); ++n) std::fprintf(stderr, "%c=%s ", char('A' + n % 26), names_[std::size_t(n)].c_str());
+        std::fprintf(stderr, "\n");
+    }
+
+void GridRouter::drop_to_rail(int net, int j_lo, int j_hi, int j_to) {
+    for (int i = 0; i < nx_; ++i)
+        for (int j = std::max(0, j_lo); j <= std::min(ny_ - 1, j_hi); ++j) {
+            if (owner_[idx(0, i, j)] != net || virtual_[idx(0, i, j)]) continue;
+            const int step = j_to < j ? -1 : 1;
+            for (int k = j + step; k != j_to; k += step)
+                if (owner_[idx(0, i, k)] < 0) set_owner(0, i, k, net);
+        }
 }
 
 std::vector<Box> GridRouter::net_boxes(int net, int l) const {

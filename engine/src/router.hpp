@@ -40,6 +40,9 @@ public:
 
     // Routes every net; throws csr::Error naming the first net that cannot be routed.
     void route();
+    // Metal1 of `net` in rows j_lo..j_hi drops straight to row j_to (a rail's band: a wire there
+    // joins the rail instead of leaving a slit beside it).
+    void drop_to_rail(int net, int j_lo, int j_hi, int j_to);
 
     Coord x(int i) const { return x0_ + i * pitch_; }
     Coord y(int j) const { return y0_ + j * pitch_; }
@@ -51,6 +54,7 @@ public:
     int ripups() const { return ripups_; }
     int via_count() const;
     int nets() const { return int(names_.size()); }
+    void dump() const;  // the ownership map on stderr (debugging)
 
     // Draws every net's metal and vias into `cell`.
     void draw(Cell& cell, const Tech& t) const;
@@ -67,17 +71,31 @@ private:
     bool route_net(int net, bool soft, std::vector<int>* victims);
     void rip(int net);
     void fill_gaps(int net);
+    bool covered_between(int net, int l, std::pair<int, int> a, std::pair<int, int> b) const;
     void fix_area(int net);
+    // Ownership changes go through these, which keep the neighbourhood maps up to date.
+    void set_owner(int l, int i, int j, int net);  // net -1 releases the node
+    void set_via(int i, int j, int net);
+    using Near = std::vector<std::pair<int, int>>;  // (net, count) of nets reaching a node
+    static void bump(Near& v, int net, int d);
+    static bool only_mine(const Near& v, int net);
+    void spread(std::vector<Near>& map, int l, int i, int j, int rx, int ry, int net, int d);
 
     Coord x0_, y0_, pitch_;
     int nx_, ny_;
-    int halo_[2], via_halo_[2];
+    int halo_[2];          // wire to other-net wire, per layer (Chebyshev, inclusive)
+    int via_hx_[2], via_hy_[2];  // via landing pad to other-net wire, per layer: x and y reach
+    int via_via_x_, via_via_y_;  // via to any other via
+    bool near_via(int l, int di, int dj) const { return std::abs(di) <= via_hx_[l] && std::abs(dj) <= via_hy_[l]; }
     std::vector<std::string> names_;
     std::vector<int> owner_;        // per layer/node: net or -1
     std::vector<bool> fixed_;       // terminal node: never ripped
     std::vector<bool> virtual_;     // node inside existing metal: not drawn
     std::vector<int> only_;         // per layer/node: -1 free, -2 blocked, else only that net
     std::vector<int> via_;          // per (i, j): net with a via there, or -1
+    // Which nets reach each node: wires within the wire halo, wires within a via's reach (for
+    // placing a via), other nets' via pads, cuts of any net, and fixed (terminal) wires.
+    std::vector<Near> near_wire_, near_wide_, near_land_, near_cut_, near_fixed_;
     std::vector<std::vector<std::vector<RouteNode>>> terms_;  // per net: terminal groups
     int ripups_ = 0;
     RouterOptions opt_;

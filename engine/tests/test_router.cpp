@@ -1,0 +1,68 @@
+// Grid router: a congested case that only routes after rip-up, the unroutable-net error, and
+// the planted fault (halos one grid step short).
+#include "check.hpp"
+#include "error.hpp"
+#include "router.hpp"
+
+using namespace csr;
+
+// Metal1 only (Metal2 blocked). Net B's two terminals sit above and below row 10; net A runs
+// from the left to the right edge. A routed first takes the straight row 10 and walls B off; B
+// only fits after A is ripped up and rerouted around B's upper terminal.
+static GridRouter congested(const Tech& t, RouterOptions opt) {
+    GridRouter r(t, 0, 0, 40, 30, opt);
+    for (int i = 0; i < 40; ++i)
+        for (int j = 0; j < 30; ++j) r.block(1, i, j);
+    r.add_terminal("A", {{0, 0, 10}});
+    r.add_terminal("A", {{0, 39, 10}});
+    r.add_terminal("B", {{0, 20, 2}});
+    r.add_terminal("B", {{0, 20, 17}});
+    return r;
+}
+
+int main() {
+    Tech t = Tech::load(CSR_TECH_DIR);
+    {
+        GridRouter r = congested(t, {});
+        r.route();
+        CHECK(r.ripups() >= 1);
+        CHECK(r.owner(0, 20, 10) == r.net_id("B"));  // B crosses row 10; A went round
+    }
+    {
+        // Same, but B fully enclosed by A's terminals: no legal path at all.
+        GridRouter r(t, 0, 0, 20, 20, {});
+        for (int i = 0; i < 20; ++i)
+            for (int j = 0; j < 20; ++j) r.block(1, i, j);
+        std::vector<RouteNode> ring;
+        for (int k = 4; k <= 14; ++k) {
+            ring.push_back({0, k, 4}); ring.push_back({0, k, 14});
+            ring.push_back({0, 4, k}); ring.push_back({0, 14, k});
+        }
+        r.add_terminal("A", ring);
+        r.add_terminal("B", {{0, 9, 9}});
+        r.add_terminal("B", {{0, 19, 19}});
+        CHECK_THROWS(r.route(), "net 'B' cannot be routed");
+    }
+    {
+        // Halos follow the rule table: Metal1 wires of two nets keep 4 grid steps (340 nm) between
+        // centres, i.e. 180 nm between edges; the planted option shrinks that by one step.
+        GridRouter ok(t, 0, 0, 12, 12, {}), bad(t, 0, 0, 12, 12, RouterOptions{85, 1, 200});
+        for (GridRouter* r : {&ok, &bad}) {
+            r->add_terminal("A", {{0, 5, 0}});
+            r->add_terminal("A", {{0, 5, 11}});
+            r->add_terminal("B", {{0, 0, 5}});
+        }
+        ok.route();
+        bad.route();
+        CHECK(ok.owner(0, 5, 5) == ok.net_id("A"));
+        // C runs parallel to A's wire, three steps away: legal only with the planted fault.
+        for (GridRouter* r : {&ok, &bad}) {
+            r->add_terminal("C", {{0, 8, 0}});
+            r->add_terminal("C", {{0, 8, 11}});
+            r->route();
+        }
+        CHECK(ok.owner(0, 8, 5) != ok.net_id("C"));   // detours to keep 4 steps
+        CHECK(bad.owner(0, 8, 5) == bad.net_id("C"));  // runs straight at 3 steps
+    }
+    return report("test_router");
+}

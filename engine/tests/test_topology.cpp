@@ -1,0 +1,40 @@
+// Topology files: expansion of gate expressions to devices, and clear errors for bad input.
+#include "check.hpp"
+#include "error.hpp"
+#include "topology.hpp"
+
+using namespace csr;
+
+static int count(const Netlist& nl, MosType t) {
+    int n = 0;
+    for (const Device& d : nl.devices) n += d.type == t ? 1 : 0;
+    return n;
+}
+
+int main() {
+    Netlist a = parse_topology("cell csr_a21oi_1\npins A1 A2 B1 Y\ngate Y = !((A1 & A2) | B1) wn=0.74u wp=1.12u\n", "t");
+    CHECK(a.name == "csr_a21oi_1");
+    CHECK(a.pins.size() == 4);
+    CHECK(count(a, MosType::N) == 3 && count(a, MosType::P) == 3);
+    // Series order: the first operand sits next to the output in both networks.
+    CHECK(a.devices[0].gate == "A1" && a.devices[0].drn == "Y");
+    for (const Device& d : a.devices) CHECK(d.w == (d.type == MosType::N ? 740 : 1120) && d.l == 130);
+
+    Netlist m = parse_topology("cell x\npins A B Y\ngate Y = !(A & B) wn=0.5u wp=0.5u m=2\n", "t");
+    CHECK(m.devices.size() == 8);  // two copies of a NAND2
+
+    Netlist d = parse_topology("cell d\npins CLK A0 A1 Z\ndynamic dyn = !(A0 | A1) clk=CLK wpre=0.4u wn=0.6u wfoot=1u\n"
+                               "pmos dyn Z VDD w=0.22u l=0.2u\ngate Z = !dyn wn=0.5u wp=1u\n", "t");
+    CHECK(count(d, MosType::N) == 4 && count(d, MosType::P) == 3);  // 2 eval + footer + inv N
+    bool keeper = false;
+    for (const Device& x : d.devices) keeper = keeper || (x.gate == "Z" && x.l == 200 && x.w == 220);
+    CHECK(keeper);
+
+    CHECK_THROWS(parse_topology("cell x\npins A Y\ngate Y = !(A & ) wn=1u wp=1u\n", "f.cell"), "f.cell:3: expression");
+    CHECK_THROWS(parse_topology("cell x\npins A Y\ngate Y = !A wn=abc wp=1u\n", "f.cell"), "f.cell:3: parameter 'wn'");
+    CHECK_THROWS(parse_topology("cell x\npins A Y\ngate Y = !A wp=1u\n", "f.cell"), "'wn' is required");
+    CHECK_THROWS(parse_topology("cell x\npins A Y Q\ngate Y = !A wn=1u wp=1u\n", "f.cell"), "pin 'Q' of cell x is not connected");
+    CHECK_THROWS(parse_topology("cell x\nfrob\n", "f.cell"), "f.cell:2: unknown statement 'frob'");
+    CHECK_THROWS(read_topology("/nonexistent.cell"), "cannot open");
+    return report("test_topology");
+}
