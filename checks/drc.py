@@ -50,7 +50,8 @@ def result_databases(run_dir: Path) -> list:
 def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.executable) -> list:
     """Runs the kit deck (all tables and the extra rules; density off, as for a cell) and returns
     its markers. Never narrows the deck: no --table, no --disable_extra_rules."""
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
+    gds = Path(gds).resolve()  # the deck runs inside run_dir
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()

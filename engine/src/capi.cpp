@@ -10,6 +10,7 @@
 #include "primitives.hpp"
 #include "probes.hpp"
 #include "row.hpp"
+#include "topology.hpp"
 #include "tech.hpp"
 
 struct csr_tech {
@@ -142,6 +143,16 @@ int csr_library_add_primitive(csr_library* lib, const csr_tech* tech, const char
         if (lib->lib.find(name) != lib->lib.cells.size())
             throw csr::Error(CSR_EARGUMENT, std::string("cell '") + name + "' already exists");
         csr::Netlist nl = csr::primitive_netlist(tech->tech, kind, csr::parse_params(params ? params : ""), name);
+        lib->lib.add(csr::generate_cell(tech->tech, nl, {}));
+    });
+}
+
+int csr_library_add_topology(csr_library* lib, const csr_tech* tech, const char* path) {
+    return guarded([&] {
+        need(lib, "lib"); need(tech, "tech"); need(path, "path");
+        csr::Netlist nl = csr::read_topology(path);
+        if (lib->lib.find(nl.name) != lib->lib.cells.size())
+            throw csr::Error(CSR_EARGUMENT, "cell '" + nl.name + "' already exists");
         lib->lib.add(csr::generate_cell(tech->tech, nl, {}));
     });
 }

@@ -184,22 +184,13 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 // Poly: through the device with end caps; toward its pad (see the columns below).
                 c.add(poly, {left, y0 - endcap, left + d.l, y1 + endcap});
             } else if (e.kind == RowItem::Contact) {
-                // Two halves, each as tall as the device beside it (at least a contact's box).
-                // At a chain end the outer half copies the inner one.
-                Coord hside[2] = {0, 0};
-                for (int side = 0; side < 2; ++side) {
-                    const long nb = long(k) + (side == 0 ? -1 : 1);
-                    if (nb < 0 || nb >= long(items.size())) continue;
-                    const RowItem& g = items[std::size_t(nb)];
-                    if (g.kind == RowItem::Gate && g.chain == e.chain) hside[side] = std::max(dev(g).w, min_box);
+                // One box as tall as the tallest device beside it (the placer spaced narrower
+                // gates for it).
+                const Coord hmin = e.box_h;
+                {
+                    auto [y0, y1] = yspan(hmin);
+                    c.add(activ, {x - box_half, y0, x + box_half, y1});
                 }
-                if (!hside[0]) hside[0] = hside[1];
-                if (!hside[1]) hside[1] = hside[0];
-                for (int side = 0; side < 2; ++side) {
-                    auto [y0, y1] = yspan(hside[side]);
-                    c.add(activ, side == 0 ? Box{x - box_half, y0, x, y1} : Box{x, y0, x + box_half, y1});
-                }
-                const Coord hmin = std::min(hside[0], hside[1]);
                 // Conts up the strip, and the Metal1 strip over them as a terminal.
                 // Supply contacts stay in the half of the diffusion next to their rail, which frees
                 // the other half for Metal1 tracks across the row.
@@ -293,17 +284,42 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     }
     router.draw(c, t);
 
-    // Pins: labels on Metal1.text and the net's Metal1 as pin shape.
-    const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text");
+    // Pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
+    const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
+                   m2 = t.layer("Metal2");
+    std::set<std::string> pin_nets(nl.pins.begin(), nl.pins.end());
     for (const std::string& pname : nl.pins) {
         int id = -1;
         for (int k = 0; k < router.nets(); ++k)
             if (router.net_name(k) == pname) id = k;
         if (id < 0) throw Error(kErrArgument, nl.name + ": pin " + pname + " is not connected to any device");
         auto boxes = router.net_boxes(id, 0);
+        for (const Box& b : router.via_lands(id, 0, t)) boxes.push_back(b);
         for (const Box& b : boxes) c.add(pin, b);
         const Box& b0 = boxes.front();
         c.label(txt, pname, (b0.x0 + b0.x1) / 2 / kGrid * kGrid, (b0.y0 + b0.y1) / 2 / kGrid * kGrid);
+        bool driven = false;
+        for (const Device& d : folded.devices) driven = driven || d.src == pname || d.drn == pname;
+        c.pins.push_back({pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes});
+    }
+    for (int net = 0; net < 2; ++net) {
+        const std::string name = net == 0 ? "VSS" : "VDD";
+        PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER",
+                  {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}};
+        const int id = router.net_id(name);
+        for (const Box& b : router.net_boxes(id, 0)) p.boxes.push_back(b);
+        for (const Box& b : router.via_lands(id, 0, t)) p.boxes.push_back(b);
+        c.pins.push_back(p);
+    }
+    // Obstructions: Metal1 of internal nets, and all Metal2.
+    for (int k = 0; k < router.nets(); ++k) {
+        const std::string& n = router.net_name(k);
+        if (!pin_nets.count(n) && !is_supply(n)) {
+            for (const Box& b : router.net_boxes(k, 0)) c.obstructions.push_back({m1, b});
+            for (const Box& b : router.via_lands(k, 0, t)) c.obstructions.push_back({m1, b});
+        }
+        for (const Box& b : router.net_boxes(k, 1)) c.obstructions.push_back({m2, b});
+        for (const Box& b : router.via_lands(k, 1, t)) c.obstructions.push_back({m2, b});
     }
     if (report) {
         report->sites = sites;

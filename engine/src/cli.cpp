@@ -3,6 +3,8 @@
 //   csr rules  [--tech DIR]                       print the rule table
 //   csr gds    [--tech DIR] --out FILE.gds [--probes all|R1,R2] [--set RULE=VALUE]... [--index FILE.tsv]
 //                                                 write the probe set (and its slot index) as one GDS
+//   csr cells  [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] CELL.cell...
+//                                                 generate library cells from topology files
 //   csr prim   [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params "k=v ..."] [--shrink-tracks N]
 //                                                 generate one primitive cell and print its report
 #include <cstdlib>
@@ -15,6 +17,8 @@
 #include "error.hpp"
 #include "cellgen.hpp"
 #include "gds.hpp"
+#include "lef.hpp"
+#include "topology.hpp"
 #include "primitives.hpp"
 #include "probes.hpp"
 #include "tech.hpp"
@@ -29,10 +33,12 @@ const char* kUsage =
     "usage: csr rules [--tech DIR]\n"
     "       csr gds [--tech DIR] --out FILE.gds [--probes all|RULE,RULE...] [--set RULE=VALUE]...\n"
     "               [--index FILE.tsv]\n"
+    "       csr cells [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] CELL.cell...\n"
     "       csr prim [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params \"k=v ...\"] [--shrink-tracks N]\n";
 
 struct Args {
-    std::string cmd, tech, out, probes = "all", index, kind, name, params;
+    std::string cmd, tech, out, probes = "all", index, kind, name, params, lef, report;
+    std::vector<std::string> files;
     int shrink = 0;
     std::vector<std::pair<std::string, long>> sets;
 };
@@ -61,6 +67,8 @@ Args parse(int argc, char** argv) {
         else if (k == "--probes") a.probes = val();
         else if (k == "--index") a.index = val();
         else if (k == "--kind") a.kind = val();
+        else if (k == "--lef") a.lef = val();
+        else if (k == "--report") a.report = val();
         else if (k == "--name") a.name = val();
         else if (k == "--params") a.params = val();
         else if (k == "--shrink-tracks") a.shrink = int(parse_value(val(), "--shrink-tracks"));
@@ -69,7 +77,8 @@ Args parse(int argc, char** argv) {
             auto eq = s.find('=');
             if (eq == std::string::npos) throw csr::Error(csr::kErrArgument, "--set: '" + s + "' is not RULE=VALUE");
             a.sets.emplace_back(s.substr(0, eq), parse_value(s.substr(eq + 1), "--set " + s.substr(0, eq)));
-        } else throw csr::Error(csr::kErrArgument, "unknown option '" + k + "'\n" + kUsage);
+        } else if (!k.empty() && k[0] != '-') a.files.push_back(k);
+        else throw csr::Error(csr::kErrArgument, "unknown option '" + k + "'\n" + kUsage);
     }
     return a;
 }
@@ -112,6 +121,47 @@ int cmd_gds(csr::Tech& t, const Args& a) {
     return 0;
 }
 
+// Writes `text` to `path` via a temporary file (no partial file on failure).
+void write_text(const std::string& path, const std::string& text) {
+    const std::string tmp = path + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!(f << text)) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+    }
+    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+}
+
+int cmd_cells(const csr::Tech& t, const Args& a) {
+    if (a.out.empty() || a.files.empty())
+        throw csr::Error(csr::kErrArgument, "cells: --out FILE.gds and at least one .cell file are required");
+    csr::Library lib;
+    lib.name = "CSR";
+    std::ostringstream rep;
+    rep << "# cell\tsites\tdevices\tn_breaks\tp_breaks\tshared_contacts\tvias\tripups\n";
+    for (const std::string& f : a.files) {
+        csr::Netlist nl = csr::read_topology(f);
+        if (lib.find(nl.name) != lib.cells.size()) throw csr::Error(csr::kErrArgument, f + ": cell " + nl.name + " given twice");
+        csr::CellReport r;
+        csr::CellOptions opt;
+        opt.router.shrink_steps = a.shrink;  // planted fault: tracks one grid step too close
+        try {
+            lib.add(csr::generate_cell(t, nl, opt, &r));
+        } catch (const csr::Error& e) {
+            throw csr::Error(e.code, f + ": " + e.what());
+        }
+        rep << nl.name << '\t' << r.sites << '\t' << r.devices << '\t' << r.n_breaks << '\t' << r.p_breaks << '\t'
+            << r.shared_contacts << '\t' << r.vias << '\t' << r.ripups << '\n';
+    }
+    // Everything is generated before any file is written.
+    const auto gds = csr::gds_bytes(lib);
+    const std::string lef = a.lef.empty() ? "" : csr::lef_text(lib, t);
+    csr::write_gds(lib, a.out);
+    if (!a.lef.empty()) write_text(a.lef, lef);
+    if (!a.report.empty()) write_text(a.report, rep.str());
+    std::cout << "cells: " << lib.cells.size() << " cell(s) written to " << a.out << "\n";
+    return 0;
+}
+
 int cmd_prim(const csr::Tech& t, const Args& a) {
     if (a.out.empty() || a.kind.empty() || a.name.empty())
         throw csr::Error(csr::kErrArgument, "prim: --out, --kind and --name are required");
@@ -133,10 +183,11 @@ int main(int argc, char** argv) {
     try {
         Args a = parse(argc, argv);
         if (a.cmd == "-h" || a.cmd == "--help") { std::cout << kUsage; return 0; }
-        if (a.cmd != "rules" && a.cmd != "gds" && a.cmd != "prim")
+        if (a.cmd != "rules" && a.cmd != "gds" && a.cmd != "prim" && a.cmd != "cells")
             throw csr::Error(csr::kErrArgument, "unknown command '" + a.cmd + "'\n" + kUsage);
         csr::Tech t = csr::Tech::load(a.tech);
         if (a.cmd == "prim") return cmd_prim(t, a);
+        if (a.cmd == "cells") return cmd_cells(t, a);
         return a.cmd == "rules" ? cmd_rules(t) : cmd_gds(t, a);
     } catch (const csr::Error& e) {
         std::cerr << "csr: error: " << e.what() << '\n';

@@ -47,8 +47,18 @@ struct Instance {
     bool mirror_x = false;
 };
 
+// A pin as the abstract view (LEF) sees it.
+struct PinInfo {
+    std::string name;
+    std::string direction;  // INPUT | OUTPUT | INOUT
+    std::string use;        // SIGNAL | POWER | GROUND
+    std::vector<Box> boxes; // Metal1
+};
+
 struct Cell {
     std::string name;
+    std::vector<PinInfo> pins;     // for the abstract view
+    std::vector<Shape> obstructions;  // routing metal that is not a pin (abstract view)
     std::vector<Shape> shapes;  // kept in drawing order: output is deterministic
     std::vector<Text> texts;
     std::vector<Instance> instances;

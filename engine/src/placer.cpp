@@ -232,9 +232,21 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
     const Coord act_space = t["act.space"], poly_act = t["gat.to_act"], to_gate = t["cnt.to_gate"];
 
     // Distance from a contact centre to the centre of an adjacent gate of device d.
-    auto cont_to_gate = [&](const Device& d) {
+    // A contact's Activ box is as tall as the tallest device beside it (at least a contact's box).
+    for (auto* items : {&pl.n, &pl.p})
+        for (std::size_t k = 0; k < items->size(); ++k) {
+            RowItem& e = (*items)[k];
+            if (e.kind != RowItem::Contact) continue;
+            e.box_h = min_cw;
+            for (long nb : {long(k) - 1, long(k) + 1})
+                if (nb >= 0 && nb < long(items->size()) && (*items)[std::size_t(nb)].kind == RowItem::Gate &&
+                    (*items)[std::size_t(nb)].chain == e.chain)
+                    e.box_h = std::max(e.box_h, nl.devices[std::size_t((*items)[std::size_t(nb)].device)].w);
+        }
+    auto cont_to_gate = [&](const Device& d, const RowItem& c) {
         Coord need = ch + to_gate + half5(d.l);
-        if (d.w < min_cw) need = std::max(need, box_half + poly_act + half5(d.l));  // dog-bone contact
+        // A box taller than the device faces its poly beyond the Activ: keep the poly-Activ space.
+        if (d.w < c.box_h) need = std::max(need, box_half + poly_act + half5(d.l));
         return snap_up(need + (d.l - 2 * half5(d.l)), g);
     };
 
@@ -253,7 +265,7 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
             RowItem& e = it[k];
             if (e.kind == RowItem::Contact) {
                 if (!have) x = 0;
-                else if (prev && prev->kind == RowItem::Gate) x = x + cont_to_gate(dev(*prev));
+                else if (prev && prev->kind == RowItem::Gate) x = x + cont_to_gate(dev(*prev), e);
                 else x = x + snap_up(2 * box_half + act_space, g);  // diffusion break
                 e.x = x;
                 have = true;
@@ -264,7 +276,7 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
         }
         const RowItem& gate = it[gi];
         Coord gx = x;
-        if (prev && prev->kind == RowItem::Contact) gx = x + cont_to_gate(dev(gate));
+        if (prev && prev->kind == RowItem::Contact) gx = x + cont_to_gate(dev(gate), *prev);
         else if (prev && prev->kind == RowItem::Junction) gx = x + opt.column_pitch;
         return gx;
     };
@@ -287,7 +299,7 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
             // A chain that starts right before this gate: its first contact moves up to the gate.
             if (gi >= 1 && it[gi - 1].kind == RowItem::Contact &&
                 (gi == 1 || it[gi - 2].chain != it[gi - 1].chain))
-                it[gi - 1].x = std::max(it[gi - 1].x, x - cont_to_gate(dev(it[gi])));
+                it[gi - 1].x = std::max(it[gi - 1].x, x - cont_to_gate(dev(it[gi]), it[gi - 1]));
             it[gi].x = x;
             it[gi].column = int(pl.columns.size());
             // Junctions between this gate and the previous one sit midway.
@@ -308,7 +320,7 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
         Coord x = r.last_x;
         for (std::size_t k = r.next; k < it.size(); ++k) {
             RowItem& e = it[k];
-            if (prev && prev->kind == RowItem::Gate) x += cont_to_gate(dev(*prev));
+            if (prev && prev->kind == RowItem::Gate) x += cont_to_gate(dev(*prev), e);
             else if (prev) x += snap_up(2 * box_half + act_space, g);
             e.x = x;
             prev = &e;

@@ -18,6 +18,7 @@ struct RowItem {
     int column = -1;       // gate column index (Gate)
     Coord x = 0;           // contact centre, or gate left edge
     int chain = 0;         // chain number within the row (diffusion breaks between chains)
+    Coord box_h = 0;       // Contact: height of its Activ box
 };
 
 struct GateColumn {

@@ -197,7 +197,7 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         }
         boxes.push_back(bb);
     }
-    const long kStep[2] = {10, 14}, kVia = 60, kBend = 25, kSoft = 5000;
+    const long kStep[2] = {10, 14}, kVia = 60, kBend = 25, kSoft = 5000, kM2Across = 30;
     auto heur = [&](int i, int j) {
         long best = std::numeric_limits<long>::max();
         for (const BBox& bb : boxes) {
@@ -254,13 +254,14 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         for (int m = 0; m < 5; ++m) {
             const int ml = moves[m][0], mi = moves[m][1], mj = moves[m][2];
             if (!inside(mi, mj)) continue;
-            if (ml == 1 && m < 2) continue;  // Metal2 runs vertically, as the block's Metal2 tracks do
+            // Metal2 prefers the vertical, as the block's Metal2 tracks run: across costs more.
+            const long across = (ml == 1 && m < 2) ? kM2Across : 0;
             const bool is_via = m == 4;
             const long c = cost_of(ml, mi, mj, is_via);
             if (c < 0) continue;
             const std::size_t nk = idx(ml, mi, mj), ns = nk * 5 + std::size_t(m);
             const long bend = (!is_via && dir != 4 && dir != m) ? kBend : 0;
-            const long nd = dist[st] + c + bend + (is_via ? kVia : kStep[ml]);
+            const long nd = dist[st] + c + bend + across + (is_via ? kVia : kStep[ml]);
             if (nd < dist[ns]) {
                 dist[ns] = nd;
                 prev[ns] = long(st);
@@ -292,7 +293,9 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
             set_via(i, j, net);
             for (int ll = 0; ll < 2; ++ll)
                 for (int dj = -1; dj <= 1; ++dj)
-                    if (inside(i, j + dj) && owner_[idx(ll, i, j + dj)] < 0) set_owner(ll, i, j + dj, net);
+                    if (inside(i, j + dj) && owner_[idx(ll, i, j + dj)] < 0 && only_[idx(ll, i, j + dj)] != -2 &&
+                        (only_[idx(ll, i, j + dj)] < 0 || only_[idx(ll, i, j + dj)] == net))
+                        set_owner(ll, i, j + dj, net);
         }
         st = ps;
     }
@@ -574,22 +577,29 @@ std::vector<Box> GridRouter::net_boxes(int net, int l) const {
     return out;
 }
 
+std::vector<Box> GridRouter::via_lands(int net, int layer, const Tech& t) const {
+    const Coord vh = t["v1.size"] / 2;
+    const Coord hx = vh + (layer == 0 ? t["v1.m1_enc"] : t["m2.v1_enc"]);
+    const Coord hy = vh + (layer == 0 ? t["v1.m1_endcap"] : t["m2.v1_endcap"]);
+    std::vector<Box> out;
+    for (int i = 0; i < nx_; ++i)
+        for (int j = 0; j < ny_; ++j)
+            if (via_[std::size_t(i * ny_ + j)] == net) out.push_back({x(i) - hx, y(j) - hy, x(i) + hx, y(j) + hy});
+    return out;
+}
+
 void GridRouter::draw(Cell& c, const Tech& t) const {
     const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
-    const Coord vh = t["v1.size"] / 2, land = vh + t["v1.m1_endcap"];
-    const Coord m1s = vh + t["v1.m1_enc"], m2s = vh + t["m2.v1_enc"], m2land = vh + t["m2.v1_endcap"];
+    const Coord vh = t["v1.size"] / 2;
     for (int n = 0; n < nets(); ++n) {
         for (const Box& b : net_boxes(n, 0)) c.add(m1, b);
         for (const Box& b : net_boxes(n, 1)) c.add(m2, b);
+        for (const Box& b : via_lands(n, 0, t)) c.add(m1, b);
+        for (const Box& b : via_lands(n, 1, t)) c.add(m2, b);
+        for (int i = 0; i < nx_; ++i)
+            for (int j = 0; j < ny_; ++j)
+                if (via_[std::size_t(i * ny_ + j)] == n) c.add(v1, {x(i) - vh, y(j) - vh, x(i) + vh, y(j) + vh});
     }
-    for (int i = 0; i < nx_; ++i)
-        for (int j = 0; j < ny_; ++j) {
-            if (via_[std::size_t(i * ny_ + j)] < 0) continue;
-            const Coord cx = x(i), cy = y(j);
-            c.add(v1, {cx - vh, cy - vh, cx + vh, cy + vh});
-            c.add(m1, {cx - m1s, cy - land, cx + m1s, cy + land});
-            c.add(m2, {cx - m2s, cy - m2land, cx + m2s, cy + m2land});
-        }
 }
 
 }  // namespace csr

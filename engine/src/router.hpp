@@ -58,8 +58,9 @@ public:
 
     // Draws every net's metal and vias into `cell`.
     void draw(Cell& cell, const Tech& t) const;
-    // Metal1 boxes of one net (for pin shapes).
+    // Wire boxes of one net on a layer, and the via landing pads it has there.
     std::vector<Box> net_boxes(int net, int layer) const;
+    std::vector<Box> via_lands(int net, int layer, const Tech& t) const;
 
 private:
     std::size_t idx(int l, int i, int j) const { return std::size_t((l * nx_ + i) * ny_ + j); }

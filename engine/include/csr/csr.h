@@ -47,6 +47,8 @@ int csr_library_add_row_template(csr_library* lib, const csr_tech* tech, int sit
  * added and csr_last_error() names the parameter and its allowed range. */
 int csr_library_add_primitive(csr_library* lib, const csr_tech* tech, const char* kind, const char* params,
                               const char* name);
+/* Adds the cell described by a topology file (cells/<cell>.cell; see cells/FORMAT.md). */
+int csr_library_add_topology(csr_library* lib, const csr_tech* tech, const char* path);
 /* Writes all cells as one GDS file, atomically (no partial file on failure). */
 int csr_library_write_gds(const csr_library* lib, const char* path);
 

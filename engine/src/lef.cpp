@@ -1,0 +1,78 @@
+#include "lef.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+
+#include "error.hpp"
+
+namespace csr {
+namespace {
+
+// Microns with the fixed, shortest exact form of a 1 nm database value ("0.48", "3.78", "-0.22").
+std::string um(Coord nm) {
+    char buf[32];
+    std::snprintf(buf, sizeof buf, "%.3f", double(nm) / 1000.0);
+    std::string s = buf;
+    while (s.back() == '0') s.pop_back();
+    if (s.back() == '.') s.pop_back();
+    return s == "-0" ? "0" : s;
+}
+
+std::string rect(const Box& b) {
+    return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
+}
+
+}  // namespace
+
+std::string lef_text(const Library& lib, const Tech& t) {
+    std::ostringstream os;
+    os << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+    const LayerKey boundary = t.layer("prBoundary"), m1 = t.layer("Metal1"), m2 = t.layer("Metal2");
+    for (const Cell& c : lib.cells) {
+        if (c.pins.empty()) continue;  // only library cells have an abstract view
+        Box bb;
+        bool found = false;
+        for (const Shape& s : c.shapes)
+            if (s.layer == boundary) { bb = s.box; found = true; }
+        if (!found) throw Error(kErrInternal, c.name + ": no prBoundary for the LEF SIZE");
+        os << "MACRO " << c.name << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << c.name << " 0 0 ;\n"
+           << "  SIZE " << um(bb.width()) << " BY " << um(bb.height()) << " ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n";
+        for (const PinInfo& p : c.pins) {
+            os << "  PIN " << p.name << "\n    DIRECTION " << p.direction << " ;\n    USE " << p.use << " ;\n";
+            if (p.use != "SIGNAL") os << "    SHAPE ABUTMENT ;\n";
+            os << "    PORT\n      LAYER Metal1 ;\n";
+            for (const Box& b : p.boxes) os << "        " << rect(b) << "\n";
+            os << "    END\n  END " << p.name << "\n";
+        }
+        bool any = false;
+        for (LayerKey l : {m1, m2}) {
+            bool header = false;
+            for (const Shape& s : c.obstructions) {
+                if (!(s.layer == l)) continue;
+                if (!any) { os << "  OBS\n"; any = true; }
+                if (!header) { os << "    LAYER " << (l == m1 ? "Metal1" : "Metal2") << " ;\n"; header = true; }
+                os << "      " << rect(s.box) << "\n";
+            }
+        }
+        if (any) os << "  END\n";
+        os << "END " << c.name << "\n\n";
+    }
+    os << "END LIBRARY\n";
+    return os.str();
+}
+
+void write_lef(const Library& lib, const Tech& t, const std::string& path) {
+    const std::string text = lef_text(lib, t);
+    const std::string tmp = path + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!(f << text)) { std::remove(tmp.c_str()); throw Error(kErrFile, path + ": cannot write the file"); }
+    }
+    if (std::rename(tmp.c_str(), path.c_str()) != 0) {
+        std::remove(tmp.c_str());
+        throw Error(kErrFile, path + ": cannot write the file");
+    }
+}
+
+}  // namespace csr
