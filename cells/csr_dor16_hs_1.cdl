@@ -1,0 +1,35 @@
+* csr_dor16_hs_1: high-speed domino OR16 (footless), keeper gate k through the delayed clock
+.SUBCKT csr_dor16_hs_1 CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 Z VDD VSS
+* precharge
+MP0  dyn  CLK  VDD VDD sg13_lv_pmos W=0.55U L=0.13U
+* pull-down network
+MN0  dyn  A0   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN1  dyn  A1   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN2  dyn  A2   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN3  dyn  A3   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN4  dyn  A4   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN5  dyn  A5   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN6  dyn  A6   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN7  dyn  A7   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN8  dyn  A8   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN9  dyn  A9   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN10 dyn  A10  VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN11 dyn  A11  VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN12 dyn  A12  VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN13 dyn  A13  VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN14 dyn  A14  VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN15 dyn  A15  VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+* output inverter
+MN16 Z    dyn  VSS VSS sg13_lv_nmos W=0.42U L=0.13U
+MP1  Z    dyn  VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+* clock delay: clkb = !CLK, clkd = !clkb
+MN17 clkb CLK  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
+MP2  clkb CLK  VDD VDD sg13_lv_pmos W=0.30U L=0.13U
+MN18 clkd clkb VSS VSS sg13_lv_nmos W=0.30U L=0.13U
+MP3  clkd clkb VDD VDD sg13_lv_pmos W=0.30U L=0.13U
+* keeper gate k: to CLK while clkd is low, to VSS while dyn is high
+MP4  k    clkd CLK VDD sg13_lv_pmos W=0.55U L=0.13U
+MN19 k    dyn  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
+* keeper
+MP5  dyn  k    VDD VDD sg13_lv_pmos W=0.42U L=0.13U
+.ENDS

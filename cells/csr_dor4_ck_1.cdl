@@ -1,0 +1,27 @@
+* csr_dor4_ck_1: conditional-keeper domino OR4 (footless)
+.SUBCKT csr_dor4_ck_1 CLK A0 A1 A2 A3 Z VDD VSS
+* precharge
+MP0  dyn  CLK  VDD VDD sg13_lv_pmos W=0.55U L=0.13U
+* pull-down network
+MN0  dyn  A0   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN1  dyn  A1   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN2  dyn  A2   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+MN3  dyn  A3   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
+* output inverter
+MN4  Z    dyn  VSS VSS sg13_lv_nmos W=0.42U L=0.13U
+MP1  Z    dyn  VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+* PK2, small keeper
+MP2  dyn  Z    VDD VDD sg13_lv_pmos W=0.30U L=0.26U
+* clock delay: clkb = !CLK, clkd = !clkb
+MN5  clkb CLK  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
+MP3  clkb CLK  VDD VDD sg13_lv_pmos W=0.30U L=0.13U
+MN6  clkd clkb VSS VSS sg13_lv_nmos W=0.30U L=0.13U
+MP4  clkd clkb VDD VDD sg13_lv_pmos W=0.30U L=0.13U
+* k1 = !(clkd & dyn)
+MN7  k1   clkd n0  VSS sg13_lv_nmos W=0.30U L=0.13U
+MN8  n0   dyn  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
+MP5  k1   clkd VDD VDD sg13_lv_pmos W=0.30U L=0.13U
+MP6  k1   dyn  VDD VDD sg13_lv_pmos W=0.30U L=0.13U
+* PK1, large keeper
+MP7  dyn  k1   VDD VDD sg13_lv_pmos W=0.42U L=0.13U
+.ENDS

@@ -1,0 +1,16 @@
+* csr_dor4_ft_1: footed domino OR4; Z = A0|A1|A2|A3 while CLK high, 0 while CLK low
+.SUBCKT csr_dor4_ft_1 CLK A0 A1 A2 A3 Z VDD VSS
+* precharge
+MP0 dyn  CLK VDD  VDD sg13_lv_pmos W=0.55U L=0.13U
+* pull-down network and footer
+MN0 dyn  A0  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN1 dyn  A1  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN2 dyn  A2  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN3 dyn  A3  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MNF foot CLK VSS  VSS sg13_lv_nmos W=1.48U L=0.13U
+* keeper
+MP1 dyn  Z   VDD  VDD sg13_lv_pmos W=0.30U L=0.26U
+* output inverter
+MN4 Z    dyn VSS  VSS sg13_lv_nmos W=0.42U L=0.13U
+MP2 Z    dyn VDD  VDD sg13_lv_pmos W=1.12U L=0.13U
+.ENDS

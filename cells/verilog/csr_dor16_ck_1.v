@@ -1,0 +1,38 @@
+`timescale 1ns/1ps
+// csr_dor16_ck_1: conditional-keeper domino (footless) 16-input OR, behavioural model.
+// CLK low: precharge, Z = 0. CLK high: evaluation, Z = A0|...|A15, and once Z has risen it
+// stays high until CLK falls (the dynamic node does not recharge: monotonic evaluation).
+// Placeholder delays.
+module csr_dor16_ck_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15, Z);
+  input CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15;
+  output Z;
+  reg q;
+  wire any = A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | A8 | A9 | A10 | A11 | A12 | A13 | A14 | A15;
+  always @(CLK or any)
+    if (CLK === 1'b0) q = 1'b0;
+    else if (CLK === 1'b1) begin
+      if (any === 1'b1) q = 1'b1;
+      else if (any !== 1'b0 && q !== 1'b1) q = 1'bx;
+    end
+    else q = 1'bx;
+  buf (Z, q);
+  specify
+    (CLK => Z) = (0.1, 0.1);
+    (A0 => Z) = (0.1, 0.1);
+    (A1 => Z) = (0.1, 0.1);
+    (A2 => Z) = (0.1, 0.1);
+    (A3 => Z) = (0.1, 0.1);
+    (A4 => Z) = (0.1, 0.1);
+    (A5 => Z) = (0.1, 0.1);
+    (A6 => Z) = (0.1, 0.1);
+    (A7 => Z) = (0.1, 0.1);
+    (A8 => Z) = (0.1, 0.1);
+    (A9 => Z) = (0.1, 0.1);
+    (A10 => Z) = (0.1, 0.1);
+    (A11 => Z) = (0.1, 0.1);
+    (A12 => Z) = (0.1, 0.1);
+    (A13 => Z) = (0.1, 0.1);
+    (A14 => Z) = (0.1, 0.1);
+    (A15 => Z) = (0.1, 0.1);
+  endspecify
+endmodule
