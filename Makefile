@@ -2,13 +2,14 @@
 #   make        the main job: set-up, engine, every cell into build/gds/
 #   make test   set-up, engine, CTest and pytest
 #   make bench  timings (separate from the tests)
+#   make sizing the domino sizing bench (cells/SIZING.md)
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells test ctest pytest bench clean
+.PHONY: all setup engine cells test ctest pytest bench sizing clean
 
 all: cells
 
@@ -35,6 +36,10 @@ test: ctest pytest
 
 bench: engine
 	$(PY) scripts/bench_probes.py $(CSR)
+
+# The domino sizing bench (ngspice, several minutes); figures in cells/SIZING.md.
+sizing: setup
+	$(PY) char/sizing/dor_bench.py
 
 clean:
 	rm -rf build

@@ -28,8 +28,8 @@ MP2  clkb CLK  VDD VDD sg13_lv_pmos W=0.30U L=0.13U
 MN18 clkd clkb VSS VSS sg13_lv_nmos W=0.30U L=0.13U
 MP3  clkd clkb VDD VDD sg13_lv_pmos W=0.30U L=0.13U
 * keeper gate k: to CLK while clkd is low, to VSS while dyn is high
-MP4  k    clkd CLK VDD sg13_lv_pmos W=0.55U L=0.13U
+MP4  k    clkd CLK VDD sg13_lv_pmos W=0.42U L=0.13U
 MN19 k    dyn  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
 * keeper
-MP5  dyn  k    VDD VDD sg13_lv_pmos W=0.42U L=0.13U
+MP5  dyn  k    VDD VDD sg13_lv_pmos W=0.30U L=0.26U
 .ENDS

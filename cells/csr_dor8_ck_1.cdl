@@ -15,7 +15,7 @@ MN7  dyn  A7   VSS VSS sg13_lv_nmos W=0.55U L=0.13U
 MN8  Z    dyn  VSS VSS sg13_lv_nmos W=0.42U L=0.13U
 MP1  Z    dyn  VDD VDD sg13_lv_pmos W=1.12U L=0.13U
 * PK2, small keeper
-MP2  dyn  Z    VDD VDD sg13_lv_pmos W=0.30U L=0.26U
+MP2  dyn  Z    VDD VDD sg13_lv_pmos W=0.30U L=0.50U
 * clock delay: clkb = !CLK, clkd = !clkb
 MN9  clkb CLK  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
 MP3  clkb CLK  VDD VDD sg13_lv_pmos W=0.30U L=0.13U
@@ -26,6 +26,6 @@ MN11 k1   clkd n0  VSS sg13_lv_nmos W=0.30U L=0.13U
 MN12 n0   dyn  VSS VSS sg13_lv_nmos W=0.30U L=0.13U
 MP5  k1   clkd VDD VDD sg13_lv_pmos W=0.30U L=0.13U
 MP6  k1   dyn  VDD VDD sg13_lv_pmos W=0.30U L=0.13U
-* PK1, large keeper
-MP7  dyn  k1   VDD VDD sg13_lv_pmos W=0.42U L=0.13U
+* PK1, the stronger keeper
+MP7  dyn  k1   VDD VDD sg13_lv_pmos W=0.30U L=0.13U
 .ENDS

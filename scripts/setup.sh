@@ -11,6 +11,8 @@ have g++ || need_apt+=(g++)
 have make || need_apt+=(make)
 [ -d /usr/include/boost/graph ] || need_apt+=(libboost-graph-dev)
 have klayout || need_apt+=(klayout)
+have iverilog || need_apt+=(iverilog)
+have ngspice || need_apt+=(ngspice)
 python3 -c 'import venv, ensurepip' 2>/dev/null || need_apt+=(python3-venv)
 if [ ${#need_apt[@]} -gt 0 ]; then
     echo "setup: installing Debian packages: ${need_apt[*]}"

@@ -16,6 +16,9 @@ cells/SIZING.md:
     vz_max   highest V(Z) over the same window                                      [V]
     vdyn_nk  the same standby without any keeper (how far leakage alone would pull) [V]
     d_eval   A0 with CLK -> Z rise at that corner                                   [ps]
+    d_late   A0 0.6 ns into evaluation -> Z rise at that corner                     [ps]
+    vdyn_late V(dyn) at the end of that late evaluation (hs: the keeper stays on for a
+             late input, dyn settles ratioed above 0 V)                             [V]
     vnoise   as above, at that corner                                               [V]
 
 Usage:  python3 char/sizing/dor_bench.py            # the chosen sizes, all forms, N = 4 8 16
@@ -26,7 +29,6 @@ Output decks and logs go to build/sizing/.  Needs PDK_ROOT (default /opt/pdk) an
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -44,13 +46,24 @@ SLEW = 50e-12        # 0-100 % ramp of CLK and inputs [s]
 CHOSEN = {
     "fl": dict(wpre=0.55, wn=0.55, wk=0.30, lk=0.18, inv_wn=0.42, inv_wp=1.12),
     "ft": dict(wpre=0.55, wn=0.55, wfoot=1.48, wk=0.30, lk=0.26, inv_wn=0.42, inv_wp=1.12),
-    "ck": dict(wpre=0.55, wn=0.55, wk2=0.30, lk2=0.26, wk1=0.42, lk=0.13, inv_wn=0.42, inv_wp=1.12,
+    "ck": dict(wpre=0.55, wn=0.55, wk2=0.30, lk2=0.50, wk1=0.30, lk=0.13, inv_wn=0.42, inv_wp=1.12,
                dl_wn=0.30, dl_wp=0.30, nd_wn=0.30, nd_wp=0.30),
-    "hs": dict(wpre=0.55, wn=0.55, wk=0.42, lk=0.13, inv_wn=0.42, inv_wp=1.12,
-               dl_wn=0.30, dl_wp=0.30, wkp=0.55, wkn=0.30),
+    "hs": dict(wpre=0.55, wn=0.55, wk=0.30, lk=0.26, inv_wn=0.42, inv_wp=1.12,
+               dl_wn=0.30, dl_wp=0.30, wkp=0.42, wkn=0.30),
 }
 # Per-N overrides of CHOSEN: none, one set of sizes per form serves N = 4, 8 and 16.
 CHOSEN_N = {}
+
+
+# --sweep: the keeper variants that chose the sizes (each a change of the chosen set).
+_W = (0.30, 0.42, 0.55, 0.74)
+SWEEP = {
+    "fl": [dict(wk=w, lk=0.13) for w in _W] + [dict(wk=0.30, lk=l) for l in (0.18, 0.26)],
+    "ft": [dict(wk=w, lk=0.13) for w in _W] + [dict(wk=0.30, lk=l) for l in (0.18, 0.26)],
+    "ck": [dict(wk1=w) for w in _W] + [dict(lk2=l) for l in (0.13, 0.18, 0.26, 0.50)],
+    "hs": [dict(wk=w, lk=0.13) for w in _W] + [dict(wk=0.30, lk=l) for l in (0.18, 0.26)]
+          + [dict(wkp=w) for w in (0.30, 0.55, 0.74)],
+}
 
 
 def sizes(form, n):
@@ -136,11 +149,13 @@ def typ_deck(form, n, p, corner="mos_tt", vdd=1.2, temp=25):
 
 
 def corner_deck(form, n, p, corner, vdd, temp, keeper=True):
-    """Standby hold over 11 ns, then one evaluation with A0, then the noise ramp."""
+    """Standby hold over 11 ns, one evaluation with A0 together with CLK, one with A0 late
+    (0.6 ns into evaluation), then the noise ramp."""
     ns = 1e-9
-    clk = ramp([(1 * ns, vdd), (12 * ns, 0), (13 * ns, vdd), (14 * ns, 0), (15 * ns, vdd), (27 * ns, 0)], vdd)
-    a0 = ramp([(13 * ns, vdd), (14.05 * ns, 0)], vdd)
-    noise = pwl([(0, 0), (15.2 * ns, 0), (25.2 * ns, vdd), (25.3 * ns, 0)])
+    clk = ramp([(1 * ns, vdd), (12 * ns, 0), (13 * ns, vdd), (14 * ns, 0), (15 * ns, vdd), (16 * ns, 0),
+                (17 * ns, vdd), (29 * ns, 0)], vdd)
+    a0 = ramp([(13 * ns, vdd), (14.05 * ns, 0), (15.6 * ns, vdd), (16.05 * ns, 0)], vdd)
+    noise = pwl([(0, 0), (17.2 * ns, 0), (27.2 * ns, vdd), (27.3 * ns, 0)])
     src = [f"VCLK CLK 0 {clk}", f"VA0 A0 0 {a0}"]
     src += [f"VA{i} A{i} 0 {noise}" for i in range(1, n)]
     meas = [
@@ -150,9 +165,11 @@ def corner_deck(form, n, p, corner, vdd, temp, keeper=True):
     if keeper:
         meas += [
             f".meas tran d_eval TRIG v(A0) VAL={vdd / 2} RISE=1 TARG v(Z) VAL={vdd / 2} RISE=1",
-            f".meas tran vnoise FIND v(A1) WHEN v(Z)={vdd / 2} RISE=2",
+            f".meas tran d_late TRIG v(A0) VAL={vdd / 2} RISE=2 TARG v(Z) VAL={vdd / 2} RISE=2",
+            ".meas tran vdyn_late FIND v(dyn) AT=15.95n",
+            f".meas tran vnoise FIND v(A1) WHEN v(Z)={vdd / 2} RISE=3",
         ]
-    return deck(form, n, p, corner, vdd, temp, src, meas, 27.5e-9, keeper)
+    return deck(form, n, p, corner, vdd, temp, src, meas, 29.5e-9, keeper)
 
 
 def deck(form, n, p, corner, vdd, temp, src, meas, tstop, keeper=True):
@@ -180,7 +197,9 @@ def run(name, text):
     """Runs one deck in build/sizing/<name>/ and returns {meas: value} (None when it failed)."""
     d = OUT / name
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, d / ".spiceinit")
+    # one OpenMP thread per run: ngspice defaults to two, which spin against each other when
+    # several runs share the cores
+    (d / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (d / "deck.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
@@ -207,14 +226,14 @@ def fmt(v, scale=1.0, nd=0):
 
 def report(results):
     hdr = ("cell", "d_eval", "d_late", "d_pre", "vnoise", "| leak: vdyn_min", "vdyn_nk", "vz_max",
-           "vnoise", "| slow: vdyn_min", "d_eval", "vnoise")
+           "vnoise", "| slow: vdyn_min", "d_eval", "d_late", "vdyn_late", "vnoise")
     print(" ".join(f"{h:>10}" for h in hdr))
     for key, r in results.items():
         t, lk, lnk, sl = r[("typ",)], r[("leak",)], r[("leak", "nk")], r[("slow",)]
         row = (key, fmt(t["d_eval"], 1e12), fmt(t["d_late"], 1e12), fmt(t["d_pre"], 1e12),
                fmt(t["vnoise"], 1, 3), fmt(lk["vdyn_min"], 1, 3), fmt(lnk["vdyn_min"], 1, 3),
                fmt(lk["vz_max"], 1, 3), fmt(lk["vnoise"], 1, 3), fmt(sl["vdyn_min"], 1, 3),
-               fmt(sl["d_eval"], 1e12),
+               fmt(sl["d_eval"], 1e12), fmt(sl["d_late"], 1e12), fmt(sl["vdyn_late"], 1, 3),
                fmt(sl["vnoise"], 1, 3))
         print(" ".join(f"{c:>10}" for c in row))
 
@@ -237,9 +256,8 @@ def main():
                     base[k] = float(v)
             variants = [("", base)]
             if args.sweep:
-                key = {"fl": "wk", "ft": "wk", "hs": "wk", "ck": "wk1"}[form]
-                variants = [(f"{key}={w}", dict(base, **{key: w})) for w in (0.30, 0.42, 0.55, 0.74)]
-                variants += [(f"{key}=0.30,lk={l}", dict(base, **{key: 0.30, "lk": l})) for l in (0.18, 0.26)]
+                variants = [(",".join(f"{k}={v}" for k, v in o.items()), dict(base, **o))
+                            for o in SWEEP[form]]
             for tag, p in variants:
                 cases[f"dor{n}_{form}{(' ' + tag) if tag else ''}"] = p
     jobs = {}

@@ -1,0 +1,280 @@
+"""Functional check of a cell's hand-written CDL against its Verilog model.
+
+The same stimulus plan (input edges and sample times) drives an ngspice transient of the CDL with
+the kit's models and an Icarus run of the Verilog model; every sample of the SPICE output is
+turned into 0/1 (x between 20 % and 80 % of VDD) and compared with the model's value. A mismatch
+names the cell, the vector and the time.
+
+Static cells: every input vector, in Gray-code order (each step is one single-input transition).
+Domino cells: precharge/evaluate cycles with no input, each input alone, all inputs, no input,
+and (forms that latch) an input pulse inside the evaluation: see domino_plan.
+"""
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cdl, kit
+
+VDD = 1.2
+SLEW_PS = 50          # 0-100 % ramp of every stimulus edge
+LOAD_F = 5e-15        # load on the output
+STATIC_PERIOD_PS = 1000
+DOMINO_HALF_PS = 1000
+
+
+class SimError(RuntimeError):
+    """A tool did not run or did not give the expected output."""
+
+
+@dataclass
+class Plan:
+    inputs: list                  # input pins (Verilog order)
+    output: str
+    events: list = field(default_factory=list)    # (t_ps, pin, 0/1), t = 50 % point
+    samples: list = field(default_factory=list)   # (t_ps, label)
+    tstop_ps: int = 0
+
+
+# ---------------------------------------------------------------------------------------------
+# Verilog model ports
+
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;", re.S)
+
+
+def verilog_ports(vfile: Path):
+    """(module name, ports in order, inputs, outputs) of a one-module Verilog file."""
+    text = re.sub(r"//[^\n]*", "", Path(vfile).read_text())
+    m = _MODULE.search(text)
+    if not m:
+        raise SimError(f"{vfile}: no 'module NAME (ports);'")
+    ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
+    decl = lambda kw: [n.strip() for d in re.findall(rf"\b{kw}\s+([^;]*);", text) for n in d.split(",")]
+    ins, outs = decl("input"), decl("output")
+    if sorted(ins + outs) != sorted(ports):
+        raise SimError(f"{vfile}: declared inputs/outputs {ins + outs} differ from the port list {ports}")
+    return m.group(1), ports, ins, outs
+
+
+# ---------------------------------------------------------------------------------------------
+# stimulus plans
+
+def gray(n):
+    return [i ^ (i >> 1) for i in range(1 << n)]
+
+
+def static_plan(inputs, output) -> Plan:
+    """Every input vector in Gray-code order; sample at 90 % of each period."""
+    p = Plan(list(inputs), output)
+    k = len(inputs)
+    prev = None
+    for step, code in enumerate(gray(k)):
+        t0 = step * STATIC_PERIOD_PS
+        bits = {pin: (code >> (k - 1 - i)) & 1 for i, pin in enumerate(inputs)}
+        for pin, v in bits.items():
+            if prev is None or prev[pin] != v:
+                p.events.append((t0 + (SLEW_PS if prev is None else 0), pin, v))
+        label = " ".join(f"{pin}={v}" for pin, v in bits.items())
+        p.samples.append((t0 + STATIC_PERIOD_PS * 9 // 10, label))
+        prev = bits
+    p.tstop_ps = len(gray(k)) * STATIC_PERIOD_PS
+    return p
+
+
+def domino_plan(clk, inputs, output, pulse=True) -> Plan:
+    """Cycles with CLK low in the first half (precharge) and high in the second (evaluation):
+    no input, each input alone, all inputs, no input. An input rises 100 ps after CLK rises (late
+    for the hs keeper window: the keeper is fully on) and falls 100 ps after CLK falls, as the
+    output of a preceding domino stage does. With `pulse`, a last cycle in which A0 rises and
+    falls again inside the evaluation checks that Z stays high once it has risen."""
+    data = [i for i in inputs if i != clk]
+    p = Plan(list(inputs), output)
+    cycles = [[]] + [[a] for a in data] + [list(data), []]
+    h = DOMINO_HALF_PS
+    p.events.append((0, clk, 0))
+    for pin in data:
+        p.events.append((0, pin, 0))
+    c = 0
+    for c, high in enumerate(cycles):
+        t0 = 2 * h * c
+        name = "none high" if not high else ("all high" if len(high) > 1 else f"{high[0]} high")
+        p.events += [(t0 + h, clk, 1), (t0 + 2 * h, clk, 0)]
+        for pin in high:
+            p.events += [(t0 + h + 100, pin, 1), (t0 + 2 * h + 100, pin, 0)]
+        p.samples.append((t0 + h - 50, f"cycle {c} ({name}): precharge"))
+        p.samples.append((t0 + h + 500, f"cycle {c} ({name}): evaluation"))
+        p.samples.append((t0 + 2 * h - 50, f"cycle {c} ({name}): end of evaluation"))
+    if pulse:
+        c += 1
+        t0 = 2 * h * c
+        name = f"{data[0]} pulse inside evaluation"
+        p.events += [(t0 + h, clk, 1), (t0 + 2 * h, clk, 0),
+                     (t0 + h + 100, data[0], 1), (t0 + h + 500, data[0], 0)]
+        p.samples.append((t0 + h - 50, f"cycle {c} ({name}): precharge"))
+        p.samples.append((t0 + h + 400, f"cycle {c} ({name}): {data[0]} high"))
+        p.samples.append((t0 + 2 * h - 50, f"cycle {c} ({name}): {data[0]} low again, Z held"))
+    p.tstop_ps = 2 * h * (c + 1) + h // 2
+    return p
+
+
+# Domino forms whose keeper is turned off by the evaluated node (fl, ft through Z; ck through Z
+# and k1 = !(clkd & dyn)) hold Z high after an input pulse. The hs keeper is released only inside
+# the clkd window at the start of evaluation; an input arriving later discharges dyn against a
+# keeper that stays on (ratioed), so a pulse that ends inside the evaluation lets dyn recover.
+# That input is outside the domino contract (inputs rise monotonically and stay high until
+# precharge), so hs cells are checked without the pulse cycle (see cells/SIZING.md).
+def holds_after_pulse(module: str) -> bool:
+    return "_hs_" not in module
+
+
+def plan_for(vfile: Path) -> Plan:
+    module, ports, ins, outs = verilog_ports(vfile)
+    if len(outs) != 1:
+        raise SimError(f"{vfile}: expected one output, got {outs}")
+    if "CLK" in ins:
+        return domino_plan("CLK", ins, outs[0], pulse=holds_after_pulse(module))
+    return static_plan(ins, outs[0])
+
+
+# ---------------------------------------------------------------------------------------------
+# Icarus
+
+def run_verilog(vfile: Path, plan: Plan, work: Path) -> list:
+    """The model's output at each sample time: '0', '1', 'x' or 'z'."""
+    module, ports, _, _ = verilog_ports(vfile)
+    work.mkdir(parents=True, exist_ok=True)
+    tb = ["`timescale 1ps/1ps", "module tb;"]
+    tb += [f"  reg {p};" for p in plan.inputs]
+    tb.append(f"  wire {plan.output};")
+    tb.append(f"  {module} dut ({', '.join(f'.{p}({p})' for p in ports)});")
+    tb.append("  initial begin")
+    t = 0
+    for te, pin, v in sorted(plan.events, key=lambda e: e[0]):
+        if te > t:
+            tb.append(f"    #{te - t};")
+            t = te
+        tb.append(f"    {pin} = 1'b{v};")
+    tb.append("  end")
+    tb.append("  initial begin")
+    t = 0
+    for i, (ts, _) in enumerate(plan.samples):
+        tb.append(f"    #{ts - t} $display(\"S {i} %b\", {plan.output});")
+        t = ts
+    tb.append("    $finish;")
+    tb.append("  end")
+    tb.append("endmodule")
+    (work / "tb.v").write_text("\n".join(tb) + "\n")
+    exe = work / "tb.vvp"
+    r = subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(work / "tb.v"), str(vfile)],
+                       capture_output=True, text=True)
+    if r.returncode:
+        raise SimError(f"iverilog failed on {vfile}:\n{r.stderr}")
+    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+    vals = dict(re.findall(r"^S (\d+) (\S+)$", r.stdout, re.M))
+    if len(vals) != len(plan.samples):
+        raise SimError(f"vvp gave {len(vals)} of {len(plan.samples)} samples for {vfile}:\n{r.stdout}{r.stderr}")
+    return [vals[str(i)].lower() for i in range(len(plan.samples))]
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice
+
+def cdl_to_spice(sub: cdl.Subckt) -> str:
+    """The CDL subckt with X instances of the kit's device subckts (ngspice needs X for them)."""
+    lines = [f".subckt {sub.name} {' '.join(sub.ports)}"]
+    for d in sub.devices:
+        model = "sg13_lv_nmos" if d.kind == "nmos" else "sg13_lv_pmos"
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {model} w={d.w / 1000:.3f}u l={d.l / 1000:.3f}u m={d.m}")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def pwl(events, pin, vdd):
+    """A PWL source for one pin: every change is a SLEW_PS ramp centred on its event time."""
+    pts, cur = [(0.0, 0.0)], 0.0
+    for t, v in sorted((t, v) for t, p, v in events if p == pin):
+        lvl = v * vdd
+        if lvl == cur:
+            continue
+        a = max(t - SLEW_PS / 2, pts[-1][0] + 1)
+        pts += [(a, cur), (a + SLEW_PS, lvl)]
+        cur = lvl
+    return "PWL(" + " ".join(f"{t:g}p {v:g}" for t, v in pts) + ")"
+
+
+def spice_deck(sub: cdl.Subckt, ports, plan: Plan, corner="mos_tt", temp=25, vdd=VDD, step_ps=10) -> str:
+    node = {"VSS": "0", "VDD": "vdd"}
+    lines = [f"* functional check of {sub.name} ({corner}, {vdd} V, {temp} C)",
+             f".lib cornerMOSlv.lib {corner}", f".temp {temp}", ".option method=gear",
+             cdl_to_spice(sub),
+             f"XDUT {' '.join(node.get(p, p) for p in list(ports) + ['VDD', 'VSS'])} {sub.name}",
+             f"VVDD vdd 0 {vdd}", f"CLOAD {plan.output} 0 {LOAD_F}"]
+    for pin in plan.inputs:
+        lines.append(f"V{pin} {pin} 0 {pwl(plan.events, pin, vdd)}")
+    for i, (t, _) in enumerate(plan.samples):
+        lines.append(f".meas tran s{i} FIND v({plan.output}) AT={t}p")
+    lines.append(f".tran {step_ps}p {plan.tstop_ps}p")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(work: Path):
+    """The kit's .spiceinit (model path, OSDI) next to the deck, with one OpenMP thread: ngspice
+    defaults to two, and several two-thread runs on fewer cores spin against each other (a 0.4 s
+    run took over a minute with two runs on two cores)."""
+    text = kit.kit_file("libs.tech", "ngspice", ".spiceinit").read_text()
+    (work / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+_MEAS = re.compile(r"^\s*s(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_spice(deck: str, work: Path) -> list:
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(work)
+    (work / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent), OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True, text=True)
+    (work / "deck.log").write_text(r.stdout + r.stderr)
+    vals = {int(i): float(v) for i, v in _MEAS.findall(r.stdout)}
+    n = deck.count(".meas tran")
+    if len(vals) != n:
+        raise SimError(f"ngspice gave {len(vals)} of {n} measurements (log: {work / 'deck.log'})")
+    return [vals[i] for i in range(n)]
+
+
+def level(v, vdd=VDD):
+    return "1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x"
+
+
+@dataclass
+class Result:
+    cell: str
+    mismatches: list      # messages
+    samples: int
+
+
+def functional_check(cell: str, cdl_path: Path, vfile: Path, work: Path) -> Result:
+    """Simulates the CDL of `cell` in ngspice at typ and compares it with the Verilog model."""
+    subs = cdl.parse_cdl(Path(cdl_path))
+    if cell not in subs:
+        raise SimError(f"{cdl_path}: no .SUBCKT {cell}")
+    _, ports, _, _ = verilog_ports(vfile)
+    plan = plan_for(vfile)
+    model = run_verilog(vfile, plan, work / "verilog")
+    try:
+        volts = run_spice(spice_deck(subs[cell], ports, plan), work / "spice")
+    except SimError:
+        # ngspice sometimes stops with "timestep too small" at an input edge; a finer time
+        # step gets through. The check itself is the same.
+        volts = run_spice(spice_deck(subs[cell], ports, plan, step_ps=4), work / "spice")
+    bad = []
+    for (t, label), want, v in zip(plan.samples, model, volts):
+        got = level(v)
+        if want not in ("0", "1"):
+            bad.append(f"{cell}: at t={t / 1000:.3f} ns, {label}: the Verilog model gives {want}")
+        elif got != want:
+            bad.append(f"{cell}: at t={t / 1000:.3f} ns, {label}: SPICE {plan.output}={v:.3f} V ({got}), "
+                       f"Verilog model {want}")
+    return Result(cell, bad, len(plan.samples))

@@ -1,0 +1,17 @@
+* Deliberately wrong: the footer is 0.74 um instead of 1.48 um and its bulk is VDD
+* (tests/test_cells_views.py).
+.SUBCKT csr_dor8_ft_1 CLK A0 A1 A2 A3 A4 A5 A6 A7 Z VDD VSS
+MP0 dyn  CLK VDD  VDD sg13_lv_pmos W=0.55U L=0.13U
+MN0 dyn  A0  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN1 dyn  A1  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN2 dyn  A2  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN3 dyn  A3  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN4 dyn  A4  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN5 dyn  A5  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN6 dyn  A6  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MN7 dyn  A7  foot VSS sg13_lv_nmos W=0.55U L=0.13U
+MNF foot CLK VSS  VDD sg13_lv_nmos W=0.74U L=0.13U
+MP1 dyn  Z   VDD  VDD sg13_lv_pmos W=0.30U L=0.26U
+MN8 Z    dyn VSS  VSS sg13_lv_nmos W=0.42U L=0.13U
+MP2 Z    dyn VDD  VDD sg13_lv_pmos W=1.12U L=0.13U
+.ENDS

@@ -12,11 +12,12 @@ make test     # tests: installs what is missing, builds, runs CTest and pytest (
 ```
 
 Both run `scripts/setup.sh` first, which is idempotent: it installs the Debian packages that are
-missing (`cmake`, `g++`, `make`, `libboost-graph-dev`, `klayout`, `python3-venv`) and creates
+missing (`cmake`, `g++`, `make`, `libboost-graph-dev`, `klayout`, `iverilog`, `ngspice`, `python3-venv`) and creates
 `build/venv` with the Python packages of `requirements.txt` (`klayout` — the `klayout.db` module that
 the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`). The IHP kit is expected at
 `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); set-up stops with an error naming the path if
-it is not there. `make bench` prints timings (separate from the tests).
+it is not there. `make bench` prints timings (separate from the tests); `make sizing` re-runs the
+domino sizing bench (`char/sizing/`, figures in `cells/SIZING.md`).
 
 ## Layout of the repository
 
@@ -25,7 +26,9 @@ it is not there. `make bench` prints timings (separate from the tests).
 | `tech/sg13g2/` | `rules.tsv` (every value the generator uses, in nm, with its kit rule and source) and `layers.tsv` (kit layer numbers); read by the engine and by Python |
 | `engine/` | C++17: geometry, rule table, row frame, DRC probes, GDS writer; `libcsr` (C ABI, `engine/include/csr/csr.h`) and the `csr` CLI from the same code; CTest tests in `engine/tests/` |
 | `pcells/csr_pcells/` | Python over `libcsr` through ctypes (the KLayout PCell library builds on it) |
-| `checks/` | runs the kit's own decks (`run_drc.py`) and reads their result databases |
+| `cells/` | the library cells' hand-written views: `<cell>.cell` (topology and sizes, `cells/FORMAT.md`), `<cell>.cdl`, `verilog/<cell>.v`; `SIZING.md` |
+| `char/sizing/` | the ngspice bench that chose the domino widths |
+| `checks/` | runs the kit's own decks (`run_drc.py`) and reads their result databases; `cdl.py` (CDL and `.cell` readers, cross-check), `spice.py` (CDL in ngspice against the Verilog model) |
 | `tests/` | pytest; inputs the project writes are in `tests/cases/` |
 | `scripts/` | set-up and benchmarks |
 
