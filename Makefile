@@ -4,13 +4,14 @@
 #   make bench  timings (separate from the tests)
 #   make char-kit    char/ proof: kit cells extracted, characterized, compared with the kit Liberty
 #   make bench-char  per-cell characterization time on 2 cores (taskset -c 0,1)
+#   make sizing the domino sizing bench (cells/SIZING.md)
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells test ctest pytest bench char-kit bench-char clean
+.PHONY: all setup engine cells test ctest pytest bench char-kit bench-char sizing clean
 
 all: cells
 
@@ -50,6 +51,9 @@ bench-char: setup
 	    --cdl $(KIT_SC)/cdl/sg13g2_stdcell.cdl --cell $$c --spec tests/cases/char/$$c.toml \
 	    --corner typ --out build/bench-char/$$c.lib --workdir build/bench-char/$$c || exit 1; \
 	done
+# The domino sizing bench (ngspice, several minutes); figures in cells/SIZING.md.
+sizing: setup
+	$(PY) char/sizing/dor_bench.py
 
 clean:
 	rm -rf build
