@@ -22,10 +22,13 @@ engine: setup
 	@cmake -S . -B build/engine -DCMAKE_BUILD_TYPE=Release >/dev/null
 	@cmake --build build/engine -j $(JOBS)
 
-# Every GDS the project generates. Library cells join this target as they are added.
+# Every GDS the project generates: the rule probes and the library cells of cells/library.list
+# (with their LEF and a placement report).
+LIB_CELLS := $(addprefix cells/,$(addsuffix .cell,$(shell grep -v '^\#' cells/library.list)))
 cells: engine
 	@mkdir -p build/gds
 	$(CSR) gds --out build/gds/csr_probes.gds --index build/gds/csr_probes.tsv
+	$(CSR) cells --out build/gds/csr_cells.gds --lef build/gds/csr_cells.lef --report build/gds/csr_cells.tsv $(LIB_CELLS)
 	@echo "cells: wrote $$(ls build/gds/*.gds | wc -l) GDS file(s) into build/gds/"
 
 ctest: engine
@@ -38,6 +41,7 @@ test: ctest pytest
 
 bench: engine
 	$(PY) scripts/bench_probes.py $(CSR)
+	$(PY) scripts/bench_place_route.py $(CSR)
 
 char-kit: setup
 	$(PY) -m char.kitproof

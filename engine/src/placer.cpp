@@ -1,6 +1,9 @@
 #include "placer.hpp"
 
 #include <algorithm>
+
+#include <boost/graph/adjacency_list.hpp>
+#include <boost/graph/connected_components.hpp>
 #include <map>
 #include <set>
 
@@ -45,69 +48,90 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max) {
 
 std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets,
                                           const std::set<std::string>* contacted) {
-    std::vector<std::string> starts;
-    // Multigraph: vertices are S/D nets, edges the devices of this type.
-    std::vector<int> edges;
-    for (std::size_t i = 0; i < nl.devices.size(); ++i)
-        if (nl.devices[i].type == type) edges.push_back(int(i));
-    std::map<std::string, std::vector<int>> adj;  // net -> edge ids (positions in `edges`), in order
-    std::vector<std::string> order;               // nets in first-appearance order (determinism)
-    auto touch = [&](const std::string& n, int e) {
-        if (!adj.count(n)) order.push_back(n);
-        adj[n].push_back(e);
+    // Multigraph: vertices are S/D nets, edges the devices of this type (Boost Graph, parallel
+    // edges allowed), plus virtual edges that pair up odd vertices.
+    using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS, boost::no_property,
+                                        boost::property<boost::edge_index_t, int>>;
+    Graph g;
+    std::map<std::string, std::size_t> vid;
+    std::vector<std::string> names;
+    auto vertex = [&](const std::string& n) {
+        auto it = vid.find(n);
+        if (it != vid.end()) return it->second;
+        const std::size_t v = boost::add_vertex(g);
+        vid[n] = v;
+        names.push_back(n);
+        return v;
     };
-    for (std::size_t e = 0; e < edges.size(); ++e) {
-        const Device& d = nl.devices[std::size_t(edges[e])];
-        touch(d.src, int(e));
-        touch(d.drn, int(e));
+    std::vector<int> dev_of_edge;  // edge index -> device (-1: virtual)
+    for (std::size_t i = 0; i < nl.devices.size(); ++i) {
+        const Device& d = nl.devices[i];
+        if (d.type != type) continue;
+        boost::add_edge(vertex(d.src), vertex(d.drn), int(dev_of_edge.size()), g);
+        dev_of_edge.push_back(int(i));
     }
-    std::vector<std::vector<int>> chains;
-    std::vector<bool> used(edges.size(), false);
-    auto other = [&](int e, const std::string& n) {
-        const Device& d = nl.devices[std::size_t(edges[std::size_t(e)])];
-        return d.src == n ? d.drn : d.src;
-    };
-    auto degree_left = [&](const std::string& n) {
-        int k = 0;
-        for (int e : adj[n]) k += used[std::size_t(e)] ? 0 : 1;
-        return k;
-    };
-    // Repeatedly take a trail from an odd vertex (else any vertex with unused edges), extended by
-    // Hierholzer splicing so that each trail is maximal; number of trails = max(1, odd/2) per component.
-    while (true) {
-        std::string start;
-        for (const auto& n : order)
-            if (degree_left(n) % 2 == 1) { start = n; break; }
-        // A circuit starts and ends at the same net, which needs a contact at both ends: take the
-        // busiest net (a shared source or drain), never a private series node.
-        if (start.empty()) {
-            int best = 0;
-            for (const auto& n : order) {
-                const int score = degree_left(n) * 2 + (contacted && contacted->count(n) ? 1 : 0);
-                if (degree_left(n) > 0 && score > best) { best = score; start = n; }
-            }
+    // Components, and their odd vertices paired by virtual edges: an Euler circuit of the
+    // augmented graph, cut at the virtual edges, gives the fewest trails (max(1, odd/2)).
+    std::vector<int> comp(boost::num_vertices(g));
+    const int ncomp = boost::num_vertices(g) ? boost::connected_components(g, comp.data()) : 0;
+    std::vector<std::vector<std::size_t>> odd(static_cast<std::size_t>(ncomp));
+    for (std::size_t v = 0; v < boost::num_vertices(g); ++v)
+        if (boost::degree(v, g) % 2) odd[std::size_t(comp[v])].push_back(v);
+    for (auto& o : odd)
+        for (std::size_t k = 0; k + 1 < o.size(); k += 2) {
+            boost::add_edge(o[k], o[k + 1], int(dev_of_edge.size()), g);
+            dev_of_edge.push_back(-1);
         }
-        if (start.empty()) break;
-        // Hierholzer on the unused edges from `start`; popping yields the trail backwards.
-        std::vector<std::pair<std::string, int>> stack{{start, -1}}, trail;
+    auto eindex = boost::get(boost::edge_index, g);
+    std::vector<bool> used(dev_of_edge.size(), false);
+    std::vector<std::vector<int>> chains;
+    std::vector<std::string> starts;
+    for (int c = 0; c < ncomp; ++c) {
+        // Start: a net that needs a contact anyway, the busiest first (never a private series node).
+        std::size_t start = 0;
+        int best = -1;
+        for (std::size_t v = 0; v < boost::num_vertices(g); ++v) {
+            if (comp[v] != c) continue;
+            const int score = int(boost::degree(v, g)) * 2 + (contacted && contacted->count(names[v]) ? 1 : 0);
+            if (score > best) { best = score; start = v; }
+        }
+        // Hierholzer; popping yields the circuit backwards as (vertex, edge arrived by).
+        std::vector<std::pair<std::size_t, int>> stack{{start, -1}}, circ;
         while (!stack.empty()) {
-            const std::string v = stack.back().first;
+            const std::size_t v = stack.back().first;
             int next = -1;
-            for (int e : adj[v])
-                if (!used[std::size_t(e)]) { next = e; break; }
+            std::size_t to = v;
+            for (auto [ei, ee] = boost::out_edges(v, g); ei != ee; ++ei) {
+                const int e = eindex[*ei];
+                if (!used[std::size_t(e)]) { next = e; to = boost::target(*ei, g); break; }
+            }
             if (next < 0) {
-                trail.push_back(stack.back());
+                circ.push_back(stack.back());
                 stack.pop_back();
             } else {
                 used[std::size_t(next)] = true;
-                stack.push_back({other(next, v), next});
+                stack.push_back({to, next});
             }
         }
-        std::reverse(trail.begin(), trail.end());
+        std::reverse(circ.begin(), circ.end());
+        // circ[k].second joins circ[k-1] and circ[k]. Rotate to begin after a virtual edge.
+        std::size_t n = circ.size() - 1, first = 0;  // edges circ[1..n]
+        for (std::size_t k = 1; k <= n; ++k)
+            if (dev_of_edge[std::size_t(circ[k].second)] < 0) { first = k; break; }
         std::vector<int> chain;
-        for (std::size_t k = 1; k < trail.size(); ++k) chain.push_back(edges[std::size_t(trail[k].second)]);
-        chains.push_back(chain);
-        starts.push_back(trail.front().first);
+        std::string chain_start = names[circ[first].first];
+        for (std::size_t s = 0; s < n; ++s) {
+            const std::size_t k = (first + s) % n + 1;  // edge circ[k] from circ[k-1] to circ[k]
+            const int dev = dev_of_edge[std::size_t(circ[k].second)];
+            if (dev < 0) {
+                if (!chain.empty()) { chains.push_back(chain); starts.push_back(chain_start); }
+                chain.clear();
+                chain_start = names[circ[k].first];
+                continue;
+            }
+            chain.push_back(dev);
+        }
+        if (!chain.empty()) { chains.push_back(chain); starts.push_back(chain_start); }
     }
     if (start_nets) *start_nets = starts;
     return chains;

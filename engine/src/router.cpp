@@ -197,7 +197,7 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         }
         boxes.push_back(bb);
     }
-    const long kStep[2] = {10, 14}, kVia = 60, kBend = 25, kSoft = 5000, kM2Across = 30;
+    const long kStep[2] = {10, 14}, kVia = 60, kBend = 25, kSoft = 5000, kM2Across = 120;
     auto heur = [&](int i, int j) {
         long best = std::numeric_limits<long>::max();
         for (const BBox& bb : boxes) {
@@ -588,14 +588,60 @@ std::vector<Box> GridRouter::via_lands(int net, int layer, const Tech& t) const 
     return out;
 }
 
+// Same-net shapes closer than the spacing rule (a wire beside a via's landing pad, say) leave a
+// notch the grid does not see: bridge the gap with the rectangle between them, where the bridge
+// keeps the spacing to every other net.
+std::vector<Box> GridRouter::bridges(int net, int layer, const Tech& t) const {
+    const Coord space = layer == 0 ? t["m1.space"] : t["m2.space"];
+    auto mine = [&](int n) {
+        auto b = net_boxes(n, layer);
+        for (const Box& v : via_lands(n, layer, t)) b.push_back(v);
+        return b;
+    };
+    const std::vector<Box> own = mine(net);
+    std::vector<Box> others;
+    for (int n = 0; n < nets(); ++n)
+        if (n != net)
+            for (const Box& b : mine(n)) others.push_back(b);
+    auto gap = [](const Box& a, const Box& b, Coord* gx, Coord* gy) {
+        *gx = std::max<Coord>(0, std::max(b.x0 - a.x1, a.x0 - b.x1));
+        *gy = std::max<Coord>(0, std::max(b.y0 - a.y1, a.y0 - b.y1));
+    };
+    std::vector<Box> out;
+    for (std::size_t a = 0; a < own.size(); ++a)
+        for (std::size_t b = a + 1; b < own.size(); ++b) {
+            Coord gx, gy;
+            gap(own[a], own[b], &gx, &gy);
+            if (gx == 0 && gy == 0) continue;                  // touching or overlapping
+            if (gx * gx + gy * gy >= space * space) continue;  // far enough
+            // The bridge spans the gap over the overlap of the two (or the corner region).
+            Box br;
+            br.x0 = gx ? std::min(own[a].x1, own[b].x1) : std::max(own[a].x0, own[b].x0);
+            br.x1 = gx ? std::max(own[a].x0, own[b].x0) : std::min(own[a].x1, own[b].x1);
+            br.y0 = gy ? std::min(own[a].y1, own[b].y1) : std::max(own[a].y0, own[b].y0);
+            br.y1 = gy ? std::max(own[a].y0, own[b].y0) : std::min(own[a].y1, own[b].y1);
+            if (br.empty()) continue;
+            bool ok = true;
+            for (const Box& o : others) {
+                Coord ox, oy;
+                gap(br, o, &ox, &oy);
+                if (ox * ox + oy * oy < space * space) { ok = false; break; }
+            }
+            if (ok) out.push_back(br);
+        }
+    return out;
+}
+
 void GridRouter::draw(Cell& c, const Tech& t) const {
     const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
     const Coord vh = t["v1.size"] / 2;
     for (int n = 0; n < nets(); ++n) {
-        for (const Box& b : net_boxes(n, 0)) c.add(m1, b);
-        for (const Box& b : net_boxes(n, 1)) c.add(m2, b);
-        for (const Box& b : via_lands(n, 0, t)) c.add(m1, b);
-        for (const Box& b : via_lands(n, 1, t)) c.add(m2, b);
+        for (int l = 0; l < 2; ++l) {
+            const LayerKey lk = l == 0 ? m1 : m2;
+            for (const Box& b : net_boxes(n, l)) c.add(lk, b);
+            for (const Box& b : via_lands(n, l, t)) c.add(lk, b);
+            for (const Box& b : bridges(n, l, t)) c.add(lk, b);
+        }
         for (int i = 0; i < nx_; ++i)
             for (int j = 0; j < ny_; ++j)
                 if (via_[std::size_t(i * ny_ + j)] == n) c.add(v1, {x(i) - vh, y(j) - vh, x(i) + vh, y(j) + vh});

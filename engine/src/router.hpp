@@ -21,7 +21,7 @@ struct RouteNode {
 struct RouterOptions {
     Coord pitch = 85;
     int shrink_steps = 0;  // planted fault: halos derived from a spacing this many grid steps smaller
-    int max_ripups = 200;
+    int max_ripups = 60;
 };
 
 class GridRouter {
@@ -61,6 +61,7 @@ public:
     // Wire boxes of one net on a layer, and the via landing pads it has there.
     std::vector<Box> net_boxes(int net, int layer) const;
     std::vector<Box> via_lands(int net, int layer, const Tech& t) const;
+    std::vector<Box> bridges(int net, int layer, const Tech& t) const;
 
 private:
     std::size_t idx(int l, int i, int j) const { return std::size_t((l * nx_ + i) * ny_ + j); }

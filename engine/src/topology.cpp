@@ -86,17 +86,20 @@ struct Builder {
 
     std::string node() { return prefix + "_n" + std::to_string(nodes++); }
 
-    // Network of `e` between `top` (nearer the output) and `bot` (nearer the supply). For the
-    // pull-up, `dual` swaps series and parallel. Series operands run from top to bottom in order.
+    // Network of `e` between `top` (the output) and `bot` (the supply). For the pull-up, `dual`
+    // swaps series and parallel. Series order (cells/FORMAT.md): in the pull-down the first
+    // operand sits next to the output, in the pull-up next to VDD.
     void build(const Expr& e, MosType t, bool dual, const std::string& top, const std::string& bot, Coord w, Coord l) {
         const bool series = (e.kind == Expr::And) != dual;
         if (e.kind == Expr::Leaf) {
             nl.add(t, "M" + prefix + "_" + std::to_string(devs++), top, e.name, bot, w, l);
         } else if (series) {
-            std::string a = top;
+            // Walk from the end the first operand sits at.
+            std::string a = dual ? bot : top;
             for (std::size_t i = 0; i < e.kids.size(); ++i) {
-                const std::string b = i + 1 == e.kids.size() ? bot : node();
-                build(*e.kids[i], t, dual, a, b, w, l);
+                const std::string b = i + 1 == e.kids.size() ? (dual ? top : bot) : node();
+                if (dual) build(*e.kids[i], t, dual, b, a, w, l);
+                else build(*e.kids[i], t, dual, a, b, w, l);
                 a = b;
             }
         } else {

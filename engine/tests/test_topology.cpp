@@ -16,8 +16,12 @@ int main() {
     CHECK(a.name == "csr_a21oi_1");
     CHECK(a.pins.size() == 4);
     CHECK(count(a, MosType::N) == 3 && count(a, MosType::P) == 3);
-    // Series order: the first operand sits next to the output in both networks.
+    // Series order: the first operand next to the output in the pull-down, next to VDD in the pull-up.
     CHECK(a.devices[0].gate == "A1" && a.devices[0].drn == "Y");
+    for (const Device& d : a.devices)
+        if (d.type == MosType::P && d.gate != "B1") CHECK(d.src == "VDD");
+    for (const Device& d : a.devices)
+        if (d.type == MosType::P && d.gate == "B1") CHECK(d.drn == "Y");
     for (const Device& d : a.devices) CHECK(d.w == (d.type == MosType::N ? 740 : 1120) && d.l == 130);
 
     Netlist m = parse_topology("cell x\npins A B Y\ngate Y = !(A & B) wn=0.5u wp=0.5u m=2\n", "t");

@@ -32,7 +32,7 @@ domino sizing bench (`char/sizing/`, figures in `cells/SIZING.md`).
 | `char/sizing/` | the ngspice bench that chose the domino widths |
 | `checks/` | runs the kit's own decks (`run_drc.py`) and reads their result databases; `cdl.py` (CDL and `.cell` readers, cross-check), `spice.py` (CDL in ngspice against the Verilog model) |
 | `tests/` | pytest; inputs the project writes are in `tests/cases/` |
-| `scripts/` | set-up and benchmarks |
+| `scripts/` | set-up and benchmarks (`bench_probes.py`, `bench_place_route.py`) |
 
 ## The rule table and its probes
 
@@ -45,6 +45,26 @@ library cell. `tests/test_probes_drc.py` runs all probes in one DRC run and show
 table value by one grid step makes its probe check fail.
 
 Built artefacts (GDS, DRC runs, the venv) stay in `build/`, which git ignores.
+
+## The generator
+
+`csr cells --out F.gds --lef F.lef --report F.tsv CELL.cell...` builds library cells from their
+topology files (`cells/FORMAT.md`); `csr prim --kind K --name N --params "w=0.42u ..."` builds one
+primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeline, in
+`engine/src/`:
+
+| stage | file | what it does |
+|---|---|---|
+| topology | `topology.cpp` | gate expressions, dynamic stages and single devices to a transistor netlist |
+| fold | `placer.cpp` | devices wider than the row allows become equal fingers |
+| place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid |
+| stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
+| route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute; notch filling, minimum-area growth, same-net bridges |
+| views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
+
+`make` builds the cells listed in `cells/library.list` (the ones the router completes today).
+`CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
+when routing fails.
 
 ## Characterization (`char/`)
 

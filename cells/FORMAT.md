@@ -28,6 +28,10 @@ Statements:
 | `dynamic OUT = !(EXPR) clk=NET wpre=W wn=W [wfoot=W]` | a dynamic stage: precharge PMOS (gate `clk`, VDD to OUT, width `wpre`), pull-down network of EXPR (NMOS width `wn`) from OUT, and with `wfoot` a footer NMOS (gate `clk`) between the network and VSS. |
 | `nmos D G S w=W [l=L]` / `pmos D G S w=W [l=L]` | one transistor (keepers and other devices outside the gate patterns); `D G S` are net names, the bulk is VSS for nmos and VDD for pmos. |
 
+Series order matters to LVS (a stack is not commutative): in the pull-down the first operand of
+`&` sits next to the output, in the pull-up (the dual) the first operand of `|` sits next to VDD.
+`!(B1 & (A1 | A2))` therefore puts B1 next to Y in the pull-down and A1 next to VDD in the pull-up.
+
 Net names: pins, `VDD`, `VSS`, and internal nets in lower case (`dyn`, `clkd`, `k1`, ...).
 Every device is `sg13_lv_nmos` / `sg13_lv_pmos`.
 
