@@ -47,6 +47,26 @@ def result_databases(run_dir: Path) -> list:
                    f"{'main' if not main else 'extra-rules (sg13g2_maximal)'} result database (see run_drc.out there)")
 
 
+def single_top(gds: Path, work: Path, spacing: int = 5000) -> Path:
+    """run_drc.py checks one top cell: a GDS with several is wrapped under a top cell that places
+    them side by side, `spacing` nm apart."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) <= 1:
+        return gds
+    top = layout.create_cell("ALL_TOPS")
+    x = 0
+    for c in sorted(tops, key=lambda c: c.name):
+        b = c.bbox()
+        top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(x - b.left, 0)))
+        x += b.width() + spacing
+    out = Path(work) / (Path(gds).stem + "_wrapped.gds")
+    layout.write(str(out))
+    return out
+
+
 def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.executable) -> list:
     """Runs the kit deck (all tables and the extra rules; density off, as for a cell) and returns
     its markers. Never narrows the deck: no --table, no --disable_extra_rules."""
@@ -55,6 +75,7 @@ def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.execut
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
+    gds = single_top(gds, run_dir)
     cmd = [python, str(kit.run_drc_script()), f"--path={gds}", f"--run_dir={run_dir}", "--no_density"]
     if threads:
         cmd.append(f"--density_thr={threads}")

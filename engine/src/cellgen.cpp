@@ -306,9 +306,10 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         const std::string name = net == 0 ? "VSS" : "VDD";
         PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER",
                   {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}};
+        // The rail is the pin (as drawn on Metal1.pin); the wires down to it are obstructions.
         const int id = router.net_id(name);
-        for (const Box& b : router.net_boxes(id, 0)) p.boxes.push_back(b);
-        for (const Box& b : router.via_lands(id, 0, t)) p.boxes.push_back(b);
+        for (const Box& b : router.net_boxes(id, 0)) c.obstructions.push_back({m1, b});
+        for (const Box& b : router.via_lands(id, 0, t)) c.obstructions.push_back({m1, b});
         c.pins.push_back(p);
     }
     // Obstructions: Metal1 of internal nets, and all Metal2.

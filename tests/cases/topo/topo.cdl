@@ -14,10 +14,10 @@ MN0 Y A VSS VSS sg13_lv_nmos W=0.74U L=0.13U
 MN1 Y B VSS VSS sg13_lv_nmos W=0.74U L=0.13U
 MN2 Y C VSS VSS sg13_lv_nmos W=0.74U L=0.13U
 MN3 Y D VSS VSS sg13_lv_nmos W=0.74U L=0.13U
-MP0 Y A p0 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP1 p0 B p1 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP2 p1 C p2 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP3 p2 D VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+MP0 p0 A VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+MP1 p1 B p0 VDD sg13_lv_pmos W=1.12U L=0.13U
+MP2 p2 C p1 VDD sg13_lv_pmos W=1.12U L=0.13U
+MP3 Y D p2 VDD sg13_lv_pmos W=1.12U L=0.13U
 .ENDS
 .SUBCKT t_a221oi A1 A2 B1 B2 C1 Y VDD VSS
 MN0 Y A1 n0 VSS sg13_lv_nmos W=0.74U L=0.13U
@@ -25,11 +25,11 @@ MN1 n0 A2 VSS VSS sg13_lv_nmos W=0.74U L=0.13U
 MN2 Y B1 n1 VSS sg13_lv_nmos W=0.74U L=0.13U
 MN3 n1 B2 VSS VSS sg13_lv_nmos W=0.74U L=0.13U
 MN4 Y C1 VSS VSS sg13_lv_nmos W=0.74U L=0.13U
-MP0 Y A1 p0 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP1 Y A2 p0 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP2 p0 B1 p1 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP3 p0 B2 p1 VDD sg13_lv_pmos W=1.12U L=0.13U
-MP4 p1 C1 VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+MP0 p0 A1 VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+MP1 p0 A2 VDD VDD sg13_lv_pmos W=1.12U L=0.13U
+MP2 p1 B1 p0 VDD sg13_lv_pmos W=1.12U L=0.13U
+MP3 p1 B2 p0 VDD sg13_lv_pmos W=1.12U L=0.13U
+MP4 Y C1 p1 VDD sg13_lv_pmos W=1.12U L=0.13U
 .ENDS
 .SUBCKT t_dor16 CLK A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 Z VDD VSS
 MPRE dyn CLK VDD VDD sg13_lv_pmos W=0.5U L=0.13U
