@@ -42,7 +42,9 @@ RowGeometry row_geometry(const Tech& t, Coord pitch) {
     return g;
 }
 
-Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
+namespace {
+
+Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
     if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
     const Coord P = opt.router.pitch;
     const RowGeometry rg = row_geometry(t, P);
@@ -111,7 +113,7 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     }
     PlaceOptions po;
     po.grid = P;
-    po.split_columns = geo.split_ok;
+    po.split_columns = geo.split_ok && opt.split_columns;
     pl = place(t, folded, po);
 
     // Horizontal frame: Activ half a space from the edges; content centred in whole sites.
@@ -332,6 +334,28 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         report->devices = int(folded.devices.size());
     }
     return c;
+}
+
+}  // namespace
+
+Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
+    // A cell the router cannot complete is tried again with the other column pairing, then one
+    // and two sites wider, then with the nets in the reverse order; the first error is reported.
+    std::string first;
+    for (int extra = 0; extra <= 2; ++extra)
+        for (int variant = 0; variant < 4; ++variant) {
+            CellOptions o = opt;
+            o.extra_sites = opt.extra_sites + extra;
+            o.split_columns = variant % 2 == 0;
+            o.router.reverse_order = variant >= 2;
+            try {
+                return generate_once(t, nl, o, report);
+            } catch (const Error& e) {
+                if (std::string(e.what()).find("router:") == std::string::npos) throw;
+                if (first.empty()) first = e.what();
+            }
+        }
+    throw Error(kErrArgument, nl.name + ": " + first);
 }
 
 }  // namespace csr

@@ -14,6 +14,7 @@ struct CellOptions {
     RouterOptions router;
     Coord n_max_w = 0, p_max_w = 0;  // finger limits; 0 = the row's room
     int extra_sites = 0;             // extra routing room
+    bool split_columns = true;       // allow NMOS and PMOS gates of different nets in one column
 };
 
 struct CellReport {

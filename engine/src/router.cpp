@@ -339,6 +339,7 @@ void GridRouter::route() {
     std::stable_sort(order.begin(), order.end(), [&](int a, int b) {
         return terms_[std::size_t(a)].size() > terms_[std::size_t(b)].size();
     });
+    if (opt_.reverse_order) std::reverse(order.begin(), order.end());
     std::vector<int> queue(order.rbegin(), order.rend());
     while (!queue.empty()) {
         const int net = queue.back();

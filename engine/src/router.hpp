@@ -22,6 +22,7 @@ struct RouterOptions {
     Coord pitch = 85;
     int shrink_steps = 0;  // planted fault: halos derived from a spacing this many grid steps smaller
     int max_ripups = 60;
+    bool reverse_order = false;  // route the nets in the reverse of the usual order
 };
 
 class GridRouter {
