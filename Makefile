@@ -29,6 +29,7 @@ cells: engine
 	@mkdir -p build/gds
 	$(CSR) gds --out build/gds/csr_probes.gds --index build/gds/csr_probes.tsv
 	$(CSR) cells --out build/gds/csr_cells.gds --lef build/gds/csr_cells.lef --report build/gds/csr_cells.tsv $(LIB_CELLS)
+	$(PY) scripts/area_report.py build/gds/csr_cells.tsv reports/area.md
 	@echo "cells: wrote $$(ls build/gds/*.gds | wc -l) GDS file(s) into build/gds/"
 
 ctest: engine
