@@ -1,0 +1,329 @@
+"""Run the kit's run_lvs.py on a GDS against a CDL/SPICE netlist and read its verdict.
+
+run_lvs.py exits 0 whether or not the netlists match, so its exit code is never used. A cell
+matches only when all of these hold:
+  * the log has the line "Congratulations! Netlists match." and no "Netlists don't match";
+  * the .lvsdb cross-reference has the circuit pair of the cell, with both sides present and
+    status Match (or MatchWithWarning), and no net, device, pin or subcircuit pair of it that is
+    Mismatch / NoMatch / one-sided;
+  * the .lvsdb compare log has no error entry (M(E ...): e.g. "Port mismatch", which leaves the
+    circuit status at Match) for the cell or for the whole run.
+
+In a hierarchical run (`--run_mode=deep`, a top netlist instantiating each cell) the log line is
+global; read_verdicts() then judges each cell from its own circuit pair and error entries, and a
+log that disagrees with an all-clean .lvsdb fails every cell.
+"""
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+MATCH_LINE = "Congratulations! Netlists match."
+MISMATCH_LINE = "Netlists don't match"
+
+
+class LvsError(RuntimeError):
+    """run_lvs.py could not be started."""
+
+
+@dataclass
+class Verdict:
+    cell: str
+    match: bool
+    reasons: list = field(default_factory=list)  # why not (or warnings when it matches)
+    run_dir: Path = None
+
+    def __bool__(self) -> bool:
+        return self.match
+
+    def describe(self) -> str:
+        head = f"LVS {self.cell}: {'match' if self.match else 'MISMATCH'}"
+        return "\n  ".join([head] + list(self.reasons))
+
+
+# ------------------------------------------------------------------------------------------------
+# .lvsdb compare log: a small reader of KLayout's s-expression text format.
+
+_TOKEN = re.compile(r"\s*(?:(\()|(\))|'((?:[^'\\]|\\.)*)'|([^\s()']+))")
+
+
+def _parse(text: str, pos: int):
+    """Parses one parenthesised list starting right after its '('. Returns (items, new pos).
+    Items: str (words), ('q', str) (quoted strings) or lists prefixed by the head word."""
+    items = []
+    while True:
+        m = _TOKEN.match(text, pos)
+        if not m:
+            if text[pos:].strip() == "":
+                raise ValueError("unexpected end of .lvsdb")
+            raise ValueError(f".lvsdb: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(2):
+            return items, pos
+        if m.group(4) is not None:
+            word = m.group(4)
+            nxt = _TOKEN.match(text, pos)
+            if nxt and nxt.group(1) and text[pos] == "(":  # head word directly followed by '('
+                sub, pos = _parse(text, nxt.end())
+                items.append([word] + sub)
+            else:
+                items.append(word)
+        elif m.group(3) is not None:
+            items.append(("q", re.sub(r"\\(.)", lambda e: "\n" if e.group(1) == "n" else e.group(1), m.group(3))))
+        else:  # bare '(' (not produced by KLayout, kept for robustness)
+            sub, pos = _parse(text, pos)
+            items.append([""] + sub)
+
+
+def _xref_block(text: str):
+    """The top-level Z(...) block (the cross-reference), parsed; None if absent."""
+    i = text.rfind("\nZ(")
+    if i < 0:
+        return None
+    items, _ = _parse(text, i + 3)
+    return items
+
+
+def _messages(items, out, nested=True):
+    """Log entries M(<severity> B('text') ...) in items (and, if nested, in their sub-lists other
+    than X(...) circuit entries, e.g. the L(...) log block of a circuit)."""
+    for it in items:
+        if not isinstance(it, list) or not it:
+            continue
+        if it[0] == "M":
+            sev = next((x for x in it[1:] if isinstance(x, str)), "")
+            desc = next((x[1][1] for x in it[1:] if isinstance(x, list) and x[0] == "B" and len(x) > 1
+                         and isinstance(x[1], tuple)), "")
+            out.append((sev, desc))
+        elif nested and it[0] != "X":
+            _messages(it[1:], out)
+    return out
+
+
+def compare_log(lvsdb: Path) -> tuple:
+    """({circuit name: [(severity, text)]}, [(severity, text)] global) from the .lvsdb Z block.
+    Severity: 'E' error, 'W' warning, 'I' info."""
+    z = _xref_block(Path(lvsdb).read_text(errors="replace"))
+    per, glob = {}, []
+    if z is None:
+        return per, glob
+    _messages(z, glob)
+    for it in z:
+        if isinstance(it, list) and it and it[0] == "X":
+            names = [x[1] if isinstance(x, tuple) else x for x in it[1:3] if isinstance(x, (str, tuple))]
+            name = names[-1] if names else "?"  # the schematic name (second) when both are there
+            per[name] = _messages(it[1:], [])
+    return per, glob
+
+
+# ------------------------------------------------------------------------------------------------
+# Verdicts.
+
+def _name(obj) -> str:
+    if obj is None:
+        return "(none)"
+    for attr in ("expanded_name", "name"):
+        f = getattr(obj, attr, None)
+        if f is not None:
+            v = f() if callable(f) else f
+            if v:
+                return str(v)
+    return "?"
+
+
+def _device_text(d) -> str:
+    if d is None:
+        return "(none)"
+    try:
+        params = []
+        for p in d.device_class().parameter_definitions():
+            if p.name in ("W", "L", "AS", "AD", "PS", "PD", "NF", "M"):
+                if p.name in ("W", "L"):
+                    params.append(f"{p.name}={d.parameter(p.name):.4g}")
+        return f"{_name(d)} {d.device_class().name} {' '.join(params)}"
+    except Exception:  # keep the verdict even if an attribute is missing in this KLayout
+        return _name(d)
+
+
+def _circuit_reasons(xref, cp, good) -> list:
+    """Reasons a circuit pair is not a match (empty if it is)."""
+    import klayout.db as kdb
+    x = kdb.NetlistCrossReference
+    reasons = []
+    a, b = cp.first(), cp.second()
+    if a is None or b is None:
+        reasons.append(f"circuit only in {'schematic' if a is None else 'layout'}")
+    if cp.status() not in good:
+        reasons.append(f"circuit status {cp.status()}")
+    for kind, it, fmt in (("net", xref.each_net_pair, _name), ("device", xref.each_device_pair, _device_text),
+                          ("pin", xref.each_pin_pair, _name), ("subcircuit", xref.each_subcircuit_pair, _name)):
+        for p in it(cp):
+            st = p.status()
+            # a device pair "with warning" is a parameter (W/L) difference: not a match
+            ok = (x.Match,) if kind == "device" else good
+            if st not in ok or p.first() is None or p.second() is None:
+                if st == x.Skipped:
+                    continue
+                reasons.append(f"{kind} layout {fmt(p.first())} <-> schematic {fmt(p.second())}: {st}")
+            elif kind == "pin" and not _same_pin(p.first(), p.second()):
+                # Subcircuit pins of a hierarchical run are paired by topology, not by name: a layout
+                # pin label on the wrong net shows up only here.
+                reasons.append(f"pin name: layout {_name(p.first())} paired with schematic {_name(p.second())}")
+    return reasons
+
+
+def _same_pin(a, b) -> bool:
+    """A layout pin (a net name, possibly 'N1,N2' when labels were joined) carries the schematic name."""
+    la = {n.strip().upper() for n in _name(a).split(",")}
+    return _name(b).strip().upper() in la
+
+
+def _find_lvsdb(run_dir: Path):
+    found = sorted(Path(run_dir).glob("*.lvsdb"))
+    return found[0] if found else None
+
+
+def _log_state(run_dir: Path) -> str:
+    """'match', 'mismatch' or 'none' from the run logs."""
+    text = "".join(p.read_text(errors="replace") for p in sorted(Path(run_dir).glob("*.log")))
+    if MISMATCH_LINE in text:
+        return "mismatch"
+    if MATCH_LINE in text:
+        return "match"
+    return "none"
+
+
+def read_verdicts(run_dir: Path, cells=None) -> dict:
+    """{cell: Verdict} for every circuit pair of the .lvsdb (or for `cells`, which must all be
+    there). The log line is global to the run; see the module text."""
+    import klayout.db as kdb
+    run_dir = Path(run_dir)
+    lvsdb = _find_lvsdb(run_dir)
+    log = _log_state(run_dir)
+    if lvsdb is None:
+        return {c: Verdict(c, False, [f"no .lvsdb in {run_dir} (see the log there)"], run_dir) for c in (cells or ["?"])}
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    if xref is None:
+        return {c: Verdict(c, False, ["no cross-reference in the .lvsdb (extraction only?)"], run_dir)
+                for c in (cells or ["?"])}
+    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+    per_log, glob_log = compare_log(lvsdb)
+    out = {}
+    for cp in xref.each_circuit_pair():
+        name = _name(cp.second()) if cp.second() is not None else _name(cp.first())
+        reasons = _circuit_reasons(xref, cp, good)
+        for sev, text in per_log.get(name, []):
+            if sev == "E":
+                reasons.append(f"error: {text}")
+        out[name] = Verdict(name, not reasons, reasons, run_dir)
+        for sev, text in per_log.get(name, []):
+            if sev == "W":
+                out[name].reasons.append(f"warning: {text}")
+    all_clean = all(v.match for v in out.values())
+    if log != "match":
+        why = "log: 'Netlists don't match'" if log == "mismatch" else f"log: no '{MATCH_LINE}' line"
+        for v in out.values():
+            if all_clean or log == "none":  # the log disagrees with the database: trust neither
+                v.match = False
+            v.reasons.insert(0, why if not v.match else f"note: {why} (run level; this circuit matched)")
+    if cells is not None:
+        missing = [c for c in cells if c not in out]
+        sel = {c: out[c] for c in cells if c in out}
+        for c in missing:
+            sel[c] = Verdict(c, False, ["cell not in the LVS cross-reference"], run_dir)
+        return sel
+    return out
+
+
+def read_verdict(run_dir: Path, cell: str) -> Verdict:
+    """Verdict of one cell compared alone: its log line must say match, and error entries of the
+    run that belong to no circuit count against it too."""
+    v = read_verdicts(run_dir, [cell])[cell]
+    lvsdb = _find_lvsdb(run_dir)
+    if lvsdb is not None:
+        for sev, text in compare_log(lvsdb)[1]:
+            if sev == "E":
+                v.reasons.append(f"error: {text}")
+                v.match = False
+    if _log_state(run_dir) != "match":
+        v.match = False
+    return v
+
+
+def run(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str = "flat",
+        python: str = sys.executable, extra=()) -> Path:
+    """Runs run_lvs.py (output in run_dir/run_lvs.out); returns run_dir. Never reads its exit code."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*.log")):
+        old.unlink()
+    cmd = [python, str(kit.run_lvs_script()), f"--layout={Path(gds).resolve()}",
+           f"--netlist={Path(netlist).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}",
+           f"--run_mode={run_mode}", *extra]
+    try:
+        with open(run_dir / "run_lvs.out", "w") as out:
+            subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, check=False, cwd=run_dir)
+    except OSError as e:
+        raise LvsError(f"cannot run {cmd[0]}: {e}") from e
+    return run_dir
+
+
+def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, **kw) -> Verdict:
+    """LVS of one cell (flat, the kit's default) and its verdict."""
+    return read_verdict(run(gds, netlist, cell, run_dir, **kw), cell)
+
+
+# ------------------------------------------------------------------------------------------------
+# One hierarchical run over many cells placed apart under a top cell.
+#
+# In deep mode a cell's nets become subcircuit pins only where the parent connects to them. The
+# cells are placed apart, so the top gets one label per pin of each instance, on the pin's own
+# label spot: "<instance>_<pin>" (nets in `shared`, e.g. VSS joined through the substrate, keep
+# their name). The top netlist instantiates each cell with the same net names. Each cell is then
+# compared as its own circuit; the pin pairs of a subcircuit are paired by topology, which is why
+# _circuit_reasons() also checks that paired pins carry the same name.
+
+PIN_TEXT = (8, 25)  # Metal1 pin labels (kit: text on 8/25)
+
+
+def label_top(layout, top_cell, shared=("VSS",), text_layer=PIN_TEXT) -> list:
+    """Adds the instance pin labels to top_cell; returns [(instance name, cell name, {pin: net})]."""
+    import klayout.db as kdb
+    li = layout.find_layer(*text_layer)
+    out = []
+    if li is None:
+        return out
+    insts = sorted(top_cell.each_inst(), key=lambda i: (i.cell.name))
+    for k, inst in enumerate(insts):
+        iname = f"I{k}"
+        nets = {}
+        for s in inst.cell.shapes(li).each():
+            if not s.is_text():
+                continue
+            pin = s.text_string
+            net = pin if pin in shared else f"{iname}_{pin}"
+            nets[pin] = net
+            top_cell.shapes(li).insert(kdb.Text(net, inst.trans * s.text_trans))
+        out.append((iname, inst.cell.name, nets))
+    return out
+
+
+def top_subckt(name: str, instances: list, ports: dict) -> str:
+    """.SUBCKT `name` instantiating each cell: instances as returned by label_top(), ports
+    {cell: [pin, ...]} in the order of each cell's .SUBCKT line. A pin with no label in the layout
+    gets its own unconnected net (the compare then reports it)."""
+    lines = [f".SUBCKT {name}"]
+    for iname, cell, nets in instances:
+        lines.append(f"X{iname} " + " ".join(nets.get(p, f"{iname}_{p}") for p in ports[cell]) + f" {cell}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def run_hierarchical(gds: Path, netlist: Path, top: str, cells, run_dir: Path, **kw) -> dict:
+    """One --run_mode=deep run; {cell: Verdict} for `cells`."""
+    return read_verdicts(run(gds, netlist, top, run_dir, run_mode="deep", **kw), list(cells))

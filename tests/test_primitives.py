@@ -1,0 +1,404 @@
+"""Every primitive through the `cellstickrouter` PCell library (klayout.db), over a parameter grid
+and a seeded random set: generated without error, DRC-clean in the kit deck (one run over one GDS
+holding every instance as its own cell), and LVS-matched against a reference netlist built here
+from the parameters alone (one hierarchical kit LVS run, verdict per cell). Bad parameters give an
+error naming the parameter and its range, and leave no geometry behind.
+
+Failures of the router (e.g. "net 'D' cannot be routed") show up as failures of
+test_pcell_generates (and the DRC/LVS tests of the same cell): they are real outcomes."""
+import json
+import os
+import random
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as kdb
+import pytest
+from conftest import BUILD, REPO
+
+from checks import drc, lvs
+from csr_pcells import batch, pcell
+from csr_pcells.abi import CsrError, Library
+
+pytestmark = pytest.mark.xdist_group("primitives")
+
+TIMEOUT = float(os.environ.get("CSR_PCELL_TIMEOUT", "120"))  # seconds per PCell instance
+WORK = BUILD / "test" / "primitives"
+TOP = "CSR_PRIMITIVES"
+
+# ------------------------------------------------------------------------------------------------
+# Parameters, cell names and the reference netlists (written from the parameters, not the engine).
+
+
+def nm(length: str) -> int:
+    m = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*([un]?)\s*", length)
+    assert m, length
+    return round(float(m.group(1)) * (1 if m.group(2) == "n" else 1000))
+
+
+def cell_name(kind: str, p: dict) -> str:
+    short = {"nmos_network": "NET", "precharge": "PRE", "footer": "FOOT", "keeper": "KEEP",
+             "inverter": "INV", "nand2": "NAND2"}[kind]
+    parts = [short]
+    for k, v in p.items():
+        parts.append(f"{k.upper()}{v}" if isinstance(v, int) else f"{k.upper()}{nm(v)}")
+    return "_".join(parts)
+
+
+def device(name, d, g, s, b, model, w_nm, l_nm=130):
+    return f"M{name} {d} {g} {s} {b} {model} w={w_nm}n l={l_nm}n"
+
+
+def reference(kind: str, p: dict) -> tuple:
+    """(ports, device lines) of the cell as the task defines it; bulk of NMOS = VSS, PMOS = VDD."""
+    N, P = "sg13_lv_nmos", "sg13_lv_pmos"
+    dev = []
+    if kind == "nmos_network":
+        n, depth, w = p["n"], p["depth"], nm(p["w"])
+        gates = []
+        for i in range(n):
+            for j in range(depth):
+                g = f"A{i}" if depth == 1 else f"A{i}_{j}"
+                gates.append(g)
+                top = "D" if j == 0 else f"n{i}_{j - 1}"
+                bot = "S" if j == depth - 1 else f"n{i}_{j}"
+                dev.append(device(f"{i}_{j}", top, g, bot, "VSS", N, w))
+        ports = ["D", "S"] + gates
+    elif kind == "precharge":
+        ports = ["CLK", "DYN"]
+        dev.append(device("PRE", "DYN", "CLK", "VDD", "VDD", P, nm(p["w"])))
+    elif kind == "footer":
+        ports = ["CLK", "FOOT"]
+        dev.append(device("FOOT", "FOOT", "CLK", "VSS", "VSS", N, nm(p["w"])))
+    elif kind == "keeper":
+        ports = ["K", "DYN"]
+        dev.append(device("K", "DYN", "K", "VDD", "VDD", P, nm(p["w"]), nm(p["l"])))
+    elif kind == "inverter":
+        ports = ["A", "Y"]
+        dev.append(device("N", "Y", "A", "VSS", "VSS", N, nm(p["wn"])))
+        dev.append(device("P", "Y", "A", "VDD", "VDD", P, nm(p["wp"])))
+    elif kind == "nand2":
+        ports = ["A", "B", "Y"]
+        dev.append(device("NA", "Y", "A", "n0", "VSS", N, nm(p["wn"])))
+        dev.append(device("NB", "n0", "B", "VSS", "VSS", N, nm(p["wn"])))
+        dev.append(device("PA", "Y", "A", "VDD", "VDD", P, nm(p["wp"])))
+        dev.append(device("PB", "Y", "B", "VDD", "VDD", P, nm(p["wp"])))
+    else:
+        raise ValueError(kind)
+    return ports + ["VDD", "VSS"], dev
+
+
+def subckt(name: str, kind: str, p: dict) -> str:
+    ports, dev = reference(kind, p)
+    return "\n".join([f".SUBCKT {name} " + " ".join(ports)] + dev + [".ENDS"]) + "\n"
+
+
+# The grid.
+NET_WIDTHS = ["0.15u", "0.42u", "0.96u"]       # min, mid, widest unfolded stack (all depths)
+NET_WIDE = ["5u"]                               # folded fingers (depth 1 only)
+GRID = [("nmos_network", {"n": n, "depth": d, "w": w})
+        for n in range(1, 17) for d in range(1, 5) for w in NET_WIDTHS + (NET_WIDE if d == 1 else [])]
+GRID += [("precharge", {"w": w}) for w in ["0.15u", "0.5u", "1u", "3u", "10u"]]
+GRID += [("footer", {"w": w}) for w in ["0.15u", "0.5u", "1u", "3u", "10u"]]
+GRID += [("keeper", {"w": w, "l": l}) for w, l in [("0.15u", "0.13u"), ("0.42u", "0.13u"), ("0.42u", "1u"),
+                                                   ("0.3u", "2.5u"), ("1u", "10u"), ("0.15u", "10u"),
+                                                   ("2u", "0.5u")]]
+GRID += [("inverter", {"wn": a, "wp": b}) for a, b in [("0.15u", "0.15u"), ("0.74u", "1.12u"), ("2u", "4u"),
+                                                       ("0.15u", "5u"), ("5u", "0.15u")]]
+GRID += [("nand2", {"wn": a, "wp": b}) for a, b in [("0.15u", "0.15u"), ("0.74u", "1.12u"), ("0.96u", "4u"),
+                                                    ("0.5u", "0.3u")]]
+
+
+def _random_cases(seed: int = 20261216, count: int = 60) -> list:
+    """`count` valid combinations not already in the grid, drawn with a fixed seed."""
+    rng = random.Random(seed)
+    taken = {cell_name(k, p) for k, p in GRID}
+
+    def length(lo, hi, step=10):
+        return f"{rng.randrange(lo, hi + 1, step)}n"
+
+    out = []
+    while len(out) < count:
+        kind = rng.choice(["nmos_network"] * 5 + ["precharge", "footer", "keeper", "inverter", "nand2"])
+        if kind == "nmos_network":
+            depth = rng.randint(1, 4)
+            p = {"n": rng.randint(1, 32), "depth": depth, "w": length(150, 2000 if depth == 1 else 960)}
+        elif kind in ("precharge", "footer"):
+            p = {"w": length(150, 8000)}
+        elif kind == "keeper":
+            p = {"w": length(150, 4000), "l": length(130, 5000, 5)}
+        elif kind == "inverter":
+            p = {"wn": length(150, 6000), "wp": length(150, 6000)}
+        else:
+            p = {"wn": length(150, 960), "wp": length(150, 6000)}
+        name = cell_name(kind, p)
+        if name not in taken:
+            taken.add(name)
+            out.append((kind, p))
+    return out
+
+
+RANDOM = _random_cases()
+CASES = {cell_name(k, p): (k, p) for k, p in GRID + RANDOM}
+assert len(CASES) == len(GRID) + len(RANDOM)
+
+# ------------------------------------------------------------------------------------------------
+# One build, one DRC run, one LVS run for the whole module.
+
+
+@pytest.fixture(scope="module")
+def run():
+    WORK.mkdir(parents=True, exist_ok=True)
+    t0 = time.perf_counter()
+    cases = [batch.Case(name, k, p) for name, (k, p) in CASES.items()]
+    results, layout, gds = batch.build(cases, WORK, timeout=TIMEOUT, top=TOP)
+    t_gen = time.perf_counter() - t0
+    ok = sorted(n for n, r in results.items() if r.ok)
+
+    # LVS copy: the same cells with the top-level pin labels of a hierarchical run.
+    top = layout.cell(TOP)
+    instances = lvs.label_top(layout, top)
+    lvs_gds = WORK / "primitives_lvs.gds"
+    layout.write(str(lvs_gds))
+    netlist = WORK / "primitives.cdl"
+    ports = {n: reference(*CASES[n])[0] for n in ok}
+    netlist.write_text("".join(subckt(n, *CASES[n]) for n in ok) + lvs.top_subckt(TOP, instances, ports))
+
+    def do_drc():
+        return drc.run_drc(gds, WORK / "drc", threads=batch.cpu_count())
+
+    def do_lvs():
+        return lvs.run_hierarchical(lvs_gds, netlist, TOP, ok, WORK / "lvs")
+
+    t1 = time.perf_counter()
+    with ThreadPoolExecutor(2) as pool:
+        f_drc, f_lvs = pool.submit(do_drc), pool.submit(do_lvs)
+        markers, verdicts = f_drc.result(), f_lvs.result()
+    t_chk = time.perf_counter() - t1
+
+    by_cell = {n: [] for n in CASES}
+    stray = []
+    for m in markers:
+        if m.cell in by_cell:
+            by_cell[m.cell].append(m)
+            continue
+        hit = None
+        pt = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", m.value)
+        if m.cell == TOP and pt:
+            x, y = round(float(pt.group(1)) * 1000), round(float(pt.group(2)) * 1000)
+            hit = next((n for n in ok if results[n].box[0] <= x <= results[n].box[2]
+                        and results[n].box[1] <= y <= results[n].box[3]), None)
+        (by_cell[hit] if hit else stray).append(m)
+
+    summary = {
+        "cells": len(CASES), "generated": len(ok), "seconds_generate": round(t_gen, 1),
+        "seconds_drc_lvs": round(t_chk, 1),
+        "generation_errors": {n: r.error for n, r in sorted(results.items()) if not r.ok},
+        "drc": {n: sorted({m.rule for m in ms}) for n, ms in sorted(by_cell.items()) if ms},
+        "lvs": {n: v.reasons for n, v in sorted(verdicts.items()) if not v.match},
+        "slowest": sorted(((round(r.seconds, 2), n) for n, r in results.items()), reverse=True)[:10],
+    }
+    (WORK / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return results, by_cell, stray, verdicts
+
+
+NAMES = sorted(CASES)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_pcell_generates(run, name):
+    r = run[0][name]
+    assert r.ok, f"{CASES[name]}: {r.error}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_drc_clean(run, name):
+    r = run[0][name]
+    assert r.ok, f"not generated: {r.error}"
+    ms = run[1][name]
+    assert not ms, f"{CASES[name]}: {len(ms)} DRC marker(s): " + ", ".join(sorted({m.rule for m in ms}))
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lvs_match(run, name):
+    r = run[0][name]
+    assert r.ok, f"not generated: {r.error}"
+    v = run[3][name]
+    assert v.match, f"{CASES[name]}\n" + v.describe()
+
+
+def test_no_drc_marker_outside_the_cells(run):
+    assert run[2] == []
+
+
+def test_grid_and_random_set_sizes():
+    assert len(RANDOM) >= 50
+    nets = {(p["n"], p["depth"]) for k, p in GRID if k == "nmos_network"}
+    assert nets == {(n, d) for n in range(1, 17) for d in range(1, 5)}
+    assert RANDOM == _random_cases()  # seeded: the same set every run
+
+
+def test_reference_netlist_of_a_network():
+    ports, dev = reference("nmos_network", {"n": 2, "depth": 2, "w": "420n"})
+    assert ports == ["D", "S", "A0_0", "A0_1", "A1_0", "A1_1", "VDD", "VSS"]
+    assert dev == ["M0_0 D A0_0 n0_0 VSS sg13_lv_nmos w=420n l=130n",
+                   "M0_1 n0_0 A0_1 S VSS sg13_lv_nmos w=420n l=130n",
+                   "M1_0 D A1_0 n1_0 VSS sg13_lv_nmos w=420n l=130n",
+                   "M1_1 n1_0 A1_1 S VSS sg13_lv_nmos w=420n l=130n"]
+
+
+# ------------------------------------------------------------------------------------------------
+# The library itself.
+
+def test_library_is_registered_with_one_pcell_per_kind():
+    lib = pcell.library()
+    assert kdb.Library.library_by_name("cellstickrouter") is not None
+    names = set(lib.layout().pcell_names())
+    assert names == {"nmos_network", "precharge", "footer", "keeper", "inverter", "nand2"}
+
+
+def test_parameter_declarations_carry_types_units_defaults_ranges():
+    decl = {d.name: d for d in pcell.NmosNetwork().get_parameters()}
+    assert decl["n"].type == kdb.PCellParameterDeclaration.TypeInt and decl["n"].default == 4
+    assert (decl["n"].min_value, decl["n"].max_value) == (1, 32)
+    assert decl["depth"].default == 1 and (decl["depth"].min_value, decl["depth"].max_value) == (1, 4)
+    assert decl["w"].type == kdb.PCellParameterDeclaration.TypeString and decl["w"].unit == "m"
+    assert "0.15u..20u" in decl["w"].description
+    keeper = {d.name: d for d in pcell.Keeper().get_parameters()}
+    assert (keeper["w"].default, keeper["l"].default) == ("0.42u", "0.13u")
+    assert "0.13u..10u" in keeper["l"].description
+
+
+def test_pcell_copies_the_engine_cell_exactly():
+    params = {"n": 3, "depth": 2, "w": "0.42u"}
+    ly = kdb.Layout()
+    cell = pcell.create_cell(ly, "nmos_network", **params)
+    got = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for s in cell.shapes(li).each():
+            if s.is_text():
+                got.append(("t", info.layer, info.datatype, s.text_string, s.text_pos.x, s.text_pos.y))
+            else:
+                b = s.bbox()
+                got.append(("b", info.layer, info.datatype, b.left, b.bottom, b.right, b.top))
+    ref = Library("REF")
+    ref.add_primitive(pcell.tech(), "nmos_network", "n=3 depth=2 w=0.42u", "X")
+    want = [("b", *s) for s in ref.shapes("X")] + [("t", l, d, t, x, y) for l, d, t, x, y in ref.texts("X")]
+    assert sorted(got) == sorted(want)
+
+
+# ------------------------------------------------------------------------------------------------
+# Bad parameters: an error naming the parameter and its range, nothing drawn.
+
+BAD = [
+    ("nmos_network", {"n": 0}, "parameter 'n'", "1..32"),
+    ("nmos_network", {"n": 33, "depth": 1}, "parameter 'n'", "1..32"),
+    ("nmos_network", {"depth": 0}, "parameter 'depth'", "1..4"),
+    ("nmos_network", {"depth": 5}, "parameter 'depth'", "1..4"),
+    ("nmos_network", {"w": "0.1u"}, "parameter 'w'", "0.15u..20u"),
+    ("nmos_network", {"depth": 2, "w": "1u"}, "parameter 'w'", "0.15u..0.96u"),
+    ("nmos_network", {"w": "abc"}, "parameter 'w'", "0.15u..20u"),
+    ("nmos_network", {"w": "0.423u"}, "parameter 'w'", "5 nm grid"),
+    ("precharge", {"w": "145n"}, "parameter 'w'", "0.15u..20u"),
+    ("footer", {"w": "21u"}, "parameter 'w'", "0.15u..20u"),
+    ("keeper", {"w": "0.42u", "l": "0.1u"}, "parameter 'l'", "0.13u..10u"),
+    ("keeper", {"w": "0.42u", "l": "abc"}, "parameter 'l'", "0.13u..10u"),
+    ("inverter", {"wn": "0.1u"}, "parameter 'wn'", "0.15u..20u"),
+    ("nand2", {"wn": "2u"}, "parameter 'wn'", "0.15u..0.96u"),
+    ("nand2", {"wp": "0.42 u"}, "parameter 'wp'", "0.15u..20u"),
+]
+
+
+def _geometry(layout, cell) -> int:
+    """Shapes on the drawing layers (the error layer, which carries KLayout's error text, excluded)."""
+    return sum(cell.shapes(li).size() for li in layout.layer_indexes() if li != layout.error_layer())
+
+
+@pytest.mark.parametrize("kind, params, names, rng", BAD)
+def test_bad_parameters_leave_an_empty_cell_and_a_clear_error(kind, params, names, rng):
+    ly = kdb.Layout()
+    pcell.library()
+    cell = ly.create_cell(kind, pcell.LIBRARY_NAME, params)
+    # KLayout keeps the PCell's cell, empty, with the error text on its error layer.
+    assert cell is not None and _geometry(ly, cell) == 0 and cell.child_cells() == 0
+    lib_cell = pcell._library_cell(cell)
+    assert _geometry(pcell.library().layout(), lib_cell) == 0
+    err = pcell.pcell_error(cell)
+    assert names in err and rng in err, err
+    # The scripting helper raises the same text and leaves nothing in the layout.
+    ly2 = kdb.Layout()
+    with pytest.raises(CsrError) as e:
+        pcell.create_cell(ly2, kind, **params)
+    assert names in str(e.value) and rng in str(e.value)
+    assert list(ly2.each_cell()) == []
+
+
+def test_unknown_kind():
+    ly = kdb.Layout()
+    pcell.library()
+    assert ly.create_cell("nor3", pcell.LIBRARY_NAME, {}) is None
+    with pytest.raises(CsrError, match=r"unknown primitive 'nor3' \(kinds: nmos_network, precharge, footer, "
+                                       r"keeper, inverter, nand2\)"):
+        pcell.create_cell(ly, "nor3")
+    assert list(ly.each_cell()) == []
+    # the engine says the same through the C ABI, and adds no cell
+    lib = Library("U")
+    with pytest.raises(CsrError, match=r"unknown primitive 'nor3' \(kinds: nmos_network"):
+        lib.add_primitive(pcell.tech(), "nor3", "", "X")
+    assert lib.cell_names() == []
+
+
+def test_unknown_parameter_is_named():
+    lib = Library("U")
+    with pytest.raises(CsrError, match=r"parameter 'x': not a parameter of keeper \(allowed: l, w\)"):
+        lib.add_primitive(pcell.tech(), "keeper", "w=0.42u x=1", "X")
+    assert lib.cell_names() == []
+
+
+ZZ_SCRIPT = r"""
+import json, os
+import klayout.db as kdb
+exec(open(os.environ["CSR_LIBRARY_SCRIPT"]).read(), {"__file__": os.environ["CSR_LIBRARY_SCRIPT"]})
+from csr_pcells import pcell
+out = {}
+ly = kdb.Layout()
+for key, kind, params in json.loads(os.environ["CSR_ZZ_CASES"]):
+    c = ly.create_cell(kind, "cellstickrouter", params)
+    out[key] = {"none": c is None, "shapes": 0 if c is None else sum(c.shapes(l).size() for l in ly.layer_indexes()
+                                                                    if l != ly.error_layer()),
+                "error": "" if c is None else pcell.pcell_error(c)}
+open(os.environ["CSR_ZZ_OUT"], "w").write(json.dumps(out))
+"""
+
+
+def test_klayout_batch_binary_survives_bad_parameters(tmp_path):
+    """klayout -zz (the application, its own Python) with the registration script: good and bad
+    instances; the process ends normally, bad cells are empty with the error text."""
+    klayout = "klayout"
+    script = tmp_path / "zz.py"
+    script.write_text(ZZ_SCRIPT)
+    cases = [["good", "keeper", {"w": "0.42u", "l": "0.13u"}],
+             ["bad_n", "nmos_network", {"n": 0}],
+             ["bad_l", "keeper", {"w": "0.42u", "l": "0.1u"}],
+             ["bad_w", "inverter", {"wn": "abc"}],
+             ["unknown", "nor3", {}]]
+    env = dict(os.environ, CSR_LIBRARY_SCRIPT=str(REPO / "pcells" / "csr_library.py"),
+               CSR_ZZ_CASES=json.dumps(cases), CSR_ZZ_OUT=str(tmp_path / "out.json"))
+    r = subprocess.run([klayout, "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
+    assert r.returncode == 0, r.stderr
+    out = json.loads((tmp_path / "out.json").read_text())
+    assert out["good"]["shapes"] > 0 and out["good"]["error"] == ""
+    assert out["bad_n"]["shapes"] == 0 and "parameter 'n': 0 is out of range 1..32" in out["bad_n"]["error"]
+    assert out["bad_l"]["shapes"] == 0 and "parameter 'l': 0.1u is out of range 0.13u..10u" in out["bad_l"]["error"]
+    assert out["bad_w"]["shapes"] == 0 and "parameter 'wn'" in out["bad_w"]["error"]
+    assert out["unknown"]["none"]
+
+
+def test_registration_script_alone(tmp_path):
+    r = subprocess.run(["klayout", "-zz", "-r", str(REPO / "pcells" / "csr_library.py")], capture_output=True,
+                       text=True, timeout=120)
+    assert r.returncode == 0 and "ERROR" not in r.stderr, r.stderr
