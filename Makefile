@@ -37,6 +37,7 @@ test: ctest pytest
 
 bench: engine
 	$(PY) scripts/bench_probes.py $(CSR)
+	$(PY) scripts/bench_pcells.py
 
 char-kit: setup
 	$(PY) -m char.kitproof

@@ -40,9 +40,11 @@ def result_database(run_dir: Path) -> Path:
     return found[0]
 
 
-def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.executable) -> list:
+def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.executable, run_mode: str = "") -> list:
     """Runs the kit deck (all tables and the extra rules; density off, as for a cell) and returns
-    its markers. Never narrows the deck: no --table, no --disable_extra_rules."""
+    its markers. Never narrows the deck: no --table, no --disable_extra_rules. run_mode: the kit's
+    "deep" (its default; markers in the cell they are found in) or "flat" (same rules on the
+    flattened layout, markers in the top cell; much faster on many cells placed apart)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lyrdb"):
@@ -50,6 +52,8 @@ def run_drc(gds: Path, run_dir: Path, threads: int = 0, python: str = sys.execut
     cmd = [python, str(kit.run_drc_script()), f"--path={gds}", f"--run_dir={run_dir}", "--no_density"]
     if threads:
         cmd.append(f"--density_thr={threads}")
+    if run_mode:
+        cmd.append(f"--run_mode={run_mode}")
     with open(run_dir / "run_drc.out", "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, cwd=run_dir)
     return read_lyrdb(result_database(run_dir))

@@ -168,7 +168,9 @@ def run():
     netlist.write_text("".join(subckt(n, *CASES[n]) for n in ok) + lvs.top_subckt(TOP, instances, ports))
 
     def do_drc():
-        return drc.run_drc(gds, WORK / "drc", threads=batch.cpu_count())
+        # flat: the same full deck, 6x faster here than deep (the extra-rules deck is one thread);
+        # markers come back in the top cell and are given to the cell whose slot holds them.
+        return drc.run_drc(gds, WORK / "drc", threads=batch.cpu_count(), run_mode="flat")
 
     def do_lvs():
         return lvs.run_hierarchical(lvs_gds, netlist, TOP, ok, WORK / "lvs")
@@ -199,6 +201,8 @@ def run():
         "generation_errors": {n: r.error for n, r in sorted(results.items()) if not r.ok},
         "drc": {n: sorted({m.rule for m in ms}) for n, ms in sorted(by_cell.items()) if ms},
         "lvs": {n: v.reasons for n, v in sorted(verdicts.items()) if not v.match},
+        "generation_cpu_seconds": {"generated": round(sum(r.seconds for r in results.values() if r.ok), 1),
+                                   "failed": round(sum(r.seconds for r in results.values() if not r.ok), 1)},
         "slowest": sorted(((round(r.seconds, 2), n) for n, r in results.items()), reverse=True)[:10],
     }
     (WORK / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
