@@ -278,3 +278,54 @@ def run(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str = "
 def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, **kw) -> Verdict:
     """LVS of one cell (flat, the kit's default) and its verdict."""
     return read_verdict(run(gds, netlist, cell, run_dir, **kw), cell)
+
+
+# ------------------------------------------------------------------------------------------------
+# One hierarchical run over many cells placed apart under a top cell.
+#
+# In deep mode a cell's nets become subcircuit pins only where the parent connects to them. The
+# cells are placed apart, so the top gets one label per pin of each instance, on the pin's own
+# label spot: "<instance>_<pin>" (nets in `shared`, e.g. VSS joined through the substrate, keep
+# their name). The top netlist instantiates each cell with the same net names. Each cell is then
+# compared as its own circuit; the pin pairs of a subcircuit are paired by topology, which is why
+# _circuit_reasons() also checks that paired pins carry the same name.
+
+PIN_TEXT = (8, 25)  # Metal1 pin labels (kit: text on 8/25)
+
+
+def label_top(layout, top_cell, shared=("VSS",), text_layer=PIN_TEXT) -> list:
+    """Adds the instance pin labels to top_cell; returns [(instance name, cell name, {pin: net})]."""
+    import klayout.db as kdb
+    li = layout.find_layer(*text_layer)
+    out = []
+    if li is None:
+        return out
+    insts = sorted(top_cell.each_inst(), key=lambda i: (i.cell.name))
+    for k, inst in enumerate(insts):
+        iname = f"I{k}"
+        nets = {}
+        for s in inst.cell.shapes(li).each():
+            if not s.is_text():
+                continue
+            pin = s.text_string
+            net = pin if pin in shared else f"{iname}_{pin}"
+            nets[pin] = net
+            top_cell.shapes(li).insert(kdb.Text(net, inst.trans * s.text_trans))
+        out.append((iname, inst.cell.name, nets))
+    return out
+
+
+def top_subckt(name: str, instances: list, ports: dict) -> str:
+    """.SUBCKT `name` instantiating each cell: instances as returned by label_top(), ports
+    {cell: [pin, ...]} in the order of each cell's .SUBCKT line. A pin with no label in the layout
+    gets its own unconnected net (the compare then reports it)."""
+    lines = [f".SUBCKT {name}"]
+    for iname, cell, nets in instances:
+        lines.append(f"X{iname} " + " ".join(nets.get(p, f"{iname}_{p}") for p in ports[cell]) + f" {cell}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def run_hierarchical(gds: Path, netlist: Path, top: str, cells, run_dir: Path, **kw) -> dict:
+    """One --run_mode=deep run; {cell: Verdict} for `cells`."""
+    return read_verdicts(run(gds, netlist, top, run_dir, run_mode="deep", **kw), list(cells))
