@@ -211,8 +211,16 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
     // direction costs kBend, which keeps wires straight (staircases leave notches to fill).
     const std::size_t S = N * 5;
     const long kInf = std::numeric_limits<long>::max();
-    std::vector<long> dist(S, kInf), prev(S, -1);
-    std::vector<bool> done(S, false);
+    // Search buffers are kept between searches; only the entries a search touched are reset.
+    if (dist_.size() != S) { dist_.assign(S, kInf); prev_.assign(S, -1); done_.assign(S, 0); }
+    auto& dist = dist_;
+    auto& prev = prev_;
+    auto& done = done_;
+    std::vector<std::size_t>& touched = touched_;
+    struct Reset {
+        std::vector<std::size_t>& t; std::vector<long>& d; std::vector<long>& p; std::vector<char>& o;
+        ~Reset() { for (std::size_t k : t) { d[k] = std::numeric_limits<long>::max(); p[k] = -1; o[k] = 0; } t.clear(); }
+    } reset{touched, dist, prev, done};
     using QE = std::pair<long, std::size_t>;
     std::priority_queue<QE, std::vector<QE>, std::greater<QE>> pq;
     auto node_lij = [&](std::size_t k, int* l, int* i, int* j) {
@@ -225,6 +233,7 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
             int l, i, j;
             node_lij(k, &l, &i, &j);
             dist[k * 5 + 4] = 0;
+            touched.push_back(k * 5 + 4);
             pq.push({heur(i, j), k * 5 + 4});
         }
     auto cost_of = [&](int l, int i, int j, bool is_via) -> long {
@@ -244,7 +253,7 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         const std::size_t st = pq.top().second;
         pq.pop();
         if (done[st]) continue;
-        done[st] = true;
+        done[st] = 1;
         const std::size_t k = st / 5;
         const int dir = int(st % 5);
         if (group_of[k] > 0) { hit = st; break; }
@@ -263,6 +272,7 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
             const long bend = (!is_via && dir != 4 && dir != m) ? kBend : 0;
             const long nd = dist[st] + c + bend + across + (is_via ? kVia : kStep[ml]);
             if (nd < dist[ns]) {
+                if (dist[ns] == kInf) touched.push_back(ns);
                 dist[ns] = nd;
                 prev[ns] = long(st);
                 pq.push({nd + heur(mi, mj), ns});
@@ -592,18 +602,13 @@ std::vector<Box> GridRouter::via_lands(int net, int layer, const Tech& t) const 
 // Same-net shapes closer than the spacing rule (a wire beside a via's landing pad, say) leave a
 // notch the grid does not see: bridge the gap with the rectangle between them, where the bridge
 // keeps the spacing to every other net.
-std::vector<Box> GridRouter::bridges(int net, int layer, const Tech& t) const {
+std::vector<Box> GridRouter::bridges(int net, int layer, const Tech& t,
+                                     const std::vector<std::vector<Box>>& all) const {
     const Coord space = layer == 0 ? t["m1.space"] : t["m2.space"];
-    auto mine = [&](int n) {
-        auto b = net_boxes(n, layer);
-        for (const Box& v : via_lands(n, layer, t)) b.push_back(v);
-        return b;
-    };
-    const std::vector<Box> own = mine(net);
+    const std::vector<Box>& own = all[std::size_t(net)];
     std::vector<Box> others;
     for (int n = 0; n < nets(); ++n)
-        if (n != net)
-            for (const Box& b : mine(n)) others.push_back(b);
+        if (n != net) others.insert(others.end(), all[std::size_t(n)].begin(), all[std::size_t(n)].end());
     auto gap = [](const Box& a, const Box& b, Coord* gx, Coord* gy) {
         *gx = std::max<Coord>(0, std::max(b.x0 - a.x1, a.x0 - b.x1));
         *gy = std::max<Coord>(0, std::max(b.y0 - a.y1, a.y0 - b.y1));
@@ -636,12 +641,19 @@ std::vector<Box> GridRouter::bridges(int net, int layer, const Tech& t) const {
 void GridRouter::draw(Cell& c, const Tech& t) const {
     const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
     const Coord vh = t["v1.size"] / 2;
+    // Each net's metal per layer (wires and via pads), computed once.
+    std::vector<std::vector<Box>> all[2];
+    for (int l = 0; l < 2; ++l)
+        for (int n = 0; n < nets(); ++n) {
+            auto b = net_boxes(n, l);
+            for (const Box& v : via_lands(n, l, t)) b.push_back(v);
+            all[l].push_back(std::move(b));
+        }
     for (int n = 0; n < nets(); ++n) {
         for (int l = 0; l < 2; ++l) {
             const LayerKey lk = l == 0 ? m1 : m2;
-            for (const Box& b : net_boxes(n, l)) c.add(lk, b);
-            for (const Box& b : via_lands(n, l, t)) c.add(lk, b);
-            for (const Box& b : bridges(n, l, t)) c.add(lk, b);
+            for (const Box& b : all[l][std::size_t(n)]) c.add(lk, b);
+            for (const Box& b : bridges(n, l, t, all[l])) c.add(lk, b);
         }
         for (int i = 0; i < nx_; ++i)
             for (int j = 0; j < ny_; ++j)

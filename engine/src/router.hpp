@@ -62,7 +62,8 @@ public:
     // Wire boxes of one net on a layer, and the via landing pads it has there.
     std::vector<Box> net_boxes(int net, int layer) const;
     std::vector<Box> via_lands(int net, int layer, const Tech& t) const;
-    std::vector<Box> bridges(int net, int layer, const Tech& t) const;
+    // Same-net bridges of one net, given every net's metal on the layer.
+    std::vector<Box> bridges(int net, int layer, const Tech& t, const std::vector<std::vector<Box>>& all) const;
 
 private:
     std::size_t idx(int l, int i, int j) const { return std::size_t((l * nx_ + i) * ny_ + j); }
@@ -101,6 +102,9 @@ private:
     std::vector<Near> near_wire_, near_wide_, near_land_, near_cut_, near_fixed_;
     std::vector<std::vector<std::vector<RouteNode>>> terms_;  // per net: terminal groups
     int ripups_ = 0;
+    std::vector<long> dist_, prev_;            // A* buffers, reused between searches
+    std::vector<char> done_;
+    std::vector<std::size_t> touched_;
     RouterOptions opt_;
     long m1_area_, m2_area_;
     Coord half_[2];  // half wire width per layer
