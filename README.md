@@ -26,7 +26,7 @@ domino sizing bench (`char/sizing/`, figures in `cells/SIZING.md`).
 |---|---|
 | `tech/sg13g2/` | `rules.tsv` (every value the generator uses, in nm, with its kit rule and source) and `layers.tsv` (kit layer numbers); read by the engine and by Python |
 | `engine/` | C++17: geometry, rule table, row frame, DRC probes, GDS writer; `libcsr` (C ABI, `engine/include/csr/csr.h`) and the `csr` CLI from the same code; CTest tests in `engine/tests/` |
-| `pcells/csr_pcells/` | Python over `libcsr` through ctypes (the KLayout PCell library builds on it) |
+| `pcells/` | the KLayout PCell library `cellstickrouter` (`csr_pcells/pcell.py`, one PCell per primitive) over `libcsr` through ctypes (`csr_pcells/abi.py`): `klayout -zz -r pcells/csr_library.py` registers it in batch, `KLAYOUT_PATH=<repo>/pcells klayout` in the GUI (autorun macro) |
 | `char/` | characterization engine: ngspice benches → NLDM Liberty (see below) |
 | `cells/` | the library cells' hand-written views: `<cell>.cell` (topology and sizes, `cells/FORMAT.md`), `<cell>.cdl`, `verilog/<cell>.v`; `SIZING.md` |
 | `char/sizing/` | the ngspice bench that chose the domino widths |
@@ -61,6 +61,11 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
 | route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute; notch filling, minimum-area growth, same-net bridges |
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
+
+Primitives in KLayout: after `make engine`, `klayout -zz -r pcells/csr_library.py` (or the GUI with
+`KLAYOUT_PATH=$PWD/pcells`) offers the library `cellstickrouter` with the PCells `nmos_network`,
+`precharge`, `footer`, `keeper` (W and L as strings such as `'0.42u'`), `inverter` and `nand2`.
+Bad parameters leave an empty cell and an error naming the parameter and its range.
 
 `make` builds the cells listed in `cells/library.list` (the ones the router completes today).
 `CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
