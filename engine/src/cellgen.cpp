@@ -339,20 +339,25 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
 }  // namespace
 
 Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
-    // A cell the router cannot complete is tried again with the other column pairing, then one
-    // and two sites wider, then with the nets in the reverse order; the first error is reported.
-    std::string first;
+    // A cell the router cannot complete is tried again with the other column pairing, with the
+    // nets in reverse order, with the net that failed routed first, and one and two sites wider;
+    // the first error is reported.
+    std::string first, failed;
     for (int extra = 0; extra <= 2; ++extra)
-        for (int variant = 0; variant < 4; ++variant) {
+        for (int variant = 0; variant < 6; ++variant) {
             CellOptions o = opt;
             o.extra_sites = opt.extra_sites + extra;
             o.split_columns = variant % 2 == 0;
-            o.router.reverse_order = variant >= 2;
+            o.router.reverse_order = variant >= 2 && variant < 4;
+            if (variant >= 4) o.router.first_net = failed;  // the net that failed last goes first
             try {
                 return generate_once(t, nl, o, report);
             } catch (const Error& e) {
-                if (std::string(e.what()).find("router:") == std::string::npos) throw;
-                if (first.empty()) first = e.what();
+                const std::string what = e.what();
+                if (what.find("router:") == std::string::npos) throw;
+                if (first.empty()) first = what;
+                const auto q = what.find("net '");
+                if (q != std::string::npos) failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
             }
         }
     throw Error(kErrArgument, nl.name + ": " + first);

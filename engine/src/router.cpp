@@ -350,6 +350,8 @@ void GridRouter::route() {
         return terms_[std::size_t(a)].size() > terms_[std::size_t(b)].size();
     });
     if (opt_.reverse_order) std::reverse(order.begin(), order.end());
+    if (!opt_.first_net.empty())
+        std::stable_partition(order.begin(), order.end(), [&](int n) { return names_[std::size_t(n)] == opt_.first_net; });
     std::vector<int> queue(order.rbegin(), order.rend());
     while (!queue.empty()) {
         const int net = queue.back();
@@ -382,6 +384,17 @@ void GridRouter::route() {
             throw Error(kErrArgument, "router: net '" + names_[std::size_t(net)] + "' cannot be routed");
         for (int v : victims) queue.insert(queue.begin(), v);
     }
+    // A path may go up and down again within a few steps: its two cuts would be too close (the
+    // search checks each via against the vias already placed, not against its own path).
+    for (int i = 0; i < nx_; ++i)
+        for (int j = 0; j < ny_; ++j) {
+            const int v = via_[std::size_t(i * ny_ + j)];
+            if (v < 0) continue;
+            for (int di = 0; di <= via_via_x_; ++di)
+                for (int dj = -via_via_y_; dj <= via_via_y_; ++dj)
+                    if ((di > 0 || dj > 0) && inside(i + di, j + dj) && via_[std::size_t((i + di) * ny_ + j + dj)] >= 0)
+                        throw Error(kErrArgument, "router: net '" + names_[std::size_t(v)] + "' has two vias too close");
+        }
     for (int n = 0; n < nets(); ++n) fix_area(n);
     for (int n = 0; n < nets(); ++n) fill_gaps(n);
     if (std::getenv("CSR_DEBUG_MAP")) dump();

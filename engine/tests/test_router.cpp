@@ -46,7 +46,9 @@ int main() {
     {
         // Halos follow the rule table: Metal1 wires of two nets keep 4 grid steps (340 nm) between
         // centres, i.e. 180 nm between edges; the planted option shrinks that by one step.
-        GridRouter ok(t, 0, 0, 12, 12, {}), bad(t, 0, 0, 12, 12, RouterOptions{85, 1, 200});
+        RouterOptions shrunk;
+        shrunk.shrink_steps = 1;
+        GridRouter ok(t, 0, 0, 12, 12, {}), bad(t, 0, 0, 12, 12, shrunk);
         for (GridRouter* r : {&ok, &bad}) {
             r->add_terminal("A", {{0, 5, 0}});
             r->add_terminal("A", {{0, 5, 11}});
