@@ -8,6 +8,7 @@ Failures of the router (e.g. "net 'D' cannot be routed") show up as failures of
 test_pcell_generates (and the DRC/LVS tests of the same cell): they are real outcomes."""
 import json
 import os
+from collections import Counter
 import random
 import re
 import subprocess
@@ -149,11 +150,19 @@ assert len(CASES) == len(GRID) + len(RANDOM)
 # One build, one DRC run, one LVS run for the whole module.
 
 
+def _cost(case) -> float:
+    p = case.params
+    if case.kind == "nmos_network":
+        return p["n"] * p["depth"] * (1 + nm(p["w"]) / 1000)
+    return sum(nm(v) for v in p.values()) / 1000
+
+
 @pytest.fixture(scope="module")
 def run():
     WORK.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
-    cases = [batch.Case(name, k, p) for name, (k, p) in CASES.items()]
+    # Biggest first, so that the pool does not end on one long router run.
+    cases = sorted((batch.Case(name, k, p) for name, (k, p) in CASES.items()), key=_cost, reverse=True)
     results, layout, gds = batch.build(cases, WORK, timeout=TIMEOUT, top=TOP)
     t_gen = time.perf_counter() - t0
     ok = sorted(n for n, r in results.items() if r.ok)
@@ -199,7 +208,7 @@ def run():
         "cells": len(CASES), "generated": len(ok), "seconds_generate": round(t_gen, 1),
         "seconds_drc_lvs": round(t_chk, 1),
         "generation_errors": {n: r.error for n, r in sorted(results.items()) if not r.ok},
-        "drc": {n: sorted({m.rule for m in ms}) for n, ms in sorted(by_cell.items()) if ms},
+        "drc": {n: dict(sorted(Counter(m.rule for m in ms).items())) for n, ms in sorted(by_cell.items()) if ms},
         "lvs": {n: v.reasons for n, v in sorted(verdicts.items()) if not v.match},
         "generation_cpu_seconds": {"generated": round(sum(r.seconds for r in results.values() if r.ok), 1),
                                    "failed": round(sum(r.seconds for r in results.values() if not r.ok), 1)},
@@ -406,3 +415,15 @@ def test_registration_script_alone(tmp_path):
     r = subprocess.run(["klayout", "-zz", "-r", str(REPO / "pcells" / "csr_library.py")], capture_output=True,
                        text=True, timeout=120)
     assert r.returncode == 0 and "ERROR" not in r.stderr, r.stderr
+
+
+def test_klayout_path_autorun_macro_registers_the_library(tmp_path):
+    """KLAYOUT_PATH=<repo>/pcells: the autorun macro in pcells/macros registers the library."""
+    script = tmp_path / "chk.py"
+    script.write_text("import klayout.db as kdb\n"
+                      "lib = kdb.Library.library_by_name('cellstickrouter')\n"
+                      "print('PCELLS', sorted(lib.layout().pcell_names()) if lib else None)\n")
+    env = dict(os.environ, KLAYOUT_PATH=str(REPO / "pcells"))
+    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
+    assert r.returncode == 0, r.stderr
+    assert "PCELLS ['footer', 'inverter', 'keeper', 'nand2', 'nmos_network', 'precharge']" in r.stdout, r.stdout

@@ -25,9 +25,9 @@ it is not there. `make bench` prints timings (separate from the tests).
 |---|---|
 | `tech/sg13g2/` | `rules.tsv` (every value the generator uses, in nm, with its kit rule and source) and `layers.tsv` (kit layer numbers); read by the engine and by Python |
 | `engine/` | C++17: geometry, rule table, row frame, DRC probes, GDS writer; `libcsr` (C ABI, `engine/include/csr/csr.h`) and the `csr` CLI from the same code; CTest tests in `engine/tests/` |
-| `pcells/csr_pcells/` | Python over `libcsr` through ctypes (the KLayout PCell library builds on it) |
+| `pcells/csr_pcells/` | Python over `libcsr` through ctypes (`abi.py`), the KLayout PCell library (`pcell.py`), parallel batch instantiation (`batch.py`) |
 | `char/` | characterization engine: ngspice benches → NLDM Liberty (see below) |
-| `checks/` | runs the kit's own decks (`run_drc.py`) and reads their result databases |
+| `checks/` | runs the kit's own decks (`run_drc.py`, `run_lvs.py`) and reads their result databases |
 | `tests/` | pytest; inputs the project writes are in `tests/cases/` |
 | `scripts/` | set-up and benchmarks |
 
@@ -42,6 +42,41 @@ library cell. `tests/test_probes_drc.py` runs all probes in one DRC run and show
 table value by one grid step makes its probe check fail.
 
 Built artefacts (GDS, DRC runs, the venv) stay in `build/`, which git ignores.
+
+## PCell library `cellstickrouter` (`pcells/`)
+
+One KLayout PCell per engine primitive: `nmos_network` (n 1..32, depth 1..4, w), `precharge` (w),
+`footer` (w), `keeper` (w, l), `inverter` (wn, wp), `nand2` (wn, wp). Counts are integers, lengths
+strings as in the kit's PCells (`'0.42u'`, `'420n'`); the declarations carry defaults, units and
+the ranges. `produce_impl` runs libcsr (a private engine library per call) and copies the cell's
+boxes and labels; no geometry is computed in Python.
+
+```sh
+klayout -zz -r pcells/csr_library.py           # batch: registers the library
+KLAYOUT_PATH=$PWD/pcells klayout               # GUI: autorun macro pcells/macros/cellstickrouter.lym
+```
+From Python (`klayout` module): `from csr_pcells import pcell; pcell.register()` (with `pcells/` on
+`sys.path`), then `layout.create_cell("keeper", "cellstickrouter", {"w": "0.42u", "l": "0.13u"})`, or
+`pcell.create_cell(layout, "keeper", w=..., l=...)`, which raises `CsrError` on bad parameters.
+Bad parameters: the engine's message names the parameter and its range (`parameter 'l': 0.1u is out
+of range 0.13u..10u`); the PCell raises it before drawing anything, so KLayout keeps an empty cell
+with the message on its error layer (`pcell.pcell_error(cell)` reads it back). libcsr comes from
+`build/engine/engine/libcsr.so` (`make engine`) or `$CSR_LIB`.
+
+`batch.py` instantiates many PCells in parallel worker processes (one per CPU this process may use,
+so `taskset` is honoured; a per-instance timeout kills a stuck worker) and places them apart in one
+GDS. `checks/lvs.py` runs the kit's `run_lvs.py` and reads the verdict from the log line *and* the
+`.lvsdb` (circuit/net/device/pin pairs, error entries such as `Port mismatch`; never the exit code);
+`run_hierarchical()` checks many cells in one `--run_mode=deep` run, verdict per cell (subcircuit
+pins are paired by topology there, so paired pin names are compared too).
+
+`tests/test_primitives.py`: the grid (nmos_network n 1..16 x depth 1..4 x w 0.15u/0.42u/0.96u, plus
+5u folded at depth 1; precharge, footer, keeper W/L pairs, inverter and nand2 sizes) and 60 seeded
+random combinations, one GDS, one kit DRC run (full deck, `--run_mode=flat`), one hierarchical LVS
+run against netlists written from the parameters; per cell: generated, DRC-clean, LVS match.
+Its summary (errors, markers per rule, times) is written to `build/test/primitives/summary.json`.
+`CSR_PCELL_TIMEOUT` (default 120 s) bounds one instance. `make bench` prints the PCell regeneration
+time of an N=16 network (`scripts/bench_pcells.py`).
 
 ## Characterization (`char/`)
 
