@@ -90,6 +90,16 @@ int cmd_rules(const csr::Tech& t) {
     return 0;
 }
 
+// Writes `text` to `path` via a temporary file (no partial file on failure).
+void write_text(const std::string& path, const std::string& text) {
+    const std::string tmp = path + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!(f << text)) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+    }
+    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+}
+
 void write_index(const std::string& path, const std::vector<csr::ProbeInfo>& idx) {
     std::ostringstream os;
     os << "# cell\trule\tvariant\tvalue\texpect\tx0\ty0\tx1\ty1\n";
@@ -97,12 +107,7 @@ void write_index(const std::string& path, const std::vector<csr::ProbeInfo>& idx
         os << p.cell << '\t' << p.rule << '\t' << (p.variant == csr::ProbeVariant::At ? "at" : "tight") << '\t'
            << p.value << '\t' << (p.expect.empty() ? "-" : p.expect) << '\t' << p.slot.x0 << '\t' << p.slot.y0 << '\t'
            << p.slot.x1 << '\t' << p.slot.y1 << '\n';
-    const std::string tmp = path + ".tmp";
-    {
-        std::ofstream f(tmp);
-        if (!(f << os.str())) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
-    }
-    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
+    write_text(path, os.str());
 }
 
 int cmd_gds(csr::Tech& t, const Args& a) {
@@ -119,16 +124,6 @@ int cmd_gds(csr::Tech& t, const Args& a) {
     csr::write_gds(lib, a.out);  // everything is built before the first byte is written
     if (!a.index.empty()) write_index(a.index, idx);
     return 0;
-}
-
-// Writes `text` to `path` via a temporary file (no partial file on failure).
-void write_text(const std::string& path, const std::string& text) {
-    const std::string tmp = path + ".tmp";
-    {
-        std::ofstream f(tmp);
-        if (!(f << text)) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
-    }
-    if (std::rename(tmp.c_str(), path.c_str()) != 0) throw csr::Error(csr::kErrFile, path + ": cannot write the file");
 }
 
 int cmd_cells(const csr::Tech& t, const Args& a) {
