@@ -5,13 +5,14 @@
 #   make char-kit    char/ proof: kit cells extracted, characterized, compared with the kit Liberty
 #   make bench-char  per-cell characterization time on 2 cores (taskset -c 0,1)
 #   make sizing the domino sizing bench (cells/SIZING.md)
+#   make views  extraction -> Liberty typ/slow/fast (char/lib) -> LEF copy (cells/lef) -> datasheets
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells test ctest pytest bench char-kit bench-char sizing clean
+.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing clean
 
 all: cells
 
@@ -31,6 +32,14 @@ cells: engine
 	$(CSR) cells --out build/gds/csr_cells.gds --lef build/gds/csr_cells.lef --report build/gds/csr_cells.tsv $(LIB_CELLS)
 	$(PY) scripts/area_report.py build/gds/csr_cells.tsv reports/area.md
 	@echo "cells: wrote $$(ls build/gds/*.gds | wc -l) GDS file(s) into build/gds/"
+
+# The library's views from its layout (deterministic; tests/test_char_library.py regenerates them
+# and compares byte for byte): klayout-pex of every cell of cells/library.list, NLDM Liberty at
+# typ/slow/fast from ngspice (char/lib/cellstickrouter_<corner>.lib), the engine's LEF copied to
+# cells/lef/cellstickrouter.lef, Verilog specify delays and docs/datasheets/ (pictures in build/).
+views: cells
+	$(PY) -m char.library views
+	$(PY) -m char.views --pictures
 
 ctest: engine
 	ctest --test-dir build/engine --output-on-failure

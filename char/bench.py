@@ -15,6 +15,7 @@ from __future__ import annotations
 import math
 import os
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,6 +45,17 @@ def workers() -> int:
         return max(1, len(os.sched_getaffinity(0)))
     except AttributeError:   # pragma: no cover
         return os.cpu_count() or 1
+
+
+# every ngspice process of this Python process takes a slot: several cells characterized at once
+# (char/library.py) still run at most `workers()` simulators together
+_SLOTS = threading.BoundedSemaphore(max(1, len(os.sched_getaffinity(0))))
+
+
+def set_slots(n: int):
+    """At most n ngspice processes at a time (call before starting any run)."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(max(1, n))
 
 
 def _num(x: float) -> str:
@@ -150,12 +162,20 @@ class Bench:
         for out in outputs:
             lines.append(f"Cl_{out.lower()} n_{out.lower()} 0 1e-15")
         lines.append(".control")
+        # an `alter` costs about as much as a short transient: only what changed is altered
+        prev = {}
         for r in runs:
             for out in outputs:
                 cl = r.load if out == r.out else 0.0
-                lines.append(f"alter Cl_{out.lower()} = {_num(cl * 1e-12)}")
+                line = f"alter Cl_{out.lower()} = {_num(cl * 1e-12)}"
+                if prev.get(out) != line:
+                    lines.append(line)
+                    prev[out] = line
             for pin in inputs:
-                lines.append(f"alter @V_{pin.lower()}[pwl] = [ {r.pwl(pin, vdd)} ]")
+                line = f"alter @V_{pin.lower()}[pwl] = [ {r.pwl(pin, vdd)} ]"
+                if prev.get(pin) != line:
+                    lines.append(line)
+                    prev[pin] = line
             lines.append(f"tran {_num(r.tmax * 1e-9)} {_num(r.t_stop * 1e-9)} 0 {_num(r.tmax * 1e-9)}")
             meas, names = measure(r)
             lines += meas
@@ -225,12 +245,19 @@ class Bench:
         path.write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
                    OMP_NUM_THREADS="1")
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, env=env,
-                              capture_output=True, text=True)
+        with _SLOTS:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, env=env,
+                                  capture_output=True, text=True)
         log = proc.stdout + proc.stderr
         (self.workdir / f"{name}.log").write_text(log)
+        title = deck.splitlines()[0].lstrip("* ")
         if proc.returncode != 0:
-            raise BenchError(f"ngspice failed on {path} (exit {proc.returncode}):\n{log[-2000:]}")
+            raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice failed on "
+                             f"{title} (exit {proc.returncode}, deck {path}):\n{log[-1500:]}")
+        for bad in ("timestep too small", "no convergence", "singular matrix"):
+            if bad in log.lower() and "RES " not in log and "LEAK " not in log:
+                raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice does not "
+                                 f"converge on {title} ({bad}; deck {path})")
         return log
 
 

@@ -19,7 +19,8 @@ from .bench import BenchError, Run, _num, is_num, parse_records, ramp_of, run_pa
 GLITCH_FRAC = 0.1
 PUSHOUT = 0.10
 ITERATIONS = 8   # bisection steps: resolution = bracket / 256 (1.4 ps ... 18 ps over the grid)
-MARGIN = 0.15    # ns, bracket margin
+MARGIN = 0.15    # ns, bracket margin on the failing side
+MARGIN_PASS = 0.6  # ns, on the passing side (a footless cell's dynamic node must recharge)
 EARLY = 1.0      # ns, the reference run: data this far before the clock (plus both ramps)
 TMAX = 0.02      # ns: enough for a pass/fail decision at the bisection resolution
 DEBUG = False
@@ -47,24 +48,30 @@ def _measures(bench, out):
         o = f"n_{out.lower()}"
         c = f"n_{r.trig.lower()}"
         if r.extra["edge"] == "fall":
-            return [f"meas tran vmax max v({o}) from=0 to={_num(r.t_stop * 1e-9)}"], ["vmax"]
+            # from the start of the clock edge: before it a footless cell precharges against
+            # its still-high input (the data of the previous cycle)
+            return [f"meas tran vmax max v({o}) from={td} to={_num(r.t_stop * 1e-9)}"], ["vmax"]
         return [f"meas tran dz trig v({c}) val={_num(vdd / 2)} td={td} rise=1 "
                 f"targ v({o}) val={_num(vdd / 2)} td={td} rise=1"], ["dz"]
     return measure
 
 
-def setup_constraints(bench, spec, grid, nworkers) -> tuple:
-    """[(pin, CLK, 'setup_rising', {'rise_constraint': rows, 'fall_constraint': rows})], #sims"""
+def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
+    """[(pin, CLK, 'setup_rising', {'rise_constraint': rows, 'fall_constraint': rows})], #sims.
+    With `pins`, only those data inputs are simulated; every other data input gets the tables
+    of the first of them (the engine passes the slowest, parallel input)."""
     load = grid.loads[1]
     idx = grid.cons_index
     out = next(iter(spec.outputs))
     f = spec.funcs[out]
     chains = []
-    for pin in spec.data_inputs:
+    for pin in pins or spec.data_inputs:
         side = next(v for v, _ in spec._side_vectors(out, pin, {spec.clock: 1}))
         side = {k: v for k, v in side.items() if k != spec.clock}
         assert f({**side, spec.clock: 1, pin: 1}) == 1 and f({**side, spec.clock: 1, pin: 0}) == 0
-        for edge in ("rise", "fall"):
+        # footless: a data input must not be high during the precharge, so a data rise before
+        # the clock is no set-up case (it is timed by the data->Z arc when it comes after)
+        for edge in (("fall",) if spec.footless else ("rise", "fall")):
             chains.append((pin, side, edge))
     measure = _measures(bench, out)
     vdd = bench.corner.vdd
@@ -92,7 +99,7 @@ def setup_constraints(bench, spec, grid, nworkers) -> tuple:
         n = len(points)
         # bracket: data settled half a ramp + MARGIN before the clock starts (pass), and data
         # switching MARGIN after the clock has finished (fail)
-        hi = [ramp_of(idx[i]) / 2 + ramp_of(idx[j]) / 2 + MARGIN for i, j in points]
+        hi = [ramp_of(idx[i]) / 2 + ramp_of(idx[j]) / 2 + MARGIN_PASS for i, j in points]
         lo = [-(ramp_of(idx[j]) / 2 + ramp_of(idx[i]) / 2 + MARGIN) for i, j in points]
         early = [ramp_of(idx[i]) + ramp_of(idx[j]) + EARLY for i, j in points]
         both = evaluate(hi + lo + early, "bracket")
@@ -127,4 +134,6 @@ def setup_constraints(bench, spec, grid, nworkers) -> tuple:
     for pin, edge, rows, sims in run_parallel(chain, chains, nworkers):
         out_tables.setdefault(pin, {})[f"{edge}_constraint"] = rows
         nsims += sims
-    return [(pin, spec.clock, "setup_rising", out_tables[pin]) for pin in spec.data_inputs], nsims
+    first = (pins or spec.data_inputs)[0]
+    return [(pin, spec.clock, "setup_rising", out_tables.get(pin, out_tables[first]))
+            for pin in spec.data_inputs], nsims

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import libparse
-from .bench import (SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, is_num, parse_records, ramp_of, run_parallel,
+from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, is_num, parse_records, ramp_of, run_parallel,
                     settle_time, time_step, workers)
 from .corners import Corner
 from .spec import Arc, CellSpec
@@ -75,12 +75,25 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
                 pos = arc.sense == "positive_unate" or (arc.sense == "non_unate" and _is_pos(spec, arc))
                 in_dir = out_dir if pos else ("fall" if out_dir == "rise" else "rise")
                 levels[arc.related] = 0 if in_dir == "rise" else 1
-            elif arc.kind == "rising_edge":          # domino evaluate: CLK 0 -> 1, out rises
+            elif arc.kind == "rising_edge":
+                # domino evaluate: from the precharged state (CLK and data low), CLK rises and
+                # the sensitizing data input rises with it (same start, same ramp); a footless
+                # cell must not see its data high during the precharge
                 in_dir = "rise"
+                levels = {k: 0 for k in levels}
                 levels[arc.related] = 0
-            elif arc.kind == "falling_edge":         # domino precharge: CLK 1 -> 0, out falls
+                for k, v in arc.side.items():
+                    if v:
+                        events.append((k, T_LEAD, 1, ramp))
+            elif arc.kind == "falling_edge":
+                # domino precharge: from the evaluated state (CLK and the data high, Z high) the
+                # data input falls, then CLK falls and Z falls
                 in_dir = "fall"
                 levels[arc.related] = 1
+                t_edge = T_LEAD + fast + 0.3
+                for k, v in arc.side.items():
+                    if v:
+                        events.append((k, T_LEAD, 0, fast))
             else:                                    # domino data input during evaluation
                 in_dir = "rise"
                 levels[arc.related] = 0
@@ -106,7 +119,11 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     workdir = Path(workdir)
     bench = Bench(netlist, spec.cell, spec.inputs + list(spec.outputs), spec.power, spec.ground,
                   corner, workdir)
-    arcs = spec.arcs()
+    all_arcs = spec.arcs()
+    arcs, rep, probe_caps, nprobe = all_arcs, None, {}, 0
+    if spec.kind == "domino" and len(spec.data_inputs) > 1:
+        rep, probe_caps, nprobe = domino_representative(bench, spec, all_arcs, grid)
+        arcs = [a for a in all_arcs if a.related in (spec.clock, rep)]
     outputs = list(spec.outputs)
     vdd = corner.vdd
 
@@ -158,8 +175,15 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
                 results[r.tag] = (r, recs.get(r.tag))
     failed = sorted(t for t in results if bad(t))
     if failed:
-        raise BenchError(f"{spec.cell}: measurements failed for {', '.join(failed[:8])} "
-                         f"(decks and logs in {workdir})")
+        def name(tag):
+            r, rec = results[tag]
+            a = arcs[int(tag.split("_")[0][1:])]
+            what = "did not trigger" if rec is None or not is_num((rec or {}).get("dl")) else "did not settle"
+            return (f"arc {a.related}->{a.output} ({a.kind}) output {r.out_dir or '-'} at slew "
+                    f"{r.in_ramp / RAMP:.4g} ns load {r.load:.4g} pF: measurement {what}")
+        raise BenchError(f"{spec.cell} at corner {corner.name}: " + "; ".join(name(t) for t in failed[:4])
+                         + (f" (+{len(failed) - 4} more)" if len(failed) > 4 else "")
+                         + f" (decks and logs in {workdir})")
 
     ns, nl = len(grid.slews), len(grid.loads)
     merged: dict = {}
@@ -196,6 +220,20 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
         for name, tab in at.tables.items():
             at.tables[name] = [[v * 1e9 for v in row] for row in tab]
 
+    if rep is not None:
+        # the other data inputs carry the tables of the slowest one (see domino_representative)
+        for (related, out, kind), at in list(merged.items()):
+            if related != rep:
+                continue
+            for pin in spec.data_inputs:
+                if pin != rep:
+                    merged[(pin, out, kind)] = ArcTables(
+                        pin, out, kind, at.sense, {k: [list(r) for r in v] for k, v in at.tables.items()},
+                        {k: [list(r) for r in v] for k, v in at.power.items()})
+        for pin, c in probe_caps.items():
+            if pin != rep:
+                caps[pin] = c
+        nsims += nprobe
     pin_cap = {}
     for pin in spec.inputs:
         ref = caps.get(pin)
@@ -212,14 +250,45 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     constraints = []
     if spec.kind == "domino":
         from .domino import setup_constraints
-        constraints, n = setup_constraints(bench, spec, grid, nw)
+        constraints, n = setup_constraints(bench, spec, grid, nw, [rep] if rep else None)
         nsims += n
     order = {}
-    for arc in arcs:
+    for arc in all_arcs:
         order.setdefault((arc.related, arc.output, arc.kind), len(order))
     arcs_out = [merged[k] for k in sorted(merged, key=lambda k: order[k])]
     return CellResult(spec, corner, grid, arcs_out, pin_cap, leakage, constraints,
                       time.monotonic() - t0, nsims)
+
+
+def domino_representative(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
+    """The data inputs of a domino OR are parallel pull-down transistors of one size: each is
+    simulated at the reference point (slew index_1[CAP_SLEW_INDEX], load index_2[CAP_LOAD_INDEX]),
+    which also gives its input capacitance; the full tables and set-up constraints are then
+    characterized for the slowest input and written for every data input (the worst case).
+    Returns (pin, {pin: {"rise": [pF]}}, number of runs)."""
+    runs, pin_of = [], {}
+    slew, load = grid.slews[CAP_SLEW_INDEX], grid.loads[CAP_LOAD_INDEX]
+    for ai, arc in enumerate(arcs):
+        if arc.related == spec.clock or arc.kind != "combinational":
+            continue
+        for r in _edge_runs(spec, arc, ai, CAP_SLEW_INDEX, slew, [load]):
+            runs.append(r)
+            pin_of[r.tag] = arc.related
+    deck = bench.tran_deck(f"{spec.cell}: data inputs at the reference point (slew {slew} ns, "
+                           f"load {load} pF)", runs, spec.inputs, list(spec.outputs))
+    recs = parse_records(bench.run("data_probe", deck), "RES")
+    worst, caps = None, {}
+    for r in runs:
+        rec = recs.get(r.tag)
+        pin = pin_of[r.tag]
+        if rec is None or not is_num(rec.get("dl")) or not is_num(rec.get("qinr")):
+            raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {pin}->{r.out} "
+                             f"(combinational) at slew {slew} ns load {load} pF: measurement did "
+                             f"not trigger (deck {bench.workdir}/data_probe.sp)")
+        caps[pin] = {"rise": [input_cap(rec, "rise", bench.corner.vdd)]}
+        if worst is None or rec["dl"] > worst[1] * (1 + 1e-9):
+            worst = (pin, rec["dl"])
+    return worst[0], caps, len(runs)
 
 
 def _max(a, b):
@@ -244,13 +313,15 @@ def internal_energy(rec: dict, load: float, vdd: float) -> float:
 
 
 def measure_leakage(bench: Bench, spec: CellSpec, vdd: float) -> list:
-    states = list(spec.states())
+    pairs = spec.leak_states()
+    states = [st for _, st in pairs]
     deck = bench.leak_deck(f"{spec.cell} leakage", states, spec.clock if spec.kind == "domino" else "")
     recs = parse_records(bench.run("leakage", deck), "LEAK")
     out = []
-    for k, st in enumerate(states):
+    for k, (when, st) in enumerate(pairs):
         rec = recs.get(str(k))
         if rec is None or not is_num(rec.get("l")):
-            raise BenchError(f"{spec.cell}: leakage of state {k} not measured")
-        out.append((CellSpec.when(st, spec.inputs), -rec["l"] * vdd * 1e12))
+            raise BenchError(f"{spec.cell}: leakage of state {when} not measured at corner "
+                             f"{bench.corner.name} (log {bench.workdir}/leakage.log)")
+        out.append((when, -rec["l"] * vdd * 1e12))
     return out

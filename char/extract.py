@@ -30,7 +30,7 @@ def _kit() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def extract_kpex(gds, cell: str, cdl, outdir) -> Path:
+def extract_kpex(gds, cell: str, cdl, outdir, fingered: bool = False) -> Path:
     exe = kpex_exe()
     if exe is None:
         raise ExtractError("klayout-pex is not installed (build/kpex-venv): run `make setup`")
@@ -50,10 +50,86 @@ def extract_kpex(gds, cell: str, cdl, outdir) -> Path:
     (outdir / f"{cell}_kpex.log").write_text(log)
     if proc.returncode != 0 or not out.is_file():
         raise ExtractError(f"kpex failed on {cell} (exit {proc.returncode}), log {outdir}/{cell}_kpex.log")
+    if ("Netlists match" not in log or "don't match" in log) and not fingered:
+        # kpex compares with device combination off (it keeps each finger for the extraction):
+        # a cell whose wide devices the generator folded needs a schematic with those fingers
+        sch = fingered_schematic(cdl, cell, out, outdir / f"{cell}_fingers.cdl")
+        if sch is not None:
+            return extract_kpex(gds, cell, sch, outdir, fingered=True)
     if "Netlists match" not in log or "don't match" in log:
         raise ExtractError(f"kpex LVS of {cell} against {cdl} does not match "
                            f"(log {outdir}/{cell}_kpex.log)")
     return out
+
+
+def _fold(w: int, lim: int) -> list:
+    """Finger widths (nm) of a device of width w under the finger limit lim: the generator's
+    rule (engine/src/placer.cpp fold): ceil(w / lim) fingers, or up to 7 more if that gives
+    equal fingers on the 5 nm grid; the remainder goes to the first fingers."""
+    n = -(-w // lim)
+    if n <= 1:
+        return [w]
+    for k in range(n, n + 8):
+        if (w // 5) % k == 0:
+            n = k
+            break
+    steps = w // 5
+    base, extra = divmod(steps, n)
+    return [(base + (1 if i < extra else 0)) * 5 for i in range(n)]
+
+
+def layout_devices(netlist) -> list:
+    """(kind, w nm, l nm) of every MOS in an extracted netlist."""
+    out = []
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if not w or w[0][0] not in "Xx":
+            continue
+        models = [t for t in w if t in ("sg13_lv_nmos", "sg13_lv_pmos")]
+        if not models:
+            continue
+        p = {k.lower(): v for k, _, v in (t.partition("=") for t in w if "=" in t)}
+        out.append(("nmos" if models[0].endswith("nmos") else "pmos",
+                    round(float(p["w"]) * 1e9), round(float(p["l"]) * 1e9)))
+    return out
+
+
+def fingered_schematic(cdl, cell: str, layout_netlist, dst) -> Path | None:
+    """A copy of the cell's schematic with each device split into the fingers the layout has,
+    or None when no finger limit reproduces the layout's devices (then LVS fails as it is)."""
+    import sys as _sys
+    _sys.path.insert(0, str(REPO))
+    from checks.cdl import parse_cdl
+    if not Path(layout_netlist).is_file():
+        return None
+    sub = parse_cdl(Path(cdl)).get(cell)
+    if sub is None:
+        return None
+    lay = layout_devices(layout_netlist)
+    lims = {}
+    for kind in ("nmos", "pmos"):
+        want = sorted((w, l) for k, w, l in lay if k == kind)
+        devs = [d for d in sub.devices if d.kind == kind]
+        top = max([d.w for d in devs] + [5])
+        for lim in range(top, 100, -5):
+            got = sorted((f, d.l) for d in devs for f in _fold(d.w, lim))
+            if got == want:
+                lims[kind] = lim
+                break
+        else:
+            return None
+    model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+    lines = [f"* {cell}: {cdl} with the layout's fingers (finger limits N {lims['nmos']} nm, "
+             f"P {lims['pmos']} nm)", f".SUBCKT {cell} {' '.join(sub.ports)}"]
+    for d in sub.devices:
+        fingers = _fold(d.w, lims[d.kind])
+        for i, f in enumerate(fingers):
+            name = d.name if len(fingers) == 1 else f"{d.name}_f{i}"
+            lines.append(f"{name} {d.d} {d.g} {d.s} {d.b} {model[d.kind]} W={f / 1000:.3f}U "
+                         f"L={d.l / 1000:.3f}U")
+    lines += [".ENDS", ""]
+    Path(dst).write_text("\n".join(lines))
+    return Path(dst)
 
 
 def extract_magic(gds, cell: str, outdir) -> Path:

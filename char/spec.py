@@ -136,6 +136,8 @@ class BoolFunc:
 
 
 # ---------------------------------------------------------------- cell description
+LEAK_ALL_MAX = 10
+
 @dataclass
 class Arc:
     related: str                 # input pin
@@ -161,6 +163,7 @@ class CellSpec:
     ground: str = "VSS"
     kind: str = "combinational"  # or "domino"
     clock: str = ""
+    footless: bool = False       # domino without a clocked footer: data low while precharging
     sensitize: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -185,26 +188,105 @@ class CellSpec:
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, bits))
 
+    def leak_states(self) -> list:
+        """(when, state) pairs for the leakage groups. Every input state while there are at most
+        LEAK_ALL_MAX inputs; a domino cell (clock plus an OR of the data) has four classes, each
+        measured at one representative state: CLK low/high x no data input high / A0 high (the
+        data inputs are parallel, so one high input stands for any). A footless cell leaves out
+        CLK low with a data input high: its precharge then fights the pull-down (a short, not a
+        leakage), and the domino contract keeps the data low while CLK is low."""
+        if self.kind == "domino":
+            data = self.data_inputs
+            anyd = "(" + "+".join(data) + ")"
+            out = []
+            for clk in (0, 1):
+                for hi in (0, 1):
+                    if self.footless and hi and not clk:
+                        continue     # outside the contract: precharge fighting a high input
+                    st = {p: 0 for p in self.inputs}
+                    st[self.clock] = clk
+                    if hi:
+                        st[data[0]] = 1
+                    cw = self.clock if clk else f"!{self.clock}"
+                    out.append((f"{cw}&{anyd}" if hi else f"{cw}&!{anyd}", st))
+            return out
+        if len(self.inputs) > LEAK_ALL_MAX:
+            raise ValueError(f"{self.cell}: {len(self.inputs)} inputs, more than {LEAK_ALL_MAX} "
+                             "for one leakage group per state")
+        return [(self.when(st, self.inputs), st) for st in self.states()]
+
     @staticmethod
     def when(state: dict, pins) -> str:
         return "&".join(p if state[p] else f"!{p}" for p in pins)
 
+    def truth(self, out) -> int:
+        """Truth table of output `out` as an integer: bit k = value in state k (input bits in
+        the order of the input list, first input = MSB), evaluated bit-parallel."""
+        cache = self.__dict__.setdefault("_tt", {})
+        if out not in cache:
+            n = len(self.inputs)
+            N = 1 << n
+            full = (1 << N) - 1
+            masks = {}
+            for i, pin in enumerate(self.inputs):
+                b = n - 1 - i
+                period = 1 << (b + 1)
+                block = ((1 << (1 << b)) - 1) << (1 << b)
+                masks[pin] = block * (full // ((1 << period) - 1))
+
+            def ev(node):
+                op = node[0]
+                if op == "pin":
+                    return masks[node[1]]
+                if op == "const":
+                    return full if node[1] else 0
+                if op == "not":
+                    return full ^ ev(node[1])
+                a, c = ev(node[1]), ev(node[2])
+                return {"and": a & c, "or": a | c, "xor": a ^ c}[op]
+            cache[out] = (ev(self.funcs[out]._tree), masks, full)
+        return cache[out]
+
     def _side_vectors(self, out, pin, fixed=None):
-        f = self.funcs[out]
+        """(side vector, sense) for every state of the other inputs in which `pin` switches
+        the output, in binary order of the other inputs."""
+        f, masks, full = self.truth(out)
+        n = len(self.inputs)
+        b = n - 1 - self.inputs.index(pin)
+        m = masks[pin]
+        f0 = f & ~m & full
+        f1 = (f & m) >> (1 << b)
+        pos, neg = f1 & ~f0 & ~m & full, f0 & ~f1 & ~m & full
+        if fixed:
+            for k, v in fixed.items():
+                if k == pin:
+                    continue
+                keep = masks[k] if v else full ^ masks[k]
+                pos &= keep
+                neg &= keep
         others = [p for p in self.inputs if p != pin]
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            v = dict(zip(others, bits))
-            if fixed and any(v[k] != fixed[k] for k in fixed):
-                continue
-            lo, hi = f({**v, pin: 0}), f({**v, pin: 1})
-            if lo != hi:
-                yield v, ("positive_unate" if hi > lo else "negative_unate")
+        sp, sn = bin(pos)[2:][::-1], bin(neg)[2:][::-1] if neg else ""
+        k = -1
+        while True:
+            a = sp.find("1", k + 1) if pos else -1
+            c = sn.find("1", k + 1) if neg else -1
+            cand = [x for x in (a, c) if x >= 0]
+            if not cand:
+                return
+            k = min(cand)
+            state = {p: (k >> (n - 1 - i)) & 1 for i, p in enumerate(self.inputs)}
+            yield {p: state[p] for p in others}, ("positive_unate" if k == a else "negative_unate")
 
     def sense(self, out, pin) -> str:
-        senses = {s for _, s in self._side_vectors(out, pin)}
-        if not senses:
-            return ""
-        return senses.pop() if len(senses) == 1 else "non_unate"
+        f, masks, full = self.truth(out)
+        b = len(self.inputs) - 1 - self.inputs.index(pin)
+        m = masks[pin]
+        f0 = f & ~m & full
+        f1 = (f & m) >> (1 << b)
+        pos, neg = bool(f1 & ~f0 & ~m & full), bool(f0 & ~f1 & ~m & full)
+        if pos and neg:
+            return "non_unate"
+        return "positive_unate" if pos else "negative_unate" if neg else ""
 
     def arcs(self) -> list:
         """The arcs to characterize, in a fixed order (outputs, then inputs, in spec order)."""
@@ -218,7 +300,11 @@ class CellSpec:
                 if self.kind == "domino" and pin == self.clock:
                     # evaluate: CLK rise with the data making the function true -> output rise;
                     # precharge: CLK fall -> output fall. Data vector with the fewest 1s (one branch).
-                    vecs = [v for v, s in self._side_vectors(out, pin, fixed)]
+                    vecs = []
+                    for v, s in self._side_vectors(out, pin, fixed):
+                        vecs.append(v)
+                        if len(vecs) >= 4096:
+                            break
                     vecs.sort(key=lambda v: (sum(v.values()), [-v[k] for k in sorted(v)]))
                     if sense != "positive_unate" or not vecs:
                         raise ValueError(f"{self.cell}: {out} must rise with {pin} (domino)")
@@ -248,7 +334,7 @@ class CellSpec:
 def load_spec(path) -> CellSpec:
     data = tomllib.loads(Path(path).read_text())
     known = {"cell", "inputs", "outputs", "footprint", "area", "power", "ground", "kind", "clock",
-             "sensitize"}
+             "footless", "sensitize"}
     unknown = set(data) - known
     if unknown:
         raise ValueError(f"{path}: unknown keys {sorted(unknown)}")

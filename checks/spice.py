@@ -210,6 +210,12 @@ def spice_deck(sub: cdl.Subckt, ports, plan: Plan, corner="mos_tt", temp=25, vdd
              cdl_to_spice(sub),
              f"XDUT {' '.join(node.get(p, p) for p in list(ports) + ['VDD', 'VSS'])} {sub.name}",
              f"VVDD vdd 0 {vdd}", f"CLOAD {plan.output} 0 {LOAD_F}"]
+    return _stimulus_deck(lines, plan, vdd, step_ps)
+
+
+def _stimulus_deck(lines: list, plan: Plan, vdd: float, step_ps) -> str:
+    """`lines` (models, DUT, supply, load) plus the plan's PWL sources, samples and .tran."""
+    lines = list(lines)
     for pin in plan.inputs:
         lines.append(f"V{pin} {pin} 0 {pwl(plan.events, pin, vdd)}")
     for i, (t, _) in enumerate(plan.samples):
@@ -269,12 +275,98 @@ def functional_check(cell: str, cdl_path: Path, vfile: Path, work: Path) -> Resu
         # ngspice sometimes stops with "timestep too small" at an input edge; a finer time
         # step gets through. The check itself is the same.
         volts = run_spice(spice_deck(subs[cell], ports, plan, step_ps=4), work / "spice")
+    return compare_samples(cell, plan, model, volts, VDD)
+
+
+def compare_samples(who: str, plan: Plan, model: list, volts: list, vdd: float) -> Result:
+    """The SPICE samples against the model's; each mismatch names `who`, the time and vector."""
     bad = []
     for (t, label), want, v in zip(plan.samples, model, volts):
-        got = level(v)
+        got = level(v, vdd)
         if want not in ("0", "1"):
-            bad.append(f"{cell}: at t={t / 1000:.3f} ns, {label}: the Verilog model gives {want}")
+            bad.append(f"{who}: at t={t / 1000:.3f} ns, {label}: the Verilog model gives {want}")
         elif got != want:
-            bad.append(f"{cell}: at t={t / 1000:.3f} ns, {label}: SPICE {plan.output}={v:.3f} V ({got}), "
+            bad.append(f"{who}: at t={t / 1000:.3f} ns, {label}: SPICE {plan.output}={v:.3f} V ({got}), "
                        f"Verilog model {want}")
-    return Result(cell, bad, len(plan.samples))
+    return Result(who.split()[0], bad, len(plan.samples))
+
+
+# ---------------------------------------------------------------------------------------------
+# The extracted (post-layout) netlist against the Verilog model, at a PVT corner
+
+# name -> (model section, VDD, temperature): the char/corners.py corners
+CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40)}
+
+
+def subckt_ports(netlist: Path, cell: str) -> list:
+    """Ports of `.subckt cell` in the netlist's own order (each extractor has its own)."""
+    for no, line in cdl._logical_lines(Path(netlist).read_text()):
+        w = line.split()
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == cell.lower():
+            return [p for p in w[2:] if "=" not in p]
+    raise SimError(f"{netlist}: no .subckt {cell}")
+
+
+def netlist_deck(netlist: Path, cell: str, plan: Plan, corner: str, step_ps=10) -> str:
+    """The deck of spice_deck with the extracted subckt included as it is (its port order)."""
+    mos, vdd, temp = CORNERS[corner]
+    ports = subckt_ports(netlist, cell)
+    pins = {p.lower(): p for p in plan.inputs + [plan.output]}
+    nodes = []
+    for p in ports:
+        if p.upper() == "VDD":
+            nodes.append("vdd")
+        elif p.upper() == "VSS":
+            nodes.append("0")
+        elif p.lower() in pins:
+            nodes.append(pins[p.lower()])
+        else:
+            raise SimError(f"{netlist}: port {p} of {cell} is not a pin of the Verilog model")
+    missing = set(pins) - {p.lower() for p in ports}
+    if missing:
+        raise SimError(f"{netlist}: pins {sorted(missing)} of the Verilog model are not ports of {cell}")
+    lines = [f"* functional check of extracted {cell} ({corner}: {mos}, {vdd} V, {temp} C)",
+             f".lib cornerMOSlv.lib {mos}", f".temp {temp}", ".option method=gear",
+             f".include {Path(netlist).resolve()}",
+             f"XDUT {' '.join(nodes)} {cell}", f"VVDD vdd 0 {vdd}", f"CLOAD {plan.output} 0 {LOAD_F}"]
+    return _stimulus_deck(lines, plan, vdd, step_ps)
+
+
+def functional_check_extracted(cell: str, netlist: Path, vfile: Path, work: Path, corner: str) -> Result:
+    """The extracted netlist of `cell` in ngspice at `corner` against the Verilog model on the
+    same stimulus; a mismatch names the cell, corner, vector and time."""
+    if corner not in CORNERS:
+        raise SimError(f"unknown corner {corner!r}: one of {', '.join(CORNERS)}")
+    vdd = CORNERS[corner][1]
+    plan = plan_for(vfile)
+    model = run_verilog(vfile, plan, work / "verilog")
+    try:
+        volts = run_spice(netlist_deck(netlist, cell, plan, corner), work / "spice")
+    except SimError:
+        volts = run_spice(netlist_deck(netlist, cell, plan, corner, step_ps=4), work / "spice")
+    return compare_samples(f"{cell} ({corner})", plan, model, volts, vdd)
+
+
+def cut_inner_node(netlist: Path, cell: str, dst: Path) -> str:
+    """Planted fault: the extracted netlist with one inner node cut. The inner net (not a port)
+    joining the fewest source/drain terminals (at least two: a series node) is split: the first
+    device on it gets a new node `cut_<net>` instead. Returns the net's name."""
+    ports = {p.lower() for p in subckt_ports(netlist, cell)}
+    lines = Path(netlist).read_text().splitlines()
+    sd = {}
+    for k, line in enumerate(lines):
+        w = line.split()
+        if w and w[0][0] in "Xx" and any(t.startswith("sg13_lv_") for t in w):
+            for pos in (1, 3):            # drain, source
+                if w[pos].lower() not in ports:
+                    sd.setdefault(w[pos], []).append((k, pos))
+    cands = sorted((len(v), n) for n, v in sd.items() if len(v) >= 2)
+    if not cands:
+        raise SimError(f"{netlist}: no inner source/drain node to cut in {cell}")
+    net = cands[0][1]
+    k, pos = sd[net][0]
+    w = lines[k].split()
+    w[pos] = f"cut_{net.strip(chr(92)).replace('$', 'n')}"
+    lines[k] = " ".join(w)
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return net

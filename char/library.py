@@ -1,0 +1,268 @@
+"""The library's views from its layout: extraction of every cell, Liberty per corner, LEF copy.
+
+    python -m char.library extract [--cells a,b]       klayout-pex of every cell -> build/views/extract
+    python -m char.library liberty --corner typ [--out F.lib]
+    python -m char.library views                        extraction, typ/slow/fast Liberty, LEF copy
+
+The cells are those of cells/library.list, in that order. Each cell needs cells/<cell>.cdl, the
+Verilog model cells/verilog/<cell>.v (pin order), an entry in char/cells.toml (function), and a
+MACRO in the engine's LEF (area). The GDS and LEF come from `make cells` (build/gds/). Each
+extracted netlist is rewritten into a canonical form (devices and capacitors sorted) so the
+Liberty does not depend on the extractor's output order. A Liberty is written only when every
+cell of the corner is done (to a temporary file, then renamed): a failure leaves no partial file.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .bench import run_parallel, set_slots, workers
+from .characterize import kit_lib_path
+from .corners import CORNERS, corner as get_corner
+from .engine import characterize
+from .extract import extract
+from .liberty import write_library
+from .spec import CellSpec
+
+REPO = Path(__file__).resolve().parents[1]
+CELLS_DIR = REPO / "cells"
+GDS = REPO / "build" / "gds" / "csr_cells.gds"
+ENGINE_LEF = REPO / "build" / "gds" / "csr_cells.lef"
+WORK = REPO / "build" / "views"
+LIB_DIR = REPO / "char" / "lib"
+LEF_OUT = REPO / "cells" / "lef" / "cellstickrouter.lef"
+FUNCTIONS = REPO / "char" / "cells.toml"
+LIB_NAME = "cellstickrouter"
+SITE_W = 0.48          # um, CoreSite width
+ROW_H = 3.78           # um
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+@dataclass
+class CellFiles:
+    name: str
+    cdl: Path
+    verilog: Path
+    spec: CellSpec
+    width: float          # um (LEF SIZE)
+
+    @property
+    def sites(self) -> int:
+        return round(self.width / SITE_W)
+
+
+def library_list(path=CELLS_DIR / "library.list") -> list:
+    return [l.split()[0] for l in Path(path).read_text().splitlines()
+            if l.strip() and not l.lstrip().startswith("#")]
+
+
+def lef_sizes(lef) -> dict:
+    """MACRO name -> (width, height) in um."""
+    text = Path(lef).read_text()
+    out = {}
+    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1", text, re.S | re.M):
+        s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2))
+        if s:
+            out[m.group(1)] = (float(s.group(1)), float(s.group(2)))
+    return out
+
+
+def verilog_pins(vfile) -> tuple:
+    """(inputs, outputs) of the model, in declaration order."""
+    from checks.spice import verilog_ports
+    _, _, ins, outs = verilog_ports(vfile)
+    return ins, outs
+
+
+def cell_files(cell: str, sizes: dict, functions: dict) -> CellFiles:
+    cdl = CELLS_DIR / f"{cell}.cdl"
+    vfile = CELLS_DIR / "verilog" / f"{cell}.v"
+    for p, what in ((cdl, "CDL"), (vfile, "Verilog model")):
+        if not p.is_file():
+            raise LibraryError(f"{cell}: no {what} ({p.relative_to(REPO)})")
+    if cell not in functions:
+        raise LibraryError(f"{cell}: no entry in {FUNCTIONS.relative_to(REPO)}")
+    if cell not in sizes:
+        raise LibraryError(f"{cell}: no MACRO in the LEF (run `make cells`)")
+    ins, outs = verilog_pins(vfile)
+    entry = dict(functions[cell])
+    kind = entry.pop("kind", "combinational")
+    footless = entry.pop("footless", False)
+    if sorted(entry) != sorted(outs):
+        raise LibraryError(f"{cell}: functions for {sorted(entry)} in {FUNCTIONS.name}, "
+                           f"but the Verilog model's outputs are {outs}")
+    w, h = sizes[cell]
+    clock = "CLK" if kind == "domino" else ""
+    try:
+        spec = CellSpec(cell=cell, inputs=ins, outputs={o: entry[o] for o in outs},
+                        footprint=cell, area=round(w * h, 6), kind=kind, clock=clock,
+                        footless=footless)
+    except ValueError as e:
+        raise LibraryError(f"{cell}: {e}") from None
+    return CellFiles(cell, cdl, vfile, spec, w)
+
+
+def load_cells(cells=None, lef=ENGINE_LEF) -> list:
+    cells = cells or library_list()
+    if not Path(lef).is_file():
+        raise LibraryError(f"{lef} missing: run `make cells`")
+    sizes = lef_sizes(lef)
+    functions = tomllib.loads(FUNCTIONS.read_text())
+    return [cell_files(c, sizes, functions) for c in cells]
+
+
+# ---------------------------------------------------------------- extraction
+_DEV = re.compile(r"^[Xx]")
+
+
+def canonical_netlist(src, cell: str, dst) -> Path:
+    """The extracted subckt with its element lines sorted (and renumbered): the same layout
+    gives the same file whatever order the extractor wrote."""
+    from .netlist import _logical_lines
+    lines = _logical_lines(Path(src).read_text())
+    head, body, inside = None, [], False
+    for line in lines:
+        w = line.split()
+        if w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
+            head, inside = line, True
+        elif inside and w[0].lower() == ".ends":
+            break
+        elif inside:
+            body.append(w)
+    if head is None:
+        raise LibraryError(f"{cell}: extracted netlist {src} has no .subckt {cell}")
+    devs = sorted(" ".join(w[1:]) for w in body if w[0][0] in "Xx")
+    caps = []
+    for w in body:
+        if w[0][0] in "Cc":
+            a, b = sorted(w[1:3])
+            caps.append(f"{a} {b} {' '.join(w[3:])}")
+    caps.sort()
+    other = [w for w in body if w[0][0] not in "XxCc"]
+    if other:
+        raise LibraryError(f"{cell}: extracted netlist has elements other than X/C: {other[0]}")
+    out = [f"* {cell}: extracted (klayout-pex 2.5D), canonical order", head]
+    out += [f"X{k} {d}" for k, d in enumerate(devs)]
+    out += [f"C{k} {c}" for k, c in enumerate(caps)]
+    out += [".ends", ""]
+    tmp = Path(dst).with_suffix(".tmp")
+    tmp.write_text("\n".join(out))
+    os.replace(tmp, dst)
+    return Path(dst)
+
+
+def netlist_path(cell: str, work=WORK) -> Path:
+    return Path(work) / "extract" / f"{cell}.spice"
+
+
+def extract_all(cells: list, work=WORK, gds=GDS, engine="kpex") -> dict:
+    """cell -> canonical extracted netlist (build/views/extract/<cell>.spice)."""
+    if not Path(gds).is_file():
+        raise LibraryError(f"{gds} missing: run `make cells`")
+    work = Path(work)
+
+    def one(cf):
+        raw, used = extract(gds, cf.name, cf.cdl, work / "extract" / cf.name, engine)
+        return canonical_netlist(raw, cf.name, netlist_path(cf.name, work))
+    return dict(zip([c.name for c in cells], run_parallel(one, cells, workers())))
+
+
+# ---------------------------------------------------------------- Liberty
+def lib_path(corner_name: str, lib_dir=LIB_DIR) -> Path:
+    return Path(lib_dir) / f"{LIB_NAME}_{corner_name}.lib"
+
+
+def characterize_corner(cells: list, netlists: dict, corner_name: str, work=WORK,
+                        nworkers: int | None = None) -> list:
+    """CellResults in the order of `cells`. Cells run concurrently; the ngspice processes of
+    all of them share `nworkers` slots (default: the CPUs this process may use)."""
+    corner = get_corner(corner_name)
+    nw = nworkers or workers()
+    set_slots(nw)
+    kit = kit_lib_path(corner)
+    # biggest first, so the long domino cells do not finish last alone
+    order = sorted(cells, key=lambda c: -len(c.spec.inputs))
+    with ThreadPoolExecutor(max_workers=max(2, 2 * nw)) as pool:
+        futs = {c.name: pool.submit(characterize, c.spec, netlists[c.name], corner,
+                                    Path(work) / "char" / corner_name / c.name, kit, nw)
+                for c in order}
+        return [futs[c.name].result() for c in cells]
+
+
+def write_corner(results: list, corner_name: str, out) -> Path:
+    corner = get_corner(corner_name)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    write_library(results, tmp, kit_lib_path(corner), f"{LIB_NAME}_{corner.lib_suffix}")
+    os.replace(tmp, out)
+    return out
+
+
+def copy_lef(src=ENGINE_LEF, dst=LEF_OUT) -> Path:
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dst.with_name(dst.name + ".tmp")
+    shutil.copyfile(src, tmp)
+    os.replace(tmp, dst)
+    return dst
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m char.library", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("what", choices=["extract", "liberty", "views"])
+    ap.add_argument("--cells", help="comma-separated subset (default cells/library.list)")
+    ap.add_argument("--corner", choices=sorted(CORNERS), help="liberty: one corner (default all)")
+    ap.add_argument("--out", help="liberty: output file (one corner)")
+    ap.add_argument("--lib-dir", default=str(LIB_DIR))
+    ap.add_argument("--work", default=str(WORK))
+    ap.add_argument("-j", "--jobs", type=int, default=0)
+    a = ap.parse_args(argv)
+    cells = load_cells(a.cells.split(",") if a.cells else None)
+    work = Path(a.work)
+    t0 = time.monotonic()
+    if a.what in ("extract", "views") or not all(netlist_path(c.name, work).is_file() for c in cells):
+        netlists = extract_all(cells, work)
+        print(f"extracted {len(cells)} cells in {time.monotonic() - t0:.1f} s", flush=True)
+    else:
+        netlists = {c.name: netlist_path(c.name, work) for c in cells}
+    if a.what == "extract":
+        return 0
+    corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
+    for cn in corners:
+        t1 = time.monotonic()
+        res = characterize_corner(cells, netlists, cn, work, a.jobs or None)
+        out = Path(a.out) if a.out and len(corners) == 1 else lib_path(cn, a.lib_dir)
+        write_corner(res, cn, out)
+        sims = sum(r.sims for r in res)
+        print(f"{cn}: {len(res)} cells, {sims} transients/ops, {time.monotonic() - t1:.1f} s "
+              f"on {a.jobs or workers()} worker(s) -> {out}", flush=True)
+    if a.what == "views":
+        print(f"LEF -> {copy_lef()}")
+    return 0
+
+
+def run_cli(fn):
+    """Exit code of fn(); a LibraryError or BenchError becomes one `error:` line (exit 2)."""
+    from .bench import BenchError
+    try:
+        return fn()
+    except (LibraryError, BenchError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli(main))

@@ -1,0 +1,296 @@
+"""Views made from the characterized Liberty: the Verilog models' specify delays and the cell
+datasheets (docs/datasheets/<cell>.md), plus a KLayout picture of each layout (build/ only).
+
+    python -m char.views [--pictures]
+
+The specify values and the datasheet figures are read at one stated point of the typ tables:
+input slew index_1[1] and load index_2[1] of the delay template (0.0966 ns, 0.0234 pF, the
+kit's reference point, also where the input capacitance is measured).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import libparse
+from .library import GDS, LIB_DIR, REPO, LibraryError, lib_path, load_cells, run_cli
+
+POINT = (1, 1)                  # (slew index, load index) of the delay tables
+CONS_POINT = (0, 0)             # (data slew, clock slew) index of the set-up tables
+DOCS = REPO / "docs" / "datasheets"
+PICTURES = REPO / "build" / "datasheets"
+UNG = REPO / "reports" / "ung.tsv"   # optional: cell <TAB> UNG (V) <TAB> note, from the noise benches
+
+
+def _fmt(v: float, digits=4) -> str:
+    s = f"{v:.{digits}g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _write(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+class LibView:
+    """Values of one corner's Liberty."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.lib = libparse.read(path)
+
+    def cell(self, name):
+        return libparse.cell(self.lib, name)
+
+    def table(self, cell, out, related, kind, name, point=POINT):
+        g = libparse.timing(self.cell(cell), out, related, kind)
+        i1, i2, rows = libparse.table(g.one(name))
+        return rows[point[0]][point[1]], i1[point[0]], i2[point[1]]
+
+    def power(self, cell, out, related, name, point=POINT):
+        pin = self.cell(cell).one("pin", out)
+        for g in pin.sub("internal_power"):
+            if g.attrs.get("related_pin") == related and g.sub(name):
+                i1, i2, rows = libparse.table(g.one(name))
+                return rows[point[0]][point[1]]
+        return None
+
+    def setup(self, cell, pin, name):
+        for t in self.cell(cell).one("pin", pin).sub("timing"):
+            if t.attrs.get("timing_type") == "setup_rising" and t.sub(name):
+                i1, i2, rows = libparse.table(t.one(name))
+                return rows[CONS_POINT[0]][CONS_POINT[1]], i1[CONS_POINT[0]], i2[CONS_POINT[1]]
+        return None
+
+    def leakage(self, cell):
+        return float(self.cell(cell).attrs["cell_leakage_power"])
+
+    def pin_cap(self, cell, pin):
+        return float(self.cell(cell).one("pin", pin).attrs["capacitance"])
+
+
+# ---------------------------------------------------------------- Verilog specify
+_PATH = re.compile(r"^(\s*)\((\w+)\s*=>\s*(\w+)\)\s*=\s*\([^)]*\);", re.M)
+SPECIFY_NOTE = "// specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew {s} ns, load {l} pF"
+
+
+def specify_values(cf, typ: LibView) -> dict:
+    """(input, output) -> (rise ns, fall ns) written in the model's specify block. Domino: CLK
+    rise = evaluate (rising_edge cell_rise), fall = precharge (falling_edge cell_fall); a data
+    input only raises Z, so both of its values are its cell_rise."""
+    spec = cf.spec
+    out = {}
+    for o in spec.outputs:
+        for pin in spec.inputs:
+            if spec.kind == "domino" and pin == spec.clock:
+                r = typ.table(spec.cell, o, pin, "rising_edge", "cell_rise")[0]
+                f = typ.table(spec.cell, o, pin, "falling_edge", "cell_fall")[0]
+            elif spec.kind == "domino":
+                r = f = typ.table(spec.cell, o, pin, "combinational", "cell_rise")[0]
+            else:
+                r = typ.table(spec.cell, o, pin, "combinational", "cell_rise")[0]
+                f = typ.table(spec.cell, o, pin, "combinational", "cell_fall")[0]
+            out[(pin, o)] = (r, f)
+    return out
+
+
+def update_verilog(cf, typ: LibView) -> bool:
+    """Rewrites the specify delays of the cell's Verilog model; True when the file changed."""
+    text = cf.verilog.read_text()
+    vals = specify_values(cf, typ)
+    _, s, l = typ.table(cf.name, next(iter(cf.spec.outputs)), cf.spec.inputs[0],
+                        "rising_edge" if cf.spec.kind == "domino" else "combinational",
+                        "cell_rise")
+    seen = set()
+
+    def repl(m):
+        key = (m.group(2), m.group(3))
+        if key not in vals:
+            raise LibraryError(f"{cf.verilog}: specify path {key[0]} => {key[1]} has no Liberty arc")
+        seen.add(key)
+        r, f = vals[key]
+        return f"{m.group(1)}({key[0]} => {key[1]}) = ({r:.3f}, {f:.3f});"
+    new = _PATH.sub(repl, text)
+    if seen != set(vals):
+        raise LibraryError(f"{cf.verilog}: specify paths {sorted(set(vals) - seen)} missing")
+    note = SPECIFY_NOTE.format(s=_fmt(s), l=_fmt(l))
+    new = re.sub(r"^(\s*)// specify: typ Liberty[^\n]*\n", "", new, flags=re.M)
+    new = re.sub(r"^(\s*)specify\n", lambda m: f"{m.group(1)}{note}\n{m.group(1)}specify\n", new,
+                 count=1, flags=re.M)
+    new = new.replace(" Placeholder delays.", "")
+    new = re.sub(r"\n// Placeholder delays\.\n", "\n", new)
+    if new != text:
+        _write(cf.verilog, new)
+        return True
+    return False
+
+
+def read_specify(vfile) -> dict:
+    return {(m.group(2), m.group(3)): tuple(float(x) for x in re.search(r"=\s*\(([^)]*)\)", m.group(0)).group(1).split(","))
+            for m in _PATH.finditer(Path(vfile).read_text())}
+
+
+# ---------------------------------------------------------------- datasheets
+def _ung() -> dict:
+    if not UNG.is_file():
+        return {}
+    out = {}
+    for line in UNG.read_text().splitlines():
+        w = line.split("\t")
+        if len(w) >= 2 and not line.startswith("#"):
+            out[w[0]] = w[1:]
+    return out
+
+
+def datasheet(cf, libs: dict, ung: dict) -> str:
+    spec, name = cf.spec, cf.name
+    typ, slow = libs["typ"], libs["slow"]
+    out0 = next(iter(spec.outputs))
+    kind0 = "rising_edge" if spec.kind == "domino" else "combinational"
+    _, s, l = typ.table(name, out0, spec.inputs[0], kind0, "cell_rise")
+    L = []
+    L.append(f"# {name}")
+    L.append("")
+    L.append("<!-- generated by `make views` (char/views.py) from char/lib/*.lib, cells/lef and "
+             "char/cells.toml: do not edit -->")
+    L.append("")
+    if spec.kind == "domino":
+        form = {"fl": "footless", "ft": "footed", "hs": "footless, high-speed keeper",
+                "ck": "footless, conditional keeper"}.get(name.split("_")[-2], "")
+        L.append(f"Domino OR ({form}). CLK low: precharge, {out0} = 0; CLK high: evaluation, "
+                 f"{out0} = OR of the data inputs, held high until CLK falls.")
+    else:
+        L.append("Static CMOS gate.")
+    L.append("")
+    for o, f in spec.outputs.items():
+        L.append(f"Function: `{o} = {f}`")
+    L.append("")
+    L.append(f"Size: {cf.sites} sites ({_fmt(cf.width)} um x 3.78 um, area {_fmt(spec.area)} um^2).")
+    L.append("")
+    L.append("![layout](../../build/datasheets/" + name + ".png)")
+    L.append("")
+    L.append("(layout picture rendered by KLayout into build/datasheets/ by `make views`)")
+    L.append("")
+    L.append("## Pins")
+    L.append("")
+    L.append("| pin | direction | capacitance typ (fF) | |")
+    L.append("|---|---|---|---|")
+    for p in spec.inputs:
+        note = "clock" if spec.kind == "domino" and p == spec.clock else ""
+        L.append(f"| {p} | input | {_fmt(typ.pin_cap(name, p) * 1000, 3)} | {note} |")
+    for o in spec.outputs:
+        L.append(f"| {o} | output | | |")
+    L.append("| VDD, VSS | supply | | Metal1 rails |")
+    L.append("")
+    L.append(f"## Timing and energy (input slew {_fmt(s)} ns, load {_fmt(l)} pF)")
+    L.append("")
+    L.append("typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = "
+             "internal energy per output edge (load energy excluded).")
+    L.append("")
+    L.append("| arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |")
+    L.append("|---|---|---|---|---|---|")
+    for o in spec.outputs:
+        for p in spec.inputs:
+            if spec.kind == "domino" and p == spec.clock:
+                rows = [("rising_edge", "cell_rise", "rise_power", "evaluate (Z rise)"),
+                        ("falling_edge", "cell_fall", "fall_power", "precharge (Z fall)")]
+            elif spec.kind == "domino":
+                rows = [("combinational", "cell_rise", "rise_power", "Z rise")]
+            else:
+                rows = [("combinational", "cell_rise", "rise_power", f"{o} rise"),
+                        ("combinational", "cell_fall", "fall_power", f"{o} fall")]
+            for kind, table, pw, edge in rows:
+                dt = typ.table(name, o, p, kind, table)[0]
+                ds = slow.table(name, o, p, kind, table)[0]
+                et, es = typ.power(name, o, p, pw), slow.power(name, o, p, pw)
+                L.append(f"| {p} -> {o} | {edge} | {_fmt(dt * 1000)} | {_fmt(ds * 1000)} | "
+                         f"{_fmt(et * 1000) if et is not None else '-'} | "
+                         f"{_fmt(es * 1000) if es is not None else '-'} |")
+    L.append("")
+    if spec.kind == "domino":
+        d0 = spec.data_inputs[0]
+        L.append("## Set-up to CLK rise")
+        L.append("")
+        L.append("| constraint | typ (ps) | slow (ps) |")
+        L.append("|---|---|---|")
+        for nm, what in (("rise_constraint", "data rise before CLK rise (evaluation not pushed out > 10 %)"),
+                         ("fall_constraint", "data fall before CLK rise (Z glitch < 10 % VDD)")):
+            t = typ.setup(name, d0, nm)
+            if t is None:
+                L.append(f"| {what} | - | - |")
+                continue
+            sv = slow.setup(name, d0, nm)[0]
+            L.append(f"| {what} | {_fmt(t[0] * 1000)} | {_fmt(sv * 1000)} |")
+        L.append("")
+        L.append(f"Set-up at data slew {_fmt(t[1] if t else 0.0186)} ns and CLK slew "
+                 f"{_fmt(t[2] if t else 0.0186)} ns, every data input (the tables of the slowest, "
+                 f"all inputs being parallel transistors of one size). "
+                 + ("Footless: data must be low while CLK is low; a data rise is timed by its "
+                    "data->Z arc." if spec.footless else ""))
+        L.append("")
+        u = ung.get(name)
+        L.append(f"UNG (unity noise gain, noise benches): {u[0] + ' V' if u else 'not measured yet'}")
+        L.append("")
+    L.append("## Leakage")
+    L.append("")
+    L.append(f"Mean over the input states: typ {_fmt(typ.leakage(name))} pW, slow "
+             f"{_fmt(slow.leakage(name))} pW (per state: the Liberty `leakage_power` groups).")
+    L.append("")
+    return "\n".join(L)
+
+
+def render_layout(gds, cell: str, png: Path, width=600):
+    """A picture of the cell's layout with the kit's layer colours (KLayout, no GUI)."""
+    import klayout.lay as lay
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    lyp = kit / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    ly = view.cellview(0).layout()
+    c = ly.cell(cell)
+    if c is None:
+        raise LibraryError(f"{gds}: no cell {cell}")
+    view.select_cell(c.cell_index(), 0)
+    view.max_hier()
+    view.zoom_fit()
+    box = c.dbbox()
+    height = max(100, int(width * box.height() / max(box.width(), 1e-9)))
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m char.views", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lib-dir", default=str(LIB_DIR))
+    ap.add_argument("--docs", default=str(DOCS))
+    ap.add_argument("--pictures", action="store_true", help="render the layouts into build/datasheets")
+    ap.add_argument("--no-verilog", action="store_true", help="leave the Verilog specify blocks")
+    a = ap.parse_args(argv)
+    cells = load_cells()
+    libs = {}
+    for c in ("typ", "slow"):
+        p = lib_path(c, a.lib_dir)
+        if not p.is_file():
+            raise LibraryError(f"{p} missing: run `make views`")
+        libs[c] = LibView(p)
+    ung = _ung()
+    for cf in cells:
+        if not a.no_verilog:
+            update_verilog(cf, libs["typ"])
+        _write(Path(a.docs) / f"{cf.name}.md", datasheet(cf, libs, ung))
+        if a.pictures:
+            render_layout(GDS, cf.name, PICTURES / f"{cf.name}.png")
+    print(f"views: {len(cells)} datasheets in {a.docs}" + (", pictures in build/datasheets" if a.pictures else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run_cli(main))

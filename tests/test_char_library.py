@@ -1,0 +1,258 @@
+"""The library's own views (char/library.py, char/views.py): extraction of every cell of
+cells/library.list with klayout-pex, the functional check of the extracted netlists against the
+Verilog models (typ and slow), the Liberty of the three corners regenerated and compared byte
+for byte with the committed char/lib/*.lib, the LEF with cells/lef/cellstickrouter.lef, OpenSTA
+reading each Liberty, one arc per cell re-simulated independently within 10 % of its table
+value, the Verilog specify delays against the typ tables, and the planted faults: a Liberty with
+one delay halved, an extracted netlist with an inner node cut, bad inputs.
+
+The regeneration runs once (xdist group "views") on every CPU this process may use.
+"""
+import filecmp
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, CSR, REPO
+
+from char import libparse, library, views
+from char.bench import BenchError
+from char.corners import corner
+from char.sta import check_liberty
+from char.verify import resimulate
+from checks import spice
+
+pytestmark = pytest.mark.xdist_group("views")
+
+CELLS = library.library_list()
+WORK = BUILD / "test" / "views"
+CORNERS = ["typ", "slow", "fast"]
+TOL = 0.10
+RESIM_POINT = (2, 3)        # slew index_1[2] = 0.174 ns, load index_2[3]
+
+
+def _cell_files():
+    return {c.name: c for c in library.load_cells(CELLS)}
+
+
+@pytest.fixture(scope="session")
+def regen():
+    """GDS + LEF rebuilt by the engine, every cell extracted, the three corners characterized
+    into WORK/lib; per-corner times in WORK/times.txt."""
+    if not CSR.exists():
+        pytest.fail(f"{CSR} missing: run `make engine`")
+    shutil.rmtree(WORK, ignore_errors=True)
+    gds_dir = WORK / "gds"
+    gds_dir.mkdir(parents=True)
+    subprocess.run([str(CSR), "cells", "--out", str(gds_dir / "csr_cells.gds"), "--lef",
+                    str(gds_dir / "csr_cells.lef")] + [str(REPO / "cells" / f"{c}.cell") for c in CELLS],
+                   check=True, capture_output=True)
+    cells = library.load_cells(CELLS, lef=gds_dir / "csr_cells.lef")
+    t0 = time.monotonic()
+    netlists = library.extract_all(cells, WORK, gds=gds_dir / "csr_cells.gds")
+    times = [f"extract {time.monotonic() - t0:.1f} s"]
+    for cn in CORNERS:
+        t1 = time.monotonic()
+        res = library.characterize_corner(cells, netlists, cn, WORK)
+        library.write_corner(res, cn, library.lib_path(cn, WORK / "lib"))
+        times.append(f"{cn} {time.monotonic() - t1:.1f} s")
+    (WORK / "times.txt").write_text("\n".join(times) + "\n")
+    return {"gds": gds_dir / "csr_cells.gds", "lef": gds_dir / "csr_cells.lef", "netlists": netlists,
+            "lib": WORK / "lib"}
+
+
+# ------------------------------------------------------------------ determinism
+@pytest.mark.parametrize("cn", CORNERS)
+def test_liberty_is_what_the_build_regenerates(regen, cn):
+    new, old = library.lib_path(cn, regen["lib"]), library.lib_path(cn)
+    assert old.is_file(), f"{old} is not committed: run `make views`"
+    assert new.read_bytes() == old.read_bytes(), f"{old} differs from the regenerated {new}"
+
+
+def test_lef_is_what_the_build_regenerates(regen):
+    assert filecmp.cmp(regen["lef"], library.LEF_OUT, shallow=False), \
+        f"{library.LEF_OUT} differs from the engine's {regen['lef']}"
+
+
+def test_liberty_lists_every_cell_once():
+    for cn in CORNERS:
+        lib = libparse.read(library.lib_path(cn))
+        names = [g.args[0] for g in lib.sub("cell")]
+        assert names == CELLS, cn
+        fps = [g.attrs["cell_footprint"] for g in lib.sub("cell")]
+        assert len(set(fps)) == len(fps)
+
+
+# ------------------------------------------------------------------ OpenSTA
+@pytest.mark.parametrize("cn", CORNERS)
+def test_sta_reads_the_liberty_without_warning(cn):
+    out = check_liberty(library.lib_path(cn), CELLS[:1])
+    assert f"LIBERTY OK: {len(CELLS)} cells" in out
+
+
+def test_domino_clock_pins_are_clocks_with_edge_arcs():
+    lib = libparse.read(library.lib_path("typ"))
+    for cf in _cell_files().values():
+        if cf.spec.kind != "domino":
+            continue
+        c = libparse.cell(lib, cf.name)
+        assert c.one("pin", "CLK").attrs["clock"] == "true"
+        kinds = {t.attrs["timing_type"] for t in c.one("pin", "Z").sub("timing")
+                 if t.attrs["related_pin"] == "CLK"}
+        assert kinds == {"rising_edge", "falling_edge"}, cf.name
+        for pin in cf.spec.data_inputs:
+            (t,) = c.one("pin", pin).sub("timing")
+            assert (t.attrs["timing_type"], t.attrs["related_pin"]) == ("setup_rising", "CLK")
+
+
+# ------------------------------------------------------------------ re-simulation
+def _resim_arc(cf):
+    """(related, table, timing_type) re-simulated for a cell: its first data input."""
+    spec = cf.spec
+    if spec.kind == "domino":
+        return spec.data_inputs[0], "cell_rise"
+    return spec.inputs[0], "cell_fall"
+
+
+def _resim(regen, cf, lib_file):
+    related, table = _resim_arc(cf)
+    out = next(iter(cf.spec.outputs))
+    from char.verify import table_value
+    val, slew, load = table_value(lib_file, cf.name, out, related, table, *RESIM_POINT)
+    got = resimulate(regen["netlists"][cf.name], cf.spec, corner("typ"), related, out, table,
+                     slew, load, WORK / "resim" / cf.name)
+    return got, val
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_arc_resimulated_within_10_percent(regen, cell):
+    cf = _cell_files()[cell]
+    got, val = _resim(regen, cf, library.lib_path("typ"))
+    assert abs(got / val - 1) <= TOL, f"{cell}: re-simulated {got:.4g} ns, table {val:.4g} ns"
+
+
+def test_planted_halved_delay_fails_the_resimulation(regen, tmp_path):
+    """The same check on a Liberty whose tested delay of one cell is halved must fail."""
+    cf = _cell_files()[CELLS[0]]
+    related, table = _resim_arc(cf)
+    out = next(iter(cf.spec.outputs))
+    src = library.lib_path("typ")
+    lib = libparse.read(src)
+    g = libparse.timing(libparse.cell(lib, cf.name), out, related).one(table)
+    _, _, rows = libparse.table(g)
+    old = rows[RESIM_POINT[0]]
+    text = src.read_text()
+    # the row of the tested point, in the arc's table: replace its value by half
+    cell_at = text.index(f"cell ({cf.name})")
+    tim_at = text.index(f'related_pin : "{related}"', cell_at)
+    tab_at = text.index(f"{table} (", tim_at)
+    row_txt = ", ".join(libparse_format(v) for v in old)
+    row_at = text.index(row_txt, tab_at)
+    new_row = list(old)
+    new_row[RESIM_POINT[1]] = old[RESIM_POINT[1]] / 2
+    text = text[:row_at] + ", ".join(libparse_format(v) for v in new_row) + text[row_at + len(row_txt):]
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text)
+    got, val = _resim(regen, cf, bad)
+    assert abs(val * 2 - old[RESIM_POINT[1]]) < 1e-9
+    assert abs(got / val - 1) > TOL
+
+
+def libparse_format(v):
+    from char.liberty import format_num
+    return format_num(v)
+
+
+# ------------------------------------------------------------------ specify
+def test_verilog_specify_agrees_with_typ_tables():
+    typ = views.LibView(library.lib_path("typ"))
+    for cf in _cell_files().values():
+        got = views.read_specify(cf.verilog)
+        want = views.specify_values(cf, typ)
+        assert set(got) == set(want), cf.name
+        for k, (r, f) in want.items():
+            assert abs(got[k][0] - r) <= 0.0005 and abs(got[k][1] - f) <= 0.0005, (cf.name, k)
+        assert "specify: typ Liberty" in cf.verilog.read_text()
+
+
+def test_datasheets_are_current():
+    libs = {c: views.LibView(library.lib_path(c)) for c in ("typ", "slow")}
+    ung = views._ung()
+    for cf in _cell_files().values():
+        md = views.DOCS / f"{cf.name}.md"
+        assert md.is_file(), md
+        assert md.read_text() == views.datasheet(cf, libs, ung), f"{md}: run `make views`"
+
+
+# ------------------------------------------------------------------ functional check
+@pytest.mark.parametrize("cn", ["typ", "slow"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_extracted_netlist_follows_the_verilog_model(regen, cell, cn):
+    r = spice.functional_check_extracted(cell, regen["netlists"][cell], REPO / "cells" / "verilog" / f"{cell}.v",
+                                         WORK / "func" / f"{cell}_{cn}", cn)
+    assert r.mismatches == [], "\n".join(r.mismatches)
+    assert r.samples >= 8
+
+
+@pytest.mark.parametrize("cell", ["csr_a21oi_1", "csr_dor4_fl_1"])
+def test_planted_cut_node_fails_the_functional_check(regen, cell, tmp_path):
+    cut = tmp_path / f"{cell}_cut.spice"
+    net = spice.cut_inner_node(regen["netlists"][cell], cell, cut)
+    r = spice.functional_check_extracted(cell, cut, REPO / "cells" / "verilog" / f"{cell}.v",
+                                         tmp_path / "func", "typ")
+    assert r.mismatches, f"{cell}: cutting {net} went unnoticed"
+    assert r.mismatches[0].startswith(f"{cell} (typ): at t=")
+
+
+# ------------------------------------------------------------------ bad input
+def test_cell_without_cdl_or_model_is_named(tmp_path, monkeypatch):
+    sizes = library.lef_sizes(library.ENGINE_LEF) if library.ENGINE_LEF.is_file() else {"csr_x": (1, 3.78)}
+    import tomllib
+    funcs = tomllib.loads(library.FUNCTIONS.read_text())
+    with pytest.raises(library.LibraryError, match="csr_nosuch_1: no CDL"):
+        library.cell_files("csr_nosuch_1", sizes, funcs)
+    monkeypatch.setattr(library, "CELLS_DIR", tmp_path)
+    (tmp_path / "csr_a21oi_1.cdl").write_text((REPO / "cells" / "csr_a21oi_1.cdl").read_text())
+    with pytest.raises(library.LibraryError, match="csr_a21oi_1: no Verilog model"):
+        library.cell_files("csr_a21oi_1", sizes, funcs)
+
+
+def test_nonconverging_run_and_untriggered_measurement_are_named(regen, tmp_path):
+    """A netlist ngspice cannot run, and one whose output never moves: each stops the corner
+    with the cell, corner and arc named, and no Liberty is written."""
+    cf = _cell_files()["csr_a21oi_1"]
+    good = regen["netlists"][cf.name].read_text()
+    broken = tmp_path / "broken.spice"      # a device with a model the kit does not have
+    broken.write_text(good.replace("sg13_lv_nmos", "sg13_no_such_model", 1))
+    stuck = tmp_path / "stuck.spice"         # output port cut from the cell: never switches
+    ports = spice.subckt_ports(regen["netlists"][cf.name], cf.name)
+    lines = good.splitlines()
+    body = [l if not l.startswith(("X", "C")) else " ".join(
+        "y_inner" if t == "Y" else t for t in l.split()) for l in lines]
+    body.insert(2, "Rstuck Y VSS 1k")
+    stuck.write_text("\n".join(body) + "\n")
+    for bad_netlist, pattern in ((broken, r"csr_a21oi_1 at corner typ: ngspice failed on .*A1->Y"),
+                                 (stuck, r"csr_a21oi_1 at corner typ: arc A1->Y .* did not trigger")):
+        out = tmp_path / "lib" / "x_typ.lib"
+        with pytest.raises(BenchError, match=pattern):
+            res = library.characterize_corner([cf], {cf.name: bad_netlist}, "typ", tmp_path / bad_netlist.stem)
+            library.write_corner(res, "typ", out)
+        assert not out.exists()
+    assert ports
+
+
+def test_spec_functions_match_the_verilog_models(tmp_path):
+    """char/cells.toml against the Verilog model on every input vector (static cells)."""
+    for cf in _cell_files().values():
+        if cf.spec.kind == "domino":
+            continue
+        out = next(iter(cf.spec.outputs))
+        plan = spice.static_plan(cf.spec.inputs, out)
+        got = spice.run_verilog(cf.verilog, plan, tmp_path / cf.name)
+        for (t, label), v in zip(plan.samples, got):
+            state = {kv.split("=")[0]: int(kv.split("=")[1]) for kv in label.split()}
+            assert v == str(cf.spec.funcs[out](state)), (cf.name, label)
