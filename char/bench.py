@@ -100,14 +100,17 @@ class Run:
         return " ".join(f"{_num(t * 1e-9)} {_num(v)}" for t, v in pts)
 
 
-def settle_time(ramp: float, load: float) -> float:
-    """ns after the input edge starts until the output is surely settled (retried longer if not)."""
-    return ramp + 0.6 + 12.0 * load
+def settle_time(ramp: float, load: float, k: float = 12.0) -> float:
+    """ns after the input edge starts until the output is surely settled (retried longer if
+    not); k = ns per pF of load (see engine.probe_edges for a cell's own figure)."""
+    return ramp + 0.6 + k * load
 
 
-def time_step(slew: float, load: float) -> float:
-    """ns, largest time step: fine enough that linear interpolation of 20/50/80 % crossings holds."""
-    return min(0.02, max(0.0005, (0.005 + 4.0 * load + 0.4 * slew) / 25.0))
+def time_step(slew: float, load: float, trpp: float = 4.0) -> float:
+    """ns, largest time step: fine enough that linear interpolation of 20/50/80 % crossings holds.
+    trpp: output transition per pF of load (ns/pF); the default suits a drive-1 cell."""
+    cap = 0.02 * max(1.0, trpp / 4.0)
+    return min(cap, max(0.0005, (0.005 + max(4.0, trpp) * load + 0.4 * slew) / 25.0))
 
 
 class Bench:

@@ -59,7 +59,7 @@ class CellResult:
 
 
 def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: list,
-               scale: float = 1.0, only: set | None = None) -> list:
+               scale: float = 1.0, only: set | None = None, trpp: dict | None = None) -> list:
     """Transient runs of arc `ai` at slew index si, one per load and measured output edge."""
     runs = []
     ramp = ramp_of(slew)
@@ -101,9 +101,10 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
                 events.append((spec.clock, T_LEAD, 1, fast))
                 t_edge = T_LEAD + fast + 0.5
             events.append((arc.related, t_edge, 1 if in_dir == "rise" else 0, ramp))
-            t_stop = t_edge + settle_time(ramp, load) * scale
+            k = (trpp or {}).get((ai, out_dir), 4.0)
+            t_stop = t_edge + settle_time(ramp, load, max(12.0, 3.5 * k)) * scale
             runs.append(Run(tag, levels, events, arc.related, in_dir, t_edge, arc.output, out_dir,
-                            load, t_stop, time_step(slew, load)))
+                            load, t_stop, time_step(slew, load, k)))
     return runs
 
 
@@ -134,17 +135,19 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     per_deck = max(1, min(len(grid.slews), len(pairs) // (2 * nw)))
     jobs = [pairs[k:k + per_deck] for k in range(0, len(pairs), per_deck)]
 
+    trpp, nprobe2 = probe_edges(bench, spec, arcs, grid)
+
     def run_job(job, scale=1.0, only=None):
         runs = []
         for ai, si in job:
-            runs += _edge_runs(spec, arcs[ai], ai, si, grid.slews[si], grid.loads, scale, only)
+            runs += _edge_runs(spec, arcs[ai], ai, si, grid.slews[si], grid.loads, scale, only, trpp)
         ai0, si0 = job[0]
         deck = bench.tran_deck(f"{spec.cell}: {len(job)} (arc, slew) pairs from arc "
                                f"{arcs[ai0].key} slew {grid.slews[si0]}", runs, spec.inputs, outputs)
         name = f"arc{ai0}_s{si0}_n{len(job)}" + ("" if scale == 1.0 else f"_x{int(scale)}")
         return runs, parse_records(bench.run(name, deck), "RES")
 
-    results, nsims = {}, 0
+    results, nsims = {}, nprobe2
     for runs, recs in run_parallel(run_job, jobs, nw):
         nsims += len(runs)
         for r in runs:
@@ -258,6 +261,38 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     arcs_out = [merged[k] for k in sorted(merged, key=lambda k: order[k])]
     return CellResult(spec, corner, grid, arcs_out, pin_cap, leakage, constraints,
                       time.monotonic() - t0, nsims)
+
+
+PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 output
+
+
+def probe_edges(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
+    """Output transition per pF (ns/pF) of every (arc, output edge), from one transient at the
+    fastest input and the largest load in a long window: sets each table point's window and
+    time step (a weak edge, e.g. a NOR4 rise, needs a window several times the default and
+    takes coarser steps). Returns ({(arc index, edge): ns/pF}, number of runs)."""
+    runs = []
+    load = grid.loads[-1]
+    for ai, arc in enumerate(arcs):
+        for r in _edge_runs(spec, arc, ai, 0, grid.slews[0], [load]):
+            r.t_stop = r.t_edge + settle_time(r.in_ramp, load, PROBE_K)
+            r.tmax = 0.02
+            runs.append(r)
+    names = ", ".join(dict.fromkeys(f"{a.related}->{a.output}" for a in arcs))
+    deck = bench.tran_deck(f"{spec.cell}: edge probe of {names} (slew {grid.slews[0]} ns, load {load} pF)",
+                           runs, spec.inputs, list(spec.outputs))
+    recs = parse_records(bench.run("edge_probe", deck), "RES")
+    out = {}
+    for r in runs:
+        rec = recs.get(r.tag) or {}
+        ai = int(r.tag.split("_")[0][1:])
+        if not is_num(rec.get("tr")):
+            a = arcs[ai]
+            raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {a.related}->{a.output} "
+                             f"({a.kind}) output {r.out_dir} at slew {grid.slews[0]} ns load {load} pF: "
+                             f"measurement did not trigger (deck {bench.workdir}/edge_probe.sp)")
+        out[(ai, r.out_dir)] = rec["tr"] * 1e9 / load
+    return out, len(runs)
 
 
 def domino_representative(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:

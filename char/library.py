@@ -62,6 +62,13 @@ class CellFiles:
         return round(self.width / SITE_W)
 
 
+def _rel(p: Path) -> str:
+    try:
+        return str(Path(p).relative_to(REPO))
+    except ValueError:
+        return str(p)
+
+
 def library_list(path=CELLS_DIR / "library.list") -> list:
     return [l.split()[0] for l in Path(path).read_text().splitlines()
             if l.strip() and not l.lstrip().startswith("#")]
@@ -90,9 +97,9 @@ def cell_files(cell: str, sizes: dict, functions: dict) -> CellFiles:
     vfile = CELLS_DIR / "verilog" / f"{cell}.v"
     for p, what in ((cdl, "CDL"), (vfile, "Verilog model")):
         if not p.is_file():
-            raise LibraryError(f"{cell}: no {what} ({p.relative_to(REPO)})")
+            raise LibraryError(f"{cell}: no {what} ({_rel(p)})")
     if cell not in functions:
-        raise LibraryError(f"{cell}: no entry in {FUNCTIONS.relative_to(REPO)}")
+        raise LibraryError(f"{cell}: no entry in {_rel(FUNCTIONS)}")
     if cell not in sizes:
         raise LibraryError(f"{cell}: no MACRO in the LEF (run `make cells`)")
     ins, outs = verilog_pins(vfile)

@@ -92,7 +92,15 @@ def resimulate(netlist, spec: CellSpec, corner: Corner, related: str, output: st
              f".include {Path(netlist).resolve()}", f"Vdd vdd 0 {_num(vdd)}",
              f"Xdut {' '.join(nodes)} {spec.cell}", f"Cload {output.lower()} 0 {_num(load)}p"]
     for pin, level in arc.side.items():
-        lines.append(f"V{pin.lower()} {pin.lower()} 0 {_num(level * vdd)}")
+        if spec.kind == "domino" and pin == spec.clock:
+            # evaluation: the clock rises first (from the precharged state), the data later
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 PWL(0 0 0.02n 0 0.05n {_num(vdd)})")
+        else:
+            lines.append(f"V{pin.lower()} {pin.lower()} 0 {_num(level * vdd)}")
+    if spec.kind == "domino":
+        t1 = 0.6
+        t2 = t1 + ramp + 3.0 + 20.0 * load
+        stop = t2 + ramp + 3.0 + 20.0 * load
     v0, v1 = (0.0, vdd) if in_dir == "rise" else (vdd, 0.0)
     lines.append(f"V{related.lower()} {related.lower()} 0 PWL(0 {_num(v0)} {t1}n {_num(v0)} "
                  f"{_num(t1 + ramp)}n {_num(v1)} {_num(t2)}n {_num(v1)} {_num(t2 + ramp)}n {_num(v0)})")

@@ -122,8 +122,8 @@ def update_verilog(cf, typ: LibView) -> bool:
     new = re.sub(r"^(\s*)// specify: typ Liberty[^\n]*\n", "", new, flags=re.M)
     new = re.sub(r"^(\s*)specify\n", lambda m: f"{m.group(1)}{note}\n{m.group(1)}specify\n", new,
                  count=1, flags=re.M)
-    new = new.replace(" Placeholder delays.", "")
     new = re.sub(r"\n// Placeholder delays\.\n", "\n", new)
+    new = new.replace(" Placeholder delays.", "")
     if new != text:
         _write(cf.verilog, new)
         return True

@@ -1,13 +1,14 @@
 `timescale 1ns/1ps
-// csr_nor4_1: Y = !(A | B | C | D). Placeholder delays.
+// csr_nor4_1: Y = !(A | B | C | D).
 module csr_nor4_1 (A, B, C, D, Y);
   input A, B, C, D;
   output Y;
   assign Y = ~(A | B | C | D);
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A => Y) = (0.1, 0.1);
-    (B => Y) = (0.1, 0.1);
-    (C => Y) = (0.1, 0.1);
-    (D => Y) = (0.1, 0.1);
+    (A => Y) = (0.417, 0.118);
+    (B => Y) = (0.411, 0.117);
+    (C => Y) = (0.396, 0.114);
+    (D => Y) = (0.370, 0.111);
   endspecify
 endmodule

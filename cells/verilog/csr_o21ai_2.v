@@ -1,12 +1,13 @@
 `timescale 1ns/1ps
-// csr_o21ai_2: Y = !((A1 | A2) & B1). Placeholder delays.
+// csr_o21ai_2: Y = !((A1 | A2) & B1).
 module csr_o21ai_2 (A1, A2, B1, Y);
   input A1, A2, B1;
   output Y;
   assign Y = ~((A1 | A2) & B1);
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.1, 0.1);
-    (A2 => Y) = (0.1, 0.1);
-    (B1 => Y) = (0.1, 0.1);
+    (A1 => Y) = (0.149, 0.122);
+    (A2 => Y) = (0.145, 0.117);
+    (B1 => Y) = (0.087, 0.105);
   endspecify
 endmodule

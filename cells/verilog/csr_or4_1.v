@@ -1,13 +1,14 @@
 `timescale 1ns/1ps
-// csr_or4_1: X = A | B | C | D. Placeholder delays.
+// csr_or4_1: X = A | B | C | D.
 module csr_or4_1 (A, B, C, D, X);
   input A, B, C, D;
   output X;
   assign X = A | B | C | D;
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A => X) = (0.1, 0.1);
-    (B => X) = (0.1, 0.1);
-    (C => X) = (0.1, 0.1);
-    (D => X) = (0.1, 0.1);
+    (A => X) = (0.177, 0.319);
+    (B => X) = (0.174, 0.313);
+    (C => X) = (0.170, 0.298);
+    (D => X) = (0.163, 0.271);
   endspecify
 endmodule

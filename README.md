@@ -137,3 +137,44 @@ late falling input must not glitch Z above 10 % VDD). Function written with the 
 Measured on kit cells (`make char-kit`, `make bench-char`): see `tests/test_char_engine.py` for
 the points asserted within 10 %; inv_1 takes ~1.5 s and or4_1 ~8 s of characterization on two
 cores (plus ~5.5 s of klayout-pex extraction each).
+
+## The library's views (`make views`)
+
+`make views` regenerates, deterministically, from the cells of `cells/library.list`:
+
+1. `build/gds/csr_cells.gds` and `.lef` (`make cells`);
+2. extraction of every cell with klayout-pex 2.5D (`char/library.py extract`, in parallel), its
+   LVS against `cells/<cell>.cdl` checked in its log. The engine folds wide devices into
+   fingers and kpex compares without combining devices, so for a folded cell the schematic is
+   rewritten with the layout's fingers (`char/extract.py fingered_schematic`: the finger limit
+   that reproduces the layout's device list, then a real LVS of the connectivity). Each netlist
+   is rewritten in a canonical order (`build/views/extract/<cell>.spice`);
+3. `char/lib/cellstickrouter_{typ,slow,fast}.lib`: one library per corner, all cells, from our
+   ngspice runs on the extracted netlists (`char/library.py liberty`); a Liberty is written only
+   when the whole corner is done (temporary file, then renamed);
+4. `cells/lef/cellstickrouter.lef`: the engine's LEF, copied;
+5. the Verilog models' `specify` delays (`cells/verilog/*.v`) and `docs/datasheets/<cell>.md`
+   from the typ/slow tables at input slew 0.0966 ns, load 0.0234 pF (`char/views.py`); layout
+   pictures rendered by KLayout into `build/datasheets/` (not committed).
+
+Cell functions are in `char/cells.toml` (pins and their order come from the Verilog model;
+`footless = true` marks domino cells without a clocked footer). Footprints are the cell names.
+
+Per cell, every ngspice process of the corner shares one pool of `nproc` slots (honours
+`taskset`). Before the tables, one probe transient per arc edge at the largest load measures the
+output transition per pF; it sets each point's window and time step (a NOR4 rise at 0.3 pF
+takes 5 ns). Domino cells: the data inputs are parallel pull-down transistors of one size; each
+is simulated once at the reference point (its capacitance and delay), the full tables and the
+set-up constraints of the slowest are measured and written for every data input. CLK->Z
+`rising_edge` starts from the precharged state with the sensitizing data input rising with CLK;
+`falling_edge` starts evaluated, the data falls, then CLK. Footless cells have a
+`fall_constraint` set-up only (a data input must be low while CLK is low; a data rise after CLK
+is timed by its data->Z arc), and no leakage state "CLK low with a data input high" (a
+precharge fight, outside the contract).
+
+Bad input stops the run with a message naming the cell, corner and arc (no CDL, no Verilog
+model, no function, ngspice failing or not converging, a measurement that does not trigger).
+`tests/test_char_library.py` regenerates everything and compares byte for byte, runs the
+functional check of every extracted netlist at typ and slow against Icarus (`checks/spice.py
+functional_check_extracted`; planted fault: an inner node cut), OpenSTA on each Liberty,
+re-simulates one arc per cell (planted fault: a halved delay) and checks the specify values.
