@@ -100,10 +100,10 @@ class Run:
         return " ".join(f"{_num(t * 1e-9)} {_num(v)}" for t, v in pts)
 
 
-def settle_time(ramp: float, load: float, k: float = 12.0) -> float:
+def settle_time(ramp: float, load: float, k: float = 12.0, c0: float = 0.6) -> float:
     """ns after the input edge starts until the output is surely settled (retried longer if
-    not); k = ns per pF of load (see engine.probe_edges for a cell's own figure)."""
-    return ramp + 0.6 + k * load
+    not); k = ns per pF of load, c0 = ns at no load (engine.probe_edges measures a cell's own)."""
+    return ramp + c0 + k * load
 
 
 def time_step(slew: float, load: float, trpp: float = 4.0) -> float:
@@ -151,7 +151,7 @@ class Bench:
     def _header(self, title: str) -> list:
         c = self.corner
         return [f"* {title}", f".lib cornerMOSlv.lib {c.mos}", f".temp {_num(c.temp)}",
-                f".include {self.netlist}", ".option reltol=1e-4"]
+                f".include {self.netlist}", ".option reltol=1e-3"]
 
     def tran_deck(self, title: str, runs: list, inputs: list, outputs: list, measure=None) -> str:
         """Deck running `runs` in sequence; measure(run) -> (meas lines, result names), by

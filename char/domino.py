@@ -22,7 +22,8 @@ ITERATIONS = 8   # bisection steps: resolution = bracket / 256 (1.4 ps ... 18 ps
 MARGIN = 0.15    # ns, bracket margin on the failing side
 MARGIN_PASS = 0.6  # ns, on the passing side (a footless cell's dynamic node must recharge)
 EARLY = 1.0      # ns, the reference run: data this far before the clock (plus both ramps)
-TMAX = 0.02      # ns: enough for a pass/fail decision at the bisection resolution
+TMAX = {"rise": 0.02,  # ns: the rise case compares CLK->Z delays (a coarser step moved it 45 ps)
+        "fall": 0.04}  # the glitch peak: decisions identical to 0.02 ns on dor8_ft / dor4_hs
 DEBUG = False
 
 
@@ -35,7 +36,7 @@ def _run(spec, pin, side, edge, s, slew_d, slew_c, load, tag):
     events = sorted([(pin, t_d, 0 if edge == "fall" else 1, rd), (spec.clock, t_c, 1, rc)],
                     key=lambda e: e[1])
     t_stop = max(t_c + rc, t_d + rd) + 0.6 + 12.0 * load
-    tmax = TMAX
+    tmax = TMAX[edge]
     return Run(tag, levels, events, spec.clock, "rise", t_c, pin, None, load, t_stop, tmax,
                extra={"s": s, "edge": edge, "t_c": t_c})
 

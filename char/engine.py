@@ -101,8 +101,8 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
                 events.append((spec.clock, T_LEAD, 1, fast))
                 t_edge = T_LEAD + fast + 0.5
             events.append((arc.related, t_edge, 1 if in_dir == "rise" else 0, ramp))
-            k = (trpp or {}).get((ai, out_dir), 4.0)
-            t_stop = t_edge + settle_time(ramp, load, max(12.0, 3.5 * k)) * scale
+            k, c0 = (trpp or {}).get((ai, out_dir), (4.0, 0.6))
+            t_stop = t_edge + settle_time(ramp, load, max(12.0, 3.5 * k), c0) * scale
             runs.append(Run(tag, levels, events, arc.related, in_dir, t_edge, arc.output, out_dir,
                             load, t_stop, time_step(slew, load, k)))
     return runs
@@ -267,31 +267,40 @@ PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 out
 
 
 def probe_edges(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
-    """Output transition per pF (ns/pF) of every (arc, output edge), from one transient at the
-    fastest input and the largest load in a long window: sets each table point's window and
-    time step (a weak edge, e.g. a NOR4 rise, needs a window several times the default and
-    takes coarser steps). Returns ({(arc index, edge): ns/pF}, number of runs)."""
+    """Per (arc, output edge), from transients at the fastest input in long windows: the output
+    transition per pF (ns/pF, at the largest load) and the time the output takes to settle with
+    the smallest load (ns). They set each table point's window and time step: a weak edge (a
+    NOR4 rise at 0.3 pF takes 5 ns) needs a window several times the default and takes coarser
+    steps; a light load settles long before the default 0.6 ns. Returns
+    ({(arc index, edge): (ns/pF, ns)}, number of runs)."""
     runs = []
-    load = grid.loads[-1]
+    lo, hi = grid.loads[0], grid.loads[-1]
     for ai, arc in enumerate(arcs):
-        for r in _edge_runs(spec, arc, ai, 0, grid.slews[0], [load]):
-            r.t_stop = r.t_edge + settle_time(r.in_ramp, load, PROBE_K)
-            r.tmax = 0.02
+        for r in _edge_runs(spec, arc, ai, 0, grid.slews[0], [lo, hi]):
+            r.t_stop = r.t_edge + settle_time(r.in_ramp, r.load, PROBE_K)
+            r.tmax = 0.02 if r.load == hi else 0.002
             runs.append(r)
     names = ", ".join(dict.fromkeys(f"{a.related}->{a.output}" for a in arcs))
-    deck = bench.tran_deck(f"{spec.cell}: edge probe of {names} (slew {grid.slews[0]} ns, load {load} pF)",
-                           runs, spec.inputs, list(spec.outputs))
+    deck = bench.tran_deck(f"{spec.cell}: edge probe of {names} (slew {grid.slews[0]} ns, loads "
+                           f"{lo}, {hi} pF)", runs, spec.inputs, list(spec.outputs))
     recs = parse_records(bench.run("edge_probe", deck), "RES")
     out = {}
     for r in runs:
         rec = recs.get(r.tag) or {}
         ai = int(r.tag.split("_")[0][1:])
-        if not is_num(rec.get("tr")):
+        if not (is_num(rec.get("tr")) and is_num(rec.get("dl"))):
             a = arcs[ai]
             raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {a.related}->{a.output} "
-                             f"({a.kind}) output {r.out_dir} at slew {grid.slews[0]} ns load {load} pF: "
+                             f"({a.kind}) output {r.out_dir} at slew {grid.slews[0]} ns load {r.load} pF: "
                              f"measurement did not trigger (deck {bench.workdir}/edge_probe.sp)")
-        out[(ai, r.out_dir)] = rec["tr"] * 1e9 / load
+        key = (ai, r.out_dir)
+        k, c0 = out.get(key, (4.0, 0.6))
+        if r.load == hi:
+            k = rec["tr"] * 1e9 / hi
+        else:
+            # input edge start to the output's 50 % point, plus four of its 20-80 % times
+            c0 = max(0.1, 1.5 * ((rec["dl"] + 4.0 * rec["tr"]) * 1e9 + r.in_ramp / 2))
+        out[key] = (k, c0)
     return out, len(runs)
 
 

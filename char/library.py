@@ -226,6 +226,11 @@ def copy_lef(src=ENGINE_LEF, dst=LEF_OUT) -> Path:
     return dst
 
 
+def _child_cpu() -> float:
+    t = os.times()
+    return t.children_user + t.children_system
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m char.library", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -249,13 +254,14 @@ def main(argv=None) -> int:
         return 0
     corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
     for cn in corners:
-        t1 = time.monotonic()
+        t1, c1 = time.monotonic(), _child_cpu()
         res = characterize_corner(cells, netlists, cn, work, a.jobs or None)
         out = Path(a.out) if a.out and len(corners) == 1 else lib_path(cn, a.lib_dir)
         write_corner(res, cn, out)
         sims = sum(r.sims for r in res)
         print(f"{cn}: {len(res)} cells, {sims} transients/ops, {time.monotonic() - t1:.1f} s "
-              f"on {a.jobs or workers()} worker(s) -> {out}", flush=True)
+              f"on {a.jobs or workers()} worker(s), ngspice CPU {_child_cpu() - c1:.1f} s -> {out}",
+              flush=True)
     if a.what == "views":
         print(f"LEF -> {copy_lef()}")
     return 0

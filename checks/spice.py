@@ -87,7 +87,9 @@ def domino_plan(clk, inputs, output, pulse=True) -> Plan:
     no input, each input alone, all inputs, no input. An input rises 100 ps after CLK rises (late
     for the hs keeper window: the keeper is fully on) and falls 100 ps after CLK falls, as the
     output of a preceding domino stage does. With `pulse`, a last cycle in which A0 rises and
-    falls again inside the evaluation checks that Z stays high once it has risen."""
+    falls again inside the evaluation checks that Z stays high once it has risen. Samples leave
+    700 ps after an input edge (0.55 ns after the pulse's rise): enough for a 16-input cell at
+    the slow corner (mos_ss, 1.08 V, 125 C)."""
     data = [i for i in inputs if i != clk]
     p = Plan(list(inputs), output)
     cycles = [[]] + [[a] for a in data] + [list(data), []]
@@ -103,16 +105,16 @@ def domino_plan(clk, inputs, output, pulse=True) -> Plan:
         for pin in high:
             p.events += [(t0 + h + 100, pin, 1), (t0 + 2 * h + 100, pin, 0)]
         p.samples.append((t0 + h - 50, f"cycle {c} ({name}): precharge"))
-        p.samples.append((t0 + h + 500, f"cycle {c} ({name}): evaluation"))
+        p.samples.append((t0 + h + 800, f"cycle {c} ({name}): evaluation"))
         p.samples.append((t0 + 2 * h - 50, f"cycle {c} ({name}): end of evaluation"))
     if pulse:
         c += 1
         t0 = 2 * h * c
         name = f"{data[0]} pulse inside evaluation"
         p.events += [(t0 + h, clk, 1), (t0 + 2 * h, clk, 0),
-                     (t0 + h + 100, data[0], 1), (t0 + h + 500, data[0], 0)]
+                     (t0 + h + 100, data[0], 1), (t0 + h + 700, data[0], 0)]
         p.samples.append((t0 + h - 50, f"cycle {c} ({name}): precharge"))
-        p.samples.append((t0 + h + 400, f"cycle {c} ({name}): {data[0]} high"))
+        p.samples.append((t0 + h + 650, f"cycle {c} ({name}): {data[0]} high"))
         p.samples.append((t0 + 2 * h - 50, f"cycle {c} ({name}): {data[0]} low again, Z held"))
     p.tstop_ps = 2 * h * (c + 1) + h // 2
     return p

@@ -158,7 +158,7 @@ def test_planted_halved_delay_fails_the_resimulation(regen, tmp_path):
     bad = tmp_path / "halved.lib"
     bad.write_text(text)
     got, val = _resim(regen, cf, bad)
-    assert abs(val * 2 - old[RESIM_POINT[1]]) < 1e-9
+    assert abs(val * 2 / old[RESIM_POINT[1]] - 1) < 1e-5
     assert abs(got / val - 1) > TOL
 
 
@@ -256,3 +256,33 @@ def test_spec_functions_match_the_verilog_models(tmp_path):
         for (t, label), v in zip(plan.samples, got):
             state = {kv.split("=")[0]: int(kv.split("=")[1]) for kv in label.split()}
             assert v == str(cf.spec.funcs[out](state)), (cf.name, label)
+
+
+def test_opensta_times_domino_cells_with_clk_as_register_clock(tmp_path):
+    """Every domino CLK is a register clock (a CTS sink); a footless and a footed cell between
+    kit flip-flops: the data input is checked against the library set-up time."""
+    from char.characterize import kit_lib_path
+    from char.sta import problems, run_sta
+    dom = [c for c in CELLS if c.startswith("csr_dor")]
+    design = ["module t (clk, a, q1, q2);", "  input clk, a;", "  output q1, q2;", "  wire a_q, z1, z2;",
+              "  sg13g2_dfrbp_1 u_in (.CLK(clk), .D(a), .RESET_B(1'b1), .Q(a_q), .Q_N());"]
+    for k, c in enumerate(("csr_dor4_fl_1", "csr_dor4_ft_1"), 1):
+        pins = ", ".join([".CLK(clk)", ".A0(a_q)"] + [f".A{i}(1'b0)" for i in (1, 2, 3)])
+        design += [f"  {c} u_d{k} ({pins}, .Z(z{k}));",
+                   f"  sg13g2_dfrbp_1 u_o{k} (.CLK(clk), .D(z{k}), .RESET_B(1'b1), .Q(q{k}), .Q_N());"]
+    design.append("endmodule")
+    (tmp_path / "t.v").write_text("\n".join(design) + "\n")
+    tcl = [f"read_liberty {kit_lib_path(corner('typ'))}", f"read_liberty {library.lib_path('typ')}",
+           "read_verilog t.v", "link_design t", "create_clock -name clk -period 2 [get_ports clk]",
+           "set_input_delay 0.3 -clock clk [get_ports a]", "set_output_delay 0 -clock clk [all_outputs]"]
+    for c in dom:
+        tcl.append(f'puts "REGCLK {c} [get_property [get_lib_pins */{c}/CLK] is_register_clock]"')
+    for k in (1, 2):
+        tcl += [f'puts "=== SETUP {k}"', f"report_checks -to [get_pins u_d{k}/A0] -digits 4"]
+    out = run_sta("\n".join(tcl) + "\n", cwd=tmp_path)
+    assert not problems(out), problems(out)
+    for c in dom:
+        assert f"REGCLK {c} 1" in out
+    for k in (1, 2):
+        part = out.split(f"=== SETUP {k}")[1]
+        assert "library setup time" in part and f"u_d{k}/CLK" in part

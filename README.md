@@ -160,10 +160,14 @@ cores (plus ~5.5 s of klayout-pex extraction each).
 Cell functions are in `char/cells.toml` (pins and their order come from the Verilog model;
 `footless = true` marks domino cells without a clocked footer). Footprints are the cell names.
 
-Per cell, every ngspice process of the corner shares one pool of `nproc` slots (honours
-`taskset`). Before the tables, one probe transient per arc edge at the largest load measures the
-output transition per pF; it sets each point's window and time step (a NOR4 rise at 0.3 pF
-takes 5 ns). Domino cells: the data inputs are parallel pull-down transistors of one size; each
+All cells of a corner run at once and their ngspice processes share one pool of `nproc` slots
+(honours `taskset`). Before the tables, probe transients per arc edge measure the output
+transition per pF (largest load) and the settling time at the smallest load; they set each
+point's window and time step (a NOR4 rise at 0.3 pF takes 5 ns, a light load settles in a
+fraction of the default 0.6 ns). `reltol` is ngspice's default 1e-3 (1e-4 changed delays by
+< 0.25 % and leakage not at all, at 20 % more time). The set-up search of a glitch (fall)
+constraint steps at 40 ps (the same decisions as 20 ps on dor8_ft and dor4_hs), the delay
+(rise) case at 20 ps. Domino cells: the data inputs are parallel pull-down transistors of one size; each
 is simulated once at the reference point (its capacitance and delay), the full tables and the
 set-up constraints of the slowest are measured and written for every data input. CLK->Z
 `rising_edge` starts from the precharged state with the sensitizing data input rising with CLK;
