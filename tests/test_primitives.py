@@ -355,7 +355,7 @@ def test_unknown_kind():
     pcell.library()
     assert ly.create_cell("nor3", pcell.LIBRARY_NAME, {}) is None
     with pytest.raises(CsrError, match=r"unknown primitive 'nor3' \(kinds: nmos_network, precharge, footer, "
-                                       r"keeper, inverter, nand2\)"):
+                                       r"keeper, inverter, nand2, domino_or, static_gate\)"):
         pcell.create_cell(ly, "nor3")
     assert list(ly.each_cell()) == []
     # the engine says the same through the C ABI, and adds no cell

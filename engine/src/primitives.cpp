@@ -4,9 +4,11 @@
 #include <cstdlib>
 #include <set>
 #include <sstream>
+#include <vector>
 
 #include "cellgen.hpp"
 #include "error.hpp"
+#include "topology.hpp"
 
 namespace csr {
 namespace {
@@ -51,6 +53,110 @@ void only(const Params& p, std::set<std::string> keys, const std::string& kind) 
         }
 }
 
+
+std::string get_choice(const Params& p, const std::string& key, const std::vector<std::string>& allowed) {
+    auto it = p.find(key);
+    std::string list;
+    for (const auto& a : allowed) list += (list.empty() ? "" : ", ") + a;
+    if (it == p.end()) bad(key, "missing (allowed: " + list + ")");
+    for (const auto& a : allowed)
+        if (a == it->second) return a;
+    bad(key, "'" + it->second + "' is not allowed (allowed: " + list + ")");
+}
+
+// A width word "key=<um>u" for a topology statement, checked against [lo, hi].
+std::string len_word(const Params& p, const std::string& param, const std::string& word, Coord lo, Coord hi, Coord def) {
+    return word + "=" + um(get_len(p, param, lo, hi, def));
+}
+
+// Library cell families as topology text (cells/FORMAT.md), in the statement order of the library's
+// own .cell files, so that the same parameters give the same layout as the CLI.
+Netlist domino_or_netlist(const Params& p, const std::string& cell) {
+    const std::string form = get_choice(p, "form", {"fl", "ft", "ck", "hs"});
+    std::set<std::string> keys = {"n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep"};
+    if (form == "ft") keys.insert("wfoot");
+    if (form == "ck" || form == "hs") keys.insert("wdly");
+    if (form == "ck") keys.insert("wk1");
+    if (form == "hs") keys.insert({"wkp", "wkn"});
+    only(p, keys, "domino_or form " + form);
+    const int n = int(get_int(p, "n", 2, 32, 8));
+    const Coord lkeep_def = form == "fl" ? 180 : form == "ck" ? 500 : 260;
+    std::ostringstream t;
+    t << "cell " << cell << "\npins CLK";
+    for (int i = 0; i < n; ++i) t << " A" << i;
+    t << " Z\ndynamic dyn = !(";
+    for (int i = 0; i < n; ++i) t << (i ? " | A" : "A") << i;
+    t << ") clk=CLK " << len_word(p, "wpre", "wpre", kMinW, kMaxW, 550) << " " << len_word(p, "wn", "wn", kMinW, kMaxW, 550);
+    if (form == "ft") t << " " << len_word(p, "wfoot", "wfoot", kMinW, kMaxW, 1480);
+    const std::string keeper_w = len_word(p, "wkeep", "w", kMinW, kMaxW, 300);
+    const std::string keeper_l = len_word(p, "lkeep", "l", kMinL, kMaxL, lkeep_def);
+    const std::string inverter = "gate Z = !dyn " + len_word(p, "winvn", "wn", kMinW, kMaxW, 420) + " " +
+                                 len_word(p, "winvp", "wp", kMinW, kMaxW, 1120) + "\n";
+    t << "\n";
+    if (form == "fl" || form == "ft") {
+        t << "pmos dyn Z VDD " << keeper_w << " " << keeper_l << "\n" << inverter;
+    } else {
+        const std::string dn = len_word(p, "wdly", "wn", kMinW, kMaxW, 300), dp = len_word(p, "wdly", "wp", kMinW, kMaxW, 300);
+        t << inverter;
+        if (form == "ck") t << "pmos dyn Z VDD " << keeper_w << " " << keeper_l << "\n";  // PK2
+        t << "gate clkb = !CLK " << dn << " " << dp << "\ngate clkd = !clkb " << dn << " " << dp << "\n";
+        if (form == "ck") {
+            t << "gate k1 = !(clkd & dyn) " << dn << " " << dp << "\n";
+            t << "pmos dyn k1 VDD " << len_word(p, "wk1", "w", kMinW, kMaxW, 300) << "\n";  // PK1
+        } else {
+            t << "pmos k clkd CLK " << len_word(p, "wkp", "w", kMinW, kMaxW, 420) << "\n";
+            t << "nmos k dyn VSS " << len_word(p, "wkn", "w", kMinW, kMaxW, 300) << "\n";
+            t << "pmos dyn k VDD " << keeper_w << " " << keeper_l << "\n";
+        }
+    }
+    return parse_topology(t.str(), "domino_or");
+}
+
+struct StaticFunction {
+    const char* name;
+    const char* pins;
+    const char* body;  // statements; {N}/{P} = output stage widths, {NI}/{PI} input NOR, {NM}/{PM} middle NAND
+};
+
+const std::vector<StaticFunction>& static_functions() {
+    static const std::vector<StaticFunction> f = {
+        {"nor4", "A B C D Y", "gate Y = !(A | B | C | D) {N} {P}\n"},
+        {"nand4", "A B C D Y", "gate Y = !(A & B & C & D) {N} {P}\n"},
+        {"or4", "A B C D X", "gate x0 = !(A | B | C | D) {NI} {PI}\ngate X = !x0 {N} {P}\n"},
+        {"nor8", "A B C D E F G H Y",
+         "gate y0 = !(A | B | C | D) {NI} {PI}\ngate y1 = !(E | F | G | H) {NI} {PI}\n"
+         "gate o = !(y0 & y1) {NM} {PM}\ngate Y = !o {N} {P}\n"},
+        {"a21oi", "A1 A2 B1 Y", "gate Y = !((A1 & A2) | B1) {N} {P}\n"},
+        {"a22oi", "A1 A2 B1 B2 Y", "gate Y = !((A1 & A2) | (B1 & B2)) {N} {P}\n"},
+        {"a221oi", "A1 A2 B1 B2 C1 Y", "gate Y = !((A1 & A2) | (B1 & B2) | C1) {N} {P}\n"},
+        {"o21ai", "A1 A2 B1 Y", "gate Y = !(B1 & (A1 | A2)) {N} {P}\n"},
+        {"o22ai", "A1 A2 B1 B2 Y", "gate Y = !((A1 | A2) & (B1 | B2)) {N} {P}\n"},
+    };
+    return f;
+}
+
+Netlist static_gate_netlist(const Params& p, const std::string& cell) {
+    std::vector<std::string> names;
+    for (const auto& f : static_functions()) names.push_back(f.name);
+    const std::string fn = get_choice(p, "function", names);
+    const StaticFunction* f = nullptr;
+    for (const auto& g : static_functions())
+        if (fn == g.name) f = &g;
+    std::string body = f->body;
+    std::set<std::string> keys = {"function", "wn", "wp"};
+    if (body.find("{NI}") != std::string::npos) keys.insert({"wn_in", "wp_in"});
+    if (body.find("{NM}") != std::string::npos) keys.insert({"wn_mid", "wp_mid"});
+    only(p, keys, "static_gate function " + fn);
+    const std::vector<std::pair<std::string, std::string>> fields = {
+        {"{NI}", len_word(p, "wn_in", "wn", kMinW, kMaxW, 550)}, {"{PI}", len_word(p, "wp_in", "wp", kMinW, kMaxW, 1000)},
+        {"{NM}", len_word(p, "wn_mid", "wn", kMinW, kMaxW, 550)}, {"{PM}", len_word(p, "wp_mid", "wp", kMinW, kMaxW, 550)},
+        {"{N}", len_word(p, "wn", "wn", kMinW, kMaxW, 740)}, {"{P}", len_word(p, "wp", "wp", kMinW, kMaxW, 1120)},
+    };
+    for (const auto& [key, word] : fields)
+        for (std::size_t at; (at = body.find(key)) != std::string::npos;) body.replace(at, key.size(), word);
+    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body, "static_gate");
+}
+
 }  // namespace
 
 Params parse_params(const std::string& text) {
@@ -79,7 +185,7 @@ Coord parse_length(const std::string& param, const std::string& text) {
     return r;
 }
 
-const char* primitive_kinds() { return "nmos_network, precharge, footer, keeper, inverter, nand2"; }
+const char* primitive_kinds() { return "nmos_network, precharge, footer, keeper, inverter, nand2, domino_or, static_gate"; }
 
 Netlist primitive_netlist(const Tech& t, const std::string& kind, const Params& p, const std::string& cell) {
     Netlist nl;
@@ -127,6 +233,10 @@ Netlist primitive_netlist(const Tech& t, const std::string& kind, const Params& 
         nl.add(MosType::N, "MNB", "n0", "B", "VSS", wn, L);
         nl.add(MosType::P, "MPA", "Y", "A", "VDD", wp, L);
         nl.add(MosType::P, "MPB", "Y", "B", "VDD", wp, L);
+    } else if (kind == "domino_or") {
+        return domino_or_netlist(p, cell);
+    } else if (kind == "static_gate") {
+        return static_gate_netlist(p, cell);
     } else {
         throw Error(kErrUnknown, "unknown primitive '" + kind + "' (kinds: " + primitive_kinds() + ")");
     }

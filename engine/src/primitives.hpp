@@ -17,7 +17,11 @@ Params parse_params(const std::string& text);
 Coord parse_length(const std::string& param, const std::string& text);
 
 // Kinds: nmos_network (n, depth, w), precharge (w), footer (w), keeper (w, l), inverter (wn, wp),
-// nand2 (wn, wp). Throws kErrArgument naming the parameter and its allowed range.
+// nand2 (wn, wp), and the library's cell families:
+//   domino_or (n 2..32, form fl|ft|ck|hs, wpre, wn, winvn, winvp, wkeep, lkeep; ft: wfoot; ck/hs: wdly;
+//              ck: wk1 (PK1; wkeep/lkeep is PK2); hs: wkp, wkn (the keeper-gate pair)),
+//   static_gate (function nor4|nand4|or4|nor8|a21oi|a22oi|a221oi|o21ai|o22ai, wn, wp of the output
+//              stage; or4/nor8: wn_in, wp_in of the input NORs; nor8: wn_mid, wp_mid of its NAND2). Throws kErrArgument naming the parameter and its allowed range.
 // A stacked device (depth > 1) must fit the NMOS row without folding: its W is limited to the row.
 Netlist primitive_netlist(const Tech& t, const std::string& kind, const Params& params, const std::string& cell_name);
 

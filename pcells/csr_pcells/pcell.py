@@ -1,4 +1,5 @@
-"""KLayout PCell library `cellstickrouter`: one PCell per engine primitive kind.
+"""KLayout PCell library `cellstickrouter`: one PCell per engine primitive kind, plus the library's
+two cell families (domino_or, static_gate) that give the library cells from their parameters.
 
 Every PCell hands its parameters to libcsr (through the ctypes binding of abi.py, a private engine
 Library per call) and copies the shapes and texts of the generated cell into the PCell's cell.
@@ -180,13 +181,84 @@ class Nand2(_Primitive):
         self.param("wp", self.TypeString, f"PMOS width Wp ({W_RANGE})", unit="m", default="1.12u")
 
 
-PCELLS = {c.KIND: c for c in (NmosNetwork, Precharge, Footer, Keeper, Inverter, Nand2)}
+# Parameters each domino form takes (the engine refuses the others).
+DOMINO_FORM_PARAMS = {
+    "fl": ("n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep"),
+    "ft": ("n", "form", "wpre", "wn", "wfoot", "winvn", "winvp", "wkeep", "lkeep"),
+    "ck": ("n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep", "wdly", "wk1"),
+    "hs": ("n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep", "wdly", "wkp", "wkn"),
+}
+
+
+class DominoOr(_Primitive):
+    """Domino wide OR: CLK, A0..A(n-1) -> Z; footless, footed, conditional keeper or HS keeper.
+    Defaults are the sizes of the library's csr_dor*_fl_1 (cells/SIZING.md)."""
+
+    KIND = "domino_or"
+
+    def __init__(self):
+        super().__init__()
+        self.param("n", self.TypeInt, "Inputs N (2..32)", default=8, min_value=2, max_value=32)
+        self.param("form", self.TypeString, "Form (fl, ft, ck, hs)", default="fl",
+                   choices=[("footless", "fl"), ("footed", "ft"), ("conditional keeper", "ck"), ("HS keeper", "hs")])
+        self.param("wpre", self.TypeString, f"Precharge width ({W_RANGE})", unit="m", default="0.55u")
+        self.param("wn", self.TypeString, f"Input NMOS width ({W_RANGE})", unit="m", default="0.55u")
+        self.param("wfoot", self.TypeString, f"Footer width, ft ({W_RANGE})", unit="m", default="1.48u")
+        self.param("winvn", self.TypeString, f"Output inverter NMOS ({W_RANGE})", unit="m", default="0.42u")
+        self.param("winvp", self.TypeString, f"Output inverter PMOS ({W_RANGE})", unit="m", default="1.12u")
+        self.param("wkeep", self.TypeString, f"Keeper width (ck: PK2) ({W_RANGE})", unit="m", default="0.30u")
+        self.param("lkeep", self.TypeString, f"Keeper length (ck: PK2) ({L_RANGE})", unit="m", default="0.18u")
+        self.param("wdly", self.TypeString, f"Clock-delay gate widths, ck/hs ({W_RANGE})", unit="m", default="0.30u")
+        self.param("wk1", self.TypeString, f"PK1 width, ck ({W_RANGE})", unit="m", default="0.30u")
+        self.param("wkp", self.TypeString, f"Keeper-gate PMOS, hs ({W_RANGE})", unit="m", default="0.42u")
+        self.param("wkn", self.TypeString, f"Keeper-gate NMOS, hs ({W_RANGE})", unit="m", default="0.30u")
+
+    def _values(self) -> dict:
+        values = super()._values()
+        keep = DOMINO_FORM_PARAMS.get(values["form"])
+        if keep is None:  # the engine names the parameter and the allowed forms
+            return values
+        return {k: v for k, v in values.items() if k in keep}
+
+
+# Static functions and whether they have an input NOR stage (_in) and a middle NAND2 (_mid).
+STATIC_FUNCTIONS = {"nor4": (), "nand4": (), "or4": ("in",), "nor8": ("in", "mid"), "a21oi": (),
+                    "a22oi": (), "a221oi": (), "o21ai": (), "o22ai": ()}
+
+
+class StaticGate(_Primitive):
+    """Static CMOS gate of the library (kit pin names); wn/wp size the output stage (drive 2 =
+    twice the drive-1 widths; the engine folds wide devices)."""
+
+    KIND = "static_gate"
+
+    def __init__(self):
+        super().__init__()
+        self.param("function", self.TypeString, "Function", default="a21oi",
+                   choices=[(f, f) for f in STATIC_FUNCTIONS])
+        self.param("wn", self.TypeString, f"Output stage NMOS ({W_RANGE})", unit="m", default="0.74u")
+        self.param("wp", self.TypeString, f"Output stage PMOS ({W_RANGE})", unit="m", default="1.12u")
+        self.param("wn_in", self.TypeString, f"Input NOR NMOS, or4/nor8 ({W_RANGE})", unit="m", default="0.55u")
+        self.param("wp_in", self.TypeString, f"Input NOR PMOS, or4/nor8 ({W_RANGE})", unit="m", default="1.00u")
+        self.param("wn_mid", self.TypeString, f"NAND2 NMOS, nor8 ({W_RANGE})", unit="m", default="0.55u")
+        self.param("wp_mid", self.TypeString, f"NAND2 PMOS, nor8 ({W_RANGE})", unit="m", default="0.55u")
+
+    def _values(self) -> dict:
+        values = super()._values()
+        stages = STATIC_FUNCTIONS.get(values["function"])
+        if stages is None:
+            return values
+        return {k: v for k, v in values.items()
+                if k in ("function", "wn", "wp") or k.rsplit("_", 1)[-1] in stages}
+
+
+PCELLS = {c.KIND: c for c in (NmosNetwork, Precharge, Footer, Keeper, Inverter, Nand2, DominoOr, StaticGate)}
 
 
 class CellStickRouterLibrary(kdb.Library):
     def __init__(self):
         super().__init__()
-        self.description = "cellstickrouter primitives (IHP SG13G2, libcsr)"
+        self.description = "cellstickrouter primitives and cells (IHP SG13G2, libcsr)"
         self.layout().dbu = 0.001
         for kind, cls in PCELLS.items():
             self.layout().register_pcell(kind, cls())

@@ -69,7 +69,12 @@ when routing fails.
 ## PCell library `cellstickrouter` (`pcells/`)
 
 One KLayout PCell per engine primitive: `nmos_network` (n 1..32, depth 1..4, w), `precharge` (w),
-`footer` (w), `keeper` (w, l), `inverter` (wn, wp), `nand2` (wn, wp). Counts are integers, lengths
+`footer` (w), `keeper` (w, l), `inverter` (wn, wp), `nand2` (wn, wp); and the two cell families
+of the library: `domino_or` (n 2..32, form fl/ft/ck/hs, wpre, wn, winvn, winvp, wkeep, lkeep; ft
+wfoot; ck/hs wdly; ck wk1; hs wkp, wkn) and `static_gate` (function nor4, nand4, or4, nor8, a21oi,
+a22oi, a221oi, o21ai, o22ai; wn, wp; or4/nor8 wn_in, wp_in; nor8 wn_mid, wp_mid). With the sizes
+of a library cell's `.cell` file a family PCell gives exactly that cell's shapes and labels
+(`tests/test_pcell_cells.py`); other sizes give the keeper variants a designer compares. Counts are integers, lengths
 strings as in the kit's PCells (`'0.42u'`, `'420n'`); the declarations carry defaults, units and
 the ranges. `produce_impl` runs libcsr (a private engine library per call) and copies the cell's
 boxes and labels; no geometry is computed in Python.
