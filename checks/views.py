@@ -96,39 +96,3 @@ def identical_kit_cells(gds: Path, cell_name: str) -> list:
                 same.append(kc.name)
                 break
     return same
-
-
-def swap_labels(gds: Path, out: Path, cell: str, a: str, b: str) -> None:
-    """Planted fault: the Metal1 labels of pins a and b of `cell` swapped."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    c = layout.cell(cell)
-    li = layout.find_layer(8, 25)
-    for s in c.shapes(li).each():
-        if s.is_text() and s.text_string in (a, b):
-            t = s.text
-            t.string = b if s.text_string == a else a
-            s.text = t
-    layout.write(str(out))
-
-
-def cut_gate_contact(gds: Path, lef: Path, out: Path, cell: str, pin: str, keep_first: bool = False) -> int:
-    """Planted fault: the poly contacts (Cont over GatPoly) under the LEF shapes of `pin` removed,
-    which disconnects the gates that pin drives through them. Returns how many were removed."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    c = layout.cell(cell)
-    cont, poly = layout.find_layer(6, 0), layout.find_layer(5, 0)
-    polys = kdb.Region(c.shapes(poly))
-    region = kdb.Region()
-    for r in lef_pins(lef)[cell][pin]:
-        region.insert(kdb.Box(r.to_itype(layout.dbu)))
-    removed = 0
-    for s in list(c.shapes(cont).each()):
-        b = kdb.Region(s.bbox())
-        if (b & polys).is_empty() or not (b - region).is_empty():
-            continue  # not a poly contact, or not under the pin
-        c.shapes(cont).erase(s)
-        removed += 1
-    layout.write(str(out))
-    return removed

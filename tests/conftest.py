@@ -24,3 +24,51 @@ def csr_cli() -> Path:
 @pytest.fixture()
 def work(tmp_path) -> Path:
     return tmp_path
+
+
+# ------------------------------------------------------------------------------------------------
+# Summary table printed at the end of the run (check, cells, pass/fail, seconds), before pytest's
+# own count line. Seconds add up setup, call and teardown of the check's tests (module fixtures
+# that run the kit decks are in the setup of the first test); under xdist they overlap in wall time.
+import re as _re
+from collections import defaultdict as _dd
+
+CHECK_NAMES = {
+    "test_rule_table": "rule table",
+    "test_probes_drc": "DRC rule probes (kit deck)",
+    "test_cli_gds": "CLI GDS writer",
+    "test_primitives": "PCell primitives DRC+LVS",
+    "test_pcell_cells": "PCell library cells",
+    "test_library_cells": "library DRC/LVS/LEF/copy",
+    "test_damaged_copies": "damaged copies caught",
+    "test_cells_views": "hand views (CDL/Verilog)",
+    "test_lvs_check": "LVS verdict reader",
+    "test_char_engine": "characterization engine",
+    "test_char_domino": "domino characterization",
+}
+_summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
+
+
+def pytest_runtest_logreport(report):
+    module = report.nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
+    row = _summary[module]
+    row["seconds"] += report.duration
+    m = _re.search(r"\[(csr_\w+)", report.nodeid)
+    if m:
+        row["cells"].add(m.group(1))
+    if report.when == "call" or (report.when == "setup" and not report.passed):
+        row[report.outcome] += 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _summary:
+        return
+    tr = terminalreporter
+    tr.section("check summary")
+    tr.write_line(f"{'check':34} {'cells':>5} {'pass':>5} {'fail':>5} {'seconds':>8}")
+    for module in sorted(_summary, key=lambda m: list(CHECK_NAMES).index(m) if m in CHECK_NAMES else 99):
+        r = _summary[module]
+        name = CHECK_NAMES.get(module, module.removeprefix("test_"))
+        cells = str(len(r["cells"])) if r["cells"] else "-"
+        verdict = f"{r['passed']:>5} {r['failed']:>5}"
+        tr.write_line(f"{name:34} {cells:>5} {verdict} {r['seconds']:>8.1f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, CASES, CSR, REPO
 
-from checks import abut, drc, lvs, views
+from checks import abut, damage, drc, lvs, views
 
 WORK = BUILD / "test" / "library"
 LIB_CELLS = [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
@@ -69,11 +69,11 @@ def lvs_runs(built):
     gds, lef = built
     faulty = {
         # A1 and B1 of the AOI21 swapped in the layout.
-        "a21oi_swap": (lambda p: views.swap_labels(gds, p, "csr_a21oi_1", "A1", "B1"), "csr_a21oi_1"),
+        "a21oi_swap": (lambda p: damage.swap_labels(gds, p, "csr_a21oi_1", "A1", "B1"), "csr_a21oi_1"),
         # CLK swapped with an OR input of a domino cell.
-        "dor_clk_swap": (lambda p: views.swap_labels(gds, p, "csr_dor4_fl_1", "CLK", "A0"), "csr_dor4_fl_1"),
+        "dor_clk_swap": (lambda p: damage.swap_labels(gds, p, "csr_dor4_fl_1", "CLK", "A0"), "csr_dor4_fl_1"),
         # The keeper's feedback (its gate contact from Z) cut.
-        "keeper_cut": (lambda p: views.cut_gate_contact(gds, lef, p, "csr_dor8_fl_1", "Z"), "csr_dor8_fl_1"),
+        "keeper_cut": (lambda p: damage.remove_poly_contacts(gds, lef, p, "csr_dor8_fl_1", "Z"), "csr_dor8_fl_1"),
     }
     jobs = {c: (gds, c) for c in LIB_CELLS + TOPO_CELLS}
     for name, (make, cell) in faulty.items():
