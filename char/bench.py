@@ -221,17 +221,24 @@ class Bench:
 
     # ------------------------------------------------------------ running
     def run(self, name: str, deck: str) -> str:
-        path = self.workdir / f"{name}.sp"
-        path.write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
-                   OMP_NUM_THREADS="1")
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, env=env,
-                              capture_output=True, text=True)
-        log = proc.stdout + proc.stderr
-        (self.workdir / f"{name}.log").write_text(log)
-        if proc.returncode != 0:
-            raise BenchError(f"ngspice failed on {path} (exit {proc.returncode}):\n{log[-2000:]}")
-        return log
+        return run_ngspice(self.workdir, name, deck)
+
+
+def run_ngspice(workdir, name: str, deck: str) -> str:
+    """Writes <workdir>/<name>.sp, runs ngspice -b on it there (the folder holds the kit's
+    .spiceinit) and returns the log, also written to <name>.log; a failed run is an error."""
+    workdir = Path(workdir)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
+               OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {proc.returncode}):\n{log[-2000:]}")
+    return log
 
 
 def parse_records(log: str, key: str) -> dict:
