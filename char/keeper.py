@@ -1,0 +1,118 @@
+"""Keeper trade-off bench: the keeper pMOS of one domino cell swept in width (and length).
+
+    python -m char.keeper [--cell 8,fl] [--w 0.15,0.22,...] [--l 0.13,0.18,0.26,0.50]
+                          [--corner typ] [--png build/keeper_tradeoff.png]
+
+Each point is the cell's hand CDL (cells/<cell>.cdl) with the keeper's W/L replaced, written to
+build/keeper/<cell>_k<W>x<L>/schematic.sp (no parasitics: the layout is not redrawn per point).
+Per point, with the benches of char/orbench.py: CLK-to-Z delay (an input rising with CLK, the
+keeper on at the start of evaluation), the late input-to-Z delay, standby leakage from VDD
+(CLK high, all inputs low) and the UNG point.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .bench import run_parallel, workers
+from .corners import corner as get_corner
+from .orbench import REPO, Runner, domino_cell, load_netlist, our_dut
+
+WORK = REPO / "build" / "keeper"
+W_GRID = (0.15, 0.22, 0.30, 0.42, 0.55, 0.74, 1.00)
+L_GRID = (0.13, 0.18, 0.26, 0.50)
+# minimum pMOS of the kit: W 0.15 um, L 0.13 um
+
+
+@dataclass
+class Point:
+    w: float
+    l: float
+    d_clkz: float     # s
+    d_in: float       # s
+    leak: float       # A
+    ung: float        # V
+
+
+def sweep(n=8, form="fl", ws=W_GRID, ls=L_GRID, corner="typ", workdir=WORK,
+          nworkers=None) -> list:
+    """[Point] over ws x ls, sorted by (l, w)."""
+    workdir = Path(workdir)
+    load = load_netlist(workdir)
+    c = get_corner(corner)
+    jobs = [(w, l) for l in ls for w in ws]
+
+    def one(wl):
+        dut = our_dut(n, form, workdir, keeper=wl)
+        r = Runner(dut, c, load, workdir / corner / dut.name)
+        d = r.delay()
+        return Point(wl[0], wl[1], d["d_clkz"], d["d_in"], r.leakage(), r.ung()[0])
+    return sorted(run_parallel(one, jobs, nworkers), key=lambda p: (p.l, p.w))
+
+
+def table(points) -> list:
+    rows = ["| keeper W um | L um | CLK-to-Z ps | late input-to-Z ps | standby leakage nA | UNG V |",
+            "|---:|---:|---:|---:|---:|---:|"]
+    for p in points:
+        rows.append(f"| {p.w:.2f} | {p.l:.2f} | {p.d_clkz * 1e12:.1f} | {p.d_in * 1e12:.1f} | "
+                    f"{p.leak * 1e9:.3f} | {p.ung:.4f} |")
+    return rows
+
+
+def plot(points, png, title):
+    """Four panels against keeper W, one line per L: delays, leakage, UNG; and UNG vs delay."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 2, figsize=(10, 7.5))
+    for l in sorted({p.l for p in points}):
+        ps = [p for p in points if p.l == l]
+        w = [p.w for p in ps]
+        lab = f"L = {l:.2f} um"
+        ax[0, 0].plot(w, [p.d_clkz * 1e12 for p in ps], "o-", label=lab)
+        ax[0, 1].plot(w, [p.leak * 1e9 for p in ps], "o-", label=lab)
+        ax[1, 0].plot(w, [p.ung for p in ps], "o-", label=lab)
+        ax[1, 1].plot([p.d_clkz * 1e12 for p in ps], [p.ung for p in ps], "o-", label=lab)
+    for a, (x, y) in zip(ax.flat, [("keeper W (um)", "CLK-to-Z delay (ps)"),
+                                   ("keeper W (um)", "standby leakage (nA)"),
+                                   ("keeper W (um)", "UNG (V)"),
+                                   ("CLK-to-Z delay (ps)", "UNG (V)")]):
+        a.set_xlabel(x)
+        a.set_ylabel(y)
+        a.grid(True, alpha=0.3)
+        a.legend(fontsize=8)
+    fig.suptitle(title)
+    fig.tight_layout()
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    tmp = png.with_name(png.stem + ".tmp.png")
+    fig.savefig(tmp, dpi=110)
+    plt.close(fig)
+    tmp.replace(png)
+    return png
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m char.keeper", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cell", default="8,fl", help="N,form of csr_dor<N>_<form>_1 (fl, ft, hs)")
+    ap.add_argument("--w", default=",".join(map(str, W_GRID)))
+    ap.add_argument("--l", default=",".join(map(str, L_GRID)))
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--png", default=str(REPO / "build" / "keeper_tradeoff.png"))
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    n, form = a.cell.split(",")
+    pts = sweep(int(n), form, [float(x) for x in a.w.split(",")],
+                [float(x) for x in a.l.split(",")], a.corner)
+    print("\n".join(table(pts)))
+    png = plot(pts, a.png, f"{domino_cell(int(n), form)} keeper sweep, {a.corner} (schematic)")
+    print(f"wrote {png}; {time.monotonic() - t0:.1f} s on {workers()} CPUs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
