@@ -5,13 +5,14 @@
 #   make char-kit    char/ proof: kit cells extracted, characterized, compared with the kit Liberty
 #   make bench-char  per-cell characterization time on 2 cores (taskset -c 0,1)
 #   make sizing the domino sizing bench (cells/SIZING.md)
+#   make compare    domino ORs against the kit ORs, noise and keeper benches: reports/compare.md, build/*.png
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells test ctest pytest bench char-kit bench-char sizing clean
+.PHONY: all setup engine cells test ctest pytest bench char-kit bench-char sizing compare noise keeper clean
 
 all: cells
 
@@ -60,6 +61,18 @@ bench-char: setup
 # The domino sizing bench (ngspice, several minutes); figures in cells/SIZING.md.
 sizing: setup
 	$(PY) char/sizing/dor_bench.py
+
+# The comparison after extraction (char/compare.py): every domino cell of cells/ against the kit
+# ORs at typ and slow, plus the keeper sweep; ~6 min on 2 cores.
+compare: cells
+	$(PY) -m char.compare --keeper
+
+# The UNG bench alone (char/noise.py) and the keeper sweep alone (char/keeper.py)
+noise: cells
+	$(PY) -m char.noise --corner typ,slow
+
+keeper: setup
+	$(PY) -m char.keeper
 
 clean:
 	rm -rf build

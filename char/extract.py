@@ -51,9 +51,24 @@ def extract_kpex(gds, cell: str, cdl, outdir) -> Path:
     if proc.returncode != 0 or not out.is_file():
         raise ExtractError(f"kpex failed on {cell} (exit {proc.returncode}), log {outdir}/{cell}_kpex.log")
     if "Netlists match" not in log or "don't match" in log:
-        raise ExtractError(f"kpex LVS of {cell} against {cdl} does not match "
-                           f"(log {outdir}/{cell}_kpex.log)")
+        # kpex runs the kit LVS deck with combine_devices=false (it needs every finger), so a
+        # device the generator folds into fingers never matches its one CDL device there. The
+        # kit's own LVS (run_lvs.py, parallel devices joined) then decides.
+        verdict = kit_lvs(gds, cell, cdl, outdir / "kit_lvs")
+        if not verdict:
+            raise ExtractError(f"kpex LVS of {cell} against {cdl} does not match "
+                               f"(log {outdir}/{cell}_kpex.log), nor does the kit LVS:\n"
+                               f"{verdict.describe()}")
+        with open(outdir / f"{cell}_kpex.log", "a") as f:
+            f.write(f"\nkpex LVS (devices not combined) did not match; kit LVS "
+                    f"(parallel devices joined): {verdict.describe()}\n")
     return out
+
+
+def kit_lvs(gds, cell: str, cdl, run_dir):
+    """The kit's LVS (checks.lvs) of one cell: its Verdict."""
+    from checks.lvs import run_lvs
+    return run_lvs(Path(gds), Path(cdl), cell, Path(run_dir))
 
 
 def extract_magic(gds, cell: str, outdir) -> Path:

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from .bench import run_parallel, workers
 from .corners import corner as get_corner
-from .orbench import REPO, Runner, domino_cell, load_netlist, our_dut
+from .orbench import REPO, Runner, domino_cell, load_netlist, our_dut, pyplot, save_png
 
 WORK = REPO / "build" / "keeper"
 W_GRID = (0.15, 0.22, 0.30, 0.42, 0.55, 0.74, 1.00)
@@ -53,6 +53,34 @@ def sweep(n=8, form="fl", ws=W_GRID, ls=L_GRID, corner="typ", workdir=WORK,
     return sorted(run_parallel(one, jobs, nworkers), key=lambda p: (p.l, p.w))
 
 
+DELAY_TOL = 1e-12   # s: a delay may dip this much between neighbouring widths (solver noise)
+UNG_TOL_W = 1e-3    # V: the same for the UNG point (its bisection resolution)
+LEAK_TOL = 0.01     # relative, the same for the standby leakage
+
+
+def trend_problems(points, vdd: float) -> list:
+    """What breaks the expected trends along keeper W (at each L): CLK-to-Z delay and UNG rise
+    with W (a stronger keeper fights the pull-down longer and holds the node against more
+    noise); standby leakage does not fall with W: the subthreshold current of the off pull-down
+    flows from VDD through the keeper whatever its width, and a larger keeper adds its own gate
+    current (it is on in standby), so the measured leakage rises slightly, about with W x L."""
+    out = []
+    for l in sorted({p.l for p in points}):
+        ps = sorted((p for p in points if p.l == l), key=lambda p: p.w)
+        for a, b in zip(ps, ps[1:]):
+            at = f"L={l:.2f} W {a.w:.2f} -> {b.w:.2f}"
+            if b.d_clkz < a.d_clkz - DELAY_TOL:
+                out.append(f"{at}: CLK-to-Z falls {a.d_clkz * 1e12:.1f} -> {b.d_clkz * 1e12:.1f} ps")
+            if b.ung < a.ung - UNG_TOL_W:
+                out.append(f"{at}: UNG falls {a.ung:.4f} -> {b.ung:.4f} V")
+            if b.leak < a.leak * (1 - LEAK_TOL):
+                out.append(f"{at}: leakage falls {a.leak * 1e9:.4f} -> {b.leak * 1e9:.4f} nA")
+        for p in ps:
+            if not (0 < p.ung < vdd) or p.leak <= 0 or p.d_clkz <= 0:
+                out.append(f"L={l:.2f} W={p.w:.2f}: unphysical point {p}")
+    return out
+
+
 def table(points) -> list:
     rows = ["| keeper W um | L um | CLK-to-Z ps | late input-to-Z ps | standby leakage nA | UNG V |",
             "|---:|---:|---:|---:|---:|---:|"]
@@ -64,9 +92,7 @@ def table(points) -> list:
 
 def plot(points, png, title):
     """Four panels against keeper W, one line per L: delays, leakage, UNG; and UNG vs delay."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
     fig, ax = plt.subplots(2, 2, figsize=(10, 7.5))
     for l in sorted({p.l for p in points}):
         ps = [p for p in points if p.l == l]
@@ -86,13 +112,7 @@ def plot(points, png, title):
         a.legend(fontsize=8)
     fig.suptitle(title)
     fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    tmp = png.with_name(png.stem + ".tmp.png")
-    fig.savefig(tmp, dpi=110)
-    plt.close(fig)
-    tmp.replace(png)
-    return png
+    return save_png(fig, png)
 
 
 def main(argv=None) -> int:
@@ -109,6 +129,8 @@ def main(argv=None) -> int:
     pts = sweep(int(n), form, [float(x) for x in a.w.split(",")],
                 [float(x) for x in a.l.split(",")], a.corner)
     print("\n".join(table(pts)))
+    for line in trend_problems(pts, get_corner(a.corner).vdd):
+        print("trend:", line)
     png = plot(pts, a.png, f"{domino_cell(int(n), form)} keeper sweep, {a.corner} (schematic)")
     print(f"wrote {png}; {time.monotonic() - t0:.1f} s on {workers()} CPUs")
     return 0

@@ -111,16 +111,38 @@ def kit_lef() -> Path:
     return kit_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 
 
-def _write(path: Path, text: str):
+def write_atomic(path: Path, text: str):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(path.suffix + ".tmp")
     tmp.write_text(text)
     tmp.replace(path)
 
 
-def has_layout(cell: str) -> bool:
-    """The library builds the cell (cells/library.list) and it is in build/gds/."""
-    return (cell in library_cells() and OUR_GDS.is_file() and OUR_LEF.is_file()
-            and re.search(rf"^MACRO {re.escape(cell)}$", OUR_LEF.read_text(), re.M) is not None)
+def pyplot():
+    """matplotlib.pyplot on the file-only Agg back-end."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save_png(fig, png) -> Path:
+    """Writes the figure to `png` atomically and closes it."""
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    tmp = png.with_name(png.stem + ".tmp.png")
+    fig.savefig(tmp, dpi=110)
+    pyplot().close(fig)
+    tmp.replace(png)
+    return png
+
+
+def has_layout(cell: str, gds=OUR_GDS, lef=OUR_LEF) -> bool:
+    """The library builds the cell (cells/library.list) and it is in the GDS (build/gds/)."""
+    gds, lef = Path(gds), Path(lef)
+    return (cell in library_cells() and gds.is_file() and lef.is_file()
+            and re.search(rf"^MACRO {re.escape(cell)}$", lef.read_text(), re.M) is not None)
 
 
 def keeper_devices(sub) -> list:
@@ -153,13 +175,13 @@ def schematic(cdl: Path, cell: str, out: Path, keeper: tuple | None = None) -> P
             raise BenchError(f"{cell}: keeper W={w} um / L={l} um outside W 0.15..10, L 0.13..10")
         sub.devices = [replace(d, w=round(w * 1000), l=round(l * 1000)) if d is ks[0] else d
                        for d in sub.devices]
-    _write(out, cdl_to_spice(sub) + "\n")
+    write_atomic(out, cdl_to_spice(sub) + "\n")
     return out
 
 
-def our_dut(n, form, workdir, engine="auto", keeper=None) -> Dut:
-    """One of our domino cells: extracted when the library builds it (has_layout), else the hand
-    CDL ("schematic"). keeper = (W, L) um: the hand CDL with the keeper resized."""
+def our_dut(n, form, workdir, engine="auto", keeper=None, gds=OUR_GDS, lef=OUR_LEF) -> Dut:
+    """One of our domino cells: extracted from `gds` when the library builds it (has_layout),
+    else the hand CDL ("schematic"). keeper = (W, L) um: the hand CDL with the keeper resized."""
     cell = domino_cell(n, form)
     tag = "" if keeper is None else f"_k{keeper[0]:.2f}x{keeper[1]:.2f}"
     workdir = Path(workdir) / (cell + tag)
@@ -167,20 +189,20 @@ def our_dut(n, form, workdir, engine="auto", keeper=None) -> Dut:
     cdl = CELLS / f"{cell}.cdl"
     if not cdl.is_file():
         raise BenchError(f"{cell}: no CDL at {cdl}")
-    layout = has_layout(cell)
+    layout = has_layout(cell, gds, lef)
     if layout and keeper is None:
-        net, eng = extracted(OUR_GDS, cell, cdl, workdir / "extract", engine)
-        source, area = f"extracted ({eng})", lef_area(OUR_LEF, cell)
+        net, eng = extracted(gds, cell, cdl, workdir / "extract", engine)
+        source, area = f"extracted ({eng})", lef_area(Path(lef), cell)
     else:
         net = schematic(cdl, cell, workdir / "schematic.sp", keeper)
         source = "schematic (hand CDL)" + ("" if keeper is None else " keeper W/L edited")
-        area = lef_area(OUR_LEF, cell) if layout else float("nan")
+        area = lef_area(Path(lef), cell) if layout else float("nan")
     conn = {p: p for p in ["CLK"] + [f"A{i}" for i in range(n)] + ["Z", "VDD", "VSS"]}
     text = "\n".join([f".include {net.resolve()}",
                       ".subckt dut CLK " + " ".join(f"A{i}" for i in range(n)) + " Z VDD VSS",
                       _inst("c", net, cell, conn), ".ends", ""])
     wrapper = workdir / "dut.sp"
-    _write(wrapper, text)
+    write_atomic(wrapper, text)
     return Dut(cell + tag, n, True, wrapper, source, area, [cell])
 
 
@@ -219,7 +241,7 @@ def kit_dut(n, workdir, engine="auto") -> Dut:
         area = k * lef_area(lef, first) + lef_area(lef, second)
         parts = [f"{k} x {first}", second]
     lines += [".ends", ""]
-    _write(workdir / "dut.sp", "\n".join(lines))
+    write_atomic(workdir / "dut.sp", "\n".join(lines))
     return Dut(name, n, False, workdir / "dut.sp", f"extracted ({'/'.join(sorted(eng))})",
                area, parts)
 
@@ -271,7 +293,7 @@ class Runner:
         init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         if not init.is_file():
             raise BenchError(f"kit file missing: {init}")
-        _write(self.workdir / ".spiceinit", init.read_text() + "\nset num_threads=1\n")
+        write_atomic(self.workdir / ".spiceinit", init.read_text() + "\nset num_threads=1\n")
 
     def deck(self, title, waves: dict, tstop, meas, tmax=0.005, extra=()) -> str:
         """waves: pin -> PWL points (pins not given are held at 0 V)."""
@@ -347,12 +369,16 @@ class Runner:
                 lo = mid
         return 0.5 * (lo + hi), runs
 
-    def noise_sweep(self, step: float) -> list:
-        """[(amplitude, disturbance)] from step to UNG_HI_FRAC * VDD (the coarse linear sweep)."""
-        out, a = [], step
-        while a <= UNG_HI_FRAC * self.corner.vdd + 1e-12:
+    def noise_sweep(self, step: float, stop=True) -> list:
+        """[(amplitude, disturbance)] at step, 2 step, ... up to UNG_HI_FRAC * VDD (the coarse
+        linear sweep); stop: end at the first amplitude whose disturbance reaches it."""
+        out, k = [], 1
+        while k * step <= UNG_HI_FRAC * self.corner.vdd + 1e-12:
+            a = k * step
             out.append((a, self.disturbance(a)))
-            a += step
+            if stop and out[-1][1] >= a:
+                break
+            k += 1
         return out
 
     # -------------------------------------------------------------- delays
@@ -452,19 +478,20 @@ class Runner:
 
 
 # ------------------------------------------------------------------ preparing a set of DUTs
-def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=None) -> tuple:
+def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=None,
+            gds=OUR_GDS, lef=OUR_LEF) -> tuple:
     """(duts, load netlist, notes): our domino cells of every width in `ns` and form in `forms`
     (extracted or schematic, see our_dut), and the kit OR of each width when `kit`. Extractions
     run in parallel; kit cells first (the composites share them). notes: one line per cell
     that has no layout (simulated from its hand CDL) or no CDL at all (left out)."""
     from .bench import run_parallel
     workdir = Path(workdir)
-    gds, cdl = kit_cell_files()
+    kit_gds, kit_cdl = kit_cell_files()
     kit_cells = {"sg13g2_inv_1"}
     if kit:
         for n in ns:
             kit_cells |= {c for c in KIT_OR[n] if c}
-    run_parallel(lambda c: extracted(gds, c, cdl, workdir / "kit_extract" / c, engine),
+    run_parallel(lambda c: extracted(kit_gds, c, kit_cdl, workdir / "kit_extract" / c, engine),
                  sorted(kit_cells), nworkers)
     load = load_netlist(workdir, engine)
     notes, jobs = [], []
@@ -474,9 +501,9 @@ def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=N
             if not (CELLS / f"{cell}.cdl").is_file():
                 notes.append(f"{cell}: no CDL in cells/, left out")
                 continue
-            if not has_layout(cell):
+            if not has_layout(cell, gds, lef):
                 why = ("not in cells/library.list" if cell not in library_cells()
-                       else "not in build/gds/csr_cells.gds (run `make`)")
+                       else f"not in {gds} (run `make`)")
                 notes.append(f"{cell}: no layout ({why}); simulated from its hand CDL (schematic)")
             jobs.append(("our", n, form))
         if kit:
@@ -484,5 +511,7 @@ def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=N
 
     def make(job):
         kind, n, form = job
-        return our_dut(n, form, workdir, engine) if kind == "our" else kit_dut(n, workdir, engine)
+        if kind == "our":
+            return our_dut(n, form, workdir, engine, gds=gds, lef=lef)
+        return kit_dut(n, workdir, engine)
     return run_parallel(make, jobs, nworkers), load, notes

@@ -14,7 +14,7 @@ make test     # tests: installs what is missing, builds, runs CTest and pytest (
 Both run `scripts/setup.sh` first, which is idempotent: it installs the Debian packages that are
 missing (`cmake`, `g++`, `make`, `libboost-graph-dev`, `klayout`, `iverilog`, `ngspice`, `python3-venv`) and creates
 `build/venv` with the Python packages of `requirements.txt` (`klayout` — the `klayout.db` module that
-the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`), and `build/kpex-venv`
+the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`, `matplotlib` for the PNG plots of `make compare`), and `build/kpex-venv`
 (Python 3.12 from pyenv, `klayout-pex==0.6.12`) for parasitic extraction. The IHP kit is expected at
 `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); set-up stops with an error naming the path if
 it is not there. `make bench` prints timings (separate from the tests); `make sizing` re-runs the
@@ -116,7 +116,7 @@ time of an N=16 network (`scripts/bench_pcells.py`).
 | `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
 | `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
-| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked); Magic only when kpex is not installed, with a note |
+| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked; kpex's LVS keeps folded fingers apart, so when it does not match the kit's `run_lvs.py`, which joins parallel devices, decides); Magic only when kpex is not installed, with a note |
 | `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
 | `verify.py`, `kitproof.py` | comparison with a reference Liberty, independent one-point re-simulation; `make char-kit` proves the engine on kit cells |
 
@@ -137,3 +137,21 @@ late falling input must not glitch Z above 10 % VDD). Function written with the 
 Measured on kit cells (`make char-kit`, `make bench-char`): see `tests/test_char_engine.py` for
 the points asserted within 10 %; inv_1 takes ~1.5 s and or4_1 ~8 s of characterization on two
 cores (plus ~5.5 s of klayout-pex extraction each).
+
+### Noise, keeper and comparison benches (`make compare`)
+
+`char/orbench.py` wraps each wide OR into one bench: our domino cells extracted from
+`build/gds/csr_cells.gds` (cells without layout, e.g. the `ck` form until it routes, from their
+hand CDL, marked *schematic*), the kit ORs extracted from the kit GDS (`sg13g2_or4_1`; OR8 = two
+`sg13g2_nor4_1` into `sg13g2_nand2_1`; OR16 = four `nor4_1` into `nand4_1`), 50 ps (20-80 %)
+input and CLK ramps, load 4 x `sg13g2_inv_1` (extracted, own supply), 500 MHz clock.
+
+| command | what |
+|---|---|
+| `python -m char.noise [--n 8 --forms fl --corner typ --sweep 0.05]` | unit noise gain: the same pulse on all inputs during evaluation, 30 % of the clock period wide; the amplitude where the output disturbance equals it, by bisection to 1 mV (12 runs); ratio to the footless form; `--sweep` checks the point against a coarse linear sweep |
+| `python -m char.keeper [--cell 8,fl --w ... --l ...]` (`make keeper`) | keeper W x L sweep of one cell (its hand CDL with the keeper's W/L replaced, in `build/keeper/`): CLK-to-Z, standby leakage (CLK high, inputs low), UNG; table and `build/keeper_tradeoff.png` |
+| `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the survey's TABLE I/II ratios printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
+
+The full comparison with the keeper sweep takes ~340 s on two cores (`taskset -c 0,1`),
+extraction included. `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against
+the kit OR8, three keeper widths; ~70 s on two cores).
