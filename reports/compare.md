@@ -98,4 +98,4 @@ The hand CDL with the keeper W/L replaced (schematic, no parasitics); plot in bu
 | 0.74 | 0.50 | 140.5 | 139.2 | 0.175 | 0.5513 |
 | 1.00 | 0.50 | 155.8 | 154.5 | 0.187 | 0.5724 |
 
-Run time: 340 s on 2 CPUs (extraction included).
+Run time: 592 s on 2 CPUs (extraction included).
