@@ -152,6 +152,6 @@ input and CLK ramps, load 4 x `sg13g2_inv_1` (extracted, own supply), 500 MHz cl
 | `python -m char.keeper [--cell 8,fl --w ... --l ...]` (`make keeper`) | keeper W x L sweep of one cell (its hand CDL with the keeper's W/L replaced, in `build/keeper/`): CLK-to-Z, standby leakage (CLK high, inputs low), UNG; table and `build/keeper_tradeoff.png` |
 | `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the survey's TABLE I/II ratios printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
 
-The full comparison with the keeper sweep takes ~340 s on two cores (`taskset -c 0,1`),
-extraction included. `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against
+The full comparison with the keeper sweep takes 340 s on two idle cores (`taskset -c 0,1`,
+extraction included; 590 s when other jobs share those cores). `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against
 the kit OR8, three keeper widths; ~70 s on two cores).
