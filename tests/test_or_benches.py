@@ -130,3 +130,20 @@ def test_extraction_refuses_wrong_schematic(setup, tmp_path):
                    .replace("csr_dor8_ft_1", "csr_dor8_fl_1"))
     with pytest.raises(ExtractError, match="does not match"):
         extract(gds, "csr_dor8_fl_1", bad, tmp_path / "x", "kpex")
+
+
+def test_compare_report_layout(tmp_path):
+    """The report of char.compare on made-up numbers: one row per cell, the survey's ratios
+    labelled as reference only, cells without layout named."""
+    from char import compare
+    duts = [orbench.Dut(n, 8, n.startswith("csr"), tmp_path / "x.sp", "extracted (kpex)", 20.0)
+            for n in ("csr_dor8_fl_1", "csr_dor8_ft_1", "kit_or8")]
+    r = dict(d_clkz=1e-10, d_pre=1.5e-10, d_in=1.2e-10, worst="A0 rise", e_act=5e-14,
+             e_none=1e-15, ung=0.55, ung_runs=12)
+    res = {("csr_dor8_fl_1", "typ"): r, ("csr_dor8_ft_1", "typ"): dict(r, d_in=1.5e-10),
+           ("kit_or8", "typ"): dict(r, d_clkz=None, d_pre=None, d_in=3e-10, worst="A4 fall")}
+    text = compare.report(duts, res, ["csr_dor8_ck_1: no layout"], ["typ"], 12.0, 2)
+    assert "| csr_dor8_ft_1 | extracted (kpex) | 20.00 | 100.0 | 150.0 | 150.0 (A0 rise) |" in text
+    assert "| kit_or8 | extracted (kpex) | 20.00 | - | - | 300.0 (A4 fall) |" in text
+    assert "| 8 | ft (SFD) | 1.250 | 1.07 |" in text
+    assert "for reference only" in text and "- csr_dor8_ck_1: no layout" in text
