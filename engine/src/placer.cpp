@@ -1,6 +1,8 @@
 #include "placer.hpp"
 
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/connected_components.hpp>
@@ -47,7 +49,7 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max) {
 }
 
 std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets,
-                                          const std::set<std::string>* contacted) {
+                                          const std::set<std::string>* contacted, int seed) {
     // Multigraph: vertices are S/D nets, edges the devices of this type (Boost Graph, parallel
     // edges allowed), plus virtual edges that pair up odd vertices.
     using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS, boost::no_property,
@@ -88,23 +90,35 @@ std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std:
     std::vector<std::string> starts;
     for (int c = 0; c < ncomp; ++c) {
         // Start: a net that needs a contact anyway, the busiest first (never a private series node).
-        std::size_t start = 0;
-        int best = -1;
+        // Other seeds start from the next-best vertices in turn.
+        std::vector<std::pair<int, std::size_t>> ranked;
         for (std::size_t v = 0; v < boost::num_vertices(g); ++v) {
             if (comp[v] != c) continue;
             const int score = int(boost::degree(v, g)) * 2 + (contacted && contacted->count(names[v]) ? 1 : 0);
-            if (score > best) { best = score; start = v; }
+            ranked.push_back({-score, v});
         }
+        std::stable_sort(ranked.begin(), ranked.end(),
+                         [](const auto& a, const auto& b) { return a.first < b.first; });
+        const std::size_t start = ranked[std::size_t(seed) % std::min<std::size_t>(ranked.size(), 3)].second;
+        std::size_t visits = 0;
         // Hierholzer; popping yields the circuit backwards as (vertex, edge arrived by).
         std::vector<std::pair<std::size_t, int>> stack{{start, -1}}, circ;
         while (!stack.empty()) {
             const std::size_t v = stack.back().first;
             int next = -1;
             std::size_t to = v;
+            // Seed 0 takes the first unused edge; other seeds a deterministic other one.
+            std::vector<std::pair<int, std::size_t>> open;
             for (auto [ei, ee] = boost::out_edges(v, g); ei != ee; ++ei) {
                 const int e = eindex[*ei];
-                if (!used[std::size_t(e)]) { next = e; to = boost::target(*ei, g); break; }
+                if (!used[std::size_t(e)]) open.push_back({e, boost::target(*ei, g)});
             }
+            if (!open.empty()) {
+                const std::size_t pick = seed / 3 == 0 ? 0 : (std::size_t(seed / 3) * 7 + visits * 13 + v) % open.size();
+                next = open[pick].first;
+                to = open[pick].second;
+            }
+            ++visits;
             if (next < 0) {
                 circ.push_back(stack.back());
                 stack.pop_back();
@@ -172,39 +186,107 @@ std::set<std::string> contacted_nets(const Netlist& nl) {
     return out;
 }
 
-std::vector<RowItem> row_items(const Netlist& nl, MosType type, const std::set<std::string>& contacted,
-                               int* breaks, int* shared) {
+// One ordering of a diffusion row: its items, chain count and shared contacts.
+struct RowCandidate {
     std::vector<RowItem> items;
-    std::vector<std::string> starts;
-    auto raw = euler_chains(nl, type, &starts, &contacted);
-    // Longest chains first keeps the big diffusion together; deterministic.
-    std::vector<std::size_t> order(raw.size());
-    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
-    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return raw[a].size() > raw[b].size(); });
-    *breaks = raw.empty() ? 0 : int(raw.size()) - 1;
+    int breaks = 0, shared = 0;
+};
+
+// Items of a row from oriented trails, in the given order; `flip` reverses a trail.
+RowCandidate row_from_trails(const std::vector<Trail>& trails, const std::vector<std::size_t>& order,
+                             const std::vector<bool>& flip, const Netlist& nl, const std::set<std::string>& contacted) {
+    RowCandidate rc;
+    rc.breaks = trails.empty() ? 0 : int(trails.size()) - 1;
     for (std::size_t ci = 0; ci < order.size(); ++ci) {
-        Trail t = orient(nl, raw[order[ci]], starts[order[ci]]);
+        Trail t = trails[order[ci]];
+        if (flip[order[ci]]) {
+            std::reverse(t.dev.begin(), t.dev.end());
+            std::reverse(t.nets.begin(), t.nets.end());
+        }
         for (std::size_t k = 0; k < t.dev.size(); ++k) {
             RowItem s;
             s.chain = int(ci);
             s.net = t.nets[k];
             s.kind = (k == 0 || contacted.count(s.net)) ? RowItem::Contact : RowItem::Junction;
-            if (k > 0 && s.kind == RowItem::Contact) ++*shared;
-            items.push_back(s);
+            if (k > 0 && s.kind == RowItem::Contact) ++rc.shared;
+            rc.items.push_back(s);
             RowItem g;
             g.kind = RowItem::Gate;
             g.chain = int(ci);
             g.device = t.dev[k];
             g.net = nl.devices[std::size_t(t.dev[k])].gate;
-            items.push_back(g);
+            rc.items.push_back(g);
         }
         RowItem e;
         e.chain = int(ci);
         e.net = t.nets.back();
         e.kind = RowItem::Contact;
-        items.push_back(e);
+        rc.items.push_back(e);
     }
-    return items;
+    return rc;
+}
+
+// Candidate orderings of one row: Euler trails from several seeds, the trails in several orders
+// and orientations. The first candidate is the plain one (seed 0, longest trail first, as found).
+// Duplicates (same sequence of items) are dropped; the order is deterministic.
+std::vector<RowCandidate> row_candidates(const Netlist& nl, MosType type, const std::set<std::string>& contacted,
+                                         int seeds) {
+    std::vector<RowCandidate> out;
+    std::set<std::string> seen;
+    auto sig = [&](const RowCandidate& rc) {
+        std::string k;
+        for (const RowItem& e : rc.items)
+            k += (e.kind == RowItem::Gate ? "g" + std::to_string(e.device) : e.net) + (e.chain ? "|" : ",") +
+                 std::to_string(e.chain) + ";";
+        return k;
+    };
+    for (int seed = 0; seed < seeds; ++seed) {
+        std::vector<std::string> starts;
+        auto raw = euler_chains(nl, type, &starts, &contacted, seed);
+        std::vector<Trail> trails;
+        for (std::size_t i = 0; i < raw.size(); ++i) trails.push_back(orient(nl, raw[i], starts[i]));
+        std::vector<std::size_t> order(raw.size());
+        for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+        // Longest chains first keeps the big diffusion together.
+        std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return raw[a].size() > raw[b].size(); });
+        const std::size_t n = order.size();
+        // Orders: all permutations for a few trails, else the longest-first one and its reverse.
+        std::vector<std::vector<std::size_t>> orders;
+        if (n <= 4) {
+            std::vector<std::size_t> perm(n);
+            for (std::size_t i = 0; i < n; ++i) perm[i] = i;
+            do {
+                std::vector<std::size_t> o(n);
+                for (std::size_t i = 0; i < n; ++i) o[i] = order[perm[i]];
+                orders.push_back(o);
+            } while (std::next_permutation(perm.begin(), perm.end()));
+        } else {
+            orders.push_back(order);
+            orders.push_back(std::vector<std::size_t>(order.rbegin(), order.rend()));
+        }
+        // Orientations: all for up to 3 trails, else none flipped and each one flipped alone.
+        std::vector<std::vector<bool>> flips;
+        if (n <= 3) {
+            for (std::size_t m = 0; m < (std::size_t(1) << n); ++m) {
+                std::vector<bool> f(n);
+                for (std::size_t i = 0; i < n; ++i) f[i] = (m >> i) & 1;
+                flips.push_back(f);
+            }
+        } else {
+            flips.push_back(std::vector<bool>(n, false));
+            for (std::size_t i = 0; i < n; ++i) {
+                std::vector<bool> f(n, false);
+                f[i] = true;
+                flips.push_back(f);
+            }
+        }
+        for (const auto& o : orders)
+            for (const auto& f : flips) {
+                RowCandidate rc = row_from_trails(trails, o, f, nl, contacted);
+                if (seen.insert(sig(rc)).second) out.push_back(std::move(rc));
+            }
+    }
+    return out;
 }
 
 // Order-preserving pairing of NMOS and PMOS gates (sequence alignment): same gate net scores 3
@@ -242,12 +324,18 @@ std::vector<std::pair<int, int>> align(const std::vector<RowItem>& n, const std:
 
 }  // namespace
 
-Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
+namespace {
+
+// x of every item of two ordered rows.
+Placement place_rows(const Tech& t, const Netlist& nl, const RowCandidate& nrow, const RowCandidate& prow,
+                     const PlaceOptions& opt) {
     Placement pl;
     pl.folded = nl;
-    const auto contacted = contacted_nets(nl);
-    pl.n = row_items(nl, MosType::N, contacted, &pl.n_breaks, &pl.shared_contacts);
-    pl.p = row_items(nl, MosType::P, contacted, &pl.p_breaks, &pl.shared_contacts);
+    pl.n = nrow.items;
+    pl.p = prow.items;
+    pl.n_breaks = nrow.breaks;
+    pl.p_breaks = prow.breaks;
+    pl.shared_contacts = nrow.shared + prow.shared;
     const auto cols = align(pl.n, pl.p, opt.split_columns);
 
     const Coord g = opt.grid, ch = t["cnt.size"] / 2, enc = t["cnt.act_enc"];
@@ -361,6 +449,95 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
             pl.x_max = std::max(pl.x_max, hi);
         }
     return pl;
+}
+
+
+// Wiring estimate of a placement: the x span of every signal net over its contacts and gates
+// (a net on both rows or at several columns must be wired across that span), plus the width.
+long placement_cost(const Placement& pl) {
+    std::map<std::string, std::pair<Coord, Coord>> span;
+    auto add = [&](const std::string& net, Coord x) {
+        if (is_supply(net)) return;
+        auto it = span.find(net);
+        if (it == span.end()) span[net] = {x, x};
+        else { it->second.first = std::min(it->second.first, x); it->second.second = std::max(it->second.second, x); }
+    };
+    for (const auto* items : {&pl.n, &pl.p})
+        for (const RowItem& e : *items)
+            if (e.kind != RowItem::Junction) add(e.net, e.x);
+    long wire = 0;
+    for (const auto& kv : span) wire += long(kv.second.second - kv.second.first);
+    // A net found in one row only (a series node of fingers) whose contacts enclose another
+    // signal net's contact must cross that net's exit toward the channel (supply contacts leave
+    // toward their rail and cross nothing).
+    long crossings = 0;
+    std::map<std::string, int> rows_of;
+    for (const auto* items : {&pl.n, &pl.p}) {
+        std::set<std::string> here;
+        for (const RowItem& e : *items) here.insert(e.net);
+        for (const auto& n : here) ++rows_of[n];
+    }
+    for (const auto* items : {&pl.n, &pl.p}) {
+        std::map<std::string, std::pair<Coord, Coord>> row_span;
+        for (const RowItem& e : *items) {
+            if (e.kind != RowItem::Contact || is_supply(e.net) || rows_of[e.net] > 1) continue;
+            auto it = row_span.find(e.net);
+            if (it == row_span.end()) row_span[e.net] = {e.x, e.x};
+            else it->second.second = std::max(it->second.second, e.x);
+        }
+        for (const auto& kv : row_span)
+            for (const RowItem& e : *items)
+                if (e.kind == RowItem::Contact && !is_supply(e.net) && e.net != kv.first && e.x > kv.second.first &&
+                    e.x < kv.second.second)
+                    ++crossings;
+    }
+    return wire + 2 * long(pl.x_max - pl.x_min) + crossings * 3000;
+}
+
+}  // namespace
+
+Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
+    const auto contacted = contacted_nets(nl);
+    const int seeds = opt.variants ? 9 : 1;
+    const auto nc = row_candidates(nl, MosType::N, contacted, seeds);
+    const auto pc = row_candidates(nl, MosType::P, contacted, seeds);
+    if (nc.empty() && pc.empty()) throw Error(kErrArgument, nl.name + ": no devices to place");
+    static const RowCandidate kEmpty;
+    auto row = [&](const std::vector<RowCandidate>& v, std::size_t i) -> const RowCandidate& {
+        return v.empty() ? kEmpty : v[i];
+    };
+    // Coordinate descent: the best NMOS order for the current PMOS order, then the other way,
+    // until neither improves. Ties keep the earlier candidate, so the result is deterministic.
+    std::size_t bn = 0, bp = 0;
+    Placement best = place_rows(t, nl, row(nc, 0), row(pc, 0), opt);
+    if (!opt.variants) return best;
+    long best_cost = placement_cost(best);
+    for (int round = 0; round < 4; ++round) {
+        bool improved = false;
+        for (int side = 0; side < 2; ++side) {
+            const auto& cands = side == 0 ? nc : pc;
+            for (std::size_t k = 0; k < cands.size(); ++k) {
+                const std::size_t tn = side == 0 ? k : bn, tp = side == 0 ? bp : k;
+                if (tn == bn && tp == bp) continue;
+                Placement pl = place_rows(t, nl, row(nc, tn), row(pc, tp), opt);
+                const long c = placement_cost(pl);
+                if (std::getenv("CSR_DEBUG_PLACE")) {
+                    std::fprintf(stderr, "cand %zu/%zu cost %ld:", tn, tp, c);
+                    for (const RowItem& e : pl.n) if (e.kind != RowItem::Gate) std::fprintf(stderr, " %s", e.net.c_str());
+                    std::fprintf(stderr, "\n");
+                }
+                if (c < best_cost) {
+                    best_cost = c;
+                    best = std::move(pl);
+                    bn = tn;
+                    bp = tp;
+                    improved = true;
+                }
+            }
+        }
+        if (!improved) break;
+    }
+    return best;
 }
 
 }  // namespace csr

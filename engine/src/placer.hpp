@@ -40,6 +40,7 @@ struct PlaceOptions {
     Coord grid = 85;               // routing grid pitch: contacts and gate centres sit on it
     Coord column_pitch = 510;      // minimum distance between gate columns (pads side by side)
     bool split_columns = true;     // an NMOS and a PMOS gate of different nets may share a column
+    bool variants = true;          // search row orderings for the least wiring (else the first one)
 };
 
 // Splits devices wider than the row allows into equal fingers (the sum is exact on the 5 nm grid).
@@ -49,7 +50,7 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max);
 // `start_nets` receives the net each chain starts from; a circuit starts at a net of `contacted`
 // (one that needs a contact anyway) rather than at a private series node.
 std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets = nullptr,
-                                          const std::set<std::string>* contacted = nullptr);
+                                          const std::set<std::string>* contacted = nullptr, int seed = 0);
 
 // Places an already folded netlist.
 Placement place(const Tech& t, const Netlist& folded, const PlaceOptions& opt);

@@ -164,6 +164,10 @@ const std::map<std::string, ProbeFn>& probe_table() {
              p.box("Metal2", 0, 0, 300, 2000);
              p.box("Metal2", 300 + v, 0, 600 + v, 2000);
          }},
+        {"m2.space_wide", [](Pen& p, long v, bool) {  // a 500 nm line beside a 200 nm one over 2 um
+             p.box("Metal2", 0, 0, 500, 2500);
+             p.box("Metal2", 500 + v, 250, 700 + v, 2250);
+         }},
         {"m2.v1_enc", [](Pen& p, long v, bool) {
              Coord s = p.t["v1.size"];
              p.box("Via1", v, 100, v + s, 100 + s);

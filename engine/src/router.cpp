@@ -30,6 +30,8 @@ GridRouter::GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const 
     // via reach of another net's via (its landing pads are larger than a wire).
     halo_[0] = steps(m1h, m1h, t["m1.space"], pitch_) - 1 - opt.shrink_steps;
     halo_[1] = steps(m2h, m2h, t["m2.space"], pitch_) - 1 - opt.shrink_steps;
+    wide_halo_[0] = steps(m1h, m1h, t["m1.space_wide"], pitch_) - 1 - opt.shrink_steps;
+    wide_halo_[1] = steps(m2h, m2h, t["m2.space_wide"], pitch_) - 1 - opt.shrink_steps;
     via_hx_[0] = steps(m1_lx, m1h, t["m1.space"], pitch_) - 1;
     via_hy_[0] = steps(m1_ly, m1h, t["m1.space"], pitch_) - 1;
     via_hx_[1] = steps(m2_lx, m2h, t["m2.space"], pitch_) - 1;
@@ -40,6 +42,7 @@ GridRouter::GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const 
     via_via_y_ = std::max({steps(vh, vh, t["v1.space"], pitch_), steps(m1_ly, m1_ly, t["m1.space"], pitch_),
                            steps(m2_ly, m2_ly, t["m2.space"], pitch_)}) - 1;
     owner_.assign(std::size_t(2 * nx_ * ny_), -1);
+    hist_.assign(owner_.size(), 0);
     fixed_.assign(owner_.size(), false);
     virtual_.assign(owner_.size(), false);
     only_.assign(owner_.size(), -1);
@@ -175,8 +178,20 @@ bool GridRouter::legal_via(int net, int i, int j) const {
     return c.empty() || c.front().second <= own;
 }
 
-// One Dijkstra from the net's connected tree to the nearest node of another of its terminals.
+// One search from the net's tree to another of its terminals. A path whose own vias come too
+// close to each other (the search checks each via only against vias already placed) is searched
+// again without the later of the two via sites.
 bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
+    std::vector<std::size_t> banned;
+    for (int attempt = 0; attempt < 12; ++attempt) {
+        const int r = connect_once(net, soft, victims, &banned);
+        if (r >= 0) return r == 1;
+    }
+    return false;
+}
+
+// 1: connected, 0: no path, -1: retry (a via site was added to `banned`).
+int GridRouter::connect_once(int net, bool soft, std::vector<int>* victims, std::vector<std::size_t>* banned) {
     auto& groups = terms_[std::size_t(net)];
     const std::size_t N = owner_.size();
     // Which group each terminal node belongs to; group 0 is the tree (with the net's routed nodes).
@@ -238,15 +253,17 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         }
     auto cost_of = [&](int l, int i, int j, bool is_via) -> long {
         const std::size_t k = idx(l, i, j);
+        if (is_via && std::find(banned->begin(), banned->end(), std::size_t(i * ny_ + j)) != banned->end()) return -1;
         if (group_of[k] > 0) return is_via && !legal_via(net, i, j) ? -1 : 0;  // reaching another terminal
         int c = conflicts(net, l, i, j, nullptr);
         if (c == kHard) return -1;
+        const long h = hist_[k] * kHist;
         if (is_via && !legal_via(net, i, j)) {
             if (!soft) return -1;
             c += 1;
         }
         if (c > 0 && !soft) return -1;
-        return c * kSoft;
+        return c * kSoft + h;
     };
     std::size_t hit = S;
     while (!pq.empty()) {
@@ -279,8 +296,25 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
             }
         }
     }
-    if (hit == S) return false;
-    // Walk back, claim the path, note vias and victims.
+    if (hit == S) return 0;
+    // The path's own vias must keep the via-to-via distance from each other.
+    {
+        std::vector<std::pair<int, int>> vias;
+        for (std::size_t s2 = hit; prev[s2] >= 0; s2 = std::size_t(prev[s2])) {
+            int l, i, j, pl, pi, pj;
+            node_lij(s2 / 5, &l, &i, &j);
+            node_lij(std::size_t(prev[s2]) / 5, &pl, &pi, &pj);
+            if (l == pl) continue;
+            for (const auto& v : vias)
+                if ((v.first != i || v.second != j) && std::abs(v.first - i) <= via_via_x_ && std::abs(v.second - j) <= via_via_y_) {
+                    banned->push_back(std::size_t(i * ny_ + j));
+                    return -1;
+                }
+            vias.push_back({i, j});
+        }
+    }
+    // Walk back, claim the path, note vias and victims; in a soft search the contested nodes
+    // gain history cost, so that the nets ripped for it avoid them next time (PathFinder).
     const int g = group_of[hit / 5];
     std::size_t st = hit;
     while (prev[st] >= 0) {
@@ -290,7 +324,9 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         node_lij(k, &l, &i, &j);
         node_lij(ps / 5, &pl, &pi, &pj);
         if (soft && victims) {
+            const std::size_t before = victims->size();
             conflicts(net, l, i, j, victims);
+            if (victims->size() > before) ++hist_[k];
             if (l != pl)
                 for (int ll = 0; ll < 2; ++ll)
                     for (const auto& e : near_wide_[idx(ll, i, j)])
@@ -314,7 +350,7 @@ bool GridRouter::connect(int net, bool soft, std::vector<int>* victims) {
         for (const RouteNode& r : groups[std::size_t(g)]) groups[0].push_back(r);
         groups.erase(groups.begin() + g);
     }
-    return true;
+    return 1;
 }
 
 bool GridRouter::route_net(int net, bool soft, std::vector<int>* victims) {
@@ -460,6 +496,17 @@ void GridRouter::fill_gaps(int net) {
                 for (int i = i0; i <= i1 && ok; ++i)
                     for (int j = j0; j <= j1 && ok; ++j)
                         ok = owner_[idx(l, i, j)] == net || (owner_[idx(l, i, j)] < 0 && legal(net, l, i, j));
+                // A fill two steps or more in both directions makes metal wider than the layer's
+                // wide-line threshold (M1 0.3 um at 330 nm; M2 0.39 um at 455 nm, so 370 nm is
+                // conservative): other nets keep the wide-line spacing from it.
+                if (ok && i1 - i0 >= 2 && j1 - j0 >= 2) {
+                    const int w = wide_halo_[l];
+                    for (int i = std::max(0, i0 - w); i <= std::min(nx_ - 1, i1 + w) && ok; ++i)
+                        for (int j = std::max(0, j0 - w); j <= std::min(ny_ - 1, j1 + w) && ok; ++j) {
+                            const int o = owner_[idx(l, i, j)];
+                            ok = o < 0 || o == net;
+                        }
+                }
                 if (!ok) continue;
                 for (int i = i0; i <= i1; ++i)
                     for (int j = j0; j <= j1; ++j)
@@ -662,11 +709,28 @@ void GridRouter::draw(Cell& c, const Tech& t) const {
             for (const Box& v : via_lands(n, l, t)) b.push_back(v);
             all[l].push_back(std::move(b));
         }
+    // Bridges, again over the bridged metal until none is added: a bridge to a corner can leave
+    // a small step next to a third shape of the net.
+    for (int l = 0; l < 2; ++l) {
+        for (int pass = 0; pass < 4; ++pass) {
+            bool added = false;
+            for (int n = 0; n < nets(); ++n)
+                for (const Box& b : bridges(n, l, t, all[l])) {
+                    auto& own = all[l][std::size_t(n)];
+                    bool inside = false;
+                    for (const Box& o : own)
+                        inside = inside || (o.x0 <= b.x0 && o.y0 <= b.y0 && o.x1 >= b.x1 && o.y1 >= b.y1);
+                    if (inside) continue;
+                    own.push_back(b);
+                    added = true;
+                }
+            if (!added) break;
+        }
+    }
     for (int n = 0; n < nets(); ++n) {
         for (int l = 0; l < 2; ++l) {
             const LayerKey lk = l == 0 ? m1 : m2;
             for (const Box& b : all[l][std::size_t(n)]) c.add(lk, b);
-            for (const Box& b : bridges(n, l, t, all[l])) c.add(lk, b);
         }
         for (int i = 0; i < nx_; ++i)
             for (int j = 0; j < ny_; ++j)

@@ -73,6 +73,7 @@ private:
     bool legal_via(int net, int i, int j) const;
     int conflicts(int net, int l, int i, int j, std::vector<int>* who) const;
     bool connect(int net, bool soft, std::vector<int>* victims);
+    int connect_once(int net, bool soft, std::vector<int>* victims, std::vector<std::size_t>* banned);
     bool route_net(int net, bool soft, std::vector<int>* victims);
     void rip(int net);
     void fill_gaps(int net);
@@ -88,7 +89,8 @@ private:
 
     Coord x0_, y0_, pitch_;
     int nx_, ny_;
-    int halo_[2];          // wire to other-net wire, per layer (Chebyshev, inclusive)
+    int halo_[2];
+    int wide_halo_[2];     // the same beside metal wider than the wide-line threshold          // wire to other-net wire, per layer (Chebyshev, inclusive)
     int via_hx_[2], via_hy_[2];  // via landing pad to other-net wire, per layer: x and y reach
     int via_via_x_, via_via_y_;  // via to any other via
     bool near_via(int l, int di, int dj) const { return std::abs(di) <= via_hx_[l] && std::abs(dj) <= via_hy_[l]; }
@@ -103,6 +105,8 @@ private:
     std::vector<Near> near_wire_, near_wide_, near_land_, near_cut_, near_fixed_;
     std::vector<std::vector<std::vector<RouteNode>>> terms_;  // per net: terminal groups
     int ripups_ = 0;
+    std::vector<long> hist_;   // per layer/node: times the node was contested (history cost)
+    static constexpr long kHist = 40;
     std::vector<long> dist_, prev_;            // A* buffers, reused between searches
     std::vector<char> done_;
     std::vector<std::size_t> touched_;

@@ -57,13 +57,13 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 |---|---|---|
 | topology | `topology.cpp` | gate expressions, dynamic stages and single devices to a transistor netlist |
 | fold | `placer.cpp` | devices wider than the row allows become equal fingers |
-| place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid |
+| place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid. Several trail seeds, trail orders and orientations per row are scored (x span of every signal net, width, and a penalty for a row-private net whose contacts enclose another signal contact); coordinate descent over the two rows keeps the cheapest (deterministic, ties keep the first) |
 | stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
-| route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute; notch filling, minimum-area growth, same-net bridges |
+| route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
 
 `make` builds the cells listed in `cells/library.list` (the ones the router completes today).
-`CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
+`CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
 when routing fails.
 
 ## PCell library `cellstickrouter` (`pcells/`)
