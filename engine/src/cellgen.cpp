@@ -6,6 +6,7 @@
 
 #include <cstdlib>
 
+#include "access.hpp"
 #include "error.hpp"
 #include "gds.hpp"
 #include "row.hpp"
@@ -41,6 +42,156 @@ RowGeometry row_geometry(const Tech& t, Coord pitch) {
     g.grid_y0 = first - first / pitch * pitch;
     return g;
 }
+
+namespace {
+
+// Pin access: every signal pin must offer Via1 landings on at least two distinct Metal2 tracks of
+// the flow at every track phase (access.hpp). Where the routed metal does not, a Metal1 bar two
+// grid rows tall (tall enough for the 0.29 x 0.21 land) becomes a new terminal of the pin: chosen
+// greedily by the phases it completes, then by the routed metal of other nets it displaces, then
+// nearest to the pin's metal, then shortest. The displaced nets are ripped up and everything is
+// routed again (the router connects the bar to its pin). A pin still short of landings is an
+// error: the cell is retried (other variants, then wider).
+void add_pin_access(GridRouter& router, const Tech& t, const std::vector<std::string>& pins, Coord width) {
+    const Coord pitch = t["flow.m2_pitch"], m1h = t["m1.width"] / 2, half = t["v1.size"] / 2;
+    const Coord land_hx = half + t["v1.m1_endcap"];
+    const std::vector<Coord> phases = track_phases(t);
+    Coord step = pitch;  // spacing of all track positions over all phases
+    for (Coord ph : phases)
+        if (ph > 0) step = std::min(step, ph);
+    const int nx = router.nx(), ny = router.ny();
+    const int max_len = int((2 * pitch + 2 * land_hx - 2 * m1h) / (router.x(1) - router.x(0)) + 2);
+    const int full = 2 * int(phases.size());
+    auto counts = [&](const std::set<Coord>& xs) {
+        std::vector<int> c(phases.size(), 0);
+        for (Coord x : xs)
+            for (std::size_t p = 0; p < phases.size(); ++p)
+                if ((x - phases[p]) % pitch == 0) ++c[p];
+        return c;
+    };
+    auto score = [](const std::vector<int>& c) {
+        int s = 0;
+        for (int n : c) s += std::min(n, 2);
+        return s;
+    };
+    auto m2_all = [&]() {
+        std::vector<Box> m2;
+        for (int k = 0; k < router.nets(); ++k) {
+            for (const Box& b : router.net_boxes(k, 1)) m2.push_back(b);
+            for (const Box& b : router.via_lands(k, 1, t)) m2.push_back(b);
+        }
+        return m2;
+    };
+    auto landings = [&](int id, const std::vector<Box>& m2) {
+        std::vector<Box> pin = router.net_boxes(id, 0);
+        for (const Box& b : router.via_lands(id, 0, t)) pin.push_back(b);
+        std::set<Coord> have;
+        for (Coord x = 0; x <= width; x += step)
+            if (landing_ok(t, x, pin, m2)) have.insert(x);
+        return have;
+    };
+    std::vector<int> ids;
+    for (const std::string& pname : pins)
+        for (int k = 0; k < router.nets(); ++k)
+            if (router.net_name(k) == pname) ids.push_back(k);
+    for (int id : ids) {
+        for (int round = 0; round < 4; ++round) {
+            const std::vector<Box> m2 = m2_all();
+            const std::set<Coord> have = landings(id, m2);
+            const int base = score(counts(have));
+            if (base == full) break;
+            // Bar rows j, j+1 give a landing at track x when the Metal2 land fits there (cached).
+            const int nslots = int(width / step) + 1;
+            std::vector<signed char> bar_ok(std::size_t(nslots * ny), -1);
+            auto bar_landing = [&](Coord x, int j) {
+                signed char& c = bar_ok[std::size_t(int(x / step) * ny + j)];
+                if (c < 0) {
+                    const Box bar{x - land_hx, router.y(j) - m1h, x + land_hx, router.y(j + 1) + m1h};
+                    c = landing_ok(t, x, {bar}, m2) ? 1 : 0;
+                }
+                return c == 1;
+            };
+            std::vector<std::pair<int, int>> own;
+            for (int i = 0; i < nx; ++i)
+                for (int j = 0; j < ny; ++j)
+                    if (router.owner(0, i, j) == id) own.push_back({i, j});
+            auto distance = [&](int i0, int i1, int j) {
+                int d = 1 << 20;
+                for (const auto& [i, jj] : own)
+                    d = std::min(d, std::max({0, i0 - i, i - i1}) + std::max({0, j - jj, jj - j - 1}));
+                return d;
+            };
+            // Occupancy per node (other nets' routed metal in the way), -1 unusable.
+            std::vector<int> occ(std::size_t(nx * ny));
+            for (int i = 0; i < nx; ++i)
+                for (int j = 0; j < ny; ++j) occ[std::size_t(i * ny + j)] = router.occupancy(id, 0, i, j, nullptr);
+            struct Cand { int sc, cost, d, len, i0, j; };
+            std::vector<Cand> cands;
+            for (int j = 0; j + 1 < ny; ++j)
+                for (int i0 = 0; i0 < nx; ++i0) {
+                    int cost = 0;
+                    for (int i1 = i0; i1 < nx && i1 - i0 < max_len; ++i1) {
+                        const int a = occ[std::size_t(i1 * ny + j)], b = occ[std::size_t(i1 * ny + j + 1)];
+                        if (a < 0 || b < 0) break;
+                        cost += a + b;
+                        const Coord lo = router.x(i0) - m1h + land_hx, hi = router.x(i1) + m1h - land_hx;
+                        if (hi < lo) continue;
+                        std::set<Coord> xs = have;
+                        for (Coord x = (lo + step - 1) / step * step; x <= hi; x += step)
+                            if (x >= 0 && x <= width && !have.count(x) && bar_landing(x, j)) xs.insert(x);
+                        const int sc = score(counts(xs));
+                        if (sc > base) cands.push_back({sc, cost, distance(i0, i1, j), i1 - i0 + 1, i0, j});
+                    }
+                }
+            if (cands.empty()) break;
+            std::stable_sort(cands.begin(), cands.end(), [](const Cand& a, const Cand& b) {
+                if (a.sc != b.sc) return a.sc > b.sc;
+                if (a.cost != b.cost) return a.cost < b.cost;
+                if (a.d != b.d) return a.d < b.d;
+                return a.len < b.len;
+            });
+            // The best candidates in turn, each on a copy of the routed grid, until one routes.
+            bool placed = false;
+            for (std::size_t k = 0; k < cands.size() && k < 6 && !placed; ++k) {
+                const Cand& c = cands[k];
+                GridRouter trial = router;
+                std::vector<int> victims;
+                std::vector<RouteNode> bar;
+                for (int i = c.i0; i < c.i0 + c.len; ++i)
+                    for (int j = c.j; j <= c.j + 1; ++j) {
+                        trial.occupancy(id, 0, i, j, &victims);
+                        if (trial.owner(0, i, j) != id) bar.push_back({0, i, j});
+                    }
+                std::sort(victims.begin(), victims.end());
+                victims.erase(std::unique(victims.begin(), victims.end()), victims.end());
+                for (int v : victims) trial.rip_up(v);
+                if (!bar.empty()) trial.add_terminal(trial.net_name(id), bar);
+                try {
+                    trial.route();
+                } catch (const Error& e) {
+                    if (std::string(e.what()).find("router:") == std::string::npos) throw;
+                    continue;
+                }
+                router = std::move(trial);
+                placed = true;
+            }
+            if (!placed) break;
+        }
+    }
+    const std::vector<Box> m2 = m2_all();
+    for (int id : ids) {
+        const auto c = counts(landings(id, m2));
+        for (std::size_t p = 0; p < phases.size(); ++p)
+            if (c[p] < 2) {
+                if (std::getenv("CSR_DEBUG_MAP")) router.dump();
+                throw Error(kErrArgument, "router: pin '" + router.net_name(id) + "' has " + std::to_string(c[p]) +
+                                              " Metal2 track landing(s) at track phase " + std::to_string(phases[p]) +
+                                              " nm (at least 2 needed)");
+            }
+    }
+}
+
+}  // namespace
 
 namespace {
 
@@ -262,6 +413,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
 
     try {
         router.route();
+        if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
         if (std::getenv("CSR_DEBUG_MAP")) router.dump();
@@ -343,7 +495,8 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     // nets in reverse order, with the net that failed routed first, and one and two sites wider;
     // the first error is reported.
     std::string first, failed;
-    for (int extra = 0; extra <= 2; ++extra)
+    // With pin access the cell may need more room for its access bars.
+    for (int extra = 0; extra <= (opt.pin_access ? 6 : 2); ++extra)
         for (int variant = 0; variant < 6; ++variant) {
             CellOptions o = opt;
             o.extra_sites = opt.extra_sites + extra;

@@ -15,6 +15,7 @@ struct CellOptions {
     Coord n_max_w = 0, p_max_w = 0;  // finger limits; 0 = the row's room
     int extra_sites = 0;             // extra routing room
     bool split_columns = true;       // allow NMOS and PMOS gates of different nets in one column
+    bool pin_access = false;         // every signal pin: >= 2 Metal2 track landings at every phase
 };
 
 struct CellReport {

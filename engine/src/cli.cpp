@@ -3,7 +3,7 @@
 //   csr rules  [--tech DIR]                       print the rule table
 //   csr gds    [--tech DIR] --out FILE.gds [--probes all|R1,R2] [--set RULE=VALUE]... [--index FILE.tsv]
 //                                                 write the probe set (and its slot index) as one GDS
-//   csr cells  [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] CELL.cell...
+//   csr cells  [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] [--pin-access] CELL.cell...
 //                                                 generate library cells from topology files
 //   csr prim   [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params "k=v ..."] [--shrink-tracks N]
 //                                                 generate one primitive cell and print its report
@@ -33,13 +33,14 @@ const char* kUsage =
     "usage: csr rules [--tech DIR]\n"
     "       csr gds [--tech DIR] --out FILE.gds [--probes all|RULE,RULE...] [--set RULE=VALUE]...\n"
     "               [--index FILE.tsv]\n"
-    "       csr cells [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] CELL.cell...\n"
+    "       csr cells [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] [--pin-access] CELL.cell...\n"
     "       csr prim [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params \"k=v ...\"] [--shrink-tracks N]\n";
 
 struct Args {
     std::string cmd, tech, out, probes = "all", index, kind, name, params, lef, report;
     std::vector<std::string> files;
     int shrink = 0;
+    bool pin_access = false;  // --pin-access: access bars for >= 2 Metal2 track landings per phase
     std::vector<std::pair<std::string, long>> sets;
 };
 
@@ -72,6 +73,7 @@ Args parse(int argc, char** argv) {
         else if (k == "--name") a.name = val();
         else if (k == "--params") a.params = val();
         else if (k == "--shrink-tracks") a.shrink = int(parse_value(val(), "--shrink-tracks"));
+        else if (k == "--pin-access") a.pin_access = true;
         else if (k == "--set") {
             std::string s = val();
             auto eq = s.find('=');
@@ -139,6 +141,7 @@ int cmd_cells(const csr::Tech& t, const Args& a) {
         csr::CellReport r;
         csr::CellOptions opt;
         opt.router.shrink_steps = a.shrink;  // planted fault: tracks one grid step too close
+        opt.pin_access = a.pin_access;
         try {
             lib.add(csr::generate_cell(t, nl, opt, &r));
         } catch (const csr::Error& e) {

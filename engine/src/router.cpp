@@ -63,6 +63,7 @@ int GridRouter::net_id(const std::string& name) {
         if (names_[i] == name) return int(i);
     names_.push_back(name);
     terms_.emplace_back();
+    orig_terms_.emplace_back();
     return int(names_.size()) - 1;
 }
 
@@ -138,6 +139,7 @@ void GridRouter::add_terminal(const std::string& net, const std::vector<RouteNod
     }
     if (group.empty()) throw Error(kErrInternal, "router: terminal of net '" + net + "' lies outside the grid");
     terms_[std::size_t(n)].push_back(group);
+    orig_terms_[std::size_t(n)].push_back(group);
 }
 
 void GridRouter::block(int layer, int i, int j, int only_net) {
@@ -369,6 +371,17 @@ void GridRouter::rip(int net) {
             if (via_[std::size_t(i * ny_ + j)] == net) set_via(i, j, -1);
 }
 
+int GridRouter::occupancy(int net, int l, int i, int j, std::vector<int>* who) const {
+    if (owner_[idx(l, i, j)] == net) return virtual_[idx(l, i, j)] ? -1 : 0;
+    const int c = conflicts(net, l, i, j, who);
+    return c == kHard ? -1 : c;
+}
+
+void GridRouter::rip_up(int net) {
+    rip(net);
+    terms_[std::size_t(net)] = orig_terms_[std::size_t(net)];
+}
+
 int GridRouter::via_count() const {
     int n = 0;
     for (int v : via_) n += v >= 0 ? 1 : 0;
@@ -377,7 +390,7 @@ int GridRouter::via_count() const {
 
 void GridRouter::route() {
     // Terminal groups as given, kept to restore a net that is ripped up.
-    const auto original = terms_;
+    const auto& original = orig_terms_;
     std::vector<int> order;
     for (int n = 0; n < nets(); ++n)
         if (terms_[std::size_t(n)].size() > 1) order.push_back(n);

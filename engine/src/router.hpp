@@ -58,6 +58,17 @@ public:
     int nets() const { return int(names_.size()); }
     void dump() const;  // the ownership map on stderr (debugging)
 
+    // Whether `net` may own node (l, i, j): its own already, or free and legal for it.
+    bool can_take(int net, int l, int i, int j) const {
+        const int o = owner_[idx(l, i, j)];
+        return o == net ? !virtual_[idx(l, i, j)] : (o < 0 && legal(net, l, i, j));
+    }
+    // Other routed nets' nodes in the way of `net` at (l, i, j), collected in `who`: 0 free or
+    // own, -1 unusable (blocked, a terminal of another net near). route() may be called again
+    // after rip_up() and new terminals: it connects every net left with several groups.
+    int occupancy(int net, int l, int i, int j, std::vector<int>* who) const;
+    void rip_up(int net);
+
     // Draws every net's metal and vias into `cell`.
     void draw(Cell& cell, const Tech& t) const;
     // Wire boxes of one net on a layer, and the via landing pads it has there.
@@ -104,6 +115,7 @@ private:
     // placing a via), other nets' via pads, cuts of any net, and fixed (terminal) wires.
     std::vector<Near> near_wire_, near_wide_, near_land_, near_cut_, near_fixed_;
     std::vector<std::vector<std::vector<RouteNode>>> terms_;  // per net: terminal groups
+    std::vector<std::vector<std::vector<RouteNode>>> orig_terms_;  // the same as given
     int ripups_ = 0;
     std::vector<long> hist_;   // per layer/node: times the node was contested (history cost)
     static constexpr long kHist = 40;

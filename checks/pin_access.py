@@ -1,0 +1,178 @@
+"""Pin access from the OpenROAD flow's Metal2 tracks, read from a LEF.
+
+ORFS (platforms/ihp-sg13g2/make_tracks.tcl) puts vertical Metal2 tracks at x = k * 0.42 (offset 0)
+and OpenROAD starts every row at a multiple of the 0.48 site, so a cell at x = m * 0.48 sees its
+Metal2 tracks at local x = phase + k * 0.42 with phase = (-m * 0.48) mod 0.42, one of
+0, 0.06, ..., 0.36 (seven phases; a mirrored cell sees the same set).
+
+A landing on a track x is a Via1 at (x, y) for some y on the 5 nm grid whose Metal1 land (0.29 x
+0.21 or 0.21 x 0.29: V1.c 0.01 on two sides, V1.c1 0.05 on the others, the kit's Via1_XX/Via1_YX)
+lies inside the union of the pin's rectangles, and whose Metal2 land (0.20 x 0.29, Via1_XY) keeps
+the Metal2 space from every Metal2 shape of the cell (LEF OBS). A pin passes when every phase
+offers landings on at least `need` distinct tracks.
+"""
+import math
+from pathlib import Path
+
+GRID = 5
+
+
+def _nm(v: str) -> int:
+    return int(round(float(v) * 1000))
+
+
+def read_lef(lef: Path) -> dict:
+    """{macro: {"width": nm, "pins": {pin: (use, [(x0, y0, x1, y1)])}, "m2": [boxes]}} in nm."""
+    out, macro, pin, layer, in_obs = {}, None, None, None, False
+    for line in Path(lef).read_text().splitlines():
+        w = line.replace(";", " ").split()
+        if not w:
+            continue
+        if w[0] == "MACRO":
+            macro = out.setdefault(w[1], {"width": 0, "pins": {}, "m2": []})
+        elif macro is None:
+            continue
+        elif w[0] == "SIZE":
+            macro["width"] = _nm(w[1])
+        elif w[0] == "PIN":
+            pin = w[1]
+            macro["pins"][pin] = ["SIGNAL", []]
+        elif w[0] == "USE" and pin:
+            macro["pins"][pin][0] = w[1]
+        elif w[0] == "OBS":
+            in_obs, pin = True, None
+        elif w[0] == "LAYER":
+            layer = w[1]
+        elif w[0] == "RECT":
+            box = tuple(_nm(v) for v in w[1:5])
+            if pin and layer == "Metal1":
+                macro["pins"][pin][1].append(box)
+            elif in_obs and layer == "Metal2":
+                macro["m2"].append(box)
+        elif w[0] == "END" and len(w) > 1:
+            if w[1] == pin:
+                pin = None
+            elif w[1] in out:
+                macro, in_obs = None, False
+    return out
+
+
+class Rules:
+    def __init__(self, rules: dict):
+        v = {k: r.value for k, r in rules.items()}
+        half = v["v1.size"] // 2
+        self.m1_lands = [(half + v["v1.m1_endcap"], half + v["v1.m1_enc"]),   # 0.29 x 0.21
+                         (half + v["v1.m1_enc"], half + v["v1.m1_endcap"])]   # 0.21 x 0.29
+        self.m2_land = (half + v["m2.v1_enc"], half + v["m2.v1_endcap"])      # 0.20 x 0.29
+        self.m2_space = v["m2.space"]
+        self.pitch = v["flow.m2_pitch"]
+        self.site = v["row.site"]
+
+    def phases(self) -> list:
+        """Local x of the first Metal2 track for every cell position m * site (sorted)."""
+        return sorted({(-m * self.site) % self.pitch for m in range(self.pitch)})
+
+
+def _intervals_covered(boxes, x0, x1):
+    """y intervals where the strip x0..x1 is entirely inside the union of boxes."""
+    xs = sorted({x0, x1} | {b[0] for b in boxes if x0 < b[0] < x1} | {b[2] for b in boxes if x0 < b[2] < x1})
+    result = None
+    for a, b in zip(xs, xs[1:]):
+        ivs = sorted((bx[1], bx[3]) for bx in boxes if bx[0] <= a and bx[2] >= b)
+        merged = []
+        for lo, hi in ivs:
+            if merged and lo <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], hi)
+            else:
+                merged.append([lo, hi])
+        result = merged if result is None else _intersect(result, merged)
+        if not result:
+            return []
+    return result or []
+
+
+def _intersect(a, b):
+    out, i, j = [], 0, 0
+    while i < len(a) and j < len(b):
+        lo, hi = max(a[i][0], b[j][0]), min(a[i][1], b[j][1])
+        if lo < hi:
+            out.append([lo, hi])
+        if a[i][1] < b[j][1]:
+            i += 1
+        else:
+            j += 1
+    return out
+
+
+def landing_at(x: int, pin_boxes, m2_boxes, r: Rules):
+    """The Metal1 land (x0, y0, x1, y1) of a legal Via1 centred on x, or None (see the module text)."""
+    mx, my = r.m2_land
+    # Via centres (y) that bring the Metal2 land too close to a Metal2 shape: open intervals.
+    forbidden = []
+    for b in m2_boxes:
+        dx = max(b[0] - (x + mx), (x - mx) - b[2], 0)
+        if dx >= r.m2_space:
+            continue
+        dy = math.sqrt(r.m2_space ** 2 - dx ** 2) if dx > 0 else r.m2_space
+        forbidden.append((b[1] - dy - my, b[3] + dy + my))
+    for hx, hy in r.m1_lands:
+        for lo, hi in _intervals_covered(pin_boxes, x - hx, x + hx):
+            ylo, yhi = lo + hy, hi - hy  # centres whose land stays inside
+            y = math.ceil(ylo / GRID) * GRID
+            while y <= yhi:
+                blocker = next((f for f in forbidden if f[0] < y < f[1]), None)
+                if blocker is None:
+                    return (x - hx, y - hy, x + hx, y + hy)
+                y = math.ceil(blocker[1] / GRID) * GRID  # the interval is open: its end is allowed
+    return None
+
+
+def landing_ok(x: int, pin_boxes, m2_boxes, r: Rules) -> bool:
+    return landing_at(x, pin_boxes, m2_boxes, r) is not None
+
+
+def pin_landings(macro: dict, pin: str, r: Rules) -> dict:
+    """{phase: number of distinct tracks with a legal landing} for one pin."""
+    boxes = macro["pins"][pin][1]
+    ok = {}
+    out = {}
+    for ph in r.phases():
+        n = 0
+        x = ph
+        while x <= macro["width"]:
+            if x not in ok:
+                ok[x] = landing_ok(x, boxes, macro["m2"], r)
+            n += ok[x]
+            x += r.pitch
+        out[ph] = n
+    return out
+
+
+def check(lef: Path, rules: dict, need: int = 2, macros=None) -> dict:
+    """{macro: {pin: {phase: count}}} for every signal pin, and the list of failures
+    ('macro/pin: phase 0.06 um has 1 landing(s)')."""
+    r = Rules(rules)
+    table, bad = {}, []
+    for name, macro in read_lef(lef).items():
+        if macros is not None and name not in macros:
+            continue
+        table[name] = {}
+        for pin, (use, _) in macro["pins"].items():
+            if use != "SIGNAL":
+                continue
+            counts = pin_landings(macro, pin, r)
+            table[name][pin] = counts
+            for ph, n in counts.items():
+                if n < need:
+                    bad.append(f"{name}/{pin}: phase {ph / 1000:g} um has {n} landing(s)")
+    return table, bad
+
+
+if __name__ == "__main__":
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "pcells"))
+    from csr_pcells.rules import read_rules
+    table, bad = check(Path(sys.argv[1]), read_rules())
+    for m, pins in table.items():
+        print(m, " ".join(f"{p}:{min(c.values())}" for p, c in pins.items()))
+    print("\n".join(bad) if bad else "all pins have >= 2 landings at every phase")

@@ -63,6 +63,24 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
 
 `make` builds the cells listed in `cells/library.list` (the ones the router completes today).
+
+**Pin access** (`access.cpp`, `checks/pin_access.py`). The ORFS flow for ihp-sg13g2
+(`platforms/ihp-sg13g2/make_tracks.tcl`) runs vertical Metal2 tracks at x = k * 0.42 um (offset 0;
+`flow.m2_pitch` in the rule table), and OpenROAD's `initialize_floorplan` starts every row at a
+multiple of the 0.48 um site (checked: core x 17.5 and 17.33 both give rows at 17.76, 1.01 gives
+1.44). A cell at x = m * 0.48 therefore sees its tracks at local x = phase + k * 0.42 with
+phase = (-m * 0.48) mod 0.42, one of **0, 0.06, 0.12, 0.18, 0.24, 0.30, 0.36 um** (seven phases;
+a mirrored cell sees the same set). A landing on track x is a Via1 at (x, y) whose Metal1 land
+(0.29 x 0.21 or 0.21 x 0.29, the kit's Via1_XX / Via1_YX) lies inside the union of the pin's LEF
+rectangles and whose Metal2 land (0.20 x 0.29) keeps the Metal2 space from the cell's Metal2 (OBS).
+`python checks/pin_access.py F.lef` prints, per pin, the minimum number of distinct tracks with a
+landing over the seven phases and every pin/phase below 2. `csr cells --pin-access` makes the
+generator meet it: after routing, each pin short of landings gets Metal1 bars two grid rows tall
+(greedy by the phases they complete, then by routed metal displaced, distance, length), the nets in
+the way are ripped up and everything is routed again; a pin still short is an error and the cell is
+retried with other variants and up to six extra sites. It is not the default yet: most cells then
+fail to route or grow by 2-6 sites (see `tests/test_pin_access.py`, which lists the library cells
+that fall short as strict expected failures).
 `CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
 when routing fails.
 
