@@ -58,6 +58,17 @@ public:
     int nets() const { return int(names_.size()); }
     void dump() const;  // the ownership map on stderr (debugging)
 
+    // Whether `net` may own node (l, i, j): its own already, or free and legal for it.
+    bool can_take(int net, int l, int i, int j) const {
+        const int o = owner_[idx(l, i, j)];
+        return o == net ? !virtual_[idx(l, i, j)] : (o < 0 && legal(net, l, i, j));
+    }
+    // Other routed nets' nodes in the way of `net` at (l, i, j), collected in `who`: 0 free or
+    // own, -1 unusable (blocked, a terminal of another net near). route() may be called again
+    // after rip_up() and new terminals: it connects every net left with several groups.
+    int occupancy(int net, int l, int i, int j, std::vector<int>* who) const;
+    void rip_up(int net);
+
     // Draws every net's metal and vias into `cell`.
     void draw(Cell& cell, const Tech& t) const;
     // Wire boxes of one net on a layer, and the via landing pads it has there.
@@ -73,6 +84,7 @@ private:
     bool legal_via(int net, int i, int j) const;
     int conflicts(int net, int l, int i, int j, std::vector<int>* who) const;
     bool connect(int net, bool soft, std::vector<int>* victims);
+    int connect_once(int net, bool soft, std::vector<int>* victims, std::vector<std::size_t>* banned);
     bool route_net(int net, bool soft, std::vector<int>* victims);
     void rip(int net);
     void fill_gaps(int net);
@@ -88,7 +100,8 @@ private:
 
     Coord x0_, y0_, pitch_;
     int nx_, ny_;
-    int halo_[2];          // wire to other-net wire, per layer (Chebyshev, inclusive)
+    int halo_[2];
+    int wide_halo_[2];     // the same beside metal wider than the wide-line threshold          // wire to other-net wire, per layer (Chebyshev, inclusive)
     int via_hx_[2], via_hy_[2];  // via landing pad to other-net wire, per layer: x and y reach
     int via_via_x_, via_via_y_;  // via to any other via
     bool near_via(int l, int di, int dj) const { return std::abs(di) <= via_hx_[l] && std::abs(dj) <= via_hy_[l]; }
@@ -102,7 +115,10 @@ private:
     // placing a via), other nets' via pads, cuts of any net, and fixed (terminal) wires.
     std::vector<Near> near_wire_, near_wide_, near_land_, near_cut_, near_fixed_;
     std::vector<std::vector<std::vector<RouteNode>>> terms_;  // per net: terminal groups
+    std::vector<std::vector<std::vector<RouteNode>>> orig_terms_;  // the same as given
     int ripups_ = 0;
+    std::vector<long> hist_;   // per layer/node: times the node was contested (history cost)
+    static constexpr long kHist = 40;
     std::vector<long> dist_, prev_;            // A* buffers, reused between searches
     std::vector<char> done_;
     std::vector<std::size_t> touched_;
