@@ -270,7 +270,7 @@ def test_library_is_registered_with_one_pcell_per_kind():
     lib = pcell.library()
     assert kdb.Library.library_by_name("cellstickrouter") is not None
     names = set(lib.layout().pcell_names())
-    assert names == {"nmos_network", "precharge", "footer", "keeper", "inverter", "nand2"}
+    assert names == {"nmos_network", "precharge", "footer", "keeper", "inverter", "nand2", "domino_or", "static_gate"}
 
 
 def test_parameter_declarations_carry_types_units_defaults_ranges():
@@ -426,4 +426,4 @@ def test_klayout_path_autorun_macro_registers_the_library(tmp_path):
     env = dict(os.environ, KLAYOUT_PATH=str(REPO / "pcells"))
     r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
     assert r.returncode == 0, r.stderr
-    assert "PCELLS ['footer', 'inverter', 'keeper', 'nand2', 'nmos_network', 'precharge']" in r.stdout, r.stdout
+    assert "PCELLS ['domino_or', 'footer', 'inverter', 'keeper', 'nand2', 'nmos_network', 'precharge', 'static_gate']" in r.stdout, r.stdout
