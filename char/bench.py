@@ -244,24 +244,34 @@ class Bench:
 
     # ------------------------------------------------------------ running
     def run(self, name: str, deck: str) -> str:
-        path = self.workdir / f"{name}.sp"
-        path.write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
-                   OMP_NUM_THREADS="1")
-        with _SLOTS:
-            proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, env=env,
-                                  capture_output=True, text=True)
-        log = proc.stdout + proc.stderr
-        (self.workdir / f"{name}.log").write_text(log)
         title = deck.splitlines()[0].lstrip("* ")
-        if proc.returncode != 0:
-            raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice failed on "
-                             f"{title} (exit {proc.returncode}, deck {path}):\n{log[-1500:]}")
+        with _SLOTS:
+            log = run_ngspice(self.workdir, name, deck,
+                              what=f"{self.cell} at corner {self.corner.name}: {title}")
         for bad in ("timestep too small", "no convergence", "singular matrix"):
             if bad in log.lower() and "RES " not in log and "LEAK " not in log:
                 raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice does not "
-                                 f"converge on {title} ({bad}; deck {path})")
+                                 f"converge on {title} ({bad}; deck {self.workdir / name}.sp)")
         return log
+
+
+def run_ngspice(workdir, name: str, deck: str, what: str = "") -> str:
+    """Writes <workdir>/<name>.sp, runs ngspice -b on it there (the folder holds the kit's
+    .spiceinit) and returns the log, also written to <name>.log; a failed run is an error
+    (``what`` names the cell, corner and arc in the message)."""
+    workdir = Path(workdir)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
+               OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        head = f"{what}: " if what else ""
+        raise BenchError(f"{head}ngspice failed on {path} (exit {proc.returncode}):\n{log[-2000:]}")
+    return log
 
 
 def parse_records(log: str, key: str) -> dict:

@@ -14,7 +14,7 @@ make test     # tests: installs what is missing, builds, runs CTest and pytest (
 Both run `scripts/setup.sh` first, which is idempotent: it installs the Debian packages that are
 missing (`cmake`, `g++`, `make`, `libboost-graph-dev`, `klayout`, `iverilog`, `ngspice`, `python3-venv`) and creates
 `build/venv` with the Python packages of `requirements.txt` (`klayout` — the `klayout.db` module that
-the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`), and `build/kpex-venv`
+the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`, `matplotlib` for the PNG plots of `make compare`), and `build/kpex-venv`
 (Python 3.12 from pyenv, `klayout-pex==0.6.12`) for parasitic extraction. The IHP kit is expected at
 `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); set-up stops with an error naming the path if
 it is not there. `make bench` prints timings (separate from the tests); `make sizing` re-runs the
@@ -57,19 +57,42 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 |---|---|---|
 | topology | `topology.cpp` | gate expressions, dynamic stages and single devices to a transistor netlist |
 | fold | `placer.cpp` | devices wider than the row allows become equal fingers |
-| place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid |
+| place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid. Several trail seeds, trail orders and orientations per row are scored (x span of every signal net, width, and a penalty for a row-private net whose contacts enclose another signal contact); coordinate descent over the two rows keeps the cheapest (deterministic, ties keep the first) |
 | stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
-| route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute; notch filling, minimum-area growth, same-net bridges |
+| route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
 
 `make` builds the cells listed in `cells/library.list` (the ones the router completes today).
-`CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
+
+**Pin access** (`access.cpp`, `checks/pin_access.py`). The ORFS flow for ihp-sg13g2
+(`platforms/ihp-sg13g2/make_tracks.tcl`) runs vertical Metal2 tracks at x = k * 0.42 um (offset 0;
+`flow.m2_pitch` in the rule table), and OpenROAD's `initialize_floorplan` starts every row at a
+multiple of the 0.48 um site (checked: core x 17.5 and 17.33 both give rows at 17.76, 1.01 gives
+1.44). A cell at x = m * 0.48 therefore sees its tracks at local x = phase + k * 0.42 with
+phase = (-m * 0.48) mod 0.42, one of **0, 0.06, 0.12, 0.18, 0.24, 0.30, 0.36 um** (seven phases;
+a mirrored cell sees the same set). A landing on track x is a Via1 at (x, y) whose Metal1 land
+(0.29 x 0.21 or 0.21 x 0.29, the kit's Via1_XX / Via1_YX) lies inside the union of the pin's LEF
+rectangles and whose Metal2 land (0.20 x 0.29) keeps the Metal2 space from the cell's Metal2 (OBS).
+`python checks/pin_access.py F.lef` prints, per pin, the minimum number of distinct tracks with a
+landing over the seven phases and every pin/phase below 2. `csr cells --pin-access` makes the
+generator meet it: after routing, each pin short of landings gets Metal1 bars two grid rows tall
+(greedy by the phases they complete, then by routed metal displaced, distance, length), the nets in
+the way are ripped up and everything is routed again; a pin still short is an error and the cell is
+retried with other variants and up to six extra sites. It is not the default yet: most cells then
+fail to route or grow by 2-6 sites (see `tests/test_pin_access.py`, which lists the library cells
+that fall short as strict expected failures).
+`CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
 when routing fails.
 
 ## PCell library `cellstickrouter` (`pcells/`)
 
 One KLayout PCell per engine primitive: `nmos_network` (n 1..32, depth 1..4, w), `precharge` (w),
-`footer` (w), `keeper` (w, l), `inverter` (wn, wp), `nand2` (wn, wp). Counts are integers, lengths
+`footer` (w), `keeper` (w, l), `inverter` (wn, wp), `nand2` (wn, wp); and the two cell families
+of the library: `domino_or` (n 2..32, form fl/ft/ck/hs, wpre, wn, winvn, winvp, wkeep, lkeep; ft
+wfoot; ck/hs wdly; ck wk1; hs wkp, wkn) and `static_gate` (function nor4, nand4, or4, nor8, a21oi,
+a22oi, a221oi, o21ai, o22ai; wn, wp; or4/nor8 wn_in, wp_in; nor8 wn_mid, wp_mid). With the sizes
+of a library cell's `.cell` file a family PCell gives exactly that cell's shapes and labels
+(`tests/test_pcell_cells.py`); other sizes give the keeper variants a designer compares. Counts are integers, lengths
 strings as in the kit's PCells (`'0.42u'`, `'420n'`); the declarations carry defaults, units and
 the ranges. `produce_impl` runs libcsr (a private engine library per call) and copies the cell's
 boxes and labels; no geometry is computed in Python.
@@ -116,7 +139,7 @@ time of an N=16 network (`scripts/bench_pcells.py`).
 | `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
 | `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
-| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked); Magic only when kpex is not installed, with a note |
+| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked; kpex's LVS keeps folded fingers apart, so when it does not match the kit's `run_lvs.py`, which joins parallel devices, decides); Magic only when kpex is not installed, with a note |
 | `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
 | `verify.py`, `kitproof.py` | comparison with a reference Liberty, independent one-point re-simulation; `make char-kit` proves the engine on kit cells |
 
@@ -138,6 +161,24 @@ Measured on kit cells (`make char-kit`, `make bench-char`): see `tests/test_char
 the points asserted within 10 %; inv_1 takes ~1.5 s and or4_1 ~8 s of characterization on two
 cores (plus ~5.5 s of klayout-pex extraction each).
 
+### Noise, keeper and comparison benches (`make compare`)
+
+`char/orbench.py` wraps each wide OR into one bench: our domino cells extracted from
+`build/gds/csr_cells.gds` (cells without layout, e.g. the `ck` form until it routes, from their
+hand CDL, marked *schematic*), the kit ORs extracted from the kit GDS (`sg13g2_or4_1`; OR8 = two
+`sg13g2_nor4_1` into `sg13g2_nand2_1`; OR16 = four `nor4_1` into `nand4_1`), 50 ps (20-80 %)
+input and CLK ramps, load 4 x `sg13g2_inv_1` (extracted, own supply), 500 MHz clock.
+
+| command | what |
+|---|---|
+| `python -m char.noise [--n 8 --forms fl --corner typ --sweep 0.05]` | unit noise gain: the same pulse on all inputs during evaluation, 30 % of the clock period wide; the amplitude where the output disturbance equals it, by bisection to 1 mV (12 runs); ratio to the footless form; `--sweep` checks the point against a coarse linear sweep |
+| `python -m char.keeper [--cell 8,fl --w ... --l ...]` (`make keeper`) | keeper W x L sweep of one cell (its hand CDL with the keeper's W/L replaced, in `build/keeper/`): CLK-to-Z, standby leakage (CLK high, inputs low), UNG; table and `build/keeper_tradeoff.png` |
+| `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the survey's TABLE I/II ratios printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
+
+The full comparison with the keeper sweep takes 340 s on two idle cores (`taskset -c 0,1`,
+extraction included; 590 s when other jobs share those cores). `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against
+the kit OR8, three keeper widths; ~70 s on two cores).
+
 ## The library's views (`make views`)
 
 `make views` regenerates, deterministically, from the cells of `cells/library.list`:
@@ -147,7 +188,7 @@ cores (plus ~5.5 s of klayout-pex extraction each).
    LVS against `cells/<cell>.cdl` checked in its log. The engine folds wide devices into
    fingers and kpex compares without combining devices, so for a folded cell the schematic is
    rewritten with the layout's fingers (`char/extract.py fingered_schematic`: the finger limit
-   that reproduces the layout's device list, then a real LVS of the connectivity). Each netlist
+   that reproduces the layout's device list, then a real LVS of the connectivity; if kpex still does not match, the kit's `run_lvs.py`, which joins parallel devices, decides). Each netlist
    is rewritten in a canonical order (`build/views/extract/<cell>.spice`);
 3. `char/lib/cellstickrouter_{typ,slow,fast}.lib`: one library per corner, all cells, from our
    ngspice runs on the extracted netlists (`char/library.py liberty`); a Liberty is written only
