@@ -6,6 +6,7 @@
 #   make bench-char  per-cell characterization time on 2 cores (taskset -c 0,1)
 #   make sizing the domino sizing bench (cells/SIZING.md)
 #   make views  extraction -> Liberty typ/slow/fast (char/lib) -> LEF copy (cells/lef) -> datasheets
+#   make func   functional check of the extracted netlists (typ, slow) against the Verilog models
 #   make compare    domino ORs against the kit ORs, noise and keeper benches: reports/compare.md, build/*.png
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
@@ -13,7 +14,7 @@ PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper clean
+.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func clean
 
 all: cells
 
@@ -41,6 +42,10 @@ cells: engine
 views: cells
 	$(PY) -m char.library views
 	$(PY) -m char.views --pictures
+
+# after `make views` (or `python -m char.library extract`): build/views/extract/<cell>.spice
+func: setup
+	$(PY) -m checks.spice
 
 ctest: engine
 	ctest --test-dir build/engine --output-on-failure

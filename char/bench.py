@@ -181,6 +181,9 @@ class Bench:
                     prev[pin] = line
             lines.append(f"tran {_num(r.tmax * 1e-9)} {_num(r.t_stop * 1e-9)} 0 {_num(r.tmax * 1e-9)}")
             meas, names = measure(r)
+            # `ran` exists only when the transient reached its end (see ran())
+            meas = meas + [f"meas tran ran find v(vdd) at={_num((r.t_stop - r.tmax) * 1e-9)}"]
+            names = names + ["ran"]
             lines += meas
             lines.append(f"echo RES {r.tag} " + " ".join(f"{n}=$&{n}" for n in names))
             lines.append("destroy all")
@@ -244,7 +247,7 @@ class Bench:
 
     # ------------------------------------------------------------ running
     def run(self, name: str, deck: str) -> str:
-        title = deck.splitlines()[0].lstrip("* ")
+        title = deck.splitlines()[0].lstrip("* ").removeprefix(f"{self.cell}: ")
         with _SLOTS:
             log = run_ngspice(self.workdir, name, deck,
                               what=f"{self.cell} at corner {self.corner.name}: {title}")
@@ -290,6 +293,33 @@ def parse_records(log: str, key: str) -> dict:
                 rec[k] = None
         out[w[1]] = rec
     return out
+
+
+def ran(rec) -> bool:
+    """The record's transient reached its end: ngspice did not abort it (no convergence)."""
+    return bool(rec) and is_num(rec.get("ran"))
+
+
+_TROUBLE = ("timestep too small", "singular matrix", "no convergence", "simulation(s) aborted",
+            "gmin stepping failed", "source stepping failed")
+
+
+def trouble(log: str) -> str:
+    """The first convergence complaint of an ngspice log ('' if none), for error messages."""
+    for line in log.splitlines():
+        low = line.lower()
+        if any(t in low for t in _TROUBLE):
+            return line.strip()
+    return ""
+
+
+def failure(rec, log: str = "") -> str:
+    """Why a measured record has no usable value: the transient did not converge, or one of
+    its measurements did not trigger."""
+    if not ran(rec):
+        note = trouble(log)
+        return "ngspice does not converge (transient aborted" + (f": {note}" if note else "") + ")"
+    return "measurement did not trigger"
 
 
 def run_parallel(fn, jobs: list, nworkers: int | None = None) -> list:

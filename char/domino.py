@@ -14,7 +14,7 @@ all 16 points of a (pin, edge) in one deck per step; the table holds the passing
 """
 from __future__ import annotations
 
-from .bench import BenchError, Run, _num, is_num, parse_records, ramp_of, run_parallel
+from .bench import BenchError, Run, _num, failure, is_num, parse_records, ramp_of, ran, run_parallel
 
 GLITCH_FRAC = 0.1
 PUSHOUT = 0.10
@@ -89,11 +89,19 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
                     for k, (sv, (i, j)) in enumerate(zip(svals, points * (len(svals) // len(points))))]
             deck = bench.tran_deck(f"{spec.cell} setup {pin} {edge} step {step}", runs,
                                    spec.inputs, list(spec.outputs), measure)
-            recs = parse_records(bench.run(f"setup_{pin}_{edge}_{step}", deck), "RES")
+            log = bench.run(f"setup_{pin}_{edge}_{step}", deck)
+            recs = parse_records(log, "RES")
             sims += len(runs)
             vals = []
             for k in range(len(svals)):
-                v = (recs.get(f"p{k}") or {}).get("vmax" if edge == "fall" else "dz")
+                rec = recs.get(f"p{k}")
+                if not ran(rec):
+                    i, j = points[k % len(points)]
+                    raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} {edge} "
+                                     f"to {spec.clock} rise at data slew {idx[i]} ns, clock slew {idx[j]} ns, "
+                                     f"offset {svals[k]:.4g} ns: {failure(rec, log)} "
+                                     f"(deck {bench.workdir}/setup_{pin}_{edge}_{step}.sp)")
+                v = (rec or {}).get("vmax" if edge == "fall" else "dz")
                 vals.append(v if is_num(v) else None)
             return vals
 
@@ -107,13 +115,15 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
         v_hi, v_lo, v_ref = both[:n], both[n:2 * n], both[2 * n:]
         if edge == "rise":
             if any(v is None for v in v_ref):
-                raise BenchError(f"{spec.cell}: {pin} rise setup: no output edge with early data")
+                raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} rise to "
+                                 f"{spec.clock} rise: no output edge with early data")
             fails = lambda k, v: v is None or v > (1 + PUSHOUT) * v_ref[k]   # noqa: E731
         else:
             fails = lambda k, v: v is None or v > GLITCH_FRAC * vdd           # noqa: E731
         for k in range(n):
             if fails(k, v_hi[k]) or not fails(k, v_lo[k]):
-                raise BenchError(f"{spec.cell}: {pin} {edge} setup at point {points[k]}: "
+                raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} {edge} to "
+                                 f"{spec.clock} rise at point {points[k]}: "
                                  f"bracket [{lo[k]:.3g}, {hi[k]:.3g}] ns does not hold "
                                  f"(metrics {v_lo[k]}, {v_hi[k]}); decks in {bench.workdir}")
         for step in range(ITERATIONS):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import libparse
-from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, is_num, parse_records, ramp_of, run_parallel,
+from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, failure, is_num, parse_records, ran, ramp_of, trouble, run_parallel,
                     settle_time, time_step, workers)
 from .corners import Corner
 from .spec import Arc, CellSpec
@@ -145,17 +145,19 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
         deck = bench.tran_deck(f"{spec.cell}: {len(job)} (arc, slew) pairs from arc "
                                f"{arcs[ai0].key} slew {grid.slews[si0]}", runs, spec.inputs, outputs)
         name = f"arc{ai0}_s{si0}_n{len(job)}" + ("" if scale == 1.0 else f"_x{int(scale)}")
-        return runs, parse_records(bench.run(name, deck), "RES")
+        log = bench.run(name, deck)
+        return runs, parse_records(log, "RES"), log
 
-    results, nsims = {}, nprobe2
-    for runs, recs in run_parallel(run_job, jobs, nw):
+    results, nsims, logs = {}, nprobe2, {}
+    for runs, recs, log in run_parallel(run_job, jobs, nw):
         nsims += len(runs)
         for r in runs:
             results[r.tag] = (r, recs.get(r.tag))
+            logs[r.tag] = log
 
     def bad(tag):
         r, rec = results[tag]
-        if rec is None or not all(is_num(rec.get(k)) for k in ("qdd", "qss", "qinr", "vend")):
+        if not ran(rec) or not all(is_num(rec.get(k)) for k in ("qdd", "qss", "qinr", "vend")):
             return True
         if r.out_dir and not (is_num(rec.get("dl")) and is_num(rec.get("tr"))):
             return True
@@ -172,18 +174,24 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
         scale *= 4.0
         again = sorted({(int(t.split("_")[0][1:]), int(t.split("_")[1][1:])) for t in failed})
         again = [[p] for p in again]
-        for runs, recs in run_parallel(lambda j: run_job(j, scale, set(failed)), again, nw):
+        for runs, recs, log in run_parallel(lambda j: run_job(j, scale, set(failed)), again, nw):
             nsims += len(runs)
             for r in runs:
                 results[r.tag] = (r, recs.get(r.tag))
+                logs[r.tag] = log
     failed = sorted(t for t in results if bad(t))
     if failed:
         def name(tag):
             r, rec = results[tag]
             a = arcs[int(tag.split("_")[0][1:])]
-            what = "did not trigger" if rec is None or not is_num((rec or {}).get("dl")) else "did not settle"
+            if not ran(rec) or not all(is_num(rec.get(k)) for k in ("dl", "tr") if r.out_dir):
+                what = failure(rec, logs[tag])
+            elif not all(is_num(rec.get(k)) for k in ("qdd", "qss", "qinr", "vend")):
+                what = "measurement did not trigger"
+            else:
+                what = "output did not settle"
             return (f"arc {a.related}->{a.output} ({a.kind}) output {r.out_dir or '-'} at slew "
-                    f"{r.in_ramp / RAMP:.4g} ns load {r.load:.4g} pF: measurement {what}")
+                    f"{r.in_ramp / RAMP:.4g} ns load {r.load:.4g} pF: {what}")
         raise BenchError(f"{spec.cell} at corner {corner.name}: " + "; ".join(name(t) for t in failed[:4])
                          + (f" (+{len(failed) - 4} more)" if len(failed) > 4 else "")
                          + f" (decks and logs in {workdir})")
@@ -241,15 +249,16 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     for pin in spec.inputs:
         ref = caps.get(pin)
         if ref is None:
-            raise BenchError(f"{spec.cell}: input {pin} has no arc, so no capacitance measurement")
+            raise BenchError(f"{spec.cell} at corner {corner.name}: input {pin} has no arc, so no "
+                             "capacitance measurement")
         rise = sum(ref["rise"]) / len(ref["rise"]) if "rise" in ref else None
         fall = sum(ref["fall"]) / len(ref["fall"]) if "fall" in ref else None
         # a domino data input is only driven rising (it must not fall while CLK is high)
         pin_cap[pin] = {"rise": rise if rise is not None else fall,
                         "fall": fall if fall is not None else rise}
 
-    leakage = measure_leakage(bench, spec, vdd)
-    nsims += 1
+    leakage, nleak = measure_leakage(bench, spec, vdd, nw)
+    nsims += nleak
     constraints = []
     if spec.kind == "domino":
         from .domino import setup_constraints
@@ -283,16 +292,17 @@ def probe_edges(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
     names = ", ".join(dict.fromkeys(f"{a.related}->{a.output}" for a in arcs))
     deck = bench.tran_deck(f"{spec.cell}: edge probe of {names} (slew {grid.slews[0]} ns, loads "
                            f"{lo}, {hi} pF)", runs, spec.inputs, list(spec.outputs))
-    recs = parse_records(bench.run("edge_probe", deck), "RES")
+    log = bench.run("edge_probe", deck)
+    recs = parse_records(log, "RES")
     out = {}
     for r in runs:
         rec = recs.get(r.tag) or {}
         ai = int(r.tag.split("_")[0][1:])
-        if not (is_num(rec.get("tr")) and is_num(rec.get("dl"))):
+        if not (ran(rec) and is_num(rec.get("tr")) and is_num(rec.get("dl"))):
             a = arcs[ai]
             raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {a.related}->{a.output} "
                              f"({a.kind}) output {r.out_dir} at slew {grid.slews[0]} ns load {r.load} pF: "
-                             f"measurement did not trigger (deck {bench.workdir}/edge_probe.sp)")
+                             f"{failure(rec, log)} (deck {bench.workdir}/edge_probe.sp)")
         key = (ai, r.out_dir)
         k, c0 = out.get(key, (4.0, 0.6))
         if r.load == hi:
@@ -320,15 +330,16 @@ def domino_representative(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) 
             pin_of[r.tag] = arc.related
     deck = bench.tran_deck(f"{spec.cell}: data inputs at the reference point (slew {slew} ns, "
                            f"load {load} pF)", runs, spec.inputs, list(spec.outputs))
-    recs = parse_records(bench.run("data_probe", deck), "RES")
+    log = bench.run("data_probe", deck)
+    recs = parse_records(log, "RES")
     worst, caps = None, {}
     for r in runs:
         rec = recs.get(r.tag)
         pin = pin_of[r.tag]
-        if rec is None or not is_num(rec.get("dl")) or not is_num(rec.get("qinr")):
+        if not ran(rec) or not is_num(rec.get("dl")) or not is_num(rec.get("qinr")):
             raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {pin}->{r.out} "
-                             f"(combinational) at slew {slew} ns load {load} pF: measurement did "
-                             f"not trigger (deck {bench.workdir}/data_probe.sp)")
+                             f"(combinational) at slew {slew} ns load {load} pF: "
+                             f"{failure(rec, log)} (deck {bench.workdir}/data_probe.sp)")
         caps[pin] = {"rise": [input_cap(rec, "rise", bench.corner.vdd)]}
         if worst is None or rec["dl"] > worst[1] * (1 + 1e-9):
             worst = (pin, rec["dl"])
@@ -356,16 +367,32 @@ def internal_energy(rec: dict, load: float, vdd: float) -> float:
     return e * 1e12
 
 
-def measure_leakage(bench: Bench, spec: CellSpec, vdd: float) -> list:
+LEAK_CHUNK = 16      # states per leakage deck: a 256-state NOR8 in one OP took 50 s, in 16 decks 16 x 0.6 s
+
+
+def measure_leakage(bench: Bench, spec: CellSpec, vdd: float, nworkers: int | None = None) -> tuple:
+    """[(when, pW)] in state order, and the number of decks: the states are split into decks
+    of LEAK_CHUNK instances that run in parallel (one matrix of 256 instances is slow)."""
     pairs = spec.leak_states()
-    states = [st for _, st in pairs]
-    deck = bench.leak_deck(f"{spec.cell} leakage", states, spec.clock if spec.kind == "domino" else "")
-    recs = parse_records(bench.run("leakage", deck), "LEAK")
+    chunks = [list(range(k, min(k + LEAK_CHUNK, len(pairs)))) for k in range(0, len(pairs), LEAK_CHUNK)]
+    clock = spec.clock if spec.kind == "domino" else ""
+
+    def run(chunk):
+        states = [pairs[k][1] for k in chunk]
+        name = "leakage" if len(chunks) == 1 else f"leakage_{chunk[0]}"
+        deck = bench.leak_deck(f"{spec.cell} leakage, states {chunk[0]}..{chunk[-1]}", states, clock)
+        log = bench.run(name, deck)
+        return name, parse_records(log, "LEAK"), log
+
     out = []
-    for k, (when, st) in enumerate(pairs):
-        rec = recs.get(str(k))
-        if rec is None or not is_num(rec.get("l")):
-            raise BenchError(f"{spec.cell}: leakage of state {when} not measured at corner "
-                             f"{bench.corner.name} (log {bench.workdir}/leakage.log)")
-        out.append((when, -rec["l"] * vdd * 1e12))
-    return out
+    for chunk, (name, recs, log) in zip(chunks, run_parallel(run, chunks, nworkers)):
+        for i, k in enumerate(chunk):
+            when = pairs[k][0]
+            rec = recs.get(str(i))
+            if rec is None or not is_num(rec.get("l")):
+                note = trouble(log)
+                raise BenchError(f"{spec.cell} at corner {bench.corner.name}: leakage of state {when} "
+                                 f"not measured" + (f", ngspice does not converge ({note})" if note else "")
+                                 + f" (log {bench.workdir}/{name}.log)")
+            out.append((when, -rec["l"] * vdd * 1e12))
+    return out, len(chunks)

@@ -204,7 +204,13 @@ def characterize_corner(cells: list, netlists: dict, corner_name: str, work=WORK
         futs = {c.name: pool.submit(characterize, c.spec, netlists[c.name], corner,
                                     Path(work) / "char" / corner_name / c.name, kit, nw)
                 for c in order}
-        return [futs[c.name].result() for c in cells]
+        try:
+            return [futs[c.name].result() for c in cells]
+        except BaseException:
+            # the first failure stops the corner: cells not started yet are not run
+            for f in futs.values():
+                f.cancel()
+            raise
 
 
 def write_corner(results: list, corner_name: str, out) -> Path:
@@ -212,8 +218,11 @@ def write_corner(results: list, corner_name: str, out) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
-    write_library(results, tmp, kit_lib_path(corner), f"{LIB_NAME}_{corner.lib_suffix}")
-    os.replace(tmp, out)
+    try:
+        write_library(results, tmp, kit_lib_path(corner), f"{LIB_NAME}_{corner.lib_suffix}")
+        os.replace(tmp, out)
+    finally:
+        tmp.unlink(missing_ok=True)
     return out
 
 

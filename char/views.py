@@ -22,7 +22,7 @@ POINT = (1, 1)                  # (slew index, load index) of the delay tables
 CONS_POINT = (0, 0)             # (data slew, clock slew) index of the set-up tables
 DOCS = REPO / "docs" / "datasheets"
 PICTURES = REPO / "build" / "datasheets"
-UNG = REPO / "reports" / "ung.tsv"   # optional: cell <TAB> UNG (V) <TAB> note, from the noise benches
+UNG = REPO / "reports" / "compare.md"   # UNG per domino cell and corner (`make compare`)
 
 
 def _fmt(v: float, digits=4) -> str:
@@ -136,14 +136,27 @@ def read_specify(vfile) -> dict:
 
 
 # ---------------------------------------------------------------- datasheets
-def _ung() -> dict:
-    if not UNG.is_file():
+def _ung(path=UNG) -> dict:
+    """cell -> {corner: (UNG in V, source)} from the tables of reports/compare.md (`make compare`,
+    char/orbench.py noise bench); {} when the report is not there."""
+    path = Path(path)
+    if not path.is_file():
         return {}
-    out = {}
-    for line in UNG.read_text().splitlines():
-        w = line.split("\t")
-        if len(w) >= 2 and not line.startswith("#"):
-            out[w[0]] = w[1:]
+    out, corner, cols = {}, None, None
+    for line in path.read_text().splitlines():
+        m = re.match(r"^## (\w+) \(mos_", line)
+        if m:
+            corner, cols = m.group(1), None
+            continue
+        if corner is None or not line.startswith("|"):
+            continue
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells[0] == "cell":
+            cols = cells
+            continue
+        if cols is None or "UNG V" not in cols or not cells[0].startswith("csr_"):
+            continue
+        out.setdefault(cells[0], {})[corner] = (cells[cols.index("UNG V")], cells[cols.index("source")])
     return out
 
 
@@ -233,8 +246,15 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
                  + ("Footless: data must be low while CLK is low; a data rise is timed by its "
                     "data->Z arc." if spec.footless else ""))
         L.append("")
-        u = ung.get(name)
-        L.append(f"UNG (unity noise gain, noise benches): {u[0] + ' V' if u else 'not measured yet'}")
+        u = ung.get(name, {})
+        if u:
+            src = sorted({v[1] for v in u.values()})
+            figs = ", ".join(f"{c} {u[c][0]} V" for c in ("typ", "slow") if c in u)
+            L.append(f"UNG (unity noise gain: a pulse on every input during evaluation; the "
+                     f"amplitude at which Z's disturbance equals it; `make compare`, "
+                     f"reports/compare.md): {figs} ({', '.join(src)} netlist).")
+        else:
+            L.append("UNG (unity noise gain): not in reports/compare.md (run `make compare`).")
         L.append("")
     L.append("## Leakage")
     L.append("")

@@ -372,3 +372,66 @@ def cut_inner_node(netlist: Path, cell: str, dst: Path) -> str:
     lines[k] = " ".join(w)
     Path(dst).write_text("\n".join(lines) + "\n")
     return net
+
+
+def functional_check_library(cells: list, netlists: dict, work: Path, corners=("typ", "slow"),
+                             nworkers: int | None = None) -> dict:
+    """functional_check_extracted of every (cell, corner) pair, one ngspice process per CPU
+    this process may use (honours taskset). Returns {(cell, corner): Result or SimError}: a
+    job's own error is returned in its place, so the others still run and report."""
+    from concurrent.futures import ThreadPoolExecutor
+    jobs = [(c, cn) for c in cells for cn in corners]
+    n = nworkers or max(1, len(os.sched_getaffinity(0)))
+    repo = Path(__file__).resolve().parents[1]
+
+    def one(job):
+        cell, cn = job
+        try:
+            return functional_check_extracted(cell, netlists[cell], repo / "cells" / "verilog" / f"{cell}.v",
+                                              Path(work) / f"{cell}_{cn}", cn)
+        except SimError as e:
+            return SimError(f"{cell} ({cn}): {e}")
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        return dict(zip(jobs, pool.map(one, jobs)))
+
+
+def main(argv=None) -> int:
+    """python -m checks.spice [--cells a,b] [--corners typ,slow]: the extracted netlists of
+    build/views/extract (char/library.py extract) against the Verilog models."""
+    import argparse
+    import sys
+    import time
+    repo = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(repo))
+    from char.library import library_list, netlist_path
+    ap = argparse.ArgumentParser(prog="python -m checks.spice", description=main.__doc__)
+    ap.add_argument("--cells")
+    ap.add_argument("--corners", default="typ,slow")
+    ap.add_argument("--work", default=str(repo / "build" / "views" / "func"))
+    a = ap.parse_args(argv)
+    cells = a.cells.split(",") if a.cells else library_list()
+    missing = [c for c in cells if not netlist_path(c).is_file()]
+    if missing:
+        print(f"error: no extracted netlist for {', '.join(missing)}: run `python -m char.library extract`",
+              file=sys.stderr)
+        return 2
+    t0 = time.monotonic()
+    res = functional_check_library(cells, {c: netlist_path(c) for c in cells}, Path(a.work),
+                                   a.corners.split(","))
+    bad = 0
+    for (cell, cn), r in res.items():
+        if isinstance(r, SimError):
+            print(f"ERROR {cell} {cn}: {r}")
+            bad += 1
+        elif r.mismatches:
+            print("\n".join(r.mismatches))
+            bad += 1
+        else:
+            print(f"ok {cell} {cn}: {r.samples} samples")
+    print(f"functional check: {len(res) - bad} of {len(res)} (cell, corner) pairs pass, "
+          f"{time.monotonic() - t0:.1f} s")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -13,6 +13,7 @@ import os
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -20,7 +21,7 @@ import pytest
 from conftest import BUILD, CSR, REPO
 
 from char import libparse, library, views
-from char.bench import BenchError
+from char.bench import BenchError, workers
 from char.corners import corner
 from char.sta import check_liberty
 from char.verify import resimulate
@@ -128,11 +129,30 @@ def _resim(regen, cf, lib_file):
     return got, val
 
 
+@pytest.fixture(scope="session")
+def resimulated(regen):
+    """cell -> (re-simulated ns, table ns) of its tested arc (see _resim_arc), every cell in
+    parallel (one ngspice per CPU); an error is kept in place of its cell's pair."""
+    cfs = _cell_files()
+
+    def one(cell):
+        try:
+            return _resim(regen, cfs[cell], library.lib_path("typ"))
+        except Exception as e:          # reported by the cell's own test
+            return e
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return dict(zip(CELLS, pool.map(one, CELLS)))
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_one_arc_resimulated_within_10_percent(regen, cell):
-    cf = _cell_files()[cell]
-    got, val = _resim(regen, cf, library.lib_path("typ"))
-    assert abs(got / val - 1) <= TOL, f"{cell}: re-simulated {got:.4g} ns, table {val:.4g} ns"
+def test_one_arc_resimulated_within_10_percent(resimulated, cell):
+    r = resimulated[cell]
+    if isinstance(r, Exception):
+        raise r
+    got, val = r
+    related, table = _resim_arc(_cell_files()[cell])
+    assert abs(got / val - 1) <= TOL, (f"{cell} {related} {table}: re-simulated {got:.4g} ns, "
+                                       f"table {val:.4g} ns")
 
 
 def test_planted_halved_delay_fails_the_resimulation(regen, tmp_path):
@@ -189,11 +209,19 @@ def test_datasheets_are_current():
 
 
 # ------------------------------------------------------------------ functional check
+@pytest.fixture(scope="session")
+def functional(regen):
+    """The functional check of every extracted netlist at typ and slow, in parallel ngspice
+    runs (checks/spice.py functional_check_library)."""
+    return spice.functional_check_library(CELLS, regen["netlists"], WORK / "func", ("typ", "slow"))
+
+
 @pytest.mark.parametrize("cn", ["typ", "slow"])
 @pytest.mark.parametrize("cell", CELLS)
-def test_extracted_netlist_follows_the_verilog_model(regen, cell, cn):
-    r = spice.functional_check_extracted(cell, regen["netlists"][cell], REPO / "cells" / "verilog" / f"{cell}.v",
-                                         WORK / "func" / f"{cell}_{cn}", cn)
+def test_extracted_netlist_follows_the_verilog_model(functional, cell, cn):
+    r = functional[(cell, cn)]
+    if isinstance(r, Exception):
+        raise r
     assert r.mismatches == [], "\n".join(r.mismatches)
     assert r.samples >= 8
 
@@ -222,27 +250,49 @@ def test_cell_without_cdl_or_model_is_named(tmp_path, monkeypatch):
 
 
 def test_nonconverging_run_and_untriggered_measurement_are_named(regen, tmp_path):
-    """A netlist ngspice cannot run, and one whose output never moves: each stops the corner
-    with the cell, corner and arc named, and no Liberty is written."""
+    """A netlist ngspice cannot load, one it cannot solve (a source with no solution: singular
+    matrix, the transient aborts), and one whose output never moves: each stops the corner with
+    the cell, corner and arc named, and the Liberty already there is left as it was."""
     cf = _cell_files()["csr_a21oi_1"]
     good = regen["netlists"][cf.name].read_text()
     broken = tmp_path / "broken.spice"      # a device with a model the kit does not have
     broken.write_text(good.replace("sg13_lv_nmos", "sg13_no_such_model", 1))
-    stuck = tmp_path / "stuck.spice"         # output port cut from the cell: never switches
-    ports = spice.subckt_ports(regen["netlists"][cf.name], cf.name)
+    singular = tmp_path / "singular.spice"  # V(Y) - V(VSS) = V(Y) + 1: no solution
+    singular.write_text(good.replace(".ends", "Bnc Y VSS V=v(Y)+1\n.ends"))
+    stuck = tmp_path / "stuck.spice"        # output port cut from the cell: never switches
     lines = good.splitlines()
     body = [l if not l.startswith(("X", "C")) else " ".join(
         "y_inner" if t == "Y" else t for t in l.split()) for l in lines]
     body.insert(2, "Rstuck Y VSS 1k")
     stuck.write_text("\n".join(body) + "\n")
-    for bad_netlist, pattern in ((broken, r"csr_a21oi_1 at corner typ: ngspice failed on .*A1->Y"),
-                                 (stuck, r"csr_a21oi_1 at corner typ: arc A1->Y .* did not trigger")):
-        out = tmp_path / "lib" / "x_typ.lib"
+    out = tmp_path / "lib" / "x_typ.lib"
+    out.parent.mkdir()
+    out.write_text("old\n")
+    cases = ((broken, r"csr_a21oi_1 at corner typ: edge probe of A1->Y.*: ngspice failed on "),
+             (singular, r"csr_a21oi_1 at corner typ: arc A1->Y \(combinational\) output \w+ at slew "
+                        r".* ngspice does not converge \(transient aborted: .*singular matrix"),
+             (stuck, r"csr_a21oi_1 at corner typ: arc A1->Y \(combinational\) output rise .*: "
+                     r"measurement did not trigger"))
+    for bad_netlist, pattern in cases:
         with pytest.raises(BenchError, match=pattern):
             res = library.characterize_corner([cf], {cf.name: bad_netlist}, "typ", tmp_path / bad_netlist.stem)
             library.write_corner(res, "typ", out)
-        assert not out.exists()
-    assert ports
+        assert out.read_text() == "old\n"
+        assert sorted(p.name for p in out.parent.iterdir()) == ["x_typ.lib"]
+
+
+def test_a_failing_writer_leaves_no_partial_liberty(tmp_path, monkeypatch):
+    """write_corner writes a temporary file and renames it: a writer that stops half-way
+    leaves neither a partial Liberty nor its temporary file."""
+    out = tmp_path / "x_typ.lib"
+
+    def half(results, path, kit, name):
+        Path(path).write_text("library (half) {\n")
+        raise RuntimeError("writer stopped")
+    monkeypatch.setattr(library, "write_library", half)
+    with pytest.raises(RuntimeError, match="writer stopped"):
+        library.write_corner([], "typ", out)
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_spec_functions_match_the_verilog_models(tmp_path):

@@ -1,14 +1,15 @@
 `timescale 1ns/1ps
-// csr_a221oi_2: Y = !((A1 & A2) | (B1 & B2) | C1). Placeholder delays.
+// csr_a221oi_2: Y = !((A1 & A2) | (B1 & B2) | C1).
 module csr_a221oi_2 (A1, A2, B1, B2, C1, Y);
   input A1, A2, B1, B2, C1;
   output Y;
   assign Y = ~((A1 & A2) | (B1 & B2) | C1);
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.1, 0.1);
-    (A2 => Y) = (0.1, 0.1);
-    (B1 => Y) = (0.1, 0.1);
-    (B2 => Y) = (0.1, 0.1);
-    (C1 => Y) = (0.1, 0.1);
+    (A1 => Y) = (0.192, 0.129);
+    (A2 => Y) = (0.205, 0.134);
+    (B1 => Y) = (0.174, 0.119);
+    (B2 => Y) = (0.187, 0.125);
+    (C1 => Y) = (0.129, 0.082);
   endspecify
 endmodule

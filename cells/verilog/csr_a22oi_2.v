@@ -1,13 +1,14 @@
 `timescale 1ns/1ps
-// csr_a22oi_2: Y = !((A1 & A2) | (B1 & B2)). Placeholder delays.
+// csr_a22oi_2: Y = !((A1 & A2) | (B1 & B2)).
 module csr_a22oi_2 (A1, A2, B1, B2, Y);
   input A1, A2, B1, B2;
   output Y;
   assign Y = ~((A1 & A2) | (B1 & B2));
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.1, 0.1);
-    (A2 => Y) = (0.1, 0.1);
-    (B1 => Y) = (0.1, 0.1);
-    (B2 => Y) = (0.1, 0.1);
+    (A1 => Y) = (0.131, 0.127);
+    (A2 => Y) = (0.138, 0.132);
+    (B1 => Y) = (0.112, 0.111);
+    (B2 => Y) = (0.118, 0.114);
   endspecify
 endmodule

@@ -2,7 +2,6 @@
 // csr_dor16_ck_1: conditional-keeper domino (footless) 16-input OR, behavioural model.
 // CLK low: precharge, Z = 0. CLK high: evaluation, Z = A0|...|A15, and once Z has risen it
 // stays high until CLK falls (the dynamic node does not recharge: monotonic evaluation).
-// Placeholder delays.
 module csr_dor16_ck_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15, Z);
   input CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A12, A13, A14, A15;
   output Z;
@@ -16,23 +15,24 @@ module csr_dor16_ck_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A1
     end
     else q = 1'bx;
   buf (Z, q);
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.1, 0.1);
-    (A0 => Z) = (0.1, 0.1);
-    (A1 => Z) = (0.1, 0.1);
-    (A2 => Z) = (0.1, 0.1);
-    (A3 => Z) = (0.1, 0.1);
-    (A4 => Z) = (0.1, 0.1);
-    (A5 => Z) = (0.1, 0.1);
-    (A6 => Z) = (0.1, 0.1);
-    (A7 => Z) = (0.1, 0.1);
-    (A8 => Z) = (0.1, 0.1);
-    (A9 => Z) = (0.1, 0.1);
-    (A10 => Z) = (0.1, 0.1);
-    (A11 => Z) = (0.1, 0.1);
-    (A12 => Z) = (0.1, 0.1);
-    (A13 => Z) = (0.1, 0.1);
-    (A14 => Z) = (0.1, 0.1);
-    (A15 => Z) = (0.1, 0.1);
+    (CLK => Z) = (0.234, 0.351);
+    (A0 => Z) = (0.267, 0.267);
+    (A1 => Z) = (0.267, 0.267);
+    (A2 => Z) = (0.267, 0.267);
+    (A3 => Z) = (0.267, 0.267);
+    (A4 => Z) = (0.267, 0.267);
+    (A5 => Z) = (0.267, 0.267);
+    (A6 => Z) = (0.267, 0.267);
+    (A7 => Z) = (0.267, 0.267);
+    (A8 => Z) = (0.267, 0.267);
+    (A9 => Z) = (0.267, 0.267);
+    (A10 => Z) = (0.267, 0.267);
+    (A11 => Z) = (0.267, 0.267);
+    (A12 => Z) = (0.267, 0.267);
+    (A13 => Z) = (0.267, 0.267);
+    (A14 => Z) = (0.267, 0.267);
+    (A15 => Z) = (0.267, 0.267);
   endspecify
 endmodule

@@ -2,7 +2,6 @@
 // csr_dor4_ck_1: conditional-keeper domino (footless) 4-input OR, behavioural model.
 // CLK low: precharge, Z = 0. CLK high: evaluation, Z = A0|A1|A2|A3, and once Z has risen it
 // stays high until CLK falls (the dynamic node does not recharge: monotonic evaluation).
-// Placeholder delays.
 module csr_dor4_ck_1 (CLK, A0, A1, A2, A3, Z);
   input CLK, A0, A1, A2, A3;
   output Z;
@@ -16,11 +15,12 @@ module csr_dor4_ck_1 (CLK, A0, A1, A2, A3, Z);
     end
     else q = 1'bx;
   buf (Z, q);
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.1, 0.1);
-    (A0 => Z) = (0.1, 0.1);
-    (A1 => Z) = (0.1, 0.1);
-    (A2 => Z) = (0.1, 0.1);
-    (A3 => Z) = (0.1, 0.1);
+    (CLK => Z) = (0.187, 0.267);
+    (A0 => Z) = (0.215, 0.215);
+    (A1 => Z) = (0.215, 0.215);
+    (A2 => Z) = (0.215, 0.215);
+    (A3 => Z) = (0.215, 0.215);
   endspecify
 endmodule

@@ -2,7 +2,6 @@
 // csr_dor8_ck_1: conditional-keeper domino (footless) 8-input OR, behavioural model.
 // CLK low: precharge, Z = 0. CLK high: evaluation, Z = A0|...|A7, and once Z has risen it
 // stays high until CLK falls (the dynamic node does not recharge: monotonic evaluation).
-// Placeholder delays.
 module csr_dor8_ck_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, Z);
   input CLK, A0, A1, A2, A3, A4, A5, A6, A7;
   output Z;
@@ -16,15 +15,16 @@ module csr_dor8_ck_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, Z);
     end
     else q = 1'bx;
   buf (Z, q);
+  // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.1, 0.1);
-    (A0 => Z) = (0.1, 0.1);
-    (A1 => Z) = (0.1, 0.1);
-    (A2 => Z) = (0.1, 0.1);
-    (A3 => Z) = (0.1, 0.1);
-    (A4 => Z) = (0.1, 0.1);
-    (A5 => Z) = (0.1, 0.1);
-    (A6 => Z) = (0.1, 0.1);
-    (A7 => Z) = (0.1, 0.1);
+    (CLK => Z) = (0.207, 0.304);
+    (A0 => Z) = (0.236, 0.236);
+    (A1 => Z) = (0.236, 0.236);
+    (A2 => Z) = (0.236, 0.236);
+    (A3 => Z) = (0.236, 0.236);
+    (A4 => Z) = (0.236, 0.236);
+    (A5 => Z) = (0.236, 0.236);
+    (A6 => Z) = (0.236, 0.236);
+    (A7 => Z) = (0.236, 0.236);
   endspecify
 endmodule

@@ -6,9 +6,9 @@ module csr_o22ai_2 (A1, A2, B1, B2, Y);
   assign Y = ~((A1 | A2) & (B1 | B2));
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.143, 0.118);
-    (A2 => Y) = (0.135, 0.111);
-    (B1 => Y) = (0.158, 0.129);
-    (B2 => Y) = (0.153, 0.123);
+    (A1 => Y) = (0.141, 0.117);
+    (A2 => Y) = (0.136, 0.111);
+    (B1 => Y) = (0.157, 0.128);
+    (B2 => Y) = (0.151, 0.121);
   endspecify
 endmodule

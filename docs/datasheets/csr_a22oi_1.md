@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.26 |  |
-| A2 | input | 3.61 |  |
+| A1 | input | 3.36 |  |
+| A2 | input | 3.63 |  |
 | B1 | input | 3.1 |  |
-| B2 | input | 3.58 |  |
+| B2 | input | 3.97 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,15 +29,15 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 185.2 | 272.7 | 5.873 | 4.692 |
-| A1 -> Y | Y fall | 177.7 | 270.7 | 6.254 | 5.198 |
-| A2 -> Y | Y rise | 191.3 | 281.6 | 6.654 | 5.295 |
-| A2 -> Y | Y fall | 181.1 | 278.6 | 7.053 | 5.784 |
-| B1 -> Y | Y rise | 161 | 233.5 | 3.659 | 3.056 |
-| B1 -> Y | Y fall | 158.1 | 238.2 | 3.124 | 2.602 |
-| B2 -> Y | Y rise | 167.1 | 242.5 | 4.463 | 3.684 |
-| B2 -> Y | Y fall | 161.8 | 246.7 | 3.949 | 3.217 |
+| A1 -> Y | Y rise | 182.9 | 268.9 | 5.662 | 4.482 |
+| A1 -> Y | Y fall | 176.1 | 267.4 | 6.062 | 5.031 |
+| A2 -> Y | Y rise | 189 | 277.9 | 6.388 | 5.047 |
+| A2 -> Y | Y fall | 179.5 | 275.5 | 6.913 | 5.662 |
+| B1 -> Y | Y rise | 162.4 | 235.7 | 3.552 | 2.926 |
+| B1 -> Y | Y fall | 159.6 | 240.8 | 3.696 | 3.117 |
+| B2 -> Y | Y rise | 169.7 | 246.8 | 4.429 | 3.631 |
+| B2 -> Y | Y fall | 164.4 | 251.4 | 4.612 | 3.818 |
 
 ## Leakage
 
-Mean over the input states: typ 91.41 pW, slow 550.2 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 91.41 pW, slow 550.1 pW (per state: the Liberty `leakage_power` groups).

@@ -16,22 +16,22 @@ Size: 20 sites (9.6 um x 3.78 um, area 36.29 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.06 | clock |
-| A0 | input | 1.12 |  |
-| A1 | input | 1.15 |  |
+| CLK | input | 1.11 | clock |
+| A0 | input | 1.11 |  |
+| A1 | input | 1.18 |  |
 | A2 | input | 1.16 |  |
-| A3 | input | 1.14 |  |
+| A3 | input | 1.18 |  |
 | A4 | input | 1.16 |  |
-| A5 | input | 1.14 |  |
+| A5 | input | 1.17 |  |
 | A6 | input | 1.16 |  |
-| A7 | input | 1.15 |  |
-| A8 | input | 1.16 |  |
-| A9 | input | 1.15 |  |
-| A10 | input | 1.16 |  |
+| A7 | input | 1.16 |  |
+| A8 | input | 1.15 |  |
+| A9 | input | 1.16 |  |
+| A10 | input | 1.15 |  |
 | A11 | input | 1.16 |  |
-| A12 | input | 1.16 |  |
+| A12 | input | 1.15 |  |
 | A13 | input | 1.16 |  |
-| A14 | input | 1.16 |  |
+| A14 | input | 1.15 |  |
 | A15 | input | 1.15 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
@@ -42,35 +42,35 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 218.1 | 330.7 | 17.95 | 14.41 |
-| CLK -> Z | precharge (Z fall) | 306.4 | 475.9 | 16.28 | 13.33 |
-| A0 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A1 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A2 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A3 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A4 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A5 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A6 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A7 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A8 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A9 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A10 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A11 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A12 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A13 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A14 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
-| A15 -> Z | Z rise | 217.2 | 329.1 | 18.29 | 14.65 |
+| CLK -> Z | evaluate (Z rise) | 214.3 | 324.4 | 17.54 | 14.06 |
+| CLK -> Z | precharge (Z fall) | 301.3 | 467.3 | 14.96 | 12.26 |
+| A0 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A1 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A2 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A3 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A4 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A5 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A6 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A7 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A8 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A9 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A10 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A11 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A12 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A13 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A14 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| A15 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 161.6 | 253.5 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 152 | 237.7 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5033 V, slow 0.4865 V (extracted (kpex) netlist).
 
 ## Leakage
 

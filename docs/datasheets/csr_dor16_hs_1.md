@@ -16,23 +16,23 @@ Size: 29 sites (13.92 um x 3.78 um, area 52.62 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.3 | clock |
+| CLK | input | 4.49 | clock |
 | A0 | input | 1.16 |  |
-| A1 | input | 1.16 |  |
+| A1 | input | 1.15 |  |
 | A2 | input | 1.17 |  |
-| A3 | input | 1.16 |  |
+| A3 | input | 1.15 |  |
 | A4 | input | 1.17 |  |
-| A5 | input | 1.16 |  |
+| A5 | input | 1.15 |  |
 | A6 | input | 1.17 |  |
-| A7 | input | 1.16 |  |
+| A7 | input | 1.15 |  |
 | A8 | input | 1.17 |  |
-| A9 | input | 1.16 |  |
+| A9 | input | 1.15 |  |
 | A10 | input | 1.17 |  |
-| A11 | input | 1.16 |  |
+| A11 | input | 1.15 |  |
 | A12 | input | 1.17 |  |
 | A13 | input | 1.16 |  |
-| A14 | input | 1.17 |  |
-| A15 | input | 1.12 |  |
+| A14 | input | 1.18 |  |
+| A15 | input | 1.14 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -42,36 +42,36 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 202.9 | 302.9 | 20.66 | 14.33 |
-| CLK -> Z | precharge (Z fall) | 310 | 480.8 | 23.58 | 19.3 |
-| A0 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A1 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A2 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A3 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A4 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A5 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A6 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A7 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A8 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A9 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A10 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A11 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A12 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A13 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A14 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
-| A15 -> Z | Z rise | 215.1 | 328.5 | 64.13 | 42.24 |
+| CLK -> Z | evaluate (Z rise) | 212.1 | 315.7 | 29.12 | 17.9 |
+| CLK -> Z | precharge (Z fall) | 324.4 | 503.8 | 23.78 | 19.43 |
+| A0 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A1 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A2 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A3 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A4 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A5 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A6 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A7 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A8 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A9 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A10 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A11 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A12 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A13 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A14 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| A15 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 107.6 | 167.9 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 114 | 177.4 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.4997 V, slow 0.4846 V (extracted (kpex) netlist).
 
 ## Leakage
 
-Mean over the input states: typ 249.7 pW, slow 1549 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 1943 pW, slow 1598 pW (per state: the Liberty `leakage_power` groups).

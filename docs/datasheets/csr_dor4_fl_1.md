@@ -16,11 +16,11 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.08 | clock |
-| A0 | input | 1.19 |  |
-| A1 | input | 1.22 |  |
-| A2 | input | 1.23 |  |
-| A3 | input | 1.21 |  |
+| CLK | input | 1.17 | clock |
+| A0 | input | 1.18 |  |
+| A1 | input | 1.23 |  |
+| A2 | input | 1.22 |  |
+| A3 | input | 1.22 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,23 +30,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 176.2 | 255.9 | 13.01 | 10.13 |
-| CLK -> Z | precharge (Z fall) | 233.9 | 358.6 | 9.484 | 7.675 |
-| A0 -> Z | Z rise | 175.4 | 254.8 | 13.36 | 10.39 |
-| A1 -> Z | Z rise | 175.4 | 254.8 | 13.36 | 10.39 |
-| A2 -> Z | Z rise | 175.4 | 254.8 | 13.36 | 10.39 |
-| A3 -> Z | Z rise | 175.4 | 254.8 | 13.36 | 10.39 |
+| CLK -> Z | evaluate (Z rise) | 173.8 | 252 | 12.5 | 9.694 |
+| CLK -> Z | precharge (Z fall) | 230.8 | 353.3 | 9.006 | 7.283 |
+| A0 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
+| A1 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
+| A2 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
+| A3 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 107.6 | 164.7 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 104.5 | 155.2 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6046 V, slow 0.5833 V (extracted (kpex) netlist).
 
 ## Leakage
 

@@ -41,12 +41,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -9.719 | -19.23 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -6.547 | -16.06 |
 | data fall before CLK rise (Z glitch < 10 % VDD) | -57.3 | -89.02 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6067 V, slow 0.5937 V (extracted (kpex) netlist).
 
 ## Leakage
 

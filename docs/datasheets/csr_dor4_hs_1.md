@@ -16,11 +16,11 @@ Size: 16 sites (7.68 um x 3.78 um, area 29.03 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.36 | clock |
-| A0 | input | 1.23 |  |
-| A1 | input | 1.22 |  |
-| A2 | input | 1.24 |  |
-| A3 | input | 1.18 |  |
+| CLK | input | 4.42 | clock |
+| A0 | input | 1.24 |  |
+| A1 | input | 1.25 |  |
+| A2 | input | 1.25 |  |
+| A3 | input | 1.24 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,24 +30,24 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 168.1 | 243.1 | 14.31 | 11.24 |
-| CLK -> Z | precharge (Z fall) | 243 | 372 | 17.17 | 13.93 |
-| A0 -> Z | Z rise | 177.8 | 262.2 | 63.58 | 42.11 |
-| A1 -> Z | Z rise | 177.8 | 262.2 | 63.58 | 42.11 |
-| A2 -> Z | Z rise | 177.8 | 262.2 | 63.58 | 42.11 |
-| A3 -> Z | Z rise | 177.8 | 262.2 | 63.58 | 42.11 |
+| CLK -> Z | evaluate (Z rise) | 164.3 | 236.5 | 13.39 | 10.54 |
+| CLK -> Z | precharge (Z fall) | 234.8 | 358.8 | 15.83 | 12.84 |
+| A0 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
+| A1 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
+| A2 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
+| A3 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 79.09 | 120.3 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 75.92 | 114 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6041 V, slow 0.5909 V (extracted (kpex) netlist).
 
 ## Leakage
 
-Mean over the input states: typ 182.3 pW, slow 979.6 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 284.4 pW, slow 990.5 pW (per state: the Liberty `leakage_power` groups).

@@ -16,15 +16,15 @@ Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.06 | clock |
-| A0 | input | 1.15 |  |
-| A1 | input | 1.19 |  |
+| CLK | input | 1.14 | clock |
+| A0 | input | 1.14 |  |
+| A1 | input | 1.2 |  |
 | A2 | input | 1.19 |  |
-| A3 | input | 1.18 |  |
-| A4 | input | 1.18 |  |
-| A5 | input | 1.18 |  |
-| A6 | input | 1.18 |  |
-| A7 | input | 1.18 |  |
+| A3 | input | 1.2 |  |
+| A4 | input | 1.19 |  |
+| A5 | input | 1.2 |  |
+| A6 | input | 1.19 |  |
+| A7 | input | 1.19 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,27 +34,27 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 190.2 | 280.7 | 14.68 | 11.58 |
-| CLK -> Z | precharge (Z fall) | 258.1 | 397.6 | 11.74 | 9.545 |
-| A0 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A1 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A2 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A3 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A4 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A5 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A6 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
-| A7 -> Z | Z rise | 189.4 | 279.5 | 15.01 | 11.83 |
+| CLK -> Z | evaluate (Z rise) | 186.8 | 275.2 | 14.03 | 11.04 |
+| CLK -> Z | precharge (Z fall) | 253.6 | 390 | 10.91 | 8.875 |
+| A0 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A1 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A2 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A3 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A4 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A5 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A6 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| A7 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 123.5 | 193.3 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 117.2 | 183.8 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5476 V, slow 0.5282 V (extracted (kpex) netlist).
 
 ## Leakage
 

@@ -16,15 +16,15 @@ Size: 21 sites (10.08 um x 3.78 um, area 38.1 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.33 | clock |
-| A0 | input | 1.2 |  |
+| CLK | input | 4.48 | clock |
+| A0 | input | 1.19 |  |
 | A1 | input | 1.19 |  |
-| A2 | input | 1.21 |  |
+| A2 | input | 1.2 |  |
 | A3 | input | 1.19 |  |
-| A4 | input | 1.21 |  |
+| A4 | input | 1.2 |  |
 | A5 | input | 1.19 |  |
-| A6 | input | 1.21 |  |
-| A7 | input | 1.15 |  |
+| A6 | input | 1.2 |  |
+| A7 | input | 1.16 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,28 +34,28 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 179.6 | 263 | 15.57 | 12.13 |
-| CLK -> Z | precharge (Z fall) | 265.6 | 408.5 | 19.44 | 15.83 |
-| A0 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A1 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A2 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A3 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A4 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A5 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A6 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
-| A7 -> Z | Z rise | 190.2 | 283.9 | 63.27 | 41.73 |
+| CLK -> Z | evaluate (Z rise) | 184 | 270.3 | 15.91 | 12.19 |
+| CLK -> Z | precharge (Z fall) | 274.6 | 423 | 19.26 | 15.68 |
+| A0 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A1 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A2 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A3 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A4 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A5 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A6 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| A7 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 88.61 | 136.2 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 101.3 | 152 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
-UNG (unity noise gain, noise benches): not measured yet
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5455 V, slow 0.5301 V (extracted (kpex) netlist).
 
 ## Leakage
 
-Mean over the input states: typ 204.4 pW, slow 1189 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 261.2 pW, slow 1281 pW (per state: the Liberty `leakage_power` groups).

@@ -19,7 +19,7 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 | A | input | 3.06 |  |
 | B | input | 3.31 |  |
 | C | input | 3.34 |  |
-| D | input | 3.36 |  |
+| D | input | 3.35 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> Y | Y rise | 125.1 | 174.6 | 3.659 | 2.969 |
-| A -> Y | Y fall | 266 | 422.3 | 4.406 | 3.776 |
-| B -> Y | Y rise | 128.8 | 180.1 | 4.491 | 3.624 |
-| B -> Y | Y fall | 279.5 | 444.6 | 5.216 | 4.373 |
-| C -> Y | Y rise | 132 | 184.8 | 5.24 | 4.206 |
-| C -> Y | Y fall | 287.8 | 458.9 | 5.984 | 4.918 |
-| D -> Y | Y rise | 134.4 | 188.4 | 5.902 | 4.707 |
-| D -> Y | Y fall | 292.1 | 466.3 | 6.751 | 5.503 |
+| A -> Y | Y rise | 124 | 172.7 | 3.593 | 2.916 |
+| A -> Y | Y fall | 262.5 | 415.9 | 3.865 | 3.286 |
+| B -> Y | Y rise | 127.7 | 178.3 | 4.408 | 3.561 |
+| B -> Y | Y fall | 276 | 438.2 | 4.676 | 3.885 |
+| C -> Y | Y rise | 130.9 | 182.9 | 5.136 | 4.132 |
+| C -> Y | Y fall | 284.3 | 452.5 | 5.444 | 4.431 |
+| D -> Y | Y rise | 133.2 | 186.4 | 5.765 | 4.617 |
+| D -> Y | Y fall | 288.4 | 459.5 | 6.199 | 5.005 |
 
 ## Leakage
 

@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 + A2) & B1)`
 
-Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
+Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 
 ![layout](../../build/datasheets/csr_o21ai_1.png)
 
@@ -17,8 +17,8 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
 | A1 | input | 3.71 |  |
-| A2 | input | 3.37 |  |
-| B1 | input | 3.42 |  |
+| A2 | input | 3.3 |  |
+| B1 | input | 3.13 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 217.8 | 326.8 | 5.174 | 4.144 |
-| A1 -> Y | Y fall | 170.6 | 260.6 | 5.423 | 4.434 |
-| A2 -> Y | Y rise | 212.6 | 316.1 | 4.153 | 3.408 |
-| A2 -> Y | Y fall | 164.1 | 250.2 | 4.499 | 3.691 |
-| B1 -> Y | Y rise | 121.2 | 168.6 | 2.817 | 2.339 |
-| B1 -> Y | Y fall | 155.7 | 234.6 | 3.153 | 2.705 |
+| A1 -> Y | Y rise | 217.3 | 326 | 5.143 | 4.132 |
+| A1 -> Y | Y fall | 170.2 | 260 | 5.29 | 4.333 |
+| A2 -> Y | Y rise | 212.1 | 315.3 | 4.069 | 3.352 |
+| A2 -> Y | Y fall | 163.8 | 249.6 | 4.432 | 3.638 |
+| B1 -> Y | Y rise | 120.6 | 167.6 | 2.75 | 2.277 |
+| B1 -> Y | Y fall | 154.7 | 232.9 | 3.01 | 2.582 |
 
 ## Leakage
 

@@ -16,9 +16,9 @@ Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 7.26 |  |
-| A2 | input | 7.29 |  |
-| B1 | input | 6.31 |  |
+| A1 | input | 7.42 |  |
+| A2 | input | 7.06 |  |
+| B1 | input | 6.84 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,13 +28,13 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 149.4 | 218.8 | 10.32 | 8.263 |
-| A1 -> Y | Y fall | 122.3 | 180.2 | 10.13 | 8.259 |
-| A2 -> Y | Y rise | 144.9 | 209.7 | 8.165 | 6.725 |
-| A2 -> Y | Y fall | 116.7 | 171.3 | 8.528 | 7.034 |
-| B1 -> Y | Y rise | 87.08 | 115 | 4.719 | 3.91 |
-| B1 -> Y | Y fall | 105.1 | 150.3 | 5.406 | 4.638 |
+| A1 -> Y | Y rise | 148.5 | 217.2 | 10 | 8.023 |
+| A1 -> Y | Y fall | 121.1 | 178.4 | 10.11 | 8.249 |
+| A2 -> Y | Y rise | 142.7 | 205.8 | 7.831 | 6.446 |
+| A2 -> Y | Y fall | 114.5 | 167.9 | 8.145 | 6.715 |
+| B1 -> Y | Y rise | 87.86 | 116.3 | 5.163 | 4.329 |
+| B1 -> Y | Y fall | 106.5 | 152.7 | 5.525 | 4.748 |
 
 ## Leakage
 
-Mean over the input states: typ 152 pW, slow 866.9 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 152 pW, slow 867 pW (per state: the Liberty `leakage_power` groups).

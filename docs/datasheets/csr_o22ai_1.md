@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.38 |  |
-| A2 | input | 3.05 |  |
-| B1 | input | 3.85 |  |
-| B2 | input | 3.29 |  |
+| A1 | input | 3.73 |  |
+| A2 | input | 3.03 |  |
+| B1 | input | 3.72 |  |
+| B2 | input | 3.37 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 208.1 | 312.3 | 4.343 | 3.478 |
-| A1 -> Y | Y fall | 164.2 | 248.2 | 4.521 | 3.803 |
-| A2 -> Y | Y rise | 202.8 | 301.5 | 3.325 | 2.741 |
-| A2 -> Y | Y fall | 157.7 | 237.7 | 3.587 | 3.047 |
-| B1 -> Y | Y rise | 225.2 | 338.5 | 6.052 | 4.866 |
-| B1 -> Y | Y fall | 176.6 | 269.9 | 6.103 | 5.003 |
-| B2 -> Y | Y rise | 219.3 | 326.9 | 4.953 | 4.065 |
-| B2 -> Y | Y fall | 169.7 | 258.8 | 5.161 | 4.244 |
+| A1 -> Y | Y rise | 210 | 315.3 | 4.828 | 3.927 |
+| A1 -> Y | Y fall | 165.7 | 250.5 | 4.197 | 3.474 |
+| A2 -> Y | Y rise | 203.1 | 301.8 | 3.689 | 3.078 |
+| A2 -> Y | Y fall | 158 | 238 | 3.228 | 2.674 |
+| B1 -> Y | Y rise | 223.4 | 335.3 | 6.273 | 5.08 |
+| B1 -> Y | Y fall | 174.4 | 266.4 | 5.522 | 4.457 |
+| B2 -> Y | Y rise | 218.1 | 324.6 | 5.226 | 4.322 |
+| B2 -> Y | Y fall | 167.9 | 255.9 | 4.638 | 3.739 |
 
 ## Leakage
 

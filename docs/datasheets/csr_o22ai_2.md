@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 + A2) & (B1 + B2))`
 
-Size: 13 sites (6.24 um x 3.78 um, area 23.59 um^2).
+Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 ![layout](../../build/datasheets/csr_o22ai_2.png)
 
@@ -16,10 +16,10 @@ Size: 13 sites (6.24 um x 3.78 um, area 23.59 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 6.68 |  |
-| A2 | input | 6.89 |  |
-| B1 | input | 7.21 |  |
-| B2 | input | 7.12 |  |
+| A1 | input | 6.79 |  |
+| A2 | input | 7.11 |  |
+| B1 | input | 7.31 |  |
+| B2 | input | 7.08 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 142.9 | 209.6 | 8.369 | 6.753 |
-| A1 -> Y | Y fall | 117.8 | 171.5 | 9.865 | 8.312 |
-| A2 -> Y | Y rise | 135.2 | 195.4 | 5.895 | 4.923 |
-| A2 -> Y | Y fall | 110.6 | 159.8 | 7.8 | 6.664 |
-| B1 -> Y | Y rise | 158.1 | 232.9 | 12.04 | 9.687 |
-| B1 -> Y | Y fall | 129 | 191.3 | 12.66 | 10.38 |
-| B2 -> Y | Y rise | 153.1 | 223 | 9.904 | 8.164 |
-| B2 -> Y | Y fall | 122.9 | 181.8 | 10.77 | 8.935 |
+| A1 -> Y | Y rise | 141.4 | 207.3 | 9.001 | 7.31 |
+| A1 -> Y | Y fall | 116.9 | 169.5 | 8.692 | 7.235 |
+| A2 -> Y | Y rise | 136.3 | 197.1 | 6.938 | 5.821 |
+| A2 -> Y | Y fall | 110.8 | 159.9 | 6.769 | 5.727 |
+| B1 -> Y | Y rise | 157.1 | 231.1 | 12.43 | 10.07 |
+| B1 -> Y | Y fall | 127.8 | 189.1 | 11.61 | 9.437 |
+| B2 -> Y | Y rise | 151.4 | 219.9 | 10.2 | 8.453 |
+| B2 -> Y | Y fall | 121.3 | 178.8 | 9.77 | 8.002 |
 
 ## Leakage
 

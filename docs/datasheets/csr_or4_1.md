@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `X = A + B + C + D`
 
-Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
+Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 ![layout](../../build/datasheets/csr_or4_1.png)
 
@@ -16,10 +16,10 @@ Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 3.01 |  |
-| B | input | 2.93 |  |
-| C | input | 2.91 |  |
-| D | input | 2.82 |  |
+| A | input | 2.98 |  |
+| B | input | 2.91 |  |
+| C | input | 2.88 |  |
+| D | input | 2.8 |  |
 | X | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> X | X rise | 177.2 | 259.3 | 11.26 | 9.054 |
-| A -> X | X fall | 319.4 | 490.1 | 11.37 | 8.981 |
-| B -> X | X rise | 174.1 | 254.3 | 10.37 | 8.37 |
-| B -> X | X fall | 312.7 | 479.9 | 10.55 | 8.392 |
-| C -> X | X rise | 169.6 | 247 | 9.421 | 7.621 |
-| C -> X | X fall | 297.7 | 457.7 | 9.708 | 7.785 |
-| D -> X | X rise | 163.2 | 237 | 8.345 | 6.759 |
-| D -> X | X fall | 271.1 | 417 | 8.693 | 7.039 |
+| A -> X | X rise | 174.7 | 255.2 | 10.55 | 8.508 |
+| A -> X | X fall | 314.5 | 482.3 | 10.82 | 8.535 |
+| B -> X | X rise | 171.5 | 250.1 | 9.736 | 7.864 |
+| B -> X | X fall | 307.6 | 471.7 | 9.972 | 7.925 |
+| C -> X | X rise | 167 | 242.9 | 8.828 | 7.142 |
+| C -> X | X fall | 292.7 | 449.7 | 9.129 | 7.318 |
+| D -> X | X rise | 160.7 | 233.1 | 7.806 | 6.317 |
+| D -> X | X fall | 266.2 | 409.1 | 8.088 | 6.548 |
 
 ## Leakage
 
