@@ -11,6 +11,7 @@ from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, 
 from .corners import Corner
 from .spec import Arc, CellSpec
 
+DECKS_PER_CELL = 4      # (arc, slew) decks per cell at least (see characterize)
 RETRIES = 2             # a point whose output has not settled is re-run with a 4x longer window
 CAP_SLEW_INDEX = 1      # input capacitance is read at index_1[1] (0.0966 ns) ...
 CAP_LOAD_INDEX = 1      # ... and index_2[1] (0.0234 pF), like the kit's reference point
@@ -129,10 +130,12 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     vdd = corner.vdd
 
     # ---- timing / power / input capacitance: decks of one or more (arc, slew) pairs, each
-    # sweeping the loads; as many decks as keeps every worker busy, few start-ups otherwise
+    # sweeping the loads; at least DECKS_PER_CELL decks, few start-ups otherwise. The grouping
+    # does not depend on the number of CPUs, so every machine runs the same decks (the
+    # committed Liberty is compared byte for byte with what the tests regenerate)
     pairs = [(ai, si) for ai in range(len(arcs)) for si in range(len(grid.slews))]
     nw = nworkers or workers()
-    per_deck = max(1, min(len(grid.slews), len(pairs) // (2 * nw)))
+    per_deck = max(1, min(len(grid.slews), len(pairs) // DECKS_PER_CELL))
     jobs = [pairs[k:k + per_deck] for k in range(0, len(pairs), per_deck)]
 
     trpp, nprobe2 = probe_edges(bench, spec, arcs, grid)

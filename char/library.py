@@ -133,9 +133,55 @@ def load_cells(cells=None, lef=ENGINE_LEF) -> list:
 _DEV = re.compile(r"^[Xx]")
 
 
+def _inner_names(ports: list, devs: list, caps: list) -> dict:
+    """Canonical names i1, i2, ... of the inner (non-port) nets. The extractor numbers them in
+    an order that changes from run to run ($3 and $4 swap), which reorders the sorted netlist
+    and moves ngspice's results in the 6th digit. Each net gets a label refined from what it
+    touches (colour refinement: device model and size, its terminal, the labels of the device's
+    other nets; capacitor values and the other node's label; ports are labelled by name) until
+    the labels stop splitting; nets are then numbered in label order. Nets no label tells
+    apart are interchangeable (an automorphism), so either numbering gives the same text."""
+    import hashlib
+    port_set = set(ports)
+    nets = sorted({n for d in devs for n in d[0]} | {n for c in caps for n in c[:2]})
+    inner = [n for n in nets if n not in port_set]
+    label = {n: (f"P:{n}" if n in port_set else "I") for n in nets}
+    touch = {n: [] for n in nets}
+    for k, (nodes, rest) in enumerate(devs):
+        for pos, n in enumerate(nodes):
+            touch[n].append(("d", k, pos))
+    for k, (a, b, val) in enumerate(caps):
+        touch[a].append(("c", k, 0))
+        touch[b].append(("c", k, 1))
+    classes = 1
+    for _ in range(len(inner) + 1):
+        new = {}
+        for n in nets:
+            if n in port_set:
+                new[n] = label[n]
+                continue
+            sig = []
+            for kind, k, pos in touch[n]:
+                if kind == "d":
+                    nodes, rest = devs[k]
+                    sig.append(f"d|{rest}|{pos}|" + ",".join(label[m] for m in nodes))
+                else:
+                    a, b, val = caps[k]
+                    sig.append(f"c|{val}|{label[b if pos == 0 else a]}")
+            new[n] = "I" + hashlib.sha1("\n".join(sorted(sig)).encode()).hexdigest()[:16]
+        label = new
+        count = len({label[n] for n in inner})
+        if count == classes:
+            break
+        classes = count
+    order = sorted(inner, key=lambda n: label[n])
+    return {n: f"i{k + 1}" for k, n in enumerate(order)}
+
+
 def canonical_netlist(src, cell: str, dst) -> Path:
-    """The extracted subckt with its element lines sorted (and renumbered): the same layout
-    gives the same file whatever order the extractor wrote."""
+    """The extracted subckt with canonical inner net names (see _inner_names) and its element
+    lines sorted (and renumbered): the same layout gives the same file whatever the extractor
+    named and ordered."""
     from .netlist import _logical_lines
     lines = _logical_lines(Path(src).read_text())
     head, body, inside = None, [], False
@@ -149,17 +195,19 @@ def canonical_netlist(src, cell: str, dst) -> Path:
             body.append(w)
     if head is None:
         raise LibraryError(f"{cell}: extracted netlist {src} has no .subckt {cell}")
-    devs = sorted(" ".join(w[1:]) for w in body if w[0][0] in "Xx")
-    caps = []
-    for w in body:
-        if w[0][0] in "Cc":
-            a, b = sorted(w[1:3])
-            caps.append(f"{a} {b} {' '.join(w[3:])}")
-    caps.sort()
     other = [w for w in body if w[0][0] not in "XxCc"]
     if other:
         raise LibraryError(f"{cell}: extracted netlist has elements other than X/C: {other[0]}")
-    out = [f"* {cell}: extracted (klayout-pex 2.5D), canonical order", head]
+    ports = [p for p in head.split()[2:] if "=" not in p]
+    devs = [(w[1:5], " ".join(w[5:])) for w in body if w[0][0] in "Xx"]
+    caps = [(w[1], w[2], " ".join(w[3:])) for w in body if w[0][0] in "Cc"]
+    if any(len(nodes) != 4 for nodes, _ in devs):
+        raise LibraryError(f"{cell}: extracted netlist has a device without 4 terminals")
+    name = _inner_names(ports, devs, caps)
+    rn = lambda n: name.get(n, n)   # noqa: E731
+    devs = sorted(" ".join([rn(n) for n in nodes] + [rest]) for nodes, rest in devs)
+    caps = sorted(" ".join(sorted((rn(a), rn(b))) + [val]) for a, b, val in caps)
+    out = [f"* {cell}: extracted (klayout-pex 2.5D), canonical inner net names and order", head]
     out += [f"X{k} {d}" for k, d in enumerate(devs)]
     out += [f"C{k} {c}" for k, c in enumerate(caps)]
     out += [".ends", ""]

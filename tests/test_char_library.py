@@ -88,6 +88,37 @@ def test_liberty_lists_every_cell_once():
         assert len(set(fps)) == len(fps)
 
 
+RAW_A22OI = """.SUBCKT c Y A1 A2 B2 B1 VDD VSS
+X1 VSS A2 $3 VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 as=3.293e-13
+X2 VSS B2 $4 VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 as=1.406e-13
+X3 Y A1 $3 VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 as=1.406e-13
+X4 Y B1 $4 VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07 as=1.406e-13
+X5 VDD A1 $7 VDD sg13_lv_pmos w=1.12e-06 l=1.3e-07
+X6 Y B1 $7 VDD sg13_lv_pmos w=1.12e-06 l=1.3e-07
+C1 A1 $3 0.04561f
+C2 B1 $4 0.0298748f
+C3 $4 $7 0.001f
+C4 Y $3 0.135701f
+.ENDS
+"""
+
+
+def test_canonical_netlist_does_not_depend_on_the_extractors_names(tmp_path):
+    """kpex numbers inner nets differently from run to run ($3 and $4 swap): the canonical
+    netlist is the same text either way, and different when a connection differs."""
+    swapped = RAW_A22OI.replace("$3", "$T").replace("$4", "$3").replace("$T", "$4").replace("$7", "$12")
+    shuffled = "\n".join(RAW_A22OI.splitlines()[:1] + RAW_A22OI.splitlines()[1:-2][::-1]
+                         + RAW_A22OI.splitlines()[-2:]) + "\n"
+    rewired = RAW_A22OI.replace("C3 $4 $7", "C3 $3 $7")
+    texts = []
+    for k, raw in enumerate((RAW_A22OI, swapped, shuffled, rewired)):
+        (tmp_path / f"{k}.sp").write_text(raw)
+        texts.append(library.canonical_netlist(tmp_path / f"{k}.sp", "c", tmp_path / f"{k}.out").read_text())
+    assert texts[0] == texts[1] == texts[2]
+    assert texts[3] != texts[0]
+    assert "$" not in texts[0] and " i1 " in texts[0]
+
+
 # ------------------------------------------------------------------ OpenSTA
 @pytest.mark.parametrize("cn", CORNERS)
 def test_sta_reads_the_liberty_without_warning(cn):

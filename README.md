@@ -62,7 +62,7 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
 
-`make` builds the cells listed in `cells/library.list` (the ones the router completes today).
+`make` builds the cells listed in `cells/library.list` (all 26 library cells).
 
 **Pin access** (`access.cpp`, `checks/pin_access.py`). The ORFS flow for ihp-sg13g2
 (`platforms/ihp-sg13g2/make_tracks.tcl`) runs vertical Metal2 tracks at x = k * 0.42 um (offset 0;
@@ -195,8 +195,10 @@ the kit OR8, three keeper widths; ~70 s on two cores).
    when the whole corner is done (temporary file, then renamed);
 4. `cells/lef/cellstickrouter.lef`: the engine's LEF, copied;
 5. the Verilog models' `specify` delays (`cells/verilog/*.v`) and `docs/datasheets/<cell>.md`
-   from the typ/slow tables at input slew 0.0966 ns, load 0.0234 pF (`char/views.py`); layout
-   pictures rendered by KLayout into `build/datasheets/` (not committed).
+   from the typ/slow tables at input slew 0.0966 ns, load 0.0234 pF (`char/views.py`; domino
+   datasheets add CLK->Z evaluate and precharge, the set-up times and the UNG of
+   `reports/compare.md`); layout pictures rendered by KLayout into `build/datasheets/` (not
+   committed).
 
 Cell functions are in `char/cells.toml` (pins and their order come from the Verilog model;
 `footless = true` marks domino cells without a clocked footer). Footprints are the cell names.
@@ -218,8 +220,34 @@ is timed by its data->Z arc), and no leakage state "CLK low with a data input hi
 precharge fight, outside the contract).
 
 Bad input stops the run with a message naming the cell, corner and arc (no CDL, no Verilog
-model, no function, ngspice failing or not converging, a measurement that does not trigger).
-`tests/test_char_library.py` regenerates everything and compares byte for byte, runs the
-functional check of every extracted netlist at typ and slow against Icarus (`checks/spice.py
-functional_check_extracted`; planted fault: an inner node cut), OpenSTA on each Liberty,
-re-simulates one arc per cell (planted fault: a halved delay) and checks the specify values.
+model, no function, ngspice failing, a transient that does not converge — every transient
+carries a `ran` measurement that exists only when it reached its end, and the message quotes
+ngspice's complaint, e.g. `singular matrix` —, a measurement that does not trigger). The first
+failure stops the corner; the Liberty is written to a temporary file and renamed only when every
+cell is done, so a failure leaves the previous file as it was and no temporary file behind.
+
+**Functional check after extraction** (`make func`, `python -m checks.spice [--cells ..]
+[--corners typ,slow]`): every extracted netlist in ngspice at typ (mos_tt, 1.20 V, 25 C) and
+slow (mos_ss, 1.08 V, 125 C) against an Icarus run of its Verilog model on the same stimulus
+(static cells: every input vector in Gray order; domino cells: precharge/evaluate cycles with
+no input, each input alone, all inputs, plus an input pulse inside the evaluation for the forms
+that latch), one ngspice per CPU. A mismatch reads `csr_x (slow): at t=12.500 ns, A=1 B=0: SPICE
+Y=0.61 V (x), Verilog model 0`. All 26 cells pass at typ and slow (52 runs, 37 s on two cores).
+
+**Measured** (`taskset -c 0,1`, two cores shared with other jobs, 26 cells, 10547 transients
+per corner; two runs): extraction of the library 196 / 241 s; characterization typ 455 / 476 s,
+slow 411 / 465 s, fast 376 / 428 s (ngspice CPU 858 / 919, 803 / 907, 736 / 836 s); the whole
+`make views` 24 / 27 min. The extracted netlists get canonical inner net names (kpex numbers
+them differently from run to run, which reordered the netlist and moved a fast-corner power
+value in its 6th digit) and the decks do not depend on the number of CPUs, so the regenerated
+Liberty is byte-equal on any machine with the same ngspice. `make test` on two cores
+(`taskset -c 0,1 make test JOBS=2`) takes 39 min, the regeneration group being the longest.
+
+`tests/test_char_library.py` regenerates everything (engine GDS and LEF, extraction, the three
+corners) and compares the Liberty files and the LEF byte for byte with the committed ones, runs
+OpenSTA on each Liberty (no warning, no error; domino CLK a register clock with set-up checks
+between kit flip-flops), the functional check of all 26 cells at typ and slow (in parallel;
+planted fault: an inner node cut in a static and a domino cell), re-simulates one arc per cell
+with an independent deck within 10 % of its table value (all cells in parallel; planted fault:
+a Liberty copy with that delay halved), checks the specify values and the datasheets against the
+tables, and the bad inputs above.
