@@ -50,7 +50,7 @@ func: setup
 ctest: engine
 	ctest --test-dir build/engine --output-on-failure
 
-pytest: engine
+pytest: cells
 	$(PY) -m pytest -n $(JOBS) tests
 
 test: ctest pytest
