@@ -8,41 +8,41 @@ Conditions: input and CLK ramps 50 ps 20-80 % (83 ps 0-100 %); load 4 x sg13g2_i
 
 | cell | source | area um2 | CLK-to-Z ps | precharge ps | worst input-to-Z ps | E/cycle A0 fJ | E/cycle idle fJ | UNG V | UNG / fl |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| csr_dor4_fl_1 | extracted (kpex) | 12.70 | 118.8 | 164.6 | 118.1 (A3 rise) | 49.27 | 1.63 | 0.6046 | 1.000 |
-| csr_dor4_ft_1 | extracted (kpex) | 19.96 | 145.1 | 182.3 | 137.7 (A0 rise) | 57.35 | 7.32 | 0.6067 | 1.003 |
-| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 113.7 | 172.5 | 118.5 (A0 rise) | 66.89 | 22.41 | 0.6041 | 0.999 |
-| csr_dor4_ck_1 | schematic (hand CDL) | - | 113.6 | 162.7 | 131.1 (A0 rise) | 53.26 | 10.70 | 0.6637 | 1.098 |
+| csr_dor4_fl_1 | extracted (kpex) | 12.70 | 116.5 | 161.4 | 115.5 (A1 rise) | 48.56 | 1.70 | 0.6041 | 1.000 |
+| csr_dor4_ft_1 | extracted (kpex) | 19.96 | 145.1 | 182.3 | 137.7 (A0 rise) | 57.35 | 7.32 | 0.6067 | 1.004 |
+| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 110.0 | 165.7 | 115.8 (A0 rise) | 65.09 | 22.49 | 0.6025 | 0.997 |
+| csr_dor4_ck_1 | extracted (kpex) | 25.40 | 132.4 | 196.5 | 156.6 (A3 rise) | 66.85 | 18.59 | 0.6689 | 1.107 |
 | sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 255.7 (A0 fall) | 56.07 | 0.4 aJ | 0.5234 | 0.866 |
-| csr_dor8_fl_1 | extracted (kpex) | 19.96 | 132.8 | 188.4 | 131.9 (A7 rise) | 55.20 | 1.69 | 0.5476 | 1.000 |
-| csr_dor8_ft_1 | extracted (kpex) | 27.22 | 169.4 | 215.6 | 161.4 (A0 rise) | 66.05 | 8.07 | 0.5577 | 1.018 |
-| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 125.1 | 193.7 | 130.8 (A0 rise) | 72.11 | 22.53 | 0.5455 | 0.996 |
-| csr_dor8_ck_1 | schematic (hand CDL) | - | 124.8 | 183.6 | 144.5 (A4 rise) | 58.18 | 10.80 | 0.5935 | 1.084 |
-| kit_or8 | extracted (kpex) | 29.03 | - | - | 284.9 (A4 fall) | 60.82 | 1.0 aJ | 0.4986 | 0.910 |
-| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 160.3 | 234.7 | 159.2 (A15 rise) | 67.18 | 1.80 | 0.5033 | 1.000 |
-| csr_dor16_ft_1 | extracted (kpex) | 43.55 | 215.8 | 278.2 | 206.7 (A0 rise) | 82.88 | 9.33 | 0.5223 | 1.038 |
-| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 147.6 | 233.6 | 155.2 (A0 rise) | 83.27 | 22.70 | 0.4997 | 0.993 |
-| csr_dor16_ck_1 | schematic (hand CDL) | - | 146.8 | 224.2 | 170.5 (A4 rise) | 68.05 | 10.93 | 0.5387 | 1.070 |
-| kit_or16 | extracted (kpex) | 54.43 | - | - | 368.6 (A12 fall) | 64.03 | 1.9 aJ | 0.4928 | 0.979 |
+| csr_dor8_fl_1 | extracted (kpex) | 19.96 | 129.3 | 183.7 | 128.2 (A5 rise) | 54.03 | 1.78 | 0.5471 | 1.000 |
+| csr_dor8_ft_1 | extracted (kpex) | 27.22 | 169.4 | 215.6 | 161.4 (A0 rise) | 66.05 | 8.07 | 0.5577 | 1.019 |
+| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 129.4 | 203.1 | 135.9 (A0 rise) | 71.88 | 20.10 | 0.5471 | 1.000 |
+| csr_dor8_ck_1 | extracted (kpex) | 41.73 | 152.2 | 232.1 | 177.7 (A0 rise) | 76.19 | 21.12 | 0.5999 | 1.096 |
+| kit_or8 | extracted (kpex) | 29.03 | - | - | 284.9 (A4 fall) | 60.82 | 1.0 aJ | 0.4986 | 0.911 |
+| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 156.4 | 229.3 | 155.0 (A1 rise) | 65.77 | 1.90 | 0.5023 | 1.000 |
+| csr_dor16_ft_1 | extracted (kpex) | 43.55 | 215.8 | 278.2 | 206.7 (A0 rise) | 82.88 | 9.33 | 0.5223 | 1.040 |
+| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 154.6 | 232.6 | 160.8 (A0 rise) | 89.81 | 19.91 | 0.5018 | 0.999 |
+| csr_dor16_ck_1 | extracted (kpex) | 56.25 | 178.1 | 277.4 | 207.6 (A0 rise) | 87.90 | 21.37 | 0.5445 | 1.084 |
+| kit_or16 | extracted (kpex) | 54.43 | - | - | 368.6 (A12 fall) | 64.03 | 1.9 aJ | 0.4928 | 0.981 |
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | cell | source | area um2 | CLK-to-Z ps | precharge ps | worst input-to-Z ps | E/cycle A0 fJ | E/cycle idle fJ | UNG V | UNG / fl |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| csr_dor4_fl_1 | extracted (kpex) | 12.70 | 176.1 | 250.3 | 174.7 (A3 rise) | 38.72 | 1.28 | 0.5833 | 1.000 |
-| csr_dor4_ft_1 | extracted (kpex) | 19.96 | 221.9 | 280.2 | 210.1 (A0 rise) | 45.49 | 5.75 | 0.5937 | 1.018 |
-| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 167.2 | 262.9 | 177.1 (A0 rise) | 53.26 | 18.69 | 0.5909 | 1.013 |
-| csr_dor4_ck_1 | schematic (hand CDL) | - | 166.6 | 246.3 | 197.6 (A0 rise) | 41.74 | 8.49 | 0.6308 | 1.081 |
-| sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 391.0 (A0 fall) | 43.73 | 1.7 aJ | 0.5150 | 0.883 |
-| csr_dor8_fl_1 | extracted (kpex) | 19.96 | 201.0 | 288.8 | 199.4 (A7 rise) | 43.70 | 1.34 | 0.5282 | 1.000 |
-| csr_dor8_ft_1 | extracted (kpex) | 27.22 | 265.6 | 335.0 | 252.9 (A0 rise) | 52.73 | 6.39 | 0.5472 | 1.036 |
-| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 187.1 | 297.8 | 199.0 (A0 rise) | 57.62 | 18.79 | 0.5301 | 1.004 |
-| csr_dor8_ck_1 | schematic (hand CDL) | - | 186.9 | 281.2 | 222.6 (A4 rise) | 45.87 | 8.57 | 0.5643 | 1.068 |
-| kit_or8 | extracted (kpex) | 29.03 | - | - | 439.1 (A4 fall) | 47.35 | 4.0 aJ | 0.4827 | 0.914 |
-| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 249.6 | 364.2 | 247.9 (A15 rise) | 53.62 | 1.43 | 0.4865 | 1.000 |
-| csr_dor16_ft_1 | extracted (kpex) | 43.55 | 348.2 | 438.6 | 333.8 (A0 rise) | 66.68 | 7.45 | 0.5187 | 1.066 |
-| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 226.1 | 365.2 | 242.4 (A0 rise) | 66.41 | 18.93 | 0.4846 | 0.996 |
-| csr_dor16_ck_1 | schematic (hand CDL) | - | 226.3 | 348.9 | 270.4 (A4 rise) | 54.10 | 8.68 | 0.5140 | 1.057 |
-| kit_or16 | extracted (kpex) | 54.43 | - | - | 571.8 (A12 fall) | 49.02 | 8.1 aJ | 0.4751 | 0.977 |
+| csr_dor4_fl_1 | extracted (kpex) | 12.70 | 172.2 | 245.0 | 170.4 (A1 rise) | 38.15 | 1.34 | 0.5814 | 1.000 |
+| csr_dor4_ft_1 | extracted (kpex) | 19.96 | 221.9 | 280.2 | 210.1 (A0 rise) | 45.49 | 5.75 | 0.5937 | 1.021 |
+| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 160.6 | 251.3 | 172.3 (A0 rise) | 51.63 | 18.80 | 0.5880 | 1.011 |
+| csr_dor4_ck_1 | extracted (kpex) | 25.40 | 197.9 | 300.3 | 241.0 (A3 rise) | 52.90 | 14.94 | 0.6279 | 1.080 |
+| sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 391.0 (A0 fall) | 43.73 | 1.7 aJ | 0.5150 | 0.886 |
+| csr_dor8_fl_1 | extracted (kpex) | 19.96 | 195.4 | 281.2 | 193.3 (A1 rise) | 42.75 | 1.42 | 0.5263 | 1.000 |
+| csr_dor8_ft_1 | extracted (kpex) | 27.22 | 265.6 | 335.0 | 252.9 (A0 rise) | 52.73 | 6.39 | 0.5472 | 1.040 |
+| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 194.3 | 312.8 | 208.1 (A0 rise) | 57.34 | 16.65 | 0.5330 | 1.013 |
+| csr_dor8_ck_1 | extracted (kpex) | 41.73 | 232.1 | 358.0 | 279.1 (A0 rise) | 60.62 | 17.02 | 0.5577 | 1.060 |
+| kit_or8 | extracted (kpex) | 29.03 | - | - | 439.1 (A4 fall) | 47.35 | 4.0 aJ | 0.4827 | 0.917 |
+| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 243.1 | 355.4 | 241.0 (A1 rise) | 52.48 | 1.52 | 0.4846 | 1.000 |
+| csr_dor16_ft_1 | extracted (kpex) | 43.55 | 348.2 | 438.6 | 333.8 (A0 rise) | 66.68 | 7.45 | 0.5187 | 1.071 |
+| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 237.1 | 371.6 | 253.0 (A0 rise) | 68.00 | 16.52 | 0.4874 | 1.006 |
+| csr_dor16_ck_1 | extracted (kpex) | 56.25 | 277.1 | 431.9 | 332.3 (A0 rise) | 70.16 | 17.25 | 0.5178 | 1.069 |
+| kit_or16 | extracted (kpex) | 54.43 | - | - | 571.8 (A12 fall) | 49.02 | 8.1 aJ | 0.4751 | 0.980 |
 
 ## Ratios to the footless form (typ) beside the survey's
 
@@ -50,18 +50,12 @@ Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of csr_d
 
 | N | form | delay ours | delay survey | UNG ours | UNG survey | energy ours | power survey |
 |---:|---|---:|---:|---:|---:|---:|---:|
-| 8 | ft (SFD) | 1.224 | 1.07 | 1.018 | 1.01 | 1.197 | 0.85 |
-| 8 | ck (CKD) | 1.095 | 1.01 | 1.084 | 0.92 | 1.054 | 1.02 |
-| 8 | hs (HS) | 0.991 | 0.94 | 0.996 | 1.04 | 1.306 | 1.11 |
-| 16 | ft (SFD) | 1.298 | 1.09 | 1.038 | 1.03 | 1.234 | 0.77 |
-| 16 | ck (CKD) | 1.071 | 1.05 | 1.070 | 0.9 | 1.013 | 1.05 |
-| 16 | hs (HS) | 0.975 | 0.951 | 0.993 | 0.95 | 1.239 | 1.13 |
-
-## Cells without layout
-
-- csr_dor4_ck_1: no layout (not in cells/library.list); simulated from its hand CDL (schematic)
-- csr_dor8_ck_1: no layout (not in cells/library.list); simulated from its hand CDL (schematic)
-- csr_dor16_ck_1: no layout (not in cells/library.list); simulated from its hand CDL (schematic)
+| 8 | ft (SFD) | 1.259 | 1.07 | 1.019 | 1.01 | 1.222 | 0.85 |
+| 8 | ck (CKD) | 1.386 | 1.01 | 1.096 | 0.92 | 1.410 | 1.02 |
+| 8 | hs (HS) | 1.060 | 0.94 | 1.000 | 1.04 | 1.330 | 1.11 |
+| 16 | ft (SFD) | 1.333 | 1.09 | 1.040 | 1.03 | 1.260 | 0.77 |
+| 16 | ck (CKD) | 1.339 | 1.05 | 1.084 | 0.9 | 1.337 | 1.05 |
+| 16 | hs (HS) | 1.037 | 0.951 | 0.999 | 0.95 | 1.366 | 1.13 |
 
 ## Keeper trade-off (csr_dor8_fl_1, typ)
 
@@ -98,4 +92,4 @@ The hand CDL with the keeper W/L replaced (schematic, no parasitics); plot in bu
 | 0.74 | 0.50 | 140.5 | 139.2 | 0.175 | 0.5513 |
 | 1.00 | 0.50 | 155.8 | 154.5 | 0.187 | 0.5724 |
 
-Run time: 592 s on 2 CPUs (extraction included).
+Run time: 159 s on 8 CPUs (extraction included).
