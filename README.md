@@ -242,6 +242,10 @@ them differently from run to run, which reordered the netlist and moved a fast-c
 value in its 6th digit) and the decks do not depend on the number of CPUs, so the regenerated
 Liberty is byte-equal on any machine with the same ngspice. `make test` on two cores
 (`taskset -c 0,1 make test JOBS=2`) takes 39 min, the regeneration group being the longest.
+`.ci/run` on a clean clone (set-up of both venvs included, no `../shared` beside it), pinned to two
+cores that other jobs also used: 58 min (1468 passed, 26 xfailed; the Liberty regeneration
+test alone 55 min of pytest time). The budget is 60 min: the three-corner regeneration is the
+part to speed up next.
 
 `tests/test_char_library.py` regenerates everything (engine GDS and LEF, extraction, the three
 corners) and compares the Liberty files and the LEF byte for byte with the committed ones, runs
