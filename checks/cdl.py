@@ -266,6 +266,10 @@ def read_cell(path: Path) -> Cell:
                 if "wfoot" in o:
                     devs.append(Expected("nmos", _width(o, "wfoot", where), DEFAULT_L, clk, None, no,
                                          f"footer of {out}"))
+        elif kw == "attempt":
+            if len(tok) != 2:
+                raise FormatError(f"{where}: expected 'attempt FOLD:EXTRA:VARIANT:ACCESS[:NET]'")
+            continue  # the generator's first attempt: no device
         elif kw in ("nmos", "pmos"):
             if len(tok) < 5:
                 raise FormatError(f"{where}: expected '{kw} D G S w=W [l=L]'")

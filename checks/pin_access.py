@@ -22,14 +22,15 @@ def _nm(v: str) -> int:
 
 
 def read_lef(lef: Path) -> dict:
-    """{macro: {"width": nm, "pins": {pin: (use, [(x0, y0, x1, y1)])}, "m2": [boxes]}} in nm."""
+    """{macro: {"width": nm, "pins": {pin: (use, [Metal1 (x0, y0, x1, y1)])}, "pin_m2": {pin: [Metal2
+    boxes]}, "m1": [OBS Metal1], "m2": [OBS Metal2]}} in nm."""
     out, macro, pin, layer, in_obs = {}, None, None, None, False
     for line in Path(lef).read_text().splitlines():
         w = line.replace(";", " ").split()
         if not w:
             continue
         if w[0] == "MACRO":
-            macro = out.setdefault(w[1], {"width": 0, "pins": {}, "m2": []})
+            macro = out.setdefault(w[1], {"width": 0, "pins": {}, "m2": [], "m1": [], "pin_m2": {}})
         elif macro is None:
             continue
         elif w[0] == "SIZE":
@@ -47,8 +48,12 @@ def read_lef(lef: Path) -> dict:
             box = tuple(_nm(v) for v in w[1:5])
             if pin and layer == "Metal1":
                 macro["pins"][pin][1].append(box)
+            elif pin and layer == "Metal2":
+                macro["pin_m2"].setdefault(pin, []).append(box)
             elif in_obs and layer == "Metal2":
                 macro["m2"].append(box)
+            elif in_obs and layer == "Metal1":
+                macro["m1"].append(box)
         elif w[0] == "END" and len(w) > 1:
             if w[1] == pin:
                 pin = None
@@ -148,23 +153,78 @@ def pin_landings(macro: dict, pin: str, r: Rules) -> dict:
     return out
 
 
-def check(lef: Path, rules: dict, need: int = 2, macros=None) -> dict:
-    """{macro: {pin: {phase: count}}} for every signal pin, and the list of failures
-    ('macro/pin: phase 0.06 um has 1 landing(s)')."""
-    r = Rules(rules)
-    table, bad = {}, []
+def signal_pins(lef: Path, macros, table: dict):
+    """(macro name, macro, pin) for every signal pin of the LEF's macros (all, or those named);
+    `table` gets an empty row per macro."""
     for name, macro in read_lef(lef).items():
         if macros is not None and name not in macros:
             continue
         table[name] = {}
         for pin, (use, _) in macro["pins"].items():
-            if use != "SIGNAL":
-                continue
-            counts = pin_landings(macro, pin, r)
-            table[name][pin] = counts
-            for ph, n in counts.items():
-                if n < need:
-                    bad.append(f"{name}/{pin}: phase {ph / 1000:g} um has {n} landing(s)")
+            if use == "SIGNAL":
+                yield name, macro, pin
+
+
+def check(lef: Path, rules: dict, need: int = 2, macros=None) -> dict:
+    """{macro: {pin: {phase: count}}} for every signal pin, and the list of failures
+    ('macro/pin: phase 0.06 um has 1 landing(s)')."""
+    r = Rules(rules)
+    table, bad = {}, []
+    for name, macro, pin in signal_pins(lef, macros, table):
+        counts = pin_landings(macro, pin, r)
+        table[name][pin] = counts
+        for ph, n in counts.items():
+            if n < need:
+                bad.append(f"{name}/{pin}: phase {ph / 1000:g} um has {n} landing(s)")
+    return table, bad
+
+
+# ------------------------------------------------------------------------------------------------
+# Landings anywhere (the detailed router's view): OpenROAD's DRT also lands a Via1 off the tracks
+# and jogs to one on Metal2, so what a pin needs first is a legal Via1 somewhere on it.
+
+def landing_region(macro: dict, pin: str, rules: dict):
+    """Via1 centres (klayout.db.Region, nm) that land legally on `pin`: centred on the pin's
+    Metal1; the Metal1 land (0.21 x 0.29 either way) a Metal1 space from every other Metal1 of
+    the cell (other pins, supplies, OBS); the Metal2 land (0.20 x 0.29 either way) a Metal2 space
+    from every Metal2 of the cell that is not the pin's. Spacings are taken as rectangles around
+    the land (corners included), which is conservative."""
+    import klayout.db as kdb
+    v = {k: r.value for k, r in rules.items()}
+
+    def region(boxes):
+        r = kdb.Region()
+        for b in boxes:
+            r.insert(kdb.Box(*b))
+        return r.merged()
+
+    own = region(macro["pins"][pin][1])
+    other_m1 = region(macro["m1"] + [b for p, (_, bs) in macro["pins"].items() if p != pin for b in bs])
+    other_m2 = region(macro["m2"] + [b for p, bs in macro["pin_m2"].items() if p != pin for b in bs])
+    half = v["v1.size"] // 2
+    centres = own   # the via centred on the pin's Metal1 (its land adds to the pin's metal, as DRT allows)
+    m1_lands = [(half + v["v1.m1_enc"], half + v["v1.m1_endcap"]), (half + v["v1.m1_endcap"], half + v["v1.m1_enc"])]
+    m2_lands = [(half + v["m2.v1_enc"], half + v["m2.v1_endcap"]), (half + v["m2.v1_endcap"], half + v["m2.v1_enc"])]
+    legal = kdb.Region()
+    for hx1, hy1 in m1_lands:
+        ok1 = centres - other_m1.sized(v["m1.space"] + hx1 - 1, v["m1.space"] + hy1 - 1)
+        for hx2, hy2 in m2_lands:
+            legal += ok1 - other_m2.sized(v["m2.space"] + hx2 - 1, v["m2.space"] + hy2 - 1)
+    return legal.merged()
+
+
+def check_landings(lef: Path, rules: dict, macros=None) -> tuple:
+    """({macro: {pin: 'metal2' | area of the legal centre region in nm2}}, failures): a pin passes
+    with Metal2 of its own (reached on Metal2) or a non-empty region of legal Via1 centres."""
+    table, bad = {}, []
+    for name, macro, pin in signal_pins(lef, macros, table):
+        if macro["pin_m2"].get(pin):
+            table[name][pin] = "metal2"
+            continue
+        area = landing_region(macro, pin, rules).area()
+        table[name][pin] = area
+        if area == 0:
+            bad.append(f"{name}/{pin}: no legal Via1 landing")
     return table, bad
 
 

@@ -11,9 +11,12 @@ PIN_LAYER = (8, 2)
 XOR_LAYERS = ((1, 0), (5, 0), (8, 0))  # Activ, GatPoly, Metal1
 
 
-def lef_pins(lef: Path) -> dict:
-    """{macro: {pin: [DBox in um]}} from a LEF file (Metal1 port rectangles)."""
-    out, macro, pin = {}, None, None
+PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2)}  # LEF port layer -> GDS pin layer
+
+
+def lef_pins(lef: Path, layer: str = "Metal1") -> dict:
+    """{macro: {pin: [DBox in um]}}: the port rectangles of one layer in a LEF file."""
+    out, macro, pin, cur = {}, None, None, None
     for line in Path(lef).read_text().splitlines():
         w = line.split()
         if not w:
@@ -22,34 +25,38 @@ def lef_pins(lef: Path) -> dict:
             macro = w[1]
             out[macro] = {}
         elif w[0] == "PIN" and macro:
-            pin = w[1]
+            pin, cur = w[1], None
             out[macro][pin] = []
+        elif w[0] == "LAYER":
+            cur = w[1]
         elif w[0] == "END" and len(w) > 1 and w[1] == pin:
             pin = None
-        elif w[0] == "RECT" and pin and macro:
+        elif w[0] == "RECT" and pin and macro and cur == layer:
             x0, y0, x1, y1 = map(float, w[1:5])
             out[macro][pin].append(kdb.DBox(x0, y0, x1, y1))
     return out
 
 
 def lef_pins_off_shape(gds: Path, lef: Path) -> list:
-    """Every LEF pin rectangle must lie on the cell's Metal1 pin shapes (8/2) in the GDS.
-    Returns 'cell/pin: rect' strings for those that do not."""
+    """Every LEF pin rectangle must lie on the cell's pin shapes of its layer in the GDS (Metal1
+    8/2, Metal2 10/2). Returns 'cell/pin: rect' strings for those that do not."""
     layout = kdb.Layout()
     layout.read(str(gds))
-    li = layout.find_layer(*PIN_LAYER)
     bad = []
-    for macro, pins in lef_pins(lef).items():
-        cell = layout.cell(macro)
-        if cell is None:
-            bad.append(f"{macro}: in the LEF but not in the GDS")
-            continue
-        shapes = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
-        for pin, rects in pins.items():
-            for r in rects:
-                box = kdb.Region(kdb.Box(r.to_itype(layout.dbu)))
-                if not (box - shapes).is_empty():
-                    bad.append(f"{macro}/{pin}: {r}")
+    for layer, gds_layer in PIN_LAYERS.items():
+        li = layout.find_layer(*gds_layer)
+        for macro, pins in lef_pins(lef, layer).items():
+            cell = layout.cell(macro)
+            if cell is None:
+                if layer == "Metal1":
+                    bad.append(f"{macro}: in the LEF but not in the GDS")
+                continue
+            shapes = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+            for pin, rects in pins.items():
+                for r in rects:
+                    box = kdb.Region(kdb.Box(r.to_itype(layout.dbu)))
+                    if not (box - shapes).is_empty():
+                        bad.append(f"{macro}/{pin}: {layer} {r}")
     return bad
 
 

@@ -26,7 +26,15 @@ def statements(cell: str) -> list:
 
 
 def pcell_params(cell: str) -> tuple:
-    """(kind, params) that should give `cell`, read from its .cell file."""
+    """(kind, params) that should give `cell`, read from its .cell file (its `attempt` too)."""
+    kind, p = _family_params(cell)
+    for l in statements(cell):
+        if l.split()[0] == "attempt":
+            p["attempt"] = l.split()[1]
+    return kind, p
+
+
+def _family_params(cell: str) -> tuple:
     lines = statements(cell)
     m = re.fullmatch(r"csr_dor(\d+)_(fl|ft|ck|hs)_1", cell)
     if m:
@@ -109,7 +117,19 @@ def test_a_changed_size_changes_the_cell(cli_cells):
     assert content(got)[0] != content(cli_cells.cell("csr_dor8_fl_1"))[0]
 
 
+def test_the_recorded_attempt_is_the_search_s_first_success(cli_cells):
+    """A cell's `attempt` only saves the search: without it the PCell searches and finds the
+    same layout (csr_dor4_hs_1 records 100:0:1:all, the second attempt)."""
+    kind, params = pcell_params("csr_dor4_hs_1")
+    assert params.pop("attempt") == "100:0:1:all"
+    ly = kdb.Layout()
+    got = pcell.create_cell(ly, kind, **params)
+    assert content(got) == content(cli_cells.cell("csr_dor4_hs_1"))
+
+
 @pytest.mark.parametrize("kind, params, message", [
+    ("domino_or", {"attempt": "90:0:0:all"}, "parameter 'attempt':"),
+    ("static_gate", {"attempt": "100:0:1:all:Y"}, "parameter 'attempt':"),
     ("domino_or", {"n": 40}, "parameter 'n': 40 is out of range 2..32"),
     ("domino_or", {"form": "xx"}, "parameter 'form': 'xx' is not allowed (allowed: fl, ft, ck, hs)"),
     ("domino_or", {"form": "ft", "wfoot": "0.1u"}, "parameter 'wfoot': 0.1u is out of range 0.15u..20u"),

@@ -1,10 +1,14 @@
-"""Pin access from the OpenROAD flow's Metal2 tracks (checks/pin_access.py): every signal pin needs
-Via1 landings on at least two distinct Metal2 tracks at every track phase a cell can see.
+"""Pin access.
 
-Cells built with `csr cells --pin-access` must pass the checker, stay kit-DRC clean in the
-abutment array and match their hand CDL; a pin shrunk to a single landing must fail the checker.
-The library as `make` builds it (no access bars) is checked too: its cells are known to fall
-short and are listed as strict expected failures, so a cell that starts passing is noticed."""
+The library as `make` builds it: OpenROAD's detailed router (the block flow's) must find an
+access point for every signal pin of every cell at every placement the flow can give it (four
+orientations x seven Metal2 track phases, checks/drt_access.py); a pin covered by a Metal2
+obstruction must be named by it.
+
+The stricter mode `csr cells --pin-access` (checks/pin_access.py: Via1 landings on at least two
+distinct Metal2 tracks at every track phase, on-track only) is checked on the cells it builds
+today: they pass the checker, stay kit-DRC clean in the abutment array and match their hand
+CDL; a pin shrunk to a single landing fails the checker."""
 import os
 import re
 import subprocess
@@ -14,7 +18,7 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, CSR, REPO
 
-from checks import abut, drc, lvs, pin_access
+from checks import abut, drc, drt_access, lvs, pin_access, views
 from csr_pcells.rules import read_rules
 
 WORK = BUILD / "test" / "pin_access"
@@ -105,18 +109,74 @@ def test_access_cells_drc_clean_and_lvs_match(built):
             assert v.result().match, v.result().describe()
 
 
+# ------------------------------------------------------------------------------------------------
+# The library as `make` builds it. What the block flow's detailed router (OpenROAD DRT) needs
+# first is a legal Via1 on every pin, on a track or off it (DRT jogs to a track on Metal2):
+# checks/pin_access.check_landings() finds the region of legal Via1 centres of each pin from the
+# LEF. It agrees with DRT: every kit pin passes, and on the library before this check existed it
+# named exactly the pins DRT-0073 named. DRT itself (checks/drt_access.py, 28 placements per
+# cell) reaches a cell that passes, and names the pin of a planted obstruction; in the routed
+# block (tests/test_block.py) it reaches every pin of every cell.
+
+LIB_LEF = BUILD / "gds" / "csr_cells.lef"
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
 @pytest.fixture(scope="module")
-def library_lef():
+def landings():
+    if not LIB_LEF.exists():
+        pytest.fail(f"{LIB_LEF} missing: run `make cells`")
+    return pin_access.check_landings(LIB_LEF, RULES)
+
+
+@pytest.mark.parametrize("cell", LIB_CELLS)
+def test_every_pin_has_a_via1_landing(landings, cell):
+    table, bad = landings
+    assert table[cell], f"{cell} not in {LIB_LEF}"
+    assert [b for b in bad if b.startswith(cell + "/")] == []
+
+
+def test_landing_check_passes_every_kit_pin():
+    table, bad = pin_access.check_landings(KIT_LEF, RULES)
+    assert len(table) > 60 and bad == []
+
+
+def test_placements_show_every_track_phase():
+    for width in (1920, 2400, 5280, 14880):   # 4, 5, 11 and 31 sites
+        assert drt_access.phases_covered(width) == {0, 60, 120, 180, 240, 300, 360}
+
+
+def _lef_with_obstruction(lef: Path, out: Path, cell: str, pin: str, grow: float) -> None:
+    """One macro of `lef` alone, with a Metal2 obstruction over the Metal1 of `pin` (grown by
+    `grow` um): no Via1 can land on the pin any more."""
+    text = drt_access.split_lef(lef)[cell]
+    rects = views.lef_pins(lef)[cell][pin]
+    box = (f"      RECT {min(r.left for r in rects) - grow:.3f} {min(r.bottom for r in rects) - grow:.3f} "
+           f"{max(r.right for r in rects) + grow:.3f} {max(r.top for r in rects) + grow:.3f} ;\n")
+    if "  OBS\n" in text:
+        text = text.replace("  OBS\n", "  OBS\n    LAYER Metal2 ;\n" + box, 1)
+    else:
+        text = text.replace(f"END {cell}\n", "  OBS\n    LAYER Metal2 ;\n" + box + f"  END\nEND {cell}\n", 1)
+    out.write_text(text)
+
+
+@pytest.fixture(scope="module")
+def obstructed():
     WORK.mkdir(parents=True, exist_ok=True)
-    lef = WORK / "library.lef"
-    subprocess.run([str(CSR), "cells", "--out", WORK / "library.gds", "--lef", lef,
-                    *[REPO / "cells" / f"{c}.cell" for c in LIB_CELLS]], check=True, capture_output=True)
-    return lef
+    bad = WORK / "obstructed.lef"
+    _lef_with_obstruction(LIB_LEF, bad, "csr_a21oi_1", "A1", 0.05)
+    return bad
 
 
-# The default build adds no access bars: every library cell has pins short of landings today.
-@pytest.mark.parametrize("cell", [pytest.param(c, marks=pytest.mark.xfail(
-    strict=True, reason="default build: no access bars (see csr cells --pin-access)")) for c in LIB_CELLS])
-def test_library_cell_pin_access(library_lef, cell):
-    table, bad = pin_access.check(library_lef, RULES, macros={cell})
-    assert table[cell] and bad == [], bad[:4]
+def test_planted_obstruction_fails_the_landing_check(obstructed):
+    _, bad = pin_access.check_landings(obstructed, RULES)
+    assert bad == ["csr_a21oi_1/A1: no legal Via1 landing"]
+
+
+def test_detailed_router_reaches_a_cell_that_passes_and_names_the_obstructed_pin(obstructed):
+    with ThreadPoolExecutor(2) as pool:
+        good = pool.submit(drt_access.check, LIB_LEF, WORK / "drt_good", ["csr_a21oi_1"])
+        bad = pool.submit(drt_access.check, obstructed, WORK / "drt_bad", ["csr_a21oi_1"])
+        good, bad = good.result()["csr_a21oi_1"], bad.result()["csr_a21oi_1"]
+    assert good.ok and len(good.aps) == 28 * 4, good.describe()
+    assert not bad.ok and {p for _, p in bad.no_access} == {"A1"}, bad.describe()

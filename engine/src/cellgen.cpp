@@ -4,12 +4,14 @@
 #include <map>
 #include <set>
 
+#include <cstdio>
 #include <cstdlib>
 
 #include "access.hpp"
 #include "error.hpp"
 #include "gds.hpp"
 #include "row.hpp"
+#include "topology.hpp"
 
 namespace csr {
 namespace {
@@ -195,6 +197,158 @@ void add_pin_access(GridRouter& router, const Tech& t, const std::vector<std::st
 
 namespace {
 
+struct PadSite { std::string net; int i, j; };
+
+// Whether `net` could place a Via1 at one of its own Metal1 nodes: a landing for the flow's
+// detailed router (the router's via legality is the rule table's Via1 enclosures and spacings).
+// A pin with Metal2 of its own inside the cell is reached there (Via2 from above, or along
+// Metal2); *li < 0 then.
+bool find_landing(const GridRouter& router, int net, int* li, int* lj) {
+    *li = *lj = -1;
+    for (int i = 0; i < router.nx(); ++i)
+        for (int j = 0; j < router.ny(); ++j)
+            if (router.owner(1, i, j) == net) return true;
+    for (int i = 0; i < router.nx(); ++i)
+        for (int j = 0; j < router.ny(); ++j)
+            if (router.owner(0, i, j) == net && router.can_take(net, 1, i, j) && router.via_legal(net, i, j)) {
+                *li = i;
+                *lj = j;
+                return true;
+            }
+    return false;
+}
+
+// Keeps other nets' Metal2 out of reach (r nodes) of a landing at (i, j) from now on; nodes they
+// own already stay theirs (the landing is legal with them).
+struct Reach { int x, y; };
+
+void reserve_landing(GridRouter& router, int net, int i, int j, Reach r) {
+    for (int di = -r.x; di <= r.x; ++di)
+        for (int dj = -r.y; dj <= r.y; ++dj) {
+            const int a = i + di, b = j + dj;
+            if (a < 0 || b < 0 || a >= router.nx() || b >= router.ny()) continue;
+            const int o = router.owner(1, a, b);
+            if (o < 0 || o == net) router.block(1, a, b, net);
+        }
+}
+
+// Pin access: every signal pin must offer the flow's detailed router a legal Via1 landing (its
+// Metal1 land on the pin, its Metal2 land a Metal2 space from the cell's other Metal2). A pin
+// without one gets a gate pad cleared: the other nets' Metal2 within reach of a landing centred
+// on the pad is ripped up and kept out, and the cell is routed again (pads that displace the
+// fewest nets first). Pins with several pads may use any of them (`mode` First/Last limits the
+// choice, a retry variant of generate_cell).
+void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::string>& pins,
+                     const std::vector<PadSite>& pads, CellOptions::PadAccess mode, int max_ripups) {
+    // Reach of a landing: the router's Via1 has its Metal2 land along y (0.20 x 0.29, Via1_XY);
+    // another net's Metal2 (wire, or a land of the same shape) must stay a Metal2 space away.
+    const Coord P = router.x(1) - router.x(0);
+    const Coord hx = t["v1.size"] / 2 + t["m2.v1_enc"], hy = t["v1.size"] / 2 + t["m2.v1_endcap"];
+    const Coord ox = std::max(t["m2.width"] / 2, hx), oy = std::max(t["m2.width"] / 2, hy);
+    const Reach r{int((hx + ox + t["m2.space"] - 1) / P), int((hy + oy + t["m2.space"] - 1) / P)};
+    const int router_max_ripups = max_ripups;
+    // Pins that have a landing keep it: it is reserved before any other pin is repaired.
+    std::vector<int> ids;
+    for (const std::string& pin : pins)
+        for (int k = 0; k < router.nets(); ++k)
+            if (router.net_name(k) == pin) ids.push_back(k);
+    for (int id : ids) {
+        int li, lj;
+        if (find_landing(router, id, &li, &lj) && li >= 0) reserve_landing(router, id, li, lj, r);
+    }
+    for (int id : ids) {
+        const std::string& pin = router.net_name(id);
+        int li, lj;
+        if (find_landing(router, id, &li, &lj)) continue;
+        std::vector<const PadSite*> mine;
+        for (const PadSite& p : pads)
+            if (p.net == pin) mine.push_back(&p);
+        if (mine.size() > 1 && mode != CellOptions::PadAccess::All)
+            mine = {mode == CellOptions::PadAccess::First ? mine.front() : mine.back()};
+        // Candidates: the pin's own pads (fewest displaced nets first), then free spots where a
+        // landing pad of the pin's Metal1 fits (nearest to the pin's pads first): the router
+        // joins such a pad to the pin.
+        struct Cand { std::size_t victims; int dist, i, j; bool own; std::vector<int> nets; };
+        std::vector<Cand> cands;
+        auto window_nets = [&](int ci, int cj, std::set<int>* v) {
+            for (int di = -r.x; di <= r.x; ++di)
+                for (int dj = -r.y; dj <= r.y; ++dj) {
+                    const int a = ci + di, b = cj + dj;
+                    if (a < 0 || b < 0 || a >= router.nx() || b >= router.ny()) continue;
+                    const int o = router.owner(1, a, b);
+                    if (o >= 0 && o != id) v->insert(o);
+                }
+        };
+        for (const PadSite* p : mine) {
+            std::set<int> v;
+            window_nets(p->i, p->j, &v);
+            cands.push_back({v.size(), 0, p->i, p->j, true, std::vector<int>(v.begin(), v.end())});
+        }
+        std::stable_sort(cands.begin(), cands.end(), [](const Cand& a, const Cand& b) { return a.victims < b.victims; });
+        std::vector<Cand> spots;
+        for (int ci = 1; ci + 1 < router.nx(); ++ci)
+            for (int cj = 1; cj + 1 < router.ny(); ++cj) {
+                bool free = true;
+                for (int di = -1; di <= 1 && free; ++di)
+                    for (int dj = -1; dj <= 1 && free; ++dj)
+                        free = router.owner(0, ci + di, cj + dj) < 0 && router.can_take(id, 0, ci + di, cj + dj);
+                if (!free || !router.can_take(id, 1, ci, cj)) continue;
+                std::set<int> v;
+                window_nets(ci, cj, &v);
+                if (!v.empty()) continue;
+                int d = 1 << 20;
+                for (const PadSite* p : mine) d = std::min(d, std::abs(p->i - ci) + std::abs(p->j - cj));
+                spots.push_back({0, d, ci, cj, false, {}});
+            }
+        std::stable_sort(spots.begin(), spots.end(), [](const Cand& a, const Cand& b) { return a.dist < b.dist; });
+        // Six spots at least a landing's reach apart: neighbouring spots fail alike.
+        for (const Cand& sp : spots) {
+            bool far = true;
+            for (const Cand& c : cands)
+                far = far && (c.own || std::abs(c.i - sp.i) > r.x || std::abs(c.j - sp.j) > r.y);
+            if (far) cands.push_back(sp);
+            if (cands.size() >= mine.size() + 6) break;
+        }
+        bool done = false;
+        for (const Cand& c : cands) {
+            GridRouter trial = router;
+            trial.set_max_ripups(20);  // a repair that needs more is not the one to keep
+            for (int di = -r.x; di <= r.x; ++di)
+                for (int dj = -r.y; dj <= r.y; ++dj) trial.block(1, c.i + di, c.j + dj, id);
+            for (int v : c.nets) trial.rip_up(v);
+            if (!c.own) {
+                std::vector<RouteNode> pad;
+                for (int di = -1; di <= 1; ++di)
+                    for (int dj = -1; dj <= 1; ++dj) pad.push_back({0, c.i + di, c.j + dj});
+                trial.add_terminal(pin, pad);
+            }
+            try {
+                trial.route();
+            } catch (const Error& e) {
+                if (std::string(e.what()).find("router:") == std::string::npos) throw;
+                if (std::getenv("CSR_DEBUG_TRIES"))
+                    std::fprintf(stderr, "  repair %s at (%d,%d)%s, %zu victims: %s\n", pin.c_str(), c.i, c.j,
+                                 c.own ? "" : " (landing pad)", c.victims, e.what());
+                continue;
+            }
+            if (!find_landing(trial, id, &li, &lj)) continue;
+            if (li >= 0) reserve_landing(trial, id, li, lj, r);
+            trial.set_max_ripups(router_max_ripups);
+            router = std::move(trial);
+            done = true;
+            break;
+        }
+        if (!done)
+            throw Error(kErrArgument, "router: pin '" + pin + "' has no legal Via1 landing for the flow's router");
+    }
+    // The reroutes of the repairs keep every reservation; check that they kept every landing.
+    for (int id : ids) {
+        int li, lj;
+        if (!find_landing(router, id, &li, &lj))
+            throw Error(kErrArgument, "router: pin '" + router.net_name(id) + "' lost its Via1 landing");
+    }
+}
+
 Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
     if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
     const Coord P = opt.router.pitch;
@@ -213,8 +367,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     }
 
     // Finger limits: the row's room, narrowed until the gate pads fit between the rows.
-    Coord n_max = opt.n_max_w ? opt.n_max_w : rg.n_y1max - rg.n_y0;
-    Coord p_max = opt.p_max_w ? opt.p_max_w : rg.p_y1 - rg.p_y0min;
+    Coord n_max = opt.n_max_w ? opt.n_max_w : (rg.n_y1max - rg.n_y0) * opt.fold_pct / 100 / kGrid * kGrid;
+    Coord p_max = opt.p_max_w ? opt.p_max_w : (rg.p_y1 - rg.p_y0min) * opt.fold_pct / 100 / kGrid * kGrid;
     Netlist folded;
     Geometry geo;
     Placement pl;
@@ -410,9 +564,11 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.add_terminal(pd.net, group);
         group.clear();
     }
-
     try {
         router.route();
+        std::vector<PadSite> sites_of_pads;
+        for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, col(pd.x), row(pd.y)});
+        ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups);
         if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
@@ -440,7 +596,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
 
     // Pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
     const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
-                   m2 = t.layer("Metal2");
+                   m2 = t.layer("Metal2"), m2pin = t.layer("Metal2.pin");
     std::set<std::string> pin_nets(nl.pins.begin(), nl.pins.end());
     for (const std::string& pname : nl.pins) {
         int id = -1;
@@ -450,26 +606,31 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         auto boxes = router.net_boxes(id, 0);
         for (const Box& b : router.via_lands(id, 0, t)) boxes.push_back(b);
         for (const Box& b : boxes) c.add(pin, b);
+        auto m2_boxes = router.net_boxes(id, 1);
+        for (const Box& b : router.via_lands(id, 1, t)) m2_boxes.push_back(b);
+        for (const Box& b : m2_boxes) c.add(m2pin, b);
         const Box& b0 = boxes.front();
         c.label(txt, pname, (b0.x0 + b0.x1) / 2 / kGrid * kGrid, (b0.y0 + b0.y1) / 2 / kGrid * kGrid);
         bool driven = false;
         for (const Device& d : folded.devices) driven = driven || d.src == pname || d.drn == pname;
-        c.pins.push_back({pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes});
+        c.pins.push_back({pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes});
     }
     for (int net = 0; net < 2; ++net) {
         const std::string name = net == 0 ? "VSS" : "VDD";
         PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER",
-                  {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}};
+                  {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}, {}};
         // The rail is the pin (as drawn on Metal1.pin); the wires down to it are obstructions.
         const int id = router.net_id(name);
         for (const Box& b : router.net_boxes(id, 0)) c.obstructions.push_back({m1, b});
         for (const Box& b : router.via_lands(id, 0, t)) c.obstructions.push_back({m1, b});
         c.pins.push_back(p);
     }
-    // Obstructions: Metal1 of internal nets, and all Metal2.
+    // Obstructions: Metal1 and Metal2 of internal nets, Metal2 of the supplies (the pins' own
+    // Metal2 is part of the pin).
     for (int k = 0; k < router.nets(); ++k) {
         const std::string& n = router.net_name(k);
-        if (!pin_nets.count(n) && !is_supply(n)) {
+        if (pin_nets.count(n)) continue;
+        if (!is_supply(n)) {
             for (const Box& b : router.net_boxes(k, 0)) c.obstructions.push_back({m1, b});
             for (const Box& b : router.via_lands(k, 0, t)) c.obstructions.push_back({m1, b});
         }
@@ -490,29 +651,61 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
 
 }  // namespace
 
+namespace {
+
+CellOptions options_for(const CellOptions& opt, const Attempt& a) {
+    using PA = CellOptions::PadAccess;
+    CellOptions o = opt;
+    o.fold_pct = a.fold;
+    o.extra_sites = opt.extra_sites + a.extra;
+    o.pad_access = a.access == 0 ? PA::All : a.access == 1 ? PA::First : PA::Last;
+    o.split_columns = a.variant % 2 == 0;
+    o.router.reverse_order = a.variant >= 2 && a.variant < 4;
+    if (a.variant >= 4) o.router.first_net = a.net;  // the net that failed last goes first
+    return o;
+}
+
+}  // namespace
+
 Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
     // A cell the router cannot complete is tried again with the other column pairing, with the
-    // nets in reverse order, with the net that failed routed first, and one and two sites wider;
-    // the first error is reported.
+    // nets in reverse order, with the net that failed routed first, up to three sites wider,
+    // then all of that again with fingers folded to 70 % of the row; a routed cell whose pin
+    // lacks a Via1 landing is retried with only the first / the last pad of each pin as repair
+    // candidates. The first error is reported. A cell that names its attempt (`attempt`, found
+    // by such a search) is tried with it first.
     std::string first, failed;
-    // With pin access the cell may need more room for its access bars.
-    for (int extra = 0; extra <= (opt.pin_access ? 6 : 2); ++extra)
-        for (int variant = 0; variant < 6; ++variant) {
-            CellOptions o = opt;
-            o.extra_sites = opt.extra_sites + extra;
-            o.split_columns = variant % 2 == 0;
-            o.router.reverse_order = variant >= 2 && variant < 4;
-            if (variant >= 4) o.router.first_net = failed;  // the net that failed last goes first
-            try {
-                return generate_once(t, nl, o, report);
-            } catch (const Error& e) {
-                const std::string what = e.what();
-                if (what.find("router:") == std::string::npos) throw;
-                if (first.empty()) first = what;
-                const auto q = what.find("net '");
-                if (q != std::string::npos) failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
-            }
+    if (!nl.attempt.empty()) {
+        const Attempt a = parse_attempt(nl.attempt, nl.name);
+        try {
+            Cell c = generate_once(t, nl, options_for(opt, a), report);
+            if (report) report->attempt = attempt_text(a);
+            return c;
+        } catch (const Error& e) {
+            if (std::string(e.what()).find("router:") == std::string::npos) throw;
         }
+    }
+    for (int fold : {100, 70})
+        for (int extra = 0; extra <= (opt.pin_access ? 6 : 3); ++extra)
+            for (int variant = 0; variant < 6; ++variant)
+                for (int access = 0; access < 3; ++access) {
+                    const Attempt a{fold, extra, variant, access, variant >= 4 ? failed : ""};
+                    try {
+                        Cell c = generate_once(t, nl, options_for(opt, a), report);
+                        if (report) report->attempt = attempt_text(a);
+                        return c;
+                    } catch (const Error& e) {
+                        const std::string what = e.what();
+                        if (what.find("router:") == std::string::npos) throw;
+                        if (std::getenv("CSR_DEBUG_TRIES"))
+                            std::fprintf(stderr, "try %s: %s\n", attempt_text(a).c_str(), what.c_str());
+                        if (first.empty()) first = what;
+                        const auto q = what.find("net '");
+                        if (q == std::string::npos) continue;  // a landing: the other repair modes
+                        failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
+                        break;  // a routing failure: the repair mode does not matter
+                    }
+                }
     throw Error(kErrArgument, nl.name + ": " + first);
 }
 

@@ -14,14 +14,19 @@ struct CellOptions {
     RouterOptions router;
     Coord n_max_w = 0, p_max_w = 0;  // finger limits; 0 = the row's room
     int extra_sites = 0;             // extra routing room
+    int fold_pct = 100;              // finger limit in percent of the row's room (lower: a taller channel)
     bool split_columns = true;       // allow NMOS and PMOS gates of different nets in one column
     bool pin_access = false;         // every signal pin: >= 2 Metal2 track landings at every phase
+    // Gate pads of a pin kept clear of other nets' Metal2 for the flow's Via1 (see cellgen.cpp):
+    // all of them, or only the first / the last pad of each pin.
+    enum class PadAccess { All, First, Last } pad_access = PadAccess::All;
 };
 
 struct CellReport {
     int sites = 0;
     int n_breaks = 0, p_breaks = 0, shared_contacts = 0;
     int vias = 0, ripups = 0, devices = 0;
+    std::string attempt;  // the attempt that built the cell (topology.hpp)
 };
 
 // The vertical frame of the device rows, derived from the rule table.

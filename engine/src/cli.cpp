@@ -9,6 +9,9 @@
 //                                                 generate one primitive cell and print its report
 #include <cstdlib>
 #include <fstream>
+#include <atomic>
+#include <thread>
+#include <algorithm>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -134,21 +137,46 @@ int cmd_cells(const csr::Tech& t, const Args& a) {
     csr::Library lib;
     lib.name = "CSR";
     std::ostringstream rep;
-    rep << "# cell\tsites\tdevices\tn_breaks\tp_breaks\tshared_contacts\tvias\tripups\n";
+    rep << "# cell\tsites\tdevices\tn_breaks\tp_breaks\tshared_contacts\tvias\tripups\tattempt\n";
+    // Cells are independent: they are generated on one thread per CPU (CSR_JOBS overrides) and
+    // added in the order given, so the output does not depend on the thread count.
+    std::vector<csr::Netlist> nets;
     for (const std::string& f : a.files) {
-        csr::Netlist nl = csr::read_topology(f);
-        if (lib.find(nl.name) != lib.cells.size()) throw csr::Error(csr::kErrArgument, f + ": cell " + nl.name + " given twice");
-        csr::CellReport r;
-        csr::CellOptions opt;
-        opt.router.shrink_steps = a.shrink;  // planted fault: tracks one grid step too close
-        opt.pin_access = a.pin_access;
-        try {
-            lib.add(csr::generate_cell(t, nl, opt, &r));
-        } catch (const csr::Error& e) {
-            throw csr::Error(e.code, f + ": " + e.what());
+        nets.push_back(csr::read_topology(f));
+        for (std::size_t k = 0; k + 1 < nets.size(); ++k)
+            if (nets[k].name == nets.back().name) throw csr::Error(csr::kErrArgument, f + ": cell " + nets.back().name + " given twice");
+    }
+    const std::size_t n = nets.size();
+    std::vector<csr::Cell> cells(n);
+    std::vector<csr::CellReport> reps(n);
+    std::vector<std::string> errors(n);
+    std::vector<int> codes(n, 0);
+    std::atomic<std::size_t> next{0};
+    auto work = [&]() {
+        for (std::size_t k; (k = next++) < n;) {
+            csr::CellOptions opt;
+            opt.router.shrink_steps = a.shrink;  // planted fault: tracks one grid step too close
+            opt.pin_access = a.pin_access;
+            try {
+                cells[k] = csr::generate_cell(t, nets[k], opt, &reps[k]);
+            } catch (const csr::Error& e) {
+                errors[k] = a.files[k] + ": " + e.what();
+                codes[k] = e.code;
+            }
         }
-        rep << nl.name << '\t' << r.sites << '\t' << r.devices << '\t' << r.n_breaks << '\t' << r.p_breaks << '\t'
-            << r.shared_contacts << '\t' << r.vias << '\t' << r.ripups << '\n';
+    };
+    unsigned jobs = std::max(1u, std::thread::hardware_concurrency());
+    if (const char* j = std::getenv("CSR_JOBS")) jobs = unsigned(std::max(1, std::atoi(j)));
+    std::vector<std::thread> pool;
+    for (unsigned k = 0; k < std::min<std::size_t>(jobs, n); ++k) pool.emplace_back(work);
+    for (std::thread& th : pool) th.join();
+    for (std::size_t k = 0; k < n; ++k)
+        if (!errors[k].empty()) throw csr::Error(codes[k], errors[k]);
+    for (std::size_t k = 0; k < n; ++k) {
+        const csr::CellReport& r = reps[k];
+        lib.add(std::move(cells[k]));
+        rep << nets[k].name << '\t' << r.sites << '\t' << r.devices << '\t' << r.n_breaks << '\t' << r.p_breaks << '\t'
+            << r.shared_contacts << '\t' << r.vias << '\t' << r.ripups << '\t' << r.attempt << '\n';
     }
     // Everything is generated before any file is written.
     const auto gds = csr::gds_bytes(lib);

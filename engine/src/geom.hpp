@@ -53,6 +53,7 @@ struct PinInfo {
     std::string direction;  // INPUT | OUTPUT | INOUT
     std::string use;        // SIGNAL | POWER | GROUND
     std::vector<Box> boxes; // Metal1
+    std::vector<Box> m2;    // Metal2 of the pin's net inside the cell (part of the pin, not an obstruction)
 };
 
 struct Cell {
@@ -78,5 +79,10 @@ struct Library {
         return cells.size();
     }
 };
+
+// The union of `boxes` as disjoint rectangles: vertical slabs between the boxes' x edges, each
+// cut into the merged y intervals, then neighbouring slabs with equal intervals joined. Abstract
+// views list these instead of the router's overlapping wire squares (sorted, deterministic).
+std::vector<Box> merge_boxes(const std::vector<Box>& boxes);
 
 }  // namespace csr

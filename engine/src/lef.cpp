@@ -42,18 +42,22 @@ std::string lef_text(const Library& lib, const Tech& t) {
             os << "  PIN " << p.name << "\n    DIRECTION " << p.direction << " ;\n    USE " << p.use << " ;\n";
             if (p.use != "SIGNAL") os << "    SHAPE ABUTMENT ;\n";
             os << "    PORT\n      LAYER Metal1 ;\n";
-            for (const Box& b : p.boxes) os << "        " << rect(b) << "\n";
+            for (const Box& b : merge_boxes(p.boxes)) os << "        " << rect(b) << "\n";
+            if (!p.m2.empty()) {
+                os << "      LAYER Metal2 ;\n";
+                for (const Box& b : merge_boxes(p.m2)) os << "        " << rect(b) << "\n";
+            }
             os << "    END\n  END " << p.name << "\n";
         }
         bool any = false;
         for (LayerKey l : {m1, m2}) {
-            bool header = false;
-            for (const Shape& s : c.obstructions) {
-                if (!(s.layer == l)) continue;
-                if (!any) { os << "  OBS\n"; any = true; }
-                if (!header) { os << "    LAYER " << (l == m1 ? "Metal1" : "Metal2") << " ;\n"; header = true; }
-                os << "      " << rect(s.box) << "\n";
-            }
+            std::vector<Box> boxes;
+            for (const Shape& s : c.obstructions)
+                if (s.layer == l) boxes.push_back(s.box);
+            if (boxes.empty()) continue;
+            if (!any) { os << "  OBS\n"; any = true; }
+            os << "    LAYER " << (l == m1 ? "Metal1" : "Metal2") << " ;\n";
+            for (const Box& b : merge_boxes(boxes)) os << "      " << rect(b) << "\n";
         }
         if (any) os << "  END\n";
         os << "END " << c.name << "\n\n";

@@ -20,6 +20,9 @@ struct Netlist {
     std::string name;
     std::vector<std::string> pins;  // signal pins in port order (VDD, VSS implicit)
     std::vector<Device> devices;
+    // The generator's first attempt, "FOLD:EXTRA:VARIANT:ACCESS" (cells/FORMAT.md), or empty:
+    // the attempt a full search found first for this cell, so that it is built without the search.
+    std::string attempt;
 
     void add(MosType t, const std::string& name, const std::string& d, const std::string& g, const std::string& s,
              Coord w, Coord l) {

@@ -54,6 +54,19 @@ void only(const Params& p, std::set<std::string> keys, const std::string& kind) 
 }
 
 
+// The generator's first attempt of a family cell ("attempt" parameter, topology.hpp), checked
+// here so that a bad one is named as a parameter.
+std::string attempt_statement(const Params& p) {
+    auto it = p.find("attempt");
+    if (it == p.end()) return "";
+    try {
+        parse_attempt(it->second, "attempt");
+    } catch (const Error& e) {
+        bad("attempt", e.what());
+    }
+    return "attempt " + it->second + "\n";
+}
+
 std::string get_choice(const Params& p, const std::string& key, const std::vector<std::string>& allowed) {
     auto it = p.find(key);
     std::string list;
@@ -73,7 +86,7 @@ std::string len_word(const Params& p, const std::string& param, const std::strin
 // own .cell files, so that the same parameters give the same layout as the CLI.
 Netlist domino_or_netlist(const Params& p, const std::string& cell) {
     const std::string form = get_choice(p, "form", {"fl", "ft", "ck", "hs"});
-    std::set<std::string> keys = {"n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep"};
+    std::set<std::string> keys = {"n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep", "attempt"};
     if (form == "ft") keys.insert("wfoot");
     if (form == "ck" || form == "hs") keys.insert("wdly");
     if (form == "ck") keys.insert("wk1");
@@ -109,6 +122,7 @@ Netlist domino_or_netlist(const Params& p, const std::string& cell) {
             t << "pmos dyn k VDD " << keeper_w << " " << keeper_l << "\n";
         }
     }
+    t << attempt_statement(p);
     return parse_topology(t.str(), "domino_or");
 }
 
@@ -143,7 +157,7 @@ Netlist static_gate_netlist(const Params& p, const std::string& cell) {
     for (const auto& g : static_functions())
         if (fn == g.name) f = &g;
     std::string body = f->body;
-    std::set<std::string> keys = {"function", "wn", "wp"};
+    std::set<std::string> keys = {"function", "wn", "wp", "attempt"};
     if (body.find("{NI}") != std::string::npos) keys.insert({"wn_in", "wp_in"});
     if (body.find("{NM}") != std::string::npos) keys.insert({"wn_mid", "wp_mid"});
     only(p, keys, "static_gate function " + fn);
@@ -154,7 +168,7 @@ Netlist static_gate_netlist(const Params& p, const std::string& cell) {
     };
     for (const auto& [key, word] : fields)
         for (std::size_t at; (at = body.find(key)) != std::string::npos;) body.replace(at, key.size(), word);
-    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body, "static_gate");
+    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body + attempt_statement(p), "static_gate");
 }
 
 }  // namespace

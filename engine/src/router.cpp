@@ -402,6 +402,7 @@ void GridRouter::route() {
     if (!opt_.first_net.empty())
         std::stable_partition(order.begin(), order.end(), [&](int n) { return names_[std::size_t(n)] == opt_.first_net; });
     std::vector<int> queue(order.rbegin(), order.rend());
+    const int ripups_before = ripups_;  // each call has the full rip-up budget
     while (!queue.empty()) {
         const int net = queue.back();
         queue.pop_back();
@@ -417,7 +418,7 @@ void GridRouter::route() {
         rip(net);
         terms_[std::size_t(net)] = original[std::size_t(net)];
         std::vector<int> victims;
-        if (!route_net(net, true, &victims) || ++ripups_ > opt_.max_ripups)
+        if (!route_net(net, true, &victims) || ++ripups_ - ripups_before > opt_.max_ripups)
             throw Error(kErrArgument, "router: net '" + names_[std::size_t(net)] +
                                           "' cannot be routed (no legal path on Metal1/Metal2 after " +
                                           std::to_string(ripups_) + " rip-ups)");

@@ -67,7 +67,11 @@ public:
     // own, -1 unusable (blocked, a terminal of another net near). route() may be called again
     // after rip_up() and new terminals: it connects every net left with several groups.
     int occupancy(int net, int l, int i, int j, std::vector<int>* who) const;
+    // Whether `net` may place a via at (i, j) (landings and cut spacing; the nodes themselves
+    // are checked with can_take).
+    bool via_legal(int net, int i, int j) const { return legal_via(net, i, j); }
     void rip_up(int net);
+    void set_max_ripups(int n) { opt_.max_ripups = n; }
 
     // Draws every net's metal and vias into `cell`.
     void draw(Cell& cell, const Tech& t) const;

@@ -115,6 +115,42 @@ std::string trim(const std::string& s) {
 
 }  // namespace
 
+Attempt parse_attempt(const std::string& text, const std::string& where) {
+    static const char* const modes[] = {"all", "first", "last"};
+    const std::string usage = where + ": attempt '" + text +
+                              "' must be FOLD:EXTRA:VARIANT:ACCESS[:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, NET only with variants 4 and 5)";
+    std::vector<std::string> f;
+    std::stringstream ss(text);
+    for (std::string w; std::getline(ss, w, ':');) f.push_back(w);
+    if (f.size() != 4 && f.size() != 5) throw Error(kErrFormat, usage);
+    Attempt a;
+    try {
+        std::size_t n = 0;
+        a.fold = std::stoi(f[0], &n);
+        if (n != f[0].size()) throw Error(kErrFormat, usage);
+        a.extra = std::stoi(f[1], &n);
+        if (n != f[1].size()) throw Error(kErrFormat, usage);
+        a.variant = std::stoi(f[2], &n);
+        if (n != f[2].size()) throw Error(kErrFormat, usage);
+    } catch (const std::logic_error&) {
+        throw Error(kErrFormat, usage);
+    }
+    a.access = -1;
+    for (int k = 0; k < 3; ++k)
+        if (f[3] == modes[k]) a.access = k;
+    if (f.size() == 5) a.net = f[4];
+    if ((a.fold != 70 && a.fold != 100) || a.extra < 0 || a.extra > 3 || a.variant < 0 || a.variant > 5 || a.access < 0 ||
+        (a.variant < 4 && !a.net.empty()))
+        throw Error(kErrFormat, usage);
+    return a;
+}
+
+std::string attempt_text(const Attempt& a) {
+    static const char* const modes[] = {"all", "first", "last"};
+    return std::to_string(a.fold) + ":" + std::to_string(a.extra) + ":" + std::to_string(a.variant) + ":" + modes[a.access] +
+           (a.net.empty() ? "" : ":" + a.net);
+}
+
 Netlist parse_topology(const std::string& text, const std::string& source) {
     Netlist nl;
     std::istringstream in(text);
@@ -163,6 +199,10 @@ Netlist parse_topology(const std::string& text, const std::string& source) {
                 if (is_supply(p)) throw Error(kErrFormat, where + ": VDD and VSS are implicit, not listed in 'pins'");
                 nl.pins.push_back(p);
             }
+        } else if (kw == "attempt") {
+            need_cell();
+            if (!(ws >> nl.attempt)) throw Error(kErrFormat, where + ": 'attempt' needs FOLD:EXTRA:VARIANT:ACCESS[:NET]");
+            parse_attempt(nl.attempt, where);
         } else if (kw == "gate" || kw == "dynamic") {
             need_cell();
             // OUT = !(EXPR) key=value...

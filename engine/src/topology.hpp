@@ -10,6 +10,18 @@ namespace csr {
 // Parses topology text; `source` names the file in error messages ("file:line: ...").
 Netlist parse_topology(const std::string& text, const std::string& source);
 
+// One attempt of the generator's search (generate_cell): fingers folded to `fold` % of the row,
+// `extra` sites, router `variant` 0..5, pad-access repair mode 0 all / 1 first / 2 last; variants
+// 4 and 5 route `net` first.
+struct Attempt {
+    int fold = 100, extra = 0, variant = 0, access = 0;
+    std::string net;
+};
+// "FOLD:EXTRA:VARIANT:ACCESS[:NET]", e.g. "70:0:3:first" or "100:2:4:all:Y"; errors name
+// `where` and the allowed values.
+Attempt parse_attempt(const std::string& text, const std::string& where);
+std::string attempt_text(const Attempt& a);
+
 // Reads and parses a .cell file.
 Netlist read_topology(const std::string& path);
 

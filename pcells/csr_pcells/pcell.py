@@ -190,6 +190,18 @@ DOMINO_FORM_PARAMS = {
 }
 
 
+# The generator searches the attempts (fold, extra sites, router variant, pin-access repair) in a
+# fixed order; a cell's `attempt` line names the first that succeeds so it is built at once.
+ATTEMPT_TEXT = "Generator's first attempt FOLD:EXTRA:VARIANT:ACCESS[:NET] (empty: search)"
+
+
+def _with_attempt(values: dict) -> dict:
+    """An empty attempt is left out: the engine then searches."""
+    if not str(values.get("attempt", "")).strip():
+        values = {k: v for k, v in values.items() if k != "attempt"}
+    return values
+
+
 class DominoOr(_Primitive):
     """Domino wide OR: CLK, A0..A(n-1) -> Z; footless, footed, conditional keeper or HS keeper.
     Defaults are the sizes of the library's csr_dor*_fl_1 (cells/SIZING.md)."""
@@ -212,13 +224,14 @@ class DominoOr(_Primitive):
         self.param("wk1", self.TypeString, f"PK1 width, ck ({W_RANGE})", unit="m", default="0.30u")
         self.param("wkp", self.TypeString, f"Keeper-gate PMOS, hs ({W_RANGE})", unit="m", default="0.42u")
         self.param("wkn", self.TypeString, f"Keeper-gate NMOS, hs ({W_RANGE})", unit="m", default="0.30u")
+        self.param("attempt", self.TypeString, ATTEMPT_TEXT, default="")
 
     def _values(self) -> dict:
         values = super()._values()
         keep = DOMINO_FORM_PARAMS.get(values["form"])
         if keep is None:  # the engine names the parameter and the allowed forms
-            return values
-        return {k: v for k, v in values.items() if k in keep}
+            return _with_attempt(values)
+        return _with_attempt({k: v for k, v in values.items() if k in keep or k == "attempt"})
 
 
 # Static functions and whether they have an input NOR stage (_in) and a middle NAND2 (_mid).
@@ -242,14 +255,15 @@ class StaticGate(_Primitive):
         self.param("wp_in", self.TypeString, f"Input NOR PMOS, or4/nor8 ({W_RANGE})", unit="m", default="1.00u")
         self.param("wn_mid", self.TypeString, f"NAND2 NMOS, nor8 ({W_RANGE})", unit="m", default="0.55u")
         self.param("wp_mid", self.TypeString, f"NAND2 PMOS, nor8 ({W_RANGE})", unit="m", default="0.55u")
+        self.param("attempt", self.TypeString, ATTEMPT_TEXT, default="")
 
     def _values(self) -> dict:
         values = super()._values()
         stages = STATIC_FUNCTIONS.get(values["function"])
         if stages is None:
-            return values
-        return {k: v for k, v in values.items()
-                if k in ("function", "wn", "wp") or k.rsplit("_", 1)[-1] in stages}
+            return _with_attempt(values)
+        return _with_attempt({k: v for k, v in values.items()
+                              if k in ("function", "wn", "wp", "attempt") or k.rsplit("_", 1)[-1] in stages})
 
 
 PCELLS = {c.KIND: c for c in (NmosNetwork, Precharge, Footer, Keeper, Inverter, Nand2, DominoOr, StaticGate)}

@@ -1,0 +1,166 @@
+"""Pin access as the block flow's detailed router (OpenROAD DRT) sees it.
+
+Each macro of a LEF is placed 28 times in a DEF of CoreSite rows: four orientations (N, FS, FN,
+S) times seven x positions m * 0.48 um, m = 0..6, which are the seven phases of the flow's
+0.42 um Metal2 tracks against the site. OpenROAD reads the ORFS ihp-sg13g2 technology LEF, our
+LEF and that DEF, makes the platform's tracks (make_tracks.tcl) and runs `pin_access` on
+Metal2..Metal5, the flow's routing layers. A pin passes when DRT finds an access point for it at
+every one of the 28 placements; DRT-0073 ("No access point") names the pins it cannot reach.
+
+    python -m checks.drt_access F.lef [--cells c1,c2] [--work DIR]
+"""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SITE, HEIGHT = 480, 3780                    # nm: CoreSite
+ORIENTS = ("N", "FS", "FN", "S")            # row orientation alternates N / FS
+PHASES = 7                                  # 0.48 um sites against 0.42 um tracks
+TCL = Path(__file__).with_suffix(".tcl")
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def platform_file(name: str) -> Path:
+    p = flow_home() / "platforms" / "ihp-sg13g2" / name
+    if not p.exists():
+        raise FileNotFoundError(f"{p} not found: OpenROAD-flow-scripts (FLOW_HOME) is needed for the pin access check")
+    return p
+
+
+@dataclass
+class Access:
+    macro: str
+    no_access: list = field(default_factory=list)   # (instance, pin) named by DRT-0073
+    aps: dict = field(default_factory=dict)          # (instance, pin) -> number of preferred access points
+    failed: str = ""                                 # pin_access stopped (its message)
+    log: Path = None
+
+    @property
+    def ok(self) -> bool:
+        return not self.failed and not self.no_access and bool(self.aps) and all(self.aps.values())
+
+    def describe(self) -> str:
+        if self.ok:
+            return f"{self.macro}: every pin reached at {len(self.aps)} instance pins"
+        pins = sorted({p for _, p in self.no_access} | {p for (_, p), n in self.aps.items() if n == 0})
+        return f"{self.macro}: no access point for pin(s) {', '.join(pins) or '?'} ({self.failed or 'no AP'}; log {self.log})"
+
+
+def split_lef(lef: Path) -> dict:
+    """{macro: LEF text holding that macro alone}."""
+    text = Path(lef).read_text()
+    head = text.split("\nMACRO ")[0] + "\n"
+    return {m.group(2): head + m.group(1) + "END LIBRARY\n"
+            for m in re.finditer(r"(MACRO (\S+)\n.*?\nEND \2\n)", text, re.S)}
+
+
+def macro_width(lef_text: str) -> int:
+    m = re.search(r"SIZE ([0-9.]+) BY", lef_text)
+    return round(float(m.group(1)) * 1000)
+
+
+def placements_def(macro: str, width: int) -> str:
+    """A DEF with the macro at the 28 placements, two empty sites between neighbours."""
+    comps, rows, total = [], [], 0
+    for r, orient in enumerate(ORIENTS):
+        for ph, m in enumerate(site_positions(width)):
+            comps.append(f"- u_{orient}_{ph} {macro} + PLACED ( {m * SITE} {r * HEIGHT} ) {orient} ;")
+        rows.append(r)
+        total = max(total, m + width // SITE + 2)
+    out = ["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN drt_access ;",
+           "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {total * SITE} {len(ORIENTS) * HEIGHT} ) ;"]
+    for r in rows:
+        out.append(f"ROW row{r} CoreSite 0 {r * HEIGHT} {'N' if r % 2 == 0 else 'FS'} DO {total} BY 1 STEP {SITE} 0 ;")
+    out += [f"COMPONENTS {len(comps)} ;", *comps, "END COMPONENTS", "END DESIGN", ""]
+    return "\n".join(out)
+
+
+def site_positions(width: int) -> list:
+    """Seven site indices m, m = k (mod 7) for k = 0..6, at least two empty sites apart."""
+    out, cursor = [], 0
+    for k in range(PHASES):
+        m = cursor + (k - cursor) % PHASES
+        out.append(m)
+        cursor = m + width // SITE + 2
+    return out
+
+
+def phases_covered(width: int, pitch: int = 420) -> set:
+    """Track phases (nm) the placements of placements_def() show the macro at."""
+    return {(-m * SITE) % pitch for m in site_positions(width)}
+
+
+def parse(macro: str, out: str) -> Access:
+    acc = Access(macro)
+    for line in out.splitlines():
+        m = re.search(r"DRT-0073\] No access point for (\S+)/(\S+) ", line)
+        if m:
+            acc.no_access.append((m.group(1), m.group(2)))
+        elif line.startswith("PAFAIL"):
+            acc.failed = line[7:].strip()
+        elif line.startswith("AP "):
+            w = line.split()
+            acc.aps[(w[1], w[2])] = int(w[3])
+    return acc
+
+
+def check_macro(macro: str, lef_text: str, work: Path, timeout: int = 1800) -> Access:
+    work.mkdir(parents=True, exist_ok=True)
+    lef, dfile, log = work / f"{macro}.lef", work / f"{macro}.def", work / f"{macro}.log"
+    lef.write_text(lef_text)
+    dfile.write_text(placements_def(macro, macro_width(lef_text)))
+    env = dict(os.environ, CSR_TECH_LEF=str(platform_file("lef/sg13g2_tech.lef")),
+               CSR_SC_LEF=str(platform_file("lef/sg13g2_stdcell.lef")), CSR_CELL_LEF=str(lef),
+               CSR_DEF=str(dfile), CSR_TRACKS=str(platform_file("make_tracks.tcl")))
+    try:
+        p = subprocess.run(["openroad", "-exit", "-no_init", str(TCL)], env=env, capture_output=True, text=True,
+                           timeout=timeout)
+        out = p.stdout + p.stderr
+    except subprocess.TimeoutExpired as e:
+        out = (e.stdout or b"").decode() if isinstance(e.stdout, bytes) else (e.stdout or "")
+        out += f"\nPAFAIL timeout after {timeout} s"
+    log.write_text(out)
+    acc = parse(macro, out)
+    acc.log = log
+    return acc
+
+
+def cpus() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def check(lef: Path, work: Path, macros=None, jobs: int = 0) -> dict:
+    """{macro: Access} for the macros of the LEF (all, or those named), in parallel."""
+    texts = split_lef(lef)
+    if macros is not None:
+        missing = sorted(set(macros) - set(texts))
+        if missing:
+            raise KeyError(f"{lef}: no macro {', '.join(missing)}")
+        texts = {m: texts[m] for m in macros}
+    # Longest first: the wide domino cells take the longest.
+    order = sorted(texts, key=lambda m: -len(texts[m]))
+    with ThreadPoolExecutor(jobs or cpus()) as pool:
+        futs = {m: pool.submit(check_macro, m, texts[m], Path(work)) for m in order}
+        return {m: futs[m].result() for m in sorted(texts)}
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("lef", type=Path)
+    ap.add_argument("--cells", default="")
+    ap.add_argument("--work", type=Path, default=Path("build/drt_access"))
+    a = ap.parse_args()
+    res = check(a.lef, a.work, [c for c in a.cells.split(",") if c] or None)
+    for acc in res.values():
+        print(("ok   " if acc.ok else "FAIL ") + acc.describe())
+    raise SystemExit(0 if all(a.ok for a in res.values()) else 1)
