@@ -8,13 +8,16 @@
 #   make views  extraction -> Liberty typ/slow/fast (char/lib) -> LEF copy (cells/lef) -> datasheets
 #   make func   functional check of the extracted netlists (typ, slow) against the Verilog models
 #   make compare    domino ORs against the kit ORs, noise and keeper benches: reports/compare.md, build/*.png
+#   make block      csr_block through OpenROAD-flow-scripts, kit DRC/LVS, timing: reports/block.md
+#                   (BLOCK_CELLS=access: the cells the router reaches today; all: every cell)
+#   make shuttle-check   the routed block filled, full kit DRC with density: reports/shuttle.md
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func clean
+.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block shuttle-check clean
 
 all: cells
 
@@ -87,6 +90,20 @@ noise: cells
 
 keeper: setup
 	$(PY) -m char.keeper
+
+# The routed block (flow/): OpenROAD-flow-scripts in build/block/ with our cells from build/gds/
+# and char/lib/, then the kit's DRC and LVS, timing with our Liberty; NUM_CORES from nproc.
+# BLOCK_CELLS=access until the router reaches every cell's pins (flow/block.py names those it
+# does not); BLOCK_CELLS=all is the full design with every library cell.
+BLOCK_CELLS ?= access
+BLOCK_CORES ?= $(shell nproc)
+block: cells
+	$(PY) -m flow.block --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/block.md
+
+# Shuttle readiness of the routed block (after `make block`): kit filler.py, then the kit's full
+# DRC with density; a failure is reported in reports/shuttle.md, not fatal.
+shuttle-check: setup
+	$(PY) -m flow.shuttle --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/shuttle.md
 
 clean:
 	rm -rf build

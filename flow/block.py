@@ -1,0 +1,453 @@
+"""make block: csr_block through OpenROAD-flow-scripts on ihp-sg13g2, then the kit's DRC
+(run_drc.py --no_density) and LVS (run_lvs.py --run_mode=deep) on the merged GDS, timing with
+our Liberty (OpenSTA), and reports/block.md.
+
+    python -m flow.block [--cells access|all] [--cores N] [--work build/block] [--report F]
+
+Our cells come from the repository's build (build/gds/csr_cells.{gds,lef}, `make cells`), its
+Liberty (char/lib/) and hand CDL (cells/<cell>.cdl): flow/config.mk names them, so a
+regenerated library is picked up as it is. Everything the run writes stays under --work
+(ORFS's results/logs/reports/objects, and <variant>/ for our checks and summary.json).
+
+A design whose pins the detailed router cannot reach stops with a message naming each cell and
+pin (DRT-0073 in the flow's log), not with the flow's own error.
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter, defaultdict
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+from checks import drc, kit, lvs  # noqa: E402
+
+PLATFORM = "ihp-sg13g2"
+DESIGN = "csr_block"
+CONFIG = REPO / "flow" / "config.mk"
+VARIANTS = ("access", "all")
+# Flow stages as ORFS numbers its logs, for the time table.
+STAGES = (("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), ("grt", "5_1_"),
+          ("route", "5_2_"), ("fill", "5_3_"), ("finish", "6_"))
+
+
+class BlockError(RuntimeError):
+    """The block flow cannot go on (missing input, flow failure, unreachable pins)."""
+
+
+def library_cells() -> list:
+    return [c.strip() for c in (REPO / "cells" / "library.list").read_text().splitlines()
+            if c.strip() and not c.startswith("#")]
+
+
+def flow_home() -> Path:
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "Makefile").is_file():
+        raise BlockError(f"OpenROAD-flow-scripts not found: FLOW_HOME={home} has no Makefile")
+    return home
+
+
+def check_inputs() -> None:
+    """The views the flow reads must exist: the build's GDS/LEF, the Liberty, every hand CDL."""
+    missing = [p for p in (REPO / "build/gds/csr_cells.gds", REPO / "build/gds/csr_cells.lef")
+               if not p.is_file()]
+    if missing:
+        raise BlockError(f"{', '.join(map(str, missing))} missing: run `make cells` first")
+    for corner in ("typ", "slow", "fast"):
+        lib = REPO / "char" / "lib" / f"cellstickrouter_{corner}.lib"
+        if not lib.is_file():
+            raise BlockError(f"{lib} missing (make views writes it)")
+    for c in library_cells():
+        if not (REPO / "cells" / f"{c}.cdl").is_file():
+            raise BlockError(f"cells/{c}.cdl missing: LVS needs the hand CDL of every cell")
+    kit.pdk_root()
+
+
+class Run:
+    """Paths of one variant's run under `work`."""
+
+    def __init__(self, variant: str, work: Path, cores: int):
+        if variant not in VARIANTS:
+            raise BlockError(f"--cells must be one of {VARIANTS}, not {variant!r}")
+        self.variant, self.work, self.cores = variant, Path(work).resolve(), cores
+        sub = Path(PLATFORM) / DESIGN / variant
+        self.results = self.work / "results" / sub
+        self.logs = self.work / "logs" / sub
+        self.reports = self.work / "reports" / sub
+        self.objects = self.work / "objects" / sub
+        self.out = self.work / variant  # our checks
+        self.gds = self.results / "6_final.gds"
+        self.cdl = self.objects / "6_final_concat.cdl"
+
+    def clean(self) -> None:
+        for d in (self.results, self.logs, self.reports, self.objects, self.out):
+            shutil.rmtree(d, ignore_errors=True)
+
+    def orfs(self, *targets: str, log: Path) -> int:
+        env = dict(os.environ, TMPDIR="/tmp", PDK_ROOT=str(kit.pdk_root().parent))
+        env.setdefault("FLOW_HOME", str(flow_home()))
+        cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={self.work}", f"BLOCK_CELLS={self.variant}", f"NUM_CORES={self.cores}",
+               *targets]
+        with open(log, "a") as f:
+            f.write("$ " + " ".join(cmd) + "\n")
+            f.flush()
+            return subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env,
+                                  cwd=self.work).returncode
+
+
+# ------------------------------------------------------------------------------------------------
+# Reading the flow's logs.
+
+DRT_0073 = re.compile(r"\[ERROR DRT-0073\] No access point for (\S+)/([^/\s]+) \((\S+)\)")
+
+
+def unreachable_pins(logs: Path) -> list:
+    """[(cell, pin, instance)] of every DRT-0073 in the flow's logs (pin access runs at the end
+    of global routing and again in detailed routing)."""
+    found = []
+    for log in sorted(Path(logs).glob("5_*.log")):
+        for m in DRT_0073.finditer(log.read_text(errors="replace")):
+            inst = m.group(1).replace("\\", "")
+            cell = m.group(3).rstrip(".").rstrip(")")
+            found.append((cell, m.group(2), inst))
+    return sorted(set(found))
+
+
+def access_message(found: list) -> str:
+    by_cell = defaultdict(lambda: defaultdict(list))
+    for cell, pin, inst in found:
+        by_cell[cell][pin].append(inst)
+    lines = [f"the detailed router finds no access point (DRT-0073) for {len(found)} pin(s) "
+             f"of {len(by_cell)} cell(s):"]
+    for cell in sorted(by_cell):
+        pins = ", ".join(f"{p} ({', '.join(sorted(i))})" for p, i in sorted(by_cell[cell].items()))
+        lines.append(f"  {cell}: {pins}")
+    return "\n".join(lines)
+
+
+ELAPSED = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)")
+
+
+def stage_times(logs: Path) -> dict:
+    """{stage: seconds} from the 'Elapsed time' lines of the flow's logs."""
+    out = {}
+    for log in sorted(Path(logs).glob("*.log")):
+        for m in ELAPSED.finditer(log.read_text(errors="replace")):
+            h, mi, s = m.groups()
+            sec = int(h or 0) * 3600 + int(mi) * 60 + float(s)
+            for name, prefix in STAGES:
+                if log.name.startswith(prefix):
+                    out[name] = round(out.get(name, 0.0) + sec, 1)
+                    break
+    return out
+
+
+def failed_stage(logs: Path) -> str:
+    logs_sorted = sorted(Path(logs).glob("*.log"), key=lambda p: p.stat().st_mtime)
+    if not logs_sorted:
+        return "the flow wrote no log"
+    last = logs_sorted[-1]
+    errors = [l for l in last.read_text(errors="replace").splitlines() if "ERROR" in l or "Error" in l]
+    return f"{last.name}: " + ("; ".join(errors[-3:]) if errors else "see the log")
+
+
+def cell_usage(cdl: Path) -> Counter:
+    """Instances per master in the flow's netlist (6_final.cdl, continuation lines joined)."""
+    text = Path(cdl).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    use = Counter()
+    in_top = False
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].upper() == ".SUBCKT":
+            in_top = w[1] == DESIGN
+        elif w[0].upper() == ".ENDS":
+            in_top = False
+        elif in_top and w[0].upper().startswith("X"):
+            use[w[-1]] += 1
+    return use
+
+
+def report_json(logs: Path) -> dict:
+    p = Path(logs) / "6_report.json"
+    return json.loads(p.read_text()) if p.is_file() else {}
+
+
+# ------------------------------------------------------------------------------------------------
+# Checks.
+
+def liberty_files() -> list:
+    return [str(flow_home() / "platforms" / PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"),
+            str(REPO / "char" / "lib" / "cellstickrouter_typ.lib")]
+
+
+def timing(odb: Path, sdc: Path, spef, out: Path, period=None) -> dict:
+    """flow/timing.tcl in openroad; {key: float|str} from its 'key value' lines, report in out."""
+    env = dict(os.environ, CSR_LIBS=" ".join(liberty_files()), CSR_ODB=str(odb), CSR_SDC=str(sdc),
+               CSR_SPEF=str(spef or ""), CSR_PERIOD="" if period is None else str(period),
+               PLATFORM_DIR=str(flow_home() / "platforms" / PLATFORM))
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(REPO / "flow" / "timing.tcl")],
+                       capture_output=True, text=True, env=env)
+    Path(out).write_text(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.split("==== reports")[0].splitlines():
+        w = line.split()
+        if len(w) == 2:
+            try:
+                vals[w[0]] = float(w[1])
+            except ValueError:
+                vals[w[0]] = w[1]
+    if r.returncode != 0 or "setup_ws" not in vals:
+        raise BlockError(f"timing (openroad flow/timing.tcl) failed, see {out}")
+    return vals
+
+
+def timing_met(t: dict) -> bool:
+    return (t.get("setup_violations") == 0 and t.get("hold_violations") == 0
+            and isinstance(t.get("setup_ws"), float) and t["setup_ws"] >= 0
+            and isinstance(t.get("hold_ws"), float) and t["hold_ws"] >= 0)
+
+
+def run_drc(gds: Path, run_dir: Path, cores: int) -> dict:
+    t0 = time.time()
+    markers = drc.run_drc(gds, run_dir, threads=cores)
+    counts = drc.count_by_rule(markers)
+    return {"total": sum(counts.values()), "rules": dict(sorted(counts.items())),
+            "seconds": round(time.time() - t0, 1)}
+
+
+STATUS = re.compile(r"\|\s*Status\s*\|\s*(\w+)")
+
+
+def lvs_status_line(run_dir: Path) -> str:
+    """The Status cell of run_lvs.py's summary table ('PASS'/'FAIL'), '' if absent."""
+    for p in sorted(Path(run_dir).glob("*.log")) + [Path(run_dir) / "run_lvs.out"]:
+        if p.is_file():
+            m = STATUS.search(p.read_text(errors="replace"))
+            if m:
+                return m.group(1)
+    return ""
+
+
+def run_lvs(gds: Path, cdl: Path, run_dir: Path) -> dict:
+    """Kit LVS, hierarchical. Match = the log's Status PASS and, in the .lvsdb, every circuit
+    pair (the block and each cell master) a match with no error entry (checks.lvs)."""
+    t0 = time.time()
+    lvs.run(gds, cdl, DESIGN, run_dir, run_mode="deep")
+    status = lvs_status_line(run_dir)
+    verdicts = lvs.read_verdicts(run_dir)
+    bad = {name: v.reasons for name, v in verdicts.items() if not v.match}
+    top = any(n.upper() == DESIGN.upper() for n in verdicts)
+    match = status == "PASS" and top and not bad
+    reasons = [] if match else ([f"log Status: {status or 'missing'}"] if status != "PASS" else []) + \
+        ([] if top else [f"{DESIGN} not in the cross-reference"]) + \
+        [f"{n}: {'; '.join(r)}" for n, r in sorted(bad.items())]
+    return {"match": match, "status": status, "circuits": len(verdicts), "reasons": reasons,
+            "seconds": round(time.time() - t0, 1)}
+
+
+# ------------------------------------------------------------------------------------------------
+# The run.
+
+def run_block(variant: str, work: Path, cores: int, keep: bool = False) -> dict:
+    """Flow, DRC, LVS, timing of one variant; the summary (also written to <work>/<variant>/
+    summary.json). Raises BlockError when the flow cannot produce the layout."""
+    check_inputs()
+    run = Run(variant, work, cores)
+    if not keep:
+        run.clean()
+    run.out.mkdir(parents=True, exist_ok=True)
+    log = run.out / "orfs.log"
+    summary = {"variant": variant, "cores": cores, "design": DESIGN}
+    t0 = time.time()
+    rc = run.orfs("finish", log=log)
+    summary["flow_seconds"] = round(time.time() - t0, 1)
+    summary["stages"] = stage_times(run.logs)
+    if rc != 0:
+        found = unreachable_pins(run.logs)
+        summary["status"] = "blocked" if found else "failed"
+        summary["unreachable"] = [list(f) for f in found]
+        cts = run.results / "4_cts.odb"
+        if cts.is_file():  # the design's timing after CTS (placement parasitics)
+            summary["timing_cts"] = timing(cts, run.results / "4_cts.sdc", None, run.out / "timing_cts.rpt")
+        if (run.results / "1_synth.v").is_file() or (run.results / "1_2_yosys.v").is_file():
+            summary["synth_usage"] = dict(synth_usage(run))
+        write_summary(run, summary)
+        if found:
+            raise BlockError(f"{DESIGN} ({variant}): " + access_message(found) +
+                             f"\n(log: {run.logs}; the cells need pin access on the ORFS tracks, "
+                             f"see checks/pin_access.py; `make block BLOCK_CELLS=access` runs the "
+                             f"variant with reachable cells)")
+        raise BlockError(f"{DESIGN} ({variant}): the flow failed at {failed_stage(run.logs)} "
+                         f"(full output: {log})")
+    if run.orfs(str(run.cdl), log=log) != 0 or not run.cdl.is_file():
+        raise BlockError(f"writing {run.cdl} failed (see {log})")
+    summary["status"] = "routed"
+    use = cell_usage(run.results / "6_final.cdl")
+    ours = sorted(c for c in use if c.startswith("csr_"))
+    summary["usage"] = dict(sorted(use.items()))
+    summary["library_cells_used"] = ours
+    summary["library_cells_missing"] = sorted(set(library_cells()) - set(ours)) if variant == "all" else []
+    rep = report_json(run.logs)
+    summary["area"] = {k: rep.get(f"finish__design__{k}") for k in
+                       ("die__area", "core__area", "instance__area", "instance__utilization")}
+    summary["timing"] = timing(run.results / "6_final.odb", run.results / "6_final.sdc",
+                               run.results / "6_final.spef", run.out / "timing.rpt")
+    summary["drc"] = run_drc(run.gds, run.out / "drc", cores)
+    summary["lvs"] = run_lvs(run.gds, run.cdl, run.out / "lvs")
+    summary["ok"] = (summary["drc"]["total"] == 0 and summary["lvs"]["match"]
+                     and timing_met(summary["timing"]) and not summary["library_cells_missing"])
+    write_summary(run, summary)
+    return summary
+
+
+def synth_usage(run: Run) -> Counter:
+    """Instances per master in the synthesized netlist (yosys keeps our cells as instances)."""
+    for name in ("1_synth.v", "1_2_yosys.v"):
+        p = run.results / name
+        if p.is_file():
+            text = p.read_text()
+            return Counter(m.group(1) for m in re.finditer(r"^\s*(\w+)\s+\\?\S+\s*\(", text, re.M)
+                           if m.group(1) not in ("module", "input", "output", "wire", "inout", "assign"))
+    return Counter()
+
+
+def write_summary(run: Run, summary: dict) -> None:
+    run.out.mkdir(parents=True, exist_ok=True)
+    (run.out / "summary.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+
+
+def load_summary(work: Path, variant: str):
+    p = Path(work) / variant / "summary.json"
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+# ------------------------------------------------------------------------------------------------
+# reports/block.md
+
+def _ns(v) -> str:
+    return f"{v:.3f} ns" if isinstance(v, float) else str(v)
+
+
+def write_report(work: Path, path: Path) -> str:
+    lines = ["# csr_block: a routed block with OpenROAD", "",
+             "Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 "
+             "(`flow/config.mk`), then the kit's `run_drc.py --no_density` and "
+             "`run_lvs.py --run_mode=deep` (against the flow's netlist with our hand CDL) on the "
+             "merged GDS, OpenSTA with our Liberty (typ) and the flow's SPEF.", ""]
+    for variant in VARIANTS:
+        s = load_summary(work, variant)
+        if s is None:
+            continue
+        title = {"access": "Variant `access` (cells whose pins the router reaches today)",
+                 "all": "Full design `all` (every library cell)"}[variant]
+        lines += [f"## {title}", ""]
+        if s.get("status") != "routed":
+            if s.get("unreachable"):
+                by = defaultdict(set)
+                for cell, pin, _ in s["unreachable"]:
+                    by[cell].add(pin)
+                lines.append(f"Blocked at pin access (DRT-0073), {len(s['unreachable'])} pins of "
+                             f"{len(by)} cells (one pin named per instance):")
+                lines.append("")
+                lines += [f"- `{c}`: {', '.join(sorted(p))}" for c, p in sorted(by.items())]
+            else:
+                lines.append(f"Flow failed: {s.get('status')}.")
+            t = s.get("timing_cts")
+            if t:
+                lines += ["", f"Timing after CTS (placement parasitics), clock {_ns(t['period'])}: "
+                          f"setup WS {_ns(t['setup_ws'])}, hold WS {_ns(t['hold_ws'])}; "
+                          f"{int(t.get('domino_cells', 0))} domino cells, "
+                          f"{int(t.get('domino_clk_register_clocks', 0))} with CLK as a register clock, "
+                          f"{int(t.get('domino_capture_checks', 0))} set-up checks at domino data pins."]
+            su = s.get("synth_usage", {})
+            if su:
+                n = sum(v for c, v in su.items() if c.startswith("csr_"))
+                kinds = sorted(c for c in su if c.startswith("csr_"))
+                lines += ["", f"Synthesized netlist: {n} instances of {len(kinds)} of our "
+                          f"{len(library_cells())} cells."]
+            lines.append("")
+            continue
+        t, d, v, a = s["timing"], s["drc"], s["lvs"], s["area"]
+        use = s["usage"]
+        ours = {c: n for c, n in use.items() if c.startswith("csr_")}
+        kit_n = sum(n for c, n in use.items() if not c.startswith("csr_") and "fill" not in c)
+        lines += ["| | |", "|---|---|",
+                  f"| clock | {_ns(t['period'])} (core_clock on `clk`) |",
+                  f"| setup / hold worst slack | {_ns(t['setup_ws'])} / {_ns(t['hold_ws'])} "
+                  f"({int(t['setup_violations'])} / {int(t['hold_violations'])} violations) |",
+                  f"| die / core area | {a['die__area']:.0f} / {a['core__area']:.0f} um² |",
+                  f"| cell area, utilization | {a['instance__area']:.1f} um², "
+                  f"{100 * a['instance__utilization']:.1f} % |",
+                  f"| instances | {sum(ours.values())} of our cells ({len(ours)} kinds), {kit_n} kit "
+                  f"cells (fill cells not counted) |",
+                  f"| DRC `run_drc.py --no_density` | {d['total']} markers |",
+                  f"| LVS `run_lvs.py --run_mode=deep` | {'PASS' if v['match'] else 'FAIL'} "
+                  f"(log Status {v['status']}, {v['circuits']} circuits matched in the .lvsdb) |"]
+        if "domino_cells" in t and t["domino_cells"]:
+            lines.append(f"| domino timing | {int(t['domino_cells'])} cells, CLK a register clock on "
+                         f"{int(t['domino_clk_register_clocks'])}; worst launched from CLK "
+                         f"{_ns(t['domino_launch_setup_ws'])}, at data set-up checks "
+                         f"{_ns(t['domino_capture_setup_ws'])} |")
+        st = s["stages"]
+        lines.append("| flow time ({} cores) | {} s: {} |".format(
+            s["cores"], round(s["flow_seconds"]),
+            ", ".join(f"{k} {st[k]:.0f}" for k, _ in STAGES if k in st)))
+        lines.append(f"| DRC / LVS time | {d['seconds']:.0f} s / {v['seconds']:.0f} s |")
+        lines += ["", "Our cells: " + ", ".join(f"`{c}` {n}" for c, n in sorted(ours.items())) + ".",
+                  "Kit cells: " + ", ".join(f"`{c}` {n}" for c, n in sorted(use.items())
+                                           if not c.startswith("csr_") and "fill" not in c) + ".", ""]
+    text = "\n".join(lines).rstrip() + "\n"
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return text
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cells", default="access", choices=VARIANTS)
+    ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--work", type=Path, default=REPO / "build" / "block")
+    ap.add_argument("--keep", action="store_true", help="reuse the flow's earlier results")
+    ap.add_argument("--report", type=Path, default=None, help="write the Markdown report here")
+    a = ap.parse_args(argv)
+    try:
+        s = run_block(a.cells, a.work, a.cores, a.keep)
+    except BlockError as e:
+        if a.report:
+            write_report(a.work, a.report)
+        print(f"block: error: {e}", file=sys.stderr)
+        return 1
+    if a.report:
+        write_report(a.work, a.report)
+    t = s["timing"]
+    print(f"block ({a.cells}): DRC {s['drc']['total']} markers, LVS "
+          f"{'PASS' if s['lvs']['match'] else 'FAIL'}, setup WS {_ns(t['setup_ws'])}, hold WS "
+          f"{_ns(t['hold_ws'])} at {_ns(t['period'])}, flow {s['flow_seconds']:.0f} s")
+    if not s["ok"]:
+        why = []
+        if s["drc"]["total"]:
+            why.append(f"DRC markers {s['drc']['rules']}")
+        if not s["lvs"]["match"]:
+            why.append("LVS: " + "; ".join(s["lvs"]["reasons"]))
+        if not timing_met(t):
+            why.append("timing violated (see timing.rpt)")
+        if s["library_cells_missing"]:
+            why.append(f"library cells not instanced: {s['library_cells_missing']}")
+        print("block: FAIL: " + " | ".join(why), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
