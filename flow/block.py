@@ -311,6 +311,20 @@ def run_block(variant: str, work: Path, cores: int, keep: bool = False) -> dict:
     return summary
 
 
+def run_to_cts(variant: str, work: Path, cores: int) -> dict:
+    """The flow up to clock-tree synthesis (no routing, so no pin access needed) and the timing
+    of 4_cts.odb with placement parasitics: {'synth_usage': {...}, 'timing': {...}}."""
+    check_inputs()
+    run = Run(variant, work, cores)
+    run.clean()
+    run.out.mkdir(parents=True, exist_ok=True)
+    if run.orfs("cts", log=run.out / "orfs.log") != 0:
+        raise BlockError(f"{DESIGN} ({variant}): the flow failed at {failed_stage(run.logs)}")
+    return {"synth_usage": dict(synth_usage(run)),
+            "timing": timing(run.results / "4_cts.odb", run.results / "4_cts.sdc", None,
+                             run.out / "timing_cts.rpt")}
+
+
 def synth_usage(run: Run) -> Counter:
     """Instances per master in the synthesized netlist (yosys keeps our cells as instances)."""
     for name in ("1_synth.v", "1_2_yosys.v"):

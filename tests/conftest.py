@@ -45,6 +45,7 @@ CHECK_NAMES = {
     "test_lvs_check": "LVS verdict reader",
     "test_char_engine": "characterization engine",
     "test_char_domino": "domino characterization",
+    "test_block": "routed block (ORFS, DRC, LVS, STA)",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 

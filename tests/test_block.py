@@ -1,0 +1,156 @@
+"""The routed block (flow/, `make block`): csr_block through OpenROAD-flow-scripts with our cells
+from the build, the kit's DRC (--no_density) and LVS (--run_mode=deep) on the merged GDS, timing
+with our Liberty. Planted faults show each check can fail: two pins of one of our cells swapped
+in the CDL (LVS), a Metal1 square added to the GDS (DRC), a clock too fast (timing), DRT-0073
+lines in a flow log (the pin-access message).
+
+The routed run is the `access` variant (the cells whose pins the detailed router reaches
+today); the full design with every library cell runs up to clock-tree synthesis, where OpenSTA
+times its domino CLK arcs, until the cells' pin access lets it route (see README)."""
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+from conftest import BUILD, REPO
+
+from flow import block
+
+WORK = BUILD / "test" / "block"
+CORES = len(os.sched_getaffinity(0))  # NUM_CORES as nproc gives it (honours taskset)
+LIB_CELLS = block.library_cells()
+
+pytestmark = pytest.mark.xdist_group("block")
+
+
+def rtl_cells(path: Path) -> set:
+    return set(re.findall(r"^\s*(csr_\w+)\s+\w", path.read_text(), re.M))
+
+
+@pytest.fixture(scope="module")
+def routed():
+    return block.run_block("access", WORK, CORES)
+
+
+@pytest.fixture(scope="module")
+def full_cts():
+    return block.run_to_cts("all", WORK, CORES)
+
+
+def test_access_block_routes(routed):
+    assert routed["status"] == "routed"
+    run = block.Run("access", WORK, CORES)
+    assert run.gds.is_file() and run.cdl.is_file()
+
+
+def test_access_block_drc_clean(routed):
+    assert routed["drc"]["total"] == 0, routed["drc"]["rules"]
+
+
+def test_access_block_lvs_match(routed):
+    v = routed["lvs"]
+    assert v["match"], v["reasons"]
+    assert v["status"] == "PASS"
+    # the block and every master it instances were compared (ours, kit flops and buffers)
+    assert v["circuits"] >= 1 + len(routed["library_cells_used"]) + 1
+
+
+def test_access_block_timing_met(routed):
+    t = routed["timing"]
+    assert t["period"] == 5.0
+    assert t["setup_violations"] == 0 and t["hold_violations"] == 0
+    assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
+
+
+def test_access_block_instances_its_cells(routed):
+    # every cell the variant's RTL instances is in the routed netlist, and only library cells
+    want = rtl_cells(REPO / "flow" / "rtl" / "csr_block_access.v")
+    assert want == set(routed["library_cells_used"])
+    assert want <= set(LIB_CELLS)
+
+
+def test_report_rows(routed, tmp_path):
+    text = block.write_report(WORK, tmp_path / "block.md")
+    assert "| DRC `run_drc.py --no_density` | 0 markers |" in text
+    assert "| LVS `run_lvs.py --run_mode=deep` | PASS" in text
+    assert "(0 / 0 violations)" in text
+
+
+# ---- the full design (every library cell) up to CTS --------------------------------------------
+
+def test_full_design_instances_every_library_cell(full_cts):
+    used = {c for c, n in full_cts["synth_usage"].items() if c.startswith("csr_") and n > 0}
+    assert used == set(LIB_CELLS)
+    assert rtl_cells(REPO / "flow" / "rtl" / "csr_block.v") == set(LIB_CELLS)
+
+
+def test_full_design_domino_clk_timed(full_cts):
+    t = full_cts["timing"]
+    n_dom = sum(n for c, n in full_cts["synth_usage"].items() if c.startswith("csr_dor"))
+    assert t["domino_cells"] == n_dom > 0
+    # CLK of every domino cell is a register clock (rising_edge/falling_edge arcs): CTS sink,
+    # paths launched at CLK, set-up checks at the data pins
+    assert t["domino_clk_register_clocks"] == n_dom
+    assert t["domino_capture_checks"] > 0
+    assert isinstance(t["domino_launch_setup_ws"], float)
+    assert t["setup_violations"] == 0 and t["hold_violations"] == 0
+    assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
+
+
+# ---- planted faults ----------------------------------------------------------------------------
+
+def test_lvs_fails_with_two_pins_swapped(routed, tmp_path):
+    run = block.Run("access", WORK, CORES)
+    text = run.cdl.read_text()
+    line = re.search(r"^\.SUBCKT csr_a21oi_1 A1 A2 B1 Y VDD VSS$", text, re.M)
+    assert line, "csr_a21oi_1 header not found in the flow's CDL"
+    bad = tmp_path / "swapped.cdl"
+    bad.write_text(text.replace(line.group(0), ".SUBCKT csr_a21oi_1 B1 A2 A1 Y VDD VSS"))
+    v = block.run_lvs(run.gds, bad, tmp_path / "lvs")
+    assert not v["match"]
+    assert any("CSR_A21OI_1" in r.upper() or "Status" in r for r in v["reasons"]), v["reasons"]
+
+
+def test_drc_fails_with_a_shape_added(routed, tmp_path):
+    import klayout.db as kdb
+    run = block.Run("access", WORK, CORES)
+    ly = kdb.Layout()
+    ly.read(str(run.gds))
+    top = ly.top_cell()
+    # a 0.1 x 0.1 um Metal1 square in the margin between the die edge and the power ring
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(5000, 5000, 5100, 5100))
+    bad = tmp_path / "added.gds"
+    ly.write(str(bad))
+    d = block.run_drc(bad, tmp_path / "drc", CORES)
+    assert d["total"] > 0
+    assert {"M1.a", "M1.d"} & set(d["rules"]), d["rules"]
+
+
+def test_timing_fails_with_a_fast_clock(routed, tmp_path):
+    run = block.Run("access", WORK, CORES)
+    t = block.timing(run.results / "6_final.odb", run.results / "6_final.sdc",
+                     run.results / "6_final.spef", tmp_path / "timing.rpt", period=0.5)
+    assert t["period"] == 0.5
+    assert t["setup_ws"] < 0 and t["setup_violations"] > 0
+    assert not block.timing_met(t)
+
+
+def test_unreachable_pins_named(tmp_path):
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    (logs / "5_1_grt.log").write_text(
+        "[INFO DRT-0150] Reading design.\n"
+        "[ERROR DRT-0073] No access point for g_nib\\[0\\].u_nz/A0 (csr_dor4_ft_1).\n"
+        "[ERROR DRT-0073] No access point for u_s2_8fl/CLK (csr_dor8_fl_1).\n"
+        "[ERROR DRT-0073] No access point for g_nib\\[1\\].u_nz/A0 (csr_dor4_ft_1).\n"
+        "Error: global_route.tcl, 121 DRT-0073\n")
+    (logs / "3_3_place_gp.log").write_text("[ERROR DRT-0073] No access point for x/A (csr_x).\n")
+    found = block.unreachable_pins(logs)
+    assert found == [("csr_dor4_ft_1", "A0", "g_nib[0].u_nz"), ("csr_dor4_ft_1", "A0", "g_nib[1].u_nz"),
+                     ("csr_dor8_fl_1", "CLK", "u_s2_8fl")]
+    msg = block.access_message(found)
+    assert "csr_dor4_ft_1: A0 (g_nib[0].u_nz, g_nib[1].u_nz)" in msg
+    assert "csr_dor8_fl_1: CLK (u_s2_8fl)" in msg
+    (logs / "5_1_grt.log").write_text("[INFO DRT-0150] Reading design.\n")
+    assert block.unreachable_pins(logs) == []
