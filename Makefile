@@ -10,6 +10,7 @@
 #   make compare    domino ORs against the kit ORs, noise and keeper benches: reports/compare.md, build/*.png
 #   make block      csr_block through OpenROAD-flow-scripts, kit DRC/LVS, timing: reports/block.md
 #                   (BLOCK_CELLS=access: the cells the router reaches today; all: every cell)
+#   make block-sim  the block's pipeline in Icarus against a word-level reference
 #   make shuttle-check   the routed block filled, full kit DRC with density: reports/shuttle.md
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
@@ -17,7 +18,7 @@ PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block shuttle-check clean
+.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check clean
 
 all: cells
 
@@ -99,6 +100,10 @@ BLOCK_CELLS ?= access
 BLOCK_CORES ?= $(shell nproc)
 block: cells
 	$(PY) -m flow.block --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/block.md
+
+# The full design's function in Icarus with our cells' Verilog models (flow/tb/csr_block_tb.v)
+block-sim: setup
+	$(PY) -m flow.sim
 
 # Shuttle readiness of the routed block (after `make block`): kit filler.py, then the kit's full
 # DRC with density; a failure is reported in reports/shuttle.md, not fatal.

@@ -154,3 +154,33 @@ def test_unreachable_pins_named(tmp_path):
     assert "csr_dor8_fl_1: CLK (u_s2_8fl)" in msg
     (logs / "5_1_grt.log").write_text("[INFO DRT-0150] Reading design.\n")
     assert block.unreachable_pins(logs) == []
+
+
+# ---- the full design's function in simulation (Icarus, our Verilog models) -----------------------
+
+def test_pipeline_simulation_passes(tmp_path):
+    from flow import sim
+    passed, out = sim.simulate(work=tmp_path)
+    assert passed, out[-2000:]
+    assert re.search(r"^PASS \d+ vectors", out, re.M)
+
+
+@pytest.mark.parametrize("fault,old,new", [
+    # a level-A signal (high in precharge, falling) straight into a footless gate
+    ("inverting gate into stage 2",
+     ".A0(b1), .A1(r[2]), .A2(c[0]), .A3(b2), .Z(d4_fl)", ".A0(a1), .A1(r[2]), .A2(c[0]), .A3(b2), .Z(d4_fl)"),
+    # dominos evaluating while clk is high, i.e. while R1 changes
+    ("domino clock not inverted",
+     "sg13g2_nor2_2 u_lcb (.A(clk), .B(dom_stop), .Y(clk_dom))", "sg13g2_or2_1 u_lcb (.A(clk), .B(dom_stop), .X(clk_dom))"),
+    # two pins of one instance swapped
+    ("pins swapped", "u_b1 (.A1(a2), .A2(a4), .B1(a3)", "u_b1 (.A1(a3), .A2(a4), .B1(a2)"),
+])
+def test_pipeline_simulation_catches(fault, old, new, tmp_path):
+    from flow import sim
+    text = sim.RTL.read_text()
+    assert old in text, fault
+    bad = tmp_path / "csr_block.v"
+    bad.write_text(text.replace(old, new))
+    passed, out = sim.simulate(bad, tmp_path)
+    assert not passed, f"{fault}: the simulation did not notice"
+    assert "FAIL" in out

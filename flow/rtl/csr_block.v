@@ -1,11 +1,15 @@
 // csr_block: a two-stage domino pipeline built from every cell of cells/library.list
 // (hand instances; yosys keeps Liberty cells as blackboxes) and kit flip-flops.
 //
-//   a[15:0] -> R1 (16 x kit DFF, clk rising) -> x
-//     stage 1: footed domino ORs (csr_dor{4,8,16}_ft_1) of x and ~x
-//     between: static logic that keeps the signals monotonic (see below)
-//     stage 2: footless domino ORs (csr_dor{4,8,16}_{fl,ck,hs}_1) of stage-1 signals
-//     after:   static AOI/OAI (_2 drive) -> R2 (5 x kit DFF, clk rising) -> y[4:0]
+//   a[15:0] -> R1 (16 x kit DFF, clk rising) -> x, read as a 4x4 bit matrix (bit 4*i+j: row i,
+//              column j)
+//     stage 1: footed domino ORs (csr_dor{4,8,16}_ft_1): row and column occupancy r[i], c[j],
+//              low/high byte, whole word
+//     between: static logic that keeps the signals monotonic (see below): sums of row x column
+//              products
+//     stage 2: footless domino ORs (csr_dor{4,8,16}_{fl,ck,hs}_1) of those signals; the three
+//              16-input forms take the same 16 signals on permuted pins and must agree
+//     after:   static AOI/OAI and NOR8 -> R2 (6 x kit DFF, clk rising) -> y[5:0]
 //
 // Clocking. Both domino stages take clk_dom = ~clk (u_lcb, with dom_stop low): they precharge
 // while clk is high and evaluate while clk is low. Flip-flops take clk.
@@ -38,7 +42,7 @@ module csr_block (
   input  wire        rst_n,
   input  wire        dom_stop,   // 1: both domino stages stay in precharge (outputs low)
   input  wire [15:0] a,
-  output reg  [4:0]  y
+  output reg  [5:0]  y
 );
   // Local clock buffer of the domino stages: clk_dom = !(clk | dom_stop), a kit NOR2 rather
   // than an inverter (the flow's repair_clock_inverters would clone an inverter next to every
@@ -51,11 +55,10 @@ module csr_block (
   always @(posedge clk or negedge rst_n)
     if (!rst_n) x <= 16'd0;
     else        x <= a;
-  wire [15:0] xn = ~x;
 
   // ---- stage 1: footed domino ORs, inputs from R1 -----------------------------------------
   wire s_any, s_lo, s_hi;
-  wire [3:0] nz, nc;   // nibble nonzero, nibble not all ones
+  wire [3:0] r, c;   // row i / column j of the 4x4 matrix has a one
   csr_dor16_ft_1 u_s1_any (.CLK(clk_dom), .A0(x[0]), .A1(x[1]), .A2(x[2]), .A3(x[3]),
     .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]), .A8(x[8]), .A9(x[9]), .A10(x[10]),
     .A11(x[11]), .A12(x[12]), .A13(x[13]), .A14(x[14]), .A15(x[15]), .Z(s_any));
@@ -64,34 +67,34 @@ module csr_block (
   csr_dor8_ft_1 u_s1_hi (.CLK(clk_dom), .A0(x[8]), .A1(x[9]), .A2(x[10]), .A3(x[11]),
     .A4(x[12]), .A5(x[13]), .A6(x[14]), .A7(x[15]), .Z(s_hi));
   genvar k;
-  generate for (k = 0; k < 4; k = k + 1) begin : g_nib
-    csr_dor4_ft_1 u_nz (.CLK(clk_dom), .A0(x[4*k]), .A1(x[4*k+1]), .A2(x[4*k+2]),
-      .A3(x[4*k+3]), .Z(nz[k]));
-    csr_dor4_ft_1 u_nc (.CLK(clk_dom), .A0(xn[4*k]), .A1(xn[4*k+1]), .A2(xn[4*k+2]),
-      .A3(xn[4*k+3]), .Z(nc[k]));
+  generate for (k = 0; k < 4; k = k + 1) begin : g_rc
+    csr_dor4_ft_1 u_r (.CLK(clk_dom), .A0(x[4*k]), .A1(x[4*k+1]), .A2(x[4*k+2]),
+      .A3(x[4*k+3]), .Z(r[k]));
+    csr_dor4_ft_1 u_c (.CLK(clk_dom), .A0(x[k]), .A1(x[k+4]), .A2(x[k+8]), .A3(x[k+12]),
+      .Z(c[k]));
   end endgenerate
 
   // ---- between the stages: positive-unate static logic ------------------------------------
   // level A (inputs: stage-1 outputs only; high in precharge, can only fall)
   wire a0, a1, a2, a3, a4;
-  csr_nor4_1   u_a0 (.A(nz[0]), .B(nz[1]), .C(nz[2]), .D(nz[3]), .Y(a0));
-  csr_a21oi_1  u_a1 (.A1(nz[0]), .A2(nc[1]), .B1(nz[2]), .Y(a1));
-  csr_a22oi_1  u_a2 (.A1(nz[1]), .A2(nc[2]), .B1(nz[3]), .B2(nc[0]), .Y(a2));
-  csr_a221oi_1 u_a3 (.A1(nz[0]), .A2(nc[3]), .B1(nz[1]), .B2(nc[2]), .C1(s_hi), .Y(a3));
-  csr_nor8_1   u_a4 (.A(nc[0]), .B(nc[1]), .C(nc[2]), .D(nc[3]), .E(s_lo), .F(s_hi),
-                     .G(nz[1]), .H(nz[3]), .Y(a4));
+  csr_nor4_1   u_a0 (.A(r[0]), .B(r[1]), .C(c[0]), .D(c[1]), .Y(a0));
+  csr_a21oi_1  u_a1 (.A1(r[2]), .A2(c[2]), .B1(r[3]), .Y(a1));
+  csr_a22oi_1  u_a2 (.A1(r[0]), .A2(c[3]), .B1(r[3]), .B2(c[0]), .Y(a2));
+  csr_a221oi_1 u_a3 (.A1(r[1]), .A2(c[2]), .B1(r[2]), .B2(c[1]), .C1(c[3]), .Y(a3));
+  csr_a22oi_1  u_a4 (.A1(r[1]), .A2(c[1]), .B1(r[2]), .B2(c[3]), .Y(a4));
   // level B (inputs: level-A outputs only; low in precharge, can only rise)
   wire b0, b1, b2, b3, b4;
-  csr_nand4_1  u_b0 (.A(a0), .B(a1), .C(a2), .D(a3), .Y(b0));
-  csr_o21ai_1  u_b1 (.A1(a1), .A2(a4), .B1(a2), .Y(b1));
-  csr_o22ai_1  u_b2 (.A1(a0), .A2(a3), .B1(a1), .B2(a4), .Y(b2));
-  csr_o21ai_1  u_b4 (.A1(a3), .A2(a0), .B1(a4), .Y(b4));
+  csr_nand4_1  u_b0 (.A(a1), .B(a2), .C(a3), .D(a4), .Y(b0));
+  csr_o21ai_1  u_b1 (.A1(a2), .A2(a4), .B1(a3), .Y(b1));
+  csr_o22ai_1  u_b2 (.A1(a0), .A2(a1), .B1(a2), .B2(a4), .Y(b2));
+  csr_o21ai_1  u_b4 (.A1(a0), .A2(a1), .B1(a2), .Y(b4));
   // non-inverting, directly on stage-1 outputs
-  csr_or4_1    u_b3 (.A(nz[0]), .B(nc[1]), .C(nz[2]), .D(nc[3]), .X(b3));
+  csr_or4_1    u_b3 (.A(r[0]), .B(c[1]), .C(r[2]), .D(c[3]), .X(b3));
 
   // ---- stage 2: footless domino ORs of monotonic signals ----------------------------------
-  wire [15:0] m = {b4, b3, b2, b1, b0, nc, nz, s_hi, s_lo, s_any};
-  wire [15:0] m5 = {m[4:0], m[15:5]};      // the same signals on other pins
+  // The 16 monotonic signals; the three 16-input forms take them on rotated pins.
+  wire [15:0] m = {b4, b3, b2, b1, b0, c, r, s_hi, s_lo, s_any};
+  wire [15:0] m5 = {m[4:0], m[15:5]};
   wire [15:0] m11 = {m[10:0], m[15:11]};
   wire d16_fl, d16_ck, d16_hs, d8_fl, d8_ck, d8_hs, d4_fl, d4_ck, d4_hs;
   csr_dor16_fl_1 u_s2_16fl (.CLK(clk_dom), .A0(m[0]), .A1(m[1]), .A2(m[2]), .A3(m[3]),
@@ -104,25 +107,27 @@ module csr_block (
     .A4(m11[4]), .A5(m11[5]), .A6(m11[6]), .A7(m11[7]), .A8(m11[8]), .A9(m11[9]),
     .A10(m11[10]), .A11(m11[11]), .A12(m11[12]), .A13(m11[13]), .A14(m11[14]),
     .A15(m11[15]), .Z(d16_hs));
-  csr_dor8_fl_1 u_s2_8fl (.CLK(clk_dom), .A0(nz[0]), .A1(nc[1]), .A2(nz[2]), .A3(nc[3]),
-    .A4(b0), .A5(b1), .A6(b2), .A7(b3), .Z(d8_fl));
-  csr_dor8_ck_1 u_s2_8ck (.CLK(clk_dom), .A0(nc[0]), .A1(nz[1]), .A2(nc[2]), .A3(nz[3]),
-    .A4(b4), .A5(b2), .A6(s_lo), .A7(b0), .Z(d8_ck));
-  csr_dor8_hs_1 u_s2_8hs (.CLK(clk_dom), .A0(s_hi), .A1(nz[0]), .A2(nc[0]), .A3(nz[3]),
-    .A4(nc[3]), .A5(b1), .A6(b3), .A7(b4), .Z(d8_hs));
-  csr_dor4_fl_1 u_s2_4fl (.CLK(clk_dom), .A0(b0), .A1(b1), .A2(nz[1]), .A3(nc[2]), .Z(d4_fl));
-  csr_dor4_ck_1 u_s2_4ck (.CLK(clk_dom), .A0(b2), .A1(b3), .A2(nz[0]), .A3(nc[3]), .Z(d4_ck));
-  csr_dor4_hs_1 u_s2_4hs (.CLK(clk_dom), .A0(b4), .A1(s_lo), .A2(nc[1]), .A3(nz[2]), .Z(d4_hs));
+  csr_dor8_fl_1 u_s2_8fl (.CLK(clk_dom), .A0(r[0]), .A1(c[1]), .A2(b1), .A3(b2), .A4(b4),
+    .A5(c[0]), .A6(r[1]), .A7(s_lo), .Z(d8_fl));
+  csr_dor8_ck_1 u_s2_8ck (.CLK(clk_dom), .A0(r[3]), .A1(c[2]), .A2(b4), .A3(b2), .A4(c[3]),
+    .A5(r[2]), .A6(s_hi), .A7(b1), .Z(d8_ck));
+  csr_dor8_hs_1 u_s2_8hs (.CLK(clk_dom), .A0(r[1]), .A1(c[0]), .A2(b1), .A3(b4), .A4(r[2]),
+    .A5(c[2]), .A6(b2), .A7(c[3]), .Z(d8_hs));
+  csr_dor4_fl_1 u_s2_4fl (.CLK(clk_dom), .A0(b1), .A1(r[2]), .A2(c[0]), .A3(b2), .Z(d4_fl));
+  csr_dor4_ck_1 u_s2_4ck (.CLK(clk_dom), .A0(b2), .A1(c[3]), .A2(r[0]), .A3(b4), .Z(d4_ck));
+  csr_dor4_hs_1 u_s2_4hs (.CLK(clk_dom), .A0(b4), .A1(c[0]), .A2(r[3]), .A3(b1), .Z(d4_hs));
 
   // ---- after stage 2: inverting static logic, captured by R2 at the end of evaluation -----
-  wire [4:0] t;
-  csr_a21oi_2  u_y0 (.A1(d4_fl), .A2(d4_ck), .B1(d16_hs), .Y(t[0]));
-  csr_a22oi_2  u_y1 (.A1(d8_fl), .A2(d8_ck), .B1(d8_hs), .B2(d16_fl), .Y(t[1]));
+  wire [5:0] t;
+  csr_a21oi_2  u_y0 (.A1(d4_fl), .A2(d4_ck), .B1(d8_hs), .Y(t[0]));
+  csr_a22oi_2  u_y1 (.A1(d8_fl), .A2(d4_hs), .B1(d8_ck), .B2(d4_fl), .Y(t[1]));
   csr_a221oi_2 u_y2 (.A1(d4_hs), .A2(d16_ck), .B1(d8_fl), .B2(d4_fl), .C1(d4_ck), .Y(t[2]));
   csr_o21ai_2  u_y3 (.A1(d4_ck), .A2(d8_hs), .B1(d16_fl), .Y(t[3]));
-  csr_o22ai_2  u_y4 (.A1(d16_hs), .A2(d4_hs), .B1(d16_ck), .B2(d8_ck), .Y(t[4]));
+  csr_o22ai_2  u_y4 (.A1(d4_fl), .A2(d4_hs), .B1(d8_ck), .B2(d16_hs), .Y(t[4]));
+  csr_nor8_1   u_y5 (.A(d4_fl), .B(d4_ck), .C(d4_hs), .D(d8_fl), .E(d8_ck), .F(d8_hs),
+                     .G(d16_fl), .H(d16_ck), .Y(t[5]));
 
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) y <= 5'd0;
+    if (!rst_n) y <= 6'd0;
     else        y <= t;
 endmodule
