@@ -200,9 +200,10 @@ def timing(odb: Path, sdc: Path, spef, out: Path, period=None) -> dict:
                        capture_output=True, text=True, env=env)
     Path(out).write_text(r.stdout + r.stderr)
     vals = {}
-    for line in r.stdout.split("==== reports")[0].splitlines():
+    for line in r.stdout.splitlines():
         w = line.split()
-        if len(w) == 2:
+        if len(w) == 3 and w[0] == "csr_value":
+            w = w[1:]
             try:
                 vals[w[0]] = float(w[1])
             except ValueError:
@@ -213,9 +214,12 @@ def timing(odb: Path, sdc: Path, spef, out: Path, period=None) -> dict:
 
 
 def timing_met(t: dict) -> bool:
+    """No set-up or hold violation and, with footed domino gates, their inputs change only after
+    the footer is off (footed_input_margin, measured by flow/timing.tcl: no Liberty arc covers it)."""
     return (t.get("setup_violations") == 0 and t.get("hold_violations") == 0
             and isinstance(t.get("setup_ws"), float) and t["setup_ws"] >= 0
-            and isinstance(t.get("hold_ws"), float) and t["hold_ws"] >= 0)
+            and isinstance(t.get("hold_ws"), float) and t["hold_ws"] >= 0
+            and t.get("footed_input_margin", 0.0) >= 0)
 
 
 def run_drc(gds: Path, run_dir: Path, cores: int) -> dict:
@@ -371,10 +375,9 @@ def write_report(work: Path, path: Path) -> str:
                 by = defaultdict(set)
                 for cell, pin, _ in s["unreachable"]:
                     by[cell].add(pin)
-                lines.append(f"Blocked at pin access (DRT-0073), {len(s['unreachable'])} pins of "
-                             f"{len(by)} cells (one pin named per instance):")
-                lines.append("")
-                lines += [f"- `{c}`: {', '.join(sorted(p))}" for c, p in sorted(by.items())]
+                lines.append(f"Blocked at pin access: DRT-0073 on {len(s['unreachable'])} instances "
+                             f"of {len(by)} cells (the log names one pin per instance): " +
+                             ", ".join(f"`{c}` {'/'.join(sorted(p))}" for c, p in sorted(by.items())) + ".")
             else:
                 lines.append(f"Flow failed: {s.get('status')}.")
             t = s.get("timing_cts")
@@ -383,7 +386,9 @@ def write_report(work: Path, path: Path) -> str:
                           f"setup WS {_ns(t['setup_ws'])}, hold WS {_ns(t['hold_ws'])}; "
                           f"{int(t.get('domino_cells', 0))} domino cells, "
                           f"{int(t.get('domino_clk_register_clocks', 0))} with CLK as a register clock, "
-                          f"{int(t.get('domino_capture_checks', 0))} set-up checks at domino data pins."]
+                          f"{int(t.get('domino_capture_checks', 0))} set-up checks at domino data pins; "
+                          f"footed inputs change {_ns(t.get('footed_input_margin', 'n/a'))} after the footer "
+                          f"turns off (worst: `{t.get('footed_input_margin_pin', '-')}`)."]
             su = s.get("synth_usage", {})
             if su:
                 n = sum(v for c, v in su.items() if c.startswith("csr_"))
@@ -412,7 +417,8 @@ def write_report(work: Path, path: Path) -> str:
             lines.append(f"| domino timing | {int(t['domino_cells'])} cells, CLK a register clock on "
                          f"{int(t['domino_clk_register_clocks'])}; worst launched from CLK "
                          f"{_ns(t['domino_launch_setup_ws'])}, at data set-up checks "
-                         f"{_ns(t['domino_capture_setup_ws'])} |")
+                         f"{_ns(t['domino_capture_setup_ws'])}; footed inputs change "
+                         f"{_ns(t.get('footed_input_margin', 'n/a'))} after the footer turns off |")
         st = s["stages"]
         lines.append("| flow time ({} cores) | {} s: {} |".format(
             s["cores"], round(s["flow_seconds"]),

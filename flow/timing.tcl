@@ -1,6 +1,6 @@
 # Timing of csr_block with OpenSTA (in openroad): our Liberty and the kit's, the flow's SDC,
-# propagated clocks and, after routing, the flow's SPEF. Prints "key value" lines that
-# flow/block.py reads, then the reports. Environment:
+# propagated clocks and, after routing, the flow's SPEF. Prints "csr_value key value" lines
+# that flow/block.py reads, and the reports. Environment:
 #   CSR_LIBS    Liberty files (kit typ + ours), space separated
 #   CSR_ODB     the database (6_final.odb; 4_cts.odb for a design that does not route yet)
 #   CSR_SDC     its SDC
@@ -34,13 +34,13 @@ proc worst {paths} {
   return [sta::format_time $w 4]
 }
 
-puts "period [format %.4f [get_property [get_clocks core_clock] period]]"
-puts "setup_ws [worst [find_timing_paths -path_delay max -group_path_count 1]]"
-puts "hold_ws [worst [find_timing_paths -path_delay min -group_path_count 1]]"
-puts "setup_tns [sta::format_time [sta::total_negative_slack_cmd max] 4]"
-puts "hold_tns [sta::format_time [sta::total_negative_slack_cmd min] 4]"
-puts "setup_violations [llength [find_timing_paths -path_delay max -slack_max 0 -group_path_count 100000 -endpoint_path_count 1]]"
-puts "hold_violations [llength [find_timing_paths -path_delay min -slack_max 0 -group_path_count 100000 -endpoint_path_count 1]]"
+puts "csr_value period [format %.4f [get_property [get_clocks core_clock] period]]"
+puts "csr_value setup_ws [worst [find_timing_paths -path_delay max -group_path_count 1]]"
+puts "csr_value hold_ws [worst [find_timing_paths -path_delay min -group_path_count 1]]"
+puts "csr_value setup_tns [sta::format_time [sta::total_negative_slack_cmd max] 4]"
+puts "csr_value hold_tns [sta::format_time [sta::total_negative_slack_cmd min] 4]"
+puts "csr_value setup_violations [llength [find_timing_paths -path_delay max -slack_max 0 -group_path_count 100000 -endpoint_path_count 1]]"
+puts "csr_value hold_violations [llength [find_timing_paths -path_delay min -slack_max 0 -group_path_count 100000 -endpoint_path_count 1]]"
 
 # Domino cells: their CLK must be a register clock (rising_edge/falling_edge CLK->Z arcs), so
 # paths start at CLK (evaluate and precharge) and their data pins are set-up check endpoints.
@@ -55,15 +55,15 @@ foreach inst [get_cells *] {
     }
   }
 }
-puts "domino_cells [llength $dom_clk]"
+puts "csr_value domino_cells [llength $dom_clk]"
 if {[llength $dom_clk]} {
   set reg_clk 0
   foreach pin $dom_clk { if {[get_property $pin is_register_clock]} { incr reg_clk } }
-  puts "domino_clk_register_clocks $reg_clk"
-  puts "domino_launch_setup_ws [worst [find_timing_paths -path_delay max -from $dom_clk -group_path_count 1]]"
-  puts "domino_launch_hold_ws [worst [find_timing_paths -path_delay min -from $dom_clk -group_path_count 1]]"
-  puts "domino_capture_setup_ws [worst [find_timing_paths -path_delay max -to $dom_data -group_path_count 1]]"
-  puts "domino_capture_checks [llength [find_timing_paths -path_delay max -to $dom_data -group_path_count 100000 -endpoint_path_count 1]]"
+  puts "csr_value domino_clk_register_clocks $reg_clk"
+  puts "csr_value domino_launch_setup_ws [worst [find_timing_paths -path_delay max -from $dom_clk -group_path_count 1]]"
+  puts "csr_value domino_launch_hold_ws [worst [find_timing_paths -path_delay min -from $dom_clk -group_path_count 1]]"
+  puts "csr_value domino_capture_setup_ws [worst [find_timing_paths -path_delay max -to $dom_data -group_path_count 1]]"
+  puts "csr_value domino_capture_checks [llength [find_timing_paths -path_delay max -to $dom_data -group_path_count 100000 -endpoint_path_count 1]]"
 }
 puts "==== reports"
 report_checks -path_delay max -format full_clock_expanded -digits 3
@@ -73,4 +73,47 @@ if {[llength $dom_clk]} {
   report_checks -path_delay max -from $dom_clk -digits 3
   puts "==== worst set-up check at a domino data pin"
   report_checks -path_delay max -to $dom_data -digits 3
+}
+
+# Footed (ft) stage-1 gates take their inputs from R1, launched on clk rising, when clk_dom
+# falls and the gates stop evaluating. An input must not change before the footer is off (clk_dom
+# low at CLK), or a rising input could still discharge the dynamic node. The Liberty has set-up
+# arcs on domino data pins but no hold arc, so this is measured here: earliest data change at a
+# ft data pin minus the latest clk_dom fall at its CLK (dom_stop held low: clock paths only).
+set margin ""
+if {[llength [get_ports -quiet dom_stop]]} { set_case_analysis 0 [get_ports dom_stop] }
+proc arrival_of {pin edge which} {
+  # from the "(core_clock ^) r min:max f min:max" line of report_arrival ("---": none);
+  # edge r|f, which min|max
+  sta::redirect_string_begin
+  report_arrival $pin
+  set text [sta::redirect_string_end]
+  foreach line [split $text "\n"] {
+    set v {(---|[-0-9.]+)}
+    if {[regexp "^\\(core_clock \\^\\) r $v:$v f $v:$v" [string trim $line] -> rmin rmax fmin fmax]} {
+      set t [set ${edge}${which}]
+      if {$t ne "---"} { return $t }
+    }
+  }
+  return ""
+}
+foreach inst [get_cells *] {
+  set cell [get_property [get_lib_cells -of_objects $inst] name]
+  if {![string match csr_dor*_ft_* $cell]} { continue }
+  set clkpin [get_pins -of_objects $inst -filter "name == CLK"]
+  set fall [arrival_of $clkpin f max]
+  if {$fall eq ""} { continue }
+  foreach pin [get_pins -of_objects $inst -filter "direction == input"] {
+    if {[get_property $pin name] eq "CLK"} { continue }
+    foreach edge {r f} {
+      set t [arrival_of $pin $edge min]
+      if {$t eq ""} { continue }
+      set m [expr {$t - $fall}]
+      if {$margin eq "" || $m < $margin} { set margin $m; set where "[get_property $pin full_name]" }
+    }
+  }
+}
+if {$margin ne ""} {
+  puts "csr_value footed_input_margin [format %.4f $margin]"
+  puts "csr_value footed_input_margin_pin $where"
 }

@@ -96,6 +96,9 @@ def test_full_design_domino_clk_timed(full_cts):
     assert isinstance(t["domino_launch_setup_ws"], float)
     assert t["setup_violations"] == 0 and t["hold_violations"] == 0
     assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
+    # R1 changes the footed gates' inputs only after their footer is off (no Liberty arc for it)
+    assert t["footed_input_margin"] > 0, t.get("footed_input_margin_pin")
+    assert block.timing_met(t)
 
 
 # ---- planted faults ----------------------------------------------------------------------------
@@ -184,3 +187,35 @@ def test_pipeline_simulation_catches(fault, old, new, tmp_path):
     passed, out = sim.simulate(bad, tmp_path)
     assert not passed, f"{fault}: the simulation did not notice"
     assert "FAIL" in out
+
+
+# ---- shuttle-check helpers (the check itself runs in `make shuttle-check`, ~70 s) ---------------
+
+def test_shuttle_frame_round_trip(tmp_path):
+    import klayout.db as kdb
+    from flow import shuttle
+    ly = kdb.Layout()
+    top = ly.create_cell("blk")
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 20000, 20000))
+    src = tmp_path / "blk.gds"
+    ly.write(str(src))
+    shuttle.frame(src, tmp_path / "framed.gds")
+    f = kdb.Layout()
+    f.read(str(tmp_path / "framed.gds"))
+    ring = kdb.Region(f.top_cell().begin_shapes_rec(f.layer(*shuttle.EDGESEAL)))
+    assert ring.bbox() == kdb.Box(-1000, -1000, 21000, 21000)
+    assert (ring & kdb.Region(kdb.Box(0, 0, 20000, 20000))).is_empty()   # outside the block
+    shuttle.unframe(tmp_path / "framed.gds", tmp_path / "back.gds")
+    assert shuttle.layer_counts(tmp_path / "back.gds")["39/0"] == 0
+    assert shuttle.layer_counts(tmp_path / "back.gds")["8/0"] == 1
+    with pytest.raises(block.BlockError):   # a block with EdgeSeal of its own is not framed
+        shuttle.frame(tmp_path / "framed.gds", tmp_path / "twice.gds")
+
+
+def test_shuttle_density_table_read(tmp_path):
+    from flow import shuttle
+    (tmp_path / "x_density.log").write_text(
+        "Metal2     Density % = 26.79%  [Min = 35.00%,  Max = 60.00%]\n"
+        "GatPoly    Density % = 22.21%  [Min = 15.00%]\n")
+    d = shuttle.densities(tmp_path)
+    assert d == {"Metal2": (26.79, "35-60 %"), "GatPoly": (22.21, ">= 15 %")}

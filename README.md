@@ -31,6 +31,7 @@ domino sizing bench (`char/sizing/`, figures in `cells/SIZING.md`).
 | `cells/` | the library cells' hand-written views: `<cell>.cell` (topology and sizes, `cells/FORMAT.md`), `<cell>.cdl`, `verilog/<cell>.v`; `SIZING.md` |
 | `char/sizing/` | the ngspice bench that chose the domino widths |
 | `checks/` | runs the kit's own decks (`run_drc.py`, `run_lvs.py`) and reads their result databases; `cdl.py` (CDL and `.cell` readers, cross-check), `spice.py` (CDL in ngspice against the Verilog model) |
+| `flow/` | the routed block `csr_block` (OpenROAD-flow-scripts): `config.mk`, `rtl/`, `constraint.sdc`, `block.py` (flow, kit DRC/LVS, timing, `reports/block.md`), `timing.tcl`, `sim.py` + `tb/`, `shuttle.py` |
 | `tests/` | pytest; inputs the project writes are in `tests/cases/` |
 | `scripts/` | set-up and benchmarks (`bench_probes.py`, `bench_place_route.py`) |
 
@@ -255,3 +256,79 @@ planted fault: an inner node cut in a static and a domino cell), re-simulates on
 with an independent deck within 10 % of its table value (all cells in parallel; planted fault:
 a Liberty copy with that delay halved), checks the specify values and the datasheets against the
 tables, and the bad inputs above.
+
+## The routed block (`make block`, `flow/`)
+
+```sh
+make block                    # BLOCK_CELLS=access (default today) | all; BLOCK_CORES (NUM_CORES) = nproc
+make block-sim                # the full design's pipeline in Icarus against a word-level reference
+make shuttle-check            # after make block: fill, full kit DRC with density -> reports/shuttle.md
+```
+
+`csr_block` goes through OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`; ORFS,
+OpenROAD and Yosys come with the machine, `scripts/setup.sh` does not install them and
+`flow/block.py` names `FLOW_HOME` when it is missing) on the ihp-sg13g2 platform in
+`build/block/` (FLOW_VARIANT = the cell set). `flow/config.mk` takes our
+cells from the build, never from a copy: `build/gds/csr_cells.{lef,gds}` (`make cells`),
+`char/lib/cellstickrouter_{typ,slow,fast}.lib` (`ADDITIONAL_TYP_LIBS`: the platform reads only
+that one for `LIB_FILES`) and `cells/<cell>.cdl` of every cell of `cells/library.list` beside the
+kit's CDL for LVS; our cells are `DONT_USE` (hand instances only). Die 95 um, core 60 um: the
+smallest the TopMetal power grid takes. Fill cells only (the kit's decaps are spacers with
+transistors, which the flow's CDL leaves out). CTS runs without dummy loads: a floating
+inverter output has no layout pin in a deep LVS and our LVS reading counts that against the cell.
+The flow writes pins on the kit's pin datatype (`x/2`, labels `x/25`), where the kit's DRC
+and LVS read them, so no datatype copy is needed (the 16 -> 20 copy of the machine notes is
+sky130's).
+
+`flow/block.py` then runs the kit's `run_drc.py --no_density` on `6_final.gds` (markers counted
+in the `.lyrdb`), `run_lvs.py --run_mode=deep` against `6_final_concat.cdl` (the flow's netlist,
+the kit CDL and ours; match = the log's `Status | PASS` *and* every circuit pair of the `.lvsdb`
+a match without error entries, `checks/lvs.py`), and OpenSTA (`flow/timing.tcl`, in openroad) on
+`6_final.odb` with the flow's SPEF and our typ Liberty: worst set-up/hold slack, violations, and
+for domino cells that CLK is a register clock (the `rising_edge`/`falling_edge` arcs) with
+set-up checks at the data pins. It writes `build/block/<variant>/summary.json` and
+`reports/block.md`, and exits 1 unless DRC is 0, LVS matches and timing is met. A design whose
+pins the detailed router cannot reach stops with every DRT-0073 of the logs named by cell, pin
+and instance.
+
+**The design** (`flow/rtl/csr_block.v`; the reasoning is in its header): 16 kit flip-flops (R1)
+-> stage 1, footed domino ORs (`ft`) of the rows, columns, bytes and word of the 4x4 bit
+matrix -> positive-unate static logic (level A: NOR4/AOI of stage-1 outputs only, level B:
+NAND4/OAI of level-A outputs only; one OR4) -> stage 2, footless domino ORs (`fl`, `ck`, `hs`,
+4/8/16 inputs) -> AOI/OAI/NOR8 -> 6 kit flip-flops (R2). Flip-flops take `clk`; both domino
+stages take `clk_dom = !(clk | dom_stop)` (one kit NOR2; an inverter would be cloned next to
+every domino by the flow's `repair_clock_inverters`, after which OpenROAD 26Q2's CTS crashes).
+So R1 changes when the dominos start precharging, the dominos evaluate while `clk` is low, and R2
+captures at the end of the evaluation. Footed gates tolerate the flop inputs changing during
+precharge; footless gates see only domino outputs or two-level inverting logic of them, which are
+low in precharge and only rise in evaluation. OpenSTA times it: R1 -> stage 1 and stage 1 ->
+R2 are half-cycle paths, R2's hold is against the precharge (`falling_edge`) arcs. One condition
+no Liberty arc covers is measured by `flow/timing.tcl`: a footed gate's input must change only
+after its footer is off (`footed_input_margin`). `flow/tb/csr_block_tb.v` checks the function
+against a word-level reference, that every footless input is low in precharge and never falls in
+evaluation, and each output toggling (`tests/test_block.py` plants an inverting gate before a
+footless input, a non-inverted domino clock and two swapped pins: each is caught).
+
+**Blocked today:** the detailed router finds no access point (DRT-0073) for pins of 19 of the 26
+cells (they use Metal2 inside; the generator's pin access, `checks/pin_access.py`, is being fixed). So `make block`
+defaults to `BLOCK_CELLS=access`, `flow/rtl/csr_block_access.v`: the same register frame and flow
+with the six cells it reaches (`a21oi_1/_2`, `nand4_1`, `nor4_1`, `o21ai_1`, `or4_1`), static only.
+`make block BLOCK_CELLS=all` runs the full design and stops with the list (in `reports/block.md`);
+once the cells' pin access lands, make `all` the default.
+
+**Measured** (2 cores shared with other jobs, NUM_CORES=2): access variant at 5 ns: set-up WS
+3.57 ns, hold WS 0.26 ns, DRC 0, LVS PASS (10 circuits); flow 82-118 s (synth 1, floorplan 1-2,
+place 2-3, CTS 3-5, global route 18-30, detailed route 22-37, finish 5 s), DRC 35-57 s, LVS
+5-9 s. Full design up to CTS at 5 ns: set-up WS 1.14 ns (the half-cycle evaluation path), hold
+WS 0.21 ns, 20 domino cells all CTS sinks, 148 set-up checks at domino data pins, footed inputs
+change 0.13 ns after the footer is off; its global route then spends ~3 min in pin access before
+the DRT-0073 stop. `make shuttle-check` (4 s fill, 57 s DRC): FAIL, not fatal, only the global
+density rules `M1.j`..`M5.j` (Metal1-5 at 21-30 % after fill, 35 % required; Activ, GatPoly and
+TopMetal pass), LVS still PASS after fill: on a shuttle the chip-level fill decides those.
+`tests/test_block.py` (routed access run, full design to CTS, simulation, faults: swapped CDL
+pins -> LVS FAIL, an added Metal1 square -> DRC `M1.a`/`M1.d`, a 0.5 ns clock -> set-up
+violations, DRT-0073 lines -> named pins; 18 tests) takes 4.4 min on `taskset -c 0,1` with other jobs on
+the machine: 3.0 min the routed run with its DRC and LVS, 0.8 min the DRC of the planted fault,
+0.5 min the full design to CTS. The CI budget (60 min on 2 cores) was already at 58 min before it:
+the Liberty regeneration test is the part to shorten.
+
