@@ -17,7 +17,11 @@
 //     high phase to settle and then stays constant through the evaluation (clk low). Footed
 //     stage-1 gates tolerate any input during precharge (the footer is off), so inputs from
 //     flops are legal there. STA checks it: the Liberty's setup_rising arcs of the ft data pins
-//     against clk_dom rising (= clk falling), a half-cycle path.
+//     against clk_dom rising (= clk falling), a half-cycle path. The other side (x must not
+//     change before the footer is off: R1's clock-to-Q against the NOR and the clk_dom tree) has
+//     no Liberty arc; flow/timing.tcl measures it (footed_input_margin).
+//   * dom_stop changes while clk is high (SDC input delay), when clk_dom is low either way: STA
+//     checks it as the clock-gating check of the NOR.
 //   * Stage-1 outputs are low during precharge and can only rise during evaluation (domino).
 //     Footless gates need exactly that of their inputs (low while CLK is low, monotonic rising
 //     while high), so stage 2 is footless and takes stage-1 outputs directly, or through static
