@@ -21,7 +21,7 @@ Kit cells: `sg13g2_buf_1` 25, `sg13g2_buf_2` 5, `sg13g2_dfrbpq_1` 22.
 
 ## Full design `all` (every library cell)
 
-Blocked at pin access: DRT-0073 on 28 instances of 19 cells (the router names the first pin it cannot reach of each instance): `csr_a221oi_1` A1, `csr_a221oi_2` A1, `csr_a22oi_1` B1, `csr_dor16_ck_1` CLK, `csr_dor16_fl_1` CLK, `csr_dor16_ft_1` A0, `csr_dor16_hs_1` A0, `csr_dor4_ck_1` A1, `csr_dor4_fl_1` A1, `csr_dor4_ft_1` A0, `csr_dor4_hs_1` A0, `csr_dor8_ck_1` CLK, `csr_dor8_fl_1` A1, `csr_dor8_ft_1` A0, `csr_dor8_hs_1` A0, `csr_nor8_1` E, `csr_o21ai_2` A1, `csr_o22ai_1` A2, `csr_o22ai_2` B1.
+Blocked at pin access: DRT-0073 on 28 instances of 19 cells (the log names one pin per instance): `csr_a221oi_1` A1, `csr_a221oi_2` A1, `csr_a22oi_1` B1, `csr_dor16_ck_1` CLK, `csr_dor16_fl_1` CLK, `csr_dor16_ft_1` A0, `csr_dor16_hs_1` A0, `csr_dor4_ck_1` A1, `csr_dor4_fl_1` A1, `csr_dor4_ft_1` A0, `csr_dor4_hs_1` A0, `csr_dor8_ck_1` CLK, `csr_dor8_fl_1` A1, `csr_dor8_ft_1` A0, `csr_dor8_hs_1` A0, `csr_nor8_1` E, `csr_o21ai_2` A1, `csr_o22ai_1` A2, `csr_o22ai_2` B1.
 
 Timing after CTS (placement parasitics), clock 5.000 ns: setup WS 1.135 ns, hold WS 0.212 ns; 20 domino cells, 20 with CLK as a register clock, 148 set-up checks at domino data pins; footed inputs change 0.130 ns after the footer turns off (worst: `g_rc[0].u_c/A3`).
 
