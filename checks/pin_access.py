@@ -180,15 +180,17 @@ def check(lef: Path, rules: dict, need: int = 2, macros=None) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------
-# Landings anywhere (the detailed router's view): OpenROAD's DRT also lands a Via1 off the tracks
-# and jogs to one on Metal2, so what a pin needs first is a legal Via1 somewhere on it.
+# Landings for the detailed router: OpenROAD's DRT lands a Via1 on or off the tracks (it jogs to
+# a track on Metal2) at points it derives from the pin's rectangles, among them their centres.
+# What a pin needs first is a rectangle whose centre takes a legal Via1.
 
-def landing_region(macro: dict, pin: str, rules: dict):
-    """Via1 centres (klayout.db.Region, nm) that land legally on `pin`: centred on the pin's
-    Metal1; the Metal1 land (0.21 x 0.29 either way) a Metal1 space from every other Metal1 of
-    the cell (other pins, supplies, OBS); the Metal2 land (0.20 x 0.29 either way) a Metal2 space
-    from every Metal2 of the cell that is not the pin's. Spacings are taken as rectangles around
-    the land (corners included), which is conservative."""
+def centre_landing(macro: dict, pin: str, rules: dict):
+    """The first (x, y) in nm, a centre of one of the pin's Metal1 rectangles, where a Via1 lands
+    legally, or None: the cut (0.19) inside the pin's Metal1; the Metal1 land (0.21 x 0.29,
+    either way) a Metal1 space from every other Metal1 of the cell (other pins, supplies, OBS);
+    a Metal2 land of the minimum area (0.20 x 0.72, either way: DRT's access via carries one) a
+    Metal2 space from every Metal2 of the cell that is not the pin's. Spacing is checked as a
+    rectangle around the land (corners included)."""
     import klayout.db as kdb
     v = {k: r.value for k, r in rules.items()}
 
@@ -202,28 +204,31 @@ def landing_region(macro: dict, pin: str, rules: dict):
     other_m1 = region(macro["m1"] + [b for p, (_, bs) in macro["pins"].items() if p != pin for b in bs])
     other_m2 = region(macro["m2"] + [b for p, bs in macro["pin_m2"].items() if p != pin for b in bs])
     half = v["v1.size"] // 2
-    centres = own   # the via centred on the pin's Metal1 (its land adds to the pin's metal, as DRT allows)
     m1_lands = [(half + v["v1.m1_enc"], half + v["v1.m1_endcap"]), (half + v["v1.m1_endcap"], half + v["v1.m1_enc"])]
-    m2_lands = [(half + v["m2.v1_enc"], half + v["m2.v1_endcap"]), (half + v["m2.v1_endcap"], half + v["m2.v1_enc"])]
-    legal = kdb.Region()
-    for hx1, hy1 in m1_lands:
-        ok1 = centres - other_m1.sized(v["m1.space"] + hx1 - 1, v["m1.space"] + hy1 - 1)
-        for hx2, hy2 in m2_lands:
-            legal += ok1 - other_m2.sized(v["m2.space"] + hx2 - 1, v["m2.space"] + hy2 - 1)
-    return legal.merged()
+    # DRT lands with a Metal2 land of the minimum area (the kit's Via1_XY_s / Via1_XX_s, 0.20 x 0.72)
+    long = v["m2.area"] // v["m2.width"] // 2 // GRID * GRID
+    m2_lands = [(half + v["m2.v1_enc"], long), (long, half + v["m2.v1_enc"])]
+
+    def clear(others, x, y, hx, hy, space):
+        probe = kdb.Region(kdb.Box(x - hx - space + 1, y - hy - space + 1, x + hx + space - 1, y + hy + space - 1))
+        return (probe & others).is_empty()
+
+    for b in macro["pins"][pin][1]:
+        x, y = (b[0] + b[2]) // 2 // GRID * GRID, (b[1] + b[3]) // 2 // GRID * GRID
+        if not (kdb.Region(kdb.Box(x - half, y - half, x + half, y + half)) - own).is_empty():
+            continue
+        if any(clear(other_m1, x, y, hx, hy, v["m1.space"]) for hx, hy in m1_lands) and \
+                any(clear(other_m2, x, y, hx, hy, v["m2.space"]) for hx, hy in m2_lands):
+            return (x, y)
+    return None
 
 
 def check_landings(lef: Path, rules: dict, macros=None) -> tuple:
-    """({macro: {pin: 'metal2' | area of the legal centre region in nm2}}, failures): a pin passes
-    with Metal2 of its own (reached on Metal2) or a non-empty region of legal Via1 centres."""
+    """({macro: {pin: (x, y) of a legal landing in nm or None}}, failures)."""
     table, bad = {}, []
     for name, macro, pin in signal_pins(lef, macros, table):
-        if macro["pin_m2"].get(pin):
-            table[name][pin] = "metal2"
-            continue
-        area = landing_region(macro, pin, rules).area()
-        table[name][pin] = area
-        if area == 0:
+        table[name][pin] = centre_landing(macro, pin, rules)
+        if table[name][pin] is None:
             bad.append(f"{name}/{pin}: no legal Via1 landing")
     return table, bad
 

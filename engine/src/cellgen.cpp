@@ -201,26 +201,35 @@ struct PadSite { std::string net; int i, j; };
 
 // Whether `net` could place a Via1 at one of its own Metal1 nodes: a landing for the flow's
 // detailed router (the router's via legality is the rule table's Via1 enclosures and spacings).
-// A pin with Metal2 of its own inside the cell is reached there (Via2 from above, or along
-// Metal2); *li < 0 then.
-bool find_landing(const GridRouter& router, int net, int* li, int* lj) {
+struct Reach { int x, y; };
+
+// A landing DRT finds whatever the track phase: a Via1 at the centre of a 3 x 3 block of the
+// pin's own Metal1 nodes (a gate pad, or a landing pad): the cut lies inside the pin's metal and
+// the block is a rectangle of the pin whose centre DRT tries. DRT lands there only with a Metal2
+// land of the minimum area (Via1_XY_s, 0.20 x 0.72): no other net's Metal2 within `r` of it.
+bool find_landing(const GridRouter& router, int net, Reach r, int* li, int* lj) {
     *li = *lj = -1;
-    for (int i = 0; i < router.nx(); ++i)
-        for (int j = 0; j < router.ny(); ++j)
-            if (router.owner(1, i, j) == net) return true;
-    for (int i = 0; i < router.nx(); ++i)
-        for (int j = 0; j < router.ny(); ++j)
-            if (router.owner(0, i, j) == net && router.can_take(net, 1, i, j) && router.via_legal(net, i, j)) {
+    for (int i = 1; i + 1 < router.nx(); ++i)
+        for (int j = 1; j + 1 < router.ny(); ++j) {
+            bool ok = true;
+            for (int di = -1; di <= 1 && ok; ++di)
+                for (int dj = -1; dj <= 1 && ok; ++dj) ok = router.owner(0, i + di, j + dj) == net;
+            if (!ok || !router.can_take(net, 1, i, j) || !router.via_legal(net, i, j)) continue;
+            for (int di = -r.x; di <= r.x && ok; ++di)
+                for (int dj = -r.y; dj <= r.y && ok; ++dj) {
+                    const int a = i + di, b = j + dj;
+                    if (a < 0 || b < 0 || a >= router.nx() || b >= router.ny()) continue;
+                    const int o = router.owner(1, a, b);
+                    ok = o < 0 || o == net;
+                }
+            if (ok) {
                 *li = i;
                 *lj = j;
                 return true;
             }
+        }
     return false;
 }
-
-// Keeps other nets' Metal2 out of reach (r nodes) of a landing at (i, j) from now on; nodes they
-// own already stay theirs (the landing is legal with them).
-struct Reach { int x, y; };
 
 void reserve_landing(GridRouter& router, int net, int i, int j, Reach r) {
     for (int di = -r.x; di <= r.x; ++di)
@@ -239,12 +248,13 @@ void reserve_landing(GridRouter& router, int net, int i, int j, Reach r) {
 // fewest nets first). Pins with several pads may use any of them (`mode` First/Last limits the
 // choice, a retry variant of generate_cell).
 void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::string>& pins,
-                     const std::vector<PadSite>& pads, CellOptions::PadAccess mode, int max_ripups) {
-    // Reach of a landing: the router's Via1 has its Metal2 land along y (0.20 x 0.29, Via1_XY);
-    // another net's Metal2 (wire, or a land of the same shape) must stay a Metal2 space away.
+                     const std::vector<PadSite>& pads, CellOptions::PadAccess mode, int max_ripups,
+                     std::map<std::string, std::pair<int, int>>* landings) {
+    // Reach of a landing: a Metal2 land of the minimum area along y (0.20 x 0.72, the kit's
+    // Via1_XY_s); another net's Metal2 (a wire, or a via's 0.20 x 0.29 land) stays a space away.
     const Coord P = router.x(1) - router.x(0);
-    const Coord hx = t["v1.size"] / 2 + t["m2.v1_enc"], hy = t["v1.size"] / 2 + t["m2.v1_endcap"];
-    const Coord ox = std::max(t["m2.width"] / 2, hx), oy = std::max(t["m2.width"] / 2, hy);
+    const Coord hx = t["v1.size"] / 2 + t["m2.v1_enc"], hy = t["m2.area"] / t["m2.width"] / 2;
+    const Coord ox = std::max(t["m2.width"] / 2, hx), oy = t["v1.size"] / 2 + t["m2.v1_endcap"];
     const Reach r{int((hx + ox + t["m2.space"] - 1) / P), int((hy + oy + t["m2.space"] - 1) / P)};
     const int router_max_ripups = max_ripups;
     // Pins that have a landing keep it: it is reserved before any other pin is repaired.
@@ -254,12 +264,12 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
             if (router.net_name(k) == pin) ids.push_back(k);
     for (int id : ids) {
         int li, lj;
-        if (find_landing(router, id, &li, &lj) && li >= 0) reserve_landing(router, id, li, lj, r);
+        if (find_landing(router, id, r, &li, &lj)) reserve_landing(router, id, li, lj, r);
     }
     for (int id : ids) {
         const std::string& pin = router.net_name(id);
         int li, lj;
-        if (find_landing(router, id, &li, &lj)) continue;
+        if (find_landing(router, id, r, &li, &lj)) continue;
         std::vector<const PadSite*> mine;
         for (const PadSite& p : pads)
             if (p.net == pin) mine.push_back(&p);
@@ -331,8 +341,8 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
                                  c.own ? "" : " (landing pad)", c.victims, e.what());
                 continue;
             }
-            if (!find_landing(trial, id, &li, &lj)) continue;
-            if (li >= 0) reserve_landing(trial, id, li, lj, r);
+            if (!find_landing(trial, id, r, &li, &lj)) continue;
+            reserve_landing(trial, id, li, lj, r);
             trial.set_max_ripups(router_max_ripups);
             router = std::move(trial);
             done = true;
@@ -344,8 +354,9 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
     // The reroutes of the repairs keep every reservation; check that they kept every landing.
     for (int id : ids) {
         int li, lj;
-        if (!find_landing(router, id, &li, &lj))
+        if (!find_landing(router, id, r, &li, &lj))
             throw Error(kErrArgument, "router: pin '" + router.net_name(id) + "' lost its Via1 landing");
+        (*landings)[router.net_name(id)] = {li, lj};
     }
 }
 
@@ -564,11 +575,12 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.add_terminal(pd.net, group);
         group.clear();
     }
+    std::map<std::string, std::pair<int, int>> landings;  // pin -> landing node
     try {
         router.route();
         std::vector<PadSite> sites_of_pads;
         for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, col(pd.x), row(pd.y)});
-        ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups);
+        ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, &landings);
         if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
@@ -613,12 +625,15 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         c.label(txt, pname, (b0.x0 + b0.x1) / 2 / kGrid * kGrid, (b0.y0 + b0.y1) / 2 / kGrid * kGrid);
         bool driven = false;
         for (const Device& d : folded.devices) driven = driven || d.src == pname || d.drn == pname;
-        c.pins.push_back({pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes});
+        PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, {}};
+        const auto [li, lj] = landings.at(pname);  // its 3 x 3 block, listed as a rectangle of its own
+        info.landing = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
+        c.pins.push_back(info);
     }
     for (int net = 0; net < 2; ++net) {
         const std::string name = net == 0 ? "VSS" : "VDD";
         PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER",
-                  {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}, {}};
+                  {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}, {}, {}};
         // The rail is the pin (as drawn on Metal1.pin); the wires down to it are obstructions.
         const int id = router.net_id(name);
         for (const Box& b : router.net_boxes(id, 0)) c.obstructions.push_back({m1, b});

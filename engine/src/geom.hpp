@@ -54,6 +54,7 @@ struct PinInfo {
     std::string use;        // SIGNAL | POWER | GROUND
     std::vector<Box> boxes; // Metal1
     std::vector<Box> m2;    // Metal2 of the pin's net inside the cell (part of the pin, not an obstruction)
+    std::vector<Box> landing;  // Metal1 block centred on the pin's Via1 landing (inside `boxes`)
 };
 
 struct Cell {

@@ -43,6 +43,8 @@ std::string lef_text(const Library& lib, const Tech& t) {
             if (p.use != "SIGNAL") os << "    SHAPE ABUTMENT ;\n";
             os << "    PORT\n      LAYER Metal1 ;\n";
             for (const Box& b : merge_boxes(p.boxes)) os << "        " << rect(b) << "\n";
+            // The landing block again as one rectangle: its centre is a point the router tries.
+            for (const Box& b : p.landing) os << "        " << rect(b) << "\n";
             if (!p.m2.empty()) {
                 os << "      LAYER Metal2 ;\n";
                 for (const Box& b : merge_boxes(p.m2)) os << "        " << rect(b) << "\n";

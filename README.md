@@ -61,27 +61,51 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid. Several trail seeds, trail orders and orientations per row are scored (x span of every signal net, width, and a penalty for a row-private net whose contacts enclose another signal contact); coordinate descent over the two rows keeps the cheapest (deterministic, ties keep the first) |
 | stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
 | route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
-| views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins, OBS) |
+| pin access | `cellgen.cpp` | every signal pin keeps a legal Via1 landing for the flow's router (below) |
+| views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins with the pin nets' Metal2, merged rectangles, OBS) |
 
 `make` builds the cells listed in `cells/library.list` (all 26 library cells).
 
-**Pin access** (`access.cpp`, `checks/pin_access.py`). The ORFS flow for ihp-sg13g2
-(`platforms/ihp-sg13g2/make_tracks.tcl`) runs vertical Metal2 tracks at x = k * 0.42 um (offset 0;
-`flow.m2_pitch` in the rule table), and OpenROAD's `initialize_floorplan` starts every row at a
-multiple of the 0.48 um site (checked: core x 17.5 and 17.33 both give rows at 17.76, 1.01 gives
-1.44). A cell at x = m * 0.48 therefore sees its tracks at local x = phase + k * 0.42 with
-phase = (-m * 0.48) mod 0.42, one of **0, 0.06, 0.12, 0.18, 0.24, 0.30, 0.36 um** (seven phases;
-a mirrored cell sees the same set). A landing on track x is a Via1 at (x, y) whose Metal1 land
-(0.29 x 0.21 or 0.21 x 0.29, the kit's Via1_XX / Via1_YX) lies inside the union of the pin's LEF
-rectangles and whose Metal2 land (0.20 x 0.29) keeps the Metal2 space from the cell's Metal2 (OBS).
-`python checks/pin_access.py F.lef` prints, per pin, the minimum number of distinct tracks with a
-landing over the seven phases and every pin/phase below 2. `csr cells --pin-access` makes the
-generator meet it: after routing, each pin short of landings gets Metal1 bars two grid rows tall
-(greedy by the phases they complete, then by routed metal displaced, distance, length), the nets in
-the way are ripped up and everything is routed again; a pin still short is an error and the cell is
-retried with other variants and up to six extra sites. It is not the default yet: most cells then
-fail to route or grow by 2-6 sites (see `tests/test_pin_access.py`, which lists the library cells
-that fall short as strict expected failures).
+**Pin access** (`cellgen.cpp` `ensure_landings`, `checks/pin_access.py`, `checks/drt_access.py`).
+The block flow's router (OpenROAD DRT, routing layers Metal2-Metal5) reaches a Metal1 pin
+through a Via1, on a Metal2 track or off it (it jogs to a track on Metal2), at points it derives
+from the pin's rectangles (track crossings, half tracks, rectangle centres, enclosure edges). So
+every signal pin of a generated cell keeps a landing DRT finds at any track phase: a Via1 at the
+centre of a 3 x 3 block of the pin's own Metal1 nodes (a gate pad, 0.33 x 0.33 um, or a landing
+pad), its cut inside the pin's metal and its Metal2 land (0.20 x 0.29) legal against every other
+net. After routing, a pin without one gets one of its gate pads cleared (the other nets' Metal2
+within a landing's reach, 4 x 5 grid nodes, is ripped up and kept out, the cell routed again;
+pads that displace the fewest nets first) or, failing that, a landing pad of its own Metal1 in
+free room that the router joins to the pin; each landing found is reserved before the next pin
+is repaired, all are checked again at the end, and the LEF lists each landing block as a
+rectangle of its own. The pin nets' Metal2 is part of the LEF pin (not an obstruction DRT would
+keep its vias from); the other LEF rectangles are the merged union of the metal.
+`checks/pin_access.check_landings()` finds such a landing from the LEF alone (a pin rectangle
+whose centre takes a legal Via1: cut inside the pin, lands a space from every other Metal1 /
+Metal2 of the cell). It is stricter than DRT (one of the kit's 283 signal pins, SET_B of
+sg13g2_sdfbbp_1, has none; DRT reaches it elsewhere) and it named every pin DRT-0073 named in the
+blocks routed while this was developed (19 cells' pins before; `csr_dor4_ck_1/A0` and
+`csr_dor4_ft_1/CLK` of a version that took any legal via node as a landing).
+`python -m checks.drt_access F.lef [--cells ..]` runs DRT's own `pin_access` on each macro at 28
+placements (four orientations x the seven Metal2 track phases a cell at x = m * 0.48 um sees
+against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (csr_dor16_fl_1: 77 s
+for one placement on one core: 445 valid access points over its 18 pins, and DRT checks each
+pair of neighbouring pins' points), so CI runs it on csr_a21oi_1 and its planted fault, and the
+routed block (`tests/test_block.py`) is where DRT reaches every pin of every cell.
+The stricter older mode `csr cells --pin-access` (Via1 landings on two distinct tracks at each of
+the seven phases, on-track only; `python checks/pin_access.py F.lef`) stays for the three cells it
+builds; the kit's own cells do not meet it (223 of its 283 signal pins have no on-track landing
+at some phase).
+
+**Search and recorded attempt.** A cell the router cannot complete is retried in a fixed order:
+fingers folded to 100 then 70 % of the row, 0..3 extra sites, six router variants (column
+pairing, reversed net order, the failed net first), and for a routed cell whose pin lacks a
+landing the repair from all / the first / the last pad of each pin. `csr cells --report` names
+the attempt that built each cell; a cell's `attempt` statement (`cells/FORMAT.md`, PCell
+parameter `attempt`) starts there, so `make` builds the 26 cells in 18 s on 8 threads instead of
+the search's ~2 min (`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
+not depend on the count). `tests/test_pcell_cells.py` shows that a PCell without the attempt
+searches and finds the same layout.
 `CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
 when routing fails.
 
