@@ -26,6 +26,7 @@ from .netlist import port_map, subckt_ports
 SLEW_LO, SLEW_HI = 0.2, 0.8          # kit: slew_lower/upper_threshold_pct = 20 / 80
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)
 T_LEAD = 0.02                         # ns before the first edge
+T_HOLD = 1e6                          # ns, last PWL point: far beyond any window, not tied to it
 
 
 class BenchError(RuntimeError):
@@ -96,7 +97,9 @@ class Run:
             pts.append((t, level * vdd))
             pts.append((t + ramp, new * vdd))
             level = new
-        pts.append((self.t_stop + 1.0, level * vdd))
+        # the waveform does not depend on the window, so a source that keeps its waveform from
+        # one transient to the next is not altered again (each `alter` costs ~1 ms)
+        pts.append((T_HOLD, level * vdd))
         return " ".join(f"{_num(t * 1e-9)} {_num(v)}" for t, v in pts)
 
 

@@ -65,8 +65,9 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
     runs = []
     ramp = ramp_of(slew)
     fast = ramp_of(0.0186)
-    for lj, load in enumerate(loads):
-        for out_dir in arc.out_edges:
+    # loads inner: successive runs differ in the load only, so the input sources stay as they are
+    for out_dir in arc.out_edges:
+        for lj, load in enumerate(loads):
             tag = f"a{ai}_s{si}_l{lj}_{out_dir}"
             if only is not None and tag not in only:
                 continue
