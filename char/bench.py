@@ -217,9 +217,13 @@ class Bench:
         return lines, names
 
     def leak_deck(self, title: str, states: list, clock: str = "") -> str:
-        """Leakage per input state: one instance per state, each with its own VDD source.
-        Static cells: DC operating point. With a clock pin the clock first goes low (precharge)
+        """Leakage per input state. Static cells: one instance, one DC operating point per
+        state (the sources that change are altered in between; a deck of one instance per state
+        spends ~3 ms per device instance on subcircuit expansion alone). With a clock pin: one
+        instance per state, each with its own VDD source; the clock first goes low (precharge)
         and then to its state, and the current is read at the end of a long transient."""
+        if not clock:
+            return self._leak_op_deck(title, states)
         vdd = self.corner.vdd
         lines = self._header(title)
         lines.append("Vss vss 0 0")
@@ -233,18 +237,31 @@ class Bench:
                 elif pin in st:
                     lines.append(f"V_{pin.lower()}_{k} {node} 0 {_num(st[pin] * vdd)}")
         lines.append(".control")
-        if clock:
-            # Gear integration (no trapezoidal ringing on the currents), averaged at the end
-            lines.append("option method=gear")
-            lines.append("tran 10p 100n 0 2n")
-            for k in range(len(states)):
-                lines.append(f"meas tran l{k} avg i(Vdd{k}) from=80n to=100n")
-        else:
-            lines.append("op")
-            for k in range(len(states)):
-                lines.append(f"let l{k} = i(Vdd{k})")
+        # Gear integration (no trapezoidal ringing on the currents), averaged at the end
+        lines.append("option method=gear")
+        lines.append("tran 10p 100n 0 2n")
+        for k in range(len(states)):
+            lines.append(f"meas tran l{k} avg i(Vdd{k}) from=80n to=100n")
         for k in range(len(states)):
             lines.append(f"echo LEAK {k} l=$&l{k}")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def _leak_op_deck(self, title: str, states: list) -> str:
+        vdd = self.corner.vdd
+        inputs = [p for p in self.pins if p in states[0]]
+        lines = self._header(title)
+        lines += [f"Vdd vdd 0 {_num(vdd)}", "Vss vss 0 0", self._instance()]
+        for pin in inputs:
+            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 {_num(states[0][pin] * vdd)}")
+        lines.append(".control")
+        prev = dict(states[0])
+        for k, st in enumerate(states):
+            for pin in inputs:
+                if st[pin] != prev[pin]:
+                    lines.append(f"alter V_{pin.lower()} = {_num(st[pin] * vdd)}")
+            prev = st
+            lines += ["op", "let l = i(Vdd)", f"echo LEAK {k} l=$&l", "destroy all"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 

@@ -371,15 +371,16 @@ def internal_energy(rec: dict, load: float, vdd: float) -> float:
     return e * 1e12
 
 
-LEAK_CHUNK = 16      # states per leakage deck: a 256-state NOR8 in one OP took 50 s, in 16 decks 16 x 0.6 s
+LEAK_CHUNK = 16      # states per domino leakage deck (one instance per state, a long transient)
 
 
 def measure_leakage(bench: Bench, spec: CellSpec, vdd: float, nworkers: int | None = None) -> tuple:
-    """[(when, pW)] in state order, and the number of decks: the states are split into decks
-    of LEAK_CHUNK instances that run in parallel (one matrix of 256 instances is slow)."""
+    """[(when, pW)] in state order, and the number of decks. A static cell: one deck, one
+    operating point per state. A domino cell: decks of LEAK_CHUNK instances (see leak_deck)."""
     pairs = spec.leak_states()
-    chunks = [list(range(k, min(k + LEAK_CHUNK, len(pairs)))) for k in range(0, len(pairs), LEAK_CHUNK)]
     clock = spec.clock if spec.kind == "domino" else ""
+    size = LEAK_CHUNK if clock else len(pairs)
+    chunks = [list(range(k, min(k + size, len(pairs)))) for k in range(0, len(pairs), size)]
 
     def run(chunk):
         states = [pairs[k][1] for k in chunk]
@@ -399,4 +400,4 @@ def measure_leakage(bench: Bench, spec: CellSpec, vdd: float, nworkers: int | No
                                  f"not measured" + (f", ngspice does not converge ({note})" if note else "")
                                  + f" (log {bench.workdir}/{name}.log)")
             out.append((when, -rec["l"] * vdd * 1e12))
-    return out, len(chunks)
+    return out, (len(chunks) if clock else len(pairs))
