@@ -109,11 +109,20 @@ def settle_time(ramp: float, load: float, k: float = 12.0, c0: float = 0.6) -> f
     return ramp + c0 + k * load
 
 
-def time_step(slew: float, load: float, trpp: float = 4.0) -> float:
-    """ns, largest time step: fine enough that linear interpolation of 20/50/80 % crossings holds.
-    trpp: output transition per pF of load (ns/pF); the default suits a drive-1 cell."""
-    cap = 0.02 * max(1.0, trpp / 4.0)
-    return min(cap, max(0.0005, (0.005 + max(4.0, trpp) * load + 0.4 * slew) / 25.0))
+# Time-step control. ngspice's truncation-error (LTE) control compares each charge change with
+# reltol x max(|q|, chgtol); its default chgtol = 1e-14 C is 10 fC, more than most nodes of a
+# cell ever hold (1 fF x 1.2 V = 1.2 fC), so by default the error control never acts and every
+# step is the maximum step: a fine maximum over a whole window (1000 points for a 30 ps edge in
+# a 0.7 ns window) and under-resolved fast edges elsewhere (an output edge 2 steps long). With
+# chgtol = 1e-17 C and trtol = 1 the steps follow the waveforms: fine on the edges, coarse on
+# the settled tails; the maximum step is only a bound, WINDOW_STEPS steps per window.
+STEP_OPTIONS = "chgtol=1e-17 trtol=1"
+WINDOW_STEPS = 50
+
+
+def max_step(window: float) -> float:
+    """ns, largest time step of a transient `window` ns long."""
+    return window / WINDOW_STEPS
 
 
 class Bench:
@@ -154,7 +163,7 @@ class Bench:
     def _header(self, title: str) -> list:
         c = self.corner
         return [f"* {title}", f".lib cornerMOSlv.lib {c.mos}", f".temp {_num(c.temp)}",
-                f".include {self.netlist}", ".option reltol=1e-3"]
+                f".include {self.netlist}", f".option reltol=1e-3 {STEP_OPTIONS}"]
 
     def tran_deck(self, title: str, runs: list, inputs: list, outputs: list, measure=None) -> str:
         """Deck running `runs` in sequence; measure(run) -> (meas lines, result names), by

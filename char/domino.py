@@ -14,7 +14,8 @@ all 16 points of a (pin, edge) in one deck per step; the table holds the passing
 """
 from __future__ import annotations
 
-from .bench import BenchError, Run, _num, failure, is_num, parse_records, ramp_of, ran, run_parallel
+from .bench import (BenchError, Run, _num, failure, is_num, max_step, parse_records, ramp_of, ran,
+                    run_parallel)
 
 GLITCH_FRAC = 0.1
 PUSHOUT = 0.10
@@ -22,8 +23,6 @@ ITERATIONS = 8   # bisection steps: resolution = bracket / 256 (1.4 ps ... 18 ps
 MARGIN = 0.15    # ns, bracket margin on the failing side
 MARGIN_PASS = 0.6  # ns, on the passing side (a footless cell's dynamic node must recharge)
 EARLY = 1.0      # ns, the reference run: data this far before the clock (plus both ramps)
-TMAX = {"rise": 0.02,  # ns: the rise case compares CLK->Z delays (a coarser step moved it 45 ps)
-        "fall": 0.04}  # the glitch peak: decisions identical to 0.02 ns on dor8_ft / dor4_hs
 DEBUG = False
 
 
@@ -36,8 +35,7 @@ def _run(spec, pin, side, edge, s, slew_d, slew_c, load, tag):
     events = sorted([(pin, t_d, 0 if edge == "fall" else 1, rd), (spec.clock, t_c, 1, rc)],
                     key=lambda e: e[1])
     t_stop = max(t_c + rc, t_d + rd) + 0.6 + 12.0 * load
-    tmax = TMAX[edge]
-    return Run(tag, levels, events, spec.clock, "rise", t_c, pin, None, load, t_stop, tmax,
+    return Run(tag, levels, events, spec.clock, "rise", t_c, pin, None, load, t_stop, max_step(t_stop),
                extra={"s": s, "edge": edge, "t_c": t_c})
 
 

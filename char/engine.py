@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import libparse
 from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, failure, is_num, parse_records, ran, ramp_of, trouble, run_parallel,
-                    settle_time, time_step, workers)
+                    settle_time, max_step, workers)
 from .corners import Corner
 from .spec import Arc, CellSpec
 
@@ -106,7 +106,7 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
             k, c0 = (trpp or {}).get((ai, out_dir), (4.0, 0.6))
             t_stop = t_edge + settle_time(ramp, load, max(12.0, 3.5 * k), c0) * scale
             runs.append(Run(tag, levels, events, arc.related, in_dir, t_edge, arc.output, out_dir,
-                            load, t_stop, time_step(slew, load, k)))
+                            load, t_stop, max_step(t_stop)))
     return runs
 
 
@@ -282,16 +282,16 @@ PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 out
 def probe_edges(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
     """Per (arc, output edge), from transients at the fastest input in long windows: the output
     transition per pF (ns/pF, at the largest load) and the time the output takes to settle with
-    the smallest load (ns). They set each table point's window and time step: a weak edge (a
-    NOR4 rise at 0.3 pF takes 5 ns) needs a window several times the default and takes coarser
-    steps; a light load settles long before the default 0.6 ns. Returns
+    the smallest load (ns). They set each table point's window: a weak edge (a NOR4 rise at
+    0.3 pF takes 5 ns) needs a window several times the default; a light load settles long
+    before the default 0.6 ns. Returns
     ({(arc index, edge): (ns/pF, ns)}, number of runs)."""
     runs = []
     lo, hi = grid.loads[0], grid.loads[-1]
     for ai, arc in enumerate(arcs):
         for r in _edge_runs(spec, arc, ai, 0, grid.slews[0], [lo, hi]):
             r.t_stop = r.t_edge + settle_time(r.in_ramp, r.load, PROBE_K)
-            r.tmax = 0.02 if r.load == hi else 0.002
+            r.tmax = max_step(r.t_stop)
             runs.append(r)
     names = ", ".join(dict.fromkeys(f"{a.related}->{a.output}" for a in arcs))
     deck = bench.tran_deck(f"{spec.cell}: edge probe of {names} (slew {grid.slews[0]} ns, loads "
