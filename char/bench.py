@@ -168,29 +168,44 @@ class Bench:
     def tran_deck(self, title: str, runs: list, inputs: list, outputs: list, measure=None) -> str:
         """Deck running `runs` in sequence; measure(run) -> (meas lines, result names), by
         default arc_measures (delay, transition, supply charges, input charge)."""
-        measure = measure or self.arc_measures
+        state = {}
+        lines = self.tran_netlist(title, runs[0], inputs, outputs, state)
+        lines += [".control"] + self.tran_control(runs, inputs, outputs, measure, state)
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def tran_netlist(self, title: str, first: Run, inputs: list, outputs: list, state: dict) -> list:
+        """The circuit of a transient deck, its sources and loads set for run `first`; `state`
+        records them (see tran_control)."""
         vdd = self.corner.vdd
         lines = self._header(title)
         lines += [f"Vdd vdd 0 {_num(vdd)}", "Vss vss 0 0", self._instance()]
         for pin in inputs:
-            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 PWL(0 0 1e-9 0)")
+            state[pin] = first.pwl(pin, vdd)
+            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 PWL({state[pin]})")
         for out in outputs:
-            lines.append(f"Cl_{out.lower()} n_{out.lower()} 0 1e-15")
-        lines.append(".control")
-        # an `alter` costs about as much as a short transient: only what changed is altered
-        prev = {}
+            state[out] = _num(self._load(first, out) * 1e-12)
+            lines.append(f"Cl_{out.lower()} n_{out.lower()} 0 {state[out]}")
+        return lines
+
+    def tran_control(self, runs: list, inputs: list, outputs: list, measure, state: dict) -> list:
+        """Control lines of `runs`: per run the alters, tran, meas and an `echo RES <tag> ...`
+        line. An `alter` costs ~1 ms: only the sources and loads that differ from `state` (what
+        the circuit holds now) are altered, and `state` is updated."""
+        measure = measure or self.arc_measures
+        vdd = self.corner.vdd
+        lines = []
         for r in runs:
             for out in outputs:
-                cl = r.load if out == r.out else 0.0
-                line = f"alter Cl_{out.lower()} = {_num(cl * 1e-12)}"
-                if prev.get(out) != line:
-                    lines.append(line)
-                    prev[out] = line
+                val = _num(self._load(r, out) * 1e-12)
+                if state.get(out) != val:
+                    lines.append(f"alter Cl_{out.lower()} = {val}")
+                    state[out] = val
             for pin in inputs:
-                line = f"alter @V_{pin.lower()}[pwl] = [ {r.pwl(pin, vdd)} ]"
-                if prev.get(pin) != line:
-                    lines.append(line)
-                    prev[pin] = line
+                pwl = r.pwl(pin, vdd)
+                if state.get(pin) != pwl:
+                    lines.append(f"alter @V_{pin.lower()}[pwl] = [ {pwl} ]")
+                    state[pin] = pwl
             lines.append(f"tran {_num(r.tmax * 1e-9)} {_num(r.t_stop * 1e-9)} 0 {_num(r.tmax * 1e-9)}")
             meas, names = measure(r)
             # `ran` exists only when the transient reached its end (see ran())
@@ -199,8 +214,12 @@ class Bench:
             lines += meas
             lines.append(f"echo RES {r.tag} " + " ".join(f"{n}=$&{n}" for n in names))
             lines.append("destroy all")
-        lines += ["quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        return lines
+
+    @staticmethod
+    def _load(r: Run, out: str) -> float:
+        """pF on output `out` during run r: the run's load on its measured output, none elsewhere."""
+        return r.load if out == r.out else 0.0
 
     def arc_measures(self, r: Run) -> tuple:
         vdd = self.corner.vdd
