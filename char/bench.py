@@ -306,6 +306,84 @@ class Bench:
         return log
 
 
+class Session:
+    """One ngspice kept open in pipe mode (`ngspice -p`) for transient batches that depend on
+    each other (the set-up bisection: each step's offsets come from the last step's results),
+    so the kit's model library is parsed once (~0.2 s per start-up) and the sources keep their
+    state between batches. Holds one ngspice slot while open. <name>.sp collects the circuit and
+    every control line sent (an equivalent batch deck), <name>.log what ngspice printed."""
+
+    def __init__(self, bench: Bench, name: str, title: str, first: Run, inputs: list,
+                 outputs: list, measure=None):
+        self.bench, self.inputs, self.outputs, self.measure = bench, inputs, outputs, measure
+        self.what = f"{bench.cell} at corner {bench.corner.name}: {title}"
+        self.state = {}
+        self.deck = bench.workdir / f"{name}.sp"
+        self.logfile = bench.workdir / f"{name}.log"
+        self.netlist = bench.tran_netlist(title, first, inputs, outputs, self.state)
+        self.sent = []
+        self.log = []
+        self.batches = 0
+        self.proc = None
+
+    def __enter__(self):
+        self.slots = _SLOTS
+        self.slots.acquire()
+        try:
+            self.deck.write_text("\n".join(self.netlist + [".end"]) + "\n")
+            env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
+                       OMP_NUM_THREADS="1")
+            self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.bench.workdir,
+                                         env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except BaseException:
+            self.slots.release()
+            raise
+        return self
+
+    def run(self, runs: list) -> str:
+        """Simulates `runs`; returns what ngspice printed for them (RES lines as in a deck's log)."""
+        self.batches += 1
+        end = f"@@END {self.batches}"
+        lines = self.bench.tran_control(runs, self.inputs, self.outputs, self.measure, self.state)
+        self.sent += lines
+        out = []
+        try:
+            self.proc.stdin.write("\n".join(lines + [f"echo {end}"]) + "\n")
+            self.proc.stdin.flush()
+            for line in self.proc.stdout:
+                if line.rstrip("\n") == end:
+                    break
+                out.append(line)
+            else:
+                raise BrokenPipeError
+        except BrokenPipeError:
+            self._write(out)
+            raise BenchError(f"{self.what}: ngspice stopped (exit {self.proc.wait()}), deck "
+                             f"{self.deck}, log {self.logfile}:\n{''.join(self.log)[-2000:]}") from None
+        self._write(out)
+        return "".join(out)
+
+    def _write(self, out):
+        self.log += out
+        self.deck.write_text("\n".join(self.netlist + [".control"] + self.sent
+                                       + ["quit", ".endc", ".end"]) + "\n")
+        self.logfile.write_text("".join(self.log))
+
+    def __exit__(self, *exc):
+        try:
+            if self.proc.poll() is None:
+                try:
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                except BrokenPipeError:
+                    pass
+                self.proc.wait()
+        finally:
+            self.slots.release()
+        return False
+
+
 def run_ngspice(workdir, name: str, deck: str, what: str = "") -> str:
     """Writes <workdir>/<name>.sp, runs ngspice -b on it there (the folder holds the kit's
     .spiceinit) and returns the log, also written to <name>.log; a failed run is an error

@@ -10,12 +10,13 @@ index_2 = CLK slew, output load index_2[1] of the delay template:
   (1 + PUSHOUT) x the delay with D settled long before.
 
 The smallest passing s is found per table point by bisection inside a bracket checked first,
-all 16 points of a (pin, edge) in one deck per step; the table holds the passing end.
+all 16 points of a (pin, edge) in one batch per step, the steps in one ngspice session; the
+table holds the passing end.
 """
 from __future__ import annotations
 
-from .bench import (BenchError, Run, _num, failure, is_num, max_step, parse_records, ramp_of, ran,
-                    run_parallel)
+from .bench import (BenchError, Run, Session, _num, failure, is_num, max_step, parse_records, ramp_of,
+                    ran, run_parallel)
 
 GLITCH_FRAC = 0.1
 PUSHOUT = 0.10
@@ -77,17 +78,21 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
     points = [(i, j) for i in range(len(idx)) for j in range(len(idx))]
 
     def chain(job):
+        """One (pin, edge): the bracket and the bisection steps, all in one ngspice session
+        (each step's offsets depend on the last step's results)."""
         pin, side, edge = job
         sims = 0
+        name = f"setup_{pin}_{edge}"
 
-        def evaluate(svals, step):
+        def runs_of(svals):
+            return [_run(spec, pin, side, edge, sv, idx[i], idx[j], load, f"p{k}")
+                    for k, (sv, (i, j)) in enumerate(zip(svals, points * (len(svals) // len(points))))]
+
+        def evaluate(session, svals, step):
             """metric per offset (output peak in V, or CLK->output delay in s; None: no edge)"""
             nonlocal sims
-            runs = [_run(spec, pin, side, edge, sv, idx[i], idx[j], load, f"p{k}")
-                    for k, (sv, (i, j)) in enumerate(zip(svals, points * (len(svals) // len(points))))]
-            deck = bench.tran_deck(f"{spec.cell} setup {pin} {edge} step {step}", runs,
-                                   spec.inputs, list(spec.outputs), measure)
-            log = bench.run(f"setup_{pin}_{edge}_{step}", deck)
+            runs = runs_of(svals)
+            log = session.run(runs)
             recs = parse_records(log, "RES")
             sims += len(runs)
             vals = []
@@ -98,7 +103,7 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
                     raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} {edge} "
                                      f"to {spec.clock} rise at data slew {idx[i]} ns, clock slew {idx[j]} ns, "
                                      f"offset {svals[k]:.4g} ns: {failure(rec, log)} "
-                                     f"(deck {bench.workdir}/setup_{pin}_{edge}_{step}.sp)")
+                                     f"(step {step}, deck {session.deck})")
                 v = (rec or {}).get("vmax" if edge == "fall" else "dz")
                 vals.append(v if is_num(v) else None)
             return vals
@@ -108,32 +113,37 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
         # switching MARGIN after the clock has finished (fail)
         hi = [ramp_of(idx[i]) / 2 + ramp_of(idx[j]) / 2 + MARGIN_PASS for i, j in points]
         lo = [-(ramp_of(idx[j]) / 2 + ramp_of(idx[i]) / 2 + MARGIN) for i, j in points]
-        early = [ramp_of(idx[i]) + ramp_of(idx[j]) + EARLY for i, j in points]
-        both = evaluate(hi + lo + early, "bracket")
-        v_hi, v_lo, v_ref = both[:n], both[n:2 * n], both[2 * n:]
-        if edge == "rise":
-            if any(v is None for v in v_ref):
-                raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} rise to "
-                                 f"{spec.clock} rise: no output edge with early data")
-            fails = lambda k, v: v is None or v > (1 + PUSHOUT) * v_ref[k]   # noqa: E731
-        else:
-            fails = lambda k, v: v is None or v > GLITCH_FRAC * vdd           # noqa: E731
-        for k in range(n):
-            if fails(k, v_hi[k]) or not fails(k, v_lo[k]):
-                raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} {edge} to "
-                                 f"{spec.clock} rise at point {points[k]}: "
-                                 f"bracket [{lo[k]:.3g}, {hi[k]:.3g}] ns does not hold "
-                                 f"(metrics {v_lo[k]}, {v_hi[k]}); decks in {bench.workdir}")
-        for step in range(ITERATIONS):
-            mid = [0.5 * (lo[k] + hi[k]) for k in range(n)]
-            vm = evaluate(mid, step)
+        # the rise case compares with the CLK->Z delay of data settled long before (v_ref);
+        # the glitch case needs no reference
+        early = [ramp_of(idx[i]) + ramp_of(idx[j]) + EARLY for i, j in points] if edge == "rise" else []
+        first = runs_of(hi)[0]
+        with Session(bench, name, f"setup {pin} {edge}", first, spec.inputs, list(spec.outputs),
+                     measure) as session:
+            both = evaluate(session, hi + lo + early, "bracket")
+            v_hi, v_lo, v_ref = both[:n], both[n:2 * n], both[2 * n:]
+            if edge == "rise":
+                if any(v is None for v in v_ref):
+                    raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} rise to "
+                                     f"{spec.clock} rise: no output edge with early data")
+                fails = lambda k, v: v is None or v > (1 + PUSHOUT) * v_ref[k]   # noqa: E731
+            else:
+                fails = lambda k, v: v is None or v > GLITCH_FRAC * vdd           # noqa: E731
             for k in range(n):
-                if fails(k, vm[k]):
-                    lo[k] = mid[k]
-                else:
-                    hi[k] = mid[k]
-            if DEBUG:
-                print(pin, edge, step, " ".join(f"{(hi[k] - lo[k]) * 1e3:.1f}" for k in range(n)))
+                if fails(k, v_hi[k]) or not fails(k, v_lo[k]):
+                    raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} {edge} to "
+                                     f"{spec.clock} rise at point {points[k]}: "
+                                     f"bracket [{lo[k]:.3g}, {hi[k]:.3g}] ns does not hold "
+                                     f"(metrics {v_lo[k]}, {v_hi[k]}); deck {session.deck}")
+            for step in range(ITERATIONS):
+                mid = [0.5 * (lo[k] + hi[k]) for k in range(n)]
+                vm = evaluate(session, mid, step)
+                for k in range(n):
+                    if fails(k, vm[k]):
+                        lo[k] = mid[k]
+                    else:
+                        hi[k] = mid[k]
+                if DEBUG:
+                    print(pin, edge, step, " ".join(f"{(hi[k] - lo[k]) * 1e3:.1f}" for k in range(n)))
         rows = [[0.0] * len(idx) for _ in idx]
         for k, (i, j) in enumerate(points):
             rows[i][j] = hi[k]                # smallest offset seen to pass (the safe side)
