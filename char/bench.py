@@ -59,6 +59,12 @@ def set_slots(n: int):
     _SLOTS = threading.BoundedSemaphore(max(1, n))
 
 
+def cpu_slot():
+    """The slot semaphore, for other CPU-bound child processes run beside ngspice (extraction):
+    `with cpu_slot(): ...`."""
+    return _SLOTS
+
+
 def _num(x: float) -> str:
     return f"{x:.6g}"
 
@@ -145,6 +151,12 @@ class Bench:
         # the kit's .spiceinit (model paths, OSDI), plus one OpenMP thread: a cell is far too
         # small to gain from threads, and the pool already runs one ngspice per CPU
         (self.workdir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        self.cpu = 0.0                # s, CPU time of this bench's ngspice processes
+        self._cpu_lock = threading.Lock()
+
+    def add_cpu(self, seconds: float):
+        with self._cpu_lock:
+            self.cpu += seconds
 
     # node names: n_<pin>; supplies vdd / vss (sources Vdd / Vss)
     def _instance(self, suffix="", vdd="vdd", vss="vss") -> str:
@@ -298,7 +310,8 @@ class Bench:
         title = deck.splitlines()[0].lstrip("* ").removeprefix(f"{self.cell}: ")
         with _SLOTS:
             log = run_ngspice(self.workdir, name, deck,
-                              what=f"{self.cell} at corner {self.corner.name}: {title}")
+                              what=f"{self.cell} at corner {self.corner.name}: {title}",
+                              cpu=self.add_cpu)
         for bad in ("timestep too small", "no convergence", "singular matrix"):
             if bad in log.lower() and "RES " not in log and "LEAK " not in log:
                 raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice does not "
@@ -359,7 +372,8 @@ class Session:
                 raise BrokenPipeError
         except BrokenPipeError:
             self._write(out)
-            raise BenchError(f"{self.what}: ngspice stopped (exit {self.proc.wait()}), deck "
+            self.bench.add_cpu(_reap(self.proc))
+            raise BenchError(f"{self.what}: ngspice stopped (exit {self.proc.returncode}), deck "
                              f"{self.deck}, log {self.logfile}:\n{''.join(self.log)[-2000:]}") from None
         self._write(out)
         return "".join(out)
@@ -372,30 +386,42 @@ class Session:
 
     def __exit__(self, *exc):
         try:
-            if self.proc.poll() is None:
+            if self.proc.returncode is None:          # not reaped yet (see run)
                 try:
                     self.proc.stdin.write("quit\n")
                     self.proc.stdin.close()
                 except BrokenPipeError:
                     pass
-                self.proc.wait()
+                self.bench.add_cpu(_reap(self.proc))
         finally:
             self.slots.release()
         return False
 
 
-def run_ngspice(workdir, name: str, deck: str, what: str = "") -> str:
+def _reap(proc) -> float:
+    """Waits for a child; its CPU seconds (user + system)."""
+    _, status, ru = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return ru.ru_utime + ru.ru_stime
+
+
+def run_ngspice(workdir, name: str, deck: str, what: str = "", cpu=None) -> str:
     """Writes <workdir>/<name>.sp, runs ngspice -b on it there (the folder holds the kit's
     .spiceinit) and returns the log, also written to <name>.log; a failed run is an error
-    (``what`` names the cell, corner and arc in the message)."""
+    (``what`` names the cell, corner and arc in the message). cpu(seconds) receives the CPU time
+    of the ngspice process."""
     workdir = Path(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
                OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, env=env, text=True,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with proc.stdout:
+        log = proc.stdout.read()
+    seconds = _reap(proc)
+    if cpu is not None:
+        cpu(seconds)
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         head = f"{what}: " if what else ""

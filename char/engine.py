@@ -57,6 +57,7 @@ class CellResult:
     constraints: list = field(default_factory=list)   # (pin, related, type, {rise_constraint: rows, ...})
     seconds: float = 0.0
     sims: int = 0
+    cpu: float = 0.0              # s, CPU time of the cell's ngspice processes
 
 
 def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: list,
@@ -273,7 +274,7 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
         order.setdefault((arc.related, arc.output, arc.kind), len(order))
     arcs_out = [merged[k] for k in sorted(merged, key=lambda k: order[k])]
     return CellResult(spec, corner, grid, arcs_out, pin_cap, leakage, constraints,
-                      time.monotonic() - t0, nsims)
+                      time.monotonic() - t0, nsims, bench.cpu)
 
 
 PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 output

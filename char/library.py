@@ -4,6 +4,9 @@
     python -m char.library liberty --corner typ [--out F.lib]
     python -m char.library views                        extraction, typ/slow/fast Liberty, LEF copy
 
+Extraction and the corners share one pool of CPU slots (regenerate): a cell's corners start as
+soon as it is extracted, and the corners run side by side.
+
 The cells are those of cells/library.list, in that order. Each cell needs cells/<cell>.cdl, the
 Verilog model cells/verilog/<cell>.v (pin order), an entry in char/cells.toml (function), and a
 MACRO in the engine's LEF (area). The GDS and LEF come from `make cells` (build/gds/). Each
@@ -20,11 +23,11 @@ import shutil
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from .bench import run_parallel, set_slots, workers
+from .bench import cpu_slot, run_parallel, set_slots, workers
 from .characterize import kit_lib_path
 from .corners import CORNERS, corner as get_corner
 from .engine import characterize
@@ -221,16 +224,18 @@ def netlist_path(cell: str, work=WORK) -> Path:
     return Path(work) / "extract" / f"{cell}.spice"
 
 
+def extract_one(cf: CellFiles, work=WORK, gds=GDS, engine="kpex") -> Path:
+    """The canonical extracted netlist of one cell (build/views/extract/<cell>.spice)."""
+    raw, used = extract(gds, cf.name, cf.cdl, Path(work) / "extract" / cf.name, engine)
+    return canonical_netlist(raw, cf.name, netlist_path(cf.name, work))
+
+
 def extract_all(cells: list, work=WORK, gds=GDS, engine="kpex") -> dict:
     """cell -> canonical extracted netlist (build/views/extract/<cell>.spice)."""
     if not Path(gds).is_file():
         raise LibraryError(f"{gds} missing: run `make cells`")
-    work = Path(work)
-
-    def one(cf):
-        raw, used = extract(gds, cf.name, cf.cdl, work / "extract" / cf.name, engine)
-        return canonical_netlist(raw, cf.name, netlist_path(cf.name, work))
-    return dict(zip([c.name for c in cells], run_parallel(one, cells, workers())))
+    return dict(zip([c.name for c in cells],
+                    run_parallel(lambda cf: extract_one(cf, work, gds, engine), cells, workers())))
 
 
 # ---------------------------------------------------------------- Liberty
@@ -240,25 +245,78 @@ def lib_path(corner_name: str, lib_dir=LIB_DIR) -> Path:
 
 def characterize_corner(cells: list, netlists: dict, corner_name: str, work=WORK,
                         nworkers: int | None = None) -> list:
-    """CellResults in the order of `cells`. Cells run concurrently; the ngspice processes of
-    all of them share `nworkers` slots (default: the CPUs this process may use)."""
-    corner = get_corner(corner_name)
+    """CellResults in the order of `cells` (see regenerate; no Liberty is written)."""
+    return regenerate(cells, [corner_name], {}, work, netlists=netlists,
+                      nworkers=nworkers)["results"][corner_name]
+
+
+def regenerate(cells: list, corner_names: list, outs: dict, work=WORK, gds=GDS,
+               netlists: dict | None = None, nworkers: int | None = None, engine="kpex") -> dict:
+    """Extraction of every cell (unless `netlists` gives them) and its characterization at every
+    corner, all through one pool of `nworkers` CPU slots (default: the CPUs this process may
+    use; kpex and ngspice processes take one each). A cell's corners start as soon as its
+    netlist is written and the corners run side by side, so no CPU waits for the slowest cell of
+    a step; biggest cells first. The Liberty of corner c is written to outs[c] (if given) as
+    soon as all its cells are done. The first failure cancels what has not started and is
+    raised; a corner written before stays. Returns {"netlists": {cell: path}, "results":
+    {corner: [CellResult in the order of `cells`]}, "done": {"extract" / corner: s after start}}."""
     nw = nworkers or workers()
     set_slots(nw)
-    kit = kit_lib_path(corner)
-    # biggest first, so the long domino cells do not finish last alone
+    t0 = time.monotonic()
+    work = Path(work)
+    corners = {cn: get_corner(cn) for cn in corner_names}
+    kits = {cn: kit_lib_path(c) for cn, c in corners.items()}
     order = sorted(cells, key=lambda c: -len(c.spec.inputs))
-    with ThreadPoolExecutor(max_workers=max(2, 2 * nw)) as pool:
-        futs = {c.name: pool.submit(characterize, c.spec, netlists[c.name], corner,
-                                    Path(work) / "char" / corner_name / c.name, kit, nw)
-                for c in order}
+    done = {}
+    if netlists is None and not Path(gds).is_file():
+        raise LibraryError(f"{gds} missing: run `make cells`")
+
+    def extract_task(cf):
+        with cpu_slot():
+            return extract_one(cf, work, gds, engine)
+
+    with ThreadPoolExecutor(max_workers=nw) as xpool, \
+            ThreadPoolExecutor(max_workers=max(2, 2 * nw)) as cpool:
+        if netlists is None:
+            nfuts = {c.name: xpool.submit(extract_task, c) for c in order}
+        else:
+            nfuts = {c.name: _done_future(netlists[c.name]) for c in order}
+
+        def char_task(cf, cn):
+            return characterize(cf.spec, nfuts[cf.name].result(), corners[cn],
+                                work / "char" / cn / cf.name, kits[cn], nw)
+        cfuts = {(c.name, cn): cpool.submit(char_task, c, cn) for c in order for cn in corner_names}
+        left = {cn: len(cells) for cn in corner_names}
+        owner = {f: key[1] for key, f in cfuts.items()}
+        extracting = len(nfuts)
         try:
-            return [futs[c.name].result() for c in cells]
+            for f in as_completed(list(nfuts.values()) + list(cfuts.values())):
+                f.result()
+                if f not in owner:
+                    extracting -= 1
+                    if not extracting:
+                        done["extract"] = time.monotonic() - t0
+                    continue
+                cn = owner[f]
+                left[cn] -= 1
+                if not left[cn]:
+                    done[cn] = time.monotonic() - t0
+                    if cn in outs:
+                        write_corner([cfuts[(c.name, cn)].result() for c in cells], cn, outs[cn])
         except BaseException:
-            # the first failure stops the corner: cells not started yet are not run
-            for f in futs.values():
+            # the first failure stops everything: what has not started is not run
+            for f in list(nfuts.values()) + list(cfuts.values()):
                 f.cancel()
             raise
+    return {"netlists": {c.name: nfuts[c.name].result() for c in cells},
+            "results": {cn: [cfuts[(c.name, cn)].result() for c in cells] for cn in corner_names},
+            "done": done}
+
+
+def _done_future(value) -> Future:
+    f = Future()
+    f.set_result(value)
+    return f
 
 
 def write_corner(results: list, corner_name: str, out) -> Path:
@@ -301,24 +359,26 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     cells = load_cells(a.cells.split(",") if a.cells else None)
     work = Path(a.work)
-    t0 = time.monotonic()
-    if a.what in ("extract", "views") or not all(netlist_path(c.name, work).is_file() for c in cells):
-        netlists = extract_all(cells, work)
-        print(f"extracted {len(cells)} cells in {time.monotonic() - t0:.1f} s", flush=True)
-    else:
-        netlists = {c.name: netlist_path(c.name, work) for c in cells}
+    nw = a.jobs or workers()
+    t0, c0 = time.monotonic(), _child_cpu()
     if a.what == "extract":
+        extract_all(cells, work)
+        print(f"extracted {len(cells)} cells in {time.monotonic() - t0:.1f} s", flush=True)
         return 0
+    netlists = None
+    if a.what == "liberty" and all(netlist_path(c.name, work).is_file() for c in cells):
+        netlists = {c.name: netlist_path(c.name, work) for c in cells}
     corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
+    outs = {cn: Path(a.out) if a.out and len(corners) == 1 else lib_path(cn, a.lib_dir) for cn in corners}
+    r = regenerate(cells, corners, outs, work, netlists=netlists, nworkers=nw)
+    if netlists is None:
+        print(f"extracted {len(cells)} cells (done after {r['done']['extract']:.1f} s)")
     for cn in corners:
-        t1, c1 = time.monotonic(), _child_cpu()
-        res = characterize_corner(cells, netlists, cn, work, a.jobs or None)
-        out = Path(a.out) if a.out and len(corners) == 1 else lib_path(cn, a.lib_dir)
-        write_corner(res, cn, out)
-        sims = sum(r.sims for r in res)
-        print(f"{cn}: {len(res)} cells, {sims} transients/ops, {time.monotonic() - t1:.1f} s "
-              f"on {a.jobs or workers()} worker(s), ngspice CPU {_child_cpu() - c1:.1f} s -> {out}",
-              flush=True)
+        res = r["results"][cn]
+        print(f"{cn}: {len(res)} cells, {sum(x.sims for x in res)} transients/ops, done after "
+              f"{r['done'][cn]:.1f} s, ngspice CPU {sum(x.cpu for x in res):.1f} s -> {outs[cn]}")
+    print(f"{time.monotonic() - t0:.1f} s on {nw} CPU(s); CPU of all child processes "
+          f"{_child_cpu() - c0:.1f} s", flush=True)
     if a.what == "views":
         print(f"LEF -> {copy_lef()}")
     return 0

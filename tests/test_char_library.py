@@ -54,15 +54,13 @@ def regen():
                    check=True, capture_output=True)
     cells = library.load_cells(CELLS, lef=gds_dir / "csr_cells.lef")
     t0 = time.monotonic()
-    netlists = library.extract_all(cells, WORK, gds=gds_dir / "csr_cells.gds")
-    times = [f"extract {time.monotonic() - t0:.1f} s"]
-    for cn in CORNERS:
-        t1 = time.monotonic()
-        res = library.characterize_corner(cells, netlists, cn, WORK)
-        library.write_corner(res, cn, library.lib_path(cn, WORK / "lib"))
-        times.append(f"{cn} {time.monotonic() - t1:.1f} s")
+    r = library.regenerate(cells, CORNERS, {cn: library.lib_path(cn, WORK / "lib") for cn in CORNERS},
+                           WORK, gds=gds_dir / "csr_cells.gds")
+    times = [f"{what} done after {t:.1f} s" for what, t in r["done"].items()]
+    times += [f"{cn} ngspice CPU {sum(x.cpu for x in r['results'][cn]):.1f} s" for cn in CORNERS]
+    times.append(f"total {time.monotonic() - t0:.1f} s on {workers()} CPU(s)")
     (WORK / "times.txt").write_text("\n".join(times) + "\n")
-    return {"gds": gds_dir / "csr_cells.gds", "lef": gds_dir / "csr_cells.lef", "netlists": netlists,
+    return {"gds": gds_dir / "csr_cells.gds", "lef": gds_dir / "csr_cells.lef", "netlists": r["netlists"],
             "lib": WORK / "lib"}
 
 
