@@ -121,14 +121,20 @@ def settle_time(ramp: float, load: float, k: float = 12.0, c0: float = 0.6) -> f
 # step is the maximum step: a fine maximum over a whole window (1000 points for a 30 ps edge in
 # a 0.7 ns window) and under-resolved fast edges elsewhere (an output edge 2 steps long). With
 # chgtol = 1e-17 C and trtol = 1 the steps follow the waveforms: fine on the edges, coarse on
-# the settled tails; the maximum step is only a bound, WINDOW_STEPS steps per window.
+# the settled tails. The maximum step is a bound for the measurements, which interpolate
+# linearly between points: a slow input gives a smooth output edge that the error control
+# crosses in long steps, yet short against the ramp (a 260 ps edge in a 4.2 ns ramp; 50 steps
+# per window put 3 steps on it and its 50 % point came 2 ps early), so the ramp gets
+# RAMP_STEPS, the rest of the window WINDOW_STEPS.
 STEP_OPTIONS = "chgtol=1e-17 trtol=1"
 WINDOW_STEPS = 50
+RAMP_STEPS = 200
 
 
-def max_step(window: float) -> float:
-    """ns, largest time step of a transient `window` ns long."""
-    return window / WINDOW_STEPS
+def max_step(t_stop: float, ramp: float = 0.0) -> float:
+    """ns, largest time step of a transient t_stop ns long whose measured input edge takes
+    `ramp` ns."""
+    return ramp / RAMP_STEPS + max(t_stop - ramp, 0.0) / WINDOW_STEPS
 
 
 class Bench:

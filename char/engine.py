@@ -107,7 +107,7 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
             k, c0 = (trpp or {}).get((ai, out_dir), (4.0, 0.6))
             t_stop = t_edge + settle_time(ramp, load, max(12.0, 3.5 * k), c0) * scale
             runs.append(Run(tag, levels, events, arc.related, in_dir, t_edge, arc.output, out_dir,
-                            load, t_stop, max_step(t_stop)))
+                            load, t_stop, max_step(t_stop, ramp)))
     return runs
 
 
