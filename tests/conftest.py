@@ -44,6 +44,8 @@ CHECK_NAMES = {
     "test_cells_views": "hand views (CDL/Verilog)",
     "test_lvs_check": "LVS verdict reader",
     "test_char_engine": "characterization engine",
+    "test_char_bench": "characterization benches",
+    "test_libdiff": "Liberty value comparison",
     "test_char_domino": "domino characterization",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
