@@ -17,7 +17,7 @@ module csr_dor8_ft_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.227, 0.285);
+    (CLK => Z) = (0.228, 0.285);
     (A0 => Z) = (0.219, 0.219);
     (A1 => Z) = (0.219, 0.219);
     (A2 => Z) = (0.219, 0.219);

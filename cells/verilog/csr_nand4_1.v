@@ -6,7 +6,7 @@ module csr_nand4_1 (A, B, C, D, Y);
   assign Y = ~(A & B & C & D);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A => Y) = (0.124, 0.262);
+    (A => Y) = (0.124, 0.263);
     (B => Y) = (0.128, 0.276);
     (C => Y) = (0.131, 0.284);
     (D => Y) = (0.133, 0.288);

@@ -16,8 +16,8 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.33 |  |
-| A2 | input | 3.68 |  |
+| A1 | input | 3.34 |  |
+| A2 | input | 3.7 |  |
 | B1 | input | 3.17 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 210.2 | 314.6 | 4.642 | 3.757 |
-| A1 -> Y | Y fall | 165.8 | 250.8 | 4.199 | 3.497 |
-| A2 -> Y | Y rise | 218.2 | 326.3 | 5.416 | 4.36 |
-| A2 -> Y | Y fall | 169.1 | 258.7 | 4.998 | 4.085 |
-| B1 -> Y | Y rise | 157.9 | 228.8 | 3.066 | 2.595 |
-| B1 -> Y | Y fall | 107.2 | 150.8 | 2.574 | 2.155 |
+| A1 -> Y | Y rise | 210.2 | 314.6 | 4.647 | 3.767 |
+| A1 -> Y | Y fall | 165.8 | 250.8 | 4.198 | 3.501 |
+| A2 -> Y | Y rise | 218.1 | 326.3 | 5.419 | 4.37 |
+| A2 -> Y | Y fall | 169.2 | 258.7 | 4.999 | 4.088 |
+| B1 -> Y | Y rise | 158 | 228.8 | 3.071 | 2.601 |
+| B1 -> Y | Y fall | 107.1 | 150.7 | 2.565 | 2.157 |
 
 ## Leakage
 

@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.36 |  |
+| A1 | input | 3.34 |  |
 | A2 | input | 3.63 |  |
 | B1 | input | 3.1 |  |
-| B2 | input | 3.97 |  |
+| B2 | input | 3.96 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 182.9 | 268.9 | 5.662 | 4.482 |
-| A1 -> Y | Y fall | 176.1 | 267.4 | 6.062 | 5.031 |
-| A2 -> Y | Y rise | 189 | 277.9 | 6.388 | 5.047 |
-| A2 -> Y | Y fall | 179.5 | 275.5 | 6.913 | 5.662 |
-| B1 -> Y | Y rise | 162.4 | 235.7 | 3.552 | 2.926 |
-| B1 -> Y | Y fall | 159.6 | 240.8 | 3.696 | 3.117 |
-| B2 -> Y | Y rise | 169.7 | 246.8 | 4.429 | 3.631 |
-| B2 -> Y | Y fall | 164.4 | 251.4 | 4.612 | 3.818 |
+| A1 -> Y | Y rise | 182.9 | 268.9 | 5.667 | 4.491 |
+| A1 -> Y | Y fall | 176.1 | 267.4 | 6.06 | 5.036 |
+| A2 -> Y | Y rise | 189 | 277.9 | 6.391 | 5.054 |
+| A2 -> Y | Y fall | 179.6 | 275.4 | 6.917 | 5.664 |
+| B1 -> Y | Y rise | 162.5 | 235.7 | 3.556 | 2.932 |
+| B1 -> Y | Y fall | 159.6 | 240.8 | 3.697 | 3.124 |
+| B2 -> Y | Y rise | 169.7 | 246.8 | 4.431 | 3.635 |
+| B2 -> Y | Y fall | 164.5 | 251.4 | 4.613 | 3.822 |
 
 ## Leakage
 

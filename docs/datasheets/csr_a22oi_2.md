@@ -16,9 +16,9 @@ Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 6.97 |  |
+| A1 | input | 6.98 |  |
 | A2 | input | 7.22 |  |
-| B1 | input | 7.03 |  |
+| B1 | input | 7.02 |  |
 | B2 | input | 6.88 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 130.7 | 186.9 | 11.29 | 9.032 |
-| A1 -> Y | Y fall | 127.4 | 186.8 | 11.65 | 9.682 |
-| A2 -> Y | Y rise | 137.7 | 197.4 | 13.25 | 10.57 |
-| A2 -> Y | Y fall | 132 | 196.9 | 13.41 | 10.98 |
-| B1 -> Y | Y rise | 112.2 | 157 | 7.062 | 5.917 |
-| B1 -> Y | Y fall | 110.9 | 160.2 | 6.489 | 5.508 |
-| B2 -> Y | Y rise | 118 | 165.3 | 8.624 | 7.101 |
-| B2 -> Y | Y fall | 114.5 | 168.4 | 8.294 | 6.848 |
+| A1 -> Y | Y rise | 130.7 | 186.9 | 11.29 | 9.036 |
+| A1 -> Y | Y fall | 127.3 | 186.7 | 11.65 | 9.674 |
+| A2 -> Y | Y rise | 137.7 | 197.3 | 13.24 | 10.57 |
+| A2 -> Y | Y fall | 132 | 196.8 | 13.43 | 10.97 |
+| B1 -> Y | Y rise | 112.2 | 156.9 | 7.06 | 5.923 |
+| B1 -> Y | Y fall | 110.9 | 160.1 | 6.491 | 5.507 |
+| B2 -> Y | Y rise | 118 | 165.3 | 8.628 | 7.103 |
+| B2 -> Y | Y fall | 114.6 | 168.5 | 8.289 | 6.85 |
 
 ## Leakage
 

@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 233.6 | 355.4 | 23.7 | 19.07 |
-| CLK -> Z | precharge (Z fall) | 350.9 | 546.2 | 26.45 | 21.45 |
-| A0 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A1 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A2 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A3 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A4 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A5 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A6 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A7 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A8 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A9 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A10 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A11 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A12 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A13 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A14 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
-| A15 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.72 |
+| CLK -> Z | evaluate (Z rise) | 233.7 | 355.5 | 23.7 | 19.07 |
+| CLK -> Z | precharge (Z fall) | 351 | 546.4 | 26.47 | 21.46 |
+| A0 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A1 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A2 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A3 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A4 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A5 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A6 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A7 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A8 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A9 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A10 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A11 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A12 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A13 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A14 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
+| A15 -> Z | Z rise | 266.6 | 415 | 30.29 | 24.7 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 199.6 | 317 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 199.6 | 313.8 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -74,4 +74,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 304.9 pW, slow 1644 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 315.2 pW, slow 1653 pW (per state: the Liberty `leakage_power` groups).

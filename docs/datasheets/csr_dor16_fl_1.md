@@ -16,7 +16,7 @@ Size: 20 sites (9.6 um x 3.78 um, area 36.29 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.11 | clock |
+| CLK | input | 1.12 | clock |
 | A0 | input | 1.11 |  |
 | A1 | input | 1.18 |  |
 | A2 | input | 1.16 |  |
@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 214.3 | 324.4 | 17.54 | 14.06 |
-| CLK -> Z | precharge (Z fall) | 301.3 | 467.3 | 14.96 | 12.26 |
-| A0 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A1 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A2 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A3 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A4 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A5 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A6 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A7 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A8 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A9 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A10 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A11 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A12 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A13 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A14 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
-| A15 -> Z | Z rise | 213.1 | 322.5 | 17.9 | 14.31 |
+| CLK -> Z | evaluate (Z rise) | 214.4 | 324.7 | 17.55 | 14.08 |
+| CLK -> Z | precharge (Z fall) | 301.3 | 467.4 | 14.98 | 12.26 |
+| A0 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A1 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A2 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A3 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A4 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A5 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A6 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A7 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A8 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A9 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A10 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A11 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A12 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A13 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A14 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| A15 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 152 | 237.7 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 148.9 | 234.5 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 

@@ -32,7 +32,7 @@ Size: 24 sites (11.52 um x 3.78 um, area 43.55 um^2).
 | A12 | input | 1.13 |  |
 | A13 | input | 1.12 |  |
 | A14 | input | 1.13 |  |
-| A15 | input | 1.09 |  |
+| A15 | input | 1.08 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 276.2 | 435.1 | 22.65 | 18.9 |
-| CLK -> Z | precharge (Z fall) | 350.2 | 551.3 | 15.79 | 13.07 |
-| A0 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A1 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A2 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A3 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A4 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A5 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A6 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A7 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A8 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A9 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A10 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A11 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A12 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A13 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A14 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
-| A15 -> Z | Z rise | 266.7 | 420.4 | 20.8 | 17.29 |
+| CLK -> Z | evaluate (Z rise) | 276.4 | 435.2 | 22.67 | 18.92 |
+| CLK -> Z | precharge (Z fall) | 350.3 | 551.6 | 15.83 | 13.09 |
+| A0 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A1 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A2 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A3 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A4 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A5 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A6 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A7 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A8 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A9 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A10 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A11 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A12 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A13 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A14 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
+| A15 -> Z | Z rise | 266.9 | 421 | 20.81 | 17.33 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -16.06 | -31.92 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -95.36 | -158.8 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -19.23 | -31.92 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | -98.53 | -158.8 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 

@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 212.1 | 315.7 | 29.12 | 17.9 |
-| CLK -> Z | precharge (Z fall) | 324.4 | 503.8 | 23.78 | 19.43 |
-| A0 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A1 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A2 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A3 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A4 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A5 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A6 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A7 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A8 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A9 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A10 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A11 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A12 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A13 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A14 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
-| A15 -> Z | Z rise | 221.2 | 340 | 52.88 | 43.44 |
+| CLK -> Z | evaluate (Z rise) | 212.2 | 315.9 | 29.25 | 17.95 |
+| CLK -> Z | precharge (Z fall) | 324.4 | 503.8 | 23.79 | 19.43 |
+| A0 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A1 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A2 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A3 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A4 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A5 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A6 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A7 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A8 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A9 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A10 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A11 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A12 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A13 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A14 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
+| A15 -> Z | Z rise | 221.4 | 340.5 | 53.54 | 43.83 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 114 | 177.4 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 114 | 174.2 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -74,4 +74,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 1943 pW, slow 1598 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 6505 pW, slow 3053 pW (per state: the Liberty `leakage_power` groups).

@@ -16,7 +16,7 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.17 | clock |
+| CLK | input | 1.18 | clock |
 | A0 | input | 1.18 |  |
 | A1 | input | 1.23 |  |
 | A2 | input | 1.22 |  |
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 173.8 | 252 | 12.5 | 9.694 |
-| CLK -> Z | precharge (Z fall) | 230.8 | 353.3 | 9.006 | 7.283 |
-| A0 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
-| A1 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
-| A2 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
-| A3 -> Z | Z rise | 172.9 | 250.5 | 12.87 | 9.977 |
+| CLK -> Z | evaluate (Z rise) | 173.9 | 252.2 | 12.51 | 9.697 |
+| CLK -> Z | precharge (Z fall) | 230.8 | 353.3 | 9.021 | 7.29 |
+| A0 -> Z | Z rise | 173 | 250.8 | 12.9 | 9.985 |
+| A1 -> Z | Z rise | 173 | 250.8 | 12.9 | 9.985 |
+| A2 -> Z | Z rise | 173 | 250.8 | 12.9 | 9.985 |
+| A3 -> Z | Z rise | 173 | 250.8 | 12.9 | 9.985 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 104.5 | 155.2 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 101.3 | 152 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 

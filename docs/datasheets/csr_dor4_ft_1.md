@@ -16,9 +16,9 @@ Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.9 | clock |
+| CLK | input | 4.92 | clock |
 | A0 | input | 1.19 |  |
-| A1 | input | 1.18 |  |
+| A1 | input | 1.17 |  |
 | A2 | input | 1.19 |  |
 | A3 | input | 1.14 |  |
 | Z | output | | |
@@ -30,18 +30,18 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 202.5 | 301.6 | 14.93 | 12 |
-| CLK -> Z | precharge (Z fall) | 250.6 | 386.2 | 8.388 | 6.865 |
-| A0 -> Z | Z rise | 194.5 | 289.7 | 13.46 | 10.77 |
-| A1 -> Z | Z rise | 194.5 | 289.7 | 13.46 | 10.77 |
-| A2 -> Z | Z rise | 194.5 | 289.7 | 13.46 | 10.77 |
-| A3 -> Z | Z rise | 194.5 | 289.7 | 13.46 | 10.77 |
+| CLK -> Z | evaluate (Z rise) | 202.6 | 301.8 | 14.93 | 12.01 |
+| CLK -> Z | precharge (Z fall) | 250.5 | 386.2 | 8.387 | 6.875 |
+| A0 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
+| A1 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
+| A2 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
+| A3 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -6.547 | -16.06 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -9.719 | -19.23 |
 | data fall before CLK rise (Z glitch < 10 % VDD) | -57.3 | -89.02 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 

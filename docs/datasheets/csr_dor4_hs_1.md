@@ -31,18 +31,18 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
 | CLK -> Z | evaluate (Z rise) | 164.3 | 236.5 | 13.39 | 10.54 |
-| CLK -> Z | precharge (Z fall) | 234.8 | 358.8 | 15.83 | 12.84 |
-| A0 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
-| A1 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
-| A2 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
-| A3 -> Z | Z rise | 175 | 257.3 | 42.46 | 34.32 |
+| CLK -> Z | precharge (Z fall) | 234.8 | 358.8 | 15.82 | 12.85 |
+| A0 -> Z | Z rise | 175.3 | 257.7 | 42.89 | 34.59 |
+| A1 -> Z | Z rise | 175.3 | 257.7 | 42.89 | 34.59 |
+| A2 -> Z | Z rise | 175.3 | 257.7 | 42.89 | 34.59 |
+| A3 -> Z | Z rise | 175.3 | 257.7 | 42.89 | 34.59 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 75.92 | 114 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 72.75 | 110.8 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -50,4 +50,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 284.4 pW, slow 990.5 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 189.6 pW, slow 929.1 pW (per state: the Liberty `leakage_power` groups).

@@ -18,11 +18,11 @@ Size: 23 sites (11.04 um x 3.78 um, area 41.73 um^2).
 |---|---|---|---|
 | CLK | input | 3.19 | clock |
 | A0 | input | 1.16 |  |
-| A1 | input | 1.16 |  |
+| A1 | input | 1.15 |  |
 | A2 | input | 1.17 |  |
-| A3 | input | 1.16 |  |
+| A3 | input | 1.15 |  |
 | A4 | input | 1.17 |  |
-| A5 | input | 1.16 |  |
+| A5 | input | 1.15 |  |
 | A6 | input | 1.17 |  |
 | A7 | input | 1.12 |  |
 | Z | output | | |
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 207.4 | 309.5 | 20.71 | 16.62 |
-| CLK -> Z | precharge (Z fall) | 304.2 | 470.1 | 22.02 | 17.76 |
-| A0 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A1 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A2 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A3 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A4 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A5 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A6 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
-| A7 -> Z | Z rise | 236.1 | 360.1 | 26.33 | 21.28 |
+| CLK -> Z | evaluate (Z rise) | 207.4 | 309.5 | 20.71 | 16.63 |
+| CLK -> Z | precharge (Z fall) | 304.2 | 470.1 | 22.03 | 17.76 |
+| A0 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A1 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A2 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A3 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A4 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A5 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A6 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
+| A7 -> Z | Z rise | 236.2 | 360 | 26.34 | 21.26 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 164.7 | 256.7 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 161.6 | 253.5 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -58,4 +58,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 233.4 pW, slow 1195 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 244.4 pW, slow 1204 pW (per state: the Liberty `leakage_power` groups).

@@ -21,10 +21,10 @@ Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
 | A1 | input | 1.2 |  |
 | A2 | input | 1.19 |  |
 | A3 | input | 1.2 |  |
-| A4 | input | 1.19 |  |
+| A4 | input | 1.18 |  |
 | A5 | input | 1.2 |  |
 | A6 | input | 1.19 |  |
-| A7 | input | 1.19 |  |
+| A7 | input | 1.18 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 186.8 | 275.2 | 14.03 | 11.04 |
-| CLK -> Z | precharge (Z fall) | 253.6 | 390 | 10.91 | 8.875 |
-| A0 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A1 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A2 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A3 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A4 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A5 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A6 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
-| A7 -> Z | Z rise | 185.8 | 273.6 | 14.4 | 11.31 |
+| CLK -> Z | evaluate (Z rise) | 186.8 | 275.4 | 14.04 | 11.04 |
+| CLK -> Z | precharge (Z fall) | 253.5 | 390.1 | 10.92 | 8.876 |
+| A0 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A1 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A2 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A3 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A4 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A5 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A6 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| A7 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 117.2 | 183.8 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 117.2 | 180.6 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 

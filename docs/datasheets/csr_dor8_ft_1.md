@@ -16,13 +16,13 @@ Size: 15 sites (7.2 um x 3.78 um, area 27.22 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 5.13 | clock |
+| CLK | input | 5.14 | clock |
 | A0 | input | 1.15 |  |
 | A1 | input | 1.14 |  |
 | A2 | input | 1.15 |  |
-| A3 | input | 1.15 |  |
+| A3 | input | 1.14 |  |
 | A4 | input | 1.15 |  |
-| A5 | input | 1.15 |  |
+| A5 | input | 1.14 |  |
 | A6 | input | 1.15 |  |
 | A7 | input | 1.11 |  |
 | Z | output | | |
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 227.4 | 347.1 | 17.51 | 14.34 |
-| CLK -> Z | precharge (Z fall) | 284.6 | 442.4 | 10.87 | 8.939 |
-| A0 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A1 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A2 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A3 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A4 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A5 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A6 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
-| A7 -> Z | Z rise | 218.9 | 334 | 15.91 | 12.96 |
+| CLK -> Z | evaluate (Z rise) | 227.6 | 347.4 | 17.52 | 14.35 |
+| CLK -> Z | precharge (Z fall) | 284.7 | 442.4 | 10.88 | 8.945 |
+| A0 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A1 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A2 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A3 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A4 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A5 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A6 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| A7 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | -12.89 | -22.41 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -69.98 | -114.4 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | -73.16 | -114.4 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 

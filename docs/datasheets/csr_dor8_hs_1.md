@@ -16,7 +16,7 @@ Size: 21 sites (10.08 um x 3.78 um, area 38.1 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.48 | clock |
+| CLK | input | 4.5 | clock |
 | A0 | input | 1.19 |  |
 | A1 | input | 1.19 |  |
 | A2 | input | 1.2 |  |
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 184 | 270.3 | 15.91 | 12.19 |
-| CLK -> Z | precharge (Z fall) | 274.6 | 423 | 19.26 | 15.68 |
-| A0 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A1 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A2 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A3 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A4 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A5 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A6 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
-| A7 -> Z | Z rise | 195.2 | 292.9 | 46.14 | 37.42 |
+| CLK -> Z | evaluate (Z rise) | 184 | 270.3 | 15.9 | 12.19 |
+| CLK -> Z | precharge (Z fall) | 274.6 | 423 | 19.26 | 15.7 |
+| A0 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A1 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A2 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A3 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A4 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A5 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A6 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| A7 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 101.3 | 152 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 94.95 | 148.9 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -58,4 +58,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 261.2 pW, slow 1281 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 178.8 pW, slow 1101 pW (per state: the Liberty `leakage_power` groups).

@@ -16,9 +16,9 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 3.35 |  |
+| A | input | 3.36 |  |
 | B | input | 3.33 |  |
-| C | input | 3.28 |  |
+| C | input | 3.27 |  |
 | D | input | 3.04 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> Y | Y rise | 411.9 | 632.2 | 6.719 | 5.26 |
-| A -> Y | Y fall | 117.2 | 167.4 | 6.165 | 4.982 |
-| B -> Y | Y rise | 406.9 | 624.5 | 5.823 | 4.651 |
-| B -> Y | Y fall | 116.1 | 165.4 | 5.383 | 4.363 |
-| C -> Y | Y rise | 391.9 | 602.5 | 4.902 | 3.98 |
-| C -> Y | Y fall | 113.7 | 161.2 | 4.478 | 3.632 |
-| D -> Y | Y rise | 366.3 | 564.1 | 3.817 | 3.203 |
-| D -> Y | Y fall | 110.1 | 155.3 | 3.482 | 2.824 |
+| A -> Y | Y rise | 411.9 | 632.2 | 6.715 | 5.284 |
+| A -> Y | Y fall | 117.1 | 167.2 | 6.155 | 4.979 |
+| B -> Y | Y rise | 406.9 | 625 | 5.836 | 4.666 |
+| B -> Y | Y fall | 116.1 | 165.2 | 5.375 | 4.36 |
+| C -> Y | Y rise | 392.1 | 602.9 | 4.9 | 3.989 |
+| C -> Y | Y fall | 113.6 | 161.1 | 4.467 | 3.63 |
+| D -> Y | Y rise | 366.5 | 564.6 | 3.821 | 3.212 |
+| D -> Y | Y fall | 110 | 155.2 | 3.477 | 2.821 |
 
 ## Leakage
 

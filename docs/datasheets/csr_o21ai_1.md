@@ -16,9 +16,9 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.71 |  |
-| A2 | input | 3.3 |  |
-| B1 | input | 3.13 |  |
+| A1 | input | 3.73 |  |
+| A2 | input | 3.32 |  |
+| B1 | input | 3.14 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 217.3 | 326 | 5.143 | 4.132 |
-| A1 -> Y | Y fall | 170.2 | 260 | 5.29 | 4.333 |
-| A2 -> Y | Y rise | 212.1 | 315.3 | 4.069 | 3.352 |
-| A2 -> Y | Y fall | 163.8 | 249.6 | 4.432 | 3.638 |
-| B1 -> Y | Y rise | 120.6 | 167.6 | 2.75 | 2.277 |
-| B1 -> Y | Y fall | 154.7 | 232.9 | 3.01 | 2.582 |
+| A1 -> Y | Y rise | 217.4 | 326.1 | 5.145 | 4.138 |
+| A1 -> Y | Y fall | 170.2 | 260 | 5.291 | 4.339 |
+| A2 -> Y | Y rise | 212.1 | 315.4 | 4.075 | 3.358 |
+| A2 -> Y | Y fall | 163.8 | 249.6 | 4.432 | 3.644 |
+| B1 -> Y | Y rise | 120.6 | 167.6 | 2.742 | 2.276 |
+| B1 -> Y | Y fall | 154.7 | 233 | 3.016 | 2.586 |
 
 ## Leakage
 

@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.73 |  |
+| A1 | input | 3.74 |  |
 | A2 | input | 3.03 |  |
-| B1 | input | 3.72 |  |
-| B2 | input | 3.37 |  |
+| B1 | input | 3.74 |  |
+| B2 | input | 3.39 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 210 | 315.3 | 4.828 | 3.927 |
-| A1 -> Y | Y fall | 165.7 | 250.5 | 4.197 | 3.474 |
-| A2 -> Y | Y rise | 203.1 | 301.8 | 3.689 | 3.078 |
-| A2 -> Y | Y fall | 158 | 238 | 3.228 | 2.674 |
-| B1 -> Y | Y rise | 223.4 | 335.3 | 6.273 | 5.08 |
-| B1 -> Y | Y fall | 174.4 | 266.4 | 5.522 | 4.457 |
-| B2 -> Y | Y rise | 218.1 | 324.6 | 5.226 | 4.322 |
-| B2 -> Y | Y fall | 167.9 | 255.9 | 4.638 | 3.739 |
+| A1 -> Y | Y rise | 210 | 315.4 | 4.831 | 3.935 |
+| A1 -> Y | Y fall | 165.7 | 250.6 | 4.202 | 3.478 |
+| A2 -> Y | Y rise | 203.1 | 301.9 | 3.696 | 3.085 |
+| A2 -> Y | Y fall | 158 | 238 | 3.234 | 2.679 |
+| B1 -> Y | Y rise | 223.5 | 335.4 | 6.275 | 5.086 |
+| B1 -> Y | Y fall | 174.4 | 266.3 | 5.523 | 4.458 |
+| B2 -> Y | Y rise | 218.2 | 324.8 | 5.231 | 4.328 |
+| B2 -> Y | Y fall | 167.9 | 255.9 | 4.637 | 3.744 |
 
 ## Leakage
 

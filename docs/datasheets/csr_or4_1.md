@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 2.98 |  |
+| A | input | 2.97 |  |
 | B | input | 2.91 |  |
 | C | input | 2.88 |  |
-| D | input | 2.8 |  |
+| D | input | 2.79 |  |
 | X | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> X | X rise | 174.7 | 255.2 | 10.55 | 8.508 |
-| A -> X | X fall | 314.5 | 482.3 | 10.82 | 8.535 |
-| B -> X | X rise | 171.5 | 250.1 | 9.736 | 7.864 |
-| B -> X | X fall | 307.6 | 471.7 | 9.972 | 7.925 |
-| C -> X | X rise | 167 | 242.9 | 8.828 | 7.142 |
-| C -> X | X fall | 292.7 | 449.7 | 9.129 | 7.318 |
-| D -> X | X rise | 160.7 | 233.1 | 7.806 | 6.317 |
-| D -> X | X fall | 266.2 | 409.1 | 8.088 | 6.548 |
+| A -> X | X rise | 174.7 | 255.2 | 10.56 | 8.51 |
+| A -> X | X fall | 314.6 | 482.4 | 10.87 | 8.579 |
+| B -> X | X rise | 171.6 | 250.2 | 9.739 | 7.867 |
+| B -> X | X fall | 307.7 | 471.8 | 10.02 | 7.969 |
+| C -> X | X rise | 167.1 | 242.9 | 8.837 | 7.148 |
+| C -> X | X fall | 292.7 | 449.8 | 9.181 | 7.35 |
+| D -> X | X rise | 160.7 | 233.2 | 7.822 | 6.324 |
+| D -> X | X fall | 266.4 | 409.2 | 8.137 | 6.58 |
 
 ## Leakage
 
