@@ -135,12 +135,13 @@ time of an N=16 network (`scripts/bench_pcells.py`).
 | `corners.py` | typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C, each tied to the kit Liberty of the same PVT |
 | `spec.py` | cell description (TOML: inputs, outputs with Liberty functions, footprint, area, `kind = "domino"` + `clock`); arcs, unateness and sensitizing side inputs derived from the functions |
 | `netlist.py` | port order read from the netlist's own `.subckt` line (kpex and Magic each have theirs) |
-| `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length and time step, each starting from the DC point of its input state); thread pool of `nproc` ngspice processes (honours `taskset`), one OpenMP thread each |
-| `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state |
+| `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length, each starting from the DC point of its input state; only the sources that change are altered); time steps from ngspice's truncation-error control (see below); `Session`: one ngspice in pipe mode (`ngspice -p`) for batches that depend on each other (set-up bisection); at most `nproc` ngspice processes (honours `taskset`), one OpenMP thread each |
+| `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state (static cells: one instance, an operating point per state) |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
 | `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
 | `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked; kpex's LVS keeps folded fingers apart, so when it does not match the kit's `run_lvs.py`, which joins parallel devices, decides); Magic only when kpex is not installed, with a note |
 | `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
+| `libdiff.py` | value-by-value comparison of two Liberty files (`python -m char.libdiff OLD NEW`): per quantity the largest relative and absolute differences and where |
 | `verify.py`, `kitproof.py` | comparison with a reference Liberty, independent one-point re-simulation; `make char-kit` proves the engine on kit cells |
 
 Conventions: input = linear ramp whose 20-80 % time is the table slew; delay 50 %-50 %;
@@ -158,7 +159,7 @@ late falling input must not glitch Z above 10 % VDD). Function written with the 
 `CLK&(A+B)`.
 
 Measured on kit cells (`make char-kit`, `make bench-char`): see `tests/test_char_engine.py` for
-the points asserted within 10 %; inv_1 takes ~1.5 s and or4_1 ~8 s of characterization on two
+the points asserted within 10 %; inv_1 takes ~1.3 s and or4_1 ~6.5 s of characterization on two
 cores (plus ~5.5 s of klayout-pex extraction each).
 
 ### Noise, keeper and comparison benches (`make compare`)
@@ -184,15 +185,17 @@ the kit OR8, three keeper widths; ~70 s on two cores).
 `make views` regenerates, deterministically, from the cells of `cells/library.list`:
 
 1. `build/gds/csr_cells.gds` and `.lef` (`make cells`);
-2. extraction of every cell with klayout-pex 2.5D (`char/library.py extract`, in parallel), its
+2. extraction of every cell with klayout-pex 2.5D (`char/library.py`, in parallel), its
    LVS against `cells/<cell>.cdl` checked in its log. The engine folds wide devices into
    fingers and kpex compares without combining devices, so for a folded cell the schematic is
    rewritten with the layout's fingers (`char/extract.py fingered_schematic`: the finger limit
    that reproduces the layout's device list, then a real LVS of the connectivity; if kpex still does not match, the kit's `run_lvs.py`, which joins parallel devices, decides). Each netlist
    is rewritten in a canonical order (`build/views/extract/<cell>.spice`);
 3. `char/lib/cellstickrouter_{typ,slow,fast}.lib`: one library per corner, all cells, from our
-   ngspice runs on the extracted netlists (`char/library.py liberty`); a Liberty is written only
-   when the whole corner is done (temporary file, then renamed);
+   ngspice runs on the extracted netlists; a Liberty is written only when the whole corner is
+   done (temporary file, then renamed). Extraction and the three corners share one pool of
+   `nproc` CPU slots (`char/library.py regenerate`, honours `taskset`; a kpex or ngspice process
+   takes one): a cell's corners start as soon as its netlist is written, biggest cells first;
 4. `cells/lef/cellstickrouter.lef`: the engine's LEF, copied;
 5. the Verilog models' `specify` delays (`cells/verilog/*.v`) and `docs/datasheets/<cell>.md`
    from the typ/slow tables at input slew 0.0966 ns, load 0.0234 pF (`char/views.py`; domino
@@ -203,14 +206,20 @@ the kit OR8, three keeper widths; ~70 s on two cores).
 Cell functions are in `char/cells.toml` (pins and their order come from the Verilog model;
 `footless = true` marks domino cells without a clocked footer). Footprints are the cell names.
 
-All cells of a corner run at once and their ngspice processes share one pool of `nproc` slots
-(honours `taskset`). Before the tables, probe transients per arc edge measure the output
-transition per pF (largest load) and the settling time at the smallest load; they set each
-point's window and time step (a NOR4 rise at 0.3 pF takes 5 ns, a light load settles in a
-fraction of the default 0.6 ns). `reltol` is ngspice's default 1e-3 (1e-4 changed delays by
-< 0.25 % and leakage not at all, at 20 % more time). The set-up search of a glitch (fall)
-constraint steps at 40 ps (the same decisions as 20 ps on dor8_ft and dor4_hs), the delay
-(rise) case at 20 ps. Domino cells: the data inputs are parallel pull-down transistors of one size; each
+Before the tables, probe transients per arc edge measure the output transition per pF (largest
+load) and the settling time at the smallest load; they set each point's window (a NOR4 rise at
+0.3 pF takes 5 ns, a light load settles in a fraction of the default 0.6 ns). Time steps come
+from ngspice's truncation-error control with `chgtol` 1e-17 C and `trtol` 1: the default
+`chgtol` (10 fC) is more than a cell's nodes hold, so the control never acted and every step
+was the fixed maximum (1000 steps for a 30 ps edge in a 0.7 ns window, yet 1.5 steps on a
+25 ps output edge at a slow input). The maximum step is 1/200 of the input ramp plus 1/50 of
+the rest of the window (the measurements interpolate linearly between points, and a slow
+input's smooth output edge is crossed in long steps). Against 10x finer fixed steps, over every
+typ table point: delay within 0.28 %, transition 3.3 %, internal energy 3.1 % (the former fixed
+steps: 0.82 %, 21 %, 7.7 %), with 30 % fewer Newton iterations. `reltol` is ngspice's default
+1e-3 (1e-4 changed delays by < 0.25 % and leakage not at all, at 20 % more time). The set-up
+bisection of a (pin, edge) runs in one ngspice session, its 16 points per step in one batch.
+Domino cells: the data inputs are parallel pull-down transistors of one size; each
 is simulated once at the reference point (its capacitance and delay), the full tables and the
 set-up constraints of the slowest are measured and written for every data input. CLK->Z
 `rising_edge` starts from the precharged state with the sensitizing data input rising with CLK;
@@ -223,8 +232,9 @@ Bad input stops the run with a message naming the cell, corner and arc (no CDL, 
 model, no function, ngspice failing, a transient that does not converge — every transient
 carries a `ran` measurement that exists only when it reached its end, and the message quotes
 ngspice's complaint, e.g. `singular matrix` —, a measurement that does not trigger). The first
-failure stops the corner; the Liberty is written to a temporary file and renamed only when every
-cell is done, so a failure leaves the previous file as it was and no temporary file behind.
+failure stops the run (what has not started is not run); a Liberty is written to a temporary
+file and renamed only when every cell of its corner is done, so a failure leaves the previous
+file as it was and no temporary file behind.
 
 **Functional check after extraction** (`make func`, `python -m checks.spice [--cells ..]
 [--corners typ,slow]`): every extracted netlist in ngspice at typ (mos_tt, 1.20 V, 25 C) and
@@ -234,18 +244,23 @@ no input, each input alone, all inputs, plus an input pulse inside the evaluatio
 that latch), one ngspice per CPU. A mismatch reads `csr_x (slow): at t=12.500 ns, A=1 B=0: SPICE
 Y=0.61 V (x), Verilog model 0`. All 26 cells pass at typ and slow (52 runs, 37 s on two cores).
 
-**Measured** (`taskset -c 0,1`, two cores shared with other jobs, 26 cells, 10547 transients
-per corner; two runs): extraction of the library 196 / 241 s; characterization typ 455 / 476 s,
-slow 411 / 465 s, fast 376 / 428 s (ngspice CPU 858 / 919, 803 / 907, 736 / 836 s); the whole
-`make views` 24 / 27 min. The extracted netlists get canonical inner net names (kpex numbers
-them differently from run to run, which reordered the netlist and moved a fast-corner power
-value in its 6th digit) and the decks do not depend on the number of CPUs, so the regenerated
-Liberty is byte-equal on any machine with the same ngspice. `make test` on two cores
-(`taskset -c 0,1 make test JOBS=2`) takes 39 min, the regeneration group being the longest.
-`.ci/run` on a clean clone (set-up of both venvs included, no `../shared` beside it), pinned to two
-cores that other jobs also used: 58 min (1468 passed, 26 xfailed; the Liberty regeneration
-test alone 55 min of pytest time). The budget is 60 min: the three-corner regeneration is the
-part to speed up next.
+**Measured** (`taskset -c 0,1`, 26 cells, 10788 transients and operating points per corner; the
+machine's 8 cores ran other jobs, load 6-12, and the former code ran beside on two other cores
+at the same time): `make views` 14.2 min (extraction done after 147 s, the three corners after
+823 s; ngspice CPU typ 445 s, slow 422 s, fast 455 s; kpex and ngspice together 1600 s of CPU);
+the former code extraction 138 s, typ 348 s, slow 300 s (ngspice CPU 682, 580 s). Where the
+ngspice CPU of the typ corner goes (both at once, load 12; former -> now): tables 453 -> 337 s,
+set-up bisection 166 -> 136 s, edge and data probes 77 -> 28 s, leakage 37 -> 10 s, in all
+732 -> 511 s. About 80 % of it is the PSP model (`psp103.osdi` and `libm`, `perf`), Python
+well under 1 %; each transient needs ~110 accepted steps of ~3 Newton iterations, the
+operating point and the lead before the edge ~10 %. The extracted netlists get canonical inner
+net names (kpex numbers them differently from run to run, which reordered the netlist and moved
+a fast-corner power value in its 6th digit) and the decks do not depend on the number of CPUs
+or on the order the pool runs them, so the regenerated Liberty is byte-equal on any machine
+with the same ngspice. `tests/test_char_library.py` alone (`taskset -c 0,1 pytest
+tests/test_char_library.py`): 20.9 min, the former code beside it 26.4 min (98 passed each;
+load 8-12 falling to 4). Before this change `.ci/run` on a clean clone took 58 min on two
+shared cores (the regeneration test 55 min of it, budget 60 min).
 
 `tests/test_char_library.py` regenerates everything (engine GDS and LEF, extraction, the three
 corners) and compares the Liberty files and the LEF byte for byte with the committed ones, runs
