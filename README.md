@@ -259,8 +259,11 @@ a fast-corner power value in its 6th digit) and the decks do not depend on the n
 or on the order the pool runs them, so the regenerated Liberty is byte-equal on any machine
 with the same ngspice. `tests/test_char_library.py` alone (`taskset -c 0,1 pytest
 tests/test_char_library.py`): 20.9 min, the former code beside it 26.4 min (98 passed each;
-load 8-12 falling to 4). Before this change `.ci/run` on a clean clone took 58 min on two
-shared cores (the regeneration test 55 min of it, budget 60 min).
+load 8-12 falling to 4). `make test` on two cores (`taskset -c 0,1 make test JOBS=2`, load 3-14):
+25.6 min (1473 passed, 26 xfailed), the regeneration test the longest (25 min beside the other
+worker's tests; the regeneration itself 23.7 min); it was 39 min. Before this change `.ci/run`
+on a clean clone took 58 min on two shared cores (the regeneration test 55 min of it; budget
+60 min); not measured again.
 
 `tests/test_char_library.py` regenerates everything (engine GDS and LEF, extraction, the three
 corners) and compares the Liberty files and the LEF byte for byte with the committed ones, runs
