@@ -26,6 +26,7 @@ from .netlist import port_map, subckt_ports
 SLEW_LO, SLEW_HI = 0.2, 0.8          # kit: slew_lower/upper_threshold_pct = 20 / 80
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)
 T_LEAD = 0.02                         # ns before the first edge
+T_HOLD = 1e6                          # ns, last PWL point: far beyond any window, not tied to it
 
 
 class BenchError(RuntimeError):
@@ -56,6 +57,12 @@ def set_slots(n: int):
     """At most n ngspice processes at a time (call before starting any run)."""
     global _SLOTS
     _SLOTS = threading.BoundedSemaphore(max(1, n))
+
+
+def cpu_slot():
+    """The slot semaphore, for other CPU-bound child processes run beside ngspice (extraction):
+    `with cpu_slot(): ...`."""
+    return _SLOTS
 
 
 def _num(x: float) -> str:
@@ -96,7 +103,9 @@ class Run:
             pts.append((t, level * vdd))
             pts.append((t + ramp, new * vdd))
             level = new
-        pts.append((self.t_stop + 1.0, level * vdd))
+        # the waveform does not depend on the window, so a source that keeps its waveform from
+        # one transient to the next is not altered again (each `alter` costs ~1 ms)
+        pts.append((T_HOLD, level * vdd))
         return " ".join(f"{_num(t * 1e-9)} {_num(v)}" for t, v in pts)
 
 
@@ -106,11 +115,26 @@ def settle_time(ramp: float, load: float, k: float = 12.0, c0: float = 0.6) -> f
     return ramp + c0 + k * load
 
 
-def time_step(slew: float, load: float, trpp: float = 4.0) -> float:
-    """ns, largest time step: fine enough that linear interpolation of 20/50/80 % crossings holds.
-    trpp: output transition per pF of load (ns/pF); the default suits a drive-1 cell."""
-    cap = 0.02 * max(1.0, trpp / 4.0)
-    return min(cap, max(0.0005, (0.005 + max(4.0, trpp) * load + 0.4 * slew) / 25.0))
+# Time-step control. ngspice's truncation-error (LTE) control compares each charge change with
+# reltol x max(|q|, chgtol); its default chgtol = 1e-14 C is 10 fC, more than most nodes of a
+# cell ever hold (1 fF x 1.2 V = 1.2 fC), so by default the error control never acts and every
+# step is the maximum step: a fine maximum over a whole window (1000 points for a 30 ps edge in
+# a 0.7 ns window) and under-resolved fast edges elsewhere (an output edge 2 steps long). With
+# chgtol = 1e-17 C and trtol = 1 the steps follow the waveforms: fine on the edges, coarse on
+# the settled tails. The maximum step is a bound for the measurements, which interpolate
+# linearly between points: a slow input gives a smooth output edge that the error control
+# crosses in long steps, yet short against the ramp (a 260 ps edge in a 4.2 ns ramp; 50 steps
+# per window put 3 steps on it and its 50 % point came 2 ps early), so the ramp gets
+# RAMP_STEPS, the rest of the window WINDOW_STEPS.
+STEP_OPTIONS = "chgtol=1e-17 trtol=1"
+WINDOW_STEPS = 50
+RAMP_STEPS = 200
+
+
+def max_step(t_stop: float, ramp: float = 0.0) -> float:
+    """ns, largest time step of a transient t_stop ns long whose measured input edge takes
+    `ramp` ns."""
+    return ramp / RAMP_STEPS + max(t_stop - ramp, 0.0) / WINDOW_STEPS
 
 
 class Bench:
@@ -133,6 +157,12 @@ class Bench:
         # the kit's .spiceinit (model paths, OSDI), plus one OpenMP thread: a cell is far too
         # small to gain from threads, and the pool already runs one ngspice per CPU
         (self.workdir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        self.cpu = 0.0                # s, CPU time of this bench's ngspice processes
+        self._cpu_lock = threading.Lock()
+
+    def add_cpu(self, seconds: float):
+        with self._cpu_lock:
+            self.cpu += seconds
 
     # node names: n_<pin>; supplies vdd / vss (sources Vdd / Vss)
     def _instance(self, suffix="", vdd="vdd", vss="vss") -> str:
@@ -151,34 +181,49 @@ class Bench:
     def _header(self, title: str) -> list:
         c = self.corner
         return [f"* {title}", f".lib cornerMOSlv.lib {c.mos}", f".temp {_num(c.temp)}",
-                f".include {self.netlist}", ".option reltol=1e-3"]
+                f".include {self.netlist}", f".option reltol=1e-3 {STEP_OPTIONS}"]
 
     def tran_deck(self, title: str, runs: list, inputs: list, outputs: list, measure=None) -> str:
         """Deck running `runs` in sequence; measure(run) -> (meas lines, result names), by
         default arc_measures (delay, transition, supply charges, input charge)."""
-        measure = measure or self.arc_measures
+        state = {}
+        lines = self.tran_netlist(title, runs[0], inputs, outputs, state)
+        lines += [".control"] + self.tran_control(runs, inputs, outputs, measure, state)
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def tran_netlist(self, title: str, first: Run, inputs: list, outputs: list, state: dict) -> list:
+        """The circuit of a transient deck, its sources and loads set for run `first`; `state`
+        records them (see tran_control)."""
         vdd = self.corner.vdd
         lines = self._header(title)
         lines += [f"Vdd vdd 0 {_num(vdd)}", "Vss vss 0 0", self._instance()]
         for pin in inputs:
-            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 PWL(0 0 1e-9 0)")
+            state[pin] = first.pwl(pin, vdd)
+            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 PWL({state[pin]})")
         for out in outputs:
-            lines.append(f"Cl_{out.lower()} n_{out.lower()} 0 1e-15")
-        lines.append(".control")
-        # an `alter` costs about as much as a short transient: only what changed is altered
-        prev = {}
+            state[out] = _num(self._load(first, out) * 1e-12)
+            lines.append(f"Cl_{out.lower()} n_{out.lower()} 0 {state[out]}")
+        return lines
+
+    def tran_control(self, runs: list, inputs: list, outputs: list, measure, state: dict) -> list:
+        """Control lines of `runs`: per run the alters, tran, meas and an `echo RES <tag> ...`
+        line. An `alter` costs ~1 ms: only the sources and loads that differ from `state` (what
+        the circuit holds now) are altered, and `state` is updated."""
+        measure = measure or self.arc_measures
+        vdd = self.corner.vdd
+        lines = []
         for r in runs:
             for out in outputs:
-                cl = r.load if out == r.out else 0.0
-                line = f"alter Cl_{out.lower()} = {_num(cl * 1e-12)}"
-                if prev.get(out) != line:
-                    lines.append(line)
-                    prev[out] = line
+                val = _num(self._load(r, out) * 1e-12)
+                if state.get(out) != val:
+                    lines.append(f"alter Cl_{out.lower()} = {val}")
+                    state[out] = val
             for pin in inputs:
-                line = f"alter @V_{pin.lower()}[pwl] = [ {r.pwl(pin, vdd)} ]"
-                if prev.get(pin) != line:
-                    lines.append(line)
-                    prev[pin] = line
+                pwl = r.pwl(pin, vdd)
+                if state.get(pin) != pwl:
+                    lines.append(f"alter @V_{pin.lower()}[pwl] = [ {pwl} ]")
+                    state[pin] = pwl
             lines.append(f"tran {_num(r.tmax * 1e-9)} {_num(r.t_stop * 1e-9)} 0 {_num(r.tmax * 1e-9)}")
             meas, names = measure(r)
             # `ran` exists only when the transient reached its end (see ran())
@@ -187,8 +232,12 @@ class Bench:
             lines += meas
             lines.append(f"echo RES {r.tag} " + " ".join(f"{n}=$&{n}" for n in names))
             lines.append("destroy all")
-        lines += ["quit", ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        return lines
+
+    @staticmethod
+    def _load(r: Run, out: str) -> float:
+        """pF on output `out` during run r: the run's load on its measured output, none elsewhere."""
+        return r.load if out == r.out else 0.0
 
     def arc_measures(self, r: Run) -> tuple:
         vdd = self.corner.vdd
@@ -214,9 +263,13 @@ class Bench:
         return lines, names
 
     def leak_deck(self, title: str, states: list, clock: str = "") -> str:
-        """Leakage per input state: one instance per state, each with its own VDD source.
-        Static cells: DC operating point. With a clock pin the clock first goes low (precharge)
+        """Leakage per input state. Static cells: one instance, one DC operating point per
+        state (the sources that change are altered in between; a deck of one instance per state
+        spends ~3 ms per device instance on subcircuit expansion alone). With a clock pin: one
+        instance per state, each with its own VDD source; the clock first goes low (precharge)
         and then to its state, and the current is read at the end of a long transient."""
+        if not clock:
+            return self._leak_op_deck(title, states)
         vdd = self.corner.vdd
         lines = self._header(title)
         lines.append("Vss vss 0 0")
@@ -230,18 +283,31 @@ class Bench:
                 elif pin in st:
                     lines.append(f"V_{pin.lower()}_{k} {node} 0 {_num(st[pin] * vdd)}")
         lines.append(".control")
-        if clock:
-            # Gear integration (no trapezoidal ringing on the currents), averaged at the end
-            lines.append("option method=gear")
-            lines.append("tran 10p 100n 0 2n")
-            for k in range(len(states)):
-                lines.append(f"meas tran l{k} avg i(Vdd{k}) from=80n to=100n")
-        else:
-            lines.append("op")
-            for k in range(len(states)):
-                lines.append(f"let l{k} = i(Vdd{k})")
+        # Gear integration (no trapezoidal ringing on the currents), averaged at the end
+        lines.append("option method=gear")
+        lines.append("tran 10p 100n 0 2n")
+        for k in range(len(states)):
+            lines.append(f"meas tran l{k} avg i(Vdd{k}) from=80n to=100n")
         for k in range(len(states)):
             lines.append(f"echo LEAK {k} l=$&l{k}")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def _leak_op_deck(self, title: str, states: list) -> str:
+        vdd = self.corner.vdd
+        inputs = [p for p in self.pins if p in states[0]]
+        lines = self._header(title)
+        lines += [f"Vdd vdd 0 {_num(vdd)}", "Vss vss 0 0", self._instance()]
+        for pin in inputs:
+            lines.append(f"V_{pin.lower()} n_{pin.lower()} 0 {_num(states[0][pin] * vdd)}")
+        lines.append(".control")
+        prev = dict(states[0])
+        for k, st in enumerate(states):
+            for pin in inputs:
+                if st[pin] != prev[pin]:
+                    lines.append(f"alter V_{pin.lower()} = {_num(st[pin] * vdd)}")
+            prev = st
+            lines += ["op", "let l = i(Vdd)", f"echo LEAK {k} l=$&l", "destroy all"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -250,7 +316,8 @@ class Bench:
         title = deck.splitlines()[0].lstrip("* ").removeprefix(f"{self.cell}: ")
         with _SLOTS:
             log = run_ngspice(self.workdir, name, deck,
-                              what=f"{self.cell} at corner {self.corner.name}: {title}")
+                              what=f"{self.cell} at corner {self.corner.name}: {title}",
+                              cpu=self.add_cpu)
         for bad in ("timestep too small", "no convergence", "singular matrix"):
             if bad in log.lower() and "RES " not in log and "LEAK " not in log:
                 raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice does not "
@@ -258,18 +325,109 @@ class Bench:
         return log
 
 
-def run_ngspice(workdir, name: str, deck: str, what: str = "") -> str:
+class Session:
+    """One ngspice kept open in pipe mode (`ngspice -p`) for transient batches that depend on
+    each other (the set-up bisection: each step's offsets come from the last step's results),
+    so the kit's model library is parsed once (~0.2 s per start-up) and the sources keep their
+    state between batches. Holds one ngspice slot while open. <name>.sp collects the circuit and
+    every control line sent (an equivalent batch deck), <name>.log what ngspice printed."""
+
+    def __init__(self, bench: Bench, name: str, title: str, first: Run, inputs: list,
+                 outputs: list, measure=None):
+        self.bench, self.inputs, self.outputs, self.measure = bench, inputs, outputs, measure
+        self.what = f"{bench.cell} at corner {bench.corner.name}: {title}"
+        self.state = {}
+        self.deck = bench.workdir / f"{name}.sp"
+        self.logfile = bench.workdir / f"{name}.log"
+        self.netlist = bench.tran_netlist(title, first, inputs, outputs, self.state)
+        self.sent = []
+        self.log = []
+        self.batches = 0
+        self.proc = None
+
+    def __enter__(self):
+        self.slots = _SLOTS
+        self.slots.acquire()
+        try:
+            self.deck.write_text("\n".join(self.netlist + [".end"]) + "\n")
+            env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
+                       OMP_NUM_THREADS="1")
+            self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.bench.workdir,
+                                         env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except BaseException:
+            self.slots.release()
+            raise
+        return self
+
+    def run(self, runs: list) -> str:
+        """Simulates `runs`; returns what ngspice printed for them (RES lines as in a deck's log)."""
+        self.batches += 1
+        end = f"@@END {self.batches}"
+        lines = self.bench.tran_control(runs, self.inputs, self.outputs, self.measure, self.state)
+        self.sent += lines
+        out = []
+        try:
+            self.proc.stdin.write("\n".join(lines + [f"echo {end}"]) + "\n")
+            self.proc.stdin.flush()
+            for line in self.proc.stdout:
+                if line.rstrip("\n") == end:
+                    break
+                out.append(line)
+            else:
+                raise BrokenPipeError
+        except BrokenPipeError:
+            self._write(out)
+            self.bench.add_cpu(_reap(self.proc))
+            raise BenchError(f"{self.what}: ngspice stopped (exit {self.proc.returncode}), deck "
+                             f"{self.deck}, log {self.logfile}:\n{''.join(self.log)[-2000:]}") from None
+        self._write(out)
+        return "".join(out)
+
+    def _write(self, out):
+        self.log += out
+        self.deck.write_text("\n".join(self.netlist + [".control"] + self.sent
+                                       + ["quit", ".endc", ".end"]) + "\n")
+        self.logfile.write_text("".join(self.log))
+
+    def __exit__(self, *exc):
+        try:
+            if self.proc.returncode is None:          # not reaped yet (see run)
+                try:
+                    self.proc.stdin.write("quit\n")
+                    self.proc.stdin.close()
+                except BrokenPipeError:
+                    pass
+                self.bench.add_cpu(_reap(self.proc))
+        finally:
+            self.slots.release()
+        return False
+
+
+def _reap(proc) -> float:
+    """Waits for a child; its CPU seconds (user + system)."""
+    _, status, ru = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return ru.ru_utime + ru.ru_stime
+
+
+def run_ngspice(workdir, name: str, deck: str, what: str = "", cpu=None) -> str:
     """Writes <workdir>/<name>.sp, runs ngspice -b on it there (the folder holds the kit's
     .spiceinit) and returns the log, also written to <name>.log; a failed run is an error
-    (``what`` names the cell, corner and arc in the message)."""
+    (``what`` names the cell, corner and arc in the message). cpu(seconds) receives the CPU time
+    of the ngspice process."""
     workdir = Path(workdir)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
                OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, env=env, text=True,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with proc.stdout:
+        log = proc.stdout.read()
+    seconds = _reap(proc)
+    if cpu is not None:
+        cpu(seconds)
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         head = f"{what}: " if what else ""

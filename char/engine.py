@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import libparse
 from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, failure, is_num, parse_records, ran, ramp_of, trouble, run_parallel,
-                    settle_time, time_step, workers)
+                    settle_time, max_step, workers)
 from .corners import Corner
 from .spec import Arc, CellSpec
 
@@ -57,6 +57,7 @@ class CellResult:
     constraints: list = field(default_factory=list)   # (pin, related, type, {rise_constraint: rows, ...})
     seconds: float = 0.0
     sims: int = 0
+    cpu: float = 0.0              # s, CPU time of the cell's ngspice processes
 
 
 def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: list,
@@ -65,8 +66,9 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
     runs = []
     ramp = ramp_of(slew)
     fast = ramp_of(0.0186)
-    for lj, load in enumerate(loads):
-        for out_dir in arc.out_edges:
+    # loads inner: successive runs differ in the load only, so the input sources stay as they are
+    for out_dir in arc.out_edges:
+        for lj, load in enumerate(loads):
             tag = f"a{ai}_s{si}_l{lj}_{out_dir}"
             if only is not None and tag not in only:
                 continue
@@ -105,7 +107,7 @@ def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: l
             k, c0 = (trpp or {}).get((ai, out_dir), (4.0, 0.6))
             t_stop = t_edge + settle_time(ramp, load, max(12.0, 3.5 * k), c0) * scale
             runs.append(Run(tag, levels, events, arc.related, in_dir, t_edge, arc.output, out_dir,
-                            load, t_stop, time_step(slew, load, k)))
+                            load, t_stop, max_step(t_stop, ramp)))
     return runs
 
 
@@ -272,7 +274,7 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
         order.setdefault((arc.related, arc.output, arc.kind), len(order))
     arcs_out = [merged[k] for k in sorted(merged, key=lambda k: order[k])]
     return CellResult(spec, corner, grid, arcs_out, pin_cap, leakage, constraints,
-                      time.monotonic() - t0, nsims)
+                      time.monotonic() - t0, nsims, bench.cpu)
 
 
 PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 output
@@ -281,16 +283,16 @@ PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 out
 def probe_edges(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
     """Per (arc, output edge), from transients at the fastest input in long windows: the output
     transition per pF (ns/pF, at the largest load) and the time the output takes to settle with
-    the smallest load (ns). They set each table point's window and time step: a weak edge (a
-    NOR4 rise at 0.3 pF takes 5 ns) needs a window several times the default and takes coarser
-    steps; a light load settles long before the default 0.6 ns. Returns
+    the smallest load (ns). They set each table point's window: a weak edge (a NOR4 rise at
+    0.3 pF takes 5 ns) needs a window several times the default; a light load settles long
+    before the default 0.6 ns. Returns
     ({(arc index, edge): (ns/pF, ns)}, number of runs)."""
     runs = []
     lo, hi = grid.loads[0], grid.loads[-1]
     for ai, arc in enumerate(arcs):
         for r in _edge_runs(spec, arc, ai, 0, grid.slews[0], [lo, hi]):
             r.t_stop = r.t_edge + settle_time(r.in_ramp, r.load, PROBE_K)
-            r.tmax = 0.02 if r.load == hi else 0.002
+            r.tmax = max_step(r.t_stop)
             runs.append(r)
     names = ", ".join(dict.fromkeys(f"{a.related}->{a.output}" for a in arcs))
     deck = bench.tran_deck(f"{spec.cell}: edge probe of {names} (slew {grid.slews[0]} ns, loads "
@@ -370,15 +372,16 @@ def internal_energy(rec: dict, load: float, vdd: float) -> float:
     return e * 1e12
 
 
-LEAK_CHUNK = 16      # states per leakage deck: a 256-state NOR8 in one OP took 50 s, in 16 decks 16 x 0.6 s
+LEAK_CHUNK = 16      # states per domino leakage deck (one instance per state, a long transient)
 
 
 def measure_leakage(bench: Bench, spec: CellSpec, vdd: float, nworkers: int | None = None) -> tuple:
-    """[(when, pW)] in state order, and the number of decks: the states are split into decks
-    of LEAK_CHUNK instances that run in parallel (one matrix of 256 instances is slow)."""
+    """[(when, pW)] in state order, and the number of decks. A static cell: one deck, one
+    operating point per state. A domino cell: decks of LEAK_CHUNK instances (see leak_deck)."""
     pairs = spec.leak_states()
-    chunks = [list(range(k, min(k + LEAK_CHUNK, len(pairs)))) for k in range(0, len(pairs), LEAK_CHUNK)]
     clock = spec.clock if spec.kind == "domino" else ""
+    size = LEAK_CHUNK if clock else len(pairs)
+    chunks = [list(range(k, min(k + size, len(pairs)))) for k in range(0, len(pairs), size)]
 
     def run(chunk):
         states = [pairs[k][1] for k in chunk]
@@ -398,4 +401,4 @@ def measure_leakage(bench: Bench, spec: CellSpec, vdd: float, nworkers: int | No
                                  f"not measured" + (f", ngspice does not converge ({note})" if note else "")
                                  + f" (log {bench.workdir}/{name}.log)")
             out.append((when, -rec["l"] * vdd * 1e12))
-    return out, len(chunks)
+    return out, (len(chunks) if clock else len(pairs))
