@@ -184,13 +184,14 @@ def check(lef: Path, rules: dict, need: int = 2, macros=None) -> dict:
 # a track on Metal2) at points it derives from the pin's rectangles, among them their centres.
 # What a pin needs first is a rectangle whose centre takes a legal Via1.
 
-def centre_landing(macro: dict, pin: str, rules: dict):
+def centre_landing(macro: dict, pin: str, rules: dict, any_landing: bool = False):
     """The first (x, y) in nm, a centre of one of the pin's Metal1 rectangles, where a Via1 lands
     legally, or None: the cut (0.19) inside the pin's Metal1; the Metal1 land (0.21 x 0.29,
     either way) a Metal1 space from every other Metal1 of the cell (other pins, supplies, OBS);
     a Metal2 land of the minimum area (0.20 x 0.72, either way: DRT's access via carries one) a
-    Metal2 space from every Metal2 of the cell that is not the pin's. Spacing is checked as a
-    rectangle around the land (corners included)."""
+    Metal2 wide-line space (0.24: the cell's Metal2 merges into wide lines, and DRT's access wire
+    runs beside them for more than 1 um) from every Metal2 of the cell that is not the pin's.
+    Spacing is checked as a rectangle around the land (corners included)."""
     import klayout.db as kdb
     v = {k: r.value for k, r in rules.items()}
 
@@ -205,8 +206,10 @@ def centre_landing(macro: dict, pin: str, rules: dict):
     other_m2 = region(macro["m2"] + [b for p, bs in macro["pin_m2"].items() if p != pin for b in bs])
     half = v["v1.size"] // 2
     m1_lands = [(half + v["v1.m1_enc"], half + v["v1.m1_endcap"]), (half + v["v1.m1_endcap"], half + v["v1.m1_enc"])]
-    # DRT lands with a Metal2 land of the minimum area (the kit's Via1_XY_s / Via1_XX_s, 0.20 x 0.72)
-    long = v["m2.area"] // v["m2.width"] // 2 // GRID * GRID
+    # DRT lands with a Metal2 land of the minimum area (the kit's Via1_XY_s / Via1_XX_s, 0.20 x 0.72);
+    # a cell built with `+any` landings (cells/FORMAT.md) is held to the via's own land (0.20 x 0.29)
+    long = half + v["m2.v1_endcap"] if any_landing else v["m2.area"] // v["m2.width"] // 2 // GRID * GRID
+    m2_space = v["m2.space"] if any_landing else v["m2.space_wide"]
     m2_lands = [(half + v["m2.v1_enc"], long), (long, half + v["m2.v1_enc"])]
 
     def clear(others, x, y, hx, hy, space):
@@ -218,16 +221,17 @@ def centre_landing(macro: dict, pin: str, rules: dict):
         if not (kdb.Region(kdb.Box(x - half, y - half, x + half, y + half)) - own).is_empty():
             continue
         if any(clear(other_m1, x, y, hx, hy, v["m1.space"]) for hx, hy in m1_lands) and \
-                any(clear(other_m2, x, y, hx, hy, v["m2.space"]) for hx, hy in m2_lands):
+                any(clear(other_m2, x, y, hx, hy, m2_space) for hx, hy in m2_lands):
             return (x, y)
     return None
 
 
-def check_landings(lef: Path, rules: dict, macros=None) -> tuple:
-    """({macro: {pin: (x, y) of a legal landing in nm or None}}, failures)."""
+def check_landings(lef: Path, rules: dict, macros=None, any_landing=()) -> tuple:
+    """({macro: {pin: (x, y) of a legal landing in nm or None}}, failures); the macros named in
+    `any_landing` need only the via's own Metal2 land clear."""
     table, bad = {}, []
     for name, macro, pin in signal_pins(lef, macros, table):
-        table[name][pin] = centre_landing(macro, pin, rules)
+        table[name][pin] = centre_landing(macro, pin, rules, name in any_landing)
         if table[name][pin] is None:
             bad.append(f"{name}/{pin}: no legal Via1 landing")
     return table, bad

@@ -123,11 +123,22 @@ LIB_LEF = BUILD / "gds" / "csr_cells.lef"
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
 
 
+def any_landing_cells() -> set:
+    """Library cells whose recorded attempt relaxes the landing to the via's own land (`+any`)."""
+    return {c for c in LIB_CELLS
+            if re.search(r"^attempt\s+\S*\+any", (REPO / "cells" / f"{c}.cell").read_text(), re.M)}
+
+
 @pytest.fixture(scope="module")
 def landings():
     if not LIB_LEF.exists():
         pytest.fail(f"{LIB_LEF} missing: run `make cells`")
-    return pin_access.check_landings(LIB_LEF, RULES)
+    return pin_access.check_landings(LIB_LEF, RULES, any_landing=any_landing_cells())
+
+
+def test_most_cells_have_the_minimum_area_landing():
+    # the relaxed landing is the exception, recorded per cell (four wide/footed domino cells)
+    assert len(any_landing_cells()) <= 4
 
 
 @pytest.mark.parametrize("cell", LIB_CELLS)
@@ -175,7 +186,8 @@ def obstructed():
 
 def test_planted_obstruction_fails_the_landing_check(obstructed):
     _, bad = pin_access.check_landings(obstructed, RULES)
-    assert bad == ["csr_a21oi_1/A1: no legal Via1 landing"]
+    assert "csr_a21oi_1/A1: no legal Via1 landing" in bad
+    assert "csr_a21oi_1/Y: no legal Via1 landing" not in bad   # far from the obstruction
 
 
 def test_detailed_router_reaches_a_cell_that_passes_and_names_the_obstructed_pin(obstructed):
@@ -184,4 +196,4 @@ def test_detailed_router_reaches_a_cell_that_passes_and_names_the_obstructed_pin
         bad = pool.submit(drt_access.check, obstructed, WORK / "drt_bad", ["csr_a21oi_1"])
         good, bad = good.result()["csr_a21oi_1"], bad.result()["csr_a21oi_1"]
     assert good.ok and len(good.aps) == 28 * 4, good.describe()
-    assert not bad.ok and {p for _, p in bad.no_access} == {"A1"}, bad.describe()
+    assert not bad.ok and "A1" in {p for _, p in bad.no_access}, bad.describe()

@@ -6,10 +6,10 @@ module csr_a221oi_2 (A1, A2, B1, B2, C1, Y);
   assign Y = ~((A1 & A2) | (B1 & B2) | C1);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.192, 0.129);
-    (A2 => Y) = (0.205, 0.134);
-    (B1 => Y) = (0.174, 0.119);
-    (B2 => Y) = (0.187, 0.125);
-    (C1 => Y) = (0.129, 0.082);
+    (A1 => Y) = (0.200, 0.138);
+    (A2 => Y) = (0.215, 0.147);
+    (B1 => Y) = (0.181, 0.127);
+    (B2 => Y) = (0.195, 0.135);
+    (C1 => Y) = (0.135, 0.086);
   endspecify
 endmodule

@@ -17,7 +17,7 @@ module csr_dor16_hs_1 (CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A11, A1
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.212, 0.324);
+    (CLK => Z) = (0.208, 0.314);
     (A0 => Z) = (0.221, 0.221);
     (A1 => Z) = (0.221, 0.221);
     (A2 => Z) = (0.221, 0.221);

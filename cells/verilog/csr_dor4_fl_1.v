@@ -17,10 +17,10 @@ module csr_dor4_fl_1 (CLK, A0, A1, A2, A3, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.174, 0.231);
-    (A0 => Z) = (0.173, 0.173);
-    (A1 => Z) = (0.173, 0.173);
-    (A2 => Z) = (0.173, 0.173);
-    (A3 => Z) = (0.173, 0.173);
+    (CLK => Z) = (0.176, 0.234);
+    (A0 => Z) = (0.176, 0.176);
+    (A1 => Z) = (0.176, 0.176);
+    (A2 => Z) = (0.176, 0.176);
+    (A3 => Z) = (0.176, 0.176);
   endspecify
 endmodule

@@ -17,7 +17,7 @@ module csr_dor4_ft_1 (CLK, A0, A1, A2, A3, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.203, 0.251);
+    (CLK => Z) = (0.203, 0.252);
     (A0 => Z) = (0.195, 0.195);
     (A1 => Z) = (0.195, 0.195);
     (A2 => Z) = (0.195, 0.195);

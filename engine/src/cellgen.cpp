@@ -249,13 +249,18 @@ void reserve_landing(GridRouter& router, int net, int i, int j, Reach r) {
 // choice, a retry variant of generate_cell).
 void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::string>& pins,
                      const std::vector<PadSite>& pads, CellOptions::PadAccess mode, int max_ripups,
-                     std::map<std::string, std::pair<int, int>>* landings) {
+                     bool any_landing, std::map<std::string, std::pair<int, int>>* landings) {
     // Reach of a landing: a Metal2 land of the minimum area along y (0.20 x 0.72, the kit's
     // Via1_XY_s); another net's Metal2 (a wire, or a via's 0.20 x 0.29 land) stays a space away.
     const Coord P = router.x(1) - router.x(0);
-    const Coord hx = t["v1.size"] / 2 + t["m2.v1_enc"], hy = t["m2.area"] / t["m2.width"] / 2;
+    const Coord hx = t["v1.size"] / 2 + t["m2.v1_enc"];
+    const Coord hy = any_landing ? t["v1.size"] / 2 + t["m2.v1_endcap"] : t["m2.area"] / t["m2.width"] / 2;
     const Coord ox = std::max(t["m2.width"] / 2, hx), oy = t["v1.size"] / 2 + t["m2.v1_endcap"];
-    const Reach r{int((hx + ox + t["m2.space"] - 1) / P), int((hy + oy + t["m2.space"] - 1) / P)};
+    // The space is the wide-line one: the cell's Metal2 wires merge into lines wider than 0.39 um
+    // beside which DRT keeps 0.24 um along a run longer than 1 um (its access wire makes one).
+    // The second pass of the search (`any_landing`) keeps only the via's own land a space away.
+    const Coord space = any_landing ? t["m2.space"] : t["m2.space_wide"];
+    const Reach r{int((hx + ox + space - 1) / P), int((hy + oy + space - 1) / P)};
     const int router_max_ripups = max_ripups;
     // Pins that have a landing keep it: it is reserved before any other pin is repaired.
     std::vector<int> ids;
@@ -580,7 +585,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.route();
         std::vector<PadSite> sites_of_pads;
         for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, col(pd.x), row(pd.y)});
-        ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, &landings);
+        ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, opt.any_landing,
+                        &landings);
         if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
@@ -674,6 +680,7 @@ CellOptions options_for(const CellOptions& opt, const Attempt& a) {
     o.fold_pct = a.fold;
     o.extra_sites = opt.extra_sites + a.extra;
     o.pad_access = a.access == 0 ? PA::All : a.access == 1 ? PA::First : PA::Last;
+    o.any_landing = a.any_landing;
     o.split_columns = a.variant % 2 == 0;
     o.router.reverse_order = a.variant >= 2 && a.variant < 4;
     if (a.variant >= 4) o.router.first_net = a.net;  // the net that failed last goes first
@@ -700,11 +707,16 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             if (std::string(e.what()).find("router:") == std::string::npos) throw;
         }
     }
+    // CSR_ANY_LANDING=1 starts at the second pass (to find the attempt of a cell the first pass
+    // cannot build in reasonable time).
+    const bool skip_strict = std::getenv("CSR_ANY_LANDING") != nullptr;
+    for (bool any : {false, true})
     for (int fold : {100, 70})
         for (int extra = 0; extra <= (opt.pin_access ? 6 : 3); ++extra)
             for (int variant = 0; variant < 6; ++variant)
                 for (int access = 0; access < 3; ++access) {
-                    const Attempt a{fold, extra, variant, access, variant >= 4 ? failed : ""};
+                    if (!any && skip_strict) break;
+                    const Attempt a{fold, extra, variant, access, variant >= 4 ? failed : "", any};
                     try {
                         Cell c = generate_once(t, nl, options_for(opt, a), report);
                         if (report) report->attempt = attempt_text(a);

@@ -20,6 +20,7 @@ struct CellOptions {
     // Gate pads of a pin kept clear of other nets' Metal2 for the flow's Via1 (see cellgen.cpp):
     // all of them, or only the first / the last pad of each pin.
     enum class PadAccess { All, First, Last } pad_access = PadAccess::All;
+    bool any_landing = false;  // a landing needs only a legal Via1 (not a minimum-area Metal2 land's room)
 };
 
 struct CellReport {

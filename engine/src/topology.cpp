@@ -118,7 +118,7 @@ std::string trim(const std::string& s) {
 Attempt parse_attempt(const std::string& text, const std::string& where) {
     static const char* const modes[] = {"all", "first", "last"};
     const std::string usage = where + ": attempt '" + text +
-                              "' must be FOLD:EXTRA:VARIANT:ACCESS[:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, NET only with variants 4 and 5)";
+                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, NET only with variants 4 and 5)";
     std::vector<std::string> f;
     std::stringstream ss(text);
     for (std::string w; std::getline(ss, w, ':');) f.push_back(w);
@@ -136,8 +136,13 @@ Attempt parse_attempt(const std::string& text, const std::string& where) {
         throw Error(kErrFormat, usage);
     }
     a.access = -1;
+    std::string mode = f[3];
+    if (mode.size() > 4 && mode.compare(mode.size() - 4, 4, "+any") == 0) {
+        a.any_landing = true;
+        mode.resize(mode.size() - 4);
+    }
     for (int k = 0; k < 3; ++k)
-        if (f[3] == modes[k]) a.access = k;
+        if (mode == modes[k]) a.access = k;
     if (f.size() == 5) a.net = f[4];
     if ((a.fold != 70 && a.fold != 100) || a.extra < 0 || a.extra > 3 || a.variant < 0 || a.variant > 5 || a.access < 0 ||
         (a.variant < 4 && !a.net.empty()))
@@ -148,7 +153,7 @@ Attempt parse_attempt(const std::string& text, const std::string& where) {
 std::string attempt_text(const Attempt& a) {
     static const char* const modes[] = {"all", "first", "last"};
     return std::to_string(a.fold) + ":" + std::to_string(a.extra) + ":" + std::to_string(a.variant) + ":" + modes[a.access] +
-           (a.net.empty() ? "" : ":" + a.net);
+           (a.any_landing ? "+any" : "") + (a.net.empty() ? "" : ":" + a.net);
 }
 
 Netlist parse_topology(const std::string& text, const std::string& source) {
@@ -201,7 +206,7 @@ Netlist parse_topology(const std::string& text, const std::string& source) {
             }
         } else if (kw == "attempt") {
             need_cell();
-            if (!(ws >> nl.attempt)) throw Error(kErrFormat, where + ": 'attempt' needs FOLD:EXTRA:VARIANT:ACCESS[:NET]");
+            if (!(ws >> nl.attempt)) throw Error(kErrFormat, where + ": 'attempt' needs FOLD:EXTRA:VARIANT:ACCESS[+any][:NET]");
             parse_attempt(nl.attempt, where);
         } else if (kw == "gate" || kw == "dynamic") {
             need_cell();

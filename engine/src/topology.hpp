@@ -12,13 +12,15 @@ Netlist parse_topology(const std::string& text, const std::string& source);
 
 // One attempt of the generator's search (generate_cell): fingers folded to `fold` % of the row,
 // `extra` sites, router `variant` 0..5, pad-access repair mode 0 all / 1 first / 2 last; variants
-// 4 and 5 route `net` first.
+// 4 and 5 route `net` first. `any_landing`: a pin's landing needs only a legal Via1, not the
+// clearance of a minimum-area Metal2 land (the search's second pass, cellgen.cpp).
 struct Attempt {
     int fold = 100, extra = 0, variant = 0, access = 0;
     std::string net;
+    bool any_landing = false;
 };
-// "FOLD:EXTRA:VARIANT:ACCESS[:NET]", e.g. "70:0:3:first" or "100:2:4:all:Y"; errors name
-// `where` and the allowed values.
+// "FOLD:EXTRA:VARIANT:ACCESS[+any][:NET]", e.g. "70:0:3:first" or "100:2:4:all+any:Y"; errors
+// name `where` and the allowed values.
 Attempt parse_attempt(const std::string& text, const std::string& where);
 std::string attempt_text(const Attempt& a);
 

@@ -69,23 +69,31 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 **Pin access** (`cellgen.cpp` `ensure_landings`, `checks/pin_access.py`, `checks/drt_access.py`).
 The block flow's router (OpenROAD DRT, routing layers Metal2-Metal5) reaches a Metal1 pin
 through a Via1, on a Metal2 track or off it (it jogs to a track on Metal2), at points it derives
-from the pin's rectangles (track crossings, half tracks, rectangle centres, enclosure edges). So
-every signal pin of a generated cell keeps a landing DRT finds at any track phase: a Via1 at the
-centre of a 3 x 3 block of the pin's own Metal1 nodes (a gate pad, 0.33 x 0.33 um, or a landing
-pad), its cut inside the pin's metal and its Metal2 land (0.20 x 0.29) legal against every other
-net. After routing, a pin without one gets one of its gate pads cleared (the other nets' Metal2
-within a landing's reach, 4 x 5 grid nodes, is ripped up and kept out, the cell routed again;
-pads that displace the fewest nets first) or, failing that, a landing pad of its own Metal1 in
-free room that the router joins to the pin; each landing found is reserved before the next pin
-is repaired, all are checked again at the end, and the LEF lists each landing block as a
+from the pin's rectangles (track crossings, half tracks, rectangle centres, enclosure edges), and
+its access via carries a Metal2 land of the minimum area (the kit's `Via1_XY_s`, 0.20 x 0.72 um).
+So every signal pin of a generated cell keeps a landing DRT finds at any track phase: a Via1 at
+the centre of a 3 x 3 block of the pin's own Metal1 nodes (a gate pad, 0.33 x 0.33 um, or a
+landing pad), its cut inside the pin, and no other net's Metal2 within the wide-line space
+(0.24 um: the cell's Metal2 wires merge into lines wider than 0.39 um) of a 0.20 x 0.72 land
+centred on it. After routing, a pin without one gets one of its gate pads cleared (the other
+nets' Metal2 within that reach, 5 x 8 grid nodes, is ripped up and kept out, the cell routed
+again; pads that displace the fewest nets first) or, failing that, a landing pad of its own
+Metal1 in free room that the router joins to the pin; each landing is reserved before the next
+pin is repaired, all are checked again at the end, and the LEF lists each landing block as a
 rectangle of its own. The pin nets' Metal2 is part of the LEF pin (not an obstruction DRT would
-keep its vias from); the other LEF rectangles are the merged union of the metal.
-`checks/pin_access.check_landings()` finds such a landing from the LEF alone (a pin rectangle
-whose centre takes a legal Via1: cut inside the pin, lands a space from every other Metal1 /
-Metal2 of the cell). It is stricter than DRT (one of the kit's 283 signal pins, SET_B of
-sg13g2_sdfbbp_1, has none; DRT reaches it elsewhere) and it named every pin DRT-0073 named in the
-blocks routed while this was developed (19 cells' pins before; `csr_dor4_ck_1/A0` and
-`csr_dor4_ft_1/CLK` of a version that took any legal via node as a landing).
+keep its vias from); the other LEF rectangles are the merged union of the metal. The three
+footed domino cells do not fit that landing in reasonable time and are built by the search's
+second pass (`+any` in their `attempt`): a landing whose via's own 0.20 x 0.29 land keeps the
+Metal2 space; DRT reaches them in the block.
+How that was found: DRT-0073 in the routed block, one cause at a time. 19 cells' pins had no
+legal via at all (the router's Metal2 over the pads); then a pad whose only legal via was off
+its centre (`csr_dor4_ck_1/A0`); then pads whose 0.20 x 0.72 land did not fit (`csr_o22ai_2/A1`
+and three more: removing the nearby Metal2 in the LEF let DRT in); then a land 0.225 um from a
+0.54 um wide Metal2 line (`csr_o22ai_2/A1` again). `checks/pin_access.check_landings()` checks the
+same landing from the LEF alone (a pin rectangle whose centre takes a legal via: cut inside the
+pin, Metal1 land a space from every other Metal1, the 0.20 x 0.72 Metal2 land the wide-line space
+from every other Metal2); it passes the kit's cells of our functions (its one failure in the
+whole kit, SET_B of sg13g2_sdfbbp_1, DRT reaches elsewhere) and named each of those pins.
 `python -m checks.drt_access F.lef [--cells ..]` runs DRT's own `pin_access` on each macro at 28
 placements (four orientations x the seven Metal2 track phases a cell at x = m * 0.48 um sees
 against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (csr_dor16_fl_1: 77 s
@@ -100,10 +108,11 @@ at some phase).
 **Search and recorded attempt.** A cell the router cannot complete is retried in a fixed order:
 fingers folded to 100 then 70 % of the row, 0..3 extra sites, six router variants (column
 pairing, reversed net order, the failed net first), and for a routed cell whose pin lacks a
-landing the repair from all / the first / the last pad of each pin. `csr cells --report` names
+landing the repair from all / the first / the last pad of each pin; all of that first with the
+landing above, then with the via's own land (`+any`). `csr cells --report` names
 the attempt that built each cell; a cell's `attempt` statement (`cells/FORMAT.md`, PCell
-parameter `attempt`) starts there, so `make` builds the 26 cells in 18 s on 8 threads instead of
-the search's ~2 min (`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
+parameter `attempt`) starts there, so `make` builds the 26 cells in 10 s on 8 threads instead of
+the search's minutes (`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
 not depend on the count). `tests/test_pcell_cells.py` shows that a PCell without the attempt
 searches and finds the same layout.
 `CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout

@@ -18,7 +18,7 @@ Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
 |---|---|---|---|
 | A1 | input | 7.12 |  |
 | A2 | input | 7.38 |  |
-| B1 | input | 6.91 |  |
+| B1 | input | 6.92 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 140.8 | 205.4 | 8.849 | 7.176 |
-| A1 -> Y | Y fall | 116.3 | 168.4 | 7.867 | 6.523 |
-| A2 -> Y | Y rise | 149.3 | 217.8 | 10.5 | 8.434 |
-| A2 -> Y | Y fall | 120.2 | 177.2 | 9.639 | 7.848 |
-| B1 -> Y | Y rise | 107.9 | 150 | 5.684 | 4.799 |
-| B1 -> Y | Y fall | 81.07 | 107.1 | 4.796 | 4.066 |
+| A1 -> Y | Y rise | 140.9 | 205.5 | 8.905 | 7.216 |
+| A1 -> Y | Y fall | 116.4 | 168.6 | 7.88 | 6.534 |
+| A2 -> Y | Y rise | 149.4 | 218 | 10.54 | 8.479 |
+| A2 -> Y | Y fall | 120.2 | 177.3 | 9.649 | 7.857 |
+| B1 -> Y | Y rise | 108 | 150.1 | 5.739 | 4.845 |
+| B1 -> Y | Y fall | 81.13 | 107.2 | 4.811 | 4.077 |
 
 ## Leakage
 

@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 & A2) + (B1 & B2) + C1)`
 
-Size: 16 sites (7.68 um x 3.78 um, area 29.03 um^2).
+Size: 25 sites (12 um x 3.78 um, area 45.36 um^2).
 
 ![layout](../../build/datasheets/csr_a221oi_2.png)
 
@@ -16,11 +16,11 @@ Size: 16 sites (7.68 um x 3.78 um, area 29.03 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 6.5 |  |
-| A2 | input | 7.93 |  |
-| B1 | input | 6.45 |  |
-| B2 | input | 7.85 |  |
-| C1 | input | 6.32 |  |
+| A1 | input | 7.11 |  |
+| A2 | input | 9.11 |  |
+| B1 | input | 7.14 |  |
+| B2 | input | 8.94 |  |
+| C1 | input | 6.88 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,17 +30,17 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 192.1 | 282.3 | 13.86 | 10.88 |
-| A1 -> Y | Y fall | 129.1 | 189.5 | 13.27 | 10.74 |
-| A2 -> Y | Y rise | 204.9 | 301.1 | 15.73 | 12.34 |
-| A2 -> Y | Y fall | 134.4 | 200.6 | 15.29 | 12.25 |
-| B1 -> Y | Y rise | 174 | 256.8 | 9.892 | 8.011 |
-| B1 -> Y | Y fall | 119.2 | 172.9 | 8.885 | 7.27 |
-| B2 -> Y | Y rise | 187.2 | 276.7 | 11.85 | 9.575 |
-| B2 -> Y | Y fall | 124.8 | 184.8 | 10.77 | 8.692 |
-| C1 -> Y | Y rise | 128.9 | 184.5 | 6.246 | 5.244 |
-| C1 -> Y | Y fall | 81.69 | 107.9 | 5.292 | 4.356 |
+| A1 -> Y | Y rise | 199.9 | 295.6 | 15.56 | 12.26 |
+| A1 -> Y | Y fall | 138.4 | 209.7 | 14.97 | 12.12 |
+| A2 -> Y | Y rise | 215.1 | 318.3 | 17.67 | 13.94 |
+| A2 -> Y | Y fall | 147.1 | 226 | 17.29 | 13.91 |
+| B1 -> Y | Y rise | 180.6 | 268.9 | 11.06 | 9.002 |
+| B1 -> Y | Y fall | 127.5 | 191.1 | 10.48 | 8.591 |
+| B2 -> Y | Y rise | 195.2 | 290.6 | 13.34 | 10.81 |
+| B2 -> Y | Y fall | 135.1 | 205.7 | 12.43 | 10.07 |
+| C1 -> Y | Y rise | 134.8 | 194.9 | 7.624 | 6.408 |
+| C1 -> Y | Y fall | 85.59 | 116 | 7.086 | 5.828 |
 
 ## Leakage
 
-Mean over the input states: typ 188.5 pW, slow 1077 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 187.1 pW, slow 1022 pW (per state: the Liberty `leakage_power` groups).

@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.34 |  |
-| A2 | input | 3.63 |  |
-| B1 | input | 3.1 |  |
-| B2 | input | 3.96 |  |
+| A1 | input | 3.33 |  |
+| A2 | input | 3.62 |  |
+| B1 | input | 3.05 |  |
+| B2 | input | 3.87 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 182.9 | 268.9 | 5.667 | 4.491 |
-| A1 -> Y | Y fall | 176.1 | 267.4 | 6.06 | 5.036 |
-| A2 -> Y | Y rise | 189 | 277.9 | 6.391 | 5.054 |
-| A2 -> Y | Y fall | 179.6 | 275.4 | 6.917 | 5.664 |
-| B1 -> Y | Y rise | 162.5 | 235.7 | 3.556 | 2.932 |
-| B1 -> Y | Y fall | 159.6 | 240.8 | 3.697 | 3.124 |
-| B2 -> Y | Y rise | 169.7 | 246.8 | 4.431 | 3.635 |
-| B2 -> Y | Y fall | 164.5 | 251.4 | 4.613 | 3.822 |
+| A1 -> Y | Y rise | 182.9 | 269 | 5.659 | 4.485 |
+| A1 -> Y | Y fall | 176.1 | 267.5 | 6.084 | 5.056 |
+| A2 -> Y | Y rise | 189 | 278 | 6.385 | 5.05 |
+| A2 -> Y | Y fall | 179.6 | 275.6 | 6.943 | 5.687 |
+| B1 -> Y | Y rise | 162.5 | 235.8 | 3.541 | 2.917 |
+| B1 -> Y | Y fall | 159.7 | 240.9 | 3.797 | 3.204 |
+| B2 -> Y | Y rise | 170.1 | 247.3 | 4.39 | 3.602 |
+| B2 -> Y | Y fall | 164.9 | 252.1 | 4.8 | 3.97 |
 
 ## Leakage
 

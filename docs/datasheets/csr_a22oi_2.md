@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 & A2) + (B1 & B2))`
 
-Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
+Size: 13 sites (6.24 um x 3.78 um, area 23.59 um^2).
 
 ![layout](../../build/datasheets/csr_a22oi_2.png)
 
@@ -18,7 +18,7 @@ Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 |---|---|---|---|
 | A1 | input | 6.98 |  |
 | A2 | input | 7.22 |  |
-| B1 | input | 7.02 |  |
+| B1 | input | 7.04 |  |
 | B2 | input | 6.88 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 130.7 | 186.9 | 11.29 | 9.036 |
-| A1 -> Y | Y fall | 127.3 | 186.7 | 11.65 | 9.674 |
-| A2 -> Y | Y rise | 137.7 | 197.3 | 13.24 | 10.57 |
-| A2 -> Y | Y fall | 132 | 196.8 | 13.43 | 10.97 |
-| B1 -> Y | Y rise | 112.2 | 156.9 | 7.06 | 5.923 |
-| B1 -> Y | Y fall | 110.9 | 160.1 | 6.491 | 5.507 |
-| B2 -> Y | Y rise | 118 | 165.3 | 8.628 | 7.103 |
-| B2 -> Y | Y fall | 114.6 | 168.5 | 8.289 | 6.85 |
+| A1 -> Y | Y rise | 130.9 | 187.3 | 11.38 | 9.112 |
+| A1 -> Y | Y fall | 127.6 | 187.1 | 11.74 | 9.746 |
+| A2 -> Y | Y rise | 137.9 | 197.7 | 13.31 | 10.63 |
+| A2 -> Y | Y fall | 132.3 | 197.2 | 13.52 | 11.03 |
+| B1 -> Y | Y rise | 112.5 | 157.5 | 7.171 | 6.015 |
+| B1 -> Y | Y fall | 111.3 | 160.7 | 6.561 | 5.566 |
+| B2 -> Y | Y rise | 118.2 | 165.7 | 8.712 | 7.173 |
+| B2 -> Y | Y fall | 114.8 | 168.8 | 8.366 | 6.912 |
 
 ## Leakage
 

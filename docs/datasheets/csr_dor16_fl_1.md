@@ -6,7 +6,7 @@ Domino OR (footless). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7+A8+A9+A10+A11+A12+A13+A14+A15)`
 
-Size: 20 sites (9.6 um x 3.78 um, area 36.29 um^2).
+Size: 22 sites (10.56 um x 3.78 um, area 39.92 um^2).
 
 ![layout](../../build/datasheets/csr_dor16_fl_1.png)
 
@@ -16,23 +16,23 @@ Size: 20 sites (9.6 um x 3.78 um, area 36.29 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.12 | clock |
-| A0 | input | 1.11 |  |
-| A1 | input | 1.18 |  |
-| A2 | input | 1.16 |  |
-| A3 | input | 1.18 |  |
-| A4 | input | 1.16 |  |
-| A5 | input | 1.17 |  |
-| A6 | input | 1.16 |  |
-| A7 | input | 1.16 |  |
-| A8 | input | 1.15 |  |
-| A9 | input | 1.16 |  |
-| A10 | input | 1.15 |  |
-| A11 | input | 1.16 |  |
-| A12 | input | 1.15 |  |
-| A13 | input | 1.16 |  |
-| A14 | input | 1.15 |  |
-| A15 | input | 1.15 |  |
+| CLK | input | 1.04 | clock |
+| A0 | input | 1.1 |  |
+| A1 | input | 1.14 |  |
+| A2 | input | 1.14 |  |
+| A3 | input | 1.14 |  |
+| A4 | input | 1.14 |  |
+| A5 | input | 1.14 |  |
+| A6 | input | 1.14 |  |
+| A7 | input | 1.14 |  |
+| A8 | input | 1.14 |  |
+| A9 | input | 1.14 |  |
+| A10 | input | 1.14 |  |
+| A11 | input | 1.14 |  |
+| A12 | input | 1.14 |  |
+| A13 | input | 1.14 |  |
+| A14 | input | 1.14 |  |
+| A15 | input | 1.12 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -42,24 +42,24 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 214.4 | 324.7 | 17.55 | 14.08 |
-| CLK -> Z | precharge (Z fall) | 301.3 | 467.4 | 14.98 | 12.26 |
-| A0 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A1 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A2 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A3 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A4 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A5 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A6 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A7 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A8 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A9 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A10 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A11 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A12 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A13 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A14 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
-| A15 -> Z | Z rise | 213.3 | 322.8 | 17.91 | 14.31 |
+| CLK -> Z | evaluate (Z rise) | 214.9 | 325.4 | 16.95 | 13.6 |
+| CLK -> Z | precharge (Z fall) | 301.6 | 468 | 15.79 | 12.92 |
+| A0 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A1 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A2 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A3 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A4 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A5 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A6 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A7 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A8 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A9 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A10 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A11 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A12 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A13 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A14 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| A15 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
 
 ## Set-up to CLK rise
 

@@ -6,7 +6,7 @@ Domino OR (footed). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of t
 
 Function: `Z = CLK&(A0+A1+A2+A3)`
 
-Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
+Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 ![layout](../../build/datasheets/csr_dor4_ft_1.png)
 
@@ -16,11 +16,11 @@ Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.92 | clock |
-| A0 | input | 1.19 |  |
-| A1 | input | 1.17 |  |
-| A2 | input | 1.19 |  |
-| A3 | input | 1.14 |  |
+| CLK | input | 5 | clock |
+| A0 | input | 1.15 |  |
+| A1 | input | 1.14 |  |
+| A2 | input | 1.15 |  |
+| A3 | input | 1.31 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 202.6 | 301.8 | 14.93 | 12.01 |
-| CLK -> Z | precharge (Z fall) | 250.5 | 386.2 | 8.387 | 6.875 |
-| A0 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
-| A1 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
-| A2 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
-| A3 -> Z | Z rise | 194.7 | 289.9 | 13.48 | 10.77 |
+| CLK -> Z | evaluate (Z rise) | 203.5 | 303.4 | 15.13 | 12.17 |
+| CLK -> Z | precharge (Z fall) | 252.4 | 389 | 8.416 | 6.881 |
+| A0 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
+| A1 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
+| A2 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
+| A3 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -9.719 | -19.23 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -57.3 | -89.02 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -12.89 | -22.41 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | -60.47 | -95.36 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 

@@ -6,7 +6,7 @@ Domino OR (footless). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7)`
 
-Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
+Size: 14 sites (6.72 um x 3.78 um, area 25.4 um^2).
 
 ![layout](../../build/datasheets/csr_dor8_fl_1.png)
 
@@ -16,15 +16,15 @@ Size: 11 sites (5.28 um x 3.78 um, area 19.96 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.14 | clock |
-| A0 | input | 1.14 |  |
-| A1 | input | 1.2 |  |
-| A2 | input | 1.19 |  |
-| A3 | input | 1.2 |  |
-| A4 | input | 1.18 |  |
-| A5 | input | 1.2 |  |
-| A6 | input | 1.19 |  |
-| A7 | input | 1.18 |  |
+| CLK | input | 1.05 | clock |
+| A0 | input | 1.13 |  |
+| A1 | input | 1.17 |  |
+| A2 | input | 1.17 |  |
+| A3 | input | 1.17 |  |
+| A4 | input | 1.17 |  |
+| A5 | input | 1.17 |  |
+| A6 | input | 1.17 |  |
+| A7 | input | 1.15 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 186.8 | 275.4 | 14.04 | 11.04 |
-| CLK -> Z | precharge (Z fall) | 253.5 | 390.1 | 10.92 | 8.876 |
-| A0 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A1 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A2 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A3 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A4 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A5 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A6 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
-| A7 -> Z | Z rise | 185.9 | 273.7 | 14.41 | 11.31 |
+| CLK -> Z | evaluate (Z rise) | 189.8 | 280.4 | 14.28 | 11.26 |
+| CLK -> Z | precharge (Z fall) | 257.9 | 397 | 11.75 | 9.55 |
+| A0 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A1 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A2 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A3 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A4 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A5 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A6 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| A7 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 117.2 | 180.6 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 120.3 | 186.9 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 

@@ -6,7 +6,7 @@ Domino OR (footed). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of t
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7)`
 
-Size: 15 sites (7.2 um x 3.78 um, area 27.22 um^2).
+Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
 
 ![layout](../../build/datasheets/csr_dor8_ft_1.png)
 
@@ -16,15 +16,15 @@ Size: 15 sites (7.2 um x 3.78 um, area 27.22 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 5.14 | clock |
-| A0 | input | 1.15 |  |
-| A1 | input | 1.14 |  |
-| A2 | input | 1.15 |  |
-| A3 | input | 1.14 |  |
-| A4 | input | 1.15 |  |
-| A5 | input | 1.14 |  |
-| A6 | input | 1.15 |  |
-| A7 | input | 1.11 |  |
+| CLK | input | 5.27 | clock |
+| A0 | input | 1.12 |  |
+| A1 | input | 1.12 |  |
+| A2 | input | 1.55 |  |
+| A3 | input | 1.13 |  |
+| A4 | input | 1.25 |  |
+| A5 | input | 1.12 |  |
+| A6 | input | 1.14 |  |
+| A7 | input | 1.29 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 227.6 | 347.4 | 17.52 | 14.35 |
-| CLK -> Z | precharge (Z fall) | 284.7 | 442.4 | 10.88 | 8.945 |
-| A0 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A1 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A2 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A3 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A4 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A5 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A6 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
-| A7 -> Z | Z rise | 219.1 | 334.3 | 15.92 | 12.95 |
+| CLK -> Z | evaluate (Z rise) | 226.9 | 346.4 | 17.65 | 14.47 |
+| CLK -> Z | precharge (Z fall) | 284.9 | 442.4 | 10.81 | 8.861 |
+| A0 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A1 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A2 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A3 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A4 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A5 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A6 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
+| A7 -> Z | Z rise | 216.7 | 330.6 | 16.17 | 13.15 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -12.89 | -22.41 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -73.16 | -114.4 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -16.06 | -28.75 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | -76.33 | -120.7 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 

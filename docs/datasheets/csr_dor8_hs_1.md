@@ -16,14 +16,14 @@ Size: 21 sites (10.08 um x 3.78 um, area 38.1 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.5 | clock |
-| A0 | input | 1.19 |  |
-| A1 | input | 1.19 |  |
-| A2 | input | 1.2 |  |
-| A3 | input | 1.19 |  |
-| A4 | input | 1.2 |  |
-| A5 | input | 1.19 |  |
-| A6 | input | 1.2 |  |
+| CLK | input | 4.51 | clock |
+| A0 | input | 1.16 |  |
+| A1 | input | 1.16 |  |
+| A2 | input | 1.16 |  |
+| A3 | input | 1.16 |  |
+| A4 | input | 1.16 |  |
+| A5 | input | 1.16 |  |
+| A6 | input | 1.17 |  |
 | A7 | input | 1.16 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 184 | 270.3 | 15.9 | 12.19 |
-| CLK -> Z | precharge (Z fall) | 274.6 | 423 | 19.26 | 15.7 |
-| A0 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A1 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A2 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A3 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A4 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A5 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A6 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
-| A7 -> Z | Z rise | 195.4 | 293.2 | 46.54 | 37.64 |
+| CLK -> Z | evaluate (Z rise) | 183.6 | 268.6 | 15.51 | 12.03 |
+| CLK -> Z | precharge (Z fall) | 272.2 | 419.2 | 19.51 | 15.9 |
+| A0 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A1 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A2 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A3 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A4 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A5 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A6 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| A7 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 94.95 | 148.9 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 104.5 | 161.6 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -58,4 +58,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 178.8 pW, slow 1101 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 180.6 pW, slow 1092 pW (per state: the Liberty `leakage_power` groups).

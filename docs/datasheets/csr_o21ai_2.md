@@ -17,8 +17,8 @@ Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
 | A1 | input | 7.41 |  |
-| A2 | input | 7.05 |  |
-| B1 | input | 6.84 |  |
+| A2 | input | 7.04 |  |
+| B1 | input | 6.94 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 148.5 | 217.3 | 9.994 | 8.024 |
-| A1 -> Y | Y fall | 121.1 | 178.3 | 10.11 | 8.251 |
-| A2 -> Y | Y rise | 142.7 | 205.8 | 7.843 | 6.451 |
-| A2 -> Y | Y fall | 114.5 | 167.8 | 8.141 | 6.717 |
-| B1 -> Y | Y rise | 87.83 | 116.3 | 5.14 | 4.315 |
-| B1 -> Y | Y fall | 106.5 | 152.6 | 5.53 | 4.753 |
+| A1 -> Y | Y rise | 148.6 | 217.5 | 10.02 | 8.048 |
+| A1 -> Y | Y fall | 121.2 | 178.5 | 10.14 | 8.282 |
+| A2 -> Y | Y rise | 142.8 | 206.1 | 7.873 | 6.475 |
+| A2 -> Y | Y fall | 114.6 | 168 | 8.179 | 6.746 |
+| B1 -> Y | Y rise | 87.83 | 116.3 | 5.055 | 4.246 |
+| B1 -> Y | Y fall | 106.5 | 152.7 | 5.632 | 4.834 |
 
 ## Leakage
 

@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.74 |  |
-| A2 | input | 3.03 |  |
+| A1 | input | 3.77 |  |
+| A2 | input | 3.02 |  |
 | B1 | input | 3.74 |  |
-| B2 | input | 3.39 |  |
+| B2 | input | 3.38 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 210 | 315.4 | 4.831 | 3.935 |
-| A1 -> Y | Y fall | 165.7 | 250.6 | 4.202 | 3.478 |
-| A2 -> Y | Y rise | 203.1 | 301.9 | 3.696 | 3.085 |
-| A2 -> Y | Y fall | 158 | 238 | 3.234 | 2.679 |
-| B1 -> Y | Y rise | 223.5 | 335.4 | 6.275 | 5.086 |
-| B1 -> Y | Y fall | 174.4 | 266.3 | 5.523 | 4.458 |
-| B2 -> Y | Y rise | 218.2 | 324.8 | 5.231 | 4.328 |
-| B2 -> Y | Y fall | 167.9 | 255.9 | 4.637 | 3.744 |
+| A1 -> Y | Y rise | 211.1 | 316.9 | 4.918 | 4.009 |
+| A1 -> Y | Y fall | 166.4 | 251.8 | 4.293 | 3.556 |
+| A2 -> Y | Y rise | 203.6 | 302.7 | 3.761 | 3.138 |
+| A2 -> Y | Y fall | 158.4 | 238.6 | 3.297 | 2.73 |
+| B1 -> Y | Y rise | 224 | 336.2 | 6.336 | 5.136 |
+| B1 -> Y | Y fall | 174.7 | 266.9 | 5.593 | 4.516 |
+| B2 -> Y | Y rise | 218.7 | 325.5 | 5.291 | 4.377 |
+| B2 -> Y | Y fall | 168.2 | 256.5 | 4.705 | 3.798 |
 
 ## Leakage
 

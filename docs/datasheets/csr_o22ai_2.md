@@ -16,10 +16,10 @@ Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 6.78 |  |
-| A2 | input | 7.1 |  |
+| A1 | input | 6.77 |  |
+| A2 | input | 7.15 |  |
 | B1 | input | 7.3 |  |
-| B2 | input | 7.09 |  |
+| B2 | input | 7.28 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 141.5 | 207.4 | 9.001 | 7.319 |
-| A1 -> Y | Y fall | 116.9 | 169.5 | 8.698 | 7.234 |
-| A2 -> Y | Y rise | 136.3 | 197 | 6.933 | 5.828 |
-| A2 -> Y | Y fall | 110.8 | 159.9 | 6.772 | 5.731 |
-| B1 -> Y | Y rise | 157.2 | 231.1 | 12.43 | 10.08 |
-| B1 -> Y | Y fall | 127.8 | 189 | 11.6 | 9.425 |
-| B2 -> Y | Y rise | 151.4 | 219.9 | 10.2 | 8.458 |
-| B2 -> Y | Y fall | 121.2 | 178.8 | 9.769 | 7.996 |
+| A1 -> Y | Y rise | 142.2 | 208.5 | 9.239 | 7.504 |
+| A1 -> Y | Y fall | 117.4 | 170.3 | 8.823 | 7.335 |
+| A2 -> Y | Y rise | 137.4 | 198.6 | 7.195 | 6.045 |
+| A2 -> Y | Y fall | 111.5 | 161.1 | 6.945 | 5.874 |
+| B1 -> Y | Y rise | 158.1 | 232.4 | 12.69 | 10.29 |
+| B1 -> Y | Y fall | 128.4 | 190.1 | 11.78 | 9.568 |
+| B2 -> Y | Y rise | 153 | 222.5 | 10.5 | 8.711 |
+| B2 -> Y | Y fall | 122.4 | 180.6 | 10.06 | 8.24 |
 
 ## Leakage
 

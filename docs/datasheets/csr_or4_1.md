@@ -17,7 +17,7 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
 | A | input | 2.97 |  |
-| B | input | 2.91 |  |
+| B | input | 2.9 |  |
 | C | input | 2.88 |  |
 | D | input | 2.79 |  |
 | X | output | | |
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> X | X rise | 174.7 | 255.2 | 10.56 | 8.51 |
-| A -> X | X fall | 314.6 | 482.4 | 10.87 | 8.579 |
-| B -> X | X rise | 171.6 | 250.2 | 9.739 | 7.867 |
-| B -> X | X fall | 307.7 | 471.8 | 10.02 | 7.969 |
-| C -> X | X rise | 167.1 | 242.9 | 8.837 | 7.148 |
-| C -> X | X fall | 292.7 | 449.8 | 9.181 | 7.35 |
-| D -> X | X rise | 160.7 | 233.2 | 7.822 | 6.324 |
-| D -> X | X fall | 266.4 | 409.2 | 8.137 | 6.58 |
+| A -> X | X rise | 174.9 | 255.4 | 10.59 | 8.532 |
+| A -> X | X fall | 314.9 | 482.9 | 10.9 | 8.603 |
+| B -> X | X rise | 171.7 | 250.4 | 9.766 | 7.889 |
+| B -> X | X fall | 308 | 472.2 | 10.05 | 7.984 |
+| C -> X | X rise | 167.2 | 243.1 | 8.864 | 7.17 |
+| C -> X | X fall | 293 | 450.3 | 9.204 | 7.385 |
+| D -> X | X rise | 160.8 | 233.4 | 7.847 | 6.346 |
+| D -> X | X fall | 266.7 | 409.8 | 8.168 | 6.605 |
 
 ## Leakage
 
