@@ -94,8 +94,9 @@ keeper: setup
 
 # The routed block (flow/): OpenROAD-flow-scripts in build/block/ with our cells from build/gds/
 # and char/lib/, then the kit's DRC and LVS, timing with our Liberty; NUM_CORES from nproc.
-# BLOCK_CELLS=access until the router reaches every cell's pins (flow/block.py names those it
-# does not); BLOCK_CELLS=all is the full design with every library cell.
+# BLOCK_CELLS=access: the static-only variant the test suite routes (flow/rtl/csr_block_access.v);
+# BLOCK_CELLS=all: the full design with every library cell (DRT reaches every pin; its detailed
+# route is long, see README). flow/block.py names every pin DRT cannot reach.
 BLOCK_CELLS ?= access
 BLOCK_CORES ?= $(shell nproc)
 block: cells

@@ -143,7 +143,9 @@ int csr_library_add_primitive(csr_library* lib, const csr_tech* tech, const char
         if (lib->lib.find(name) != lib->lib.cells.size())
             throw csr::Error(CSR_EARGUMENT, std::string("cell '") + name + "' already exists");
         csr::Netlist nl = csr::primitive_netlist(tech->tech, kind, csr::parse_params(params ? params : ""), name);
-        lib->lib.add(csr::generate_cell(tech->tech, nl, {}));
+        csr::CellOptions opt;
+        opt.landings = csr::is_library_family(kind);  // parts of cells are not routed to in a block
+        lib->lib.add(csr::generate_cell(tech->tech, nl, opt));
     });
 }
 

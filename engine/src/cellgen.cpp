@@ -585,8 +585,9 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.route();
         std::vector<PadSite> sites_of_pads;
         for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, col(pd.x), row(pd.y)});
-        ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, opt.any_landing,
-                        &landings);
+        if (opt.landings)
+            ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, opt.any_landing,
+                            &landings);
         if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
@@ -632,8 +633,10 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         bool driven = false;
         for (const Device& d : folded.devices) driven = driven || d.src == pname || d.drn == pname;
         PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, {}};
-        const auto [li, lj] = landings.at(pname);  // its 3 x 3 block, listed as a rectangle of its own
-        info.landing = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
+        if (const auto it = landings.find(pname); it != landings.end()) {  // its 3 x 3 block, as a rectangle of its own
+            const auto [li, lj] = it->second;
+            info.landing = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
+        }
         c.pins.push_back(info);
     }
     for (int net = 0; net < 2; ++net) {

@@ -21,6 +21,7 @@ struct CellOptions {
     // all of them, or only the first / the last pad of each pin.
     enum class PadAccess { All, First, Last } pad_access = PadAccess::All;
     bool any_landing = false;  // a landing needs only a legal Via1 (not a minimum-area Metal2 land's room)
+    bool landings = true;      // library cells: every signal pin keeps a landing; primitives (parts) need none
 };
 
 struct CellReport {

@@ -195,6 +195,7 @@ int cmd_prim(const csr::Tech& t, const Args& a) {
     opt.router.shrink_steps = a.shrink;
     csr::CellReport rep;
     csr::Library lib;
+    opt.landings = csr::is_library_family(a.kind);  // parts of cells are not routed to in a block
     lib.add(csr::generate_cell(t, csr::primitive_netlist(t, a.kind, csr::parse_params(a.params), a.name), opt, &rep));
     csr::write_gds(lib, a.out);
     std::cout << a.name << ": sites " << rep.sites << ", devices " << rep.devices << ", diffusion breaks N "

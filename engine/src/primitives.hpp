@@ -28,4 +28,7 @@ Netlist primitive_netlist(const Tech& t, const std::string& kind, const Params& 
 // The kinds, for listings and error messages.
 const char* primitive_kinds();
 
+// The library-cell families (domino_or, static_gate), as opposed to the parts of cells.
+inline bool is_library_family(const std::string& kind) { return kind == "domino_or" || kind == "static_gate"; }
+
 }  // namespace csr

@@ -311,7 +311,7 @@ tables, and the bad inputs above.
 ## The routed block (`make block`, `flow/`)
 
 ```sh
-make block                    # BLOCK_CELLS=access (default today) | all; BLOCK_CORES (NUM_CORES) = nproc
+make block                    # BLOCK_CELLS=access (default) | all; BLOCK_CORES (NUM_CORES) = nproc
 make block-sim                # the full design's pipeline in Icarus against a word-level reference
 make shuttle-check            # after make block: fill, full kit DRC with density -> reports/shuttle.md
 ```
@@ -360,12 +360,13 @@ against a word-level reference, that every footless input is low in precharge an
 evaluation, and each output toggling (`tests/test_block.py` plants an inverting gate before a
 footless input, a non-inverted domino clock and two swapped pins: each is caught).
 
-**Blocked today:** the detailed router finds no access point (DRT-0073) for pins of 19 of the 26
-cells (they use Metal2 inside; the generator's pin access, `checks/pin_access.py`, is being fixed). So `make block`
-defaults to `BLOCK_CELLS=access`, `flow/rtl/csr_block_access.v`: the same register frame and flow
-with the six cells it reaches (`a21oi_1/_2`, `nand4_1`, `nor4_1`, `o21ai_1`, `or4_1`), static only.
-`make block BLOCK_CELLS=all` runs the full design and stops with the list (in `reports/block.md`);
-once the cells' pin access lands, make `all` the default.
+**Pin access reached, full route in progress.** With the generator's pin access (above) the
+detailed router reaches every pin of every cell of the full design: `make block BLOCK_CELLS=all`
+got through DRT's pin access in global and in detailed routing without a DRT-0073 (about 9 min
+each on 4 threads of a loaded 8-core machine: DRT's pin access is slow on our wide cells). Its
+detailed route had not finished when this was written (violations 340, 128, 103, 57 in the first
+four iterations), so the test suite still routes `BLOCK_CELLS=access` (the default), the
+static-only variant (`flow/rtl/csr_block_access.v`), and takes the full design to CTS.
 
 **Measured** (2 cores shared with other jobs, NUM_CORES=2): access variant at 5 ns: set-up WS
 3.57 ns, hold WS 0.26 ns, DRC 0, LVS PASS (10 circuits); flow 82-118 s (synth 1, floorplan 1-2,
