@@ -381,6 +381,7 @@ TopMetal pass), LVS still PASS after fill: on a shuttle the chip-level fill deci
 pins -> LVS FAIL, an added Metal1 square -> DRC `M1.a`/`M1.d`, a 0.5 ns clock -> set-up
 violations, DRT-0073 lines -> named pins; 18 tests) takes 3.8-4.4 min on `taskset -c 0,1` with other jobs on
 the machine (3.8 on a clean clone, after `make cells`): 3.0 min the routed run with its DRC and LVS, 0.8 min the DRC of the planted fault,
-0.5 min the full design to CTS. The CI budget (60 min on 2 cores) was already at 58 min before it:
-the Liberty regeneration test is the part to shorten.
+0.5 min the full design to CTS. With the faster characterization `make test` took 25.6 min on
+two cores without this test; the whole `.ci/run` with it (and with the new cells) is not measured
+on two cores yet.
 
