@@ -115,6 +115,21 @@ def test_lef_pin_moved_off_its_shape_is_caught(built, tmp_path):
     assert views.lef_pins_off_shape(gds, bad_lef) != []
 
 
+def test_lef_metal2_pin_moved_off_its_shape_is_caught(built, tmp_path):
+    """Pin nets' Metal2 is part of the LEF pin: a Metal2 port rectangle moved 1 um up is caught
+    on the Metal2 pin layer (10/2)."""
+    gds, lef = built
+    text = lef.read_text()
+    at = text.index("      LAYER Metal2 ;\n        RECT ")   # the first pin with Metal2
+    port = text.index("RECT ", at)
+    end = text.index(";", port)
+    x0, y0, x1, y1 = map(float, text[port + 5:end].split())
+    bad_lef = tmp_path / "moved_m2.lef"
+    bad_lef.write_text(text[:port] + f"RECT {x0} {y0 + 1} {x1} {y1 + 1} " + text[end:])
+    bad = views.lef_pins_off_shape(gds, bad_lef)
+    assert len(bad) == 1 and " Metal2 " in bad[0], bad
+
+
 @pytest.mark.parametrize("cell", LIB_CELLS)
 def test_no_kit_cell_copied(built, cell):
     assert views.identical_kit_cells(built[0], cell) == []

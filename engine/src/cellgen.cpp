@@ -199,9 +199,17 @@ namespace {
 
 struct PadSite { std::string net; int i, j; };
 
-// Whether `net` could place a Via1 at one of its own Metal1 nodes: a landing for the flow's
-// detailed router (the router's via legality is the rule table's Via1 enclosures and spacings).
 struct Reach { int x, y; };
+
+// Calls f(a, b) for every grid node within `r` of (i, j).
+template <class F>
+void for_window(const GridRouter& router, int i, int j, Reach r, F f) {
+    for (int di = -r.x; di <= r.x; ++di)
+        for (int dj = -r.y; dj <= r.y; ++dj) {
+            const int a = i + di, b = j + dj;
+            if (a >= 0 && b >= 0 && a < router.nx() && b < router.ny()) f(a, b);
+        }
+}
 
 // A landing DRT finds whatever the track phase: a Via1 at the centre of a 3 x 3 block of the
 // pin's own Metal1 nodes (a gate pad, or a landing pad): the cut lies inside the pin's metal and
@@ -215,13 +223,10 @@ bool find_landing(const GridRouter& router, int net, Reach r, int* li, int* lj) 
             for (int di = -1; di <= 1 && ok; ++di)
                 for (int dj = -1; dj <= 1 && ok; ++dj) ok = router.owner(0, i + di, j + dj) == net;
             if (!ok || !router.can_take(net, 1, i, j) || !router.via_legal(net, i, j)) continue;
-            for (int di = -r.x; di <= r.x && ok; ++di)
-                for (int dj = -r.y; dj <= r.y && ok; ++dj) {
-                    const int a = i + di, b = j + dj;
-                    if (a < 0 || b < 0 || a >= router.nx() || b >= router.ny()) continue;
-                    const int o = router.owner(1, a, b);
-                    ok = o < 0 || o == net;
-                }
+            for_window(router, i, j, r, [&](int a, int b) {
+                const int o = router.owner(1, a, b);
+                ok = ok && (o < 0 || o == net);
+            });
             if (ok) {
                 *li = i;
                 *lj = j;
@@ -231,22 +236,21 @@ bool find_landing(const GridRouter& router, int net, Reach r, int* li, int* lj) 
     return false;
 }
 
+// Keeps other nets' Metal2 out of reach of a landing from now on; nodes they own already stay
+// theirs (the landing is legal with them).
 void reserve_landing(GridRouter& router, int net, int i, int j, Reach r) {
-    for (int di = -r.x; di <= r.x; ++di)
-        for (int dj = -r.y; dj <= r.y; ++dj) {
-            const int a = i + di, b = j + dj;
-            if (a < 0 || b < 0 || a >= router.nx() || b >= router.ny()) continue;
-            const int o = router.owner(1, a, b);
-            if (o < 0 || o == net) router.block(1, a, b, net);
-        }
+    for_window(router, i, j, r, [&](int a, int b) {
+        const int o = router.owner(1, a, b);
+        if (o < 0 || o == net) router.block(1, a, b, net);
+    });
 }
 
-// Pin access: every signal pin must offer the flow's detailed router a legal Via1 landing (its
-// Metal1 land on the pin, its Metal2 land a Metal2 space from the cell's other Metal2). A pin
-// without one gets a gate pad cleared: the other nets' Metal2 within reach of a landing centred
-// on the pad is ripped up and kept out, and the cell is routed again (pads that displace the
-// fewest nets first). Pins with several pads may use any of them (`mode` First/Last limits the
-// choice, a retry variant of generate_cell).
+// Pin access: every signal pin must offer the flow's detailed router a landing (find_landing).
+// A pin without one gets a gate pad cleared (the other nets' Metal2 within reach of a landing
+// centred on the pad is ripped up and kept out, and the cell routed again; pads that displace the
+// fewest nets first) or, failing that, a landing pad of its own Metal1 in free room. Pins with
+// several pads may use any of them (`mode` First/Last limits the choice, a retry variant of
+// generate_cell). The landings found are returned in `landings` (pin -> node).
 void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::string>& pins,
                      const std::vector<PadSite>& pads, CellOptions::PadAccess mode, int max_ripups,
                      bool any_landing, std::map<std::string, std::pair<int, int>>* landings) {
@@ -261,7 +265,6 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
     // The second pass of the search (`any_landing`) keeps only the via's own land a space away.
     const Coord space = any_landing ? t["m2.space"] : t["m2.space_wide"];
     const Reach r{int((hx + ox + space - 1) / P), int((hy + oy + space - 1) / P)};
-    const int router_max_ripups = max_ripups;
     // Pins that have a landing keep it: it is reserved before any other pin is repaired.
     std::vector<int> ids;
     for (const std::string& pin : pins)
@@ -286,13 +289,10 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
         struct Cand { std::size_t victims; int dist, i, j; bool own; std::vector<int> nets; };
         std::vector<Cand> cands;
         auto window_nets = [&](int ci, int cj, std::set<int>* v) {
-            for (int di = -r.x; di <= r.x; ++di)
-                for (int dj = -r.y; dj <= r.y; ++dj) {
-                    const int a = ci + di, b = cj + dj;
-                    if (a < 0 || b < 0 || a >= router.nx() || b >= router.ny()) continue;
-                    const int o = router.owner(1, a, b);
-                    if (o >= 0 && o != id) v->insert(o);
-                }
+            for_window(router, ci, cj, r, [&](int a, int b) {
+                const int o = router.owner(1, a, b);
+                if (o >= 0 && o != id) v->insert(o);
+            });
         };
         for (const PadSite* p : mine) {
             std::set<int> v;
@@ -328,8 +328,7 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
         for (const Cand& c : cands) {
             GridRouter trial = router;
             trial.set_max_ripups(20);  // a repair that needs more is not the one to keep
-            for (int di = -r.x; di <= r.x; ++di)
-                for (int dj = -r.y; dj <= r.y; ++dj) trial.block(1, c.i + di, c.j + dj, id);
+            for_window(trial, c.i, c.j, r, [&](int a, int b) { trial.block(1, a, b, id); });
             for (int v : c.nets) trial.rip_up(v);
             if (!c.own) {
                 std::vector<RouteNode> pad;
@@ -348,7 +347,7 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
             }
             if (!find_landing(trial, id, r, &li, &lj)) continue;
             reserve_landing(trial, id, li, lj, r);
-            trial.set_max_ripups(router_max_ripups);
+            trial.set_max_ripups(max_ripups);
             router = std::move(trial);
             done = true;
             break;
