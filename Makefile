@@ -12,13 +12,16 @@
 #                   (BLOCK_CELLS=access: the cells the router reaches today; all: every cell)
 #   make block-sim  the block's pipeline in Icarus against a word-level reference
 #   make shuttle-check   the routed block filled, full kit DRC with density: reports/shuttle.md
+#   make unmet      prints UNMET.md, the one list of unmet figures
+#   make release VERSION=x.y.z   tags v<VERSION> and packs the views into build/release/; refused
+#                   (the list printed) while UNMET.md holds a row
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check clean
+.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check unmet release-check release clean
 
 all: cells
 
@@ -110,6 +113,26 @@ block-sim: setup
 # DRC with density; a failure is reported in reports/shuttle.md, not fatal.
 shuttle-check: setup
 	$(PY) -m flow.shuttle --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/shuttle.md
+
+UNMET ?= UNMET.md
+unmet: setup
+	@$(PY) -m checks.unmet --file $(UNMET)
+
+# The views of a release: LEF, Liberty (3 corners), Verilog models, CDL, GDS and datasheets.
+RELEASE_DIR := build/release
+release-check: setup
+	@$(PY) -m checks.unmet --file $(UNMET) --release
+	@test -n "$(VERSION)" || { echo "release: give the version, make release VERSION=x.y.z" >&2; exit 2; }
+	@test -z "$$(git status --porcelain)" || { echo "release: the work tree has uncommitted changes" >&2; exit 2; }
+
+release: release-check
+	$(MAKE) --no-print-directory cells
+	@mkdir -p $(RELEASE_DIR)
+	tar -czf $(RELEASE_DIR)/cellstickrouter-$(VERSION).tar.gz --transform 's,^,cellstickrouter-$(VERSION)/,' \
+	  cells/lef/cellstickrouter.lef char/lib/*.lib cells/verilog cells/*.cdl docs/datasheets \
+	  -C build/gds csr_cells.gds
+	git tag -a v$(VERSION) -m "cellstickrouter $(VERSION)"
+	@echo "release: v$(VERSION), $(RELEASE_DIR)/cellstickrouter-$(VERSION).tar.gz"
 
 clean:
 	rm -rf build

@@ -48,6 +48,7 @@ CHECK_NAMES = {
     "test_libdiff": "Liberty value comparison",
     "test_char_domino": "domino characterization",
     "test_block": "routed block (ORFS, DRC, LVS, STA)",
+    "test_unmet": "unmet figures held both ways",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 
@@ -63,10 +64,26 @@ def pytest_runtest_logreport(report):
         row[report.outcome] += 1
 
 
+@pytest.hookimpl(hookwrapper=True, tryfirst=True)
 def pytest_terminal_summary(terminalreporter):
+    """After pytest's own summaries, before its closing count line: the check summary, then
+    UNMET.md under the heading `unmet figures (N)` (tests/test_unmet.py holds the list against the
+    measured figures)."""
+    yield
+    _check_summary(terminalreporter)
+    from checks import unmet
+    try:
+        lines = unmet.render(unmet.read())
+    except unmet.UnmetError as e:
+        lines = ["unmet figures (?)", f"  {e}"]
+    terminalreporter.section(lines[0])
+    for line in lines[1:]:
+        terminalreporter.write_line(line)
+
+
+def _check_summary(tr):
     if not _summary:
         return
-    tr = terminalreporter
     tr.section("check summary")
     tr.write_line(f"{'check':34} {'cells':>5} {'pass':>5} {'fail':>5} {'seconds':>8}")
     for module in sorted(_summary, key=lambda m: list(CHECK_NAMES).index(m) if m in CHECK_NAMES else 99):
@@ -75,3 +92,4 @@ def pytest_terminal_summary(terminalreporter):
         cells = str(len(r["cells"])) if r["cells"] else "-"
         verdict = f"{r['passed']:>5} {r['failed']:>5}"
         tr.write_line(f"{name:34} {cells:>5} {verdict} {r['seconds']:>8.1f}")
+

@@ -15,6 +15,8 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, REPO
 
+from checks import unmet
+from checks.unmet import Figure
 from flow import block
 
 WORK = BUILD / "test" / "block"
@@ -219,3 +221,13 @@ def test_shuttle_density_table_read(tmp_path):
         "GatPoly    Density % = 22.21%  [Min = 15.00%]\n")
     d = shuttle.densities(tmp_path)
     assert d == {"Metal2": (26.79, "35-60 %"), "GatPoly": (22.21, ">= 15 %")}
+
+
+def test_figure_cells_proven(routed):
+    """UNMET.md's block-cells: library cells instanced in a routed block that the kit's DRC and LVS
+    pass."""
+    proven = routed["status"] == "routed" and routed["drc"]["total"] == 0 and routed["lvs"]["match"]
+    n = len(set(routed["library_cells_used"])) if proven else 0
+    unmet.hold([Figure("block-cells", "library cells proven in a routed block (kit DRC 0, LVS match)",
+                       f"{len(LIB_CELLS)} of {len(LIB_CELLS)}", f"{n} of {len(LIB_CELLS)}",
+                       n == len(LIB_CELLS))], "tests/test_block.py::test_figure_cells_proven")

@@ -1,0 +1,230 @@
+"""The figures of the brief that the test suite measures from the built views, each held against
+UNMET.md (checks/unmet.py) by tests/test_unmet.py.
+
+Every family returns a list of checks.unmet.Figure. The inputs are the library's own views: the
+engine's GDS and LEF (`make cells`), the committed Liberty (char/lib), cells/library.list and the
+kit's LEF. LEF and GDS are read with KLayout; the Liberty with char.libparse.
+"""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+
+from char import libparse
+from checks import kit
+from checks.unmet import Figure
+
+REPO = Path(__file__).resolve().parents[1]
+GDS = REPO / "build" / "gds" / "csr_cells.gds"
+LEF = REPO / "build" / "gds" / "csr_cells.lef"
+LIB_DIR = REPO / "char" / "lib"
+LIST = REPO / "cells" / "library.list"
+SITE = 480          # nm, CoreSite
+FORMS = ("fl", "ft", "ck", "hs")
+WIDTHS = (4, 8, 16)
+# Footless OR widths the brief asks for (sites).
+OR_FL_SITES = {4: 8, 8: 12, 16: 20}
+# The kit's drawing layers of the metal a cell may carry (layer, datatype).
+METAL = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
+
+
+def library_cells(path: Path = LIST) -> list:
+    return [l.strip() for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
+
+
+def read_lef(path: Path) -> kdb.Layout:
+    """A LEF read by KLayout's LEF/DEF reader: one cell per MACRO, layers `<layer>.PIN`,
+    `<layer>.OBS` and OUTLINE (the macro's SIZE)."""
+    ly = kdb.Layout()
+    ly.read(str(path), kdb.LoadLayoutOptions())
+    return ly
+
+
+def _layer(ly: kdb.Layout, name: str):
+    return next((i for i in ly.layer_indexes() if ly.get_info(i).name == name), None)
+
+
+def _region(ly: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+    li = _layer(ly, name)
+    return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+
+
+def _sites(ly: kdb.Layout, name: str) -> int:
+    box = _region(ly, ly.cell(name), "OUTLINE").bbox()
+    return round(box.width() * ly.dbu * 1000 / SITE)
+
+
+def area(lef: Path = LEF) -> list:
+    """Width in sites of every library cell that has a kit cell of the same function and drive
+    (the same name after the prefix) against that kit cell, and the footless domino ORs against
+    the brief's site counts."""
+    ours = read_lef(lef)
+    theirs = read_lef(kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"))
+    out = []
+    for name in library_cells():
+        kit_name = "sg13g2_" + name.removeprefix("csr_")
+        if theirs.cell(kit_name) is not None:
+            n, k = _sites(ours, name), _sites(theirs, kit_name)
+            out.append(Figure(f"area-{name}", f"width of {name} against {kit_name}", f"<= {k} sites",
+                              f"{n} sites", n <= k))
+    for n, limit in OR_FL_SITES.items():
+        name = f"csr_dor{n}_fl_1"
+        s = _sites(ours, name)
+        out.append(Figure(f"area-{name}", f"width of the footless domino OR{n}", f"<= {limit} sites",
+                          f"{s} sites", s <= limit))
+    return out
+
+
+def _cell_layout(gds: Path) -> kdb.Layout:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def metal2(gds: Path = GDS) -> list:
+    """Library cells wired like the kit's, on GatPoly, Cont and Metal1: no Metal2 or Via1."""
+    ly = _cell_layout(gds)
+    bad = []
+    for name in library_cells():
+        cell = ly.cell(name)
+        if any(not kdb.Region(cell.begin_shapes_rec(ly.layer(*METAL[m]))).is_empty() for m in ("Metal2", "Via1")):
+            bad.append(name)
+    n = len(library_cells())
+    return [Figure("cells-metal2", "library cells with Metal2 or Via1 in their GDS (Metal2 is the block's)",
+                   "0 of %d" % n, f"{len(bad)} of {n}", not bad)]
+
+
+def lef_coverage(gds: Path = GDS, lef: Path = LEF) -> list:
+    """Every GDS Metal1/Metal2 shape of a cell inside its LEF (pin or OBS), read with KLayout."""
+    ly, lv = _cell_layout(gds), read_lef(lef)
+    left_out = []
+    for name in library_cells():
+        cell, macro = ly.cell(name), lv.cell(name)
+        for m in ("Metal1", "Metal2"):
+            drawn = kdb.Region(cell.begin_shapes_rec(ly.layer(*METAL[m])))
+            # the LEF is read in its own database unit: compare in nm
+            drawn = drawn.transformed(kdb.ICplxTrans(ly.dbu / lv.dbu))
+            listed = _region(lv, macro, f"{m}.PIN") + _region(lv, macro, f"{m}.OBS")
+            if not (drawn - listed).is_empty():
+                left_out.append(name)
+                break
+    n = len(library_cells())
+    return [Figure("lef-metal", "cells with GDS metal that their LEF does not list (pin or OBS)",
+                   f"0 of {n}", f"{len(left_out)} of {n}", not left_out)]
+
+
+class ToolError(RuntimeError):
+    """An outside tool (OpenROAD) failed: names the tool, its input and the log."""
+
+
+def lef_pins(lef: Path, work: Path) -> dict:
+    """The pins of every MACRO of `lef` as OpenROAD's odb reads them (checks/odb_pins.py)."""
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / "pins.json"
+    tech = kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    r = subprocess.run(["openroad", "-no_splash", "-python", "-exit", str(REPO / "checks" / "odb_pins.py"),
+                        str(tech), str(lef), str(out)], capture_output=True, text=True, cwd=work)
+    (work / "odb_pins.log").write_text(r.stdout + r.stderr)
+    if r.returncode or not out.is_file():
+        raise ToolError(f"openroad could not read {lef}: see {work / 'odb_pins.log'}")
+    return json.loads(out.read_text())
+
+
+def antenna(lef: Path = LEF, work: Path = REPO / "build" / "figures") -> list:
+    """The kit's antenna data on every signal pin: ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on
+    outputs (read by OpenROAD's odb)."""
+    pins = [p for cell in lef_pins(lef, work).values() for p in cell.values()
+            if p["use"] == "SIGNAL" and p["io"] in ("INPUT", "OUTPUT")]
+    missing = sum(p["gate" if p["io"] == "INPUT" else "diff"] is None for p in pins)
+    return [Figure("lef-antenna", "signal pins without the kit's antenna data (ANTENNAGATEAREA on "
+                   "inputs, ANTENNADIFFAREA on outputs)", f"0 of {len(pins)}", f"{missing} of {len(pins)}",
+                   missing == 0)]
+
+
+def sensitizing_vectors(function: str, pin: str, inputs: list) -> int:
+    """How many assignments of the other inputs make the output follow `pin`: the function's truth
+    table as one integer (bit k = the output for the input assignment k), Liberty's operators as
+    bitwise ones (! ~, & * &, | + |, ^ ^; the same precedence order)."""
+    size = 1 << len(inputs)
+    full = (1 << size) - 1
+    var = {}
+    for i, name in enumerate(inputs):
+        half = 1 << i
+        m, width = ((1 << half) - 1) << half, 2 * half
+        while width < size:
+            m |= m << width
+            width *= 2
+        var[name] = m
+    expr = re.sub(r"[A-Za-z_]\w*", lambda g: f"v[{g.group(0)!r}]", function)
+    expr = expr.replace("!", "~").replace("*", "&").replace("+", "|")
+    table = eval(expr, {"__builtins__": {}}, {"v": var}) & full
+    shift = 1 << inputs.index(pin)
+    return ((table ^ (table >> shift)) & ~var[pin] & full).bit_count()
+
+
+def liberty(lib_dir: Path = LIB_DIR) -> list:
+    """What the Liberty states beyond its tables: state-dependent arcs for pins with several
+    sensitizing side vectors, internal power on the domino CLK pin, the hs late-input window."""
+    multi, with_when, clk, clk_power, hs_pins, hs_window = 0, 0, 0, 0, 0, 0
+    for corner in ("typ", "slow", "fast"):
+        lib = libparse.read(Path(lib_dir) / f"cellstickrouter_{corner}.lib")
+        for cell in lib.sub("cell"):
+            pins = {p.args[0]: p for p in cell.sub("pin")}
+            inputs = [n for n, p in pins.items() if p.attrs.get("direction") == "input"]
+            for out_pin in (p for p in pins.values() if p.attrs.get("direction") == "output"):
+                fn = out_pin.attrs["function"]
+                for pin in inputs:
+                    if pin == "CLK" or sensitizing_vectors(fn, pin, inputs) < 2:
+                        continue
+                    multi += 1
+                    with_when += any(t.attrs.get("related_pin") == pin and "when" in t.attrs
+                                     for t in out_pin.sub("timing"))
+            if "CLK" in pins:
+                clk += 1
+                clk_power += bool(pins["CLK"].sub("internal_power"))
+            if re.fullmatch(r"csr_dor\d+_hs_\d+", cell.args[0]):
+                for pin in (p for p in inputs if p != "CLK"):
+                    hs_pins += 1
+                    hs_window += any(t.attrs.get("related_pin") == "CLK"
+                                     and t.attrs.get("timing_type") != "setup_rising"
+                                     for t in pins[pin].sub("timing"))
+    return [
+        Figure("lib-side-vectors", "Liberty: pins with several sensitizing side vectors have one arc per "
+               "vector (`when`) and the worst in the default arc (3 corners)",
+               f"{multi} of {multi}", f"{with_when} of {multi}", with_when == multi),
+        Figure("lib-clk-power", "Liberty: internal power on the domino CLK pin (3 corners)",
+               f"{clk} of {clk}", f"{clk_power} of {clk}", clk_power == clk),
+        Figure("lib-hs-window", "Liberty: the hs late-input window as a constraint from CLK on every "
+               "hs data pin (3 corners)", f"{hs_pins} of {hs_pins}", f"{hs_window} of {hs_pins}",
+               hs_window == hs_pins),
+    ]
+
+
+def built(makefile: Path = REPO / "Makefile") -> list:
+    """Items of the brief that are cells or make targets: built or not."""
+    cells = set(library_cells())
+    targets = set(re.findall(r"^([\w-]+):", Path(makefile).read_text(), re.M))
+    out = []
+    for form, what in (("hscd", "high-speed clock-delay (HSCD) domino"), ("sp", "split domino")):
+        names = [f"csr_dor{n}_{form}_1" for n in WIDTHS]
+        have = [c for c in names if c in cells]
+        out.append(Figure(f"build-{form}", f"{what} ORs at 4, 8 and 16 inputs ({', '.join(names)})",
+                          "3 of 3 built", f"{len(have)} of 3 built", len(have) == 3))
+    names = [f"csr_dor32_{f}_1" for f in FORMS]
+    have = [c for c in names if c in cells]
+    out.append(Figure("build-or32", "32-input domino ORs with their sizing (fl, ft, ck, hs)",
+                      "4 of 4 built", f"{len(have)} of 4 built", len(have) == 4))
+    for target, what in (("char-corners", "a make target that characterizes every corner of the kit's "
+                          "models (mos_tt/ss/ff/sf/fs at their voltages and temperatures)"),
+                         ("route-check", "make route-check: every cell routed by OpenROAD among kit cells")):
+        out.append(Figure(f"build-{target}", what, "built", "built" if target in targets else "not built",
+                          target in targets))
+    return out
+
+
+FAMILIES = {"area": area, "metal2": metal2, "lef": lef_coverage, "antenna": antenna, "liberty": liberty,
+            "built": built}

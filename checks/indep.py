@@ -1,0 +1,176 @@
+"""Plain ngspice decks, independent of char/ (its benches, slews and arc lists), that measure what
+the Liberty claims for a cell after extraction:
+
+    python -m checks.indep vectors CELL PIN [--corner typ] [--slew 0.0966] [--load 0.0234]
+        the pin's delay and output transition at every sensitizing side vector (the output edge the
+        pin's falling edge makes first, then the rising one): the worst is what a table must hold;
+    python -m checks.indep setup CELL PIN [--corner typ] [--slew 0.0186] [--clk-slew 0.0186]
+        a domino data pin's set-up for a falling data edge before the CLK rise, by bisection (a
+        fixed count of halvings) on the library's criterion: Z at most 10 % of VDD from the start
+        of the CLK rise through a 2 ns evaluation.
+
+Slews are 20-80 % times (the Liberty's thresholds, slew derate 1); ramps are linear, so the full
+ramp is slew / 0.6. Delays are 50-50 %. The netlist is the extracted one of `make views`
+(build/views/extract/<cell>.spice); the corners are the brief's (typ mos_tt 1.20 V 25 C, slow
+mos_ss 1.08 V 125 C, fast mos_ff 1.32 V -40 C). One ngspice process at a time, one thread, in a
+run folder of its own per cell, pin and corner.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from checks import kit
+
+REPO = Path(__file__).resolve().parents[1]
+EXTRACT = REPO / "build" / "views" / "extract"
+WORK = REPO / "build" / "indep"
+CORNERS = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0), "fast": ("mos_ff", 1.32, -40.0)}
+HALVINGS = 20           # set-up bisection steps (0.5 ps resolution over 2 ns)
+SETUP_RANGE = (-0.5e-9, 1.5e-9)
+
+
+class DeckError(RuntimeError):
+    """A deck failed or measured nothing: names the cell, pin, corner and the log."""
+
+
+def ports(netlist: Path, cell: str) -> list:
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    if not m:
+        raise DeckError(f"{netlist}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+def _eval(function: str, values: dict) -> bool:
+    expr = re.sub(r"[A-Za-z_]\w*", lambda g: str(int(values[g.group(0)])), function)
+    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or ")):
+        expr = expr.replace(a, b)
+    return bool(eval(expr, {"__builtins__": {}}))
+
+
+class Deck:
+    def __init__(self, cell: str, corner: str, tag: str, netlist: Path | None = None, work: Path = WORK):
+        if corner not in CORNERS:
+            raise DeckError(f"unknown corner {corner!r}: one of {', '.join(CORNERS)}")
+        self.cell, self.corner = cell, corner
+        self.mos, self.vdd, self.temp = CORNERS[corner]
+        self.netlist = netlist or EXTRACT / f"{cell}.spice"
+        if not self.netlist.is_file():
+            raise DeckError(f"{self.netlist}: no extracted netlist of {cell} (run `make views`)")
+        self.ports = ports(self.netlist, cell)
+        self.dir = Path(work) / cell / f"{tag}_{corner}"
+        self.dir.mkdir(parents=True, exist_ok=True)
+        init = kit.kit_file("libs.tech", "ngspice", ".spiceinit").read_text()
+        (self.dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+
+    def run(self, body: list, measures: list) -> dict:
+        """Runs the deck; the values of the named `meas` statements (name -> float)."""
+        names = [m.split()[2] for m in measures]
+        lines = [f"* {self.cell} {self.corner}", f".lib cornerMOSlv.lib {self.mos}", f".temp {self.temp:g}",
+                 f".include {self.netlist}", f"vdd VDD 0 {self.vdd:g}", "vss VSS 0 0",
+                 f"xdut {' '.join(self.ports)} {self.cell}", *body, ".control", "run", *measures,
+                 "echo VALUES " + " ".join(f"$&{n}" for n in names), "quit", ".endc", ".end"]
+        deck = self.dir / "deck.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent))
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True, env=env)
+        (self.dir / "deck.log").write_text(r.stdout + r.stderr)
+        m = re.search(r"^VALUES (.*)$", r.stdout, re.M)
+        vals = m.group(1).split() if m else []
+        if r.returncode or len(vals) != len(names) or not all(re.match(r"^-?[\d.]+(e[-+]?\d+)?$", v, re.I) for v in vals):
+            raise DeckError(f"{self.cell} {self.corner}: ngspice measured nothing, see {self.dir / 'deck.log'}")
+        return dict(zip(names, map(float, vals)))
+
+
+def vectors(cell: str, pin: str, function: str, output: str, corner: str = "typ", slew: float = 0.0966e-9,
+            load: float = 0.0234e-12, work: Path = WORK) -> list:
+    """[(side vector, input edge, output edge, delay s, transition s)] at every sensitizing vector."""
+    d = Deck(cell, corner, f"vectors_{pin}", work=work)
+    inputs = [p for p in d.ports if p not in (output, "VDD", "VSS")]
+    if pin not in inputs:
+        raise DeckError(f"{cell}: no input pin {pin} (inputs {', '.join(inputs)})")
+    others = [p for p in inputs if p != pin]
+    ramp, out = slew / 0.6, []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        high = _eval(function, {**side, pin: True})
+        if high == _eval(function, {**side, pin: False}):
+            continue
+        for rise_in in (False, True):
+            a, b = (0.0, d.vdd) if rise_in else (d.vdd, 0.0)
+            rise_out = high if rise_in else not high
+            e_in, e_out = ("rise" if rise_in else "fall"), ("rise" if rise_out else "fall")
+            body = [f"v{p} {p} 0 {d.vdd * side[p]:g}" for p in others]
+            body += [f"vin {pin} 0 pwl(0 {a:g} 1n {a:g} {1e-9 + ramp:.6g} {b:g})", f"cl {output} 0 {load:g}",
+                     ".tran 1p 5n"]
+            lo, hi = (0.2, 0.8) if rise_out else (0.8, 0.2)
+            v = d.run(body, [f"meas tran delay trig v({pin}) val={d.vdd / 2:g} {e_in}=1 "
+                             f"targ v({output}) val={d.vdd / 2:g} {e_out}=1",
+                             f"meas tran trans trig v({output}) val={lo * d.vdd:g} {e_out}=1 "
+                             f"targ v({output}) val={hi * d.vdd:g} {e_out}=1"])
+            out.append((side, e_in, e_out, v["delay"], v["trans"]))
+    return out
+
+
+def setup(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk_slew: float = 0.0186e-9,
+          load: float = 0.0234e-12, work: Path = WORK) -> float:
+    """The set-up (s) of a falling data edge before the CLK rise: data 50 % to CLK 50 %."""
+    d = Deck(cell, corner, f"setup_{pin}", work=work)
+    cr, dr, tc = clk_slew / 0.6, slew / 0.6, 3e-9
+    c0 = tc - cr / 2
+
+    def z_max(t_setup: float) -> float:
+        d0 = tc - t_setup - dr / 2
+        body = [f"v{p} {p} 0 0" for p in d.ports if p.startswith("A") and p != pin]
+        # evaluate until 0.5 ns, precharge, then the CLK rise under test
+        body += [f"vclk CLK 0 pwl(0 {d.vdd:g} 0.5n {d.vdd:g} {0.5e-9 + cr:.6g} 0 {c0:.6g} 0 {c0 + cr:.6g} {d.vdd:g})",
+                 f"vin {pin} 0 pwl(0 {d.vdd:g} {d0:.6g} {d.vdd:g} {d0 + dr:.6g} 0)", f"cl Z 0 {load:g}",
+                 f".tran 1p {tc + 2e-9:.6g}"]
+        return d.run(body, [f"meas tran zmax max v(Z) from={c0:.6g} to={tc + 2e-9:.6g}"])["zmax"]
+
+    lo, hi = SETUP_RANGE
+    if z_max(hi) > 0.1 * d.vdd:
+        raise DeckError(f"{cell} {pin} {corner}: Z rises even with the data {hi * 1e9:g} ns before CLK")
+    for _ in range(HALVINGS):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if z_max(mid) <= 0.1 * d.vdd else (mid, hi)
+    return hi
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m checks.indep", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("what", choices=["vectors", "setup"])
+    ap.add_argument("cell")
+    ap.add_argument("pin")
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--function", help="vectors: the output's function (Liberty syntax)")
+    ap.add_argument("--output", default="Y")
+    ap.add_argument("--slew", type=float, help="ns, 20-80 %%")
+    ap.add_argument("--clk-slew", type=float, default=0.0186, help="ns, 20-80 %%")
+    ap.add_argument("--load", type=float, default=0.0234, help="pF")
+    a = ap.parse_args(argv)
+    try:
+        if a.what == "vectors":
+            if not a.function:
+                ap.error("vectors needs --function")
+            for side, e_in, e_out, delay, trans in vectors(a.cell, a.pin, a.function, a.output, a.corner,
+                                                           (a.slew or 0.0966) * 1e-9, a.load * 1e-12):
+                print(f"{a.pin} {e_in} -> {a.output} {e_out} at {side}: delay {delay * 1e12:.1f} ps, "
+                      f"transition {trans * 1e12:.1f} ps")
+        else:
+            t = setup(a.cell, a.pin, a.corner, (a.slew or 0.0186) * 1e-9, a.clk_slew * 1e-9, a.load * 1e-12)
+            print(f"{a.cell} {a.pin} {a.corner}: set-up {t * 1e9:.3f} ns")
+    except (DeckError, kit.KitError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

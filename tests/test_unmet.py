@@ -1,0 +1,193 @@
+"""UNMET.md, the one list of unmet figures, held against what the suite measures both ways: a row
+whose figure is met fails (remove it), a measured gap without a row fails (add it). The figures
+measured from the built views are here (checks/figures.py); tests/test_block.py holds the routed
+block's. Planted lists show both directions fail, and `make release` refuses while a row stands."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from conftest import REPO
+
+from checks import figures, unmet
+from checks.unmet import Figure, Row
+
+NODE = "tests/test_unmet.py::test_figures[{}]"
+
+
+@pytest.mark.parametrize("family", sorted(figures.FAMILIES))
+def test_figures(family):
+    unmet.hold(figures.FAMILIES[family](), NODE.format(family))
+
+
+def test_rows_name_tests_that_exist():
+    """A row measured by the suite names a test that exists; the others name a command."""
+    for r in unmet.read():
+        node = r.node()
+        if node is None:
+            assert "`" in r.how, f"UNMET.md line {r.line}: {r.id}: `how measured` names no command or test"
+            continue
+        path, _, name = node.partition("::")
+        func, _, param = name.partition("[")
+        assert (REPO / path).is_file(), f"UNMET.md line {r.line}: {path} does not exist"
+        assert re.search(rf"^def {func}\(", (REPO / path).read_text(), re.M), \
+            f"UNMET.md line {r.line}: no test {func} in {path}"
+        if path == "tests/test_unmet.py":
+            assert param.rstrip("]") in figures.FAMILIES, f"UNMET.md line {r.line}: no family {param}"
+
+
+# ------------------------------------------------------------------------------------------ planted
+TABLE = ["# Unmet", "", "| id | what | target | measured now | how measured |", "|---|---|---|---|---|"]
+N = "tests/test_x.py::test_y"
+
+
+def _write(tmp_path, rows) -> Path:
+    p = tmp_path / "UNMET.md"
+    p.write_text("\n".join(TABLE + [f"| {' | '.join(r)} |" for r in rows]) + "\n")
+    return p
+
+
+def test_met_row_left_in_the_list_fails(tmp_path):
+    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", f"`{N}`")])
+    with pytest.raises(AssertionError, match=r"area-x: met .*remove its row"):
+        unmet.hold([Figure("area-x", "width of x", "<= 5 sites", "5 sites", True)], N, p)
+
+
+def test_gap_without_a_row_fails(tmp_path):
+    p = _write(tmp_path, [])
+    with pytest.raises(AssertionError, match=r"area-x: width of x: measured 6 sites, target <= 5 sites: "
+                                             r"not met and no row"):
+        unmet.hold([Figure("area-x", "width of x", "<= 5 sites", "6 sites", False)], N, p)
+
+
+def test_stale_or_misattributed_rows_fail(tmp_path):
+    gap = Figure("area-x", "width of x", "<= 5 sites", "7 sites", False)
+    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", f"`{N}`")])
+    with pytest.raises(AssertionError, match="says measured '6 sites'.*'7 sites'"):
+        unmet.hold([gap], N, p)
+    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "7 sites", "`make other`")])
+    with pytest.raises(AssertionError, match="but tests/test_x.py::test_y measures it"):
+        unmet.hold([gap], N, p)
+    p = _write(tmp_path, [("area-y", "width of y", "<= 5 sites", "7 sites", f"`{N}`")])
+    with pytest.raises(AssertionError, match="area-y: .* says tests/test_x.py::test_y measures it; it does not"):
+        unmet.hold([], N, p)
+
+
+def test_agreeing_list_passes(tmp_path):
+    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", f"`{N}`")])
+    unmet.hold([Figure("area-x", "width of x", "<= 5 sites", "6 sites", False),
+                Figure("area-z", "width of z", "<= 5 sites", "4 sites", True)], N, p)
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("| id | what | target | how measured |", "table header must be"),
+    ("| Area X | w | t | m | `make x` |", "id 'Area X'"),
+    ("| a | w | t | m |", "4 columns, expected 5"),
+    ("| a | w | | m | `make x` |", "a: every column needs a value"),
+])
+def test_malformed_list_names_file_and_line(tmp_path, bad, message):
+    p = tmp_path / "UNMET.md"
+    lines = TABLE[:2] + [bad] if bad.startswith("| id") else TABLE + [bad]
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(unmet.UnmetError, match=rf"UNMET.md:\d+: .*{re.escape(message)}"):
+        unmet.read(p)
+    p.write_text("\n".join(TABLE + ["| a | w | t | m | `make x` |"] * 2) + "\n")
+    with pytest.raises(unmet.UnmetError, match=r"UNMET.md:6: id a repeats line 5"):
+        unmet.read(p)
+
+
+def test_cli_prints_the_list_and_refuses_a_release(tmp_path):
+    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", "`make x`")])
+    r = subprocess.run([sys.executable, "-m", "checks.unmet", "--file", str(p), "--release"], cwd=REPO,
+                       capture_output=True, text=True)
+    assert r.returncode == 1
+    assert r.stdout.splitlines()[:2] == ["unmet figures (1)",
+                                         "  area-x: width of x; target <= 5 sites; measured now 6 sites; by `make x`"]
+    assert "release refused" in r.stderr
+    r = subprocess.run([sys.executable, "-m", "checks.unmet", "--file", str(_write(tmp_path, [])), "--release"],
+                       cwd=REPO, capture_output=True, text=True)
+    assert (r.returncode, r.stdout) == (0, "unmet figures (0)\n")
+
+
+def test_make_release_refuses_while_a_row_stands(tmp_path):
+    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", "`make x`")])
+    r = subprocess.run(["make", "--no-print-directory", "release", f"UNMET={p}", "VERSION=0.0.0-test"],
+                       cwd=REPO, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "unmet figures (1)" in r.stdout and "release refused" in r.stderr
+    tags = subprocess.run(["git", "tag", "--list", "v0.0.0-test"], cwd=REPO, capture_output=True, text=True)
+    assert tags.stdout == ""
+
+
+# ------------------------------------------------------------------------------------------ families
+def test_sensitizing_vectors():
+    aoi221 = "!((A1 & A2) + (B1 & B2) + C1)"
+    pins = ["A1", "A2", "B1", "B2", "C1"]
+    assert [figures.sensitizing_vectors(aoi221, p, pins) for p in pins] == [3, 3, 3, 3, 9]
+    assert figures.sensitizing_vectors("CLK&(A0+A1+A2)", "A1", ["CLK", "A0", "A1", "A2"]) == 1
+    assert figures.sensitizing_vectors("!A", "A", ["A"]) == 1
+
+
+def test_lef_check_sees_a_shape_the_lef_leaves_out(tmp_path):
+    """Planted: a Metal1 square added inside a cell whose metal the LEF lists wholly, where the LEF
+    has no Metal1; the cell joins the count of cells the LEF leaves metal out of."""
+    import klayout.db as kdb
+    before = {f.id: f for f in figures.lef_coverage()}["lef-metal"].measured
+    lv = figures.read_lef(figures.LEF)
+    macro = lv.cell("csr_nor4_1")
+    listed = figures._region(lv, macro, "Metal1.PIN") + figures._region(lv, macro, "Metal1.OBS")
+    outline = figures._region(lv, macro, "OUTLINE").bbox()
+    spot = next(b for b in (kdb.Box(x, y, x + 300, y + 300) for x in range(0, outline.right - 300, 100)
+                            for y in range(600, outline.top - 900, 100))
+                if (kdb.Region(b) & listed).is_empty())
+    ly = kdb.Layout()
+    ly.read(str(figures.GDS))
+    scale = kdb.ICplxTrans(lv.dbu / ly.dbu)
+    ly.cell("csr_nor4_1").shapes(ly.layer(*figures.METAL["Metal1"])).insert(spot.transformed(scale))
+    gds = tmp_path / "x.gds"
+    ly.write(str(gds))
+    after = {f.id: f for f in figures.lef_coverage(gds)}["lef-metal"].measured
+    assert int(after.split()[0]) == int(before.split()[0]) + 1
+
+
+PLANTED_LEF = """VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO csr_planted
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2132 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.0 0.3 1.5 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.662 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.6 1.0 0.8 1.5 ;
+    END
+  END Y
+END csr_planted
+END LIBRARY
+"""
+
+
+def test_lef_check_sees_a_pin_without_antenna_data(tmp_path):
+    """Planted: the input's ANTENNAGATEAREA removed from a LEF whose two pins carry their data."""
+    lef = tmp_path / "good.lef"
+    lef.write_text(PLANTED_LEF)
+    assert figures.antenna(lef, tmp_path / "good")[0].measured == "0 of 2"
+    lef = tmp_path / "bad.lef"
+    lef.write_text(PLANTED_LEF.replace("      ANTENNAGATEAREA 0.2132 LAYER Metal1 ;\n", ""))
+    assert figures.antenna(lef, tmp_path / "bad")[0].measured == "1 of 2"

@@ -20,6 +20,17 @@ the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`, `mat
 it is not there. `make bench` prints timings (separate from the tests); `make sizing` re-runs the
 domino sizing bench (`char/sizing/`, figures in `cells/SIZING.md`).
 
+## What is not met yet
+
+[`UNMET.md`](UNMET.md) is the one list of the figures the library does not meet yet and of the
+items of the brief not built yet (id, what, target, measured now, how measured). `make test` prints
+it last, under `unmet figures (N)`; `make unmet` prints it alone. The suite holds it against what it
+measures both ways (`tests/test_unmet.py`, figures in `checks/figures.py`): a row whose figure is
+met fails the run until it is removed, a measured gap without a row fails it until it is listed.
+`make release VERSION=x.y.z` (tag `v<VERSION>`, views packed into `build/release/`) refuses while
+the list holds a row. `python -m checks.indep` holds the plain ngspice decks, independent of
+`char/`, that measured the Liberty rows.
+
 ## Layout of the repository
 
 | folder | what |

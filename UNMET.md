@@ -1,0 +1,47 @@
+# Unmet figures
+
+The one list of the figures the library does not meet yet and of the items of the brief not built
+yet. CI prints it at the end of the test run (`unmet figures (N)`); `make release` refuses while it
+holds a row. A row whose "how measured" names a test is measured by the suite, which fails when
+such a figure is met and its row still stands, when it measures a gap that has no row, or when the
+row's "measured now" is not what it measured (`tests/test_unmet.py`). The other rows name the
+command that measures them; the notes below the table give their detail.
+
+| id | what | target | measured now | how measured |
+|---|---|---|---|---|
+| block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route not finished (previous stop: 26 violations after 7 iterations) | `make block BLOCK_CELLS=all` |
+| block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
+| block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | being measured | `make block` |
+| lef-metal | cells with GDS metal that their LEF does not list (pin or OBS) | 0 of 26 | 14 of 26 | `tests/test_unmet.py::test_figures[lef]` |
+| lef-antenna | signal pins without the kit's antenna data (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs) | 0 of 208 | 208 of 208 | `tests/test_unmet.py::test_figures[antenna]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 20 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
+| lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
+| lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
+| lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
+| area-csr_a21oi_2 | width of csr_a21oi_2 against sg13g2_a21oi_2 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_a22oi_1 | width of csr_a22oi_1 against sg13g2_a22oi_1 | <= 6 sites | 7 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
+| or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `make compare` |
+| or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `make compare` |
+| gen-time | the whole library (26 cells) from its topology files to GDS and LEF on one core | <= 3 s | 17.5 s | `taskset -c 0 build/engine/engine/csr cells --out x.gds --lef x.lef cells/*.cell` |
+| char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | being measured | `taskset -c 0,1 python -m char.library views -j 2` |
+| build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
+| build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
+| build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
+| build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
+| build-route-check | make route-check: every cell routed by OpenROAD among kit cells | built | not built | `tests/test_unmet.py::test_figures[built]` |
+
+## Notes
+
+- lib-side-vectors: the default table holds the first vector (other inputs low), the fastest.
+  Measured with `python -m checks.indep vectors` on the extracted netlists, typ, at (0.0966 ns,
+  0.0234 pF): csr_a221oi_1 C1 falling, Y rising 199.5 ps in the Liberty and at the all-low vector,
+  309.8 ps at A1 B1 high (rise transition 219.6 vs 359.2 ps); csr_a21oi_2 B1 108.0 vs 139.4 ps.
+- lib-footless-setup: with the data falling at the Liberty's 0.120 ns before the CLK rise, Z of
+  csr_dor8_fl_1 reaches 1.03 V.
+- or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
+- gen-time: the engine already built, the recorded attempt of each cell (`attempt` statements);
+  the search without them takes minutes for the large cells.
