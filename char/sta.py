@@ -19,13 +19,14 @@ def sta_exe() -> str:
 
 
 def run_sta(tcl: str, cwd=None) -> str:
-    """Run a Tcl script in `sta`; returns its output (stdout + stderr)."""
+    """Run a Tcl script in `sta`; returns its output (stdout + stderr). The scripts here are
+    straight lists of commands (no loop), so `sta -exit` ends by itself: no time limit."""
     with tempfile.TemporaryDirectory(prefix="csr_sta_") as tmp:
         script = Path(tmp) / "run.tcl"
         script.write_text(tcl)
         proc = subprocess.run([sta_exe(), "-no_init", "-no_splash", "-exit", str(script)],
                               cwd=cwd or tmp, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL, timeout=300)
+                              stdin=subprocess.DEVNULL)
     out = proc.stdout + proc.stderr
     if proc.returncode != 0:
         raise StaError(f"sta exited {proc.returncode}:\n{out}")

@@ -110,7 +110,10 @@ def parse(macro: str, out: str) -> Access:
     return acc
 
 
-def check_macro(macro: str, lef_text: str, work: Path, timeout: int = 1800) -> Access:
+def check_macro(macro: str, lef_text: str, work: Path) -> Access:
+    """DRT's pin access on the macro's 28 placements. The work is fixed by count (28 instances,
+    one `pin_access` pass, one thread), so OpenROAD runs to its end: no time limit; a run that
+    stops without the report is a failure naming the macro and the exit code."""
     work.mkdir(parents=True, exist_ok=True)
     lef, dfile, log = work / f"{macro}.lef", work / f"{macro}.def", work / f"{macro}.log"
     lef.write_text(lef_text)
@@ -118,13 +121,10 @@ def check_macro(macro: str, lef_text: str, work: Path, timeout: int = 1800) -> A
     env = dict(os.environ, CSR_TECH_LEF=str(platform_file("lef/sg13g2_tech.lef")),
                CSR_SC_LEF=str(platform_file("lef/sg13g2_stdcell.lef")), CSR_CELL_LEF=str(lef),
                CSR_DEF=str(dfile), CSR_TRACKS=str(platform_file("make_tracks.tcl")))
-    try:
-        p = subprocess.run(["openroad", "-exit", "-no_init", str(TCL)], env=env, capture_output=True, text=True,
-                           timeout=timeout)
-        out = p.stdout + p.stderr
-    except subprocess.TimeoutExpired as e:
-        out = (e.stdout or b"").decode() if isinstance(e.stdout, bytes) else (e.stdout or "")
-        out += f"\nPAFAIL timeout after {timeout} s"
+    p = subprocess.run(["openroad", "-exit", "-no_init", str(TCL)], env=env, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    if p.returncode != 0 and "PAFAIL" not in out:
+        out += f"\nPAFAIL openroad exited {p.returncode} on {macro}"
     log.write_text(out)
     acc = parse(macro, out)
     acc.log = log

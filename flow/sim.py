@@ -20,19 +20,21 @@ TB = REPO / "flow" / "tb" / "csr_block_tb.v"
 RTL = REPO / "flow" / "rtl" / "csr_block.v"
 
 
-def simulate(rtl: Path = RTL, work: Path = REPO / "build" / "block" / "sim") -> tuple:
-    """(passed, output). Passed only on the testbench's PASS line and no FAIL line."""
+def simulate(rtl: Path = RTL, work: Path = REPO / "build" / "block" / "sim", max_cycles: int = 0) -> tuple:
+    """(passed, output). Passed only on the testbench's PASS line and no FAIL line. The testbench
+    stops by itself after its MAX_CYCLES clock cycles (`max_cycles` overrides it): no time limit."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     kit_v = kit.kit_file("libs.ref", "sg13g2_stdcell", "verilog")
     models = sorted((REPO / "cells" / "verilog").glob("*.v"))
     vvp = work / "csr_block_tb.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(TB), str(rtl),
+    bound = [f"-Pcsr_block_tb.MAX_CYCLES={max_cycles}"] if max_cycles else []
+    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", *bound, "-o", str(vvp), str(TB), str(rtl),
                            *map(str, models), str(kit_v / "sg13g2_stdcell.v"), str(kit_v / "sg13g2_udp.v")],
                           capture_output=True, text=True)
     if comp.returncode != 0 or not vvp.is_file():
         return False, "iverilog failed:\n" + comp.stdout + comp.stderr
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     out = run.stdout + run.stderr
     lines = out.splitlines()
     passed = any(l.startswith("PASS ") for l in lines) and not any(l.startswith("FAIL") for l in lines)

@@ -189,6 +189,16 @@ def test_pipeline_simulation_catches(fault, old, new, tmp_path):
     assert "FAIL" in out
 
 
+def test_pipeline_simulation_stops_at_its_cycle_bound(tmp_path):
+    """A bound below what the stimulus needs (402 cycles) ends the run there, as a failure that
+    names the testbench and the bound."""
+    from flow import sim
+    passed, out = sim.simulate(work=tmp_path, max_cycles=50)
+    assert not passed
+    assert "FAIL csr_block_tb: no end after MAX_CYCLES = 50 clock cycles" in out, out[-2000:]
+    assert not re.search(r"^PASS", out, re.M)
+
+
 # ---- shuttle-check helpers (the check itself runs in `make shuttle-check`, ~70 s) ---------------
 
 def test_shuttle_frame_round_trip(tmp_path):

@@ -8,12 +8,20 @@
 // A single inverting gate between the stages, a flop-driven input of a footless gate or an
 // evaluation in the wrong clock phase makes one of these fail. Prints "PASS n vectors" or
 // "FAIL ..." lines; requires each output bit at 0 and at 1 outside the dom_stop cycles.
-module csr_block_tb;
+// Bounded by count: VECTORS words (random ones from the fixed SEED), and the run ends by
+// itself after MAX_CYCLES clock cycles whatever the design does (a FAIL line then).
+module csr_block_tb #(parameter integer VECTORS = 400, parameter integer MAX_CYCLES = 1000,
+                      parameter integer SEED = 20261216);
   reg clk = 1'b0, rst_n = 1'b0, dom_stop = 1'b0;
   reg [15:0] a = 16'd0;
   wire [5:0] y;
   csr_block dut (.clk(clk), .rst_n(rst_n), .dom_stop(dom_stop), .a(a), .y(y));
   always #5 clk = ~clk;
+  initial begin   // the stimulus needs VECTORS + 2 cycles
+    repeat (MAX_CYCLES) @(posedge clk);
+    $display("FAIL %m: no end after MAX_CYCLES = %0d clock cycles", MAX_CYCLES);
+    $finish;
+  end
 
   // y while both domino stages are held in precharge (dom_stop): the static logic of zeros
   localparam [5:0] STOPPED = 6'b111111;
@@ -57,6 +65,7 @@ module csr_block_tb;
   endfunction
 
   // ---- stimulus: corner words and random words of several densities ----------------------
+  integer seed = SEED;   // $random(seed): the standard's generator, the same words everywhere
   function [15:0] vec(input integer i);
     integer k, p;
     begin
@@ -66,9 +75,9 @@ module csr_block_tb;
         default: begin
           p = (i % 4 == 0) ? 8 : (i % 4 == 1) ? 1 : 2;   // bits set with probability p/16
           // (OR logic saturates on dense words: most words are sparse)
-          for (k = 0; k < 16; k = k + 1) vec[k] = ($urandom % 16) < p;
-          if (i % 16 == 8) vec = 16'h1 << ($urandom % 16);
-          if (i % 16 == 9) vec = 16'hf << (4 * ($urandom % 4));
+          for (k = 0; k < 16; k = k + 1) vec[k] = ($unsigned($random(seed)) % 16) < p;
+          if (i % 16 == 8) vec = 16'h1 << ($unsigned($random(seed)) % 16);
+          if (i % 16 == 9) vec = 16'hf << (4 * ($unsigned($random(seed)) % 4));
         end
       endcase
     end
@@ -126,7 +135,7 @@ module csr_block_tb;
     s2_last = 84'd0;
     repeat (2) @(posedge clk);
     #1 rst_n = 1'b1;
-    for (i = 0; i < 400; i = i + 1) begin
+    for (i = 0; i < VECTORS; i = i + 1) begin
       @(negedge clk);
       a = vec(i);
       @(posedge clk);   // R1 takes a; the dominos evaluate in the low phase that follows
