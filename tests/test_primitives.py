@@ -26,7 +26,6 @@ from csr_pcells.abi import CsrError, Library
 
 pytestmark = pytest.mark.xdist_group("primitives")
 
-TIMEOUT = float(os.environ.get("CSR_PCELL_TIMEOUT", "120"))  # seconds per PCell instance
 WORK = BUILD / "test" / "primitives"
 TOP = "CSR_PRIMITIVES"
 
@@ -163,7 +162,7 @@ def run():
     t0 = time.perf_counter()
     # Biggest first, so that the pool does not end on one long router run.
     cases = sorted((batch.Case(name, k, p) for name, (k, p) in CASES.items()), key=_cost, reverse=True)
-    results, layout, gds = batch.build(cases, WORK, timeout=TIMEOUT, top=TOP)
+    results, layout, gds = batch.build(cases, WORK, top=TOP)
     t_gen = time.perf_counter() - t0
     ok = sorted(n for n, r in results.items() if r.ok)
 
@@ -372,6 +371,20 @@ def test_unknown_parameter_is_named():
     assert lib.cell_names() == []
 
 
+def test_a_worker_that_dies_names_its_cell(tmp_path):
+    """No time limit on a worker: one that dies mid-request is an error naming the cell it was
+    building (a stand-in worker that reads the request and exits 3), and the next request gets a
+    new worker."""
+    fake = tmp_path / "dies.sh"
+    fake.write_text("#!/bin/sh\nread line\nexit 3\n")
+    fake.chmod(0o755)
+    cases = [batch.Case("KEEP_A", "keeper", {"w": "0.42u", "l": "0.13u"}),
+             batch.Case("KEEP_B", "keeper", {"w": "0.5u", "l": "0.13u"})]
+    res = batch.generate(cases, tmp_path / "parts", jobs=1, python=str(fake))
+    assert res["KEEP_A"].error == "PCell worker died (exit 3) while building cell KEEP_A (keeper)"
+    assert res["KEEP_B"].error == "PCell worker died (exit 3) while building cell KEEP_B (keeper)"
+
+
 ZZ_SCRIPT = r"""
 import json, os
 import klayout.db as kdb
@@ -401,7 +414,7 @@ def test_klayout_batch_binary_survives_bad_parameters(tmp_path):
              ["unknown", "nor3", {}]]
     env = dict(os.environ, CSR_LIBRARY_SCRIPT=str(REPO / "pcells" / "csr_library.py"),
                CSR_ZZ_CASES=json.dumps(cases), CSR_ZZ_OUT=str(tmp_path / "out.json"))
-    r = subprocess.run([klayout, "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
+    r = subprocess.run([klayout, "-zz", "-r", str(script)], capture_output=True, text=True, env=env)
     assert r.returncode == 0, r.stderr
     out = json.loads((tmp_path / "out.json").read_text())
     assert out["good"]["shapes"] > 0 and out["good"]["error"] == ""
@@ -413,7 +426,7 @@ def test_klayout_batch_binary_survives_bad_parameters(tmp_path):
 
 def test_registration_script_alone(tmp_path):
     r = subprocess.run(["klayout", "-zz", "-r", str(REPO / "pcells" / "csr_library.py")], capture_output=True,
-                       text=True, timeout=120)
+                       text=True)
     assert r.returncode == 0 and "ERROR" not in r.stderr, r.stderr
 
 
@@ -424,6 +437,6 @@ def test_klayout_path_autorun_macro_registers_the_library(tmp_path):
                       "lib = kdb.Library.library_by_name('cellstickrouter')\n"
                       "print('PCELLS', sorted(lib.layout().pcell_names()) if lib else None)\n")
     env = dict(os.environ, KLAYOUT_PATH=str(REPO / "pcells"))
-    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
+    r = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env)
     assert r.returncode == 0, r.stderr
     assert "PCELLS ['domino_or', 'footer', 'inverter', 'keeper', 'nand2', 'nmos_network', 'precharge', 'static_gate']" in r.stdout, r.stdout

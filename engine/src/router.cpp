@@ -418,10 +418,15 @@ void GridRouter::route() {
         rip(net);
         terms_[std::size_t(net)] = original[std::size_t(net)];
         std::vector<int> victims;
-        if (!route_net(net, true, &victims) || ++ripups_ - ripups_before > opt_.max_ripups)
+        if (!route_net(net, true, &victims))
             throw Error(kErrArgument, "router: net '" + names_[std::size_t(net)] +
                                           "' cannot be routed (no legal path on Metal1/Metal2 after " +
                                           std::to_string(ripups_) + " rip-ups)");
+        // The bound by count that ends every routing: rip-ups per call of route().
+        if (++ripups_ - ripups_before > opt_.max_ripups)
+            throw Error(kErrArgument, "router: net '" + names_[std::size_t(net)] +
+                                          "' cannot be routed (rip-up limit of " + std::to_string(opt_.max_ripups) +
+                                          " reached)");
         std::sort(victims.begin(), victims.end());
         victims.erase(std::unique(victims.begin(), victims.end()), victims.end());
         rip(net);

@@ -1,5 +1,5 @@
-// Grid router: a congested case that only routes after rip-up, the unroutable-net error, and
-// the planted fault (halos one grid step short).
+// Grid router: a congested case that only routes after rip-up (and stops at a rip-up limit of 0),
+// the unroutable-net error, and the planted fault (halos one grid step short).
 #include "check.hpp"
 #include "error.hpp"
 #include "router.hpp"
@@ -30,6 +30,13 @@ int main() {
         for (int i = 18; i <= 22; ++i) b_crosses = b_crosses || r.owner(0, i, 10) == r.net_id("B");
         CHECK(b_crosses);
         CHECK(r.owner(0, 20, 10) != r.net_id("A"));
+    }
+    {
+        // The same case with no rip-up allowed: it stops at the bound, naming the net and the bound.
+        RouterOptions none;
+        none.max_ripups = 0;
+        GridRouter r = congested(t, none);
+        CHECK_THROWS(r.route(), "net 'B' cannot be routed (rip-up limit of 0 reached)");
     }
     {
         // Same, but B fully enclosed by A's terminals: no legal path at all.

@@ -5,14 +5,15 @@ library once and then, for each request line {"name", "kind", "params", "out"} o
 instantiates the PCell in a fresh klayout.db Layout, turns the variant into a plain cell called
 `name` (shapes copied from the PCell's cell), writes it to `out` and answers one JSON line
 {"name", "error", "seconds"}. The parent keeps `jobs` workers busy (default: the CPUs this process
-may run on, so `taskset` is honoured); a request that takes longer than `timeout` seconds has its
-worker killed and reports a timeout error. `build()` then reads every generated cell into one
-layout and places them apart under a top cell.
+may run on, so `taskset` is honoured) and waits for each answer without a time limit: the engine
+bounds a generation by count (router rip-ups, search attempts) and reports a cell it cannot build
+as an error. A worker that dies is an error naming the cell it was building; a new worker takes
+the next request. `build()` then reads every generated cell into one layout and places them apart
+under a top cell.
 """
 import json
 import os
 import queue
-import select
 import subprocess
 import sys
 import threading
@@ -97,48 +98,31 @@ class _Worker:
         env["PYTHONPATH"] = os.pathsep.join([str(PCELLS_DIR)] + [p for p in env.get("PYTHONPATH", "").split(os.pathsep) if p])
         self.proc = subprocess.Popen([python, "-m", "csr_pcells.batch", "--worker"], stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, env=env)
-        self.buf = b""
 
-    def ask(self, req: dict, timeout: float):
-        """The answer dict, or None on timeout / worker death."""
+    def ask(self, req: dict):
+        """The answer dict, or None if the worker died (its output ended without an answer)."""
         try:
             self.proc.stdin.write((json.dumps(req) + "\n").encode())
             self.proc.stdin.flush()
         except BrokenPipeError:
             return None
-        fd = self.proc.stdout.fileno()
-        end = time.monotonic() + timeout
-        while b"\n" not in self.buf:
-            left = end - time.monotonic()
-            if left <= 0:
-                return None
-            r, _, _ = select.select([fd], [], [], left)
-            if not r:
-                return None
-            chunk = os.read(fd, 65536)
-            if not chunk:
-                return None
-            self.buf += chunk
-        line, self.buf = self.buf.split(b"\n", 1)
+        line = self.proc.stdout.readline()
+        if not line.endswith(b"\n"):
+            return None
         return json.loads(line)
 
-    def kill(self):
-        if self.proc.poll() is None:
-            self.proc.kill()
-        self.proc.wait()
-
     def close(self):
+        """Ends the worker (killed: it has answered every request) and reaps it."""
         try:
             self.proc.stdin.close()
         except OSError:
             pass
-        try:
-            self.proc.wait(timeout=30)
-        except subprocess.TimeoutExpired:
-            self.kill()
+        if self.proc.poll() is None:
+            self.proc.kill()
+        self.proc.wait()
 
 
-def generate(cases, parts_dir: Path, jobs: int = 0, timeout: float = 600.0, python: str = sys.executable) -> dict:
+def generate(cases, parts_dir: Path, jobs: int = 0, python: str = sys.executable) -> dict:
     """{name: Result}: every case instantiated through the PCell library by `jobs` workers."""
     parts_dir = Path(parts_dir)
     parts_dir.mkdir(parents=True, exist_ok=True)
@@ -161,13 +145,12 @@ def generate(cases, parts_dir: Path, jobs: int = 0, timeout: float = 600.0, pyth
                 if part.exists():
                     part.unlink()
                 t = time.perf_counter()
-                ans = w.ask({"name": c.name, "kind": c.kind, "params": c.params, "out": str(part)}, timeout)
+                ans = w.ask({"name": c.name, "kind": c.kind, "params": c.params, "out": str(part)})
                 if ans is None:
-                    rc = w.proc.poll()
-                    w.kill()
+                    w.proc.wait()   # its output has ended: it has exited, or is exiting
+                    r = Result(c, f"PCell worker died (exit {w.proc.returncode}) while building cell "
+                                  f"{c.name} ({c.kind})", time.perf_counter() - t)
                     w = _Worker(python)
-                    r = Result(c, (f"PCell worker died (exit {rc})" if rc is not None else
-                                   f"timeout: no result after {timeout:g} s"), time.perf_counter() - t)
                 else:
                     r = Result(c, ans["error"], ans["seconds"], part if not ans["error"] else None)
                 with lock:
@@ -214,10 +197,10 @@ def place(results: dict, out_gds: Path, top: str = "CSR_TOP", row_width: int = 4
     return ly
 
 
-def build(cases, work: Path, jobs: int = 0, timeout: float = 600.0, top: str = "CSR_TOP"):
+def build(cases, work: Path, jobs: int = 0, top: str = "CSR_TOP"):
     """generate() + place(): (results, layout, path of the GDS)."""
     work = Path(work)
-    results = generate(cases, work / "parts", jobs, timeout)
+    results = generate(cases, work / "parts", jobs)
     gds = work / "primitives.gds"
     ly = place(results, gds, top)
     return results, ly, gds

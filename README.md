@@ -144,8 +144,8 @@ with the message on its error layer (`pcell.pcell_error(cell)` reads it back). l
 `build/engine/engine/libcsr.so` (`make engine`) or `$CSR_LIB`.
 
 `batch.py` instantiates many PCells in parallel worker processes (one per CPU this process may use,
-so `taskset` is honoured; a per-instance timeout kills a stuck worker) and places them apart in one
-GDS. `checks/lvs.py` runs the kit's `run_lvs.py` and reads the verdict from the log line *and* the
+so `taskset` is honoured; no time limit: the engine bounds each generation by count, and a worker
+that dies is an error naming its cell) and places them apart in one GDS. `checks/lvs.py` runs the kit's `run_lvs.py` and reads the verdict from the log line *and* the
 `.lvsdb` (circuit/net/device/pin pairs, error entries such as `Port mismatch`; never the exit code);
 `run_hierarchical()` checks many cells in one `--run_mode=deep` run, verdict per cell (subcircuit
 pins are paired by topology there, so paired pin names are compared too).
@@ -155,7 +155,7 @@ pins are paired by topology there, so paired pin names are compared too).
 random combinations, one GDS, one kit DRC run (full deck, `--run_mode=flat`), one hierarchical LVS
 run against netlists written from the parameters; per cell: generated, DRC-clean, LVS match.
 Its summary (errors, markers per rule, times) is written to `build/test/primitives/summary.json`.
-`CSR_PCELL_TIMEOUT` (default 120 s) bounds one instance. `make bench` prints the PCell regeneration
+`make bench` prints the PCell regeneration
 time of an N=16 network (`scripts/bench_pcells.py`).
 
 ## Characterization (`char/`)
