@@ -74,7 +74,7 @@ bench-char: setup
 	@for c in sg13g2_inv_1 sg13g2_or4_1; do \
 	  taskset -c 0,1 $(PY) -m char.characterize --gds $(KIT_SC)/gds/sg13g2_stdcell.gds \
 	    --cdl $(KIT_SC)/cdl/sg13g2_stdcell.cdl --cell $$c --spec tests/cases/char/$$c.toml \
-	    --corner typ --out build/bench-char/$$c.lib --workdir build/bench-char/$$c || exit 1; \
+	    --corner typ --out build/bench-char/$$c.lib --workdir build/bench-char || exit 1; \
 	done
 # The domino sizing bench (ngspice, several minutes); figures in cells/SIZING.md.
 sizing: setup

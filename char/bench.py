@@ -17,6 +17,7 @@ import os
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack, contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,6 +68,41 @@ def cpu_slot():
 
 def _num(x: float) -> str:
     return f"{x:.6g}"
+
+
+# ---------------------------------------------------------------- run folders
+def spiceinit_text() -> str:
+    """The kit's .spiceinit (model paths, OSDI), plus one OpenMP thread: a cell is far too small
+    to gain from threads, and the pool already runs one ngspice per CPU."""
+    spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"kit file missing: {spiceinit}")
+    return spiceinit.read_text() + "\nset num_threads=1\n"
+
+
+_BUSY: set = set()                    # run folders of the ngspice runs going on now
+_BUSY_LOCK = threading.Lock()
+
+
+@contextmanager
+def run_folder(folder):
+    """Every ngspice run has a folder of its own, named by its deck (deterministic): its deck,
+    log and .spiceinit, nothing shared with another run. The folder is held while the run
+    lasts; a second run asking for it meanwhile (two runs given one deck id) is an error, never
+    an overwrite."""
+    folder = Path(folder).resolve()
+    with _BUSY_LOCK:
+        if folder in _BUSY:
+            raise BenchError(f"run folder {folder} is in use by another ngspice run "
+                             "(two runs with one deck id)")
+        _BUSY.add(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit_text())
+        yield folder
+    finally:
+        with _BUSY_LOCK:
+            _BUSY.discard(folder)
 
 
 # ---------------------------------------------------------------- transient runs
@@ -138,10 +174,11 @@ def max_step(t_stop: float, ramp: float = 0.0) -> float:
 
 
 class Bench:
-    """Decks for one cell netlist at one corner."""
+    """Decks for one cell netlist at one corner. Each run has its own folder
+    <root>/<cell>/<corner>/<deck id>/ (see run_folder)."""
 
     def __init__(self, netlist, cell: str, pins: list, power: str, ground: str, corner: Corner,
-                 workdir):
+                 root):
         self.netlist = Path(netlist).resolve()
         self.cell = cell
         self.corner = corner
@@ -149,20 +186,18 @@ class Bench:
         self.ports = subckt_ports(self.netlist, cell)
         self.pmap = port_map(self.ports, list(pins) + [power, ground])
         self.pins = list(pins)
-        self.workdir = Path(workdir)
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-        if not spiceinit.is_file():
-            raise BenchError(f"kit file missing: {spiceinit}")
-        # the kit's .spiceinit (model paths, OSDI), plus one OpenMP thread: a cell is far too
-        # small to gain from threads, and the pool already runs one ngspice per CPU
-        (self.workdir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+        self.workdir = Path(root) / cell / corner.name
+        spiceinit_text()              # the kit is there before any run starts
         self.cpu = 0.0                # s, CPU time of this bench's ngspice processes
         self._cpu_lock = threading.Lock()
 
     def add_cpu(self, seconds: float):
         with self._cpu_lock:
             self.cpu += seconds
+
+    def deck_path(self, name: str) -> Path:
+        """The deck of run `name` (its log: the same path with .log)."""
+        return self.workdir / name / f"{name}.sp"
 
     # node names: n_<pin>; supplies vdd / vss (sources Vdd / Vss)
     def _instance(self, suffix="", vdd="vdd", vss="vss") -> str:
@@ -321,7 +356,7 @@ class Bench:
         for bad in ("timestep too small", "no convergence", "singular matrix"):
             if bad in log.lower() and "RES " not in log and "LEAK " not in log:
                 raise BenchError(f"{self.cell} at corner {self.corner.name}: ngspice does not "
-                                 f"converge on {title} ({bad}; deck {self.workdir / name}.sp)")
+                                 f"converge on {title} ({bad}; deck {self.deck_path(name)})")
         return log
 
 
@@ -329,16 +364,17 @@ class Session:
     """One ngspice kept open in pipe mode (`ngspice -p`) for transient batches that depend on
     each other (the set-up bisection: each step's offsets come from the last step's results),
     so the kit's model library is parsed once (~0.2 s per start-up) and the sources keep their
-    state between batches. Holds one ngspice slot while open. <name>.sp collects the circuit and
-    every control line sent (an equivalent batch deck), <name>.log what ngspice printed."""
+    state between batches. Holds one ngspice slot and its run folder while open. <name>.sp
+    collects the circuit and every control line sent (an equivalent batch deck), <name>.log what
+    ngspice printed."""
 
     def __init__(self, bench: Bench, name: str, title: str, first: Run, inputs: list,
                  outputs: list, measure=None):
         self.bench, self.inputs, self.outputs, self.measure = bench, inputs, outputs, measure
         self.what = f"{bench.cell} at corner {bench.corner.name}: {title}"
         self.state = {}
-        self.deck = bench.workdir / f"{name}.sp"
-        self.logfile = bench.workdir / f"{name}.log"
+        self.deck = bench.deck_path(name)
+        self.logfile = self.deck.with_suffix(".log")
         self.netlist = bench.tran_netlist(title, first, inputs, outputs, self.state)
         self.sent = []
         self.log = []
@@ -346,18 +382,14 @@ class Session:
         self.proc = None
 
     def __enter__(self):
-        self.slots = _SLOTS
-        self.slots.acquire()
-        try:
+        with ExitStack() as held:
+            held.enter_context(_SLOTS)
+            held.enter_context(run_folder(self.deck.parent))
             self.deck.write_text("\n".join(self.netlist + [".end"]) + "\n")
-            env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
-                       OMP_NUM_THREADS="1")
-            self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.bench.workdir,
-                                         env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent,
+                                         env=_env(), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                          stderr=subprocess.STDOUT, text=True, bufsize=1)
-        except BaseException:
-            self.slots.release()
-            raise
+            self.held = held.pop_all()
         return self
 
     def run(self, runs: list) -> str:
@@ -400,7 +432,7 @@ class Session:
                     pass
                 self.bench.add_cpu(_reap(self.proc))
         finally:
-            self.slots.release()
+            self.held.close()
         return False
 
 
@@ -411,24 +443,29 @@ def _reap(proc) -> float:
     return ru.ru_utime + ru.ru_stime
 
 
+def _env() -> dict:
+    """ngspice's environment: the kit's models (.spiceinit reads PDK_ROOT/PDK), one thread."""
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS="1")
+
+
 def run_ngspice(workdir, name: str, deck: str, what: str = "", cpu=None) -> str:
-    """Writes <workdir>/<name>.sp, runs ngspice -b on it there (the folder holds the kit's
-    .spiceinit) and returns the log, also written to <name>.log; a failed run is an error
-    (``what`` names the cell, corner and arc in the message). cpu(seconds) receives the CPU time
-    of the ngspice process."""
-    workdir = Path(workdir)
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent),
-               OMP_NUM_THREADS="1")
-    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, env=env, text=True,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    with proc.stdout:
-        log = proc.stdout.read()
-    seconds = _reap(proc)
-    if cpu is not None:
-        cpu(seconds)
-    (workdir / f"{name}.log").write_text(log)
+    """Writes <workdir>/<name>/<name>.sp, runs ngspice -b on it in that run folder of its own
+    (see run_folder) and returns the log, also written to <name>.log there; a failed run is an
+    error (``what`` names the cell, corner and arc in the message). cpu(seconds) receives the
+    CPU time of the ngspice process. No time limit: ngspice ends by itself, its work bounded by
+    its own counts (iterations per time point, the minimum time step)."""
+    with run_folder(Path(workdir) / name) as folder:
+        path = folder / f"{name}.sp"
+        path.write_text(deck)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=_env(), text=True,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT)
+        with proc.stdout:
+            log = proc.stdout.read()
+        seconds = _reap(proc)
+        if cpu is not None:
+            cpu(seconds)
+        path.with_suffix(".log").write_text(log)
     if proc.returncode != 0:
         head = f"{what}: " if what else ""
         raise BenchError(f"{head}ngspice failed on {path} (exit {proc.returncode}):\n{log[-2000:]}")

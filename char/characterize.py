@@ -42,7 +42,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     ap.add_argument("--out", required=True, help="Liberty file to write")
     ap.add_argument("--lib-name", help="library name (default cellstickrouter_<corner>)")
-    ap.add_argument("--workdir", help="decks and logs (default build/char/<cell>/<corner>)")
+    ap.add_argument("--workdir", help="decks and logs, in <workdir>/<cell>/<corner>/<deck>/ "
+                                      "(default build/char)")
     ap.add_argument("-j", "--jobs", type=int, default=0, help="parallel ngspice runs (default nproc)")
     a = ap.parse_args(argv)
 
@@ -51,13 +52,13 @@ def main(argv=None) -> int:
     spec = load_spec(a.spec)
     if spec.cell != a.cell:
         ap.error(f"--cell {a.cell} but the spec describes {spec.cell}")
-    work = Path(a.workdir) if a.workdir else REPO / "build" / "char" / a.cell / a.corner
+    work = Path(a.workdir) if a.workdir else REPO / "build" / "char"
     netlist = a.netlist
     if a.gds:
         if not a.cdl:
             ap.error("--gds needs --cdl")
         from .extract import extract
-        netlist, engine = extract(a.gds, a.cell, a.cdl, work / "extract", a.extractor)
+        netlist, engine = extract(a.gds, a.cell, a.cdl, work / a.cell / "extract", a.extractor)
         print(f"extracted {a.cell} with {engine}: {netlist} ({time.monotonic() - t0:.1f} s)")
     nw = a.jobs or workers()
     res = characterize(spec, netlist, corner, work, kit_lib_path(corner), nw)

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from . import libparse
 from .bench import (RAMP_PER_SLEW as RAMP, SLEW_HI, SLEW_LO, Bench, BenchError, Run, T_LEAD, failure, is_num, parse_records, ran, ramp_of, trouble, run_parallel,
@@ -118,9 +117,10 @@ def _is_pos(spec: CellSpec, arc: Arc) -> bool:
 
 def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
                  nworkers: int | None = None) -> CellResult:
+    """Runs in <workdir>/<cell>/<corner>/<deck id>/, one folder per ngspice run (deterministic
+    names: the decks do not depend on the number of workers)."""
     t0 = time.monotonic()
     grid = kit_grid(kit_lib)
-    workdir = Path(workdir)
     bench = Bench(netlist, spec.cell, spec.inputs + list(spec.outputs), spec.power, spec.ground,
                   corner, workdir)
     all_arcs = spec.arcs()
@@ -199,7 +199,7 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
                     f"{r.in_ramp / RAMP:.4g} ns load {r.load:.4g} pF: {what}")
         raise BenchError(f"{spec.cell} at corner {corner.name}: " + "; ".join(name(t) for t in failed[:4])
                          + (f" (+{len(failed) - 4} more)" if len(failed) > 4 else "")
-                         + f" (decks and logs in {workdir})")
+                         + f" (decks and logs in {bench.workdir})")
 
     ns, nl = len(grid.slews), len(grid.loads)
     merged: dict = {}
@@ -307,7 +307,7 @@ def probe_edges(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) -> tuple:
             a = arcs[ai]
             raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {a.related}->{a.output} "
                              f"({a.kind}) output {r.out_dir} at slew {grid.slews[0]} ns load {r.load} pF: "
-                             f"{failure(rec, log)} (deck {bench.workdir}/edge_probe.sp)")
+                             f"{failure(rec, log)} (deck {bench.deck_path('edge_probe')})")
         key = (ai, r.out_dir)
         k, c0 = out.get(key, (4.0, 0.6))
         if r.load == hi:
@@ -344,7 +344,7 @@ def domino_representative(bench: Bench, spec: CellSpec, arcs: list, grid: Grid) 
         if not ran(rec) or not is_num(rec.get("dl")) or not is_num(rec.get("qinr")):
             raise BenchError(f"{spec.cell} at corner {bench.corner.name}: arc {pin}->{r.out} "
                              f"(combinational) at slew {slew} ns load {load} pF: "
-                             f"{failure(rec, log)} (deck {bench.workdir}/data_probe.sp)")
+                             f"{failure(rec, log)} (deck {bench.deck_path('data_probe')})")
         caps[pin] = {"rise": [input_cap(rec, "rise", bench.corner.vdd)]}
         if worst is None or rec["dl"] > worst[1] * (1 + 1e-9):
             worst = (pin, rec["dl"])
@@ -399,6 +399,6 @@ def measure_leakage(bench: Bench, spec: CellSpec, vdd: float, nworkers: int | No
                 note = trouble(log)
                 raise BenchError(f"{spec.cell} at corner {bench.corner.name}: leakage of state {when} "
                                  f"not measured" + (f", ngspice does not converge ({note})" if note else "")
-                                 + f" (log {bench.workdir}/{name}.log)")
+                                 + f" (log {bench.deck_path(name).with_suffix('.log')})")
             out.append((when, -rec["l"] * vdd * 1e12))
     return out, (len(chunks) if clock else len(pairs))

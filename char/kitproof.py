@@ -46,7 +46,7 @@ def build(workdir, cells=KIT_CELLS, corner_name="typ", out=None, nworkers=None) 
     results = {}
     for c in cells:
         results[c] = characterize(load_spec(SPECS / f"{c}.toml"), netlists[c], corner,
-                                  workdir / c / corner_name, kit_lib_path(corner), nworkers)
+                                  workdir, kit_lib_path(corner), nworkers)
     out = Path(out or workdir / f"kitproof_{corner_name}.lib")
     write_library([results[c] for c in cells], out, kit_lib_path(corner),
                   f"csr_kitproof_{corner.lib_suffix}")

@@ -284,7 +284,7 @@ def regenerate(cells: list, corner_names: list, outs: dict, work=WORK, gds=GDS,
 
         def char_task(cf, cn):
             return characterize(cf.spec, nfuts[cf.name].result(), corners[cn],
-                                work / "char" / cn / cf.name, kits[cn], nw)
+                                work / "char", kits[cn], nw)
         cfuts = {(c.name, cn): cpool.submit(char_task, c, cn) for c in order for cn in corner_names}
         left = {cn: len(cells) for cn in corner_names}
         owner = {f: key[1] for key, f in cfuts.items()}

@@ -284,16 +284,12 @@ def clock_wave(vdd, cycles) -> list:
 
 
 class Runner:
-    """Decks of one DUT at one corner, run in `workdir` (with the kit's .spiceinit)."""
+    """Decks of one DUT at one corner, each run in its own folder <workdir>/<deck name>/ (see
+    bench.run_folder)."""
 
     def __init__(self, dut: Dut, corner: Corner, load: Path, workdir):
         self.dut, self.corner, self.load = dut, corner, Path(load).resolve()
         self.workdir = Path(workdir)
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-        if not init.is_file():
-            raise BenchError(f"kit file missing: {init}")
-        write_atomic(self.workdir / ".spiceinit", init.read_text() + "\nset num_threads=1\n")
 
     def deck(self, title, waves: dict, tstop, meas, tmax=0.005, extra=()) -> str:
         """waves: pin -> PWL points (pins not given are held at 0 V)."""
@@ -421,7 +417,7 @@ class Runner:
         bad = [k for k, v in r.items() if v is None or v <= 0]
         if bad:
             raise BenchError(f"{d.name} {self.corner.name}: no output edge for {bad} "
-                             f"(log {self.workdir}/delay.log)")
+                             f"(log {self.workdir}/delay/delay.log)")
         out = {}
         if d.clocked:
             out["d_clkz"], out["d_pre"] = r["d_clkz"], r["d_pre"]

@@ -3,13 +3,11 @@ table point with a deck written independently of the characterization benches (p
 `.tran`/`.meas`, one input pulse, no `.control` loop)."""
 from __future__ import annotations
 
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import libparse
-from .bench import RAMP_PER_SLEW, SLEW_HI, SLEW_LO, kit_root
+from .bench import RAMP_PER_SLEW, SLEW_HI, SLEW_LO, run_ngspice
 from .corners import Corner
 from .netlist import port_map, subckt_ports
 from .spec import CellSpec
@@ -115,21 +113,15 @@ def resimulate(netlist, spec: CellSpec, corner: Corner, related: str, output: st
                      f"targ v({o}) val={_num(b)} {out_dir}=1")
     step = max(0.0005, min(0.01, (0.005 + 4 * load + 0.4 * slew) / 25))
     lines += [f".tran {_num(step)}n {_num(stop)}n 0 {_num(step)}n", ".end"]
-    wd = Path(workdir)
-    wd.mkdir(parents=True, exist_ok=True)
-    init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    (wd / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    deck = wd / "resim.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root().parent))
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, env=env, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    (wd / "resim.log").write_text(log)
+    # its own run folder: <workdir>/<cell>/<corner>/resim/
+    wd = Path(workdir) / spec.cell / corner.name
+    log = run_ngspice(wd, "resim", "\n".join(lines) + "\n",
+                      what=f"{spec.cell} at corner {corner.name}: re-simulation of {related}->{output} {table}")
     for line in log.splitlines():
         w = line.split()
         if len(w) >= 3 and w[0] == "res" and w[1] == "=":
             return float(w[2]) * 1e9
-    raise RuntimeError(f"re-simulation failed, see {wd}/resim.log")
+    raise RuntimeError(f"re-simulation failed, see {wd}/resim/resim.log")
 
 
 def table_value(lib, cell: str, output: str, related: str, table: str, i: int, j: int,

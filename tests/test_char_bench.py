@@ -1,6 +1,7 @@
 """char/bench.py on the kit's schematic inv_1: a pipe-mode Session gives the same numbers as a
-batch deck of the same runs and keeps its sources between batches; a Session whose ngspice
-dies names the cell and corner; the maximum time step of a table point."""
+batch deck of the same runs and keeps its sources between batches; every run has a folder of
+its own, which no second run can take while the first lasts; a Session whose ngspice dies names
+the cell and corner; the maximum time step of a table point."""
 import os
 import signal
 from pathlib import Path
@@ -45,9 +46,33 @@ def test_session_gives_the_numbers_of_a_batch_deck(tmp_path):
     for tag in batch:
         assert got[tag] == batch[tag], tag
         assert 5e-12 < got[tag]["dl"] < 1e-9
-    sent = (tmp_path / "session.sp").read_text()
+    sent = b.deck_path("session").read_text()
     assert sent.count("\ntran ") == 4 and ".control" in sent
     assert b.cpu > 0
+
+
+def test_every_run_has_a_folder_of_its_own(tmp_path):
+    b = _inv(tmp_path)
+    runs = _runs([0.0186], "p")
+    b.run("one", b.tran_deck("inv one", runs, ["A"], ["Y"]))
+    with Session(b, "two", "inv two", runs[0], ["A"], ["Y"]) as s:
+        s.run(runs)
+    for name in ("one", "two"):
+        folder = tmp_path / "sg13g2_inv_1" / "typ" / name
+        assert b.deck_path(name) == folder / f"{name}.sp"
+        assert sorted(p.name for p in folder.iterdir()) == [".spiceinit", f"{name}.log", f"{name}.sp"]
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+
+
+def test_a_run_folder_in_use_is_refused(tmp_path):
+    """Two runs given one deck id at once: the second is an error naming the folder, and the
+    folder is free again once the first has ended."""
+    b = _inv(tmp_path)
+    deck = b.tran_deck("inv batch", _runs([0.0186], "p"), ["A"], ["Y"])
+    with bench.run_folder(b.workdir / "same"):
+        with pytest.raises(BenchError, match=r"run folder .*/sg13g2_inv_1/typ/same is in use"):
+            bench.run_ngspice(b.workdir, "same", deck)
+    assert parse_records(b.run("same", deck), "RES")["p0"]["dl"] > 0
 
 
 def test_a_session_whose_ngspice_dies_names_cell_and_corner(tmp_path):
