@@ -155,8 +155,8 @@ with the message on its error layer (`pcell.pcell_error(cell)` reads it back). l
 `build/engine/engine/libcsr.so` (`make engine`) or `$CSR_LIB`.
 
 `batch.py` instantiates many PCells in parallel worker processes (one per CPU this process may use,
-so `taskset` is honoured; a per-instance timeout kills a stuck worker) and places them apart in one
-GDS. `checks/lvs.py` runs the kit's `run_lvs.py` and reads the verdict from the log line *and* the
+so `taskset` is honoured; no time limit: the engine bounds each generation by count, and a worker
+that dies is an error naming its cell) and places them apart in one GDS. `checks/lvs.py` runs the kit's `run_lvs.py` and reads the verdict from the log line *and* the
 `.lvsdb` (circuit/net/device/pin pairs, error entries such as `Port mismatch`; never the exit code);
 `run_hierarchical()` checks many cells in one `--run_mode=deep` run, verdict per cell (subcircuit
 pins are paired by topology there, so paired pin names are compared too).
@@ -166,7 +166,7 @@ pins are paired by topology there, so paired pin names are compared too).
 random combinations, one GDS, one kit DRC run (full deck, `--run_mode=flat`), one hierarchical LVS
 run against netlists written from the parameters; per cell: generated, DRC-clean, LVS match.
 Its summary (errors, markers per rule, times) is written to `build/test/primitives/summary.json`.
-`CSR_PCELL_TIMEOUT` (default 120 s) bounds one instance. `make bench` prints the PCell regeneration
+`make bench` prints the PCell regeneration
 time of an N=16 network (`scripts/bench_pcells.py`).
 
 ## Characterization (`char/`)
@@ -180,7 +180,7 @@ time of an N=16 network (`scripts/bench_pcells.py`).
 | `corners.py` | typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C, each tied to the kit Liberty of the same PVT |
 | `spec.py` | cell description (TOML: inputs, outputs with Liberty functions, footprint, area, `kind = "domino"` + `clock`); arcs, unateness and sensitizing side inputs derived from the functions |
 | `netlist.py` | port order read from the netlist's own `.subckt` line (kpex and Magic each have theirs) |
-| `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length, each starting from the DC point of its input state; only the sources that change are altered); time steps from ngspice's truncation-error control (see below); `Session`: one ngspice in pipe mode (`ngspice -p`) for batches that depend on each other (set-up bisection); at most `nproc` ngspice processes (honours `taskset`), one OpenMP thread each |
+| `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length, each starting from the DC point of its input state; only the sources that change are altered); time steps from ngspice's truncation-error control (see below); `Session`: one ngspice in pipe mode (`ngspice -p`) for batches that depend on each other (set-up bisection); at most `nproc` ngspice processes (honours `taskset`), one OpenMP thread each; every run in a folder of its own, `<workdir>/<cell>/<corner>/<deck id>/` (deck, log, `.spiceinit`; deterministic names, a second run given a folder in use is an error) |
 | `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state (static cells: one instance, an operating point per state) |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
 | `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
