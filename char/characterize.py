@@ -3,7 +3,7 @@
     python -m char.characterize --netlist N --cell C --spec SPEC.toml --corner typ --out F.lib
 
 --netlist is a SPICE netlist holding `.subckt C` (any port order). Alternatively --gds G --cdl D
-extracts the cell first (klayout-pex 2.5D, Magic fallback) into the work folder.
+extracts the cell first (klayout-pex 2.5D) into the work folder.
 """
 from __future__ import annotations
 
@@ -36,7 +36,6 @@ def main(argv=None) -> int:
     src.add_argument("--netlist", help="SPICE netlist with .subckt CELL")
     src.add_argument("--gds", help="GDS to extract (needs --cdl)")
     ap.add_argument("--cdl", help="CDL schematic for the extractor's LVS (with --gds)")
-    ap.add_argument("--extractor", default="auto", choices=["auto", "kpex", "magic"])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--spec", required=True, help="cell description (TOML, see char/spec.py)")
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
@@ -57,8 +56,8 @@ def main(argv=None) -> int:
         if not a.cdl:
             ap.error("--gds needs --cdl")
         from .extract import extract
-        netlist, engine = extract(a.gds, a.cell, a.cdl, work / "extract", a.extractor)
-        print(f"extracted {a.cell} with {engine}: {netlist} ({time.monotonic() - t0:.1f} s)")
+        netlist = extract(a.gds, a.cell, a.cdl, work / "extract")
+        print(f"extracted {a.cell} with klayout-pex: {netlist} ({time.monotonic() - t0:.1f} s)")
     nw = a.jobs or workers()
     res = characterize(spec, netlist, corner, work, kit_lib_path(corner), nw)
     name = a.lib_name or f"cellstickrouter_{corner.lib_suffix}"

@@ -70,7 +70,7 @@ def report(duts, res, notes, corners, seconds, cpus) -> str:
          "",
          "Written by `make compare` (`python -m char.compare`); every number is measured by the "
          "benches of `char/orbench.py` on netlists extracted from the GDS (kit cells from the kit "
-         "GDS, ours from `build/gds/csr_cells.gds`; klayout-pex 2.5D, Magic when kpex is missing), "
+         "GDS, ours from `build/gds/csr_cells.gds`; klayout-pex 2.5D), "
          "except where the source column says schematic.",
          "",
          f"Conditions: input and CLK ramps {RAMP * 0.6 * 1e3:.0f} ps 20-80 % "

@@ -1,17 +1,16 @@
-"""Parasitic extraction of one cell: klayout-pex 2.5D (preferred), Magic as the fallback.
+"""Parasitic extraction of one cell: klayout-pex 2.5D.
 
-klayout-pex lives in its own Python 3.12 venv (build/kpex-venv, made by scripts/setup.sh). It is
-given the cell's CDL as --schematic, so the LVS it runs first is a real comparison; a run whose
-log does not say the netlists match is an error. Magic (kit magicrc) is used only when kpex is
-not installed, and says so. Each extractor writes its own port order on the .subckt line:
-callers read it with char.netlist.subckt_ports.
+klayout-pex lives in its own Python 3.12 venv (build/kpex-venv, made by scripts/setup.sh); when
+it is missing, extraction is an error (there is no other extractor). It is given the cell's CDL
+as --schematic, so the LVS it runs first is a real comparison; a run whose log does not say the
+netlists match is an error. kpex writes its own port order on the .subckt line: callers read it
+with char.netlist.subckt_ports.
 """
 from __future__ import annotations
 
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
@@ -21,19 +20,22 @@ class ExtractError(RuntimeError):
     pass
 
 
-def kpex_exe() -> Path | None:
+def kpex_exe() -> Path:
+    """The kpex program (build/kpex-venv/bin/kpex, or $CSR_KPEX)."""
     exe = Path(os.environ.get("CSR_KPEX", REPO / "build" / "kpex-venv" / "bin" / "kpex"))
-    return exe if exe.is_file() and os.access(exe, os.X_OK) else None
+    if not (exe.is_file() and os.access(exe, os.X_OK)):
+        raise ExtractError(f"klayout-pex is not installed: {exe} is missing (it lives in "
+                           "build/kpex-venv, Python 3.12): run `make setup`")
+    return exe
 
 
 def _kit() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def extract_kpex(gds, cell: str, cdl, outdir, fingered: bool = False) -> Path:
+def extract(gds, cell: str, cdl, outdir, fingered: bool = False) -> Path:
+    """The klayout-pex 2.5D netlist of `cell` (outdir/<cell>_kpex.spice), LVS-checked against `cdl`."""
     exe = kpex_exe()
-    if exe is None:
-        raise ExtractError("klayout-pex is not installed (build/kpex-venv): run `make setup`")
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     out = outdir / f"{cell}_kpex.spice"
@@ -55,7 +57,7 @@ def extract_kpex(gds, cell: str, cdl, outdir, fingered: bool = False) -> Path:
         # a cell whose wide devices the generator folded needs a schematic with those fingers
         sch = fingered_schematic(cdl, cell, out, outdir / f"{cell}_fingers.cdl")
         if sch is not None:
-            return extract_kpex(gds, cell, sch, outdir, fingered=True)
+            return extract(gds, cell, sch, outdir, fingered=True)
     if "Netlists match" not in log or "don't match" in log:
         # kpex runs the kit LVS deck with combine_devices=false (it needs every finger), so a
         # device the generator folds into fingers never matches its one CDL device there. The
@@ -145,37 +147,6 @@ def kit_lvs(gds, cell: str, cdl, run_dir):
     """The kit's LVS (checks.lvs) of one cell: its Verdict."""
     from checks.lvs import run_lvs
     return run_lvs(Path(gds), Path(cdl), cell, Path(run_dir))
-
-
-def extract_magic(gds, cell: str, outdir) -> Path:
-    magic = shutil.which("magic")
-    rc = _kit() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if magic is None or not rc.is_file():
-        raise ExtractError("neither klayout-pex nor Magic (with the kit magicrc) is available")
-    outdir = Path(outdir).resolve()
-    outdir.mkdir(parents=True, exist_ok=True)
-    out = outdir / f"{cell}_magic.spice"
-    tcl = outdir / f"{cell}_magic.tcl"
-    tcl.write_text("\n".join([
-        f"gds read {Path(gds).resolve()}", f"load {cell}", "select top cell", "extract all",
-        "ext2spice lvs", "ext2spice cthresh 0", f"ext2spice -o {out}", "quit -noprompt", ""]))
-    env = dict(os.environ, PDK_ROOT=str(_kit().parent), PDK="ihp-sg13g2")
-    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
-                          cwd=outdir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (outdir / f"{cell}_magic.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not out.is_file():
-        raise ExtractError(f"Magic extraction of {cell} failed, log {outdir}/{cell}_magic.log")
-    return out
-
-
-def extract(gds, cell: str, cdl, outdir, engine: str = "auto") -> tuple:
-    """(netlist path, engine used). engine: auto | kpex | magic."""
-    if engine == "kpex" or (engine == "auto" and kpex_exe() is not None):
-        return extract_kpex(gds, cell, cdl, outdir), "kpex"
-    if engine == "auto":
-        print(f"extract: klayout-pex not available, falling back to Magic for {cell} "
-              "(its C values run higher, fall delays ~4-8 % slow)", file=sys.stderr)
-    return extract_magic(gds, cell, outdir), "magic"
 
 
 def kit_cell_files() -> tuple:

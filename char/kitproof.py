@@ -31,11 +31,10 @@ BLOCK = [(i, j) for i in range(1, 5) for j in range(1, 7)]
 GRID = [(i, j) for i in range(7) for j in range(7)]
 
 
-def extract_kit_cells(cells, workdir, engine="auto") -> dict:
+def extract_kit_cells(cells, workdir) -> dict:
     gds, cdl = kit_cell_files()
     jobs = [(c, Path(workdir) / c / "extract") for c in cells]
-    res = run_parallel(lambda j: extract(gds, j[0], cdl, j[1], engine), jobs)
-    return {c: r[0] for c, r in zip(cells, res)}
+    return dict(zip(cells, run_parallel(lambda j: extract(gds, j[0], cdl, j[1]), jobs)))
 
 
 def build(workdir, cells=KIT_CELLS, corner_name="typ", out=None, nworkers=None) -> tuple:

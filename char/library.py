@@ -224,18 +224,18 @@ def netlist_path(cell: str, work=WORK) -> Path:
     return Path(work) / "extract" / f"{cell}.spice"
 
 
-def extract_one(cf: CellFiles, work=WORK, gds=GDS, engine="kpex") -> Path:
+def extract_one(cf: CellFiles, work=WORK, gds=GDS) -> Path:
     """The canonical extracted netlist of one cell (build/views/extract/<cell>.spice)."""
-    raw, used = extract(gds, cf.name, cf.cdl, Path(work) / "extract" / cf.name, engine)
+    raw = extract(gds, cf.name, cf.cdl, Path(work) / "extract" / cf.name)
     return canonical_netlist(raw, cf.name, netlist_path(cf.name, work))
 
 
-def extract_all(cells: list, work=WORK, gds=GDS, engine="kpex") -> dict:
+def extract_all(cells: list, work=WORK, gds=GDS) -> dict:
     """cell -> canonical extracted netlist (build/views/extract/<cell>.spice)."""
     if not Path(gds).is_file():
         raise LibraryError(f"{gds} missing: run `make cells`")
     return dict(zip([c.name for c in cells],
-                    run_parallel(lambda cf: extract_one(cf, work, gds, engine), cells, workers())))
+                    run_parallel(lambda cf: extract_one(cf, work, gds), cells, workers())))
 
 
 # ---------------------------------------------------------------- Liberty
@@ -251,7 +251,7 @@ def characterize_corner(cells: list, netlists: dict, corner_name: str, work=WORK
 
 
 def regenerate(cells: list, corner_names: list, outs: dict, work=WORK, gds=GDS,
-               netlists: dict | None = None, nworkers: int | None = None, engine="kpex") -> dict:
+               netlists: dict | None = None, nworkers: int | None = None) -> dict:
     """Extraction of every cell (unless `netlists` gives them) and its characterization at every
     corner, all through one pool of `nworkers` CPU slots (default: the CPUs this process may
     use; kpex and ngspice processes take one each). A cell's corners start as soon as its
@@ -273,7 +273,7 @@ def regenerate(cells: list, corner_names: list, outs: dict, work=WORK, gds=GDS,
 
     def extract_task(cf):
         with cpu_slot():
-            return extract_one(cf, work, gds, engine)
+            return extract_one(cf, work, gds)
 
     with ThreadPoolExecutor(max_workers=nw) as xpool, \
             ThreadPoolExecutor(max_workers=max(2, 2 * nw)) as cpool:

@@ -81,14 +81,10 @@ def _fresh(out: Path, *deps) -> bool:
     return out.is_file() and all(out.stat().st_mtime >= Path(d).stat().st_mtime for d in deps)
 
 
-def extracted(gds, cell, cdl, workdir, engine="auto") -> tuple:
-    """(netlist, engine) of one cell, re-used while newer than the GDS and CDL."""
-    workdir = Path(workdir)
-    for eng in ("kpex", "magic"):
-        cand = workdir / f"{cell}_{eng}.spice"
-        if engine in ("auto", eng) and _fresh(cand, gds, cdl):
-            return cand, eng
-    return extract(gds, cell, cdl, workdir, engine)
+def extracted(gds, cell, cdl, workdir) -> Path:
+    """The extracted netlist of one cell, re-used while newer than the GDS and CDL."""
+    cand = Path(workdir) / f"{cell}_kpex.spice"
+    return cand if _fresh(cand, gds, cdl) else extract(gds, cell, cdl, workdir)
 
 
 def _inst(name, netlist, cell, conn: dict) -> str:
@@ -179,7 +175,7 @@ def schematic(cdl: Path, cell: str, out: Path, keeper: tuple | None = None) -> P
     return out
 
 
-def our_dut(n, form, workdir, engine="auto", keeper=None, gds=OUR_GDS, lef=OUR_LEF) -> Dut:
+def our_dut(n, form, workdir, keeper=None, gds=OUR_GDS, lef=OUR_LEF) -> Dut:
     """One of our domino cells: extracted from `gds` when the library builds it (has_layout),
     else the hand CDL ("schematic"). keeper = (W, L) um: the hand CDL with the keeper resized."""
     cell = domino_cell(n, form)
@@ -191,8 +187,8 @@ def our_dut(n, form, workdir, engine="auto", keeper=None, gds=OUR_GDS, lef=OUR_L
         raise BenchError(f"{cell}: no CDL at {cdl}")
     layout = has_layout(cell, gds, lef)
     if layout and keeper is None:
-        net, eng = extracted(gds, cell, cdl, workdir / "extract", engine)
-        source, area = f"extracted ({eng})", lef_area(Path(lef), cell)
+        net = extracted(gds, cell, cdl, workdir / "extract")
+        source, area = "extracted (kpex)", lef_area(Path(lef), cell)
     else:
         net = schematic(cdl, cell, workdir / "schematic.sp", keeper)
         source = "schematic (hand CDL)" + ("" if keeper is None else " keeper W/L edited")
@@ -210,7 +206,7 @@ KIT_OR = {4: ("sg13g2_or4_1", None), 8: ("sg13g2_nor4_1", "sg13g2_nand2_1"),
           16: ("sg13g2_nor4_1", "sg13g2_nand4_1")}
 
 
-def kit_dut(n, workdir, engine="auto") -> Dut:
+def kit_dut(n, workdir) -> Dut:
     """kit OR: sg13g2_or4_1 (n=4), nor4_1 x2 -> nand2_1 (8), nor4_1 x4 -> nand4_1 (16)."""
     if n not in KIT_OR:
         raise BenchError(f"kit OR reference: n={n} not in {sorted(KIT_OR)}")
@@ -219,37 +215,34 @@ def kit_dut(n, workdir, engine="auto") -> Dut:
     name = "sg13g2_or4_1" if n == 4 else f"kit_or{n}"
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
-    nets = {c: extracted(gds, c, cdl, Path(workdir).parent / "kit_extract" / c, engine)
+    nets = {c: extracted(gds, c, cdl, Path(workdir).parent / "kit_extract" / c)
             for c in (first, second) if c}
-    eng = {e for _, e in nets.values()}
     ins = [f"A{i}" for i in range(n)]
-    lines = [f".include {p.resolve()}" for p, _ in nets.values()]
+    lines = [f".include {p.resolve()}" for p in nets.values()]
     lines.append(".subckt dut " + " ".join(ins) + " Z VDD VSS")
     sup = {"VDD": "VDD", "VSS": "VSS"}
     lef = kit_lef()
     if n == 4:
-        lines.append(_inst("or", nets[first][0], first,
+        lines.append(_inst("or", nets[first], first,
                            {"A": "A0", "B": "A1", "C": "A2", "D": "A3", "X": "Z", **sup}))
         area, parts = lef_area(lef, first), [first]
     else:
         k = n // 4
         for g in range(k):
-            lines.append(_inst(f"nor{g}", nets[first][0], first,
+            lines.append(_inst(f"nor{g}", nets[first], first,
                                {**dict(zip("ABCD", ins[4 * g:4 * g + 4])), "Y": f"nr{g}", **sup}))
-        lines.append(_inst("nand", nets[second][0], second,
+        lines.append(_inst("nand", nets[second], second,
                            {**{p: f"nr{g}" for g, p in enumerate("ABCD"[:k])}, "Y": "Z", **sup}))
         area = k * lef_area(lef, first) + lef_area(lef, second)
         parts = [f"{k} x {first}", second]
     lines += [".ends", ""]
     write_atomic(workdir / "dut.sp", "\n".join(lines))
-    return Dut(name, n, False, workdir / "dut.sp", f"extracted ({'/'.join(sorted(eng))})",
-               area, parts)
+    return Dut(name, n, False, workdir / "dut.sp", "extracted (kpex)", area, parts)
 
 
-def load_netlist(workdir, engine="auto") -> Path:
+def load_netlist(workdir) -> Path:
     gds, cdl = kit_cell_files()
-    return extracted(gds, "sg13g2_inv_1", cdl, Path(workdir) / "kit_extract" / "sg13g2_inv_1",
-                     engine)[0]
+    return extracted(gds, "sg13g2_inv_1", cdl, Path(workdir) / "kit_extract" / "sg13g2_inv_1")
 
 
 # ------------------------------------------------------------------ decks
@@ -478,7 +471,7 @@ class Runner:
 
 
 # ------------------------------------------------------------------ preparing a set of DUTs
-def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=None,
+def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, nworkers=None,
             gds=OUR_GDS, lef=OUR_LEF) -> tuple:
     """(duts, load netlist, notes): our domino cells of every width in `ns` and form in `forms`
     (extracted or schematic, see our_dut), and the kit OR of each width when `kit`. Extractions
@@ -491,9 +484,9 @@ def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=N
     if kit:
         for n in ns:
             kit_cells |= {c for c in KIT_OR[n] if c}
-    run_parallel(lambda c: extracted(kit_gds, c, kit_cdl, workdir / "kit_extract" / c, engine),
+    run_parallel(lambda c: extracted(kit_gds, c, kit_cdl, workdir / "kit_extract" / c),
                  sorted(kit_cells), nworkers)
-    load = load_netlist(workdir, engine)
+    load = load_netlist(workdir)
     notes, jobs = [], []
     for n in ns:
         for form in forms:
@@ -512,6 +505,6 @@ def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, engine="auto", nworkers=N
     def make(job):
         kind, n, form = job
         if kind == "our":
-            return our_dut(n, form, workdir, engine, gds=gds, lef=lef)
-        return kit_dut(n, workdir, engine)
+            return our_dut(n, form, workdir, gds=gds, lef=lef)
+        return kit_dut(n, workdir)
     return run_parallel(make, jobs, nworkers), load, notes

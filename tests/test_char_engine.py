@@ -89,7 +89,7 @@ def test_kpex_port_order_is_read(kit_proof):
         assert sorted(p.upper() for p in ports) == sorted(
             load_spec(SPECS / f"{cell}.toml").inputs + list(load_spec(SPECS / f"{cell}.toml").outputs)
             + ["VDD", "VSS"])
-        assert "kpex" in net.name        # klayout-pex, not the Magic fallback
+        assert "kpex" in net.name
     log = (net.parent / f"{cell}_kpex.log").read_text()
     assert "Netlists match" in log
 
@@ -223,16 +223,12 @@ def test_sta_flags_warnings(kit_proof, tmp_path):
         check_liberty(bad)
 
 
-def test_magic_fallback_when_kpex_is_missing(monkeypatch, tmp_path, capsys):
-    """Without klayout-pex, extraction falls back to Magic (and says so); its netlist has its
-    own port order and characterizes inv_1 within 10 % of the kit at a test point."""
-    from char.extract import extract, kit_cell_files
+def test_missing_kpex_is_an_error(monkeypatch, tmp_path):
+    """Without klayout-pex, extraction stops with an error naming build/kpex-venv and
+    `make setup`, and writes no netlist (there is no other extractor to fall back to)."""
+    from char.extract import ExtractError, extract, kit_cell_files
     monkeypatch.setenv("CSR_KPEX", str(tmp_path / "no-kpex"))
     gds, cdl = kit_cell_files()
-    net, engine = extract(gds, "sg13g2_inv_1", cdl, tmp_path / "x")
-    assert engine == "magic" and "falling back to Magic" in capsys.readouterr().err
-    assert subckt_ports(net, "sg13g2_inv_1") == ["Y", "A", "VSS", "VDD"]
-    spec = load_spec(SPECS / "sg13g2_inv_1.toml")
-    value, slew, load = table_value(kit_lib_path(TYP), "sg13g2_inv_1", "Y", "A", "cell_rise", 1, 5)
-    sim = resimulate(net, spec, TYP, "A", "Y", "cell_rise", slew, load, tmp_path / "r")
-    assert abs(sim / value - 1) <= TOL, (sim, value)
+    with pytest.raises(ExtractError, match=r"no-kpex is missing .*build/kpex-venv.*`make setup`"):
+        extract(gds, "sg13g2_inv_1", cdl, tmp_path / "x")
+    assert not (tmp_path / "x").exists()

@@ -12,7 +12,7 @@ from conftest import BUILD, REPO
 from char import keeper, orbench
 from char.bench import BenchError
 from char.corners import corner
-from char.extract import ExtractError, extract, kpex_exe
+from char.extract import ExtractError, extract
 from char.noise import sweep_bracket
 
 pytestmark = pytest.mark.xdist_group("or_benches")
@@ -123,13 +123,11 @@ def test_extraction_refuses_wrong_schematic(setup, tmp_path):
     """Planted fault: the ft cell's CDL (with the footer) against the fl layout fails both the
     kpex LVS and the kit LVS it falls back to."""
     _, _, _, gds = setup
-    if kpex_exe() is None:
-        pytest.skip("klayout-pex not installed")
     bad = tmp_path / "bad.cdl"
     bad.write_text((REPO / "cells" / "csr_dor8_ft_1.cdl").read_text()
                    .replace("csr_dor8_ft_1", "csr_dor8_fl_1"))
     with pytest.raises(ExtractError, match="does not match"):
-        extract(gds, "csr_dor8_fl_1", bad, tmp_path / "x", "kpex")
+        extract(gds, "csr_dor8_fl_1", bad, tmp_path / "x")
 
 
 def test_compare_report_layout(tmp_path):

@@ -46,9 +46,7 @@ def test_phases_are_the_seven_of_the_flow():
 
 
 def test_table_pitch_is_the_flow_s_make_tracks():
-    tcl = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl"
-    if not tcl.exists():
-        pytest.skip(f"{tcl} not installed")
+    tcl = drt_access.platform_file("make_tracks.tcl")   # a clear error naming FLOW_HOME if missing
     m = re.search(r"make_tracks Metal2 -x_offset ([0-9.]+) -x_pitch ([0-9.]+)", tcl.read_text())
     assert m and float(m.group(1)) == 0.0
     assert round(float(m.group(2)) * 1000) == RULES["flow.m2_pitch"].value

@@ -15,9 +15,18 @@ Both run `scripts/setup.sh` first, which is idempotent: it installs the Debian p
 missing (`cmake`, `g++`, `make`, `libboost-graph-dev`, `klayout`, `iverilog`, `ngspice`, `python3-venv`) and creates
 `build/venv` with the Python packages of `requirements.txt` (`klayout` — the `klayout.db` module that
 the kit's `run_drc.py` and our checks import —, `pytest`, `pytest-xdist`, `matplotlib` for the PNG plots of `make compare`), and `build/kpex-venv`
-(Python 3.12 from pyenv, `klayout-pex==0.6.12`) for parasitic extraction. The IHP kit is expected at
-`$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); set-up stops with an error naming the path if
-it is not there. `make bench` prints timings (separate from the tests); `make sizing` re-runs the
+(Python 3.12 from pyenv, `klayout-pex==0.6.12`) for parasitic extraction, the only extractor
+(`char/extract.py` stops with an error when it is missing).
+
+Set-up does not install these, which the tests use; it checks each one and, if any is missing,
+stops with one message naming all of them and how to get each: the IHP kit at
+`$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); OpenSTA `sta` (Liberty checks); OpenROAD
+`openroad` (DRT pin access, block flow and timing); Yosys `yosys` with `read_slang` (block
+synthesis); OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`, with
+`platforms/ihp-sg13g2`). The Debian packages above give KLayout `klayout`, ngspice `ngspice` and
+Icarus `iverilog`/`vvp`. Python 3.12 for klayout-pex is looked up without `$HOME` (CI runs with an
+empty one): `$PYENV_ROOT`, the pyenv install of the `pyenv` on `PATH`, `/root/.pyenv`, then
+`python3.12` on `PATH`; without it set-up stops too. `make bench` prints timings (separate from the tests); `make sizing` re-runs the
 domino sizing bench (`char/sizing/`, figures in `cells/SIZING.md`).
 
 ## Layout of the repository
@@ -168,12 +177,12 @@ time of an N=16 network (`scripts/bench_pcells.py`).
 |---|---|
 | `corners.py` | typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C, each tied to the kit Liberty of the same PVT |
 | `spec.py` | cell description (TOML: inputs, outputs with Liberty functions, footprint, area, `kind = "domino"` + `clock`); arcs, unateness and sensitizing side inputs derived from the functions |
-| `netlist.py` | port order read from the netlist's own `.subckt` line (kpex and Magic each have theirs) |
+| `netlist.py` | port order read from the netlist's own `.subckt` line (kpex has its own) |
 | `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length, each starting from the DC point of its input state; only the sources that change are altered); time steps from ngspice's truncation-error control (see below); `Session`: one ngspice in pipe mode (`ngspice -p`) for batches that depend on each other (set-up bisection); at most `nproc` ngspice processes (honours `taskset`), one OpenMP thread each |
 | `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state (static cells: one instance, an operating point per state) |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
 | `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
-| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked; kpex's LVS keeps folded fingers apart, so when it does not match the kit's `run_lvs.py`, which joins parallel devices, decides); Magic only when kpex is not installed, with a note |
+| `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked; kpex's LVS keeps folded fingers apart, so when it does not match the kit's `run_lvs.py`, which joins parallel devices, decides); without kpex (build/kpex-venv) extraction is an error naming `make setup`, there is no other extractor |
 | `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
 | `libdiff.py` | value-by-value comparison of two Liberty files (`python -m char.libdiff OLD NEW`): per quantity the largest relative and absolute differences and where |
 | `verify.py`, `kitproof.py` | comparison with a reference Liberty, independent one-point re-simulation; `make char-kit` proves the engine on kit cells |
