@@ -24,9 +24,10 @@ from .orbench import (FORMS, N_LOAD, PERIOD, PULSE_FRAC, RAMP, REPO, UNG_TOL, WI
 
 WORK = REPO / "build" / "compare"
 
-# The survey's TABLE I (8-input OR) and TABLE II (16-input OR): delay, UNG and power of each
-# form relative to the standard footless form, simulated there in 65 nm at 1 V and 2 GHz.
-# Printed beside our ratios for reference only: never a mark or a pass criterion.
+# survey Table I (8-input OR) and survey Table II (16-input OR), section III of the domino
+# survey in ../shared/seeds: delay, UNG and power of each form relative to the standard
+# footless form, simulated there at 1 V and 2 GHz. Printed beside our ratios for reference
+# only: never a mark or a pass criterion.
 SURVEY = {
     8: {"ft": (1.07, 1.01, 0.85), "ck": (1.01, 0.92, 1.02), "hs": (0.94, 1.04, 1.11)},
     16: {"ft": (1.09, 1.03, 0.77), "ck": (1.05, 0.90, 1.05), "hs": (0.951, 0.95, 1.13)},
@@ -105,8 +106,9 @@ def report(duts, res, notes, corners, seconds, cpus) -> str:
     L += [f"## Ratios to the footless form ({c0}) beside the survey's",
           "",
           "Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of "
-          "csr_dor{N}_fl_1. Survey: TABLE I (8 inputs) / TABLE II (16 inputs) of the survey in "
-          "../shared/seeds, 65 nm, 1 V, 2 GHz, printed for reference only (not a target).",
+          "csr_dor{N}_fl_1. The survey columns: survey Table I (8 inputs) / survey Table II "
+          "(16 inputs) of the domino survey in ../shared/seeds (its section III, 1 V, 2 GHz), "
+          "printed for reference only (not a target).",
           "",
           "| N | form | delay ours | delay survey | UNG ours | UNG survey | energy ours | "
           "power survey |",

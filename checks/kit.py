@@ -15,7 +15,9 @@ def pdk_root() -> Path:
         raise KitError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2 (e.g. /opt/pdk)")
     kit = Path(root) / PDK_NAME
     if not kit.is_dir():
-        raise KitError(f"PDK_ROOT={root}: no {PDK_NAME} kit in it ({kit} is missing)")
+        held = sorted(p.name for p in Path(root).iterdir() if p.is_dir()) if Path(root).is_dir() else []
+        raise KitError(f"PDK_ROOT={root}: no {PDK_NAME} kit in it ({kit} is missing; "
+                       f"it holds {', '.join(held) or 'no kit'})")
     return kit
 
 

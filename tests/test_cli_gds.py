@@ -60,7 +60,7 @@ def test_every_probe_rule_is_in_the_set(csr_cli, work):
     (["gds", "--out", "{w}/x.gds", "--probes", "m1.width,m1.wdth"], "unknown rule 'm1.wdth'"),
     (["gds", "--out", "{w}/x.gds", "--tech", str(CASES / "tables" / "bad_value")],
      "rules.tsv:2: field 'value': '0.16u' is not an integer"),
-    (["gds", "--out", "{w}/x.gds", "--tech", "{w}/no_tech"], "no_tech/layers.tsv: cannot open the file"),
+    (["gds", "--out", "{w}/x.gds", "--tech", "{w}/nokit"], "nokit/layers.tsv: cannot open the file"),
     (["gds", "--out", "{w}/x.gds", "--set", "m1.space=17x"], "'17x' is not an integer"),
     (["gds", "--out", "{w}/x.gds", "--set", "m1.space=182"], "off the 5 nm grid"),
     (["gds"], "--out FILE.gds is required"),

@@ -2,6 +2,7 @@
 (extracted from a GDS the test writes) against the kit OR8 (two sg13g2_nor4_1 into
 sg13g2_nand2_1, extracted from the kit GDS), three keeper widths. Physical sanity is asserted,
 and each check is shown able to fail on planted data."""
+import re
 import subprocess
 import time
 
@@ -145,3 +146,6 @@ def test_compare_report_layout(tmp_path):
     assert "| kit_or8 | extracted (kpex) | 20.00 | - | - | 300.0 (A4 fall) |" in text
     assert "| 8 | ft (SFD) | 1.250 | 1.07 |" in text
     assert "for reference only" in text and "- csr_dor8_ck_1: no layout" in text
+    # the survey's figures are named by its tables, never by a process node
+    assert "survey Table I (8 inputs) / survey Table II (16 inputs)" in text
+    assert not re.search(r"\d+ ?nm\b|process node|technology node", text)

@@ -1,6 +1,7 @@
 """Every rule-table value has a probe pair run through the kit's run_drc.py: the probe at the value
 is clean, one grid step tighter is flagged by exactly the table's kit rules. Planted table changes
 of one grid step make the probe check fail."""
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -68,9 +69,12 @@ def test_planted_table_change_is_caught(planted_runs, rule, value, failing):
     assert [p.variant for p in bad] == [failing], [p.describe() for p in ps]
 
 
-def test_missing_pdk_is_a_clear_error(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/nonexistent/pdk")
-    with pytest.raises(kit.KitError, match="PDK_ROOT=/nonexistent/pdk: no ihp-sg13g2 kit"):
+def test_missing_pdk_is_a_clear_error(monkeypatch, tmp_path):
+    """A PDK_ROOT that holds a kit named `nokit` but no ihp-sg13g2: the error names both."""
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=re.escape(f"PDK_ROOT={tmp_path}: no ihp-sg13g2 kit in it "
+                                                     f"({tmp_path}/ihp-sg13g2 is missing; it holds nokit)")):
         kit.run_drc_script()
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):

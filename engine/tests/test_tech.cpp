@@ -31,6 +31,6 @@ int main() {
     CHECK_THROWS(Tech::load(cases + "/bad_columns"), "rules.tsv:2: field 'columns'");
     CHECK_THROWS(Tech::load(cases + "/bad_grid"), "rules.tsv:2: field 'value': 162 nm is off the 5 nm grid");
     CHECK_THROWS(Tech::load(cases + "/bad_kind"), "field 'kind'");
-    CHECK_THROWS(Tech::load(cases + "/no_such_dir"), "layers.tsv: cannot open the file");
+    CHECK_THROWS(Tech::load(cases + "/nokit"), "nokit/layers.tsv: cannot open the file");
     return report("test_tech");
 }

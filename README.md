@@ -217,7 +217,7 @@ input and CLK ramps, load 4 x `sg13g2_inv_1` (extracted, own supply), 500 MHz cl
 |---|---|
 | `python -m char.noise [--n 8 --forms fl --corner typ --sweep 0.05]` | unit noise gain: the same pulse on all inputs during evaluation, 30 % of the clock period wide; the amplitude where the output disturbance equals it, by bisection to 1 mV (12 runs); ratio to the footless form; `--sweep` checks the point against a coarse linear sweep |
 | `python -m char.keeper [--cell 8,fl --w ... --l ...]` (`make keeper`) | keeper W x L sweep of one cell (its hand CDL with the keeper's W/L replaced, in `build/keeper/`): CLK-to-Z, standby leakage (CLK high, inputs low), UNG; table and `build/keeper_tradeoff.png` |
-| `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the survey's TABLE I/II ratios printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
+| `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the ratios of survey Table I/Table II printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
 
 The full comparison with the keeper sweep takes 340 s on two idle cores (`taskset -c 0,1`,
 extraction included; 590 s when other jobs share those cores). `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against
