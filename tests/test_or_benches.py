@@ -2,6 +2,7 @@
 (extracted from a GDS the test writes) against the kit OR8 (two sg13g2_nor4_1 into
 sg13g2_nand2_1, extracted from the kit GDS), three keeper widths. Physical sanity is asserted,
 and each check is shown able to fail on planted data."""
+import re
 import subprocess
 import time
 
@@ -12,7 +13,7 @@ from conftest import BUILD, REPO
 from char import keeper, orbench
 from char.bench import BenchError
 from char.corners import corner
-from char.extract import ExtractError, extract, kpex_exe
+from char.extract import ExtractError, extract
 from char.noise import sweep_bracket
 
 pytestmark = pytest.mark.xdist_group("or_benches")
@@ -123,13 +124,11 @@ def test_extraction_refuses_wrong_schematic(setup, tmp_path):
     """Planted fault: the ft cell's CDL (with the footer) against the fl layout fails both the
     kpex LVS and the kit LVS it falls back to."""
     _, _, _, gds = setup
-    if kpex_exe() is None:
-        pytest.skip("klayout-pex not installed")
     bad = tmp_path / "bad.cdl"
     bad.write_text((REPO / "cells" / "csr_dor8_ft_1.cdl").read_text()
                    .replace("csr_dor8_ft_1", "csr_dor8_fl_1"))
     with pytest.raises(ExtractError, match="does not match"):
-        extract(gds, "csr_dor8_fl_1", bad, tmp_path / "x", "kpex")
+        extract(gds, "csr_dor8_fl_1", bad, tmp_path / "x")
 
 
 def test_compare_report_layout(tmp_path):
@@ -147,3 +146,6 @@ def test_compare_report_layout(tmp_path):
     assert "| kit_or8 | extracted (kpex) | 20.00 | - | - | 300.0 (A4 fall) |" in text
     assert "| 8 | ft (SFD) | 1.250 | 1.07 |" in text
     assert "for reference only" in text and "- csr_dor8_ck_1: no layout" in text
+    # the survey's figures are named by its tables, never by a process node
+    assert "survey Table I (8 inputs) / survey Table II (16 inputs)" in text
+    assert not re.search(r"\d+ ?nm\b|process node|technology node", text)
