@@ -8,41 +8,41 @@ Conditions: input and CLK ramps 50 ps 20-80 % (83 ps 0-100 %); load 4 x sg13g2_i
 
 | cell | source | area um2 | CLK-to-Z ps | precharge ps | worst input-to-Z ps | E/cycle A0 fJ | E/cycle idle fJ | UNG V | UNG / fl |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| csr_dor4_fl_1 | extracted (kpex) | 12.70 | 116.5 | 161.4 | 115.5 (A1 rise) | 48.56 | 1.70 | 0.6041 | 1.000 |
-| csr_dor4_ft_1 | extracted (kpex) | 19.96 | 145.1 | 182.3 | 137.7 (A0 rise) | 57.35 | 7.32 | 0.6067 | 1.004 |
-| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 110.0 | 165.7 | 115.8 (A0 rise) | 65.09 | 22.49 | 0.6025 | 0.997 |
-| csr_dor4_ck_1 | extracted (kpex) | 25.40 | 132.4 | 196.5 | 156.6 (A3 rise) | 66.85 | 18.59 | 0.6689 | 1.107 |
+| csr_dor4_fl_1 | extracted (kpex) | 16.33 | 118.7 | 164.5 | 117.9 (A3 rise) | 49.44 | 1.59 | 0.6046 | 1.000 |
+| csr_dor4_ft_1 | extracted (kpex) | 21.77 | 146.1 | 183.4 | 137.8 (A3 rise) | 57.50 | 7.60 | 0.6072 | 1.004 |
+| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 111.9 | 169.0 | 117.8 (A0 rise) | 65.96 | 22.73 | 0.6035 | 0.998 |
+| csr_dor4_ck_1 | extracted (kpex) | 30.84 | 132.1 | 196.8 | 158.6 (A0 rise) | 65.83 | 19.89 | 0.6710 | 1.110 |
 | sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 255.7 (A0 fall) | 56.07 | 0.4 aJ | 0.5234 | 0.866 |
-| csr_dor8_fl_1 | extracted (kpex) | 19.96 | 129.3 | 183.7 | 128.2 (A5 rise) | 54.03 | 1.78 | 0.5471 | 1.000 |
-| csr_dor8_ft_1 | extracted (kpex) | 27.22 | 169.4 | 215.6 | 161.4 (A0 rise) | 66.05 | 8.07 | 0.5577 | 1.019 |
-| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 129.4 | 203.1 | 135.9 (A0 rise) | 71.88 | 20.10 | 0.5471 | 1.000 |
-| csr_dor8_ck_1 | extracted (kpex) | 41.73 | 152.2 | 232.1 | 177.7 (A0 rise) | 76.19 | 21.12 | 0.5999 | 1.096 |
-| kit_or8 | extracted (kpex) | 29.03 | - | - | 284.9 (A4 fall) | 60.82 | 1.0 aJ | 0.4986 | 0.911 |
-| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 156.4 | 229.3 | 155.0 (A1 rise) | 65.77 | 1.90 | 0.5023 | 1.000 |
-| csr_dor16_ft_1 | extracted (kpex) | 43.55 | 215.8 | 278.2 | 206.7 (A0 rise) | 82.88 | 9.33 | 0.5223 | 1.040 |
-| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 154.6 | 232.6 | 160.8 (A0 rise) | 89.81 | 19.91 | 0.5018 | 0.999 |
-| csr_dor16_ck_1 | extracted (kpex) | 56.25 | 178.1 | 277.4 | 207.6 (A0 rise) | 87.90 | 21.37 | 0.5445 | 1.084 |
-| kit_or16 | extracted (kpex) | 54.43 | - | - | 368.6 (A12 fall) | 64.03 | 1.9 aJ | 0.4928 | 0.981 |
+| csr_dor8_fl_1 | extracted (kpex) | 25.40 | 132.4 | 188.0 | 131.3 (A7 rise) | 54.72 | 1.57 | 0.5476 | 1.000 |
+| csr_dor8_ft_1 | extracted (kpex) | 30.84 | 168.9 | 214.3 | 159.3 (A2 rise) | 65.84 | 8.51 | 0.5566 | 1.016 |
+| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 128.7 | 202.0 | 137.1 (A0 rise) | 71.89 | 20.21 | 0.5461 | 0.997 |
+| csr_dor8_ck_1 | extracted (kpex) | 32.66 | 146.8 | 223.3 | 170.7 (A0 rise) | 74.91 | 20.98 | 0.5983 | 1.092 |
+| kit_or8 | extracted (kpex) | 29.03 | - | - | 284.9 (A4 fall) | 60.82 | 1.0 aJ | 0.4986 | 0.910 |
+| csr_dor16_fl_1 | extracted (kpex) | 39.92 | 156.8 | 229.7 | 155.6 (A15 rise) | 65.24 | 1.67 | 0.5028 | 1.000 |
+| csr_dor16_ft_1 | extracted (kpex) | 45.36 | 209.9 | 269.8 | 199.5 (A15 rise) | 80.43 | 9.39 | 0.5202 | 1.035 |
+| csr_dor16_hs_1 | extracted (kpex) | 54.43 | 151.7 | 242.7 | 161.9 (A0 rise) | 82.53 | 20.40 | 0.5007 | 0.996 |
+| csr_dor16_ck_1 | extracted (kpex) | 59.88 | 182.8 | 284.9 | 213.3 (A0 rise) | 89.40 | 22.27 | 0.5455 | 1.085 |
+| kit_or16 | extracted (kpex) | 54.43 | - | - | 368.6 (A12 fall) | 64.03 | 1.9 aJ | 0.4928 | 0.980 |
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | cell | source | area um2 | CLK-to-Z ps | precharge ps | worst input-to-Z ps | E/cycle A0 fJ | E/cycle idle fJ | UNG V | UNG / fl |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| csr_dor4_fl_1 | extracted (kpex) | 12.70 | 172.2 | 245.0 | 170.4 (A1 rise) | 38.15 | 1.34 | 0.5814 | 1.000 |
-| csr_dor4_ft_1 | extracted (kpex) | 19.96 | 221.9 | 280.2 | 210.1 (A0 rise) | 45.49 | 5.75 | 0.5937 | 1.021 |
-| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 160.6 | 251.3 | 172.3 (A0 rise) | 51.63 | 18.80 | 0.5880 | 1.011 |
-| csr_dor4_ck_1 | extracted (kpex) | 25.40 | 197.9 | 300.3 | 241.0 (A3 rise) | 52.90 | 14.94 | 0.6279 | 1.080 |
-| sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 391.0 (A0 fall) | 43.73 | 1.7 aJ | 0.5150 | 0.886 |
-| csr_dor8_fl_1 | extracted (kpex) | 19.96 | 195.4 | 281.2 | 193.3 (A1 rise) | 42.75 | 1.42 | 0.5263 | 1.000 |
-| csr_dor8_ft_1 | extracted (kpex) | 27.22 | 265.6 | 335.0 | 252.9 (A0 rise) | 52.73 | 6.39 | 0.5472 | 1.040 |
-| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 194.3 | 312.8 | 208.1 (A0 rise) | 57.34 | 16.65 | 0.5330 | 1.013 |
-| csr_dor8_ck_1 | extracted (kpex) | 41.73 | 232.1 | 358.0 | 279.1 (A0 rise) | 60.62 | 17.02 | 0.5577 | 1.060 |
-| kit_or8 | extracted (kpex) | 29.03 | - | - | 439.1 (A4 fall) | 47.35 | 4.0 aJ | 0.4827 | 0.917 |
-| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 243.1 | 355.4 | 241.0 (A1 rise) | 52.48 | 1.52 | 0.4846 | 1.000 |
-| csr_dor16_ft_1 | extracted (kpex) | 43.55 | 348.2 | 438.6 | 333.8 (A0 rise) | 66.68 | 7.45 | 0.5187 | 1.071 |
-| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 237.1 | 371.6 | 253.0 (A0 rise) | 68.00 | 16.52 | 0.4874 | 1.006 |
-| csr_dor16_ck_1 | extracted (kpex) | 56.25 | 277.1 | 431.9 | 332.3 (A0 rise) | 70.16 | 17.25 | 0.5178 | 1.069 |
-| kit_or16 | extracted (kpex) | 54.43 | - | - | 571.8 (A12 fall) | 49.02 | 8.1 aJ | 0.4751 | 0.980 |
+| csr_dor4_fl_1 | extracted (kpex) | 16.33 | 175.8 | 250.1 | 174.4 (A3 rise) | 38.85 | 1.25 | 0.5833 | 1.000 |
+| csr_dor4_ft_1 | extracted (kpex) | 21.77 | 223.6 | 282.0 | 210.5 (A3 rise) | 45.68 | 5.98 | 0.5937 | 1.018 |
+| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 163.8 | 256.8 | 175.8 (A0 rise) | 52.36 | 19.01 | 0.5899 | 1.011 |
+| csr_dor4_ck_1 | extracted (kpex) | 30.84 | 197.5 | 300.3 | 245.7 (A0 rise) | 52.06 | 16.00 | 0.6118 | 1.049 |
+| sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 391.0 (A0 fall) | 43.73 | 1.7 aJ | 0.5150 | 0.883 |
+| csr_dor8_fl_1 | extracted (kpex) | 25.40 | 200.4 | 287.9 | 198.6 (A7 rise) | 43.30 | 1.24 | 0.5282 | 1.000 |
+| csr_dor8_ft_1 | extracted (kpex) | 30.84 | 264.9 | 333.1 | 249.7 (A2 rise) | 52.73 | 6.76 | 0.5472 | 1.036 |
+| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 192.7 | 310.1 | 209.5 (A0 rise) | 57.29 | 16.74 | 0.5311 | 1.005 |
+| csr_dor8_ck_1 | extracted (kpex) | 32.66 | 223.8 | 343.8 | 267.9 (A0 rise) | 59.63 | 16.98 | 0.5681 | 1.075 |
+| kit_or8 | extracted (kpex) | 29.03 | - | - | 439.1 (A4 fall) | 47.35 | 4.0 aJ | 0.4827 | 0.914 |
+| csr_dor16_fl_1 | extracted (kpex) | 39.92 | 243.9 | 355.9 | 241.9 (A15 rise) | 52.03 | 1.33 | 0.4855 | 1.000 |
+| csr_dor16_ft_1 | extracted (kpex) | 45.36 | 338.3 | 425.1 | 322.6 (A15 rise) | 64.86 | 7.48 | 0.5159 | 1.063 |
+| csr_dor16_hs_1 | extracted (kpex) | 54.43 | 232.0 | 376.4 | 253.3 (A0 rise) | 65.95 | 16.90 | 0.4855 | 1.000 |
+| csr_dor16_ck_1 | extracted (kpex) | 59.88 | 285.0 | 444.2 | 342.1 (A0 rise) | 71.35 | 18.00 | 0.5159 | 1.063 |
+| kit_or16 | extracted (kpex) | 54.43 | - | - | 571.8 (A12 fall) | 49.02 | 8.1 aJ | 0.4751 | 0.978 |
 
 ## Ratios to the footless form (typ) beside the survey's
 
@@ -50,12 +50,12 @@ Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of csr_d
 
 | N | form | delay ours | delay survey | UNG ours | UNG survey | energy ours | power survey |
 |---:|---|---:|---:|---:|---:|---:|---:|
-| 8 | ft (SFD) | 1.259 | 1.07 | 1.019 | 1.01 | 1.222 | 0.85 |
-| 8 | ck (CKD) | 1.386 | 1.01 | 1.096 | 0.92 | 1.410 | 1.02 |
-| 8 | hs (HS) | 1.060 | 0.94 | 1.000 | 1.04 | 1.330 | 1.11 |
-| 16 | ft (SFD) | 1.333 | 1.09 | 1.040 | 1.03 | 1.260 | 0.77 |
-| 16 | ck (CKD) | 1.339 | 1.05 | 1.084 | 0.9 | 1.337 | 1.05 |
-| 16 | hs (HS) | 1.037 | 0.951 | 0.999 | 0.95 | 1.366 | 1.13 |
+| 8 | ft (SFD) | 1.213 | 1.07 | 1.016 | 1.01 | 1.203 | 0.85 |
+| 8 | ck (CKD) | 1.300 | 1.01 | 1.092 | 0.92 | 1.369 | 1.02 |
+| 8 | hs (HS) | 1.044 | 0.94 | 0.997 | 1.04 | 1.314 | 1.11 |
+| 16 | ft (SFD) | 1.282 | 1.09 | 1.035 | 1.03 | 1.233 | 0.77 |
+| 16 | ck (CKD) | 1.371 | 1.05 | 1.085 | 0.9 | 1.370 | 1.05 |
+| 16 | hs (HS) | 1.040 | 0.951 | 0.996 | 0.95 | 1.265 | 1.13 |
 
 ## Keeper trade-off (csr_dor8_fl_1, typ)
 
@@ -92,4 +92,4 @@ The hand CDL with the keeper W/L replaced (schematic, no parasitics); plot in bu
 | 0.74 | 0.50 | 140.5 | 139.2 | 0.175 | 0.5513 |
 | 1.00 | 0.50 | 155.8 | 154.5 | 0.187 | 0.5724 |
 
-Run time: 159 s on 8 CPUs (extraction included).
+Run time: 173 s on 4 CPUs (extraction included).
