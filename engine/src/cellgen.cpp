@@ -592,7 +592,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         // Debug aid: the unfinished layout, for looking at what blocked the router.
         if (std::getenv("CSR_DEBUG_MAP")) router.dump();
         if (const char* dump = std::getenv("CSR_DEBUG_GDS")) {
-            router.draw(c, t);
+            router.draw(c, t, router.metal(t));
             Library lib;
             lib.add(c);
             write_gds(lib, dump);
@@ -610,7 +610,9 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.drop_to_rail(router.net_id("VSS"), 0, vss_top, 0);
         router.drop_to_rail(router.net_id("VDD"), vdd_bot, ny - 1, ny - 1);
     }
-    router.draw(c, t);
+    // The drawing and the abstract view take the same metal (bridges included).
+    const GridRouter::NetMetal metal = router.metal(t);
+    router.draw(c, t, metal);
 
     // Pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
     const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
@@ -621,11 +623,9 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         for (int k = 0; k < router.nets(); ++k)
             if (router.net_name(k) == pname) id = k;
         if (id < 0) throw Error(kErrArgument, nl.name + ": pin " + pname + " is not connected to any device");
-        auto boxes = router.net_boxes(id, 0);
-        for (const Box& b : router.via_lands(id, 0, t)) boxes.push_back(b);
+        const std::vector<Box>& boxes = metal[0][std::size_t(id)];
+        const std::vector<Box>& m2_boxes = metal[1][std::size_t(id)];
         for (const Box& b : boxes) c.add(pin, b);
-        auto m2_boxes = router.net_boxes(id, 1);
-        for (const Box& b : router.via_lands(id, 1, t)) m2_boxes.push_back(b);
         for (const Box& b : m2_boxes) c.add(m2pin, b);
         const Box& b0 = boxes.front();
         c.label(txt, pname, (b0.x0 + b0.x1) / 2 / kGrid * kGrid, (b0.y0 + b0.y1) / 2 / kGrid * kGrid);
@@ -634,18 +634,20 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, {}};
         if (const auto it = landings.find(pname); it != landings.end()) {  // its 3 x 3 block, as a rectangle of its own
             const auto [li, lj] = it->second;
-            info.landing = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
+            info.whole = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
         }
         c.pins.push_back(info);
     }
+    // Supply pins as the kit's: the rail (drawn by the row frame on Metal1 and Metal1.pin) and the
+    // supply's Metal1 joined to it.
     for (int net = 0; net < 2; ++net) {
         const std::string name = net == 0 ? "VSS" : "VDD";
-        PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER",
-                  {net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail}}, {}, {}};
-        // The rail is the pin (as drawn on Metal1.pin); the wires down to it are obstructions.
-        const int id = router.net_id(name);
-        for (const Box& b : router.net_boxes(id, 0)) c.obstructions.push_back({m1, b});
-        for (const Box& b : router.via_lands(id, 0, t)) c.obstructions.push_back({m1, b});
+        const Box rail_box = net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail};
+        PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER", {rail_box}, {}, {rail_box}};
+        for (const Box& b : metal[0][std::size_t(router.net_id(name))]) {
+            c.add(pin, b);
+            p.boxes.push_back(b);
+        }
         c.pins.push_back(p);
     }
     // Obstructions: Metal1 and Metal2 of internal nets, Metal2 of the supplies (the pins' own
@@ -653,12 +655,9 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     for (int k = 0; k < router.nets(); ++k) {
         const std::string& n = router.net_name(k);
         if (pin_nets.count(n)) continue;
-        if (!is_supply(n)) {
-            for (const Box& b : router.net_boxes(k, 0)) c.obstructions.push_back({m1, b});
-            for (const Box& b : router.via_lands(k, 0, t)) c.obstructions.push_back({m1, b});
-        }
-        for (const Box& b : router.net_boxes(k, 1)) c.obstructions.push_back({m2, b});
-        for (const Box& b : router.via_lands(k, 1, t)) c.obstructions.push_back({m2, b});
+        if (!is_supply(n))
+            for (const Box& b : metal[0][std::size_t(k)]) c.obstructions.push_back({m1, b});
+        for (const Box& b : metal[1][std::size_t(k)]) c.obstructions.push_back({m2, b});
     }
     if (report) {
         report->sites = sites;

@@ -54,7 +54,9 @@ struct PinInfo {
     std::string use;        // SIGNAL | POWER | GROUND
     std::vector<Box> boxes; // Metal1
     std::vector<Box> m2;    // Metal2 of the pin's net inside the cell (part of the pin, not an obstruction)
-    std::vector<Box> landing;  // Metal1 block centred on the pin's Via1 landing (inside `boxes`)
+    // Metal1 rectangles (inside `boxes`) the abstract view lists as they are: a supply's rail, the
+    // block centred on a signal pin's Via1 landing (its centre is a point the flow's router tries).
+    std::vector<Box> whole;
 };
 
 struct Cell {

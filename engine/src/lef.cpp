@@ -1,5 +1,6 @@
 #include "lef.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -23,6 +24,19 @@ std::string rect(const Box& b) {
     return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
 }
 
+bool inside(const Box& a, const Box& b) { return a.x0 >= b.x0 && a.y0 >= b.y0 && a.x1 <= b.x1 && a.y1 <= b.y1; }
+
+// The rectangles a port lists on one layer: `whole` as they are, then the merged `boxes` less the
+// pieces that lie in one of those; no rectangle twice.
+std::vector<Box> port_rects(const std::vector<Box>& boxes, const std::vector<Box>& whole) {
+    std::vector<Box> out;
+    for (const Box& b : whole)
+        if (std::find(out.begin(), out.end(), b) == out.end()) out.push_back(b);
+    for (const Box& b : merge_boxes(boxes))
+        if (std::none_of(whole.begin(), whole.end(), [&](const Box& w) { return inside(b, w); })) out.push_back(b);
+    return out;
+}
+
 }  // namespace
 
 std::string lef_text(const Library& lib, const Tech& t) {
@@ -42,9 +56,7 @@ std::string lef_text(const Library& lib, const Tech& t) {
             os << "  PIN " << p.name << "\n    DIRECTION " << p.direction << " ;\n    USE " << p.use << " ;\n";
             if (p.use != "SIGNAL") os << "    SHAPE ABUTMENT ;\n";
             os << "    PORT\n      LAYER Metal1 ;\n";
-            for (const Box& b : merge_boxes(p.boxes)) os << "        " << rect(b) << "\n";
-            // The landing block again as one rectangle: its centre is a point the router tries.
-            for (const Box& b : p.landing) os << "        " << rect(b) << "\n";
+            for (const Box& b : port_rects(p.boxes, p.whole)) os << "        " << rect(b) << "\n";
             if (!p.m2.empty()) {
                 os << "      LAYER Metal2 ;\n";
                 for (const Box& b : merge_boxes(p.m2)) os << "        " << rect(b) << "\n";

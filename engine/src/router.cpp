@@ -717,25 +717,23 @@ std::vector<Box> GridRouter::bridges(int net, int layer, const Tech& t,
     return out;
 }
 
-void GridRouter::draw(Cell& c, const Tech& t) const {
-    const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
-    const Coord vh = t["v1.size"] / 2;
-    // Each net's metal per layer (wires and via pads), computed once.
-    std::vector<std::vector<Box>> all[2];
+GridRouter::NetMetal GridRouter::metal(const Tech& t) const {
+    NetMetal all;
     for (int l = 0; l < 2; ++l)
         for (int n = 0; n < nets(); ++n) {
             auto b = net_boxes(n, l);
             for (const Box& v : via_lands(n, l, t)) b.push_back(v);
-            all[l].push_back(std::move(b));
+            all[std::size_t(l)].push_back(std::move(b));
         }
     // Bridges, again over the bridged metal until none is added: a bridge to a corner can leave
     // a small step next to a third shape of the net.
     for (int l = 0; l < 2; ++l) {
+        auto& layer = all[std::size_t(l)];
         for (int pass = 0; pass < 4; ++pass) {
             bool added = false;
             for (int n = 0; n < nets(); ++n)
-                for (const Box& b : bridges(n, l, t, all[l])) {
-                    auto& own = all[l][std::size_t(n)];
+                for (const Box& b : bridges(n, l, t, layer)) {
+                    auto& own = layer[std::size_t(n)];
                     bool inside = false;
                     for (const Box& o : own)
                         inside = inside || (o.x0 <= b.x0 && o.y0 <= b.y0 && o.x1 >= b.x1 && o.y1 >= b.y1);
@@ -746,10 +744,16 @@ void GridRouter::draw(Cell& c, const Tech& t) const {
             if (!added) break;
         }
     }
+    return all;
+}
+
+void GridRouter::draw(Cell& c, const Tech& t, const NetMetal& metal) const {
+    const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
+    const Coord vh = t["v1.size"] / 2;
     for (int n = 0; n < nets(); ++n) {
         for (int l = 0; l < 2; ++l) {
             const LayerKey lk = l == 0 ? m1 : m2;
-            for (const Box& b : all[l][std::size_t(n)]) c.add(lk, b);
+            for (const Box& b : metal[std::size_t(l)][std::size_t(n)]) c.add(lk, b);
         }
         for (int i = 0; i < nx_; ++i)
             for (int j = 0; j < ny_; ++j)

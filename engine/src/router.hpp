@@ -6,6 +6,7 @@
 // the rule table turns into DRC-clean distances (see router.cpp). Terminal nodes (contact strips,
 // gate pads, rails) are given beforehand and are never ripped up.
 #pragma once
+#include <array>
 #include <string>
 #include <vector>
 
@@ -73,8 +74,12 @@ public:
     void rip_up(int net);
     void set_max_ripups(int n) { opt_.max_ripups = n; }
 
-    // Draws every net's metal and vias into `cell`.
-    void draw(Cell& cell, const Tech& t) const;
+    // Every net's metal as drawn, per layer and net (metal[layer][net]): wires, via landing pads
+    // and same-net bridges. The cell's drawing and its abstract view both take these boxes.
+    using NetMetal = std::array<std::vector<std::vector<Box>>, 2>;
+    NetMetal metal(const Tech& t) const;
+    // Draws `metal` (from metal()) and every net's vias into `cell`.
+    void draw(Cell& cell, const Tech& t, const NetMetal& metal) const;
     // Wire boxes of one net on a layer, and the via landing pads it has there.
     std::vector<Box> net_boxes(int net, int layer) const;
     std::vector<Box> via_lands(int net, int layer, const Tech& t) const;
