@@ -30,6 +30,7 @@ WIDTHS = (4, 8, 16)
 OR_FL_SITES = {4: 8, 8: 12, 16: 20}
 # The kit's drawing layers of the metal a cell may carry (layer, datatype).
 METAL = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
+BOUNDARY = (189, 4)  # prBoundary
 
 
 def library_cells(path: Path = LIST) -> list:
@@ -122,7 +123,8 @@ class ToolError(RuntimeError):
 
 
 def lef_pins(lef: Path, work: Path) -> dict:
-    """The pins of every MACRO of `lef` as OpenROAD's odb reads them (checks/odb_pins.py)."""
+    """The pins and obstructions of every MACRO of `lef` as OpenROAD's odb reads them
+    (checks/odb_pins.py)."""
     work.mkdir(parents=True, exist_ok=True)
     out = work / "pins.json"
     tech = kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
@@ -137,12 +139,46 @@ def lef_pins(lef: Path, work: Path) -> dict:
 def antenna(lef: Path = LEF, work: Path = REPO / "build" / "figures") -> list:
     """The kit's antenna data on every signal pin: ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on
     outputs (read by OpenROAD's odb)."""
-    pins = [p for cell in lef_pins(lef, work).values() for p in cell.values()
+    pins = [p for cell in lef_pins(lef, work).values() for p in cell["pins"].values()
             if p["use"] == "SIGNAL" and p["io"] in ("INPUT", "OUTPUT")]
     missing = sum(p["gate" if p["io"] == "INPUT" else "diff"] is None for p in pins)
     return [Figure("lef-antenna", "signal pins without the kit's antenna data (ANTENNAGATEAREA on "
                    "inputs, ANTENNADIFFAREA on outputs)", f"0 of {len(pins)}", f"{missing} of {len(pins)}",
                    missing == 0)]
+
+
+SUPPLY_EDGE = {"GROUND": "bottom", "POWER": "top"}  # the rail's cell edge per supply pin USE
+
+
+def lef_pin_shapes(gds: Path = GDS, lef: Path = LEF, work: Path = REPO / "build" / "figures" / "lef-pins") -> list:
+    """The pins and obstructions as OpenROAD's odb reads them: each Metal1 rail of the GDS, with
+    the Metal1 joined to it, inside the supply pin of its edge (USE GROUND at the bottom, USE POWER
+    at the top), as the kit's LEF lists them; no rectangle listed twice on one layer of a pin or
+    of the OBS."""
+    ly, macros = _cell_layout(gds), lef_pins(lef, work)
+    outside, repeated = [], []
+    for name in library_cells():
+        cell, macro = ly.cell(name), macros[name]
+        metal = kdb.Region(cell.begin_shapes_rec(ly.layer(*METAL["Metal1"]))).merged()
+        metal = metal.transformed(kdb.ICplxTrans(ly.dbu * 1000))  # nm, as odb_pins gives
+        box = kdb.Region(cell.begin_shapes_rec(ly.layer(*BOUNDARY))).bbox().transformed(kdb.ICplxTrans(ly.dbu * 1000))
+        edges = {"bottom": kdb.Box(box.left, box.bottom - 1, box.right, box.bottom + 1),
+                 "top": kdb.Box(box.left, box.top - 1, box.right, box.top + 1)}
+        for use, edge in SUPPLY_EDGE.items():
+            pin = kdb.Region([kdb.Box(*r) for p in macro["pins"].values() if p["use"] == use
+                              for r in p["rects"].get("Metal1", [])])
+            if not (metal.interacting(kdb.Region(edges[edge])) - pin).is_empty():
+                outside.append(name)
+                break
+        layers = [p["rects"] for p in macro["pins"].values()] + [macro["obs"]]
+        if any(len({tuple(r) for r in rs}) < len(rs) for by_layer in layers for rs in by_layer.values()):
+            repeated.append(name)
+    n = len(library_cells())
+    return [Figure("lef-rails", "cells whose Metal1 rails (with the Metal1 joined to them) lie outside "
+                   "their LEF's supply pins (USE GROUND bottom, USE POWER top)", f"0 of {n}",
+                   f"{len(outside)} of {n}", not outside),
+            Figure("lef-repeats", "cells whose LEF lists a rectangle twice on one layer of a pin or of "
+                   "the OBS", f"0 of {n}", f"{len(repeated)} of {n}", not repeated)]
 
 
 def sensitizing_vectors(function: str, pin: str, inputs: list) -> int:
@@ -226,5 +262,5 @@ def built(makefile: Path = REPO / "Makefile") -> list:
     return out
 
 
-FAMILIES = {"area": area, "metal2": metal2, "lef": lef_coverage, "antenna": antenna, "liberty": liberty,
-            "built": built}
+FAMILIES = {"area": area, "metal2": metal2, "lef": lef_coverage, "antenna": antenna,
+            "lef-pins": lef_pin_shapes, "liberty": liberty, "built": built}

@@ -191,3 +191,48 @@ def test_lef_check_sees_a_pin_without_antenna_data(tmp_path):
     lef = tmp_path / "bad.lef"
     lef.write_text(PLANTED_LEF.replace("      ANTENNAGATEAREA 0.2132 LAYER Metal1 ;\n", ""))
     assert figures.antenna(lef, tmp_path / "bad")[0].measured == "1 of 2"
+
+
+def _edit_macro(lef_text: str, macro: str, edit) -> str:
+    """The LEF with `edit` applied to the lines of one MACRO (a list of lines in, one out)."""
+    lines = lef_text.splitlines(keepends=True)
+    a = lines.index(f"MACRO {macro}\n")
+    b = lines.index(f"END {macro}\n", a)
+    return "".join(lines[:a] + edit(lines[a:b]) + lines[b:])
+
+
+def _pin_lines(lines: list, pin: str) -> tuple:
+    """Indices of the first and the last line of PIN `pin` within a MACRO's lines."""
+    a = lines.index(f"  PIN {pin}\n")
+    return a, lines.index(f"  END {pin}\n", a)
+
+
+def _pin_shapes_counts(tmp_path, edit) -> dict:
+    """How many cells each lef_pin_shapes figure counts more once `edit` is applied to
+    csr_nor4_1's lines of the engine's LEF."""
+    lef = tmp_path / "bad.lef"
+    lef.write_text(_edit_macro(figures.LEF.read_text(), "csr_nor4_1", edit))
+    before = figures.lef_pin_shapes(work=tmp_path / "good")
+    after = figures.lef_pin_shapes(lef=lef, work=tmp_path / "bad")
+    return {b.id: int(a.measured.split()[0]) - int(b.measured.split()[0]) for b, a in zip(before, after)}
+
+
+def test_lef_check_sees_a_rail_strap_outside_the_supply_pin(tmp_path):
+    """Planted: the straps of csr_nor4_1's VSS pin dropped (only the rail left in the pin): the
+    Metal1 joined to the rail lies outside the pin and the cell joins the count."""
+    def rail_only(lines):
+        a, b = _pin_lines(lines, "VSS")
+        rects = [k for k in range(a, b) if lines[k].lstrip().startswith("RECT")]
+        assert len(rects) > 1, "csr_nor4_1's VSS pin has no strap to drop"
+        return [l for k, l in enumerate(lines) if k not in rects[1:]]
+    assert _pin_shapes_counts(tmp_path, rail_only) == {"lef-rails": 1, "lef-repeats": 0}
+
+
+def test_lef_check_sees_a_repeated_rectangle(tmp_path):
+    """Planted: the first rectangle of csr_nor4_1's pin A listed twice: the cell joins the count
+    of LEFs with a repeated rectangle."""
+    def twice(lines):
+        a, b = _pin_lines(lines, "A")
+        k = next(k for k in range(a, b) if lines[k].lstrip().startswith("RECT"))
+        return lines[:k + 1] + [lines[k]] + lines[k + 1:]
+    assert _pin_shapes_counts(tmp_path, twice) == {"lef-rails": 0, "lef-repeats": 1}
