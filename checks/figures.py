@@ -125,11 +125,12 @@ class ToolError(RuntimeError):
 def lef_pins(lef: Path, work: Path) -> dict:
     """The pins and obstructions of every MACRO of `lef` as OpenROAD's odb reads them
     (checks/odb_pins.py)."""
+    work = Path(work).resolve()  # openroad runs in `work`
     work.mkdir(parents=True, exist_ok=True)
     out = work / "pins.json"
     tech = kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
     r = subprocess.run(["openroad", "-no_splash", "-python", "-exit", str(REPO / "checks" / "odb_pins.py"),
-                        str(tech), str(lef), str(out)], capture_output=True, text=True, cwd=work)
+                        str(tech), str(Path(lef).resolve()), str(out)], capture_output=True, text=True, cwd=work)
     (work / "odb_pins.log").write_text(r.stdout + r.stderr)
     if r.returncode or not out.is_file():
         raise ToolError(f"openroad could not read {lef}: see {work / 'odb_pins.log'}")

@@ -1,11 +1,12 @@
-"""Checks on the generated views of a cell library: LEF pins against the GDS pin shapes, and a
-layout-copy check against the kit (XOR of Activ, GatPoly and Metal1)."""
+"""Checks on the generated views of a cell library: LEF pins against the GDS pin shapes, the LEF's
+antenna areas against the layout, and a layout-copy check against the kit (XOR of Activ, GatPoly
+and Metal1)."""
 import re
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import kit
+from . import figures, kit
 
 PIN_LAYER = (8, 2)
 XOR_LAYERS = ((1, 0), (5, 0), (8, 0))  # Activ, GatPoly, Metal1
@@ -57,6 +58,62 @@ def lef_pins_off_shape(gds: Path, lef: Path) -> list:
                     box = kdb.Region(kdb.Box(r.to_itype(layout.dbu)))
                     if not (box - shapes).is_empty():
                         bad.append(f"{macro}/{pin}: {layer} {r}")
+    return bad
+
+
+# GDS layers of the antenna measure (layer, datatype).
+ANT_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+              "Metal2": (10, 0)}
+LABELS = (8, 25)  # Metal1.text
+
+
+def layout_antenna(ly: kdb.Layout, cell: str) -> dict:
+    """{net: (gate area, diffusion area)} in um2 of the labelled nets of one cell of a layout,
+    KLayout's connectivity from source/drain Activ and GatPoly through Cont, Metal1 and Via1 to
+    Metal2: the GatPoly over Activ of the net's poly, the Activ outside GatPoly of the net (the
+    kit's LEF numbers on the kit's GDS)."""
+    top = ly.cell(cell)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    lay = {n: l2n.make_layer(ly.layer(*ld), n) for n, ld in ANT_LAYERS.items()}
+    sd = lay["Activ"] - lay["GatPoly"]
+    l2n.register(sd, "sd")
+    chain = [sd, lay["Cont"], lay["Metal1"], lay["Via1"], lay["Metal2"]]
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a, b)
+    l2n.connect(lay["GatPoly"], lay["Cont"])
+    for layer in chain + [lay["GatPoly"]]:
+        l2n.connect(layer)
+    l2n.connect(lay["Metal1"], l2n.make_text_layer(ly.layer(*LABELS), "labels"))
+    l2n.extract_netlist()
+    flat = {n: kdb.Region(top.begin_shapes_rec(ly.layer(*ANT_LAYERS[n]))) for n in ("Activ", "GatPoly")}
+    gates = flat["Activ"] & flat["GatPoly"]
+    um2 = ly.dbu ** 2
+    out = {}
+    for net in l2n.netlist().circuit_by_name(cell).each_net():
+        if net.name:
+            poly = l2n.shapes_of_net(net, lay["GatPoly"], True)
+            out[net.name] = ((gates & poly).area() * um2, l2n.shapes_of_net(net, sd, True).area() * um2)
+    return out
+
+
+def antenna_off_layout(gds: Path, lef: Path, work: Path, cells=None) -> list:
+    """Every signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA (odb, 0 where absent) equal to the
+    layout's (layout_antenna), for the LEF's macros (all, or those named). Returns 'cell/pin: LEF
+    (gate, diff), layout (gate, diff)' strings for those that differ."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bad = []
+    for cell, macro in figures.lef_pins(lef, work).items():
+        if cells is not None and cell not in cells:
+            continue
+        layout = layout_antenna(ly, cell)
+        for name, p in macro["pins"].items():
+            if p["use"] != "SIGNAL":
+                continue
+            ours = (p["gate"] or 0.0, p["diff"] or 0.0)
+            theirs = layout.get(name, (0.0, 0.0))
+            if any(abs(a - b) > 1e-6 for a, b in zip(ours, theirs)):
+                bad.append(f"{cell}/{name}: LEF {ours}, layout {tuple(round(v, 6) for v in theirs)}")
     return bad
 
 

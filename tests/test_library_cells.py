@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, CASES, CSR, REPO
 
-from checks import abut, damage, drc, lvs, views
+from checks import abut, damage, drc, kit, lvs, views
 
 WORK = BUILD / "test" / "library"
 LIB_CELLS = [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
@@ -128,6 +128,32 @@ def test_lef_metal2_pin_moved_off_its_shape_is_caught(built, tmp_path):
     bad_lef.write_text(text[:port] + f"RECT {x0} {y0 + 1} {x1} {y1 + 1} " + text[end:])
     bad = views.lef_pins_off_shape(gds, bad_lef)
     assert len(bad) == 1 and " Metal2 " in bad[0], bad
+
+
+def test_lef_antenna_areas_are_the_layouts(built):
+    """ANTENNAGATEAREA / ANTENNADIFFAREA of every signal pin as KLayout measures the GDS."""
+    gds, lef = built
+    assert views.antenna_off_layout(gds, lef, WORK / "antenna") == []
+
+
+def test_antenna_measure_gives_the_kit_lef_numbers():
+    """The measure itself: on kit cells it gives the kit LEF's antenna numbers."""
+    cells = {"sg13g2_nor4_1", "sg13g2_a21oi_1", "sg13g2_a221oi_1", "sg13g2_o21ai_1", "sg13g2_nand4_1",
+             "sg13g2_dfrbp_1"}
+    lef = kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+    assert views.antenna_off_layout(kit.stdcell_gds(), lef, WORK / "antenna_kit", cells) == []
+
+
+def test_lef_antenna_area_off_the_layout_is_caught(built, tmp_path):
+    """Planted: the first ANTENNAGATEAREA of the LEF doubled."""
+    gds, lef = built
+    text = lef.read_text()
+    at = text.index("ANTENNAGATEAREA ") + len("ANTENNAGATEAREA ")
+    end = text.index(" ", at)
+    bad_lef = tmp_path / "gate.lef"
+    bad_lef.write_text(text[:at] + str(2 * float(text[at:end])) + text[end:])
+    bad = views.antenna_off_layout(gds, bad_lef, tmp_path)
+    assert len(bad) == 1, bad
 
 
 @pytest.mark.parametrize("cell", LIB_CELLS)

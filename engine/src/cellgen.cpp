@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include <cstdio>
 #include <cstdlib>
@@ -26,6 +27,30 @@ struct Geometry {
     Coord pad_lo = 0, pad_hi = 0;  // pad rows (cont centres) for NMOS-side and PMOS-side pads
     bool split_ok = false;
 };
+
+// A part of a diffusion row for the antenna data: a gate's poly (gate net) or the diffusion of a
+// junction (its net), `span` cut by the row's Activ.
+struct AntennaRegion {
+    std::string net;
+    int row = 0;  // 0 NMOS, 1 PMOS
+    bool gate = false;
+    Box span;
+};
+
+// Per net: {gate area, diffusion area} in nm2, the regions' spans over their row's Activ.
+std::map<std::string, std::pair<Coord, Coord>> antenna_areas(const std::vector<AntennaRegion>& regions,
+                                                            const std::vector<Box> (&row_activ)[2]) {
+    std::map<std::string, std::pair<Coord, Coord>> out;
+    for (const AntennaRegion& g : regions) {
+        std::vector<Box> over;
+        for (const Box& a : row_activ[g.row]) {
+            const Box b = intersection(a, g.span);
+            if (!b.empty()) over.push_back(b);
+        }
+        (g.gate ? out[g.net].first : out[g.net].second) += union_area(over);
+    }
+    return out;
+}
 
 }  // namespace
 
@@ -487,7 +512,11 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 router.block(1, i, j);
         }
 
-    // Diffusion rows.
+    // Diffusion rows. Each row's Activ and the regions of its items (a gate's poly, the diffusion
+    // of a junction between the gates beside it) are kept for the antenna data.
+    std::vector<Box> row_activ[2];
+    std::vector<AntennaRegion> regions;
+    auto gate_left = [&](const RowItem& g) { return g.x + geo.offset - half5(dev(g).l); };
     for (int r = 0; r < 2; ++r) {
         const bool is_n = r == 0;
         const auto& items = is_n ? pl.n : pl.p;
@@ -499,19 +528,32 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             const Coord x = e.x + geo.offset;
             if (e.kind == RowItem::Gate) {
                 const Device& d = dev(e);
-                const Coord left = x - half5(d.l);
+                const Coord left = gate_left(e);
                 const Coord xl = items[k - 1].x + geo.offset, xr = items[k + 1].x + geo.offset;
                 auto [y0, y1] = yspan(d.w);
                 c.add(activ, {xl, y0, xr, y1});
+                row_activ[r].push_back({xl, y0, xr, y1});
                 // Poly: through the device with end caps; toward its pad (see the columns below).
-                c.add(poly, {left, y0 - endcap, left + d.l, y1 + endcap});
-            } else if (e.kind == RowItem::Contact) {
+                const Box gate_poly{left, y0 - endcap, left + d.l, y1 + endcap};
+                c.add(poly, gate_poly);
+                regions.push_back({d.gate, r, true, gate_poly});
+                continue;
+            }
+            // A junction's diffusion reaches the poly of the gates beside it, or its contact box's
+            // edge at the end of a chain (across the row: the row's Activ bounds it in y).
+            const bool gate_before = k > 0 && items[k - 1].kind == RowItem::Gate;
+            const bool gate_after = k + 1 < items.size() && items[k + 1].kind == RowItem::Gate;
+            const Coord lo = gate_before ? gate_left(items[k - 1]) + dev(items[k - 1]).l : x - box_half;
+            const Coord hi = gate_after ? gate_left(items[k + 1]) : x + box_half;
+            regions.push_back({e.net, r, false, {lo, -t["row.height"], hi, 2 * t["row.height"]}});
+            if (e.kind == RowItem::Contact) {
                 // One box as tall as the tallest device beside it (the placer spaced narrower
                 // gates for it).
                 const Coord hmin = e.box_h;
                 {
                     auto [y0, y1] = yspan(hmin);
                     c.add(activ, {x - box_half, y0, x + box_half, y1});
+                    row_activ[r].push_back({x - box_half, y0, x + box_half, y1});
                 }
                 // Conts up the strip, and the Metal1 strip over them as a terminal.
                 // Supply contacts stay in the half of the diffusion next to their rail, which frees
@@ -618,6 +660,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
                    m2 = t.layer("Metal2"), m2pin = t.layer("Metal2.pin");
     std::set<std::string> pin_nets(nl.pins.begin(), nl.pins.end());
+    auto antenna = antenna_areas(regions, row_activ);
     for (const std::string& pname : nl.pins) {
         int id = -1;
         for (int k = 0; k < router.nets(); ++k)
@@ -632,6 +675,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         bool driven = false;
         for (const Device& d : folded.devices) driven = driven || d.src == pname || d.drn == pname;
         PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, {}};
+        std::tie(info.gate_area, info.diff_area) = antenna[pname];
         if (const auto it = landings.find(pname); it != landings.end()) {  // its 3 x 3 block, as a rectangle of its own
             const auto [li, lj] = it->second;
             info.whole = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};

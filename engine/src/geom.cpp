@@ -44,4 +44,14 @@ std::vector<Box> merge_boxes(const std::vector<Box>& boxes) {
     return out;
 }
 
+Box intersection(const Box& a, const Box& b) {
+    return {std::max(a.x0, b.x0), std::max(a.y0, b.y0), std::min(a.x1, b.x1), std::min(a.y1, b.y1)};
+}
+
+Coord union_area(const std::vector<Box>& boxes) {
+    Coord a = 0;
+    for (const Box& b : merge_boxes(boxes)) a += b.width() * b.height();
+    return a;
+}
+
 }  // namespace csr

@@ -57,6 +57,9 @@ struct PinInfo {
     // Metal1 rectangles (inside `boxes`) the abstract view lists as they are: a supply's rail, the
     // block centred on a signal pin's Via1 landing (its centre is a point the flow's router tries).
     std::vector<Box> whole;
+    // Antenna data (nm2): the GatPoly over Activ of the gates on the pin's net, the Activ of its
+    // source/drain junctions.
+    Coord gate_area = 0, diff_area = 0;
 };
 
 struct Cell {
@@ -87,5 +90,9 @@ struct Library {
 // cut into the merged y intervals, then neighbouring slabs with equal intervals joined. Abstract
 // views list these instead of the router's overlapping wire squares (sorted, deterministic).
 std::vector<Box> merge_boxes(const std::vector<Box>& boxes);
+// The common part of two boxes (empty() when they do not overlap).
+Box intersection(const Box& a, const Box& b);
+// The area of the union of `boxes` (nm2).
+Coord union_area(const std::vector<Box>& boxes);
 
 }  // namespace csr

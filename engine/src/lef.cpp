@@ -10,15 +10,19 @@
 namespace csr {
 namespace {
 
-// Microns with the fixed, shortest exact form of a 1 nm database value ("0.48", "3.78", "-0.22").
-std::string um(Coord nm) {
+// The shortest exact decimal of `v` given to `digits` places ("0.48", "-0.22", "0.2418").
+std::string decimal(double v, int digits) {
     char buf[32];
-    std::snprintf(buf, sizeof buf, "%.3f", double(nm) / 1000.0);
+    std::snprintf(buf, sizeof buf, "%.*f", digits, v);
     std::string s = buf;
     while (s.back() == '0') s.pop_back();
     if (s.back() == '.') s.pop_back();
     return s == "-0" ? "0" : s;
 }
+
+// Microns of a 1 nm database value; square microns of an area in nm2.
+std::string um(Coord nm) { return decimal(double(nm) / 1e3, 3); }
+std::string um2(Coord nm2) { return decimal(double(nm2) / 1e6, 6); }
 
 std::string rect(const Box& b) {
     return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
@@ -55,6 +59,10 @@ std::string lef_text(const Library& lib, const Tech& t) {
         for (const PinInfo& p : c.pins) {
             os << "  PIN " << p.name << "\n    DIRECTION " << p.direction << " ;\n    USE " << p.use << " ;\n";
             if (p.use != "SIGNAL") os << "    SHAPE ABUTMENT ;\n";
+            // Antenna data as the kit writes it: the diffusion, then the gate area under its model.
+            if (p.diff_area > 0) os << "    ANTENNADIFFAREA " << um2(p.diff_area) << " LAYER Metal1 ;\n";
+            if (p.gate_area > 0)
+                os << "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA " << um2(p.gate_area) << " LAYER Metal1 ;\n";
             os << "    PORT\n      LAYER Metal1 ;\n";
             for (const Box& b : port_rects(p.boxes, p.whole)) os << "        " << rect(b) << "\n";
             if (!p.m2.empty()) {

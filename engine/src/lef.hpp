@@ -1,4 +1,5 @@
-// LEF abstract view of generated cells: MACRO with CLASS CORE on CoreSite, Metal1 pins, OBS.
+// LEF abstract view of generated cells, as the kit's: MACRO with CLASS CORE on CoreSite, signal
+// pins with their antenna data, VDD/VSS pins (the rail and the supply's Metal1 joined to it), OBS.
 #pragma once
 #include <string>
 #include <vector>
