@@ -1,5 +1,6 @@
 #include "lef.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -9,18 +10,35 @@
 namespace csr {
 namespace {
 
-// Microns with the fixed, shortest exact form of a 1 nm database value ("0.48", "3.78", "-0.22").
-std::string um(Coord nm) {
+// The shortest exact decimal of `v` given to `digits` places ("0.48", "-0.22", "0.2418").
+std::string decimal(double v, int digits) {
     char buf[32];
-    std::snprintf(buf, sizeof buf, "%.3f", double(nm) / 1000.0);
+    std::snprintf(buf, sizeof buf, "%.*f", digits, v);
     std::string s = buf;
     while (s.back() == '0') s.pop_back();
     if (s.back() == '.') s.pop_back();
     return s == "-0" ? "0" : s;
 }
 
+// Microns of a 1 nm database value; square microns of an area in nm2.
+std::string um(Coord nm) { return decimal(double(nm) / 1e3, 3); }
+std::string um2(Coord nm2) { return decimal(double(nm2) / 1e6, 6); }
+
 std::string rect(const Box& b) {
     return "RECT " + um(b.x0) + " " + um(b.y0) + " " + um(b.x1) + " " + um(b.y1) + " ;";
+}
+
+bool inside(const Box& a, const Box& b) { return a.x0 >= b.x0 && a.y0 >= b.y0 && a.x1 <= b.x1 && a.y1 <= b.y1; }
+
+// The rectangles a port lists on one layer: `whole` as they are, then the merged `boxes` less the
+// pieces that lie in one of those; no rectangle twice.
+std::vector<Box> port_rects(const std::vector<Box>& boxes, const std::vector<Box>& whole) {
+    std::vector<Box> out;
+    for (const Box& b : whole)
+        if (std::find(out.begin(), out.end(), b) == out.end()) out.push_back(b);
+    for (const Box& b : merge_boxes(boxes))
+        if (std::none_of(whole.begin(), whole.end(), [&](const Box& w) { return inside(b, w); })) out.push_back(b);
+    return out;
 }
 
 }  // namespace
@@ -41,10 +59,12 @@ std::string lef_text(const Library& lib, const Tech& t) {
         for (const PinInfo& p : c.pins) {
             os << "  PIN " << p.name << "\n    DIRECTION " << p.direction << " ;\n    USE " << p.use << " ;\n";
             if (p.use != "SIGNAL") os << "    SHAPE ABUTMENT ;\n";
+            // Antenna data as the kit writes it: the diffusion, then the gate area under its model.
+            if (p.diff_area > 0) os << "    ANTENNADIFFAREA " << um2(p.diff_area) << " LAYER Metal1 ;\n";
+            if (p.gate_area > 0)
+                os << "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA " << um2(p.gate_area) << " LAYER Metal1 ;\n";
             os << "    PORT\n      LAYER Metal1 ;\n";
-            for (const Box& b : merge_boxes(p.boxes)) os << "        " << rect(b) << "\n";
-            // The landing block again as one rectangle: its centre is a point the router tries.
-            for (const Box& b : p.landing) os << "        " << rect(b) << "\n";
+            for (const Box& b : port_rects(p.boxes, p.whole)) os << "        " << rect(b) << "\n";
             if (!p.m2.empty()) {
                 os << "      LAYER Metal2 ;\n";
                 for (const Box& b : merge_boxes(p.m2)) os << "        " << rect(b) << "\n";
