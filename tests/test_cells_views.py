@@ -266,3 +266,43 @@ def test_planted_cut_node_fails(planted, cell, old, new, vector):
     # the cut is invisible to the device-count cross-check: only the simulation finds it
     msgs = cdl.check_files(CELLS_DIR / f"{cell}.cell", SIM / "planted" / cell / f"{cell}.cdl")
     assert msgs == []
+
+
+# ------------------------------------------------------------------------------------------------
+# The LEF's pin directions against the Verilog models (Yosys reads the models, OpenROAD's odb the
+# LEF): a pin the engine wrongly calls an output (the hs cells' CLK, a source of the keeper-gate
+# pass device, once was) misleads placement, routing and power checks.
+def _verilog_directions(work: Path) -> dict:
+    out = work / "models.json"
+    files = sorted(str(p) for p in VERILOG_DIR.glob("*.v"))
+    subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {' '.join(files)}; write_json {out}"],
+                   check=True, capture_output=True)
+    import json
+    mods = json.loads(out.read_text())["modules"]
+    return {m: {p: d["direction"].upper() for p, d in v["ports"].items()} for m, v in mods.items()}
+
+
+def _lef_direction_errors(lef: Path, work: Path) -> list:
+    from checks import figures
+    verilog = _verilog_directions(work)
+    errors = []
+    for cell, macro in figures.lef_pins(lef, work / "odb").items():
+        for pin, p in macro["pins"].items():
+            if p["use"] == "SIGNAL" and verilog[cell].get(pin) != p["io"]:
+                errors.append(f"{cell}/{pin}: LEF {p['io']}, Verilog {verilog[cell].get(pin)}")
+    return errors
+
+
+def test_lef_pin_directions_are_the_models(tmp_path):
+    assert _lef_direction_errors(REPO / "cells" / "lef" / "cellstickrouter.lef", tmp_path) == []
+
+
+def test_lef_pin_direction_fault_caught(tmp_path):
+    """Planted: csr_dor8_hs_1's CLK an OUTPUT in the LEF."""
+    text = (REPO / "cells" / "lef" / "cellstickrouter.lef").read_text()
+    head, sep, rest = text.partition("MACRO csr_dor8_hs_1\n")
+    macro, sep2, tail = rest.partition("END csr_dor8_hs_1\n")
+    macro = macro.replace("PIN CLK\n    DIRECTION INPUT ;", "PIN CLK\n    DIRECTION OUTPUT ;", 1)
+    bad = tmp_path / "bad.lef"
+    bad.write_text(head + sep + macro + sep2 + tail)
+    assert _lef_direction_errors(bad, tmp_path) == ["csr_dor8_hs_1/CLK: LEF OUTPUT, Verilog INPUT"]

@@ -672,8 +672,10 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         for (const Box& b : m2_boxes) c.add(m2pin, b);
         const Box& b0 = boxes.front();
         c.label(txt, pname, (b0.x0 + b0.x1) / 2 / kGrid * kGrid, (b0.y0 + b0.y1) / 2 / kGrid * kGrid);
+        // An output is a drain of the topology's devices (a stage's output); a pin that is only a
+        // source, like the hs cells' CLK passed to the keeper gate, stays an input.
         bool driven = false;
-        for (const Device& d : folded.devices) driven = driven || d.src == pname || d.drn == pname;
+        for (const Device& d : nl.devices) driven = driven || d.drn == pname;
         PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, {}};
         std::tie(info.gate_area, info.diff_area) = antenna[pname];
         if (const auto it = landings.find(pname); it != landings.end()) {  // its 3 x 3 block, as a rectangle of its own
