@@ -191,8 +191,24 @@ def liberty_files() -> list:
             str(REPO / "char" / "lib" / "cellstickrouter_typ.lib")]
 
 
+# Figures flow/timing.tcl prints for every design (footed_input_margin too when it has footed
+# cells). One missing is an error naming it and the report, never read as a default.
+TIMING_FIGURES = ("period", "setup_ws", "hold_ws", "setup_tns", "hold_tns", "setup_violations",
+                  "hold_violations", "domino_cells", "footed_cells", "footed_cells_timed")
+
+
+def timing_figure(t: dict, key: str):
+    """t[key] of a timing() result, or BlockError naming the value and its report."""
+    if key not in t:
+        raise BlockError(f"timing: '{key}' missing from {t.get('report', 'the timing report')} "
+                         f"(flow/timing.tcl prints it as 'csr_value {key} ...')")
+    return t[key]
+
+
 def timing(odb: Path, sdc: Path, spef, out: Path, period=None) -> dict:
-    """flow/timing.tcl in openroad; {key: float|str} from its 'key value' lines, report in out."""
+    """flow/timing.tcl in openroad; {key: float|str} from its 'key value' lines (and 'report':
+    the report's path, written to out). Every TIMING_FIGURES value must be there, and with footed
+    domino cells each one timed and their footed_input_margin: else BlockError."""
     env = dict(os.environ, CSR_LIBS=" ".join(liberty_files()), CSR_ODB=str(odb), CSR_SDC=str(sdc),
                CSR_SPEF=str(spef or ""), CSR_PERIOD="" if period is None else str(period),
                PLATFORM_DIR=str(flow_home() / "platforms" / PLATFORM))
@@ -208,18 +224,28 @@ def timing(odb: Path, sdc: Path, spef, out: Path, period=None) -> dict:
                 vals[w[0]] = float(w[1])
             except ValueError:
                 vals[w[0]] = w[1]
-    if r.returncode != 0 or "setup_ws" not in vals:
-        raise BlockError(f"timing (openroad flow/timing.tcl) failed, see {out}")
+    vals["report"] = str(out)
+    if r.returncode != 0:
+        raise BlockError(f"timing (openroad flow/timing.tcl) failed (exit {r.returncode}), see {out}")
+    for key in TIMING_FIGURES:
+        timing_figure(vals, key)
+    if vals["footed_cells"]:
+        if vals["footed_cells_timed"] != vals["footed_cells"]:
+            raise BlockError(f"timing: only {int(vals['footed_cells_timed'])} of "
+                             f"{int(vals['footed_cells'])} footed domino cells have a falling CLK "
+                             f"arrival for footed_input_margin, see {out}")
+        timing_figure(vals, "footed_input_margin")
     return vals
 
 
 def timing_met(t: dict) -> bool:
     """No set-up or hold violation and, with footed domino gates, their inputs change only after
     the footer is off (footed_input_margin, measured by flow/timing.tcl: no Liberty arc covers it)."""
-    return (t.get("setup_violations") == 0 and t.get("hold_violations") == 0
-            and isinstance(t.get("setup_ws"), float) and t["setup_ws"] >= 0
-            and isinstance(t.get("hold_ws"), float) and t["hold_ws"] >= 0
-            and t.get("footed_input_margin", 0.0) >= 0)
+    setup_ws, hold_ws = timing_figure(t, "setup_ws"), timing_figure(t, "hold_ws")
+    footed_ok = timing_figure(t, "footed_cells") == 0 or timing_figure(t, "footed_input_margin") >= 0
+    return (timing_figure(t, "setup_violations") == 0 and timing_figure(t, "hold_violations") == 0
+            and isinstance(setup_ws, float) and setup_ws >= 0
+            and isinstance(hold_ws, float) and hold_ws >= 0 and footed_ok)
 
 
 def run_drc(gds: Path, run_dir: Path, cores: int) -> dict:

@@ -51,3 +51,11 @@ export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2
 # layout pin in a hierarchical (deep) LVS, which our strict LVS reading would count against the
 # cell; the block is small enough that CTS balances it without them.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# Reproducible by construction: fixed seeds, limits by count (never by seconds).
+# OR_SEED: the detailed router's seed (ORFS passes it as `detailed_route -or_seed`; the only
+# seed the flow's stages take). DETAILED_ROUTE_END_ITERATION: DRT's iteration bound
+# (`-droute_end_iter`; ORFS's default and DRT's maximum is 64). A route that has not reached 0
+# violations by then ends there and the kit DRC of the merged GDS reports what is left.
+export OR_SEED = 42
+export DETAILED_ROUTE_END_ITERATION = 20

@@ -32,7 +32,8 @@ def simulate(rtl: Path = RTL, work: Path = REPO / "build" / "block" / "sim") -> 
                           capture_output=True, text=True)
     if comp.returncode != 0 or not vvp.is_file():
         return False, "iverilog failed:\n" + comp.stdout + comp.stderr
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+    # bounded by the testbench itself: 400 vectors, then $finish
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     out = run.stdout + run.stderr
     lines = out.splitlines()
     passed = any(l.startswith("PASS ") for l in lines) and not any(l.startswith("FAIL") for l in lines)

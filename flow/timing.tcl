@@ -97,12 +97,18 @@ proc arrival_of {pin edge which} {
   }
   return ""
 }
+# footed_cells (always printed) and footed_cells_timed (those whose CLK has a falling arrival):
+# flow/block.py takes a footed design without the margin, or with a cell left out, as an error.
+set footed 0
+set footed_timed 0
 foreach inst [get_cells *] {
   set cell [get_property [get_lib_cells -of_objects $inst] name]
   if {![string match csr_dor*_ft_* $cell]} { continue }
+  incr footed
   set clkpin [get_pins -of_objects $inst -filter "name == CLK"]
   set fall [arrival_of $clkpin f max]
   if {$fall eq ""} { continue }
+  incr footed_timed
   foreach pin [get_pins -of_objects $inst -filter "direction == input"] {
     if {[get_property $pin name] eq "CLK"} { continue }
     foreach edge {r f} {
@@ -113,6 +119,8 @@ foreach inst [get_cells *] {
     }
   }
 }
+puts "csr_value footed_cells $footed"
+puts "csr_value footed_cells_timed $footed_timed"
 if {$margin ne ""} {
   puts "csr_value footed_input_margin [format %.4f $margin]"
   puts "csr_value footed_input_margin_pin $where"

@@ -159,6 +159,21 @@ def test_unreachable_pins_named(tmp_path):
     assert block.unreachable_pins(logs) == []
 
 
+
+def test_missing_timing_figure_is_an_error():
+    # a figure flow/timing.tcl should have printed is never read as a default (0.0 passed)
+    t = {"period": 5.0, "setup_ws": 1.0, "hold_ws": 0.2, "setup_tns": 0.0, "hold_tns": 0.0,
+         "setup_violations": 0.0, "hold_violations": 0.0, "domino_cells": 20.0,
+         "footed_cells": 3.0, "footed_cells_timed": 3.0, "report": "x/timing.rpt"}
+    with pytest.raises(block.BlockError, match=r"'footed_input_margin' missing from x/timing.rpt"):
+        block.timing_met(t)
+    assert block.timing_met(dict(t, footed_input_margin=0.1))
+    assert not block.timing_met(dict(t, footed_input_margin=-0.1))
+    assert block.timing_met(dict(t, footed_cells=0.0))   # no footed cell: no margin to measure
+    with pytest.raises(block.BlockError, match=r"'hold_violations' missing"):
+        block.timing_met({k: v for k, v in dict(t, footed_input_margin=0.1).items()
+                          if k != "hold_violations"})
+
 # ---- the full design's function in simulation (Icarus, our Verilog models) -----------------------
 
 def test_pipeline_simulation_passes(tmp_path):

@@ -57,6 +57,9 @@ module csr_block_tb;
   endfunction
 
   // ---- stimulus: corner words and random words of several densities ----------------------
+  // One fixed seed, passed to every $urandom (which updates it): the same vectors on every run.
+  // 0 is where Icarus starts an argument-less $urandom, so these are the vectors of before.
+  integer seed = 0;
   function [15:0] vec(input integer i);
     integer k, p;
     begin
@@ -66,9 +69,9 @@ module csr_block_tb;
         default: begin
           p = (i % 4 == 0) ? 8 : (i % 4 == 1) ? 1 : 2;   // bits set with probability p/16
           // (OR logic saturates on dense words: most words are sparse)
-          for (k = 0; k < 16; k = k + 1) vec[k] = ($urandom % 16) < p;
-          if (i % 16 == 8) vec = 16'h1 << ($urandom % 16);
-          if (i % 16 == 9) vec = 16'hf << (4 * ($urandom % 4));
+          for (k = 0; k < 16; k = k + 1) vec[k] = ($urandom(seed) % 16) < p;
+          if (i % 16 == 8) vec = 16'h1 << ($urandom(seed) % 16);
+          if (i % 16 == 9) vec = 16'hf << (4 * ($urandom(seed) % 4));
         end
       endcase
     end
