@@ -150,6 +150,22 @@ def stage_times(logs: Path) -> dict:
     return out
 
 
+DRT_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)")
+DRT_END_ITER = re.compile(r"-droute_end_iter (\d+)")
+
+
+def drt_iterations(logs: Path) -> dict:
+    """The detailed route as its log (5_2_route.log) tells it: {'violations': [after each
+    iteration], 'end_iter': the -droute_end_iter bound or None}; {} before detailed routing."""
+    log = Path(logs) / "5_2_route.log"
+    if not log.is_file():
+        return {}
+    text = log.read_text(errors="replace")
+    bound = DRT_END_ITER.search(text)
+    return {"violations": [int(n) for n in DRT_VIOLATIONS.findall(text)],
+            "end_iter": int(bound.group(1)) if bound else None}
+
+
 def failed_stage(logs: Path) -> str:
     logs_sorted = sorted(Path(logs).glob("*.log"), key=lambda p: p.stat().st_mtime)
     if not logs_sorted:
@@ -303,6 +319,7 @@ def run_block(variant: str, work: Path, cores: int, keep: bool = False) -> dict:
     rc = run.orfs("finish", log=log)
     summary["flow_seconds"] = round(time.time() - t0, 1)
     summary["stages"] = stage_times(run.logs)
+    summary["drt"] = drt_iterations(run.logs)
     if rc != 0:
         found = unreachable_pins(run.logs)
         summary["status"] = "blocked" if found else "failed"
@@ -383,6 +400,12 @@ def _ns(v) -> str:
     return f"{v:.3f} ns" if isinstance(v, float) else str(v)
 
 
+def _drt_text(drt: dict) -> str:
+    v = drt["violations"]
+    return (f"{len(v)} iterations (bound {drt['end_iter']}), violations after each: "
+            + ", ".join(map(str, v)))
+
+
 def write_report(work: Path, path: Path) -> str:
     lines = ["# csr_block: a routed block with OpenROAD", "",
              "Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 "
@@ -406,6 +429,8 @@ def write_report(work: Path, path: Path) -> str:
                              ", ".join(f"`{c}` {'/'.join(sorted(p))}" for c, p in sorted(by.items())) + ".")
             else:
                 lines.append(f"Flow failed: {s.get('status')}.")
+            if (s.get("drt") or {}).get("violations"):
+                lines += ["", f"Detailed route: {_drt_text(s['drt'])}."]
             t = s.get("timing_cts")
             if t:
                 lines += ["", f"Timing after CTS (placement parasitics), clock {_ns(t['period'])}: "
@@ -445,6 +470,8 @@ def write_report(work: Path, path: Path) -> str:
                          f"{_ns(t['domino_launch_setup_ws'])}, at data set-up checks "
                          f"{_ns(t['domino_capture_setup_ws'])}; footed inputs change "
                          f"{_ns(t.get('footed_input_margin', 'n/a'))} after the footer turns off |")
+        if (s.get("drt") or {}).get("violations"):
+            lines.append(f"| detailed route | {_drt_text(s['drt'])} |")
         st = s["stages"]
         lines.append("| flow time ({} cores) | {} s: {} |".format(
             s["cores"], round(s["flow_seconds"]),

@@ -54,8 +54,11 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 
 # Reproducible by construction: fixed seeds, limits by count (never by seconds).
 # OR_SEED: the detailed router's seed (ORFS passes it as `detailed_route -or_seed`; the only
-# seed the flow's stages take). DETAILED_ROUTE_END_ITERATION: DRT's iteration bound
-# (`-droute_end_iter`; ORFS's default and DRT's maximum is 64). A route that has not reached 0
-# violations by then ends there and the kit DRC of the merged GDS reports what is left.
+# seed the flow's stages take). With OR_K unset, the access variant's 5_2_route.odb is
+# bit-identical with and without it, and across runs.
+# DETAILED_ROUTE_END_ITERATION: DRT's iteration bound (`-droute_end_iter`; ORFS's default and
+# DRT's maximum is 64). The access variant reaches 0 violations after its 4th iteration (23, 2,
+# 4, 0); a route not at 0 by the bound ends there and the kit DRC of the merged GDS reports what
+# is left. flow/block.py records the violations after each iteration (summary.json "drt").
 export OR_SEED = 42
 export DETAILED_ROUTE_END_ITERATION = 20

@@ -42,6 +42,12 @@ def test_access_block_routes(routed):
     assert routed["status"] == "routed"
     run = block.Run("access", WORK, CORES)
     assert run.gds.is_file() and run.cdl.is_file()
+    # the detailed route ends at 0 violations within the iteration bound of flow/config.mk
+    bound = re.search(r"^export DETAILED_ROUTE_END_ITERATION = (\d+)$",
+                      (REPO / "flow" / "config.mk").read_text(), re.M)
+    assert routed["drt"]["end_iter"] == int(bound.group(1))
+    assert routed["drt"]["violations"][-1] == 0
+    assert len(routed["drt"]["violations"]) <= routed["drt"]["end_iter"]
 
 
 def test_access_block_drc_clean(routed):
@@ -75,6 +81,8 @@ def test_report_rows(routed, tmp_path):
     assert "| DRC `run_drc.py --no_density` | 0 markers |" in text
     assert "| LVS `run_lvs.py --run_mode=deep` | PASS" in text
     assert "(0 / 0 violations)" in text
+    assert re.search(r"\| detailed route \| \d+ iterations \(bound \d+\), "
+                     r"violations after each: (\d+, )*0 \|", text)
 
 
 # ---- the full design (every library cell) up to CTS --------------------------------------------
