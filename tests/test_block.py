@@ -44,6 +44,12 @@ def test_access_block_routes(routed):
     assert routed["status"] == "routed"
     run = block.Run("access", WORK, CORES)
     assert run.gds.is_file() and run.cdl.is_file()
+    # the detailed route ends at 0 violations within the iteration bound of flow/config.mk
+    bound = re.search(r"^export DETAILED_ROUTE_END_ITERATION = (\d+)$",
+                      (REPO / "flow" / "config.mk").read_text(), re.M)
+    assert routed["drt"]["end_iter"] == int(bound.group(1))
+    assert routed["drt"]["violations"][-1] == 0
+    assert len(routed["drt"]["violations"]) <= routed["drt"]["end_iter"]
 
 
 def test_access_block_drc_clean(routed):
@@ -77,6 +83,8 @@ def test_report_rows(routed, tmp_path):
     assert "| DRC `run_drc.py --no_density` | 0 markers |" in text
     assert "| LVS `run_lvs.py --run_mode=deep` | PASS" in text
     assert "(0 / 0 violations)" in text
+    assert re.search(r"\| detailed route \| \d+ iterations \(bound \d+\), "
+                     r"violations after each: (\d+, )*0 \|", text)
 
 
 # ---- the full design (every library cell) up to CTS --------------------------------------------
@@ -160,6 +168,21 @@ def test_unreachable_pins_named(tmp_path):
     (logs / "5_1_grt.log").write_text("[INFO DRT-0150] Reading design.\n")
     assert block.unreachable_pins(logs) == []
 
+
+
+def test_missing_timing_figure_is_an_error():
+    # a figure flow/timing.tcl should have printed is never read as a default (0.0 passed)
+    t = {"period": 5.0, "setup_ws": 1.0, "hold_ws": 0.2, "setup_tns": 0.0, "hold_tns": 0.0,
+         "setup_violations": 0.0, "hold_violations": 0.0, "domino_cells": 20.0,
+         "footed_cells": 3.0, "footed_cells_timed": 3.0, "report": "x/timing.rpt"}
+    with pytest.raises(block.BlockError, match=r"'footed_input_margin' missing from x/timing.rpt"):
+        block.timing_met(t)
+    assert block.timing_met(dict(t, footed_input_margin=0.1))
+    assert not block.timing_met(dict(t, footed_input_margin=-0.1))
+    assert block.timing_met(dict(t, footed_cells=0.0))   # no footed cell: no margin to measure
+    with pytest.raises(block.BlockError, match=r"'hold_violations' missing"):
+        block.timing_met({k: v for k, v in dict(t, footed_input_margin=0.1).items()
+                          if k != "hold_violations"})
 
 # ---- the full design's function in simulation (Icarus, our Verilog models) -----------------------
 
