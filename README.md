@@ -380,13 +380,15 @@ against a word-level reference, that every footless input is low in precharge an
 evaluation, and each output toggling (`tests/test_block.py` plants an inverting gate before a
 footless input, a non-inverted domino clock and two swapped pins: each is caught).
 
-**Pin access reached, full route in progress.** With the generator's pin access (above) the
-detailed router reaches every pin of every cell of the full design: `make block BLOCK_CELLS=all`
-got through DRT's pin access in global and in detailed routing without a DRT-0073 (about 9 min
-each on 4 threads of a loaded 8-core machine: DRT's pin access is slow on our wide cells). Its
-detailed route had not finished when this was written (violations 340, 128, 103, 57 in the first
-four iterations), so the test suite still routes `BLOCK_CELLS=access` (the default), the
-static-only variant (`flow/rtl/csr_block_access.v`), and takes the full design to CTS.
+**Pin access reached, full route not finished.** With the generator's pin access (above) the
+detailed router reaches every pin of every cell of the full design (no DRT-0073 in global or
+detailed routing). Its detailed route does not converge yet: `make block BLOCK_CELLS=all` on 4
+cores counted 274, 150, 186, 110, 73, 45, 45, 35, 31, 25, 25 violations after iterations 0-10
+(mostly Metal2 spacing and shorts over the footed domino cells) and was stopped after 90 minutes
+in iteration 11; the flow bounds DRT at 20 iterations (`DETAILED_ROUTE_END_ITERATION`, with
+`OR_SEED` fixed, in `flow/config.mk`). So the test suite routes `BLOCK_CELLS=access` (the
+default), the static-only variant (`flow/rtl/csr_block_access.v`, 6 of the 26 cells), and takes
+the full design to CTS; UNMET.md lists both gaps (`block-all`, `block-cells`).
 
 **Measured** (2 cores shared with other jobs, NUM_CORES=2): access variant at 5 ns: set-up WS
 3.57 ns, hold WS 0.26 ns, DRC 0, LVS PASS (10 circuits); flow 82-118 s (synth 1, floorplan 1-2,

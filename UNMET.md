@@ -9,9 +9,9 @@ command that measures them; the notes below the table give their detail.
 
 | id | what | target | measured now | how measured |
 |---|---|---|---|---|
-| block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route not finished (previous stop: 26 violations after 7 iterations) | `make block BLOCK_CELLS=all` |
+| block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route unfinished: 25 violations after 11 DRT iterations (stopped at 90 min on 4 cores); DRC and LVS not reached | `make block BLOCK_CELLS=all` |
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
-| block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | being measured | `make block` |
+| block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 20 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
@@ -40,6 +40,11 @@ command that measures them; the notes below the table give their detail.
   309.8 ps at A1 B1 high (rise transition 219.6 vs 359.2 ps); csr_a21oi_2 B1 108.0 vs 139.4 ps.
 - lib-footless-setup: with the data falling at the Liberty's 0.120 ns before the CLK rise, Z of
   csr_dor8_fl_1 reaches 1.03 V.
+- block-all: violations after DRT iterations 0-10: 274, 150, 186, 110, 73, 45, 45, 35, 31, 25,
+  25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells.
+- block-corners: slow and fast timed by hand with the typ RC (Liberty files swapped): access
+  variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
+  3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
