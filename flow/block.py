@@ -70,21 +70,20 @@ def check_inputs() -> None:
     kit.pdk_root()
 
 
-class Run:
-    """Paths of one variant's run under `work`."""
+class OrfsRun:
+    """One ORFS run of `design` (its DESIGN_NICKNAME) under `work` (WORK_HOME): the flow's folders
+    for FLOW_VARIANT `variant`, our checks in <work>/<variant>/, and the flow's make with
+    DESIGN_CONFIG `config` and the make variables `make_vars`."""
 
-    def __init__(self, variant: str, work: Path, cores: int):
-        if variant not in VARIANTS:
-            raise BlockError(f"--cells must be one of {VARIANTS}, not {variant!r}")
-        self.variant, self.work, self.cores = variant, Path(work).resolve(), cores
-        sub = Path(PLATFORM) / DESIGN / variant
+    def __init__(self, design: str, variant: str, work: Path, cores: int, config: Path, make_vars=None):
+        self.design, self.variant, self.work, self.cores = design, variant, Path(work).resolve(), cores
+        self.config, self.make_vars = Path(config), dict(make_vars or {})
+        sub = Path(PLATFORM) / design / variant
         self.results = self.work / "results" / sub
         self.logs = self.work / "logs" / sub
         self.reports = self.work / "reports" / sub
         self.objects = self.work / "objects" / sub
         self.out = self.work / variant  # our checks
-        self.gds = self.results / "6_final.gds"
-        self.cdl = self.objects / "6_final_concat.cdl"
 
     def clean(self) -> None:
         for d in (self.results, self.logs, self.reports, self.objects, self.out):
@@ -93,14 +92,25 @@ class Run:
     def orfs(self, *targets: str, log: Path) -> int:
         env = dict(os.environ, TMPDIR="/tmp", PDK_ROOT=str(kit.pdk_root().parent))
         env.setdefault("FLOW_HOME", str(flow_home()))
-        cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={self.work}", f"BLOCK_CELLS={self.variant}", f"NUM_CORES={self.cores}",
-               *targets]
+        cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={self.config}",
+               f"WORK_HOME={self.work}", *(f"{k}={v}" for k, v in self.make_vars.items()),
+               f"NUM_CORES={self.cores}", *targets]
         with open(log, "a") as f:
             f.write("$ " + " ".join(cmd) + "\n")
             f.flush()
             return subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env,
                                   cwd=self.work).returncode
+
+
+class Run(OrfsRun):
+    """csr_block's run of one variant under `work`."""
+
+    def __init__(self, variant: str, work: Path, cores: int):
+        if variant not in VARIANTS:
+            raise BlockError(f"--cells must be one of {VARIANTS}, not {variant!r}")
+        super().__init__(DESIGN, variant, work, cores, CONFIG, {"BLOCK_CELLS": variant})
+        self.gds = self.results / "6_final.gds"
+        self.cdl = self.objects / "6_final_concat.cdl"
 
 
 # ------------------------------------------------------------------------------------------------

@@ -12,7 +12,6 @@ export DESIGN_NAME     = csr_block
 export DESIGN_NICKNAME = csr_block
 export PLATFORM        = ihp-sg13g2
 
-CSR_REPO := $(abspath $(dir $(DESIGN_CONFIG))/..)
 ifeq ($(BLOCK_CELLS),all)
 export VERILOG_FILES   = $(DESIGN_DIR)/rtl/csr_block.v
 else ifeq ($(BLOCK_CELLS),access)
@@ -22,30 +21,13 @@ $(error BLOCK_CELLS must be 'all' or 'access', not '$(BLOCK_CELLS)')
 endif
 export SDC_FILE        = $(DESIGN_DIR)/constraint.sdc
 
-# Our library, as `make` builds it (build/gds/) and as char/ characterizes it (char/lib/).
-CSR_CELLS := $(shell grep -v '^\#' $(CSR_REPO)/cells/library.list)
-export ADDITIONAL_LEFS      = $(CSR_REPO)/build/gds/csr_cells.lef
-export ADDITIONAL_GDS       = $(CSR_REPO)/build/gds/csr_cells.gds
-export ADDITIONAL_LIBS      = $(CSR_REPO)/char/lib/cellstickrouter_typ.lib
-# The platform builds LIB_FILES from TYP_LIB_FILES + ADDITIONAL_TYP_LIBS: this one is read.
-export ADDITIONAL_TYP_LIBS  = $(CSR_REPO)/char/lib/cellstickrouter_typ.lib
-export ADDITIONAL_SLOW_LIBS = $(CSR_REPO)/char/lib/cellstickrouter_slow.lib
-export ADDITIONAL_FAST_LIBS = $(CSR_REPO)/char/lib/cellstickrouter_fast.lib
-# Hand-instanced only: synthesis and the resizer never choose them.
-export DONT_USE_CELLS      += $(CSR_CELLS)
-# LVS schematic masters: the kit's CDL and our hand CDL of each cell.
-export CDL_FILE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
-                  $(addprefix $(CSR_REPO)/cells/,$(addsuffix .cdl,$(CSR_CELLS)))
+include $(dir $(DESIGN_CONFIG))csr_lib.mk
 
 # Smallest core the power grid allows: TopMetal stripes need >= ~54 um after snapping to
 # sites/rows (else PDN-0185); 17.5 um around it for the TopMetal ring.
 export DIE_AREA        = 0 0 95 95
 export CORE_AREA       = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY  ?= 0.60
-
-# Fill cells only: the kit's decap_4/8 are CLASS CORE SPACER with transistors, which the flow's
-# write_cdl skips (LVS would miss them).
-export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2
 
 # CTS without dummy loads (floating inverters for skew balancing): a floating output has no
 # layout pin in a hierarchical (deep) LVS, which our strict LVS reading would count against the
