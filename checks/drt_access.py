@@ -7,8 +7,13 @@ LEF and that DEF, makes the platform's tracks (make_tracks.tcl) and runs `pin_ac
 Metal2..Metal5, the flow's routing layers. A pin passes when DRT finds an access point for it at
 every one of the 28 placements; DRT-0073 ("No access point") names the pins it cannot reach.
 
+phase_access() is the cheaper measurement make route-check reports: the macro alone in an N row,
+moved through the seven phases in one OpenROAD process (checks/drt_phases.py), DRT's valid access
+points per pin at each phase and the CPU of each `pin_access` call.
+
     python -m checks.drt_access F.lef [--cells c1,c2] [--work DIR]
 """
+import json
 import os
 import re
 import subprocess
@@ -20,6 +25,7 @@ SITE, HEIGHT = 480, 3780                    # nm: CoreSite
 ORIENTS = ("N", "FS", "FN", "S")            # row orientation alternates N / FS
 PHASES = 7                                  # 0.48 um sites against 0.42 um tracks
 TCL = Path(__file__).with_suffix(".tcl")
+PHASES_PY = Path(__file__).with_name("drt_phases.py")
 
 
 def flow_home() -> Path:
@@ -129,6 +135,69 @@ def check_macro(macro: str, lef_text: str, work: Path) -> Access:
     acc = parse(macro, out)
     acc.log = log
     return acc
+
+
+@dataclass
+class Phases:
+    """DRT's pin access of one macro alone in an N row at track phases p (x = p * 0.48 um)."""
+    macro: str
+    aps: dict = field(default_factory=dict)   # phase -> {pin: valid access points}
+    cpu: dict = field(default_factory=dict)   # phase -> CPU seconds of the pin_access call
+    failed: str = ""
+    log: Path = None
+
+    def fewest(self) -> dict:
+        """{pin: fewest access points over the phases}."""
+        pins = sorted({p for a in self.aps.values() for p in a})
+        return {p: min(a.get(p, 0) for a in self.aps.values()) for p in pins}
+
+    def cpu_per_placement(self) -> float:
+        return sum(self.cpu.values()) / len(self.cpu) if self.cpu else float("nan")
+
+
+def single_def(macro: str, width: int) -> str:
+    """A DEF with the macro once at x = 0 in an N row that has room for it at every phase."""
+    sites = PHASES + width // SITE + 2
+    return "\n".join(["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN drt_phases ;",
+                      "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {sites * SITE} {HEIGHT} ) ;",
+                      f"ROW row0 CoreSite 0 0 N DO {sites} BY 1 STEP {SITE} 0 ;", "COMPONENTS 1 ;",
+                      f"- u0 {macro} + PLACED ( 0 0 ) N ;", "END COMPONENTS", "END DESIGN", ""])
+
+
+def phase_access(macro: str, lef: Path, work: Path, phases=range(PHASES)) -> Phases:
+    """pin_access on the macro of `lef` (ours, or the kit's own LEF for a kit cell) at each phase,
+    one process, one thread. Fixed by count (one call per phase), no time limit."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    kit_lef = platform_file("lef/sg13g2_stdcell.lef")
+    text = split_lef(kit_lef if Path(lef) == kit_lef else lef)[macro]
+    lefs = [str(platform_file("lef/sg13g2_tech.lef")), str(kit_lef)]
+    if Path(lef) != kit_lef:
+        (work / f"{macro}.lef").write_text(text)
+        lefs.append(str(work / f"{macro}.lef"))
+    (work / f"{macro}.def").write_text(single_def(macro, macro_width(text)))
+    spec, out, log = work / f"{macro}.json", work / f"{macro}.out.json", work / f"{macro}.log"
+    spec.write_text(json.dumps({"lefs": lefs, "def": str(work / f"{macro}.def"),
+                                "tracks": str(platform_file("make_tracks.tcl")), "phases": list(phases)}))
+    out.unlink(missing_ok=True)
+    p = subprocess.run(["openroad", "-python", "-no_splash", "-exit", str(PHASES_PY), str(spec), str(out)],
+                       capture_output=True, text=True)
+    log.write_text(p.stdout + p.stderr)
+    res = Phases(macro, log=log)
+    if not out.is_file():
+        res.failed = f"openroad exited {p.returncode} without a result (log {log})"
+        return res
+    data = json.loads(out.read_text())
+    res.failed = data["failed"]
+    for ph, d in data["phases"].items():
+        res.aps[int(ph)], res.cpu[int(ph)] = d["aps"], d["cpu"]
+    named = sorted({m.group(1) for m in re.finditer(r"DRT-0073\] No access point for u0/(\S+) ", log.read_text())})
+    zero = sorted({p for a in res.aps.values() for p, n in a.items() if n == 0})
+    if named:
+        res.failed = f"no access point (DRT-0073) for {', '.join(named)}"
+    elif not res.failed and (zero or len(res.aps) != len(list(phases))):
+        res.failed = f"no access point for {', '.join(zero) or '?'} at some phase"
+    return res
 
 
 def cpus() -> int:

@@ -195,3 +195,17 @@ def test_detailed_router_reaches_a_cell_that_passes_and_names_the_obstructed_pin
         good, bad = good.result()["csr_a21oi_1"], bad.result()["csr_a21oi_1"]
     assert good.ok and len(good.aps) == 28 * 4, good.describe()
     assert not bad.ok and "A1" in {p for _, p in bad.no_access}, bad.describe()
+
+
+def test_phase_access_counts_drt_access_points_per_phase(obstructed, tmp_path):
+    """checks/drt_access.phase_access (make route-check's measurement): the kit's sg13g2_a21oi_1 alone
+    at the seven phases, each with the CPU of its pin_access call; at phase 0 DRT keeps 23 valid
+    access points over its four pins (what its statistics, #stdCellValidViaAp, report with
+    `pin_access -verbose 1`). The obstructed pin fails it, named."""
+    kit = drt_access.phase_access("sg13g2_a21oi_1", drt_access.platform_file("lef/sg13g2_stdcell.lef"),
+                                  tmp_path / "kit")
+    assert not kit.failed and sorted(kit.aps) == sorted(kit.cpu) == list(range(7))
+    assert sorted(kit.aps[0]) == ["A1", "A2", "B1", "Y"] and sum(kit.aps[0].values()) == 23
+    assert all(v > 0 for v in kit.cpu.values()) and min(kit.fewest().values()) >= 1
+    bad = drt_access.phase_access("csr_a21oi_1", obstructed, tmp_path / "bad")
+    assert bad.failed == "no access point (DRT-0073) for A1", bad.failed
