@@ -12,6 +12,7 @@ moved through the seven phases in one OpenROAD process (checks/drt_phases.py), D
 points per pin at each phase and the CPU of each `pin_access` call.
 
     python -m checks.drt_access F.lef [--cells c1,c2] [--work DIR]
+    python -m checks.drt_access F.lef --against csr_a21oi_1=sg13g2_a21oi_1,... [--work DIR]
 """
 import json
 import os
@@ -222,13 +223,32 @@ def check(lef: Path, work: Path, macros=None, jobs: int = 0) -> dict:
         return {m: futs[m].result() for m in sorted(texts)}
 
 
+def compare_phases(lef: Path, pairs: list, work: Path) -> list:
+    """[(ours, kit, Phases of ours, Phases of kit)]: each of our macros beside the kit cell named
+    with it (`ours=kit`), measured in the same run, the kit cell from the kit's own LEF."""
+    kit = platform_file("lef/sg13g2_stdcell.lef")
+    return [(o, k, phase_access(o, lef, Path(work) / o), phase_access(k, kit, Path(work) / k)) for o, k in pairs]
+
+
 if __name__ == "__main__":
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("lef", type=Path)
     ap.add_argument("--cells", default="")
+    ap.add_argument("--against", default="",
+                    help="ours=kit,...: phase_access of each pair instead, fewest access points per pin "
+                         "over the 7 phases and the pin-access CPU per placement as a ratio to the kit cell")
     ap.add_argument("--work", type=Path, default=Path("build/drt_access"))
     a = ap.parse_args()
+    if a.against:
+        pairs = [tuple(p.split("=", 1)) for p in a.against.split(",") if p]
+        ok = True
+        for o, k, po, pk in compare_phases(a.lef, pairs, a.work):
+            ok = ok and not po.failed and not pk.failed
+            print(f"{o}: fewest access points {po.fewest()} {po.failed}; {k}: {pk.fewest()} {pk.failed}; "
+                  f"CPU per placement {po.cpu_per_placement():.2f} s vs {pk.cpu_per_placement():.2f} s = "
+                  f"{po.cpu_per_placement() / pk.cpu_per_placement():.1f}x")
+        raise SystemExit(0 if ok else 1)
     res = check(a.lef, a.work, [c for c in a.cells.split(",") if c] or None)
     for acc in res.values():
         print(("ok   " if acc.ok else "FAIL ") + acc.describe())

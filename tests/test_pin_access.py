@@ -12,6 +12,7 @@ CDL; a pin shrunk to a single landing fails the checker."""
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -209,3 +210,17 @@ def test_phase_access_counts_drt_access_points_per_phase(obstructed, tmp_path):
     assert all(v > 0 for v in kit.cpu.values()) and min(kit.fewest().values()) >= 1
     bad = drt_access.phase_access("csr_a21oi_1", obstructed, tmp_path / "bad")
     assert bad.failed == "no access point (DRT-0073) for A1", bad.failed
+
+
+def test_against_pairs_ours_with_the_kit(tmp_path):
+    """`python -m checks.drt_access F.lef --against ours=kit` (UNMET.md's pacpu): our cell and the kit
+    cell measured in the same run, each from its own LEF, seven phases each, and the CLI prints the
+    ratio of their CPU per placement."""
+    lef = REPO / "build" / "gds" / "csr_cells.lef"
+    [(o, k, po, pk)] = drt_access.compare_phases(lef, [("csr_a21oi_1", "sg13g2_a21oi_1")], tmp_path)
+    assert (o, k) == ("csr_a21oi_1", "sg13g2_a21oi_1") and not po.failed and not pk.failed
+    assert len(po.cpu) == len(pk.cpu) == 7 and sorted(po.fewest()) == sorted(pk.fewest()) == ["A1", "A2", "B1", "Y"]
+    r = subprocess.run([sys.executable, "-m", "checks.drt_access", str(lef), "--work", str(tmp_path / "cli"),
+                        "--against", "csr_o21ai_1=sg13g2_o21ai_1"], cwd=REPO, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert re.search(r"^csr_o21ai_1: fewest access points .*; sg13g2_o21ai_1: .*= \d+\.\dx$", r.stdout, re.M), r.stdout
