@@ -12,6 +12,8 @@
 #                   (BLOCK_CELLS=access: the cells the router reaches today; all: every cell)
 #   make block-sim  the block's pipeline in Icarus against a word-level reference
 #   make shuttle-check   the routed block filled, full kit DRC with density: reports/shuttle.md
+#   make route-check     every library cell routed by OpenROAD among kit cells, in every orientation,
+#                   and its DRT pin access against a kit cell: reports/route.md (ROUTE_CORES)
 #   make unmet      prints UNMET.md, the one list of unmet figures
 #   make release VERSION=x.y.z   tags v<VERSION> and packs the views into build/release/; refused
 #                   (the list printed) while UNMET.md holds a row
@@ -21,7 +23,7 @@ PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check unmet release-check release clean
+.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check route-check unmet release-check release clean
 
 all: cells
 
@@ -113,6 +115,19 @@ block-sim: setup
 # DRC with density; a failure is reported in reports/shuttle.md, not fatal.
 shuttle-check: setup
 	$(PY) -m flow.shuttle --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/shuttle.md
+
+# Routability (flow/route_check.py): blocks in which each cell of CELLS sits several times in each
+# orientation among kit cells, through ORFS to detailed route (fixed seed, DRT iterations bounded by
+# count), DRT's markers per cell; each cell's DRT pin access at the 7 Metal2 track phases against
+# its kit reference. CELLS: static (the test suite's run, reports/route.md), domino, or library cells
+# by name (reports/route-<CELLS>.md). The blocks and the pin-access runs share ROUTE_CORES (nproc:
+# honours taskset).
+ROUTE_CORES ?= $(shell nproc)
+CELLS ?= static
+ROUTE_REPORT ?= reports/route$(if $(filter static,$(CELLS)),,-$(subst $(COMMA),-,$(CELLS))).md
+COMMA := ,
+route-check: cells
+	$(PY) -m flow.route_check --cores $(ROUTE_CORES) --cells $(CELLS) --report $(ROUTE_REPORT)
 
 UNMET ?= UNMET.md
 unmet: setup

@@ -100,12 +100,13 @@ def metal2(gds: Path = GDS) -> list:
 
 
 def lef_coverage(gds: Path = GDS, lef: Path = LEF) -> list:
-    """Every GDS Metal1/Metal2 shape of a cell inside its LEF (pin or OBS), read with KLayout."""
+    """Every GDS Metal1, Via1 and Metal2 shape of a cell inside its LEF (pin or OBS), read with
+    KLayout (the kit's LEF lists its cells' Via1 too)."""
     ly, lv = _cell_layout(gds), read_lef(lef)
     left_out = []
     for name in library_cells():
         cell, macro = ly.cell(name), lv.cell(name)
-        for m in ("Metal1", "Metal2"):
+        for m in ("Metal1", "Via1", "Metal2"):
             drawn = kdb.Region(cell.begin_shapes_rec(ly.layer(*METAL[m])))
             # the LEF is read in its own database unit: compare in nm
             drawn = drawn.transformed(kdb.ICplxTrans(ly.dbu / lv.dbu))
@@ -114,7 +115,7 @@ def lef_coverage(gds: Path = GDS, lef: Path = LEF) -> list:
                 left_out.append(name)
                 break
     n = len(library_cells())
-    return [Figure("lef-metal", "cells with GDS metal that their LEF does not list (pin or OBS)",
+    return [Figure("lef-metal", "cells with GDS Metal1, Via1 or Metal2 that their LEF does not list (pin or OBS)",
                    f"0 of {n}", f"{len(left_out)} of {n}", not left_out)]
 
 

@@ -48,6 +48,7 @@ CHECK_NAMES = {
     "test_libdiff": "Liberty value comparison",
     "test_char_domino": "domino characterization",
     "test_block": "routed block (ORFS, DRC, LVS, STA)",
+    "test_route_check": "routability (ORFS, every cell)",
     "test_unmet": "unmet figures held both ways",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})

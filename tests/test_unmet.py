@@ -129,22 +129,25 @@ def test_sensitizing_vectors():
     assert figures.sensitizing_vectors("!A", "A", ["A"]) == 1
 
 
-def test_lef_check_sees_a_shape_the_lef_leaves_out(tmp_path):
-    """Planted: a Metal1 square added inside a cell whose metal the LEF lists wholly, where the LEF
-    has no Metal1; the cell joins the count of cells the LEF leaves metal out of."""
+@pytest.mark.parametrize("layer", ["Metal1", "Via1"])
+def test_lef_check_sees_a_shape_the_lef_leaves_out(tmp_path, layer):
+    """Planted: a Metal1 (or Via1) square added inside a cell whose metal the LEF lists wholly,
+    where the LEF has nothing on that layer; the cell joins the count of cells the LEF leaves
+    shapes out of."""
     import klayout.db as kdb
     before = {f.id: f for f in figures.lef_coverage()}["lef-metal"].measured
     lv = figures.read_lef(figures.LEF)
     macro = lv.cell("csr_nor4_1")
-    listed = figures._region(lv, macro, "Metal1.PIN") + figures._region(lv, macro, "Metal1.OBS")
+    listed = figures._region(lv, macro, f"{layer}.PIN") + figures._region(lv, macro, f"{layer}.OBS")
     outline = figures._region(lv, macro, "OUTLINE").bbox()
-    spot = next(b for b in (kdb.Box(x, y, x + 300, y + 300) for x in range(0, outline.right - 300, 100)
+    size = 190 if layer == "Via1" else 300   # a Via1 cut, or a Metal1 square
+    spot = next(b for b in (kdb.Box(x, y, x + size, y + size) for x in range(0, outline.right - size, 100)
                             for y in range(600, outline.top - 900, 100))
                 if (kdb.Region(b) & listed).is_empty())
     ly = kdb.Layout()
     ly.read(str(figures.GDS))
     scale = kdb.ICplxTrans(lv.dbu / ly.dbu)
-    ly.cell("csr_nor4_1").shapes(ly.layer(*figures.METAL["Metal1"])).insert(spot.transformed(scale))
+    ly.cell("csr_nor4_1").shapes(ly.layer(*figures.METAL[layer])).insert(spot.transformed(scale))
     gds = tmp_path / "x.gds"
     ly.write(str(gds))
     after = {f.id: f for f in figures.lef_coverage(gds)}["lef-metal"].measured

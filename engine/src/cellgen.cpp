@@ -676,7 +676,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         // source, like the hs cells' CLK passed to the keeper gate, stays an input.
         bool driven = false;
         for (const Device& d : nl.devices) driven = driven || d.drn == pname;
-        PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, {}};
+        PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes, router.via_cuts(id, t), {}};
         std::tie(info.gate_area, info.diff_area) = antenna[pname];
         if (const auto it = landings.find(pname); it != landings.end()) {  // its 3 x 3 block, as a rectangle of its own
             const auto [li, lj] = it->second;
@@ -689,20 +689,22 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     for (int net = 0; net < 2; ++net) {
         const std::string name = net == 0 ? "VSS" : "VDD";
         const Box rail_box = net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail};
-        PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER", {rail_box}, {}, {rail_box}};
+        PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER", {rail_box}, {}, {}, {rail_box}};
         for (const Box& b : metal[0][std::size_t(router.net_id(name))]) {
             c.add(pin, b);
             p.boxes.push_back(b);
         }
         c.pins.push_back(p);
     }
-    // Obstructions: Metal1 and Metal2 of internal nets, Metal2 of the supplies (the pins' own
-    // Metal2 is part of the pin).
+    // Obstructions: Metal1, Via1 and Metal2 of internal nets, Via1 and Metal2 of the supplies (the
+    // pins' own Via1 and Metal2 are part of the pin).
+    const LayerKey v1 = t.layer("Via1");
     for (int k = 0; k < router.nets(); ++k) {
         const std::string& n = router.net_name(k);
         if (pin_nets.count(n)) continue;
         if (!is_supply(n))
             for (const Box& b : metal[0][std::size_t(k)]) c.obstructions.push_back({m1, b});
+        for (const Box& b : router.via_cuts(k, t)) c.obstructions.push_back({v1, b});
         for (const Box& b : metal[1][std::size_t(k)]) c.obstructions.push_back({m2, b});
     }
     if (report) {

@@ -54,6 +54,7 @@ struct PinInfo {
     std::string use;        // SIGNAL | POWER | GROUND
     std::vector<Box> boxes; // Metal1
     std::vector<Box> m2;    // Metal2 of the pin's net inside the cell (part of the pin, not an obstruction)
+    std::vector<Box> v1;    // Via1 cuts of the pin's net (part of the pin, as the kit's LEF lists them)
     // Metal1 rectangles (inside `boxes`) the abstract view lists as they are: a supply's rail, the
     // block centred on a signal pin's Via1 landing (its centre is a point the flow's router tries).
     std::vector<Box> whole;

@@ -46,7 +46,8 @@ std::vector<Box> port_rects(const std::vector<Box>& boxes, const std::vector<Box
 std::string lef_text(const Library& lib, const Tech& t) {
     std::ostringstream os;
     os << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
-    const LayerKey boundary = t.layer("prBoundary"), m1 = t.layer("Metal1"), m2 = t.layer("Metal2");
+    const LayerKey boundary = t.layer("prBoundary"), m1 = t.layer("Metal1"), m2 = t.layer("Metal2"),
+                   v1 = t.layer("Via1");
     for (const Cell& c : lib.cells) {
         if (c.pins.empty()) continue;  // only library cells have an abstract view
         Box bb;
@@ -69,17 +70,21 @@ std::string lef_text(const Library& lib, const Tech& t) {
                 os << "      LAYER Metal2 ;\n";
                 for (const Box& b : merge_boxes(p.m2)) os << "        " << rect(b) << "\n";
             }
+            if (!p.v1.empty()) {  // each cut as it is (cuts are never merged)
+                os << "      LAYER Via1 ;\n";
+                for (const Box& b : p.v1) os << "        " << rect(b) << "\n";
+            }
             os << "    END\n  END " << p.name << "\n";
         }
         bool any = false;
-        for (LayerKey l : {m1, m2}) {
+        for (LayerKey l : {m1, v1, m2}) {
             std::vector<Box> boxes;
             for (const Shape& s : c.obstructions)
                 if (s.layer == l) boxes.push_back(s.box);
             if (boxes.empty()) continue;
             if (!any) { os << "  OBS\n"; any = true; }
-            os << "    LAYER " << (l == m1 ? "Metal1" : "Metal2") << " ;\n";
-            for (const Box& b : merge_boxes(boxes)) os << "      " << rect(b) << "\n";
+            os << "    LAYER " << (l == m1 ? "Metal1" : l == v1 ? "Via1" : "Metal2") << " ;\n";
+            for (const Box& b : l == v1 ? boxes : merge_boxes(boxes)) os << "      " << rect(b) << "\n";
         }
         if (any) os << "  END\n";
         os << "END " << c.name << "\n\n";

@@ -747,17 +747,23 @@ GridRouter::NetMetal GridRouter::metal(const Tech& t) const {
     return all;
 }
 
+std::vector<Box> GridRouter::via_cuts(int net, const Tech& t) const {
+    const Coord vh = t["v1.size"] / 2;
+    std::vector<Box> out;
+    for (int i = 0; i < nx_; ++i)
+        for (int j = 0; j < ny_; ++j)
+            if (via_[std::size_t(i * ny_ + j)] == net) out.push_back({x(i) - vh, y(j) - vh, x(i) + vh, y(j) + vh});
+    return out;
+}
+
 void GridRouter::draw(Cell& c, const Tech& t, const NetMetal& metal) const {
     const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
-    const Coord vh = t["v1.size"] / 2;
     for (int n = 0; n < nets(); ++n) {
         for (int l = 0; l < 2; ++l) {
             const LayerKey lk = l == 0 ? m1 : m2;
             for (const Box& b : metal[std::size_t(l)][std::size_t(n)]) c.add(lk, b);
         }
-        for (int i = 0; i < nx_; ++i)
-            for (int j = 0; j < ny_; ++j)
-                if (via_[std::size_t(i * ny_ + j)] == n) c.add(v1, {x(i) - vh, y(j) - vh, x(i) + vh, y(j) + vh});
+        for (const Box& b : via_cuts(n, t)) c.add(v1, b);
     }
 }
 

@@ -83,6 +83,8 @@ public:
     // Wire boxes of one net on a layer, and the via landing pads it has there.
     std::vector<Box> net_boxes(int net, int layer) const;
     std::vector<Box> via_lands(int net, int layer, const Tech& t) const;
+    // Via1 cuts of one net, as drawn.
+    std::vector<Box> via_cuts(int net, const Tech& t) const;
     // Same-net bridges of one net, given every net's metal on the layer.
     std::vector<Box> bridges(int net, int layer, const Tech& t, const std::vector<std::vector<Box>>& all) const;
 

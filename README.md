@@ -48,10 +48,10 @@ the list holds a row. `python -m checks.indep` holds the plain ngspice decks, in
 | `engine/` | C++17: geometry, rule table, row frame, DRC probes, GDS writer; `libcsr` (C ABI, `engine/include/csr/csr.h`) and the `csr` CLI from the same code; CTest tests in `engine/tests/` |
 | `pcells/` | the KLayout PCell library `cellstickrouter` (`csr_pcells/pcell.py`, one PCell per primitive) over `libcsr` through ctypes (`csr_pcells/abi.py`): `klayout -zz -r pcells/csr_library.py` registers it in batch, `KLAYOUT_PATH=<repo>/pcells klayout` in the GUI (autorun macro) |
 | `char/` | characterization engine: ngspice benches → NLDM Liberty (see below) |
-| `cells/` | the library cells' hand-written views: `<cell>.cell` (topology and sizes, `cells/FORMAT.md`), `<cell>.cdl`, `verilog/<cell>.v`; `SIZING.md` |
+| `cells/` | the library cells' source views: `<cell>.cell` (topology and sizes, `cells/FORMAT.md`), `<cell>.cdl`, `verilog/<cell>.v`; `SIZING.md` |
 | `char/sizing/` | the ngspice bench that chose the domino widths |
 | `checks/` | runs the kit's own decks (`run_drc.py`, `run_lvs.py`) and reads their result databases; `cdl.py` (CDL and `.cell` readers, cross-check), `spice.py` (CDL in ngspice against the Verilog model) |
-| `flow/` | the routed block `csr_block` (OpenROAD-flow-scripts): `config.mk`, `rtl/`, `constraint.sdc`, `block.py` (flow, kit DRC/LVS, timing, `reports/block.md`), `timing.tcl`, `sim.py` + `tb/`, `shuttle.py` |
+| `flow/` | the routed block `csr_block` (OpenROAD-flow-scripts): `config.mk`, `rtl/`, `constraint.sdc`, `block.py` (flow, kit DRC/LVS, timing, `reports/block.md`), `timing.tcl`, `sim.py` + `tb/`, `shuttle.py`; `csr_lib.mk` (our library in any ORFS design); `make route-check`: `route_check.py`, `route_check.mk`, `route_check.sdc`, `route_check_place.tcl`, `odb_insts.py` (`reports/route.md`) |
 | `tests/` | pytest; inputs the project writes are in `tests/cases/` |
 | `scripts/` | set-up and benchmarks (`bench_probes.py`, `bench_place_route.py`) |
 
@@ -82,7 +82,7 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
 | route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
 | pin access | `cellgen.cpp` | every signal pin keeps a legal Via1 landing for the flow's router (below) |
-| views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins with the pin nets' Metal2, merged rectangles, OBS) |
+| views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins with the pin nets' Via1 and Metal2, merged rectangles, OBS with the other nets' Metal1, Via1 and Metal2: every drawn Metal1, Via1 and Metal2 shape in a pin or the OBS, as the kit's LEF lists its Via1) |
 
 `make` builds the cells listed in `cells/library.list` (all 26 library cells).
 
@@ -120,6 +120,8 @@ against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (csr_d
 for one placement on one core: 445 valid access points over its 18 pins, and DRT checks each
 pair of neighbouring pins' points), so CI runs it on csr_a21oi_1 and its planted fault, and the
 routed block (`tests/test_block.py`) is where DRT reaches every pin of every cell.
+`make route-check` (below) measures each cell's DRT pin access alone at the seven phases
+(`drt_access.phase_access`) against a kit cell, and routes the cells in every orientation, abutted.
 The stricter older mode `csr cells --pin-access` (Via1 landings on two distinct tracks at each of
 the seven phases, on-track only; `python checks/pin_access.py F.lef`) stays for the three cells it
 builds; the kit's own cells do not meet it (223 of its 283 signal pins have no on-track landing
@@ -220,14 +222,14 @@ cores (plus ~5.5 s of klayout-pex extraction each).
 
 `char/orbench.py` wraps each wide OR into one bench: our domino cells extracted from
 `build/gds/csr_cells.gds` (cells without layout, e.g. the `ck` form until it routes, from their
-hand CDL, marked *schematic*), the kit ORs extracted from the kit GDS (`sg13g2_or4_1`; OR8 = two
+CDL written from the topology, marked *schematic*), the kit ORs extracted from the kit GDS (`sg13g2_or4_1`; OR8 = two
 `sg13g2_nor4_1` into `sg13g2_nand2_1`; OR16 = four `nor4_1` into `nand4_1`), 50 ps (20-80 %)
 input and CLK ramps, load 4 x `sg13g2_inv_1` (extracted, own supply), 500 MHz clock.
 
 | command | what |
 |---|---|
 | `python -m char.noise [--n 8 --forms fl --corner typ --sweep 0.05]` | unit noise gain: the same pulse on all inputs during evaluation, 30 % of the clock period wide; the amplitude where the output disturbance equals it, by bisection to 1 mV (12 runs); ratio to the footless form; `--sweep` checks the point against a coarse linear sweep |
-| `python -m char.keeper [--cell 8,fl --w ... --l ...]` (`make keeper`) | keeper W x L sweep of one cell (its hand CDL with the keeper's W/L replaced, in `build/keeper/`): CLK-to-Z, standby leakage (CLK high, inputs low), UNG; table and `build/keeper_tradeoff.png` |
+| `python -m char.keeper [--cell 8,fl --w ... --l ...]` (`make keeper`) | keeper W x L sweep of one cell (its CDL with the keeper's W/L replaced, in `build/keeper/`): CLK-to-Z, standby leakage (CLK high, inputs low), UNG; table and `build/keeper_tradeoff.png` |
 | `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the ratios of survey Table I/Table II printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
 
 The full comparison with the keeper sweep takes 340 s on two idle cores (`taskset -c 0,1`,
@@ -407,3 +409,25 @@ the machine (3.8 on a clean clone, after `make cells`): 3.0 min the routed run w
 two cores without this test; the whole `.ci/run` with it (and with the new cells) is not measured
 on two cores yet.
 
+
+## Routability (`make route-check`, `flow/route_check.py`)
+
+```sh
+make route-check                     # the 14 static cells and their kit references: reports/route.md
+make route-check CELLS=domino        # the 12 domino cells: reports/route-domino.md (not in CI, see UNMET.md)
+make route-check CELLS=csr_a21oi_1,csr_nor4_1   # named cells: reports/route-csr_a21oi_1-csr_nor4_1.md
+```
+
+Each cell routed by OpenROAD's detailed router in an ORFS block among kit cells: abutted on both
+sides by every other cell of its family, at least 3 times in each orientation (N, FS, FN, S), every
+signal pin wired to a kit cell placed at a distance; the kit cells of the same functions through
+the same harness (they must route to 0, else the test fails). Per cell, `reports/route.md` gives
+the DRT violations at the end, the DRT iteration from which they stayed 0, the fewest valid access
+points of DRT's `pin_access` at each of the seven Metal2 track phases, and the pin-access CPU as a
+ratio to the kit cell measured in the same run. `ROUTE_CORES` (default `nproc`, which honours
+`taskset`) is shared by the blocks and the pin-access runs; each block runs in its own folder under
+`build/route-check/`. `python -m flow.route_check --lef F.lef --gds F.gds` runs it on other views.
+The test suite runs the static cells (`tests/test_route_check.py`, about 20 min of 2 cores),
+compares the report with the committed one (CPU ratios within 2.5x: CPU time moves with the load) and holds UNMET.md's
+`route-<cell>` and `pacpu-<cell>` rows both ways. How it is built and what it measured:
+[`docs/route-check.md`](docs/route-check.md).

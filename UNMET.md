@@ -12,7 +12,20 @@ command that measures them; the notes below the table give their detail.
 | block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route unfinished: 25 violations after 11 DRT iterations (stopped at 90 min on 4 cores); DRC and LVS not reached | `make block BLOCK_CELLS=all` |
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
-| pacpu | DRT pin-access CPU per placement against the kit cell of the same function (alone in an N row, the 7 Metal2 track phases, same run) | <= 2x for every cell | 2.2x to 14.0x for the 8 static cells with a kit twin (csr_a21oi_2 14.0x); csr_dor8_fl_1 7.6x against sg13g2_mux4_1 | `python -m checks.drt_access build/gds/csr_cells.lef --against csr_a21oi_1=sg13g2_a21oi_1,...` |
+| route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: DRT's pin access on today's domino cells outlasts CI (see the note) | `make route-check CELLS=domino` |
+| pacpu-csr_a21oi_1 | DRT pin-access CPU per placement of csr_a21oi_1 against sg13g2_a21oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_a221oi_1 | DRT pin-access CPU per placement of csr_a221oi_1 against sg13g2_a221oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_a221oi_2 | DRT pin-access CPU per placement of csr_a221oi_2 against sg13g2_a221oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_a22oi_1 | DRT pin-access CPU per placement of csr_a22oi_1 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_nor4_1 | DRT pin-access CPU per placement of csr_nor4_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_o21ai_1 | DRT pin-access CPU per placement of csr_o21ai_1 against sg13g2_o21ai_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_o21ai_2 | DRT pin-access CPU per placement of csr_o21ai_2 against sg13g2_o21ai_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_o22ai_1 | DRT pin-access CPU per placement of csr_o22ai_1 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_o22ai_2 | DRT pin-access CPU per placement of csr_o22ai_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| pacpu-csr_or4_1 | DRT pin-access CPU per placement of csr_or4_1 against sg13g2_or4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 20 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
@@ -31,7 +44,6 @@ command that measures them; the notes below the table give their detail.
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
-| build-route-check | make route-check: every cell routed by OpenROAD among kit cells | built | not built | `tests/test_unmet.py::test_figures[built]` |
 
 ## Notes
 
@@ -46,10 +58,14 @@ command that measures them; the notes below the table give their detail.
 - block-corners: slow and fast timed by hand with the typ RC (Liberty files swapped): access
   variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
   3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
-- pacpu: CPU per placement, ours / kit: a21oi_1 0.39 / 0.12 s (3.3x), a21oi_2 1.44 / 0.10 s
-  (14.0x), a221oi_1 1.99 / 0.47 (4.2x), a22oi_1 1.16 / 0.21 (5.4x), nand4_1 0.69 / 0.32 (2.2x),
-  nor4_1 0.70 / 0.22 (3.2x), o21ai_1 0.32 / 0.12 (2.6x), or4_1 1.30 / 0.32 (4.1x), dor8_fl_1
-  14.34 / 1.88 (mux4_1, 7.6x). Our input pins offer 24 access points where the kit's offer 3-10.
+- pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static` on main, 2026-12-17 (taskset -c 0,1,
+  the other 6 cores busy): ratio of the median CPU of DRT's `pin_access` over the 7 track phases, ours /
+  the kit cell in the same run: a21oi_1 3.0x, a21oi_2 15x, a221oi_1 4.2x, a221oi_2 67x, a22oi_1 3.4x,
+  a22oi_2 12x, nor4_1 2.4x, nor8_1 112x, o21ai_1 4.3x, o21ai_2 14x, o22ai_1 4.7x, o22ai_2 16x,
+  or4_1 4.4x; nand4_1 1.9x (within 2x). Our input pins offer up to 24 valid access points where the
+  kit's offer 3-10 (`reports/route.md`). CPU on a loaded machine moves one cell's ratio by up to
+  2.3x from run to run (csr_a22oi_1 2.8x and 6.4x): a ratio within 2.5x of the limit (0.8x-5x)
+  keeps the list's verdict; the suite decides the rest.
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.

@@ -1,0 +1,59 @@
+# Routability: every library cell routed by OpenROAD among kit cells
+
+Written by `make route-check` (`flow/route_check.py`); `tests/test_route_check.py` regenerates it and compares everything above the last section (the CPU ratios within 2.5x). Each block: the abutment sequence of its cells (every ordered pair of them, a cell with itself too, side by side once) cut into runs of 8 abutted cells, each run in one orientation (N, FS, FN, S), and single instances until every cell has 3 in each orientation; placed and fixed before global placement in rows of kit cells (`flow/route_check_place.tcl`), a run's left edge at Metal2 track phase 0 (N), 2 (FS), 4 (FN), 6 (S) (phase p: p x 0.06 um past a 0.42 um track); every signal pin on a net of its own to a kit inverter (`sg13g2_inv_1`) or flip-flop (`sg13g2_dfrbpq_1`), with `sg13g2_nand2_1` between the flip-flop and the next cell's inverters. ORFS to detailed route (5_route) with OR_SEED 1 and at most 20 DRT iterations; a DRT marker counts for a cell when its box touches one of the cell's instances. Access points: DRT `pin_access`, the cell alone in an N row at x = p x 0.48 um, p = 0..6; the fewest valid access points of any pin at each phase, and each pin's fewest over the phases.
+
+| cell | block | kit reference | DRT violations at the end | 0 from iteration | fewest access points, phase 0..6 | per pin, fewest over phases | pin-access CPU, ratio to the kit's |
+|---|---|---|---|---|---|---|---|
+| `csr_a21oi_1` | static | `sg13g2_a21oi_1` | 0 | 4 | 4 3 3 3 3 4 4 | A1 10, A2 24, B1 24, Y 3 | 3.0x |
+| `csr_a21oi_2` | static | `sg13g2_a21oi_2` | 0 | 17 | 5 5 5 3 5 6 8 | A1 5, A2 16, B1 3, Y 8 | 15x |
+| `csr_a221oi_1` | static | `sg13g2_a221oi_1` | 0 | 8 | 3 4 3 4 6 4 3 | A1 15, A2 15, B1 24, B2 4, C1 24, Y 3 | 4.2x |
+| `csr_a221oi_2` | static | `sg13g2_a221oi_1` | 0 | 8 | 4 4 5 7 7 6 5 | A1 23, A2 4, B1 52, B2 7, C1 13, Y 4 | 67x |
+| `csr_a22oi_1` | static | `sg13g2_a22oi_1` | 0 | 3 | 5 5 3 4 6 6 5 | A1 24, A2 9, B1 24, B2 5, Y 3 | 3.4x |
+| `csr_a22oi_2` | static | `sg13g2_a22oi_1` | 0 | 8 | 4 3 3 5 4 4 4 | A1 3, A2 7, B1 3, B2 16, Y 8 | 12x |
+| `csr_nand4_1` | static | `sg13g2_nand4_1` | 0 | 4 | 3 3 6 6 6 4 5 | A 24, B 24, C 24, D 10, Y 3 | 1.9x |
+| `csr_nor4_1` | static | `sg13g2_nor4_1` | 0 | 3 | 3 3 3 3 5 3 4 | A 24, B 24, C 24, D 24, Y 3 | 2.4x |
+| `csr_nor8_1` | static | `sg13g2_nor4_1` | 0 | 8 | 9 8 3 9 3 7 7 | A 24, B 24, C 24, D 24, E 10, F 24, G 24, H 24, Y 3 | 112x |
+| `csr_o21ai_1` | static | `sg13g2_o21ai_1` | 0 | 4 | 4 5 6 7 3 3 6 | A1 24, A2 10, B1 24, Y 3 | 4.3x |
+| `csr_o21ai_2` | static | `sg13g2_o21ai_1` | 0 | 16 | 4 5 5 5 4 4 4 | A1 16, A2 6, B1 4, Y 8 | 14x |
+| `csr_o22ai_1` | static | `sg13g2_a22oi_1` | 0 | 3 | 8 4 6 11 12 6 7 | A1 4, A2 9, B1 24, B2 24, Y 6 | 4.7x |
+| `csr_o22ai_2` | static | `sg13g2_a22oi_1` | 0 | 4 | 1 1 1 1 3 1 1 | A1 1, A2 3, B1 8, B2 3, Y 6 | 16x |
+| `csr_or4_1` | static | `sg13g2_or4_1` | 0 | 3 | 3 3 4 7 4 5 8 | A 9, B 24, C 24, D 24, X 3 | 4.4x |
+
+Kit reference cells, the same harness (block `kit`; each must end with 0 violations, else the harness is unfair and the test fails):
+
+| cell | DRT violations at the end | 0 from iteration | fewest access points, phase 0..6 | per pin, fewest over phases |
+|---|---|---|---|---|
+| `sg13g2_a21oi_1` | 0 | 3 | 4 4 4 4 3 3 3 | A1 4, A2 6, B1 4, Y 3 |
+| `sg13g2_a21oi_2` | 0 | 1 | 3 3 3 3 3 3 3 | A1 8, A2 3, B1 3, Y 3 |
+| `sg13g2_a221oi_1` | 0 | 4 | 4 4 4 4 4 4 3 | A1 4, A2 10, B1 9, B2 8, C1 4, Y 3 |
+| `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 4, B2 5, Y 3 |
+| `sg13g2_nand4_1` | 0 | 4 | 3 3 3 3 3 3 4 | A 3, B 5, C 4, D 5, Y 3 |
+| `sg13g2_nor4_1` | 0 | 4 | 4 3 3 3 3 3 3 | A 6, B 5, C 4, D 3, Y 3 |
+| `sg13g2_o21ai_1` | 0 | 3 | 4 5 3 4 4 3 3 | A1 4, A2 5, B1 6, Y 3 |
+| `sg13g2_or4_1` | 0 | 3 | 3 3 3 4 3 5 3 | A 7, B 3, C 4, D 3, X 3 |
+
+| block | cells | instances under test | rows x sites | DRT iteration:violations | markers on no instance under test |
+|---|---|---|---|---|---|
+| kit | 8 | 106 | 40 x 315 | 0:520 1:150 2:144 3:10 4:0 | 0 |
+| static | 14 | 229 | 60 x 473 | 0:1620 1:1148 2:1181 3:154 4:51 5:29 6:25 7:25 8:3 9:3 10:3 11:3 15:3 16:1 17:0 | 0 |
+
+## Not compared (CPU and wall time)
+
+Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 16.9 min on 2 cores (blocks: kit 4.6 min, static 16.8 min).
+
+| cell | kit reference | CPU per placement | reference |
+|---|---|---|---|
+| `csr_a21oi_1` | `sg13g2_a21oi_1` | 0.24 s | 0.08 s |
+| `csr_a21oi_2` | `sg13g2_a21oi_2` | 1.06 s | 0.07 s |
+| `csr_a221oi_1` | `sg13g2_a221oi_1` | 1.52 s | 0.36 s |
+| `csr_a221oi_2` | `sg13g2_a221oi_1` | 23.88 s | 0.36 s |
+| `csr_a22oi_1` | `sg13g2_a22oi_1` | 0.55 s | 0.17 s |
+| `csr_a22oi_2` | `sg13g2_a22oi_1` | 1.95 s | 0.17 s |
+| `csr_nand4_1` | `sg13g2_nand4_1` | 0.52 s | 0.27 s |
+| `csr_nor4_1` | `sg13g2_nor4_1` | 0.44 s | 0.18 s |
+| `csr_nor8_1` | `sg13g2_nor4_1` | 20.27 s | 0.18 s |
+| `csr_o21ai_1` | `sg13g2_o21ai_1` | 0.29 s | 0.07 s |
+| `csr_o21ai_2` | `sg13g2_o21ai_1` | 0.92 s | 0.07 s |
+| `csr_o22ai_1` | `sg13g2_a22oi_1` | 0.77 s | 0.17 s |
+| `csr_o22ai_2` | `sg13g2_a22oi_1` | 2.64 s | 0.17 s |
+| `csr_or4_1` | `sg13g2_or4_1` | 0.83 s | 0.19 s |
