@@ -201,6 +201,14 @@ def phase_access(macro: str, lef: Path, work: Path, phases=range(PHASES)) -> Pha
     return res
 
 
+def access_ok(ph: Phases, need: int = 2) -> bool:
+    """The issue's pin-access gate: a run without failure that measured every one of the seven
+    phases, with at least `need` valid access points on each signal pin at each."""
+    if ph.failed or set(ph.aps) != set(range(PHASES)):
+        return False
+    return all(n >= need for aps in ph.aps.values() for n in aps.values()) and all(ph.aps.values())
+
+
 def cpus() -> int:
     try:
         return len(os.sched_getaffinity(0))

@@ -28,6 +28,8 @@ FORMS = ("fl", "ft", "ck", "hs")
 WIDTHS = (4, 8, 16)
 # Footless OR widths the brief asks for (sites).
 OR_FL_SITES = {4: 8, 8: 12, 16: 20}
+# A drive-2 cell with no kit cell of its function and drive: at most this times its drive-1 width.
+DRIVE2_RATIO = 1.8
 # The kit's drawing layers of the metal a cell may carry (layer, datatype).
 METAL = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
 BOUNDARY = (189, 4)  # prBoundary
@@ -61,7 +63,8 @@ def _sites(ly: kdb.Layout, name: str) -> int:
 
 def area(lef: Path = LEF) -> list:
     """Width in sites of every library cell that has a kit cell of the same function and drive
-    (the same name after the prefix) against that kit cell, and the footless domino ORs against
+    (the same name after the prefix) against that kit cell, of a drive-2 cell without one against
+    1.8 times its drive-1 cell (rounded down to whole sites), and the footless domino ORs against
     the brief's site counts."""
     ours = read_lef(lef)
     theirs = read_lef(kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"))
@@ -72,6 +75,12 @@ def area(lef: Path = LEF) -> list:
             n, k = _sites(ours, name), _sites(theirs, kit_name)
             out.append(Figure(f"area-{name}", f"width of {name} against {kit_name}", f"<= {k} sites",
                               f"{n} sites", n <= k))
+        elif name.endswith("_2") and name[:-1] + "1" in library_cells():
+            # A drive-2 cell with no kit counterpart: at most 1.8 times its drive-1 width.
+            one = name[:-1] + "1"
+            n, limit = _sites(ours, name), int(DRIVE2_RATIO * _sites(ours, one) + 1e-9)
+            out.append(Figure(f"area-{name}", f"width of {name} against its drive-1 cell {one} (no kit cell)",
+                              f"<= {limit} sites", f"{n} sites", n <= limit))
     for n, limit in OR_FL_SITES.items():
         name = f"csr_dor{n}_fl_1"
         s = _sites(ours, name)
@@ -86,14 +95,39 @@ def _cell_layout(gds: Path) -> kdb.Layout:
     return ly
 
 
-def metal2(gds: Path = GDS) -> list:
-    """Library cells wired like the kit's, on GatPoly, Cont and Metal1: no Metal2 or Via1."""
+def cell_statements(name: str) -> list:
+    """The statement keywords of a library cell's topology file (cells/<name>.cell)."""
+    text = (REPO / "cells" / f"{name}.cell").read_text()
+    return [l.split("#")[0].split()[0] for l in text.splitlines() if l.split("#")[0].strip()]
+
+
+def metal1_cells() -> list:
+    """Library cells without the Metal2 option (`metal2 on`): wired on GatPoly, Cont and Metal1."""
+    out = []
+    for name in library_cells():
+        text = (REPO / "cells" / f"{name}.cell").read_text()
+        if not any(l.split("#")[0].split() == ["metal2", "on"] for l in text.splitlines()):
+            out.append(name)
+    return out
+
+
+def metal2_cells(gds: Path, cells) -> list:
+    """The cells of `cells` whose GDS (their hierarchy) holds any Metal2 or Via1 shape; a cell the
+    GDS does not hold is a KeyError naming it."""
     ly = _cell_layout(gds)
     bad = []
-    for name in library_cells():
+    for name in cells:
         cell = ly.cell(name)
+        if cell is None:
+            raise KeyError(f"{gds}: no cell {name}")
         if any(not kdb.Region(cell.begin_shapes_rec(ly.layer(*METAL[m]))).is_empty() for m in ("Metal2", "Via1")):
             bad.append(name)
+    return bad
+
+
+def metal2(gds: Path = GDS) -> list:
+    """Library cells wired like the kit's, on GatPoly, Cont and Metal1: no Metal2 or Via1."""
+    bad = metal2_cells(gds, library_cells())
     n = len(library_cells())
     return [Figure("cells-metal2", "library cells with Metal2 or Via1 in their GDS (Metal2 is the block's)",
                    "0 of %d" % n, f"{len(bad)} of {n}", not bad)]

@@ -29,8 +29,8 @@ def pcell_params(cell: str) -> tuple:
     """(kind, params) that should give `cell`, read from its .cell file (its `attempt` too)."""
     kind, p = _family_params(cell)
     for l in statements(cell):
-        if l.split()[0] == "attempt":
-            p["attempt"] = l.split()[1]
+        if l.split()[0] in ("attempt", "metal2"):
+            p[l.split()[0]] = l.split()[1]
     return kind, p
 
 

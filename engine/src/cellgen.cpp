@@ -480,7 +480,12 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     const Coord m1_margin = snap_up(t["m1.space"] / 2, kGrid) + m1h;
     const int i0 = int((m1_margin - xg0 + P - 1) / P), i1 = int((geo.width - m1_margin - xg0) / P);
     const int ny = int((t["row.height"] - rg.grid_y0) / P) + 1;
-    GridRouter router(t, xg0 + i0 * P, rg.grid_y0, i1 - i0 + 1, ny, opt.router);
+    // A cell without the Metal2 option is wired on GatPoly, Cont and Metal1 (the router's layer 1
+    // is GatPoly); with it, on Metal1 and Metal2 (Via1), its gates reaching Metal1 through pads.
+    const bool m1_only = !nl.metal2;
+    RouterOptions ropt = opt.router;
+    ropt.poly = m1_only;
+    GridRouter router(t, xg0 + i0 * P, rg.grid_y0, i1 - i0 + 1, ny, ropt);
     auto col = [&](Coord x) { return int((x - router.x(0)) / P); };
     auto row = [&](Coord y) { return int((y - rg.grid_y0) / P); };
 
@@ -503,8 +508,10 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         }
         router.add_terminal(name, nodes, true);
     }
-    // Metal2 stays a half space (with its via landing) from every cell edge.
-    const Coord m2_margin = t["m2.space"] / 2 + t["v1.size"] / 2 + t["m2.v1_endcap"];
+    // Metal2 stays a half space (with its via landing) from every cell edge; GatPoly a half space
+    // (the neighbour's poly) from the side edges, and its landing around a Cont as well.
+    const Coord m2_margin = m1_only ? t["gat.space"] / 2 + t["cnt.size"] / 2 + t["cnt.poly_enc"]
+                                    : t["m2.space"] / 2 + t["v1.size"] / 2 + t["m2.v1_endcap"];
     for (int i = 0; i < router.nx(); ++i)
         for (int j = 0; j < ny; ++j) {
             const Coord xx = router.x(i), yy = router.y(j);
@@ -515,6 +522,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     // Diffusion rows. Each row's Activ and the regions of its items (a gate's poly, the diffusion
     // of a junction between the gates beside it) are kept for the antenna data.
     std::vector<Box> row_activ[2];
+    std::vector<Box> gate_polys;  // every device's poly with its end caps
     std::vector<AntennaRegion> regions;
     auto gate_left = [&](const RowItem& g) { return g.x + geo.offset - half5(dev(g).l); };
     for (int r = 0; r < 2; ++r) {
@@ -536,6 +544,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 // Poly: through the device with end caps; toward its pad (see the columns below).
                 const Box gate_poly{left, y0 - endcap, left + d.l, y1 + endcap};
                 c.add(poly, gate_poly);
+                gate_polys.push_back(gate_poly);
                 regions.push_back({d.gate, r, true, gate_poly});
                 continue;
             }
@@ -582,11 +591,129 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             }
         }
     }
+    std::map<std::string, Box> pin_pads;  // input pin -> its reserved Metal1 pad (Metal1-only cells)
+    if (m1_only) {
+        // GatPoly as the router's second layer: nowhere near Activ (no gate is made, Gat.d), and no
+        // Cont on poly within Cnt.e of Activ (its poly land within Gat.d).
+        std::vector<Box> act_all = row_activ[0];
+        act_all.insert(act_all.end(), row_activ[1].begin(), row_activ[1].end());
+        act_all.push_back({-geo.width, -t["row.vss_tie_y1"], 2 * geo.width, t["row.vss_tie_y1"]});
+        act_all.push_back({-geo.width, t["row.vdd_tie_y0"], 2 * geo.width, t["row.vdd_tie_y1"]});
+        const Coord gh = t["gat.width"] / 2, to_act = t["gat.to_act"];
+        const Coord via_keep = std::max(ch + t["cnt.poly_to_act"], pad_half + to_act);
+        auto hits = [&](const Box& b) {
+            for (const Box& a : act_all)
+                if (!intersection(a, b).empty()) return true;
+            return false;
+        };
+        // Nor within a poly space of another column's gate (its end caps are not terminals).
+        auto near_gate = [&](const Box& b, Coord xx) {
+            for (const Box& g : gate_polys)
+                if ((xx < g.x0 || xx > g.x1) && !intersection(g, b).empty()) return true;
+            return false;
+        };
+        for (int i = 0; i < router.nx(); ++i)
+            for (int j = 0; j < ny; ++j) {
+                const Coord xx = router.x(i), yy = router.y(j);
+                const Box sq{xx - gh, yy - gh, xx + gh, yy + gh};
+                if (hits(sq.grown(to_act)) || near_gate(sq.grown(t["gat.space"]), xx)) router.block(1, i, j);
+                if (hits(Box{xx, yy, xx, yy}.grown(via_keep))) router.block_via(i, j);
+            }
+        // Gates: each gate's poly reaches the first routing node past its end cap on the channel
+        // side, a terminal on GatPoly; an NMOS and a PMOS gate of one net in one column are one
+        // poly line across the channel. The router joins them (GatPoly, Cont, Metal1).
+        for (const GateColumn& gc : pl.columns) {
+            const Coord x = gc.x + geo.offset;
+            const RowItem* n = gc.n_item >= 0 ? &pl.n[std::size_t(gc.n_item)] : nullptr;
+            const RowItem* p = gc.p_item >= 0 ? &pl.p[std::size_t(gc.p_item)] : nullptr;
+            const int i = col(x);
+            int jn = -1, jp = -1;  // terminal rows above the NMOS gate, below the PMOS gate
+            if (n) {
+                const Coord top = rg.n_y0 + dev(*n).w;
+                jn = row(snap_up(top + gh - rg.grid_y0, P) + rg.grid_y0);
+            }
+            if (p) {
+                const Coord bot = rg.p_y1 - dev(*p).w;
+                jp = row(snap_down(bot - gh - rg.grid_y0, P) + rg.grid_y0);
+            }
+            auto line = [&](const RowItem& e, Coord ya, Coord yb) {
+                const Device& d = dev(e);
+                const Coord left = x - half5(d.l);
+                c.add(poly, {left, std::min(ya, yb), left + d.l, std::max(ya, yb)});
+            };
+            if (n && p && n->net == p->net) {
+                line(*n, rg.n_y0, rg.p_y1);
+                std::vector<RouteNode> nodes;
+                for (int j = jn; j <= jp; ++j) nodes.push_back({1, i, j});
+                router.add_terminal(n->net, nodes);
+                continue;
+            }
+            if (n) {
+                line(*n, rg.n_y0, router.y(jn) + gh);
+                router.add_terminal(n->net, {{1, i, jn}});
+            }
+            if (p) {
+                line(*p, rg.p_y1, router.y(jp) - gh);
+                router.add_terminal(p->net, {{1, i, jp}});
+            }
+        }
+        // Pins reserved for access before routing: each input pin is one Metal1 pad of 3 x 5 nodes
+        // (0.33 x 0.50 um, the kit's pins are 0.365 x 0.48 at the median) over one of its gate
+        // columns, in the channel: a low tier above the NMOS strips, a high one below the PMOS
+        // strips. A pin's column is the one of its columns farthest from the pads placed before
+        // (pins by their leftmost column), one pad per column. The plan (attempt's ACCESS word):
+        // all = tiers alternate from left to right, first = the tier of the pin's gate (NMOS
+        // low), last = tiers alternate starting high.
+        std::vector<std::pair<int, std::string>> inputs;  // (leftmost column, pin)
+        for (const std::string& pin : nl.pins) {
+            bool driven = false;
+            for (const Device& d : nl.devices) driven = driven || d.drn == pin || d.src == pin;
+            if (driven) continue;
+            int first = -1;
+            for (std::size_t k = 0; k < pl.columns.size() && first < 0; ++k) {
+                const GateColumn& gc = pl.columns[k];
+                if ((gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin) ||
+                    (gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin))
+                    first = int(k);
+            }
+            if (first >= 0) inputs.push_back({first, pin});
+        }
+        std::stable_sort(inputs.begin(), inputs.end());
+        const int jl = row(geo.pad_lo), jh = std::max(jl, row(geo.pad_hi));
+        std::vector<int> taken;
+        for (std::size_t q = 0; q < inputs.size(); ++q) {
+            const std::string& pin = inputs[q].second;
+            int best = -1, best_d = -1;
+            bool best_n = false;
+            for (std::size_t k = 0; k < pl.columns.size(); ++k) {
+                const GateColumn& gc = pl.columns[k];
+                const bool on_n = gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin;
+                const bool on_p = gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin;
+                if ((!on_n && !on_p) || std::find(taken.begin(), taken.end(), int(k)) != taken.end()) continue;
+                int d = 1 << 20;
+                for (int o : taken) d = std::min(d, std::abs(o - int(k)));
+                if (d > best_d) { best = int(k); best_d = d; best_n = on_n; }
+            }
+            if (best < 0) throw Error(kErrArgument, "router: pin '" + pin + "' has no gate column left for its pad");
+            taken.push_back(best);
+            bool low = best_n;
+            if (opt.pad_access == CellOptions::PadAccess::All) low = q % 2 == 0;
+            if (opt.pad_access == CellOptions::PadAccess::Last) low = q % 2 == 1;
+            const int i = col(pl.columns[std::size_t(best)].x + geo.offset);
+            const int j0 = low ? jl - 1 : std::max(jl - 1, jh - 3), j1 = low ? std::min(jl + 3, jh + 1) : jh + 1;
+            std::vector<RouteNode> nodes;
+            for (int di = -1; di <= 1; ++di)
+                for (int j = j0; j <= j1; ++j) nodes.push_back({0, i + di, j});
+            router.add_terminal(pin, nodes);
+            pin_pads[pin] = Box{router.x(i - 1) - m1h, router.y(j0) - m1h, router.x(i + 1) + m1h, router.y(j1) + m1h};
+        }
+    }
     // Gate columns: pads, and the poly from each device to its pad. Pads of one net in neighbouring
     // columns on the same row are joined by a poly strap and become one terminal.
     struct Pad { std::string net; Coord x, y; };
     std::vector<Pad> pads;
     for (const GateColumn& gc : pl.columns) {
+        if (m1_only) break;
         const Coord x = gc.x + geo.offset;
         const RowItem* n = gc.n_item >= 0 ? &pl.n[std::size_t(gc.n_item)] : nullptr;
         const RowItem* p = gc.p_item >= 0 ? &pl.p[std::size_t(gc.p_item)] : nullptr;
@@ -626,7 +753,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.route();
         std::vector<PadSite> sites_of_pads;
         for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, col(pd.x), row(pd.y)});
-        if (opt.landings)
+        if (opt.landings && nl.metal2)
             ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, opt.any_landing,
                             &landings);
         if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
@@ -667,7 +794,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             if (router.net_name(k) == pname) id = k;
         if (id < 0) throw Error(kErrArgument, nl.name + ": pin " + pname + " is not connected to any device");
         const std::vector<Box>& boxes = metal[0][std::size_t(id)];
-        const std::vector<Box>& m2_boxes = metal[1][std::size_t(id)];
+        static const std::vector<Box> kNone;
+        const std::vector<Box>& m2_boxes = m1_only ? kNone : metal[1][std::size_t(id)];
         for (const Box& b : boxes) c.add(pin, b);
         for (const Box& b : m2_boxes) c.add(m2pin, b);
         const Box& b0 = boxes.front();
@@ -682,6 +810,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             const auto [li, lj] = it->second;
             info.whole = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
         }
+        if (const auto it = pin_pads.find(pname); it != pin_pads.end()) info.whole = {it->second};
         c.pins.push_back(info);
     }
     // Supply pins as the kit's: the rail (drawn by the row frame on Metal1 and Metal1.pin) and the
@@ -703,7 +832,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         if (pin_nets.count(n)) continue;
         if (!is_supply(n))
             for (const Box& b : metal[0][std::size_t(k)]) c.obstructions.push_back({m1, b});
-        for (const Box& b : metal[1][std::size_t(k)]) c.obstructions.push_back({m2, b});
+        if (!m1_only)
+            for (const Box& b : metal[1][std::size_t(k)]) c.obstructions.push_back({m2, b});
     }
     if (report) {
         report->sites = sites;
@@ -763,6 +893,7 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             for (int variant = 0; variant < 6; ++variant)
                 for (int access = 0; access < 3; ++access) {
                     if (!any && skip_strict) break;
+                    if (any && !nl.metal2) break;  // no Metal2 land: the second pass is the first
                     const Attempt a{fold, extra, variant, access, variant >= 4 ? failed : "", any};
                     try {
                         Cell c = generate_once(t, nl, options_for(opt, a), report);
@@ -777,7 +908,9 @@ Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                         const auto q = what.find("net '");
                         if (q == std::string::npos) continue;  // a landing: the other repair modes
                         failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
-                        break;  // a routing failure: the repair mode does not matter
+                        // A routing failure: the repair mode does not matter, but a Metal1-only
+                        // cell's pin-pad plan (the same word) does.
+                        if (nl.metal2) break;
                     }
                 }
     throw Error(kErrArgument, nl.name + ": " + first);

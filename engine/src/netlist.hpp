@@ -23,6 +23,10 @@ struct Netlist {
     // The generator's first attempt, "FOLD:EXTRA:VARIANT:ACCESS" (cells/FORMAT.md), or empty:
     // the attempt a full search found first for this cell, so that it is built without the search.
     std::string attempt;
+    // Whether the router may wire the cell on Metal2 (with Via1) as well as Metal1 (`metal2 on`,
+    // cells/FORMAT.md). Off: GatPoly, Cont and Metal1 only, as the kit wires its cells; Metal2 is
+    // the block's first vertical routing layer.
+    bool metal2 = false;
 
     void add(MosType t, const std::string& name, const std::string& d, const std::string& g, const std::string& s,
              Coord w, Coord l) {

@@ -67,6 +67,10 @@ std::string attempt_statement(const Params& p) {
     return "attempt " + it->second + "\n";
 }
 
+// The Metal2 option of a family cell ("metal2" parameter: on | off, default `def`), as the
+// topology statement (cells/FORMAT.md).
+std::string metal2_statement(const Params& p, const char* def);
+
 std::string get_choice(const Params& p, const std::string& key, const std::vector<std::string>& allowed) {
     auto it = p.find(key);
     std::string list;
@@ -75,6 +79,11 @@ std::string get_choice(const Params& p, const std::string& key, const std::vecto
     for (const auto& a : allowed)
         if (a == it->second) return a;
     bad(key, "'" + it->second + "' is not allowed (allowed: " + list + ")");
+}
+
+std::string metal2_statement(const Params& p, const char* def) {
+    const std::string v = p.count("metal2") ? get_choice(p, "metal2", {"on", "off"}) : std::string(def);
+    return "metal2 " + v + "\n";
 }
 
 // A width word "key=<um>u" for a topology statement, checked against [lo, hi].
@@ -86,7 +95,7 @@ std::string len_word(const Params& p, const std::string& param, const std::strin
 // own .cell files, so that the same parameters give the same layout as the CLI.
 Netlist domino_or_netlist(const Params& p, const std::string& cell) {
     const std::string form = get_choice(p, "form", {"fl", "ft", "ck", "hs"});
-    std::set<std::string> keys = {"n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep", "attempt"};
+    std::set<std::string> keys = {"n", "form", "wpre", "wn", "winvn", "winvp", "wkeep", "lkeep", "attempt", "metal2"};
     if (form == "ft") keys.insert("wfoot");
     if (form == "ck" || form == "hs") keys.insert("wdly");
     if (form == "ck") keys.insert("wk1");
@@ -122,7 +131,7 @@ Netlist domino_or_netlist(const Params& p, const std::string& cell) {
             t << "pmos dyn k VDD " << keeper_w << " " << keeper_l << "\n";
         }
     }
-    t << attempt_statement(p);
+    t << metal2_statement(p, "on") << attempt_statement(p);
     return parse_topology(t.str(), "domino_or");
 }
 
@@ -157,7 +166,7 @@ Netlist static_gate_netlist(const Params& p, const std::string& cell) {
     for (const auto& g : static_functions())
         if (fn == g.name) f = &g;
     std::string body = f->body;
-    std::set<std::string> keys = {"function", "wn", "wp", "attempt"};
+    std::set<std::string> keys = {"function", "wn", "wp", "attempt", "metal2"};
     if (body.find("{NI}") != std::string::npos) keys.insert({"wn_in", "wp_in"});
     if (body.find("{NM}") != std::string::npos) keys.insert({"wn_mid", "wp_mid"});
     only(p, keys, "static_gate function " + fn);
@@ -168,7 +177,8 @@ Netlist static_gate_netlist(const Params& p, const std::string& cell) {
     };
     for (const auto& [key, word] : fields)
         for (std::size_t at; (at = body.find(key)) != std::string::npos;) body.replace(at, key.size(), word);
-    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body + attempt_statement(p), "static_gate");
+    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body + metal2_statement(p, "off") +
+                              attempt_statement(p), "static_gate");
 }
 
 }  // namespace
@@ -204,6 +214,7 @@ const char* primitive_kinds() { return "nmos_network, precharge, footer, keeper,
 Netlist primitive_netlist(const Tech& t, const std::string& kind, const Params& p, const std::string& cell) {
     Netlist nl;
     nl.name = cell;
+    nl.metal2 = true;  // parts of cells are wired as before, on Metal1 and Metal2
     const Coord L = kMinL;
     if (kind == "nmos_network") {
         only(p, {"n", "depth", "w"}, kind);

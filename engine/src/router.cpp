@@ -22,25 +22,35 @@ constexpr int kHard = -1;
 
 GridRouter::GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const RouterOptions& opt)
     : x0_(x0), y0_(y0), pitch_(opt.pitch), nx_(nx), ny_(ny), opt_(opt) {
-    const Coord m1h = t["m1.width"] / 2, m2h = t["m2.width"] / 2, vh = t["v1.size"] / 2;
-    // Via landing pads: enclosure across, end cap along the (vertical) wire.
-    const Coord m1_lx = vh + t["v1.m1_enc"], m1_ly = vh + t["v1.m1_endcap"];
-    const Coord m2_lx = vh + t["m2.v1_enc"], m2_ly = vh + t["m2.v1_endcap"];
+    // Layer 1 and the via between it and Metal1: Metal2 and Via1, or GatPoly and Cont.
+    const bool poly = opt.poly;
+    const Coord m1h = t["m1.width"] / 2, m2h = (poly ? t["gat.width"] : t["m2.width"]) / 2;
+    const Coord vh = (poly ? t["cnt.size"] : t["v1.size"]) / 2;
+    const Coord s1 = poly ? t["gat.space"] : t["m2.space"], s1_wide = poly ? t["gat.space"] : t["m2.space_wide"];
+    const Coord vspace = poly ? t["cnt.space"] : t["v1.space"];
+    // Via landing pads: enclosure across, end cap along the (vertical) wire. A Cont takes Metal1
+    // with no enclosure across and the end cap along, and GatPoly around it on all sides.
+    const Coord m1_lx = vh + (poly ? 0 : t["v1.m1_enc"]), m1_ly = vh + (poly ? t["m1.cnt_endcap"] : t["v1.m1_endcap"]);
+    const Coord m2_lx = vh + (poly ? t["cnt.poly_enc"] : t["m2.v1_enc"]);
+    const Coord m2_ly = vh + (poly ? t["cnt.poly_enc"] : t["m2.v1_endcap"]);
+    via_half_ = vh;
+    land_x_[0] = m1_lx; land_y_[0] = m1_ly; land_x_[1] = m2_lx; land_y_[1] = m2_ly;
+    space_[0] = t["m1.space"]; space_[1] = s1;
     // A node may not lie within halo_ steps of another net's node (wire squares), nor within the
     // via reach of another net's via (its landing pads are larger than a wire).
     halo_[0] = steps(m1h, m1h, t["m1.space"], pitch_) - 1 - opt.shrink_steps;
-    halo_[1] = steps(m2h, m2h, t["m2.space"], pitch_) - 1 - opt.shrink_steps;
+    halo_[1] = steps(m2h, m2h, s1, pitch_) - 1 - opt.shrink_steps;
     wide_halo_[0] = steps(m1h, m1h, t["m1.space_wide"], pitch_) - 1 - opt.shrink_steps;
-    wide_halo_[1] = steps(m2h, m2h, t["m2.space_wide"], pitch_) - 1 - opt.shrink_steps;
+    wide_halo_[1] = steps(m2h, m2h, s1_wide, pitch_) - 1 - opt.shrink_steps;
     via_hx_[0] = steps(m1_lx, m1h, t["m1.space"], pitch_) - 1;
     via_hy_[0] = steps(m1_ly, m1h, t["m1.space"], pitch_) - 1;
-    via_hx_[1] = steps(m2_lx, m2h, t["m2.space"], pitch_) - 1;
-    via_hy_[1] = steps(m2_ly, m2h, t["m2.space"], pitch_) - 1;
+    via_hx_[1] = steps(m2_lx, m2h, s1, pitch_) - 1;
+    via_hy_[1] = steps(m2_ly, m2h, s1, pitch_) - 1;
     // Two vias (any nets): cut space, and their landing pads on both layers.
-    via_via_x_ = std::max({steps(vh, vh, t["v1.space"], pitch_), steps(m1_lx, m1_lx, t["m1.space"], pitch_),
-                           steps(m2_lx, m2_lx, t["m2.space"], pitch_)}) - 1;
-    via_via_y_ = std::max({steps(vh, vh, t["v1.space"], pitch_), steps(m1_ly, m1_ly, t["m1.space"], pitch_),
-                           steps(m2_ly, m2_ly, t["m2.space"], pitch_)}) - 1;
+    via_via_x_ = std::max({steps(vh, vh, vspace, pitch_), steps(m1_lx, m1_lx, t["m1.space"], pitch_),
+                           steps(m2_lx, m2_lx, s1, pitch_)}) - 1;
+    via_via_y_ = std::max({steps(vh, vh, vspace, pitch_), steps(m1_ly, m1_ly, t["m1.space"], pitch_),
+                           steps(m2_ly, m2_ly, s1, pitch_)}) - 1;
     owner_.assign(std::size_t(2 * nx_ * ny_), -1);
     hist_.assign(owner_.size(), 0);
     fixed_.assign(owner_.size(), false);
@@ -52,10 +62,11 @@ GridRouter::GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const 
     near_land_.assign(owner_.size(), {});
     near_fixed_.assign(owner_.size(), {});
     near_cut_.assign(std::size_t(nx_ * ny_), {});
+    via_block_.assign(std::size_t(nx_ * ny_), false);
     half_[0] = m1h;
     half_[1] = m2h;
     m1_area_ = t["m1.area"];
-    m2_area_ = t["m2.area"];
+    m2_area_ = poly ? t["gat.area"] : t["m2.area"];
 }
 
 int GridRouter::net_id(const std::string& name) {
@@ -170,6 +181,7 @@ int GridRouter::conflicts(int net, int l, int i, int j, std::vector<int>* who) c
 bool GridRouter::legal(int net, int l, int i, int j) const { return conflicts(net, l, i, j, nullptr) == 0; }
 
 bool GridRouter::legal_via(int net, int i, int j) const {
+    if (via_block_[std::size_t(i * ny_ + j)]) return false;
     if (!legal(net, 0, i, j) || !legal(net, 1, i, j)) return false;
     // The landing pads reach farther than a wire: no other net's wire within their reach, and
     // no other cut (any net) within the via-to-via distance.
@@ -214,7 +226,9 @@ int GridRouter::connect_once(int net, bool soft, std::vector<int>* victims, std:
         }
         boxes.push_back(bb);
     }
-    const long kStep[2] = {10, 14}, kVia = 60, kBend = 25, kSoft = 5000, kM2Across = 120;
+    // On GatPoly (the Metal1-only mode) a step costs less than on Metal1: gate nets keep to poly
+    // and leave Metal1 to the nets that cross the channel.
+    const long kStep[2] = {10, opt_.poly ? 8 : 14}, kVia = 60, kBend = 25, kSoft = 5000, kM2Across = 120;
     auto heur = [&](int i, int j) {
         long best = std::numeric_limits<long>::max();
         for (const BBox& bb : boxes) {
@@ -283,7 +297,7 @@ int GridRouter::connect_once(int net, bool soft, std::vector<int>* victims, std:
             const int ml = moves[m][0], mi = moves[m][1], mj = moves[m][2];
             if (!inside(mi, mj)) continue;
             // Metal2 prefers the vertical, as the block's Metal2 tracks run: across costs more.
-            const long across = (ml == 1 && m < 2) ? kM2Across : 0;
+            const long across = (ml == 1 && m < 2 && !opt_.poly) ? kM2Across : 0;
             const bool is_via = m == 4;
             const long c = cost_of(ml, mi, mj, is_via);
             if (c < 0) continue;
@@ -420,7 +434,7 @@ void GridRouter::route() {
         std::vector<int> victims;
         if (!route_net(net, true, &victims))
             throw Error(kErrArgument, "router: net '" + names_[std::size_t(net)] +
-                                          "' cannot be routed (no legal path on Metal1/Metal2 after " +
+                                          "' cannot be routed (no legal path on Metal1/" + (opt_.poly ? "GatPoly" : "Metal2") + " after " +
                                           std::to_string(ripups_) + " rip-ups)");
         // The bound by count that ends every routing: rip-ups per call of route().
         if (++ripups_ - ripups_before > opt_.max_ripups)
@@ -668,9 +682,8 @@ std::vector<Box> GridRouter::net_boxes(int net, int l) const {
 }
 
 std::vector<Box> GridRouter::via_lands(int net, int layer, const Tech& t) const {
-    const Coord vh = t["v1.size"] / 2;
-    const Coord hx = vh + (layer == 0 ? t["v1.m1_enc"] : t["m2.v1_enc"]);
-    const Coord hy = vh + (layer == 0 ? t["v1.m1_endcap"] : t["m2.v1_endcap"]);
+    (void)t;
+    const Coord hx = land_x_[layer], hy = land_y_[layer];
     std::vector<Box> out;
     for (int i = 0; i < nx_; ++i)
         for (int j = 0; j < ny_; ++j)
@@ -683,7 +696,8 @@ std::vector<Box> GridRouter::via_lands(int net, int layer, const Tech& t) const 
 // keeps the spacing to every other net.
 std::vector<Box> GridRouter::bridges(int net, int layer, const Tech& t,
                                      const std::vector<std::vector<Box>>& all) const {
-    const Coord space = layer == 0 ? t["m1.space"] : t["m2.space"];
+    (void)t;
+    const Coord space = space_[layer];
     const std::vector<Box>& own = all[std::size_t(net)];
     std::vector<Box> others;
     for (int n = 0; n < nets(); ++n)
@@ -748,8 +762,9 @@ GridRouter::NetMetal GridRouter::metal(const Tech& t) const {
 }
 
 void GridRouter::draw(Cell& c, const Tech& t, const NetMetal& metal) const {
-    const LayerKey m1 = t.layer("Metal1"), m2 = t.layer("Metal2"), v1 = t.layer("Via1");
-    const Coord vh = t["v1.size"] / 2;
+    const LayerKey m1 = t.layer("Metal1"), m2 = t.layer(opt_.poly ? "GatPoly" : "Metal2"),
+                   v1 = t.layer(opt_.poly ? "Cont" : "Via1");
+    const Coord vh = via_half_;
     for (int n = 0; n < nets(); ++n) {
         for (int l = 0; l < 2; ++l) {
             const LayerKey lk = l == 0 ? m1 : m2;

@@ -1,4 +1,5 @@
-// Grid router on Metal1 and Metal2 with Via1, with rip-up and reroute.
+// Grid router on two layers with rip-up and reroute: Metal1 and, above it, Metal2 joined by Via1,
+// or (RouterOptions::poly) Metal1 and, below it, GatPoly joined by Cont, as the kit wires its cells.
 //
 // Wires run on a uniform grid (pitch 85 nm by default). A node owned by a net draws a square of the
 // layer's wire width; adjacent nodes of a net overlap and merge. Spacing is kept by halos: a node
@@ -16,7 +17,7 @@
 namespace csr {
 
 struct RouteNode {
-    int layer, i, j;  // layer 0 = Metal1, 1 = Metal2
+    int layer, i, j;  // layer 0 = Metal1, 1 = Metal2 (or GatPoly with RouterOptions::poly)
 };
 
 struct RouterOptions {
@@ -25,6 +26,9 @@ struct RouterOptions {
     int max_ripups = 60;
     bool reverse_order = false;  // route the nets in the reverse of the usual order
     std::string first_net;       // route this net before all others (a net that failed before)
+    // Layer 1 is GatPoly and the via a Cont on poly (rules gat.*, cnt.*), not Metal2 with Via1:
+    // a cell wired on GatPoly, Cont and Metal1 alone.
+    bool poly = false;
 };
 
 class GridRouter {
@@ -40,6 +44,8 @@ public:
     void add_terminal(const std::string& net, const std::vector<RouteNode>& nodes, bool is_virtual = false);
     // Nodes no net may use on `layer` (keep-out), and nodes only `net` may use.
     void block(int layer, int i, int j, int only_net = -1);
+    // No via at (i, j), for any net (a Cont on poly too near Activ, say).
+    void block_via(int i, int j) { if (inside(i, j)) via_block_[std::size_t(i * ny_ + j)] = true; }
 
     // Routes every net; throws csr::Error naming the first net that cannot be routed.
     void route();
@@ -132,8 +138,12 @@ private:
     std::vector<char> done_;
     std::vector<std::size_t> touched_;
     RouterOptions opt_;
-    long m1_area_, m2_area_;
+    long m1_area_, m2_area_;  // minimum area of layer 0 and layer 1
     Coord half_[2];  // half wire width per layer
+    Coord via_half_;                 // half the cut
+    Coord land_x_[2], land_y_[2];    // half the via's landing pad per layer: across and along y
+    Coord space_[2];                 // spacing per layer
+    std::vector<bool> via_block_;    // per (i, j): no via
 };
 
 }  // namespace csr

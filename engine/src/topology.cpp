@@ -208,6 +208,12 @@ Netlist parse_topology(const std::string& text, const std::string& source) {
             need_cell();
             if (!(ws >> nl.attempt)) throw Error(kErrFormat, where + ": 'attempt' needs FOLD:EXTRA:VARIANT:ACCESS[+any][:NET]");
             parse_attempt(nl.attempt, where);
+        } else if (kw == "metal2") {
+            need_cell();
+            std::string v, extra;
+            if (!(ws >> v) || (v != "on" && v != "off") || (ws >> extra))
+                throw Error(kErrFormat, where + ": 'metal2' takes one value, on or off");
+            nl.metal2 = v == "on";
         } else if (kw == "gate" || kw == "dynamic") {
             need_cell();
             // OUT = !(EXPR) key=value...

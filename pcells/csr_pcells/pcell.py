@@ -193,6 +193,8 @@ DOMINO_FORM_PARAMS = {
 # The generator searches the attempts (fold, extra sites, router variant, pin-access repair) in a
 # fixed order; a cell's `attempt` line names the first that succeeds so it is built at once.
 ATTEMPT_TEXT = "Generator's first attempt FOLD:EXTRA:VARIANT:ACCESS[:NET] (empty: search)"
+# The cell's Metal2 option (cells/FORMAT.md `metal2`): off wires it on GatPoly, Cont and Metal1 only.
+METAL2_TEXT = "Metal2 option: route on Metal2 too (on) or on GatPoly/Cont/Metal1 only (off)"
 
 
 def _with_attempt(values: dict) -> dict:
@@ -224,6 +226,7 @@ class DominoOr(_Primitive):
         self.param("wk1", self.TypeString, f"PK1 width, ck ({W_RANGE})", unit="m", default="0.30u")
         self.param("wkp", self.TypeString, f"Keeper-gate PMOS, hs ({W_RANGE})", unit="m", default="0.42u")
         self.param("wkn", self.TypeString, f"Keeper-gate NMOS, hs ({W_RANGE})", unit="m", default="0.30u")
+        self.param("metal2", self.TypeString, METAL2_TEXT, default="on", choices=[("on", "on"), ("off", "off")])
         self.param("attempt", self.TypeString, ATTEMPT_TEXT, default="")
 
     def _values(self) -> dict:
@@ -231,7 +234,7 @@ class DominoOr(_Primitive):
         keep = DOMINO_FORM_PARAMS.get(values["form"])
         if keep is None:  # the engine names the parameter and the allowed forms
             return _with_attempt(values)
-        return _with_attempt({k: v for k, v in values.items() if k in keep or k == "attempt"})
+        return _with_attempt({k: v for k, v in values.items() if k in keep or k in ("attempt", "metal2")})
 
 
 # Static functions and whether they have an input NOR stage (_in) and a middle NAND2 (_mid).
@@ -255,6 +258,7 @@ class StaticGate(_Primitive):
         self.param("wp_in", self.TypeString, f"Input NOR PMOS, or4/nor8 ({W_RANGE})", unit="m", default="1.00u")
         self.param("wn_mid", self.TypeString, f"NAND2 NMOS, nor8 ({W_RANGE})", unit="m", default="0.55u")
         self.param("wp_mid", self.TypeString, f"NAND2 PMOS, nor8 ({W_RANGE})", unit="m", default="0.55u")
+        self.param("metal2", self.TypeString, METAL2_TEXT, default="off", choices=[("on", "on"), ("off", "off")])
         self.param("attempt", self.TypeString, ATTEMPT_TEXT, default="")
 
     def _values(self) -> dict:
@@ -263,7 +267,7 @@ class StaticGate(_Primitive):
         if stages is None:
             return _with_attempt(values)
         return _with_attempt({k: v for k, v in values.items()
-                              if k in ("function", "wn", "wp", "attempt") or k.rsplit("_", 1)[-1] in stages})
+                              if k in ("function", "wn", "wp", "attempt", "metal2") or k.rsplit("_", 1)[-1] in stages})
 
 
 PCELLS = {c.KIND: c for c in (NmosNetwork, Precharge, Footer, Keeper, Inverter, Nand2, DominoOr, StaticGate)}

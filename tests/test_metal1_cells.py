@@ -1,0 +1,136 @@
+"""Static cells wired like the kit's, on GatPoly, Cont and Metal1 alone (issue 16).
+
+A library cell without the Metal2 option (`metal2 on`, cells/FORMAT.md) is routed on Metal1 with
+GatPoly as the router's second layer (joined by Cont), its input pins reserved before routing as
+Metal1 pads of 0.33 x 0.50 um: its GDS holds no Metal2 and no Via1, and DRT's `pin_access` finds
+at least two valid access points on each signal pin at each of the seven Metal2 track phases a
+cell at x = m * 0.48 um sees (checks.drt_access.phase_access).
+
+The no-Metal2 check is shown failing on a cell built with the Metal2 option (a real product
+option, not a planted switch), on one Metal2 box or one Via1 cut added to a copy of a clean cell's
+GDS, and on a garbled GDS; the access gate is shown at its limit (two points pass, one fails),
+on a phase missing from a result and on a failed run.
+"""
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as kdb
+import pytest
+from conftest import BUILD, CSR, REPO
+
+from checks import drt_access, figures
+
+WORK = BUILD / "test" / "metal1"
+LIB_CELLS = figures.library_cells()
+STATIC = [c for c in LIB_CELLS if not c.startswith("csr_dor")]
+METAL1_CELLS = figures.metal1_cells()
+
+
+@pytest.fixture(scope="module")
+def built():
+    WORK.mkdir(parents=True, exist_ok=True)
+    gds, lef = WORK / "cells.gds", WORK / "cells.lef"
+    subprocess.run([str(CSR), "cells", "--out", gds, "--lef", lef, *[REPO / "cells" / f"{c}.cell" for c in STATIC]],
+                   check=True, capture_output=True)
+    return gds, lef
+
+
+def test_metal1_cells_are_the_static_cells_without_the_option():
+    assert METAL1_CELLS, "no library cell is wired on Metal1 alone"
+    assert all(not c.startswith("csr_dor") for c in METAL1_CELLS)
+    for c in METAL1_CELLS:
+        assert "metal2" not in figures.cell_statements(c)
+
+
+@pytest.mark.parametrize("cell", METAL1_CELLS)
+def test_no_metal2_or_via1_in_the_gds(built, cell):
+    gds, _ = built
+    assert figures.metal2_cells(gds, [cell]) == []
+
+
+def test_a_cell_built_with_the_metal2_option_fails_the_check(tmp_path):
+    """csr_a22oi_1 with `metal2 on`: the router wires it on Metal1 and Metal2 (with Via1)."""
+    text = (REPO / "cells" / "csr_a22oi_1.cell").read_text()
+    body = "".join(l + "\n" for l in text.splitlines() if not l.startswith("attempt"))
+    src = tmp_path / "csr_a22oi_1.cell"
+    src.write_text(body + "metal2 on\n")
+    gds = tmp_path / "m2.gds"
+    subprocess.run([str(CSR), "cells", "--out", gds, src], check=True, capture_output=True)
+    assert figures.metal2_cells(gds, ["csr_a22oi_1"]) == ["csr_a22oi_1"]
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Via1"])
+def test_one_shape_on_a_copy_fails_the_check(built, tmp_path, layer):
+    """The smallest fault past the limit: one 5 x 5 nm box of Metal2 (or of Via1 alone)."""
+    gds, _ = built
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(METAL1_CELLS[0])
+    cell.shapes(ly.layer(*figures.METAL[layer])).insert(kdb.Box(1000, 1000, 1005, 1005))
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    assert figures.metal2_cells(bad, [METAL1_CELLS[0]]) == [METAL1_CELLS[0]]
+    assert figures.metal2_cells(bad, METAL1_CELLS[1:]) == []
+
+
+def test_a_garbled_gds_is_an_error(tmp_path):
+    bad = tmp_path / "garbled.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
+    with pytest.raises(Exception):
+        figures.metal2_cells(bad, METAL1_CELLS)
+
+
+def test_a_cell_missing_from_the_gds_is_an_error(built):
+    gds, _ = built
+    with pytest.raises(KeyError, match="csr_nonesuch"):
+        figures.metal2_cells(gds, ["csr_nonesuch"])
+
+
+@pytest.fixture(scope="module")
+def access(built):
+    _, lef = built
+    with ThreadPoolExecutor(4) as pool:
+        futs = {c: pool.submit(drt_access.phase_access, c, lef, WORK / "access" / c) for c in METAL1_CELLS}
+        return {c: f.result() for c, f in futs.items()}
+
+
+@pytest.mark.parametrize("cell", METAL1_CELLS)
+def test_two_valid_access_points_per_pin_at_every_phase(access, cell):
+    ph = access[cell]
+    assert drt_access.access_ok(ph, need=2), f"{cell}: {ph.failed or ph.fewest()}"
+    assert set(ph.aps) == set(range(drt_access.PHASES))
+
+
+def _phases(aps_per_phase, failed=""):
+    ph = drt_access.Phases("m")
+    for p, aps in aps_per_phase.items():
+        ph.aps[p], ph.cpu[p] = aps, 0.1
+    ph.failed = failed
+    return ph
+
+
+def test_access_gate_at_its_limit():
+    full = {p: {"A": 2, "Y": 3} for p in range(7)}
+    assert drt_access.access_ok(_phases(full), need=2)
+    one = dict(full, **{3: {"A": 1, "Y": 3}})
+    assert not drt_access.access_ok(_phases(one), need=2)
+
+
+def test_access_gate_refuses_a_missing_phase_or_a_failed_run():
+    full = {p: {"A": 2, "Y": 3} for p in range(7)}
+    assert not drt_access.access_ok(_phases({p: v for p, v in full.items() if p != 6}), need=2)
+    assert not drt_access.access_ok(_phases(full, failed="no access point (DRT-0073) for A"), need=2)
+    assert not drt_access.access_ok(_phases({}), need=2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("metal2\n", "'metal2' takes one value, on or off"),
+    ("metal2 yes\n", "'metal2' takes one value, on or off"),
+    ("metal2 on off\n", "'metal2' takes one value, on or off"),
+])
+def test_bad_metal2_statement_is_named(tmp_path, text, message):
+    src = tmp_path / "bad.cell"
+    src.write_text("cell csr_bad\npins A Y\ngate Y = !A wn=0.42u wp=0.42u\n" + text)
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "bad.gds", src], capture_output=True, text=True)
+    assert p.returncode != 0
+    assert f"{src}:4: {message}" in p.stderr

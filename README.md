@@ -79,14 +79,36 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | topology | `topology.cpp` | gate expressions, dynamic stages and single devices to a transistor netlist |
 | fold | `placer.cpp` | devices wider than the row allows become equal fingers |
 | place | `placer.cpp` | Euler trails per diffusion row (Boost Graph multigraph; odd nets paired by virtual edges, so the trail count is minimal and contacts are shared), NMOS and PMOS gates paired into poly columns by sequence alignment, x on the 85 nm routing grid. Several trail seeds, trail orders and orientations per row are scored (x span of every signal net, width, and a penalty for a row-private net whose contacts enclose another signal contact); coordinate descent over the two rows keeps the cheapest (deterministic, ties keep the first) |
-| stick geometry | `cellgen.cpp` | Activ, poly, contacts, gate pads in the channel between the rows, row frame (`row.cpp`) |
-| route | `router.cpp` | A* on a Metal1/Metal2 grid with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
-| pin access | `cellgen.cpp` | every signal pin keeps a legal Via1 landing for the flow's router (below) |
+| stick geometry | `cellgen.cpp` | Activ, poly, contacts, row frame (`row.cpp`); Metal1-only cells: GatPoly keep-outs, gate terminals on GatPoly, input pin pads reserved in the channel; cells with the Metal2 option: gate pads in the channel |
+| route | `router.cpp` | A* on a two-layer grid, Metal1 with GatPoly below it joined by Cont (Metal1-only cells) or with Metal2 above it joined by Via1 (the Metal2 option), with via, bend and cross-direction costs; halos derived from the rule table keep spacing; rip-up and reroute with PathFinder-style history costs (nodes a ripped-up net needed cost more for everyone afterwards); a path whose own vias come too close is searched again without that via site; notch filling (wide fills keep the M1.e/M2.e wide-line spacing), minimum-area growth, same-net bridges (repeated until none is added) |
+| pin access | `cellgen.cpp` | Metal1-only cells: reserved before routing (below); cells with the Metal2 option: every signal pin keeps a legal Via1 landing for the flow's router, repaired after routing (below) |
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins with the pin nets' Metal2, merged rectangles, OBS) |
 
 `make` builds the cells listed in `cells/library.list` (all 26 library cells).
 
-**Pin access** (`cellgen.cpp` `ensure_landings`, `checks/pin_access.py`, `checks/drt_access.py`).
+**Cells wired on Metal1 alone** (issue 16). A library cell is wired like the kit's, on GatPoly,
+Cont and Metal1 only, unless its `.cell` file says `metal2 on` (`cells/FORMAT.md`; PCell parameter
+`metal2` of both families, on for `domino_or`, off for `static_gate`): Metal2 is the block's first
+vertical routing layer, with tracks every 0.42 um while cells sit on the 0.48 um site. The router's
+second layer is then GatPoly, joined to Metal1 by Cont: no poly node within Gat.d of any Activ or
+within a poly space of another column's gate, no Cont on poly within Cnt.e of Activ; a gate's poly
+reaches the first routing node past its end cap on the channel side (an NMOS and a PMOS gate of one
+net in one column are one poly line across the channel), and the router joins gates, pins and
+contact strips on GatPoly and Metal1. Pin access is a property of the placement, not a repair:
+before routing, each input pin gets one Metal1 pad of 0.33 x 0.50 um (the kit's pins: 0.365 x 0.48
+at the median) over one of its gate columns in the channel, in a low or a high tier (the plan is the
+attempt's ACCESS word), the column of its pin farthest from the pads placed before; the LEF lists
+the pad as a rectangle of its own. One pass: place, reserve the pins, route. With pads 0.33 um tall
+(the Metal2-option gate pads) DRT's `pin_access` found 10-24 valid access points per pin and spent
+3.4x the kit cell's CPU on csr_a21oi_1; the same LEF with the input pins 0.42-0.58 um tall: 4-5
+points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
+2026-12-17, branch metal1-static). 7 of the 14 static cells are built this way (csr_a21oi_1,
+csr_a22oi_1, csr_nand4_1, csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1); the other 7 and the
+domino cells keep the Metal2 option (UNMET.md `cells-metal2`). `tests/test_metal1_cells.py`: no
+Metal2 or Via1 in their GDS (a cell built with `metal2 on` fails that check), and at least two
+valid access points on each signal pin at each of the seven track phases (`phase_access`).
+
+**Pin access with the Metal2 option** (`cellgen.cpp` `ensure_landings`, `checks/pin_access.py`, `checks/drt_access.py`).
 The block flow's router (OpenROAD DRT, routing layers Metal2-Metal5) reaches a Metal1 pin
 through a Via1, on a Metal2 track or off it (it jogs to a track on Metal2), at points it derives
 from the pin's rectangles (track crossings, half tracks, rectangle centres, enclosure edges), and

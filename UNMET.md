@@ -13,13 +13,15 @@ command that measures them; the notes below the table give their detail.
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
 | pacpu | DRT pin-access CPU per placement against the kit cell of the same function (alone in an N row, the 7 Metal2 track phases, same run) | <= 2x for every cell | 2.2x to 14.0x for the 8 static cells with a kit twin (csr_a21oi_2 14.0x); csr_dor8_fl_1 7.6x against sg13g2_mux4_1 | `python -m checks.drt_access build/gds/csr_cells.lef --against csr_a21oi_1=sg13g2_a21oi_1,...` |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 20 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 19 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
 | lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
 | area-csr_a21oi_2 | width of csr_a21oi_2 against sg13g2_a21oi_2 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_a22oi_1 | width of csr_a22oi_1 against sg13g2_a22oi_1 | <= 6 sites | 7 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_a221oi_2 | width of csr_a221oi_2 against its drive-1 cell csr_a221oi_1 (no kit cell) | <= 14 sites | 25 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_a22oi_2 | width of csr_a22oi_2 against its drive-1 cell csr_a22oi_1 (no kit cell) | <= 12 sites | 13 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
@@ -46,6 +48,15 @@ command that measures them; the notes below the table give their detail.
 - block-corners: slow and fast timed by hand with the typ RC (Liberty files swapped): access
   variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
   3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
+- cells-metal2: the 12 domino cells (the next issue's) and 7 static cells keep the Metal2 option
+  (`metal2 on` in their .cell file): csr_a21oi_2, csr_a221oi_1, csr_a221oi_2, csr_a22oi_2,
+  csr_nor8_1, csr_o21ai_2, csr_o22ai_2 find no route on GatPoly, Cont and Metal1 alone with the
+  floorplan the placer gives them (fold 100/70 %, 0..3 extra sites, router variants 0..5, the
+  three pin-pad plans; `csr cells` on their topology without `metal2 on`, 2026-12-17): the output
+  Y cannot cross the channel past the pin pads, the same-net poly columns and the other nets'
+  Metal1 (a21oi_2, a22oi_2, o21ai_2, o22ai_2, a221oi_2), an NMOS-only gate lies beyond Y's Metal1
+  (a221oi_1 B2), nor8_1's y0. The other 7 static cells (csr_a21oi_1, csr_a22oi_1, csr_nand4_1,
+  csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1) are wired on GatPoly, Cont and Metal1 alone.
 - pacpu: CPU per placement, ours / kit: a21oi_1 0.39 / 0.12 s (3.3x), a21oi_2 1.44 / 0.10 s
   (14.0x), a221oi_1 1.99 / 0.47 (4.2x), a22oi_1 1.16 / 0.21 (5.4x), nand4_1 0.69 / 0.32 (2.2x),
   nor4_1 0.70 / 0.22 (3.2x), o21ai_1 0.32 / 0.12 (2.6x), or4_1 1.30 / 0.32 (4.1x), dor8_fl_1
