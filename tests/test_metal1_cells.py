@@ -112,7 +112,7 @@ def _phases(aps_per_phase, failed=""):
 def test_access_gate_at_its_limit():
     full = {p: {"A": 2, "Y": 3} for p in range(7)}
     assert drt_access.access_ok(_phases(full), need=2)
-    one = dict(full, **{3: {"A": 1, "Y": 3}})
+    one = {**full, 3: {"A": 1, "Y": 3}}
     assert not drt_access.access_ok(_phases(one), need=2)
 
 
