@@ -16,9 +16,9 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.34 |  |
-| A2 | input | 3.7 |  |
-| B1 | input | 3.17 |  |
+| A1 | input | 3.36 |  |
+| A2 | input | 3.71 |  |
+| B1 | input | 3.2 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 210.4 | 314.9 | 4.686 | 3.799 |
-| A1 -> Y | Y fall | 165.9 | 251 | 4.207 | 3.508 |
-| A2 -> Y | Y rise | 218.3 | 326.6 | 5.457 | 4.401 |
-| A2 -> Y | Y fall | 169.3 | 258.9 | 5.007 | 4.094 |
-| B1 -> Y | Y rise | 158.1 | 229.1 | 3.11 | 2.632 |
-| B1 -> Y | Y fall | 107.2 | 150.8 | 2.573 | 2.163 |
+| A1 -> Y | Y rise | 210.3 | 314.7 | 4.644 | 3.765 |
+| A1 -> Y | Y fall | 165.8 | 250.8 | 4.203 | 3.505 |
+| A2 -> Y | Y rise | 218.1 | 326.2 | 5.425 | 4.373 |
+| A2 -> Y | Y fall | 169.1 | 258.6 | 4.989 | 4.079 |
+| B1 -> Y | Y rise | 158 | 229 | 3.07 | 2.601 |
+| B1 -> Y | Y fall | 107.2 | 150.8 | 2.569 | 2.161 |
 
 ## Leakage
 

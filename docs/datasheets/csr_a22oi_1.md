@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.33 |  |
-| A2 | input | 3.62 |  |
-| B1 | input | 3.05 |  |
-| B2 | input | 3.87 |  |
+| A1 | input | 3.39 |  |
+| A2 | input | 3.68 |  |
+| B1 | input | 3.15 |  |
+| B2 | input | 4.25 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 182.9 | 269 | 5.659 | 4.485 |
-| A1 -> Y | Y fall | 176.1 | 267.5 | 6.084 | 5.056 |
-| A2 -> Y | Y rise | 189 | 278 | 6.385 | 5.05 |
-| A2 -> Y | Y fall | 179.6 | 275.6 | 6.943 | 5.687 |
-| B1 -> Y | Y rise | 162.5 | 235.8 | 3.541 | 2.917 |
-| B1 -> Y | Y fall | 159.7 | 240.9 | 3.797 | 3.204 |
-| B2 -> Y | Y rise | 170.1 | 247.3 | 4.39 | 3.602 |
-| B2 -> Y | Y fall | 164.9 | 252.1 | 4.8 | 3.97 |
+| A1 -> Y | Y rise | 183.4 | 269.6 | 5.745 | 4.549 |
+| A1 -> Y | Y fall | 176.5 | 268.1 | 6.139 | 5.1 |
+| A2 -> Y | Y rise | 189.5 | 278.6 | 6.474 | 5.122 |
+| A2 -> Y | Y fall | 180 | 276.2 | 6.987 | 5.721 |
+| B1 -> Y | Y rise | 162.8 | 236.3 | 3.612 | 2.977 |
+| B1 -> Y | Y fall | 159.9 | 241.4 | 3.765 | 3.179 |
+| B2 -> Y | Y rise | 170.5 | 248.2 | 4.634 | 3.804 |
+| B2 -> Y | Y fall | 165.3 | 252.8 | 4.6 | 3.816 |
 
 ## Leakage
 

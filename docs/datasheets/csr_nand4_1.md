@@ -16,10 +16,10 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 3.06 |  |
-| B | input | 3.3 |  |
-| C | input | 3.34 |  |
-| D | input | 3.35 |  |
+| A | input | 3.09 |  |
+| B | input | 3.33 |  |
+| C | input | 3.35 |  |
+| D | input | 3.37 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> Y | Y rise | 124 | 172.7 | 3.595 | 2.92 |
-| A -> Y | Y fall | 262.7 | 416.4 | 3.886 | 3.304 |
-| B -> Y | Y rise | 127.8 | 178.3 | 4.41 | 3.571 |
-| B -> Y | Y fall | 276.2 | 438.5 | 4.697 | 3.895 |
-| C -> Y | Y rise | 130.9 | 182.9 | 5.137 | 4.141 |
-| C -> Y | Y fall | 284.5 | 452.6 | 5.454 | 4.455 |
-| D -> Y | Y rise | 133.3 | 186.4 | 5.764 | 4.624 |
-| D -> Y | Y fall | 288.5 | 459.6 | 6.219 | 5.017 |
+| A -> Y | Y rise | 124.1 | 172.9 | 3.618 | 2.939 |
+| A -> Y | Y fall | 263.1 | 416.9 | 3.901 | 3.318 |
+| B -> Y | Y rise | 127.9 | 178.5 | 4.439 | 3.597 |
+| B -> Y | Y fall | 276.5 | 439 | 4.704 | 3.902 |
+| C -> Y | Y rise | 131 | 183 | 5.147 | 4.148 |
+| C -> Y | Y fall | 284.6 | 452.8 | 5.465 | 4.464 |
+| D -> Y | Y rise | 133.3 | 186.5 | 5.784 | 4.64 |
+| D -> Y | Y fall | 288.6 | 459.8 | 6.218 | 5.017 |
 
 ## Leakage
 

@@ -16,10 +16,10 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 3.44 |  |
-| B | input | 3.33 |  |
-| C | input | 3.27 |  |
-| D | input | 3.03 |  |
+| A | input | 3.37 |  |
+| B | input | 3.32 |  |
+| C | input | 3.28 |  |
+| D | input | 3.05 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> Y | Y rise | 416.3 | 639.2 | 6.97 | 5.498 |
-| A -> Y | Y fall | 118 | 168.7 | 6.325 | 5.12 |
-| B -> Y | Y rise | 409.7 | 629.1 | 6.04 | 4.832 |
-| B -> Y | Y fall | 116.6 | 166.1 | 5.504 | 4.465 |
-| C -> Y | Y rise | 394.9 | 607.3 | 5.104 | 4.154 |
-| C -> Y | Y fall | 114.1 | 161.9 | 4.595 | 3.735 |
-| D -> Y | Y rise | 369.3 | 569 | 4.025 | 3.376 |
-| D -> Y | Y fall | 110.5 | 156 | 3.608 | 2.927 |
+| A -> Y | Y rise | 411.6 | 631.7 | 6.694 | 5.267 |
+| A -> Y | Y fall | 117.1 | 167.1 | 6.137 | 4.964 |
+| B -> Y | Y rise | 406.3 | 623.6 | 5.814 | 4.647 |
+| B -> Y | Y fall | 115.9 | 165 | 5.331 | 4.325 |
+| C -> Y | Y rise | 391.8 | 602.5 | 4.881 | 3.974 |
+| C -> Y | Y fall | 113.6 | 161 | 4.448 | 3.615 |
+| D -> Y | Y rise | 366.2 | 564.1 | 3.808 | 3.202 |
+| D -> Y | Y fall | 110 | 155.1 | 3.449 | 2.798 |
 
 ## Leakage
 

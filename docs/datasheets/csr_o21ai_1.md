@@ -16,9 +16,9 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.73 |  |
-| A2 | input | 3.32 |  |
-| B1 | input | 3.14 |  |
+| A1 | input | 3.72 |  |
+| A2 | input | 3.33 |  |
+| B1 | input | 3.17 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 217.6 | 326.3 | 5.177 | 4.164 |
-| A1 -> Y | Y fall | 170.3 | 260.1 | 5.295 | 4.345 |
-| A2 -> Y | Y rise | 212.3 | 315.6 | 4.107 | 3.383 |
-| A2 -> Y | Y fall | 163.9 | 249.7 | 4.436 | 3.648 |
-| B1 -> Y | Y rise | 120.7 | 167.7 | 2.775 | 2.302 |
-| B1 -> Y | Y fall | 154.8 | 233.2 | 3.021 | 2.59 |
+| A1 -> Y | Y rise | 217.4 | 326.2 | 5.159 | 4.15 |
+| A1 -> Y | Y fall | 170.2 | 260 | 5.287 | 4.333 |
+| A2 -> Y | Y rise | 212.2 | 315.5 | 4.08 | 3.362 |
+| A2 -> Y | Y fall | 163.8 | 249.6 | 4.444 | 3.654 |
+| B1 -> Y | Y rise | 120.7 | 167.8 | 2.77 | 2.3 |
+| B1 -> Y | Y fall | 155 | 233.4 | 3.047 | 2.613 |
 
 ## Leakage
 

@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.77 |  |
-| A2 | input | 3.02 |  |
-| B1 | input | 3.74 |  |
-| B2 | input | 3.38 |  |
+| A1 | input | 4.32 |  |
+| A2 | input | 3.06 |  |
+| B1 | input | 3.77 |  |
+| B2 | input | 3.42 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 211.1 | 316.9 | 4.918 | 4.009 |
-| A1 -> Y | Y fall | 166.4 | 251.8 | 4.293 | 3.556 |
-| A2 -> Y | Y rise | 203.6 | 302.7 | 3.761 | 3.138 |
-| A2 -> Y | Y fall | 158.4 | 238.6 | 3.297 | 2.73 |
-| B1 -> Y | Y rise | 224 | 336.2 | 6.336 | 5.136 |
-| B1 -> Y | Y fall | 174.7 | 266.9 | 5.593 | 4.516 |
-| B2 -> Y | Y rise | 218.7 | 325.5 | 5.291 | 4.377 |
-| B2 -> Y | Y fall | 168.2 | 256.5 | 4.705 | 3.798 |
+| A1 -> Y | Y rise | 214.2 | 322.2 | 5.185 | 4.244 |
+| A1 -> Y | Y fall | 168.7 | 255.8 | 4.507 | 3.741 |
+| A2 -> Y | Y rise | 204.5 | 304.2 | 3.87 | 3.226 |
+| A2 -> Y | Y fall | 159 | 239.7 | 3.419 | 2.829 |
+| B1 -> Y | Y rise | 224.9 | 337.6 | 6.441 | 5.221 |
+| B1 -> Y | Y fall | 175.4 | 268 | 5.724 | 4.623 |
+| B2 -> Y | Y rise | 219.7 | 327 | 5.399 | 4.464 |
+| B2 -> Y | Y fall | 168.9 | 257.6 | 4.836 | 3.904 |
 
 ## Leakage
 

@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 2.97 |  |
-| B | input | 2.9 |  |
-| C | input | 2.88 |  |
-| D | input | 2.79 |  |
+| A | input | 2.99 |  |
+| B | input | 2.89 |  |
+| C | input | 2.89 |  |
+| D | input | 2.81 |  |
 | X | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> X | X rise | 174.9 | 255.4 | 10.59 | 8.532 |
-| A -> X | X fall | 314.9 | 482.9 | 10.9 | 8.603 |
-| B -> X | X rise | 171.7 | 250.4 | 9.766 | 7.889 |
-| B -> X | X fall | 308 | 472.2 | 10.05 | 7.984 |
-| C -> X | X rise | 167.2 | 243.1 | 8.864 | 7.17 |
-| C -> X | X fall | 293 | 450.3 | 9.204 | 7.385 |
-| D -> X | X rise | 160.8 | 233.4 | 7.847 | 6.346 |
-| D -> X | X fall | 266.7 | 409.8 | 8.168 | 6.605 |
+| A -> X | X rise | 175.1 | 255.7 | 10.61 | 8.553 |
+| A -> X | X fall | 315.4 | 483.8 | 10.92 | 8.625 |
+| B -> X | X rise | 171.7 | 250.4 | 9.764 | 7.887 |
+| B -> X | X fall | 307.9 | 472.1 | 10.08 | 8.004 |
+| C -> X | X rise | 167.3 | 243.4 | 8.882 | 7.186 |
+| C -> X | X fall | 293.3 | 450.8 | 9.227 | 7.401 |
+| D -> X | X rise | 161 | 233.6 | 7.857 | 6.354 |
+| D -> X | X fall | 267 | 410.2 | 8.194 | 6.627 |
 
 ## Leakage
 
