@@ -270,6 +270,10 @@ def read_cell(path: Path) -> Cell:
             if len(tok) != 2:
                 raise FormatError(f"{where}: expected 'attempt FOLD:EXTRA:VARIANT:ACCESS[:NET]'")
             continue  # the generator's first attempt: no device
+        elif kw == "metal2":
+            if len(tok) != 2 or tok[1] not in ("on", "off"):
+                raise FormatError(f"{where}: expected 'metal2 on' or 'metal2 off'")
+            continue  # the cell's Metal2 option: no device
         elif kw in ("nmos", "pmos"):
             if len(tok) < 5:
                 raise FormatError(f"{where}: expected '{kw} D G S w=W [l=L]'")

@@ -523,6 +523,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     // of a junction between the gates beside it) are kept for the antenna data.
     std::vector<Box> row_activ[2];
     std::vector<Box> gate_polys;  // every device's poly with its end caps
+    struct Strip { std::string net; int i, j0, j1; };
+    std::vector<Strip> n_strips;  // the NMOS contact strips' nodes
     std::vector<AntennaRegion> regions;
     auto gate_left = [&](const RowItem& g) { return g.x + geo.offset - half5(dev(g).l); };
     for (int r = 0; r < 2; ++r) {
@@ -588,6 +590,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 std::vector<RouteNode> nodes;
                 for (int j = j0; j <= j1; ++j) nodes.push_back({0, col(x), j});
                 router.add_terminal(e.net, nodes);
+                if (is_n) n_strips.push_back({e.net, col(x), j0, j1});
             }
         }
     }
@@ -706,6 +709,26 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 for (int j = j0; j <= j1; ++j) nodes.push_back({0, i + di, j});
             router.add_terminal(pin, nodes);
             pin_pads[pin] = Box{router.x(i - 1) - m1h, router.y(j0) - m1h, router.x(i + 1) + m1h, router.y(j1) + m1h};
+        }
+        // An output pin is reserved too: its NMOS contact strip nearest the cell's middle is 3 nodes
+        // wide over its 4 top nodes (0.33 x 0.415 um), a rectangle whose centre takes a Via1 with
+        // its land inside (the kit's outputs have such a segment). Beside the strip lie only the
+        // gates' poly, and the pads start a halo above the strips' top.
+        for (const std::string& pin : nl.pins) {
+            if (pin_pads.count(pin)) continue;
+            const Strip* best = nullptr;
+            for (const Strip& st : n_strips)
+                if (st.net == pin && st.j1 - st.j0 >= 3 &&
+                    (!best || std::abs(router.x(st.i) - geo.width / 2) < std::abs(router.x(best->i) - geo.width / 2)))
+                    best = &st;
+            if (!best || best->i < 1 || best->i + 1 >= router.nx()) continue;
+            std::vector<RouteNode> nodes;
+            for (int di = -1; di <= 1; ++di)
+                for (int j = best->j1 - 3; j <= best->j1; ++j)
+                    if (di != 0) nodes.push_back({0, best->i + di, j});
+            router.add_terminal(pin, nodes);
+            pin_pads[pin] = Box{router.x(best->i - 1) - m1h, router.y(best->j1 - 3) - m1h, router.x(best->i + 1) + m1h,
+                                router.y(best->j1) + m1h};
         }
     }
     // Gate columns: pads, and the poly from each device to its pad. Pads of one net in neighbouring
@@ -866,7 +889,12 @@ CellOptions options_for(const CellOptions& opt, const Attempt& a) {
 
 }  // namespace
 
-Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
+Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, CellReport* report) {
+    // The strict pin-access mode (CellOptions::pin_access) is defined by Via1 landings on Metal2
+    // tracks: it builds the cell with the Metal2 option.
+    Netlist with_m2 = given;
+    if (opt.pin_access) with_m2.metal2 = true;
+    const Netlist& nl = opt.pin_access ? with_m2 : given;
     // A cell the router cannot complete is tried again with the other column pairing, with the
     // nets in reverse order, with the net that failed routed first, up to three sites wider,
     // then all of that again with fingers folded to 70 % of the row; a routed cell whose pin

@@ -43,7 +43,7 @@ struct Args {
     std::string cmd, tech, out, probes = "all", index, kind, name, params, lef, report;
     std::vector<std::string> files;
     int shrink = 0;
-    bool pin_access = false;  // --pin-access: access bars for >= 2 Metal2 track landings per phase
+    bool pin_access = false;  // --pin-access: access bars for >= 2 Metal2 track landings per phase (builds with the Metal2 option)
     std::vector<std::pair<std::string, long>> sets;
 };
 

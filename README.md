@@ -98,7 +98,9 @@ contact strips on GatPoly and Metal1. Pin access is a property of the placement,
 before routing, each input pin gets one Metal1 pad of 0.33 x 0.50 um (the kit's pins: 0.365 x 0.48
 at the median) over one of its gate columns in the channel, in a low or a high tier (the plan is the
 attempt's ACCESS word), the column of its pin farthest from the pads placed before; the LEF lists
-the pad as a rectangle of its own. One pass: place, reserve the pins, route. With pads 0.33 um tall
+the pad as a rectangle of its own. An output pin is reserved too: its NMOS contact strip nearest the
+cell's middle is 0.33 um wide over its top 0.415 um (the kit's outputs have such a segment; a
+rectangle whose centre takes a Via1 with its land inside). One pass: place, reserve the pins, route. With pads 0.33 um tall
 (the Metal2-option gate pads) DRT's `pin_access` found 10-24 valid access points per pin and spent
 3.4x the kit cell's CPU on csr_a21oi_1; the same LEF with the input pins 0.42-0.58 um tall: 4-5
 points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
@@ -143,8 +145,8 @@ for one placement on one core: 445 valid access points over its 18 pins, and DRT
 pair of neighbouring pins' points), so CI runs it on csr_a21oi_1 and its planted fault, and the
 routed block (`tests/test_block.py`) is where DRT reaches every pin of every cell.
 The stricter older mode `csr cells --pin-access` (Via1 landings on two distinct tracks at each of
-the seven phases, on-track only; `python checks/pin_access.py F.lef`) stays for the three cells it
-builds; the kit's own cells do not meet it (223 of its 283 signal pins have no on-track landing
+the seven phases, on-track only; `python checks/pin_access.py F.lef`; it builds a cell with the Metal2
+option) stays for the three cells it builds; the kit's own cells do not meet it (223 of its 283 signal pins have no on-track landing
 at some phase).
 
 **Search and recorded attempt.** A cell the router cannot complete is retried in a fixed order:
