@@ -457,11 +457,20 @@ def run_ngspice(workdir, name: str, deck: str, what: str = "", cpu=None) -> str:
     with run_folder(Path(workdir) / name) as folder:
         path = folder / f"{name}.sp"
         path.write_text(deck)
+        # stdout and stderr apart: ngspice buffers its stdout in a pipe and writes stderr at once,
+        # so one merged stream can split a record line at a buffer boundary ("LEAK Note: Starting
+        # dynamic gmin stepping" ... "121 l=..."). The log is stdout, then stderr.
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=_env(), text=True,
                                 stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.PIPE)
+        err = []
+        reader = threading.Thread(target=lambda: err.append(proc.stderr.read()))
+        reader.start()
         with proc.stdout:
             log = proc.stdout.read()
+        reader.join()
+        proc.stderr.close()
+        log += err[0] if err else ""
         seconds = _reap(proc)
         if cpu is not None:
             cpu(seconds)

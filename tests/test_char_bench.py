@@ -92,3 +92,19 @@ def test_maximum_step_resolves_the_ramp_and_the_window():
     assert max_step(4.4, 4.18) < 0.03
     # a fast edge in a long window: the window sets it
     assert max_step(5.0, 0.031) == pytest.approx(0.031 / 200 + 4.969 / 50)
+
+
+def test_a_record_line_stays_whole_when_ngspice_writes_stderr_inside_it(tmp_path, monkeypatch):
+    """ngspice buffers stdout in a pipe and writes stderr at once: a stderr note (dynamic gmin
+    stepping) fell inside a record line of a merged stream and a leakage state went missing
+    (`LEAK Note: ...` then `121 l=...`). A stand-in ngspice writes exactly that order."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\nprintf 'LEAK ' ; sleep 0.2 ; printf 'Note: Starting dynamic gmin stepping\\n' >&2 ; "
+                    "sleep 0.2 ; printf '121 l=-1.5E-10\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    log = bench.run_ngspice(tmp_path / "runs", "rec", "* deck\n.end\n")
+    assert parse_records(log, "LEAK") == {"121": {"l": -1.5e-10}}
+    assert "Note: Starting dynamic gmin stepping" in log
