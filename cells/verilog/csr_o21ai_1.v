@@ -6,7 +6,7 @@ module csr_o21ai_1 (A1, A2, B1, Y);
   assign Y = ~((A1 | A2) & B1);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.217, 0.170);
+    (A1 => Y) = (0.218, 0.170);
     (A2 => Y) = (0.212, 0.164);
     (B1 => Y) = (0.121, 0.155);
   endspecify

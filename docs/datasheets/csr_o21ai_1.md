@@ -18,7 +18,7 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 |---|---|---|---|
 | A1 | input | 3.72 |  |
 | A2 | input | 3.33 |  |
-| B1 | input | 3.17 |  |
+| B1 | input | 3.18 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 217.4 | 326.2 | 5.159 | 4.15 |
-| A1 -> Y | Y fall | 170.2 | 260 | 5.287 | 4.333 |
-| A2 -> Y | Y rise | 212.2 | 315.5 | 4.08 | 3.362 |
-| A2 -> Y | Y fall | 163.8 | 249.6 | 4.444 | 3.654 |
-| B1 -> Y | Y rise | 120.7 | 167.8 | 2.77 | 2.3 |
-| B1 -> Y | Y fall | 155 | 233.4 | 3.047 | 2.613 |
+| A1 -> Y | Y rise | 217.5 | 326.3 | 5.171 | 4.159 |
+| A1 -> Y | Y fall | 170.3 | 260.1 | 5.294 | 4.342 |
+| A2 -> Y | Y rise | 212.3 | 315.6 | 4.092 | 3.372 |
+| A2 -> Y | Y fall | 163.8 | 249.7 | 4.45 | 3.66 |
+| B1 -> Y | Y rise | 120.8 | 168 | 2.797 | 2.323 |
+| B1 -> Y | Y fall | 155.1 | 233.6 | 3.057 | 2.622 |
 
 ## Leakage
 

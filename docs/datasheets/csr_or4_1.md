@@ -16,8 +16,8 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 2.99 |  |
-| B | input | 2.89 |  |
+| A | input | 3.02 |  |
+| B | input | 2.88 |  |
 | C | input | 2.89 |  |
 | D | input | 2.81 |  |
 | X | output | | |
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> X | X rise | 175.1 | 255.7 | 10.61 | 8.553 |
-| A -> X | X fall | 315.4 | 483.8 | 10.92 | 8.625 |
-| B -> X | X rise | 171.7 | 250.4 | 9.764 | 7.887 |
-| B -> X | X fall | 307.9 | 472.1 | 10.08 | 8.004 |
-| C -> X | X rise | 167.3 | 243.4 | 8.882 | 7.186 |
-| C -> X | X fall | 293.3 | 450.8 | 9.227 | 7.401 |
-| D -> X | X rise | 161 | 233.6 | 7.857 | 6.354 |
-| D -> X | X fall | 267 | 410.2 | 8.194 | 6.627 |
+| A -> X | X rise | 175 | 255.7 | 10.58 | 8.532 |
+| A -> X | X fall | 315.5 | 484 | 10.87 | 8.59 |
+| B -> X | X rise | 171.5 | 250.1 | 9.716 | 7.847 |
+| B -> X | X fall | 307.6 | 471.5 | 10.03 | 7.965 |
+| C -> X | X rise | 167.1 | 243 | 8.838 | 7.149 |
+| C -> X | X fall | 293 | 450.2 | 9.177 | 7.35 |
+| D -> X | X rise | 160.7 | 233.2 | 7.816 | 6.316 |
+| D -> X | X fall | 266.6 | 409.7 | 8.143 | 6.585 |
 
 ## Leakage
 
