@@ -13,6 +13,7 @@ points per pin at each phase and the CPU of each `pin_access` call.
 
     python -m checks.drt_access F.lef [--cells c1,c2] [--work DIR]
     python -m checks.drt_access F.lef --against csr_a21oi_1=sg13g2_a21oi_1,... [--work DIR]
+    python -m checks.drt_access F.lef --phases [--cells c1,c2] [--work DIR]
 """
 import json
 import os
@@ -246,8 +247,20 @@ if __name__ == "__main__":
     ap.add_argument("--against", default="",
                     help="ours=kit,...: phase_access of each pair instead, fewest access points per pin "
                          "over the 7 phases and the pin-access CPU per placement as a ratio to the kit cell")
+    ap.add_argument("--phases", action="store_true",
+                    help="phase_access of each macro of --cells instead: fewest valid access points per pin over "
+                         "the 7 phases, and whether every signal pin has at least 2 at every phase")
     ap.add_argument("--work", type=Path, default=Path("build/drt_access"))
     a = ap.parse_args()
+    if a.phases:
+        names = [c for c in a.cells.split(",") if c] or sorted(split_lef(a.lef))
+        oks = []
+        for m in names:
+            ph = phase_access(m, a.lef, a.work / m)
+            oks.append(access_ok(ph, 2))
+            print(f"{'ok  ' if oks[-1] else 'FAIL'} {m}: fewest access points {ph.fewest()} {ph.failed}")
+        print(f"{sum(oks)} of {len(oks)} macros with >= 2 valid access points on each signal pin at each phase")
+        raise SystemExit(0 if all(oks) else 1)
     if a.against:
         pairs = [tuple(p.split("=", 1)) for p in a.against.split(",") if p]
         ok = True

@@ -109,6 +109,8 @@ csr_a22oi_1, csr_nand4_1, csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1); the 
 domino cells keep the Metal2 option (UNMET.md `cells-metal2`). `tests/test_metal1_cells.py`: no
 Metal2 or Via1 in their GDS (a cell built with `metal2 on` fails that check), and at least two
 valid access points on each signal pin at each of the seven track phases (`phase_access`).
+`python -m checks.drt_access F.lef --phases [--cells ..]` prints the fewest valid access points per
+pin over the seven phases and that gate's verdict per macro.
 
 **Pin access with the Metal2 option** (`cellgen.cpp` `ensure_landings`, `checks/pin_access.py`, `checks/drt_access.py`).
 The block flow's router (OpenROAD DRT, routing layers Metal2-Metal5) reaches a Metal1 pin

@@ -12,7 +12,8 @@ command that measures them; the notes below the table give their detail.
 | block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route unfinished: 25 violations after 11 DRT iterations (stopped at 90 min on 4 cores); DRC and LVS not reached | `make block BLOCK_CELLS=all` |
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
-| pacpu | DRT pin-access CPU per placement against the kit cell of the same function (alone in an N row, the 7 Metal2 track phases, same run) | <= 2x for every cell | 2.2x to 14.0x for the 8 static cells with a kit twin (csr_a21oi_2 14.0x); csr_dor8_fl_1 7.6x against sg13g2_mux4_1 | `python -m checks.drt_access build/gds/csr_cells.lef --against csr_a21oi_1=sg13g2_a21oi_1,...` |
+| pacpu | DRT pin-access CPU per placement against the kit cell of the same function (alone in an N row, the 7 Metal2 track phases, same run) | <= 2x for every cell | 0.5x to 1.4x for the 6 Metal1-only static cells with a kit twin; csr_a21oi_2 13.5x and csr_a221oi_1 4.7x (Metal2 option); csr_dor8_fl_1 4.5x against sg13g2_mux4_1 | `python -m checks.drt_access build/gds/csr_cells.lef --against csr_a21oi_1=sg13g2_a21oi_1,...` |
+| static-access | static cells whose every signal pin has at least 2 valid DRT access points at each of the 7 Metal2 track phases (alone in an N row) | 14 of 14 | 13 of 14 (csr_o22ai_2, Metal2 option: A1 has 1 at some phase) | `python -m checks.drt_access build/gds/csr_cells.lef --phases --cells csr_a21oi_1,...` (the 14 static cells) |
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 19 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
@@ -57,10 +58,14 @@ command that measures them; the notes below the table give their detail.
   Metal1 (a21oi_2, a22oi_2, o21ai_2, o22ai_2, a221oi_2), an NMOS-only gate lies beyond Y's Metal1
   (a221oi_1 B2), nor8_1's y0. The other 7 static cells (csr_a21oi_1, csr_a22oi_1, csr_nand4_1,
   csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1) are wired on GatPoly, Cont and Metal1 alone.
-- pacpu: CPU per placement, ours / kit: a21oi_1 0.39 / 0.12 s (3.3x), a21oi_2 1.44 / 0.10 s
-  (14.0x), a221oi_1 1.99 / 0.47 (4.2x), a22oi_1 1.16 / 0.21 (5.4x), nand4_1 0.69 / 0.32 (2.2x),
-  nor4_1 0.70 / 0.22 (3.2x), o21ai_1 0.32 / 0.12 (2.6x), or4_1 1.30 / 0.32 (4.1x), dor8_fl_1
-  14.34 / 1.88 (mux4_1, 7.6x). Our input pins offer 24 access points where the kit's offer 3-10.
+- pacpu: CPU per placement, ours / kit, one run of the row's command on branch metal1-static
+  (2026-12-17, taskset -c 4-7, other jobs on the machine): a21oi_1 0.09 / 0.08 s (1.2x), a21oi_2
+  0.87 / 0.06 (13.5x), a221oi_1 1.25 / 0.26 (4.7x), a22oi_1 0.27 / 0.20 (1.4x), nand4_1 0.14 / 0.30
+  (0.5x), nor4_1 0.16 / 0.21 (0.8x), o21ai_1 0.09 / 0.11 (0.8x), or4_1 0.19 / 0.22 (0.9x),
+  dor8_fl_1 8.90 / 1.98 (mux4_1, 4.5x). The Metal1-only cells' pins offer 3-6 access points per
+  pin at the fewest phase (the kit's 3-7); the Metal2-option cells' up to 24 (nor8_1) and 52
+  (a221oi_2 B1). Repeated runs of the same cells moved a ratio by up to 2.6x (a21oi_1 0.48x to
+  1.25x): CPU of other jobs on the machine.
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
