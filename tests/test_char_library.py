@@ -224,7 +224,9 @@ def test_verilog_specify_agrees_with_typ_tables():
         want = views.specify_values(cf, typ)
         assert set(got) == set(want), cf.name
         for k, (r, f) in want.items():
-            assert abs(got[k][0] - r) <= 0.0005 and abs(got[k][1] - f) <= 0.0005, (cf.name, k)
+            # the specify value is the table value printed with 3 decimals (exactly: a bound of
+            # 0.0005 failed on 0.3155 -> 0.316, 0.0005000000000000004 apart in binary floating point)
+            assert got[k] == (float(f"{r:.3f}"), float(f"{f:.3f}")), (cf.name, k, got[k], (r, f))
         assert "specify: typ Liberty" in cf.verilog.read_text()
 
 

@@ -1,5 +1,6 @@
 // Grid router: a congested case that only routes after rip-up (and stops at a rip-up limit of 0),
-// the unroutable-net error, and the planted fault (halos one grid step short).
+// the unroutable-net error, the planted fault (halos one grid step short), and GatPoly with Cont
+// as the second layer.
 #include "check.hpp"
 #include "error.hpp"
 #include "router.hpp"
@@ -75,6 +76,42 @@ int main() {
         }
         CHECK(ok.owner(0, 8, 5) != ok.net_id("C"));   // detours to keep 4 steps
         CHECK(bad.owner(0, 8, 5) == bad.net_id("C"));  // runs straight at 3 steps
+    }
+    {
+        // GatPoly as the second layer (RouterOptions::poly): A's Metal1 wall (column 20) splits
+        // B's terminals; B passes under it on GatPoly through two Conts, each with its poly land,
+        // drawn as GatPoly and Cont (no Metal2, no Via1). Conts only where block_via allows.
+        RouterOptions poly;
+        poly.poly = true;
+        GridRouter r(t, 0, 0, 41, 30, poly);
+        std::vector<RouteNode> wall;
+        for (int j = 0; j < 30; ++j) wall.push_back({0, 20, j});
+        r.add_terminal("A", wall);
+        r.add_terminal("B", {{0, 5, 15}});
+        r.add_terminal("B", {{0, 35, 15}});
+        for (int i = 0; i < 41; ++i)
+            for (int j = 0; j < 30; ++j)
+                if (j != 3) r.block_via(i, j);  // Conts only on row 3
+        r.route();
+        CHECK(r.via_count() == 2);
+        bool under = false;  // B's poly crosses A's column
+        for (int j = 0; j < 30; ++j) under = under || r.owner(1, 20, j) == r.net_id("B");
+        CHECK(under);
+        Cell c;
+        r.draw(c, t, r.metal(t));
+        bool poly_drawn = false, cont_drawn = false, m2 = false;
+        for (const Shape& s : c.shapes) {
+            poly_drawn = poly_drawn || s.layer == t.layer("GatPoly");
+            cont_drawn = cont_drawn || s.layer == t.layer("Cont");
+            m2 = m2 || s.layer == t.layer("Metal2") || s.layer == t.layer("Via1");
+        }
+        CHECK(poly_drawn && cont_drawn && !m2);
+        int on_row_3 = 0;
+        for (int i = 0; i < 41; ++i) on_row_3 += r.via(i, 3) ? 1 : 0;
+        CHECK(on_row_3 == 2);
+        // The poly land around a Cont is the rule table's: 0.16 cut + 2 x 0.07.
+        const auto lands = r.via_lands(r.net_id("B"), 1, t);
+        CHECK(!lands.empty() && lands[0].width() == 300 && lands[0].height() == 300);
     }
     return report("test_router");
 }
