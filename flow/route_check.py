@@ -86,11 +86,11 @@ REFERENCE = {
     **{f"csr_dor{n}_{f}_1": "sg13g2_mux4_1" for n in (8, 16) for f in ("fl", "ft", "ck", "hs")},
 }
 CPU_LIMIT = 2.0                 # pin-access CPU per placement within 2x of the reference
-# CPU time depends on the machine's load: four runs of the pin-access measurement on this machine
-# (2026-12-17, 8 cores, all busy) gave one cell's ratio up to 2.3x apart (csr_a22oi_1 2.8x and
-# 6.4x). A ratio within CPU_NOISE of the limit either way keeps UNMET.md's verdict, and the
-# report's ratios agree with the committed ones within CPU_NOISE.
-CPU_NOISE = 2.5
+# CPU time depends on the machine's load: repeated runs of the pin-access measurement on this
+# machine (2026-12-17, 8 cores, all busy) gave one cell's ratio up to 2.6x apart (csr_a21oi_1 0.48x
+# and 1.25x; csr_a22oi_1 2.8x and 6.4x). A ratio within CPU_NOISE of the limit either way keeps
+# UNMET.md's verdict, and the report's ratios agree with the committed ones within CPU_NOISE.
+CPU_NOISE = 3.0
 NOT_COMPARED = "## Not compared (CPU and wall time)"
 
 

@@ -137,11 +137,11 @@ def test_report_comparison_fails_on_a_changed_row(checked, tmp_path):
         rc.compare_reports(text, "\n".join(text.splitlines()[:8]) + "\n")
 
 
-@pytest.mark.parametrize("factor, same", [(2.49, True), (1 / 2.49, True), (2.51, False), (1 / 2.51, False)])
+@pytest.mark.parametrize("factor, same", [(2.99, True), (1 / 2.99, True), (3.01, False), (1 / 3.01, False)])
 def test_report_cpu_ratio_within_its_tolerance(factor, same):
-    """A row's CPU ratio agrees within CPU_NOISE (2.5x) either way; just past it, either way, the
+    """A row's CPU ratio agrees within CPU_NOISE (3x) either way; just past it, either way, the
     rows differ; any other column must be equal."""
-    assert rc.CPU_NOISE == 2.5
+    assert rc.CPU_NOISE == 3.0
     row = "| `csr_x_1` | static | `sg13g2_x_1` | 0 | 3 | 3 3 3 3 3 3 3 | A 3, Y 3 | {} |"
     base = 4.0
     other = base * factor
@@ -390,10 +390,10 @@ def _cpu_res(ratio: float) -> dict:
 
 
 @pytest.mark.parametrize("ratio, listed, met", [
-    (2.0 * 2.5 * 1.01, False, False),    # just above the band: over 2x whatever the list says
-    (2.0 / 2.5 / 1.01, True, True),      # just below it: within 2x whatever the list says
-    (2.0 / 2.5 * 1.01, True, False), (2.0 / 2.5 * 1.01, False, True),     # in the band: the list's
-    (2.0 * 2.5 / 1.01, True, False), (2.0 * 2.5 / 1.01, False, True)])
+    (2.0 * 3.0 * 1.01, False, False),    # just above the band: over 2x whatever the list says
+    (2.0 / 3.0 / 1.01, True, True),      # just below it: within 2x whatever the list says
+    (2.0 / 3.0 * 1.01, True, False), (2.0 / 3.0 * 1.01, False, True),     # in the band: the list's
+    (2.0 * 3.0 / 1.01, True, False), (2.0 * 3.0 / 1.01, False, True)])
 def test_pacpu_verdict_and_its_noise_band(tmp_path, ratio, listed, met):
     rows = "| id | what | target | measured now | how measured |\n|---|---|---|---|---|\n"
     if listed:

@@ -78,13 +78,22 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   instance patterns for DRT's pin access) to 0 violations after DRT iteration 17 (1620, 1148,
   1181, 154, 51, 29, 25, 25, 3, 3, 3, 3, 3, 1, 0 over iterations 0-11 and 15-17) and the kit block
   (106 instances) after iteration 4: `reports/route.md`.
+- **Seven static cells on Metal1 alone.** After the merge of the Metal1-only static cells
+  (csr_a21oi_1, csr_a22oi_1, csr_nand4_1, csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1 wired on
+  GatPoly, Cont and Metal1; their pins offer 3-4 valid access points at the fewest phase, as the
+  kit's), the same command (taskset -c 4,5; 21.6 min, the machine's other 6 cores busy) routed the
+  static block to 0 after DRT iteration 16 (1693, 1102, 1136, 296, 104, 49, 31, 26, 26, 4, 4, 1, 1,
+  1, 1, 0); pin-access CPU of those seven 0.4x-2.3x the kit cell's, of the Metal2-option cells
+  4.5x-132x (`reports/route.md`). In the suite on a clean clone (`.ci/run`, taskset -c 0,1, before
+  the merge) the routability tests took 21.6 min of the run's 28.2.
 - **CPU ratios are noisy.** Four runs of the pin-access measurement of the static cells and their
   references (`measure_access`, 2 jobs on taskset -c 0,1 while the other 6 cores ran other jobs)
   gave csr_a22oi_1 2.8x, 3.4x, 4.1x and 6.4x; csr_a21oi_1 2.0x to 3.7x; the least of 5 calls per
   phase did not steady the kit cells' 0.07-0.4 s calls (sg13g2_a21oi_1 at phase 2: 0.186 s in one
-  run, 0.108 s in the next). No instruction counter is available here (`perf stat`: not supported).
-  Hence the 2.5x band of `CPU_NOISE`: a ratio between 0.8x and 5x keeps UNMET.md's verdict, and
-  the report's ratios are compared with the committed ones within 2.5x.
+  run, 0.108 s in the next); on the Metal1-only cells csr_a21oi_1 measured 0.48x and 1.25x
+  (`checks.drt_access --against`, repeated). No instruction counter is available here (`perf stat`:
+  not supported). Hence the 3x band of `CPU_NOISE`: a ratio between 0.67x and 6x keeps UNMET.md's
+  verdict, and the report's ratios are compared with the committed ones within 3x.
 - **An OBS ring on Metal1 around a pin does not stop DRT.** A copy of the LEF with csr_a21oi_1's
   A1 (0.33 x 0.33 um) ringed by Metal1 OBS (touching it, 0.05 um wide; also 0.08 um away, 0.1 wide;
   also a solid Metal1 OBS over it) left DRT's `pin_access` at 24 valid access points for A1 at every

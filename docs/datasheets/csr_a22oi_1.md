@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.33 |  |
-| A2 | input | 3.62 |  |
-| B1 | input | 3.05 |  |
-| B2 | input | 3.87 |  |
+| A1 | input | 3.39 |  |
+| A2 | input | 3.68 |  |
+| B1 | input | 3.15 |  |
+| B2 | input | 4.25 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 182.9 | 269 | 5.659 | 4.485 |
-| A1 -> Y | Y fall | 176.1 | 267.5 | 6.084 | 5.056 |
-| A2 -> Y | Y rise | 189 | 278 | 6.385 | 5.05 |
-| A2 -> Y | Y fall | 179.6 | 275.6 | 6.943 | 5.687 |
-| B1 -> Y | Y rise | 162.5 | 235.8 | 3.541 | 2.917 |
-| B1 -> Y | Y fall | 159.7 | 240.9 | 3.797 | 3.204 |
-| B2 -> Y | Y rise | 170.1 | 247.3 | 4.39 | 3.602 |
-| B2 -> Y | Y fall | 164.9 | 252.1 | 4.8 | 3.97 |
+| A1 -> Y | Y rise | 183.4 | 269.7 | 5.75 | 4.554 |
+| A1 -> Y | Y fall | 176.5 | 268.2 | 6.141 | 5.102 |
+| A2 -> Y | Y rise | 189.5 | 278.7 | 6.478 | 5.126 |
+| A2 -> Y | Y fall | 180 | 276.2 | 6.989 | 5.722 |
+| B1 -> Y | Y rise | 162.8 | 236.3 | 3.617 | 2.981 |
+| B1 -> Y | Y fall | 159.9 | 241.4 | 3.767 | 3.181 |
+| B2 -> Y | Y rise | 170.6 | 248.2 | 4.638 | 3.808 |
+| B2 -> Y | Y fall | 165.3 | 252.8 | 4.602 | 3.818 |
 
 ## Leakage
 

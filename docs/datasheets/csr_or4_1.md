@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 2.97 |  |
-| B | input | 2.9 |  |
-| C | input | 2.88 |  |
-| D | input | 2.79 |  |
+| A | input | 3.02 |  |
+| B | input | 2.88 |  |
+| C | input | 2.89 |  |
+| D | input | 2.81 |  |
 | X | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> X | X rise | 174.9 | 255.4 | 10.59 | 8.532 |
-| A -> X | X fall | 314.9 | 482.9 | 10.9 | 8.603 |
-| B -> X | X rise | 171.7 | 250.4 | 9.766 | 7.889 |
-| B -> X | X fall | 308 | 472.2 | 10.05 | 7.984 |
-| C -> X | X rise | 167.2 | 243.1 | 8.864 | 7.17 |
-| C -> X | X fall | 293 | 450.3 | 9.204 | 7.385 |
-| D -> X | X rise | 160.8 | 233.4 | 7.847 | 6.346 |
-| D -> X | X fall | 266.7 | 409.8 | 8.168 | 6.605 |
+| A -> X | X rise | 175 | 255.7 | 10.58 | 8.532 |
+| A -> X | X fall | 315.5 | 484 | 10.87 | 8.59 |
+| B -> X | X rise | 171.5 | 250.1 | 9.716 | 7.847 |
+| B -> X | X fall | 307.6 | 471.5 | 10.03 | 7.965 |
+| C -> X | X rise | 167.1 | 243 | 8.838 | 7.149 |
+| C -> X | X fall | 293 | 450.2 | 9.177 | 7.35 |
+| D -> X | X rise | 160.7 | 233.2 | 7.816 | 6.316 |
+| D -> X | X fall | 266.6 | 409.7 | 8.143 | 6.585 |
 
 ## Leakage
 
