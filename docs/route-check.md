@@ -103,6 +103,9 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   (DRT-0073 for A1): that is the planted box-in of the test.
 - **The domino cells outlast CI.** With the spread harness (144 instances, 393 unique instance
   patterns for DRT), the domino block's global route was still in DRT's pin access after 35 min on
-  2 cores, 100 of the 393 patterns done (`make route-check CELLS=domino`, stopped then). Our domino
-  pins offer up to 24 valid access points each where the kit's offer 3-10, and DRT builds its
-  patterns over the points of neighbouring pins.
+  2 cores, 100 of the 393 patterns done (`make route-check CELLS=domino`, stopped then). With the
+  abutted runs (`python -m flow.route_check --cores 2 --cells domino`, taskset -c 2,3, 52.9 min):
+  183 instances, 415 patterns, DRT's pin access 50.6 min (68 CPU-min), then global route left 10
+  overflows (GRT-0116) and the flow stopped before detailed routing. Our domino pins offer up to 24
+  valid access points each where the kit's offer 3-10, and DRT builds its patterns over the points
+  of neighbouring pins.
