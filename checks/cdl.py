@@ -1,8 +1,8 @@
-"""Reads the hand-written views of a library cell for cross-checks.
+"""Reads the source views of a library cell (its .cell topology and its CDL) for cross-checks.
 
 - `parse_cdl`: a small CDL reader (subckt name, ports, M devices with model/W/L/terminals).
 - `read_cell`: a reader of `cells/<cell>.cell` (cells/FORMAT.md) that expands every statement into
-  the devices it stands for, by the format's hand rules (one NMOS and one PMOS per literal of a
+  the devices it stands for, by the format's rules (one NMOS and one PMOS per literal of a
   static gate, times m; one NMOS per literal of a dynamic pull-down, plus the precharge PMOS and the
   optional footer; one device per nmos/pmos statement).
 - `compare`: what differs between a cell's topology and its CDL, as messages that name the cell
@@ -128,7 +128,7 @@ def parse_cdl(source, name: str = "") -> dict:
 
 @dataclass(frozen=True)
 class Expected:
-    """A device a statement stands for; d/s are None where the hand rules do not fix them."""
+    """A device a statement stands for; d/s are None where the format's rules do not fix them."""
     kind: str
     w: int
     l: int

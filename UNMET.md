@@ -53,7 +53,7 @@ command that measures them; the notes below the table give their detail.
   csr_dor8_fl_1 reaches 1.03 V.
 - block-all: violations after DRT iterations 0-10: 274, 150, 186, 110, 73, 45, 45, 35, 31, 25,
   25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells.
-- block-corners: slow and fast timed by hand with the typ RC (Liberty files swapped): access
+- block-corners: slow and fast timed by separate OpenSTA runs with the typ RC (Liberty files swapped): access
   variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
   3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
 - route-check-domino: `python -m flow.route_check --cores 2 --cells domino` (taskset -c 2,3, main

@@ -1,10 +1,10 @@
 # Cell topology files (`cells/<cell>.cell`)
 
-A cell of the library is defined by two hand-written files that are kept apart on purpose:
+A cell of the library is defined by two source files, kept apart on purpose:
 
 - `cells/<cell>.cell` — the topology and sizing that the engine reads to generate the layout;
-- `cells/<cell>.cdl` — the CDL subcircuit written by hand from the same topology, never produced
-  by the engine or from the layout. LVS compares the generated layout with this file, so a slip in
+- `cells/<cell>.cdl` — the CDL subcircuit written from the same topology as a file of its own,
+  never produced by the engine or from the layout. LVS compares the generated layout with this file, so a slip in
   either one shows up as an LVS mismatch.
 
 ## Syntax of a `.cell` file
