@@ -11,6 +11,7 @@ option, not a planted switch), on one Metal2 box or one Via1 cut added to a copy
 GDS, and on a garbled GDS; the access gate is shown at its limit (two points pass, one fails),
 on a phase missing from a result and on a failed run.
 """
+import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -134,3 +135,34 @@ def test_bad_metal2_statement_is_named(tmp_path, text, message):
     p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "bad.gds", src], capture_output=True, text=True)
     assert p.returncode != 0
     assert f"{src}:4: {message}" in p.stderr
+
+
+@pytest.mark.parametrize("attempt, message", [
+    # The kit floorplan needs a cell wired on Metal1 alone.
+    ("metal2 on\nattempt 100:0:0:all+kit0\n", "csr_bad: attempt '100:0:0:all+kit0': the kit floorplan (+kit) needs a cell"),
+    # Its row-pair rank just past the range, and garbled.
+    ("attempt 100:0:0:all+kit16\n", ":4: attempt '100:0:0:all+kit16' must be"),
+    ("attempt 100:0:0:all+kitq\n", ":4: attempt '100:0:0:all+kitq' must be"),
+])
+def test_bad_kit_floorplan_attempt_is_named(tmp_path, attempt, message):
+    src = tmp_path / "bad.cell"
+    src.write_text("cell csr_bad\npins A Y\ngate Y = !A wn=0.42u wp=0.42u\n" + attempt)
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "bad.gds", src], capture_output=True, text=True)
+    assert p.returncode != 0
+    assert message in p.stderr, p.stderr
+
+
+def test_kit_floorplan_rank_at_its_limit(tmp_path):
+    """csr_a21oi_1 has 4 row pairs with the same gate sequence: its last (rank 3) builds, rank 4 is
+    refused by name (CSR_DEBUG_ONCE: the named attempt alone, no search after it)."""
+    base = (REPO / "cells" / "csr_a21oi_1.cell").read_text()
+    body = "".join(l + "\n" for l in base.splitlines() if not l.startswith("attempt"))
+    out = {}
+    for rank in (3, 4):
+        src = tmp_path / f"r{rank}.cell"
+        src.write_text(body + f"attempt 100:0:0:all+kit{rank}\n")
+        out[rank] = subprocess.run([str(CSR), "cells", "--out", tmp_path / f"r{rank}.gds", src], capture_output=True,
+                                   text=True, env={**os.environ, "CSR_DEBUG_ONCE": "1"})
+    assert out[3].returncode == 0, out[3].stderr
+    assert out[4].returncode != 0
+    assert "no row pair of rank 4 (4 pairs with the same gate sequence)" in out[4].stderr, out[4].stderr

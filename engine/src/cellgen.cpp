@@ -459,7 +459,12 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     PlaceOptions po;
     po.grid = P;
     po.split_columns = geo.split_ok && opt.split_columns;
+    po.matched = !nl.metal2 && opt.kit_rows;
+    po.rank = opt.rank;
     pl = place(t, folded, po);
+    if (po.matched && opt.rank >= pl.matched_pairs)
+        throw Error(kErrArgument, "router: no row pair of rank " + std::to_string(opt.rank) + " (" +
+                                      std::to_string(pl.matched_pairs) + " pairs with the same gate sequence)");
 
     // Horizontal frame: Activ half a space from the edges; content centred in whole sites.
     const Coord act_margin = snap_up(t["act.space"] / 2, kGrid);
@@ -526,6 +531,83 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     struct Strip { std::string net; int i, j0, j1; };
     std::vector<Strip> n_strips;  // the NMOS contact strips' nodes
     std::vector<AntennaRegion> regions;
+    // Short strips: the contact columns whose Conts are drawn under the routed Metal1.
+    struct ContColumn { std::string net; Coord x; int i; std::vector<Coord> cys; };
+    std::vector<ContColumn> cont_cols;
+    const bool short_strips = m1_only && opt.kit_rows;
+    std::set<std::string> leaves_row;  // nets that leave a diffusion row: pins, gates, nets on both rows
+    {
+        std::set<std::string> on[2];
+        for (const Device& d : folded.devices) {
+            leaves_row.insert(d.gate);
+            on[d.type == MosType::N ? 0 : 1].insert(d.src);
+            on[d.type == MosType::N ? 0 : 1].insert(d.drn);
+        }
+        for (const std::string& n : on[0])
+            if (on[1].count(n)) leaves_row.insert(n);
+        for (const std::string& pn : nl.pins) leaves_row.insert(pn);
+    }
+    // Short strips: the level of each signal net's terminal in each row, 0 next to the rail, 1 in
+    // the middle (a row of three Conts or more), 2 next to the channel. Supplies keep the rail side,
+    // nets that leave the row the channel side; the nets inside a row take the levels that leave
+    // the fewest contacts of other nets in the way of their straps (the same level 10, a level
+    // next to it 1; ties: rail, middle, channel), every choice tried (at most 3^6).
+    std::map<std::string, int> level[2];
+    if (short_strips)
+        for (int r = 0; r < 2; ++r) {
+            const auto& items = r == 0 ? pl.n : pl.p;
+            std::vector<std::pair<std::string, Coord>> conts;
+            bool three = false;
+            for (const RowItem& e : items)
+                if (e.kind == RowItem::Contact) {
+                    conts.push_back({e.net, e.x});
+                    three = three || top_cont_row(e.box_h) >= 2;
+                }
+            std::vector<std::string> inner;
+            for (const auto& [net, x] : conts) {
+                if (is_supply(net)) level[r][net] = 0;
+                else if (leaves_row.count(net)) level[r][net] = 2;
+                else if (std::find(inner.begin(), inner.end(), net) == inner.end()) inner.push_back(net);
+            }
+            if (inner.size() > 6) inner.resize(6);  // the rest keep the middle / rail default below
+            for (const auto& [net, x] : conts)
+                if (!level[r].count(net)) level[r][net] = three ? 1 : 0;
+            auto conflicts = [&]() {
+                int sum = 0;
+                std::map<std::string, std::pair<Coord, Coord>> span;
+                for (const auto& [net, x] : conts) {
+                    if (is_supply(net)) continue;
+                    auto it = span.find(net);
+                    if (it == span.end()) span[net] = {x, x};
+                    else it->second = {std::min(it->second.first, x), std::max(it->second.second, x)};
+                }
+                for (const auto& [net, sp] : span)
+                    for (const auto& [other, x] : conts) {
+                        if (other == net || x <= sp.first || x >= sp.second) continue;
+                        const int d = std::abs(level[r][net] - level[r][other]);
+                        sum += d == 0 ? 10 : d == 1 ? 1 : 0;
+                    }
+                return sum;
+            };
+            const std::vector<int> choices = three ? std::vector<int>{0, 1, 2} : std::vector<int>{0, 2};
+            int combos = 1;
+            for (std::size_t k = 0; k < inner.size(); ++k) combos *= int(choices.size());
+            int best = -1, best_combo = 0;
+            for (int m = 0; m < combos; ++m) {
+                int v = m;
+                for (const std::string& net : inner) {
+                    level[r][net] = choices[std::size_t(v % int(choices.size()))];
+                    v /= int(choices.size());
+                }
+                const int cf = conflicts();
+                if (best < 0 || cf < best) { best = cf; best_combo = m; }
+            }
+            int v = best_combo;
+            for (const std::string& net : inner) {
+                level[r][net] = choices[std::size_t(v % int(choices.size()))];
+                v /= int(choices.size());
+            }
+        }
     auto gate_left = [&](const RowItem& g) { return g.x + geo.offset - half5(dev(g).l); };
     for (int r = 0; r < 2; ++r) {
         const bool is_n = r == 0;
@@ -571,11 +653,26 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 // the other half for Metal1 tracks across the row.
                 int n_cont = int(top_cont_row(hmin)) + 1;
                 if (is_supply(e.net)) n_cont = std::max(1, int(top_cont_row(std::max(min_box, hmin / 2))) + 1);
+                auto cont_y = [&](int q) {
+                    return is_n ? rg.n_y0 + box_half + q * (cs + cspace) : rg.p_y1 - box_half - q * (cs + cspace);
+                };
+                // Short strips (kit floorplan): a signal contact's terminal is one Cont, on the
+                // channel side for a net that leaves the row, else in the middle of the diffusion;
+                // the router's Metal1 decides where the other Conts go (drawn after routing).
+                const bool short_strip = short_strips && !is_supply(e.net) && n_cont > 1;
+                int q_lo = 0, q_hi = n_cont - 1;
+                if (short_strip) {
+                    const int lv = level[r][e.net];
+                    const int q = lv == 0 ? 0 : lv == 2 || n_cont < 3 ? n_cont - 1 : n_cont / 2;
+                    q_lo = q_hi = q;
+                    cont_cols.push_back({e.net, x, col(x), {}});
+                    for (int k = 0; k < n_cont; ++k) cont_cols.back().cys.push_back(cont_y(k));
+                }
                 Coord lo = 0, hi = 0;
-                for (int q = 0; q < n_cont; ++q) {
-                    const Coord cy = is_n ? rg.n_y0 + box_half + q * (cs + cspace) : rg.p_y1 - box_half - q * (cs + cspace);
-                    c.add(cont, {x - ch, cy - ch, x + ch, cy + ch});
-                    if (q == 0) { lo = hi = cy; }
+                for (int q = q_lo; q <= q_hi; ++q) {
+                    const Coord cy = cont_y(q);
+                    if (!short_strip) c.add(cont, {x - ch, cy - ch, x + ch, cy + ch});
+                    if (q == q_lo) { lo = hi = cy; }
                     lo = std::min(lo, cy);
                     hi = std::max(hi, cy);
                 }
@@ -583,7 +680,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 const Coord need_lo = lo - ch - t["m1.cnt_endcap"] + m1h, need_hi = hi + ch + t["m1.cnt_endcap"] - m1h;
                 int j0 = row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
                 int j1 = row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0);
-                if (!is_supply(e.net) && j1 - j0 + 1 < min_strip_nodes) {  // reach the minimum area
+                if (!short_strip && !is_supply(e.net) && j1 - j0 + 1 < min_strip_nodes) {  // reach the minimum area
                     if (is_n) j1 = j0 + min_strip_nodes - 1;
                     else j0 = j1 - min_strip_nodes + 1;
                 }
@@ -718,16 +815,20 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             if (pin_pads.count(pin)) continue;
             const Strip* best = nullptr;
             for (const Strip& st : n_strips)
-                if (st.net == pin && st.j1 - st.j0 >= 3 &&
+                if (st.net == pin && st.j1 - st.j0 >= (short_strips ? 2 : 3) &&
                     (!best || std::abs(router.x(st.i) - geo.width / 2) < std::abs(router.x(best->i) - geo.width / 2)))
                     best = &st;
             if (!best || best->i < 1 || best->i + 1 >= router.nx()) continue;
+            // With short strips (the kit floorplan) the segment is as tall as the one-Cont strip
+            // (3 nodes, 0.33 x 0.33 um: the Via1's Metal1 land still lies inside): straps pass
+            // next to it on the rail side.
+            const int jb = short_strips ? best->j1 - 2 : best->j1 - 3;
             std::vector<RouteNode> nodes;
             for (int di = -1; di <= 1; ++di)
-                for (int j = best->j1 - 3; j <= best->j1; ++j)
+                for (int j = jb; j <= best->j1; ++j)
                     if (di != 0) nodes.push_back({0, best->i + di, j});
             router.add_terminal(pin, nodes);
-            pin_pads[pin] = Box{router.x(best->i - 1) - m1h, router.y(best->j1 - 3) - m1h, router.x(best->i + 1) + m1h,
+            pin_pads[pin] = Box{router.x(best->i - 1) - m1h, router.y(jb) - m1h, router.x(best->i + 1) + m1h,
                                 router.y(best->j1) + m1h};
         }
     }
@@ -805,6 +906,18 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     // The drawing and the abstract view take the same metal (bridges included).
     const GridRouter::NetMetal metal = router.metal(t);
     router.draw(c, t, metal);
+    // Short strips: a Cont wherever the net's Metal1 covers it with the end-cap enclosure.
+    for (const ContColumn& cc : cont_cols) {
+        const int id = router.net_id(cc.net);
+        for (Coord cy : cc.cys) {
+            const Coord need_lo = cy - ch - t["m1.cnt_endcap"], need_hi = cy + ch + t["m1.cnt_endcap"];
+            Coord reach = need_lo;  // covered up to here, from need_lo upward
+            for (int j = 0; j < ny; ++j)
+                if (router.owner(0, cc.i, j) == id && router.y(j) - m1h <= reach && router.y(j) + m1h > reach)
+                    reach = router.y(j) + m1h;
+            if (reach >= need_hi) c.add(cont, {cc.x - ch, cy - ch, cc.x + ch, cy + ch});
+        }
+    }
 
     // Pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
     const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
@@ -885,6 +998,8 @@ CellOptions options_for(const CellOptions& opt, const Attempt& a) {
     o.extra_sites = opt.extra_sites + a.extra;
     o.pad_access = a.access == 0 ? PA::All : a.access == 1 ? PA::First : PA::Last;
     o.any_landing = a.any_landing;
+    o.kit_rows = a.kit_rank >= 0;
+    o.rank = std::max(0, a.kit_rank);
     o.split_columns = a.variant % 2 == 0;
     o.router.reverse_order = a.variant >= 2 && a.variant < 4;
     if (a.variant >= 4) o.router.first_net = a.net;  // the net that failed last goes first
@@ -908,17 +1023,47 @@ Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, 
     std::string first, failed;
     if (!nl.attempt.empty()) {
         const Attempt a = parse_attempt(nl.attempt, nl.name);
+        if (a.kit_rank >= 0 && nl.metal2)
+            throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the kit floorplan (+kit) needs a cell without the Metal2 option");
         try {
             Cell c = generate_once(t, nl, options_for(opt, a), report);
             if (report) report->attempt = attempt_text(a);
             return c;
         } catch (const Error& e) {
             if (std::string(e.what()).find("router:") == std::string::npos) throw;
+            if (std::getenv("CSR_DEBUG_ONCE")) throw;  // debug aid: the named attempt alone
         }
     }
     // CSR_ANY_LANDING=1 starts at the second pass (to find the attempt of a cell the first pass
     // cannot build in reasonable time).
     const bool skip_strict = std::getenv("CSR_ANY_LANDING") != nullptr;
+    // A Metal1-only cell: the kit floorplan first (0..3 extra sites, the row pairs by cost, the
+    // pin-pad plans, router variants 0..5), then the stick floorplan below.
+    if (!nl.metal2)
+        for (int extra = 0; extra <= 3; ++extra)
+            for (int rank = 0; rank < 16; ++rank) {
+                bool last_rank = false;
+                for (int access = 0; access < 3 && !last_rank; ++access)
+                    for (int variant = 0; variant < 6; ++variant) {
+                        Attempt a{100, extra, variant, access, variant >= 4 ? failed : "", false};
+                        a.kit_rank = rank;
+                        try {
+                            Cell c = generate_once(t, nl, options_for(opt, a), report);
+                            if (report) report->attempt = attempt_text(a);
+                            return c;
+                        } catch (const Error& e) {
+                            const std::string what = e.what();
+                            if (what.find("router:") == std::string::npos) throw;
+                            if (std::getenv("CSR_DEBUG_TRIES"))
+                                std::fprintf(stderr, "try %s: %s\n", attempt_text(a).c_str(), what.c_str());
+                            if (what.find("no row pair") != std::string::npos) { last_rank = true; break; }
+                            if (first.empty()) first = what;
+                            const auto q = what.find("net '");
+                            if (q != std::string::npos) failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
+                        }
+                    }
+                if (last_rank) break;
+            }
     for (bool any : {false, true})
     for (int fold : {100, 70})
         for (int extra = 0; extra <= (opt.pin_access ? 6 : 3); ++extra)

@@ -22,6 +22,12 @@ struct CellOptions {
     enum class PadAccess { All, First, Last } pad_access = PadAccess::All;
     bool any_landing = false;  // a landing needs only a legal Via1 (not a minimum-area Metal2 land's room)
     bool landings = true;      // library cells: every signal pin keeps a landing; primitives (parts) need none
+    // The kit floorplan of a Metal1-only cell: both rows with the same gate sequence (every column
+    // one poly line), signal contact strips of one Cont that the router's Metal1 extends (its
+    // Conts drawn where the Metal1 covers them), so that nets strap across the rows as the kit's;
+    // `rank`: the rank-th cheapest of those row pairs.
+    bool kit_rows = false;
+    int rank = 0;
 };
 
 struct CellReport {

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/connected_components.hpp>
@@ -289,6 +290,98 @@ std::vector<RowCandidate> row_candidates(const Netlist& nl, MosType type, const 
     return out;
 }
 
+// Pairs of row orderings whose gate sequences are the same (every column one poly line from
+// NMOS to PMOS, no column with one device alone): a depth-first search that extends both rows by
+// a device of the same gate net, each adjacent to the row's last net (a diffusion break, a new
+// chain, only when no device continues the row: fewest breaks first). Bounded by `max_steps`
+// search steps; at most `max_out` pairs, in the order found (deterministic).
+std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> matched_trails(const Netlist& nl, int max_breaks,
+                                                                              long max_steps, std::size_t max_out) {
+    std::vector<int> dv[2];
+    for (std::size_t i = 0; i < nl.devices.size(); ++i) dv[nl.devices[i].type == MosType::N ? 0 : 1].push_back(int(i));
+    std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> out;
+    if (dv[0].size() != dv[1].size() || dv[0].empty()) return out;
+    const std::size_t n = dv[0].size();
+    std::vector<bool> used[2] = {std::vector<bool>(n, false), std::vector<bool>(n, false)};
+    std::vector<Trail> rows[2];
+    long steps = 0;
+    int limit = 0;
+    std::set<std::string> seen;
+    auto other = [&](int di, const std::string& net) {
+        const Device& d = nl.devices[std::size_t(di)];
+        return d.src == net ? d.drn : d.drn == net ? d.src : std::string();
+    };
+    // Candidate moves of one row for gate net g: (device slot, from net, new chain?).
+    struct Move { std::size_t k; std::string from; bool fresh; };
+    auto moves = [&](int r, const std::string& g, bool allow_break) {
+        std::vector<Move> mv;
+        const std::string cur = rows[r].empty() ? std::string() : rows[r].back().nets.back();
+        bool cont = false;
+        for (std::size_t k = 0; k < n; ++k) {
+            const Device& d = nl.devices[std::size_t(dv[r][k])];
+            if (used[r][k] || cur.empty()) continue;
+            if (other(dv[r][k], cur).empty()) continue;
+            cont = true;
+            if (d.gate == g) mv.push_back({k, cur, false});
+        }
+        if (cur.empty() || (!cont && allow_break))
+            for (std::size_t k = 0; k < n; ++k) {
+                const Device& d = nl.devices[std::size_t(dv[r][k])];
+                if (used[r][k] || d.gate != g) continue;
+                mv.push_back({k, d.src, true});
+                if (d.drn != d.src) mv.push_back({k, d.drn, true});
+            }
+        return mv;
+    };
+    std::function<void(std::size_t, int)> dfs = [&](std::size_t depth, int breaks) {
+        if (out.size() >= max_out || ++steps > max_steps) return;
+        if (depth == n) {
+            std::string key;
+            for (int r = 0; r < 2; ++r)
+                for (const Trail& t : rows[r]) {
+                    for (std::size_t k = 0; k < t.nets.size(); ++k)
+                        key += t.nets[k] + (k < t.dev.size() ? "," + nl.devices[std::size_t(t.dev[k])].gate + "," : "");
+                    key += "|";
+                }
+            if (seen.insert(key).second) out.push_back({rows[0], rows[1]});
+            return;
+        }
+        std::set<std::string> gates;
+        for (std::size_t k = 0; k < n; ++k)
+            if (!used[0][k]) gates.insert(nl.devices[std::size_t(dv[0][k])].gate);
+        for (const std::string& g : gates) {
+            const auto mn = moves(0, g, breaks < limit);
+            if (mn.empty()) continue;
+            const auto mp = moves(1, g, breaks < limit);
+            for (const Move& a : mn)
+                for (const Move& b : mp) {
+                    const int nb = breaks + ((a.fresh && !rows[0].empty()) ? 1 : 0) + ((b.fresh && !rows[1].empty()) ? 1 : 0);
+                    if (nb > limit) continue;
+                    const Move* m[2] = {&a, &b};
+                    for (int r = 0; r < 2; ++r) {
+                        if (m[r]->fresh) rows[r].push_back(Trail{{}, {m[r]->from}});
+                        rows[r].back().dev.push_back(dv[r][m[r]->k]);
+                        rows[r].back().nets.push_back(other(dv[r][m[r]->k], m[r]->from));
+                        used[r][m[r]->k] = true;
+                    }
+                    dfs(depth + 1, nb);
+                    for (int r = 1; r >= 0; --r) {
+                        used[r][m[r]->k] = false;
+                        rows[r].back().dev.pop_back();
+                        rows[r].back().nets.pop_back();
+                        if (rows[r].back().dev.empty()) rows[r].pop_back();
+                    }
+                    if (out.size() >= max_out || steps > max_steps) return;
+                }
+        }
+    };
+    for (limit = 0; limit <= max_breaks && out.empty(); ++limit) {
+        steps = 0;
+        dfs(0, 0);
+    }
+    return out;
+}
+
 // Order-preserving pairing of NMOS and PMOS gates (sequence alignment): same gate net scores 3
 // (one continuous poly), different nets 1 (split poly, when allowed), unpaired 0.
 std::vector<std::pair<int, int>> align(const std::vector<RowItem>& n, const std::vector<RowItem>& p, bool split) {
@@ -512,6 +605,39 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
     Placement best = place_rows(t, nl, row(nc, 0), row(pc, 0), opt);
     if (!opt.variants) return best;
     long best_cost = placement_cost(best);
+    if (opt.matched) {
+        // Rows with the same gate sequence: the best of them, before any other ordering.
+        const auto pairs = matched_trails(nl, 2, 200000, 400);
+        bool any = false;
+        std::vector<std::pair<long, Placement>> ranked;
+        for (const auto& [tn, tp] : pairs) {
+            std::vector<std::size_t> on(tn.size()), op(tp.size());
+            for (std::size_t i = 0; i < on.size(); ++i) on[i] = i;
+            for (std::size_t i = 0; i < op.size(); ++i) op[i] = i;
+            const RowCandidate rn = row_from_trails(tn, on, std::vector<bool>(tn.size(), false), nl, contacted);
+            const RowCandidate rp = row_from_trails(tp, op, std::vector<bool>(tp.size(), false), nl, contacted);
+            Placement pl = place_rows(t, nl, rn, rp, opt);
+            const long c = placement_cost(pl);
+            if (std::getenv("CSR_DEBUG_PLACE")) {
+                std::fprintf(stderr, "matched cost %ld:", c);
+                for (const RowItem& e : pl.n) std::fprintf(stderr, " %s%s", e.kind == RowItem::Gate ? "/" : "", e.net.c_str());
+                std::fprintf(stderr, "   P:");
+                for (const RowItem& e : pl.p) std::fprintf(stderr, " %s%s", e.kind == RowItem::Gate ? "/" : "", e.net.c_str());
+                std::fprintf(stderr, "\n");
+            }
+            ranked.push_back({c, std::move(pl)});
+            any = true;
+        }
+        std::stable_sort(ranked.begin(), ranked.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+        if (any) {
+            const std::size_t r = std::size_t(opt.rank) % ranked.size();
+            best = std::move(ranked[r].second);
+            best_cost = ranked[r].first;
+        }
+        best.matched_pairs = int(ranked.size());
+        if (std::getenv("CSR_DEBUG_PLACE")) std::fprintf(stderr, "matched: %zu pairs, best cost %ld\n", pairs.size(), best_cost);
+        return best;
+    }
     for (int round = 0; round < 4; ++round) {
         bool improved = false;
         for (int side = 0; side < 2; ++side) {

@@ -34,6 +34,7 @@ struct Placement {
     Coord x_min = 0, x_max = 0;    // extent of all Activ and poly
     int n_breaks = 0, p_breaks = 0;
     int shared_contacts = 0;       // contacts shared by two devices
+    int matched_pairs = -1;        // with PlaceOptions::matched: how many row pairs were found
 };
 
 struct PlaceOptions {
@@ -41,6 +42,8 @@ struct PlaceOptions {
     Coord column_pitch = 510;      // minimum distance between gate columns (pads side by side)
     bool split_columns = true;     // an NMOS and a PMOS gate of different nets may share a column
     bool variants = true;          // search row orderings for the least wiring (else the first one)
+    int rank = 0;                  // with `matched`: the rank-th cheapest pair (modulo their count)
+    bool matched = false;          // rows with the same gate sequence first (every column NMOS and PMOS)
 };
 
 // Splits devices wider than the row allows into equal fingers (the sum is exact on the 5 nm grid).

@@ -118,7 +118,7 @@ std::string trim(const std::string& s) {
 Attempt parse_attempt(const std::string& text, const std::string& where) {
     static const char* const modes[] = {"all", "first", "last"};
     const std::string usage = where + ": attempt '" + text +
-                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, NET only with variants 4 and 5)";
+                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, R 0..15, NET only with variants 4 and 5)";
     std::vector<std::string> f;
     std::stringstream ss(text);
     for (std::string w; std::getline(ss, w, ':');) f.push_back(w);
@@ -140,6 +140,12 @@ Attempt parse_attempt(const std::string& text, const std::string& where) {
     if (mode.size() > 4 && mode.compare(mode.size() - 4, 4, "+any") == 0) {
         a.any_landing = true;
         mode.resize(mode.size() - 4);
+    } else if (const auto k = mode.find("+kit"); k != std::string::npos) {
+        const std::string r = mode.substr(k + 4);
+        if (r.empty() || r.size() > 2 || r.find_first_not_of("0123456789") != std::string::npos) throw Error(kErrFormat, usage);
+        a.kit_rank = std::stoi(r);
+        if (a.kit_rank > 15) throw Error(kErrFormat, usage);
+        mode.resize(k);
     }
     for (int k = 0; k < 3; ++k)
         if (mode == modes[k]) a.access = k;
@@ -153,7 +159,8 @@ Attempt parse_attempt(const std::string& text, const std::string& where) {
 std::string attempt_text(const Attempt& a) {
     static const char* const modes[] = {"all", "first", "last"};
     return std::to_string(a.fold) + ":" + std::to_string(a.extra) + ":" + std::to_string(a.variant) + ":" + modes[a.access] +
-           (a.any_landing ? "+any" : "") + (a.net.empty() ? "" : ":" + a.net);
+           (a.any_landing ? "+any" : "") + (a.kit_rank >= 0 ? "+kit" + std::to_string(a.kit_rank) : "") +
+           (a.net.empty() ? "" : ":" + a.net);
 }
 
 Netlist parse_topology(const std::string& text, const std::string& source) {

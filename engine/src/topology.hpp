@@ -18,8 +18,10 @@ struct Attempt {
     int fold = 100, extra = 0, variant = 0, access = 0;
     std::string net;
     bool any_landing = false;
+    int kit_rank = -1;  // "+kitR": the kit floorplan with the R-th row pair (CellOptions::kit_rows), -1 none
 };
-// "FOLD:EXTRA:VARIANT:ACCESS[+any][:NET]", e.g. "70:0:3:first" or "100:2:4:all+any:Y"; errors
+// "FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR][:NET]", e.g. "70:0:3:first", "100:2:4:all+any:Y" or
+// "100:0:0:first+kit4"; errors
 // name `where` and the allowed values.
 Attempt parse_attempt(const std::string& text, const std::string& where);
 std::string attempt_text(const Attempt& a);

@@ -40,5 +40,18 @@ int main() {
     CHECK_THROWS(parse_topology("cell x\npins A Y Q\ngate Y = !A wn=1u wp=1u\n", "f.cell"), "pin 'Q' of cell x is not connected");
     CHECK_THROWS(parse_topology("cell x\nfrob\n", "f.cell"), "f.cell:2: unknown statement 'frob'");
     CHECK_THROWS(read_topology("/nonexistent.cell"), "cannot open");
+
+    // The attempt statement: the kit floorplan's row-pair rank R (+kitR) is 0..15.
+    const Attempt k0 = parse_attempt("100:0:0:all+kit0", "f.cell:5");
+    CHECK(k0.kit_rank == 0 && k0.access == 0 && !k0.any_landing);
+    const Attempt k15 = parse_attempt("100:2:3:first+kit15", "f.cell:5");
+    CHECK(k15.kit_rank == 15 && k15.extra == 2 && k15.variant == 3 && k15.access == 1);
+    CHECK(attempt_text(k15) == "100:2:3:first+kit15");
+    CHECK(parse_attempt("100:0:0:last", "f.cell:5").kit_rank == -1);
+    CHECK_THROWS(parse_attempt("100:0:0:all+kit16", "f.cell:5"), "f.cell:5: attempt '100:0:0:all+kit16' must be");
+    CHECK_THROWS(parse_attempt("100:0:0:all+kit-1", "f.cell:5"), "R 0..15");
+    CHECK_THROWS(parse_attempt("100:0:0:all+kit", "f.cell:5"), "R 0..15");
+    CHECK_THROWS(parse_attempt("100:0:0:all+kitx", "f.cell:5"), "R 0..15");
+    CHECK_THROWS(parse_attempt("100:0:0:al+kit1", "f.cell:5"), "R 0..15");
     return report("test_topology");
 }
