@@ -21,12 +21,11 @@ command that measures them; the notes below the table give their detail.
 | pacpu-csr_o21ai_2 | DRT pin-access CPU per placement of csr_o21ai_2 against sg13g2_o21ai_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_o22ai_1 | DRT pin-access CPU per placement of csr_o22ai_1 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_o22ai_2 | DRT pin-access CPU per placement of csr_o22ai_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 14 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 13 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
 | lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
-| area-csr_a221oi_2 | width of csr_a221oi_2 against its drive-1 cell csr_a221oi_1 (no kit cell) | <= 14 sites | 25 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
@@ -61,15 +60,16 @@ command that measures them; the notes below the table give their detail.
   o21ai_1 0.7x, or4_1 0.8x (`reports/route.md`). CPU on a loaded machine moves one cell's ratio by
   up to 2.6x from run to run: a ratio within 3x of the limit (0.67x-6x) keeps the list's verdict;
   the suite decides the rest.
-- cells-metal2: the 12 domino cells (the next issue's) and 2 static cells keep the Metal2 option
-  (`metal2 on` in their .cell file): csr_a221oi_2 and csr_nor8_1 find no route on GatPoly, Cont and
-  Metal1 alone, neither with the kit floorplan (rows of the same gate sequence, one-Cont contact
-  strips, `+kitR` attempts, 0..3 extra sites) nor with the stick floorplan (`csr cells` on their
-  topology without `metal2 on`, 2026-12-17): the router runs out of rip-ups on the internal nets
-  (Y_n0, y0, y1, o) between the diffusion straps and the channel. The other 12 static cells are
-  wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1, csr_nand4_1, csr_nor4_1, csr_o21ai_1 and
-  csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1, csr_a22oi_1, csr_a22oi_2,
-  csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit floorplan (cells/FORMAT.md).
+- cells-metal2: the 12 domino cells (the next issue's) and 1 static cell keep the Metal2 option
+  (`metal2 on` in their .cell file): csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
+  neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with
+  0 and 1 extra site, pin-pad plans all/first/last, router variants 0 and 4, each built alone with
+  `CSR_DEBUG_ONCE=1`, 2026-12-17: the router runs out of rip-ups on y0, y1 or finds no path for an
+  input) nor with the stick floorplan (`csr cells` on its topology without `metal2 on`). The other
+  13 static cells are wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1, csr_nand4_1,
+  csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
+  csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
+  floorplan (cells/FORMAT.md).
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
