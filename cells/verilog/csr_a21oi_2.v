@@ -6,8 +6,8 @@ module csr_a21oi_2 (A1, A2, B1, Y);
   assign Y = ~((A1 & A2) | B1);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.141, 0.116);
-    (A2 => Y) = (0.149, 0.120);
-    (B1 => Y) = (0.108, 0.081);
+    (A1 => Y) = (0.140, 0.116);
+    (A2 => Y) = (0.148, 0.119);
+    (B1 => Y) = (0.106, 0.080);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module csr_a221oi_2 (A1, A2, B1, B2, C1, Y);
   assign Y = ~((A1 & A2) | (B1 & B2) | C1);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.200, 0.138);
-    (A2 => Y) = (0.215, 0.147);
-    (B1 => Y) = (0.181, 0.127);
-    (B2 => Y) = (0.195, 0.135);
-    (C1 => Y) = (0.135, 0.086);
+    (A1 => Y) = (0.189, 0.128);
+    (A2 => Y) = (0.200, 0.132);
+    (B1 => Y) = (0.170, 0.118);
+    (B2 => Y) = (0.182, 0.121);
+    (C1 => Y) = (0.128, 0.081);
   endspecify
 endmodule

@@ -6,9 +6,9 @@ module csr_a22oi_1 (A1, A2, B1, B2, Y);
   assign Y = ~((A1 & A2) | (B1 & B2));
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.183, 0.177);
-    (A2 => Y) = (0.190, 0.180);
-    (B1 => Y) = (0.163, 0.160);
-    (B2 => Y) = (0.171, 0.165);
+    (A1 => Y) = (0.180, 0.173);
+    (A2 => Y) = (0.186, 0.177);
+    (B1 => Y) = (0.159, 0.156);
+    (B2 => Y) = (0.165, 0.160);
   endspecify
 endmodule

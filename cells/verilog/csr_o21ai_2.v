@@ -6,8 +6,8 @@ module csr_o21ai_2 (A1, A2, B1, Y);
   assign Y = ~((A1 | A2) & B1);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.149, 0.121);
-    (A2 => Y) = (0.143, 0.115);
-    (B1 => Y) = (0.088, 0.106);
+    (A1 => Y) = (0.147, 0.120);
+    (A2 => Y) = (0.142, 0.114);
+    (B1 => Y) = (0.087, 0.105);
   endspecify
 endmodule

@@ -104,9 +104,26 @@ rectangle whose centre takes a Via1 with its land inside). One pass: place, rese
 (the Metal2-option gate pads) DRT's `pin_access` found 10-24 valid access points per pin and spent
 3.4x the kit cell's CPU on csr_a21oi_1; the same LEF with the input pins 0.42-0.58 um tall: 4-5
 points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
-2026-12-17, branch metal1-static). 7 of the 14 static cells are built this way (csr_a21oi_1,
-csr_a22oi_1, csr_nand4_1, csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1); the other 7 and the
-domino cells keep the Metal2 option (UNMET.md `cells-metal2`). `tests/test_metal1_cells.py`: no
+2026-12-17, branch metal1-static). 13 of the 14 static cells are built this way; csr_nor8_1 and
+the domino cells keep the Metal2 option (UNMET.md `cells-metal2`).
+
+**The kit floorplan** (`+kitR` attempts, cells/FORMAT.md; `placer.cpp` `matched_trails`,
+`cellgen.cpp`). The floorplan above (contact strips the full height of the diffusion) leaves the
+channel as the only way across a cell, and an output with contacts in both rows could not pass the
+pin pads of a drive-2 cell. The kit wires such cells with one net per height (sg13g2_nor4_2, its
+a21oi_2): so the placer first searches, depth-first and with the fewest diffusion breaks first,
+pairs of row orderings with the same gate sequence (every gate column one poly line, no column
+with one device alone), ranked by its wiring estimate; each signal contact's terminal is then one
+Cont, on the channel side for a net that leaves its row and on the rail side (or in the middle of a
+row three Conts tall) for a net inside it, the level that leaves the fewest other contacts in the
+way of its straps; the router extends that Metal1 along the contact column or across the row as a
+strap, and a Cont is drawn wherever the routed Metal1 covers one of the column's Cont places with
+its end caps. The output's reserved segment is 0.33 x 0.33 um there. The generator tries it first
+for a Metal1-only cell without a recorded attempt (0..3 extra sites, row-pair ranks 0..15, the pin-pad
+plans, router variants 0..5). csr_a21oi_2 (8 sites), csr_a221oi_1 (8), csr_a221oi_2 (13),
+csr_a22oi_1 (6), csr_a22oi_2 (10), csr_o21ai_2 (8), csr_o22ai_1 (6) and csr_o22ai_2 (10) are built
+this way (`make cells`, branch metal1-static2, 2026-12-17); csr_a21oi_1, csr_nand4_1, csr_nor4_1,
+csr_o21ai_1 and csr_or4_1 keep the full-height strips (their recorded attempt). `tests/test_metal1_cells.py`: no
 Metal2 or Via1 in their GDS (a cell built with `metal2 on` fails that check), and at least two
 valid access points on each signal pin at each of the seven track phases (`phase_access`).
 `python -m checks.drt_access F.lef --phases [--cells ..]` prints the fewest valid access points per

@@ -13,14 +13,12 @@ command that measures them; the notes below the table give their detail.
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: DRT's pin access on today's domino cells outlasts CI (see the note) | `make route-check CELLS=domino` |
+| route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
+| route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
+| route-csr_o22ai_2 | csr_o22ai_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_a221oi_1 | DRT pin-access CPU per placement of csr_a221oi_1 against sg13g2_a221oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_a221oi_2 | DRT pin-access CPU per placement of csr_a221oi_2 against sg13g2_a221oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_o21ai_2 | DRT pin-access CPU per placement of csr_o21ai_2 against sg13g2_o21ai_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_o22ai_1 | DRT pin-access CPU per placement of csr_o22ai_1 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_o22ai_2 | DRT pin-access CPU per placement of csr_o22ai_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 13 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
@@ -51,15 +49,20 @@ command that measures them; the notes below the table give their detail.
 - block-corners: slow and fast timed by hand with the typ RC (Liberty files swapped): access
   variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
   3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
-- pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static` on main after the merge of the
-  Metal1-only static cells, 2026-12-17 (taskset -c 4,5, the other 6 cores busy): ratio of the median CPU
-  of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run: a21oi_2 13x,
-  a221oi_1 4.5x, a221oi_2 66x, a22oi_2 17x, nor8_1 132x, o21ai_2 8.5x, o22ai_1 2.3x, o22ai_2 29x (all
-  but o22ai_1 with the Metal2 option, whose pins offer up to 24 valid access points, 52 on a221oi_2
-  B1, where the kit's offer 3-10); within 2x: a21oi_1 0.4x, a22oi_1 1.7x, nand4_1 0.4x, nor4_1 0.8x,
-  o21ai_1 0.7x, or4_1 0.8x (`reports/route.md`). CPU on a loaded machine moves one cell's ratio by
-  up to 2.6x from run to run: a ratio within 3x of the limit (0.67x-6x) keeps the list's verdict;
-  the suite decides the rest.
+- pacpu-<cell>: `make route-check ROUTE_CORES=2` (taskset -c 4,5, the other 6 cores busy) on branch
+  metal1-static2 after the kit floorplan, 2026-12-17: ratio of the median CPU of DRT's `pin_access`
+  over the 7 track phases, ours / the kit cell in the same run: over 2x a21oi_2 2.2x, a22oi_2 2.3x
+  (both Metal1-only, kit floorplan, 3-4 valid access points per pin as the kit's; 1.5x and 1.6x in
+  `checks.drt_access --against` the same day), nor8_1 101x (Metal2 option, up to 24 access points
+  per pin); within 2x: a21oi_1 0.6x, a221oi_1 0.6x, a221oi_2 0.3x, a22oi_1 1.1x, nand4_1 0.3x,
+  nor4_1 0.6x, o21ai_1 0.7x, o21ai_2 0.9x, o22ai_1 1.3x, o22ai_2 1.1x, or4_1 0.8x
+  (`reports/route.md`). CPU on a loaded machine moves one cell's ratio by up to 2.6x from run to
+  run: a ratio within 3x of the limit (0.67x-6x) keeps the list's verdict; the suite decides the rest.
+- route-<cell>: the same run; the static block ended with 2 markers after DRT iteration 20 (3 from
+  iteration 7 on), both Metal1 spacing between two signal nets' Metal1 (DRT's Via1 lands, 0.29 um
+  tall boxes), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and csr_nor8_1 (N), the cells whose
+  instance boxes they touch. With the stick floorplan and the Metal2 option (main d6a088b) the
+  block reached 0 after iteration 16.
 - cells-metal2: the 12 domino cells (the next issue's) and 1 static cell keep the Metal2 option
   (`metal2 on` in their .cell file): csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
   neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with

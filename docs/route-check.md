@@ -86,6 +86,16 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   1, 1, 0); pin-access CPU of those seven 0.4x-2.3x the kit cell's, of the Metal2-option cells
   4.5x-132x (`reports/route.md`). In the suite on a clean clone (`.ci/run`, taskset -c 0,1, before
   the merge) the routability tests took 21.6 min of the run's 28.2.
+- **The kit floorplan.** After 8 static cells moved to the kit floorplan (rows of the same gate
+  sequence, one-Cont contact strips extended into straps: csr_a21oi_2, csr_a221oi_1, csr_a221oi_2,
+  csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1, csr_o22ai_2; only csr_nor8_1 keeps the Metal2
+  option), `make route-check ROUTE_CORES=2` (taskset -c 4,5, branch metal1-static2, 2026-12-17, 23.2
+  min) left the static block at 2 markers after DRT iteration 20 (1566, 987, 986, 144, 18, 7, 7, 3,
+  ... 4, 2, 2, 2): Metal1 spacing between two signal nets' Via1 lands, on csr_a22oi_2 (N, FN),
+  csr_o22ai_2 (FN) and csr_nor8_1 (N) instances (UNMET.md route rows); the 11 other static cells 0.
+  Pin-access CPU 0.3x-1.3x the kit cell's for the kit-floorplan cells but csr_a21oi_2 (2.2x) and
+  csr_a22oi_2 (2.3x); every pin of the 13 Metal1-only cells has 3-4 valid access points at its
+  fewest phase (`reports/route.md`).
 - **CPU ratios are noisy.** Four runs of the pin-access measurement of the static cells and their
   references (`measure_access`, 2 jobs on taskset -c 0,1 while the other 6 cores ran other jobs)
   gave csr_a22oi_1 2.8x, 3.4x, 4.1x and 6.4x; csr_a21oi_1 2.0x to 3.7x; the least of 5 calls per

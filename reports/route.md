@@ -4,20 +4,20 @@ Written by `make route-check` (`flow/route_check.py`); `tests/test_route_check.p
 
 | cell | block | kit reference | DRT violations at the end | 0 from iteration | fewest access points, phase 0..6 | per pin, fewest over phases | pin-access CPU, ratio to the kit's |
 |---|---|---|---|---|---|---|---|
-| `csr_a21oi_1` | static | `sg13g2_a21oi_1` | 0 | 4 | 3 3 4 3 3 3 3 | A1 3, A2 4, B1 3, Y 3 | 0.4x |
-| `csr_a21oi_2` | static | `sg13g2_a21oi_2` | 0 | 9 | 5 5 5 3 5 6 8 | A1 5, A2 16, B1 3, Y 8 | 13x |
-| `csr_a221oi_1` | static | `sg13g2_a221oi_1` | 0 | 16 | 3 4 3 4 6 4 3 | A1 15, A2 15, B1 24, B2 4, C1 24, Y 3 | 4.5x |
-| `csr_a221oi_2` | static | `sg13g2_a221oi_1` | 0 | 11 | 4 4 5 7 7 6 5 | A1 23, A2 4, B1 52, B2 7, C1 13, Y 4 | 66x |
-| `csr_a22oi_1` | static | `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 3 | 1.7x |
-| `csr_a22oi_2` | static | `sg13g2_a22oi_1` | 0 | 9 | 4 3 3 5 4 4 4 | A1 3, A2 7, B1 3, B2 16, Y 8 | 17x |
-| `csr_nand4_1` | static | `sg13g2_nand4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 3, Y 3 | 0.4x |
-| `csr_nor4_1` | static | `sg13g2_nor4_1` | 0 | 5 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 4, Y 3 | 0.8x |
-| `csr_nor8_1` | static | `sg13g2_nor4_1` | 0 | 9 | 9 8 3 9 3 7 7 | A 24, B 24, C 24, D 24, E 10, F 24, G 24, H 24, Y 3 | 132x |
-| `csr_o21ai_1` | static | `sg13g2_o21ai_1` | 0 | 4 | 4 3 3 3 3 3 3 | A1 4, A2 3, B1 3, Y 3 | 0.7x |
-| `csr_o21ai_2` | static | `sg13g2_o21ai_1` | 0 | 11 | 4 5 5 5 4 4 4 | A1 16, A2 6, B1 4, Y 8 | 8.5x |
-| `csr_o22ai_1` | static | `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 3 | 2.3x |
-| `csr_o22ai_2` | static | `sg13g2_a22oi_1` | 0 | 9 | 1 1 1 1 3 1 1 | A1 1, A2 3, B1 8, B2 3, Y 6 | 29x |
-| `csr_or4_1` | static | `sg13g2_or4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 6, C 3, D 4, X 4 | 0.8x |
+| `csr_a21oi_1` | static | `sg13g2_a21oi_1` | 0 | 3 | 3 3 4 3 3 3 3 | A1 3, A2 4, B1 3, Y 3 | 0.6x |
+| `csr_a21oi_2` | static | `sg13g2_a21oi_2` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, Y 4 | 2.2x |
+| `csr_a221oi_1` | static | `sg13g2_a221oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 4, C1 3, Y 3 | 0.6x |
+| `csr_a221oi_2` | static | `sg13g2_a221oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, C1 3, Y 3 | 0.3x |
+| `csr_a22oi_1` | static | `sg13g2_a22oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 4, A2 3, B1 3, B2 4, Y 3 | 1.1x |
+| `csr_a22oi_2` | static | `sg13g2_a22oi_1` | 2 (N 1, FN 1) | not within 20 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 4 | 2.3x |
+| `csr_nand4_1` | static | `sg13g2_nand4_1` | 0 | 3 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 3, Y 3 | 0.3x |
+| `csr_nor4_1` | static | `sg13g2_nor4_1` | 0 | 3 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 4, Y 3 | 0.6x |
+| `csr_nor8_1` | static | `sg13g2_nor4_1` | 1 (N 1) | not within 20 | 9 8 3 9 3 7 7 | A 24, B 24, C 24, D 24, E 10, F 24, G 24, H 24, Y 3 | 101x |
+| `csr_o21ai_1` | static | `sg13g2_o21ai_1` | 0 | 3 | 4 3 3 3 3 3 3 | A1 4, A2 3, B1 3, Y 3 | 0.7x |
+| `csr_o21ai_2` | static | `sg13g2_o21ai_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, Y 3 | 0.9x |
+| `csr_o22ai_1` | static | `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 4, B1 3, B2 3, Y 3 | 1.3x |
+| `csr_o22ai_2` | static | `sg13g2_a22oi_1` | 1 (FN 1) | not within 20 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 3 | 1.1x |
+| `csr_or4_1` | static | `sg13g2_or4_1` | 0 | 3 | 3 3 3 3 3 3 3 | A 3, B 6, C 3, D 4, X 4 | 0.8x |
 
 Kit reference cells, the same harness (block `kit`; each must end with 0 violations, else the harness is unfair and the test fails):
 
@@ -35,25 +35,25 @@ Kit reference cells, the same harness (block `kit`; each must end with 0 violati
 | block | cells | instances under test | rows x sites | DRT iteration:violations | markers on no instance under test |
 |---|---|---|---|---|---|
 | kit | 8 | 106 | 40 x 315 | 0:520 1:150 2:144 3:10 4:0 | 0 |
-| static | 14 | 229 | 60 x 473 | 0:1693 1:1102 2:1136 3:296 4:104 5:49 6:31 7:26 8:26 9:4 10:4 11:1 12:1 13:1 15:1 16:0 | 0 |
+| static | 14 | 229 | 58 x 457 | 0:1566 1:987 2:986 3:144 4:18 5:7 6:7 7:3 8:3 9:3 10:3 11:3 15:3 16:3 17:4 18:2 19:2 20:2 | 0 |
 
 ## Not compared (CPU and wall time)
 
-Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 21.6 min on 2 cores (blocks: kit 4.8 min, static 21.6 min).
+Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 23.2 min on 2 cores (blocks: kit 6.5 min, static 23.2 min).
 
 | cell | kit reference | CPU per placement | reference |
 |---|---|---|---|
-| `csr_a21oi_1` | `sg13g2_a21oi_1` | 0.06 s | 0.13 s |
-| `csr_a21oi_2` | `sg13g2_a21oi_2` | 1.12 s | 0.08 s |
-| `csr_a221oi_1` | `sg13g2_a221oi_1` | 1.33 s | 0.29 s |
-| `csr_a221oi_2` | `sg13g2_a221oi_1` | 19.42 s | 0.29 s |
-| `csr_a22oi_1` | `sg13g2_a22oi_1` | 0.20 s | 0.12 s |
-| `csr_a22oi_2` | `sg13g2_a22oi_1` | 2.00 s | 0.12 s |
-| `csr_nand4_1` | `sg13g2_nand4_1` | 0.11 s | 0.26 s |
-| `csr_nor4_1` | `sg13g2_nor4_1` | 0.12 s | 0.14 s |
-| `csr_nor8_1` | `sg13g2_nor4_1` | 18.48 s | 0.14 s |
-| `csr_o21ai_1` | `sg13g2_o21ai_1` | 0.08 s | 0.11 s |
-| `csr_o21ai_2` | `sg13g2_o21ai_1` | 0.95 s | 0.11 s |
-| `csr_o22ai_1` | `sg13g2_a22oi_1` | 0.27 s | 0.12 s |
-| `csr_o22ai_2` | `sg13g2_a22oi_1` | 3.45 s | 0.12 s |
-| `csr_or4_1` | `sg13g2_or4_1` | 0.14 s | 0.18 s |
+| `csr_a21oi_1` | `sg13g2_a21oi_1` | 0.07 s | 0.12 s |
+| `csr_a21oi_2` | `sg13g2_a21oi_2` | 0.15 s | 0.07 s |
+| `csr_a221oi_1` | `sg13g2_a221oi_1` | 0.17 s | 0.29 s |
+| `csr_a221oi_2` | `sg13g2_a221oi_1` | 0.09 s | 0.29 s |
+| `csr_a22oi_1` | `sg13g2_a22oi_1` | 0.14 s | 0.12 s |
+| `csr_a22oi_2` | `sg13g2_a22oi_1` | 0.29 s | 0.12 s |
+| `csr_nand4_1` | `sg13g2_nand4_1` | 0.11 s | 0.35 s |
+| `csr_nor4_1` | `sg13g2_nor4_1` | 0.12 s | 0.20 s |
+| `csr_nor8_1` | `sg13g2_nor4_1` | 19.69 s | 0.20 s |
+| `csr_o21ai_1` | `sg13g2_o21ai_1` | 0.07 s | 0.10 s |
+| `csr_o21ai_2` | `sg13g2_o21ai_1` | 0.10 s | 0.10 s |
+| `csr_o22ai_1` | `sg13g2_a22oi_1` | 0.16 s | 0.12 s |
+| `csr_o22ai_2` | `sg13g2_a22oi_1` | 0.14 s | 0.12 s |
+| `csr_or4_1` | `sg13g2_or4_1` | 0.15 s | 0.18 s |

@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 & A2) + B1)`
 
-Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
+Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 
 ![layout](../../build/datasheets/csr_a21oi_2.png)
 
@@ -16,9 +16,9 @@ Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 7.12 |  |
-| A2 | input | 7.38 |  |
-| B1 | input | 6.92 |  |
+| A1 | input | 7.06 |  |
+| A2 | input | 7.19 |  |
+| B1 | input | 6.32 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,12 +28,12 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 140.9 | 205.5 | 8.905 | 7.216 |
-| A1 -> Y | Y fall | 116.4 | 168.6 | 7.88 | 6.534 |
-| A2 -> Y | Y rise | 149.4 | 218 | 10.54 | 8.479 |
-| A2 -> Y | Y fall | 120.2 | 177.3 | 9.649 | 7.857 |
-| B1 -> Y | Y rise | 108 | 150.1 | 5.739 | 4.845 |
-| B1 -> Y | Y fall | 81.13 | 107.2 | 4.811 | 4.077 |
+| A1 -> Y | Y rise | 140.1 | 204.4 | 8.271 | 6.752 |
+| A1 -> Y | Y fall | 115.8 | 167.7 | 7.688 | 6.393 |
+| A2 -> Y | Y rise | 147.8 | 215.3 | 9.968 | 8.02 |
+| A2 -> Y | Y fall | 118.9 | 175.1 | 9.333 | 7.576 |
+| B1 -> Y | Y rise | 106.4 | 147.4 | 5.124 | 4.321 |
+| B1 -> Y | Y fall | 80.26 | 105.6 | 4.601 | 3.838 |
 
 ## Leakage
 

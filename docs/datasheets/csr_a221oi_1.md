@@ -16,11 +16,11 @@ Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.31 |  |
-| A2 | input | 3.63 |  |
-| B1 | input | 3.29 |  |
-| B2 | input | 4 |  |
-| C1 | input | 3.14 |  |
+| A1 | input | 3.26 |  |
+| A2 | input | 3.53 |  |
+| B1 | input | 3.25 |  |
+| B2 | input | 3.59 |  |
+| C1 | input | 3.13 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,17 +30,17 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 282.6 | 425.1 | 7.26 | 5.711 |
-| A1 -> Y | Y fall | 182.7 | 279 | 7.413 | 6.106 |
-| A2 -> Y | Y rise | 292.7 | 440 | 8.029 | 6.318 |
-| A2 -> Y | Y fall | 186.1 | 286.8 | 8.211 | 6.688 |
-| B1 -> Y | Y rise | 263.2 | 397.7 | 5.375 | 4.354 |
-| B1 -> Y | Y fall | 170.2 | 258 | 4.912 | 4.056 |
-| B2 -> Y | Y rise | 274.2 | 414.2 | 6.055 | 4.883 |
-| B2 -> Y | Y fall | 174.2 | 266.9 | 5.898 | 4.805 |
-| C1 -> Y | Y rise | 199.5 | 296.2 | 3.65 | 3.07 |
-| C1 -> Y | Y fall | 109 | 153.6 | 3.125 | 2.576 |
+| A1 -> Y | Y rise | 278.5 | 419.5 | 7.227 | 5.753 |
+| A1 -> Y | Y fall | 180.5 | 275.2 | 6.729 | 5.506 |
+| A2 -> Y | Y rise | 288.5 | 434.2 | 7.947 | 6.315 |
+| A2 -> Y | Y fall | 183.7 | 282.8 | 7.565 | 6.119 |
+| B1 -> Y | Y rise | 261.2 | 395.6 | 5.331 | 4.379 |
+| B1 -> Y | Y fall | 168.9 | 256.2 | 4.603 | 3.81 |
+| B2 -> Y | Y rise | 271.2 | 410.4 | 6.086 | 4.969 |
+| B2 -> Y | Y fall | 172.2 | 264 | 5.41 | 4.406 |
+| C1 -> Y | Y rise | 199.7 | 297 | 3.784 | 3.24 |
+| C1 -> Y | Y fall | 108.8 | 153.5 | 2.893 | 2.394 |
 
 ## Leakage
 
-Mean over the input states: typ 94.27 pW, slow 538.4 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 94.27 pW, slow 538.5 pW (per state: the Liberty `leakage_power` groups).

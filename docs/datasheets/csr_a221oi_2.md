@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 & A2) + (B1 & B2) + C1)`
 
-Size: 25 sites (12 um x 3.78 um, area 45.36 um^2).
+Size: 13 sites (6.24 um x 3.78 um, area 23.59 um^2).
 
 ![layout](../../build/datasheets/csr_a221oi_2.png)
 
@@ -16,11 +16,11 @@ Size: 25 sites (12 um x 3.78 um, area 45.36 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 7.11 |  |
-| A2 | input | 9.11 |  |
-| B1 | input | 7.14 |  |
-| B2 | input | 8.94 |  |
-| C1 | input | 6.88 |  |
+| A1 | input | 6.44 |  |
+| A2 | input | 7.37 |  |
+| B1 | input | 6.44 |  |
+| B2 | input | 7.37 |  |
+| C1 | input | 6.2 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,17 +30,17 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 199.9 | 295.6 | 15.56 | 12.26 |
-| A1 -> Y | Y fall | 138.4 | 209.7 | 14.97 | 12.12 |
-| A2 -> Y | Y rise | 215.1 | 318.3 | 17.67 | 13.94 |
-| A2 -> Y | Y fall | 147.1 | 226 | 17.29 | 13.91 |
-| B1 -> Y | Y rise | 180.6 | 268.9 | 11.06 | 9.002 |
-| B1 -> Y | Y fall | 127.5 | 191.1 | 10.48 | 8.591 |
-| B2 -> Y | Y rise | 195.2 | 290.6 | 13.34 | 10.81 |
-| B2 -> Y | Y fall | 135.1 | 205.7 | 12.43 | 10.07 |
-| C1 -> Y | Y rise | 134.8 | 194.9 | 7.624 | 6.408 |
-| C1 -> Y | Y fall | 85.59 | 116 | 7.086 | 5.828 |
+| A1 -> Y | Y rise | 188.8 | 277.5 | 12.95 | 10.16 |
+| A1 -> Y | Y fall | 127.6 | 187.1 | 12.86 | 10.43 |
+| A2 -> Y | Y rise | 200.2 | 293.9 | 14.75 | 11.55 |
+| A2 -> Y | Y fall | 131.8 | 196.4 | 14.61 | 11.72 |
+| B1 -> Y | Y rise | 170.4 | 252 | 9.018 | 7.312 |
+| B1 -> Y | Y fall | 117.5 | 170.3 | 8.456 | 6.957 |
+| B2 -> Y | Y rise | 181.5 | 268.2 | 10.8 | 8.681 |
+| B2 -> Y | Y fall | 121.4 | 179.2 | 10.05 | 8.144 |
+| C1 -> Y | Y rise | 127.8 | 182.8 | 5.86 | 4.926 |
+| C1 -> Y | Y fall | 81.15 | 107 | 4.916 | 4.063 |
 
 ## Leakage
 
-Mean over the input states: typ 187.1 pW, slow 1022 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 188.5 pW, slow 1077 pW (per state: the Liberty `leakage_power` groups).

@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 & A2) + (B1 & B2))`
 
-Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
+Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 ![layout](../../build/datasheets/csr_a22oi_1.png)
 
@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.39 |  |
-| A2 | input | 3.68 |  |
-| B1 | input | 3.15 |  |
-| B2 | input | 4.25 |  |
+| A1 | input | 3.28 |  |
+| A2 | input | 3.54 |  |
+| B1 | input | 3.09 |  |
+| B2 | input | 3.4 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 183.4 | 269.7 | 5.75 | 4.554 |
-| A1 -> Y | Y fall | 176.5 | 268.2 | 6.141 | 5.102 |
-| A2 -> Y | Y rise | 189.5 | 278.7 | 6.478 | 5.126 |
-| A2 -> Y | Y fall | 180 | 276.2 | 6.989 | 5.722 |
-| B1 -> Y | Y rise | 162.8 | 236.3 | 3.617 | 2.981 |
-| B1 -> Y | Y fall | 159.9 | 241.4 | 3.767 | 3.181 |
-| B2 -> Y | Y rise | 170.6 | 248.2 | 4.638 | 3.808 |
-| B2 -> Y | Y fall | 165.3 | 252.8 | 4.602 | 3.818 |
+| A1 -> Y | Y rise | 180.1 | 264.3 | 5.172 | 4.087 |
+| A1 -> Y | Y fall | 173.3 | 262.7 | 5.572 | 4.612 |
+| A2 -> Y | Y rise | 186.2 | 273.2 | 5.889 | 4.641 |
+| A2 -> Y | Y fall | 176.7 | 270.6 | 6.435 | 5.248 |
+| B1 -> Y | Y rise | 158.8 | 229.9 | 3.107 | 2.568 |
+| B1 -> Y | Y fall | 155.9 | 234.4 | 2.893 | 2.426 |
+| B2 -> Y | Y rise | 165.1 | 239.1 | 3.875 | 3.172 |
+| B2 -> Y | Y fall | 159.9 | 243.3 | 3.783 | 3.085 |
 
 ## Leakage
 

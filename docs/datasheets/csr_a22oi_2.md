@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 & A2) + (B1 & B2))`
 
-Size: 13 sites (6.24 um x 3.78 um, area 23.59 um^2).
+Size: 10 sites (4.8 um x 3.78 um, area 18.14 um^2).
 
 ![layout](../../build/datasheets/csr_a22oi_2.png)
 
@@ -16,10 +16,10 @@ Size: 13 sites (6.24 um x 3.78 um, area 23.59 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 6.98 |  |
-| A2 | input | 7.22 |  |
-| B1 | input | 7.04 |  |
-| B2 | input | 6.88 |  |
+| A1 | input | 6.49 |  |
+| A2 | input | 7.3 |  |
+| B1 | input | 6.16 |  |
+| B2 | input | 7.13 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 130.9 | 187.3 | 11.38 | 9.112 |
-| A1 -> Y | Y fall | 127.6 | 187.1 | 11.74 | 9.746 |
-| A2 -> Y | Y rise | 137.9 | 197.7 | 13.31 | 10.63 |
-| A2 -> Y | Y fall | 132.3 | 197.2 | 13.52 | 11.03 |
-| B1 -> Y | Y rise | 112.5 | 157.5 | 7.171 | 6.015 |
-| B1 -> Y | Y fall | 111.3 | 160.7 | 6.561 | 5.566 |
-| B2 -> Y | Y rise | 118.2 | 165.7 | 8.712 | 7.173 |
-| B2 -> Y | Y fall | 114.8 | 168.8 | 8.366 | 6.912 |
+| A1 -> Y | Y rise | 127.1 | 181.1 | 10.14 | 8.071 |
+| A1 -> Y | Y fall | 124.2 | 181.1 | 10.71 | 8.848 |
+| A2 -> Y | Y rise | 133.6 | 190.6 | 11.81 | 9.342 |
+| A2 -> Y | Y fall | 128.1 | 190 | 12.47 | 10.15 |
+| B1 -> Y | Y rise | 109 | 151.6 | 5.965 | 4.968 |
+| B1 -> Y | Y fall | 107.7 | 154.4 | 5.567 | 4.696 |
+| B2 -> Y | Y rise | 115.8 | 161.7 | 7.668 | 6.307 |
+| B2 -> Y | Y fall | 112.3 | 164.6 | 7.392 | 6.096 |
 
 ## Leakage
 

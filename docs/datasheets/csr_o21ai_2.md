@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 + A2) & B1)`
 
-Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
+Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 
 ![layout](../../build/datasheets/csr_o21ai_2.png)
 
@@ -16,9 +16,9 @@ Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 7.41 |  |
-| A2 | input | 7.04 |  |
-| B1 | input | 6.94 |  |
+| A1 | input | 7.21 |  |
+| A2 | input | 6.92 |  |
+| B1 | input | 6.3 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -28,13 +28,13 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 148.6 | 217.5 | 10.02 | 8.048 |
-| A1 -> Y | Y fall | 121.2 | 178.5 | 10.14 | 8.282 |
-| A2 -> Y | Y rise | 142.8 | 206.1 | 7.873 | 6.475 |
-| A2 -> Y | Y fall | 114.6 | 168 | 8.179 | 6.746 |
-| B1 -> Y | Y rise | 87.83 | 116.3 | 5.055 | 4.246 |
-| B1 -> Y | Y fall | 106.5 | 152.7 | 5.632 | 4.834 |
+| A1 -> Y | Y rise | 146.7 | 214.4 | 9.46 | 7.571 |
+| A1 -> Y | Y fall | 120 | 176.5 | 9.778 | 7.985 |
+| A2 -> Y | Y rise | 141.9 | 204.7 | 7.343 | 6.04 |
+| A2 -> Y | Y fall | 114.1 | 167.3 | 8.026 | 6.637 |
+| B1 -> Y | Y rise | 86.72 | 114.5 | 4.527 | 3.765 |
+| B1 -> Y | Y fall | 104.8 | 149.7 | 5.199 | 4.472 |
 
 ## Leakage
 
-Mean over the input states: typ 152 pW, slow 867 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 152 pW, slow 866.9 pW (per state: the Liberty `leakage_power` groups).

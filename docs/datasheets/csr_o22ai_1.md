@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 + A2) & (B1 + B2))`
 
-Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
+Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 ![layout](../../build/datasheets/csr_o22ai_1.png)
 
@@ -16,10 +16,10 @@ Size: 7 sites (3.36 um x 3.78 um, area 12.7 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 4.32 |  |
-| A2 | input | 3.07 |  |
-| B1 | input | 3.77 |  |
-| B2 | input | 3.42 |  |
+| A1 | input | 3.43 |  |
+| A2 | input | 3.04 |  |
+| B1 | input | 3.63 |  |
+| B2 | input | 3.33 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 214.3 | 322.4 | 5.207 | 4.262 |
-| A1 -> Y | Y fall | 168.8 | 255.9 | 4.515 | 3.747 |
-| A2 -> Y | Y rise | 204.7 | 304.5 | 3.898 | 3.249 |
-| A2 -> Y | Y fall | 159.2 | 239.9 | 3.43 | 2.838 |
-| B1 -> Y | Y rise | 225 | 337.7 | 6.453 | 5.231 |
-| B1 -> Y | Y fall | 175.4 | 268.1 | 5.731 | 4.626 |
-| B2 -> Y | Y rise | 219.7 | 327.1 | 5.411 | 4.474 |
-| B2 -> Y | Y fall | 168.9 | 257.7 | 4.843 | 3.909 |
+| A1 -> Y | Y rise | 206.1 | 308.6 | 4.191 | 3.37 |
+| A1 -> Y | Y fall | 162.8 | 245.4 | 3.941 | 3.262 |
+| A2 -> Y | Y rise | 199.8 | 296.3 | 3.119 | 2.577 |
+| A2 -> Y | Y fall | 155.6 | 233.8 | 2.981 | 2.474 |
+| B1 -> Y | Y rise | 221.3 | 331.8 | 5.902 | 4.764 |
+| B1 -> Y | Y fall | 173.2 | 264.1 | 5.317 | 4.292 |
+| B2 -> Y | Y rise | 216.1 | 321.4 | 4.878 | 4.024 |
+| B2 -> Y | Y fall | 166.8 | 253.8 | 4.398 | 3.549 |
 
 ## Leakage
 

@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !((A1 + A2) & (B1 + B2))`
 
-Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
+Size: 10 sites (4.8 um x 3.78 um, area 18.14 um^2).
 
 ![layout](../../build/datasheets/csr_o22ai_2.png)
 
@@ -16,10 +16,10 @@ Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 6.77 |  |
-| A2 | input | 7.15 |  |
-| B1 | input | 7.3 |  |
-| B2 | input | 7.28 |  |
+| A1 | input | 6.71 |  |
+| A2 | input | 6.48 |  |
+| B1 | input | 7.18 |  |
+| B2 | input | 6.86 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -29,14 +29,14 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 142.2 | 208.5 | 9.239 | 7.504 |
-| A1 -> Y | Y fall | 117.4 | 170.3 | 8.823 | 7.335 |
-| A2 -> Y | Y rise | 137.4 | 198.6 | 7.195 | 6.045 |
-| A2 -> Y | Y fall | 111.5 | 161.1 | 6.945 | 5.874 |
-| B1 -> Y | Y rise | 158.1 | 232.4 | 12.69 | 10.29 |
-| B1 -> Y | Y fall | 128.4 | 190.1 | 11.78 | 9.568 |
-| B2 -> Y | Y rise | 153 | 222.5 | 10.5 | 8.711 |
-| B2 -> Y | Y fall | 122.4 | 180.6 | 10.06 | 8.24 |
+| A1 -> Y | Y rise | 139.3 | 203.9 | 8.198 | 6.63 |
+| A1 -> Y | Y fall | 115.6 | 167.2 | 8.517 | 7.089 |
+| A2 -> Y | Y rise | 134.7 | 194.3 | 6.085 | 5.102 |
+| A2 -> Y | Y fall | 109.8 | 158.1 | 6.787 | 5.747 |
+| B1 -> Y | Y rise | 154.6 | 226.9 | 11.56 | 9.319 |
+| B1 -> Y | Y fall | 126 | 186.1 | 11.36 | 9.228 |
+| B2 -> Y | Y rise | 149.8 | 217.2 | 9.447 | 7.801 |
+| B2 -> Y | Y fall | 120.1 | 176.8 | 9.616 | 7.888 |
 
 ## Leakage
 
