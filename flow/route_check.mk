@@ -20,8 +20,11 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export POST_FLOORPLAN_TCL = $(DESIGN_DIR)/route_check_place.tcl
 export RC_PLAN            = $(RC_DIR)/plan.txt
 
-# Routing is what is measured: no timing or antenna repair (our LEF has no antenna data), the
-# same for the kit reference block.
+# Routing is what is measured: no timing or antenna repair, the same for the kit reference block.
+# Timing-driven global placement is off too: its repair_design inserts buffers, and not the same
+# ones from run to run (two runs of one static block on identical inputs placed 1712 and 1713
+# instances, 2026-12-17), which moved DRT's markers per iteration.
+export GPL_TIMING_DRIVEN       = 0
 export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_ANTENNA_REPAIR     = 1

@@ -765,7 +765,8 @@ def write_report(res: dict, path: Path) -> str:
         r, a = cells[c], res["access"].get(c, {"aps": {}, "failed": "not measured"})
         end = r["end"] if r["status"] == "routed" else r["why"]
         if r["status"] == "routed" and r["end"]:
-            end = f"{r['end']} ({', '.join(f'{o} {n}' for o, n in r['by_orient'].items() if n)})"
+            per = ", ".join(f"{o} {r['by_orient'][o]}" for o in ORIENTS if r["by_orient"].get(o))
+            end = f"{r['end']} ({per})"
         lines.append(f"| `{c}` | {r['block']} | `{REFERENCE[c]}` | {end} | {_zero_text(r)} | "
                      f"{_fewest_by_phase(a)} | {_fewest_by_pin(a)} | {_ratio_text(cpu_ratio(res, c))} |")
     lines += ["", "Kit reference cells, the same harness (block `kit`; each must end with 0 violations, "

@@ -423,3 +423,23 @@ def test_route_verdict_each_term():
     res = _cpu_res(1.0)
     res["blocks"]["static"].update(status="blocked", unreachable=[["csr_nand4_1", "B", "r_x"]])
     assert rc.verdict(res, "csr_nand4_1") == (False, "no access point (DRT-0073) for B")
+
+
+def test_report_is_the_same_whatever_the_order_of_its_input(tmp_path):
+    """A report written from the run in memory and from its JSON (keys sorted) is the same: blocks
+    and orientations in a fixed order. Planted: the markers per orientation given in both orders."""
+    def res(orients):
+        r = _cpu_res(1.0)
+        r["blocks"]["static"].update(copies=3, rows=2, core=[0, 0, 4.8, 7.56], instances=4, elsewhere=0,
+                                     iteration_counts=[[0, 2], [3, 2]], flow_seconds=1.0)
+        r["blocks"]["static"]["per_cell"]["csr_nand4_1"].update(end=2, zero_from=None, by_orient=orients)
+        r["blocks"]["kit"] = dict(r["blocks"]["static"], cells=["sg13g2_nand4_1"],
+                                  per_cell={"sg13g2_nand4_1": {"end": 0, "zero_from": 1}})
+        r.update(seconds=60.0, cores=2)
+        return r
+    a = rc.write_report(res({"N": 1, "FS": 0, "FN": 1, "S": 0}), tmp_path / "a.md")
+    b = rc.write_report(res({"FN": 1, "N": 1, "S": 0, "FS": 0}), tmp_path / "b.md")
+    rev = res({"N": 1, "FS": 0, "FN": 1, "S": 0})
+    rev["blocks"] = dict(reversed(list(rev["blocks"].items())))
+    c = rc.write_report(rev, tmp_path / "c.md")
+    assert a == b == c and "| 2 (N 1, FN 1) |" in a

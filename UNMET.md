@@ -13,24 +13,17 @@ command that measures them; the notes below the table give their detail.
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: the domino block spends 50 min of 2 cores in DRT's pin access, then global route fails with congestion (GRT-0116); see the note | `make route-check CELLS=domino` |
+| route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
+| route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
+| route-csr_o22ai_2 | csr_o22ai_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_a221oi_1 | DRT pin-access CPU per placement of csr_a221oi_1 against sg13g2_a221oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_a221oi_2 | DRT pin-access CPU per placement of csr_a221oi_2 against sg13g2_a221oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_o21ai_2 | DRT pin-access CPU per placement of csr_o21ai_2 against sg13g2_o21ai_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_o22ai_1 | DRT pin-access CPU per placement of csr_o22ai_1 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_o22ai_2 | DRT pin-access CPU per placement of csr_o22ai_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| static-access | static cells whose every signal pin has at least 2 valid DRT access points at each of the 7 Metal2 track phases (alone in an N row) | 14 of 14 | 13 of 14 (csr_o22ai_2, Metal2 option: A1 has 1 at some phase) | `python -m checks.drt_access build/gds/csr_cells.lef --phases --cells csr_a21oi_1,...` (the 14 static cells) |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 19 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 13 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
 | lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
-| area-csr_a21oi_2 | width of csr_a21oi_2 against sg13g2_a21oi_2 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
-| area-csr_a22oi_1 | width of csr_a22oi_1 against sg13g2_a22oi_1 | <= 6 sites | 7 sites | `tests/test_unmet.py::test_figures[area]` |
-| area-csr_a221oi_2 | width of csr_a221oi_2 against its drive-1 cell csr_a221oi_1 (no kit cell) | <= 14 sites | 25 sites | `tests/test_unmet.py::test_figures[area]` |
-| area-csr_a22oi_2 | width of csr_a22oi_2 against its drive-1 cell csr_a22oi_1 (no kit cell) | <= 12 sites | 13 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
@@ -64,24 +57,29 @@ command that measures them; the notes below the table give their detail.
   placement: dor4 fl/ft/ck/hs 29x/37x/161x/49x sg13g2_or4_1 (0.16 s); dor8 6.3x/15x/18x/15x and dor16
   20x/39x/21x/22x sg13g2_mux4_1 (1.58 s). CI's 60 min on 2 cores, of which the static block takes
   ~22, leave no room for it.
-- pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static` on main after the merge of the
-  Metal1-only static cells, 2026-12-17 (taskset -c 4,5, the other 6 cores busy): ratio of the median CPU
-  of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run: a21oi_2 13x,
-  a221oi_1 4.5x, a221oi_2 66x, a22oi_2 17x, nor8_1 132x, o21ai_2 8.5x, o22ai_1 2.3x, o22ai_2 29x (all
-  but o22ai_1 with the Metal2 option, whose pins offer up to 24 valid access points, 52 on a221oi_2
-  B1, where the kit's offer 3-10); within 2x: a21oi_1 0.4x, a22oi_1 1.7x, nand4_1 0.4x, nor4_1 0.8x,
-  o21ai_1 0.7x, or4_1 0.8x (`reports/route.md`). CPU on a loaded machine moves one cell's ratio by
-  up to 2.6x from run to run: a ratio within 3x of the limit (0.67x-6x) keeps the list's verdict;
-  the suite decides the rest.
-- cells-metal2: the 12 domino cells (the next issue's) and 7 static cells keep the Metal2 option
-  (`metal2 on` in their .cell file): csr_a21oi_2, csr_a221oi_1, csr_a221oi_2, csr_a22oi_2,
-  csr_nor8_1, csr_o21ai_2, csr_o22ai_2 find no route on GatPoly, Cont and Metal1 alone with the
-  floorplan the placer gives them (fold 100/70 %, 0..3 extra sites, router variants 0..5, the
-  three pin-pad plans; `csr cells` on their topology without `metal2 on`, 2026-12-17): the output
-  Y cannot cross the channel past the pin pads, the same-net poly columns and the other nets'
-  Metal1 (a21oi_2, a22oi_2, o21ai_2, o22ai_2, a221oi_2), an NMOS-only gate lies beyond Y's Metal1
-  (a221oi_1 B2), nor8_1's y0. The other 7 static cells (csr_a21oi_1, csr_a22oi_1, csr_nand4_1,
-  csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1) are wired on GatPoly, Cont and Metal1 alone.
+- pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static`, main after the merge of the kit
+  floorplan (2026-12-17), two runs at once (taskset -c 0,1 and 4,5, the other cores busy): ratio of
+  the median CPU of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run:
+  a21oi_2 1.7x and 3.0x, a22oi_2 2.0x and 3.0x (Metal1-only, kit floorplan, 3-4 valid access points
+  per pin as the kit's), nor8_1 111x and 169x (Metal2 option, up to 24 access points per pin); the
+  other 11 cells 0.2x-1.6x (`reports/route.md`: the first run). CPU on a loaded machine moves one
+  cell's ratio by up to 2.6x from run to run: a ratio within 3x of the limit (0.67x-6x) keeps the
+  list's verdict; the suite decides the rest.
+- route-<cell>: the same two runs, identical in every DRT count: the static block ended with 2
+  markers after DRT iteration 20 (2 from iteration 6 on, 6 at iteration 17), Metal1 spacing between
+  two signal nets' Metal1 (DRT's Via1 lands), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and
+  csr_nor8_1 (N), the cells whose instance boxes they touch. With the stick floorplan and the Metal2
+  option (main d6a088b) the block reached 0 after iteration 16.
+- cells-metal2: the 12 domino cells (the next issue's) and 1 static cell keep the Metal2 option
+  (`metal2 on` in their .cell file): csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
+  neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with
+  0 and 1 extra site, pin-pad plans all/first/last, router variants 0 and 4, each built alone with
+  `CSR_DEBUG_ONCE=1`, 2026-12-17: the router runs out of rip-ups on y0, y1 or finds no path for an
+  input) nor with the stick floorplan (`csr cells` on its topology without `metal2 on`). The other
+  13 static cells are wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1, csr_nand4_1,
+  csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
+  csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
+  floorplan (cells/FORMAT.md).
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
