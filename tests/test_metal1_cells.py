@@ -22,6 +22,8 @@ from conftest import BUILD, CSR, REPO
 from checks import drt_access, figures
 
 WORK = BUILD / "test" / "metal1"
+# One worker builds the module's files (its fixtures write fixed paths under WORK).
+pytestmark = pytest.mark.xdist_group("metal1")
 LIB_CELLS = figures.library_cells()
 STATIC = [c for c in LIB_CELLS if not c.startswith("csr_dor")]
 METAL1_CELLS = figures.metal1_cells()

@@ -14,6 +14,8 @@ from csr_pcells.abi import CsrError
 LIB_CELLS = [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
              if l.strip() and not l.startswith("#")]
 WORK = BUILD / "test" / "pcell_cells"
+# One worker builds the module's files (its fixtures write fixed paths under WORK).
+pytestmark = pytest.mark.xdist_group("pcell_cells")
 
 
 def sizes(line: str) -> dict:
