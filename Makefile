@@ -101,7 +101,7 @@ keeper: setup
 # and char/lib/, then the kit's DRC and LVS, timing with our Liberty; NUM_CORES from nproc.
 # BLOCK_CELLS=access: the static-only variant the test suite routes (flow/rtl/csr_block_access.v);
 # BLOCK_CELLS=all: the full design with every library cell (DRT reaches every pin; its detailed
-# route is long, see README). flow/block.py names every pin DRT cannot reach.
+# route is long, see docs/block.md). flow/block.py names every pin DRT cannot reach.
 BLOCK_CELLS ?= access
 BLOCK_CORES ?= $(shell nproc)
 block: cells

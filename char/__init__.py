@@ -1,1 +1,1 @@
-"""cellstickrouter characterization engine: ngspice benches -> NLDM Liberty (see README.md)."""
+"""cellstickrouter characterization engine: ngspice benches -> NLDM Liberty (docs/characterization.md)."""

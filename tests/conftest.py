@@ -41,7 +41,7 @@ CHECK_NAMES = {
     "test_pcell_cells": "PCell library cells",
     "test_library_cells": "library DRC/LVS/LEF/copy",
     "test_damaged_copies": "damaged copies caught",
-    "test_cells_views": "hand views (CDL/Verilog)",
+    "test_cells_views": "cell views (CDL/Verilog)",
     "test_lvs_check": "LVS verdict reader",
     "test_char_engine": "characterization engine",
     "test_char_bench": "characterization benches",
@@ -50,6 +50,8 @@ CHECK_NAMES = {
     "test_block": "routed block (ORFS, DRC, LVS, STA)",
     "test_route_check": "routability (ORFS, static cells)",
     "test_unmet": "unmet figures held both ways",
+    "test_metal1_cells": "cells on Metal1 alone, DRT access",
+    "test_readme": "README commands and links",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 

@@ -6,7 +6,7 @@ lines in a flow log (the pin-access message).
 
 The routed run is the `access` variant (the cells whose pins the detailed router reaches
 today); the full design with every library cell runs up to clock-tree synthesis, where OpenSTA
-times its domino CLK arcs, until the cells' pin access lets it route (see README)."""
+times its domino CLK arcs, until the cells' pin access lets it route (docs/block.md)."""
 import os
 import re
 import shutil

@@ -1,0 +1,76 @@
+# The routed block (`make block`, `flow/`)
+
+```sh
+make block                    # BLOCK_CELLS=access (default) | all; BLOCK_CORES (NUM_CORES) = nproc
+make block-sim                # the full design's pipeline in Icarus against a word-level reference
+make shuttle-check            # after make block: fill, full kit DRC with density -> reports/shuttle.md
+```
+
+`csr_block` goes through OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`; ORFS,
+OpenROAD and Yosys come with the machine, `scripts/setup.sh` does not install them and
+`flow/block.py` names `FLOW_HOME` when it is missing) on the ihp-sg13g2 platform in
+`build/block/` (FLOW_VARIANT = the cell set). `flow/config.mk` takes our
+cells from the build, never from a copy: `build/gds/csr_cells.{lef,gds}` (`make cells`),
+`char/lib/cellstickrouter_{typ,slow,fast}.lib` (`ADDITIONAL_TYP_LIBS`: the platform reads only
+that one for `LIB_FILES`) and `cells/<cell>.cdl` of every cell of `cells/library.list` beside the
+kit's CDL for LVS; our cells are `DONT_USE` (hand instances only). Die 95 um, core 60 um: the
+smallest the TopMetal power grid takes. Fill cells only (the kit's decaps are spacers with
+transistors, which the flow's CDL leaves out). CTS runs without dummy loads: a floating
+inverter output has no layout pin in a deep LVS and our LVS reading counts that against the cell.
+The flow writes pins on the kit's pin datatype (`x/2`, labels `x/25`), where the kit's DRC
+and LVS read them, so no datatype copy is needed (the 16 -> 20 copy of the machine notes is
+sky130's).
+
+`flow/block.py` then runs the kit's `run_drc.py --no_density` on `6_final.gds` (markers counted
+in the `.lyrdb`), `run_lvs.py --run_mode=deep` against `6_final_concat.cdl` (the flow's netlist,
+the kit CDL and ours; match = the log's `Status | PASS` *and* every circuit pair of the `.lvsdb`
+a match without error entries, `checks/lvs.py`), and OpenSTA (`flow/timing.tcl`, in openroad) on
+`6_final.odb` with the flow's SPEF and our typ Liberty: worst set-up/hold slack, violations, and
+for domino cells that CLK is a register clock (the `rising_edge`/`falling_edge` arcs) with
+set-up checks at the data pins. It writes `build/block/<variant>/summary.json` and
+`reports/block.md`, and exits 1 unless DRC is 0, LVS matches and timing is met. A design whose
+pins the detailed router cannot reach stops with every DRT-0073 of the logs named by cell, pin
+and instance.
+
+## The design
+
+(`flow/rtl/csr_block.v`; the reasoning is in its header): 16 kit flip-flops (R1)
+-> stage 1, footed domino ORs (`ft`) of the rows, columns, bytes and word of the 4x4 bit
+matrix -> positive-unate static logic (level A: NOR4/AOI of stage-1 outputs only, level B:
+NAND4/OAI of level-A outputs only; one OR4) -> stage 2, footless domino ORs (`fl`, `ck`, `hs`,
+4/8/16 inputs) -> AOI/OAI/NOR8 -> 6 kit flip-flops (R2). Flip-flops take `clk`; both domino
+stages take `clk_dom = !(clk | dom_stop)` (one kit NOR2; an inverter would be cloned next to
+every domino by the flow's `repair_clock_inverters`, after which OpenROAD 26Q2's CTS crashes).
+So R1 changes when the dominos start precharging, the dominos evaluate while `clk` is low, and R2
+captures at the end of the evaluation. Footed gates tolerate the flop inputs changing during
+precharge; footless gates see only domino outputs or two-level inverting logic of them, which are
+low in precharge and only rise in evaluation. OpenSTA times it: R1 -> stage 1 and stage 1 ->
+R2 are half-cycle paths, R2's hold is against the precharge (`falling_edge`) arcs. One condition
+no Liberty arc covers is measured by `flow/timing.tcl`: a footed gate's input must change only
+after its footer is off (`footed_input_margin`). `flow/tb/csr_block_tb.v` checks the function
+against a word-level reference, that every footless input is low in precharge and never falls in
+evaluation, and each output toggling (`tests/test_block.py` plants an inverting gate before a
+footless input, a non-inverted domino clock and two swapped pins: each is caught).
+
+## The full design: detailed route not finished
+
+`make block BLOCK_CELLS=all` (4 cores, 2026-12-17, the domino cells with the Metal2 option) counted
+274, 150, 186, 110, 73, 45, 45, 35, 31, 25, 25 violations after DRT iterations 0-10 (mostly Metal2
+spacing and shorts over the footed domino cells) and was stopped after 90 minutes in iteration 11;
+the flow bounds DRT at 20 iterations (`DETAILED_ROUTE_END_ITERATION`, with `OR_SEED` fixed, in
+`flow/config.mk`). So the test suite routes `BLOCK_CELLS=access` (the default), the static-only
+variant (`flow/rtl/csr_block_access.v`, 6 of the 26 cells), and takes the full design to CTS;
+UNMET.md lists both gaps (`block-all`, `block-cells`).
+
+## Measured
+
+`reports/block.md` holds the access variant's figures as `make block` wrote them (clock, worst
+set-up and hold slack, area, DRC markers, LVS verdict, DRT iterations, flow time). The full design
+to CTS at 5 ns and the slow and fast corners are in UNMET.md's notes (`block-corners`).
+`make shuttle-check` (4 s fill, 57 s DRC, 2026-12-16): FAIL, not fatal, only the global density
+rules `M1.j`..`M5.j` (Metal1-5 at 21-30 % after fill, 35 % required; Activ, GatPoly and TopMetal
+pass), LVS still PASS after fill: on a shuttle the chip-level fill decides those.
+`tests/test_block.py` (the routed access run, the full design to CTS, the simulation, and its
+planted faults: swapped CDL pins -> LVS FAIL, an added Metal1 square -> DRC `M1.a`/`M1.d`, a
+0.5 ns clock -> set-up violations, DRT-0073 lines -> named pins) took 459 s in the project's CI
+run of main 34a1365 (its check summary, 2026-12-17).
