@@ -181,7 +181,7 @@ def main(argv=None) -> int:
         keeper.plot(pts, REPO / "build" / "keeper_tradeoff.png",
                     f"csr_dor8_fl_1 keeper sweep, {corners[0]} (schematic)")
         extra = "\n".join(["## Keeper trade-off (csr_dor8_fl_1, " + corners[0] + ")", "",
-                           "The hand CDL with the keeper W/L replaced (schematic, no parasitics); "
+                           "The CDL written from the topology with the keeper W/L replaced (schematic, no parasitics); "
                            "plot in build/keeper_tradeoff.png.", ""] + keeper.table(pts) + ["", ""])
     plot(duts, res, corners, a.png)
     seconds = time.monotonic() - t0

@@ -3,7 +3,7 @@
     python -m char.keeper [--cell 8,fl] [--w 0.15,0.22,...] [--l 0.13,0.18,0.26,0.50]
                           [--corner typ] [--png build/keeper_tradeoff.png]
 
-Each point is the cell's hand CDL (cells/<cell>.cdl) with the keeper's W/L replaced, written to
+Each point is the cell's CDL written from the topology (cells/<cell>.cdl) with the keeper's W/L replaced, written to
 build/keeper/<cell>_k<W>x<L>/schematic.sp (no parasitics: the layout is not redrawn per point).
 Per point, with the benches of char/orbench.py: CLK-to-Z delay (an input rising with CLK, the
 keeper on at the start of evaluation), the late input-to-Z delay, standby leakage from VDD

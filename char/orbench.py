@@ -5,7 +5,7 @@ Every device under test (DUT) is wrapped into one subckt `dut` with the ports
 `[CLK] A0 .. A<n-1> Z VDD VSS`, written into its work folder:
 
 * our domino cells: extracted from build/gds/csr_cells.gds (char.extract, LVS-checked against
-  cells/<cell>.cdl), or the hand CDL itself ("schematic") when the cell has no layout yet;
+  cells/<cell>.cdl), or the CDL written from the topology itself ("schematic") when the cell has no layout yet;
 * kit references, extracted the same way from the kit GDS: sg13g2_or4_1, and OR8 / OR16 built
   from kit gates (two sg13g2_nor4_1 into sg13g2_nand2_1; four nor4_1 into nand4_1; the wires
   between the gates are not modelled).
@@ -64,7 +64,7 @@ class Dut:
     n: int                    # data inputs
     clocked: bool             # domino (CLK pin) or static
     wrapper: Path             # file holding `.subckt dut ...` and everything it instantiates
-    source: str               # "extracted (kpex)", "schematic (hand CDL)", ...
+    source: str               # "extracted (kpex)", "schematic (CDL written from the topology)", ...
     area: float               # um^2
     parts: list = field(default_factory=list)
 
@@ -154,7 +154,7 @@ def keeper_devices(sub) -> list:
 
 
 def schematic(cdl: Path, cell: str, out: Path, keeper: tuple | None = None) -> Path:
-    """The hand CDL as an ngspice subckt; keeper = (W um, L um) replaces the keeper's size
+    """The CDL written from the topology as an ngspice subckt; keeper = (W um, L um) replaces the keeper's size
     (the single keeper of fl/ft/hs; ck has two and is refused)."""
     from checks.cdl import parse_cdl
     from checks.spice import cdl_to_spice
@@ -177,7 +177,7 @@ def schematic(cdl: Path, cell: str, out: Path, keeper: tuple | None = None) -> P
 
 def our_dut(n, form, workdir, keeper=None, gds=OUR_GDS, lef=OUR_LEF) -> Dut:
     """One of our domino cells: extracted from `gds` when the library builds it (has_layout),
-    else the hand CDL ("schematic"). keeper = (W, L) um: the hand CDL with the keeper resized."""
+    else the CDL written from the topology ("schematic"). keeper = (W, L) um: the CDL written from the topology with the keeper resized."""
     cell = domino_cell(n, form)
     tag = "" if keeper is None else f"_k{keeper[0]:.2f}x{keeper[1]:.2f}"
     workdir = Path(workdir) / (cell + tag)
@@ -191,7 +191,7 @@ def our_dut(n, form, workdir, keeper=None, gds=OUR_GDS, lef=OUR_LEF) -> Dut:
         source, area = "extracted (kpex)", lef_area(Path(lef), cell)
     else:
         net = schematic(cdl, cell, workdir / "schematic.sp", keeper)
-        source = "schematic (hand CDL)" + ("" if keeper is None else " keeper W/L edited")
+        source = "schematic (CDL written from the topology)" + ("" if keeper is None else " keeper W/L edited")
         area = lef_area(Path(lef), cell) if layout else float("nan")
     conn = {p: p for p in ["CLK"] + [f"A{i}" for i in range(n)] + ["Z", "VDD", "VSS"]}
     text = "\n".join([f".include {net.resolve()}",
@@ -472,7 +472,7 @@ def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, nworkers=None,
     """(duts, load netlist, notes): our domino cells of every width in `ns` and form in `forms`
     (extracted or schematic, see our_dut), and the kit OR of each width when `kit`. Extractions
     run in parallel; kit cells first (the composites share them). notes: one line per cell
-    that has no layout (simulated from its hand CDL) or no CDL at all (left out)."""
+    that has no layout (simulated from its CDL written from the topology) or no CDL at all (left out)."""
     from .bench import run_parallel
     workdir = Path(workdir)
     kit_gds, kit_cdl = kit_cell_files()
@@ -493,7 +493,7 @@ def prepare(workdir, ns=WIDTHS, forms=FORMS, kit=True, nworkers=None,
             if not has_layout(cell, gds, lef):
                 why = ("not in cells/library.list" if cell not in library_cells()
                        else f"not in {gds} (run `make`)")
-                notes.append(f"{cell}: no layout ({why}); simulated from its hand CDL (schematic)")
+                notes.append(f"{cell}: no layout ({why}); simulated from its CDL written from the topology (schematic)")
             jobs.append(("our", n, form))
         if kit:
             jobs.append(("kit", n, None))

@@ -1,4 +1,4 @@
-"""Functional check of a cell's hand-written CDL against its Verilog model.
+"""Functional check of a cell's CDL written from the topology against its Verilog model.
 
 The same stimulus plan (input edges and sample times) drives an ngspice transient of the CDL with
 the kit's models and an Icarus run of the Verilog model; every sample of the SPICE output is

@@ -5,7 +5,7 @@ our Liberty (OpenSTA), and reports/block.md.
     python -m flow.block [--cells access|all] [--cores N] [--work build/block] [--report F]
 
 Our cells come from the repository's build (build/gds/csr_cells.{gds,lef}, `make cells`), its
-Liberty (char/lib/) and hand CDL (cells/<cell>.cdl): flow/config.mk names them, so a
+Liberty (char/lib/) and the CDL written from the topology (cells/<cell>.cdl): flow/config.mk names them, so a
 regenerated library is picked up as it is. Everything the run writes stays under --work
 (ORFS's results/logs/reports/objects, and <variant>/ for our checks and summary.json).
 
@@ -55,7 +55,7 @@ def flow_home() -> Path:
 
 
 def check_inputs() -> None:
-    """The views the flow reads must exist: the build's GDS/LEF, the Liberty, every hand CDL."""
+    """The views the flow reads must exist: the build's GDS/LEF, the Liberty, every CDL written from the topology."""
     missing = [p for p in (REPO / "build/gds/csr_cells.gds", REPO / "build/gds/csr_cells.lef")
                if not p.is_file()]
     if missing:
@@ -66,7 +66,7 @@ def check_inputs() -> None:
             raise BlockError(f"{lib} missing (make views writes it)")
     for c in library_cells():
         if not (REPO / "cells" / f"{c}.cdl").is_file():
-            raise BlockError(f"cells/{c}.cdl missing: LVS needs the hand CDL of every cell")
+            raise BlockError(f"cells/{c}.cdl missing: LVS needs the CDL written from the topology of every cell")
     kit.pdk_root()
 
 
@@ -420,7 +420,7 @@ def write_report(work: Path, path: Path) -> str:
     lines = ["# csr_block: a routed block with OpenROAD", "",
              "Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 "
              "(`flow/config.mk`), then the kit's `run_drc.py --no_density` and "
-             "`run_lvs.py --run_mode=deep` (against the flow's netlist with our hand CDL) on the "
+             "`run_lvs.py --run_mode=deep` (against the flow's netlist with our CDL written from the topology) on the "
              "merged GDS, OpenSTA with our Liberty (typ) and the flow's SPEF.", ""]
     for variant in VARIANTS:
         s = load_summary(work, variant)

@@ -1,4 +1,4 @@
-"""The 26 library cells' hand-written views: cells/<cell>.cell, cells/<cell>.cdl and
+"""The 26 library cells' source views: cells/<cell>.cell, cells/<cell>.cdl and
 cells/verilog/<cell>.v.
 
 - structure: CDL ports = pins + VDD VSS; the CDL's devices agree with the topology expanded by

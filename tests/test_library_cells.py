@@ -1,5 +1,5 @@
 """Library cells and the placer/router test cells, generated from their topology files: kit DRC
-clean in an abutment array with kit cells, LVS against the hand CDL, LEF pins on the GDS pin
+clean in an abutment array with kit cells, LVS against the CDL written from the topology, LEF pins on the GDS pin
 shapes, no kit cell copied; and the planted faults that each of these checks must catch."""
 import subprocess
 from concurrent.futures import ThreadPoolExecutor

@@ -1,5 +1,5 @@
 // csr_block: a two-stage domino pipeline built from every cell of cells/library.list
-// (hand instances; yosys keeps Liberty cells as blackboxes) and kit flip-flops.
+// (instanced by name; yosys keeps Liberty cells as blackboxes) and kit flip-flops.
 //
 //   a[15:0] -> R1 (16 x kit DFF, clk rising) -> x, read as a 4x4 bit matrix (bit 4*i+j: row i,
 //              column j)

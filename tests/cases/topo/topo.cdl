@@ -1,4 +1,4 @@
-# Test cells for the placer/router (not library cells): topology files beside their hand CDL.
+# Test cells for the placer/router (not library cells): topology files beside their CDL.
 .SUBCKT t_nand4 A B C D Y VDD VSS
 MN0 Y A n0 VSS sg13_lv_nmos W=0.74U L=0.13U
 MN1 n0 B n1 VSS sg13_lv_nmos W=0.74U L=0.13U

@@ -13,7 +13,7 @@ OpenROAD and Yosys come with the machine, `scripts/setup.sh` does not install th
 cells from the build, never from a copy: `build/gds/csr_cells.{lef,gds}` (`make cells`),
 `char/lib/cellstickrouter_{typ,slow,fast}.lib` (`ADDITIONAL_TYP_LIBS`: the platform reads only
 that one for `LIB_FILES`) and `cells/<cell>.cdl` of every cell of `cells/library.list` beside the
-kit's CDL for LVS; our cells are `DONT_USE` (hand instances only). Die 95 um, core 60 um: the
+kit's CDL for LVS; our cells are `DONT_USE` (instanced by name only). Die 95 um, core 60 um: the
 smallest the TopMetal power grid takes. Fill cells only (the kit's decaps are spacers with
 transistors, which the flow's CDL leaves out). CTS runs without dummy loads: a floating
 inverter output has no layout pin in a deep LVS and our LVS reading counts that against the cell.

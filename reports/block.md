@@ -1,6 +1,6 @@
 # csr_block: a routed block with OpenROAD
 
-Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 (`flow/config.mk`), then the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` (against the flow's netlist with our hand CDL) on the merged GDS, OpenSTA with our Liberty (typ) and the flow's SPEF.
+Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 (`flow/config.mk`), then the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` (against the flow's netlist with our CDL written from the topology) on the merged GDS, OpenSTA with our Liberty (typ) and the flow's SPEF.
 
 ## Variant `access` (cells whose pins the router reaches today)
 

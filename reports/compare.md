@@ -59,7 +59,7 @@ Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of csr_d
 
 ## Keeper trade-off (csr_dor8_fl_1, typ)
 
-The hand CDL with the keeper W/L replaced (schematic, no parasitics); plot in build/keeper_tradeoff.png.
+The CDL written from the topology with the keeper W/L replaced (schematic, no parasitics); plot in build/keeper_tradeoff.png.
 
 | keeper W um | L um | CLK-to-Z ps | late input-to-Z ps | standby leakage nA | UNG V |
 |---:|---:|---:|---:|---:|---:|
