@@ -129,16 +129,16 @@ COMMA := ,
 route-check: cells
 	$(PY) -m flow.route_check --cores $(ROUTE_CORES) --cells $(CELLS) --report $(ROUTE_REPORT)
 
-UNMET ?= UNMET.md
 unmet: setup
-	@$(PY) -m checks.unmet --file $(UNMET)
+	@$(PY) -m checks.unmet
 
 # The views of a release: LEF, Liberty (3 corners), Verilog models, CDL, GDS and datasheets.
 RELEASE_DIR := build/release
+# The list read is HEAD's UNMET.md (the commit the tag names), and the work tree must be clean.
 release-check: setup
-	@$(PY) -m checks.unmet --file $(UNMET) --release
-	@test -n "$(VERSION)" || { echo "release: give the version, make release VERSION=x.y.z" >&2; exit 2; }
+	@$(PY) -m checks.unmet --release
 	@test -z "$$(git status --porcelain)" || { echo "release: the work tree has uncommitted changes" >&2; exit 2; }
+	@test -n "$(VERSION)" || { echo "release: give the version, make release VERSION=x.y.z" >&2; exit 2; }
 
 release: release-check
 	$(MAKE) --no-print-directory cells

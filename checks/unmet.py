@@ -7,12 +7,19 @@ it must have a row (add it) whose "measured now" is what the suite measured. A r
 measured" names a test must be measured by that test.
 
     python -m checks.unmet            prints the list (`unmet figures (N)`)
-    python -m checks.unmet --release  the same, exit 1 while the list holds a row (make release)
+    python -m checks.unmet --release  the list of the commit a release tags (HEAD's UNMET.md, read
+                                      with git, never another file): exit 1 while it holds a row
+
+The table is the first one of the file: its header, its separator, then one row per line up to a
+blank line, which the end line `(end of the list)` follows. A line inside the table that is not a
+whole row (a row starts and ends with `|`), a missing end line, or a table line after it is an error
+naming the file and the line: a damaged row never ends the list early.
 """
 from __future__ import annotations
 
 import argparse
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +27,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 UNMET = REPO / "UNMET.md"
 COLUMNS = ("id", "what", "target", "measured now", "how measured")
+END = "(end of the list)"
 _ID = re.compile(r"^[a-z0-9][a-z0-9_.-]*$")
 _NODE = re.compile(r"`(tests/[\w/]+\.py::[\w\[\]\-.,]+)`")
 
@@ -60,27 +68,30 @@ def _cells(line: str) -> list:
     return [c.strip() for c in re.split(r"(?<!\\)\|", s[1:-1])]
 
 
-def read(path: Path = UNMET) -> list:
-    """The rows of the list, in file order. The first table of the file is the list; its header
-    must be exactly COLUMNS."""
+def read(path: Path = UNMET, text: str | None = None) -> list:
+    """The rows of the list, in file order (from `text` when given, `path` naming it)."""
     path = Path(path)
-    if not path.is_file():
-        raise UnmetError(f"{path}: missing (the one list of unmet figures)")
-    lines = path.read_text().splitlines()
-    start = next((i for i, l in enumerate(lines) if _cells(l)), None)
+    if text is None:
+        if not path.is_file():
+            raise UnmetError(f"{path}: missing (the one list of unmet figures)")
+        text = path.read_text()
+    lines = text.splitlines()
+    start = next((i for i, l in enumerate(lines) if l.strip().startswith("|")), None)
     if start is None:
         raise UnmetError(f"{path}: no table")
     header = tuple(c.lower() for c in _cells(lines[start]))
     if header != COLUMNS:
         raise UnmetError(f"{path}:{start + 1}: table header must be | {' | '.join(COLUMNS)} |, "
-                         f"not | {' | '.join(header)} |")
+                         f"not {lines[start].strip()}")
     if start + 1 >= len(lines) or not all(set(c) <= set(":- ") and c for c in _cells(lines[start + 1])):
         raise UnmetError(f"{path}:{start + 2}: the header's separator line is missing")
     rows, seen = [], {}
-    for n in range(start + 2, len(lines)):
+    n = start + 2
+    while n < len(lines) and lines[n].strip():
         cells = _cells(lines[n])
         if not cells:
-            break
+            raise UnmetError(f"{path}:{n + 1}: not a row of the list (a row starts and ends with |, "
+                             f"the table ends at a blank line): {lines[n].strip()[:60]!r}")
         if len(cells) != len(COLUMNS):
             raise UnmetError(f"{path}:{n + 1}: {len(cells)} columns, expected {len(COLUMNS)}")
         rid = cells[0].strip("`")
@@ -92,7 +103,24 @@ def read(path: Path = UNMET) -> list:
             raise UnmetError(f"{path}:{n + 1}: {rid}: every column needs a value")
         seen[rid] = n + 1
         rows.append(Row(rid, *cells[1:], line=n + 1))
+        n += 1
+    after = next((i for i in range(n, len(lines)) if lines[i].strip()), None)
+    if after is None or lines[after].strip() != END:
+        where = f"line {after + 1}" if after is not None else "the end of the file"
+        raise UnmetError(f"{path}:{(after if after is not None else n) + 1}: the table must be followed by a "
+                         f"blank line and the line {END!r} (found {where})")
+    for i in range(after + 1, len(lines)):
+        if lines[i].strip().startswith("|"):
+            raise UnmetError(f"{path}:{i + 1}: a table line after {END!r}: rows belong in the list")
     return rows
+
+
+def committed(repo: Path = REPO) -> list:
+    """The rows of UNMET.md as HEAD of `repo` holds it (what a release tags)."""
+    p = subprocess.run(["git", "-C", str(repo), "show", "HEAD:UNMET.md"], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise UnmetError(f"{repo}/UNMET.md at HEAD: cannot be read with git ({p.stderr.strip()})")
+    return read(Path(repo) / "UNMET.md", text=p.stdout)
 
 
 def reconcile(rows: list, figures: list, node: str) -> list:
@@ -145,18 +173,22 @@ def render(rows: list) -> list:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m checks.unmet", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--file", default=str(UNMET))
+    ap.add_argument("--file", help="print this list instead of UNMET.md (not with --release)")
     ap.add_argument("--release", action="store_true",
-                    help="refuse (exit 1) while the list holds a row")
+                    help="read HEAD's UNMET.md and refuse (exit 1) while it holds a row")
     a = ap.parse_args(argv)
+    if a.release and a.file:
+        print("error: --release reads the list of the commit it tags (HEAD's UNMET.md), not --file",
+              file=sys.stderr)
+        return 2
     try:
-        rows = read(Path(a.file))
+        rows = committed() if a.release else read(Path(a.file or UNMET))
     except UnmetError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print("\n".join(render(rows)))
     if a.release and rows:
-        print(f"release refused: {a.file} holds {len(rows)} row(s); no release while a figure is unmet",
+        print(f"release refused: UNMET.md at HEAD holds {len(rows)} row(s); no release while a figure is unmet",
               file=sys.stderr)
         return 1
     return 0

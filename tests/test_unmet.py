@@ -42,9 +42,16 @@ TABLE = ["# Unmet", "", "| id | what | target | measured now | how measured |", 
 N = "tests/test_x.py::test_y"
 
 
+END = ["", unmet.END, "", "## Notes", ""]
+
+
+def _text(rows) -> str:
+    return "\n".join(TABLE + [f"| {' | '.join(r)} |" for r in rows] + END) + "\n"
+
+
 def _write(tmp_path, rows) -> Path:
     p = tmp_path / "UNMET.md"
-    p.write_text("\n".join(TABLE + [f"| {' | '.join(r)} |" for r in rows]) + "\n")
+    p.write_text(_text(rows))
     return p
 
 
@@ -85,37 +92,107 @@ def test_agreeing_list_passes(tmp_path):
     ("| Area X | w | t | m | `make x` |", "id 'Area X'"),
     ("| a | w | t | m |", "4 columns, expected 5"),
     ("| a | w | | m | `make x` |", "a: every column needs a value"),
+    ("| a | w | t | m | `make x`", "not a row of the list"),
 ])
 def test_malformed_list_names_file_and_line(tmp_path, bad, message):
     p = tmp_path / "UNMET.md"
     lines = TABLE[:2] + [bad] if bad.startswith("| id") else TABLE + [bad]
-    p.write_text("\n".join(lines) + "\n")
+    p.write_text("\n".join(lines + END) + "\n")
     with pytest.raises(unmet.UnmetError, match=rf"UNMET.md:\d+: .*{re.escape(message)}"):
         unmet.read(p)
-    p.write_text("\n".join(TABLE + ["| a | w | t | m | `make x` |"] * 2) + "\n")
+    p.write_text("\n".join(TABLE + ["| a | w | t | m | `make x` |"] * 2 + END) + "\n")
     with pytest.raises(unmet.UnmetError, match=r"UNMET.md:6: id a repeats line 5"):
         unmet.read(p)
 
 
-def test_cli_prints_the_list_and_refuses_a_release(tmp_path):
-    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", "`make x`")])
-    r = subprocess.run([sys.executable, "-m", "checks.unmet", "--file", str(p), "--release"], cwd=REPO,
+ROW = ("area-x", "width of x", "<= 5 sites", "6 sites", "`make x`")
+ROW2 = ("area-y", "width of y", "<= 5 sites", "7 sites", "`make y`")
+
+
+@pytest.mark.parametrize("where", [0, 1, 2])
+def test_a_row_without_its_closing_bar_is_an_error_wherever_it_stands(tmp_path, where):
+    """A first, middle or last row cut short must not end the list there (its rows would vanish
+    from the print and from the release gate)."""
+    rows = [f"| {' | '.join(r)} |" for r in (ROW, ROW2, ("area-z",) + ROW[1:])]
+    rows[where] = rows[where][:-1].rstrip()
+    p = tmp_path / "UNMET.md"
+    p.write_text("\n".join(TABLE + rows + END) + "\n")
+    with pytest.raises(unmet.UnmetError, match=rf"UNMET.md:{5 + where}: not a row of the list"):
+        unmet.read(p)
+    r = subprocess.run([sys.executable, "-m", "checks.unmet", "--file", str(p)], cwd=REPO,
                        capture_output=True, text=True)
+    assert r.returncode == 2 and f"UNMET.md:{5 + where}: not a row" in r.stderr
+
+
+def test_the_end_line_is_required_and_closes_the_table(tmp_path):
+    p = tmp_path / "UNMET.md"
+    p.write_text("\n".join(TABLE + ["| " + " | ".join(ROW) + " |", "", "## Notes"]) + "\n")
+    with pytest.raises(unmet.UnmetError, match=r"UNMET.md:7: the table must be followed by .*end of the list"):
+        unmet.read(p)
+    p.write_text("\n".join(TABLE + ["| " + " | ".join(ROW) + " |"]) + "\n")
+    with pytest.raises(unmet.UnmetError, match=r"the table must be followed by .*the end of the file"):
+        unmet.read(p)
+    p.write_text(_text([ROW]) + "| " + " | ".join(ROW2) + " |\n")
+    with pytest.raises(unmet.UnmetError, match=r"UNMET.md:11: a table line after"):
+        unmet.read(p)
+    assert [r.id for r in unmet.read(_write(tmp_path, [ROW, ROW2]))] == ["area-x", "area-y"]
+
+
+def _repo(tmp_path, text: str) -> Path:
+    """A git repository holding checks/unmet.py and the given UNMET.md, committed."""
+    repo = tmp_path / "repo"
+    (repo / "checks").mkdir(parents=True)
+    (repo / "checks" / "__init__.py").write_text("")
+    (repo / "checks" / "unmet.py").write_text((REPO / "checks" / "unmet.py").read_text())
+    (repo / "UNMET.md").write_text(text)
+    git = ["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(git[:3] + ["init", "-q"], check=True)
+    subprocess.run(git + ["add", "-A"], check=True)
+    subprocess.run(git + ["commit", "-qm", "x"], check=True)
+    return repo
+
+
+def _release(repo: Path, *args):
+    return subprocess.run([sys.executable, "-m", "checks.unmet", "--release", *args], cwd=repo,
+                          capture_output=True, text=True)
+
+
+def test_cli_prints_the_list_and_refuses_a_release(tmp_path):
+    r = _release(_repo(tmp_path / "a", _text([ROW])))
     assert r.returncode == 1
     assert r.stdout.splitlines()[:2] == ["unmet figures (1)",
                                          "  area-x: width of x; target <= 5 sites; measured now 6 sites; by `make x`"]
     assert "release refused" in r.stderr
-    r = subprocess.run([sys.executable, "-m", "checks.unmet", "--file", str(_write(tmp_path, [])), "--release"],
-                       cwd=REPO, capture_output=True, text=True)
+    r = _release(_repo(tmp_path / "b", _text([])))
     assert (r.returncode, r.stdout) == (0, "unmet figures (0)\n")
 
 
+def test_a_release_reads_the_committed_list_only(tmp_path):
+    """The work tree's list emptied without a commit, or another file named: still refused."""
+    repo = _repo(tmp_path, _text([ROW]))
+    (repo / "UNMET.md").write_text(_text([]))
+    r = _release(repo)
+    assert r.returncode == 1 and "holds 1 row" in r.stderr
+    r = _release(repo, "--file", str(repo / "UNMET.md"))
+    assert r.returncode == 2 and "not --file" in r.stderr
+
+
+@pytest.mark.parametrize("where", [0, 1])
+def test_a_release_with_a_damaged_row_is_refused(tmp_path, where):
+    rows = [f"| {' | '.join(r)} |" for r in (ROW, ROW2)]
+    rows[where] = rows[where][:-1]
+    r = _release(_repo(tmp_path, "\n".join(TABLE + rows + END) + "\n"))
+    assert r.returncode == 2 and f"UNMET.md:{5 + where}: not a row" in r.stderr
+
+
 def test_make_release_refuses_while_a_row_stands(tmp_path):
-    p = _write(tmp_path, [("area-x", "width of x", "<= 5 sites", "6 sites", "`make x`")])
-    r = subprocess.run(["make", "--no-print-directory", "release", f"UNMET={p}", "VERSION=0.0.0-test"],
+    """HEAD's list holds rows; naming another list on the command line changes nothing."""
+    empty = _write(tmp_path, [])
+    r = subprocess.run(["make", "--no-print-directory", "release", f"UNMET={empty}", "VERSION=0.0.0-test"],
                        cwd=REPO, capture_output=True, text=True)
     assert r.returncode != 0
-    assert "unmet figures (1)" in r.stdout and "release refused" in r.stderr
+    n = len(unmet.committed())
+    assert n > 0 and f"unmet figures ({n})" in r.stdout and "release refused" in r.stderr
     tags = subprocess.run(["git", "tag", "--list", "v0.0.0-test"], cwd=REPO, capture_output=True, text=True)
     assert tags.stdout == ""
 

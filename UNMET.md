@@ -36,6 +36,8 @@ command that measures them; the notes below the table give their detail.
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
 
+(end of the list)
+
 ## Notes
 
 - lib-side-vectors: the default table holds the first vector (other inputs low), the fastest.
