@@ -298,5 +298,73 @@ def built(makefile: Path = REPO / "Makefile") -> list:
     return out
 
 
+COMPARE = REPO / "reports" / "compare.md"
+SPEED = {8: ("kit_or8", 2.6, "2 x sg13g2_nor4_1 into sg13g2_nand2_1"),
+         16: ("kit_or16", 2.8, "4 x sg13g2_nor4_1 into sg13g2_nand4_1")}
+
+
+def compare_typ(report: Path = COMPARE) -> dict:
+    """{cell: worst input-to-Z ps} of the typ table of reports/compare.md (`make compare`)."""
+    text = Path(report).read_text()
+    m = re.search(r"^## typ .*?\n\n(\|.*?)(?:\n\n|\Z)", text, re.S | re.M)
+    if not m:
+        raise ValueError(f"{report}: no typ table")
+    lines = m.group(1).splitlines()
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    if "worst input-to-Z ps" not in head:
+        raise ValueError(f"{report}: typ table without a 'worst input-to-Z ps' column")
+    col = head.index("worst input-to-Z ps")
+    out = {}
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        v = re.match(r"([\d.]+) ", cells[col] + " ") if len(cells) == len(head) else None
+        if not v:
+            raise ValueError(f"{report}: typ row not understood: {line!r}")
+        out[cells[0]] = float(v.group(1))
+    return out
+
+
+def speed(report: Path = COMPARE) -> list:
+    """UNMET.md's or8-speed and or16-speed: the footless domino OR's worst input-to-Z against the
+    kit OR of its width, typ, as reports/compare.md gives them (a ratio, kit / ours)."""
+    worst = compare_typ(report)
+    out = []
+    for n, (kit_name, target, kit_text) in SPEED.items():
+        ours = f"csr_dor{n}_fl_1"
+        missing = [c for c in (ours, kit_name) if c not in worst]
+        if missing:
+            raise ValueError(f"{report}: no typ row for {', '.join(missing)}")
+        ratio = worst[kit_name] / worst[ours]
+        out.append(Figure(f"or{n}-speed", f"domino OR{n} worst input-to-Z against the kit OR{n} ({kit_text}), typ, "
+                          "same extraction and bench", f">= {target}x faster",
+                          f"{ratio:.2f}x ({ours} {worst[ours]:.1f} ps, kit {worst[kit_name]:.1f} ps)",
+                          ratio >= target))
+    return out
+
+
+GEN_TARGET = 3.0
+
+
+def gen_time(csr: Path = REPO / "build" / "engine" / "engine" / "csr", work: Path = REPO / "build" / "figures") -> list:
+    """UNMET.md's gen-time: the whole library from its topology files to GDS and LEF on one core
+    (the first CPU this process may use), wall time of one run of the engine."""
+    import os
+    import time
+    if not Path(csr).is_file():
+        raise FileNotFoundError(f"{csr}: the engine is not built (make engine)")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    cpu = min(os.sched_getaffinity(0))
+    cmd = ["taskset", "-c", str(cpu), str(csr), "cells", "--out", str(work / "gen-time.gds"),
+           "--lef", str(work / "gen-time.lef")] + [str(REPO / "cells" / f"{c}.cell") for c in library_cells()]
+    t0 = time.monotonic()
+    subprocess.run(cmd, check=True, capture_output=True)
+    took = time.monotonic() - t0
+    n = len(library_cells())
+    return [Figure("gen-time", f"the whole library ({n} cells) from its topology files to GDS and LEF on one core",
+                   f"<= {GEN_TARGET:g} s", f"over {GEN_TARGET:g} s", took <= GEN_TARGET)]
+
+
 FAMILIES = {"area": area, "metal2": metal2, "lef": lef_coverage, "antenna": antenna,
-            "lef-pins": lef_pin_shapes, "liberty": liberty, "built": built}
+            "lef-pins": lef_pin_shapes, "liberty": liberty, "built": built, "speed": speed,
+            "gen-time": gen_time}

@@ -264,3 +264,48 @@ def test_figure_cells_proven(routed):
     unmet.hold([Figure("block-cells", "library cells proven in a routed block (kit DRC 0, LVS match)",
                        f"{len(LIB_CELLS)} of {len(LIB_CELLS)}", f"{n} of {len(LIB_CELLS)}",
                        n == len(LIB_CELLS))], "tests/test_block.py::test_figure_cells_proven")
+
+
+def block_all_figure(full: dict) -> Figure:
+    """UNMET.md's block-all: the full design routed, kit DRC 0 and LVS match. The suite takes it to
+    CTS only (`full_cts`), so it is measured as not routed until the suite routes it."""
+    routed = full.get("status") == "routed"
+    ok = routed and full["drc"]["total"] == 0 and full["lvs"]["match"]
+    measured = ("not routed by the suite (the full design runs to CTS); last run: detailed route "
+                "unfinished, see the note") if not routed else \
+        f"DRC {full['drc']['total']} markers, LVS {'match' if full['lvs']['match'] else 'mismatch'}"
+    return Figure("block-all", "routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC "
+                  "(--no_density) and kit LVS (deep)", "DRC 0, LVS match", measured, ok)
+
+
+def test_figure_block_all(full_cts):
+    unmet.hold([block_all_figure(full_cts)], "tests/test_block.py::test_figure_block_all")
+
+
+def corners_figure(summary: dict) -> Figure:
+    """UNMET.md's block-corners: the routed block timed at typ, slow and fast, each with its own RC
+    (`corners` in the summary: {corner: {"rc": ...}}); the flow times typ with its one RC set now."""
+    corners = summary.get("corners") or {}
+    own = sorted(c for c, d in corners.items() if d.get("rc"))
+    ok = set(own) == {"typ", "slow", "fast"} and len({corners[c]["rc"] for c in own}) == 3
+    measured = (f"{len(own)} of 3 corners with their own RC ({', '.join(own)})" if corners else
+                "typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own")
+    return Figure("block-corners", "block timing at typ, slow and fast, each Liberty corner with its own RC",
+                  "3 corners, each with its RC", measured, ok)
+
+
+def test_figure_block_corners(routed):
+    unmet.hold([corners_figure(routed)], "tests/test_block.py::test_figure_block_corners")
+
+
+def test_block_figures_at_their_limits():
+    full = {"status": "routed", "drc": {"total": 0}, "lvs": {"match": True}}
+    assert block_all_figure(full).met
+    assert not block_all_figure(dict(full, drc={"total": 1})).met
+    assert not block_all_figure(dict(full, lvs={"match": False})).met
+    assert not block_all_figure({"status": "cts"}).met
+    three = {c: {"rc": f"{c}.rules"} for c in ("typ", "slow", "fast")}
+    assert corners_figure({"corners": three}).met
+    assert not corners_figure({"corners": dict(three, fast={"rc": "typ.rules"})}).met
+    assert not corners_figure({"corners": dict(three, slow={})}).met
+    assert not corners_figure({}).met

@@ -54,14 +54,46 @@ def regen():
                    check=True, capture_output=True)
     cells = library.load_cells(CELLS, lef=gds_dir / "csr_cells.lef")
     t0 = time.monotonic()
+    c0 = _children_cpu()
     r = library.regenerate(cells, CORNERS, {cn: library.lib_path(cn, WORK / "lib") for cn in CORNERS},
                            WORK, gds=gds_dir / "csr_cells.gds")
     times = [f"{what} done after {t:.1f} s" for what, t in r["done"].items()]
     times += [f"{cn} ngspice CPU {sum(x.cpu for x in r['results'][cn]):.1f} s" for cn in CORNERS]
-    times.append(f"total {time.monotonic() - t0:.1f} s on {workers()} CPU(s)")
+    cpu = _children_cpu() - c0
+    times.append(f"total {time.monotonic() - t0:.1f} s on {workers()} CPU(s), CPU of extraction and ngspice {cpu:.1f} s")
     (WORK / "times.txt").write_text("\n".join(times) + "\n")
     return {"gds": gds_dir / "csr_cells.gds", "lef": gds_dir / "csr_cells.lef", "netlists": r["netlists"],
-            "lib": WORK / "lib"}
+            "lib": WORK / "lib", "cpu": cpu}
+
+
+def _children_cpu() -> float:
+    """User + system CPU seconds of this process's finished children (kpex, ngspice)."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+CHAR_TARGET = 10.0   # minutes on 2 cores (UNMET.md char-time)
+
+
+def char_time_figure(cpu_s: float) -> "Figure":
+    """UNMET.md's char-time: the regeneration's CPU time halved, the wall time on 2 idle cores at
+    best; over the target while above it."""
+    from checks.unmet import Figure
+    minutes = cpu_s / 2 / 60
+    return Figure("char-time", "characterization of the whole library (extraction, typ, slow, fast) on 2 cores",
+                  f"<= {CHAR_TARGET:g} min", f"over {CHAR_TARGET:g} min", minutes <= CHAR_TARGET)
+
+
+def test_figure_char_time(regen):
+    from checks import unmet
+    assert regen["cpu"] > 0, "no CPU time recorded for the regeneration's children"
+    unmet.hold([char_time_figure(regen["cpu"])], "tests/test_char_library.py::test_figure_char_time")
+
+
+def test_char_time_figure_at_its_limit():
+    assert char_time_figure(2 * 600.0).met
+    assert not char_time_figure(2 * 600.0 + 1).met
 
 
 # ------------------------------------------------------------------ determinism

@@ -18,7 +18,8 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, REPO
 
-from checks import drt_access, unmet
+from checks import drt_access, figures, unmet
+from checks.unmet import Figure
 from flow import route_check as rc
 
 WORK = BUILD / "test" / "route-check"
@@ -443,3 +444,27 @@ def test_report_is_the_same_whatever_the_order_of_its_input(tmp_path):
     rev["blocks"] = dict(reversed(list(rev["blocks"].items())))
     c = rc.write_report(rev, tmp_path / "c.md")
     assert a == b == c and "| 2 (N 1, FN 1) |" in a
+
+
+def domino_figure(res: dict) -> Figure:
+    """UNMET.md's route-check-domino: the domino library cells the suite's route-check routes."""
+    dom = [c for c in figures.library_cells() if c.startswith("csr_dor")]
+    n = len([c for c in rc.cell_results(res) if c in dom])
+    return Figure("route-check-domino", "the 12 domino cells in the suite's `make route-check` (each routed among "
+                  "kit cells in every orientation, its DRT pin access against a kit cell)",
+                  f"{len(dom)} of {len(dom)}", f"{n} of {len(dom)}", n == len(dom))
+
+
+def test_figure_domino(checked):
+    unmet.hold([domino_figure(checked)], "tests/test_route_check.py::test_figure_domino")
+
+
+def test_domino_figure_counts_the_domino_cells_routed():
+    """The figure at its limit: all 12 domino cells in a block is met, 11 is not."""
+    dom = sorted(c for c in figures.library_cells() if c.startswith("csr_dor"))
+    block = {"status": "routed", "iterations_bound": 20, "last_iteration": 3,
+             "per_cell": {c: {"end": 0, "zero_from": 3} for c in dom}}
+    res = {"blocks": {"domino": dict(block, cells=dom)}}
+    assert domino_figure(res).met and domino_figure(res).measured == "12 of 12"
+    res = {"blocks": {"domino": dict(block, cells=dom[1:])}}
+    assert not domino_figure(res).met and domino_figure(res).measured == "11 of 12"

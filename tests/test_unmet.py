@@ -316,3 +316,54 @@ def test_lef_check_sees_a_repeated_rectangle(tmp_path):
         k = next(k for k in range(a, b) if lines[k].lstrip().startswith("RECT"))
         return lines[:k + 1] + [lines[k]] + lines[k + 1:]
     assert _pin_shapes_counts(tmp_path, twice) == {"lef-rails": 0, "lef-repeats": 1}
+
+
+# ------------------------------------------------------------------------------------------ speed, gen-time
+def _compare_copy(tmp_path, kit8: float) -> Path:
+    """reports/compare.md with the kit OR8's worst input-to-Z in the typ table set to kit8 ps."""
+    text = (REPO / "reports" / "compare.md").read_text()
+    typ, rest = text.split("## slow", 1)
+    typ = re.sub(r"^(\| kit_or8 \|(?:[^|]*\|){4})[^|]*\|", lambda m: f"{m.group(1)} {kit8:.1f} (A4 fall) |",
+                 typ, count=1, flags=re.M)
+    p = tmp_path / "compare.md"
+    p.write_text(typ + "## slow" + rest)
+    return p
+
+
+def test_speed_figure_at_its_limit(tmp_path):
+    """OR8: the footless OR8 at 100 ps against a kit OR8 at 261 ps is 2.61x (met), at 259 ps 2.59x."""
+    ours = figures.compare_typ()["csr_dor8_fl_1"]
+    met = {f.id: f.met for f in figures.speed(_compare_copy(tmp_path, ours * 2.61))}
+    assert met["or8-speed"] is True
+    met = {f.id: f.met for f in figures.speed(_compare_copy(tmp_path, ours * 2.59))}
+    assert met["or8-speed"] is False
+
+
+def test_speed_figure_refuses_a_garbled_report(tmp_path):
+    text = (REPO / "reports" / "compare.md").read_text()
+    bad = tmp_path / "bad.md"
+    bad.write_text(text.replace("## typ", "## typical", 1))
+    with pytest.raises(ValueError, match="no typ table"):
+        figures.speed(bad)
+    bad.write_text(re.sub(r"^\| kit_or8 \|.*$", "| kit_or8 | x |", text, count=1, flags=re.M))
+    with pytest.raises(ValueError, match="typ row not understood"):
+        figures.speed(bad)
+    bad.write_text(re.sub(r"^\| kit_or16 \|.*\n", "", text, count=1, flags=re.M))
+    with pytest.raises(ValueError, match="no typ row for kit_or16"):
+        figures.speed(bad)
+    with pytest.raises(FileNotFoundError):
+        figures.speed(tmp_path / "missing.md")
+
+
+def test_gen_time_needs_the_engine_and_its_success(tmp_path):
+    with pytest.raises(FileNotFoundError, match="engine is not built"):
+        figures.gen_time(tmp_path / "csr", tmp_path)
+    fast = tmp_path / "fast"
+    fast.write_text("#!/bin/sh\nexit 0\n")
+    fast.chmod(0o755)
+    assert figures.gen_time(fast, tmp_path)[0].met
+    bad = tmp_path / "bad"
+    bad.write_text("#!/bin/sh\nexit 3\n")
+    bad.chmod(0o755)
+    with pytest.raises(subprocess.CalledProcessError):
+        figures.gen_time(bad, tmp_path)

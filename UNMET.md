@@ -9,10 +9,10 @@ command that measures them; the notes below the table give their detail.
 
 | id | what | target | measured now | how measured |
 |---|---|---|---|---|
-| block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route unfinished: 25 violations after 11 DRT iterations (stopped at 90 min on 4 cores); DRC and LVS not reached | `make block BLOCK_CELLS=all` |
+| block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | not routed by the suite (the full design runs to CTS); last run: detailed route unfinished, see the note | `tests/test_block.py::test_figure_block_all` |
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
-| block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
-| route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: the domino block spends 50 min of 2 cores in DRT's pin access, then global route fails with congestion (GRT-0116); see the note | `make route-check CELLS=domino` |
+| block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `tests/test_block.py::test_figure_block_corners` |
+| route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12 | `tests/test_route_check.py::test_figure_domino` |
 | route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | route-csr_o22ai_2 | csr_o22ai_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
@@ -27,10 +27,10 @@ command that measures them; the notes below the table give their detail.
 | area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
-| or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `make compare` |
-| or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `make compare` |
-| gen-time | the whole library (26 cells) from its topology files to GDS and LEF on one core | <= 3 s | 17.5 s | `taskset -c 0 build/engine/engine/csr cells --out x.gds --lef x.lef cells/*.cell` |
-| char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | 29.0 min (26.4 CPU-min of extraction and ngspice) | `taskset -c 0,1 python -m char.library views -j 2` |
+| or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
+| or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
+| gen-time | the whole library (26 cells) from its topology files to GDS and LEF on one core | <= 3 s | over 3 s | `tests/test_unmet.py::test_figures[gen-time]` |
+| char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | over 10 min | `tests/test_char_library.py::test_figure_char_time` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
@@ -46,12 +46,17 @@ command that measures them; the notes below the table give their detail.
   309.8 ps at A1 B1 high (rise transition 219.6 vs 359.2 ps); csr_a21oi_2 B1 108.0 vs 139.4 ps.
 - lib-footless-setup: with the data falling at the Liberty's 0.120 ns before the CLK rise, Z of
   csr_dor8_fl_1 reaches 1.03 V.
-- block-all: violations after DRT iterations 0-10: 274, 150, 186, 110, 73, 45, 45, 35, 31, 25,
-  25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells.
+- block-all: `make block BLOCK_CELLS=all` on 4 cores (2026-12-16, the domino cells with the Metal2
+  option): detailed route unfinished, 25 violations after 11 DRT iterations (stopped at 90 min); DRC
+  and LVS not reached. Violations after DRT iterations 0-10: 274, 150, 186, 110, 73, 45, 45, 35, 31,
+  25, 25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells. The
+  suite takes the full design to CTS only (`tests/test_block.py`), so its figure stays unmet there
+  until the suite routes it.
 - block-corners: slow and fast timed by separate OpenSTA runs with the typ RC (Liberty files swapped): access
   variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
   3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
-- route-check-domino: `python -m flow.route_check --cores 2 --cells domino` (taskset -c 2,3, main
+- route-check-domino: the suite's `make route-check` routes the static cells only
+  (`tests/test_route_check.py`). `python -m flow.route_check --cores 2 --cells domino` (taskset -c 2,3, main
   ccfad57 views, 2026-12-17, 52.9 min): 183 domino instances under test, 415 unique instance
   patterns; DRT's pin access in global route took 50.6 min (68 CPU-min), then global route left 10
   overflows (GRT-0116) and the flow stopped before detailed routing (0 DRT iterations). The kit block
@@ -82,8 +87,13 @@ command that measures them; the notes below the table give their detail.
   csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
   csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
   floorplan (cells/FORMAT.md).
-- or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
-- char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
-  committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
-- gen-time: the engine already built, the recorded attempt of each cell (`attempt` statements);
-  the search without them takes minutes for the large cells.
+- or8-speed / or16-speed: read from `reports/compare.md` (written by `make compare`), the fastest form
+  (footless) of each width.
+- char-time: `taskset -c 0,1 python -m char.library views -j 2` (main 34a1365, 2026-12-17, 2 cores
+  of 8 that other runs shared): 29.0 min, 26.4 CPU-min of extraction and ngspice, so 13.2 min on 2
+  idle cores at best. The suite measures the CPU time of its regeneration (`test_char_library`'s
+  children) halved: the wall time on 2 idle cores at best, over the target while above 10 min.
+- gen-time: `taskset -c 1 build/engine/engine/csr cells --out x.gds --lef x.lef cells/*.cell`
+  (main, 2026-12-17): 16.2 s; the engine already built, the recorded attempt of each cell
+  (`attempt` statements); the search without them takes minutes for the large cells. The suite
+  times the same run on its first CPU (`checks/figures.gen_time`).
