@@ -113,3 +113,127 @@ def cut_inner_node(gds: Path, out: Path, cell: str) -> int:
             layout.write(str(out))
             return len(doomed)
     raise ValueError(f"{cell}: no unlabelled Metal1 node joins both diffusion rows")
+
+
+# ------------------------------------------------------------------------------------------------
+# Damaged CDL: one device's W or L changed, two ports swapped in the .SUBCKT line. The CDL text is
+# edited line by line (no reader needed: the edit must leave every other byte as it was).
+
+def _subckt_lines(text: str, cell: str):
+    lines = text.splitlines(keepends=True)
+    start = next((i for i, l in enumerate(lines) if l.split()[:2] and l.split()[0].upper() == ".SUBCKT"
+                  and l.split()[1] == cell), None)
+    if start is None:
+        raise ValueError(f"no .SUBCKT {cell} in the CDL")
+    end = next((i for i in range(start, len(lines)) if lines[i].strip().upper().startswith(".ENDS")), None)
+    if end is None:
+        raise ValueError(f".SUBCKT {cell}: no .ENDS")
+    return lines, start, end
+
+
+def device_value(text: str, cell: str, device: str, param: str) -> float:
+    """W or L (um) of `device` in `cell`'s CDL, as written (`W=0.74U`)."""
+    lines, start, end = _subckt_lines(text, cell)
+    for l in lines[start + 1:end]:
+        w = l.split()
+        if w and w[0] == device:
+            for tok in w[1:]:
+                k, _, v = tok.partition("=")
+                if k.upper() == param.upper() and v.upper().endswith("U"):
+                    return float(v[:-1])
+            raise ValueError(f"{cell}/{device}: no {param}=...U")
+    raise ValueError(f"{cell}: no device {device}")
+
+
+def set_device(text: str, cell: str, device: str, param: str, um: float) -> str:
+    """The CDL with `param` (W or L) of one device of `cell` set to `um` (written with 12
+    significant digits, so a change of a part per million shows)."""
+    lines, start, end = _subckt_lines(text, cell)
+    for i in range(start + 1, end):
+        w = lines[i].split()
+        if w and w[0] == device:
+            new = []
+            hit = False
+            for tok in w:
+                k, _, v = tok.partition("=")
+                if k.upper() == param.upper() and v:
+                    tok, hit = f"{k}={um:.12g}U", True
+                new.append(tok)
+            if not hit:
+                raise ValueError(f"{cell}/{device}: no {param}=")
+            lines[i] = " ".join(new) + "\n"
+            return "".join(lines)
+    raise ValueError(f"{cell}: no device {device}")
+
+
+def swap_ports(text: str, cell: str, a: str, b: str) -> str:
+    """The CDL with ports a and b of `cell` swapped in its .SUBCKT line (the body unchanged)."""
+    lines, start, _ = _subckt_lines(text, cell)
+    w = lines[start].split()
+    if a not in w[2:] or b not in w[2:]:
+        raise ValueError(f".SUBCKT {cell}: no port {a if a not in w[2:] else b}")
+    i, j = w.index(a), w.index(b)
+    w[i], w[j] = w[j], w[i]
+    lines[start] = " ".join(w) + "\n"
+    return "".join(lines)
+
+
+# ------------------------------------------------------------------------------------------------
+# A wrapper in which a cell is used by position: two instances abutted in one row (their rails
+# join), the first one's output wired to one input of the second on Metal3 (Via1, Metal2, Via2 at
+# each pin's label spot), every other pin labelled in the top. Its netlist instantiates the cell
+# with the port order of the .cell file (`pins` and VDD VSS), never the order of the CDL under test.
+
+VIA1, METAL2, VIA2, METAL3, PR_BOUNDARY = (19, 0), (10, 0), (29, 0), (30, 0), (189, 4)
+
+
+def chain_wrapper(gds: Path, out: Path, cell: str, ports: list, out_pin: str, in_pin: str,
+                  top: str = "WRAP") -> str:
+    """Writes the wrapper GDS to `out`; returns its .SUBCKT text (ports: the .cell order, VDD and
+    VSS last). Net names: 'chain' for I0.out_pin = I1.in_pin, 'I<k>_<pin>' for the others."""
+    layout, c = _open(gds, cell)
+    boundary = kdb.Region(c.shapes(_layer(layout, PR_BOUNDARY)))
+    if boundary.is_empty():
+        raise ValueError(f"{cell}: no prBoundary (189/4) to abut by")
+    width = boundary.bbox().width()
+    t = layout.create_cell(top)
+    t.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(0, 0)))
+    t.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(width, 0)))
+    spots = {}
+    for s in c.shapes(_layer(layout, TEXT)).each():
+        if s.is_text():
+            spots[s.text_string] = s.text.trans.disp
+    missing = [p for p in ports if p not in spots]
+    if missing:
+        raise ValueError(f"{cell}: no pin label for {', '.join(missing)}")
+    m2 = kdb.Region(c.shapes(_layer(layout, METAL2)))
+    ends = [spots[out_pin], spots[in_pin] + kdb.Vector(width, 0)]
+    for k, p in enumerate(ends):
+        for spec, half in ((VIA1, 95), (METAL2, 150), (VIA2, 95), (METAL3, 150)):
+            box = kdb.Box(p.x - half, p.y - half, p.x + half, p.y + half)
+            if spec == METAL2 and not (m2 & kdb.Region(box.moved(-width * k, 0))).is_empty():
+                raise ValueError(f"{cell}: the cell's own Metal2 lies under the wrapper's landing on "
+                                 f"{(out_pin, in_pin)[k]}")
+            t.shapes(_layer(layout, spec)).insert(box)
+    a, b = ends
+    li3 = _layer(layout, METAL3)
+    t.shapes(li3).insert(kdb.Box(min(a.x, b.x) - 150, a.y - 100, max(a.x, b.x) + 150, a.y + 100))
+    t.shapes(li3).insert(kdb.Box(b.x - 100, min(a.y, b.y) - 150, b.x + 100, max(a.y, b.y) + 150))
+    nets = {}
+    lt = _layer(layout, TEXT)
+    for k in (0, 1):
+        for pin in ports:
+            if pin in ("VDD", "VSS"):
+                net = pin
+            elif (k, pin) in ((0, out_pin), (1, in_pin)):
+                net = "chain"
+            else:
+                net = f"I{k}_{pin}"
+            nets[(k, pin)] = net
+            t.shapes(lt).insert(kdb.Text(net, kdb.Trans(spots[pin] + kdb.Vector(width * k, 0))))
+    layout.write(str(out))
+    lines = [f".SUBCKT {top}"]
+    for k in (0, 1):
+        lines.append(f"XI{k} " + " ".join(nets[(k, p)] for p in ports) + f" {cell}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

@@ -142,7 +142,7 @@ def _device_text(d) -> str:
         for p in d.device_class().parameter_definitions():
             if p.name in ("W", "L", "AS", "AD", "PS", "PD", "NF", "M"):
                 if p.name in ("W", "L"):
-                    params.append(f"{p.name}={d.parameter(p.name):.4g}")
+                    params.append(f"{p.name}={d.parameter(p.name):.10g}")
         return f"{_name(d)} {d.device_class().name} {' '.join(params)}"
     except Exception:  # keep the verdict even if an attribute is missing in this KLayout
         return _name(d)
@@ -327,5 +327,8 @@ def top_subckt(name: str, instances: list, ports: dict) -> str:
 
 
 def run_hierarchical(gds: Path, netlist: Path, top: str, cells, run_dir: Path, **kw) -> dict:
-    """One --run_mode=deep run; {cell: Verdict} for `cells`."""
-    return read_verdicts(run(gds, netlist, top, run_dir, run_mode="deep", **kw), list(cells))
+    """One --run_mode=deep run; {cell: Verdict} for `cells` and for the top circuit `top` (the
+    circuit that uses the cells by position: two ports swapped in a cell's .SUBCKT line leave the
+    cell's own pair a match and fail the top). A caller's verdict on the run needs the top's too."""
+    cells = list(cells)
+    return read_verdicts(run(gds, netlist, top, run_dir, run_mode="deep", **kw), cells + [top])

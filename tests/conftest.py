@@ -52,6 +52,7 @@ CHECK_NAMES = {
     "test_unmet": "unmet figures held both ways",
     "test_metal1_cells": "cells on Metal1 alone, DRT access",
     "test_readme": "README commands and links",
+    "test_lvs_damage": "LVS damage on library cells",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 

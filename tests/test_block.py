@@ -120,9 +120,16 @@ def test_lvs_fails_with_two_pins_swapped(routed, tmp_path):
     assert line, "csr_a21oi_1 header not found in the flow's CDL"
     bad = tmp_path / "swapped.cdl"
     bad.write_text(text.replace(line.group(0), ".SUBCKT csr_a21oi_1 B1 A2 A1 Y VDD VSS"))
+    # the nets the block's netlist ties to the instance's first and third ports (A1, B1 by position)
+    inst = re.search(r"^X\S+ ((?:\S+ ){6})csr_a21oi_1\s*$", text, re.M | re.I)
+    assert inst, "no csr_a21oi_1 instance in the flow's CDL"
+    a1, _, b1 = (n.replace("\\", "") for n in inst.group(1).split()[:3])   # the CDL escapes [ ]
     v = block.run_lvs(run.gds, bad, tmp_path / "lvs")
     assert not v["match"]
-    assert any("CSR_A21OI_1" in r.upper() or "Status" in r for r in v["reasons"]), v["reasons"]
+    top = [r for r in v["reasons"] if r.upper().startswith(block.DESIGN.upper() + ":")]
+    assert top, f"the block's own circuit not reported: {v['reasons']}"
+    named = {n.upper() for n in re.findall(r"net layout (\S+) <-> schematic (\S+): Mismatch", top[0]) for n in n}
+    assert {a1.upper(), b1.upper()} <= named, (a1, b1, top[0])
 
 
 def test_drc_fails_with_a_shape_added(routed, tmp_path):

@@ -92,7 +92,11 @@ def runs():
         "nand2_swap_ab": (WORK / "swap_ab.gds", "nand2.cdl", "NAND2"),
         "inv_renamed": (WORK / "inv_renamed.gds", "inv.cdl", "INV"),
     }
-    deep = {"hier": "hier", "hier_w": "hier_w", "hier_swap": "hier_swap", "hier_swap2": "hier_swap2"}
+    # NAND2's .SUBCKT line with A and B swapped, the top's instance line in the cell's own order
+    hierarchical(gds, WORK / "hier_hdr.gds", [INV, NAND2.replace(".SUBCKT NAND2 A B Y", ".SUBCKT NAND2 B A Y")],
+                 WORK / "hier_hdr.cdl")
+    deep = {"hier": "hier", "hier_w": "hier_w", "hier_swap": "hier_swap", "hier_swap2": "hier_swap2",
+            "hier_hdr": "hier_hdr"}
 
     def one_flat(key):
         g, net, cell = flat[key]
@@ -150,6 +154,7 @@ def test_no_lvsdb_is_a_mismatch(tmp_path):
 
 
 def test_hierarchical_run_reports_per_cell(runs):
+    assert set(runs["hier"]) == {"INV", "NAND2", "TOP"}, "the top circuit's verdict comes with the cells'"
     assert all(v.match for v in runs["hier"].values()), [v.describe() for v in runs["hier"].values()]
     w = runs["hier_w"]
     assert w["INV"].match, w["INV"].describe()
@@ -163,3 +168,11 @@ def test_hierarchical_run_catches_swapped_labels_in_a_cell(runs):
         assert not s["INV"].match
         assert "pin name: layout A paired with schematic Y" in s["INV"].reasons, s["INV"].describe()
         assert s["NAND2"].match, s["NAND2"].describe()
+
+
+def test_hierarchical_run_fails_on_a_swapped_header_through_the_top(runs):
+    """Each cell's own pair matches (pins paired by topology, each name on its net); the top circuit
+    that uses NAND2 by position does not, and its verdict comes back with the cells'."""
+    s = runs["hier_hdr"]
+    assert s["INV"].match and s["NAND2"].match, [v.describe() for v in s.values()]
+    assert not s["TOP"].match, s["TOP"].describe()

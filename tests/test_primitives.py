@@ -242,6 +242,12 @@ def test_lvs_match(run, name):
     assert v.match, f"{CASES[name]}\n" + v.describe()
 
 
+def test_lvs_top_circuit_matches(run):
+    """The top circuit that instantiates every cell by position: its verdict is read too."""
+    v = run[3][TOP]
+    assert v.match, v.describe()
+
+
 def test_no_drc_marker_outside_the_cells(run):
     assert run[2] == []
 
