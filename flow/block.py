@@ -231,12 +231,12 @@ def timing_figure(t: dict, key: str):
     return t[key]
 
 
-def timing(odb: Path, sdc: Path, spef, out: Path, period=None) -> dict:
+def timing(odb: Path, sdc: Path, spef, out: Path) -> dict:
     """flow/timing.tcl in openroad; {key: float|str} from its 'key value' lines (and 'report':
     the report's path, written to out). Every TIMING_FIGURES value must be there, and with footed
     domino cells each one timed and their footed_input_margin: else BlockError."""
     env = dict(os.environ, CSR_LIBS=" ".join(liberty_files()), CSR_ODB=str(odb), CSR_SDC=str(sdc),
-               CSR_SPEF=str(spef or ""), CSR_PERIOD="" if period is None else str(period),
+               CSR_SPEF=str(spef or ""),
                PLATFORM_DIR=str(flow_home() / "platforms" / PLATFORM))
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(REPO / "flow" / "timing.tcl")],
                        capture_output=True, text=True, env=env)

@@ -5,16 +5,9 @@
 #   CSR_ODB     the database (6_final.odb; 4_cts.odb for a design that does not route yet)
 #   CSR_SDC     its SDC
 #   CSR_SPEF    optional: parasitics (without it, placement estimates)
-#   CSR_PERIOD  optional: clock period in ns instead of the SDC's (e.g. to prove the check fails)
 foreach lib $::env(CSR_LIBS) { read_liberty $lib }
 read_db $::env(CSR_ODB)
 read_sdc $::env(CSR_SDC)
-if {[info exists ::env(CSR_PERIOD)] && $::env(CSR_PERIOD) ne ""} {
-  create_clock -name core_clock -period $::env(CSR_PERIOD) [get_ports clk]
-  set p $::env(CSR_PERIOD)
-  set_input_delay  [expr $p * 0.2] -clock core_clock [delete_from_list [all_inputs] [get_ports clk]]
-  set_output_delay [expr $p * 0.2] -clock core_clock [all_outputs]
-}
 set_propagated_clock [all_clocks]
 if {[info exists ::env(CSR_SPEF)] && $::env(CSR_SPEF) ne ""} {
   read_spef $::env(CSR_SPEF)

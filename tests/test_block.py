@@ -148,9 +148,15 @@ def test_drc_fails_with_a_shape_added(routed, tmp_path):
 
 
 def test_timing_fails_with_a_fast_clock(routed, tmp_path):
+    """The routed block timed against a copy of its SDC whose clock is 0.5 ns (the input is wrong,
+    the timing code is the product's)."""
     run = block.Run("access", WORK, CORES)
-    t = block.timing(run.results / "6_final.odb", run.results / "6_final.sdc",
-                     run.results / "6_final.spef", tmp_path / "timing.rpt", period=0.5)
+    sdc, n = re.subn(r"(create_clock\b[^\n]*-period\s+)[\d.]+", r"\g<1>0.5",
+                     (run.results / "6_final.sdc").read_text())
+    assert n == 1, "one create_clock with -period in the flow's SDC"
+    fast = tmp_path / "fast.sdc"
+    fast.write_text(sdc)
+    t = block.timing(run.results / "6_final.odb", fast, run.results / "6_final.spef", tmp_path / "timing.rpt")
     assert t["period"] == 0.5
     assert t["setup_ws"] < 0 and t["setup_violations"] > 0
     assert not block.timing_met(t)
