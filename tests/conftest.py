@@ -53,6 +53,7 @@ CHECK_NAMES = {
     "test_metal1_cells": "cells on Metal1 alone, DRT access",
     "test_readme": "README commands and links",
     "test_lvs_damage": "LVS damage on library cells",
+    "test_planted_patches": "planted bugs as patches",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 

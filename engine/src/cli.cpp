@@ -3,9 +3,9 @@
 //   csr rules  [--tech DIR]                       print the rule table
 //   csr gds    [--tech DIR] --out FILE.gds [--probes all|R1,R2] [--set RULE=VALUE]... [--index FILE.tsv]
 //                                                 write the probe set (and its slot index) as one GDS
-//   csr cells  [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] [--pin-access] CELL.cell...
+//   csr cells  [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--pin-access] CELL.cell...
 //                                                 generate library cells from topology files
-//   csr prim   [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params "k=v ..."] [--shrink-tracks N]
+//   csr prim   [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params "k=v ..."]
 //                                                 generate one primitive cell and print its report
 #include <cstdlib>
 #include <fstream>
@@ -36,13 +36,12 @@ const char* kUsage =
     "usage: csr rules [--tech DIR]\n"
     "       csr gds [--tech DIR] --out FILE.gds [--probes all|RULE,RULE...] [--set RULE=VALUE]...\n"
     "               [--index FILE.tsv]\n"
-    "       csr cells [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--shrink-tracks N] [--pin-access] CELL.cell...\n"
-    "       csr prim [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params \"k=v ...\"] [--shrink-tracks N]\n";
+    "       csr cells [--tech DIR] --out FILE.gds [--lef FILE.lef] [--report FILE.tsv] [--pin-access] CELL.cell...\n"
+    "       csr prim [--tech DIR] --out FILE.gds --kind KIND --name CELL [--params \"k=v ...\"]\n";
 
 struct Args {
     std::string cmd, tech, out, probes = "all", index, kind, name, params, lef, report;
     std::vector<std::string> files;
-    int shrink = 0;
     bool pin_access = false;  // --pin-access: access bars for >= 2 Metal2 track landings per phase (builds with the Metal2 option)
     std::vector<std::pair<std::string, long>> sets;
 };
@@ -75,7 +74,6 @@ Args parse(int argc, char** argv) {
         else if (k == "--report") a.report = val();
         else if (k == "--name") a.name = val();
         else if (k == "--params") a.params = val();
-        else if (k == "--shrink-tracks") a.shrink = int(parse_value(val(), "--shrink-tracks"));
         else if (k == "--pin-access") a.pin_access = true;
         else if (k == "--set") {
             std::string s = val();
@@ -155,7 +153,6 @@ int cmd_cells(const csr::Tech& t, const Args& a) {
     auto work = [&]() {
         for (std::size_t k; (k = next++) < n;) {
             csr::CellOptions opt;
-            opt.router.shrink_steps = a.shrink;  // planted fault: tracks one grid step too close
             opt.pin_access = a.pin_access;
             try {
                 cells[k] = csr::generate_cell(t, nets[k], opt, &reps[k]);
@@ -192,7 +189,6 @@ int cmd_prim(const csr::Tech& t, const Args& a) {
     if (a.out.empty() || a.kind.empty() || a.name.empty())
         throw csr::Error(csr::kErrArgument, "prim: --out, --kind and --name are required");
     csr::CellOptions opt;
-    opt.router.shrink_steps = a.shrink;
     csr::CellReport rep;
     csr::Library lib;
     opt.landings = csr::is_library_family(a.kind);  // parts of cells are not routed to in a block

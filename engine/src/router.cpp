@@ -38,10 +38,10 @@ GridRouter::GridRouter(const Tech& t, Coord x0, Coord y0, int nx, int ny, const 
     space_[0] = t["m1.space"]; space_[1] = s1;
     // A node may not lie within halo_ steps of another net's node (wire squares), nor within the
     // via reach of another net's via (its landing pads are larger than a wire).
-    halo_[0] = steps(m1h, m1h, t["m1.space"], pitch_) - 1 - opt.shrink_steps;
-    halo_[1] = steps(m2h, m2h, s1, pitch_) - 1 - opt.shrink_steps;
-    wide_halo_[0] = steps(m1h, m1h, t["m1.space_wide"], pitch_) - 1 - opt.shrink_steps;
-    wide_halo_[1] = steps(m2h, m2h, s1_wide, pitch_) - 1 - opt.shrink_steps;
+    halo_[0] = steps(m1h, m1h, t["m1.space"], pitch_) - 1;
+    halo_[1] = steps(m2h, m2h, s1, pitch_) - 1;
+    wide_halo_[0] = steps(m1h, m1h, t["m1.space_wide"], pitch_) - 1;
+    wide_halo_[1] = steps(m2h, m2h, s1_wide, pitch_) - 1;
     via_hx_[0] = steps(m1_lx, m1h, t["m1.space"], pitch_) - 1;
     via_hy_[0] = steps(m1_ly, m1h, t["m1.space"], pitch_) - 1;
     via_hx_[1] = steps(m2_lx, m2h, s1, pitch_) - 1;
@@ -513,7 +513,7 @@ void GridRouter::fill_gaps(int net) {
     for (bool changed = true; changed;) {
     changed = false;
     for (int l = 0; l < 2; ++l) {
-        const int h = halo_[l] + opt_.shrink_steps;
+        const int h = halo_[l];
         std::vector<std::pair<int, int>> nodes;
         for (int i = 0; i < nx_; ++i)
             for (int j = 0; j < ny_; ++j)

@@ -22,7 +22,6 @@ struct RouteNode {
 
 struct RouterOptions {
     Coord pitch = 85;
-    int shrink_steps = 0;  // planted fault: halos derived from a spacing this many grid steps smaller
     int max_ripups = 60;
     bool reverse_order = false;  // route the nets in the reverse of the usual order
     std::string first_net;       // route this net before all others (a net that failed before)

@@ -27,7 +27,7 @@ public:
 
     const Rule& rule(const std::string& name) const;  // throws kErrUnknown
     long operator[](const std::string& name) const { return rule(name).value; }
-    // Changes one value (used for planted faults and probe variants); the grid is still enforced.
+    // Changes one value (what-if studies, the DRC probe variants); the grid is still enforced.
     void set(const std::string& name, long value);
     LayerKey layer(const std::string& name) const;     // throws kErrUnknown
 

@@ -1,5 +1,5 @@
 // Grid router: a congested case that only routes after rip-up (and stops at a rip-up limit of 0),
-// the unroutable-net error, the planted fault (halos one grid step short), and GatPoly with Cont
+// the unroutable-net error, the halos the rule table gives, and GatPoly with Cont
 // as the second layer.
 #include "check.hpp"
 #include "error.hpp"
@@ -56,26 +56,19 @@ int main() {
     }
     {
         // Halos follow the rule table: Metal1 wires of two nets keep 4 grid steps (340 nm) between
-        // centres, i.e. 180 nm between edges; the planted option shrinks that by one step.
-        RouterOptions shrunk;
-        shrunk.shrink_steps = 1;
-        GridRouter ok(t, 0, 0, 12, 12, {}), bad(t, 0, 0, 12, 12, shrunk);
-        for (GridRouter* r : {&ok, &bad}) {
-            r->add_terminal("A", {{0, 5, 0}});
-            r->add_terminal("A", {{0, 5, 11}});
-            r->add_terminal("B", {{0, 0, 5}});
-        }
+        // centres, i.e. 180 nm between edges (tests/patches/router-halo-one-step-short.patch makes a
+        // copy of the router keep 3, and the kit's DRC catches it: tests/test_planted_patches.py).
+        GridRouter ok(t, 0, 0, 12, 12, {});
+        ok.add_terminal("A", {{0, 5, 0}});
+        ok.add_terminal("A", {{0, 5, 11}});
+        ok.add_terminal("B", {{0, 0, 5}});
         ok.route();
-        bad.route();
         CHECK(ok.owner(0, 5, 5) == ok.net_id("A"));
-        // C runs parallel to A's wire, three steps away: legal only with the planted fault.
-        for (GridRouter* r : {&ok, &bad}) {
-            r->add_terminal("C", {{0, 8, 0}});
-            r->add_terminal("C", {{0, 8, 11}});
-            r->route();
-        }
+        // C runs parallel to A's wire: three steps away would be too close.
+        ok.add_terminal("C", {{0, 8, 0}});
+        ok.add_terminal("C", {{0, 8, 11}});
+        ok.route();
         CHECK(ok.owner(0, 8, 5) != ok.net_id("C"));   // detours to keep 4 steps
-        CHECK(bad.owner(0, 8, 5) == bad.net_id("C"));  // runs straight at 3 steps
     }
     {
         // GatPoly as the second layer (RouterOptions::poly): A's Metal1 wall (column 20) splits

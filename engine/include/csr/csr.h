@@ -32,7 +32,7 @@ int csr_tech_rule_count(const csr_tech* tech, int* out);
 /* Name of rule i (0-based); the pointer lives as long as the tech. */
 int csr_tech_rule_name(const csr_tech* tech, int i, const char** out);
 int csr_tech_rule_value(const csr_tech* tech, const char* name, long* out);
-/* Overrides one value (planted faults, what-if studies); must stay on the 5 nm grid. */
+/* Overrides one value of the rule table (what-if studies, the DRC probes); must stay on the 5 nm grid. */
 int csr_tech_set_rule(csr_tech* tech, const char* name, long value);
 
 /* Libraries. */
