@@ -367,3 +367,15 @@ def test_gen_time_needs_the_engine_and_its_success(tmp_path):
     bad.chmod(0o755)
     with pytest.raises(subprocess.CalledProcessError):
         figures.gen_time(bad, tmp_path)
+
+
+@pytest.mark.parametrize("rid", ["or8-speed", "build-or32"])
+def test_a_deleted_measured_row_fails_the_both_ways_test(tmp_path, rid):
+    """UNMET.md without one of the rows the suite measures: its family's hold names the gap."""
+    family = {"or8-speed": "speed", "build-or32": "built"}[rid]
+    text = "".join(l for l in unmet.UNMET.read_text().splitlines(keepends=True) if not l.startswith(f"| {rid} |"))
+    copy = tmp_path / "UNMET.md"
+    copy.write_text(text)
+    unmet.read(copy)
+    with pytest.raises(AssertionError, match=rf"{re.escape(rid)}: .* not met and no row in UNMET.md"):
+        unmet.hold(figures.FAMILIES[family](), NODE.format(family), copy)
