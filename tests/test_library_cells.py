@@ -76,7 +76,7 @@ def lvs_runs(built):
 
 
 @pytest.mark.parametrize("cell", LIB_CELLS + TOPO_CELLS)
-def test_lvs_matches_hand_cdl(lvs_runs, cell):
+def test_lvs_matches_the_cdl(lvs_runs, cell):
     v = lvs_runs[cell]
     assert v.match, v.describe()
 
