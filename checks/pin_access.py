@@ -155,8 +155,15 @@ def pin_landings(macro: dict, pin: str, r: Rules) -> dict:
 
 def signal_pins(lef: Path, macros, table: dict):
     """(macro name, macro, pin) for every signal pin of the LEF's macros (all, or those named);
-    `table` gets an empty row per macro."""
-    for name, macro in read_lef(lef).items():
+    `table` gets an empty row per macro. A LEF without a MACRO, or without one of those named, is an
+    error naming the file."""
+    macros_in = read_lef(lef)
+    if not macros_in:
+        raise ValueError(f"{lef}: no MACRO")
+    missing = sorted(set(macros or ()) - set(macros_in))
+    if missing:
+        raise KeyError(f"{lef}: no MACRO {', '.join(missing)}")
+    for name, macro in macros_in.items():
         if macros is not None and name not in macros:
             continue
         table[name] = {}

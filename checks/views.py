@@ -15,35 +15,50 @@ XOR_LAYERS = ((1, 0), (5, 0), (8, 0))  # Activ, GatPoly, Metal1
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2)}  # LEF port layer -> GDS pin layer
 
 
+PIN_PROP = 1  # the property KLayout's LEF reader puts each port shape's pin name in
+
+
 def lef_pins(lef: Path, layer: str = "Metal1") -> dict:
-    """{macro: {pin: [DBox in um]}}: the port rectangles of one layer in a LEF file."""
-    out, macro, pin, cur = {}, None, None, None
-    for line in Path(lef).read_text().splitlines():
-        w = line.split()
-        if not w:
+    """{macro: {pin: [DBox in um]}}: the port rectangles of one layer, read by KLayout's LEF
+    reader (each port shape carries its pin's name). A missing, unreadable or truncated LEF (no END
+    LIBRARY at its end), or one that holds no MACRO, is an error naming the file."""
+    lef = Path(lef)
+    if not lef.is_file():
+        raise FileNotFoundError(f"{lef}: no such LEF")
+    if lef.read_text(errors="replace").split()[-2:] != ["END", "LIBRARY"]:
+        raise ValueError(f"{lef}: truncated (it does not end with END LIBRARY)")
+    opt = kdb.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.produce_pin_props = True
+    cfg.pin_property_name = PIN_PROP
+    opt.lefdef_config = cfg
+    ly = kdb.Layout()
+    ly.read(str(lef), opt)
+    macros = [c for c in ly.each_cell() if c.name != "LIB"]
+    if not macros:
+        raise ValueError(f"{lef}: no MACRO")
+    li = next((i for i in ly.layer_indexes() if ly.get_info(i).name == f"{layer}.PIN"), None)
+    out = {}
+    for c in macros:
+        pins = out.setdefault(c.name, {})
+        if li is None:
             continue
-        if w[0] == "MACRO":
-            macro = w[1]
-            out[macro] = {}
-        elif w[0] == "PIN" and macro:
-            pin, cur = w[1], None
-            out[macro][pin] = []
-        elif w[0] == "LAYER":
-            cur = w[1]
-        elif w[0] == "END" and len(w) > 1 and w[1] == pin:
-            pin = None
-        elif w[0] == "RECT" and pin and macro and cur == layer:
-            x0, y0, x1, y1 = map(float, w[1:5])
-            out[macro][pin].append(kdb.DBox(x0, y0, x1, y1))
+        for s in c.shapes(li).each():
+            name = s.property(PIN_PROP)
+            if name is None:
+                raise ValueError(f"{lef}: {c.name}: a {layer} port shape without its pin name")
+            pins.setdefault(str(name), []).append(s.dbbox())
     return out
 
 
 def lef_pins_off_shape(gds: Path, lef: Path) -> list:
     """Every LEF pin rectangle must lie on the cell's pin shapes of its layer in the GDS (Metal1
-    8/2, Metal2 10/2). Returns 'cell/pin: rect' strings for those that do not."""
+    8/2, Metal2 10/2), and every top cell of the GDS be a MACRO of the LEF. Returns 'cell/pin:
+    rect' (or 'cell: ...') strings for those that do not."""
     layout = kdb.Layout()
     layout.read(str(gds))
-    bad = []
+    macros = lef_pins(lef)
+    bad = [f"{c.name}: in the GDS but not in the LEF" for c in layout.top_cells() if c.name not in macros]
     for layer, gds_layer in PIN_LAYERS.items():
         li = layout.find_layer(*gds_layer)
         for macro, pins in lef_pins(lef, layer).items():
@@ -140,6 +155,8 @@ def identical_kit_cells(gds: Path, cell_name: str) -> list:
     kitl = kdb.Layout()
     kitl.read(str(kit.stdcell_gds()))
     mine = ours.cell(cell_name)
+    if mine is None:
+        raise KeyError(f"{gds}: no cell {cell_name}")
     o = _origin(ours, mine)
     mine_r = [_layers_region(ours, mine, l).moved(-o.x, -o.y) for l in XOR_LAYERS]
     same = []

@@ -35,7 +35,7 @@ command that measures them; the notes below the table give their detail.
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
-| gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 33 of 33 | 21 of 33 | `tests/test_gates.py::test_figure` |
+| gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 33 of 33 | 28 of 33 | `tests/test_gates.py::test_figure` |
 
 (end of the list)
 
@@ -98,6 +98,5 @@ command that measures them; the notes below the table give their detail.
   (main, 2026-12-17): 16.2 s; the engine already built, the recorded attempt of each cell
   (`attempt` statements); the search without them takes minutes for the large cells. The suite
   times the same run on its first CPU (`checks/figures.gen_time`).
-- gate-cases: `docs/gates.md` (2026-12-17): without a bad-input case cell-drc, lef-pins, kit-copy,
-  landing, sta-read, block-drc, block-lvs; without a case just past the limit liberty, primitives,
-  gds-writer; without either specify and datasheets.
+- gate-cases: `docs/gates.md` (2026-12-17): without a case just past the limit liberty (byte
+  compare), primitives, gds-writer; without either specify and datasheets.
