@@ -26,6 +26,17 @@ def work(tmp_path) -> Path:
     return tmp_path
 
 
+def build_cells(work: Path, cells, lef: bool = True) -> tuple:
+    """(gds, lef or None): library cells (names of cells/<name>.cell) built by the engine into
+    `work` (one folder per test module)."""
+    import subprocess
+    work.mkdir(parents=True, exist_ok=True)
+    gds, lef_path = work / "cells.gds", (work / "cells.lef" if lef else None)
+    subprocess.run([str(CSR), "cells", "--out", gds, *(["--lef", lef_path] if lef else []),
+                    *[REPO / "cells" / f"{c}.cell" for c in cells]], check=True, capture_output=True)
+    return gds, lef_path
+
+
 # ------------------------------------------------------------------------------------------------
 # Summary table printed at the end of the run (check, cells, pass/fail, seconds), before pytest's
 # own count line. Seconds add up setup, call and teardown of the check's tests (module fixtures

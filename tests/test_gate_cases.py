@@ -1,11 +1,10 @@
 """Bad inputs of the gates that docs/gates.md lists without one elsewhere: a removed, empty,
 truncated or garbled input (or a cell the input lacks) stops the gate with an error naming the file
 or the cell, or makes its verdict a failure; never a silent pass, zero or skip."""
-import subprocess
 import sys
 
 import pytest
-from conftest import BUILD, CSR, REPO
+from conftest import BUILD, REPO, build_cells
 
 from char.sta import StaError, check_liberty
 from checks import drc, pin_access, views
@@ -22,11 +21,7 @@ CELLS = ["csr_a21oi_1", "csr_nor4_1"]
 
 @pytest.fixture(scope="module")
 def built():
-    WORK.mkdir(parents=True, exist_ok=True)
-    gds, lef = WORK / "cells.gds", WORK / "cells.lef"
-    subprocess.run([str(CSR), "cells", "--out", gds, "--lef", lef, *[REPO / "cells" / f"{c}.cell" for c in CELLS]],
-                   check=True, capture_output=True)
-    return gds, lef
+    return build_cells(WORK, CELLS)
 
 
 def _cut(src, dst, keep: float):

@@ -19,7 +19,7 @@ top circuit's verdict is read, and it names the nets of the chain.
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
-from conftest import BUILD, CSR, REPO
+from conftest import BUILD, REPO, build_cells
 
 from checks import damage, lvs
 from checks.cdl import read_cell
@@ -49,11 +49,7 @@ def cases(cell: str, cdl: str) -> dict:
 
 @pytest.fixture(scope="module")
 def runs():
-    WORK.mkdir(parents=True, exist_ok=True)
-    gds = WORK / "cells.gds"
-    import subprocess
-    subprocess.run([str(CSR), "cells", "--out", gds, *[REPO / "cells" / f"{c}.cell" for c in CELLS]],
-                   check=True, capture_output=True)
+    gds, _ = build_cells(WORK, CELLS, lef=False)
     jobs = {}
     for cell, (_, _, out_pin, in_pin, (a, b)) in CELLS.items():
         cdl = (REPO / "cells" / f"{cell}.cdl").read_text()
