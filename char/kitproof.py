@@ -22,13 +22,14 @@ from .verify import compare
 REPO = Path(__file__).resolve().parents[1]
 SPECS = REPO / "tests" / "cases" / "char"
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_or4_1"]
-# (input slew index, load index) points asserted within 10 % by tests/test_char_engine.py:
-# fast input at mid and heavy load, heavy loads, slow input at light load. Left out: the 1 fF
-# column and the slew ~ output-transition diagonal (see the test's docstring).
-TEST_POINTS = [(0, 3), (0, 6), (1, 5), (2, 6), (3, 6), (4, 1), (5, 2)]
-# reported too: the inner block (slew 0.0966..0.6408 ns x load 0.0234..0.3 pF) and the grid
-BLOCK = [(i, j) for i in range(1, 5) for j in range(1, 7)]
+# Every (input slew index, load index) point of the 7 x 7 tables is compared.
 GRID = [(i, j) for i in range(7) for j in range(7)]
+# The tolerances, fixed by the method before any comparison: delays and transitions 10 % (the
+# library's own re-simulation tolerance), input capacitance 10 %, internal energy and leakage
+# 15 % (energies: the characterization's energy definition differs from the kit's split between
+# the edges, so the sum of the rise and fall energy of a point is compared).
+TOL_TIMING, TOL_CAP, TOL_ENERGY, TOL_LEAKAGE = 0.10, 0.10, 0.15, 0.15
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def extract_kit_cells(cells, workdir) -> dict:
@@ -52,6 +53,75 @@ def build(workdir, cells=KIT_CELLS, corner_name="typ", out=None, nworkers=None) 
     return out, results, netlists
 
 
+def _pct(x: float) -> str:
+    return f"{100 * x:+.1f} %"
+
+
+def timing_figures(lib, kit, cell: str) -> list:
+    """kitproof-<cell>-<table>: every point of every arc of the table within TOL_TIMING."""
+    from checks.unmet import Figure
+    diffs = compare(lib, kit, cell, GRID)
+    out = []
+    for table in TABLES:
+        ds = [d for d in diffs if d.table == table]
+        if not ds:
+            raise ValueError(f"{lib}: {cell} has no {table} table to compare")
+        bad = [d for d in ds if abs(d.rel) > TOL_TIMING]
+        text = f"{len(bad)} of {len(ds)} points outside"
+        if bad:
+            text += ": " + ", ".join(f"{d.arc} ({d.i},{d.j}) {_pct(d.rel)}" for d in bad)
+        out.append(Figure(f"kitproof-{cell}-{table}", f"the kit proof: {table} of {cell} at every point of "
+                          "its 7 x 7 tables (every arc) against the kit's Liberty, typ",
+                          f"all within {TOL_TIMING:.0%}", text, not bad))
+    return out
+
+
+def other_figures(lib, kit, cell: str) -> list:
+    """kitproof-<cell>-cap (each input pin's capacitance), -energy (rise + fall internal energy
+    of each related pin at every point), -leakage (cell_leakage_power)."""
+    from checks.unmet import Figure
+    from . import libparse
+    co, ck = libparse.cell(libparse.read(lib), cell), libparse.cell(libparse.read(kit), cell)
+    out = []
+    caps = []
+    for pin in co.sub("pin"):
+        if pin.attrs.get("direction") == "input":
+            caps.append((pin.args[0], float(pin.attrs["capacitance"]) /
+                         float(ck.one("pin", pin.args[0]).attrs["capacitance"]) - 1))
+    if not caps:
+        raise ValueError(f"{lib}: {cell} has no input pin capacitance")
+    bad = [(p, r) for p, r in caps if abs(r) > TOL_CAP]
+    out.append(Figure(f"kitproof-{cell}-cap", f"the kit proof: input capacitance of {cell} against the kit's "
+                      "Liberty, typ", f"all within {TOL_CAP:.0%}",
+                      f"{len(bad)} of {len(caps)} pins outside" +
+                      (": " + ", ".join(f"{p} {_pct(r)}" for p, r in bad) if bad else ""), not bad))
+    energy = []
+    opin = next(p for p in co.sub("pin") if p.attrs.get("direction") == "output")
+    for ip in opin.sub("internal_power"):
+        rel = ip.attrs["related_pin"]
+        kp = next(g for g in ck.one("pin", opin.args[0]).sub("internal_power") if g.attrs["related_pin"] == rel)
+        for i, j in GRID:
+            s_o = sum(libparse.table(ip.one(n))[2][i][j] for n in ("rise_power", "fall_power"))
+            s_k = sum(libparse.table(kp.one(n))[2][i][j] for n in ("rise_power", "fall_power"))
+            energy.append((rel, i, j, s_o / s_k - 1))
+    bad = [e for e in energy if abs(e[3]) > TOL_ENERGY]
+    worst = max(energy, key=lambda e: abs(e[3]))
+    out.append(Figure(f"kitproof-{cell}-energy", f"the kit proof: internal energy (rise + fall) of {cell} at "
+                      "every point of every related pin against the kit's Liberty, typ",
+                      f"all within {TOL_ENERGY:.0%}",
+                      f"{len(bad)} of {len(energy)} points outside" +
+                      (f", worst {worst[0]} ({worst[1]},{worst[2]}) {_pct(worst[3])}" if bad else ""), not bad))
+    r = float(co.attrs["cell_leakage_power"]) / float(ck.attrs["cell_leakage_power"]) - 1
+    out.append(Figure(f"kitproof-{cell}-leakage", f"the kit proof: cell leakage of {cell} against the kit's "
+                      "Liberty, typ", f"within {TOL_LEAKAGE:.0%}", _pct(r), abs(r) <= TOL_LEAKAGE))
+    return out
+
+
+def figures(lib, kit, cells=KIT_CELLS) -> list:
+    """Every comparison of the kit proof as UNMET.md figures (checks.unmet.Figure)."""
+    return [f for c in cells for f in timing_figures(lib, kit, c) + other_figures(lib, kit, c)]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m char.kitproof", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -65,19 +135,9 @@ def main(argv=None) -> int:
     lib, results, _ = build(a.workdir, cells, a.corner, a.out)
     print(f"wrote {lib} in {time.monotonic() - t0:.1f} s ({workers()} workers)")
     kit = kit_lib_path(get_corner(a.corner))
-    print(f"agreement with {kit.name} (ours / kit - 1, %): max |%| and mean at the test points,")
-    print("max |%| over the inner block (slew idx 1-4 x load idx 1-6) and over the whole grid")
-    print(f"{'cell':15} {'arc':6} {'table':16} {'test max':>8} {'mean':>6} {'block':>6} {'grid':>6}")
+    for f in figures(lib, kit, cells):
+        print(f"{'met' if f.met else 'NOT MET':8} {f.id}: {f.measured} (target {f.target})")
     for c in cells:
-        sets = [compare(lib, kit, c, pts) for pts in (TEST_POINTS, BLOCK, GRID)]
-        keys = []
-        for d in sets[0]:
-            if (d.arc, d.table) not in keys:
-                keys.append((d.arc, d.table))
-        for arc, table in keys:
-            v = [[100 * d.rel for d in ds if (d.arc, d.table) == (arc, table)] for ds in sets]
-            print(f"{c:15} {arc:6} {table:16} {max(map(abs, v[0])):8.1f} {sum(v[0]) / len(v[0]):+6.1f} "
-                  f"{max(map(abs, v[1])):6.1f} {max(map(abs, v[2])):6.1f}")
         r = results[c]
         print(f"{c:15} characterization {r.seconds:.1f} s, {r.sims} sims")
     return 0

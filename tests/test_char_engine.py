@@ -1,34 +1,32 @@
-"""The characterization engine (char/) proven on kit cells, and its domino path.
+"""The characterization engine (char/) on kit cells, and its domino path.
 
 Kit cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_or4_1 are extracted with klayout-pex from the
-kit GDS (LVS against the kit CDL), characterized at typ and compared with the kit Liberty.
-
-Points compared (index_1 = input slew, index_2 = load, both of the kit template), for every
-arc and all four tables (cell_rise, cell_fall, rise_transition, fall_transition):
-char.kitproof.TEST_POINTS = (0,3) (0,6) (1,5) (2,6) (3,6) (4,1) (5,2). Left out on purpose: the 1 fF column (our transitions +10..13 %, delays up to
-+15 %) and the diagonal where the input slew is close to the output transition: there our
-linear input ramp (20-80 % = table slew) gives inv_1 / nand2_1 up to -11.5 % delay and -18.7 %
-output transition against the kit, whose characterizer evidently used a smoother input
-waveform (an RC-shaped input of the same 20-80 % time lands +8 % the other side).
+kit GDS (LVS against the kit CDL), characterized at typ and compared with the kit Liberty at
+every point of every table (char.kitproof.figures: delays and transitions 10 %, input
+capacitance 10 %, internal energy and leakage 15 %, tolerances fixed by the method). Each
+comparison is a figure held against UNMET.md both ways (`kitproof-<cell>-<quantity>`): what is
+outside its tolerance stands there as a listed miss with its points, and the suite fails once it
+is met and its row stands.
 """
 import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from conftest import BUILD, CASES, REPO
 
-from char import libparse
+from char import kitproof, libparse
 from char.characterize import kit_lib_path
 from char.corners import CORNERS, corner
 from char.engine import kit_grid
-from char.kitproof import TEST_POINTS as POINTS
 from char.netlist import subckt_ports
 from char.spec import BoolFunc, load_spec
 from char.sta import StaError, check_liberty
 from char.verify import compare, resimulate, table_value
+from checks import unmet
 
 SPECS = CASES / "char"
 TOL = 0.10
@@ -40,7 +38,6 @@ pytestmark = pytest.mark.xdist_group("char")
 
 @pytest.fixture(scope="session")
 def kit_proof():
-    from char import kitproof
     work = BUILD / "test_char" / "kitproof"
     shutil.rmtree(work, ignore_errors=True)
     lib, results, netlists = kitproof.build(work, KIT_CELLS, "typ")
@@ -94,40 +91,47 @@ def test_kpex_port_order_is_read(kit_proof):
     assert "Netlists match" in log
 
 
-def test_kit_delays_and_transitions_within_10pct(kit_proof):
+def test_kit_proof_figures(kit_proof):
+    """Every point of every table, the input capacitances, the energies and the leakage of the
+    kit cells against the kit's Liberty: UNMET.md holds each miss with its points."""
     lib, _, _ = kit_proof
-    bad, n = [], 0
-    for cell in KIT_CELLS:
-        diffs = compare(lib, kit_lib_path(TYP), cell, POINTS)
-        n += len(diffs)
-        bad += [str(d) for d in diffs if abs(d.rel) > TOL]
-    # inv 1 arc, nand2 2, or4 4 = 7 arcs x 4 tables x 7 points
-    assert n == 7 * 4 * len(POINTS)
-    assert not bad, "\n".join(bad)
+    figs = kitproof.figures(lib, kit_lib_path(TYP), KIT_CELLS)
+    assert len(figs) == len(KIT_CELLS) * (len(kitproof.TABLES) + 3)
+    unmet.hold(figs, "tests/test_char_engine.py::test_kit_proof_figures")
 
 
-def test_kit_caps_power_leakage_bands(kit_proof):
-    """Not part of the 10 % claim; bands around what was measured, so a broken measurement
-    (sign, unit, window) fails. Measured: input caps +10..+16 % (20-80 % charge window at
-    0.0966 ns / 0.0234 pF), internal energy rise+fall +9..+25 % (the kit splits it differently
-    between the edges), cell leakage -25..-33 %."""
-    lib, _, _ = kit_proof
-    ours, kit = libparse.read(lib), libparse.read(kit_lib_path(TYP))
-    for cell in KIT_CELLS:
-        co, ck = libparse.cell(ours, cell), libparse.cell(kit, cell)
-        for pin in load_spec(SPECS / f"{cell}.toml").inputs:
-            r = float(co.one("pin", pin).attrs["capacitance"]) / float(ck.one("pin", pin).attrs["capacitance"])
-            assert 1.0 < r < 1.25, (cell, pin, r)
-        r = float(co.attrs["cell_leakage_power"]) / float(ck.attrs["cell_leakage_power"])
-        assert 0.55 < r < 0.9, (cell, r)
-        out = next(p for p in co.sub("pin") if p.attrs["direction"] == "output")
-        for ip in out.sub("internal_power"):
-            kp = next(g for g in ck.one("pin", out.args[0]).sub("internal_power")
-                      if g.attrs["related_pin"] == ip.attrs["related_pin"])
-            for i, j in [(1, 1), (3, 4), (6, 6)]:
-                s_o = sum(libparse.table(ip.one(n))[2][i][j] for n in ("rise_power", "fall_power"))
-                s_k = sum(libparse.table(kp.one(n))[2][i][j] for n in ("rise_power", "fall_power"))
-                assert 1.0 < s_o / s_k < 1.35, (cell, ip.attrs["related_pin"], i, j, s_o / s_k)
+def _kit_copy(tmp_path, factor: float, table: str = "cell_rise") -> Path:
+    """The kit's typ Liberty with sg13g2_inv_1's first `table` value at (0, 0) times factor."""
+    lines = kit_lib_path(TYP).read_text().splitlines(keepends=True)
+    k = lines.index(next(l for l in lines if l.strip().startswith("cell (") and "sg13g2_inv_1" in l))
+    k = next(n for n in range(k, len(lines)) if lines[n].strip().startswith(f"{table} ("))
+    k = next(n for n in range(k, len(lines)) if "values (" in lines[n])
+    k = next(n for n in range(k, len(lines)) if '"' in lines[n])       # the first row (index_1 = 0)
+    head, row, tail = lines[k].split('"', 2)
+    vals = row.split(",")
+    vals[0] = f"{float(vals[0]) * factor:.6g}"
+    lines[k] = head + '"' + ",".join(vals) + '"' + tail
+    p = tmp_path / f"kit_{factor}.lib"
+    p.write_text("".join(lines))
+    return p
+
+
+@pytest.mark.parametrize("factor, met", [(1.0, True), (1.09, True), (1.11, False), (0.89, False), (0.91, True)])
+def test_kit_proof_timing_figure_at_its_limit(tmp_path, factor, met):
+    """The kit's own Liberty against itself is met everywhere; one value of one table 11 % high or
+    low fails that table's figure alone, 9 % passes."""
+    figs = {f.id: f for f in kitproof.timing_figures(_kit_copy(tmp_path, factor), kit_lib_path(TYP), "sg13g2_inv_1")}
+    assert figs["kitproof-sg13g2_inv_1-cell_rise"].met is met
+    assert all(f.met for k, f in figs.items() if k != "kitproof-sg13g2_inv_1-cell_rise")
+    if not met:
+        assert figs["kitproof-sg13g2_inv_1-cell_rise"].measured.startswith("1 of 49 points outside: A->Y (0,0)")
+
+
+def test_kit_proof_of_a_liberty_without_the_cell_is_an_error(tmp_path):
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) {\n}\n")
+    with pytest.raises(Exception):
+        kitproof.figures(empty, kit_lib_path(TYP), ["sg13g2_inv_1"])
 
 
 def test_sta_reads_our_liberty_without_warnings(kit_proof):
@@ -164,6 +168,8 @@ def test_planted_fault_is_caught(kit_proof, tmp_path):
     assert not ok
     diffs = [d for d in compare(bad, kit_lib_path(TYP), "sg13g2_nand2_1", [(i, j)]) if abs(d.rel) > TOL]
     assert [(d.arc, d.table, d.i, d.j) for d in diffs] == [("A->Y", "cell_fall", i, j)]
+    fig = {f.id: f for f in kitproof.timing_figures(bad, kit_lib_path(TYP), "sg13g2_nand2_1")}
+    assert f"A->Y ({i},{j}) -5" in fig["kitproof-sg13g2_nand2_1-cell_fall"].measured
 
     spec = load_spec(SPECS / "sg13g2_nand2_1.toml")
     faulty, slew, load = table_value(bad, "sg13g2_nand2_1", "Y", "A", "cell_fall", i, j)

@@ -36,6 +36,27 @@ command that measures them; the notes below the table give their detail.
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
 | gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 33 of 33 | 28 of 33 | `tests/test_gates.py::test_figure` |
+| kitproof-sg13g2_inv_1-cell_rise | the kit proof: cell_rise of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 2 of 49 points outside: A->Y (5,0) +10.6 %, A->Y (6,0) +11.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_inv_1-cell_fall | the kit proof: cell_fall of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 12 of 49 points outside: A->Y (1,1) -11.4 %, A->Y (1,2) -10.7 %, A->Y (2,2) -11.2 %, A->Y (2,3) -11.2 %, A->Y (3,3) -10.4 %, A->Y (3,4) -11.5 %, A->Y (4,0) +11.0 %, A->Y (4,5) -11.6 %, A->Y (4,6) -10.5 %, A->Y (5,0) +12.0 %, A->Y (5,6) -11.4 %, A->Y (6,0) +12.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_inv_1-rise_transition | the kit proof: rise_transition of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 10 of 49 points outside: A->Y (2,1) -12.0 %, A->Y (3,1) -10.4 %, A->Y (3,2) -12.9 %, A->Y (3,3) -10.2 %, A->Y (4,3) -12.9 %, A->Y (4,4) -12.0 %, A->Y (5,4) -11.8 %, A->Y (5,5) -13.0 %, A->Y (6,0) +10.1 %, A->Y (6,6) -13.2 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_inv_1-fall_transition | the kit proof: fall_transition of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 19 of 49 points outside: A->Y (0,0) -11.7 %, A->Y (1,1) -13.1 %, A->Y (2,1) -18.2 %, A->Y (2,2) -15.2 %, A->Y (3,1) -12.8 %, A->Y (3,2) -18.1 %, A->Y (3,3) -16.9 %, A->Y (3,4) -10.7 %, A->Y (4,2) -10.8 %, A->Y (4,3) -16.7 %, A->Y (4,4) -18.1 %, A->Y (4,5) -13.1 %, A->Y (5,0) +11.1 %, A->Y (5,4) -14.3 %, A->Y (5,5) -18.5 %, A->Y (5,6) -15.3 %, A->Y (6,0) +13.0 %, A->Y (6,5) -12.1 %, A->Y (6,6) -17.8 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_inv_1-cap | the kit proof: input capacitance of sg13g2_inv_1 against the kit's Liberty, typ | all within 10% | 1 of 1 pins outside: A +10.8 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_inv_1-energy | the kit proof: internal energy (rise + fall) of sg13g2_inv_1 at every point of every related pin against the kit's Liberty, typ | all within 15% | 28 of 49 points outside, worst A (3,6) +61.4 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_inv_1-leakage | the kit proof: cell leakage of sg13g2_inv_1 against the kit's Liberty, typ | within 15% | -24.8 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-cell_rise | the kit proof: cell_rise of sg13g2_nand2_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 4 of 98 points outside: A->Y (3,0) +10.7 %, A->Y (4,0) +12.3 %, A->Y (5,0) +13.7 %, A->Y (6,0) +14.5 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-cell_fall | the kit proof: cell_fall of sg13g2_nand2_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 7 of 98 points outside: A->Y (3,0) +10.5 %, A->Y (4,0) +12.3 %, A->Y (5,0) +13.5 %, A->Y (6,0) +14.3 %, B->Y (4,0) +10.2 %, B->Y (5,0) +12.2 %, B->Y (6,0) +13.5 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-rise_transition | the kit proof: rise_transition of sg13g2_nand2_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 19 of 98 points outside: A->Y (2,1) -11.5 %, A->Y (3,1) -10.4 %, A->Y (3,2) -12.8 %, A->Y (4,3) -12.9 %, A->Y (4,4) -11.8 %, A->Y (5,0) +10.1 %, A->Y (5,4) -11.8 %, A->Y (5,5) -12.9 %, A->Y (6,0) +10.7 %, A->Y (6,6) -13.2 %, B->Y (2,1) -11.3 %, B->Y (3,1) -10.8 %, B->Y (3,2) -12.6 %, B->Y (4,3) -12.8 %, B->Y (4,4) -11.7 %, B->Y (5,4) -11.7 %, B->Y (5,5) -13.0 %, B->Y (6,0) +10.1 %, B->Y (6,6) -13.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-fall_transition | the kit proof: fall_transition of sg13g2_nand2_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 14 of 98 points outside: A->Y (2,1) -10.4 %, A->Y (3,1) -13.4 %, A->Y (3,2) -12.7 %, A->Y (4,2) -12.3 %, A->Y (4,3) -13.8 %, A->Y (5,3) -10.6 %, A->Y (5,4) -14.3 %, A->Y (5,5) -11.8 %, A->Y (6,0) +11.6 %, A->Y (6,5) -13.8 %, A->Y (6,6) -13.4 %, B->Y (0,0) +12.6 %, B->Y (5,4) -10.3 %, B->Y (6,0) +10.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-cap | the kit proof: input capacitance of sg13g2_nand2_1 against the kit's Liberty, typ | all within 10% | 1 of 2 pins outside: B +15.6 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-energy | the kit proof: internal energy (rise + fall) of sg13g2_nand2_1 at every point of every related pin against the kit's Liberty, typ | all within 15% | 56 of 98 points outside, worst A (3,6) +69.7 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_nand2_1-leakage | the kit proof: cell leakage of sg13g2_nand2_1 against the kit's Liberty, typ | within 15% | -27.9 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-cell_rise | the kit proof: cell_rise of sg13g2_or4_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 6 of 196 points outside: B->X (6,0) +10.6 %, C->X (6,0) +11.8 %, D->X (4,0) +10.1 %, D->X (5,0) +12.0 %, D->X (6,0) +14.6 %, D->X (6,1) +10.5 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-cell_fall | the kit proof: cell_fall of sg13g2_or4_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 5 of 196 points outside: A->X (0,0) +10.6 %, C->X (0,0) +10.9 %, D->X (0,0) +12.3 %, D->X (5,0) +10.4 %, D->X (6,0) +10.8 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-rise_transition | the kit proof: rise_transition of sg13g2_or4_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 4 of 196 points outside: A->X (0,0) +13.1 %, B->X (0,0) +13.3 %, C->X (0,0) +13.2 %, D->X (0,0) +14.3 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-fall_transition | the kit proof: fall_transition of sg13g2_or4_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 11 of 196 points outside: A->X (0,0) +13.7 %, A->X (1,0) +14.8 %, A->X (2,0) +11.5 %, A->X (3,0) +11.4 %, B->X (0,0) +13.9 %, B->X (1,0) +14.2 %, B->X (2,0) +11.3 %, C->X (0,0) +14.0 %, C->X (1,0) +13.2 %, D->X (0,0) +14.4 %, D->X (1,0) +13.4 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-cap | the kit proof: input capacitance of sg13g2_or4_1 against the kit's Liberty, typ | all within 10% | 4 of 4 pins outside: A +15.9 %, B +14.6 %, C +16.0 %, D +12.8 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-energy | the kit proof: internal energy (rise + fall) of sg13g2_or4_1 at every point of every related pin against the kit's Liberty, typ | all within 15% | 73 of 196 points outside, worst D (3,6) +27.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| kitproof-sg13g2_or4_1-leakage | the kit proof: cell leakage of sg13g2_or4_1 against the kit's Liberty, typ | within 15% | -33.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 
 (end of the list)
 
@@ -100,3 +121,10 @@ command that measures them; the notes below the table give their detail.
   times the same run on its first CPU (`checks/figures.gen_time`).
 - gate-cases: `docs/gates.md` (2026-12-17): without a case just past the limit liberty (byte
   compare), primitives, gds-writer; without either specify and datasheets.
+- kitproof-<cell>-<quantity>: `make char-kit` (`python -m char.kitproof`, 2026-12-17) prints the same
+  figures. The kit cells extracted by klayout-pex and characterized by char/ against the kit's
+  typ Liberty at every point; tolerances fixed by the method before the comparison (delays and
+  transitions 10 %, input capacitance 10 %, internal energy and leakage 15 %). Delay and
+  transition misses lie in the 1 fF column and along the diagonal where the input slew is close to
+  the output transition (a linear input ramp against a kit characterizer that evidently used a
+  smoother input waveform); energy rows give the count and the worst point.

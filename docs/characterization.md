@@ -32,9 +32,13 @@ Z fall on the falling edge; data->Z arcs are combinational, rise only; each data
 late falling input must not glitch Z above 10 % VDD). Function written with the clock, e.g.
 `CLK&(A+B)`.
 
-Measured on kit cells (`make char-kit`, `make bench-char`): see `tests/test_char_engine.py` for
-the points asserted within 10 %; inv_1 takes ~1.3 s and or4_1 ~6.5 s of characterization on two
-cores (plus ~5.5 s of klayout-pex extraction each).
+The kit proof (`make char-kit`, `python -m char.kitproof`): the kit's sg13g2_inv_1, sg13g2_nand2_1
+and sg13g2_or4_1 extracted from the kit GDS and characterized at typ, compared with the kit's
+Liberty at every point of every table, with tolerances fixed by the method before the comparison:
+delays and transitions 10 %, input capacitance 10 %, internal energy (rise + fall of a point) and
+leakage 15 % (`char.kitproof.figures`). Each comparison outside its tolerance is an UNMET.md row
+(`kitproof-<cell>-<quantity>`) naming its points and values; `tests/test_char_engine.py` holds them
+both ways. `make bench-char` times the characterization of two kit cells on two cores.
 
 ## The library's views (`make views`)
 

@@ -28,7 +28,7 @@ fails the figure). Run: the list as of main, 2026-12-17.
 | liberty | Liberty regenerated | layout, extraction, ngspice | byte-equal to `char/lib/*.lib` | `tests/test_char_library.py::test_liberty_is_what_the_build_regenerates` | — | `tests/test_char_library.py::test_a_failing_writer_leaves_no_partial_liberty` |
 | resim | Liberty against an independent deck | `char/lib/*.lib`, extracted netlists | one arc per cell within 10 % | `tests/test_char_library.py::test_one_arc_resimulated_within_10_percent` | `tests/test_char_library.py::test_planted_halved_delay_fails_the_resimulation` | `tests/test_char_library.py::test_nonconverging_run_and_untriggered_measurement_are_named` |
 | sta-read | OpenSTA reads each Liberty | `char/lib/*.lib` | no warning, no error | `tests/test_char_library.py::test_sta_reads_the_liberty_without_warning` | `tests/test_char_engine.py::test_sta_flags_warnings` | `tests/test_gate_cases.py::test_opensta_read_of_a_missing_or_truncated_liberty_is_an_error`, `tests/test_gate_cases.py::test_opensta_missing_is_an_error` |
-| kit-proof | characterization of kit cells against the kit's Liberty | kit GDS, kit Liberty | delays and transitions within 10 % at the compared points | `tests/test_char_engine.py::test_kit_delays_and_transitions_within_10pct` | `tests/test_char_engine.py::test_planted_fault_is_caught` | `tests/test_char_engine.py::test_missing_kpex_is_an_error` |
+| kit-proof | characterization of kit cells against the kit's Liberty | kit GDS, kit Liberty | every point: delays, transitions and input capacitance within 10 %, energy and leakage within 15 % (misses held in UNMET.md) | `tests/test_char_engine.py::test_kit_proof_figures` | `tests/test_char_engine.py::test_kit_proof_timing_figure_at_its_limit`, `tests/test_char_engine.py::test_planted_fault_is_caught` | `tests/test_char_engine.py::test_missing_kpex_is_an_error`, `tests/test_char_engine.py::test_kit_proof_of_a_liberty_without_the_cell_is_an_error` |
 | specify | Verilog specify delays | `cells/verilog/*.v`, typ Liberty | equal to the typ table at the stated point | `tests/test_char_library.py::test_verilog_specify_agrees_with_typ_tables` | — | — |
 | datasheets | datasheets current | `docs/datasheets/*.md`, Liberty | equal to what `char.views` writes | `tests/test_char_library.py::test_datasheets_are_current` | — | — |
 | unmet | the unmet list held both ways | `UNMET.md`, the measured figures | a met figure has no row, a gap has one with its value | `tests/test_unmet.py::test_agreeing_list_passes` | `tests/test_unmet.py::test_met_row_left_in_the_list_fails`, `tests/test_unmet.py::test_gap_without_a_row_fails` | `tests/test_unmet.py::test_malformed_list_names_file_and_line`, `tests/test_unmet.py::test_a_row_without_its_closing_bar_is_an_error_wherever_it_stands` |
