@@ -342,6 +342,24 @@ def speed(report: Path = COMPARE) -> list:
     return out
 
 
+SHUTTLE = REPO / "reports" / "shuttle.md"
+
+
+def shuttle(report: Path = SHUTTLE) -> list:
+    """UNMET.md's shuttle-drc: the filled block's full kit DRC (density on), as `make shuttle-check`
+    wrote it into reports/shuttle.md. The check stays non-fatal (a shuttle's chip-level fill
+    decides the density rules); its failure stands in the list with the rules that fail."""
+    text = Path(report).read_text()
+    m = re.search(r"^\| full DRC \| (.+?) \|$", text, re.M)
+    if not m:
+        raise ValueError(f"{report}: no 'full DRC' row")
+    verdict = m.group(1).replace("**", "")
+    if not re.match(r"(PASS|FAIL: \d+ markers? \(.+\))$", verdict):
+        raise ValueError(f"{report}: full DRC row not understood: {verdict!r}")
+    return [Figure("shuttle-drc", "the routed block filled (the kit's filler.py) through the kit's full DRC with "
+                   "density (`make shuttle-check`, reports/shuttle.md)", "PASS", verdict, verdict == "PASS")]
+
+
 GEN_TARGET = 3.0
 
 
@@ -367,4 +385,4 @@ def gen_time(csr: Path = REPO / "build" / "engine" / "engine" / "csr", work: Pat
 
 FAMILIES = {"area": area, "metal2": metal2, "lef": lef_coverage, "antenna": antenna,
             "lef-pins": lef_pin_shapes, "liberty": liberty, "built": built, "speed": speed,
-            "gen-time": gen_time}
+            "gen-time": gen_time, "shuttle": shuttle}

@@ -165,8 +165,7 @@ def _circuit_reasons(xref, cp, good) -> list:
             # a device pair "with warning" is a parameter (W/L) difference: not a match
             ok = (x.Match,) if kind == "device" else good
             if st not in ok or p.first() is None or p.second() is None:
-                if st == x.Skipped:
-                    continue
+                # Skipped (the compare did not decide the pair) is not a match either
                 reasons.append(f"{kind} layout {fmt(p.first())} <-> schematic {fmt(p.second())}: {st}")
             elif kind == "pin" and not _same_pin(p.first(), p.second()):
                 # Subcircuit pins of a hierarchical run are paired by topology, not by name: a layout

@@ -176,3 +176,43 @@ def test_hierarchical_run_fails_on_a_swapped_header_through_the_top(runs):
     s = runs["hier_hdr"]
     assert s["INV"].match and s["NAND2"].match, [v.describe() for v in s.values()]
     assert not s["TOP"].match, s["TOP"].describe()
+
+
+def test_a_skipped_pair_is_not_a_match():
+    """A pair the compare skipped (it did not decide it) counts against the circuit."""
+    import klayout.db as kdb
+    X = kdb.NetlistCrossReference
+
+    class Obj:
+        def __init__(self, name):
+            self.name = name
+
+    class Pair:
+        def __init__(self, st):
+            self._st = st
+
+        def status(self):
+            return self._st
+
+        def first(self):
+            return Obj("a")
+
+        def second(self):
+            return Obj("a")
+
+    class Xref:
+        def __init__(self, st):
+            self.st = st
+
+        def each_net_pair(self, cp):
+            return [Pair(self.st)]
+
+        def each_device_pair(self, cp):
+            return []
+
+        each_pin_pair = each_subcircuit_pair = each_device_pair
+
+    good = (X.Match, X.MatchWithWarning)
+    assert lvs._circuit_reasons(Xref(X.Match), Pair(X.Match), good) == []
+    reasons = lvs._circuit_reasons(Xref(X.Skipped), Pair(X.Match), good)
+    assert len(reasons) == 1 and reasons[0].startswith("net layout a <-> schematic a:"), reasons

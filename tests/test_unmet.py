@@ -379,3 +379,21 @@ def test_a_deleted_measured_row_fails_the_both_ways_test(tmp_path, rid):
     unmet.read(copy)
     with pytest.raises(AssertionError, match=rf"{re.escape(rid)}: .* not met and no row in UNMET.md"):
         unmet.hold(figures.FAMILIES[family](), NODE.format(family), copy)
+
+
+def test_shuttle_figure_reads_the_report_and_refuses_a_garbled_one(tmp_path):
+    text = (REPO / "reports" / "shuttle.md").read_text()
+    line = next(l for l in text.splitlines() if l.startswith("| full DRC |"))
+    ok = tmp_path / "ok.md"
+    ok.write_text(text.replace(line, "| full DRC | PASS |"))
+    assert figures.shuttle(ok)[0].met
+    one = tmp_path / "one.md"
+    one.write_text(text.replace(line, "| full DRC | **FAIL**: 1 marker (M1.j 1) |"))
+    assert figures.shuttle(one)[0].measured == "FAIL: 1 marker (M1.j 1)" and not figures.shuttle(one)[0].met
+    bad = tmp_path / "bad.md"
+    bad.write_text(text.replace(line, ""))
+    with pytest.raises(ValueError, match="no 'full DRC' row"):
+        figures.shuttle(bad)
+    bad.write_text(text.replace(line, "| full DRC | maybe |"))
+    with pytest.raises(ValueError, match="not understood"):
+        figures.shuttle(bad)

@@ -57,6 +57,7 @@ command that measures them; the notes below the table give their detail.
 | kitproof-sg13g2_or4_1-cap | the kit proof: input capacitance of sg13g2_or4_1 against the kit's Liberty, typ | all within 10% | 4 of 4 pins outside: A +15.9 %, B +14.6 %, C +16.0 %, D +12.8 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_or4_1-energy | the kit proof: internal energy (rise + fall) of sg13g2_or4_1 at every point of every related pin against the kit's Liberty, typ | all within 15% | 73 of 196 points outside, worst D (3,6) +27.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_or4_1-leakage | the kit proof: cell leakage of sg13g2_or4_1 against the kit's Liberty, typ | within 15% | -33.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
+| shuttle-drc | the routed block filled (the kit's filler.py) through the kit's full DRC with density (`make shuttle-check`, reports/shuttle.md) | PASS | FAIL: 5 markers (M1.j 1, M2.j 1, M3.j 1, M4.j 1, M5.j 1) | `tests/test_unmet.py::test_figures[shuttle]` |
 
 (end of the list)
 
@@ -128,3 +129,6 @@ command that measures them; the notes below the table give their detail.
   transition misses lie in the 1 fF column and along the diagonal where the input slew is close to
   the output transition (a linear input ramp against a kit characterizer that evidently used a
   smoother input waveform); energy rows give the count and the worst point.
+- shuttle-drc: `make shuttle-check` (2026-12-16): the global density rules of Metal1-5 (21-30 % after
+  fill, 35 % required; Activ, GatPoly and TopMetal pass); LVS still PASS after fill. The check is not
+  fatal (`make shuttle-check` exits 0): on a shuttle the chip-level fill decides these rules.
