@@ -16,12 +16,17 @@ if {[info exists ::env(CSR_SPEF)] && $::env(CSR_SPEF) ne ""} {
   estimate_parasitics -placement
 }
 
+# The lesser of two values, "" standing for none yet.
+proc least {a b} {
+  if {$a eq "" || $b < $a} { return $b }
+  return $a
+}
+
 # Smallest slack of a list of path ends (one per path group), in ns; "none" without paths.
 proc worst {paths} {
   set w ""
   foreach pe $paths {
-    set s [$pe slack]
-    if {$w eq "" || $s < $w} { set w $s }
+    set w [least $w [$pe slack]]
   }
   if {$w eq ""} { return "none" }
   return [sta::format_time $w 4]
@@ -108,7 +113,7 @@ foreach inst [get_cells *] {
       set t [arrival_of $pin $edge min]
       if {$t eq ""} { continue }
       set m [expr {$t - $fall}]
-      if {$margin eq "" || $m < $margin} { set margin $m; set where "[get_property $pin full_name]" }
+      if {[least $margin $m] ne $margin} { set margin $m; set where "[get_property $pin full_name]" }
     }
   }
 }

@@ -67,6 +67,7 @@ CHECK_NAMES = {
     "test_planted_patches": "planted bugs as patches",
     "test_gates": "the list of gates held",
     "test_gate_cases": "gates on bad inputs",
+    "test_timing_tcl": "timing.tcl worst values",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 
