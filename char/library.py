@@ -90,7 +90,7 @@ def lef_sizes(lef) -> dict:
 
 def verilog_pins(vfile) -> tuple:
     """(inputs, outputs) of the model, in declaration order."""
-    from checks.spice import verilog_ports
+    from .netlist import verilog_ports
     _, _, ins, outs = verilog_ports(vfile)
     return ins, outs
 

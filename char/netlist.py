@@ -1,5 +1,28 @@
-"""Reading the `.subckt` line of a SPICE netlist: each extractor has its own port order."""
+"""Reading the `.subckt` line of a SPICE netlist (each extractor has its own port order) and the
+port list of a cell's Verilog model."""
+import re
 from pathlib import Path
+
+
+class ModelError(ValueError):
+    """A Verilog model without a readable module header."""
+
+
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;", re.S)
+
+
+def verilog_ports(vfile: Path):
+    """(module name, ports in order, inputs, outputs) of a one-module Verilog file."""
+    text = re.sub(r"//[^\n]*", "", Path(vfile).read_text())
+    m = _MODULE.search(text)
+    if not m:
+        raise ModelError(f"{vfile}: no 'module NAME (ports);'")
+    ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
+    decl = lambda kw: [n.strip() for d in re.findall(rf"\b{kw}\s+([^;]*);", text) for n in d.split(",")]
+    ins, outs = decl("input"), decl("output")
+    if sorted(ins + outs) != sorted(ports):
+        raise ModelError(f"{vfile}: declared inputs/outputs {ins + outs} differ from the port list {ports}")
+    return m.group(1), ports, ins, outs
 
 
 def _logical_lines(text: str):

@@ -15,6 +15,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from char.netlist import ModelError, verilog_ports  # the models' port reader
+
 from . import cdl, kit
 
 VDD = 1.2
@@ -40,21 +42,6 @@ class Plan:
 # ---------------------------------------------------------------------------------------------
 # Verilog model ports
 
-_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;", re.S)
-
-
-def verilog_ports(vfile: Path):
-    """(module name, ports in order, inputs, outputs) of a one-module Verilog file."""
-    text = re.sub(r"//[^\n]*", "", Path(vfile).read_text())
-    m = _MODULE.search(text)
-    if not m:
-        raise SimError(f"{vfile}: no 'module NAME (ports);'")
-    ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
-    decl = lambda kw: [n.strip() for d in re.findall(rf"\b{kw}\s+([^;]*);", text) for n in d.split(",")]
-    ins, outs = decl("input"), decl("output")
-    if sorted(ins + outs) != sorted(ports):
-        raise SimError(f"{vfile}: declared inputs/outputs {ins + outs} differ from the port list {ports}")
-    return m.group(1), ports, ins, outs
 
 
 # ---------------------------------------------------------------------------------------------
@@ -389,7 +376,7 @@ def functional_check_library(cells: list, netlists: dict, work: Path, corners=("
         try:
             return functional_check_extracted(cell, netlists[cell], repo / "cells" / "verilog" / f"{cell}.v",
                                               Path(work) / f"{cell}_{cn}", cn)
-        except SimError as e:
+        except (SimError, ModelError) as e:
             return SimError(f"{cell} ({cn}): {e}")
     with ThreadPoolExecutor(max_workers=n) as pool:
         return dict(zip(jobs, pool.map(one, jobs)))

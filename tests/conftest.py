@@ -68,6 +68,7 @@ CHECK_NAMES = {
     "test_gates": "the list of gates held",
     "test_gate_cases": "gates on bad inputs",
     "test_timing_tcl": "timing.tcl worst values",
+    "test_imports": "modules import alone, no circle",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})
 
