@@ -73,6 +73,7 @@ def _rel(p: Path) -> str:
 
 
 def library_list(path=CELLS_DIR / "library.list") -> list:
+    """The library's cells, as cells/library.list names them (the one reader of that file)."""
     return [l.split()[0] for l in Path(path).read_text().splitlines()
             if l.strip() and not l.lstrip().startswith("#")]
 

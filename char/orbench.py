@@ -53,8 +53,8 @@ def domino_cell(n: int, form: str) -> str:
 
 
 def library_cells() -> list:
-    return [l.strip() for l in (CELLS / "library.list").read_text().splitlines()
-            if l.strip() and not l.startswith("#")]
+    from .library import library_list
+    return library_list()
 
 
 # ------------------------------------------------------------------ devices under test

@@ -36,7 +36,8 @@ BOUNDARY = (189, 4)  # prBoundary
 
 
 def library_cells(path: Path = LIST) -> list:
-    return [l.strip() for l in Path(path).read_text().splitlines() if l.strip() and not l.startswith("#")]
+    from char.library import library_list
+    return library_list(path)
 
 
 def read_lef(path: Path) -> kdb.Layout:

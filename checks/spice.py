@@ -216,10 +216,9 @@ def _stimulus_deck(lines: list, plan: Plan, vdd: float, step_ps) -> str:
 
 def write_spiceinit(work: Path):
     """The kit's .spiceinit (model path, OSDI) next to the deck, with one OpenMP thread: ngspice
-    defaults to two, and several two-thread runs on fewer cores spin against each other (a 0.4 s
-    run took over a minute with two runs on two cores)."""
-    text = kit.kit_file("libs.tech", "ngspice", ".spiceinit").read_text()
-    (work / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    reads it from the deck's folder (char.bench.spiceinit_text, the one writer of it)."""
+    from char.bench import spiceinit_text
+    (work / ".spiceinit").write_text(spiceinit_text())
 
 
 _MEAS = re.compile(r"^\s*s(\d+)\s*=\s*([-+0-9.eE]+)", re.M)

@@ -43,8 +43,8 @@ class BlockError(RuntimeError):
 
 
 def library_cells() -> list:
-    return [c.strip() for c in (REPO / "cells" / "library.list").read_text().splitlines()
-            if c.strip() and not c.startswith("#")]
+    from char.library import library_list
+    return library_list()
 
 
 def flow_home() -> Path:

@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, CASES, CSR, REPO
 
+from char.library import library_list
 from checks import abut, damage, drc, kit, lvs, views
 
 WORK = BUILD / "test" / "library"
-LIB_CELLS = [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
-             if l.strip() and not l.startswith("#")]
+LIB_CELLS = library_list()
 TOPO = sorted((CASES / "topo").glob("*.cell"))
 TOPO_CELLS = [p.read_text().split()[1] for p in TOPO]
 

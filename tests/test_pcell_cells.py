@@ -8,11 +8,11 @@ import klayout.db as kdb
 import pytest
 from conftest import BUILD, CSR, REPO
 
+from char.library import library_list
 from csr_pcells import pcell
 from csr_pcells.abi import CsrError
 
-LIB_CELLS = [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
-             if l.strip() and not l.startswith("#")]
+LIB_CELLS = library_list()
 WORK = BUILD / "test" / "pcell_cells"
 # One worker builds the module's files (its fixtures write fixed paths under WORK).
 pytestmark = pytest.mark.xdist_group("pcell_cells")

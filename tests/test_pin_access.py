@@ -19,6 +19,7 @@ from pathlib import Path
 import pytest
 from conftest import BUILD, CSR, REPO
 
+from char.library import library_list
 from checks import abut, drc, drt_access, lvs, pin_access, views
 from csr_pcells.rules import read_rules
 
@@ -26,8 +27,7 @@ WORK = BUILD / "test" / "pin_access"
 RULES = read_rules()
 # Library cells the engine gives pin access today within a few seconds each.
 ACCESS_CELLS = ["csr_o21ai_1", "csr_nor4_1", "csr_a21oi_1"]
-LIB_CELLS = [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
-             if l.strip() and not l.startswith("#")]
+LIB_CELLS = library_list()
 
 pytestmark = pytest.mark.xdist_group("pin_access")
 

@@ -68,8 +68,8 @@ def linked_cells(text: str) -> set:
 
 
 def lib_cells() -> list:
-    return [l.strip() for l in (REPO / "cells" / "library.list").read_text().splitlines()
-            if l.strip() and not l.startswith("#")]
+    from char.library import library_list
+    return library_list()
 
 
 def config_lines(text: str) -> dict:

@@ -37,7 +37,8 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 OUT = REPO / "build" / "sizing"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+sys.path.insert(0, str(REPO))
+from char.bench import spiceinit_text  # noqa: E402  (the kit's .spiceinit, one ngspice thread)
 
 CL = 10e-15          # load on Z [F]
 SLEW = 50e-12        # 0-100 % ramp of CLK and inputs [s]
@@ -199,7 +200,7 @@ def run(name, text):
     d.mkdir(parents=True, exist_ok=True)
     # one OpenMP thread per run: ngspice defaults to two, which spin against each other when
     # several runs share the cores
-    (d / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    (d / ".spiceinit").write_text(spiceinit_text())
     (d / "deck.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
