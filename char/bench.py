@@ -35,10 +35,10 @@ class BenchError(RuntimeError):
 
 
 def kit_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    if not root.is_dir():
-        raise BenchError(f"IHP kit not found at {root} (set PDK_ROOT)")
-    return root
+    """$PDK_ROOT/ihp-sg13g2 (checks.kit.pdk_root, the one place that finds the kit; its error
+    names PDK_ROOT and what the folder holds)."""
+    from checks.kit import pdk_root
+    return pdk_root()
 
 
 def workers() -> int:

@@ -30,7 +30,8 @@ def kpex_exe() -> Path:
 
 
 def _kit() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    from .bench import kit_root
+    return kit_root()
 
 
 def extract(gds, cell: str, cdl, outdir, fingered: bool = False) -> Path:

@@ -267,7 +267,8 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
 def render_layout(gds, cell: str, png: Path, width=600):
     """A picture of the cell's layout with the kit's layer colours (KLayout, no GUI)."""
     import klayout.lay as lay
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    from .bench import kit_root
+    kit = kit_root()
     lyp = kit / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     view = lay.LayoutView()
     view.load_layout(str(gds), True)

@@ -1,14 +1,15 @@
 """Writes reports/area.md: each library cell's width in sites beside the kit cell of the same
 function and drive, and the domino ORs beside OR8/OR16 built from kit gates.
 Input: the placement report of `make cells` (build/gds/csr_cells.tsv) and the kit LEF."""
-import os
 import re
 import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+from checks import figures, kit  # noqa: E402
+
 SITE = 0.48
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 # Our cell -> (kit reference, list of kit cells whose widths add up to the reference)
 STATIC = {"nor4_1": ["sg13g2_nor4_1"], "nand4_1": ["sg13g2_nand4_1"], "or4_1": ["sg13g2_or4_1"],
@@ -20,9 +21,10 @@ DOMINO_REF = {4: ["sg13g2_or4_1"], 8: ["sg13g2_nor4_1", "sg13g2_nor4_1", "sg13g2
 
 
 def kit_sites() -> dict:
-    text = KIT_LEF.read_text()
-    return {m.group(1): round(float(m.group(2)) / SITE)
-            for m in re.finditer(r"MACRO (\S+)\s.*?SIZE ([\d.]+) BY", text, re.S)}
+    """{kit cell: width in sites} from the kit's LEF (KLayout's LEF reader: the OUTLINE of each
+    MACRO is its SIZE)."""
+    ly = figures.read_lef(kit.kit_file("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"))
+    return {c.name: figures._sites(ly, c.name) for c in ly.each_cell() if c.name.startswith("sg13g2_")}
 
 
 def main(tsv: Path, out: Path):

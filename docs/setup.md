@@ -11,7 +11,8 @@ error when it is missing).
 
 Set-up does not install these, which the tests use; it checks each one and, if any is missing,
 stops with one message naming all of them and how to get each: the IHP kit at
-`$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`); OpenSTA `sta` (Liberty checks); OpenROAD
+`$PDK_ROOT/ihp-sg13g2` (the Makefile's default `PDK_ROOT=/opt/pdk`; the `python -m` commands need
+`PDK_ROOT` set, and name it when it is not: `checks/kit.py` is the one place that finds the kit); OpenSTA `sta` (Liberty checks); OpenROAD
 `openroad` (DRT pin access, block flow and timing); Yosys `yosys` with `read_slang` (block
 synthesis); OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`, with
 `platforms/ihp-sg13g2`). Python 3.12 for klayout-pex is looked up without `$HOME` (CI runs with an
