@@ -24,8 +24,8 @@ from .orbench import (FORMS, N_LOAD, PERIOD, PULSE_FRAC, RAMP, REPO, UNG_TOL, WI
 
 WORK = REPO / "build" / "compare"
 
-# survey Table I (8-input OR) and survey Table II (16-input OR), section III of the domino
-# survey in ../shared/seeds: delay, UNG and power of each form relative to the standard
+# Table I (8-input OR) and Table II (16-input OR) of the comparison of domino topologies for
+# wide OR gates (its section III, performance comparison): delay, UNG and power of each form relative to the standard
 # footless form, simulated there at 1 V and 2 GHz. Printed beside our ratios for reference
 # only: never a mark or a pass criterion.
 SURVEY = {
@@ -107,7 +107,8 @@ def report(duts, res, notes, corners, seconds, cpus) -> str:
           "",
           "Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of "
           "csr_dor{N}_fl_1. The survey columns: survey Table I (8 inputs) / survey Table II "
-          "(16 inputs) of the domino survey in ../shared/seeds (its section III, 1 V, 2 GHz), "
+          "(16 inputs) of the comparison of domino topologies for wide OR gates (its section III, "
+          "1 V, 2 GHz), "
           "printed for reference only (not a target).",
           "",
           "| N | form | delay ours | delay survey | UNG ours | UNG survey | energy ours | "

@@ -46,7 +46,7 @@ Conditions: input and CLK ramps 50 ps 20-80 % (83 ps 0-100 %); load 4 x sg13g2_i
 
 ## Ratios to the footless form (typ) beside the survey's
 
-Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of csr_dor{N}_fl_1. The survey columns: survey Table I (8 inputs) / survey Table II (16 inputs) of the domino survey in ../shared/seeds (its section III, 1 V, 2 GHz), printed for reference only (not a target).
+Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of csr_dor{N}_fl_1. The survey columns: survey Table I (8 inputs) / survey Table II (16 inputs) of the comparison of domino topologies for wide OR gates (its section III, 1 V, 2 GHz), printed for reference only (not a target).
 
 | N | form | delay ours | delay survey | UNG ours | UNG survey | energy ours | power survey |
 |---:|---|---:|---:|---:|---:|---:|---:|
