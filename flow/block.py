@@ -212,9 +212,56 @@ def report_json(logs: Path) -> dict:
 # ------------------------------------------------------------------------------------------------
 # Checks.
 
-def liberty_files() -> list:
-    return [str(flow_home() / "platforms" / PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"),
-            str(REPO / "char" / "lib" / "cellstickrouter_typ.lib")]
+# Each Liberty corner with the RC corner it is timed with: the kit's OpenRCX rules
+# (libs.tech/librelane/openrcx): nom (IHP_rcx_patterns.rules, the same file as the platform's
+# rcx_patterns.rules that the flow's own SPEF comes from) for typ, max for slow, min for fast. The
+# kit's LibreLane set-up times all three corners with nom and names min/max as a choice (its
+# commented-out RCX_RULESETS); the block is timed here with the pessimistic pairs (slow with the
+# most RC, fast with the least), as docs/block.md states.
+CORNERS = {
+    "typ": ("sg13g2_stdcell_typ_1p20V_25C.lib", "nom", "IHP_rcx_patterns.rules"),
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "max", "ihp-sg13g2.max.magic.rules"),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "min", "ihp-sg13g2.min.magic.rules"),
+}
+
+
+def liberty_files(corner: str = "typ") -> list:
+    """The kit's Liberty of the corner and ours."""
+    if corner not in CORNERS:
+        raise BlockError(f"corner {corner!r}: one of {', '.join(CORNERS)}")
+    return [str(flow_home() / "platforms" / PLATFORM / "lib" / CORNERS[corner][0]),
+            str(REPO / "char" / "lib" / f"cellstickrouter_{corner}.lib")]
+
+
+def rc_rules(corner: str) -> Path:
+    """The kit's OpenRCX rules of the RC corner paired with `corner` (CORNERS)."""
+    return kit.kit_file("libs.tech", "librelane", "openrcx", CORNERS[corner][2])
+
+
+def extract_rc(odb: Path, corner: str, out: Path) -> Path:
+    """The routed block's parasitics with the corner's OpenRCX rules (flow/rcx.tcl): the SPEF."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    spef, log = out.with_suffix(".spef"), out.with_suffix(".log")
+    spef.unlink(missing_ok=True)
+    env = dict(os.environ, CSR_ODB=str(odb), CSR_RCX_RULES=str(rc_rules(corner)), CSR_SPEF_OUT=str(spef))
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(REPO / "flow" / "rcx.tcl")],
+                       capture_output=True, text=True, env=env)
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or not spef.is_file() or spef.stat().st_size == 0:
+        raise BlockError(f"OpenRCX ({corner}, {CORNERS[corner][2]}) wrote no SPEF (exit {r.returncode}), see {log}")
+    return spef
+
+
+def time_corners(odb: Path, sdc: Path, out: Path) -> dict:
+    """{corner: timing() of the routed block with the corner's Liberty and its RC corner's SPEF,
+    plus 'rc' (the rules file) and 'rc_corner'}."""
+    res = {}
+    for corner, (_, rc_corner, rules) in CORNERS.items():
+        spef = extract_rc(odb, corner, Path(out) / f"rc_{corner}")
+        t = timing(odb, sdc, spef, Path(out) / f"timing_{corner}.rpt", corner)
+        res[corner] = dict(t, rc=rules, rc_corner=rc_corner)
+    return res
 
 
 # Figures flow/timing.tcl prints for every design (footed_input_margin too when it has footed
@@ -231,11 +278,11 @@ def timing_figure(t: dict, key: str):
     return t[key]
 
 
-def timing(odb: Path, sdc: Path, spef, out: Path) -> dict:
+def timing(odb: Path, sdc: Path, spef, out: Path, corner: str = "typ") -> dict:
     """flow/timing.tcl in openroad; {key: float|str} from its 'key value' lines (and 'report':
     the report's path, written to out). Every TIMING_FIGURES value must be there, and with footed
     domino cells each one timed and their footed_input_margin: else BlockError."""
-    env = dict(os.environ, CSR_LIBS=" ".join(liberty_files()), CSR_ODB=str(odb), CSR_SDC=str(sdc),
+    env = dict(os.environ, CSR_LIBS=" ".join(liberty_files(corner)), CSR_ODB=str(odb), CSR_SDC=str(sdc),
                CSR_SPEF=str(spef or ""),
                PLATFORM_DIR=str(flow_home() / "platforms" / PLATFORM))
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(REPO / "flow" / "timing.tcl")],
@@ -358,12 +405,13 @@ def run_block(variant: str, work: Path, cores: int, keep: bool = False) -> dict:
     rep = report_json(run.logs)
     summary["area"] = {k: rep.get(f"finish__design__{k}") for k in
                        ("die__area", "core__area", "instance__area", "instance__utilization")}
-    summary["timing"] = timing(run.results / "6_final.odb", run.results / "6_final.sdc",
-                               run.results / "6_final.spef", run.out / "timing.rpt")
+    summary["corners"] = time_corners(run.results / "6_final.odb", run.results / "6_final.sdc", run.out)
+    summary["timing"] = summary["corners"]["typ"]
     summary["drc"] = run_drc(run.gds, run.out / "drc", cores)
     summary["lvs"] = run_lvs(run.gds, run.cdl, run.out / "lvs")
     summary["ok"] = (summary["drc"]["total"] == 0 and summary["lvs"]["match"]
-                     and timing_met(summary["timing"]) and not summary["library_cells_missing"])
+                     and all(timing_met(t) for t in summary["corners"].values())
+                     and not summary["library_cells_missing"])
     write_summary(run, summary)
     return summary
 
@@ -421,7 +469,8 @@ def write_report(work: Path, path: Path) -> str:
              "Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 "
              "(`flow/config.mk`), then the kit's `run_drc.py --no_density` and "
              "`run_lvs.py --run_mode=deep` (against the flow's netlist with our CDL written from the topology) on the "
-             "merged GDS, OpenSTA with our Liberty (typ) and the flow's SPEF.", ""]
+             "merged GDS, OpenSTA at typ, slow and fast, each with our Liberty and the kit's of the corner and "
+             "the SPEF of its RC corner (OpenRCX with the kit's rules: typ nom, slow max, fast min).", ""]
     for variant in VARIANTS:
         s = load_summary(work, variant)
         if s is None:
@@ -463,10 +512,13 @@ def write_report(work: Path, path: Path) -> str:
         ours = {c: n for c, n in use.items() if c.startswith("csr_")}
         kit_n = sum(n for c, n in use.items() if not c.startswith("csr_") and "fill" not in c)
         lines += ["| | |", "|---|---|",
-                  f"| clock | {_ns(t['period'])} (core_clock on `clk`) |",
-                  f"| setup / hold worst slack | {_ns(t['setup_ws'])} / {_ns(t['hold_ws'])} "
-                  f"({int(t['setup_violations'])} / {int(t['hold_violations'])} violations) |",
-                  f"| die / core area | {a['die__area']:.0f} / {a['core__area']:.0f} um² |",
+                  f"| clock | {_ns(t['period'])} (core_clock on `clk`) |"]
+        corners = s.get("corners", {"typ": t})
+        for cn, ct in sorted(corners.items(), key=lambda kv: list(CORNERS).index(kv[0])):
+            rc = f", RC {ct['rc_corner']} (`{ct['rc']}`)" if "rc" in ct else ""
+            lines.append(f"| setup / hold worst slack, {cn}{rc} | {_ns(ct['setup_ws'])} / {_ns(ct['hold_ws'])} "
+                         f"({int(ct['setup_violations'])} / {int(ct['hold_violations'])} violations) |")
+        lines += [f"| die / core area | {a['die__area']:.0f} / {a['core__area']:.0f} um² |",
                   f"| cell area, utilization | {a['instance__area']:.1f} um², "
                   f"{100 * a['instance__utilization']:.1f} % |",
                   f"| instances | {sum(ours.values())} of our cells ({len(ours)} kinds), {kit_n} kit "
@@ -523,8 +575,9 @@ def main(argv=None) -> int:
             why.append(f"DRC markers {s['drc']['rules']}")
         if not s["lvs"]["match"]:
             why.append("LVS: " + "; ".join(s["lvs"]["reasons"]))
-        if not timing_met(t):
-            why.append("timing violated (see timing.rpt)")
+        late = [c for c, ct in s["corners"].items() if not timing_met(ct)]
+        if late:
+            why.append(f"timing violated at {', '.join(late)} (see timing_<corner>.rpt)")
         if s["library_cells_missing"]:
             why.append(f"library cells not instanced: {s['library_cells_missing']}")
         print("block: FAIL: " + " | ".join(why), file=sys.stderr)

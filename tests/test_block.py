@@ -64,11 +64,28 @@ def test_access_block_lvs_match(routed):
     assert v["circuits"] >= 1 + len(routed["library_cells_used"]) + 1
 
 
-def test_access_block_timing_met(routed):
-    t = routed["timing"]
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_access_block_timing_met(routed, corner):
+    t = routed["corners"][corner]
     assert t["period"] == 5.0
     assert t["setup_violations"] == 0 and t["hold_violations"] == 0
     assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
+    assert t["rc"] == block.CORNERS[corner][2]
+
+
+def test_corners_are_timed_apart(routed):
+    """Each corner's Liberty and RC give it timing of its own: the slow corner's worst set-up slack
+    is the least, the fast corner's the greatest (min and max would swap them)."""
+    ws = {c: routed["corners"][c]["setup_ws"] for c in ("typ", "slow", "fast")}
+    assert ws["slow"] < ws["typ"] < ws["fast"], ws
+    assert routed["timing"] == routed["corners"]["typ"]
+
+
+def test_rc_extraction_of_a_missing_database_is_an_error(tmp_path):
+    with pytest.raises(block.BlockError, match="wrote no SPEF"):
+        block.extract_rc(tmp_path / "none.odb", "slow", tmp_path / "rc")
+    with pytest.raises(block.BlockError, match="corner 'tt'"):
+        block.liberty_files("tt")
 
 
 def test_access_block_instances_its_cells(routed):
@@ -82,7 +99,8 @@ def test_report_rows(routed, tmp_path):
     text = block.write_report(WORK, tmp_path / "block.md")
     assert "| DRC `run_drc.py --no_density` | 0 markers |" in text
     assert "| LVS `run_lvs.py --run_mode=deep` | PASS" in text
-    assert "(0 / 0 violations)" in text
+    for corner in ("typ", "slow", "fast"):
+        assert re.search(rf"\| setup / hold worst slack, {corner}, RC \w+ .*\(0 / 0 violations\) \|", text), corner
     assert re.search(r"\| detailed route \| \d+ iterations \(bound \d+\), "
                      r"violations after each: (\d+, )*0 \|", text)
 

@@ -11,7 +11,6 @@ command that measures them; the notes below the table give their detail.
 |---|---|---|---|---|
 | block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | not routed by the suite (the full design runs to CTS); last run: detailed route unfinished, see the note | `tests/test_block.py::test_figure_block_all` |
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
-| block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `tests/test_block.py::test_figure_block_corners` |
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12 | `tests/test_route_check.py::test_figure_domino` |
 | route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
@@ -75,9 +74,6 @@ command that measures them; the notes below the table give their detail.
   25, 25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells. The
   suite takes the full design to CTS only (`tests/test_block.py`), so its figure stays unmet there
   until the suite routes it.
-- block-corners: slow and fast timed by separate OpenSTA runs with the typ RC (Liberty files swapped): access
-  variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
-  3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
 - route-check-domino: the suite's `make route-check` routes the static cells only
   (`tests/test_route_check.py`). `python -m flow.route_check --cores 2 --cells domino` (taskset -c 2,3, main
   ccfad57 views, 2026-12-17, 52.9 min): 183 domino instances under test, 415 unique instance

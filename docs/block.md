@@ -25,10 +25,28 @@ sky130's).
 in the `.lyrdb`), `run_lvs.py --run_mode=deep` against `6_final_concat.cdl` (the flow's netlist,
 the kit CDL and ours; match = the log's `Status | PASS` *and* every circuit pair of the `.lvsdb`
 a match without error entries, `checks/lvs.py`), and OpenSTA (`flow/timing.tcl`, in openroad) on
-`6_final.odb` with the flow's SPEF and our typ Liberty: worst set-up/hold slack, violations, and
-for domino cells that CLK is a register clock (the `rising_edge`/`falling_edge` arcs) with
-set-up checks at the data pins. It writes `build/block/<variant>/summary.json` and
-`reports/block.md`, and exits 1 unless DRC is 0, LVS matches and timing is met. A design whose
+`6_final.odb` at three corners: worst set-up/hold slack, violations, and for domino cells that
+CLK is a register clock (the `rising_edge`/`falling_edge` arcs) with set-up checks at the data
+pins. It writes `build/block/<variant>/summary.json` and `reports/block.md`, and exits 1 unless
+DRC is 0, LVS matches and timing is met at every corner.
+
+## Corners and their RC
+
+Each Liberty corner is timed with the parasitics of one RC corner, extracted from `6_final.odb` by
+OpenRCX (`flow/rcx.tcl`) with the kit's rules in `libs.tech/librelane/openrcx` (`flow/block.py`
+`CORNERS`):
+
+| corner | Liberty (kit's and ours) | RC corner | OpenRCX rules |
+|---|---|---|---|
+| typ | `sg13g2_stdcell_typ_1p20V_25C.lib`, `cellstickrouter_typ.lib` | nom | `IHP_rcx_patterns.rules` (the same file as the platform's `rcx_patterns.rules`, from which the flow's own `6_final.spef` comes) |
+| slow | `sg13g2_stdcell_slow_1p08V_125C.lib`, `cellstickrouter_slow.lib` | max | `ihp-sg13g2.max.magic.rules` |
+| fast | `sg13g2_stdcell_fast_1p32V_m40C.lib`, `cellstickrouter_fast.lib` | min | `ihp-sg13g2.min.magic.rules` |
+
+The kit's own LibreLane set-up (`libs.tech/librelane/config.tcl`) times its three corners with the
+nom rules and leaves the min/max rule sets as a commented-out choice; the block is timed here with
+the pessimistic pairs (the slow corner with the most RC, the fast corner with the least), so set-up
+is judged at its worst and hold at its least. `tests/test_block.py` checks that each corner is
+timed apart (slow set-up slack < typ < fast on the access variant). A design whose
 pins the detailed router cannot reach stops with every DRT-0073 of the logs named by cell, pin
 and instance.
 
@@ -64,9 +82,10 @@ UNMET.md lists both gaps (`block-all`, `block-cells`).
 
 ## Measured
 
-`reports/block.md` holds the access variant's figures as `make block` wrote them (clock, worst
-set-up and hold slack, area, DRC markers, LVS verdict, DRT iterations, flow time). The full design
-to CTS at 5 ns and the slow and fast corners are in UNMET.md's notes (`block-corners`).
+`reports/block.md` holds the access variant's figures (clock, worst set-up and hold slack at each
+corner, area, DRC markers, LVS verdict, DRT iterations, flow time), written by `flow/block.py` from
+the run of `tests/test_block.py` (`taskset -c 2,3`, main after 8d02248, 2026-12-17): set-up / hold
+worst slack typ 3.580 / 0.251 ns, slow 3.271 / 0.399, fast 3.707 / 0.166 at 5 ns.
 `make shuttle-check` (4 s fill, 57 s DRC, 2026-12-16): FAIL, not fatal, only the global density
 rules `M1.j`..`M5.j` (Metal1-5 at 21-30 % after fill, 35 % required; Activ, GatPoly and TopMetal
 pass), LVS still PASS after fill: on a shuttle the chip-level fill decides those.
