@@ -267,7 +267,11 @@ def time_corners(odb: Path, sdc: Path, out: Path) -> dict:
 # Figures flow/timing.tcl prints for every design (footed_input_margin too when it has footed
 # cells). One missing is an error naming it and the report, never read as a default.
 TIMING_FIGURES = ("period", "setup_ws", "hold_ws", "setup_tns", "hold_tns", "setup_violations",
-                  "hold_violations", "domino_cells", "footed_cells", "footed_cells_timed")
+                  "hold_violations", "domino_cells", "footed_cells", "footed_cells_timed",
+                  "max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
+                  "max_slew_limit", "max_slew_slack", "max_capacitance_limit", "max_capacitance_slack",
+                  "max_fanout_limit", "max_fanout_slack")
+LIMITS = ("max_slew", "max_capacitance", "max_fanout")
 
 
 def timing_figure(t: dict, key: str):
@@ -312,13 +316,15 @@ def timing(odb: Path, sdc: Path, spef, out: Path, corner: str = "typ") -> dict:
 
 
 def timing_met(t: dict) -> bool:
-    """No set-up or hold violation and, with footed domino gates, their inputs change only after
-    the footer is off (footed_input_margin, measured by flow/timing.tcl: no Liberty arc covers it)."""
+    """No set-up or hold violation, no pin over the SDC's max transition, capacitance or fanout and,
+    with footed domino gates, their inputs change only after the footer is off
+    (footed_input_margin, measured by flow/timing.tcl: no Liberty arc covers it)."""
     setup_ws, hold_ws = timing_figure(t, "setup_ws"), timing_figure(t, "hold_ws")
     footed_ok = timing_figure(t, "footed_cells") == 0 or timing_figure(t, "footed_input_margin") >= 0
+    limits_ok = all(timing_figure(t, f"{k}_violations") == 0 for k in LIMITS)
     return (timing_figure(t, "setup_violations") == 0 and timing_figure(t, "hold_violations") == 0
             and isinstance(setup_ws, float) and setup_ws >= 0
-            and isinstance(hold_ws, float) and hold_ws >= 0 and footed_ok)
+            and isinstance(hold_ws, float) and hold_ws >= 0 and footed_ok and limits_ok)
 
 
 def run_drc(gds: Path, run_dir: Path, cores: int) -> dict:

@@ -37,6 +37,26 @@ puts "csr_value setup_ws [worst [find_timing_paths -path_delay max -group_path_c
 puts "csr_value hold_ws [worst [find_timing_paths -path_delay min -group_path_count 1]]"
 puts "csr_value setup_tns [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 puts "csr_value hold_tns [sta::format_time [sta::total_negative_slack_cmd min] 4]"
+# Design limits (the SDC's max transition, capacitance and fanout): violations, the limit and its
+# least slack (the worst value is the limit less that slack; "none" without a checked pin).
+# Pins over a limit, counted from report_check_types (OpenROAD 26Q2's sta::max_fanout_violation_count
+# crashes on a routed block read from its database; the report does not).
+proc violators {flag} {
+  sta::redirect_string_begin
+  report_check_types $flag -violators
+  set text [sta::redirect_string_end]
+  return [regexp -all {\(VIOLATED\)} $text]
+}
+puts "csr_value max_slew_violations [violators -max_slew]"
+puts "csr_value max_capacitance_violations [violators -max_capacitance]"
+puts "csr_value max_fanout_violations [violators -max_fanout]"
+# (these functions give the library's units, ns and pF)
+puts "csr_value max_slew_limit [format %.4f [sta::max_slew_check_limit]]"
+puts "csr_value max_slew_slack [format %.4f [sta::max_slew_check_slack]]"
+puts "csr_value max_capacitance_limit [format %.4f [sta::max_capacitance_check_limit]]"
+puts "csr_value max_capacitance_slack [format %.4f [sta::max_capacitance_check_slack]]"
+puts "csr_value max_fanout_limit [format %.4f [sta::max_fanout_check_limit]]"
+puts "csr_value max_fanout_slack [format %.4f [sta::max_fanout_check_slack]]"
 puts "csr_value setup_violations [llength [find_timing_paths -path_delay max -slack_max 0 -group_path_count 100000 -endpoint_path_count 1]]"
 puts "csr_value hold_violations [llength [find_timing_paths -path_delay min -slack_max 0 -group_path_count 100000 -endpoint_path_count 1]]"
 

@@ -205,7 +205,8 @@ def test_missing_timing_figure_is_an_error():
     # a figure flow/timing.tcl should have printed is never read as a default (0.0 passed)
     t = {"period": 5.0, "setup_ws": 1.0, "hold_ws": 0.2, "setup_tns": 0.0, "hold_tns": 0.0,
          "setup_violations": 0.0, "hold_violations": 0.0, "domino_cells": 20.0,
-         "footed_cells": 3.0, "footed_cells_timed": 3.0, "report": "x/timing.rpt"}
+         "footed_cells": 3.0, "footed_cells_timed": 3.0, "report": "x/timing.rpt",
+         "max_slew_violations": 0.0, "max_capacitance_violations": 0.0, "max_fanout_violations": 0.0}
     with pytest.raises(block.BlockError, match=r"'footed_input_margin' missing from x/timing.rpt"):
         block.timing_met(t)
     assert block.timing_met(dict(t, footed_input_margin=0.1))
@@ -214,6 +215,11 @@ def test_missing_timing_figure_is_an_error():
     with pytest.raises(block.BlockError, match=r"'hold_violations' missing"):
         block.timing_met({k: v for k, v in dict(t, footed_input_margin=0.1).items()
                           if k != "hold_violations"})
+    ok = dict(t, footed_input_margin=0.1)
+    for limit in block.LIMITS:      # one limit violated, the others clean: not met
+        assert not block.timing_met(dict(ok, **{f"{limit}_violations": 1.0}))
+    with pytest.raises(block.BlockError, match=r"'max_fanout_violations' missing"):
+        block.timing_met({k: v for k, v in ok.items() if k != "max_fanout_violations"})
 
 # ---- the full design's function in simulation (Icarus, our Verilog models) -----------------------
 
@@ -340,3 +346,109 @@ def test_block_figures_at_their_limits():
     assert not corners_figure({"corners": dict(three, fast={"rc": "typ.rules"})}).met
     assert not corners_figure({"corners": dict(three, slow={})}).met
     assert not corners_figure({}).met
+
+
+# ---- the block's constraints against the docs, and cases just past each limit ---------------------
+
+def sdc_values(text: str) -> dict:
+    """The SDC's stated values (flow/constraint.sdc, or the flow's 6_final.sdc as OpenROAD writes it)."""
+    num = r"([0-9.]+)"
+    pats = {"period": rf"create_clock\b[^\n]*-period\s+{num}",
+            "uncertainty": rf"set_clock_uncertainty\s+(?:-\w+\s+)*{num}",
+            "input_delay": rf"set_input_delay\s+{num}",
+            "output_delay": rf"set_output_delay\s+{num}",
+            "derate_late": rf"set_timing_derate\s+-late\s+{num}",
+            "derate_early": rf"set_timing_derate\s+-early\s+{num}",
+            "max_transition": rf"set_max_transition\s+{num}",
+            "max_capacitance": rf"set_max_capacitance\s+{num}",
+            "max_fanout": rf"set_max_fanout\s+{num}"}
+    out = {}
+    for k, pat in pats.items():
+        m = re.search(pat, text)
+        if not m:
+            raise ValueError(f"SDC: no {k}")
+        out[k] = float(m.group(1)) if "$" not in m.group(1) else m.group(1)
+    return out
+
+
+def doc_values(text: str) -> dict:
+    """The constraints table of docs/block.md: {key: float} and the corner-RC pairs."""
+    sec = text.split("## Constraints", 1)
+    if len(sec) < 2:
+        raise ValueError("docs/block.md: no '## Constraints' section")
+    vals = dict((k, float(v)) for k, v in re.findall(r"^\| `(\w+)` \| ([0-9.]+) ", sec[1], re.M))
+    pairs = dict(re.findall(r"^\| (typ|slow|fast) \| [^|]+ \| (nom|max|min) \|", text, re.M))
+    return vals, pairs
+
+
+def test_sdc_limits_and_corner_pairs_are_the_docs():
+    sdc = sdc_values((REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0"))
+    vals, pairs = doc_values((REPO / "docs" / "block.md").read_text())
+    assert vals == sdc, (vals, sdc)
+    assert pairs == {c: rc for c, (_, rc, _) in block.CORNERS.items()}
+
+
+def test_the_routed_sdc_keeps_the_constraints(routed):
+    run = block.Run("access", WORK, CORES)
+    got = sdc_values((run.results / "6_final.sdc").read_text())
+    want = sdc_values((REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0"))
+    assert got == pytest.approx(want), (got, want)
+
+
+def test_a_docs_value_that_differs_from_the_sdc_fails():
+    text = (REPO / "docs" / "block.md").read_text().replace("| `max_fanout` | 8 ", "| `max_fanout` | 9 ")
+    vals, _ = doc_values(text)
+    sdc = sdc_values((REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0"))
+    assert vals != sdc and vals["max_fanout"] == 9
+    full = (REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0")
+    with pytest.raises(ValueError, match="no max_fanout"):
+        sdc_values(re.sub(r"set_max_fanout[^\n]*", "", full))
+
+
+def _typ_timing(tmp_path, edit, name):
+    run = block.Run("access", WORK, CORES)
+    sdc = (run.results / "6_final.sdc").read_text()
+    new = edit(sdc)
+    assert new != sdc, f"{name}: the SDC edit changed nothing"
+    p = tmp_path / f"{name}.sdc"
+    p.write_text(new)
+    spef = block.extract_rc(run.results / "6_final.odb", "typ", tmp_path / f"rc_{name}")
+    return block.timing(run.results / "6_final.odb", p, spef, tmp_path / f"{name}.rpt", "typ")
+
+
+def _set(pattern, value):
+    return lambda s: re.sub(pattern, lambda m: m.group(1) + value, s, count=1)
+
+
+def test_a_clock_faster_than_the_zero_slack_period_fails(routed, tmp_path):
+    """The period that leaves zero set-up slack at typ (5 ns less the worst slack; paths are full
+    cycles here) passes with 5 ps to spare; 0.1 ns faster fails."""
+    ws = routed["corners"]["typ"]["setup_ws"]
+    p0 = 5.0 - ws
+    ok = _typ_timing(tmp_path, _set(r"(create_clock\b[^\n]*-period\s+)[0-9.]+", f"{p0 + 0.005:.4f}"), "p0")
+    assert 0 <= ok["setup_ws"] < 0.02 and block.timing_met(ok), ok["setup_ws"]
+    bad = _typ_timing(tmp_path, _set(r"(create_clock\b[^\n]*-period\s+)[0-9.]+", f"{p0 - 0.1:.4f}"), "fast")
+    assert bad["setup_ws"] < 0 and not block.timing_met(bad)
+
+
+@pytest.mark.parametrize("limit, cmd", [("max_slew", "set_max_transition"), ("max_capacitance", "set_max_capacitance"),
+                                         ("max_fanout", "set_max_fanout")])
+def test_a_limit_just_under_the_worst_value_fails(routed, tmp_path, limit, cmd):
+    """Each design limit set just under the block's worst value fails that limit alone; just over,
+    it passes."""
+    t = routed["corners"]["typ"]
+    worst = t[f"{limit}_limit"] - t[f"{limit}_slack"]
+    step = 1.0 if limit == "max_fanout" else 0.001
+    over = _typ_timing(tmp_path, _set(rf"({cmd}\s+)[0-9.]+", f"{worst + step:.4f}"), f"{limit}_over")
+    assert over[f"{limit}_violations"] == 0 and block.timing_met(over)
+    under = _typ_timing(tmp_path, _set(rf"({cmd}\s+)[0-9.]+", f"{worst - step:.4f}"), f"{limit}_under")
+    assert under[f"{limit}_violations"] >= 1 and not block.timing_met(under)
+    assert all(under[f"{k}_violations"] == 0 for k in block.LIMITS if k != limit)
+
+
+def test_a_hold_fault_fails(routed, tmp_path):
+    """Hold uncertainty 10 ps above the worst hold slack at typ: a hold violation."""
+    hold = routed["corners"]["typ"]["hold_ws"]
+    bad = _typ_timing(tmp_path, lambda s: s + f"\nset_clock_uncertainty -hold {hold + 0.1 + 0.01:.4f} [get_clocks core_clock]\n",
+                      "hold")
+    assert bad["hold_ws"] < 0 and bad["hold_violations"] >= 1 and not block.timing_met(bad)

@@ -30,6 +30,25 @@ CLK is a register clock (the `rising_edge`/`falling_edge` arcs) with set-up chec
 pins. It writes `build/block/<variant>/summary.json` and `reports/block.md`, and exits 1 unless
 DRC is 0, LVS matches and timing is met at every corner.
 
+## Constraints
+
+`flow/constraint.sdc` (the flow writes them into `6_final.sdc`; `tests/test_block.py` compares both
+with this table):
+
+| value | stated | |
+|---|---|---|
+| `period` | 5.0 | ns, core_clock on `clk` |
+| `uncertainty` | 0.1 | ns, clock uncertainty (set-up and hold) |
+| `input_delay` | 1.0 | ns, every input but `clk` |
+| `output_delay` | 1.0 | ns, every output |
+| `derate_late` | 1.05 | late paths (set-up launch and data, hold capture) |
+| `derate_early` | 0.95 | early paths |
+| `max_transition` | 1.0 | ns at every pin |
+| `max_capacitance` | 0.2 | pF on every net |
+| `max_fanout` | 8 | loads per net (the kit Liberty's `default_max_fanout`) |
+
+The timing is met when set-up and hold slack are >= 0 at every corner and no pin is over a limit.
+
 ## Corners and their RC
 
 Each Liberty corner is timed with the parasitics of one RC corner, extracted from `6_final.odb` by

@@ -35,7 +35,7 @@ fails the figure). Run: the list as of main, 2026-12-17.
 | release | release refused while a row stands | HEAD's `UNMET.md` | 0 rows | `tests/test_unmet.py::test_cli_prints_the_list_and_refuses_a_release` | `tests/test_unmet.py::test_make_release_refuses_while_a_row_stands` | `tests/test_unmet.py::test_a_release_with_a_damaged_row_is_refused` |
 | block-drc | routed block DRC | `6_final.gds`, kit `run_drc.py --no_density` | 0 markers | `tests/test_block.py::test_access_block_drc_clean` | `tests/test_block.py::test_drc_fails_with_a_shape_added` | `tests/test_gate_cases.py::test_drc_of_a_missing_gds_is_an_error`, `tests/test_gate_cases.py::test_a_garbled_result_database_is_an_error` |
 | block-lvs | routed block LVS | `6_final.gds`, the flow's CDL, kit `run_lvs.py` deep | match | `tests/test_block.py::test_access_block_lvs_match` | `tests/test_block.py::test_lvs_fails_with_two_pins_swapped` | `tests/test_gate_cases.py::test_block_lvs_of_a_missing_layout_is_a_mismatch` |
-| block-timing | routed block timing | `6_final.odb`, SDC, SPEF, Liberty | set-up and hold slack >= 0 | `tests/test_block.py::test_access_block_timing_met` | `tests/test_block.py::test_timing_fails_with_a_fast_clock` | `tests/test_block.py::test_missing_timing_figure_is_an_error` |
+| block-timing | routed block timing at typ, slow, fast | `6_final.odb`, SDC, SPEF of the corner's RC, Liberty | set-up and hold slack >= 0, no pin over the SDC's max transition, capacitance, fanout | `tests/test_block.py::test_access_block_timing_met` | `tests/test_block.py::test_timing_fails_with_a_fast_clock`, `tests/test_block.py::test_a_clock_faster_than_the_zero_slack_period_fails`, `tests/test_block.py::test_a_limit_just_under_the_worst_value_fails`, `tests/test_block.py::test_a_hold_fault_fails` | `tests/test_block.py::test_missing_timing_figure_is_an_error`, `tests/test_block.py::test_rc_extraction_of_a_missing_database_is_an_error` |
 | block-sim | block pipeline simulation | `flow/rtl`, `flow/tb` in Icarus | outputs equal the word-level reference | `tests/test_block.py::test_pipeline_simulation_passes` | `tests/test_block.py::test_pipeline_simulation_catches` | `tests/test_block.py::test_pipeline_simulation_stops_at_its_cycle_bound` |
 | pcell | family PCells give the library cells | PCell parameters, `cells/*.cell` | the same shapes and labels | `tests/test_pcell_cells.py::test_pcell_gives_the_library_cell` | `tests/test_pcell_cells.py::test_a_changed_size_changes_the_cell` | `tests/test_pcell_cells.py::test_bad_family_parameters_are_named` |
 | primitives | PCell primitives DRC and LVS | PCell grid and seeded random set | each DRC-clean and LVS match | `tests/test_primitives.py::test_drc_clean`, `tests/test_primitives.py::test_lvs_match` | — | `tests/test_primitives.py::test_bad_parameters_leave_an_empty_cell_and_a_clear_error` |
