@@ -103,8 +103,9 @@ UNMET.md lists both gaps (`block-all`, `block-cells`).
 
 `reports/block.md` holds the access variant's figures (clock, worst set-up and hold slack at each
 corner, area, DRC markers, LVS verdict, DRT iterations, flow time), written by `flow/block.py` from
-the run of `tests/test_block.py` (`taskset -c 2,3`, main after 8d02248, 2026-12-17): set-up / hold
-worst slack typ 3.580 / 0.251 ns, slow 3.271 / 0.399, fast 3.707 / 0.166 at 5 ns.
+the run of `tests/test_block.py` (`taskset -c 0,1`, main after 5ab519a with the constraints of
+the table below, 2026-12-17): set-up / hold worst slack typ 3.463 / 0.132 ns, slow 3.120 / 0.278,
+fast 3.590 / 0.056 at 5 ns with 0.1 ns clock uncertainty and the derates.
 `make shuttle-check` (4 s fill, 57 s DRC, 2026-12-16): FAIL, not fatal, only the global density
 rules `M1.j`..`M5.j` (Metal1-5 at 21-30 % after fill, 35 % required; Activ, GatPoly and TopMetal
 pass), LVS still PASS after fill: on a shuttle the chip-level fill decides those.
