@@ -401,7 +401,7 @@ def test_pacpu_verdict_and_its_noise_band(tmp_path, ratio, listed, met):
         rows += f"| pacpu-csr_nand4_1 | x | <= 2x | over 2x | `{NODE}` |\n"
     else:
         rows += "| other | x | y | z | `make x` |\n"
-    (tmp_path / "UNMET.md").write_text(rows)
+    (tmp_path / "UNMET.md").write_text(rows + "\n(end of the list)\n")
     f = {x.id: x for x in rc.route_figures(_cpu_res(ratio), tmp_path / "UNMET.md")}
     assert f["pacpu-csr_nand4_1"].met is met
     assert f["route-csr_nand4_1"].met
