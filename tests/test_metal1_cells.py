@@ -1,4 +1,5 @@
-"""Static cells wired like the kit's, on GatPoly, Cont and Metal1 alone (issue 16).
+"""Library cells wired like the kit's, on GatPoly, Cont and Metal1 alone (issues 16 and 17: the
+static cells, and the domino cells with the domino floorplan).
 
 A library cell without the Metal2 option (`metal2 on`, cells/FORMAT.md) is routed on Metal1 with
 GatPoly as the router's second layer (joined by Cont), its input pins reserved before routing as
@@ -25,7 +26,6 @@ WORK = BUILD / "test" / "metal1"
 # One worker builds the module's files (its fixtures write fixed paths under WORK).
 pytestmark = pytest.mark.xdist_group("metal1")
 LIB_CELLS = figures.library_cells()
-STATIC = [c for c in LIB_CELLS if not c.startswith("csr_dor")]
 METAL1_CELLS = figures.metal1_cells()
 
 
@@ -33,14 +33,14 @@ METAL1_CELLS = figures.metal1_cells()
 def built():
     WORK.mkdir(parents=True, exist_ok=True)
     gds, lef = WORK / "cells.gds", WORK / "cells.lef"
-    subprocess.run([str(CSR), "cells", "--out", gds, "--lef", lef, *[REPO / "cells" / f"{c}.cell" for c in STATIC]],
+    subprocess.run([str(CSR), "cells", "--out", gds, "--lef", lef, *[REPO / "cells" / f"{c}.cell" for c in METAL1_CELLS]],
                    check=True, capture_output=True)
     return gds, lef
 
 
-def test_metal1_cells_are_the_static_cells_without_the_option():
+def test_metal1_cells_are_the_cells_without_the_option():
     assert METAL1_CELLS, "no library cell is wired on Metal1 alone"
-    assert all(not c.startswith("csr_dor") for c in METAL1_CELLS)
+    assert any(c.startswith("csr_dor") for c in METAL1_CELLS), "no domino cell is wired on Metal1 alone"
     for c in METAL1_CELLS:
         assert "metal2" not in figures.cell_statements(c)
 
@@ -168,3 +168,50 @@ def test_kit_floorplan_rank_at_its_limit(tmp_path):
     assert out[3].returncode == 0, out[3].stderr
     assert out[4].returncode != 0
     assert "no row pair of rank 4 (4 pairs with the same gate sequence)" in out[4].stderr, out[4].stderr
+
+
+DOMINO_OR2 = """cell csr_bad
+pins CLK A0 A1 Z
+dynamic dyn = !(A0 | A1)  clk=CLK wpre=0.55u wn=0.55u
+pmos  dyn Z VDD  w=0.30u l=0.18u
+gate  Z = !dyn  wn=0.42u wp=1.12u
+"""
+
+
+@pytest.mark.parametrize("text, attempt, message", [
+    # The domino floorplan needs a dynamic stage, and a cell wired on Metal1 alone.
+    ("cell csr_bad\npins A Y\ngate Y = !A wn=0.42u wp=0.42u\n", "attempt 100:0:0:all+dom0\n",
+     "csr_bad: attempt '100:0:0:all+dom0': the domino floorplan (+dom) needs a cell with one dynamic stage"),
+    (DOMINO_OR2 + "metal2 on\n", "attempt 100:0:0:all+dom0\n",
+     "csr_bad: attempt '100:0:0:all+dom0': the domino floorplan (+dom) needs a cell with one dynamic stage"),
+    # Its arrangement just past the range (4 arrangements), past the attempt syntax, and garbled.
+    (DOMINO_OR2, "attempt 100:0:0:all+dom4\n", "the domino floorplan has arrangements 0..3"),
+    (DOMINO_OR2, "attempt 100:0:0:all+dom16\n", "attempt '100:0:0:all+dom16' must be"),
+    (DOMINO_OR2, "attempt 100:0:0:all+domq\n", "attempt '100:0:0:all+domq' must be"),
+])
+def test_bad_domino_floorplan_attempt_is_named(tmp_path, text, attempt, message):
+    src = tmp_path / "bad.cell"
+    src.write_text(text + attempt)
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "bad.gds", src], capture_output=True, text=True)
+    assert p.returncode != 0
+    assert message in p.stderr, p.stderr
+
+
+def test_domino_floorplan_arrangement_at_its_limit(tmp_path):
+    """csr_dor4_fl_1 with the domino floorplan alone (CSR_DEBUG_ONCE: the named attempt, no search
+    after it): arrangement 2 builds without Metal2, the last one (3) is taken (the router, not the
+    range, refuses it: the keeper left of the PMOS contact of the dynamic node), 4 is refused."""
+    base = (REPO / "cells" / "csr_dor4_fl_1.cell").read_text()
+    body = "".join(l + "\n" for l in base.splitlines() if not l.startswith("attempt"))
+    out = {}
+    for r in (2, 3, 4):
+        src = tmp_path / f"r{r}" / "csr_dor4_fl_1.cell"
+        src.parent.mkdir()
+        src.write_text(body + f"attempt 100:0:0:all+dom{r}\n")
+        out[r] = subprocess.run([str(CSR), "cells", "--out", src.parent / "c.gds", src], capture_output=True,
+                                text=True, env={**os.environ, "CSR_DEBUG_ONCE": "1"})
+    assert out[2].returncode == 0, out[2].stderr
+    assert figures.metal2_cells(tmp_path / "r2" / "c.gds", ["csr_dor4_fl_1"]) == []
+    assert out[3].returncode != 0 and "router: net" in out[3].stderr, out[3].stderr
+    assert out[4].returncode != 0
+    assert "the domino floorplan has arrangements 0..3" in out[4].stderr, out[4].stderr

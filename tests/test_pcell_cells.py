@@ -30,6 +30,9 @@ def statements(cell: str) -> list:
 def pcell_params(cell: str) -> tuple:
     """(kind, params) that should give `cell`, read from its .cell file (its `attempt` too)."""
     kind, p = _family_params(cell)
+    # A .cell file without the statement is wired on Metal1 alone (the PCell's domino_or default
+    # is on): the parameter names the option either way.
+    p["metal2"] = "off"
     for l in statements(cell):
         if l.split()[0] in ("attempt", "metal2"):
             p[l.split()[0]] = l.split()[1]

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <optional>
 #include <set>
 #include <tuple>
 
@@ -9,6 +10,7 @@
 #include <cstdlib>
 
 #include "access.hpp"
+#include "domino.hpp"
 #include "error.hpp"
 #include "gds.hpp"
 #include "row.hpp"
@@ -441,7 +443,9 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         const Coord p_first = snap_up(rg.p_y1 - box_half + ch + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
         if (has_n) strip_top = std::max(strip_top, n_first + (min_strip_nodes - 1) * P);
         if (has_p) strip_bot = std::min(strip_bot, p_first - (min_strip_nodes - 1) * P);
-        Coord lo = std::max(nt + t["cnt.poly_to_act"] + ch, strip_top + (halo + 1) * P);
+        // The domino floorplan keeps one routing row more above the NMOS strips: the dynamic
+        // node's Metal1 bus runs there, a halo above the supply contacts' Metal1.
+        Coord lo = std::max(nt + t["cnt.poly_to_act"] + ch, strip_top + (halo + 1 + (opt.domino ? 1 : 0)) * P);
         lo = snap_up(lo - rg.grid_y0, P) + rg.grid_y0;
         Coord hi = std::min(pb - t["cnt.poly_to_act"] - ch, strip_bot - (halo + 1) * P);
         hi = snap_down(hi - rg.grid_y0, P) + rg.grid_y0;
@@ -458,10 +462,33 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     }
     PlaceOptions po;
     po.grid = P;
-    po.split_columns = geo.split_ok && opt.split_columns;
+    // The domino floorplan pairs the short PMOS gates over the pull-down with NMOS gates of other
+    // nets: each such column's PMOS pad is placed on its own (high, under the short PMOS).
+    po.split_columns = (geo.split_ok || (opt.domino && !nl.metal2)) && opt.split_columns;
     po.matched = !nl.metal2 && opt.kit_rows;
     po.rank = opt.rank;
-    pl = place(t, folded, po);
+    if (opt.domino && !nl.metal2) {
+        std::vector<Chain> nch, pch;
+        if (!domino_chains(folded, opt.rank, &nch, &pch))
+            throw Error(kErrArgument, nl.name + ": the domino floorplan needs one dynamic stage with an output inverter");
+        pl = place_chains(t, folded, nch, pch, po);
+        // The output's contacts one routing step farther from the inverter's gate column, so that
+        // the dynamic node's Cont on that column and the output's Metal1 riser keep a halo.
+        spread_after_inverter(pl, folded.dynamic[0].out, P, box_half);
+        // Room at the left edge for the dynamic node's Metal1 riser from the NMOS bus to the PMOS
+        // row, a halo left of the first column's pads.
+        pl.x_min -= P;
+        if (std::getenv("CSR_DEBUG_PLACE")) {
+            for (int r = 0; r < 2; ++r) {
+                std::fprintf(stderr, "%s:", r == 0 ? "N" : "P");
+                for (const RowItem& e : r == 0 ? pl.n : pl.p)
+                    std::fprintf(stderr, " %s%s@%lld", e.kind == RowItem::Gate ? "/" : "", e.net.c_str(), (long long)e.x);
+                std::fprintf(stderr, "\n");
+            }
+        }
+    } else {
+        pl = place(t, folded, po);
+    }
     if (po.matched && opt.rank >= pl.matched_pairs)
         throw Error(kErrArgument, "router: no row pair of rank " + std::to_string(opt.rank) + " (" +
                                       std::to_string(pl.matched_pairs) + " pairs with the same gate sequence)");
@@ -719,6 +746,15 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 if (hits(sq.grown(to_act)) || near_gate(sq.grown(t["gat.space"]), xx)) router.block(1, i, j);
                 if (hits(Box{xx, yy, xx, yy}.grown(via_keep))) router.block_via(i, j);
             }
+        // The domino floorplan: GatPoly only along the gate columns (the gates rise to their pads
+        // and the dynamic node's Cont), every horizontal run on Metal1.
+        if (opt.domino) {
+            std::set<int> cols;
+            for (const GateColumn& gc : pl.columns) cols.insert(col(gc.x + geo.offset));
+            for (int i = 0; i < router.nx(); ++i)
+                if (!cols.count(i))
+                    for (int j = 0; j < ny; ++j) router.block(1, i, j);
+        }
         // Gates: each gate's poly reaches the first routing node past its end cap on the channel
         // side, a terminal on GatPoly; an NMOS and a PMOS gate of one net in one column are one
         // poly line across the channel. The router joins them (GatPoly, Cont, Metal1).
@@ -779,28 +815,57 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             if (first >= 0) inputs.push_back({first, pin});
         }
         std::stable_sort(inputs.begin(), inputs.end());
+        const int halo_nodes = int((2 * m1h + t["m1.space"] + P - 1) / P);
         const int jl = row(geo.pad_lo), jh = std::max(jl, row(geo.pad_hi));
-        std::vector<int> taken;
+        // Pads taken per column and tier (0 low, 1 high, 2 both): a column gives its pad both
+        // tiers; in the domino floorplan a split column (an NMOS and a PMOS gate of different
+        // nets) gives a tier to each, the NMOS gate's pad low and the PMOS gate's high (their poly
+        // lines end apart).
+        std::vector<std::pair<int, int>> taken;
+        auto tier_free = [&](int k, int tier) {
+            for (const auto& [o, ot] : taken)
+                if (o == k && (ot == 2 || tier == 2 || ot == tier)) return false;
+            return true;
+        };
         for (std::size_t q = 0; q < inputs.size(); ++q) {
             const std::string& pin = inputs[q].second;
-            int best = -1, best_d = -1;
+            int best = -1, best_d = -1, best_tier = 2;
             bool best_n = false;
             for (std::size_t k = 0; k < pl.columns.size(); ++k) {
                 const GateColumn& gc = pl.columns[k];
                 const bool on_n = gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin;
                 const bool on_p = gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin;
-                if ((!on_n && !on_p) || std::find(taken.begin(), taken.end(), int(k)) != taken.end()) continue;
+                const bool split = opt.domino && gc.split() && pl.n[std::size_t(gc.n_item)].net != pl.p[std::size_t(gc.p_item)].net;
+                const int tier = split ? (on_n ? 0 : 1) : 2;
+                if ((!on_n && !on_p) || !tier_free(int(k), tier)) continue;
                 int d = 1 << 20;
-                for (int o : taken) d = std::min(d, std::abs(o - int(k)));
-                if (d > best_d) { best = int(k); best_d = d; best_n = on_n; }
+                for (const auto& [o, ot] : taken) d = std::min(d, std::abs(o - int(k)));
+                if (d > best_d) { best = int(k); best_d = d; best_n = on_n; best_tier = tier; }
             }
             if (best < 0) throw Error(kErrArgument, "router: pin '" + pin + "' has no gate column left for its pad");
-            taken.push_back(best);
+            taken.push_back({best, best_tier});
             bool low = best_n;
             if (opt.pad_access == CellOptions::PadAccess::All) low = q % 2 == 0;
             if (opt.pad_access == CellOptions::PadAccess::Last) low = q % 2 == 1;
+            if (best_tier != 2) low = best_tier == 0;
             const int i = col(pl.columns[std::size_t(best)].x + geo.offset);
-            const int j0 = low ? jl - 1 : std::max(jl - 1, jh - 3), j1 = low ? std::min(jl + 3, jh + 1) : jh + 1;
+            int j0 = low ? jl - 1 : std::max(jl - 1, jh - 3), j1 = low ? std::min(jl + 3, jh + 1) : jh + 1;
+            if (opt.domino && best_tier == 1) {
+                // A PMOS gate's pad in a column shared with an NMOS gate of another net: the lowest
+                // place a halo above the NMOS gate's low pad that the PMOS row's strips and the
+                // gate's Activ allow (the PMOS devices over the pull-down are short), which leaves
+                // the room under the PMOS row to the straps.
+                const int id = router.net_id(pin);
+                const int floor_j = jl + 3 + halo_nodes;
+                for (int top = floor_j + 4; top < ny - 1; ++top) {
+                    bool ok = true;
+                    for (int di = -1; di <= 1 && ok; ++di)
+                        for (int j = top - 4; j <= top && ok; ++j) ok = router.can_take(id, 0, i + di, j);
+                    bool via = false;
+                    for (int j = top - 4; j <= top && ok && !via; ++j) via = router.via_legal(id, i, j);
+                    if (ok && via) { j0 = top - 4; j1 = top; break; }
+                }
+            }
             std::vector<RouteNode> nodes;
             for (int di = -1; di <= 1; ++di)
                 for (int j = j0; j <= j1; ++j) nodes.push_back({0, i + di, j});
@@ -999,7 +1064,8 @@ CellOptions options_for(const CellOptions& opt, const Attempt& a) {
     o.pad_access = a.access == 0 ? PA::All : a.access == 1 ? PA::First : PA::Last;
     o.any_landing = a.any_landing;
     o.kit_rows = a.kit_rank >= 0;
-    o.rank = std::max(0, a.kit_rank);
+    o.domino = a.dom_rank >= 0;
+    o.rank = std::max({0, a.kit_rank, a.dom_rank});
     o.split_columns = a.variant % 2 == 0;
     o.router.reverse_order = a.variant >= 2 && a.variant < 4;
     if (a.variant >= 4) o.router.first_net = a.net;  // the net that failed last goes first
@@ -1025,6 +1091,10 @@ Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, 
         const Attempt a = parse_attempt(nl.attempt, nl.name);
         if (a.kit_rank >= 0 && nl.metal2)
             throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the kit floorplan (+kit) needs a cell without the Metal2 option");
+        if (a.dom_rank >= 0 && (nl.metal2 || nl.dynamic.size() != 1))
+            throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the domino floorplan (+dom) needs a cell with one dynamic stage, without the Metal2 option");
+        if (a.dom_rank >= domino_arrangements())
+            throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the domino floorplan has arrangements 0.." + std::to_string(domino_arrangements() - 1));
         try {
             Cell c = generate_once(t, nl, options_for(opt, a), report);
             if (report) report->attempt = attempt_text(a);
@@ -1037,6 +1107,41 @@ Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, 
     // CSR_ANY_LANDING=1 starts at the second pass (to find the attempt of a cell the first pass
     // cannot build in reasonable time).
     const bool skip_strict = std::getenv("CSR_ANY_LANDING") != nullptr;
+    // One attempt of a Metal1-only floorplan: the cell, or nothing with the router's message in
+    // `what` (the first one kept for the final error, the failed net for variants 4 and 5).
+    std::optional<Cell> built;
+    auto try_attempt = [&](const Attempt& a, std::string* what) {
+        try {
+            built = generate_once(t, nl, options_for(opt, a), report);
+            if (report) report->attempt = attempt_text(a);
+            return true;
+        } catch (const Error& e) {
+            *what = e.what();
+            if (what->find("router:") == std::string::npos) throw;
+            if (std::getenv("CSR_DEBUG_TRIES")) std::fprintf(stderr, "try %s: %s\n", attempt_text(a).c_str(), what->c_str());
+            return false;
+        }
+    };
+    auto note_failure = [&](const std::string& what) {
+        if (first.empty()) first = what;
+        const auto q = what.find("net '");
+        if (q != std::string::npos) failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
+    };
+    // A Metal1-only cell with a dynamic stage: the domino floorplan (0..3 extra sites, its
+    // arrangements, fingers folded to 100 then 70 % of the row, the pin-pad plans, router
+    // variants 0..5), then the floorplans below.
+    if (!nl.metal2 && nl.dynamic.size() == 1)
+        for (int extra = 0; extra <= 3; ++extra)
+            for (int rank = 0; rank < domino_arrangements(); ++rank)
+                for (int fold : {100, 70})
+                    for (int access = 0; access < 3; ++access)
+                        for (int variant = 0; variant < 6; ++variant) {
+                            Attempt a{fold, extra, variant, access, variant >= 4 ? failed : "", false};
+                            a.dom_rank = rank;
+                            std::string what;
+                            if (try_attempt(a, &what)) return std::move(*built);
+                            note_failure(what);
+                        }
     // A Metal1-only cell: the kit floorplan first (0..3 extra sites, the row pairs by cost, the
     // pin-pad plans, router variants 0..5), then the stick floorplan below.
     if (!nl.metal2)
@@ -1047,20 +1152,10 @@ Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, 
                     for (int variant = 0; variant < 6; ++variant) {
                         Attempt a{100, extra, variant, access, variant >= 4 ? failed : "", false};
                         a.kit_rank = rank;
-                        try {
-                            Cell c = generate_once(t, nl, options_for(opt, a), report);
-                            if (report) report->attempt = attempt_text(a);
-                            return c;
-                        } catch (const Error& e) {
-                            const std::string what = e.what();
-                            if (what.find("router:") == std::string::npos) throw;
-                            if (std::getenv("CSR_DEBUG_TRIES"))
-                                std::fprintf(stderr, "try %s: %s\n", attempt_text(a).c_str(), what.c_str());
-                            if (what.find("no row pair") != std::string::npos) { last_rank = true; break; }
-                            if (first.empty()) first = what;
-                            const auto q = what.find("net '");
-                            if (q != std::string::npos) failed = what.substr(q + 5, what.find('\'', q + 5) - q - 5);
-                        }
+                        std::string what;
+                        if (try_attempt(a, &what)) return std::move(*built);
+                        if (what.find("no row pair") != std::string::npos) { last_rank = true; break; }
+                        note_failure(what);
                     }
                 if (last_rank) break;
             }

@@ -28,6 +28,9 @@ struct CellOptions {
     // `rank`: the rank-th cheapest of those row pairs.
     bool kit_rows = false;
     int rank = 0;
+    // The domino floorplan (domino.hpp) of a Metal1-only cell with a dynamic stage; `rank`: its
+    // arrangement.
+    bool domino = false;
 };
 
 struct CellReport {

@@ -27,6 +27,10 @@ struct Netlist {
     // cells/FORMAT.md). Off: GatPoly, Cont and Metal1 only, as the kit wires its cells; Metal2 is
     // the block's first vertical routing layer.
     bool metal2 = false;
+    // The dynamic stages (`dynamic` statements): output net, clock net and the footer node ("" for
+    // a footless stage). A cell with one is laid out with the domino floorplan (domino.hpp).
+    struct Dynamic { std::string out, clk, foot; };
+    std::vector<Dynamic> dynamic;
 
     void add(MosType t, const std::string& name, const std::string& d, const std::string& g, const std::string& s,
              Coord w, Coord l) {

@@ -30,6 +30,8 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max) {
     Netlist out;
     out.name = in.name;
     out.pins = in.pins;
+    out.metal2 = in.metal2;
+    out.dynamic = in.dynamic;
     for (const Device& d : in.devices) {
         const Coord lim = d.type == MosType::N ? n_max : p_max;
         Coord n = (d.w + lim - 1) / lim;
@@ -588,6 +590,22 @@ long placement_cost(const Placement& pl) {
 }
 
 }  // namespace
+
+Placement place_chains(const Tech& t, const Netlist& nl, const std::vector<Chain>& n, const std::vector<Chain>& p,
+                       const PlaceOptions& opt) {
+    const auto contacted = contacted_nets(nl);
+    RowCandidate rows[2];
+    for (int r = 0; r < 2; ++r) {
+        const auto& chains = r == 0 ? n : p;
+        std::vector<Trail> trails;
+        for (const Chain& c : chains)
+            if (!c.devices.empty()) trails.push_back(orient(nl, c.devices, c.start));
+        std::vector<std::size_t> order(trails.size());
+        for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+        rows[r] = row_from_trails(trails, order, std::vector<bool>(trails.size(), false), nl, contacted);
+    }
+    return place_rows(t, nl, rows[0], rows[1], opt);
+}
 
 Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
     const auto contacted = contacted_nets(nl);

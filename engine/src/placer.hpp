@@ -55,6 +55,18 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max);
 std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets = nullptr,
                                           const std::set<std::string>* contacted = nullptr, int seed = 0);
 
+// A diffusion chain given in full: the net it starts from and its devices in order, each sharing
+// a source/drain net with the one before (a walk in the S/D graph).
+struct Chain {
+    std::string start;
+    std::vector<int> devices;  // indices into the folded netlist
+};
+
+// Places rows given as chains, left to right (the gates of the two rows paired into columns as in
+// place()). Throws csr::Error when a chain is not a walk.
+Placement place_chains(const Tech& t, const Netlist& folded, const std::vector<Chain>& n, const std::vector<Chain>& p,
+                       const PlaceOptions& opt);
+
 // Places an already folded netlist.
 Placement place(const Tech& t, const Netlist& folded, const PlaceOptions& opt);
 

@@ -118,7 +118,7 @@ std::string trim(const std::string& s) {
 Attempt parse_attempt(const std::string& text, const std::string& where) {
     static const char* const modes[] = {"all", "first", "last"};
     const std::string usage = where + ": attempt '" + text +
-                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, R 0..15, NET only with variants 4 and 5)";
+                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR|+domR][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, R 0..15, NET only with variants 4 and 5)";
     std::vector<std::string> f;
     std::stringstream ss(text);
     for (std::string w; std::getline(ss, w, ':');) f.push_back(w);
@@ -146,6 +146,12 @@ Attempt parse_attempt(const std::string& text, const std::string& where) {
         a.kit_rank = std::stoi(r);
         if (a.kit_rank > 15) throw Error(kErrFormat, usage);
         mode.resize(k);
+    } else if (const auto k = mode.find("+dom"); k != std::string::npos) {
+        const std::string r = mode.substr(k + 4);
+        if (r.empty() || r.size() > 2 || r.find_first_not_of("0123456789") != std::string::npos) throw Error(kErrFormat, usage);
+        a.dom_rank = std::stoi(r);
+        if (a.dom_rank > 15) throw Error(kErrFormat, usage);
+        mode.resize(k);
     }
     for (int k = 0; k < 3; ++k)
         if (mode == modes[k]) a.access = k;
@@ -160,6 +166,7 @@ std::string attempt_text(const Attempt& a) {
     static const char* const modes[] = {"all", "first", "last"};
     return std::to_string(a.fold) + ":" + std::to_string(a.extra) + ":" + std::to_string(a.variant) + ":" + modes[a.access] +
            (a.any_landing ? "+any" : "") + (a.kit_rank >= 0 ? "+kit" + std::to_string(a.kit_rank) : "") +
+           (a.dom_rank >= 0 ? "+dom" + std::to_string(a.dom_rank) : "") +
            (a.net.empty() ? "" : ":" + a.net);
 }
 
@@ -265,6 +272,7 @@ Netlist parse_topology(const std::string& text, const std::string& source) {
                 const std::string bot = wfoot ? out + "_foot" : "VSS";
                 b.build(*ex, MosType::N, false, out, bot, wn, kL);
                 if (wfoot) nl.add(MosType::N, "M" + out + "_ft", bot, clk, "VSS", wfoot, kL);
+                nl.dynamic.push_back({out, clk, wfoot ? bot : std::string()});
             }
         } else if (kw == "nmos" || kw == "pmos") {
             need_cell();

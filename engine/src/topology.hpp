@@ -19,8 +19,9 @@ struct Attempt {
     std::string net;
     bool any_landing = false;
     int kit_rank = -1;  // "+kitR": the kit floorplan with the R-th row pair (CellOptions::kit_rows), -1 none
+    int dom_rank = -1;  // "+domR": the domino floorplan, arrangement R (CellOptions::domino), -1 none
 };
-// "FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR][:NET]", e.g. "70:0:3:first", "100:2:4:all+any:Y" or
+// "FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR|+domR][:NET]", e.g. "70:0:3:first", "100:2:4:all+any:Y" or
 // "100:0:0:first+kit4"; errors
 // name `where` and the allowed values.
 Attempt parse_attempt(const std::string& text, const std::string& where);

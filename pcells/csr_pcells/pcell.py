@@ -192,7 +192,7 @@ DOMINO_FORM_PARAMS = {
 
 # The generator searches the attempts (fold, extra sites, router variant, pin-access repair) in a
 # fixed order; a cell's `attempt` line names the first that succeeds so it is built at once.
-ATTEMPT_TEXT = "Generator's first attempt FOLD:EXTRA:VARIANT:ACCESS[:NET] (empty: search)"
+ATTEMPT_TEXT = "Generator's first attempt FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR|+domR][:NET] (empty: search)"
 # The cell's Metal2 option (cells/FORMAT.md `metal2`): off wires it on GatPoly, Cont and Metal1 only.
 METAL2_TEXT = "Metal2 option: route on Metal2 too (on) or on GatPoly/Cont/Metal1 only (off)"
 
