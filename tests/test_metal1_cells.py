@@ -184,9 +184,10 @@ gate  Z = !dyn  wn=0.42u wp=1.12u
      "csr_bad: attempt '100:0:0:all+dom0': the domino floorplan (+dom) needs a cell with one dynamic stage"),
     (DOMINO_OR2 + "metal2 on\n", "attempt 100:0:0:all+dom0\n",
      "csr_bad: attempt '100:0:0:all+dom0': the domino floorplan (+dom) needs a cell with one dynamic stage"),
-    # Its arrangement just past the range (4 arrangements), past the attempt syntax, and garbled.
-    (DOMINO_OR2, "attempt 100:0:0:all+dom4\n", "the domino floorplan has arrangements 0..3"),
-    (DOMINO_OR2, "attempt 100:0:0:all+dom16\n", "attempt '100:0:0:all+dom16' must be"),
+    # Its arrangement just past the range (2 arrangements without other devices), past the
+    # attempt syntax, and garbled.
+    (DOMINO_OR2, "attempt 100:0:0:all+dom2\n", "the domino floorplan has arrangements 0..1"),
+    (DOMINO_OR2, "attempt 100:0:0:all+dom64\n", "attempt '100:0:0:all+dom64' must be"),
     (DOMINO_OR2, "attempt 100:0:0:all+domq\n", "attempt '100:0:0:all+domq' must be"),
 ])
 def test_bad_domino_floorplan_attempt_is_named(tmp_path, text, attempt, message):
@@ -199,19 +200,19 @@ def test_bad_domino_floorplan_attempt_is_named(tmp_path, text, attempt, message)
 
 def test_domino_floorplan_arrangement_at_its_limit(tmp_path):
     """csr_dor4_fl_1 with the domino floorplan alone (CSR_DEBUG_ONCE: the named attempt, no search
-    after it): arrangement 2 builds without Metal2, the last one (3) is taken (the router, not the
-    range, refuses it: the keeper left of the PMOS contact of the dynamic node), 4 is refused."""
+    after it): arrangement 0 builds without Metal2, the last one (1) is taken (the router, not the
+    range, refuses it: the keeper left of the PMOS contact of the dynamic node), 2 is refused."""
     base = (REPO / "cells" / "csr_dor4_fl_1.cell").read_text()
     body = "".join(l + "\n" for l in base.splitlines() if not l.startswith("attempt"))
     out = {}
-    for r in (2, 3, 4):
+    for r in (0, 1, 2):
         src = tmp_path / f"r{r}" / "csr_dor4_fl_1.cell"
         src.parent.mkdir()
         src.write_text(body + f"attempt 100:0:0:all+dom{r}\n")
         out[r] = subprocess.run([str(CSR), "cells", "--out", src.parent / "c.gds", src], capture_output=True,
                                 text=True, env={**os.environ, "CSR_DEBUG_ONCE": "1"})
-    assert out[2].returncode == 0, out[2].stderr
-    assert figures.metal2_cells(tmp_path / "r2" / "c.gds", ["csr_dor4_fl_1"]) == []
-    assert out[3].returncode != 0 and "router: net" in out[3].stderr, out[3].stderr
-    assert out[4].returncode != 0
-    assert "the domino floorplan has arrangements 0..3" in out[4].stderr, out[4].stderr
+    assert out[0].returncode == 0, out[0].stderr
+    assert figures.metal2_cells(tmp_path / "r0" / "c.gds", ["csr_dor4_fl_1"]) == []
+    assert out[1].returncode != 0 and "router: net" in out[1].stderr, out[1].stderr
+    assert out[2].returncode != 0
+    assert "the domino floorplan has arrangements 0..1" in out[2].stderr, out[2].stderr

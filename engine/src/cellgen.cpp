@@ -394,7 +394,23 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
 Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
     if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
     const Coord P = opt.router.pitch;
-    const RowGeometry rg = row_geometry(t, P);
+    RowGeometry rg = row_geometry(t, P);
+    // The domino floorplan of a footed stage: the footer node's Metal1 bus runs under the NMOS
+    // row's contacts, just clear of the VSS rail, and the dynamic node's contacts keep their Cont
+    // at the top of the diffusion, a halo above it: the NMOS row starts higher to make room.
+    const bool foot_bus = opt.domino && !nl.metal2 && nl.dynamic.size() == 1 && !nl.dynamic[0].foot.empty();
+    if (foot_bus) {
+        const Coord rail_top = t["row.rail_width"] / 2 + t["m1.space_wide"];
+        const Coord hw = t["m1.width"] / 2;
+        const Coord halo_m1 = (2 * hw + t["m1.space"] + P - 1) / P * P;
+        const Coord bus = snap_up(rail_top + hw - rg.grid_y0, P) + rg.grid_y0;  // the bus's routing row
+        const Coord cont_bot = bus + halo_m1 - hw + t["m1.cnt_endcap"];        // the dynamic node's Cont
+        Coord w_pull = 0;
+        for (const Device& d : nl.devices)
+            if (d.type == MosType::N && (d.src == nl.dynamic[0].out || d.drn == nl.dynamic[0].out) && d.gate != nl.dynamic[0].out)
+                w_pull = std::max(w_pull, d.w);
+        rg.n_y0 = std::max(rg.n_y0, snap_up(cont_bot + t["cnt.size"] + t["cnt.act_enc"] - w_pull, kGrid));
+    }
     const Coord cs = t["cnt.size"], ch = cs / 2, cenc = t["cnt.act_enc"], cspace = t["cnt.space"];
     const Coord box_half = ch + cenc, min_box = 2 * box_half;
     const Coord endcap = t["gat.endcap"], pad_half = ch + t["cnt.poly_enc"];
@@ -410,7 +426,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
 
     // Finger limits: the row's room, narrowed until the gate pads fit between the rows.
     Coord n_max = opt.n_max_w ? opt.n_max_w : (rg.n_y1max - rg.n_y0) * opt.fold_pct / 100 / kGrid * kGrid;
-    Coord p_max = opt.p_max_w ? opt.p_max_w : (rg.p_y1 - rg.p_y0min) * opt.fold_pct / 100 / kGrid * kGrid;
+    Coord p_max = opt.p_max_w ? opt.p_max_w : (rg.p_y1 - rg.p_y0min) * (foot_bus ? 100 : opt.fold_pct) / 100 / kGrid * kGrid;
     Netlist folded;
     Geometry geo;
     Placement pl;
@@ -468,16 +484,18 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     po.matched = !nl.metal2 && opt.kit_rows;
     po.rank = opt.rank;
     if (opt.domino && !nl.metal2) {
-        std::vector<Chain> nch, pch;
-        if (!domino_chains(folded, opt.rank, &nch, &pch))
+        DominoRows dr;
+        if (!domino_chains(folded, opt.rank, &dr))
             throw Error(kErrArgument, nl.name + ": the domino floorplan needs one dynamic stage with an output inverter");
-        pl = place_chains(t, folded, nch, pch, po);
+        po.n_region = dr.n_region;
+        po.p_region = dr.p_region;
+        pl = place_chains(t, folded, dr.n, dr.p, po);
         // The output's contacts one routing step farther from the inverter's gate column, so that
         // the dynamic node's Cont on that column and the output's Metal1 riser keep a halo.
         spread_after_inverter(pl, folded.dynamic[0].out, P, box_half);
         // Room at the left edge for the dynamic node's Metal1 riser from the NMOS bus to the PMOS
         // row, a halo left of the first column's pads.
-        pl.x_min -= P;
+        if (dr.riser_left) pl.x_min -= P;
         if (std::getenv("CSR_DEBUG_PLACE")) {
             for (int r = 0; r < 2; ++r) {
                 std::fprintf(stderr, "%s:", r == 0 ? "N" : "P");
@@ -680,7 +698,13 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 // the other half for Metal1 tracks across the row.
                 int n_cont = int(top_cont_row(hmin)) + 1;
                 if (is_supply(e.net)) n_cont = std::max(1, int(top_cont_row(std::max(min_box, hmin / 2))) + 1);
+                // Footed domino: the footer node's contacts one Cont low (the bus under them), the
+                // dynamic node's one Cont at the top of its diffusion.
+                const bool foot_cont = foot_bus && is_n && e.net == nl.dynamic[0].foot;
+                const bool top_cont = foot_bus && is_n && e.net == nl.dynamic[0].out;
+                if (foot_cont || top_cont) n_cont = 1;
                 auto cont_y = [&](int q) {
+                    if (top_cont) return rg.n_y0 + hmin - box_half;
                     return is_n ? rg.n_y0 + box_half + q * (cs + cspace) : rg.p_y1 - box_half - q * (cs + cspace);
                 };
                 // Short strips (kit floorplan): a signal contact's terminal is one Cont, on the
@@ -707,7 +731,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 const Coord need_lo = lo - ch - t["m1.cnt_endcap"] + m1h, need_hi = hi + ch + t["m1.cnt_endcap"] - m1h;
                 int j0 = row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
                 int j1 = row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0);
-                if (!short_strip && !is_supply(e.net) && j1 - j0 + 1 < min_strip_nodes) {  // reach the minimum area
+                if (!short_strip && !is_supply(e.net) && !foot_cont && !top_cont && j1 - j0 + 1 < min_strip_nodes) {  // reach the minimum area
                     if (is_n) j1 = j0 + min_strip_nodes - 1;
                     else j0 = j1 - min_strip_nodes + 1;
                 }
@@ -748,11 +772,21 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             }
         // The domino floorplan: GatPoly only along the gate columns (the gates rise to their pads
         // and the dynamic node's Cont), every horizontal run on Metal1.
+        // (The block of the other devices, the ck and hs forms' clock delay and keeper control,
+        // keeps GatPoly straps as the kit floorplan's.)
         if (opt.domino) {
             std::set<int> cols;
             for (const GateColumn& gc : pl.columns) cols.insert(col(gc.x + geo.offset));
+            const std::string& out = folded.dynamic[0].out;
+            Coord x0 = geo.width, x1 = 0;  // the pull-down and the inverter: from the first
+            for (const RowItem& e : pl.n)  // contact of the dynamic node to the output's
+                if (e.kind == RowItem::Contact && e.net == out) x0 = std::min(x0, e.x + geo.offset);
+            for (const RowItem& e : pl.n)
+                if (e.kind == RowItem::Gate && e.net == out && e.x + geo.offset >= x0) x1 = std::max(x1, e.x + geo.offset);
+            x0 -= 2 * po.column_pitch;
+            x1 += po.column_pitch;
             for (int i = 0; i < router.nx(); ++i)
-                if (!cols.count(i))
+                if (!cols.count(i) && router.x(i) >= x0 && router.x(i) <= x1)
                     for (int j = 0; j < ny; ++j) router.block(1, i, j);
         }
         // Gates: each gate's poly reaches the first routing node past its end cap on the channel
@@ -1093,8 +1127,8 @@ Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, 
             throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the kit floorplan (+kit) needs a cell without the Metal2 option");
         if (a.dom_rank >= 0 && (nl.metal2 || nl.dynamic.size() != 1))
             throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the domino floorplan (+dom) needs a cell with one dynamic stage, without the Metal2 option");
-        if (a.dom_rank >= domino_arrangements())
-            throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the domino floorplan has arrangements 0.." + std::to_string(domino_arrangements() - 1));
+        if (a.dom_rank >= domino_arrangements(nl))
+            throw Error(kErrArgument, nl.name + ": attempt '" + nl.attempt + "': the domino floorplan has arrangements 0.." + std::to_string(domino_arrangements(nl) - 1));
         try {
             Cell c = generate_once(t, nl, options_for(opt, a), report);
             if (report) report->attempt = attempt_text(a);
@@ -1132,7 +1166,7 @@ Cell generate_cell(const Tech& t, const Netlist& given, const CellOptions& opt, 
     // variants 0..5), then the floorplans below.
     if (!nl.metal2 && nl.dynamic.size() == 1)
         for (int extra = 0; extra <= 3; ++extra)
-            for (int rank = 0; rank < domino_arrangements(); ++rank)
+            for (int rank = 0; rank < domino_arrangements(nl); ++rank)
                 for (int fold : {100, 70})
                     for (int access = 0; access < 3; ++access)
                         for (int variant = 0; variant < 6; ++variant) {

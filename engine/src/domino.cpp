@@ -1,7 +1,9 @@
 #include "domino.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <set>
+#include <tuple>
 #include <string>
 
 namespace csr {
@@ -13,139 +15,199 @@ bool joins(const Device& d, const std::string& a, const std::string& b) {
 
 std::string other(const Device& d, const std::string& net) { return d.src == net ? d.drn : d.src; }
 
-// Devices in `pool` (indices) chained greedily: each chain starts at a supply net where it can
-// and takes the first unused device on its current net; deterministic.
-std::vector<Chain> side_chains(const Netlist& nl, std::vector<int> pool) {
-    std::vector<Chain> out;
-    std::vector<bool> used(pool.size(), false);
-    for (;;) {
-        int first = -1;
-        std::string start;
-        for (std::size_t k = 0; k < pool.size() && first < 0; ++k) {
-            if (used[k]) continue;
-            const Device& d = nl.devices[std::size_t(pool[k])];
-            if (is_supply(d.src) || is_supply(d.drn)) { first = int(k); start = is_supply(d.src) ? d.src : d.drn; }
+// Orderings of the devices in `pool` as chains: every permutation, each device joined to the
+// chain before it when they share a net, else starting a new chain in either orientation;
+// distinct rows only, ranked by fewest chains, then with the row's last contact on `last` (the
+// net beside the riser), then in the order found; at most `keep`.
+std::vector<std::vector<Chain>> side_candidates(const Netlist& nl, std::vector<int> pool, const std::string& last,
+                                                std::size_t keep) {
+    if (pool.empty()) return {std::vector<Chain>{}};
+    std::sort(pool.begin(), pool.end());
+    std::set<std::string> seen;
+    struct Cand { std::size_t chains; int not_last; std::size_t found; std::vector<Chain> rows; };
+    std::vector<Cand> all;
+    std::vector<Chain> cs;
+    std::function<void(std::size_t, const std::string&)> extend = [&](std::size_t q, const std::string& cur) {
+        if (q == pool.size()) {
+            std::string key;
+            for (const Chain& c : cs) {
+                key += c.start;
+                for (int di : c.devices) key += "," + std::to_string(di);
+                key += "|";
+            }
+            if (seen.insert(key).second) all.push_back({cs.size(), cur == last ? 0 : 1, all.size(), cs});
+            return;
         }
-        for (std::size_t k = 0; k < pool.size() && first < 0; ++k)
-            if (!used[k]) { first = int(k); start = nl.devices[std::size_t(pool[k])].src; }
-        if (first < 0) break;
-        Chain c{start, {}};
-        std::string cur = start;
-        for (int k = first; k >= 0;) {
-            used[std::size_t(k)] = true;
-            c.devices.push_back(pool[std::size_t(k)]);
-            cur = other(nl.devices[std::size_t(pool[std::size_t(k)])], cur);
-            k = -1;
-            // Prefer a device that leaves the current net for a supply (a shared supply contact).
-            for (int pass = 0; pass < 2 && k < 0; ++pass)
-                for (std::size_t q = 0; q < pool.size() && k < 0; ++q) {
-                    if (used[q]) continue;
-                    const Device& d = nl.devices[std::size_t(pool[q])];
-                    if ((d.src == cur || d.drn == cur) && (pass == 1 || is_supply(other(d, cur)))) k = int(q);
-                }
+        const Device& d = nl.devices[std::size_t(pool[q])];
+        if (!cs.empty() && (d.src == cur || d.drn == cur)) {
+            cs.back().devices.push_back(pool[q]);
+            extend(q + 1, other(d, cur));
+            cs.back().devices.pop_back();
+            return;
         }
-        out.push_back(c);
-    }
-    return out;
+        for (const std::string& start : {d.src, d.drn}) {
+            if (start == d.drn && d.drn == d.src) break;
+            cs.push_back(Chain{start, {pool[q]}});
+            extend(q + 1, other(d, start));
+            cs.pop_back();
+        }
+    };
+    do extend(0, std::string());
+    while (std::next_permutation(pool.begin(), pool.end()));
+    std::stable_sort(all.begin(), all.end(), [](const Cand& a, const Cand& b) {
+        return std::tie(a.not_last, a.chains, a.found) < std::tie(b.not_last, b.chains, b.found);
+    });
+    std::vector<std::vector<Chain>> best;
+    for (std::size_t q = 0; q < all.size() && best.size() < keep; ++q) best.push_back(all[q].rows);
+    return best;
 }
 
-}  // namespace
-
-int domino_arrangements() { return 4; }
-
-bool domino_chains(const Netlist& nl, int k, std::vector<Chain>* n, std::vector<Chain>* p) {
-    if (nl.dynamic.size() != 1) return false;
-    const std::string& out = nl.dynamic[0].out;
-    const std::string& clk = nl.dynamic[0].clk;
-    const std::string& foot = nl.dynamic[0].foot;
-    const std::string bot = foot.empty() ? "VSS" : foot;
-    // The output inverter: a gate on the dynamic node driving a pin from VSS and VDD.
-    std::string z;
-    for (const Device& d : nl.devices)
-        if (d.gate == out && d.type == MosType::N && (d.src == "VSS" || d.drn == "VSS") &&
-            std::find(nl.pins.begin(), nl.pins.end(), other(d, "VSS")) != nl.pins.end())
-            z = other(d, "VSS");
-    if (z.empty()) return false;
+// The roles of a domino cell's devices (folded netlist indices).
+struct Roles {
+    std::string out, clk, foot, bot, z;
     std::vector<int> pull, footer, inv_n, inv_p, to_dyn, side_n, side_p;
+};
+
+bool classify(const Netlist& nl, Roles* r) {
+    if (nl.dynamic.size() != 1) return false;
+    r->out = nl.dynamic[0].out;
+    r->clk = nl.dynamic[0].clk;
+    r->foot = nl.dynamic[0].foot;
+    r->bot = r->foot.empty() ? "VSS" : r->foot;
+    // The output inverter: a gate on the dynamic node driving a pin from VSS and VDD.
+    for (const Device& d : nl.devices)
+        if (d.gate == r->out && d.type == MosType::N && (d.src == "VSS" || d.drn == "VSS") &&
+            std::find(nl.pins.begin(), nl.pins.end(), other(d, "VSS")) != nl.pins.end())
+            r->z = other(d, "VSS");
+    if (r->z.empty()) return false;
     for (std::size_t i = 0; i < nl.devices.size(); ++i) {
         const Device& d = nl.devices[i];
         const int di = int(i);
         if (d.type == MosType::N) {
-            if (joins(d, out, bot) && d.gate != clk && d.gate != out) pull.push_back(di);
-            else if (!foot.empty() && joins(d, foot, "VSS") && d.gate == clk) footer.push_back(di);
-            else if (d.gate == out && joins(d, "VSS", z)) inv_n.push_back(di);
-            else side_n.push_back(di);
+            if (joins(d, r->out, r->bot) && d.gate != r->clk && d.gate != r->out) r->pull.push_back(di);
+            else if (!r->foot.empty() && joins(d, r->foot, "VSS") && d.gate == r->clk) r->footer.push_back(di);
+            else if (d.gate == r->out && joins(d, "VSS", r->z)) r->inv_n.push_back(di);
+            else r->side_n.push_back(di);
         } else {
-            if (joins(d, out, "VDD") && d.gate != out) to_dyn.push_back(di);
-            else if (d.gate == out && joins(d, "VDD", z)) inv_p.push_back(di);
-            else side_p.push_back(di);
+            if (joins(d, r->out, "VDD") && d.gate != r->out) r->to_dyn.push_back(di);
+            else if (d.gate == r->out && joins(d, "VDD", r->z)) r->inv_p.push_back(di);
+            else r->side_p.push_back(di);
         }
     }
-    if (pull.size() < 2 || inv_n.empty() || inv_p.empty() || to_dyn.empty()) return false;
+    return r->pull.size() >= 2 && !r->inv_n.empty() && !r->inv_p.empty() && !r->to_dyn.empty() &&
+           r->side_n.size() <= 6 && r->side_p.size() <= 6;
+}
+
+constexpr std::size_t kSideKeep = 4;  // orderings of each row's other devices the arrangements try
+
+}  // namespace
+
+int domino_arrangements(const Netlist& nl) {
+    Roles r;
+    if (!classify(nl, &r)) return 0;
+    if (r.side_n.empty() && r.side_p.empty()) return 2;
+    std::vector<int> pool_p = r.side_p;
+    for (int di : r.to_dyn)
+        if (nl.devices[std::size_t(di)].gate != r.z) pool_p.push_back(di);
+    return int(side_candidates(nl, r.side_n, "VSS", kSideKeep).size() * side_candidates(nl, pool_p, r.out, kSideKeep).size());
+}
+
+namespace {
+
+}  // namespace
+
+bool domino_chains(const Netlist& nl, int k, DominoRows* rows) {
+    Roles roles;
+    if (!classify(nl, &roles)) return false;
+    const std::string &out = roles.out, &clk = roles.clk, &foot = roles.foot, &bot = roles.bot;
+    const auto &pull = roles.pull, &footer = roles.footer, &inv_n = roles.inv_n, &inv_p = roles.inv_p;
+    auto to_dyn = roles.to_dyn;
     // The precharge first among the devices between the dynamic node and VDD; arrangement bit 0
     // reverses their order.
     std::stable_sort(to_dyn.begin(), to_dyn.end(), [&](int a, int b) {
         return (nl.devices[std::size_t(a)].gate == clk) > (nl.devices[std::size_t(b)].gate == clk);
     });
-    if (k & 1) std::reverse(to_dyn.begin(), to_dyn.end());
-    const bool side_left = (k & 2) != 0;
-
-    // NMOS: [a footer finger] bot /A0 dyn /A1 bot ... [the other footer fingers] VSS /dyn Z ...
+    if (roles.side_n.empty() && roles.side_p.empty() && (k & 1)) std::reverse(to_dyn.begin(), to_dyn.end());
+    // The other devices (the clock delay and keeper control of the ck and hs forms) form a block
+    // left of the pull-down with the precharge and the keepers not gated by the output, the
+    // dynamic node's riser between the block and the pull-down (a net from the block crossing to
+    // the output's side would have to cross the riser); without them the riser runs at the left
+    // edge and the precharge and keeper sit over the first inputs.
+    const bool side_left = !roles.side_n.empty() || !roles.side_p.empty();
+    auto walk = [&](Chain& c, std::string& cur, const std::vector<int>& devs) {
+        for (int di : devs) {
+            c.devices.push_back(di);
+            cur = other(nl.devices[std::size_t(di)], cur);
+        }
+    };
+    DominoRows r;
+    // NMOS: bot /A0 dyn /A1 bot ... [the footer fingers] VSS /dyn Z.
     Chain main_n;
     std::string cur;
-    std::size_t f_front = (!footer.empty() && footer.size() % 2 == 0) ? 1 : 0;
+    // The footer's fingers all follow the pull-down (their clock gates side by side, under the
+    // precharge); an even count leaves the strip on the footer node and the inverter starts a
+    // chain of its own.
+    const std::size_t f_front = 0;
     if (f_front) { main_n.start = "VSS"; main_n.devices.push_back(footer[0]); cur = foot; }
     else { main_n.start = bot; cur = bot; }
-    for (int di : pull) {
-        main_n.devices.push_back(di);
-        cur = other(nl.devices[std::size_t(di)], cur);
-    }
+    walk(main_n, cur, pull);
     std::vector<Chain> nch;
     for (std::size_t q = f_front; q < footer.size(); ++q) {
         if (cur != foot && cur != "VSS") break;
-        main_n.devices.push_back(footer[q]);
-        cur = other(nl.devices[std::size_t(footer[q])], cur);
+        walk(main_n, cur, {footer[q]});
     }
     if (cur != "VSS") {  // an odd pull-down or footer left over: the inverter starts a chain of its own
         nch.push_back(main_n);
         main_n = Chain{"VSS", {}};
         cur = "VSS";
     }
-    for (int di : inv_n) {
-        main_n.devices.push_back(di);
-        cur = other(nl.devices[std::size_t(di)], cur);
-    }
+    walk(main_n, cur, inv_n);
     nch.push_back(main_n);
     // PMOS: the devices between the dynamic node and VDD alternate from a contact of the dynamic
-    // node at the left (its Metal1 reaches the riser at the cell's left edge), `dyn /CLK VDD /Zk
-    // dyn`, then the inverter's PMOS fingers from VDD (sharing it when the strip ends there).
-    std::vector<Chain> pch;
+    // node, `dyn /CLK VDD /Zk dyn` (at the left its Metal1 reaches the riser at the cell's left
+    // edge; in a left block, the riser at its right), then the inverter's PMOS fingers from VDD.
+    // In a left block the devices between the dynamic node and VDD whose gate is the output stay
+    // over the pull-down (the ck form's PK2: the output reaches it as the fl form's keeper).
+    std::vector<int> pre_side, pre_main;
+    for (int di : to_dyn) (side_left && nl.devices[std::size_t(di)].gate != roles.z ? pre_side : pre_main).push_back(di);
     Chain main_p{out, {}};
     cur = out;
-    for (int di : to_dyn) {
-        main_p.devices.push_back(di);
-        cur = other(nl.devices[std::size_t(di)], cur);
-    }
-    if (cur != "VDD") {
-        pch.push_back(main_p);
-        main_p = Chain{"VDD", {}};
-        cur = "VDD";
-    }
-    for (int di : inv_p) {
-        main_p.devices.push_back(di);
-        cur = other(nl.devices[std::size_t(di)], cur);
-    }
-    pch.push_back(main_p);
-    const auto sn = side_chains(nl, side_n), sp = side_chains(nl, side_p);
-    if (side_left) {
-        nch.insert(nch.begin(), sn.begin(), sn.end());
-        pch.insert(pch.begin(), sp.begin(), sp.end());
+    walk(main_p, cur, pre_main);
+    Chain inv{"VDD", {}};
+    walk(inv, cur = "VDD", inv_p);
+    // Arrangement bits 1 and up: the orderings of the other devices of each row (in a left block
+    // the PMOS row takes the precharge and keepers there as well), ending beside the riser on VSS
+    // and on the dynamic node where they can.
+    std::vector<int> pool_p = roles.side_p;
+    pool_p.insert(pool_p.end(), pre_side.begin(), pre_side.end());
+    const auto cn = side_candidates(nl, roles.side_n, "VSS", kSideKeep), cp = side_candidates(nl, pool_p, out, kSideKeep);
+    const std::size_t idx = side_left ? std::size_t(k) : 0;
+    if (idx >= cn.size() * cp.size()) return false;
+    auto sn = cn[idx % cn.size()], sp = cp[idx / cn.size()];
+    // The main PMOS strip shares VDD with the inverter when it ends there.
+    std::string end = out;
+    for (int di : main_p.devices) end = other(nl.devices[std::size_t(di)], end);
+    std::vector<Chain> main_rows;
+    if (main_p.devices.empty()) main_rows = {inv};
+    else if (end == "VDD") {
+        for (int di : inv.devices) main_p.devices.push_back(di);
+        main_rows = {main_p};
     } else {
-        nch.insert(nch.end(), sn.begin(), sn.end());
-        pch.insert(pch.end(), sp.begin(), sp.end());
+        main_rows = {main_p, inv};
     }
-    *n = nch;
-    *p = pch;
+    if (side_left) {
+        for (const Chain& c : sn) { r.n.push_back(c); r.n_region.push_back(0); }
+        for (const Chain& c : nch) { r.n.push_back(c); r.n_region.push_back(1); }
+        for (const Chain& c : sp) { r.p.push_back(c); r.p_region.push_back(0); }
+        for (const Chain& c : main_rows) { r.p.push_back(c); r.p_region.push_back(1); }
+    } else {
+        r.n = nch;
+        r.n.insert(r.n.end(), sn.begin(), sn.end());
+        r.p = main_rows;
+        r.p.insert(r.p.end(), sp.begin(), sp.end());
+    }
+    r.riser_left = !side_left;
+    *rows = r;
     return true;
 }
 

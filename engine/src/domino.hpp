@@ -17,14 +17,24 @@
 
 namespace csr {
 
-// The number of arrangements the floorplan offers (orders of the PMOS devices, side chains left
-// or right).
-int domino_arrangements();
+// The number of arrangements the floorplan offers a netlist: without other devices (fl, ft) the
+// two orders of the precharge and keeper, else the orderings of the left block's devices in each
+// row; 0 when it is not a domino stage the floorplan knows.
+int domino_arrangements(const Netlist& nl);
 
-// The chains of arrangement `k` (0 <= k < domino_arrangements()) of a folded netlist with one
+// The rows of one arrangement: chains left to right, their regions (PlaceOptions::n_region), and
+// whether the dynamic node rises at the cell's left edge (else between the left block and the
+// pull-down, in the diffusion break).
+struct DominoRows {
+    std::vector<Chain> n, p;
+    std::vector<int> n_region, p_region;
+    bool riser_left = true;
+};
+
+// The rows of arrangement `k` (0 <= k < domino_arrangements(folded)) of a folded netlist with one
 // dynamic stage. False when the netlist is not a stage this floorplan knows (no dynamic stage,
 // several, or a pull-down that is not a wide OR).
-bool domino_chains(const Netlist& folded, int k, std::vector<Chain>* n, std::vector<Chain>* p);
+bool domino_chains(const Netlist& folded, int k, DominoRows* rows);
 
 // Moves every item and column right of the inverter's gate column (the gate on `out` in both
 // rows) by `d`, and the placement's extent with them.

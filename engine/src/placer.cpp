@@ -386,13 +386,18 @@ std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> matched_trails(co
 
 // Order-preserving pairing of NMOS and PMOS gates (sequence alignment): same gate net scores 3
 // (one continuous poly), different nets 1 (split poly, when allowed), unpaired 0.
-std::vector<std::pair<int, int>> align(const std::vector<RowItem>& n, const std::vector<RowItem>& p, bool split) {
+std::vector<std::pair<int, int>> align(const std::vector<RowItem>& n, const std::vector<RowItem>& p, bool split,
+                                      const std::vector<int>& n_region = {}, const std::vector<int>& p_region = {}) {
     std::vector<int> gn, gp;
     for (std::size_t i = 0; i < n.size(); ++i) if (n[i].kind == RowItem::Gate) gn.push_back(int(i));
     for (std::size_t i = 0; i < p.size(); ++i) if (p[i].kind == RowItem::Gate) gp.push_back(int(i));
     const std::size_t A = gn.size(), B = gp.size();
     std::vector<std::vector<int>> dp(A + 1, std::vector<int>(B + 1, 0));
+    auto region = [](const std::vector<int>& r, const RowItem& e) {
+        return std::size_t(e.chain) < r.size() ? r[std::size_t(e.chain)] : 0;
+    };
     auto score = [&](std::size_t i, std::size_t j) {
+        if (region(n_region, n[std::size_t(gn[i])]) != region(p_region, p[std::size_t(gp[j])])) return -1;
         if (n[std::size_t(gn[i])].net == p[std::size_t(gp[j])].net) return 3;
         return split ? 1 : -1;
     };
@@ -406,9 +411,12 @@ std::vector<std::pair<int, int>> align(const std::vector<RowItem>& n, const std:
     std::vector<std::pair<int, int>> cols;
     std::size_t i = 0, j = 0;
     while (i < A || j < B) {
+        // An unpaired gate of an earlier region goes first (no gate of a later region pairs with it).
+        const bool p_first = i < A && j < B && region(n_region, n[std::size_t(gn[i])]) > region(p_region, p[std::size_t(gp[j])]) &&
+                             dp[i][j] == dp[i][j + 1];
         if (i < A && j < B && score(i, j) > 0 && dp[i][j] == dp[i + 1][j + 1] + score(i, j)) {
             cols.push_back({gn[i++], gp[j++]});
-        } else if (i < A && (j == B || dp[i][j] == dp[i + 1][j])) {
+        } else if (!p_first && i < A && (j == B || dp[i][j] == dp[i + 1][j])) {
             cols.push_back({gn[i++], -1});
         } else {
             cols.push_back({-1, gp[j++]});
@@ -431,7 +439,7 @@ Placement place_rows(const Tech& t, const Netlist& nl, const RowCandidate& nrow,
     pl.n_breaks = nrow.breaks;
     pl.p_breaks = prow.breaks;
     pl.shared_contacts = nrow.shared + prow.shared;
-    const auto cols = align(pl.n, pl.p, opt.split_columns);
+    const auto cols = align(pl.n, pl.p, opt.split_columns, opt.n_region, opt.p_region);
 
     const Coord g = opt.grid, ch = t["cnt.size"] / 2, enc = t["cnt.act_enc"];
     const Coord box_half = ch + enc;                       // half width of a contact's Activ
@@ -594,17 +602,24 @@ long placement_cost(const Placement& pl) {
 Placement place_chains(const Tech& t, const Netlist& nl, const std::vector<Chain>& n, const std::vector<Chain>& p,
                        const PlaceOptions& opt) {
     const auto contacted = contacted_nets(nl);
+    PlaceOptions o = opt;
     RowCandidate rows[2];
     for (int r = 0; r < 2; ++r) {
         const auto& chains = r == 0 ? n : p;
+        const auto& given = r == 0 ? opt.n_region : opt.p_region;
+        std::vector<int>& region = r == 0 ? o.n_region : o.p_region;
+        region.clear();
         std::vector<Trail> trails;
-        for (const Chain& c : chains)
-            if (!c.devices.empty()) trails.push_back(orient(nl, c.devices, c.start));
+        for (std::size_t k = 0; k < chains.size(); ++k) {
+            if (chains[k].devices.empty()) continue;  // the regions follow the chains kept
+            trails.push_back(orient(nl, chains[k].devices, chains[k].start));
+            region.push_back(k < given.size() ? given[k] : 0);
+        }
         std::vector<std::size_t> order(trails.size());
         for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
         rows[r] = row_from_trails(trails, order, std::vector<bool>(trails.size(), false), nl, contacted);
     }
-    return place_rows(t, nl, rows[0], rows[1], opt);
+    return place_rows(t, nl, rows[0], rows[1], o);
 }
 
 Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {

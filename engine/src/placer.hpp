@@ -44,6 +44,9 @@ struct PlaceOptions {
     bool variants = true;          // search row orderings for the least wiring (else the first one)
     int rank = 0;                  // with `matched`: the rank-th cheapest pair (modulo their count)
     bool matched = false;          // rows with the same gate sequence first (every column NMOS and PMOS)
+    // Regions of the chains (place_chains): an NMOS and a PMOS gate share a column only when their
+    // chains lie in the same region (index = chain number in its row; empty: no limit).
+    std::vector<int> n_region, p_region;
 };
 
 // Splits devices wider than the row allows into equal fingers (the sum is exact on the 5 nm grid).
