@@ -187,7 +187,7 @@ gate  Z = !dyn  wn=0.42u wp=1.12u
     # Its arrangement just past the range (2 arrangements without other devices), past the
     # attempt syntax, and garbled.
     (DOMINO_OR2, "attempt 100:0:0:all+dom2\n", "the domino floorplan has arrangements 0..1"),
-    (DOMINO_OR2, "attempt 100:0:0:all+dom64\n", "attempt '100:0:0:all+dom64' must be"),
+    (DOMINO_OR2, "attempt 100:0:0:all+dom256\n", "attempt '100:0:0:all+dom256' must be"),
     (DOMINO_OR2, "attempt 100:0:0:all+domq\n", "attempt '100:0:0:all+domq' must be"),
 ])
 def test_bad_domino_floorplan_attempt_is_named(tmp_path, text, attempt, message):

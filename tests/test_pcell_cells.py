@@ -30,8 +30,8 @@ def statements(cell: str) -> list:
 def pcell_params(cell: str) -> tuple:
     """(kind, params) that should give `cell`, read from its .cell file (its `attempt` too)."""
     kind, p = _family_params(cell)
-    # A .cell file without the statement is wired on Metal1 alone (the PCell's domino_or default
-    # is on): the parameter names the option either way.
+    # A .cell file without the statement is wired on Metal1 alone: the parameter names the
+    # option either way (not left to the PCell's default).
     p["metal2"] = "off"
     for l in statements(cell):
         if l.split()[0] in ("attempt", "metal2"):
@@ -124,12 +124,12 @@ def test_a_changed_size_changes_the_cell(cli_cells):
 
 def test_the_recorded_attempt_is_the_search_s_first_success(cli_cells):
     """A cell's `attempt` only saves the search: without it the PCell searches and finds the
-    same layout (csr_dor4_hs_1 records 100:0:1:all, the second attempt)."""
-    kind, params = pcell_params("csr_dor4_hs_1")
-    assert params.pop("attempt") == "100:0:1:all"
+    same layout (csr_dor4_ft_1 records 100:0:1:all+dom0, the domino floorplan's second attempt)."""
+    kind, params = pcell_params("csr_dor4_ft_1")
+    assert params.pop("attempt") == "100:0:1:all+dom0"
     ly = kdb.Layout()
     got = pcell.create_cell(ly, kind, **params)
-    assert content(got) == content(cli_cells.cell("csr_dor4_hs_1"))
+    assert content(got) == content(cli_cells.cell("csr_dor4_ft_1"))
 
 
 @pytest.mark.parametrize("kind, params, message", [

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <functional>
 #include <set>
-#include <tuple>
 #include <string>
 
 namespace csr {
@@ -17,15 +16,12 @@ std::string other(const Device& d, const std::string& net) { return d.src == net
 
 // Orderings of the devices in `pool` as chains: every permutation, each device joined to the
 // chain before it when they share a net, else starting a new chain in either orientation;
-// distinct rows only, ranked by fewest chains, then with the row's last contact on `last` (the
-// net beside the riser), then in the order found; at most `keep`.
-std::vector<std::vector<Chain>> side_candidates(const Netlist& nl, std::vector<int> pool, const std::string& last,
-                                                std::size_t keep) {
+// distinct rows only, fewest chains first (then in the order found), at most `keep`.
+std::vector<std::vector<Chain>> side_candidates(const Netlist& nl, std::vector<int> pool, std::size_t keep) {
     if (pool.empty()) return {std::vector<Chain>{}};
     std::sort(pool.begin(), pool.end());
     std::set<std::string> seen;
-    struct Cand { std::size_t chains; int not_last; std::size_t found; std::vector<Chain> rows; };
-    std::vector<Cand> all;
+    std::vector<std::pair<std::size_t, std::vector<Chain>>> all;  // (chains, rows) in the order found
     std::vector<Chain> cs;
     std::function<void(std::size_t, const std::string&)> extend = [&](std::size_t q, const std::string& cur) {
         if (q == pool.size()) {
@@ -35,7 +31,7 @@ std::vector<std::vector<Chain>> side_candidates(const Netlist& nl, std::vector<i
                 for (int di : c.devices) key += "," + std::to_string(di);
                 key += "|";
             }
-            if (seen.insert(key).second) all.push_back({cs.size(), cur == last ? 0 : 1, all.size(), cs});
+            if (seen.insert(key).second) all.push_back({cs.size(), cs});
             return;
         }
         const Device& d = nl.devices[std::size_t(pool[q])];
@@ -45,8 +41,10 @@ std::vector<std::vector<Chain>> side_candidates(const Netlist& nl, std::vector<i
             cs.back().devices.pop_back();
             return;
         }
-        for (const std::string& start : {d.src, d.drn}) {
-            if (start == d.drn && d.drn == d.src) break;
+        // A new chain from a supply first (its other end faces the next device), then the other way.
+        const bool flip = is_supply(d.drn) && !is_supply(d.src);
+        for (int o = 0; o < 2; ++o) {
+            const std::string start = (o == 0) != flip ? d.src : d.drn;
             cs.push_back(Chain{start, {pool[q]}});
             extend(q + 1, other(d, start));
             cs.pop_back();
@@ -54,12 +52,28 @@ std::vector<std::vector<Chain>> side_candidates(const Netlist& nl, std::vector<i
     };
     do extend(0, std::string());
     while (std::next_permutation(pool.begin(), pool.end()));
-    std::stable_sort(all.begin(), all.end(), [](const Cand& a, const Cand& b) {
-        return std::tie(a.not_last, a.chains, a.found) < std::tie(b.not_last, b.chains, b.found);
-    });
-    std::vector<std::vector<Chain>> best;
-    for (std::size_t q = 0; q < all.size() && best.size() < keep; ++q) best.push_back(all[q].rows);
+    std::stable_sort(all.begin(), all.end(), [](const auto& a, const auto& b) { return a.first < b.first; });
+    // The first `keep` of them, then the first `keep` of those whose new chains all start from a
+    // supply where they can (more of them end at a supply beside the riser).
+    std::vector<std::vector<Chain>> best, supply_first;
+    for (std::size_t q = 0; q < all.size() && best.size() < keep; ++q) best.push_back(all[q].second);
+    for (std::size_t q = 0; q < all.size() && supply_first.size() < keep; ++q) {
+        bool ok = true;
+        for (const Chain& c : all[q].second) {
+            const Device& d = nl.devices[std::size_t(c.devices.front())];
+            ok = ok && c.start == (is_supply(d.drn) && !is_supply(d.src) ? d.drn : d.src);
+        }
+        if (ok && std::find(best.begin(), best.end(), all[q].second) == best.end()) supply_first.push_back(all[q].second);
+    }
+    best.insert(best.end(), supply_first.begin(), supply_first.end());
     return best;
+}
+
+// The chain walked from its other end.
+Chain reversed(const Netlist& nl, const Chain& c) {
+    std::string cur = c.start;
+    for (int di : c.devices) cur = other(nl.devices[std::size_t(di)], cur);
+    return Chain{cur, std::vector<int>(c.devices.rbegin(), c.devices.rend())};
 }
 
 // The roles of a domino cell's devices (folded netlist indices).
@@ -105,11 +119,7 @@ constexpr std::size_t kSideKeep = 4;  // orderings of each row's other devices t
 int domino_arrangements(const Netlist& nl) {
     Roles r;
     if (!classify(nl, &r)) return 0;
-    if (r.side_n.empty() && r.side_p.empty()) return 2;
-    std::vector<int> pool_p = r.side_p;
-    for (int di : r.to_dyn)
-        if (nl.devices[std::size_t(di)].gate != r.z) pool_p.push_back(di);
-    return int(side_candidates(nl, r.side_n, "VSS", kSideKeep).size() * side_candidates(nl, pool_p, r.out, kSideKeep).size());
+    return 2 * int(side_candidates(nl, r.side_n, kSideKeep).size() * side_candidates(nl, r.side_p, kSideKeep).size());
 }
 
 namespace {
@@ -127,7 +137,7 @@ bool domino_chains(const Netlist& nl, int k, DominoRows* rows) {
     std::stable_sort(to_dyn.begin(), to_dyn.end(), [&](int a, int b) {
         return (nl.devices[std::size_t(a)].gate == clk) > (nl.devices[std::size_t(b)].gate == clk);
     });
-    if (roles.side_n.empty() && roles.side_p.empty() && (k & 1)) std::reverse(to_dyn.begin(), to_dyn.end());
+    if (k & 1) std::reverse(to_dyn.begin(), to_dyn.end());
     // The other devices (the clock delay and keeper control of the ck and hs forms) form a block
     // left of the pull-down with the precharge and the keepers not gated by the output, the
     // dynamic node's riser between the block and the pull-down (a net from the block crossing to
@@ -170,18 +180,18 @@ bool domino_chains(const Netlist& nl, int k, DominoRows* rows) {
     // over the pull-down (the ck form's PK2: the output reaches it as the fl form's keeper).
     std::vector<int> pre_side, pre_main;
     for (int di : to_dyn) (side_left && nl.devices[std::size_t(di)].gate != roles.z ? pre_side : pre_main).push_back(di);
+    Chain pre{out, {}};
+    cur = out;
+    walk(pre, cur, pre_side);
+    if (cur != out) pre = reversed(nl, pre);  // the dynamic node next to the riser
     Chain main_p{out, {}};
     cur = out;
     walk(main_p, cur, pre_main);
     Chain inv{"VDD", {}};
     walk(inv, cur = "VDD", inv_p);
-    // Arrangement bits 1 and up: the orderings of the other devices of each row (in a left block
-    // the PMOS row takes the precharge and keepers there as well), ending beside the riser on VSS
-    // and on the dynamic node where they can.
-    std::vector<int> pool_p = roles.side_p;
-    pool_p.insert(pool_p.end(), pre_side.begin(), pre_side.end());
-    const auto cn = side_candidates(nl, roles.side_n, "VSS", kSideKeep), cp = side_candidates(nl, pool_p, out, kSideKeep);
-    const std::size_t idx = side_left ? std::size_t(k) : 0;
+    // Arrangement bits 1 and up: the orderings of the other devices of each row.
+    const auto cn = side_candidates(nl, roles.side_n, kSideKeep), cp = side_candidates(nl, roles.side_p, kSideKeep);
+    const std::size_t idx = std::size_t(k >> 1);
     if (idx >= cn.size() * cp.size()) return false;
     auto sn = cn[idx % cn.size()], sp = cp[idx / cn.size()];
     // The main PMOS strip shares VDD with the inverter when it ends there.
@@ -196,9 +206,14 @@ bool domino_chains(const Netlist& nl, int k, DominoRows* rows) {
         main_rows = {main_p, inv};
     }
     if (side_left) {
+        // The left block's chains end at a supply (short strips beside the riser), the precharge
+        // and keepers' strip at the dynamic node.
+        for (Chain& c : sn) c = reversed(nl, c);
+        for (Chain& c : sp) c = reversed(nl, c);
         for (const Chain& c : sn) { r.n.push_back(c); r.n_region.push_back(0); }
         for (const Chain& c : nch) { r.n.push_back(c); r.n_region.push_back(1); }
         for (const Chain& c : sp) { r.p.push_back(c); r.p_region.push_back(0); }
+        if (!pre.devices.empty()) { r.p.push_back(pre); r.p_region.push_back(0); }
         for (const Chain& c : main_rows) { r.p.push_back(c); r.p_region.push_back(1); }
     } else {
         r.n = nch;

@@ -17,9 +17,9 @@
 
 namespace csr {
 
-// The number of arrangements the floorplan offers a netlist: without other devices (fl, ft) the
-// two orders of the precharge and keeper, else the orderings of the left block's devices in each
-// row; 0 when it is not a domino stage the floorplan knows.
+// The number of arrangements the floorplan offers a netlist (bit 0: the order of the precharge
+// and keepers; the bits above: the orderings of the left block's devices in each row, the ck and
+// hs forms); 0 when it is not a domino stage the floorplan knows.
 int domino_arrangements(const Netlist& nl);
 
 // The rows of one arrangement: chains left to right, their regions (PlaceOptions::n_region), and

@@ -63,6 +63,7 @@ std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std:
 struct Chain {
     std::string start;
     std::vector<int> devices;  // indices into the folded netlist
+    bool operator==(const Chain& o) const { return start == o.start && devices == o.devices; }
 };
 
 // Places rows given as chains, left to right (the gates of the two rows paired into columns as in

@@ -131,7 +131,7 @@ Netlist domino_or_netlist(const Params& p, const std::string& cell) {
             t << "pmos dyn k VDD " << keeper_w << " " << keeper_l << "\n";
         }
     }
-    t << metal2_statement(p, "on") << attempt_statement(p);
+    t << metal2_statement(p, "off") << attempt_statement(p);
     return parse_topology(t.str(), "domino_or");
 }
 

@@ -22,7 +22,7 @@ Coord parse_length(const std::string& param, const std::string& text);
 //              ck: wk1 (PK1; wkeep/lkeep is PK2); hs: wkp, wkn (the keeper-gate pair)),
 //   static_gate (function nor4|nand4|or4|nor8|a21oi|a22oi|a221oi|o21ai|o22ai, wn, wp of the output
 //              stage; or4/nor8: wn_in, wp_in of the input NORs; nor8: wn_mid, wp_mid of its NAND2).
-//   Both families take metal2 (on | off; domino_or on, static_gate off by default): the cell's
+//   Both families take metal2 (on | off, off by default): the cell's
 //   Metal2 option (cells/FORMAT.md `metal2`). The parts are wired on Metal1 and Metal2. Throws kErrArgument naming the parameter and its allowed range.
 // A stacked device (depth > 1) must fit the NMOS row without folding: its W is limited to the row.
 Netlist primitive_netlist(const Tech& t, const std::string& kind, const Params& params, const std::string& cell_name);

@@ -118,7 +118,7 @@ std::string trim(const std::string& s) {
 Attempt parse_attempt(const std::string& text, const std::string& where) {
     static const char* const modes[] = {"all", "first", "last"};
     const std::string usage = where + ": attempt '" + text +
-                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR|+domR][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, R 0..15 (+dom: 0..63), NET only with variants 4 and 5)";
+                              "' must be FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR|+domR][:NET] (FOLD 70 or 100, EXTRA 0..3, VARIANT 0..5, ACCESS all|first|last, R 0..15 (+dom: 0..255), NET only with variants 4 and 5)";
     std::vector<std::string> f;
     std::stringstream ss(text);
     for (std::string w; std::getline(ss, w, ':');) f.push_back(w);
@@ -148,9 +148,9 @@ Attempt parse_attempt(const std::string& text, const std::string& where) {
         mode.resize(k);
     } else if (const auto k = mode.find("+dom"); k != std::string::npos) {
         const std::string r = mode.substr(k + 4);
-        if (r.empty() || r.size() > 2 || r.find_first_not_of("0123456789") != std::string::npos) throw Error(kErrFormat, usage);
+        if (r.empty() || r.size() > 3 || r.find_first_not_of("0123456789") != std::string::npos) throw Error(kErrFormat, usage);
         a.dom_rank = std::stoi(r);
-        if (a.dom_rank > 63) throw Error(kErrFormat, usage);
+        if (a.dom_rank > 255) throw Error(kErrFormat, usage);
         mode.resize(k);
     }
     for (int k = 0; k < 3; ++k)

@@ -226,7 +226,7 @@ class DominoOr(_Primitive):
         self.param("wk1", self.TypeString, f"PK1 width, ck ({W_RANGE})", unit="m", default="0.30u")
         self.param("wkp", self.TypeString, f"Keeper-gate PMOS, hs ({W_RANGE})", unit="m", default="0.42u")
         self.param("wkn", self.TypeString, f"Keeper-gate NMOS, hs ({W_RANGE})", unit="m", default="0.30u")
-        self.param("metal2", self.TypeString, METAL2_TEXT, default="on", choices=[("on", "on"), ("off", "off")])
+        self.param("metal2", self.TypeString, METAL2_TEXT, default="off", choices=[("on", "on"), ("off", "off")])
         self.param("attempt", self.TypeString, ATTEMPT_TEXT, default="")
 
     def _values(self) -> dict:

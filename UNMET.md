@@ -19,7 +19,9 @@ command that measures them; the notes below the table give their detail.
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 7 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 1 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| area-csr_dor4_ck_1 | width of the conditional-keeper domino OR4 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 17 sites | 19 sites | `build/engine/engine/csr cells --out x.gds --report x.tsv cells/csr_dor4_ck_1.cell` |
+| area-csr_dor8_ck_1 | width of the conditional-keeper domino OR8 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 18 sites | 24 sites | `build/engine/engine/csr cells --out x.gds --report x.tsv cells/csr_dor8_ck_1.cell` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
 | lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
@@ -67,11 +69,11 @@ command that measures them; the notes below the table give their detail.
   two signal nets' Metal1 (DRT's Via1 lands), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and
   csr_nor8_1 (N), the cells whose instance boxes they touch. With the stick floorplan and the Metal2
   option (main d6a088b) the block reached 0 after iteration 16.
-- cells-metal2: 6 domino cells (the ck and hs forms) and 1 static cell keep the Metal2 option
-  (`metal2 on` in their .cell file). The footless and footed domino cells csr_dor{4,8,16}_fl_1
-  and csr_dor{4,8,16}_ft_1 are wired on GatPoly, Cont and Metal1 alone with the domino floorplan
-  (`+domR` attempts, cells/FORMAT.md): fl 8, 12 and 20 sites, ft 12, 16 and 25 (`csr cells
-  --report`, 2026-12-17). csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
+- cells-metal2: 1 static cell keeps the Metal2 option (`metal2 on` in its .cell file). The 12
+  domino cells are wired on GatPoly, Cont and Metal1 alone with the domino floorplan (`+domR`
+  attempts, cells/FORMAT.md, docs/domino-floorplan.md): fl 8/12/20, ft 12/16/25, ck 19/24/32, hs
+  16/20/29 sites for 4/8/16 inputs (`csr cells --report`, 2026-12-17; main c0f5a0a with Metal2:
+  fl 9/14/22, ft 12/17/25, ck 17/18/33, hs 16/21/30). csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
   neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with
   0 and 1 extra site, pin-pad plans all/first/last, router variants 0 and 4, each built alone with
   `CSR_DEBUG_ONCE=1`, 2026-12-17: the router runs out of rip-ups on y0, y1 or finds no path for an
@@ -80,6 +82,11 @@ command that measures them; the notes below the table give their detail.
   csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
   csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
   floorplan (cells/FORMAT.md).
+- area-csr_dor4_ck_1 / area-csr_dor8_ck_1: the ck form's block left of the pull-down holds 6 PMOS
+  gates (clock delay 2, NAND 2, precharge, PK1) over 4 NMOS gates, in up to 3 diffusion strips
+  per row; the floorplan keeps the precharge and PK1 in the block, not over the inputs' columns as
+  the fl form's keeper (CLK and k1 would cross the dynamic node's riser). Measured with the recorded attempt
+  100:0:1:all+dom28 (2026-12-17); csr_dor16_ck_1 is 32 sites against 33.
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
