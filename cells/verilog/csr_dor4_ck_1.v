@@ -17,10 +17,10 @@ module csr_dor4_ck_1 (CLK, A0, A1, A2, A3, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.187, 0.268);
-    (A0 => Z) = (0.218, 0.218);
-    (A1 => Z) = (0.218, 0.218);
-    (A2 => Z) = (0.218, 0.218);
-    (A3 => Z) = (0.218, 0.218);
+    (CLK => Z) = (0.181, 0.256);
+    (A0 => Z) = (0.208, 0.208);
+    (A1 => Z) = (0.208, 0.208);
+    (A2 => Z) = (0.208, 0.208);
+    (A3 => Z) = (0.208, 0.208);
   endspecify
 endmodule

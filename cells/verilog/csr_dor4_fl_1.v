@@ -17,10 +17,10 @@ module csr_dor4_fl_1 (CLK, A0, A1, A2, A3, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.176, 0.234);
-    (A0 => Z) = (0.176, 0.176);
-    (A1 => Z) = (0.176, 0.176);
-    (A2 => Z) = (0.176, 0.176);
-    (A3 => Z) = (0.176, 0.176);
+    (CLK => Z) = (0.175, 0.234);
+    (A0 => Z) = (0.174, 0.174);
+    (A1 => Z) = (0.174, 0.174);
+    (A2 => Z) = (0.174, 0.174);
+    (A3 => Z) = (0.174, 0.174);
   endspecify
 endmodule

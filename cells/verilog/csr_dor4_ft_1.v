@@ -17,10 +17,10 @@ module csr_dor4_ft_1 (CLK, A0, A1, A2, A3, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.203, 0.252);
-    (A0 => Z) = (0.195, 0.195);
-    (A1 => Z) = (0.195, 0.195);
-    (A2 => Z) = (0.195, 0.195);
-    (A3 => Z) = (0.195, 0.195);
+    (CLK => Z) = (0.193, 0.236);
+    (A0 => Z) = (0.186, 0.186);
+    (A1 => Z) = (0.186, 0.186);
+    (A2 => Z) = (0.186, 0.186);
+    (A3 => Z) = (0.186, 0.186);
   endspecify
 endmodule

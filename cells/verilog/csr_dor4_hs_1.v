@@ -17,10 +17,10 @@ module csr_dor4_hs_1 (CLK, A0, A1, A2, A3, Z);
   buf (Z, q);
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (CLK => Z) = (0.166, 0.238);
-    (A0 => Z) = (0.177, 0.177);
-    (A1 => Z) = (0.177, 0.177);
-    (A2 => Z) = (0.177, 0.177);
-    (A3 => Z) = (0.177, 0.177);
+    (CLK => Z) = (0.167, 0.241);
+    (A0 => Z) = (0.178, 0.178);
+    (A1 => Z) = (0.178, 0.178);
+    (A2 => Z) = (0.178, 0.178);
+    (A3 => Z) = (0.178, 0.178);
   endspecify
 endmodule

@@ -6,7 +6,7 @@ Domino OR (footless, high-speed keeper). CLK low: precharge, Z = 0; CLK high: ev
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7+A8+A9+A10+A11+A12+A13+A14+A15)`
 
-Size: 30 sites (14.4 um x 3.78 um, area 54.43 um^2).
+Size: 29 sites (13.92 um x 3.78 um, area 52.62 um^2).
 
 ![layout](../../build/datasheets/csr_dor16_hs_1.png)
 
@@ -16,23 +16,23 @@ Size: 30 sites (14.4 um x 3.78 um, area 54.43 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.49 | clock |
-| A0 | input | 1.13 |  |
-| A1 | input | 1.14 |  |
-| A2 | input | 1.14 |  |
-| A3 | input | 1.13 |  |
-| A4 | input | 1.13 |  |
-| A5 | input | 1.13 |  |
-| A6 | input | 1.13 |  |
-| A7 | input | 1.13 |  |
-| A8 | input | 1.13 |  |
-| A9 | input | 1.13 |  |
-| A10 | input | 1.13 |  |
-| A11 | input | 1.13 |  |
-| A12 | input | 1.13 |  |
-| A13 | input | 1.13 |  |
-| A14 | input | 1.14 |  |
-| A15 | input | 1.13 |  |
+| CLK | input | 3.76 | clock |
+| A0 | input | 1.24 |  |
+| A1 | input | 1.19 |  |
+| A2 | input | 1.37 |  |
+| A3 | input | 1.19 |  |
+| A4 | input | 1.36 |  |
+| A5 | input | 1.19 |  |
+| A6 | input | 1.36 |  |
+| A7 | input | 1.19 |  |
+| A8 | input | 1.36 |  |
+| A9 | input | 1.19 |  |
+| A10 | input | 1.36 |  |
+| A11 | input | 1.19 |  |
+| A12 | input | 1.36 |  |
+| A13 | input | 1.19 |  |
+| A14 | input | 1.37 |  |
+| A15 | input | 1.19 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 207.6 | 308.6 | 18.55 | 13.98 |
-| CLK -> Z | precharge (Z fall) | 313.7 | 486.8 | 23.76 | 19.42 |
-| A0 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A1 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A2 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A3 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A4 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A5 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A6 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A7 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A8 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A9 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A10 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A11 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A12 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A13 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A14 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
-| A15 -> Z | Z rise | 220.7 | 337.1 | 36.51 | 28.88 |
+| CLK -> Z | evaluate (Z rise) | 204.8 | 302.8 | 25.12 | 14.23 |
+| CLK -> Z | precharge (Z fall) | 308.1 | 478.3 | 20.82 | 17.04 |
+| A0 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A1 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A2 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A3 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A4 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A5 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A6 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A7 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A8 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A9 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A10 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A11 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A12 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A13 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A14 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
+| A15 -> Z | Z rise | 216.9 | 331.7 | 50.5 | 40.68 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 129.8 | 202.8 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 107.6 | 167.9 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -74,4 +74,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 382.5 pW, slow 1622 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 249.3 pW, slow 1541 pW (per state: the Liberty `leakage_power` groups).

@@ -6,7 +6,7 @@ Domino OR (footless, conditional keeper). CLK low: precharge, Z = 0; CLK high: e
 
 Function: `Z = CLK&(A0+A1+A2+A3)`
 
-Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
+Size: 19 sites (9.12 um x 3.78 um, area 34.47 um^2).
 
 ![layout](../../build/datasheets/csr_dor4_ck_1.png)
 
@@ -16,11 +16,11 @@ Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 2.9 | clock |
-| A0 | input | 1.12 |  |
-| A1 | input | 1.15 |  |
-| A2 | input | 1.15 |  |
-| A3 | input | 1.13 |  |
+| CLK | input | 2.94 | clock |
+| A0 | input | 1.15 |  |
+| A1 | input | 1.39 |  |
+| A2 | input | 1.21 |  |
+| A3 | input | 1.38 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 187.1 | 274.5 | 17.56 | 14.01 |
-| CLK -> Z | precharge (Z fall) | 267.7 | 410.7 | 17.53 | 14.07 |
-| A0 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
-| A1 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
-| A2 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
-| A3 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
+| CLK -> Z | evaluate (Z rise) | 181.3 | 265 | 16.25 | 12.93 |
+| CLK -> Z | precharge (Z fall) | 256.2 | 392.6 | 15.85 | 12.68 |
+| A0 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
+| A1 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
+| A2 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
+| A3 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 129.8 | 202.8 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 123.5 | 193.3 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -50,4 +50,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 208.7 pW, slow 978.8 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 208.1 pW, slow 978.2 pW (per state: the Liberty `leakage_power` groups).

@@ -16,11 +16,11 @@ Size: 16 sites (7.68 um x 3.78 um, area 29.03 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.42 | clock |
-| A0 | input | 1.24 |  |
-| A1 | input | 1.24 |  |
-| A2 | input | 1.24 |  |
-| A3 | input | 1.23 |  |
+| CLK | input | 3.83 | clock |
+| A0 | input | 1.31 |  |
+| A1 | input | 1.25 |  |
+| A2 | input | 1.44 |  |
+| A3 | input | 1.27 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 166.2 | 239.8 | 13.64 | 10.75 |
-| CLK -> Z | precharge (Z fall) | 238.3 | 364.4 | 16.41 | 13.33 |
-| A0 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
-| A1 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
-| A2 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
-| A3 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
+| CLK -> Z | evaluate (Z rise) | 167.2 | 241.4 | 14.16 | 10.11 |
+| CLK -> Z | precharge (Z fall) | 241.1 | 369.3 | 15.23 | 12.35 |
+| A0 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
+| A1 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
+| A2 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
+| A3 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 75.92 | 117.2 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 79.09 | 120.3 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -50,4 +50,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 185.4 pW, slow 925 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 142.8 pW, slow 868.1 pW (per state: the Liberty `leakage_power` groups).

@@ -6,7 +6,7 @@ Domino OR (footless). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7)`
 
-Size: 14 sites (6.72 um x 3.78 um, area 25.4 um^2).
+Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 ![layout](../../build/datasheets/csr_dor8_fl_1.png)
 
@@ -16,15 +16,15 @@ Size: 14 sites (6.72 um x 3.78 um, area 25.4 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.05 | clock |
-| A0 | input | 1.13 |  |
-| A1 | input | 1.17 |  |
-| A2 | input | 1.17 |  |
-| A3 | input | 1.17 |  |
-| A4 | input | 1.17 |  |
-| A5 | input | 1.17 |  |
-| A6 | input | 1.17 |  |
-| A7 | input | 1.15 |  |
+| CLK | input | 1.12 | clock |
+| A0 | input | 1.32 |  |
+| A1 | input | 1.25 |  |
+| A2 | input | 1.25 |  |
+| A3 | input | 1.41 |  |
+| A4 | input | 1.25 |  |
+| A5 | input | 1.41 |  |
+| A6 | input | 1.25 |  |
+| A7 | input | 1.39 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,16 +34,16 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 189.8 | 280.4 | 14.28 | 11.26 |
-| CLK -> Z | precharge (Z fall) | 257.9 | 397 | 11.75 | 9.55 |
-| A0 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A1 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A2 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A3 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A4 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A5 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A6 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
-| A7 -> Z | Z rise | 189 | 279 | 14.67 | 11.53 |
+| CLK -> Z | evaluate (Z rise) | 188.7 | 278.8 | 14.06 | 11.1 |
+| CLK -> Z | precharge (Z fall) | 257.3 | 396.3 | 11.46 | 9.334 |
+| A0 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A1 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A2 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A3 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A4 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A5 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A6 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
+| A7 -> Z | Z rise | 187.5 | 276.7 | 14.43 | 11.35 |
 
 ## Set-up to CLK rise
 

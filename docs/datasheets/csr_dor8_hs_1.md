@@ -6,7 +6,7 @@ Domino OR (footless, high-speed keeper). CLK low: precharge, Z = 0; CLK high: ev
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7)`
 
-Size: 21 sites (10.08 um x 3.78 um, area 38.1 um^2).
+Size: 20 sites (9.6 um x 3.78 um, area 36.29 um^2).
 
 ![layout](../../build/datasheets/csr_dor8_hs_1.png)
 
@@ -16,15 +16,15 @@ Size: 21 sites (10.08 um x 3.78 um, area 38.1 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.51 | clock |
-| A0 | input | 1.16 |  |
-| A1 | input | 1.16 |  |
-| A2 | input | 1.16 |  |
-| A3 | input | 1.16 |  |
-| A4 | input | 1.16 |  |
-| A5 | input | 1.16 |  |
-| A6 | input | 1.17 |  |
-| A7 | input | 1.16 |  |
+| CLK | input | 3.79 | clock |
+| A0 | input | 1.28 |  |
+| A1 | input | 1.22 |  |
+| A2 | input | 1.4 |  |
+| A3 | input | 1.22 |  |
+| A4 | input | 1.4 |  |
+| A5 | input | 1.22 |  |
+| A6 | input | 1.4 |  |
+| A7 | input | 1.23 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -34,23 +34,23 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 183.6 | 268.6 | 15.51 | 12.03 |
-| CLK -> Z | precharge (Z fall) | 272.2 | 419.2 | 19.51 | 15.9 |
-| A0 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A1 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A2 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A3 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A4 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A5 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A6 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
-| A7 -> Z | Z rise | 195.9 | 292.9 | 37.3 | 29.48 |
+| CLK -> Z | evaluate (Z rise) | 179.4 | 261.7 | 17.07 | 11.25 |
+| CLK -> Z | precharge (Z fall) | 263.8 | 406.1 | 17.04 | 13.87 |
+| A0 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A1 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A2 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A3 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A4 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A5 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A6 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
+| A7 -> Z | Z rise | 191.3 | 286 | 46.5 | 37.36 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 104.5 | 161.6 |
+| data fall before CLK rise (Z glitch < 10 % VDD) | 88.61 | 136.2 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
 
@@ -58,4 +58,4 @@ UNG (unity noise gain: a pulse on every input during evaluation; the amplitude a
 
 ## Leakage
 
-Mean over the input states: typ 180.6 pW, slow 1092 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 178.3 pW, slow 1093 pW (per state: the Liberty `leakage_power` groups).
