@@ -12,7 +12,7 @@ command that measures them; the notes below the table give their detail.
 | block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | detailed route unfinished: 25 violations after 11 DRT iterations (stopped at 90 min on 4 cores); DRC and LVS not reached | `make block BLOCK_CELLS=all` |
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
-| route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: the domino block spends 50 min of 2 cores in DRT's pin access, then global route fails with congestion (GRT-0116); see the note | `make route-check CELLS=domino` |
+| route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: the domino block's DRT pin access now takes 4.4 min on 2 cores and global route ends without overflow, but detailed routing leaves 6091 violations after iteration 0 and 6415 after iteration 1 (stopped then, 19.5 min); see the note | `make route-check CELLS=domino` |
 | route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | route-csr_o22ai_2 | csr_o22ai_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
@@ -48,14 +48,17 @@ command that measures them; the notes below the table give their detail.
 - block-corners: slow and fast timed by separate OpenSTA runs with the typ RC (Liberty files swapped): access
   variant routed, set-up / hold worst slack typ 3.516 / 0.258 ns, slow 3.238 / 0.405, fast
   3.682 / 0.170; full design after CTS typ 1.062 / 0.234, slow 0.254 / 0.386, fast 1.538 / 0.155.
-- route-check-domino: `python -m flow.route_check --cores 2 --cells domino` (taskset -c 2,3, main
-  ccfad57 views, 2026-12-17, 52.9 min): 183 domino instances under test, 415 unique instance
-  patterns; DRT's pin access in global route took 50.6 min (68 CPU-min), then global route left 10
-  overflows (GRT-0116) and the flow stopped before detailed routing (0 DRT iterations). The kit block
-  of the references (sg13g2_or4_1, sg13g2_mux4_1) routed to 0 after iteration 3. Pin-access CPU per
-  placement: dor4 fl/ft/ck/hs 29x/37x/161x/49x sg13g2_or4_1 (0.16 s); dor8 6.3x/15x/18x/15x and dor16
-  20x/39x/21x/22x sg13g2_mux4_1 (1.58 s). CI's 60 min on 2 cores, of which the static block takes
-  ~22, leave no room for it.
+- route-check-domino: `python -m flow.route_check --cores 2 --cells domino --work /tmp/w17/rc`
+  (taskset -c 4,5, branch metal1-domino after the views of the 12 Metal1-only domino cells,
+  2026-12-17; another worker's route check ran on other cores): 183 domino instances; DRT's pin
+  access in global route 4.4 min (6.8 CPU-min) for 409 unique instance patterns (main ccfad57 with
+  the Metal2 cells: 50.6 min, then GRT-0116), global route with 0 overflow on Metal2-Metal5
+  (20 % used); detailed route 6091 violations after iteration 0 (Metal2 spacing 2459, Metal2
+  shorts 2480, Metal3 shorts 454, Metal4 shorts 271), 6415 after iteration 1, stopped during
+  iteration 2 at 19.5 min: not within CI's budget, so the domino block stays out of CI. The cause
+  of the Metal2 violations was not analysed. Pin-access CPU per placement against the kit cell
+  (`python -m checks.drt_access --against`, same day): 0.3x-1.5x for the 12 cells
+  (docs/domino-floorplan.md), against 6.3x-161x with the Metal2 option.
 - pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static`, main after the merge of the kit
   floorplan (2026-12-17), two runs at once (taskset -c 0,1 and 4,5, the other cores busy): ratio of
   the median CPU of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run:

@@ -53,3 +53,27 @@ strips per row.
 Kit DRC (`checks.drc`, no density) of the twelve cells in the abutment array of `checks.abut`: 0
 markers; kit LVS against `cells/<cell>.cdl`: match; DRT `pin_access` (`checks.drt_access`): at
 least 3 valid access points per pin at each of the 7 Metal2 track phases.
+
+## DRT pin access against the kit
+
+`python -m checks.drt_access cells/lef/cellstickrouter.lef --against csr_dor4_<form>_1=sg13g2_or4_1,
+csr_dor8_<form>_1=sg13g2_mux4_1,csr_dor16_<form>_1=sg13g2_mux4_1,...` (taskset -c 4,5, after the
+views of this branch, 2026-12-17, 5.1 min): every pin of the 12 cells has at least 3 valid access
+points at each of the 7 track phases (the kit cells: 3 and more), and DRT's pin-access CPU per
+placement against the kit cell of the same run is (4 / 8 / 16 inputs):
+
+| form | against sg13g2_or4_1 / sg13g2_mux4_1 / sg13g2_mux4_1 | with Metal2, main ccfad57 (UNMET.md) |
+|---|---|---|
+| fl | 0.9x / 0.3x / 0.5x | 29x / 6.3x / 20x |
+| ft | 1.3x / 0.5x / 1.0x | 37x / 15x / 39x |
+| ck | 1.5x / 0.3x / 0.7x | 161x / 18x / 21x |
+| hs | 1.1x / 0.3x / 0.7x | 49x / 15x / 22x |
+
+## The domino block in the route check
+
+`python -m flow.route_check --cores 2 --cells domino` (taskset -c 4,5, same day, 183 domino
+instances among kit cells): DRT's pin access in global route took 4.4 min (6.8 CPU-min) for 409
+unique instance patterns, against 50.6 min with the Metal2 cells; global route ended without
+overflow; detailed routing left 6091 violations after iteration 0 and 6415 after iteration 1,
+mostly Metal2 spacing and shorts, and was stopped during iteration 2 at 19.5 min. The domino
+block therefore stays out of CI (UNMET.md `route-check-domino`).
