@@ -28,6 +28,10 @@ FORMS = ("fl", "ft", "ck", "hs")
 WIDTHS = (4, 8, 16)
 # Footless OR widths the brief asks for (sites).
 OR_FL_SITES = {4: 8, 8: 12, 16: 20}
+# The other forms: no wider than their layouts on Metal1 and Metal2 (main c0f5a0a), as the brief asks
+# ("no more than the extra devices need", today's site counts stated beside).
+OR_FORM_SITES = {"ft": {4: 12, 8: 17, 16: 25}, "ck": {4: 17, 8: 18, 16: 33}, "hs": {4: 16, 8: 21, 16: 30}}
+OR_FORM_NAMES = {"ft": "footed", "ck": "conditional-keeper", "hs": "high-speed"}
 # A drive-2 cell with no kit cell of its function and drive: at most this times its drive-1 width.
 DRIVE2_RATIO = 1.8
 # The kit's drawing layers of the metal a cell may carry (layer, datatype).
@@ -87,6 +91,13 @@ def area(lef: Path = LEF) -> list:
         s = _sites(ours, name)
         out.append(Figure(f"area-{name}", f"width of the footless domino OR{n}", f"<= {limit} sites",
                           f"{s} sites", s <= limit))
+    for form, limits in OR_FORM_SITES.items():
+        for n, limit in limits.items():
+            name = f"csr_dor{n}_{form}_1"
+            s = _sites(ours, name)
+            out.append(Figure(f"area-{name}", f"width of the {OR_FORM_NAMES[form]} domino OR{n} wired on GatPoly, Cont "
+                              "and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a",
+                              f"<= {limit} sites", f"{s} sites", s <= limit))
     return out
 
 

@@ -44,6 +44,9 @@ struct PlaceOptions {
     bool variants = true;          // search row orderings for the least wiring (else the first one)
     int rank = 0;                  // with `matched`: the rank-th cheapest pair (modulo their count)
     bool matched = false;          // rows with the same gate sequence first (every column NMOS and PMOS)
+    // Regions of the chains (place_chains): an NMOS and a PMOS gate share a column only when their
+    // chains lie in the same region (index = chain number in its row; empty: no limit).
+    std::vector<int> n_region, p_region;
 };
 
 // Splits devices wider than the row allows into equal fingers (the sum is exact on the 5 nm grid).
@@ -54,6 +57,19 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max);
 // (one that needs a contact anyway) rather than at a private series node.
 std::vector<std::vector<int>> euler_chains(const Netlist& nl, MosType type, std::vector<std::string>* start_nets = nullptr,
                                           const std::set<std::string>* contacted = nullptr, int seed = 0);
+
+// A diffusion chain given in full: the net it starts from and its devices in order, each sharing
+// a source/drain net with the one before (a walk in the S/D graph).
+struct Chain {
+    std::string start;
+    std::vector<int> devices;  // indices into the folded netlist
+    bool operator==(const Chain& o) const { return start == o.start && devices == o.devices; }
+};
+
+// Places rows given as chains, left to right (the gates of the two rows paired into columns as in
+// place()). Throws csr::Error when a chain is not a walk.
+Placement place_chains(const Tech& t, const Netlist& folded, const std::vector<Chain>& n, const std::vector<Chain>& p,
+                       const PlaceOptions& opt);
 
 // Places an already folded netlist.
 Placement place(const Tech& t, const Netlist& folded, const PlaceOptions& opt);

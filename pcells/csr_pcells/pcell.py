@@ -192,7 +192,7 @@ DOMINO_FORM_PARAMS = {
 
 # The generator searches the attempts (fold, extra sites, router variant, pin-access repair) in a
 # fixed order; a cell's `attempt` line names the first that succeeds so it is built at once.
-ATTEMPT_TEXT = "Generator's first attempt FOLD:EXTRA:VARIANT:ACCESS[:NET] (empty: search)"
+ATTEMPT_TEXT = "Generator's first attempt FOLD:EXTRA:VARIANT:ACCESS[+any|+kitR|+domR][:NET] (empty: search)"
 # The cell's Metal2 option (cells/FORMAT.md `metal2`): off wires it on GatPoly, Cont and Metal1 only.
 METAL2_TEXT = "Metal2 option: route on Metal2 too (on) or on GatPoly/Cont/Metal1 only (off)"
 
@@ -226,7 +226,7 @@ class DominoOr(_Primitive):
         self.param("wk1", self.TypeString, f"PK1 width, ck ({W_RANGE})", unit="m", default="0.30u")
         self.param("wkp", self.TypeString, f"Keeper-gate PMOS, hs ({W_RANGE})", unit="m", default="0.42u")
         self.param("wkn", self.TypeString, f"Keeper-gate NMOS, hs ({W_RANGE})", unit="m", default="0.30u")
-        self.param("metal2", self.TypeString, METAL2_TEXT, default="on", choices=[("on", "on"), ("off", "off")])
+        self.param("metal2", self.TypeString, METAL2_TEXT, default="off", choices=[("on", "on"), ("off", "off")])
         self.param("attempt", self.TypeString, ATTEMPT_TEXT, default="")
 
     def _values(self) -> dict:

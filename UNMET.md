@@ -18,17 +18,15 @@ command that measures them; the notes below the table give their detail.
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 13 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 1 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| area-csr_dor4_ck_1 | width of the conditional-keeper domino OR4 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 17 sites | 19 sites | `tests/test_unmet.py::test_figures[area]` |
+| area-csr_dor8_ck_1 | width of the conditional-keeper domino OR8 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 18 sites | 24 sites | `tests/test_unmet.py::test_figures[area]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
 | lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
-| area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
-| area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
-| area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
-| gen-time | the whole library (26 cells) from its topology files to GDS and LEF on one core | <= 3 s | over 3 s | `tests/test_unmet.py::test_figures[gen-time]` |
 | char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | over 10 min | `tests/test_char_library.py::test_figure_char_time` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
@@ -75,14 +73,17 @@ command that measures them; the notes below the table give their detail.
   suite takes the full design to CTS only (`tests/test_block.py`), so its figure stays unmet there
   until the suite routes it.
 - route-check-domino: the suite's `make route-check` routes the static cells only
-  (`tests/test_route_check.py`). `python -m flow.route_check --cores 2 --cells domino` (taskset -c 2,3, main
-  ccfad57 views, 2026-12-17, 52.9 min): 183 domino instances under test, 415 unique instance
-  patterns; DRT's pin access in global route took 50.6 min (68 CPU-min), then global route left 10
-  overflows (GRT-0116) and the flow stopped before detailed routing (0 DRT iterations). The kit block
-  of the references (sg13g2_or4_1, sg13g2_mux4_1) routed to 0 after iteration 3. Pin-access CPU per
-  placement: dor4 fl/ft/ck/hs 29x/37x/161x/49x sg13g2_or4_1 (0.16 s); dor8 6.3x/15x/18x/15x and dor16
-  20x/39x/21x/22x sg13g2_mux4_1 (1.58 s). CI's 60 min on 2 cores, of which the static block takes
-  ~22, leave no room for it.
+  (`tests/test_route_check.py`). `python -m flow.route_check --cores 2 --cells domino --work /tmp/w17/rc`
+  (taskset -c 4,5, branch metal1-domino after the views of the 12 Metal1-only domino cells,
+  2026-12-17; another worker's route check ran on other cores): 183 domino instances; DRT's pin
+  access in global route 4.4 min (6.8 CPU-min) for 409 unique instance patterns (main ccfad57 with
+  the Metal2 cells: 50.6 min, then GRT-0116), global route with 0 overflow on Metal2-Metal5
+  (20 % used); detailed route 6091 violations after iteration 0 (Metal2 spacing 2459, Metal2
+  shorts 2480, Metal3 shorts 454, Metal4 shorts 271), 6415 after iteration 1, stopped during
+  iteration 2 at 19.5 min: not within CI's budget, so the domino block stays out of CI. The cause
+  of the Metal2 violations was not analysed. Pin-access CPU per placement against the kit cell
+  (`python -m checks.drt_access --against`, same day): 0.3x-1.5x for the 12 cells
+  (docs/domino-floorplan.md), against 6.3x-161x with the Metal2 option.
 - pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static`, main after the merge of the kit
   floorplan (2026-12-17), two runs at once (taskset -c 0,1 and 4,5, the other cores busy): ratio of
   the median CPU of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run:
@@ -96,8 +97,11 @@ command that measures them; the notes below the table give their detail.
   two signal nets' Metal1 (DRT's Via1 lands), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and
   csr_nor8_1 (N), the cells whose instance boxes they touch. With the stick floorplan and the Metal2
   option (main d6a088b) the block reached 0 after iteration 16.
-- cells-metal2: the 12 domino cells (the next issue's) and 1 static cell keep the Metal2 option
-  (`metal2 on` in their .cell file): csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
+- cells-metal2: 1 static cell keeps the Metal2 option (`metal2 on` in its .cell file). The 12
+  domino cells are wired on GatPoly, Cont and Metal1 alone with the domino floorplan (`+domR`
+  attempts, cells/FORMAT.md, docs/domino-floorplan.md): fl 8/12/20, ft 12/16/25, ck 19/24/32, hs
+  16/20/29 sites for 4/8/16 inputs (`csr cells --report`, 2026-12-17; main c0f5a0a with Metal2:
+  fl 9/14/22, ft 12/17/25, ck 17/18/33, hs 16/21/30). csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
   neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with
   0 and 1 extra site, pin-pad plans all/first/last, router variants 0 and 4, each built alone with
   `CSR_DEBUG_ONCE=1`, 2026-12-17: the router runs out of rip-ups on y0, y1 or finds no path for an
@@ -106,16 +110,17 @@ command that measures them; the notes below the table give their detail.
   csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
   csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
   floorplan (cells/FORMAT.md).
+- area-csr_dor4_ck_1 / area-csr_dor8_ck_1: the ck form's block left of the pull-down holds 6 PMOS
+  gates (clock delay 2, NAND 2, precharge, PK1) over 4 NMOS gates, in up to 3 diffusion strips
+  per row; the floorplan keeps the precharge and PK1 in the block, not over the inputs' columns as
+  the fl form's keeper (CLK and k1 would cross the dynamic node's riser). Measured with the recorded attempt
+  100:0:1:all+dom28 (2026-12-17); csr_dor16_ck_1 is 32 sites against 33.
 - or8-speed / or16-speed: read from `reports/compare.md` (written by `make compare`), the fastest form
   (footless) of each width.
 - char-time: `taskset -c 0,1 python -m char.library views -j 2` (main 34a1365, 2026-12-17, 2 cores
   of 8 that other runs shared): 29.0 min, 26.4 CPU-min of extraction and ngspice, so 13.2 min on 2
   idle cores at best. The suite measures the CPU time of its regeneration (`test_char_library`'s
   children) halved: the wall time on 2 idle cores at best, over the target while above 10 min.
-- gen-time: `taskset -c 1 build/engine/engine/csr cells --out x.gds --lef x.lef cells/*.cell`
-  (main, 2026-12-17): 16.2 s; the engine already built, the recorded attempt of each cell
-  (`attempt` statements); the search without them takes minutes for the large cells. The suite
-  times the same run on its first CPU (`checks/figures.gen_time`).
 - gate-cases: `docs/gates.md` (2026-12-17): without a case just past the limit liberty (byte
   compare), primitives, gds-writer; without either specify and datasheets.
 - kitproof-<cell>-<quantity>: `make char-kit` (`python -m char.kitproof`, 2026-12-17) prints the same

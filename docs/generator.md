@@ -21,7 +21,7 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 
 A library cell is wired like the kit's, on GatPoly,
 Cont and Metal1 only, unless its `.cell` file says `metal2 on` (`cells/FORMAT.md`; PCell parameter
-`metal2` of both families, on for `domino_or`, off for `static_gate`): Metal2 is the block's first
+`metal2` of both families, off by default for both): Metal2 is the block's first
 vertical routing layer, with tracks every 0.42 um while cells sit on the 0.48 um site. The router's
 second layer is then GatPoly, joined to Metal1 by Cont: no poly node within Gat.d of any Activ or
 within a poly space of another column's gate, no Cont on poly within Cnt.e of Activ; a gate's poly
@@ -37,8 +37,8 @@ rectangle whose centre takes a Via1 with its land inside). One pass: place, rese
 (the Metal2-option gate pads) DRT's `pin_access` found 10-24 valid access points per pin and spent
 3.4x the kit cell's CPU on csr_a21oi_1; the same LEF with the input pins 0.42-0.58 um tall: 4-5
 points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
-2026-12-17, branch metal1-static). 13 of the 14 static cells are built this way; csr_nor8_1 and
-the domino cells keep the Metal2 option (UNMET.md `cells-metal2`).
+2026-12-17, branch metal1-static). The static cells are built this way; the 12 domino cells are built with the domino floorplan
+([domino-floorplan.md](domino-floorplan.md), `+domR` attempts).
 
 ## The kit floorplan
 
