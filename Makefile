@@ -9,7 +9,6 @@
 #   make func   functional check of the extracted netlists (typ, slow) against the Verilog models
 #   make compare    domino ORs against the kit ORs, noise and keeper benches: reports/compare.md, build/*.png
 #   make block      csr_block through OpenROAD-flow-scripts, kit DRC/LVS, timing: reports/block.md
-#                   (BLOCK_CELLS=access: the cells the router reaches today; all: every cell)
 #   make block-sim  the block's pipeline in Icarus against a word-level reference
 #   make shuttle-check   the routed block filled, full kit DRC with density: reports/shuttle.md
 #   make route-check     every library cell routed by OpenROAD among kit cells, in every orientation,
@@ -97,15 +96,13 @@ noise: cells
 keeper: setup
 	$(PY) -m char.keeper
 
-# The routed block (flow/): OpenROAD-flow-scripts in build/block/ with our cells from build/gds/
-# and char/lib/, then the kit's DRC and LVS, timing with our Liberty; NUM_CORES from nproc.
-# BLOCK_CELLS=access: the static-only variant the test suite routes (flow/rtl/csr_block_access.v);
-# BLOCK_CELLS=all: the full design with every library cell (DRT reaches every pin; its detailed
-# route is long, see docs/block.md). flow/block.py names every pin DRT cannot reach.
-BLOCK_CELLS ?= access
+# The routed block (flow/): the full design with every library cell through OpenROAD-flow-scripts
+# in build/block/ with our cells from build/gds/ and char/lib/, then the kit's DRC and LVS, timing
+# at typ, slow and fast (docs/block.md); NUM_CORES from nproc. flow/block.py names every pin DRT
+# cannot reach.
 BLOCK_CORES ?= $(shell nproc)
 block: cells
-	$(PY) -m flow.block --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/block.md
+	$(PY) -m flow.block --cores $(BLOCK_CORES) --report reports/block.md
 
 # The full design's function in Icarus with our cells' Verilog models (flow/tb/csr_block_tb.v)
 block-sim: setup
@@ -114,7 +111,7 @@ block-sim: setup
 # Shuttle readiness of the routed block (after `make block`): kit filler.py, then the kit's full
 # DRC with density; a failure is reported in reports/shuttle.md, not fatal.
 shuttle-check: setup
-	$(PY) -m flow.shuttle --cells $(BLOCK_CELLS) --cores $(BLOCK_CORES) --report reports/shuttle.md
+	$(PY) -m flow.shuttle --cores $(BLOCK_CORES) --report reports/shuttle.md
 
 # Routability (flow/route_check.py): blocks in which each cell of CELLS sits several times in each
 # orientation among kit cells, through ORFS to detailed route (fixed seed, DRT iterations bounded by

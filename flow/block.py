@@ -32,7 +32,7 @@ from checks import drc, kit, lvs  # noqa: E402
 PLATFORM = "ihp-sg13g2"
 DESIGN = "csr_block"
 CONFIG = REPO / "flow" / "config.mk"
-VARIANTS = ("access", "all")
+VARIANTS = ("all",)   # the full design, every library cell (flow/rtl/csr_block.v)
 # Flow stages as ORFS numbers its logs, for the time table.
 STAGES = (("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"), ("grt", "5_1_"),
           ("route", "5_2_"), ("fill", "5_3_"), ("finish", "6_"))
@@ -422,20 +422,6 @@ def run_block(variant: str, work: Path, cores: int, keep: bool = False) -> dict:
     return summary
 
 
-def run_to_cts(variant: str, work: Path, cores: int) -> dict:
-    """The flow up to clock-tree synthesis (no routing, so no pin access needed) and the timing
-    of 4_cts.odb with placement parasitics: {'synth_usage': {...}, 'timing': {...}}."""
-    check_inputs()
-    run = Run(variant, work, cores)
-    run.clean()
-    run.out.mkdir(parents=True, exist_ok=True)
-    if run.orfs("cts", log=run.out / "orfs.log") != 0:
-        raise BlockError(f"{DESIGN} ({variant}): the flow failed at {failed_stage(run.logs)}")
-    return {"synth_usage": dict(synth_usage(run)),
-            "timing": timing(run.results / "4_cts.odb", run.results / "4_cts.sdc", None,
-                             run.out / "timing_cts.rpt")}
-
-
 def synth_usage(run: Run) -> Counter:
     """Instances per master in the synthesized netlist (yosys keeps our cells as instances)."""
     for name in ("1_synth.v", "1_2_yosys.v"):
@@ -481,8 +467,7 @@ def write_report(work: Path, path: Path) -> str:
         s = load_summary(work, variant)
         if s is None:
             continue
-        title = {"access": "Variant `access` (cells whose pins the router reaches today)",
-                 "all": "Full design `all` (every library cell)"}[variant]
+        title = {"all": "Full design `all` (every library cell)"}[variant]
         lines += [f"## {title}", ""]
         if s.get("status") != "routed":
             if s.get("unreachable"):
@@ -556,7 +541,7 @@ def write_report(work: Path, path: Path) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cells", default="access", choices=VARIANTS)
+    ap.add_argument("--cells", default="all", choices=VARIANTS)
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--work", type=Path, default=REPO / "build" / "block")
     ap.add_argument("--keep", action="store_true", help="reuse the flow's earlier results")

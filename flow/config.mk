@@ -1,24 +1,16 @@
 # csr_block on ihp-sg13g2 with OpenROAD-flow-scripts: our cells from the repository's build
-# (never from a copy), kit cells for the rest. Run through `make block` (flow/block.py), or by
-# hand from the repository:
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/block \
-#        BLOCK_CELLS=access NUM_CORES=2
-# BLOCK_CELLS=all (default): every library cell (flow/rtl/csr_block.v);
-# BLOCK_CELLS=access: only the cells whose pins the detailed router reaches today
-# (flow/rtl/csr_block_access.v). The variant is also the FLOW_VARIANT, so both live side by side.
+# (never from a copy), kit cells for the rest: the two-stage domino pipeline with every library
+# cell (flow/rtl/csr_block.v). Run through `make block` (flow/block.py), or from the repository:
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/block NUM_CORES=2
 export BLOCK_CELLS     ?= all
+ifneq ($(BLOCK_CELLS),all)
+$(error BLOCK_CELLS must be 'all' (the full design), not '$(BLOCK_CELLS)')
+endif
 export FLOW_VARIANT    = $(BLOCK_CELLS)
 export DESIGN_NAME     = csr_block
 export DESIGN_NICKNAME = csr_block
 export PLATFORM        = ihp-sg13g2
-
-ifeq ($(BLOCK_CELLS),all)
 export VERILOG_FILES   = $(DESIGN_DIR)/rtl/csr_block.v
-else ifeq ($(BLOCK_CELLS),access)
-export VERILOG_FILES   = $(DESIGN_DIR)/rtl/csr_block_access.v
-else
-$(error BLOCK_CELLS must be 'all' or 'access', not '$(BLOCK_CELLS)')
-endif
 export SDC_FILE        = $(DESIGN_DIR)/constraint.sdc
 
 include $(dir $(DESIGN_CONFIG))csr_lib.mk
@@ -36,11 +28,13 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 
 # Reproducible by construction: fixed seeds, limits by count (never by seconds).
 # OR_SEED: the detailed router's seed (ORFS passes it as `detailed_route -or_seed`; the only
-# seed the flow's stages take). With OR_K unset, the access variant's 5_2_route.odb is
-# bit-identical with and without it, and across runs.
+# seed the flow's stages take).
 # DETAILED_ROUTE_END_ITERATION: DRT's iteration bound (`-droute_end_iter`; ORFS's default and
-# DRT's maximum is 64). The access variant reaches 0 violations after its 4th iteration (23, 2,
-# 4, 0); a route not at 0 by the bound ends there and the kit DRC of the merged GDS reports what
-# is left. flow/block.py records the violations after each iteration (summary.json "drt").
+# DRT's maximum is 64); a route not at 0 by the bound ends there and the kit DRC of the merged GDS
+# reports what is left. flow/block.py records the violations after each iteration (summary.json
+# "drt").
+# GPL_TIMING_DRIVEN = 0: timing-driven global placement inserts buffers, and not the same ones
+# from run to run (flow/route_check.mk measured it); off, as there.
 export OR_SEED = 42
 export DETAILED_ROUTE_END_ITERATION = 20
+export GPL_TIMING_DRIVEN = 0

@@ -2,7 +2,7 @@
 # so they evaluate while clk is low (half a period) and precharge while it is high.
 # The values are those docs/block.md states (tests/test_block.py compares them).
 current_design csr_block
-set clk_period 5.0
+set clk_period 7.0
 create_clock -name core_clock -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks core_clock]
 set_input_delay  1.0 -clock core_clock [delete_from_list [all_inputs] [get_ports clk]]

@@ -152,7 +152,7 @@ def write_report(path: Path, s: dict) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cells", default="access", choices=block.VARIANTS)
+    ap.add_argument("--cells", default="all", choices=block.VARIANTS)
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--work", type=Path, default=REPO / "build" / "block")
     ap.add_argument("--report", type=Path, default=None)
@@ -160,8 +160,7 @@ def main(argv=None) -> int:
     run = block.Run(a.cells, a.work, a.cores)
     try:
         if not run.gds.is_file() or not run.cdl.is_file():
-            raise block.BlockError(f"{run.gds} or {run.cdl} missing: run `make block "
-                                   f"BLOCK_CELLS={a.cells}` first")
+            raise block.BlockError(f"{run.gds} or {run.cdl} missing: run `make block` first")
         out = run.out / "shuttle"
         out.mkdir(parents=True, exist_ok=True)
         framed, filled_framed, filled = out / "framed.gds", out / "filled_framed.gds", out / "filled.gds"

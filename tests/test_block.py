@@ -4,9 +4,8 @@ with our Liberty. Planted faults show each check can fail: two pins of one of ou
 in the CDL (LVS), a Metal1 square added to the GDS (DRC), a clock too fast (timing), DRT-0073
 lines in a flow log (the pin-access message).
 
-The routed run is the `access` variant (the cells whose pins the detailed router reaches
-today); the full design with every library cell runs up to clock-tree synthesis, where OpenSTA
-times its domino CLK arcs, until the cells' pin access lets it route (docs/block.md)."""
+The routed run is the full design (flow/rtl/csr_block.v: the two-stage domino pipeline with every
+library cell), timed at typ, slow and fast, each with its RC corner (docs/block.md)."""
 import os
 import re
 import shutil
@@ -30,19 +29,17 @@ def rtl_cells(path: Path) -> set:
     return set(re.findall(r"^\s*(csr_\w+)\s+\w", path.read_text(), re.M))
 
 
+VARIANT = "all"    # the full design: the two-stage domino pipeline with every library cell
+
+
 @pytest.fixture(scope="module")
 def routed():
-    return block.run_block("access", WORK, CORES)
+    return block.run_block(VARIANT, WORK, CORES)
 
 
-@pytest.fixture(scope="module")
-def full_cts():
-    return block.run_to_cts("all", WORK, CORES)
-
-
-def test_access_block_routes(routed):
+def test_block_routes(routed):
     assert routed["status"] == "routed"
-    run = block.Run("access", WORK, CORES)
+    run = block.Run(VARIANT, WORK, CORES)
     assert run.gds.is_file() and run.cdl.is_file()
     # the detailed route ends at 0 violations within the iteration bound of flow/config.mk
     bound = re.search(r"^export DETAILED_ROUTE_END_ITERATION = (\d+)$",
@@ -52,11 +49,11 @@ def test_access_block_routes(routed):
     assert len(routed["drt"]["violations"]) <= routed["drt"]["end_iter"]
 
 
-def test_access_block_drc_clean(routed):
+def test_block_drc_clean(routed):
     assert routed["drc"]["total"] == 0, routed["drc"]["rules"]
 
 
-def test_access_block_lvs_match(routed):
+def test_block_lvs_match(routed):
     v = routed["lvs"]
     assert v["match"], v["reasons"]
     assert v["status"] == "PASS"
@@ -65,9 +62,9 @@ def test_access_block_lvs_match(routed):
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
-def test_access_block_timing_met(routed, corner):
+def test_block_timing_met(routed, corner):
     t = routed["corners"][corner]
-    assert t["period"] == 5.0
+    assert t["period"] == sdc_values((REPO / "flow" / "constraint.sdc").read_text())["period"]
     assert t["setup_violations"] == 0 and t["hold_violations"] == 0
     assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
     assert t["rc"] == block.CORNERS[corner][2]
@@ -88,9 +85,9 @@ def test_rc_extraction_of_a_missing_database_is_an_error(tmp_path):
         block.liberty_files("tt")
 
 
-def test_access_block_instances_its_cells(routed):
+def test_block_instances_every_library_cell(routed):
     # every cell the variant's RTL instances is in the routed netlist, and only library cells
-    want = rtl_cells(REPO / "flow" / "rtl" / "csr_block_access.v")
+    want = rtl_cells(REPO / "flow" / "rtl" / "csr_block.v")
     assert want == set(routed["library_cells_used"])
     assert want <= set(LIB_CELLS)
 
@@ -105,17 +102,12 @@ def test_report_rows(routed, tmp_path):
                      r"violations after each: (\d+, )*0 \|", text)
 
 
-# ---- the full design (every library cell) up to CTS --------------------------------------------
+# ---- the domino stages' timing -----------------------------------------------------------------
 
-def test_full_design_instances_every_library_cell(full_cts):
-    used = {c for c, n in full_cts["synth_usage"].items() if c.startswith("csr_") and n > 0}
-    assert used == set(LIB_CELLS)
-    assert rtl_cells(REPO / "flow" / "rtl" / "csr_block.v") == set(LIB_CELLS)
-
-
-def test_full_design_domino_clk_timed(full_cts):
-    t = full_cts["timing"]
-    n_dom = sum(n for c, n in full_cts["synth_usage"].items() if c.startswith("csr_dor"))
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_domino_clk_timed(routed, corner):
+    t = routed["corners"][corner]
+    n_dom = sum(n for c, n in routed["usage"].items() if c.startswith("csr_dor"))
     assert t["domino_cells"] == n_dom > 0
     # CLK of every domino cell is a register clock (rising_edge/falling_edge arcs): CTS sink,
     # paths launched at CLK, set-up checks at the data pins
@@ -132,7 +124,7 @@ def test_full_design_domino_clk_timed(full_cts):
 # ---- planted faults ----------------------------------------------------------------------------
 
 def test_lvs_fails_with_two_pins_swapped(routed, tmp_path):
-    run = block.Run("access", WORK, CORES)
+    run = block.Run(VARIANT, WORK, CORES)
     text = run.cdl.read_text()
     line = re.search(r"^\.SUBCKT csr_a21oi_1 A1 A2 B1 Y VDD VSS$", text, re.M)
     assert line, "csr_a21oi_1 header not found in the flow's CDL"
@@ -152,7 +144,7 @@ def test_lvs_fails_with_two_pins_swapped(routed, tmp_path):
 
 def test_drc_fails_with_a_shape_added(routed, tmp_path):
     import klayout.db as kdb
-    run = block.Run("access", WORK, CORES)
+    run = block.Run(VARIANT, WORK, CORES)
     ly = kdb.Layout()
     ly.read(str(run.gds))
     top = ly.top_cell()
@@ -168,7 +160,7 @@ def test_drc_fails_with_a_shape_added(routed, tmp_path):
 def test_timing_fails_with_a_fast_clock(routed, tmp_path):
     """The routed block timed against a copy of its SDC whose clock is 0.5 ns (the input is wrong,
     the timing code is the product's)."""
-    run = block.Run("access", WORK, CORES)
+    run = block.Run(VARIANT, WORK, CORES)
     sdc, n = re.subn(r"(create_clock\b[^\n]*-period\s+)[\d.]+", r"\g<1>0.5",
                      (run.results / "6_final.sdc").read_text())
     assert n == 1, "one create_clock with -period in the flow's SDC"
@@ -304,19 +296,17 @@ def test_figure_cells_proven(routed):
 
 
 def block_all_figure(full: dict) -> Figure:
-    """UNMET.md's block-all: the full design routed, kit DRC 0 and LVS match. The suite takes it to
-    CTS only (`full_cts`), so it is measured as not routed until the suite routes it."""
+    """UNMET.md's block-all: the full design routed, kit DRC 0 and LVS match."""
     routed = full.get("status") == "routed"
     ok = routed and full["drc"]["total"] == 0 and full["lvs"]["match"]
-    measured = ("not routed by the suite (the full design runs to CTS); last run: detailed route "
-                "unfinished, see the note") if not routed else \
+    measured = f"not routed ({full.get('status')})" if not routed else \
         f"DRC {full['drc']['total']} markers, LVS {'match' if full['lvs']['match'] else 'mismatch'}"
     return Figure("block-all", "routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC "
                   "(--no_density) and kit LVS (deep)", "DRC 0, LVS match", measured, ok)
 
 
-def test_figure_block_all(full_cts):
-    unmet.hold([block_all_figure(full_cts)], "tests/test_block.py::test_figure_block_all")
+def test_figure_block_all(routed):
+    unmet.hold([block_all_figure(routed)], "tests/test_block.py::test_figure_block_all")
 
 
 def corners_figure(summary: dict) -> Figure:
@@ -340,7 +330,7 @@ def test_block_figures_at_their_limits():
     assert block_all_figure(full).met
     assert not block_all_figure(dict(full, drc={"total": 1})).met
     assert not block_all_figure(dict(full, lvs={"match": False})).met
-    assert not block_all_figure({"status": "cts"}).met
+    assert not block_all_figure({"status": "cts"}).met and block_all_figure({"status": "cts"}).measured == "not routed (cts)"
     three = {c: {"rc": f"{c}.rules"} for c in ("typ", "slow", "fast")}
     assert corners_figure({"corners": three}).met
     assert not corners_figure({"corners": dict(three, fast={"rc": "typ.rules"})}).met
@@ -352,6 +342,9 @@ def test_block_figures_at_their_limits():
 
 def sdc_values(text: str) -> dict:
     """The SDC's stated values (flow/constraint.sdc, or the flow's 6_final.sdc as OpenROAD writes it)."""
+    var = re.search(r"^set clk_period ([0-9.]+)", text, re.M)
+    if var:
+        text = text.replace("$clk_period", var.group(1))
     num = r"([0-9.]+)"
     pats = {"period": rf"create_clock\b[^\n]*-period\s+{num}",
             "uncertainty": rf"set_clock_uncertainty\s+(?:-\w+\s+)*{num}",
@@ -382,37 +375,41 @@ def doc_values(text: str) -> dict:
 
 
 def test_sdc_limits_and_corner_pairs_are_the_docs():
-    sdc = sdc_values((REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0"))
+    sdc = sdc_values((REPO / "flow" / "constraint.sdc").read_text())
     vals, pairs = doc_values((REPO / "docs" / "block.md").read_text())
     assert vals == sdc, (vals, sdc)
     assert pairs == {c: rc for c, (_, rc, _) in block.CORNERS.items()}
 
 
 def test_the_routed_sdc_keeps_the_constraints(routed):
-    run = block.Run("access", WORK, CORES)
+    run = block.Run(VARIANT, WORK, CORES)
     got = sdc_values((run.results / "6_final.sdc").read_text())
-    want = sdc_values((REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0"))
+    want = sdc_values((REPO / "flow" / "constraint.sdc").read_text())
     assert got == pytest.approx(want), (got, want)
 
 
 def test_a_docs_value_that_differs_from_the_sdc_fails():
     text = (REPO / "docs" / "block.md").read_text().replace("| `max_fanout` | 8 ", "| `max_fanout` | 9 ")
     vals, _ = doc_values(text)
-    sdc = sdc_values((REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0"))
+    sdc = sdc_values((REPO / "flow" / "constraint.sdc").read_text())
     assert vals != sdc and vals["max_fanout"] == 9
-    full = (REPO / "flow" / "constraint.sdc").read_text().replace("$clk_period", "5.0")
+    full = (REPO / "flow" / "constraint.sdc").read_text()
     with pytest.raises(ValueError, match="no max_fanout"):
         sdc_values(re.sub(r"set_max_fanout[^\n]*", "", full))
 
 
 def _typ_timing(tmp_path, edit, name):
-    run = block.Run("access", WORK, CORES)
+    """The routed block timed at typ against a copy of its SDC changed by `edit` (the typ SPEF
+    extracted once per test)."""
+    run = block.Run(VARIANT, WORK, CORES)
     sdc = (run.results / "6_final.sdc").read_text()
     new = edit(sdc)
     assert new != sdc, f"{name}: the SDC edit changed nothing"
     p = tmp_path / f"{name}.sdc"
     p.write_text(new)
-    spef = block.extract_rc(run.results / "6_final.odb", "typ", tmp_path / f"rc_{name}")
+    spef = tmp_path / "rc_typ.spef"
+    if not spef.is_file():
+        spef = block.extract_rc(run.results / "6_final.odb", "typ", tmp_path / "rc_typ")
     return block.timing(run.results / "6_final.odb", p, spef, tmp_path / f"{name}.rpt", "typ")
 
 
@@ -420,15 +417,27 @@ def _set(pattern, value):
     return lambda s: re.sub(pattern, lambda m: m.group(1) + value, s, count=1)
 
 
+PERIOD_STEPS = 9   # bisection steps for the zero-slack period (a bound by count)
+
+
 def test_a_clock_faster_than_the_zero_slack_period_fails(routed, tmp_path):
-    """The period that leaves zero set-up slack at typ (5 ns less the worst slack; paths are full
-    cycles here) passes with 5 ps to spare; 0.1 ns faster fails."""
-    ws = routed["corners"]["typ"]["setup_ws"]
-    p0 = 5.0 - ws
-    ok = _typ_timing(tmp_path, _set(r"(create_clock\b[^\n]*-period\s+)[0-9.]+", f"{p0 + 0.005:.4f}"), "p0")
-    assert 0 <= ok["setup_ws"] < 0.02 and block.timing_met(ok), ok["setup_ws"]
-    bad = _typ_timing(tmp_path, _set(r"(create_clock\b[^\n]*-period\s+)[0-9.]+", f"{p0 - 0.1:.4f}"), "fast")
-    assert bad["setup_ws"] < 0 and not block.timing_met(bad)
+    """The shortest period that leaves no set-up violation at typ, found by bisection between a
+    quarter of the stated period and the stated period (9 steps; the domino evaluation paths are
+    half cycles, the others whole ones), passes; 0.1 ns faster fails."""
+    clock = r"(create_clock\b[^\n]*-period\s+)[0-9.]+"
+    stated = routed["corners"]["typ"]["period"]
+    lo, hi = stated / 4, stated
+    assert not block.timing_met(_typ_timing(tmp_path, _set(clock, f"{lo:.4f}"), "lo"))
+    for k in range(PERIOD_STEPS):
+        mid = (lo + hi) / 2
+        if block.timing_met(_typ_timing(tmp_path, _set(clock, f"{mid:.4f}"), f"p{k}")):
+            hi = mid
+        else:
+            lo = mid
+    ok = _typ_timing(tmp_path, _set(clock, f"{hi:.4f}"), "p0")
+    assert block.timing_met(ok) and 0 <= ok["setup_ws"] < 0.1, (hi, ok["setup_ws"])
+    bad = _typ_timing(tmp_path, _set(clock, f"{hi - 0.1:.4f}"), "fast")
+    assert bad["setup_ws"] < 0 and not block.timing_met(bad), (hi, bad["setup_ws"])
 
 
 @pytest.mark.parametrize("limit, cmd", [("max_slew", "set_max_transition"), ("max_capacitance", "set_max_capacitance"),

@@ -9,8 +9,6 @@ command that measures them; the notes below the table give their detail.
 
 | id | what | target | measured now | how measured |
 |---|---|---|---|---|
-| block-all | routed block with every library cell (`flow/rtl/csr_block.v`): kit DRC (--no_density) and kit LVS (deep) | DRC 0, LVS match | not routed by the suite (the full design runs to CTS); last run: detailed route unfinished, see the note | `tests/test_block.py::test_figure_block_all` |
-| block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12 | `tests/test_route_check.py::test_figure_domino` |
 | route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
@@ -66,12 +64,6 @@ command that measures them; the notes below the table give their detail.
   309.8 ps at A1 B1 high (rise transition 219.6 vs 359.2 ps); csr_a21oi_2 B1 108.0 vs 139.4 ps.
 - lib-footless-setup: with the data falling at the Liberty's 0.120 ns before the CLK rise, Z of
   csr_dor8_fl_1 reaches 1.03 V.
-- block-all: `make block BLOCK_CELLS=all` on 4 cores (2026-12-16, the domino cells with the Metal2
-  option): detailed route unfinished, 25 violations after 11 DRT iterations (stopped at 90 min); DRC
-  and LVS not reached. Violations after DRT iterations 0-10: 274, 150, 186, 110, 73, 45, 45, 35, 31,
-  25, 25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells. The
-  suite takes the full design to CTS only (`tests/test_block.py`), so its figure stays unmet there
-  until the suite routes it.
 - route-check-domino: the suite's `make route-check` routes the static cells only
   (`tests/test_route_check.py`). `python -m flow.route_check --cores 2 --cells domino --work /tmp/w17/rc`
   (taskset -c 4,5, branch metal1-domino after the views of the 12 Metal1-only domino cells,

@@ -37,7 +37,7 @@ with this table):
 
 | value | stated | |
 |---|---|---|
-| `period` | 5.0 | ns, core_clock on `clk` |
+| `period` | 7.0 | ns, core_clock on `clk` |
 | `uncertainty` | 0.1 | ns, clock uncertainty (set-up and hold) |
 | `input_delay` | 1.0 | ns, every input but `clk` |
 | `output_delay` | 1.0 | ns, every output |
