@@ -43,6 +43,20 @@ class ArcTables:
     sense: str
     tables: dict = field(default_factory=dict)   # cell_rise, rise_transition, ... -> rows
     power: dict = field(default_factory=dict)    # rise_power / fall_power -> rows (pJ)
+    when: str = ""                # a state-dependent arc: its side vector (spec.arc_when)
+    sdf_cond: str = ""
+
+
+def worst_arc(arcs: list) -> ArcTables:
+    """The default arc of a pin with state-dependent arcs: at each table point the largest
+    value over `arcs` of every delay, transition and energy table (the worst vector)."""
+    a0 = arcs[0]
+    out = ArcTables(a0.related, a0.output, a0.kind, a0.sense)
+    for at in arcs:
+        for src, dst in ((at.tables, out.tables), (at.power, out.power)):
+            for name, tab in src.items():
+                dst[name] = [list(r) for r in tab] if name not in dst else _max(dst[name], tab)
+    return out
 
 
 @dataclass
@@ -57,6 +71,7 @@ class CellResult:
     seconds: float = 0.0
     sims: int = 0
     cpu: float = 0.0              # s, CPU time of the cell's ngspice processes
+    clock_power: list = field(default_factory=list)   # domino: (when, {rise_power: [pJ per CLK slew], ...})
 
 
 def _edge_runs(spec: CellSpec, arc: Arc, ai: int, si: int, slew: float, loads: list,
@@ -205,10 +220,11 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
     merged: dict = {}
     caps: dict = {}
     for ai, arc in enumerate(arcs):
-        key = (arc.related, arc.output, arc.kind)
+        key = (arc.related, arc.output, arc.kind, arc.when)
         at = merged.get(key)
         if at is None:
-            at = merged[key] = ArcTables(arc.related, arc.output, arc.kind, arc.sense)
+            at = merged[key] = ArcTables(arc.related, arc.output, arc.kind, arc.sense, when=arc.when,
+                                         sdf_cond=spec.sdf_cond(arc.side) if arc.when else "")
         for out_dir in arc.out_edges:
             dl = [[0.0] * nl for _ in range(ns)]
             tr = [[0.0] * nl for _ in range(ns)]
@@ -238,12 +254,12 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
 
     if rep is not None:
         # the other data inputs carry the tables of the slowest one (see domino_representative)
-        for (related, out, kind), at in list(merged.items()):
+        for (related, out, kind, when), at in list(merged.items()):
             if related != rep:
                 continue
             for pin in spec.data_inputs:
                 if pin != rep:
-                    merged[(pin, out, kind)] = ArcTables(
+                    merged[(pin, out, kind, when)] = ArcTables(
                         pin, out, kind, at.sense, {k: [list(r) for r in v] for k, v in at.tables.items()},
                         {k: [list(r) for r in v] for k, v in at.power.items()})
         for pin, c in probe_caps.items():
@@ -269,12 +285,33 @@ def characterize(spec: CellSpec, netlist, corner: Corner, workdir, kit_lib,
         from .domino import setup_constraints
         constraints, n = setup_constraints(bench, spec, grid, nw, [rep] if rep else None)
         nsims += n
+    clock_power = []
+    if spec.kind == "domino":
+        from .domino import clock_power as measure_clock_power
+        clock_power, n = measure_clock_power(bench, spec, grid, nw)
+        nsims += n
+    return CellResult(spec, corner, grid, ordered_arcs(all_arcs, merged), pin_cap, leakage,
+                      constraints, time.monotonic() - t0, nsims, bench.cpu, clock_power)
+
+
+def ordered_arcs(all_arcs: list, merged: dict) -> list:
+    """The arcs to write, in the order of CellSpec.arcs(); after the state-dependent arcs of a
+    pin, its default arc (worst_arc of them), as the kit's Liberty lists them."""
     order = {}
     for arc in all_arcs:
-        order.setdefault((arc.related, arc.output, arc.kind), len(order))
-    arcs_out = [merged[k] for k in sorted(merged, key=lambda k: order[k])]
-    return CellResult(spec, corner, grid, arcs_out, pin_cap, leakage, constraints,
-                      time.monotonic() - t0, nsims, bench.cpu)
+        order.setdefault((arc.related, arc.output, arc.kind, arc.when), len(order))
+    out, family = [], []
+    for k in sorted(merged, key=lambda k: order[k]):
+        at = merged[k]
+        if family and (family[0].related, family[0].output, family[0].kind) != (at.related, at.output, at.kind):
+            out.append(worst_arc(family))
+            family = []
+        out.append(at)
+        if at.when:
+            family.append(at)
+    if family:
+        out.append(worst_arc(family))
+    return out
 
 
 PROBE_K = 80.0      # ns/pF: the probe's window, long enough for any drive-1 output

@@ -27,6 +27,7 @@ QUOTED = {"current_unit", "leakage_power_unit", "pulling_resistance_unit", "time
           "voltage_unit"}
 TEMPLATES = ["CONSTRAINT_4x4", "POWER_7x7ds1", "TIMING_DELAY_7x7ds1", "mpw_CONSTRAINT_4x4",
              "passive_POWER_7x1ds1"]
+PASSIVE_POWER = "passive_POWER_7x1ds1"   # the kit's template of an input pin's own energy
 MIN_CAP = 0.001          # pF: the kit's min_capacitance / first load index
 MAX_CAP = 0.3            # pF: the kit's max_capacitance / last load index
 
@@ -159,24 +160,31 @@ def _cell(w: Writer, r):
                 continue
             w.open("timing ()")
             w.attr("related_pin", at.related, quote=True)
+            if at.when:
+                w.attr("sdf_cond", at.sdf_cond, quote=True)
             w.attr("timing_sense", at.sense)
             w.attr("timing_type", at.kind)
+            if at.when:
+                w.attr("when", at.when, quote=True)
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if name in at.tables:
                     w.table(name, grid.delay_template, at.tables[name], grid.slews, grid.loads)
             w.close()
-        # one internal_power group per related pin (a domino CLK has two timing groups)
+        # one internal_power group per related pin and state (a domino CLK has two timing
+        # groups, rising_edge and falling_edge, and one internal_power group)
         done = []
         for at in r.arcs:
-            if at.output != out or at.related in done:
+            if at.output != out or (at.related, at.when) in done:
                 continue
-            done.append(at.related)
+            done.append((at.related, at.when))
             power = {}
             for other in r.arcs:
-                if other.output == out and other.related == at.related:
+                if other.output == out and (other.related, other.when) == (at.related, at.when):
                     power.update(other.power)
             w.open("internal_power ()")
             w.attr("related_pin", at.related, quote=True)
+            if at.when:
+                w.attr("when", at.when, quote=True)
             for name in ("rise_power", "fall_power"):
                 if name in power:
                     w.table(name, grid.power_template, power[name], grid.slews, grid.loads)
@@ -192,6 +200,14 @@ def _cell(w: Writer, r):
         w.attr("capacitance", 0.5 * (cap["rise"] + cap["fall"]))
         w.attr("rise_capacitance", cap["rise"])
         w.attr("fall_capacitance", cap["fall"])
+        if spec.kind == "domino" and pin == spec.clock:
+            for when, tables in r.clock_power:
+                # energy of a CLK edge that moves no output (the data low), per CLK slew
+                w.open("internal_power ()")
+                w.attr("when", when, quote=True)
+                for name in ("rise_power", "fall_power"):
+                    w.table(name, PASSIVE_POWER, [tables[name]], grid.slews)
+                w.close()
         for cpin, related, ctype, tables in r.constraints:
             if cpin != pin:
                 continue

@@ -116,9 +116,13 @@ def cell(lib: Group, name: str) -> Group:
     return lib.one("cell", name)
 
 
-def timing(cell_g: Group, out: str, related: str, timing_type: str = "combinational") -> Group:
+def timing(cell_g: Group, out: str, related: str, timing_type: str = "combinational",
+           when: str | None = None) -> Group:
+    """The timing group of arc related->out: the default one (no `when`), or the state-dependent
+    one whose `when` is `when`."""
     pin = cell_g.one("pin", out)
     for t in pin.sub("timing"):
-        if t.attrs.get("related_pin") == related and t.attrs.get("timing_type", "combinational") == timing_type:
+        if (t.attrs.get("related_pin") == related and t.attrs.get("timing_type", "combinational") == timing_type
+                and t.attrs.get("when") == when):
             return t
-    raise KeyError(f"{cell_g.args[0]}: no {timing_type} arc {related}->{out}")
+    raise KeyError(f"{cell_g.args[0]}: no {timing_type} arc {related}->{out}" + (f" when {when}" if when else ""))

@@ -146,10 +146,11 @@ class Arc:
     sense: str                   # positive_unate | negative_unate | non_unate
     side: dict                   # fixed levels of the other inputs (0/1)
     out_edges: tuple             # output edges measured: ("rise", "fall") or one of them
+    when: str = ""               # a state-dependent arc: its side vector in Liberty syntax
 
     @property
     def key(self) -> str:
-        return f"{self.related}->{self.output}:{self.kind}"
+        return f"{self.related}->{self.output}:{self.kind}" + (f" when {self.when}" if self.when else "")
 
 
 @dataclass
@@ -218,6 +219,17 @@ class CellSpec:
     @staticmethod
     def when(state: dict, pins) -> str:
         return "&".join(p if state[p] else f"!{p}" for p in pins)
+
+    @staticmethod
+    def arc_when(side: dict) -> str:
+        """The `when` of a state-dependent arc, as the kit's Liberty writes it: "(A1 * !A2)"."""
+        return "(" + " * ".join(p if v else f"!{p}" for p, v in side.items()) + ")"
+
+    @staticmethod
+    def sdf_cond(side: dict) -> str:
+        """The `sdf_cond` of a state-dependent arc, as the kit's Liberty writes it:
+        "(A1 == 1'b1 && A2 == 1'b0)"."""
+        return "(" + " && ".join(f"{p} == 1'b{v}" for p, v in side.items()) + ")"
 
     def truth(self, out) -> int:
         """Truth table of output `out` as an integer: bit k = value in state k (input bits in
@@ -326,8 +338,16 @@ class CellSpec:
                     arcs.append(Arc(pin, out, "combinational", "non_unate", pos, ("rise", "fall")))
                     arcs.append(Arc(pin, out, "combinational", "non_unate", neg, ("rise", "fall")))
                     continue
-                side = next(v for v, s in self._side_vectors(out, pin, fixed))
-                arcs.append(Arc(pin, out, "combinational", sense, side, ("rise", "fall")))
+                vecs = [v for v, s in self._side_vectors(out, pin, fixed)]
+                if len(vecs) == 1:
+                    arcs.append(Arc(pin, out, "combinational", sense, vecs[0], ("rise", "fall")))
+                    continue
+                # several sensitizing side vectors: one state-dependent arc per vector, in the
+                # kit's order (the other inputs as a binary number, highest first); the engine
+                # writes the worst of them at each table point into the default arc
+                for v in reversed(vecs):
+                    arcs.append(Arc(pin, out, "combinational", sense, v, ("rise", "fall"),
+                                    self.arc_when(v)))
         return arcs
 
 

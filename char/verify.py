@@ -43,7 +43,7 @@ def compare(ours_lib, ref_lib, cell: str, points, tables=TABLES) -> list:
         for t in pin.sub("timing"):
             related = t.attrs["related_pin"]
             tt = t.attrs.get("timing_type", "combinational")
-            rt = libparse.timing(cr, pin.args[0], related, tt)
+            rt = libparse.timing(cr, pin.args[0], related, tt, t.attrs.get("when"))
             for name in tables:
                 if not t.sub(name):
                     continue
@@ -52,7 +52,8 @@ def compare(ours_lib, ref_lib, cell: str, points, tables=TABLES) -> list:
                 if (i1, i2) != (j1, j2):
                     raise ValueError(f"{cell} {related}->{pin.args[0]} {name}: index differs from the reference")
                 for i, j in points:
-                    out.append(Diff(cell, f"{related}->{pin.args[0]}", name, i, j, vo[i][j], vr[i][j]))
+                    arc = f"{related}->{pin.args[0]}" + (f" when {t.attrs['when']}" if "when" in t.attrs else "")
+                    out.append(Diff(cell, arc, name, i, j, vo[i][j], vr[i][j]))
     return out
 
 

@@ -67,6 +67,13 @@ class LibView:
                 return rows[CONS_POINT[0]][CONS_POINT[1]], i1[CONS_POINT[0]], i2[CONS_POINT[1]]
         return None
 
+    def clock_power(self, cell, clock, point=POINT):
+        """{rise_power, fall_power} (pJ) of the clock pin's own internal_power at slew
+        index_1[point[0]]."""
+        pin = self.cell(cell).one("pin", clock)
+        (g,) = pin.sub("internal_power")
+        return {nm: libparse.table(g.one(nm))[2][0][point[0]] for nm in ("rise_power", "fall_power")}
+
     def leakage(self, cell):
         return float(self.cell(cell).attrs["cell_leakage_power"])
 
@@ -231,8 +238,12 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
         L.append("")
         L.append("| constraint | typ (ps) | slow (ps) |")
         L.append("|---|---|---|")
-        for nm, what in (("rise_constraint", "data rise before CLK rise (evaluation not pushed out > 10 %)"),
-                         ("fall_constraint", "data fall before CLK rise (Z glitch < 10 % VDD)")):
+        hs = name.split("_")[-2] == "hs"
+        rise_what = ("data rise at most -value after CLK rise (late-input window: a later input "
+                     "fights the keeper until CLK falls)" if hs else
+                     "data rise before CLK rise (evaluation not pushed out > 10 %)")
+        for nm, what in (("rise_constraint", rise_what),
+                         ("fall_constraint", "data fall before CLK rise (Z at most 10 % VDD from the CLK rise on)")):
             t = typ.setup(name, d0, nm)
             if t is None:
                 L.append(f"| {what} | - | - |")
@@ -243,8 +254,30 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
         L.append(f"Set-up at data slew {_fmt(t[1] if t else 0.0186)} ns and CLK slew "
                  f"{_fmt(t[2] if t else 0.0186)} ns, every data input (the tables of the slowest, "
                  f"all inputs being parallel transistors of one size). "
-                 + ("Footless: data must be low while CLK is low; a data rise is timed by its "
-                    "data->Z arc." if spec.footless else ""))
+                 + ("Footless: data must be low while CLK is low; the fall set-up starts from "
+                    "the evaluated state (CLK and the data high), so it includes the precharge "
+                    "after the data fall. " if spec.footless else "")
+                 + ("Late-input window: a data input rising later than the window after the CLK "
+                    "rise meets the keeper already on (the delayed clock has turned it on) and "
+                    "fights it until CLK falls; the window ends where the current the cell draws "
+                    "from VDD after the data edge has gone 10 % of the way from an early input's "
+                    "to a late input's. It is the `rise_constraint` of the set-up group, "
+                    "negative: STA reports a later data rise as a set-up violation."
+                    if hs else "Footless: a data rise is timed by its data->Z arc." if spec.footless else ""))
+        L.append("")
+        cr = typ.clock_power(name, spec.clock)
+        cs = slow.clock_power(name, spec.clock)
+        L.append("## CLK energy")
+        L.append("")
+        L.append(f"Internal energy of the CLK pin with every data input low (no output moves; "
+                 f"the delayed-clock chain of the ck and hs forms included), CLK slew {_fmt(s)} ns:")
+        L.append("")
+        L.append("| CLK edge | typ (fJ) | slow (fJ) |")
+        L.append("|---|---|---|")
+        for nm, what in (("rise_power", "rise (evaluate)"), ("fall_power", "fall (precharge)")):
+            L.append(f"| {what} | {_fmt(cr[nm] * 1000)} | {_fmt(cs[nm] * 1000)} |")
+        L.append(f"| one cycle | {_fmt((cr['rise_power'] + cr['fall_power']) * 1000)} | "
+                 f"{_fmt((cs['rise_power'] + cs['fall_power']) * 1000)} |")
         L.append("")
         u = ung.get(name, {})
         if u:
