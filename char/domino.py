@@ -26,8 +26,8 @@ one ngspice session; the table holds the passing end.
 
 CLK energy (clock_power): with every data input low, one CLK rise from the precharged state
 and one CLK fall from the evaluated state per CLK slew (index_1 of the delay template): the
-internal energy of each edge (engine.internal_energy, no output moves), the delayed-clock chain
-of the ck and hs forms included. Their sum is the energy of one precharge/evaluate cycle.
+energy drawn from VDD over each edge (clock_energy; no output moves), the delayed-clock chain
+of the ck and hs forms included. Their sum is what one precharge/evaluate cycle draws.
 """
 from __future__ import annotations
 
@@ -225,6 +225,15 @@ def window_fails(i_dd: float, i_early: float, i_late: float) -> bool:
     return -i_dd > -i_early + FIGHT_FRAC * (i_early - i_late)
 
 
+def clock_energy(rec: dict, vdd: float) -> float:
+    """pJ: the energy drawn from VDD over a CLK edge's window (i(Vdd) < 0 when the source
+    delivers). Not the average of the VDD and VSS charges of engine.internal_energy: the hs
+    form's keeper gate is driven from CLK through a pass transistor, so the CLK driver's net
+    charge over a cycle is not zero and that average would count half of it; the energy of the
+    clock net itself (its pin capacitance) is the driver's."""
+    return -rec["qdd"] * vdd * 1e12
+
+
 def has_window(spec) -> bool:
     """The hs form (keeper gate through the delayed clock) has a late-input window."""
     return spec.kind == "domino" and spec.footless and spec.cell.split("_")[-2] == "hs"
@@ -234,7 +243,6 @@ def clock_power(bench, spec, grid, nworkers=None) -> tuple:
     """([(when, {"rise_power": [pJ per CLK slew], "fall_power": [...]})], #sims): the internal
     energy of a CLK edge with every data input low (no output moves), per CLK slew of the delay
     template; `when` = every data input low."""
-    from .engine import internal_energy
     vdd = bench.corner.vdd
     load = grid.loads[0]
     out = next(iter(spec.outputs))
@@ -260,5 +268,5 @@ def clock_power(bench, spec, grid, nworkers=None) -> tuple:
         if abs(rec["vend"]) > GLITCH_FRAC * vdd:
             raise BenchError(f"{spec.cell} at corner {bench.corner.name}: CLK {r.trig_dir} with the data low "
                              f"moves {out} to {rec['vend']:.3g} V (deck {bench.deck_path('clock_power')})")
-        tables[f"{r.trig_dir}_power"].append(internal_energy(rec, 0.0, vdd))
+        tables[f"{r.trig_dir}_power"].append(clock_energy(rec, vdd))
     return [(spec.arc_when({p: 0 for p in spec.data_inputs}), tables)], len(runs)

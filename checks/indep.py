@@ -7,7 +7,15 @@ the Liberty claims for a cell after extraction:
     python -m checks.indep setup CELL PIN [--corner typ] [--slew 0.0186] [--clk-slew 0.0186]
         a domino data pin's set-up for a falling data edge before the CLK rise, by bisection (a
         fixed count of halvings) on the library's criterion: Z at most 10 % of VDD from the start
-        of the CLK rise through a 2 ns evaluation.
+        of the CLK rise through a 2 ns evaluation;
+    python -m checks.indep window CELL PIN [--corner typ] [--slew 0.0186] [--clk-slew 0.0186]
+        an hs cell's late-input window: how long after the CLK rise (50 % to 50 %) a data rise
+        still leaves the cell drawing from VDD at most 10 % of the way from what an early input
+        (its edge ending as the CLK edge starts) to what a late one (starting 1 ns after the CLK
+        edge ends) draws 2 ns after both edges, by bisection;
+    python -m checks.indep clock CELL [--corner typ] [--clk-slew 0.0966]
+        the energy a domino cell draws from VDD over one precharge/evaluate cycle with every
+        data input low (CLK rises, stays high 3 ns, falls; 3 ns after the fall).
 
 Slews are 20-80 % times (the Liberty's thresholds, slew derate 1); ramps are linear, so the full
 ramp is slew / 0.6. Delays are 50-50 %. The netlist is the extracted one of `make views`
@@ -142,12 +150,59 @@ def setup(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk
     return hi
 
 
+def window(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk_slew: float = 0.0186e-9,
+           load: float = 0.0234e-12, work: Path = WORK) -> float:
+    """The late-input window (s): the latest data rise (50 %) after the CLK rise (50 %) that is
+    not late (see the module text)."""
+    d = Deck(cell, corner, f"window_{pin}", work=work)
+    cr, dr, tc = clk_slew / 0.6, slew / 0.6, 5e-9        # tc: the CLK rise's 50 % point
+    others = [p for p in d.ports if p.startswith("A") and p != pin]
+
+    def i_vdd(late: float) -> float:
+        """Mean current drawn from VDD (A, positive) 2 ns after both edges, data late by `late`."""
+        d0 = tc + late - dr / 2
+        t_end = max(d0 + dr, tc + cr / 2) + 2e-9
+        body = [f"v{p} {p} 0 0" for p in others]
+        body += [f"vclk CLK 0 pwl(0 0 {tc - cr / 2:.6g} 0 {tc + cr / 2:.6g} {d.vdd:g})",
+                 f"vin {pin} 0 pwl(0 0 {d0:.6g} 0 {d0 + dr:.6g} {d.vdd:g})", f"cl Z 0 {load:g}",
+                 f".tran 1p {t_end:.6g}"]
+        return -d.run(body, [f"meas tran idd avg i(vdd) from={t_end - 0.5e-9:.6g} to={t_end:.6g}"])["idd"]
+
+    early, late = -(cr / 2 + dr / 2), cr / 2 + dr / 2 + 1e-9
+    i_early, i_late = i_vdd(early), i_vdd(late)
+    if not i_late > 2 * max(i_early, 0.0):
+        raise DeckError(f"{cell} {pin} {corner}: a late input draws {i_late:.3g} A, an early one "
+                        f"{i_early:.3g} A: no keeper fight to time")
+    limit = i_early + 0.1 * (i_late - i_early)
+    lo, hi = early, late                 # lo passes, hi is late
+    for _ in range(HALVINGS):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if i_vdd(mid) <= limit else (lo, mid)
+    return lo
+
+
+def clock_energy(cell: str, corner: str = "typ", clk_slew: float = 0.0966e-9, work: Path = WORK) -> float:
+    """J drawn from VDD over one CLK cycle with every data input low."""
+    d = Deck(cell, corner, "clock", work=work)
+    cr, t1 = clk_slew / 0.6, 1e-9
+    t2 = t1 + cr + 3e-9
+    t_end = t2 + cr + 3e-9
+    body = [f"v{p} {p} 0 0" for p in d.ports if p.startswith("A")]
+    body += [f"vclk CLK 0 pwl(0 0 {t1:.6g} 0 {t1 + cr:.6g} {d.vdd:g} {t2:.6g} {d.vdd:g} {t2 + cr:.6g} 0)",
+             f".tran 1p {t_end:.6g}"]
+    v = d.run(body, [f"meas tran q integ i(vdd) from={t1:.6g} to={t_end:.6g}",
+                     f"meas tran zmax max v(Z) from={t1:.6g} to={t_end:.6g}"])
+    if v["zmax"] > 0.1 * d.vdd:
+        raise DeckError(f"{cell} {corner}: Z rises to {v['zmax']:.3g} V with the data low")
+    return -v["q"] * d.vdd
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m checks.indep", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("what", choices=["vectors", "setup"])
+    ap.add_argument("what", choices=["vectors", "setup", "window", "clock"])
     ap.add_argument("cell")
-    ap.add_argument("pin")
+    ap.add_argument("pin", nargs="?", default="A0")
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--function", help="vectors: the output's function (Liberty syntax)")
     ap.add_argument("--output", default="Y")
@@ -163,9 +218,16 @@ def main(argv=None) -> int:
                                                            (a.slew or 0.0966) * 1e-9, a.load * 1e-12):
                 print(f"{a.pin} {e_in} -> {a.output} {e_out} at {side}: delay {delay * 1e12:.1f} ps, "
                       f"transition {trans * 1e12:.1f} ps")
-        else:
+        elif a.what == "setup":
             t = setup(a.cell, a.pin, a.corner, (a.slew or 0.0186) * 1e-9, a.clk_slew * 1e-9, a.load * 1e-12)
             print(f"{a.cell} {a.pin} {a.corner}: set-up {t * 1e9:.3f} ns")
+        elif a.what == "window":
+            t = window(a.cell, a.pin, a.corner, (a.slew or 0.0186) * 1e-9, a.clk_slew * 1e-9, a.load * 1e-12)
+            print(f"{a.cell} {a.pin} {a.corner}: late-input window {t * 1e9:.4f} ns after the CLK rise")
+        else:
+            e = clock_energy(a.cell, a.corner, a.clk_slew * 1e-9)
+            print(f"{a.cell} {a.corner}: {e * 1e15:.3f} fJ per CLK cycle with the data low "
+                  f"(CLK slew {a.clk_slew} ns)")
     except (DeckError, kit.KitError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
