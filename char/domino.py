@@ -45,6 +45,9 @@ WINDOW_ITERATIONS = 14   # the window's: bracket / 16384 (0.07 ... 0.6 ps), W is
 CLK_SETTLE = 1.0     # ns after a CLK edge ends: the clock chain settled (energy window)
 MARGIN = 0.15    # ns, bracket margin on the failing side
 MARGIN_PASS = 0.6  # ns, on the passing side (a footless cell's dynamic node must recharge)
+MARGIN_PRECHARGE = 2.0   # ns, the same for a footless cell's fall (the precharge after the data
+                         # fall: csr_dor16_ck_1 slow needs more than 0.6 ns)
+FOOTLESS_ITERATIONS = 10  # its bisection steps: the wider bracket / 1024
 EARLY = 1.0      # ns, the reference run: data this far before the clock (plus both ramps)
 DEBUG = False
 
@@ -63,7 +66,7 @@ def _run(spec, pin, side, edge, s, slew_d, slew_c, load, tag):
         # from the evaluated state: CLK falls (its low phase long enough for D to fall inside it
         # at any offset of the bracket, 1 ns after the CLK fall at least), D falls, CLK rises
         clk0 = 1
-        t_c = 0.02 + rc + rd + rc + 1.0 + MARGIN_PASS + 1.0
+        t_c = 0.02 + rc + rd + rc + 1.0 + MARGIN_PRECHARGE + 1.0
         t_d = t_c - gap
         pre = [(spec.clock, 0.02, 0, rc)]
         levels = {**side, spec.clock: 1, pin: 1}
@@ -158,7 +161,9 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
         n = len(points)
         # bracket: data settled half a ramp + MARGIN before the clock starts (pass), and data
         # switching MARGIN after the clock has finished (fail)
-        hi = [ramp_of(idx[i]) / 2 + ramp_of(idx[j]) / 2 + MARGIN_PASS for i, j in points]
+        precharge = edge == "fall" and spec.footless
+        hi = [ramp_of(idx[i]) / 2 + ramp_of(idx[j]) / 2 + (MARGIN_PRECHARGE if precharge else MARGIN_PASS)
+              for i, j in points]
         lo = [-(ramp_of(idx[j]) / 2 + ramp_of(idx[i]) / 2 + MARGIN) for i, j in points]
         if edge == "late":
             # early (pass): D's edge ends as the CLK edge starts; late (fail): D starts LATE
@@ -194,7 +199,8 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
                                      f"{spec.clock} rise at point {points[k]}: "
                                      f"bracket [{lo[k]:.3g}, {hi[k]:.3g}] ns does not hold "
                                      f"(metrics {v_lo[k]}, {v_hi[k]}); deck {session.deck}")
-            for step in range(WINDOW_ITERATIONS if edge == "late" else ITERATIONS):
+            steps = WINDOW_ITERATIONS if edge == "late" else FOOTLESS_ITERATIONS if precharge else ITERATIONS
+            for step in range(steps):
                 mid = [0.5 * (lo[k] + hi[k]) for k in range(n)]
                 vm = evaluate(session, mid, step)
                 for k in range(n):

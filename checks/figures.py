@@ -253,16 +253,23 @@ def liberty(lib_dir: Path = LIB_DIR) -> list:
                     if pin == "CLK" or sensitizing_vectors(fn, pin, inputs) < 2:
                         continue
                     multi += 1
-                    with_when += any(t.attrs.get("related_pin") == pin and "when" in t.attrs
-                                     for t in out_pin.sub("timing"))
+                    # one timing and one internal_power group per vector, and the default ones
+                    n = sensitizing_vectors(fn, pin, inputs)
+                    with_when += all(
+                        sum("when" in g.attrs for g in mine) == n and sum("when" not in g.attrs for g in mine) == 1
+                        for mine in ([g for g in out_pin.sub(kind) if g.attrs.get("related_pin") == pin]
+                                     for kind in ("timing", "internal_power")))
             if "CLK" in pins:
                 clk += 1
-                clk_power += bool(pins["CLK"].sub("internal_power"))
+                clk_power += any(g.sub("rise_power") and g.sub("fall_power")
+                                 for g in pins["CLK"].sub("internal_power"))
             if re.fullmatch(r"csr_dor\d+_hs_\d+", cell.args[0]):
                 for pin in (p for p in inputs if p != "CLK"):
                     hs_pins += 1
+                    # the window is the rise_constraint of the set-up group (-W, see char/domino.py)
                     hs_window += any(t.attrs.get("related_pin") == "CLK"
-                                     and t.attrs.get("timing_type") != "setup_rising"
+                                     and t.attrs.get("timing_type") == "setup_rising"
+                                     and t.sub("rise_constraint")
                                      for t in pins[pin].sub("timing"))
     return [
         Figure("lib-side-vectors", "Liberty: pins with several sensitizing side vectors have one arc per "

@@ -39,7 +39,7 @@ REPO = Path(__file__).resolve().parents[1]
 EXTRACT = REPO / "build" / "views" / "extract"
 WORK = REPO / "build" / "indep"
 CORNERS = {"typ": ("mos_tt", 1.20, 25.0), "slow": ("mos_ss", 1.08, 125.0), "fast": ("mos_ff", 1.32, -40.0)}
-HALVINGS = 20           # set-up bisection steps (0.5 ps resolution over 2 ns)
+HALVINGS = 12           # bisection steps: 0.5 ps resolution over the 2 ns set-up range
 SETUP_RANGE = (-0.5e-9, 1.5e-9)
 
 
@@ -96,9 +96,9 @@ class Deck:
 
 
 def vectors(cell: str, pin: str, function: str, output: str, corner: str = "typ", slew: float = 0.0966e-9,
-            load: float = 0.0234e-12, work: Path = WORK) -> list:
+            load: float = 0.0234e-12, work: Path = WORK, netlist: Path | None = None) -> list:
     """[(side vector, input edge, output edge, delay s, transition s)] at every sensitizing vector."""
-    d = Deck(cell, corner, f"vectors_{pin}", work=work)
+    d = Deck(cell, corner, f"vectors_{pin}", netlist, work)
     inputs = [p for p in d.ports if p not in (output, "VDD", "VSS")]
     if pin not in inputs:
         raise DeckError(f"{cell}: no input pin {pin} (inputs {', '.join(inputs)})")
@@ -125,22 +125,34 @@ def vectors(cell: str, pin: str, function: str, output: str, corner: str = "typ"
     return out
 
 
-def setup(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk_slew: float = 0.0186e-9,
-          load: float = 0.0234e-12, work: Path = WORK) -> float:
-    """The set-up (s) of a falling data edge before the CLK rise: data 50 % to CLK 50 %."""
-    d = Deck(cell, corner, f"setup_{pin}", work=work)
+def z_peak(cell: str, pin: str, t_setup: float, corner: str = "typ", slew: float = 0.0186e-9,
+           clk_slew: float = 0.0186e-9, load: float = 0.0234e-12, work: Path = WORK,
+           netlist: Path | None = None) -> float:
+    """V: the highest Z from the start of the CLK rise through a 2 ns evaluation, the data having
+    fallen `t_setup` s before the CLK rise (50 % to 50 %): evaluation until 0.5 ns, precharge
+    (fighting the still-high data of a footless cell), then the CLK rise under test."""
+    return _z_peak_fn(Deck(cell, corner, f"zpeak_{pin}", netlist, work), pin, slew, clk_slew, load)(t_setup)
+
+
+def _z_peak_fn(d: Deck, pin: str, slew: float, clk_slew: float, load: float):
     cr, dr, tc = clk_slew / 0.6, slew / 0.6, 3e-9
     c0 = tc - cr / 2
 
     def z_max(t_setup: float) -> float:
         d0 = tc - t_setup - dr / 2
         body = [f"v{p} {p} 0 0" for p in d.ports if p.startswith("A") and p != pin]
-        # evaluate until 0.5 ns, precharge, then the CLK rise under test
         body += [f"vclk CLK 0 pwl(0 {d.vdd:g} 0.5n {d.vdd:g} {0.5e-9 + cr:.6g} 0 {c0:.6g} 0 {c0 + cr:.6g} {d.vdd:g})",
                  f"vin {pin} 0 pwl(0 {d.vdd:g} {d0:.6g} {d.vdd:g} {d0 + dr:.6g} 0)", f"cl Z 0 {load:g}",
                  f".tran 1p {tc + 2e-9:.6g}"]
         return d.run(body, [f"meas tran zmax max v(Z) from={c0:.6g} to={tc + 2e-9:.6g}"])["zmax"]
+    return z_max
 
+
+def setup(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk_slew: float = 0.0186e-9,
+          load: float = 0.0234e-12, work: Path = WORK, netlist: Path | None = None) -> float:
+    """The set-up (s) of a falling data edge before the CLK rise: data 50 % to CLK 50 %."""
+    d = Deck(cell, corner, f"setup_{pin}", netlist, work)
+    z_max = _z_peak_fn(d, pin, slew, clk_slew, load)
     lo, hi = SETUP_RANGE
     if z_max(hi) > 0.1 * d.vdd:
         raise DeckError(f"{cell} {pin} {corner}: Z rises even with the data {hi * 1e9:g} ns before CLK")
@@ -151,10 +163,10 @@ def setup(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk
 
 
 def window(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, clk_slew: float = 0.0186e-9,
-           load: float = 0.0234e-12, work: Path = WORK) -> float:
+           load: float = 0.0234e-12, work: Path = WORK, netlist: Path | None = None) -> float:
     """The late-input window (s): the latest data rise (50 %) after the CLK rise (50 %) that is
     not late (see the module text)."""
-    d = Deck(cell, corner, f"window_{pin}", work=work)
+    d = Deck(cell, corner, f"window_{pin}", netlist, work)
     cr, dr, tc = clk_slew / 0.6, slew / 0.6, 5e-9        # tc: the CLK rise's 50 % point
     others = [p for p in d.ports if p.startswith("A") and p != pin]
 
@@ -181,9 +193,10 @@ def window(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, cl
     return lo
 
 
-def clock_energy(cell: str, corner: str = "typ", clk_slew: float = 0.0966e-9, work: Path = WORK) -> float:
+def clock_energy(cell: str, corner: str = "typ", clk_slew: float = 0.0966e-9, work: Path = WORK,
+                 netlist: Path | None = None) -> float:
     """J drawn from VDD over one CLK cycle with every data input low."""
-    d = Deck(cell, corner, "clock", work=work)
+    d = Deck(cell, corner, "clock", netlist, work)
     cr, t1 = clk_slew / 0.6, 1e-9
     t2 = t1 + cr + 3e-9
     t_end = t2 + cr + 3e-9

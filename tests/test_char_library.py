@@ -367,3 +367,320 @@ def test_opensta_times_domino_cells_with_clk_as_register_clock(tmp_path):
     for k in (1, 2):
         part = out.split(f"=== SETUP {k}")[1]
         assert "library setup time" in part and f"u_d{k}/CLK" in part
+
+
+# ------------------------------------------------------------------ a Liberty that tells the truth
+# (issue 19) state-dependent arcs with the worst in the default arc, the footless set-up, the CLK
+# energy and the hs late-input window, each against a deck of checks/indep.py (which imports
+# nothing of char/) on the extracted netlists of the regeneration. The deck values are computed
+# once per session (one ngspice per CPU, a run folder per cell, pin and corner).
+import re  # noqa: E402
+
+from checks import figures, indep  # noqa: E402
+from char.engine import ArcTables, worst_arc  # noqa: E402
+
+AOI_OAI = [c for c in CELLS if re.fullmatch(r"csr_[ao]\d+(oi|ai)_\d+", c)]
+FOOTLESS = [c for c in CELLS if re.fullmatch(r"csr_dor\d+_(fl|ck|hs)_\d+", c)]
+DOMINO = [c for c in CELLS if c.startswith("csr_dor")]
+HS = [c for c in CELLS if re.fullmatch(r"csr_dor\d+_hs_\d+", c)]
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+VEC_POINT = (1, 1)          # 0.0966 ns, 0.0234 pF (the kit's reference point)
+INDEP = BUILD / "test" / "indep"
+
+
+def _inputs(cell_g):
+    return [p.args[0] for p in cell_g.sub("pin") if p.attrs.get("direction") == "input"]
+
+
+def worst_arc_faults(lib_file, cells=None) -> list:
+    """Every pin of `cells` (default: the AOI/OAI cells) with several sensitizing side vectors
+    has one timing and one internal_power group per vector (`when` and, on timing, `sdf_cond`
+    of that vector) and a default group whose every table point is the largest of its `when`
+    groups'; a pin with one vector has the default group alone. Returns what does not hold."""
+    lib = libparse.read(lib_file)
+    faults = []
+    for cell in cells or AOI_OAI:
+        c = libparse.cell(lib, cell)
+        ins = _inputs(c)
+        for out in (p for p in c.sub("pin") if p.attrs.get("direction") == "output"):
+            for pin in ins:
+                nvec = figures.sensitizing_vectors(out.attrs["function"], pin, ins)
+                for kind, names in (("timing", ARC_TABLES), ("internal_power", POWER_TABLES)):
+                    groups = [g for g in out.sub(kind) if g.attrs.get("related_pin") == pin]
+                    whens = [g for g in groups if "when" in g.attrs]
+                    default = [g for g in groups if "when" not in g.attrs]
+                    where = f"{cell} {pin}->{out.args[0]} {kind}"
+                    if len(default) != 1 or len(whens) != (nvec if nvec > 1 else 0):
+                        faults.append(f"{where}: {len(whens)} when groups, {len(default)} default "
+                                      f"({nvec} sensitizing vectors)")
+                        continue
+                    for g in whens:
+                        terms = g.attrs["when"].strip("()").split(" * ")
+                        cond = " && ".join(f"{t.lstrip('!')} == 1'b{0 if t.startswith('!') else 1}" for t in terms)
+                        if kind == "timing" and g.attrs.get("sdf_cond") != f"({cond})":
+                            faults.append(f"{where} when {g.attrs['when']}: sdf_cond {g.attrs.get('sdf_cond')}")
+                    for name in names:
+                        if not whens:
+                            continue
+                        want = [[max(vals) for vals in zip(*rows)] for rows in
+                                zip(*(libparse.table(g.one(name))[2] for g in whens))]
+                        got = libparse.table(default[0].one(name))[2]
+                        for i, (rg, rw) in enumerate(zip(got, want)):
+                            for j, (a, b) in enumerate(zip(rg, rw)):
+                                if a != b:
+                                    faults.append(f"{where} {name}[{i}][{j}]: default {a}, worst when arc {b}")
+    return faults
+
+
+@pytest.mark.parametrize("cn", CORNERS)
+def test_default_arc_is_the_worst_of_its_when_arcs(cn):
+    assert len(AOI_OAI) == 10
+    faults = worst_arc_faults(library.lib_path(cn))
+    assert not faults, "\n".join(faults[:20])
+
+
+def _edit_number(text: str, cell: str, anchor: str, scale: float) -> str:
+    """`text` with the first number of the first values row after `anchor` (searched from the
+    cell's group) multiplied by `scale`."""
+    from char.liberty import format_num
+    at = text.index(anchor, text.index(f"cell ({cell})"))
+    m = re.compile(r'"([-\d.e]+)').search(text, text.index("values", at))
+    return text[:m.start(1)] + format_num(float(m.group(1)) * scale) + text[m.end(1):]
+
+
+@pytest.mark.parametrize("group", ["timing", "internal_power"])
+def test_planted_when_arc_above_the_default_is_seen(tmp_path, group):
+    """One `when` arc of csr_a221oi_1 C1 raised above its default arc at one point, and the other
+    order, the default arc lowered below its `when` arcs: that cell and pin alone are named."""
+    src = library.lib_path("typ").read_text()
+    when = f'related_pin : "C1";\n' + ("        sdf_cond : \"(A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1 && B2 == 1'b0)\";"
+                                        if group == "timing" else '        when : "(A1 * !A2 * B1 * !B2)";')
+    default = f'related_pin : "C1";\n' + ("        timing_sense" if group == "timing" else "        rise_power")
+    for k, text in enumerate((_edit_number(src, "csr_a221oi_1", when, 1.5),
+                              _edit_number(src, "csr_a221oi_1", default, 0.5))):
+        bad = tmp_path / f"{group}{k}.lib"
+        bad.write_text(text)
+        faults = worst_arc_faults(bad)
+        assert faults and all(f.startswith(f"csr_a221oi_1 C1->Y {group}") for f in faults), faults
+
+
+def test_planted_missing_when_arc_is_seen(tmp_path):
+    """A state-dependent arc group dropped: its cell and pin are named, the rest pass."""
+    text = library.lib_path("typ").read_text()
+    at = text.index('when : "(!A1 * A2)";', text.index("cell (csr_o21ai_2)"))
+    start = text.rindex("timing ()", 0, at)
+    depth, k = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            break
+        k += 1
+    bad = tmp_path / "dropped.lib"
+    bad.write_text(text[:start] + text[k + 1:])
+    faults = worst_arc_faults(bad)
+    assert faults and all(f.startswith("csr_o21ai_2 B1->Y timing: 2 when groups") for f in faults), faults
+
+
+def test_worst_arc_takes_the_largest_value_in_either_order():
+    """engine.worst_arc on two arcs each larger at a different point, in both orders."""
+    a = ArcTables("B1", "Y", "combinational", "negative_unate", {"cell_rise": [[1.0, 4.0]]},
+                  {"rise_power": [[0.5, 0.1]]}, "(A1)")
+    b = ArcTables("B1", "Y", "combinational", "negative_unate", {"cell_rise": [[2.0, 3.0]]},
+                  {"rise_power": [[0.2, 0.3]]}, "(!A1)")
+    for pair in ((a, b), (b, a)):
+        w = worst_arc(list(pair))
+        assert w.tables == {"cell_rise": [[2.0, 4.0]]} and w.power == {"rise_power": [[0.5, 0.3]]}
+        assert w.when == ""
+    assert a.tables == {"cell_rise": [[1.0, 4.0]]}     # the inputs are left as they were
+
+
+# ---- against independent decks
+def _gate(lib_value: float, deck_value: float) -> bool:
+    return abs(lib_value / deck_value - 1) <= TOL
+
+
+def slowest(records: list, e_out: str) -> tuple:
+    """(delay, transition) of the slowest side vector for output edge `e_out`: the largest
+    delay and the largest transition over the vectors (each table's worst, as the default arc)."""
+    mine = [r for r in records if r[2] == e_out]
+    return max(r[3] for r in mine), max(r[4] for r in mine)
+
+
+def test_slowest_takes_the_largest_in_either_order():
+    recs = [({"A": 0}, "fall", "rise", 2.0, 1.0), ({"A": 1}, "fall", "rise", 1.0, 3.0),
+            ({"A": 0}, "rise", "fall", 9.0, 9.0)]
+    assert slowest(recs, "rise") == slowest(recs[::-1], "rise") == (2.0, 3.0)
+
+
+def _most_vectors_pin(cell: str) -> tuple:
+    cf = _cell_files()[cell]
+    out, fn = next(iter(cf.spec.outputs.items()))
+    pin = max(cf.spec.inputs, key=lambda p: (figures.sensitizing_vectors(fn, p, cf.spec.inputs),
+                                             -cf.spec.inputs.index(p)))
+    return pin, out, fn
+
+
+def _lib_values(lib_file, family: str, cells, cn: str) -> dict:
+    """The Liberty side of each comparison: key -> value (ns, or fJ for the clock)."""
+    lib = libparse.read(lib_file)
+    out = {}
+    for cell in cells:
+        c = libparse.cell(lib, cell)
+        if family == "vectors":
+            pin, o, _ = _most_vectors_pin(cell)
+            g = libparse.timing(c, o, pin)
+            for name in ARC_TABLES:
+                out[(cell, cn, name)] = libparse.table(g.one(name))[2][VEC_POINT[0]][VEC_POINT[1]]
+            continue
+        if family == "clock":
+            (g,) = c.one("pin", "CLK").sub("internal_power")
+            out[(cell, cn)] = sum(libparse.table(g.one(n))[2][0][VEC_POINT[0]] for n in POWER_TABLES) * 1e3
+            continue
+        (t,) = c.one("pin", "A0").sub("timing")
+        if family == "setup":
+            out[(cell, cn)] = libparse.table(t.one("fall_constraint"))[2][0][0]
+        else:     # the window: the negative of the rise constraint
+            out[(cell, cn)] = -libparse.table(t.one("rise_constraint"))[2][0][0]
+    return out
+
+
+def comparison_faults(lib_values: dict, deck: dict) -> list:
+    return [f"{k}: Liberty {lib_values[k]:.5g}, independent deck {deck[k]:.5g} "
+            f"({100 * (lib_values[k] / deck[k] - 1):+.1f} %)"
+            for k in sorted(deck) if not _gate(lib_values[k], deck[k])]
+
+
+VEC_CORNERS = ("typ", "slow")
+
+
+def _deck_job(regen, job):
+    family, cell, cn = job
+    net = regen["netlists"][cell]
+    if family == "vectors":
+        pin, o, fn = _most_vectors_pin(cell)
+        slew, load = 0.0966e-9, 0.0234e-12
+        recs = indep.vectors(cell, pin, fn, o, cn, slew, load, INDEP, net)
+        (dr, tr), (df, tf) = slowest(recs, "rise"), slowest(recs, "fall")
+        return {(cell, cn, "cell_rise"): dr * 1e9, (cell, cn, "rise_transition"): tr * 1e9,
+                (cell, cn, "cell_fall"): df * 1e9, (cell, cn, "fall_transition"): tf * 1e9}
+    if family == "setup":
+        return {(cell, cn): indep.setup(cell, "A0", cn, work=INDEP, netlist=net) * 1e9}
+    if family == "window":
+        return {(cell, cn): indep.window(cell, "A0", cn, work=INDEP, netlist=net) * 1e9}
+    return {(cell, cn): indep.clock_energy(cell, cn, 0.0966e-9, INDEP, net) * 1e15}
+
+
+FAMILIES = {"vectors": (AOI_OAI, VEC_CORNERS), "setup": (FOOTLESS, ("typ",)),
+            "window": (HS, ("typ",)), "clock": (DOMINO, ("typ",))}
+
+
+@pytest.fixture(scope="session")
+def decks(regen):
+    """family -> {key: value} of the independent decks; an error is kept in place of its job."""
+    jobs = [(f, c, cn) for f, (cells, cns) in FAMILIES.items() for c in cells for cn in cns]
+
+    def one(job):
+        try:
+            return _deck_job(regen, job)
+        except Exception as e:          # reported by the family's own test
+            return e
+    out = {f: {} for f in FAMILIES}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        for job, r in zip(jobs, pool.map(one, jobs)):
+            if isinstance(r, Exception):
+                raise AssertionError(f"independent deck {job}: {r}") from r
+            out[job[0]].update(r)
+    return out
+
+
+def _family_values(lib_of, family):
+    cells, cns = FAMILIES[family]
+    vals = {}
+    for cn in cns:
+        vals.update(_lib_values(lib_of(cn), family, cells, cn))
+    return vals
+
+
+@pytest.mark.parametrize("family", sorted(FAMILIES))
+def test_liberty_agrees_with_independent_decks(decks, family):
+    """vectors: the default arc of each AOI/OAI cell's pin with the most side vectors against the
+    slowest vector of the deck (typ, slow); setup: the footless fall set-up of A0 (typ); window:
+    the hs late-input window (typ); clock: the CLK energy of a cycle, data low (typ)."""
+    faults = comparison_faults(_family_values(library.lib_path, family), decks[family])
+    assert not faults, "\n".join(faults)
+
+
+def _scaled(src, dst, factor, cells=None):
+    """A copy of Liberty `src` with every table value of `cells` (default all) times `factor`."""
+    from char.liberty import format_num
+    text = Path(src).read_text()
+    parts = re.split(r"(?m)^(?=  cell \()", text)
+    out = []
+    for part in parts:
+        m = re.match(r"  cell \((\w+)\)", part)
+        if m and (cells is None or m.group(1) in cells):
+            part = re.sub(r'(?m)^(\s*"[^"]*")', lambda v: re.sub(
+                r"-?[\d.]+(?:e[-+]?\d+)?", lambda x: format_num(float(x.group(0)) * factor), v.group(1)), part)
+        out.append(part)
+    Path(dst).write_text("".join(out))
+    return dst
+
+
+@pytest.mark.parametrize("family", sorted(FAMILIES))
+def test_planted_scaled_liberty_fails_the_comparison(tmp_path, family):
+    """The Liberty's own values as the 'deck': its tables x1.11 and x0.89 fail for every item,
+    x1.09 and x0.91 pass; x1.11 on one cell fails that cell alone."""
+    cells, cns = FAMILIES[family]
+    deck = _family_values(library.lib_path, family)
+    for factor, fails in ((1.11, True), (0.89, True), (1.09, False), (0.91, False)):
+        lib_of = lambda cn, f=factor: _scaled(library.lib_path(cn), tmp_path / f"{cn}_{f}.lib", f)  # noqa: E731
+        faults = comparison_faults(_family_values(lib_of, family), deck)
+        assert len(faults) == (len(deck) if fails else 0), (factor, faults[:4])
+    one = cells[-1]
+    lib_of = lambda cn: _scaled(library.lib_path(cn), tmp_path / f"{cn}_one.lib", 1.11, [one])  # noqa: E731
+    faults = comparison_faults(_family_values(lib_of, family), deck)
+    assert faults and all(f.startswith(f"('{one}'") for f in faults), faults
+
+
+def test_footless_setup_20_percent_smaller_lets_z_rise(decks, regen):
+    """At 0.8 x the Liberty's fall set-up of A0 (typ, fastest slews) the independent deck sees Z
+    above 10 % of VDD after the CLK rise: the set-up is not larger than it needs to be by 20 %;
+    at the Liberty's value Z stays below."""
+    lib = _family_values(library.lib_path, "setup")
+
+    def peaks(cell):
+        v = lib[(cell, "typ")] * 1e-9
+        net = regen["netlists"][cell]
+        return (indep.z_peak(cell, "A0", v, work=INDEP, netlist=net),
+                indep.z_peak(cell, "A0", 0.8 * v, work=INDEP / "x0.8", netlist=net))
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        got = dict(zip(FOOTLESS, pool.map(peaks, FOOTLESS)))
+    vdd = corner("typ").vdd
+    bad = [f"{c}: Z {a:.3g} V at the Liberty's set-up, {b:.3g} V at 0.8 x" for c, (a, b) in got.items()
+           if not (a <= 0.1 * vdd < b)]
+    assert not bad, "\n".join(bad)
+
+
+def test_sta_reports_a_data_rise_after_the_hs_window(tmp_path):
+    """csr_dor8_hs_1 with A0 from an input port: OpenSTA meets a data rise 5 ps inside the
+    late-input window after the CLK rise and reports one 5 ps after it as a set-up violation."""
+    from char.characterize import kit_lib_path
+    from char.sta import run_sta
+    cell = "csr_dor8_hs_1"
+    w = _lib_values(library.lib_path("typ"), "window", [cell], "typ")[(cell, "typ")]
+    assert w > 0.005, f"{cell}: window {w} ns"
+    pins = ", ".join([".CLK(clk)", ".A0(a)"] + [f".A{i}(1'b0)" for i in range(1, 8)])
+    (tmp_path / "t.v").write_text(f"module t (clk, a, z);\n  input clk, a;\n  output z;\n"
+                                  f"  {cell} u ({pins}, .Z(z));\nendmodule\n")
+    period = 10.0
+    tcl = [f"read_liberty {kit_lib_path(corner('typ'))}", f"read_liberty {library.lib_path('typ')}",
+           "read_verilog t.v", "link_design t", f"create_clock -name clk -period {period} [get_ports clk]",
+           "set_clock_transition 0.0186 [get_clocks clk]", "set_input_transition 0.0186 [get_ports a]"]
+    for tag, d in (("EARLY", period + w - 0.005), ("LATE", period + w + 0.005)):
+        tcl += [f"set_input_delay {d:.5f} -clock clk [get_ports a]", f'puts "=== {tag}"',
+                "report_checks -rise_to [get_pins u/A0] -digits 4"]
+    out = run_sta("\n".join(tcl) + "\n", cwd=tmp_path)
+    early, late = out.split("=== EARLY")[1].split("=== LATE")
+    assert "library setup time" in early and "slack (MET)" in early, early
+    assert "slack (VIOLATED)" in late, late
