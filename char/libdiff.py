@@ -68,7 +68,8 @@ def _walk(a: libparse.Group, b: libparse.Group, path: str, out: list):
         h = peers.pop(0)
         label = g.kind if not g.args else f"{g.kind}({','.join(g.args)})"
         if g.kind == "timing":
-            label = f"timing({g.attrs.get('related_pin')},{g.attrs.get('timing_type', 'comb')})"
+            label = f"timing({g.attrs.get('related_pin')},{g.attrs.get('timing_type', 'comb')}" + (
+                f",{g.attrs['when']})" if "when" in g.attrs else ")")
         elif g.kind == "leakage_power":
             label = f"leakage({g.attrs.get('when', '')})"
         _walk(g, h, f"{path}/{label}" if path else label, out)

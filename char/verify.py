@@ -64,7 +64,8 @@ def _num(x):
 def resimulate(netlist, spec: CellSpec, corner: Corner, related: str, output: str, table: str,
                slew: float, load: float, workdir) -> float:
     """ns: the value of `table` (cell_rise / cell_fall / rise_transition / fall_transition) of
-    combinational arc related->output at (slew, load), from one independent transient."""
+    combinational arc related->output at (slew, load), from one independent transient, at the
+    side vector of the arc's first state (resim_when gives its `when`)."""
     arcs = [a for a in spec.arcs() if a.related == related and a.output == output
             and a.kind == "combinational"]
     if not arcs:
@@ -125,9 +126,17 @@ def resimulate(netlist, spec: CellSpec, corner: Corner, related: str, output: st
     raise RuntimeError(f"re-simulation failed, see {wd}/resim/resim.log")
 
 
+def resim_when(spec: CellSpec, related: str, output: str) -> str | None:
+    """The `when` of the arc resimulate() simulates (None: the pin has one vector)."""
+    arc = next(a for a in spec.arcs() if a.related == related and a.output == output
+               and a.kind == "combinational")
+    return arc.when or None
+
+
 def table_value(lib, cell: str, output: str, related: str, table: str, i: int, j: int,
-                timing_type="combinational") -> tuple:
-    """(value, slew, load) of a Liberty table entry."""
-    g = libparse.timing(libparse.cell(libparse.read(lib), cell), output, related, timing_type)
+                timing_type="combinational", when: str | None = None) -> tuple:
+    """(value, slew, load) of a Liberty table entry (of the default arc, or of the
+    state-dependent one of `when`)."""
+    g = libparse.timing(libparse.cell(libparse.read(lib), cell), output, related, timing_type, when)
     i1, i2, rows = libparse.table(g.one(table))
     return rows[i][j], i1[i], i2[j]

@@ -67,7 +67,7 @@ class Deck:
             raise DeckError(f"unknown corner {corner!r}: one of {', '.join(CORNERS)}")
         self.cell, self.corner = cell, corner
         self.mos, self.vdd, self.temp = CORNERS[corner]
-        self.netlist = netlist or EXTRACT / f"{cell}.spice"
+        self.netlist = Path(netlist or EXTRACT / f"{cell}.spice").resolve()
         if not self.netlist.is_file():
             raise DeckError(f"{self.netlist}: no extracted netlist of {cell} (run `make views`)")
         self.ports = ports(self.netlist, cell)
@@ -167,7 +167,8 @@ def window(cell: str, pin: str, corner: str = "typ", slew: float = 0.0186e-9, cl
     """The late-input window (s): the latest data rise (50 %) after the CLK rise (50 %) that is
     not late (see the module text)."""
     d = Deck(cell, corner, f"window_{pin}", netlist, work)
-    cr, dr, tc = clk_slew / 0.6, slew / 0.6, 5e-9        # tc: the CLK rise's 50 % point
+    cr, dr = clk_slew / 0.6, slew / 0.6
+    tc = cr / 2 + dr + 0.5e-9                            # the CLK rise's 50 % point
     others = [p for p in d.ports if p.startswith("A") and p != pin]
 
     def i_vdd(late: float) -> float:

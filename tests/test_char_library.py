@@ -151,8 +151,10 @@ def _resim_arc(cf):
 def _resim(regen, cf, lib_file):
     related, table = _resim_arc(cf)
     out = next(iter(cf.spec.outputs))
-    from char.verify import table_value
-    val, slew, load = table_value(lib_file, cf.name, out, related, table, *RESIM_POINT)
+    from char.verify import resim_when, table_value
+    # a pin with several side vectors: the table of the vector re-simulated
+    val, slew, load = table_value(lib_file, cf.name, out, related, table, *RESIM_POINT,
+                                  when=resim_when(cf.spec, related, out))
     got = resimulate(regen["netlists"][cf.name], cf.spec, corner("typ"), related, out, table,
                      slew, load, WORK / "resim" / cf.name)
     return got, val
