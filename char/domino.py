@@ -44,6 +44,7 @@ ITERATIONS = 8   # bisection steps: resolution = bracket / 256 (1.4 ps ... 18 ps
 WINDOW_ITERATIONS = 14   # the window's: bracket / 16384 (0.07 ... 0.6 ps), W is a few 10 ps
 CLK_SETTLE = 1.0     # ns after a CLK edge ends: the clock chain settled (energy window)
 MARGIN = 0.15    # ns, bracket margin on the failing side
+EXTEND, EXTEND_BY = 3, 0.5   # failing end moved later by 0.5, 1, 2 ns at most (see setup_constraints)
 MARGIN_PASS = 0.6  # ns, on the passing side (a footless cell's dynamic node must recharge)
 MARGIN_PRECHARGE = 2.0   # ns, the same for a footless cell's fall (the precharge after the data
                          # fall: csr_dor16_ck_1 slow needs more than 0.6 ns)
@@ -193,6 +194,13 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
                 fails = lambda k, v: v is None or window_fails(v, v_hi[k], v_lo[k])  # noqa: E731
             else:
                 fails = lambda k, v: v is None or v > GLITCH_FRAC * vdd           # noqa: E731
+            # a point whose failing end passes (a heavy dynamic node at the slow corner keeps Z
+            # low longer) has that end moved later, EXTEND times at most
+            for t in range(EXTEND if edge != "late" else 0):
+                if all(fails(k, v_lo[k]) for k in range(n)):
+                    break
+                lo = [lo[k] - (0 if fails(k, v_lo[k]) else EXTEND_BY * 2 ** t) for k in range(n)]
+                v_lo = evaluate(session, lo, f"bracket {t + 1}")
             for k in range(n):
                 if fails(k, v_hi[k]) or not fails(k, v_lo[k]):
                     raise BenchError(f"{spec.cell} at corner {bench.corner.name}: setup {pin} {edge} to "
