@@ -210,7 +210,9 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
     L.append(f"## Timing and energy (input slew {_fmt(s)} ns, load {_fmt(l)} pF)")
     L.append("")
     L.append("typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = "
-             "internal energy per output edge (load energy excluded).")
+             "internal energy per output edge (load energy excluded)."
+             + ("" if spec.kind == "domino" else " An input with several sensitizing side vectors: "
+                "the worst of them (the Liberty's default arc; its `when` arcs give each vector)."))
     L.append("")
     L.append("| arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |")
     L.append("|---|---|---|---|---|---|")
@@ -269,8 +271,9 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
         cs = slow.clock_power(name, spec.clock)
         L.append("## CLK energy")
         L.append("")
-        L.append(f"Internal energy of the CLK pin with every data input low (no output moves; "
-                 f"the delayed-clock chain of the ck and hs forms included), CLK slew {_fmt(s)} ns:")
+        L.append(f"Energy the cell draws from VDD per CLK edge with every data input low (no "
+                 f"output moves; the delayed-clock chain of the ck and hs forms included), the CLK "
+                 f"pin's `internal_power`, CLK slew {_fmt(s)} ns:")
         L.append("")
         L.append("| CLK edge | typ (fJ) | slow (fJ) |")
         L.append("|---|---|---|")

@@ -20,10 +20,6 @@ command that measures them; the notes below the table give their detail.
 | pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 13 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
-| lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
-| lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
-| lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
-| lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
 | area-csr_dor4_fl_1 | width of the footless domino OR4 | <= 8 sites | 9 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_fl_1 | width of the footless domino OR8 | <= 12 sites | 14 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor16_fl_1 | width of the footless domino OR16 | <= 20 sites | 22 sites | `tests/test_unmet.py::test_figures[area]` |
@@ -38,12 +34,6 @@ command that measures them; the notes below the table give their detail.
 
 ## Notes
 
-- lib-side-vectors: the default table holds the first vector (other inputs low), the fastest.
-  Measured with `python -m checks.indep vectors` on the extracted netlists, typ, at (0.0966 ns,
-  0.0234 pF): csr_a221oi_1 C1 falling, Y rising 199.5 ps in the Liberty and at the all-low vector,
-  309.8 ps at A1 B1 high (rise transition 219.6 vs 359.2 ps); csr_a21oi_2 B1 108.0 vs 139.4 ps.
-- lib-footless-setup: with the data falling at the Liberty's 0.120 ns before the CLK rise, Z of
-  csr_dor8_fl_1 reaches 1.03 V.
 - block-all: violations after DRT iterations 0-10: 274, 150, 186, 110, 73, 45, 45, 35, 31, 25,
   25; at iteration 5, 38 Metal2 spacing and 7 shorts, most over the footed domino cells.
 - block-corners: slow and fast timed by separate OpenSTA runs with the typ RC (Liberty files swapped): access
