@@ -686,3 +686,29 @@ def test_sta_reports_a_data_rise_after_the_hs_window(tmp_path):
     early, late = out.split("=== EARLY")[1].split("=== LATE")
     assert "library setup time" in early and "slack (MET)" in early, early
     assert "slack (VIOLATED)" in late, late
+
+
+def test_state_dependent_arcs_are_written_as_the_kit_writes_them():
+    """The arcs of an a21oi and an a221oi: one per side vector of a pin with several, `when` and
+    `sdf_cond` in the kit's form and order; the kit's Liberty lists the same strings (for
+    a221oi C1 it lists 5 of the 9 vectors, in the same order)."""
+    from char.characterize import kit_lib_path
+    from char.spec import CellSpec
+    kit = libparse.read(kit_lib_path(corner("typ")))
+    for kit_cell, fn, pins in (("sg13g2_a21oi_1", "!((A1 & A2) + B1)", ["A1", "A2", "B1"]),
+                               ("sg13g2_a221oi_1", "!((A1 & A2) + (B1 & B2) + C1)", ["A1", "A2", "B1", "B2", "C1"])):
+        spec = CellSpec(cell="x", inputs=pins, outputs={"Y": fn})
+        arcs = spec.arcs()
+        kit_y = libparse.cell(kit, kit_cell).one("pin", "Y")
+        for pin in pins:
+            ours = [a for a in arcs if a.related == pin]
+            n = figures.sensitizing_vectors(fn, pin, pins)
+            assert len(ours) == n and all(bool(a.when) == (n > 1) for a in ours), (kit_cell, pin)
+            theirs = [(t.attrs["when"], t.attrs["sdf_cond"]) for t in kit_y.sub("timing")
+                      if t.attrs["related_pin"] == pin and "when" in t.attrs]
+            mine = [(a.when, spec.sdf_cond(a.side)) for a in ours if a.when]
+            assert bool(theirs) == (n > 1) and [m for m in mine if m in theirs] == theirs, \
+                (kit_cell, pin, mine, theirs)
+    a21 = CellSpec(cell="x", inputs=["A1", "A2", "B1"], outputs={"Y": "!((A1 & A2) + B1)"}).arcs()
+    assert [(a.related, a.when) for a in a21] == [("A1", ""), ("A2", ""), ("B1", "(A1 * !A2)"),
+                                                 ("B1", "(!A1 * A2)"), ("B1", "(!A1 * !A2)")]
