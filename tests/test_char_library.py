@@ -467,19 +467,25 @@ def test_planted_when_arc_above_the_default_is_seen(tmp_path, group):
         assert faults and all(f.startswith(f"csr_a221oi_1 C1->Y {group}") for f in faults), faults
 
 
-def test_planted_missing_when_arc_is_seen(tmp_path):
-    """A state-dependent arc group dropped: its cell and pin are named, the rest pass."""
-    text = library.lib_path("typ").read_text()
-    at = text.index('when : "(!A1 * A2)";', text.index("cell (csr_o21ai_2)"))
-    start = text.rindex("timing ()", 0, at)
+def _drop_group(text: str, cell: str, anchor: str, head: str) -> str:
+    """`text` without the group `head` (e.g. "timing ()") that holds the first `anchor` after
+    the start of `cell`'s group."""
+    at = text.index(anchor, text.index(f"cell ({cell})"))
+    start = text.rindex(head, 0, at)
     depth, k = 0, text.index("{", start)
     while True:
         depth += {"{": 1, "}": -1}.get(text[k], 0)
         if depth == 0:
             break
         k += 1
+    return text[:start] + text[k + 1:]
+
+
+def test_planted_missing_when_arc_is_seen(tmp_path):
+    """A state-dependent arc group dropped: its cell and pin are named, the rest pass."""
+    text = library.lib_path("typ").read_text()
     bad = tmp_path / "dropped.lib"
-    bad.write_text(text[:start] + text[k + 1:])
+    bad.write_text(_drop_group(text, "csr_o21ai_2", 'when : "(!A1 * A2)";', "timing ()"))
     faults = worst_arc_faults(bad)
     assert faults and all(f.startswith("csr_o21ai_2 B1->Y timing: 2 when groups") for f in faults), faults
 
@@ -712,3 +718,31 @@ def test_state_dependent_arcs_are_written_as_the_kit_writes_them():
     a21 = CellSpec(cell="x", inputs=["A1", "A2", "B1"], outputs={"Y": "!((A1 & A2) + B1)"}).arcs()
     assert [(a.related, a.when) for a in a21] == [("A1", ""), ("A2", ""), ("B1", "(A1 * !A2)"),
                                                  ("B1", "(!A1 * A2)"), ("B1", "(!A1 * !A2)")]
+
+
+@pytest.mark.parametrize("family, cell, anchor, head", [
+    ("vectors", "csr_a22oi_2", 'related_pin : "A1";\n        timing_sense', "timing ()"),
+    ("setup", "csr_dor8_ck_1", "fall_constraint (", "fall_constraint ("),
+    ("window", "csr_dor16_hs_1", "rise_constraint (", "rise_constraint ("),
+    ("clock", "csr_dor4_fl_1", 'when : "(!A0', "internal_power ()"),
+])
+def test_comparison_without_its_liberty_entry_fails(tmp_path, family, cell, anchor, head):
+    """The Liberty entry a comparison reads removed from one cell: the comparison stops with an
+    error (never a pass or a skip)."""
+    bad = tmp_path / "typ.lib"
+    bad.write_text(_drop_group(library.lib_path("typ").read_text(), cell, anchor, head))
+    with pytest.raises((KeyError, ValueError)):
+        _lib_values(bad, family, FAMILIES[family][0], "typ")
+
+
+def test_independent_deck_on_a_broken_netlist_fails(tmp_path):
+    """A netlist without the cell's subcircuit, and one whose devices use a model the kit does not
+    have: the deck stops with an error naming the cell."""
+    net = tmp_path / "csr_dor4_hs_1.spice"
+    net.write_text("* empty\n")
+    with pytest.raises(indep.DeckError, match="no .subckt csr_dor4_hs_1"):
+        indep.clock_energy("csr_dor4_hs_1", "typ", work=tmp_path, netlist=net)
+    net.write_text(".SUBCKT csr_dor4_hs_1 Z A3 A2 A1 A0 CLK VDD VSS\nX1 Z CLK VSS VSS sg13_no_such_model "
+                   "w=1u l=0.13u\n.ENDS\n")
+    with pytest.raises(indep.DeckError, match="csr_dor4_hs_1 typ: ngspice measured nothing"):
+        indep.clock_energy("csr_dor4_hs_1", "typ", work=tmp_path, netlist=net)
