@@ -25,7 +25,7 @@ The smallest passing s is found per table point by bisection inside a bracket ch
 one ngspice session; the table holds the passing end.
 
 CLK energy (clock_power): with every data input low, one CLK rise from the precharged state
-and one CLK fall from the evaluated state per CLK slew (index_1 of the delay template): the
+and one CLK fall after an evaluation per CLK slew (index_1 of the delay template): the
 energy drawn from VDD over each edge (clock_energy; no output moves), the delayed-clock chain
 of the ck and hs forms included. Their sum is what one precharge/evaluate cycle draws.
 """
@@ -42,7 +42,8 @@ FIGHT_AVG = 0.5      # ns ... the last this many of them averaged
 LATE = 1.0           # ns after the CLK edge ends: a late input (the window's failing end)
 ITERATIONS = 8   # bisection steps: resolution = bracket / 256 (1.4 ps ... 18 ps over the grid)
 WINDOW_ITERATIONS = 14   # the window's: bracket / 16384 (0.07 ... 0.6 ps), W is a few 10 ps
-CLK_SETTLE = 1.0     # ns after a CLK edge ends: the clock chain settled (energy window)
+CLK_SETTLE = 3.0     # ns after a CLK edge ends: the cell settled (energy window; the slow
+                     # tails of the coupling charge of the precharge and foot gates)
 MARGIN = 0.15    # ns, bracket margin on the failing side
 EXTEND, EXTEND_BY = 3, 0.5   # failing end moved later by 0.5, 1, 2 ns at most (see setup_constraints)
 MARGIN_PASS = 0.6  # ns, on the passing side (a footless cell's dynamic node must recharge)
@@ -261,14 +262,20 @@ def clock_power(bench, spec, grid, nworkers=None) -> tuple:
     load = grid.loads[0]
     out = next(iter(spec.outputs))
     runs = []
+    fast = ramp_of(grid.slews[0])
     for si, slew in enumerate(grid.slews):
         rc = ramp_of(slew)
-        for edge in ("rise", "fall"):
-            levels = {p: 0 for p in spec.data_inputs}
-            levels[spec.clock] = 0 if edge == "rise" else 1
-            t_stop = 0.02 + rc + CLK_SETTLE
-            runs.append(Run(f"c{si}_{edge}", levels, [(spec.clock, 0.02, 1 if edge == "rise" else 0, rc)],
-                            spec.clock, edge, 0.02, out, None, load, t_stop, max_step(t_stop, rc)))
+        levels = {p: 0 for p in spec.data_inputs}
+        levels[spec.clock] = 0
+        # both from the precharged operating point: with CLK high and the data low the dynamic
+        # node has two DC solutions (held high, or low with the keeper off), so the fall's run
+        # first evaluates with a fast CLK rise and settles, then the CLK fall under test
+        for edge, events, t_edge in (("rise", [], 0.02),
+                                     ("fall", [(spec.clock, 0.02, 1, fast)], 0.02 + fast + CLK_SETTLE)):
+            events = events + [(spec.clock, t_edge, 1 if edge == "rise" else 0, rc)]
+            t_stop = t_edge + rc + CLK_SETTLE
+            runs.append(Run(f"c{si}_{edge}", dict(levels), events, spec.clock, edge, t_edge, out, None, load,
+                            t_stop, max_step(t_stop, rc)))
     deck = bench.tran_deck(f"{spec.cell}: CLK energy, data low, CLK slews {grid.slews[0]}..{grid.slews[-1]} ns",
                            runs, spec.inputs, list(spec.outputs))
     log = bench.run("clock_power", deck)

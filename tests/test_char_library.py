@@ -471,7 +471,7 @@ def _drop_group(text: str, cell: str, anchor: str, head: str) -> str:
     """`text` without the group `head` (e.g. "timing ()") that holds the first `anchor` after
     the start of `cell`'s group."""
     at = text.index(anchor, text.index(f"cell ({cell})"))
-    start = text.rindex(head, 0, at)
+    start = text.rindex(head, 0, at + len(anchor))
     depth, k = 0, text.index("{", start)
     while True:
         depth += {"{": 1, "}": -1}.get(text[k], 0)
@@ -504,7 +504,16 @@ def test_worst_arc_takes_the_largest_value_in_either_order():
 
 
 # ---- against independent decks
-def _gate(lib_value: float, deck_value: float) -> bool:
+# fJ: the CLK energy a cell draws from VDD per cycle is zero within this floor when its only
+# clocked devices are the precharge (and foot) transistors (fl, ft: their gate charge is the CLK
+# driver's); the two measurements of such a cell (0.001-0.008 fJ, numerical residue of the
+# coupling charges) agree when both are below it
+CLOCK_FLOOR = 0.02
+
+
+def _gate(lib_value: float, deck_value: float, floor: float = 0.0) -> bool:
+    if abs(deck_value) < floor and abs(lib_value) < floor:
+        return True
     return abs(lib_value / deck_value - 1) <= TOL
 
 
@@ -553,10 +562,13 @@ def _lib_values(lib_file, family: str, cells, cn: str) -> dict:
     return out
 
 
-def comparison_faults(lib_values: dict, deck: dict) -> list:
+def comparison_faults(lib_values: dict, deck: dict, floor: float = 0.0) -> list:
     return [f"{k}: Liberty {lib_values[k]:.5g}, independent deck {deck[k]:.5g} "
             f"({100 * (lib_values[k] / deck[k] - 1):+.1f} %)"
-            for k in sorted(deck) if not _gate(lib_values[k], deck[k])]
+            for k in sorted(deck) if not _gate(lib_values[k], deck[k], floor)]
+
+
+FLOORS = {"clock": CLOCK_FLOOR}
 
 
 VEC_CORNERS = ("typ", "slow")
@@ -615,7 +627,7 @@ def test_liberty_agrees_with_independent_decks(decks, family):
     """vectors: the default arc of each AOI/OAI cell's pin with the most side vectors against the
     slowest vector of the deck (typ, slow); setup: the footless fall set-up of A0 (typ); window:
     the hs late-input window (typ); clock: the CLK energy of a cycle, data low (typ)."""
-    faults = comparison_faults(_family_values(library.lib_path, family), decks[family])
+    faults = comparison_faults(_family_values(library.lib_path, family), decks[family], FLOORS.get(family, 0.0))
     assert not faults, "\n".join(faults)
 
 
@@ -641,14 +653,25 @@ def test_planted_scaled_liberty_fails_the_comparison(tmp_path, family):
     x1.09 and x0.91 pass; x1.11 on one cell fails that cell alone."""
     cells, cns = FAMILIES[family]
     deck = _family_values(library.lib_path, family)
+    floor = FLOORS.get(family, 0.0)
+    judged = [k for k, v in deck.items() if abs(v) >= floor]     # the rest: below the floor
+    assert len(judged) >= len(deck) / 2, deck
     for factor, fails in ((1.11, True), (0.89, True), (1.09, False), (0.91, False)):
         lib_of = lambda cn, f=factor: _scaled(library.lib_path(cn), tmp_path / f"{cn}_{f}.lib", f)  # noqa: E731
-        faults = comparison_faults(_family_values(lib_of, family), deck)
-        assert len(faults) == (len(deck) if fails else 0), (factor, faults[:4])
-    one = cells[-1]
+        faults = comparison_faults(_family_values(lib_of, family), deck, floor)
+        assert len(faults) == (len(judged) if fails else 0), (factor, faults[:4])
+    one = next(c for c in reversed(cells) if all((c, cn) not in deck or (c, cn) in judged for cn in cns))
     lib_of = lambda cn: _scaled(library.lib_path(cn), tmp_path / f"{cn}_one.lib", 1.11, [one])  # noqa: E731
-    faults = comparison_faults(_family_values(lib_of, family), deck)
+    faults = comparison_faults(_family_values(lib_of, family), deck, floor)
     assert faults and all(f.startswith(f"('{one}'") for f in faults), faults
+
+
+def test_clock_energy_floor_has_a_case_past_it_on_each_side():
+    """Below the floor both agree; one of the two just above it is judged by the 10 % rule."""
+    k = ("csr_x", "typ")
+    assert comparison_faults({k: 0.99 * CLOCK_FLOOR}, {k: 0.1 * CLOCK_FLOOR}, CLOCK_FLOOR) == []
+    assert comparison_faults({k: 1.01 * CLOCK_FLOOR}, {k: 0.1 * CLOCK_FLOOR}, CLOCK_FLOOR)
+    assert comparison_faults({k: 0.1 * CLOCK_FLOOR}, {k: 1.01 * CLOCK_FLOOR}, CLOCK_FLOOR)
 
 
 def test_footless_setup_20_percent_smaller_lets_z_rise(decks, regen):

@@ -57,8 +57,12 @@ low (`rise_power` and `fall_power` per CLK slew, template `passive_POWER_7x1ds1`
 the cell draws from VDD over a CLK edge that moves no output, the delayed-clock chain of the ck
 and hs forms included. Their sum is what one precharge/evaluate cycle with the data low draws
 from VDD, checked within 10 % against `python -m checks.indep clock CELL` for every domino cell
-(typ, CLK slew 0.0966 ns). When a data input is high, Z switches and the CLK arcs of pin Z
-carry the energy. Not counted: the hs form feeds its keeper gate from CLK through a pass
+(typ, CLK slew 0.0966 ns). The fl form's only clocked device is the precharge transistor
+(the ft form's, the foot too), whose gate charge is the CLK driver's: what the cell draws from
+VDD is zero within the measurement (fl: 0.001-0.008 fJ per cycle, numerical residue of the
+coupling charges; ft: 0.15-0.2 fJ), so the check takes two values below 0.02 fJ as agreeing.
+The windows are the CLK edge and 3 ns after it (the slow tails of those coupling charges). When
+a data input is high, Z switches and the CLK arcs of pin Z carry the energy. Not counted: the hs form feeds its keeper gate from CLK through a pass
 transistor, so its CLK driver delivers more charge per cycle than the pin capacitance
 states (the driver's energy).
 
