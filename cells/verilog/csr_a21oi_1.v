@@ -8,6 +8,6 @@ module csr_a21oi_1 (A1, A2, B1, Y);
   specify
     (A1 => Y) = (0.210, 0.166);
     (A2 => Y) = (0.218, 0.169);
-    (B1 => Y) = (0.158, 0.107);
+    (B1 => Y) = (0.207, 0.108);
   endspecify
 endmodule

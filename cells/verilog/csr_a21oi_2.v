@@ -8,6 +8,6 @@ module csr_a21oi_2 (A1, A2, B1, Y);
   specify
     (A1 => Y) = (0.140, 0.116);
     (A2 => Y) = (0.148, 0.119);
-    (B1 => Y) = (0.106, 0.080);
+    (B1 => Y) = (0.137, 0.081);
   endspecify
 endmodule

@@ -6,9 +6,9 @@ module csr_a22oi_1 (A1, A2, B1, B2, Y);
   assign Y = ~((A1 & A2) | (B1 & B2));
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.180, 0.173);
-    (A2 => Y) = (0.186, 0.177);
-    (B1 => Y) = (0.159, 0.156);
-    (B2 => Y) = (0.165, 0.160);
+    (A1 => Y) = (0.224, 0.173);
+    (A2 => Y) = (0.232, 0.177);
+    (B1 => Y) = (0.208, 0.157);
+    (B2 => Y) = (0.217, 0.161);
   endspecify
 endmodule

@@ -8,6 +8,6 @@ module csr_o21ai_1 (A1, A2, B1, Y);
   specify
     (A1 => Y) = (0.218, 0.170);
     (A2 => Y) = (0.212, 0.164);
-    (B1 => Y) = (0.121, 0.155);
+    (B1 => Y) = (0.121, 0.164);
   endspecify
 endmodule

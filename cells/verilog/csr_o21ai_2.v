@@ -8,6 +8,6 @@ module csr_o21ai_2 (A1, A2, B1, Y);
   specify
     (A1 => Y) = (0.147, 0.120);
     (A2 => Y) = (0.142, 0.114);
-    (B1 => Y) = (0.087, 0.105);
+    (B1 => Y) = (0.087, 0.113);
   endspecify
 endmodule

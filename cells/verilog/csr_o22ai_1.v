@@ -6,9 +6,9 @@ module csr_o22ai_1 (A1, A2, B1, B2, Y);
   assign Y = ~((A1 | A2) & (B1 | B2));
   // specify: typ Liberty (char/lib/cellstickrouter_typ.lib) at input slew 0.0966 ns, load 0.0234 pF
   specify
-    (A1 => Y) = (0.206, 0.163);
-    (A2 => Y) = (0.200, 0.156);
-    (B1 => Y) = (0.221, 0.173);
-    (B2 => Y) = (0.216, 0.167);
+    (A1 => Y) = (0.208, 0.171);
+    (A2 => Y) = (0.201, 0.164);
+    (B1 => Y) = (0.226, 0.182);
+    (B2 => Y) = (0.220, 0.175);
   endspecify
 endmodule

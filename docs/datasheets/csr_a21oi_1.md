@@ -18,13 +18,13 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 |---|---|---|---|
 | A1 | input | 3.36 |  |
 | A2 | input | 3.71 |  |
-| B1 | input | 3.2 |  |
+| B1 | input | 3.17 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 | A1 -> Y | Y fall | 165.8 | 250.9 | 4.207 | 3.508 |
 | A2 -> Y | Y rise | 218.2 | 326.2 | 5.437 | 4.379 |
 | A2 -> Y | Y fall | 169.2 | 258.7 | 4.992 | 4.082 |
-| B1 -> Y | Y rise | 158.1 | 229 | 3.078 | 2.608 |
-| B1 -> Y | Y fall | 107.2 | 150.8 | 2.573 | 2.164 |
+| B1 -> Y | Y rise | 207.3 | 308.1 | 4.047 | 3.38 |
+| B1 -> Y | Y fall | 107.8 | 151.6 | 3.441 | 2.796 |
 
 ## Leakage
 

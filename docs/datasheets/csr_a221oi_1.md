@@ -16,30 +16,30 @@ Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.26 |  |
-| A2 | input | 3.53 |  |
-| B1 | input | 3.25 |  |
-| B2 | input | 3.59 |  |
-| C1 | input | 3.13 |  |
+| A1 | input | 3.28 |  |
+| A2 | input | 3.56 |  |
+| B1 | input | 3.21 |  |
+| B2 | input | 3.55 |  |
+| C1 | input | 3.1 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 278.5 | 419.5 | 7.227 | 5.753 |
-| A1 -> Y | Y fall | 180.5 | 275.2 | 6.729 | 5.506 |
-| A2 -> Y | Y rise | 288.5 | 434.2 | 7.947 | 6.315 |
-| A2 -> Y | Y fall | 183.7 | 282.8 | 7.565 | 6.119 |
-| B1 -> Y | Y rise | 261.2 | 395.6 | 5.331 | 4.379 |
-| B1 -> Y | Y fall | 168.9 | 256.2 | 4.603 | 3.81 |
-| B2 -> Y | Y rise | 271.2 | 410.4 | 6.086 | 4.969 |
-| B2 -> Y | Y fall | 172.2 | 264 | 5.41 | 4.406 |
-| C1 -> Y | Y rise | 199.7 | 297 | 3.784 | 3.24 |
-| C1 -> Y | Y fall | 108.8 | 153.5 | 2.893 | 2.394 |
+| A1 -> Y | Y rise | 336.4 | 512.2 | 7.861 | 6.292 |
+| A1 -> Y | Y fall | 180.5 | 275.2 | 7.071 | 5.772 |
+| A2 -> Y | Y rise | 348.6 | 530.2 | 8.582 | 6.859 |
+| A2 -> Y | Y fall | 183.7 | 282.8 | 7.906 | 6.383 |
+| B1 -> Y | Y rise | 323.2 | 492.8 | 6.332 | 5.178 |
+| B1 -> Y | Y fall | 170.2 | 257.9 | 5.474 | 4.456 |
+| B2 -> Y | Y rise | 335.4 | 510.8 | 7.089 | 5.773 |
+| B2 -> Y | Y fall | 173.5 | 265.6 | 6.275 | 5.05 |
+| C1 -> Y | Y rise | 310.7 | 473.1 | 5.775 | 4.833 |
+| C1 -> Y | Y fall | 109.7 | 154.6 | 4.56 | 3.621 |
 
 ## Leakage
 

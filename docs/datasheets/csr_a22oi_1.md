@@ -16,27 +16,27 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.28 |  |
-| A2 | input | 3.54 |  |
-| B1 | input | 3.09 |  |
-| B2 | input | 3.4 |  |
+| A1 | input | 3.31 |  |
+| A2 | input | 3.55 |  |
+| B1 | input | 3.06 |  |
+| B2 | input | 3.37 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 180.1 | 264.3 | 5.172 | 4.087 |
-| A1 -> Y | Y fall | 173.3 | 262.7 | 5.572 | 4.612 |
-| A2 -> Y | Y rise | 186.2 | 273.2 | 5.889 | 4.641 |
-| A2 -> Y | Y fall | 176.7 | 270.6 | 6.435 | 5.248 |
-| B1 -> Y | Y rise | 158.8 | 229.9 | 3.107 | 2.568 |
-| B1 -> Y | Y fall | 155.9 | 234.4 | 2.893 | 2.426 |
-| B2 -> Y | Y rise | 165.1 | 239.1 | 3.875 | 3.172 |
-| B2 -> Y | Y fall | 159.9 | 243.3 | 3.783 | 3.085 |
+| A1 -> Y | Y rise | 224.1 | 334.6 | 5.759 | 4.586 |
+| A1 -> Y | Y fall | 173.3 | 262.7 | 5.817 | 4.791 |
+| A2 -> Y | Y rise | 232 | 346.2 | 6.483 | 5.15 |
+| A2 -> Y | Y fall | 176.7 | 270.6 | 6.67 | 5.418 |
+| B1 -> Y | Y rise | 208.2 | 308.8 | 4.095 | 3.355 |
+| B1 -> Y | Y fall | 157.1 | 236 | 3.765 | 3.065 |
+| B2 -> Y | Y rise | 216.9 | 321.7 | 4.868 | 3.967 |
+| B2 -> Y | Y fall | 161 | 244.8 | 4.646 | 3.721 |
 
 ## Leakage
 

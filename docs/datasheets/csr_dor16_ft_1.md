@@ -65,10 +65,20 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -22.41 | -38.27 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -101.7 | -168.3 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -31.92 | -54.12 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -123.9 | -204.4 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
+
+## CLK energy
+
+Energy the cell draws from VDD per CLK edge with every data input low (no output moves; the delayed-clock chain of the ck and hs forms included), the CLK pin's `internal_power`, CLK slew 0.0966 ns:
+
+| CLK edge | typ (fJ) | slow (fJ) |
+|---|---|---|
+| rise (evaluate) | -3.248 | -2.552 |
+| fall (precharge) | 3.459 | 2.748 |
+| one cycle | 0.2112 | 0.1965 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5202 V, slow 0.5159 V (extracted (kpex) netlist).
 

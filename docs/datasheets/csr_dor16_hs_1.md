@@ -65,10 +65,20 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z glitch < 10 % VDD) | 129.8 | 202.8 |
+| data rise at most -value after CLK rise (late-input window: a later input fights the keeper until CLK falls) | -21.24 | -39.98 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 365.5 | 594.5 |
 
-Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; a data rise is timed by its data->Z arc.
+Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; the fall set-up starts from the evaluated state (CLK and the data high), so it includes the precharge after the data fall. Late-input window: a data input rising later than the window after the CLK rise meets the keeper already on (the delayed clock has turned it on) and fights it until CLK falls; the window ends where the current the cell draws from VDD after the data edge has gone 10 % of the way from an early input's to a late input's. It is the `rise_constraint` of the set-up group, negative: STA reports a later data rise as a set-up violation.
+
+## CLK energy
+
+Energy the cell draws from VDD per CLK edge with every data input low (no output moves; the delayed-clock chain of the ck and hs forms included), the CLK pin's `internal_power`, CLK slew 0.0966 ns:
+
+| CLK edge | typ (fJ) | slow (fJ) |
+|---|---|---|
+| rise (evaluate) | 1.249 | 1.143 |
+| fall (precharge) | 7.811 | 6.286 |
+| one cycle | 9.059 | 7.428 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5007 V, slow 0.4855 V (extracted (kpex) netlist).
 

@@ -41,10 +41,20 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -12.89 | -22.41 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -60.47 | -95.36 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -19.23 | -35.09 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -73.16 | -117.6 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
+
+## CLK energy
+
+Energy the cell draws from VDD per CLK edge with every data input low (no output moves; the delayed-clock chain of the ck and hs forms included), the CLK pin's `internal_power`, CLK slew 0.0966 ns:
+
+| CLK edge | typ (fJ) | slow (fJ) |
+|---|---|---|
+| rise (evaluate) | -2.224 | -1.739 |
+| fall (precharge) | 2.374 | 1.895 |
+| one cycle | 0.1498 | 0.1567 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6072 V, slow 0.5937 V (extracted (kpex) netlist).
 

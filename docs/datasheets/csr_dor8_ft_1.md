@@ -49,10 +49,20 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -16.06 | -28.75 |
-| data fall before CLK rise (Z glitch < 10 % VDD) | -76.33 | -120.7 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -25.58 | -41.44 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -92.19 | -149.3 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
+
+## CLK energy
+
+Energy the cell draws from VDD per CLK edge with every data input low (no output moves; the delayed-clock chain of the ck and hs forms included), the CLK pin's `internal_power`, CLK slew 0.0966 ns:
+
+| CLK edge | typ (fJ) | slow (fJ) |
+|---|---|---|
+| rise (evaluate) | -2.853 | -2.243 |
+| fall (precharge) | 2.981 | 2.382 |
+| one cycle | 0.1277 | 0.1392 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5566 V, slow 0.5472 V (extracted (kpex) netlist).
 

@@ -24,7 +24,7 @@ Size: 5 sites (2.4 um x 3.78 um, area 9.072 um^2).
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 | A1 -> Y | Y fall | 170.3 | 260.1 | 5.294 | 4.342 |
 | A2 -> Y | Y rise | 212.3 | 315.6 | 4.092 | 3.372 |
 | A2 -> Y | Y fall | 163.8 | 249.7 | 4.45 | 3.66 |
-| B1 -> Y | Y rise | 120.8 | 168 | 2.797 | 2.323 |
-| B1 -> Y | Y fall | 155.1 | 233.6 | 3.057 | 2.622 |
+| B1 -> Y | Y rise | 121.4 | 168.6 | 2.732 | 2.276 |
+| B1 -> Y | Y fall | 163.5 | 247.2 | 3.035 | 2.609 |
 
 ## Leakage
 

@@ -18,13 +18,13 @@ Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 |---|---|---|---|
 | A1 | input | 7.21 |  |
 | A2 | input | 6.92 |  |
-| B1 | input | 6.3 |  |
+| B1 | input | 6.32 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 | A1 -> Y | Y fall | 120 | 176.5 | 9.778 | 7.985 |
 | A2 -> Y | Y rise | 141.9 | 204.7 | 7.343 | 6.04 |
 | A2 -> Y | Y fall | 114.1 | 167.3 | 8.026 | 6.637 |
-| B1 -> Y | Y rise | 86.72 | 114.5 | 4.527 | 3.765 |
-| B1 -> Y | Y fall | 104.8 | 149.7 | 5.199 | 4.472 |
+| B1 -> Y | Y rise | 87.2 | 115 | 4.484 | 3.718 |
+| B1 -> Y | Y fall | 112.8 | 162.7 | 5.11 | 4.394 |
 
 ## Leakage
 

@@ -16,27 +16,27 @@ Size: 6 sites (2.88 um x 3.78 um, area 10.89 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A1 | input | 3.43 |  |
-| A2 | input | 3.04 |  |
-| B1 | input | 3.63 |  |
-| B2 | input | 3.33 |  |
+| A1 | input | 3.44 |  |
+| A2 | input | 3.05 |  |
+| B1 | input | 3.61 |  |
+| B2 | input | 3.31 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 206.1 | 308.6 | 4.191 | 3.37 |
-| A1 -> Y | Y fall | 162.8 | 245.4 | 3.941 | 3.262 |
-| A2 -> Y | Y rise | 199.8 | 296.3 | 3.119 | 2.577 |
-| A2 -> Y | Y fall | 155.6 | 233.8 | 2.981 | 2.474 |
-| B1 -> Y | Y rise | 221.3 | 331.8 | 5.902 | 4.764 |
-| B1 -> Y | Y fall | 173.2 | 264.1 | 5.317 | 4.292 |
-| B2 -> Y | Y rise | 216.1 | 321.4 | 4.878 | 4.024 |
-| B2 -> Y | Y fall | 166.8 | 253.8 | 4.398 | 3.549 |
+| A1 -> Y | Y rise | 207.5 | 310.4 | 4.122 | 3.323 |
+| A1 -> Y | Y fall | 171.3 | 259.2 | 3.93 | 3.256 |
+| A2 -> Y | Y rise | 201.4 | 298.1 | 3.044 | 2.524 |
+| A2 -> Y | Y fall | 164.2 | 247.5 | 2.978 | 2.476 |
+| B1 -> Y | Y rise | 225.5 | 337.9 | 6.266 | 5.038 |
+| B1 -> Y | Y fall | 181.6 | 277.7 | 5.567 | 4.465 |
+| B2 -> Y | Y rise | 220.2 | 327.3 | 5.235 | 4.292 |
+| B2 -> Y | Y fall | 175.2 | 267.2 | 4.658 | 3.73 |
 
 ## Leakage
 

@@ -17,26 +17,26 @@ Size: 10 sites (4.8 um x 3.78 um, area 18.14 um^2).
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
 | A1 | input | 6.71 |  |
-| A2 | input | 6.48 |  |
-| B1 | input | 7.18 |  |
+| A2 | input | 6.5 |  |
+| B1 | input | 7.17 |  |
 | B2 | input | 6.86 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
 ## Timing and energy (input slew 0.0966 ns, load 0.0234 pF)
 
-typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded).
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = internal energy per output edge (load energy excluded). An input with several sensitizing side vectors: the worst of them (the Liberty's default arc; its `when` arcs give each vector).
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A1 -> Y | Y rise | 139.3 | 203.9 | 8.198 | 6.63 |
-| A1 -> Y | Y fall | 115.6 | 167.2 | 8.517 | 7.089 |
-| A2 -> Y | Y rise | 134.7 | 194.3 | 6.085 | 5.102 |
-| A2 -> Y | Y fall | 109.8 | 158.1 | 6.787 | 5.747 |
-| B1 -> Y | Y rise | 154.6 | 226.9 | 11.56 | 9.319 |
-| B1 -> Y | Y fall | 126 | 186.1 | 11.36 | 9.228 |
-| B2 -> Y | Y rise | 149.8 | 217.2 | 9.447 | 7.801 |
-| B2 -> Y | Y fall | 120.1 | 176.8 | 9.616 | 7.888 |
+| A1 -> Y | Y rise | 140.5 | 205.3 | 8.168 | 6.596 |
+| A1 -> Y | Y fall | 123.6 | 180.2 | 8.432 | 6.992 |
+| A2 -> Y | Y rise | 135.9 | 195.7 | 6.023 | 5.052 |
+| A2 -> Y | Y fall | 117.9 | 171.2 | 6.701 | 5.667 |
+| B1 -> Y | Y rise | 158.8 | 233 | 12.33 | 9.896 |
+| B1 -> Y | Y fall | 134.1 | 199 | 11.79 | 9.51 |
+| B2 -> Y | Y rise | 154 | 223.1 | 10.2 | 8.359 |
+| B2 -> Y | Y fall | 128.2 | 189.8 | 10.06 | 8.193 |
 
 ## Leakage
 
