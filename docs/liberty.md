@@ -68,6 +68,11 @@ states (the driver's energy).
 
 ## Cost
 
-`make views` on 2 cores and the regeneration in `tests/test_char_library.py` run every vector of
-the AOI/OAI pins (130 static arcs instead of 58), the footless fall set-up's longer transients,
-the window's bisection (14 steps) and 14 CLK-energy transients per domino cell and corner.
+`make views` on 2 cores (`taskset -c 6,7 make views JOBS=2`, 2026-12-17, the other cores busy):
+25.3 min, 49.8 CPU-min of extraction and ngspice (19356 transients per corner); before these
+additions 26.4 CPU-min. Most of it is every side vector of the AOI/OAI pins (130 static arcs
+instead of 58, full 7x7 tables each); the rest the footless fall set-up's longer transients and
+wider bracket (10 steps), the window's bisection (14 steps) and 14 CLK-energy transients per
+domino cell and corner. The same regeneration runs in `tests/test_char_library.py`, and its
+independent decks (`decks` fixture: 20 vector decks, 9 set-up, 3 window and 12 clock decks, plus
+18 set-up peaks) take 4 min of 2 cores.
