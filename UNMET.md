@@ -26,6 +26,7 @@ command that measures them; the notes below the table give their detail.
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `make compare` |
 | or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `make compare` |
 | gen-time | the whole library (26 cells) from its topology files to GDS and LEF on one core | <= 3 s | 17.5 s | `taskset -c 0 build/engine/engine/csr cells --out x.gds --lef x.lef cells/*.cell` |
+| ci-time | the whole CI (`.ci/run`: make test) on 2 cores | <= 60 min | 66.4 min (tests/test_char_library.py 63.9 min of it) | `taskset -c 6,7 make test JOBS=2` |
 | char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | 25.3 min (49.8 CPU-min of extraction and ngspice) | `taskset -c 0,1 python -m char.library views -j 2` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
@@ -71,6 +72,11 @@ command that measures them; the notes below the table give their detail.
   csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
   floorplan (cells/FORMAT.md).
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
+- ci-time: `taskset -c 6,7 make test JOBS=2` (branch liberty-truth, 2026-12-17, the other 6 cores busy):
+  1664 passed in 66.4 min, 133 CPU-min. tests/test_char_library.py took 63.9 min on one xdist worker,
+  its regeneration 56.5 min (3391 s) beside the other worker's tests (route-check 42.6 min); the
+  regeneration's CPU grew from 26.4 to 49.8 CPU-min with issue 19's arcs (see char-time), its
+  independent decks take 4 min of 2 cores. Before, `make test` took 25.6 min without route-check.
 - char-time: `make views JOBS=2` under `taskset -c 6,7` (branch liberty-truth, 2026-12-17; the other
   6 cores busy with other runs): 1518 s, CPU of all child processes 2989 s. Before the state-dependent
   arcs (every side vector of the AOI/OAI pins: 130 static arcs instead of 58), the footless set-up
