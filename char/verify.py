@@ -43,7 +43,7 @@ def compare(ours_lib, ref_lib, cell: str, points, tables=TABLES) -> list:
         for t in pin.sub("timing"):
             related = t.attrs["related_pin"]
             tt = t.attrs.get("timing_type", "combinational")
-            rt = libparse.timing(cr, pin.args[0], related, tt)
+            rt = libparse.timing(cr, pin.args[0], related, tt, t.attrs.get("when"))
             for name in tables:
                 if not t.sub(name):
                     continue
@@ -52,7 +52,8 @@ def compare(ours_lib, ref_lib, cell: str, points, tables=TABLES) -> list:
                 if (i1, i2) != (j1, j2):
                     raise ValueError(f"{cell} {related}->{pin.args[0]} {name}: index differs from the reference")
                 for i, j in points:
-                    out.append(Diff(cell, f"{related}->{pin.args[0]}", name, i, j, vo[i][j], vr[i][j]))
+                    arc = f"{related}->{pin.args[0]}" + (f" when {t.attrs['when']}" if "when" in t.attrs else "")
+                    out.append(Diff(cell, arc, name, i, j, vo[i][j], vr[i][j]))
     return out
 
 
@@ -63,7 +64,8 @@ def _num(x):
 def resimulate(netlist, spec: CellSpec, corner: Corner, related: str, output: str, table: str,
                slew: float, load: float, workdir) -> float:
     """ns: the value of `table` (cell_rise / cell_fall / rise_transition / fall_transition) of
-    combinational arc related->output at (slew, load), from one independent transient."""
+    combinational arc related->output at (slew, load), from one independent transient, at the
+    side vector of the arc's first state (resim_when gives its `when`)."""
     arcs = [a for a in spec.arcs() if a.related == related and a.output == output
             and a.kind == "combinational"]
     if not arcs:
@@ -124,9 +126,17 @@ def resimulate(netlist, spec: CellSpec, corner: Corner, related: str, output: st
     raise RuntimeError(f"re-simulation failed, see {wd}/resim/resim.log")
 
 
+def resim_when(spec: CellSpec, related: str, output: str) -> str | None:
+    """The `when` of the arc resimulate() simulates (None: the pin has one vector)."""
+    arc = next(a for a in spec.arcs() if a.related == related and a.output == output
+               and a.kind == "combinational")
+    return arc.when or None
+
+
 def table_value(lib, cell: str, output: str, related: str, table: str, i: int, j: int,
-                timing_type="combinational") -> tuple:
-    """(value, slew, load) of a Liberty table entry."""
-    g = libparse.timing(libparse.cell(libparse.read(lib), cell), output, related, timing_type)
+                timing_type="combinational", when: str | None = None) -> tuple:
+    """(value, slew, load) of a Liberty table entry (of the default arc, or of the
+    state-dependent one of `when`)."""
+    g = libparse.timing(libparse.cell(libparse.read(lib), cell), output, related, timing_type, when)
     i1, i2, rows = libparse.table(g.one(table))
     return rows[i][j], i1[i], i2[j]

@@ -19,13 +19,10 @@ command that measures them; the notes below the table give their detail.
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 1 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | area-csr_dor4_ck_1 | width of the conditional-keeper domino OR4 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 17 sites | 19 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_ck_1 | width of the conditional-keeper domino OR8 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 18 sites | 24 sites | `tests/test_unmet.py::test_figures[area]` |
-| lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
-| lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
-| lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
-| lib-hs-window | Liberty: the hs late-input window as a constraint from CLK on every hs data pin (3 corners) | 84 of 84 | 0 of 84 | `tests/test_unmet.py::test_figures[liberty]` |
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | over 10 min | `tests/test_char_library.py::test_figure_char_time` |
+| ci-time | the whole CI (`.ci/run`: make test) on 2 cores | <= 60 min | 66.4 min (tests/test_char_library.py 63.9 min of it) | `taskset -c 6,7 make test JOBS=2` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
@@ -58,12 +55,6 @@ command that measures them; the notes below the table give their detail.
 
 ## Notes
 
-- lib-side-vectors: the default table holds the first vector (other inputs low), the fastest.
-  Measured with `python -m checks.indep vectors` on the extracted netlists, typ, at (0.0966 ns,
-  0.0234 pF): csr_a221oi_1 C1 falling, Y rising 199.5 ps in the Liberty and at the all-low vector,
-  309.8 ps at A1 B1 high (rise transition 219.6 vs 359.2 ps); csr_a21oi_2 B1 108.0 vs 139.4 ps.
-- lib-footless-setup: with the data falling at the Liberty's 0.120 ns before the CLK rise, Z of
-  csr_dor8_fl_1 reaches 1.03 V.
 - route-check-domino: the suite's `make route-check` routes the static cells only
   (`tests/test_route_check.py`). `python -m flow.route_check --cores 2 --cells domino --work /tmp/w17/rc`
   (taskset -c 4,5, branch metal1-domino after the views of the 12 Metal1-only domino cells,
@@ -109,10 +100,18 @@ command that measures them; the notes below the table give their detail.
   100:0:1:all+dom28 (2026-12-17); csr_dor16_ck_1 is 32 sites against 33.
 - or8-speed / or16-speed: read from `reports/compare.md` (written by `make compare`), the fastest form
   (footless) of each width.
-- char-time: `taskset -c 0,1 python -m char.library views -j 2` (main 34a1365, 2026-12-17, 2 cores
-  of 8 that other runs shared): 29.0 min, 26.4 CPU-min of extraction and ngspice, so 13.2 min on 2
-  idle cores at best. The suite measures the CPU time of its regeneration (`test_char_library`'s
-  children) halved: the wall time on 2 idle cores at best, over the target while above 10 min.
+- ci-time: `taskset -c 6,7 make test JOBS=2` (branch liberty-truth, 2026-12-17, the other 6 cores busy):
+  1664 passed in 66.4 min, 133 CPU-min. tests/test_char_library.py took 63.9 min on one xdist worker,
+  its regeneration 56.5 min (3391 s) beside the other worker's tests (route-check 42.6 min); the
+  regeneration's CPU grew from 26.4 to 49.8 CPU-min with issue 19's arcs (see char-time), its
+  independent decks take 4 min of 2 cores. Before, `make test` took 25.6 min without route-check.
+- char-time: `make views JOBS=2` under `taskset -c 6,7` (branch liberty-truth, 2026-12-17; the other
+  6 cores busy with other runs): 1518 s, CPU of all child processes 2989 s. Before the state-dependent
+  arcs (every side vector of the AOI/OAI pins: 130 static arcs instead of 58), the footless set-up
+  from the evaluated state, the hs window and the CLK energy it was 29.0 min with 26.4 CPU-min on
+  2 shared cores.
+  The suite measures the CPU time of its regeneration (`test_char_library`'s children) halved:
+  the wall time on 2 idle cores at best, over the target while above 10 min.
 - gate-cases: `docs/gates.md` (2026-12-17): without a case just past the limit liberty (byte
   compare), primitives, gds-writer; without either specify and datasheets.
 - kitproof-<cell>-<quantity>: `make char-kit` (`python -m char.kitproof`, 2026-12-17) prints the same
