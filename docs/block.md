@@ -1,7 +1,7 @@
 # The routed block (`make block`, `flow/`)
 
 ```sh
-make block                    # BLOCK_CELLS=access (default) | all; BLOCK_CORES (NUM_CORES) = nproc
+make block                    # the full design (flow/rtl/csr_block.v); BLOCK_CORES (NUM_CORES) = nproc
 make block-sim                # the full design's pipeline in Icarus against a word-level reference
 make shuttle-check            # after make block: fill, full kit DRC with density -> reports/shuttle.md
 ```
@@ -9,7 +9,7 @@ make shuttle-check            # after make block: fill, full kit DRC with densit
 `csr_block` goes through OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`; ORFS,
 OpenROAD and Yosys come with the machine, `scripts/setup.sh` does not install them and
 `flow/block.py` names `FLOW_HOME` when it is missing) on the ihp-sg13g2 platform in
-`build/block/` (FLOW_VARIANT = the cell set). `flow/config.mk` takes our
+`build/block/` (FLOW_VARIANT `all`). `flow/config.mk` takes our
 cells from the build, never from a copy: `build/gds/csr_cells.{lef,gds}` (`make cells`),
 `char/lib/cellstickrouter_{typ,slow,fast}.lib` (`ADDITIONAL_TYP_LIBS`: the platform reads only
 that one for `LIB_FILES`) and `cells/<cell>.cdl` of every cell of `cells/library.list` beside the
@@ -65,7 +65,7 @@ The kit's own LibreLane set-up (`libs.tech/librelane/config.tcl`) times its thre
 nom rules and leaves the min/max rule sets as a commented-out choice; the block is timed here with
 the pessimistic pairs (the slow corner with the most RC, the fast corner with the least), so set-up
 is judged at its worst and hold at its least. `tests/test_block.py` checks that each corner is
-timed apart (slow set-up slack < typ < fast on the access variant). A design whose
+timed apart (slow set-up slack < typ < fast). A design whose
 pins the detailed router cannot reach stops with every DRT-0073 of the logs named by cell, pin
 and instance.
 
@@ -88,16 +88,6 @@ after its footer is off (`footed_input_margin`). `flow/tb/csr_block_tb.v` checks
 against a word-level reference, that every footless input is low in precharge and never falls in
 evaluation, and each output toggling (`tests/test_block.py` plants an inverting gate before a
 footless input, a non-inverted domino clock and two swapped pins: each is caught).
-
-## The full design: detailed route not finished
-
-`make block BLOCK_CELLS=all` (4 cores, 2026-12-17, the domino cells with the Metal2 option) counted
-274, 150, 186, 110, 73, 45, 45, 35, 31, 25, 25 violations after DRT iterations 0-10 (mostly Metal2
-spacing and shorts over the footed domino cells) and was stopped after 90 minutes in iteration 11;
-the flow bounds DRT at 20 iterations (`DETAILED_ROUTE_END_ITERATION`, with `OR_SEED` fixed, in
-`flow/config.mk`). So the test suite routes `BLOCK_CELLS=access` (the default), the static-only
-variant (`flow/rtl/csr_block_access.v`, 6 of the 26 cells), and takes the full design to CTS;
-UNMET.md lists both gaps (`block-all`, `block-cells`).
 
 ## Measured
 
