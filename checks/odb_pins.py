@@ -1,11 +1,12 @@
 """Run inside OpenROAD's Python (`openroad -python -exit checks/odb_pins.py TECH.lef F.lef OUT.json`):
 the pins and obstructions of every MACRO of a LEF (read after the technology LEF) as OpenROAD's
 odb reads them, one JSON object written to OUT.json:
-{macro: {"pins": {pin: {"io": INPUT|OUTPUT|INOUT, "use": SIGNAL|POWER|..., "gate": area|null,
+{macro: {"size": [width, height],
+         "pins": {pin: {"io": INPUT|OUTPUT|INOUT, "use": SIGNAL|POWER|..., "gate": area|null,
                         "diff": area|null, "rects": {layer: [[x0, y0, x1, y1], ...]}}},
          "obs": {layer: [[x0, y0, x1, y1], ...]}}}
 (ANTENNAGATEAREA / ANTENNADIFFAREA in um2, the largest value when the LEF gives several;
-rectangles in nm, in the LEF's order, repeats kept)."""
+size and rectangles in nm, in the LEF's order, repeats kept)."""
 import json
 import sys
 
@@ -28,7 +29,8 @@ def pins(tech: str, lef: str) -> dict:
     out = {}
     if lib:
         for m in lib.getMasters():
-            cell = out.setdefault(m.getName(), {"pins": {}, "obs": _rects(m.getObstructions(), nm)})
+            cell = out.setdefault(m.getName(), {"size": [round(m.getWidth() * nm), round(m.getHeight() * nm)],
+                                                "pins": {}, "obs": _rects(m.getObstructions(), nm)})
             for t in m.getMTerms():
                 model = t.getDefaultAntennaModel()
                 gate = [a for a, _ in model.getGateArea()] if model else []

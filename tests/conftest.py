@@ -49,6 +49,7 @@ CHECK_NAMES = {
     "test_char_domino": "domino characterization",
     "test_block": "routed block (ORFS, DRC, LVS, STA)",
     "test_route_check": "routability (ORFS, static cells)",
+    "test_pin_edge": "pins inside the cell edges (LEF)",
     "test_unmet": "unmet figures held both ways",
 }
 _summary = _dd(lambda: {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0, "cells": set()})

@@ -389,6 +389,18 @@ void ensure_landings(GridRouter& router, const Tech& t, const std::vector<std::s
     }
 }
 
+}  // namespace
+
+Coord pin_edge_keep(const Tech& t) {
+    // A neighbour's Metal1 keeps half a Metal1 space inside its edge (the generator's own margin,
+    // and the kit cells' least, 0.105 um); a Via1 land (V1.a cut, V1.c1 end cap of Metal1 on two
+    // sides, V1.c on the others) on a pin keeps the other half when its centre, which the flow's
+    // router may put on any point of the pin, lies this far inside.
+    return t["m1.space"] / 2 + t["v1.size"] / 2 + std::max(t["v1.m1_enc"], t["v1.m1_endcap"]);
+}
+
+namespace {
+
 Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
     if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
     const Coord P = opt.router.pitch;
@@ -922,6 +934,27 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     // Pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
     const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
                    m2 = t.layer("Metal2"), m2pin = t.layer("Metal2.pin");
+    // The abstract view's signal pin is the Metal1 where the flow's router may land a Via1: the
+    // net's Metal1 at least pin_edge_keep(t) inside the side edges. The rest of the net's Metal1 is
+    // listed as an obstruction (drawn the same, in the GDS pin shape too). A Via1 centred anywhere
+    // on the pin then keeps its Metal1 land half a Metal1 space inside the edge, in any orientation.
+    const Coord edge_keep = pin_edge_keep(t);
+    std::vector<Box> edge_metal;  // signal pins' Metal1 within edge_keep of a side edge
+    auto landable = [&](const std::vector<Box>& in, bool keep_edges) {
+        std::vector<Box> out;
+        for (const Box& b : in) {
+            const Box mid{std::max(b.x0, edge_keep), b.y0, std::min(b.x1, geo.width - edge_keep), b.y1};
+            if (mid.width() < t["m1.width"]) {  // no landable piece of a wire's width: all of it is edge
+                if (keep_edges) edge_metal.push_back(b);
+                continue;
+            }
+            out.push_back(mid);
+            if (!keep_edges) continue;
+            if (b.x0 < mid.x0) edge_metal.push_back({b.x0, b.y0, mid.x0, b.y1});
+            if (b.x1 > mid.x1) edge_metal.push_back({mid.x1, b.y0, b.x1, b.y1});
+        }
+        return out;
+    };
     std::set<std::string> pin_nets(nl.pins.begin(), nl.pins.end());
     auto antenna = antenna_areas(regions, row_activ);
     for (const std::string& pname : nl.pins) {
@@ -940,14 +973,19 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         // source, like the hs cells' CLK passed to the keeper gate, stays an input.
         bool driven = false;
         for (const Device& d : nl.devices) driven = driven || d.drn == pname;
-        PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", boxes, m2_boxes,
+        PinInfo info{pname, driven ? "OUTPUT" : "INPUT", "SIGNAL", landable(boxes, true), m2_boxes,
                      m1_only ? kNone : router.via_cuts(id), {}};
+        if (info.boxes.empty())
+            throw Error(kErrArgument, nl.name + ": pin " + pname + " has no Metal1 " + std::to_string(edge_keep) +
+                                          " nm inside the side edges (a Via1 land there would come within half a "
+                                          "Metal1 space of a neighbour cell)");
         std::tie(info.gate_area, info.diff_area) = antenna[pname];
         if (const auto it = landings.find(pname); it != landings.end()) {  // its 3 x 3 block, as a rectangle of its own
             const auto [li, lj] = it->second;
             info.whole = {Box{router.x(li - 1) - m1h, router.y(lj - 1) - m1h, router.x(li + 1) + m1h, router.y(lj + 1) + m1h}};
         }
         if (const auto it = pin_pads.find(pname); it != pin_pads.end()) info.whole = {it->second};
+        info.whole = landable(info.whole, false);
         c.pins.push_back(info);
     }
     // Supply pins as the kit's: the rail (drawn by the row frame on Metal1 and Metal1.pin) and the
@@ -965,6 +1003,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     // Obstructions: Metal1, Via1 and Metal2 of internal nets, Via1 and Metal2 of the supplies (the
     // pins' own Via1 and Metal2 are part of the pin).
     const LayerKey v1 = t.layer("Via1");
+    for (const Box& b : edge_metal) c.obstructions.push_back({m1, b});
     for (int k = 0; k < router.nets(); ++k) {
         const std::string& n = router.net_name(k);
         if (pin_nets.count(n)) continue;

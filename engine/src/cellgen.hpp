@@ -45,6 +45,11 @@ struct RowGeometry {
 };
 RowGeometry row_geometry(const Tech& t, Coord pitch);
 
+// How far inside the side edges a signal pin's Metal1 in the abstract view (LEF) starts: a Via1
+// centred anywhere on it keeps its Metal1 land half a Metal1 space inside the cell (235 nm on
+// ihp-sg13g2). The net's Metal1 nearer the edges is listed as an obstruction.
+Coord pin_edge_keep(const Tech& t);
+
 Cell generate_cell(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report = nullptr);
 
 }  // namespace csr
