@@ -168,3 +168,41 @@ def test_kit_floorplan_rank_at_its_limit(tmp_path):
     assert out[3].returncode == 0, out[3].stderr
     assert out[4].returncode != 0
     assert "no row pair of rank 4 (4 pairs with the same gate sequence)" in out[4].stderr, out[4].stderr
+
+
+NAND2 = "cell csr_bad\npins A B Y\ngate Y = !(A & B) wn=0.42u wp=0.42u\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("columns\n", ":4: 'columns' needs the gate net of each column"),
+    ("columns A VSS\n", ":4: 'columns' names gate nets, not VSS"),
+    ("columns A B\ncolumns A B\n", ":5: a second 'columns'"),
+    ("columns A Q\n", "'columns' of cell csr_bad: 'Q' is no device's gate"),
+    ("columns A B\nmetal2 on\n", "'columns' of cell csr_bad orders the kit floorplan, which needs a cell without"),
+    # one gate short of the rows' two devices, one past, and a sequence no row pair takes
+    ("columns A\n", "csr_bad: 'columns' names 1 gates, each diffusion row has 2 devices"),
+    ("columns A B A\n", "csr_bad: 'columns' names 3 gates, each diffusion row has 2 devices"),
+    ("columns A A\n", "csr_bad: 'columns': no NMOS and PMOS row take that gate sequence"),
+])
+def test_bad_columns_statement_is_named(tmp_path, text, message):
+    src = tmp_path / "bad.cell"
+    src.write_text(NAND2 + text)
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "bad.gds", src], capture_output=True, text=True)
+    assert p.returncode != 0
+    assert message in p.stderr, p.stderr
+
+
+@pytest.mark.parametrize("order", ["A B", "B A"])
+def test_columns_set_the_gate_sequence(tmp_path, order):
+    """Both orders of a NAND2's two gates build; the poly columns follow the order given (the
+    gate over its input pin's pad: A's pad left of B's in "A B" and right of it in "B A")."""
+    src = tmp_path / "csr_bad.cell"
+    src.write_text(NAND2 + f"columns {order}\n")
+    lef = tmp_path / "x.lef"
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "x.gds", "--lef", lef, src], capture_output=True,
+                       text=True)
+    assert p.returncode == 0, p.stderr
+    from checks.pin_access import read_lef
+    pins = read_lef(lef)["csr_bad"]["pins"]
+    xa, xb = (min(r[0] for r in pins[n][1]) for n in ("A", "B"))
+    assert (xa < xb) == (order == "A B")

@@ -27,6 +27,9 @@ struct Netlist {
     // cells/FORMAT.md). Off: GatPoly, Cont and Metal1 only, as the kit wires its cells; Metal2 is
     // the block's first vertical routing layer.
     bool metal2 = false;
+    // The kit floorplan's gate sequence (`columns`, cells/FORMAT.md): the gate net of each column
+    // from left to right, or empty (the placer's search orders the columns).
+    std::vector<std::string> columns;
 
     void add(MosType t, const std::string& name, const std::string& d, const std::string& g, const std::string& s,
              Coord w, Coord l) {

@@ -30,6 +30,7 @@ Netlist fold(const Netlist& in, Coord n_max, Coord p_max) {
     Netlist out;
     out.name = in.name;
     out.pins = in.pins;
+    out.columns = in.columns;
     for (const Device& d : in.devices) {
         const Coord lim = d.type == MosType::N ? n_max : p_max;
         Coord n = (d.w + lim - 1) / lim;
@@ -302,6 +303,9 @@ std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> matched_trails(co
     std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> out;
     if (dv[0].size() != dv[1].size() || dv[0].empty()) return out;
     const std::size_t n = dv[0].size();
+    if (!nl.columns.empty() && nl.columns.size() != n)
+        throw Error(kErrArgument, nl.name + ": 'columns' names " + std::to_string(nl.columns.size()) +
+                                      " gates, each diffusion row has " + std::to_string(n) + " devices");
     std::vector<bool> used[2] = {std::vector<bool>(n, false), std::vector<bool>(n, false)};
     std::vector<Trail> rows[2];
     long steps = 0;
@@ -347,8 +351,10 @@ std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> matched_trails(co
             return;
         }
         std::set<std::string> gates;
-        for (std::size_t k = 0; k < n; ++k)
-            if (!used[0][k]) gates.insert(nl.devices[std::size_t(dv[0][k])].gate);
+        if (!nl.columns.empty()) gates.insert(nl.columns[depth]);  // the cell's own sequence
+        else
+            for (std::size_t k = 0; k < n; ++k)
+                if (!used[0][k]) gates.insert(nl.devices[std::size_t(dv[0][k])].gate);
         for (const std::string& g : gates) {
             const auto mn = moves(0, g, breaks < limit);
             if (mn.empty()) continue;
@@ -375,6 +381,8 @@ std::vector<std::pair<std::vector<Trail>, std::vector<Trail>>> matched_trails(co
                 }
         }
     };
+    // A sequence of the cell's own (`columns`) may need more breaks than the search's bound.
+    if (!nl.columns.empty()) max_breaks = int(n);
     for (limit = 0; limit <= max_breaks && out.empty(); ++limit) {
         steps = 0;
         dfs(0, 0);
@@ -608,6 +616,8 @@ Placement place(const Tech& t, const Netlist& nl, const PlaceOptions& opt) {
     if (opt.matched) {
         // Rows with the same gate sequence: the best of them, before any other ordering.
         const auto pairs = matched_trails(nl, 2, 200000, 400);
+        if (pairs.empty() && !nl.columns.empty())
+            throw Error(kErrArgument, nl.name + ": 'columns': no NMOS and PMOS row take that gate sequence");
         bool any = false;
         std::vector<std::pair<long, Placement>> ranked;
         for (const auto& [tn, tp] : pairs) {

@@ -221,6 +221,15 @@ Netlist parse_topology(const std::string& text, const std::string& source) {
             if (!(ws >> v) || (v != "on" && v != "off") || (ws >> extra))
                 throw Error(kErrFormat, where + ": 'metal2' takes one value, on or off");
             nl.metal2 = v == "on";
+        } else if (kw == "columns") {
+            need_cell();
+            if (!nl.columns.empty()) throw Error(kErrFormat, where + ": a second 'columns'");
+            std::string g;
+            while (ws >> g) {
+                if (is_supply(g)) throw Error(kErrFormat, where + ": 'columns' names gate nets, not " + g);
+                nl.columns.push_back(g);
+            }
+            if (nl.columns.empty()) throw Error(kErrFormat, where + ": 'columns' needs the gate net of each column");
         } else if (kw == "gate" || kw == "dynamic") {
             need_cell();
             // OUT = !(EXPR) key=value...
@@ -281,6 +290,14 @@ Netlist parse_topology(const std::string& text, const std::string& source) {
     }
     if (nl.name.empty()) throw Error(kErrFormat, source + ": no 'cell' statement");
     if (nl.devices.empty()) throw Error(kErrFormat, source + ": cell " + nl.name + " has no devices");
+    // A column sequence names gate nets of the cell's devices.
+    for (const auto& g : nl.columns) {
+        bool gate = false;
+        for (const Device& d : nl.devices) gate = gate || d.gate == g;
+        if (!gate) throw Error(kErrFormat, source + ": 'columns' of cell " + nl.name + ": '" + g + "' is no device's gate");
+    }
+    if (!nl.columns.empty() && nl.metal2)
+        throw Error(kErrFormat, source + ": 'columns' of cell " + nl.name + " orders the kit floorplan, which needs a cell without 'metal2 on'");
     // Every pin must touch a device.
     for (const auto& p : nl.pins) {
         bool used = false;

@@ -19,7 +19,7 @@ command that measures them; the notes below the table give their detail.
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 13 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
+| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 12 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
 | lib-footless-setup | Liberty: footless set-up (data fall before CLK rise) of the fl, ck and hs data pins, by the library's criterion | within 10 % of an independent deck | csr_dor8_fl_1 A0 typ at (0.0186, 0.0186) ns: Liberty 0.120 ns, deck 0.329 ns | `python -m checks.indep setup csr_dor8_fl_1 A0` |
 | lib-clk-power | Liberty: internal power on the domino CLK pin (3 corners) | 36 of 36 | 0 of 36 | `tests/test_unmet.py::test_figures[liberty]` |
@@ -70,16 +70,12 @@ command that measures them; the notes below the table give their detail.
   two signal nets' Metal1 (DRT's Via1 lands), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and
   csr_nor8_1 (N), the cells whose instance boxes they touch. With the stick floorplan and the Metal2
   option (main d6a088b) the block reached 0 after iteration 16.
-- cells-metal2: the 12 domino cells (the next issue's) and 1 static cell keep the Metal2 option
-  (`metal2 on` in their .cell file): csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
-  neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with
-  0 and 1 extra site, pin-pad plans all/first/last, router variants 0 and 4, each built alone with
-  `CSR_DEBUG_ONCE=1`, 2026-12-17: the router runs out of rip-ups on y0, y1 or finds no path for an
-  input) nor with the stick floorplan (`csr cells` on its topology without `metal2 on`). The other
-  13 static cells are wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1, csr_nand4_1,
-  csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
-  csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
-  floorplan (cells/FORMAT.md).
+- cells-metal2: the 12 domino cells (the next issue's) keep the Metal2 option (`metal2 on` in
+  their .cell file). The 14 static cells are wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1,
+  csr_nand4_1, csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2,
+  csr_a221oi_1, csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1, csr_o22ai_2 and
+  csr_nor8_1 with the kit floorplan (cells/FORMAT.md); csr_nor8_1 in the gate order of its
+  `columns` statement, 16 sites (17 with the Metal2 option).
 - or8-speed / or16-speed: `reports/compare.md`, the fastest form (footless) of each width.
 - char-time: measured with 2 cores of 8 that other runs shared (the output byte-equal to the
   committed Liberty); its CPU alone, 26.4 min, is 13.2 min on 2 idle cores, still over the target.
