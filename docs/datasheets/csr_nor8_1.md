@@ -6,7 +6,7 @@ Static CMOS gate.
 
 Function: `Y = !(A + B + C + D + E + F + G + H)`
 
-Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
+Size: 16 sites (7.68 um x 3.78 um, area 29.03 um^2).
 
 ![layout](../../build/datasheets/csr_nor8_1.png)
 
@@ -16,14 +16,14 @@ Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| A | input | 2.76 |  |
-| B | input | 2.69 |  |
-| C | input | 2.66 |  |
-| D | input | 2.57 |  |
-| E | input | 2.75 |  |
-| F | input | 2.72 |  |
-| G | input | 2.69 |  |
-| H | input | 2.6 |  |
+| A | input | 2.77 |  |
+| B | input | 2.7 |  |
+| C | input | 2.68 |  |
+| D | input | 2.6 |  |
+| E | input | 2.8 |  |
+| F | input | 2.67 |  |
+| G | input | 2.63 |  |
+| H | input | 2.64 |  |
 | Y | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -33,22 +33,22 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| A -> Y | Y rise | 372.3 | 574.8 | 16.33 | 12.9 |
-| A -> Y | Y fall | 249.2 | 380.2 | 15.42 | 12.43 |
-| B -> Y | Y rise | 366.3 | 565.9 | 15.47 | 12.28 |
-| B -> Y | Y fall | 245.2 | 373.6 | 14.65 | 11.82 |
-| C -> Y | Y rise | 351.1 | 543.6 | 14.63 | 11.67 |
-| C -> Y | Y fall | 239.1 | 363.5 | 13.71 | 11.08 |
-| D -> Y | Y rise | 324.6 | 503.1 | 13.61 | 10.93 |
-| D -> Y | Y fall | 230.7 | 350 | 12.61 | 10.2 |
-| E -> Y | Y rise | 373.8 | 579.4 | 17.63 | 13.87 |
-| E -> Y | Y fall | 254.5 | 387.4 | 14.93 | 12.04 |
-| F -> Y | Y rise | 368.2 | 571.3 | 16.79 | 13.27 |
-| F -> Y | Y fall | 250.5 | 380.9 | 14.11 | 11.41 |
-| G -> Y | Y rise | 353 | 548.9 | 15.96 | 12.68 |
-| G -> Y | Y fall | 244.2 | 370.6 | 13.14 | 10.64 |
-| H -> Y | Y rise | 326.6 | 508.5 | 14.96 | 11.94 |
-| H -> Y | Y fall | 235.7 | 356.9 | 12.03 | 9.735 |
+| A -> Y | Y rise | 351.1 | 540.4 | 15.06 | 11.87 |
+| A -> Y | Y fall | 236.3 | 358.9 | 13.81 | 11.12 |
+| B -> Y | Y rise | 345.1 | 531.4 | 14.2 | 11.25 |
+| B -> Y | Y fall | 232.4 | 352.5 | 12.98 | 10.47 |
+| C -> Y | Y rise | 329.5 | 508.3 | 13.39 | 10.67 |
+| C -> Y | Y fall | 226.1 | 342.2 | 12.02 | 9.718 |
+| D -> Y | Y rise | 302.6 | 467.1 | 12.39 | 9.926 |
+| D -> Y | Y fall | 217.4 | 328.5 | 10.93 | 8.845 |
+| E -> Y | Y rise | 355.8 | 550.6 | 16.06 | 12.61 |
+| E -> Y | Y fall | 242.2 | 367.2 | 13.58 | 10.96 |
+| F -> Y | Y rise | 348 | 538.2 | 15.21 | 11.99 |
+| F -> Y | Y fall | 237.5 | 359.4 | 12.72 | 10.28 |
+| G -> Y | Y rise | 333 | 516.1 | 14.36 | 11.37 |
+| G -> Y | Y fall | 231.4 | 349.6 | 11.81 | 9.557 |
+| H -> Y | Y rise | 307.7 | 477.5 | 13.36 | 10.63 |
+| H -> Y | Y fall | 223.3 | 336.7 | 10.76 | 8.707 |
 
 ## Leakage
 
