@@ -13,11 +13,7 @@ command that measures them; the notes below the table give their detail.
 | block-cells | library cells proven in a routed block (kit DRC 0, LVS match) | 26 of 26 | 6 of 26 | `tests/test_block.py::test_figure_cells_proven` |
 | block-corners | block timing at typ, slow and fast, each Liberty corner with its own RC | 3 corners, each with its RC | typ only, with the flow's one RC set (OpenRCX rcx_patterns.rules); no corner has RC of its own | `make block` |
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12: the domino block spends 50 min of 2 cores in DRT's pin access, then global route fails with congestion (GRT-0116); see the note | `make route-check CELLS=domino` |
-| route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
-| route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
-| route-csr_o22ai_2 | csr_o22ai_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 12 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | lib-side-vectors | Liberty: pins with several sensitizing side vectors have one arc per vector (`when`) and the worst in the default arc (3 corners) | 90 of 90 | 0 of 90 | `tests/test_unmet.py::test_figures[liberty]` |
@@ -57,19 +53,18 @@ command that measures them; the notes below the table give their detail.
   placement: dor4 fl/ft/ck/hs 29x/37x/161x/49x sg13g2_or4_1 (0.16 s); dor8 6.3x/15x/18x/15x and dor16
   20x/39x/21x/22x sg13g2_mux4_1 (1.58 s). CI's 60 min on 2 cores, of which the static block takes
   ~22, leave no room for it.
-- pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static`, main after the merge of the kit
-  floorplan (2026-12-17), two runs at once (taskset -c 0,1 and 4,5, the other cores busy): ratio of
-  the median CPU of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run:
-  a21oi_2 1.7x and 3.0x, a22oi_2 2.0x and 3.0x (Metal1-only, kit floorplan, 3-4 valid access points
-  per pin as the kit's), nor8_1 111x and 169x (Metal2 option, up to 24 access points per pin); the
-  other 11 cells 0.2x-1.6x (`reports/route.md`: the first run). CPU on a loaded machine moves one
-  cell's ratio by up to 2.6x from run to run: a ratio within 3x of the limit (0.67x-6x) keeps the
-  list's verdict; the suite decides the rest.
-- route-<cell>: the same two runs, identical in every DRT count: the static block ended with 2
-  markers after DRT iteration 20 (2 from iteration 6 on, 6 at iteration 17), Metal1 spacing between
-  two signal nets' Metal1 (DRT's Via1 lands), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and
-  csr_nor8_1 (N), the cells whose instance boxes they touch. With the stick floorplan and the Metal2
-  option (main d6a088b) the block reached 0 after iteration 16.
+- pacpu-<cell>: ratio of the median CPU of DRT's `pin_access` over the 7 track phases, ours / the
+  kit cell in the same run. `make route-check CELLS=static ROUTE_CORES=2` (taskset -c 2,3, branch
+  metal1-static3 at 031404c, 2026-12-17, other runs on the machine): a21oi_2 2.5x, nor8_1 3.0x
+  (`reports/route.md`); the run before it (adcc7d6, the Liberty of c0f5a0a): 1.8x and 3.4x; 3
+  repeated `checks.drt_access.phase_access` runs each (loaded): a21oi_2 2.0x, nor8_1 3.3x. Before
+  (main, two runs): a21oi_2 1.7x and 3.0x, nor8_1 111x and 169x (then with the Metal2 option, up
+  to 24 access points per pin; on Metal1 alone now 3-6). csr_nor8_1 (9 pins, 16 sites) is held
+  against the 5-pin sg13g2_nor4_1. csr_a22oi_2, whose row is gone, measured 1.8x, 1.7x, 1.5x and
+  1.4x in those four runs (2.0x and 3.0x on main, before its Y bar at the edge left its LEF pin).
+  What csr_a21oi_2's CPU goes to: docs/route-check.md (Y and A1, pins with long minimum-width
+  straps). CPU on a loaded machine moves one cell's ratio by up to 2.6x from run to run: a ratio
+  within 3x of the limit (0.67x-6x) keeps the list's verdict; the suite decides the rest.
 - cells-metal2: the 12 domino cells (the next issue's) keep the Metal2 option (`metal2 on` in
   their .cell file). The 14 static cells are wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1,
   csr_nand4_1, csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2,

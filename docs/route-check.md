@@ -96,6 +96,42 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   Pin-access CPU 0.3x-1.3x the kit cell's for the kit-floorplan cells but csr_a21oi_2 (2.2x) and
   csr_a22oi_2 (2.3x); every pin of the 13 Metal1-only cells has 3-4 valid access points at its
   fewest phase (`reports/route.md`).
+- **Pins kept inside the cell edges.** The 2 markers left by the kit-floorplan cells (the run
+  above, repeated on main c0f5a0a with `python -m flow.route_check --cores 2 --cells static`,
+  taskset -c 2,3, 2026-12-17: the same counts through iteration 9, stopped then; the markers from DRT's report after iteration 8)
+  were each a Via1 land of DRT's hanging off an output bar at a cell edge: csr_a22oi_2 (N) Y, a
+  vertical bar 0.11 um from its right edge, took a land centred on the bar whose Metal1 (0.21 um
+  wide) ended 0.015 um from the edge, 0.145 um from csr_nor8_1's Y 0.13 um inside the abutted left
+  edge; csr_o22ai_2 (FN) Y, 0.11 um inside, against csr_a22oi_2 (FN) Y's land 0.015 um inside. DRT
+  chooses its access points cell by cell (no via-in-pin on this platform: a land may hang off the
+  pin) and cannot see the neighbour then; with `-no_pin_access` detailed route keeps them. The
+  generator now lists as a signal pin only the Metal1 at least 0.235 um inside the side edges
+  (half a Metal1 space, M1.b / 2, plus half a Via1 cut, V1.a / 2, plus the Via1's Metal1 end cap,
+  V1.c1: a land centred anywhere on the pin stays half a space inside the cell); the net's Metal1
+  nearer the edges is listed as an obstruction (the GDS is unchanged). Every Metal1 of a cell keeps
+  the other half space (the generator's own margin; the kit's cells keep 0.105 um at the least).
+  `python -m checks.pin_edge` checks both margins on every library cell's LEF (tests/test_pin_edge.py);
+  on the LEF of c0f5a0a it names 24 rectangles in 18 cells. With it and csr_nor8_1 on Metal1 alone
+  (16 sites, the kit floorplan in the order of its `columns` statement, cells/FORMAT.md), the same
+  command (branch metal1-static3 at adcc7d6, the Liberty of c0f5a0a, taskset -c 2,3 with other
+  runs on those cores, 14.1 min) routed the static block to 0 after DRT iteration 4 (1633, 999,
+  1022, 81, 0); every static cell 0, every pin 3-6 valid access points at its fewest phase. `make
+  route-check CELLS=static ROUTE_CORES=2` after the views of csr_nor8_1 were regenerated (031404c,
+  taskset -c 2,3, 9.9 min) gave the same counts (`reports/route.md`).
+- **What the pin-access CPU of csr_a21oi_2 goes to.** DRT's `pin_access` on copies of its LEF with
+  one signal pin left (the others made obstructions; one run of the 7 phases each, taskset -c 2,3,
+  loaded): Y 0.122 s, A1 0.088 s, A2 0.031 s, B1 0.014 s per placement (all four together 0.25-0.29
+  s, sg13g2_a21oi_2 0.12-0.16 s). At phase 0 DRT generated 29 candidate points in both cells and
+  kept 13 in ours, 22 in the kit's. Y and A1 are the pins with long minimum-width straps (Y 2.2 um at
+  y 2.335-2.495 with another net's Metal1 0.18 um above it; A1 joins its two gates over 1.3 um): every
+  Metal2 track that crosses a strap is a candidate, and a Via1 land (0.21 um at the least) on a 0.16
+  um strap overhangs it toward metal a Metal1 space away, so DRT tries every via there and keeps
+  none. Two LEF-only changes measured on copies (3 runs each, loaded): pins reduced to their
+  reserved pad (the rest obstructions) gave 0.34 s for csr_a21oi_2, 0.44 s for csr_a22oi_2 and
+  1.19 s for csr_nor8_1 (0.29, 0.42, 0.76 s before); long minimum-width straps (over 0.5 um) made
+  obstructions gave 0.18 s, 0.72 s and 1.34 s. Neither lowers all three, and a pin reduced to a
+  pad next to an obstruction of its own metal is counted 26-29 access points by DRT (the OBS ring
+  note below): no design change to the product came of it.
 - **Repeatable only without timing-driven placement.** Two runs of the static block on identical
   inputs (kit-floorplan cells, 2026-12-17) placed 1712 and 1713 instances: ORFS's timing-driven
   global placement (`repair_design` inside it) inserted other buffers each time, and DRT's counts

@@ -4,20 +4,20 @@ Written by `make route-check` (`flow/route_check.py`); `tests/test_route_check.p
 
 | cell | block | kit reference | DRT violations at the end | 0 from iteration | fewest access points, phase 0..6 | per pin, fewest over phases | pin-access CPU, ratio to the kit's |
 |---|---|---|---|---|---|---|---|
-| `csr_a21oi_1` | static | `sg13g2_a21oi_1` | 0 | 4 | 3 3 4 3 3 3 3 | A1 3, A2 4, B1 3, Y 3 | 0.8x |
-| `csr_a21oi_2` | static | `sg13g2_a21oi_2` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, Y 4 | 1.7x |
-| `csr_a221oi_1` | static | `sg13g2_a221oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 4, C1 3, Y 3 | 0.5x |
-| `csr_a221oi_2` | static | `sg13g2_a221oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, C1 3, Y 3 | 0.4x |
-| `csr_a22oi_1` | static | `sg13g2_a22oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 4, A2 3, B1 3, B2 4, Y 3 | 0.7x |
-| `csr_a22oi_2` | static | `sg13g2_a22oi_1` | 2 (N 1, FN 1) | not within 20 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 4 | 2.0x |
-| `csr_nand4_1` | static | `sg13g2_nand4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 3, Y 3 | 0.5x |
-| `csr_nor4_1` | static | `sg13g2_nor4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 4, Y 3 | 0.6x |
-| `csr_nor8_1` | static | `sg13g2_nor4_1` | 1 (N 1) | not within 20 | 9 8 3 9 3 7 7 | A 24, B 24, C 24, D 24, E 10, F 24, G 24, H 24, Y 3 | 111x |
-| `csr_o21ai_1` | static | `sg13g2_o21ai_1` | 0 | 3 | 4 3 3 3 3 3 3 | A1 4, A2 3, B1 3, Y 3 | 0.7x |
-| `csr_o21ai_2` | static | `sg13g2_o21ai_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, Y 3 | 0.6x |
-| `csr_o22ai_1` | static | `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 4, B1 3, B2 3, Y 3 | 0.9x |
-| `csr_o22ai_2` | static | `sg13g2_a22oi_1` | 1 (FN 1) | not within 20 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 3 | 0.8x |
-| `csr_or4_1` | static | `sg13g2_or4_1` | 0 | 3 | 3 3 3 3 3 3 3 | A 3, B 6, C 3, D 4, X 4 | 0.7x |
+| `csr_a21oi_1` | static | `sg13g2_a21oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 3, A2 4, B1 3, Y 3 | 1.1x |
+| `csr_a21oi_2` | static | `sg13g2_a21oi_2` | 0 | 4 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, Y 4 | 2.5x |
+| `csr_a221oi_1` | static | `sg13g2_a221oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 4, C1 3, Y 3 | 0.3x |
+| `csr_a221oi_2` | static | `sg13g2_a221oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, C1 3, Y 3 | 0.1x |
+| `csr_a22oi_1` | static | `sg13g2_a22oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 4, A2 3, B1 3, B2 4, Y 5 | 2.0x |
+| `csr_a22oi_2` | static | `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 4 | 1.8x |
+| `csr_nand4_1` | static | `sg13g2_nand4_1` | 0 | 3 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 3, Y 3 | 0.8x |
+| `csr_nor4_1` | static | `sg13g2_nor4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 4, C 3, D 4, Y 3 | 1.1x |
+| `csr_nor8_1` | static | `sg13g2_nor4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 3, C 4, D 3, E 3, F 4, G 6, H 4, Y 3 | 3.0x |
+| `csr_o21ai_1` | static | `sg13g2_o21ai_1` | 0 | 3 | 4 3 3 3 3 3 3 | A1 4, A2 3, B1 3, Y 3 | 0.9x |
+| `csr_o21ai_2` | static | `sg13g2_o21ai_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, Y 3 | 1.0x |
+| `csr_o22ai_1` | static | `sg13g2_a22oi_1` | 0 | 4 | 3 3 3 3 3 3 3 | A1 3, A2 4, B1 3, B2 3, Y 3 | 1.2x |
+| `csr_o22ai_2` | static | `sg13g2_a22oi_1` | 0 | 3 | 3 3 3 3 3 3 3 | A1 3, A2 3, B1 3, B2 3, Y 4 | 1.2x |
+| `csr_or4_1` | static | `sg13g2_or4_1` | 0 | 4 | 3 3 3 3 3 3 3 | A 3, B 6, C 3, D 4, X 4 | 1.6x |
 
 Kit reference cells, the same harness (block `kit`; each must end with 0 violations, else the harness is unfair and the test fails):
 
@@ -35,25 +35,25 @@ Kit reference cells, the same harness (block `kit`; each must end with 0 violati
 | block | cells | instances under test | rows x sites | DRT iteration:violations | markers on no instance under test |
 |---|---|---|---|---|---|
 | kit | 8 | 106 | 40 x 315 | 0:590 1:248 2:254 3:12 4:0 | 0 |
-| static | 14 | 229 | 58 x 457 | 0:1550 1:899 2:865 3:167 4:39 5:4 6:2 7:2 8:2 10:2 11:2 15:2 16:2 17:6 18:2 19:2 20:2 | 0 |
+| static | 14 | 229 | 58 x 457 | 0:1633 1:999 2:1022 3:81 4:0 | 0 |
 
 ## Not compared (CPU and wall time)
 
-Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 13.4 min on 2 cores (blocks: kit 5.6 min, static 13.4 min).
+Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 9.9 min on 2 cores (blocks: kit 6.6 min, static 9.9 min).
 
 | cell | kit reference | CPU per placement | reference |
 |---|---|---|---|
-| `csr_a21oi_1` | `sg13g2_a21oi_1` | 0.07 s | 0.09 s |
-| `csr_a21oi_2` | `sg13g2_a21oi_2` | 0.12 s | 0.07 s |
-| `csr_a221oi_1` | `sg13g2_a221oi_1` | 0.15 s | 0.30 s |
-| `csr_a221oi_2` | `sg13g2_a221oi_1` | 0.12 s | 0.30 s |
-| `csr_a22oi_1` | `sg13g2_a22oi_1` | 0.11 s | 0.15 s |
-| `csr_a22oi_2` | `sg13g2_a22oi_1` | 0.29 s | 0.15 s |
-| `csr_nand4_1` | `sg13g2_nand4_1` | 0.14 s | 0.28 s |
-| `csr_nor4_1` | `sg13g2_nor4_1` | 0.11 s | 0.19 s |
-| `csr_nor8_1` | `sg13g2_nor4_1` | 20.98 s | 0.19 s |
-| `csr_o21ai_1` | `sg13g2_o21ai_1` | 0.09 s | 0.12 s |
-| `csr_o21ai_2` | `sg13g2_o21ai_1` | 0.07 s | 0.12 s |
-| `csr_o22ai_1` | `sg13g2_a22oi_1` | 0.14 s | 0.15 s |
-| `csr_o22ai_2` | `sg13g2_a22oi_1` | 0.12 s | 0.15 s |
-| `csr_or4_1` | `sg13g2_or4_1` | 0.13 s | 0.20 s |
+| `csr_a21oi_1` | `sg13g2_a21oi_1` | 0.14 s | 0.14 s |
+| `csr_a21oi_2` | `sg13g2_a21oi_2` | 0.26 s | 0.10 s |
+| `csr_a221oi_1` | `sg13g2_a221oi_1` | 0.22 s | 0.89 s |
+| `csr_a221oi_2` | `sg13g2_a221oi_1` | 0.13 s | 0.89 s |
+| `csr_a22oi_1` | `sg13g2_a22oi_1` | 0.41 s | 0.20 s |
+| `csr_a22oi_2` | `sg13g2_a22oi_1` | 0.36 s | 0.20 s |
+| `csr_nand4_1` | `sg13g2_nand4_1` | 0.34 s | 0.46 s |
+| `csr_nor4_1` | `sg13g2_nor4_1` | 0.35 s | 0.32 s |
+| `csr_nor8_1` | `sg13g2_nor4_1` | 0.94 s | 0.32 s |
+| `csr_o21ai_1` | `sg13g2_o21ai_1` | 0.11 s | 0.12 s |
+| `csr_o21ai_2` | `sg13g2_o21ai_1` | 0.12 s | 0.12 s |
+| `csr_o22ai_1` | `sg13g2_a22oi_1` | 0.24 s | 0.20 s |
+| `csr_o22ai_2` | `sg13g2_a22oi_1` | 0.23 s | 0.20 s |
+| `csr_or4_1` | `sg13g2_or4_1` | 0.43 s | 0.27 s |
