@@ -274,6 +274,10 @@ def read_cell(path: Path) -> Cell:
             if len(tok) != 2 or tok[1] not in ("on", "off"):
                 raise FormatError(f"{where}: expected 'metal2 on' or 'metal2 off'")
             continue  # the cell's Metal2 option: no device
+        elif kw == "columns":
+            if len(tok) < 2:
+                raise FormatError(f"{where}: expected 'columns G1 G2 ...'")
+            continue  # the kit floorplan's gate sequence: no device
         elif kw in ("nmos", "pmos"):
             if len(tok) < 5:
                 raise FormatError(f"{where}: expected '{kw} D G S w=W [l=L]'")

@@ -133,6 +133,7 @@ def test_cell_reader_rejects_malformed_statements(work):
         "gate  Y = !(A & B)  wn=0.743u wp=1.12u": "off the 5 nm grid",
         "dynamic dyn = !(A | B) wpre=0.55u wn=0.55u": "clk= is missing",
         "pmos  dyn Z VDD  w=0.30u q=1": "unknown option 'q'",
+        "columns": "expected 'columns G1 G2 ...'",
     }
     for stmt, why in bad.items():
         p = work / "csr_x.cell"
