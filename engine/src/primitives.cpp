@@ -139,6 +139,7 @@ struct StaticFunction {
     const char* name;
     const char* pins;
     const char* body;  // statements; {N}/{P} = output stage widths, {NI}/{PI} input NOR, {NM}/{PM} middle NAND
+    const char* columns = "";  // the kit floorplan's gate order without the Metal2 option (`columns`), or ""
 };
 
 const std::vector<StaticFunction>& static_functions() {
@@ -148,7 +149,7 @@ const std::vector<StaticFunction>& static_functions() {
         {"or4", "A B C D X", "gate x0 = !(A | B | C | D) {NI} {PI}\ngate X = !x0 {N} {P}\n"},
         {"nor8", "A B C D E F G H Y",
          "gate y0 = !(A | B | C | D) {NI} {PI}\ngate y1 = !(E | F | G | H) {NI} {PI}\n"
-         "gate o = !(y0 & y1) {NM} {PM}\ngate Y = !o {N} {P}\n"},
+         "gate o = !(y0 & y1) {NM} {PM}\ngate Y = !o {N} {P}\n", "H G F E y1 y0 A B C D o"},
         {"a21oi", "A1 A2 B1 Y", "gate Y = !((A1 & A2) | B1) {N} {P}\n"},
         {"a22oi", "A1 A2 B1 B2 Y", "gate Y = !((A1 & A2) | (B1 & B2)) {N} {P}\n"},
         {"a221oi", "A1 A2 B1 B2 C1 Y", "gate Y = !((A1 & A2) | (B1 & B2) | C1) {N} {P}\n"},
@@ -177,8 +178,12 @@ Netlist static_gate_netlist(const Params& p, const std::string& cell) {
     };
     for (const auto& [key, word] : fields)
         for (std::size_t at; (at = body.find(key)) != std::string::npos;) body.replace(at, key.size(), word);
-    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body + metal2_statement(p, "off") +
-                              attempt_statement(p), "static_gate");
+    // Without the Metal2 option a function may name its kit floorplan's gate order, as its library
+    // cell does (csr_nor8_1).
+    const std::string m2 = metal2_statement(p, "off");
+    if (*f->columns && m2 == "metal2 off\n") body += std::string("columns ") + f->columns + "\n";
+    return parse_topology("cell " + cell + "\npins " + f->pins + "\n" + body + m2 + attempt_statement(p),
+                          "static_gate");
 }
 
 }  // namespace
