@@ -72,6 +72,8 @@ class Rules:
         self.m2_space = v["m2.space"]
         self.pitch = v["flow.m2_pitch"]
         self.site = v["row.site"]
+        from checks.pin_edge import margins
+        self.edge_keep = margins(rules).pin   # the LEF's pin starts this far inside the side edges
 
     def phases(self) -> list:
         """Local x of the first Metal2 track for every cell position m * site (sorted)."""
@@ -136,9 +138,28 @@ def landing_ok(x: int, pin_boxes, m2_boxes, r: Rules) -> bool:
     return landing_at(x, pin_boxes, m2_boxes, r) is not None
 
 
+def pin_metal(macro: dict, pin: str, keep: int) -> list:
+    """The pin's Metal1 rectangles and the OBS Metal1 rectangles reaching within `keep` of a side
+    edge joined to them (touching or overlapping, through each other): the generator lists a pin's
+    Metal1 near the side edges as OBS (checks/pin_edge.py), one piece of metal with the pin in the
+    layout, on which a Via1 land may lie."""
+    own = list(macro["pins"][pin][1])
+    rest = [b for b in macro["m1"] if b[0] < keep or b[2] > macro["width"] - keep]
+    grown = True
+    while grown:
+        grown = False
+        for b in list(rest):
+            if any(b[0] <= o[2] and o[0] <= b[2] and b[1] <= o[3] and o[1] <= b[3] for o in own):
+                own.append(b)
+                rest.remove(b)
+                grown = True
+    return own
+
+
 def pin_landings(macro: dict, pin: str, r: Rules) -> dict:
-    """{phase: number of distinct tracks with a legal landing} for one pin."""
-    boxes = macro["pins"][pin][1]
+    """{phase: number of distinct tracks with a legal landing} for one pin: the Via1 centred on the
+    track inside the side edges' margin (where the LEF's pin is), its land on the pin's metal."""
+    boxes = pin_metal(macro, pin, r.edge_keep)
     ok = {}
     out = {}
     for ph in r.phases():
@@ -146,7 +167,7 @@ def pin_landings(macro: dict, pin: str, r: Rules) -> dict:
         x = ph
         while x <= macro["width"]:
             if x not in ok:
-                ok[x] = landing_ok(x, boxes, macro["m2"], r)
+                ok[x] = r.edge_keep <= x <= macro["width"] - r.edge_keep and landing_ok(x, boxes, macro["m2"], r)
             n += ok[x]
             x += r.pitch
         out[ph] = n
@@ -201,8 +222,11 @@ def centre_landing(macro: dict, pin: str, rules: dict, any_landing: bool = False
             r.insert(kdb.Box(*b))
         return r.merged()
 
-    own = region(macro["pins"][pin][1])
-    other_m1 = region(macro["m1"] + [b for p, (_, bs) in macro["pins"].items() if p != pin for b in bs])
+    from checks.pin_edge import margins
+    mine = pin_metal(macro, pin, margins(rules).pin)
+    own = region(mine)
+    other_m1 = region([b for b in macro["m1"] if b not in mine] +
+                      [b for p, (_, bs) in macro["pins"].items() if p != pin for b in bs])
     other_m2 = region(macro["m2"] + [b for p, bs in macro["pin_m2"].items() if p != pin for b in bs])
     half = v["v1.size"] // 2
     m1_lands = [(half + v["v1.m1_enc"], half + v["v1.m1_endcap"]), (half + v["v1.m1_endcap"], half + v["v1.m1_enc"])]

@@ -224,3 +224,22 @@ def test_against_pairs_ours_with_the_kit(tmp_path):
                         "--against", "csr_o21ai_1=sg13g2_o21ai_1"], cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"^csr_o21ai_1: fewest access points .*; sg13g2_o21ai_1: .*= \d+\.\dx$", r.stdout, re.M), r.stdout
+
+
+def test_pin_metal_takes_only_its_edge_obstructions():
+    """A pin's Metal1 listed as OBS near a side edge (the generator's, checks/pin_edge.py) is the
+    pin's metal for its landings; an OBS that touches the pin away from the edges is not, nor an
+    edge OBS apart from the pin. Edge bands: x < 235 and x > 2400 - 235 nm."""
+    pin = (300, 1000, 600, 1300)
+    edge_touching = (140, 1000, 300, 1300)     # reaches into the left band, touches the pin
+    edge_apart = (140, 2000, 300, 2300)         # in the band, apart from the pin
+    inner_touching = (600, 1000, 900, 1300)     # touches the pin, outside both bands
+    chained = (2200, 1300, 2300, 1400)          # in the right band, touches nothing of the pin
+    macro = {"width": 2400, "pins": {"A": ("SIGNAL", [pin])},
+             "m1": [edge_touching, edge_apart, inner_touching, chained], "m2": [], "pin_m2": {}}
+    assert pin_access.pin_metal(macro, "A", 235) == [pin, edge_touching]
+    # at the margin: an OBS ending exactly at 235 nm is no edge OBS, 5 nm past it is
+    at = {**macro, "m1": [(235, 1000, 300, 1300)]}
+    past = {**macro, "m1": [(230, 1000, 300, 1300)]}
+    assert pin_access.pin_metal(at, "A", 235) == [pin]
+    assert pin_access.pin_metal(past, "A", 235) == [pin, (230, 1000, 300, 1300)]

@@ -113,8 +113,9 @@ void add_pin_access(GridRouter& router, const Tech& t, const std::vector<std::st
         std::vector<Box> pin = router.net_boxes(id, 0);
         for (const Box& b : router.via_lands(id, 0, t)) pin.push_back(b);
         std::set<Coord> have;
+        // the LEF's pin starts pin_edge_keep(t) inside the side edges: DRT centres its Via1 there
         for (Coord x = 0; x <= width; x += step)
-            if (landing_ok(t, x, pin, m2)) have.insert(x);
+            if (x >= pin_edge_keep(t) && x <= width - pin_edge_keep(t) && landing_ok(t, x, pin, m2)) have.insert(x);
         return have;
     };
     std::vector<int> ids;
@@ -943,6 +944,10 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     auto landable = [&](const std::vector<Box>& in, bool keep_edges) {
         std::vector<Box> out;
         for (const Box& b : in) {
+            if (b.x0 >= edge_keep && b.x1 <= geo.width - edge_keep) {
+                out.push_back(b);
+                continue;
+            }
             const Box mid{std::max(b.x0, edge_keep), b.y0, std::min(b.x1, geo.width - edge_keep), b.y1};
             if (mid.width() < t["m1.width"]) {  // no landable piece of a wire's width: all of it is edge
                 if (keep_edges) edge_metal.push_back(b);
