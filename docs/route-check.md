@@ -108,7 +108,10 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   generator now lists as a signal pin only the Metal1 at least 0.235 um inside the side edges
   (half a Metal1 space, M1.b / 2, plus half a Via1 cut, V1.a / 2, plus the Via1's Metal1 end cap,
   V1.c1: a land centred anywhere on the pin stays half a space inside the cell); the net's Metal1
-  nearer the edges is listed as an obstruction (the GDS is unchanged). Every Metal1 of a cell keeps
+  nearer the edges is listed as an obstruction (the GDS is unchanged; the LEF checks of
+  checks/pin_access.py take such an obstruction, joined to its pin, as the pin's metal for a land,
+  and its strict mode counts a landing only with the Via1 centred at the margin or inside). Every
+  Metal1 of a cell keeps
   the other half space (the generator's own margin; the kit's cells keep 0.105 um at the least).
   `python -m checks.pin_edge` checks both margins on every library cell's LEF (tests/test_pin_edge.py);
   on the LEF of c0f5a0a it names 24 rectangles in 18 cells. With it and csr_nor8_1 on Metal1 alone
