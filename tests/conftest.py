@@ -60,6 +60,7 @@ CHECK_NAMES = {
     "test_char_domino": "domino characterization",
     "test_block": "routed block (ORFS, DRC, LVS, STA)",
     "test_route_check": "routability (ORFS, static cells)",
+    "test_pin_edge": "pins inside the cell edges (LEF)",
     "test_unmet": "unmet figures held both ways",
     "test_metal1_cells": "cells on Metal1 alone, DRT access",
     "test_readme": "README commands and links",

@@ -198,6 +198,28 @@ def test_bad_domino_floorplan_attempt_is_named(tmp_path, text, attempt, message)
     assert message in p.stderr, p.stderr
 
 
+NAND2 = "cell csr_bad\npins A B Y\ngate Y = !(A & B) wn=0.42u wp=0.42u\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("columns\n", ":4: 'columns' needs the gate net of each column"),
+    ("columns A VSS\n", ":4: 'columns' names gate nets, not VSS"),
+    ("columns A B\ncolumns A B\n", ":5: a second 'columns'"),
+    ("columns A Q\n", "'columns' of cell csr_bad: 'Q' is no device's gate"),
+    ("columns A B\nmetal2 on\n", "'columns' of cell csr_bad orders the kit floorplan, which needs a cell without"),
+    # one gate short of the rows' two devices, one past, and a sequence no row pair takes
+    ("columns A\n", "csr_bad: 'columns' names 1 gates, each diffusion row has 2 devices"),
+    ("columns A B A\n", "csr_bad: 'columns' names 3 gates, each diffusion row has 2 devices"),
+    ("columns A A\n", "csr_bad: 'columns': no NMOS and PMOS row take that gate sequence"),
+])
+def test_bad_columns_statement_is_named(tmp_path, text, message):
+    src = tmp_path / "bad.cell"
+    src.write_text(NAND2 + text)
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "bad.gds", src], capture_output=True, text=True)
+    assert p.returncode != 0
+    assert message in p.stderr, p.stderr
+
+
 def test_domino_floorplan_arrangement_at_its_limit(tmp_path):
     """csr_dor4_fl_1 with the domino floorplan alone (CSR_DEBUG_ONCE: the named attempt, no search
     after it): arrangement 0 builds without Metal2, the last one (1) is taken (the router, not the
@@ -216,3 +238,19 @@ def test_domino_floorplan_arrangement_at_its_limit(tmp_path):
     assert out[1].returncode != 0 and "router: net" in out[1].stderr, out[1].stderr
     assert out[2].returncode != 0
     assert "the domino floorplan has arrangements 0..1" in out[2].stderr, out[2].stderr
+
+
+@pytest.mark.parametrize("order", ["A B", "B A"])
+def test_columns_set_the_gate_sequence(tmp_path, order):
+    """Both orders of a NAND2's two gates build; the poly columns follow the order given (the
+    gate over its input pin's pad: A's pad left of B's in "A B" and right of it in "B A")."""
+    src = tmp_path / "csr_bad.cell"
+    src.write_text(NAND2 + f"columns {order}\n")
+    lef = tmp_path / "x.lef"
+    p = subprocess.run([str(CSR), "cells", "--out", tmp_path / "x.gds", "--lef", lef, src], capture_output=True,
+                       text=True)
+    assert p.returncode == 0, p.stderr
+    from checks.pin_access import read_lef
+    pins = read_lef(lef)["csr_bad"]["pins"]
+    xa, xb = (min(r[0] for r in pins[n][1]) for n in ("A", "B"))
+    assert (xa < xb) == (order == "A B")

@@ -31,6 +31,9 @@ struct Netlist {
     // a footless stage). A cell with one is laid out with the domino floorplan (domino.hpp).
     struct Dynamic { std::string out, clk, foot; };
     std::vector<Dynamic> dynamic;
+    // The kit floorplan's gate sequence (`columns`, cells/FORMAT.md): the gate net of each column
+    // from left to right, or empty (the placer's search orders the columns).
+    std::vector<std::string> columns;
 
     void add(MosType t, const std::string& name, const std::string& d, const std::string& g, const std::string& s,
              Coord w, Coord l) {

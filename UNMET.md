@@ -10,13 +10,8 @@ command that measures them; the notes below the table give their detail.
 | id | what | target | measured now | how measured |
 |---|---|---|---|---|
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12 | `tests/test_route_check.py::test_figure_domino` |
-| route-csr_a22oi_2 | csr_a22oi_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 2 violations after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
-| route-csr_nor8_1 | csr_nor8_1 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
-| route-csr_o22ai_2 | csr_o22ai_2 routes with 0 DRT violations among kit cells, every pin reached at the 7 track phases (make route-check, 20 iterations at most) | 0 violations | 1 violation after DRT iteration 20 | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| pacpu-csr_a22oi_2 | DRT pin-access CPU per placement of csr_a22oi_2 against sg13g2_a22oi_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
-| cells-metal2 | library cells with Metal2 or Via1 in their GDS (Metal2 is the block's) | 0 of 26 | 1 of 26 | `tests/test_unmet.py::test_figures[metal2]` |
 | area-csr_dor4_ck_1 | width of the conditional-keeper domino OR4 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 17 sites | 19 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_ck_1 | width of the conditional-keeper domino OR8 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 18 sites | 24 sites | `tests/test_unmet.py::test_figures[area]` |
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
@@ -67,32 +62,18 @@ command that measures them; the notes below the table give their detail.
   of the Metal2 violations was not analysed. Pin-access CPU per placement against the kit cell
   (`python -m checks.drt_access --against`, same day): 0.3x-1.5x for the 12 cells
   (docs/domino-floorplan.md), against 6.3x-161x with the Metal2 option.
-- pacpu-<cell>: `python -m flow.route_check --cores 2 --cells static`, main after the merge of the kit
-  floorplan (2026-12-17), two runs at once (taskset -c 0,1 and 4,5, the other cores busy): ratio of
-  the median CPU of DRT's `pin_access` over the 7 track phases, ours / the kit cell in the same run:
-  a21oi_2 1.7x and 3.0x, a22oi_2 2.0x and 3.0x (Metal1-only, kit floorplan, 3-4 valid access points
-  per pin as the kit's), nor8_1 111x and 169x (Metal2 option, up to 24 access points per pin); the
-  other 11 cells 0.2x-1.6x (`reports/route.md`: the first run). CPU on a loaded machine moves one
-  cell's ratio by up to 2.6x from run to run: a ratio within 3x of the limit (0.67x-6x) keeps the
-  list's verdict; the suite decides the rest.
-- route-<cell>: the same two runs, identical in every DRT count: the static block ended with 2
-  markers after DRT iteration 20 (2 from iteration 6 on, 6 at iteration 17), Metal1 spacing between
-  two signal nets' Metal1 (DRT's Via1 lands), counted for csr_a22oi_2 (N, FN), csr_o22ai_2 (FN) and
-  csr_nor8_1 (N), the cells whose instance boxes they touch. With the stick floorplan and the Metal2
-  option (main d6a088b) the block reached 0 after iteration 16.
-- cells-metal2: 1 static cell keeps the Metal2 option (`metal2 on` in its .cell file). The 12
-  domino cells are wired on GatPoly, Cont and Metal1 alone with the domino floorplan (`+domR`
-  attempts, cells/FORMAT.md, docs/domino-floorplan.md): fl 8/12/20, ft 12/16/25, ck 19/24/32, hs
-  16/20/29 sites for 4/8/16 inputs (`csr cells --report`, 2026-12-17; main c0f5a0a with Metal2:
-  fl 9/14/22, ft 12/17/25, ck 17/18/33, hs 16/21/30). csr_nor8_1 finds no route on GatPoly, Cont and Metal1 alone,
-  neither with the kit floorplan (its 4 row pairs of the same gate sequence, `+kitR` attempts with
-  0 and 1 extra site, pin-pad plans all/first/last, router variants 0 and 4, each built alone with
-  `CSR_DEBUG_ONCE=1`, 2026-12-17: the router runs out of rip-ups on y0, y1 or finds no path for an
-  input) nor with the stick floorplan (`csr cells` on its topology without `metal2 on`). The other
-  13 static cells are wired on GatPoly, Cont and Metal1 alone: csr_a21oi_1, csr_nand4_1,
-  csr_nor4_1, csr_o21ai_1 and csr_or4_1 with the stick floorplan, csr_a21oi_2, csr_a221oi_1,
-  csr_a221oi_2, csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1 and csr_o22ai_2 with the kit
-  floorplan (cells/FORMAT.md).
+- pacpu-<cell>: ratio of the median CPU of DRT's `pin_access` over the 7 track phases, ours / the
+  kit cell in the same run. `make route-check CELLS=static ROUTE_CORES=2` (taskset -c 2,3, branch
+  metal1-static3 at 031404c, 2026-12-17, other runs on the machine): a21oi_2 2.5x, nor8_1 3.0x
+  (`reports/route.md`); the run before it (adcc7d6, the Liberty of c0f5a0a): 1.8x and 3.4x; 3
+  repeated `checks.drt_access.phase_access` runs each (loaded): a21oi_2 2.0x, nor8_1 3.3x. Before
+  (main, two runs): a21oi_2 1.7x and 3.0x, nor8_1 111x and 169x (then with the Metal2 option, up
+  to 24 access points per pin; on Metal1 alone now 3-6). csr_nor8_1 (9 pins, 16 sites) is held
+  against the 5-pin sg13g2_nor4_1. csr_a22oi_2, whose row is gone, measured 1.8x, 1.7x, 1.5x and
+  1.4x in those four runs (2.0x and 3.0x on main, before its Y bar at the edge left its LEF pin).
+  What csr_a21oi_2's CPU goes to: docs/route-check.md (Y and A1, pins with long minimum-width
+  straps). CPU on a loaded machine moves one cell's ratio by up to 2.6x from run to run: a ratio
+  within 3x of the limit (0.67x-6x) keeps the list's verdict; the suite decides the rest.
 - area-csr_dor4_ck_1 / area-csr_dor8_ck_1: the ck form's block left of the pull-down holds 6 PMOS
   gates (clock delay 2, NAND 2, precharge, PK1) over 4 NMOS gates, in up to 3 diffusion strips
   per row; the floorplan keeps the precharge and PK1 in the block, not over the inputs' columns as
