@@ -39,6 +39,10 @@ rectangle whose centre takes a Via1 with its land inside). One pass: place, rese
 points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
 2026-12-17, branch metal1-static). The static cells are built this way; the 12 domino cells are built with the domino floorplan
 ([domino-floorplan.md](domino-floorplan.md), `+domR` attempts).
+In the LEF a signal pin is only its net's Metal1 at least 0.235 um inside the cell's side edges
+(M1.b/2 + V1.a/2 + V1.c1 of the rule table), the rest of that Metal1 an obstruction, so that a
+Via1 land the detailed router puts on a pin never comes within a Metal1 space of an abutted
+neighbour; `python -m checks.pin_edge` checks it over every library cell (docs/route-check.md).
 
 ## The kit floorplan
 

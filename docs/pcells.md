@@ -5,7 +5,8 @@ One KLayout PCell per engine primitive: `nmos_network` (n 1..32, depth 1..4, w),
 of the library: `domino_or` (n 2..32, form fl/ft/ck/hs, wpre, wn, winvn, winvp, wkeep, lkeep; ft
 wfoot; ck/hs wdly; ck wk1; hs wkp, wkn) and `static_gate` (function nor4, nand4, or4, nor8, a21oi,
 a22oi, a221oi, o21ai, o22ai; wn, wp; or4/nor8 wn_in, wp_in; nor8 wn_mid, wp_mid); both take `metal2`
-(on/off, the cell's Metal2 option: off by default for both). With the sizes
+(on/off, the cell's Metal2 option: off by default for both). `static_gate` nor8 without the Metal2 option takes the
+library cell's gate order (its `columns` statement, cells/FORMAT.md). With the sizes
 of a library cell's `.cell` file a family PCell gives exactly that cell's shapes and labels
 (`tests/test_pcell_cells.py`); other sizes give the keeper variants a designer compares. Counts are integers, lengths
 strings as in the kit's PCells (`'0.42u'`, `'420n'`); the declarations carry defaults, units and
