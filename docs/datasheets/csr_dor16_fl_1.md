@@ -6,7 +6,7 @@ Domino OR (footless). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of
 
 Function: `Z = CLK&(A0+A1+A2+A3+A4+A5+A6+A7+A8+A9+A10+A11+A12+A13+A14+A15)`
 
-Size: 22 sites (10.56 um x 3.78 um, area 39.92 um^2).
+Size: 20 sites (9.6 um x 3.78 um, area 36.29 um^2).
 
 ![layout](../../build/datasheets/csr_dor16_fl_1.png)
 
@@ -16,23 +16,23 @@ Size: 22 sites (10.56 um x 3.78 um, area 39.92 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.04 | clock |
-| A0 | input | 1.1 |  |
-| A1 | input | 1.14 |  |
-| A2 | input | 1.14 |  |
-| A3 | input | 1.14 |  |
-| A4 | input | 1.14 |  |
-| A5 | input | 1.14 |  |
-| A6 | input | 1.14 |  |
-| A7 | input | 1.14 |  |
-| A8 | input | 1.14 |  |
-| A9 | input | 1.14 |  |
-| A10 | input | 1.14 |  |
-| A11 | input | 1.14 |  |
-| A12 | input | 1.14 |  |
-| A13 | input | 1.14 |  |
-| A14 | input | 1.14 |  |
-| A15 | input | 1.12 |  |
+| CLK | input | 1.12 | clock |
+| A0 | input | 1.28 |  |
+| A1 | input | 1.22 |  |
+| A2 | input | 1.22 |  |
+| A3 | input | 1.38 |  |
+| A4 | input | 1.22 |  |
+| A5 | input | 1.37 |  |
+| A6 | input | 1.22 |  |
+| A7 | input | 1.37 |  |
+| A8 | input | 1.22 |  |
+| A9 | input | 1.37 |  |
+| A10 | input | 1.22 |  |
+| A11 | input | 1.37 |  |
+| A12 | input | 1.22 |  |
+| A13 | input | 1.37 |  |
+| A14 | input | 1.22 |  |
+| A15 | input | 1.35 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 214.9 | 325.4 | 16.95 | 13.6 |
-| CLK -> Z | precharge (Z fall) | 301.6 | 468 | 15.79 | 12.92 |
-| A0 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A1 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A2 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A3 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A4 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A5 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A6 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A7 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A8 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A9 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A10 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A11 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A12 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A13 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A14 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
-| A15 -> Z | Z rise | 213.9 | 323.8 | 17.33 | 13.84 |
+| CLK -> Z | evaluate (Z rise) | 214.8 | 325.3 | 17.12 | 13.74 |
+| CLK -> Z | precharge (Z fall) | 302.2 | 469.2 | 15.79 | 12.94 |
+| A0 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A1 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A2 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A3 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A4 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A5 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A6 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A7 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A8 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A9 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A10 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A11 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A12 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A13 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A14 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
+| A15 -> Z | Z rise | 213.8 | 323.7 | 17.48 | 13.97 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 367.7 | 596.7 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 369.8 | 601 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; the fall set-up starts from the evaluated state (CLK and the data high), so it includes the precharge after the data fall. Footless: a data rise is timed by its data->Z arc.
 
@@ -76,9 +76,9 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | -1.34 | -1.02 |
-| fall (precharge) | 1.343 | 1.038 |
-| one cycle | 0.00356 | 0.01804 |
+| rise (evaluate) | -1.394 | -1.069 |
+| fall (precharge) | 1.398 | 1.082 |
+| one cycle | 0.00342 | 0.01362 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5028 V, slow 0.4855 V (extracted (kpex) netlist).
 

@@ -16,23 +16,23 @@ Size: 25 sites (12 um x 3.78 um, area 45.36 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 5.5 | clock |
-| A0 | input | 1.34 |  |
-| A1 | input | 1.11 |  |
-| A2 | input | 1.22 |  |
-| A3 | input | 1.11 |  |
-| A4 | input | 1.22 |  |
-| A5 | input | 1.11 |  |
-| A6 | input | 1.23 |  |
-| A7 | input | 1.11 |  |
-| A8 | input | 1.24 |  |
-| A9 | input | 1.11 |  |
-| A10 | input | 1.24 |  |
-| A11 | input | 1.1 |  |
-| A12 | input | 1.12 |  |
-| A13 | input | 1.3 |  |
-| A14 | input | 1.13 |  |
-| A15 | input | 1.3 |  |
+| CLK | input | 3.85 | clock |
+| A0 | input | 1.37 |  |
+| A1 | input | 1.32 |  |
+| A2 | input | 1.33 |  |
+| A3 | input | 1.32 |  |
+| A4 | input | 1.33 |  |
+| A5 | input | 1.32 |  |
+| A6 | input | 1.33 |  |
+| A7 | input | 1.32 |  |
+| A8 | input | 1.33 |  |
+| A9 | input | 1.32 |  |
+| A10 | input | 1.33 |  |
+| A11 | input | 1.32 |  |
+| A12 | input | 1.33 |  |
+| A13 | input | 1.32 |  |
+| A14 | input | 1.33 |  |
+| A15 | input | 1.26 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -42,31 +42,31 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 270.2 | 424.8 | 22.83 | 19.02 |
-| CLK -> Z | precharge (Z fall) | 343.3 | 539.8 | 15.06 | 12.41 |
-| A0 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A1 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A2 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A3 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A4 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A5 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A6 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A7 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A8 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A9 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A10 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A11 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A12 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A13 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A14 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
-| A15 -> Z | Z rise | 258.9 | 407.5 | 21.24 | 17.66 |
+| CLK -> Z | evaluate (Z rise) | 243.4 | 373.9 | 18.95 | 15.33 |
+| CLK -> Z | precharge (Z fall) | 304.8 | 473 | 13.24 | 10.96 |
+| A0 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A1 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A2 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A3 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A4 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A5 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A6 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A7 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A8 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A9 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A10 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A11 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A12 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A13 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A14 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
+| A15 -> Z | Z rise | 235.4 | 361.7 | 17.22 | 13.83 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -31.92 | -54.12 |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -123.9 | -204.4 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -28.75 | -50.95 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -104.9 | -171.5 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 
@@ -76,9 +76,9 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | -3.248 | -2.552 |
-| fall (precharge) | 3.459 | 2.748 |
-| one cycle | 0.2112 | 0.1965 |
+| rise (evaluate) | -1.305 | -0.9778 |
+| fall (precharge) | 1.463 | 1.154 |
+| one cycle | 0.1579 | 0.1762 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5202 V, slow 0.5159 V (extracted (kpex) netlist).
 

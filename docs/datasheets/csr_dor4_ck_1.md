@@ -6,7 +6,7 @@ Domino OR (footless, conditional keeper). CLK low: precharge, Z = 0; CLK high: e
 
 Function: `Z = CLK&(A0+A1+A2+A3)`
 
-Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
+Size: 19 sites (9.12 um x 3.78 um, area 34.47 um^2).
 
 ![layout](../../build/datasheets/csr_dor4_ck_1.png)
 
@@ -16,11 +16,11 @@ Size: 17 sites (8.16 um x 3.78 um, area 30.84 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 2.9 | clock |
-| A0 | input | 1.12 |  |
-| A1 | input | 1.15 |  |
-| A2 | input | 1.15 |  |
-| A3 | input | 1.13 |  |
+| CLK | input | 2.94 | clock |
+| A0 | input | 1.15 |  |
+| A1 | input | 1.39 |  |
+| A2 | input | 1.21 |  |
+| A3 | input | 1.38 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 187.1 | 274.5 | 17.56 | 14.01 |
-| CLK -> Z | precharge (Z fall) | 267.7 | 410.7 | 17.53 | 14.07 |
-| A0 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
-| A1 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
-| A2 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
-| A3 -> Z | Z rise | 217.8 | 328.2 | 24.27 | 19.56 |
+| CLK -> Z | evaluate (Z rise) | 181.3 | 265 | 16.25 | 12.93 |
+| CLK -> Z | precharge (Z fall) | 256.2 | 392.6 | 15.85 | 12.68 |
+| A0 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
+| A1 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
+| A2 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
+| A3 -> Z | Z rise | 208.3 | 310 | 21.78 | 17.29 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 341.8 | 551.3 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 335.3 | 542.7 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; the fall set-up starts from the evaluated state (CLK and the data high), so it includes the precharge after the data fall. Footless: a data rise is timed by its data->Z arc.
 
@@ -52,12 +52,12 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | 5.202 | 4.298 |
-| fall (precharge) | 9.637 | 7.761 |
-| one cycle | 14.84 | 12.06 |
+| rise (evaluate) | 3.886 | 3.209 |
+| fall (precharge) | 8.795 | 7.028 |
+| one cycle | 12.68 | 10.24 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6710 V, slow 0.6118 V (extracted (kpex) netlist).
 
 ## Leakage
 
-Mean over the input states: typ 208.7 pW, slow 978.8 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 208.1 pW, slow 978.2 pW (per state: the Liberty `leakage_power` groups).

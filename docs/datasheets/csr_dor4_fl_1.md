@@ -6,7 +6,7 @@ Domino OR (footless). CLK low: precharge, Z = 0; CLK high: evaluation, Z = OR of
 
 Function: `Z = CLK&(A0+A1+A2+A3)`
 
-Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
+Size: 8 sites (3.84 um x 3.78 um, area 14.52 um^2).
 
 ![layout](../../build/datasheets/csr_dor4_fl_1.png)
 
@@ -16,11 +16,11 @@ Size: 9 sites (4.32 um x 3.78 um, area 16.33 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 1.14 | clock |
-| A0 | input | 1.17 |  |
-| A1 | input | 1.21 |  |
-| A2 | input | 1.21 |  |
-| A3 | input | 1.2 |  |
+| CLK | input | 1.16 | clock |
+| A0 | input | 1.35 |  |
+| A1 | input | 1.29 |  |
+| A2 | input | 1.28 |  |
+| A3 | input | 1.44 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 176 | 255.5 | 12.95 | 10.06 |
-| CLK -> Z | precharge (Z fall) | 233.8 | 358.2 | 9.566 | 7.725 |
-| A0 -> Z | Z rise | 175.5 | 254.8 | 13.36 | 10.36 |
-| A1 -> Z | Z rise | 175.5 | 254.8 | 13.36 | 10.36 |
-| A2 -> Z | Z rise | 175.5 | 254.8 | 13.36 | 10.36 |
-| A3 -> Z | Z rise | 175.5 | 254.8 | 13.36 | 10.36 |
+| CLK -> Z | evaluate (Z rise) | 175.4 | 255 | 12.54 | 9.761 |
+| CLK -> Z | precharge (Z fall) | 234.1 | 358.9 | 9.261 | 7.495 |
+| A0 -> Z | Z rise | 174.2 | 253.2 | 12.84 | 10.05 |
+| A1 -> Z | Z rise | 174.2 | 253.2 | 12.84 | 10.05 |
+| A2 -> Z | Z rise | 174.2 | 253.2 | 12.84 | 10.05 |
+| A3 -> Z | Z rise | 174.2 | 253.2 | 12.84 | 10.05 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 311.5 | 505.9 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 309.4 | 501.6 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; the fall set-up starts from the evaluated state (CLK and the data high), so it includes the precharge after the data fall. Footless: a data rise is timed by its data->Z arc.
 
@@ -52,9 +52,9 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | -1.312 | -1.005 |
-| fall (precharge) | 1.32 | 1.017 |
-| one cycle | 0.00831 | 0.01184 |
+| rise (evaluate) | -1.409 | -1.079 |
+| fall (precharge) | 1.4 | 1.08 |
+| one cycle | -0.00925 | 0.00106 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6046 V, slow 0.5833 V (extracted (kpex) netlist).
 

@@ -16,11 +16,11 @@ Size: 12 sites (5.76 um x 3.78 um, area 21.77 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 5 | clock |
-| A0 | input | 1.15 |  |
-| A1 | input | 1.14 |  |
-| A2 | input | 1.15 |  |
-| A3 | input | 1.31 |  |
+| CLK | input | 3.87 | clock |
+| A0 | input | 1.45 |  |
+| A1 | input | 1.38 |  |
+| A2 | input | 1.4 |  |
+| A3 | input | 1.32 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 203.5 | 303.4 | 15.13 | 12.17 |
-| CLK -> Z | precharge (Z fall) | 252.4 | 389 | 8.416 | 6.881 |
-| A0 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
-| A1 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
-| A2 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
-| A3 -> Z | Z rise | 194.8 | 290.2 | 13.64 | 10.89 |
+| CLK -> Z | evaluate (Z rise) | 193.1 | 283.9 | 13.82 | 10.92 |
+| CLK -> Z | precharge (Z fall) | 235.8 | 361.4 | 7.572 | 6.21 |
+| A0 -> Z | Z rise | 186.1 | 273.8 | 12.51 | 9.815 |
+| A1 -> Z | Z rise | 186.1 | 273.8 | 12.51 | 9.815 |
+| A2 -> Z | Z rise | 186.1 | 273.8 | 12.51 | 9.815 |
+| A3 -> Z | Z rise | 186.1 | 273.8 | 12.51 | 9.815 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise before CLK rise (evaluation not pushed out > 10 %) | -19.23 | -35.09 |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -73.16 | -117.6 |
+| data rise before CLK rise (evaluation not pushed out > 10 %) | -19.23 | -31.92 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | -66.81 | -101.7 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). 
 
@@ -52,12 +52,12 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | -2.224 | -1.739 |
-| fall (precharge) | 2.374 | 1.895 |
-| one cycle | 0.1498 | 0.1567 |
+| rise (evaluate) | -1.372 | -1.058 |
+| fall (precharge) | 1.448 | 1.145 |
+| one cycle | 0.07612 | 0.08679 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6072 V, slow 0.5937 V (extracted (kpex) netlist).
 
 ## Leakage
 
-Mean over the input states: typ 101.3 pW, slow 610 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 101.3 pW, slow 610.1 pW (per state: the Liberty `leakage_power` groups).

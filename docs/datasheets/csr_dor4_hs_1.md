@@ -16,11 +16,11 @@ Size: 16 sites (7.68 um x 3.78 um, area 29.03 um^2).
 
 | pin | direction | capacitance typ (fF) | |
 |---|---|---|---|
-| CLK | input | 4.42 | clock |
-| A0 | input | 1.24 |  |
-| A1 | input | 1.24 |  |
-| A2 | input | 1.24 |  |
-| A3 | input | 1.23 |  |
+| CLK | input | 3.83 | clock |
+| A0 | input | 1.31 |  |
+| A1 | input | 1.25 |  |
+| A2 | input | 1.44 |  |
+| A3 | input | 1.27 |  |
 | Z | output | | |
 | VDD, VSS | supply | | Metal1 rails |
 
@@ -30,19 +30,19 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 
 | arc | edge | delay typ (ps) | delay slow (ps) | energy typ (fJ) | energy slow (fJ) |
 |---|---|---|---|---|---|
-| CLK -> Z | evaluate (Z rise) | 166.2 | 239.8 | 13.64 | 10.75 |
-| CLK -> Z | precharge (Z fall) | 238.3 | 364.4 | 16.41 | 13.33 |
-| A0 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
-| A1 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
-| A2 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
-| A3 -> Z | Z rise | 177.4 | 261.2 | 44.05 | 35.47 |
+| CLK -> Z | evaluate (Z rise) | 167.2 | 241.4 | 14.16 | 10.11 |
+| CLK -> Z | precharge (Z fall) | 241.1 | 369.3 | 15.23 | 12.35 |
+| A0 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
+| A1 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
+| A2 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
+| A3 -> Z | Z rise | 178.4 | 263.3 | 44.25 | 35.69 |
 
 ## Set-up to CLK rise
 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
-| data rise at most -value after CLK rise (late-input window: a later input fights the keeper until CLK falls) | -35.89 | -65.84 |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 298.6 | 486.5 |
+| data rise at most -value after CLK rise (late-input window: a later input fights the keeper until CLK falls) | -17.36 | -34.14 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 300.7 | 488.6 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; the fall set-up starts from the evaluated state (CLK and the data high), so it includes the precharge after the data fall. Late-input window: a data input rising later than the window after the CLK rise meets the keeper already on (the delayed clock has turned it on) and fights it until CLK falls; the window ends where the current the cell draws from VDD after the data edge has gone 10 % of the way from an early input's to a late input's. It is the `rise_constraint` of the set-up group, negative: STA reports a later data rise as a set-up violation.
 
@@ -52,12 +52,12 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | 1.477 | 1.378 |
-| fall (precharge) | 8.478 | 6.831 |
-| one cycle | 9.955 | 8.208 |
+| rise (evaluate) | 0.7254 | 0.6968 |
+| fall (precharge) | 6.853 | 5.51 |
+| one cycle | 7.578 | 6.207 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.6035 V, slow 0.5899 V (extracted (kpex) netlist).
 
 ## Leakage
 
-Mean over the input states: typ 185.4 pW, slow 925 pW (per state: the Liberty `leakage_power` groups).
+Mean over the input states: typ 142.8 pW, slow 868.1 pW (per state: the Liberty `leakage_power` groups).

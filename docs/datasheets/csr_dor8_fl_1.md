@@ -50,7 +50,7 @@ typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; delay 50 %-50 %, energy = 
 | constraint | typ (ps) | slow (ps) |
 |---|---|---|
 | data rise before CLK rise (evaluation not pushed out > 10 %) | - | - |
-| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 331 | 536.2 |
+| data fall before CLK rise (Z at most 10 % VDD from the CLK rise on) | 328.8 | 534 |
 
 Set-up at data slew 0.0186 ns and CLK slew 0.0186 ns, every data input (the tables of the slowest, all inputs being parallel transistors of one size). Footless: data must be low while CLK is low; the fall set-up starts from the evaluated state (CLK and the data high), so it includes the precharge after the data fall. Footless: a data rise is timed by its data->Z arc.
 
@@ -60,9 +60,9 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 
 | CLK edge | typ (fJ) | slow (fJ) |
 |---|---|---|
-| rise (evaluate) | -1.337 | -1.024 |
-| fall (precharge) | 1.34 | 1.033 |
-| one cycle | 0.00313 | 0.00882 |
+| rise (evaluate) | -1.397 | -1.08 |
+| fall (precharge) | 1.399 | 1.083 |
+| one cycle | 0.00176 | 0.00268 |
 
 UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5476 V, slow 0.5282 V (extracted (kpex) netlist).
 
