@@ -6,7 +6,6 @@ lines in a flow log (the pin-access message).
 
 The routed run is the full design (flow/rtl/csr_block.v: the two-stage domino pipeline with every
 library cell), timed at typ, slow and fast, each with its RC corner (docs/block.md)."""
-import os
 import re
 import shutil
 from pathlib import Path
@@ -19,7 +18,9 @@ from checks.unmet import Figure
 from flow import block
 
 WORK = BUILD / "test" / "block"
-CORES = len(os.sched_getaffinity(0))  # NUM_CORES as nproc gives it (honours taskset)
+# NUM_CORES fixed at 2 (CI's cores): the detailed router's result depends on its thread count, and
+# reports/block.md, which the suite regenerates and compares, comes from a 2-thread run.
+CORES = 2
 LIB_CELLS = block.library_cells()
 
 pytestmark = pytest.mark.xdist_group("block")
@@ -100,6 +101,33 @@ def test_report_rows(routed, tmp_path):
         assert re.search(rf"\| setup / hold worst slack, {corner}, RC \w+ .*\(0 / 0 violations\) \|", text), corner
     assert re.search(r"\| detailed route \| \d+ iterations \(bound \d+\), "
                      r"violations after each: (\d+, )*0 \|", text)
+
+
+# Lines of reports/block.md that give wall times (they vary from run to run): left out of the
+# comparison; every other line must be what the suite's run writes.
+TIME_LINES = ("| flow time", "| DRC / LVS time")
+
+
+def report_differences(new: str, committed: str) -> list:
+    """Lines of the committed report that the regenerated one does not have, and the reverse."""
+    keep = lambda text: [l for l in text.splitlines() if not l.startswith(TIME_LINES)]
+    a, b = keep(new), keep(committed)
+    return [f"- {l}" for l in b if l not in a] + [f"+ {l}" for l in a if l not in b]
+
+
+def test_report_is_the_committed_one(routed, tmp_path):
+    """reports/block.md as the suite's run writes it (cell usage, area, DRC, LVS, DRT iterations,
+    slack at each corner), wall times left out."""
+    text = block.write_report(WORK, tmp_path / "block.md")
+    assert report_differences(text, (REPO / "reports" / "block.md").read_text()) == []
+
+
+def test_a_committed_report_with_one_area_changed_fails():
+    committed = (REPO / "reports" / "block.md").read_text()
+    bad = committed.replace("| die / core area | 9025 /", "| die / core area | 9026 /")
+    assert bad != committed
+    assert len(report_differences(committed, bad)) == 2
+    assert report_differences(committed, committed.replace("| flow time (2 cores) | ", "| flow time (2 cores) | 1")) == []
 
 
 # ---- the domino stages' timing -----------------------------------------------------------------

@@ -14,8 +14,8 @@ command that measures them; the notes below the table give their detail.
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | area-csr_dor4_ck_1 | width of the conditional-keeper domino OR4 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 17 sites | 19 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_ck_1 | width of the conditional-keeper domino OR8 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 18 sites | 24 sites | `tests/test_unmet.py::test_figures[area]` |
-| or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.17x (csr_dor8_fl_1 131.3 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
-| or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.6 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
+| or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.19x (csr_dor8_fl_1 129.9 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
+| or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.8 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | over 10 min | `tests/test_char_library.py::test_figure_char_time` |
 | ci-time | the whole CI (`.ci/run`: make test) on 2 cores | <= 60 min | 66.4 min (tests/test_char_library.py 63.9 min of it) | `taskset -c 6,7 make test JOBS=2` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
@@ -102,6 +102,6 @@ command that measures them; the notes below the table give their detail.
   transition misses lie in the 1 fF column and along the diagonal where the input slew is close to
   the output transition (a linear input ramp against a kit characterizer that evidently used a
   smoother input waveform); energy rows give the count and the worst point.
-- shuttle-drc: `make shuttle-check` (2026-12-16): the global density rules of Metal1-5 (21-30 % after
+- shuttle-drc: `make shuttle-check` on the full design (2026-12-17): the global density rules of Metal1-5 (21-31 % after
   fill, 35 % required; Activ, GatPoly and TopMetal pass); LVS still PASS after fill. The check is not
   fatal (`make shuttle-check` exits 0): on a shuttle the chip-level fill decides these rules.

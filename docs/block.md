@@ -91,15 +91,23 @@ footless input, a non-inverted domino clock and two swapped pins: each is caught
 
 ## Measured
 
-`reports/block.md` holds the access variant's figures (clock, worst set-up and hold slack at each
-corner, area, DRC markers, LVS verdict, DRT iterations, flow time), written by `flow/block.py` from
-the run of `tests/test_block.py` (`taskset -c 0,1`, main after 5ab519a with the constraints of
-the table below, 2026-12-17): set-up / hold worst slack typ 3.463 / 0.132 ns, slow 3.120 / 0.278,
-fast 3.590 / 0.056 at 5 ns with 0.1 ns clock uncertainty and the derates.
-`make shuttle-check` (4 s fill, 57 s DRC, 2026-12-16): FAIL, not fatal, only the global density
-rules `M1.j`..`M5.j` (Metal1-5 at 21-30 % after fill, 35 % required; Activ, GatPoly and TopMetal
-pass), LVS still PASS after fill: on a shuttle the chip-level fill decides those.
-`tests/test_block.py` (the routed access run, the full design to CTS, the simulation, and its
-planted faults: swapped CDL pins -> LVS FAIL, an added Metal1 square -> DRC `M1.a`/`M1.d`, a
-0.5 ns clock -> set-up violations, DRT-0073 lines -> named pins) took 459 s in the project's CI
-run of main 34a1365 (its check summary, 2026-12-17).
+`reports/block.md` holds the full design's figures (clock, worst set-up and hold slack at each
+corner, area, cell usage, DRC markers, LVS verdict, DRT iterations, flow time); `tests/test_block.py`
+regenerates it with 2 threads (the detailed router's result depends on the thread count) and
+compares every line but the wall times with the committed file. The committed one is from the run
+of `tests/test_block.py` (`taskset -c 4,5`, main 6987d3c, 2026-12-17): at 7 ns, set-up / hold worst
+slack typ 1.956 / 0.226 ns, slow 0.103 / 0.420, fast 2.171 / 0.150; DRT 201, 64, 51, 0 violations
+after iterations 0-3; kit DRC 0 markers, kit LVS PASS (31 circuits); 36 instances of our 26 cells;
+footed inputs change 0.120 ns after the footer turns off; flow 162 s, DRC 56 s, LVS 7 s, the
+test module 300 s on 2 cores. At 5 ns the slow corner missed set-up by 0.648 ns (a half-cycle
+domino evaluation path), hence the stated 7 ns.
+`make shuttle-check` on the full design (`python -m flow.shuttle --cores 2 --work build/test/block`,
+taskset -c 4,5, main 6987d3c's routed run, 2026-12-17; fill 5 s, DRC 76 s, LVS 9 s): FAIL, not
+fatal, only the global density rules `M1.j`..`M5.j` (Metal1-5 at 21-31 % after fill, 35 %
+required; Activ, GatPoly and TopMetal pass), LVS still PASS after fill: on a shuttle the chip-level
+fill decides those (UNMET.md `shuttle-drc`).
+`tests/test_block.py` runs the routed full design with its DRC, LVS and three timing corners,
+the pipeline simulation, the constraints against this page, and the planted faults: swapped CDL
+pins -> LVS FAIL naming the nets, an added Metal1 square -> DRC `M1.a`/`M1.d`, a 0.5 ns clock and
+a clock 0.1 ns under the zero-slack period -> set-up violations, each limit just under the worst
+value -> that limit's violations, a hold fault, DRT-0073 lines -> named pins.

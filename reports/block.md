@@ -2,22 +2,23 @@
 
 Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 (`flow/config.mk`), then the kit's `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` (against the flow's netlist with our CDL written from the topology) on the merged GDS, OpenSTA at typ, slow and fast, each with our Liberty and the kit's of the corner and the SPEF of its RC corner (OpenRCX with the kit's rules: typ nom, slow max, fast min).
 
-## Variant `access` (cells whose pins the router reaches today)
+## Full design `all` (every library cell)
 
 | | |
 |---|---|
-| clock | 5.000 ns (core_clock on `clk`) |
-| setup / hold worst slack, typ, RC nom (`IHP_rcx_patterns.rules`) | 3.463 ns / 0.132 ns (0 / 0 violations) |
-| setup / hold worst slack, slow, RC max (`ihp-sg13g2.max.magic.rules`) | 3.120 ns / 0.278 ns (0 / 0 violations) |
-| setup / hold worst slack, fast, RC min (`ihp-sg13g2.min.magic.rules`) | 3.590 ns / 0.056 ns (0 / 0 violations) |
+| clock | 7.000 ns (core_clock on `clk`) |
+| setup / hold worst slack, typ, RC nom (`IHP_rcx_patterns.rules`) | 1.956 ns / 0.226 ns (0 / 0 violations) |
+| setup / hold worst slack, slow, RC max (`ihp-sg13g2.max.magic.rules`) | 0.103 ns / 0.420 ns (0 / 0 violations) |
+| setup / hold worst slack, fast, RC min (`ihp-sg13g2.min.magic.rules`) | 2.171 ns / 0.150 ns (0 / 0 violations) |
 | die / core area | 9025 / 3375 um² |
-| cell area, utilization | 1371.7 um², 40.6 % |
-| instances | 6 of our cells (6 kinds), 52 kit cells (fill cells not counted) |
+| cell area, utilization | 2264.4 um², 67.1 % |
+| instances | 36 of our cells (26 kinds), 67 kit cells (fill cells not counted) |
 | DRC `run_drc.py --no_density` | 0 markers |
-| LVS `run_lvs.py --run_mode=deep` | PASS (log Status PASS, 10 circuits matched in the .lvsdb) |
-| detailed route | 3 iterations (bound 20), violations after each: 12, 1, 0 |
-| flow time (2 cores) | 359 s: synth 5, floorplan 7, place 46, cts 16, grt 63, route 76, fill 2, finish 17 |
-| DRC / LVS time | 152 s / 30 s |
+| LVS `run_lvs.py --run_mode=deep` | PASS (log Status PASS, 31 circuits matched in the .lvsdb) |
+| domino timing | 20 cells, CLK a register clock on 20; worst launched from CLK 1.956 ns, at data set-up checks 2.276 ns; footed inputs change 0.120 ns after the footer turns off |
+| detailed route | 4 iterations (bound 20), violations after each: 201, 64, 51, 0 |
+| flow time (2 cores) | 162 s: synth 2, floorplan 2, place 3, cts 4, grt 26, route 87, fill 0, finish 5 |
+| DRC / LVS time | 56 s / 7 s |
 
-Our cells: `csr_a21oi_1` 1, `csr_a21oi_2` 1, `csr_nand4_1` 1, `csr_nor4_1` 1, `csr_o21ai_1` 1, `csr_or4_1` 1.
-Kit cells: `sg13g2_buf_1` 25, `sg13g2_buf_2` 5, `sg13g2_dfrbpq_1` 22.
+Our cells: `csr_a21oi_1` 1, `csr_a21oi_2` 1, `csr_a221oi_1` 1, `csr_a221oi_2` 1, `csr_a22oi_1` 2, `csr_a22oi_2` 1, `csr_dor16_ck_1` 1, `csr_dor16_fl_1` 1, `csr_dor16_ft_1` 1, `csr_dor16_hs_1` 1, `csr_dor4_ck_1` 1, `csr_dor4_fl_1` 1, `csr_dor4_ft_1` 8, `csr_dor4_hs_1` 1, `csr_dor8_ck_1` 1, `csr_dor8_fl_1` 1, `csr_dor8_ft_1` 2, `csr_dor8_hs_1` 1, `csr_nand4_1` 1, `csr_nor4_1` 1, `csr_nor8_1` 1, `csr_o21ai_1` 2, `csr_o21ai_2` 1, `csr_o22ai_1` 1, `csr_o22ai_2` 1, `csr_or4_1` 1.
+Kit cells: `sg13g2_buf_1` 30, `sg13g2_buf_2` 14, `sg13g2_dfrbpq_1` 22, `sg13g2_nor2_2` 1.

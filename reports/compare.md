@@ -8,41 +8,41 @@ Conditions: input and CLK ramps 50 ps 20-80 % (83 ps 0-100 %); load 4 x sg13g2_i
 
 | cell | source | area um2 | CLK-to-Z ps | precharge ps | worst input-to-Z ps | E/cycle A0 fJ | E/cycle idle fJ | UNG V | UNG / fl |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| csr_dor4_fl_1 | extracted (kpex) | 16.33 | 118.7 | 164.5 | 117.9 (A3 rise) | 49.44 | 1.59 | 0.6046 | 1.000 |
-| csr_dor4_ft_1 | extracted (kpex) | 21.77 | 146.1 | 183.4 | 137.8 (A3 rise) | 57.50 | 7.60 | 0.6072 | 1.004 |
-| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 111.9 | 169.0 | 117.8 (A0 rise) | 65.96 | 22.73 | 0.6035 | 0.998 |
-| csr_dor4_ck_1 | extracted (kpex) | 30.84 | 132.1 | 196.8 | 158.6 (A0 rise) | 65.83 | 19.89 | 0.6710 | 1.110 |
+| csr_dor4_fl_1 | extracted (kpex) | 14.52 | 118.0 | 164.5 | 116.8 (A0 rise) | 49.17 | 1.71 | 0.6041 | 1.000 |
+| csr_dor4_ft_1 | extracted (kpex) | 21.77 | 135.4 | 167.9 | 129.3 (A0 rise) | 53.73 | 5.82 | 0.6025 | 0.997 |
+| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 112.8 | 169.8 | 118.9 (A3 rise) | 61.54 | 17.05 | 0.6041 | 1.000 |
+| csr_dor4_ck_1 | extracted (kpex) | 34.47 | 126.6 | 185.7 | 149.8 (A3 rise) | 63.09 | 17.88 | 0.6684 | 1.107 |
 | sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 255.7 (A0 fall) | 56.07 | 0.4 aJ | 0.5234 | 0.866 |
-| csr_dor8_fl_1 | extracted (kpex) | 25.40 | 132.4 | 188.0 | 131.3 (A7 rise) | 54.72 | 1.57 | 0.5476 | 1.000 |
-| csr_dor8_ft_1 | extracted (kpex) | 30.84 | 168.9 | 214.3 | 159.3 (A2 rise) | 65.84 | 8.51 | 0.5566 | 1.016 |
-| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 128.7 | 202.0 | 137.1 (A0 rise) | 71.89 | 20.21 | 0.5461 | 0.997 |
-| csr_dor8_ck_1 | extracted (kpex) | 32.66 | 146.8 | 223.3 | 170.7 (A0 rise) | 74.91 | 20.98 | 0.5983 | 1.092 |
-| kit_or8 | extracted (kpex) | 29.03 | - | - | 284.9 (A4 fall) | 60.82 | 1.0 aJ | 0.4986 | 0.910 |
-| csr_dor16_fl_1 | extracted (kpex) | 39.92 | 156.8 | 229.7 | 155.6 (A15 rise) | 65.24 | 1.67 | 0.5028 | 1.000 |
-| csr_dor16_ft_1 | extracted (kpex) | 45.36 | 209.9 | 269.8 | 199.5 (A15 rise) | 80.43 | 9.39 | 0.5202 | 1.035 |
-| csr_dor16_hs_1 | extracted (kpex) | 54.43 | 151.7 | 242.7 | 161.9 (A0 rise) | 82.53 | 20.40 | 0.5007 | 0.996 |
-| csr_dor16_ck_1 | extracted (kpex) | 59.88 | 182.8 | 284.9 | 213.3 (A0 rise) | 89.40 | 22.27 | 0.5455 | 1.085 |
-| kit_or16 | extracted (kpex) | 54.43 | - | - | 368.6 (A12 fall) | 64.03 | 1.9 aJ | 0.4928 | 0.980 |
+| csr_dor8_fl_1 | extracted (kpex) | 21.77 | 131.3 | 187.3 | 129.9 (A0 rise) | 54.89 | 1.80 | 0.5471 | 1.000 |
+| csr_dor8_ft_1 | extracted (kpex) | 29.03 | 152.2 | 191.0 | 145.6 (A0 rise) | 59.84 | 6.10 | 0.5508 | 1.007 |
+| csr_dor8_hs_1 | extracted (kpex) | 36.29 | 124.3 | 191.0 | 131.8 (A7 rise) | 67.00 | 17.17 | 0.5455 | 0.997 |
+| csr_dor8_ck_1 | extracted (kpex) | 43.55 | 139.1 | 208.6 | 164.8 (A7 rise) | 68.69 | 18.01 | 0.5977 | 1.093 |
+| kit_or8 | extracted (kpex) | 29.03 | - | - | 284.9 (A4 fall) | 60.82 | 1.0 aJ | 0.4986 | 0.911 |
+| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 157.4 | 231.5 | 155.8 (A0 rise) | 66.35 | 1.93 | 0.5023 | 1.000 |
+| csr_dor16_ft_1 | extracted (kpex) | 45.36 | 184.3 | 235.2 | 176.9 (A0 rise) | 71.77 | 6.46 | 0.5118 | 1.019 |
+| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 147.1 | 227.7 | 156.8 (A15 rise) | 80.12 | 17.34 | 0.5002 | 0.996 |
+| csr_dor16_ck_1 | extracted (kpex) | 58.06 | 163.5 | 252.7 | 193.8 (A15 rise) | 79.87 | 18.20 | 0.5424 | 1.080 |
+| kit_or16 | extracted (kpex) | 54.43 | - | - | 368.6 (A12 fall) | 64.03 | 1.9 aJ | 0.4928 | 0.981 |
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | cell | source | area um2 | CLK-to-Z ps | precharge ps | worst input-to-Z ps | E/cycle A0 fJ | E/cycle idle fJ | UNG V | UNG / fl |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| csr_dor4_fl_1 | extracted (kpex) | 16.33 | 175.8 | 250.1 | 174.4 (A3 rise) | 38.85 | 1.25 | 0.5833 | 1.000 |
-| csr_dor4_ft_1 | extracted (kpex) | 21.77 | 223.6 | 282.0 | 210.5 (A3 rise) | 45.68 | 5.98 | 0.5937 | 1.018 |
-| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 163.8 | 256.8 | 175.8 (A0 rise) | 52.36 | 19.01 | 0.5899 | 1.011 |
-| csr_dor4_ck_1 | extracted (kpex) | 30.84 | 197.5 | 300.3 | 245.7 (A0 rise) | 52.06 | 16.00 | 0.6118 | 1.049 |
-| sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 391.0 (A0 fall) | 43.73 | 1.7 aJ | 0.5150 | 0.883 |
-| csr_dor8_fl_1 | extracted (kpex) | 25.40 | 200.4 | 287.9 | 198.6 (A7 rise) | 43.30 | 1.24 | 0.5282 | 1.000 |
-| csr_dor8_ft_1 | extracted (kpex) | 30.84 | 264.9 | 333.1 | 249.7 (A2 rise) | 52.73 | 6.76 | 0.5472 | 1.036 |
-| csr_dor8_hs_1 | extracted (kpex) | 38.10 | 192.7 | 310.1 | 209.5 (A0 rise) | 57.29 | 16.74 | 0.5311 | 1.005 |
-| csr_dor8_ck_1 | extracted (kpex) | 32.66 | 223.8 | 343.8 | 267.9 (A0 rise) | 59.63 | 16.98 | 0.5681 | 1.075 |
-| kit_or8 | extracted (kpex) | 29.03 | - | - | 439.1 (A4 fall) | 47.35 | 4.0 aJ | 0.4827 | 0.914 |
-| csr_dor16_fl_1 | extracted (kpex) | 39.92 | 243.9 | 355.9 | 241.9 (A15 rise) | 52.03 | 1.33 | 0.4855 | 1.000 |
-| csr_dor16_ft_1 | extracted (kpex) | 45.36 | 338.3 | 425.1 | 322.6 (A15 rise) | 64.86 | 7.48 | 0.5159 | 1.063 |
-| csr_dor16_hs_1 | extracted (kpex) | 54.43 | 232.0 | 376.4 | 253.3 (A0 rise) | 65.95 | 16.90 | 0.4855 | 1.000 |
-| csr_dor16_ck_1 | extracted (kpex) | 59.88 | 285.0 | 444.2 | 342.1 (A0 rise) | 71.35 | 18.00 | 0.5159 | 1.063 |
-| kit_or16 | extracted (kpex) | 54.43 | - | - | 571.8 (A12 fall) | 49.02 | 8.1 aJ | 0.4751 | 0.978 |
+| csr_dor4_fl_1 | extracted (kpex) | 14.52 | 175.2 | 250.4 | 172.9 (A0 rise) | 38.71 | 1.36 | 0.5823 | 1.000 |
+| csr_dor4_ft_1 | extracted (kpex) | 21.77 | 203.8 | 255.5 | 194.3 (A0 rise) | 42.39 | 4.51 | 0.5852 | 1.005 |
+| csr_dor4_hs_1 | extracted (kpex) | 29.03 | 165.8 | 259.5 | 178.0 (A3 rise) | 48.88 | 14.22 | 0.5909 | 1.015 |
+| csr_dor4_ck_1 | extracted (kpex) | 34.47 | 188.3 | 282.9 | 229.6 (A3 rise) | 49.83 | 14.36 | 0.6251 | 1.073 |
+| sg13g2_or4_1 | extracted (kpex) | 14.52 | - | - | 391.0 (A0 fall) | 43.73 | 1.7 aJ | 0.5150 | 0.884 |
+| csr_dor8_fl_1 | extracted (kpex) | 21.77 | 198.9 | 287.3 | 196.4 (A0 rise) | 43.52 | 1.44 | 0.5273 | 1.000 |
+| csr_dor8_ft_1 | extracted (kpex) | 29.03 | 233.5 | 292.7 | 223.2 (A0 rise) | 47.48 | 4.76 | 0.5358 | 1.016 |
+| csr_dor8_hs_1 | extracted (kpex) | 36.29 | 185.9 | 295.1 | 200.7 (A7 rise) | 53.26 | 14.32 | 0.5301 | 1.005 |
+| csr_dor8_ck_1 | extracted (kpex) | 43.55 | 210.4 | 320.1 | 256.7 (A7 rise) | 54.46 | 14.48 | 0.5681 | 1.077 |
+| kit_or8 | extracted (kpex) | 29.03 | - | - | 439.1 (A4 fall) | 47.35 | 4.0 aJ | 0.4827 | 0.915 |
+| csr_dor16_fl_1 | extracted (kpex) | 36.29 | 245.0 | 359.3 | 242.2 (A0 rise) | 52.99 | 1.55 | 0.4846 | 1.000 |
+| csr_dor16_ft_1 | extracted (kpex) | 45.36 | 290.2 | 364.5 | 278.6 (A0 rise) | 57.28 | 5.08 | 0.5007 | 1.033 |
+| csr_dor16_hs_1 | extracted (kpex) | 52.62 | 224.9 | 361.3 | 245.0 (A15 rise) | 62.36 | 14.46 | 0.4846 | 1.000 |
+| csr_dor16_ck_1 | extracted (kpex) | 58.06 | 252.8 | 391.9 | 308.4 (A15 rise) | 63.59 | 14.63 | 0.5187 | 1.071 |
+| kit_or16 | extracted (kpex) | 54.43 | - | - | 571.8 (A12 fall) | 49.02 | 8.1 aJ | 0.4751 | 0.980 |
 
 ## Ratios to the footless form (typ) beside the survey's
 
@@ -50,12 +50,12 @@ Ours: worst input-to-Z, UNG and energy per cycle (A0 active) over those of csr_d
 
 | N | form | delay ours | delay survey | UNG ours | UNG survey | energy ours | power survey |
 |---:|---|---:|---:|---:|---:|---:|---:|
-| 8 | ft (SFD) | 1.213 | 1.07 | 1.016 | 1.01 | 1.203 | 0.85 |
-| 8 | ck (CKD) | 1.300 | 1.01 | 1.092 | 0.92 | 1.369 | 1.02 |
-| 8 | hs (HS) | 1.044 | 0.94 | 0.997 | 1.04 | 1.314 | 1.11 |
-| 16 | ft (SFD) | 1.282 | 1.09 | 1.035 | 1.03 | 1.233 | 0.77 |
-| 16 | ck (CKD) | 1.371 | 1.05 | 1.085 | 0.9 | 1.370 | 1.05 |
-| 16 | hs (HS) | 1.040 | 0.951 | 0.996 | 0.95 | 1.265 | 1.13 |
+| 8 | ft (SFD) | 1.121 | 1.07 | 1.007 | 1.01 | 1.090 | 0.85 |
+| 8 | ck (CKD) | 1.269 | 1.01 | 1.093 | 0.92 | 1.251 | 1.02 |
+| 8 | hs (HS) | 1.014 | 0.94 | 0.997 | 1.04 | 1.221 | 1.11 |
+| 16 | ft (SFD) | 1.136 | 1.09 | 1.019 | 1.03 | 1.082 | 0.77 |
+| 16 | ck (CKD) | 1.244 | 1.05 | 1.080 | 0.9 | 1.204 | 1.05 |
+| 16 | hs (HS) | 1.007 | 0.951 | 0.996 | 0.95 | 1.208 | 1.13 |
 
 ## Keeper trade-off (csr_dor8_fl_1, typ)
 
@@ -92,4 +92,4 @@ The CDL written from the topology with the keeper W/L replaced (schematic, no pa
 | 0.74 | 0.50 | 140.5 | 139.2 | 0.175 | 0.5513 |
 | 1.00 | 0.50 | 155.8 | 154.5 | 0.187 | 0.5724 |
 
-Run time: 173 s on 4 CPUs (extraction included).
+Run time: 266 s on 2 CPUs (extraction included).

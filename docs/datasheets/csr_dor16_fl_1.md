@@ -80,7 +80,7 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 | fall (precharge) | 1.398 | 1.082 |
 | one cycle | 0.00342 | 0.01362 |
 
-UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5028 V, slow 0.4855 V (extracted (kpex) netlist).
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5023 V, slow 0.4846 V (extracted (kpex) netlist).
 
 ## Leakage
 

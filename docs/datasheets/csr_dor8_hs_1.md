@@ -64,7 +64,7 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 | fall (precharge) | 6.853 | 5.51 |
 | one cycle | 7.58 | 6.229 |
 
-UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5461 V, slow 0.5311 V (extracted (kpex) netlist).
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md): typ 0.5455 V, slow 0.5301 V (extracted (kpex) netlist).
 
 ## Leakage
 
