@@ -140,7 +140,10 @@ def test_domino_clk_timed(routed, corner):
     # CLK of every domino cell is a register clock (rising_edge/falling_edge arcs): CTS sink,
     # paths launched at CLK, set-up checks at the data pins
     assert t["domino_clk_register_clocks"] == n_dom
-    assert t["domino_capture_checks"] > 0
+    # a set-up check at every data pin of every domino instance (csr_dorN_*: N data pins)
+    data_pins = sum(n * int(re.match(r"csr_dor(\d+)_", c).group(1)) for c, n in routed["usage"].items()
+                    if c.startswith("csr_dor"))
+    assert t["domino_capture_checks"] == data_pins > 0
     assert isinstance(t["domino_launch_setup_ws"], float)
     assert t["setup_violations"] == 0 and t["hold_violations"] == 0
     assert t["setup_ws"] >= 0 and t["hold_ws"] >= 0
