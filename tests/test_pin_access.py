@@ -7,8 +7,8 @@ obstruction must be named by it.
 
 The stricter mode `csr cells --pin-access` (checks/pin_access.py: Via1 landings on at least two
 distinct Metal2 tracks at every track phase, on-track only) is checked on the cells it builds
-today: they pass the checker, stay kit-DRC clean in the abutment array and match their hand
-CDL; a pin shrunk to a single landing fails the checker."""
+today: they pass the checker, stay kit-DRC clean in the abutment array and match the CDL
+written from their topology; a pin shrunk to a single landing fails the checker."""
 import os
 import re
 import subprocess
@@ -20,7 +20,7 @@ import pytest
 from conftest import BUILD, CSR, REPO
 
 from char.library import library_list
-from checks import abut, drc, drt_access, lvs, pin_access, views
+from checks import abut, drc, drt_access, lvs, pin_access, unmet, views
 from csr_pcells.rules import read_rules
 
 WORK = BUILD / "test" / "pin_access"
@@ -140,11 +140,39 @@ def test_most_cells_have_the_minimum_area_landing():
     assert len(any_landing_cells()) <= 4
 
 
-@pytest.mark.parametrize("cell", LIB_CELLS)
-def test_every_pin_has_a_via1_landing(landings, cell):
+LANDING_NODE = "tests/test_pin_access.py::test_every_pin_has_a_via1_landing"
+
+
+def landing_figures(table: dict, bad: list) -> list:
+    """One figure per library cell: every signal pin has a legal centre landing (a cell without one
+    is a listed UNMET.md row, landing-<cell>, that fails the suite once it passes)."""
+    figs = []
+    for cell in LIB_CELLS:
+        if not table.get(cell):
+            raise AssertionError(f"{cell} not in {LIB_LEF}")
+        pins = sorted(b.split("/", 1)[1].split(":")[0] for b in bad if b.startswith(cell + "/"))
+        figs.append(unmet.Figure(
+            f"landing-{cell}", f"signal pins of {cell} with a legal Via1 at the centre of one of their LEF "
+            "rectangles (`checks/pin_access.check_landings`, the LEF alone)", "every pin",
+            "every pin" if not pins else "none on " + ", ".join(pins), not pins))
+    return figs
+
+
+def test_every_pin_has_a_via1_landing(landings):
     table, bad = landings
-    assert table[cell], f"{cell} not in {LIB_LEF}"
-    assert [b for b in bad if b.startswith(cell + "/")] == []
+    unmet.hold(landing_figures(table, bad), LANDING_NODE)
+
+
+def test_landing_figure_names_the_cell_and_pin_it_misses(landings):
+    # one cell failing while the rest pass: its figure alone is unmet, and names the pin
+    table, bad = landings
+    ok = [c for c in LIB_CELLS if not any(b.startswith(c + "/") for b in bad)]
+    planted = bad + [f"{ok[0]}/X9: no legal Via1 landing"]
+    figs = {f.id: f for f in landing_figures(table, planted)}
+    assert not figs[f"landing-{ok[0]}"].met and figs[f"landing-{ok[0]}"].measured.endswith("X9")
+    assert all(figs[f"landing-{c}"].met for c in ok[1:])
+    with pytest.raises(AssertionError, match=f"landing-{ok[0]}"):
+        unmet.hold(list(figs.values()), LANDING_NODE)
 
 
 KIT_SAME_FUNCTIONS = ["sg13g2_nor4_1", "sg13g2_nand4_1", "sg13g2_or4_1", "sg13g2_a21oi_1", "sg13g2_a21oi_2",

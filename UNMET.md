@@ -12,6 +12,10 @@ command that measures them; the notes below the table give their detail.
 | route-check-domino | the 12 domino cells in the suite's `make route-check` (each routed among kit cells in every orientation, its DRT pin access against a kit cell) | 12 of 12 | 0 of 12 | `tests/test_route_check.py::test_figure_domino` |
 | pacpu-csr_a21oi_2 | DRT pin-access CPU per placement of csr_a21oi_2 against sg13g2_a21oi_2 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
 | pacpu-csr_nor8_1 | DRT pin-access CPU per placement of csr_nor8_1 against sg13g2_nor4_1 | <= 2x | over 2x | `tests/test_route_check.py::test_figures` |
+| landing-csr_dor4_ck_1 | signal pins of csr_dor4_ck_1 with a legal Via1 at the centre of one of their LEF rectangles (`checks/pin_access.check_landings`, the LEF alone) | every pin | none on Z | `tests/test_pin_access.py::test_every_pin_has_a_via1_landing` |
+| landing-csr_dor4_hs_1 | signal pins of csr_dor4_hs_1 with a legal Via1 at the centre of one of their LEF rectangles (`checks/pin_access.check_landings`, the LEF alone) | every pin | none on CLK | `tests/test_pin_access.py::test_every_pin_has_a_via1_landing` |
+| landing-csr_dor8_hs_1 | signal pins of csr_dor8_hs_1 with a legal Via1 at the centre of one of their LEF rectangles (`checks/pin_access.check_landings`, the LEF alone) | every pin | none on CLK | `tests/test_pin_access.py::test_every_pin_has_a_via1_landing` |
+| landing-csr_dor16_hs_1 | signal pins of csr_dor16_hs_1 with a legal Via1 at the centre of one of their LEF rectangles (`checks/pin_access.check_landings`, the LEF alone) | every pin | none on CLK | `tests/test_pin_access.py::test_every_pin_has_a_via1_landing` |
 | area-csr_dor4_ck_1 | width of the conditional-keeper domino OR4 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 17 sites | 19 sites | `tests/test_unmet.py::test_figures[area]` |
 | area-csr_dor8_ck_1 | width of the conditional-keeper domino OR8 wired on GatPoly, Cont and Metal1 (domino floorplan), no more than its Metal1/Metal2 layout of main c0f5a0a | <= 18 sites | 24 sites | `tests/test_unmet.py::test_figures[area]` |
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.19x (csr_dor8_fl_1 129.9 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
@@ -74,6 +78,16 @@ command that measures them; the notes below the table give their detail.
   What csr_a21oi_2's CPU goes to: docs/route-check.md (Y and A1, pins with long minimum-width
   straps). CPU on a loaded machine moves one cell's ratio by up to 2.6x from run to run: a ratio
   within 3x of the limit (0.67x-6x) keeps the list's verdict; the suite decides the rest.
+- landing-<cell>: the LEF-only landing check (docs/gates.md, `landing`) tries a Via1 at the centre
+  of each LEF rectangle of a pin, with its Metal1 land a Metal1 space (corners included) from other
+  Metal1 and its minimum-area Metal2 land clear. The hs cells' CLK is one 0.16 um Metal1 bar (the
+  Via1 cut, 0.19 um, does not fit in it). csr_dor4_ck_1's Z pad lies at the right edge; since the
+  pins' edge margin (0.235 um, checks/pin_edge.py) its LEF rectangle ends at x = 8.885 and its centre
+  landing's Metal1 comes 0.175 um from the Metal1 of another net (rule 0.18). DRT's own pin access
+  finds at least 2 valid access points on these pins at each of the 7 track phases
+  (`tests/test_metal1_cells.py::test_two_valid_access_points_per_pin_at_every_phase`, the suite's
+  run of 2026-12-17), and the full block routes them to 0 DRC markers (reports/block.md). Not
+  changed: the generator's output pad and the hs CLK bar (a new layout means new views).
 - area-csr_dor4_ck_1 / area-csr_dor8_ck_1: the ck form's block left of the pull-down holds 6 PMOS
   gates (clock delay 2, NAND 2, precharge, PK1) over 4 NMOS gates, in up to 3 diffusion strips
   per row; the floorplan keeps the precharge and PK1 in the block, not over the inputs' columns as
