@@ -382,7 +382,7 @@ def functional_check_library(cells: list, netlists: dict, work: Path, corners=("
 
 
 def main(argv=None) -> int:
-    """python -m checks.spice [--cells a,b] [--corners typ,slow]: the extracted netlists of
+    """python -m checks.spice [--cells a,b] [--corners typ,slow,fast]: the extracted netlists of
     build/views/extract (char/library.py extract) against the Verilog models."""
     import argparse
     import sys
@@ -392,7 +392,7 @@ def main(argv=None) -> int:
     from char.library import library_list, netlist_path
     ap = argparse.ArgumentParser(prog="python -m checks.spice", description=main.__doc__)
     ap.add_argument("--cells")
-    ap.add_argument("--corners", default="typ,slow")
+    ap.add_argument("--corners", default="typ,slow,fast")
     ap.add_argument("--work", default=str(repo / "build" / "views" / "func"))
     a = ap.parse_args(argv)
     cells = a.cells.split(",") if a.cells else library_list()

@@ -180,69 +180,112 @@ def _resim_arc(cf):
     return spec.inputs[0], "cell_fall"
 
 
-def _resim(regen, cf, lib_file):
+def _resim_value(cf, lib_file):
+    """(table ns, slew, load) of the re-simulated arc's point in `lib_file`."""
     related, table = _resim_arc(cf)
     out = next(iter(cf.spec.outputs))
     from char.verify import resim_when, table_value
     # a pin with several side vectors: the table of the vector re-simulated
-    val, slew, load = table_value(lib_file, cf.name, out, related, table, *RESIM_POINT,
-                                  when=resim_when(cf.spec, related, out))
-    got = resimulate(regen["netlists"][cf.name], cf.spec, corner("typ"), related, out, table,
-                     slew, load, WORK / "resim" / cf.name)
+    return table_value(lib_file, cf.name, out, related, table, *RESIM_POINT,
+                       when=resim_when(cf.spec, related, out))
+
+
+def _resim(regen, cf, lib_file, cn="typ"):
+    related, table = _resim_arc(cf)
+    out = next(iter(cf.spec.outputs))
+    val, slew, load = _resim_value(cf, lib_file)
+    got = resimulate(regen["netlists"][cf.name], cf.spec, corner(cn), related, out, table,
+                     slew, load, WORK / "resim" / cn / cf.name)
     return got, val
+
+
+def resim_agrees(got: float, val: float) -> bool:
+    """The table value within TOL of the re-simulated one, measured either way (against the
+    deck and against the table): 11 % above or below the deck fails, 9 % passes."""
+    return max(abs(val / got - 1), abs(got / val - 1)) <= TOL
+
+
+# typ: every cell; fast: one static and one domino cell
+RESIM_FAST = ["csr_or4_1", "csr_dor8_fl_1"]
+RESIM_JOBS = [(c, "typ") for c in CELLS] + [(c, "fast") for c in RESIM_FAST]
 
 
 @pytest.fixture(scope="session")
 def resimulated(regen):
-    """cell -> (re-simulated ns, table ns) of its tested arc (see _resim_arc), every cell in
-    parallel (one ngspice per CPU); an error is kept in place of its cell's pair."""
+    """(cell, corner) -> (re-simulated ns, table ns) of the cell's tested arc (see _resim_arc),
+    every job in parallel (one ngspice per CPU); an error is kept in place of its pair."""
     cfs = _cell_files()
 
-    def one(cell):
+    def one(job):
+        cell, cn = job
         try:
-            return _resim(regen, cfs[cell], library.lib_path("typ"))
-        except Exception as e:          # reported by the cell's own test
+            return _resim(regen, cfs[cell], library.lib_path(cn), cn)
+        except Exception as e:          # reported by the job's own test
             return e
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        return dict(zip(CELLS, pool.map(one, CELLS)))
+        return dict(zip(RESIM_JOBS, pool.map(one, RESIM_JOBS)))
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_one_arc_resimulated_within_10_percent(resimulated, cell):
-    r = resimulated[cell]
+@pytest.mark.parametrize("cell, cn", RESIM_JOBS)
+def test_one_arc_resimulated_within_10_percent(resimulated, cell, cn):
+    r = resimulated[(cell, cn)]
     if isinstance(r, Exception):
         raise r
     got, val = r
     related, table = _resim_arc(_cell_files()[cell])
-    assert abs(got / val - 1) <= TOL, (f"{cell} {related} {table}: re-simulated {got:.4g} ns, "
-                                       f"table {val:.4g} ns")
+    assert resim_agrees(got, val), (f"{cell} {related} {table} ({cn}): re-simulated {got:.4g} ns, "
+                                    f"table {val:.4g} ns")
 
 
-def test_planted_halved_delay_fails_the_resimulation(regen, tmp_path):
-    """The same check on a Liberty whose tested delay of one cell is halved must fail."""
-    cf = _cell_files()[CELLS[0]]
+def test_resim_tolerance_just_past_each_side():
+    assert resim_agrees(1.0, 1.09) and resim_agrees(1.0, 0.91) and resim_agrees(1.09, 1.0)
+    assert not resim_agrees(1.0, 1.11) and not resim_agrees(1.0, 0.89)
+    assert not resim_agrees(1.11, 1.0) and not resim_agrees(0.89, 1.0)
+
+
+def _lib_with_value(src: Path, cf, value: float, dst: Path) -> Path:
+    """A copy of `src` in which the re-simulated point of `cf`'s tested arc holds `value`."""
     related, table = _resim_arc(cf)
     out = next(iter(cf.spec.outputs))
-    src = library.lib_path("typ")
-    lib = libparse.read(src)
-    g = libparse.timing(libparse.cell(lib, cf.name), out, related).one(table)
+    g = libparse.timing(libparse.cell(libparse.read(src), cf.name), out, related).one(table)
     _, _, rows = libparse.table(g)
     old = rows[RESIM_POINT[0]]
     text = src.read_text()
-    # the row of the tested point, in the arc's table: replace its value by half
+    # the row of the tested point, in the arc's table
     cell_at = text.index(f"cell ({cf.name})")
     tim_at = text.index(f'related_pin : "{related}"', cell_at)
     tab_at = text.index(f"{table} (", tim_at)
     row_txt = ", ".join(libparse_format(v) for v in old)
     row_at = text.index(row_txt, tab_at)
     new_row = list(old)
-    new_row[RESIM_POINT[1]] = old[RESIM_POINT[1]] / 2
-    text = text[:row_at] + ", ".join(libparse_format(v) for v in new_row) + text[row_at + len(row_txt):]
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text)
+    new_row[RESIM_POINT[1]] = value
+    dst.write_text(text[:row_at] + ", ".join(libparse_format(v) for v in new_row) + text[row_at + len(row_txt):])
+    return dst
+
+
+@pytest.mark.parametrize("scale, ok", [(1.11, False), (0.89, False), (1.09, True), (0.92, True)])
+def test_fast_liberty_alone_off_by_11_percent_fails(resimulated, tmp_path, scale, ok):
+    """One corner of one cell off (the fast Liberty of csr_or4_1 at the deck's value x scale)
+    while its typ table is untouched: the fast verdict alone turns."""
+    cell = RESIM_FAST[0]
+    cf = _cell_files()[cell]
+    got, _ = resimulated[(cell, "fast")]
+    from char.liberty import format_num
+    planted = _lib_with_value(library.lib_path("fast"), cf, float(format_num(got * scale)), tmp_path / "fast.lib")
+    val, _, _ = _resim_value(cf, planted)
+    assert resim_agrees(got, val) is ok
+    assert resim_agrees(*resimulated[(cell, "typ")])
+
+
+def test_planted_halved_delay_fails_the_resimulation(regen, tmp_path):
+    """The same check on a Liberty whose tested delay of one cell is halved must fail."""
+    cf = _cell_files()[CELLS[0]]
+    src = library.lib_path("typ")
+    old, _, _ = _resim_value(cf, src)
+    bad = _lib_with_value(src, cf, old / 2, tmp_path / "halved.lib")
     got, val = _resim(regen, cf, bad)
-    assert abs(val * 2 / old[RESIM_POINT[1]] - 1) < 1e-5
-    assert abs(got / val - 1) > TOL
+    assert abs(val * 2 / old - 1) < 1e-5
+    assert not resim_agrees(got, val)
 
 
 def libparse_format(v):
@@ -276,12 +319,12 @@ def test_datasheets_are_current():
 # ------------------------------------------------------------------ functional check
 @pytest.fixture(scope="session")
 def functional(regen):
-    """The functional check of every extracted netlist at typ and slow, in parallel ngspice
+    """The functional check of every extracted netlist at typ, slow and fast, in parallel ngspice
     runs (checks/spice.py functional_check_library)."""
-    return spice.functional_check_library(CELLS, regen["netlists"], WORK / "func", ("typ", "slow"))
+    return spice.functional_check_library(CELLS, regen["netlists"], WORK / "func", CORNERS)
 
 
-@pytest.mark.parametrize("cn", ["typ", "slow"])
+@pytest.mark.parametrize("cn", CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_netlist_follows_the_verilog_model(functional, cell, cn):
     r = functional[(cell, cn)]
@@ -299,6 +342,80 @@ def test_planted_cut_node_fails_the_functional_check(regen, cell, tmp_path):
                                          tmp_path / "func", "typ")
     assert r.mismatches, f"{cell}: cutting {net} went unnoticed"
     assert r.mismatches[0].startswith(f"{cell} (typ): at t=")
+
+
+def hs_pulse_figure(cells=CELLS) -> "Figure":
+    """UNMET.md's func-hs-pulse: domino cells whose functional check has the cycle in which an
+    input pulse ends inside the evaluation (checks/spice.py domino_plan)."""
+    from checks.unmet import Figure
+    dom, held = [], []
+    for c in cells:
+        plan = spice.plan_for(REPO / "cells" / "verilog" / f"{c}.v")
+        if "CLK" not in plan.inputs:
+            continue
+        dom.append(c)
+        if any("pulse inside evaluation" in label for _, label in plan.samples):
+            held.append(c)
+    missing = [c for c in dom if c not in held]
+    return Figure("func-hs-pulse", "domino cells whose functional check after extraction includes an input "
+                  "pulse that ends inside the evaluation (Z held)", f"{len(dom)} of {len(dom)}",
+                  f"{len(held)} of {len(dom)}" + (f" (without it: {', '.join(missing)})" if missing else ""),
+                  not missing)
+
+
+def test_figure_hs_pulse():
+    from checks import unmet
+    unmet.hold([hs_pulse_figure()], "tests/test_char_library.py::test_figure_hs_pulse")
+
+
+def extraction_lvs_figure(extract_dir: Path, cells=CELLS) -> "Figure":
+    """UNMET.md's extract-lvs: cells whose extraction LVS (klayout-pex, devices not combined)
+    matched their CDL as written from the topology; the others matched a copy split into the
+    generator's fingers (<cell>_fingers.cdl) or were decided by the kit LVS (kit_lvs/)."""
+    from checks.unmet import Figure
+    for c in cells:
+        if not (extract_dir / c / f"{c}_kpex.log").is_file():
+            raise AssertionError(f"{extract_dir / c}: no klayout-pex log of {c}")
+    kit = [c for c in cells if (extract_dir / c / "kit_lvs").exists()]
+    fingers = [c for c in cells if c not in kit and (extract_dir / c / f"{c}_fingers.cdl").is_file()]
+    direct = len(cells) - len(kit) - len(fingers)
+    n = len(cells)
+    measured = f"{direct} of {n}"
+    if fingers or kit:
+        measured += (f" ({len(fingers)} against their CDL split into fingers by the generator's folding rule"
+                     + (f": {', '.join(sorted(fingers))}" if fingers else "")
+                     + f"; {len(kit)} decided by the kit LVS" + (f": {', '.join(sorted(kit))}" if kit else "") + ")")
+    return Figure("extract-lvs", "cells whose extraction LVS (klayout-pex, devices not combined) matches the CDL "
+                  "written from the topology itself", f"{n} of {n}", measured, direct == n)
+
+
+def test_figure_extraction_lvs(regen):
+    from checks import unmet
+    unmet.hold([extraction_lvs_figure(WORK / "extract")], "tests/test_char_library.py::test_figure_extraction_lvs")
+
+
+def test_extraction_lvs_figure_counts_each_path(tmp_path):
+    cells = ["c_a", "c_b", "c_c"]
+    for c in cells:
+        (tmp_path / c).mkdir()
+        (tmp_path / c / f"{c}_kpex.log").write_text("Netlists match\n")
+    assert extraction_lvs_figure(tmp_path, cells).met
+    (tmp_path / "c_b" / "c_b_fingers.cdl").write_text("*\n")
+    f = extraction_lvs_figure(tmp_path, cells)
+    assert not f.met and f.measured.startswith("2 of 3 (1 against") and "c_b" in f.measured
+    (tmp_path / "c_c" / "kit_lvs").mkdir()
+    f = extraction_lvs_figure(tmp_path, cells)
+    assert f.measured.startswith("1 of 3") and "decided by the kit LVS: c_c" in f.measured
+    (tmp_path / "c_a" / "c_a_kpex.log").unlink()
+    with pytest.raises(AssertionError, match="no klayout-pex log of c_a"):
+        extraction_lvs_figure(tmp_path, cells)
+
+
+def test_hs_pulse_figure_sees_a_domino_cell_without_the_pulse():
+    f = hs_pulse_figure(["csr_dor4_fl_1", "csr_or4_1"])
+    assert f.met and f.measured == "1 of 1"
+    f = hs_pulse_figure(["csr_dor4_fl_1", "csr_dor4_hs_1"])
+    assert not f.met and f.measured == "1 of 2 (without it: csr_dor4_hs_1)"
 
 
 # ------------------------------------------------------------------ bad input

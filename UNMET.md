@@ -26,6 +26,8 @@ command that measures them; the notes below the table give their detail.
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
+| extract-lvs | cells whose extraction LVS (klayout-pex, devices not combined) matches the CDL written from the topology itself | 26 of 26 | 18 of 26 (8 against their CDL split into fingers by the generator's folding rule: csr_a21oi_2, csr_a221oi_2, csr_a22oi_2, csr_dor16_ft_1, csr_dor4_ft_1, csr_dor8_ft_1, csr_o21ai_2, csr_o22ai_2; 0 decided by the kit LVS) | `tests/test_char_library.py::test_figure_extraction_lvs` |
+| func-hs-pulse | domino cells whose functional check after extraction includes an input pulse that ends inside the evaluation (Z held) | 12 of 12 | 9 of 12 (without it: csr_dor16_hs_1, csr_dor4_hs_1, csr_dor8_hs_1) | `tests/test_char_library.py::test_figure_hs_pulse` |
 | gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 33 of 33 | 28 of 33 | `tests/test_gates.py::test_figure` |
 | kitproof-sg13g2_inv_1-cell_rise | the kit proof: cell_rise of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 2 of 49 points outside: A->Y (5,0) +10.6 %, A->Y (6,0) +11.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_inv_1-cell_fall | the kit proof: cell_fall of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 12 of 49 points outside: A->Y (1,1) -11.4 %, A->Y (1,2) -10.7 %, A->Y (2,2) -11.2 %, A->Y (2,3) -11.2 %, A->Y (3,3) -10.4 %, A->Y (3,4) -11.5 %, A->Y (4,0) +11.0 %, A->Y (4,5) -11.6 %, A->Y (4,6) -10.5 %, A->Y (5,0) +12.0 %, A->Y (5,6) -11.4 %, A->Y (6,0) +12.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
@@ -107,6 +109,19 @@ command that measures them; the notes below the table give their detail.
   2 shared cores.
   The suite measures the CPU time of its regeneration (`test_char_library`'s children) halved:
   the wall time on 2 idle cores at best, over the target while above 10 min.
+- extract-lvs: klayout-pex runs the kit's LVS deck with parallel devices not combined (it keeps
+  every finger for the extraction), so a cell whose wide devices the generator folds into fingers
+  cannot match its CDL there; char/extract.py then compares it with a copy of the CDL in which each
+  device is split by the generator's folding rule (the finger limit that reproduces the layout's
+  device count), and only if that fails lets the kit's own LVS (parallel devices joined) decide.
+  The kit's LVS compares every cell's layout with its CDL itself (`tests/test_library_cells.py`). Counted by the suite's regeneration (2026-12-17, main 404f983,
+  `python -m char.library views`).
+- func-hs-pulse: the hs keeper is released only inside the delayed-clock window at the start of the
+  evaluation; an input that rises later discharges the dynamic node against a keeper that stays on,
+  so an input pulse that ends inside the evaluation lets the node recover and Z falls again. Such
+  an input is outside the domino contract (inputs rise once and stay high until the precharge), so
+  `checks/spice.py` checks the hs cells without that cycle (`holds_after_pulse`); the other cycles
+  (no input, each input alone, all inputs) are checked at typ, slow and fast.
 - gate-cases: `docs/gates.md` (2026-12-17): without a case just past the limit liberty (byte
   compare), primitives, gds-writer; without either specify and datasheets.
 - kitproof-<cell>-<quantity>: `make char-kit` (`python -m char.kitproof`, 2026-12-17) prints the same

@@ -97,12 +97,13 @@ file and renamed only when every cell of its corner is done, so a failure leaves
 file as it was and no temporary file behind.
 
 **Functional check after extraction** (`make func`, `python -m checks.spice [--cells ..]
-[--corners typ,slow]`): every extracted netlist in ngspice at typ (mos_tt, 1.20 V, 25 C) and
-slow (mos_ss, 1.08 V, 125 C) against an Icarus run of its Verilog model on the same stimulus
+[--corners typ,slow,fast]`): every extracted netlist in ngspice at typ (mos_tt, 1.20 V, 25 C),
+slow (mos_ss, 1.08 V, 125 C) and fast (mos_ff, 1.32 V, -40 C) against an Icarus run of its Verilog model on the same stimulus
 (static cells: every input vector in Gray order; domino cells: precharge/evaluate cycles with
 no input, each input alone, all inputs, plus an input pulse inside the evaluation for the forms
-that latch), one ngspice per CPU. A mismatch reads `csr_x (slow): at t=12.500 ns, A=1 B=0: SPICE
-Y=0.61 V (x), Verilog model 0`. All 26 cells pass at typ and slow (52 runs, 37 s on two cores).
+that latch: not the hs forms, UNMET.md `func-hs-pulse`), one ngspice per CPU. A mismatch reads `csr_x (slow): at t=12.500 ns, A=1 B=0: SPICE
+Y=0.61 V (x), Verilog model 0`. All 26 cells pass at the three corners (78 runs, 53.3 s on two cores: `taskset -c 0,1 python -m
+checks.spice`, main 404f983, 2026-12-17).
 
 **Measured.** `make views` on 2 cores (`taskset -c 0,1 python -m char.library views -j 2`,
 main 34a1365, 2026-12-17, other cores busy): 29.0 min, 26.4 CPU-min of extraction and ngspice
@@ -116,9 +117,12 @@ with the same ngspice.
 `tests/test_char_library.py` regenerates everything (engine GDS and LEF, extraction, the three
 corners) and compares the Liberty files and the LEF byte for byte with the committed ones, runs
 OpenSTA on each Liberty (no warning, no error; domino CLK a register clock with set-up checks
-between kit flip-flops), the functional check of all 26 cells at typ and slow (in parallel;
+between kit flip-flops), the functional check of all 26 cells at typ, slow and fast (in parallel;
 planted fault: an inner node cut in a static and a domino cell), re-simulates one arc per cell
-with an independent deck within 10 % of its table value (all cells in parallel; planted fault:
-a Liberty copy with that delay halved), checks the specify values and the datasheets against the
+at typ (and at fast for csr_or4_1 and csr_dor8_fl_1) with a deck of `char/verify.py`, the table
+value within 10 % of it measured either way (all in parallel; planted faults: a Liberty copy with
+that delay halved, the fast Liberty alone at the deck's value x1.11 and x0.89 failing while x1.09
+and x0.92 pass; the deck shares the characterization's ramp and thresholds, so it is not
+independent of them), checks the specify values and the datasheets against the
 tables, and the bad inputs above.
 
