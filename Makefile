@@ -41,12 +41,14 @@ cells: engine
 	$(CSR) gds --out build/gds/csr_probes.gds --index build/gds/csr_probes.tsv
 	$(CSR) cells --out build/gds/csr_cells.gds --lef build/gds/csr_cells.lef --report build/gds/csr_cells.tsv $(LIB_CELLS)
 	$(PY) scripts/area_report.py build/gds/csr_cells.tsv reports/area.md
+	$(PY) -m char.views --only-pictures
 	@echo "cells: wrote $$(ls build/gds/*.gds | wc -l) GDS file(s) into build/gds/"
 
 # The library's views from its layout (deterministic; tests/test_char_library.py regenerates them
 # and compares byte for byte): klayout-pex of every cell of cells/library.list, NLDM Liberty at
 # typ/slow/fast from ngspice (char/lib/cellstickrouter_<corner>.lib), the engine's LEF copied to
-# cells/lef/cellstickrouter.lef, Verilog specify delays and docs/datasheets/ (pictures in build/).
+# cells/lef/cellstickrouter.lef, Verilog specify delays and docs/datasheets/ (their pictures in
+# build/datasheets/ come from `make cells`).
 views: cells
 	$(PY) -m char.library views
 	$(PY) -m char.views --pictures

@@ -1,7 +1,9 @@
 """Views made from the characterized Liberty: the Verilog models' specify delays and the cell
-datasheets (docs/datasheets/<cell>.md), plus a KLayout picture of each layout (build/ only).
+datasheets (docs/datasheets/<cell>.md), plus a KLayout picture of each layout (build/datasheets/,
+made by `make cells`, linked from the datasheets).
 
-    python -m char.views [--pictures]
+    python -m char.views [--pictures]      datasheets, specify blocks (and the pictures)
+    python -m char.views --only-pictures   the pictures alone
 
 The specify values and the datasheet figures are read at one stated point of the typ tables:
 input slew index_1[1] and load index_2[1] of the delay template (0.0966 ns, 0.0234 pF, the
@@ -307,9 +309,10 @@ def render_layout(gds, cell: str, png: Path, width=600):
     kit = kit_root()
     lyp = kit / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     view = lay.LayoutView()
+    if not lyp.is_file():
+        raise LibraryError(f"kit layer properties missing: {lyp}")
     view.load_layout(str(gds), True)
-    if lyp.is_file():
-        view.load_layer_props(str(lyp))
+    view.load_layer_props(str(lyp))
     ly = view.cellview(0).layout()
     c = ly.cell(cell)
     if c is None:
@@ -330,8 +333,17 @@ def main(argv=None) -> int:
     ap.add_argument("--docs", default=str(DOCS))
     ap.add_argument("--pictures", action="store_true", help="render the layouts into build/datasheets")
     ap.add_argument("--no-verilog", action="store_true", help="leave the Verilog specify blocks")
+    ap.add_argument("--only-pictures", action="store_true",
+                    help="render the layouts into build/datasheets, nothing else (`make cells`)")
     a = ap.parse_args(argv)
     cells = load_cells()
+    if a.only_pictures:
+        if not GDS.is_file():
+            raise LibraryError(f"{GDS} missing: run `make cells`")
+        for cf in cells:
+            render_layout(GDS, cf.name, PICTURES / f"{cf.name}.png")
+        print(f"views: {len(cells)} pictures in {PICTURES}")
+        return 0
     libs = {}
     for c in ("typ", "slow"):
         p = lib_path(c, a.lib_dir)

@@ -186,3 +186,48 @@ def test_the_python_snippet_runs_and_draws_the_cell():
     top = ly.cell("TOP")
     assert top is not None and top.dbbox().width() > 0
     assert (REPO / "docs" / "images" / "pcell_static_gate_a22oi.png").stat().st_size > 0
+
+
+# ------------------------------------------------------------------ the datasheets' links
+DATASHEETS = REPO / "docs" / "datasheets"
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+
+def datasheet_problems(md) -> list:
+    """A datasheet's links that do not resolve from its folder, and linked pictures that are not
+    PNG files (the layout pictures come from `make cells` into build/datasheets/)."""
+    if not md.is_file():
+        return [f"{md}: missing"]
+    text = md.read_text()
+    bad = [f"{md.name}: link to a missing file: {t}" for t in broken_links(text, md.parent)]
+    pics = [t for t in links(text) if t.endswith(".png")]
+    if not pics:
+        bad.append(f"{md.name}: no layout picture linked")
+    for t in pics:
+        p = md.parent / t
+        if p.exists() and p.read_bytes()[:8] != PNG_SIGNATURE:
+            bad.append(f"{md.name}: {t} is not a PNG picture")
+    return bad
+
+
+def test_every_datasheet_links_resolve_and_show_the_layout():
+    from char.library import library_list
+    bad = [b for c in library_list() for b in datasheet_problems(DATASHEETS / f"{c}.md")]
+    assert bad == []
+
+
+def test_a_datasheet_with_a_missing_or_broken_picture_fails(tmp_path):
+    src = DATASHEETS / "csr_or4_1.md"
+    text = src.read_text()
+    (link,) = [t for t in links(text) if t.endswith(".png")]
+    md = tmp_path / "csr_or4_1.md"
+    gone = (src.parent / link).resolve().parent / "nonesuch.png"
+    md.write_text(text.replace(f"]({link})", f"]({gone})"))
+    assert datasheet_problems(md) == [f"csr_or4_1.md: link to a missing file: {gone}"]
+    empty = tmp_path / "empty.png"
+    empty.write_bytes(b"")
+    md.write_text(text.replace(f"]({link})", f"]({empty})"))
+    assert datasheet_problems(md) == [f"csr_or4_1.md: {empty} is not a PNG picture"]
+    md.write_text(text.replace(f"]({link})", "](csr_or4_1.md)"))
+    assert datasheet_problems(md) == ["csr_or4_1.md: no layout picture linked"]
+    assert datasheet_problems(tmp_path / "gone.md") == [f"{tmp_path / 'gone.md'}: missing"]

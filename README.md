@@ -22,7 +22,8 @@ they cannot install (the kit under `$PDK_ROOT`, OpenROAD, OpenSTA, Yosys, OpenRO
 
 Static cells use the kit's pin names for their function; domino cells have `CLK`,
 `A0`..`A(N-1)` and `Z` (`Z` = OR of the inputs while `CLK` is high, low while it is low). Each
-name links to its datasheet (pins, area, delays and set-up at typ and slow, leakage).
+name links to its datasheet (pins, area, delays and set-up at typ and slow, leakage; the layout
+picture it shows is drawn by `make` into build/datasheets/).
 
 | static cell | function | | static cell | function |
 |---|---|---|---|---|

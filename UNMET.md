@@ -28,7 +28,7 @@ command that measures them; the notes below the table give their detail.
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
 | extract-lvs | cells whose extraction LVS (klayout-pex, devices not combined) matches the CDL written from the topology itself | 26 of 26 | 18 of 26 (8 against their CDL split into fingers by the generator's folding rule: csr_a21oi_2, csr_a221oi_2, csr_a22oi_2, csr_dor16_ft_1, csr_dor4_ft_1, csr_dor8_ft_1, csr_o21ai_2, csr_o22ai_2; 0 decided by the kit LVS) | `tests/test_char_library.py::test_figure_extraction_lvs` |
 | func-hs-pulse | domino cells whose functional check after extraction includes an input pulse that ends inside the evaluation (Z held) | 12 of 12 | 9 of 12 (without it: csr_dor16_hs_1, csr_dor4_hs_1, csr_dor8_hs_1) | `tests/test_char_library.py::test_figure_hs_pulse` |
-| gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 33 of 33 | 28 of 33 | `tests/test_gates.py::test_figure` |
+| gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 34 of 34 | 29 of 34 | `tests/test_gates.py::test_figure` |
 | kitproof-sg13g2_inv_1-cell_rise | the kit proof: cell_rise of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 2 of 49 points outside: A->Y (5,0) +10.6 %, A->Y (6,0) +11.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_inv_1-cell_fall | the kit proof: cell_fall of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 12 of 49 points outside: A->Y (1,1) -11.4 %, A->Y (1,2) -10.7 %, A->Y (2,2) -11.2 %, A->Y (2,3) -11.2 %, A->Y (3,3) -10.4 %, A->Y (3,4) -11.5 %, A->Y (4,0) +11.0 %, A->Y (4,5) -11.6 %, A->Y (4,6) -10.5 %, A->Y (5,0) +12.0 %, A->Y (5,6) -11.4 %, A->Y (6,0) +12.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_inv_1-rise_transition | the kit proof: rise_transition of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 10 of 49 points outside: A->Y (2,1) -12.0 %, A->Y (3,1) -10.4 %, A->Y (3,2) -12.9 %, A->Y (3,3) -10.2 %, A->Y (4,3) -12.9 %, A->Y (4,4) -12.0 %, A->Y (5,4) -11.8 %, A->Y (5,5) -13.0 %, A->Y (6,0) +10.1 %, A->Y (6,6) -13.2 % | `tests/test_char_engine.py::test_kit_proof_figures` |

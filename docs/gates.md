@@ -40,6 +40,7 @@ fails the figure). Run: the list as of main, 2026-12-17.
 | pcell | family PCells give the library cells | PCell parameters, `cells/*.cell` | the same shapes and labels | `tests/test_pcell_cells.py::test_pcell_gives_the_library_cell` | `tests/test_pcell_cells.py::test_a_changed_size_changes_the_cell` | `tests/test_pcell_cells.py::test_bad_family_parameters_are_named` |
 | primitives | PCell primitives DRC and LVS | PCell grid and seeded random set | each DRC-clean and LVS match | `tests/test_primitives.py::test_drc_clean`, `tests/test_primitives.py::test_lvs_match` | — | `tests/test_primitives.py::test_bad_parameters_leave_an_empty_cell_and_a_clear_error` |
 | readme | README as the user's manual | `README.md` | <= 150 lines, links resolve, commands run | `tests/test_readme.py::test_the_committed_readme_passes` | `tests/test_readme.py::test_one_line_over_the_limit_fails` | `tests/test_readme.py::test_a_readme_without_a_block_it_needs_is_an_error` |
+| datasheet-links | the datasheets' links and layout pictures | `docs/datasheets/*.md`, `build/datasheets/*.png` (`make cells`) | every link resolves, one PNG picture linked | `tests/test_readme.py::test_every_datasheet_links_resolve_and_show_the_layout` | `tests/test_readme.py::test_a_datasheet_with_a_missing_or_broken_picture_fails` | `tests/test_readme.py::test_a_datasheet_with_a_missing_or_broken_picture_fails` |
 | ung | unit noise gain bisection | extracted ORs in ngspice | the bisection's point within 1 mV of a coarse sweep | `tests/test_or_benches.py::test_bisection_matches_coarse_sweep` | `tests/test_or_benches.py::test_sweep_bracket_planted` | `tests/test_or_benches.py::test_extraction_refuses_wrong_schematic` |
 | patches | planted bugs as patches | `tests/patches/*.patch` | each applies and its fault is caught | `tests/test_planted_patches.py::test_every_patch_says_it_is_a_deliberate_test_bug` | `tests/test_planted_patches.py::test_router_halo_one_step_short_is_caught_as_metal1_spacing` | `tests/test_planted_patches.py::test_a_patch_that_does_not_apply_is_an_error` |
 | gds-writer | CLI GDS writer | `csr gds` | byte-identical, read back equal | `tests/test_cli_gds.py::test_output_is_byte_identical` | — | `tests/test_cli_gds.py::test_bad_input_fails_cleanly_without_a_file` |
