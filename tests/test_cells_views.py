@@ -2,7 +2,7 @@
 cells/verilog/<cell>.v.
 
 - structure: CDL ports = pins + VDD VSS; the CDL's devices agree with the topology expanded by
-  the format's hand rules (count by type, (type, W, L), gate nets, fixed terminals, bulks);
+  the format's expansion rules (count by type, (type, W, L), gate nets, fixed terminals, bulks);
   deliberately wrong CDLs in tests/cases/cdl_bad/ are reported naming the cell and pin/device;
 - Verilog: every model compiles with Icarus and behaves as the cell's function (static: truth
   table; domino: precharge/evaluate with latching) against a reference written here;

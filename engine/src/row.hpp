@@ -14,7 +14,7 @@ struct RowFrameOptions {
 // Draws the row frame of a cell `sites` sites wide into `cell`.
 void draw_row_frame(Cell& cell, const Tech& t, int sites, const RowFrameOptions& opt = {});
 
-// The empty row template (frame only). Not a library cell: used to prove the row values.
+// The empty row template (frame only). Not a library cell: its DRC run checks the row values.
 Cell row_template(const Tech& t, int sites, const std::string& name);
 
 }  // namespace csr

@@ -1,5 +1,5 @@
 * Test-only footed domino OR2 (schematic, no layout): precharge pMOS, two parallel nMOS,
-* clocked foot, output inverter, weak keeper. Proves the domino path of char/ (CLK arcs,
+* clocked foot, output inverter, weak keeper. Exercises the domino path of char/ (CLK arcs,
 * setup constraints, OpenSTA timing); it is not a library cell.
 .subckt csr_test_dom_or2 CLK A B Z VDD VSS
 XP1 dyn CLK VDD VDD sg13_lv_pmos w=0.84u l=0.13u
