@@ -51,7 +51,6 @@ MARGIN_PRECHARGE = 2.0   # ns, the same for a footless cell's fall (the precharg
                          # fall: csr_dor16_ck_1 slow needs more than 0.6 ns)
 FOOTLESS_ITERATIONS = 10  # its bisection steps: the wider bracket / 1024
 EARLY = 1.0      # ns, the reference run: data this far before the clock (plus both ramps)
-DEBUG = False
 
 
 def _run(spec, pin, side, edge, s, slew_d, slew_c, load, tag):
@@ -209,19 +208,14 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
                                      f"bracket [{lo[k]:.3g}, {hi[k]:.3g}] ns does not hold "
                                      f"(metrics {v_lo[k]}, {v_hi[k]}); deck {session.deck}")
             steps = WINDOW_ITERATIONS if edge == "late" else FOOTLESS_ITERATIONS if precharge else ITERATIONS
-            for step in range(steps):
-                mid = [0.5 * (lo[k] + hi[k]) for k in range(n)]
+
+            def fails_at(mid, step):
                 vm = evaluate(session, mid, step)
-                for k in range(n):
-                    if fails(k, vm[k]):
-                        lo[k] = mid[k]
-                    else:
-                        hi[k] = mid[k]
-                if DEBUG:
-                    print(pin, edge, step, " ".join(f"{(hi[k] - lo[k]) * 1e3:.1f}" for k in range(n)))
+                return [fails(k, vm[k]) for k in range(n)]
+            kept = bisect_passing(lo, hi, fails_at, steps)
         rows = [[0.0] * len(idx) for _ in idx]
         for k, (i, j) in enumerate(points):
-            rows[i][j] = hi[k]                # smallest offset seen to pass (the safe side)
+            rows[i][j] = kept[k]
         return pin, edge, rows, sims
 
     out_tables, nsims = {}, 0
@@ -232,6 +226,21 @@ def setup_constraints(bench, spec, grid, nworkers, pins=None) -> tuple:
     first = (pins or spec.data_inputs)[0]
     return [(pin, spec.clock, "setup_rising", out_tables.get(pin, out_tables[first]))
             for pin in spec.data_inputs], nsims
+
+
+def bisect_passing(fail_end: list, pass_end: list, fails_at, steps: int) -> list:
+    """Each bracket [fail_end, pass_end] halved `steps` times (fails_at(mids, step) -> [bool] for
+    all brackets at once); the ends that passed are kept: the smallest offset seen to pass, the
+    safe side of each constraint."""
+    lo, hi = list(fail_end), list(pass_end)
+    for step in range(steps):
+        mid = [0.5 * (a + b) for a, b in zip(lo, hi)]
+        for k, failed in enumerate(fails_at(mid, step)):
+            if failed:
+                lo[k] = mid[k]
+            else:
+                hi[k] = mid[k]
+    return hi
 
 
 def window_fails(i_dd: float, i_early: float, i_late: float) -> bool:

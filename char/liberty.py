@@ -137,6 +137,12 @@ def write_library(results: list, path, kit_lib, lib_name: str) -> str:
     return text
 
 
+def max_transition(grid) -> float:
+    """ns, an input pin's max_transition: the largest slew of the tables (their index_1 need not
+    be in order)."""
+    return max(grid.slews)
+
+
 def _cell(w: Writer, r):
     spec, grid = r.spec, r.grid
     w.open(f"cell ({spec.cell})")
@@ -196,7 +202,7 @@ def _cell(w: Writer, r):
         if spec.kind == "domino" and pin == spec.clock:
             w.attr("clock", "true")
         w.attr("direction", "input", quote=True)
-        w.attr("max_transition", grid.slews[-1])
+        w.attr("max_transition", max_transition(grid))
         w.attr("capacitance", 0.5 * (cap["rise"] + cap["fall"]))
         w.attr("rise_capacitance", cap["rise"])
         w.attr("fall_capacitance", cap["fall"])

@@ -238,3 +238,36 @@ def test_missing_kpex_is_an_error(monkeypatch, tmp_path):
     with pytest.raises(ExtractError, match=r"no-kpex is missing .*build/kpex-venv.*`make setup`"):
         extract(gds, "sg13g2_inv_1", cdl, tmp_path / "x")
     assert not (tmp_path / "x").exists()
+
+
+# ------------------------------------------------------------------ min and max in both orders
+def test_table_merge_takes_the_larger_value_in_both_orders():
+    from char.engine import _max
+    a = [[1.0, 5.0], [3.0, 0.5]]
+    b = [[2.0, 4.0], [1.0, 0.7]]
+    want = [[2.0, 5.0], [3.0, 0.7]]
+    assert _max(a, b) == _max(b, a) == want
+
+
+@pytest.mark.parametrize("thresholds", [[0.2, -0.3], [-0.3, 0.2]])
+def test_setup_bisection_keeps_the_passing_end(thresholds):
+    """Set-up offsets below a point's threshold fail; the constraint kept is the passing end of
+    each bracket (at or above the threshold, within the resolution), in either order of points."""
+    from char.domino import bisect_passing
+    lo, hi, steps = [-1.0, -1.0], [1.0, 1.0], 10
+
+    def fails_at(mid, step):
+        return [m < t for m, t in zip(mid, thresholds)]
+    kept = bisect_passing(lo, hi, fails_at, steps)
+    for k, t in enumerate(thresholds):
+        assert t <= kept[k] <= t + 2.0 / 2 ** steps
+        assert not fails_at(kept, 0)[k]
+    assert (lo, hi) == ([-1.0, -1.0], [1.0, 1.0])      # the brackets given are not changed
+
+
+def test_max_transition_is_the_largest_slew_in_any_order():
+    from char.engine import Grid
+    from char.liberty import max_transition
+    slews = [0.0186, 1.45, 0.174, 0.0966]
+    for s in (slews, slews[::-1], sorted(slews)):
+        assert max_transition(Grid(s, [0.001], "d", "p", [0.1], "c")) == 1.45
