@@ -34,69 +34,112 @@ class Group:
         raise KeyError(name)
 
 
+class LibertyError(ValueError):
+    """A Liberty text that cannot be read: the message names the file and the line."""
+
+
 def _tokens(text: str):
+    """(token, offset, punctuation?) triples."""
     for m in _TOK.finditer(text):
         if m.group(1) is not None:
-            yield m.group(1)[1:-1].replace("\\\n", "")
+            yield m.group(1)[1:-1].replace("\\\n", ""), m.start(), False
         elif m.group(2) is not None:
-            yield m.group(2)
+            yield m.group(2), m.start(), True
         elif m.group(3) is not None:
-            yield m.group(3)
+            yield m.group(3), m.start(), False
 
 
-def parse(text: str) -> Group:
+def parse(text: str, where: str = "<Liberty text>") -> Group:
+    """The root group of a Liberty text. A text that ends inside a group or a statement (a
+    truncated file), a `}` that closes nothing, or a statement that is not an attribute or a group
+    raises LibertyError naming `where` (the file) and the line."""
     toks = list(_tokens(text))
     pos = 0
 
-    def group_body(g: Group):
+    def line(k: int) -> int:
+        return text.count("\n", 0, toks[k][1] if k < len(toks) else len(text)) + 1
+
+    def fail(k: int, msg: str):
+        raise LibertyError(f"{where}:{line(k)}: {msg}")
+
+    def at(k: int, inside: str) -> tuple:
+        """(token, punctuation?) at k; the end of the text here is an error."""
+        if k >= len(toks):
+            fail(k, f"the text ends inside {inside} (truncated?)")
+        return toks[k][0], toks[k][2]
+
+    def group_body(g: Group, top: bool):
         nonlocal pos
-        while pos < len(toks):
-            t = toks[pos]
-            if t == "}":
+        inside = f"group {g.kind} ({', '.join(g.args)})"
+        while True:
+            if pos >= len(toks):
+                if top:
+                    return
+                fail(pos, f"the text ends inside {inside} (truncated?)")
+            t, punct = toks[pos][0], toks[pos][2]
+            if punct and t == "}":
+                if top:
+                    fail(pos, "'}' closes no group")
                 pos += 1
                 return
+            if punct:
+                fail(pos, f"unexpected {t!r} in {inside}")
             name = t
             pos += 1
-            nxt = toks[pos]
-            if nxt == ":":
+            nxt, punct = at(pos, inside)
+            if punct and nxt == ":":
                 pos += 1
                 vals = []
-                while toks[pos] != ";":
-                    vals.append(toks[pos])
+                while True:
+                    v, punct = at(pos, f"attribute {name} of {inside}")
+                    if punct and v == ";":
+                        break
+                    if punct and v in ("{", "}"):
+                        fail(pos, f"attribute {name}: unexpected {v!r} before its ';'")
+                    vals.append(v)
                     pos += 1
                 pos += 1
                 g.attrs[name] = " ".join(vals)
-            elif nxt == "(":
+            elif punct and nxt == "(":
                 pos += 1
                 args = []
-                while toks[pos] != ")":
-                    if toks[pos] != ",":
-                        args.append(toks[pos])
+                while True:
+                    v, punct = at(pos, f"{name} ( ... ) of {inside}")
+                    if punct and v == ")":
+                        break
+                    if punct and v in ("{", "}", ";"):
+                        fail(pos, f"{name} (: unexpected {v!r} before its ')'")
+                    if not (punct and v == ","):
+                        args.append(v)
                     pos += 1
                 pos += 1
-                if pos < len(toks) and toks[pos] == "{":
+                if pos < len(toks) and toks[pos][2] and toks[pos][0] == "{":
                     pos += 1
                     sub = Group(name, args)
-                    group_body(sub)
+                    group_body(sub, False)
                     g.groups.append(sub)
                 else:
-                    if pos < len(toks) and toks[pos] == ";":
+                    if pos < len(toks) and toks[pos][2] and toks[pos][0] == ";":
                         pos += 1
                     g.complex.append((name, args))
             else:
-                raise ValueError(f"Liberty parse: unexpected {nxt!r} after {name!r}")
+                fail(pos, f"unexpected {nxt!r} after {name!r}")
 
     root = Group("root", [])
-    group_body(root)
+    group_body(root, True)
     return root
 
 
 def read(path) -> Group:
-    """The library group of a Liberty file."""
-    root = parse(Path(path).read_text())
+    """The library group of a Liberty file; a missing, truncated or garbled file raises
+    LibertyError naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: missing")
+    root = parse(path.read_text(), str(path))
     libs = root.sub("library")
     if len(libs) != 1:
-        raise ValueError(f"{path}: expected one library group")
+        raise LibertyError(f"{path}: expected one library group, found {len(libs)}")
     return libs[0]
 
 

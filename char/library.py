@@ -244,6 +244,37 @@ def lib_path(corner_name: str, lib_dir=LIB_DIR) -> Path:
     return Path(lib_dir) / f"{LIB_NAME}_{corner_name}.lib"
 
 
+def differing_line(a, b) -> tuple | None:
+    """None when the texts (or bytes) a and b are equal; else (0-based number of the first line
+    that differs, that line of a, that line of b), a line past the end of a text given as
+    "(the end of the file)"."""
+    if a == b:
+        return None
+    nl = b"\n" if isinstance(a, bytes) else "\n"
+    la, lb = a.split(nl), b.split(nl)
+    k = next((i for i, (x, y) in enumerate(zip(la, lb)) if x != y), min(len(la), len(lb)))
+
+    def line(ls):
+        if k >= len(ls):
+            return "(the end of the file)"
+        return ls[k].decode(errors="replace") if isinstance(ls[k], bytes) else ls[k]
+    return k, line(la), line(lb)
+
+
+def first_difference(new, committed) -> str:
+    """'' when file `new` is byte-equal to the `committed` one; else the first line that differs,
+    named by both files and the line number. A missing file raises LibraryError naming it."""
+    new, committed = Path(new), Path(committed)
+    for p in (committed, new):
+        if not p.is_file():
+            raise LibraryError(f"{p}: missing")
+    d = differing_line(committed.read_bytes(), new.read_bytes())
+    if d is None:
+        return ""
+    k, old, now = d
+    return f"{committed}:{k + 1} differs from {new}:{k + 1}: {old!r}, regenerated {now!r}"
+
+
 def characterize_corner(cells: list, netlists: dict, corner_name: str, work=WORK,
                         nworkers: int | None = None) -> list:
     """CellResults in the order of `cells` (see regenerate; no Liberty is written)."""

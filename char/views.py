@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from . import libparse
-from .library import GDS, LIB_DIR, REPO, LibraryError, lib_path, load_cells, run_cli
+from .library import GDS, LIB_DIR, REPO, LibraryError, differing_line, lib_path, load_cells, run_cli
 
 POINT = (1, 1)                  # (slew index, load index) of the delay tables
 CONS_POINT = (0, 0)             # (data slew, clock slew) index of the set-up tables
@@ -137,9 +137,58 @@ def update_verilog(cf, typ: LibView) -> bool:
     return False
 
 
+_SPECIFY_LINE = re.compile(r"\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*(-?\d+\.\d+)\s*,\s*(-?\d+\.\d+)\s*\);")
+
+
 def read_specify(vfile) -> dict:
-    return {(m.group(2), m.group(3)): tuple(float(x) for x in re.search(r"=\s*\(([^)]*)\)", m.group(0)).group(1).split(","))
-            for m in _PATH.finditer(Path(vfile).read_text())}
+    """(input, output) -> (rise ns, fall ns) of the model's specify block. The file must hold one
+    `specify` ... `endspecify` block whose every line (blank lines aside) is a path
+    `(A => Y) = (rise, fall);`, each path once, and `endmodule` after it: a missing, truncated or
+    garbled model raises LibraryError naming the file (and the line)."""
+    vfile = Path(vfile)
+    if not vfile.is_file():
+        raise LibraryError(f"{vfile}: missing")
+    lines = vfile.read_text().splitlines()
+    starts = [i for i, l in enumerate(lines) if l.strip() == "specify"]
+    if len(starts) != 1:
+        raise LibraryError(f"{vfile}: {len(starts)} specify blocks (one expected)")
+    out = {}
+    k = starts[0] + 1
+    while True:
+        if k >= len(lines):
+            raise LibraryError(f"{vfile}:{k}: the file ends inside the specify block (truncated?)")
+        text = lines[k].strip()
+        if text == "endspecify":
+            break
+        if text:
+            m = _SPECIFY_LINE.fullmatch(text)
+            if not m:
+                raise LibraryError(f"{vfile}:{k + 1}: not a specify path: {text!r}")
+            if (m.group(1), m.group(2)) in out:
+                raise LibraryError(f"{vfile}:{k + 1}: path {m.group(1)} => {m.group(2)} given twice")
+            out[(m.group(1), m.group(2))] = (float(m.group(3)), float(m.group(4)))
+        k += 1
+    if "endmodule" not in (l.strip() for l in lines[k + 1:]):
+        raise LibraryError(f"{vfile}: no endmodule after the specify block (truncated?)")
+    return out
+
+
+def specify_faults(cf, typ: LibView, vfile=None) -> list:
+    """Where the specify block of the cell's Verilog model (or `vfile`) is not the typ tables at
+    the stated point: a path missing or without a Liberty arc, a value other than the table
+    value printed with 3 decimals (compared exactly: a bound of 0.0005 failed on 0.3155 -> 0.316,
+    0.0005000000000000004 apart in binary floating point), no note of the point."""
+    vfile = Path(vfile or cf.verilog)
+    got = read_specify(vfile)
+    want = specify_values(cf, typ)
+    faults = [f"{vfile}: no specify path {a} => {y}" for a, y in want if (a, y) not in got]
+    faults += [f"{vfile}: specify path {a} => {y} has no Liberty arc" for a, y in got if (a, y) not in want]
+    for (a, y), (r, f) in want.items():
+        if (a, y) in got and got[(a, y)] != (float(f"{r:.3f}"), float(f"{f:.3f}")):
+            faults.append(f"{vfile}: ({a} => {y}) = {got[(a, y)]}, the typ tables give ({r:.3f}, {f:.3f})")
+    if "specify: typ Liberty" not in vfile.read_text():
+        faults.append(f"{vfile}: no note '// specify: typ Liberty ...'")
+    return faults
 
 
 # ---------------------------------------------------------------- datasheets
@@ -298,6 +347,19 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
              f"{_fmt(slow.leakage(name))} pW (per state: the Liberty `leakage_power` groups).")
     L.append("")
     return "\n".join(L)
+
+
+def datasheet_difference(cf, libs: dict, ung: dict, docs=DOCS) -> str:
+    """'' when docs/<cell>.md is what char.views writes from `libs` and `ung`; else its first line
+    that differs, named by file and line. A missing datasheet raises LibraryError naming it."""
+    md = Path(docs) / f"{cf.name}.md"
+    if not md.is_file():
+        raise LibraryError(f"{md}: missing: run `make views`")
+    d = differing_line(md.read_text(), datasheet(cf, libs, ung))
+    if d is None:
+        return ""
+    k, old, new = d
+    return f"{md}:{k + 1}: {old!r}, char.views writes {new!r}: run `make views`"
 
 
 def render_layout(gds, cell: str, png: Path, width=600):

@@ -101,7 +101,8 @@ def test_char_time_figure_at_its_limit():
 def test_liberty_is_what_the_build_regenerates(regen, cn):
     new, old = library.lib_path(cn, regen["lib"]), library.lib_path(cn)
     assert old.is_file(), f"{old} is not committed: run `make views`"
-    assert new.read_bytes() == old.read_bytes(), f"{old} differs from the regenerated {new}"
+    diff = library.first_difference(new, old)
+    assert not diff, diff
 
 
 def test_lef_is_what_the_build_regenerates(regen):
@@ -253,24 +254,15 @@ def libparse_format(v):
 # ------------------------------------------------------------------ specify
 def test_verilog_specify_agrees_with_typ_tables():
     typ = views.LibView(library.lib_path("typ"))
-    for cf in _cell_files().values():
-        got = views.read_specify(cf.verilog)
-        want = views.specify_values(cf, typ)
-        assert set(got) == set(want), cf.name
-        for k, (r, f) in want.items():
-            # the specify value is the table value printed with 3 decimals (exactly: a bound of
-            # 0.0005 failed on 0.3155 -> 0.316, 0.0005000000000000004 apart in binary floating point)
-            assert got[k] == (float(f"{r:.3f}"), float(f"{f:.3f}")), (cf.name, k, got[k], (r, f))
-        assert "specify: typ Liberty" in cf.verilog.read_text()
+    faults = [f for cf in _cell_files().values() for f in views.specify_faults(cf, typ)]
+    assert not faults, "\n".join(faults)
 
 
 def test_datasheets_are_current():
     libs = {c: views.LibView(library.lib_path(c)) for c in ("typ", "slow")}
     ung = views._ung()
-    for cf in _cell_files().values():
-        md = views.DOCS / f"{cf.name}.md"
-        assert md.is_file(), md
-        assert md.read_text() == views.datasheet(cf, libs, ung), f"{md}: run `make views`"
+    faults = [d for cf in _cell_files().values() if (d := views.datasheet_difference(cf, libs, ung))]
+    assert not faults, "\n".join(faults)
 
 
 # ------------------------------------------------------------------ functional check

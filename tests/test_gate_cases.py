@@ -1,11 +1,15 @@
 """Bad inputs of the gates that docs/gates.md lists without one elsewhere: a removed, empty,
 truncated or garbled input (or a cell the input lacks) stops the gate with an error naming the file
-or the cell, or makes its verdict a failure; never a silent pass, zero or skip."""
+or the cell, or makes its verdict a failure; never a silent pass, zero or skip. For the liberty,
+specify and datasheets gates also the cases just past their limit: one value of a copy moved by
+one printed step up and down."""
+import re
 import sys
 
 import pytest
 from conftest import BUILD, REPO, build_cells
 
+from char import libparse, library, views as char_views
 from char.sta import StaError, check_liberty
 from checks import drc, pin_access, views
 from flow import block
@@ -133,3 +137,148 @@ def test_opensta_missing_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))   # no sta on it
     with pytest.raises((StaError, OSError)):
         check_liberty(REPO / "char" / "lib" / "cellstickrouter_typ.lib")
+
+
+# ---- liberty, specify, datasheets: the committed views against the typ / slow Liberty ------------
+# Each case runs the gate's own comparison (char/library.py first_difference, char/views.py
+# specify_faults and datasheet_difference) on copies of the committed files in tmp_path: the copy
+# of the unchanged bytes passes, one value moved by one printed step either way fails, a removed,
+# truncated or garbled input is an error naming the file.
+
+CELL = "csr_a21oi_1"
+LIBS = {cn: library.lib_path(cn) for cn in ("typ", "slow")}
+
+
+def _cell(name=CELL):
+    (cf,) = library.load_cells([name])
+    return cf
+
+
+def _step_last_digit(text: str, pattern: str, start: str, delta: int) -> tuple:
+    """text with the first number matching `pattern` after `start` whose last printed digit is
+    1..8 moved by `delta` in that digit; (new text, 1-based line, old number, new number)."""
+    for m in re.finditer(pattern, text[text.index(start):]):
+        at = text.index(start) + m.start(1)
+        old = m.group(1)
+        if old[-1] in "12345678":
+            new = old[:-1] + str(int(old[-1]) + delta)
+            return text[:at] + new + text[at + len(old):], text.count("\n", 0, at) + 1, old, new
+    raise AssertionError(f"no number after {start!r}")
+
+
+@pytest.mark.parametrize("delta", [1, -1])
+def test_liberty_value_off_in_its_last_digit_fails_the_byte_compare(tmp_path, delta):
+    """One table value of the typ Liberty one up or one down in its last printed digit: the
+    regeneration gate's compare names the file and the line; the unchanged copy passes."""
+    src = library.lib_path("typ")
+    text = src.read_text()
+    same, bad = tmp_path / "same.lib", tmp_path / "bad.lib"
+    same.write_text(text)
+    changed, line, old, new = _step_last_digit(text, r'"(-?\d+\.\d+)', f"cell ({CELL})", delta)
+    bad.write_text(changed)
+    assert library.first_difference(same, src) == ""
+    diff = library.first_difference(bad, src)
+    assert diff.startswith(f"{src}:{line} differs from {bad}:{line}: ") and old in diff and new in diff, diff
+
+
+def test_liberty_compare_of_a_missing_or_truncated_liberty_fails_naming_it(tmp_path):
+    src = library.lib_path("typ")
+    with pytest.raises(library.LibraryError, match=f"{tmp_path / 'none.lib'}: missing"):
+        library.first_difference(tmp_path / "none.lib", src)
+    cut = _cut(src, tmp_path / "cut.lib", 0.5)
+    diff = library.first_difference(cut, src)
+    assert diff.startswith(f"{src}:") and f" differs from {cut}:" in diff, diff
+
+
+@pytest.fixture(scope="module")
+def typ_view():
+    return char_views.LibView(LIBS["typ"])
+
+
+@pytest.mark.parametrize("delta", [1, -1])
+def test_specify_delay_one_printed_step_off_fails(typ_view, tmp_path, delta):
+    """One specify delay of a copy of the model 0.001 ns up or down (its last printed digit):
+    the specify gate names the file and the path; the unchanged copy passes."""
+    cf = _cell()
+    same, bad = tmp_path / "same.v", tmp_path / "bad.v"
+    text = cf.verilog.read_text()
+    same.write_text(text)
+    changed, line, old, new = _step_last_digit(text, r"= \((\d+\.\d+),", "specify\n", delta)
+    bad.write_text(changed)
+    path = changed.splitlines()[line - 1].split(" = ")[0].strip()
+    assert char_views.specify_faults(cf, typ_view, same) == []
+    faults = char_views.specify_faults(cf, typ_view, bad)
+    assert len(faults) == 1 and faults[0].startswith(f"{bad}: {path} = ({new}, ") \
+        and f"the typ tables give ({old}, " in faults[0], faults
+
+
+def test_specify_of_a_missing_truncated_or_garbled_model_is_an_error(typ_view, tmp_path):
+    cf = _cell()
+    text = cf.verilog.read_text()
+    lines = text.splitlines(keepends=True)
+    spec = next(i for i, l in enumerate(lines) if l.strip() == "specify")
+    end = next(i for i, l in enumerate(lines) if l.strip() == "endspecify")
+    cases = {"none.v": (None, "none.v: missing"),
+             "in_block.v": ("".join(lines[:spec + 2]), r"in_block.v:\d+: the file ends inside the specify block"),
+             "no_end.v": ("".join(lines[:end + 1]), "no_end.v: no endmodule after the specify block"),
+             "no_block.v": ("".join(lines[:spec]), "no_block.v: 0 specify blocks"),
+             "garbled.v": (text.replace("(A2 => Y) = (", "(A2 => Y) = (O"),
+                           rf"garbled.v:{spec + 3}: not a specify path")}
+    for name, (body, message) in cases.items():
+        if body is not None:
+            (tmp_path / name).write_text(body)
+        with pytest.raises(library.LibraryError, match=message):
+            char_views.specify_faults(cf, typ_view, tmp_path / name)
+
+
+@pytest.mark.parametrize("keep", ["half", "cells"])
+def test_a_missing_or_truncated_liberty_is_an_error_naming_it(tmp_path, keep):
+    """The typ Liberty the specify and datasheet gates read: missing, cut half-way, or cut after
+    a cell's closing brace (which parsed before as a library of fewer cells)."""
+    with pytest.raises(libparse.LibertyError, match=f"{tmp_path / 'none.lib'}: missing"):
+        char_views.LibView(tmp_path / "none.lib")
+    text = LIBS["typ"].read_text()
+    cut = tmp_path / "cut.lib"
+    second_cell = text.index("\n  cell (", text.index("cell (")) + 1
+    cut.write_text(text[:len(text) // 2] if keep == "half" else text[:second_cell])
+    with pytest.raises(libparse.LibertyError, match=rf"{cut}:\d+: the text ends inside "):
+        char_views.LibView(cut)
+
+
+@pytest.fixture(scope="module")
+def sheet_views():
+    return {cn: char_views.LibView(p) for cn, p in LIBS.items()}, char_views._ung()
+
+
+@pytest.mark.parametrize("delta", [1, -1])
+def test_datasheet_figure_off_in_its_last_digit_fails(sheet_views, tmp_path, delta):
+    """One delay figure of a copy of the datasheet one up or down in its last printed digit: the
+    datasheet gate names the file and the line; the unchanged copy passes."""
+    libs, ung = sheet_views
+    cf = _cell()
+    text = (char_views.DOCS / f"{CELL}.md").read_text()
+    (tmp_path / "same").mkdir()
+    (tmp_path / "same" / f"{CELL}.md").write_text(text)
+    assert char_views.datasheet_difference(cf, libs, ung, tmp_path / "same") == ""
+    changed, line, old, new = _step_last_digit(text, r"\| Y rise \| (\d+\.\d+) \|", "| arc | edge |", delta)
+    (tmp_path / "bad").mkdir()
+    md = tmp_path / "bad" / f"{CELL}.md"
+    md.write_text(changed)
+    diff = char_views.datasheet_difference(cf, libs, ung, tmp_path / "bad")
+    assert diff.startswith(f"{md}:{line}: ") and new in diff and "char.views writes" in diff and old in diff, diff
+
+
+def test_datasheet_missing_truncated_or_without_its_ung_fails_naming_it(sheet_views, tmp_path):
+    """A missing datasheet is an error, a truncated one and a domino datasheet compared without
+    the UNG report (reports/compare.md missing) differ at a named line."""
+    libs, ung = sheet_views
+    cf = _cell()
+    with pytest.raises(library.LibraryError, match=f"{tmp_path / CELL}.md: missing"):
+        char_views.datasheet_difference(cf, libs, ung, tmp_path)
+    _cut(char_views.DOCS / f"{CELL}.md", tmp_path / f"{CELL}.md", 0.5)
+    diff = char_views.datasheet_difference(cf, libs, ung, tmp_path)
+    assert diff.startswith(f"{tmp_path / CELL}.md:"), diff
+    dom = _cell("csr_dor4_fl_1")
+    assert char_views.datasheet_difference(dom, libs, ung) == ""
+    diff = char_views.datasheet_difference(dom, libs, char_views._ung(tmp_path / "none.md"))
+    assert diff.startswith(f"{char_views.DOCS / 'csr_dor4_fl_1.md'}:") and "UNG" in diff, diff
