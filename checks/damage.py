@@ -53,6 +53,36 @@ def narrow_metal1_space(gds: Path, out: Path, cell: str, space: int, step: int =
     return space - step
 
 
+def narrow_gate(gds: Path, out: Path, cell: str, length: int, step: int = 5) -> int:
+    """The first gate of `cell` (GatPoly over Activ, leftmost, then lowest) narrowed from its right
+    edge to `length - step` (one grid step under the rule): the GatPoly finger is cut along the
+    gate's whole straight run, from the finger's end (or a wider part below) to the next wider
+    part above (a contact pad), so that no notch is left at the Activ edge. Returns the new
+    length in nm."""
+    layout, c = _open(gds, cell)
+    poly_li = _layer(layout, GATPOLY)
+    poly = kdb.Region(c.shapes(poly_li))
+    poly.merge()
+    gates = poly & kdb.Region(c.shapes(_layer(layout, ACTIV)))
+    if gates.is_empty():
+        raise ValueError(f"{cell}: no gate (GatPoly over Activ)")
+    g = min((p.bbox() for p in gates.each()), key=lambda b: (b.left, b.bottom))
+    cut = g.width() - (length - step)
+    if cut <= 0:
+        raise ValueError(f"{cell}: gate at x {g.left}..{g.right} is {g.width()} nm, not above {length - step}")
+    big = 10 ** 9
+    finger = poly.interacting(kdb.Region(g))
+    run = (finger & kdb.Region(kdb.Box(g.left, -big, g.right, big))).interacting(kdb.Region(g)).bbox()
+    wider = (finger & kdb.Region(kdb.Box(g.right, -big, g.right + 1, big))) + \
+        (finger & kdb.Region(kdb.Box(g.left - 1, -big, g.left, big)))
+    y0 = max((p.bbox().top for p in wider.each() if p.bbox().top <= g.bottom), default=run.bottom)
+    y1 = min((p.bbox().bottom for p in wider.each() if p.bbox().bottom >= g.top), default=run.top)
+    c.shapes(poly_li).clear()
+    c.shapes(poly_li).insert(poly - kdb.Region(kdb.Box(g.right - cut, y0, g.right, y1)))
+    layout.write(str(out))
+    return length - step
+
+
 def remove_poly_contacts(gds: Path, lef: Path, out: Path, cell: str, pin: str) -> int:
     """The poly contacts (Cont over GatPoly) under the LEF shapes of `pin` removed: the gates that
     pin drives lose their connection. Returns how many were removed."""

@@ -15,13 +15,15 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 from conftest import BUILD, REPO
 
-from checks import drc, lvs
+from checks import damage, drc, lvs
 from csr_pcells import batch, pcell
+from csr_pcells.rules import read_rules
 from csr_pcells.abi import CsrError, Library
 
 pytestmark = pytest.mark.xdist_group("primitives")
@@ -156,32 +158,42 @@ def _cost(case) -> float:
     return sum(nm(v) for v in p.values()) / 1000
 
 
-@pytest.fixture(scope="module")
-def run():
-    WORK.mkdir(parents=True, exist_ok=True)
+def check(cases: dict, work: Path, top: str = TOP, drawn: dict = None, alter=None) -> tuple:
+    """The gate on `cases` ({name: (kind, params)}): every cell generated through the PCell
+    library (from `drawn[name]` instead where given: a cell drawn off its parameters) and placed
+    apart under `top`, `alter(gds)` applied to that GDS (a damaged copy), one flat kit DRC run (a
+    marker the deck reports in the top cell is given to the cell whose slot holds it) and one
+    hierarchical kit LVS run against the reference netlists written from `cases`. Returns
+    (results, {cell: markers}, stray markers, {cell: LVS verdict}, seconds of the generation,
+    seconds of DRC and LVS)."""
+    work.mkdir(parents=True, exist_ok=True)
+    drawn = drawn or {}
     t0 = time.perf_counter()
     # Biggest first, so that the pool does not end on one long router run.
-    cases = sorted((batch.Case(name, k, p) for name, (k, p) in CASES.items()), key=_cost, reverse=True)
-    results, layout, gds = batch.build(cases, WORK, top=TOP)
+    jobs = sorted((batch.Case(name, *drawn.get(name, kp)) for name, kp in cases.items()), key=_cost, reverse=True)
+    results, layout, gds = batch.build(jobs, work, top=top)
+    if alter:
+        alter(gds)
+        layout = kdb.Layout()
+        layout.read(str(gds))
     t_gen = time.perf_counter() - t0
     ok = sorted(n for n, r in results.items() if r.ok)
 
     # LVS copy: the same cells with the top-level pin labels of a hierarchical run.
-    top = layout.cell(TOP)
-    instances = lvs.label_top(layout, top)
-    lvs_gds = WORK / "primitives_lvs.gds"
+    instances = lvs.label_top(layout, layout.cell(top))
+    lvs_gds = work / "primitives_lvs.gds"
     layout.write(str(lvs_gds))
-    netlist = WORK / "primitives.cdl"
-    ports = {n: reference(*CASES[n])[0] for n in ok}
-    netlist.write_text("".join(subckt(n, *CASES[n]) for n in ok) + lvs.top_subckt(TOP, instances, ports))
+    netlist = work / "primitives.cdl"
+    ports = {n: reference(*cases[n])[0] for n in ok}
+    netlist.write_text("".join(subckt(n, *cases[n]) for n in ok) + lvs.top_subckt(top, instances, ports))
 
     def do_drc():
         # flat: the same full deck, 6x faster here than deep (the extra-rules deck is one thread);
         # markers come back in the top cell and are given to the cell whose slot holds them.
-        return drc.run_drc(gds, WORK / "drc", threads=batch.cpu_count(), run_mode="flat")
+        return drc.run_drc(gds, work / "drc", threads=batch.cpu_count(), run_mode="flat")
 
     def do_lvs():
-        return lvs.run_hierarchical(lvs_gds, netlist, TOP, ok, WORK / "lvs")
+        return lvs.run_hierarchical(lvs_gds, netlist, top, ok, work / "lvs")
 
     t1 = time.perf_counter()
     with ThreadPoolExecutor(2) as pool:
@@ -189,7 +201,7 @@ def run():
         markers, verdicts = f_drc.result(), f_lvs.result()
     t_chk = time.perf_counter() - t1
 
-    by_cell = {n: [] for n in CASES}
+    by_cell = {n: [] for n in cases}
     stray = []
     for m in markers:
         if m.cell in by_cell:
@@ -197,14 +209,19 @@ def run():
             continue
         hit = None
         pt = re.search(r"\(?(-?\d+(?:\.\d+)?),(-?\d+(?:\.\d+)?)", m.value)
-        if m.cell == TOP and pt:
+        if m.cell == top and pt:
             x, y = round(float(pt.group(1)) * 1000), round(float(pt.group(2)) * 1000)
             hit = next((n for n in ok if results[n].box[0] <= x <= results[n].box[2]
                         and results[n].box[1] <= y <= results[n].box[3]), None)
         (by_cell[hit] if hit else stray).append(m)
+    return results, by_cell, stray, verdicts, t_gen, t_chk
 
+
+@pytest.fixture(scope="module")
+def run():
+    results, by_cell, stray, verdicts, t_gen, t_chk = check(CASES, WORK)
     summary = {
-        "cells": len(CASES), "generated": len(ok), "seconds_generate": round(t_gen, 1),
+        "cells": len(CASES), "generated": sum(r.ok for r in results.values()), "seconds_generate": round(t_gen, 1),
         "seconds_drc_lvs": round(t_chk, 1),
         "generation_errors": {n: r.error for n, r in sorted(results.items()) if not r.ok},
         "drc": {n: dict(sorted(Counter(m.rule for m in ms).items())) for n, ms in sorted(by_cell.items()) if ms},
@@ -266,6 +283,80 @@ def test_reference_netlist_of_a_network():
                    "M0_1 n0_0 A0_1 S VSS sg13_lv_nmos w=420n l=130n",
                    "M1_0 D A1_0 n1_0 VSS sg13_lv_nmos w=420n l=130n",
                    "M1_1 n1_0 A1_1 S VSS sg13_lv_nmos w=420n l=130n"]
+
+
+# ------------------------------------------------------------------------------------------------
+# Just past the limit: the gate's own run (check()) on an inverter drawn at its rules and on copies
+# one 5 nm grid step past them: a Metal1 gap and a gate length one step under the rule (damaged
+# copies of the generated GDS), and the NMOS drawn one step wider and one step narrower than the
+# W of the reference netlist. One DRC and one LVS run over the five cells.
+
+STEP = 5
+INV = ("inverter", {"wn": "0.74u", "wp": "1.12u"})
+PAST = {name: INV for name in ("INV_AT", "INV_M1B", "INV_GATA", "INV_WN_PLUS", "INV_WN_MINUS")}
+DRAWN = {"INV_WN_PLUS": ("inverter", {"wn": f"{nm(INV[1]['wn']) + STEP}n", "wp": INV[1]["wp"]}),
+         "INV_WN_MINUS": ("inverter", {"wn": f"{nm(INV[1]['wn']) - STEP}n", "wp": INV[1]["wp"]})}
+UNDER = {"INV_M1B": "m1.space", "INV_GATA": "gat.length"}
+
+
+def narrowest(gds, cell: str) -> tuple:
+    """(smallest Metal1 gap, shortest gate) of `cell` in nm."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    m1 = kdb.Region(c.shapes(ly.find_layer(*damage.METAL1)))
+    m1.merge()
+    gap = min(p.distance() for p in m1.space_check(1000, False, kdb.Metrics.Projection).each())
+    gates = kdb.Region(c.shapes(ly.find_layer(*damage.GATPOLY))) & kdb.Region(c.shapes(ly.find_layer(*damage.ACTIV)))
+    return gap, min(p.bbox().width() for p in gates.each())
+
+
+@pytest.fixture(scope="module")
+def past():
+    rules = read_rules()
+
+    def alter(gds):
+        for cell, rule in UNDER.items():
+            under = {"m1.space": damage.narrow_metal1_space, "gat.length": damage.narrow_gate}[rule]
+            assert under(gds, gds, cell, rules[rule].value, STEP) == rules[rule].value - STEP
+    results, by_cell, stray, verdicts, _, _ = check(PAST, BUILD / "test" / "primitives_past", "CSR_PAST",
+                                                    DRAWN, alter)
+    assert all(r.ok for r in results.values()), {n: r.error for n, r in results.items()}
+    return by_cell, stray, verdicts, BUILD / "test" / "primitives_past" / "primitives.gds"
+
+
+def test_at_the_rules_clean_and_matching(past):
+    """The cell as generated: its narrowest Metal1 gap and its gate length are the rule values,
+    and it is DRC-clean and LVS-matched in the same run as the copies past them."""
+    by_cell, stray, verdicts, gds = past
+    rules = read_rules()
+    assert narrowest(gds, "INV_AT") == (rules["m1.space"].value, rules["gat.length"].value)
+    assert by_cell["INV_AT"] == [] and stray == []
+    assert verdicts["INV_AT"].match, verdicts["INV_AT"].describe()
+
+
+@pytest.mark.parametrize("cell", sorted(UNDER))
+def test_one_step_under_a_rule_fails_drc(past, cell):
+    """One grid step under m1.space / gat.length: flagged by exactly the kit rules of the rule
+    table's row."""
+    by_cell, _, _, gds = past
+    rule = read_rules()[UNDER[cell]]
+    assert narrowest(gds, cell)[0 if UNDER[cell] == "m1.space" else 1] == rule.value - STEP
+    assert {m.rule for m in by_cell[cell]} == set(rule.rules), by_cell[cell]
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN))
+def test_w_one_step_off_fails_lvs(past, cell):
+    """The NMOS drawn 5 nm wider or narrower than the reference's W: an LVS mismatch naming that
+    device with both widths (the reference's MN; KLayout's SPICE reader drops the M of the card
+    name)."""
+    _, _, verdicts, _ = past
+    v = verdicts[cell]
+    assert not v.match, v.describe()
+    drawn, ref = nm(DRAWN[cell][1]["wn"]) / 1000, nm(INV[1]["wn"]) / 1000
+    pair = f"W={drawn:g} <-> schematic N sg13_lv_nmos L=0.13 W={ref:g}"
+    assert any(r.startswith("device layout") and pair in r for r in v.reasons), v.describe()
+    assert verdicts["CSR_PAST"].match, verdicts["CSR_PAST"].describe()
 
 
 # ------------------------------------------------------------------------------------------------
