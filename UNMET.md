@@ -26,7 +26,6 @@ command that measures them; the notes below the table give their detail.
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
 | build-char-corners | a make target that characterizes every corner of the kit's models (mos_tt/ss/ff/sf/fs at their voltages and temperatures) | built | not built | `tests/test_unmet.py::test_figures[built]` |
-| gate-cases | gates of docs/gates.md with a passing case, a case just past the limit and a bad-input case | 33 of 33 | 28 of 33 | `tests/test_gates.py::test_figure` |
 | kitproof-sg13g2_inv_1-cell_rise | the kit proof: cell_rise of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 2 of 49 points outside: A->Y (5,0) +10.6 %, A->Y (6,0) +11.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_inv_1-cell_fall | the kit proof: cell_fall of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 12 of 49 points outside: A->Y (1,1) -11.4 %, A->Y (1,2) -10.7 %, A->Y (2,2) -11.2 %, A->Y (2,3) -11.2 %, A->Y (3,3) -10.4 %, A->Y (3,4) -11.5 %, A->Y (4,0) +11.0 %, A->Y (4,5) -11.6 %, A->Y (4,6) -10.5 %, A->Y (5,0) +12.0 %, A->Y (5,6) -11.4 %, A->Y (6,0) +12.1 % | `tests/test_char_engine.py::test_kit_proof_figures` |
 | kitproof-sg13g2_inv_1-rise_transition | the kit proof: rise_transition of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 10 of 49 points outside: A->Y (2,1) -12.0 %, A->Y (3,1) -10.4 %, A->Y (3,2) -12.9 %, A->Y (3,3) -10.2 %, A->Y (4,3) -12.9 %, A->Y (4,4) -12.0 %, A->Y (5,4) -11.8 %, A->Y (5,5) -13.0 %, A->Y (6,0) +10.1 %, A->Y (6,6) -13.2 % | `tests/test_char_engine.py::test_kit_proof_figures` |
@@ -107,8 +106,6 @@ command that measures them; the notes below the table give their detail.
   2 shared cores.
   The suite measures the CPU time of its regeneration (`test_char_library`'s children) halved:
   the wall time on 2 idle cores at best, over the target while above 10 min.
-- gate-cases: `docs/gates.md` (2026-12-17): without a case just past the limit liberty (byte
-  compare), primitives, gds-writer; without either specify and datasheets.
 - kitproof-<cell>-<quantity>: `make char-kit` (`python -m char.kitproof`, 2026-12-17) prints the same
   figures. The kit cells extracted by klayout-pex and characterized by char/ against the kit's
   typ Liberty at every point; tolerances fixed by the method before the comparison (delays and
