@@ -412,7 +412,10 @@ def main(argv=None) -> int:
         if not p.is_file():
             raise LibraryError(f"{p} missing: run `make views`")
         libs[c] = LibView(p)
-    ung = _ung()
+    ung = _ung(UNG)
+    no_ung = [cf.name for cf in cells if cf.spec.kind == "domino" and not all(c in ung.get(cf.name, {}) for c in libs)]
+    if no_ung:
+        raise LibraryError(f"{UNG}: no UNG of {', '.join(no_ung)} at {' and '.join(libs)} (run `make compare`)")
     for cf in cells:
         if not a.no_verilog:
             update_verilog(cf, libs["typ"])

@@ -282,3 +282,13 @@ def test_datasheet_missing_truncated_or_without_its_ung_fails_naming_it(sheet_vi
     assert char_views.datasheet_difference(dom, libs, ung) == ""
     diff = char_views.datasheet_difference(dom, libs, char_views._ung(tmp_path / "none.md"))
     assert diff.startswith(f"{char_views.DOCS / 'csr_dor4_fl_1.md'}:") and "UNG" in diff, diff
+
+
+def test_datasheet_writer_without_the_ung_report_writes_nothing(tmp_path, monkeypatch):
+    from char import views as char_views
+    from char.library import LibraryError
+    monkeypatch.setattr(char_views, "UNG", tmp_path / "compare.md")
+    out = tmp_path / "sheets"
+    with pytest.raises(LibraryError, match=r"compare.md: no UNG of csr_dor"):
+        char_views.main(["--docs", str(out), "--no-verilog"])
+    assert not out.exists() or not any(out.iterdir())

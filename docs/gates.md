@@ -30,7 +30,7 @@ fails the figure). Run: the list as of main, 2026-12-17.
 | sta-read | OpenSTA reads each Liberty | `char/lib/*.lib` | no warning, no error | `tests/test_char_library.py::test_sta_reads_the_liberty_without_warning` | `tests/test_char_engine.py::test_sta_flags_warnings` | `tests/test_gate_cases.py::test_opensta_read_of_a_missing_or_truncated_liberty_is_an_error`, `tests/test_gate_cases.py::test_opensta_missing_is_an_error` |
 | kit-proof | characterization of kit cells against the kit's Liberty | kit GDS, kit Liberty | every point: delays, transitions and input capacitance within 10 %, energy and leakage within 15 % (misses held in UNMET.md) | `tests/test_char_engine.py::test_kit_proof_figures` | `tests/test_char_engine.py::test_kit_proof_timing_figure_at_its_limit`, `tests/test_char_engine.py::test_planted_fault_is_caught` | `tests/test_char_engine.py::test_missing_kpex_is_an_error`, `tests/test_char_engine.py::test_kit_proof_of_a_liberty_without_the_cell_is_an_error` |
 | specify | Verilog specify delays | `cells/verilog/*.v`, typ Liberty | equal to the typ table at the stated point, printed with 3 decimals (`char.views.specify_faults`) | `tests/test_char_library.py::test_verilog_specify_agrees_with_typ_tables` | `tests/test_gate_cases.py::test_specify_delay_one_printed_step_off_fails` | `tests/test_gate_cases.py::test_specify_of_a_missing_truncated_or_garbled_model_is_an_error`, `tests/test_gate_cases.py::test_a_missing_or_truncated_liberty_is_an_error_naming_it` |
-| datasheets | datasheets current | `docs/datasheets/*.md`, typ and slow Liberty, `reports/compare.md` | equal to what `char.views` writes (`char.views.datasheet_difference`) | `tests/test_char_library.py::test_datasheets_are_current` | `tests/test_gate_cases.py::test_datasheet_figure_off_in_its_last_digit_fails` | `tests/test_gate_cases.py::test_datasheet_missing_truncated_or_without_its_ung_fails_naming_it`, `tests/test_gate_cases.py::test_a_missing_or_truncated_liberty_is_an_error_naming_it` |
+| datasheets | datasheets current | `docs/datasheets/*.md`, typ and slow Liberty, `reports/compare.md` | equal to what `char.views` writes (`char.views.datasheet_difference`) | `tests/test_char_library.py::test_datasheets_are_current` | `tests/test_gate_cases.py::test_datasheet_figure_off_in_its_last_digit_fails` | `tests/test_gate_cases.py::test_datasheet_missing_truncated_or_without_its_ung_fails_naming_it`, `tests/test_gate_cases.py::test_a_missing_or_truncated_liberty_is_an_error_naming_it`, `tests/test_gate_cases.py::test_datasheet_writer_without_the_ung_report_writes_nothing` |
 | unmet | the unmet list held both ways | `UNMET.md`, the measured figures | a met figure has no row, a gap has one with its value | `tests/test_unmet.py::test_agreeing_list_passes` | `tests/test_unmet.py::test_met_row_left_in_the_list_fails`, `tests/test_unmet.py::test_gap_without_a_row_fails` | `tests/test_unmet.py::test_malformed_list_names_file_and_line`, `tests/test_unmet.py::test_a_row_without_its_closing_bar_is_an_error_wherever_it_stands` |
 | release | release refused while a row stands | HEAD's `UNMET.md` | 0 rows | `tests/test_unmet.py::test_cli_prints_the_list_and_refuses_a_release` | `tests/test_unmet.py::test_make_release_refuses_while_a_row_stands` | `tests/test_unmet.py::test_a_release_with_a_damaged_row_is_refused` |
 | block-drc | routed block DRC | `6_final.gds`, kit `run_drc.py --no_density` | 0 markers | `tests/test_block.py::test_block_drc_clean` | `tests/test_block.py::test_drc_fails_with_a_shape_added` | `tests/test_gate_cases.py::test_drc_of_a_missing_gds_is_an_error`, `tests/test_gate_cases.py::test_a_garbled_result_database_is_an_error` |
