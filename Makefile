@@ -1,5 +1,6 @@
 # cellstickrouter — top-level build.
 #   make        the main job: set-up, engine, every cell into build/gds/
+#   make area   reports/area.md, each cell's width against the kit's
 #   make test   set-up, engine, CTest and pytest
 #   make bench  timings (separate from the tests)
 #   make char-kit    char/ proof: kit cells extracted, characterized, compared with the kit Liberty
@@ -22,7 +23,7 @@ PY := build/venv/bin/python
 CSR := build/engine/engine/csr
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup engine cells views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check route-check unmet release-check release clean
+.PHONY: all setup engine cells area views test ctest pytest bench char-kit bench-char sizing compare noise keeper func block block-sim shuttle-check route-check unmet release-check release clean
 
 all: cells
 
@@ -40,8 +41,11 @@ cells: engine
 	@mkdir -p build/gds
 	$(CSR) gds --out build/gds/csr_probes.gds --index build/gds/csr_probes.tsv
 	$(CSR) cells --out build/gds/csr_cells.gds --lef build/gds/csr_cells.lef --report build/gds/csr_cells.tsv $(LIB_CELLS)
-	$(PY) scripts/area_report.py build/gds/csr_cells.tsv reports/area.md
 	@echo "cells: wrote $$(ls build/gds/*.gds | wc -l) GDS file(s) into build/gds/"
+
+# reports/area.md from the cells' widths (tests/test_figure_runs.py regenerates it and compares)
+area: cells
+	$(PY) scripts/area_report.py build/gds/csr_cells.tsv reports/area.md
 
 # The library's views from its layout (deterministic; tests/test_char_library.py regenerates them
 # and compares byte for byte): klayout-pex of every cell of cells/library.list, NLDM Liberty at

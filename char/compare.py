@@ -17,6 +17,8 @@ import sys
 import time
 from pathlib import Path
 
+from checks import runs
+
 from .bench import run_parallel, workers
 from .corners import corner as get_corner
 from .orbench import (FORMS, N_LOAD, PERIOD, PULSE_FRAC, RAMP, REPO, UNG_TOL, WIDTHS, Runner,
@@ -66,10 +68,16 @@ def _area(a):
     return "-" if math.isnan(a) else f"{a:.2f}"
 
 
-def report(duts, res, notes, corners, seconds, cpus) -> str:
+def report(duts, res, notes, corners, seconds, cpus, cmd="python -m char.compare", run=None) -> str:
+    """The Markdown report; its first line names the run: the command `cmd` and `run`, the commit
+    and date it ran at (default checks.runs.stamp(), now)."""
+    run = runs.stamp() if run is None else run
     L = ["# Domino ORs against the kit's static ORs",
          "",
-         "Written by `make compare` (`python -m char.compare`); every number is measured by the "
+         f"Made by `{cmd}` at {run} (`make compare` runs `python -m char.compare --keeper`; the "
+         "test suite does not regenerate this file).",
+         "",
+         "Every number is measured by the "
          "benches of `char/orbench.py` on netlists extracted from the GDS (kit cells from the kit "
          "GDS, ours from `build/gds/csr_cells.gds`; klayout-pex 2.5D), "
          "except where the source column says schematic.",
@@ -160,8 +168,10 @@ def main(argv=None) -> int:
     ap.add_argument("--png", default=str(REPO / "build" / "compare.png"))
     ap.add_argument("--keeper", action="store_true", help="also the keeper sweep (char/keeper.py)")
     ap.add_argument("-j", type=int, default=0, help="parallel ngspice runs (default: CPUs)")
+    argv = sys.argv[1:] if argv is None else list(argv)
     a = ap.parse_args(argv)
     t0 = time.monotonic()
+    run = runs.stamp()
     corners = a.corner.split(",")
     for c in corners:
         get_corner(c)
@@ -186,7 +196,7 @@ def main(argv=None) -> int:
                            "plot in build/keeper_tradeoff.png.", ""] + keeper.table(pts) + ["", ""])
     plot(duts, res, corners, a.png)
     seconds = time.monotonic() - t0
-    text = report(duts, res, notes, corners, seconds, nw)
+    text = report(duts, res, notes, corners, seconds, nw, runs.command("char.compare", argv), run)
     if extra:
         text = text.replace("\nRun time:", "\n" + extra + "Run time:")
     write_atomic(Path(a.out), text)

@@ -27,7 +27,7 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from checks import drc, kit, lvs  # noqa: E402
+from checks import drc, kit, lvs, runs  # noqa: E402
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "csr_block"
@@ -377,7 +377,7 @@ def run_block(variant: str, work: Path, cores: int, keep: bool = False) -> dict:
         run.clean()
     run.out.mkdir(parents=True, exist_ok=True)
     log = run.out / "orfs.log"
-    summary = {"variant": variant, "cores": cores, "design": DESIGN}
+    summary = {"variant": variant, "cores": cores, "design": DESIGN, "run": runs.stamp()}
     t0 = time.time()
     rc = run.orfs("finish", log=log)
     summary["flow_seconds"] = round(time.time() - t0, 1)
@@ -458,7 +458,10 @@ def _drt_text(drt: dict) -> str:
 
 def write_report(work: Path, path: Path) -> str:
     lines = ["# csr_block: a routed block with OpenROAD", "",
-             "Written by `make block` (`flow/block.py`): OpenROAD-flow-scripts on ihp-sg13g2 "
+             "Made by `make block` (`python -m flow.block`); `tests/test_block.py` regenerates it and "
+             "compares it with this file, every line but the two wall-time lines, which name the run "
+             "that measured them.", "",
+             "`flow/block.py`: OpenROAD-flow-scripts on ihp-sg13g2 "
              "(`flow/config.mk`), then the kit's `run_drc.py --no_density` and "
              "`run_lvs.py --run_mode=deep` (against the flow's netlist with our CDL written from the topology) on the "
              "merged GDS, OpenSTA at typ, slow and fast, each with our Liberty and the kit's of the corner and "
@@ -526,10 +529,12 @@ def write_report(work: Path, path: Path) -> str:
         if (s.get("drt") or {}).get("violations"):
             lines.append(f"| detailed route | {_drt_text(s['drt'])} |")
         st = s["stages"]
-        lines.append("| flow time ({} cores) | {} s: {} |".format(
-            s["cores"], round(s["flow_seconds"]),
+        at = f", run at {s['run']}" if s.get("run") else ""
+        lines.append("| flow time ({} cores{}) | {} s: {} |".format(
+            s["cores"], at, round(s["flow_seconds"]),
             ", ".join(f"{k} {st[k]:.0f}" for k, _ in STAGES if k in st)))
-        lines.append(f"| DRC / LVS time | {d['seconds']:.0f} s / {v['seconds']:.0f} s |")
+        lines.append(f"| DRC / LVS time{f' ({at[2:]})' if at else ''} | {d['seconds']:.0f} s / "
+                     f"{v['seconds']:.0f} s |")
         lines += ["", "Our cells: " + ", ".join(f"`{c}` {n}" for c, n in sorted(ours.items())) + ".",
                   "Kit cells: " + ", ".join(f"`{c}` {n}" for c, n in sorted(use.items())
                                            if not c.startswith("csr_") and "fill" not in c) + ".", ""]

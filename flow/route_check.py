@@ -48,7 +48,7 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from checks import drt_access, figures, unmet  # noqa: E402
+from checks import drt_access, figures, runs, unmet  # noqa: E402
 from checks.unmet import Figure  # noqa: E402
 from flow import block  # noqa: E402
 
@@ -588,13 +588,13 @@ def run_all(work: Path, cores: int, iterations: int = ITERATIONS, copies: int = 
     missing = sorted(c for cs in gs.values() for c in cs if c not in ms)
     if missing:
         raise RouteCheckError(f"{lef}: no MACRO {', '.join(missing)}")
-    t0 = time.time()
+    t0, stamp = time.time(), runs.stamp()
     cells = sorted({c for cs in gs.values() for c in cs})
     with ThreadPoolExecutor(len(gs) + 1) as pool:
         futs = {g: pool.submit(run_block, g, cs, ms, work, cores, iterations, copies, lef, gds) for g, cs in gs.items()}
         access = pool.submit(measure_access, cells, work, cores, lef).result()
         blocks = {g: futs[g].result() for g in gs}
-    res = {"blocks": blocks, "seconds": round(time.time() - t0, 1), "cores": cores,
+    res = {"blocks": blocks, "seconds": round(time.time() - t0, 1), "cores": cores, "run": stamp,
            "access": {c: {"aps": {str(k): v for k, v in a.aps.items()}, "cpu": {str(k): v for k, v in a.cpu.items()},
                           "failed": a.failed} for c, a in access.items()}}
     (work / "route_check.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
@@ -787,7 +787,8 @@ def write_report(res: dict, path: Path) -> str:
     lines += ["", NOT_COMPARED, "",
               f"Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in "
               f"the same run); route-check took {res['seconds'] / 60:.1f} min on {res['cores']} cores "
-              "(blocks: " + ", ".join(f"{g} {s['flow_seconds'] / 60:.1f} min" for g, s in bs.items()) + ").", "",
+              "(blocks: " + ", ".join(f"{g} {s['flow_seconds'] / 60:.1f} min" for g, s in bs.items()) + ")"
+              + (f", the run at {res['run']}" if res.get("run") else "") + ".", "",
               "| cell | kit reference | CPU per placement | reference |", "|---|---|---|---|"]
     for c in sorted(x for x in res["access"] if x.startswith("csr_")):
         a, k = res["access"][c], res["access"].get(REFERENCE[c], {"cpu": {}})

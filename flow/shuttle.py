@@ -23,7 +23,7 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from checks import drc, kit  # noqa: E402
+from checks import drc, kit, runs  # noqa: E402
 from flow import block  # noqa: E402
 
 EDGESEAL = (39, 0)
@@ -127,9 +127,11 @@ def write_report(path: Path, s: dict) -> str:
     verdict = "PASS" if d["total"] == 0 else "FAIL"
     rules = ", ".join(f"{r} {n}" for r, n in d["rules"].items()) or "none"
     lines = ["# csr_block: shuttle-readiness check", "",
-             "Written by `make shuttle-check` (`flow/shuttle.py`): the routed block of `make block` "
-             f"(variant `{s['variant']}`) filled by the kit's `filler.py` (inside a temporary 1 um "
-             "EdgeSeal frame), then the kit's full `run_drc.py` (density and antenna on) and "
+             f"Made by `{s.get('command', 'python -m flow.shuttle')}` at {s.get('run', runs.stamp())} "
+             "(`make shuttle-check` runs `python -m flow.shuttle` with `--cores` and `--report "
+             "reports/shuttle.md`; the test suite does not regenerate this file).", "",
+             f"`flow/shuttle.py`: the routed block of `make block` (variant `{s['variant']}`) "
+             "filled by the kit's `filler.py` (inside a temporary 1 um EdgeSeal frame), then the kit's full `run_drc.py` (density and antenna on) and "
              "`run_lvs.py --run_mode=deep` on the filled GDS. Density rules are global: on a "
              "block this small they judge the block alone; on a shuttle the chip-level fill decides.",
              "", "| | |", "|---|---|",
@@ -156,7 +158,9 @@ def main(argv=None) -> int:
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--work", type=Path, default=REPO / "build" / "block")
     ap.add_argument("--report", type=Path, default=None)
+    argv = sys.argv[1:] if argv is None else list(argv)
     a = ap.parse_args(argv)
+    stamp = runs.stamp()
     run = block.Run(a.cells, a.work, a.cores)
     try:
         if not run.gds.is_file() or not run.cdl.is_file():
@@ -171,7 +175,7 @@ def main(argv=None) -> int:
         fill_seconds = round(time.time() - t0, 1)
         before, after = layer_counts(run.gds), layer_counts(filled)
         added = sum(after.values()) - sum(before.values())
-        s = {"variant": a.cells, "fill_seconds": fill_seconds, "fill_shapes": added,
+        s = {"command": runs.command("flow.shuttle", argv), "run": stamp, "variant": a.cells, "fill_seconds": fill_seconds, "fill_shapes": added,
              "drc": full_drc(filled, out / "drc", a.cores),
              "lvs": block.run_lvs(filled, run.cdl, out / "lvs")}
         s["densities"] = densities(out / "drc")

@@ -127,7 +127,11 @@ def test_a_committed_report_with_one_area_changed_fails():
     bad = committed.replace("| die / core area | 9025 /", "| die / core area | 9026 /")
     assert bad != committed
     assert len(report_differences(committed, bad)) == 2
-    assert report_differences(committed, committed.replace("| flow time (2 cores) | ", "| flow time (2 cores) | 1")) == []
+    # a wall time changed (and the run that measured it) is not a difference
+    timed = re.sub(r"^(\| flow time \(2 cores)[^|]*\| ", r"\g<1>, run at abc1234, 2026-01-02) | 1", committed,
+                   count=1, flags=re.M)
+    assert timed != committed
+    assert report_differences(committed, timed) == []
 
 
 # ---- the domino stages' timing -----------------------------------------------------------------

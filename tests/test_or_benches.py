@@ -141,7 +141,10 @@ def test_compare_report_layout(tmp_path):
              e_none=1e-15, ung=0.55, ung_runs=12)
     res = {("csr_dor8_fl_1", "typ"): r, ("csr_dor8_ft_1", "typ"): dict(r, d_in=1.5e-10),
            ("kit_or8", "typ"): dict(r, d_clkz=None, d_pre=None, d_in=3e-10, worst="A4 fall")}
-    text = compare.report(duts, res, ["csr_dor8_ck_1: no layout"], ["typ"], 12.0, 2)
+    text = compare.report(duts, res, ["csr_dor8_ck_1: no layout"], ["typ"], 12.0, 2,
+                          "python -m char.compare --n 8", "abc1234, 2026-01-02")
+    # its first line names the run: the command, the commit and the date
+    assert text.splitlines()[2].startswith("Made by `python -m char.compare --n 8` at abc1234, 2026-01-02 ")
     assert "| csr_dor8_ft_1 | extracted (kpex) | 20.00 | 100.0 | 150.0 | 150.0 (A0 rise) |" in text
     assert "| kit_or8 | extracted (kpex) | 20.00 | - | - | 300.0 (A4 fall) |" in text
     assert "| 8 | ft (SFD) | 1.250 | 1.07 |" in text

@@ -444,6 +444,11 @@ def test_report_is_the_same_whatever_the_order_of_its_input(tmp_path):
     rev["blocks"] = dict(reversed(list(rev["blocks"].items())))
     c = rc.write_report(rev, tmp_path / "c.md")
     assert a == b == c and "| 2 (N 1, FN 1) |" in a
+    # the run (commit and date) is named below the compared part: another run's name is no difference
+    r = res({"N": 1, "FS": 0, "FN": 1, "S": 0})
+    named = rc.write_report(dict(r, run="abc1234, 2026-01-02"), tmp_path / "d.md")
+    assert "the run at abc1234, 2026-01-02" in named.split(rc.NOT_COMPARED)[1]
+    rc.compare_reports(named, rc.write_report(dict(r, run="def5678, 2026-01-03"), tmp_path / "e.md"))
 
 
 def domino_figure(res: dict) -> Figure:

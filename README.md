@@ -66,6 +66,7 @@ and adds their CDL to the kit's for LVS. `flow/config.mk` is a whole design that
 two-stage domino block, [docs/block.md](docs/block.md)); `make route-check` routes each cell among
 kit cells in every orientation ([docs/route-check.md](docs/route-check.md), result
 [reports/route.md](reports/route.md)).
+<!-- stated -->
 
 ## Using the PCells in KLayout
 

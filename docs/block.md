@@ -94,13 +94,16 @@ footless input, a non-inverted domino clock and two swapped pins: each is caught
 `reports/block.md` holds the full design's figures (clock, worst set-up and hold slack at each
 corner, area, cell usage, DRC markers, LVS verdict, DRT iterations, flow time); `tests/test_block.py`
 regenerates it with 2 threads (the detailed router's result depends on the thread count) and
-compares every line but the wall times with the committed file. The committed one is from the run
-of `tests/test_block.py` (`taskset -c 4,5`, main 6987d3c, 2026-12-17): at 7 ns, set-up / hold worst
-slack typ 1.956 / 0.226 ns, slow 0.103 / 0.420, fast 2.171 / 0.150; DRT 201, 64, 51, 0 violations
-after iterations 0-3; kit DRC 0 markers, kit LVS PASS (31 circuits); 36 instances of our 26 cells;
-footed inputs change 0.120 ns after the footer turns off; flow 162 s, DRC 56 s, LVS 7 s, the
-test module 300 s on 2 cores. At 5 ns the slow corner missed set-up by 0.648 ns (a half-cycle
-domino evaluation path), hence the stated 7 ns.
+compares every line but the two wall-time lines with the committed file; those name the run that
+measured them. The suite's run for 53586a8 (`python -m pytest tests/test_block.py`, taskset -c 4,5,
+on main 6987d3c, 2026-12-17) and `python -m flow.block --cores 2` at 404f983 (taskset -c 6,7,
+2026-12-17, which wrote the committed file) gave the same compared lines: at 7 ns, set-up / hold
+worst slack typ 1.956 / 0.226 ns, slow 0.103 / 0.420, fast 2.171 / 0.150; DRT 201, 64, 51, 0
+violations after iterations 0-3; kit DRC 0 markers, kit LVS PASS (31 circuits); 36 instances of
+our 26 cells; footed inputs change 0.120 ns after the footer turns off. Wall times: flow 162 s,
+DRC 56 s, LVS 7 s and the test module 300 s in the first; flow 248 s, DRC 82 s, LVS 12 s in the
+second (other jobs on the machine). At 5 ns the slow corner missed set-up by 0.648 ns (a
+half-cycle domino evaluation path; measured before 53586a8, 2026-12-17), hence the stated 7 ns.
 `make shuttle-check` on the full design (`python -m flow.shuttle --cores 2 --work build/test/block`,
 taskset -c 4,5, main 6987d3c's routed run, 2026-12-17; fill 5 s, DRC 76 s, LVS 9 s): FAIL, not
 fatal, only the global density rules `M1.j`..`M5.j` (Metal1-5 at 21-31 % after fill, 35 %

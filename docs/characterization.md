@@ -17,12 +17,14 @@
 | `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
 | `libdiff.py` | value-by-value comparison of two Liberty files (`python -m char.libdiff OLD NEW`): per quantity the largest relative and absolute differences and where |
 | `verify.py`, `kitproof.py` | comparison with a reference Liberty, independent one-point re-simulation; `make char-kit` characterizes kit cells and compares the result with the kit's Liberty |
+<!-- stated -->
 
 Conventions: input = linear ramp whose 20-80 % time is the table slew; delay 50 %-50 %;
 transition 20-80 %. Internal energy per output edge = VDD x (Q from VDD + Q into VSS)/2 minus
 C_L VDD^2 / 2 (same formula on both edges; rise + fall = cycle energy less C_L VDD^2). Input
 capacitance = charge delivered while the input crosses 20-80 % over 0.6 VDD, at slew 0.0966 ns
 and load 0.0234 pF. Leakage `when` strings name the inputs only.
+<!-- stated -->
 
 Domino cells: CLK has `clock : true`; CLK->Z has two timing groups, `rising_edge` (evaluate,
 cell_rise / rise_transition) and `falling_edge` (precharge, cell_fall / fall_transition), so
@@ -31,6 +33,7 @@ Z fall on the falling edge; data->Z arcs are combinational, rise only; each data
 `setup_rising` group to CLK (rise_constraint: pushout of CLK->Z by 10 %; fall_constraint: a
 late falling input must not glitch Z above 10 % VDD). Function written with the clock, e.g.
 `CLK&(A+B)`.
+<!-- stated -->
 
 The kit proof (`make char-kit`, `python -m char.kitproof`): the kit's sg13g2_inv_1, sg13g2_nand2_1
 and sg13g2_or4_1 extracted from the kit GDS and characterized at typ, compared with the kit's
@@ -39,6 +42,7 @@ delays and transitions 10 %, input capacitance 10 %, internal energy (rise + fal
 leakage 15 % (`char.kitproof.figures`). Each comparison outside its tolerance is an UNMET.md row
 (`kitproof-<cell>-<quantity>`) naming its points and values; `tests/test_char_engine.py` holds them
 both ways. `make bench-char` times the characterization of two kit cells on two cores.
+<!-- stated -->
 
 ## The library's views (`make views`)
 
@@ -62,23 +66,23 @@ both ways. `make bench-char` times the characterization of two kit cells on two 
    datasheets add CLK->Z evaluate and precharge, the set-up times and the UNG of
    `reports/compare.md`); layout pictures rendered by KLayout into `build/datasheets/` (not
    committed).
+<!-- stated -->
 
 Cell functions are in `char/cells.toml` (pins and their order come from the Verilog model;
 `footless = true` marks domino cells without a clocked footer). Footprints are the cell names.
 
 Before the tables, probe transients per arc edge measure the output transition per pF (largest
-load) and the settling time at the smallest load; they set each point's window (a NOR4 rise at
-0.3 pF takes 5 ns, a light load settles in a fraction of the default 0.6 ns). Time steps come
-from ngspice's truncation-error control with `chgtol` 1e-17 C and `trtol` 1: the default
-`chgtol` (10 fC) is more than a cell's nodes hold, so the control never acted and every step
-was the fixed maximum (1000 steps for a 30 ps edge in a 0.7 ns window, yet 1.5 steps on a
-25 ps output edge at a slow input). The maximum step is 1/200 of the input ramp plus 1/50 of
-the rest of the window (the measurements interpolate linearly between points, and a slow
-input's smooth output edge is crossed in long steps). Against 10x finer fixed steps, over every
-typ table point: delay within 0.28 %, transition 3.3 %, internal energy 3.1 % (with the fixed
-maximum step instead: 0.82 %, 21 %, 7.7 %, and 30 % more Newton iterations). `reltol` is ngspice's default
-1e-3 (1e-4 changed delays by < 0.25 % and leakage not at all, at 20 % more time). The set-up
-bisection of a (pin, edge) runs in one ngspice session, its 16 points per step in one batch.
+load) and the settling time at the smallest load; they set each point's window (a heavily
+loaded rise takes several times the default window of 0.6 ns, a light load settles in a
+fraction of it). Time steps come from ngspice's truncation-error control with `chgtol` 1e-17 C
+and `trtol` 1: the default `chgtol` (10 fC) is more than a cell's nodes hold, so with it the
+control never acts and every step is the fixed maximum. The maximum step is 1/200 of the input
+ramp plus 1/50 of the rest of the window (the measurements interpolate linearly between points,
+and a slow input's smooth output edge is crossed in long steps). `reltol` is ngspice's default
+1e-3. The set-up bisection of a (pin, edge) runs in one ngspice session, its 16 points per step
+in one batch. (How far these steps are from fixed steps ten times finer, and what `reltol` 1e-4
+changes, was measured on 2026-12-16, written in aae080d, by runs that no command of the
+repository repeats; their figures are left out.)
 Domino cells: the data inputs are parallel pull-down transistors of one size; each
 is simulated once at the reference point (its capacitance and delay), the full tables and the
 set-up constraints of the slowest are measured and written for every data input. CLK->Z
@@ -87,6 +91,7 @@ set-up constraints of the slowest are measured and written for every data input.
 `fall_constraint` set-up only (a data input must be low while CLK is low; a data rise after CLK
 is timed by its data->Z arc), and no leakage state "CLK low with a data input high" (a
 precharge fight, outside the contract).
+<!-- stated -->
 
 Bad input stops the run with a message naming the cell, corner and arc (no CDL, no Verilog
 model, no function, ngspice failing, a transient that does not converge — every transient
@@ -102,13 +107,17 @@ slow (mos_ss, 1.08 V, 125 C) against an Icarus run of its Verilog model on the s
 (static cells: every input vector in Gray order; domino cells: precharge/evaluate cycles with
 no input, each input alone, all inputs, plus an input pulse inside the evaluation for the forms
 that latch), one ngspice per CPU. A mismatch reads `csr_x (slow): at t=12.500 ns, A=1 B=0: SPICE
-Y=0.61 V (x), Verilog model 0`. All 26 cells pass at typ and slow (52 runs, 37 s on two cores).
+Y=0.61 V (x), Verilog model 0`. `tests/test_char_library.py` runs it on all 26 cells at typ and
+slow (52 runs) on the netlists it extracts.
+<!-- stated -->
 
-**Measured.** `make views` on 2 cores (`taskset -c 0,1 python -m char.library views -j 2`,
-main 34a1365, 2026-12-17, other cores busy): 29.0 min, 26.4 CPU-min of extraction and ngspice
-(UNMET.md `char-time`). About 80 % of the ngspice CPU is the PSP model (`psp103.osdi` and `libm`,
-read with `perf` on an earlier layout of the same library), Python well under 1 %; each transient
-needs ~110 accepted steps of ~3 Newton iterations. The extracted netlists get canonical inner net
+**Measured.** `make views` on 2 cores (`taskset -c 6,7 make views JOBS=2`, c6ddf43, 2026-12-17,
+the other cores busy): 25.3 min, 49.8 CPU-min of extraction and ngspice ([liberty.md](liberty.md),
+Cost); the latest regeneration, `python -m char.library views` on 8 cores for 6987d3c
+(2026-12-17): 334 s. The suite measures UNMET.md's `char-time` in its own regeneration. About
+80 % of the ngspice CPU is the PSP model (`psp103.osdi` and `libm`), Python well under 1 %, and
+each transient needs ~110 accepted steps of ~3 Newton iterations (`perf` on the ngspice runs of
+`make views`, 2026-12-16, written in aae080d, an earlier layout of the same library). The extracted netlists get canonical inner net
 names (kpex numbers them differently from run to run) and the decks do not depend on the number of
 CPUs or on the order the pool runs them, so the regenerated Liberty is byte-equal on any machine
 with the same ngspice.
@@ -121,4 +130,5 @@ planted fault: an inner node cut in a static and a domino cell), re-simulates on
 with an independent deck within 10 % of its table value (all cells in parallel; planted fault:
 a Liberty copy with that delay halved), checks the specify values and the datasheets against the
 tables, and the bad inputs above.
+<!-- stated -->
 

@@ -37,7 +37,8 @@ pins as 0.33 x 0.50 um Metal1 pads reserved in the channel before routing, the o
 ## Figures
 
 `build/engine/engine/csr cells --report` on the `.cell` files (attempts recorded in them),
-worktree metal1-domino, 2026-12-17; today's figures are main c0f5a0a's (Metal1 and Metal2):
+worktree metal1-domino, 2026-12-17 (the widths of reports/area.md); the last column gives main
+c0f5a0a's, the cells wired on Metal1 and Metal2:
 
 | form | 4 inputs | 8 inputs | 16 inputs | main c0f5a0a |
 |---|---|---|---|---|
@@ -52,7 +53,10 @@ strips per row.
 
 Kit DRC (`checks.drc`, no density) of the twelve cells in the abutment array of `checks.abut`: 0
 markers; kit LVS against `cells/<cell>.cdl`: match; DRT `pin_access` (`checks.drt_access`): at
-least 3 valid access points per pin at each of the 7 Metal2 track phases.
+least 3 valid access points per pin at each of the 7 Metal2 track phases (branch metal1-domino,
+written in 7019029, 2026-12-17). `make test` holds the first two for every library cell on every
+run (tests/test_library_cells.py) and at least 2 access points per pin at each phase
+(tests/test_metal1_cells.py).
 
 ## DRT pin access against the kit
 
@@ -71,7 +75,7 @@ placement against the kit cell of the same run is (4 / 8 / 16 inputs):
 
 ## The domino block in the route check
 
-`python -m flow.route_check --cores 2 --cells domino` (taskset -c 4,5, same day, 183 domino
+`python -m flow.route_check --cores 2 --cells domino` (taskset -c 4,5, 2026-12-17, written in 9c365a1; 183 domino
 instances among kit cells): DRT's pin access in global route took 4.4 min (6.8 CPU-min) for 409
 unique instance patterns, against 50.6 min with the Metal2 cells; global route ended without
 overflow; detailed routing left 6091 violations after iteration 0 and 6415 after iteration 1,

@@ -96,9 +96,10 @@ from every other Metal2); it passes the kit's cells of our functions (its one fa
 whole kit, SET_B of sg13g2_sdfbbp_1, DRT reaches elsewhere) and named each of those pins.
 `python -m checks.drt_access F.lef [--cells ..]` runs DRT's own `pin_access` on each macro at 28
 placements (four orientations x the seven Metal2 track phases a cell at x = m * 0.48 um sees
-against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (csr_dor16_fl_1: 77 s
-for one placement on one core: 445 valid access points over its 18 pins, and DRT checks each
-pair of neighbouring pins' points), so CI runs it on csr_a21oi_1 and its planted fault
+against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (DRT checks each
+pair of neighbouring pins' points; csr_dor16_fl_1, 20 sites: 76 s for its 28 placements on one
+core, `python -m checks.drt_access build/gds/csr_cells.lef --cells csr_dor16_fl_1`, taskset -c
+6,7, 404f983, 2026-12-17), so CI runs it on csr_a21oi_1 and its planted fault
 (`tests/test_pin_access.py`).
 `make route-check` ([route-check.md](route-check.md)) measures each cell's DRT pin access alone at the seven phases
 (`drt_access.phase_access`) against a kit cell, and routes the cells in every orientation, abutted.
@@ -115,8 +116,9 @@ pairing, reversed net order, the failed net first), and for a routed cell whose 
 landing the repair from all / the first / the last pad of each pin; all of that first with the
 landing above, then with the via's own land (`+any`). `csr cells --report` names
 the attempt that built each cell; a cell's `attempt` statement (`cells/FORMAT.md`, PCell
-parameter `attempt`) starts there, so `make` builds the 26 cells in 10 s on 8 threads instead of
-the search's minutes (`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
+parameter `attempt`) starts there, so `make` builds the 26 cells in 0.55 s on 2 cores instead of
+the search's minutes (the `csr cells` step of `make cells`, taskset -c 6,7, 404f983, 2026-12-17;
+`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
 not depend on the count). `tests/test_pcell_cells.py` shows that a PCell without the attempt
 searches and finds the same layout.
 `CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout

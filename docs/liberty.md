@@ -24,6 +24,7 @@ AOI/OAI cell, every pin, 3 corners, every table point) and
 AOI/OAI cell, at 0.0966 ns and 0.0234 pF, typ and slow, against `python -m checks.indep vectors`,
 a deck that imports nothing of char/: the largest delay and transition over its vectors within
 10 % of the default arc).
+<!-- stated -->
 
 ## Set-up of the domino data inputs (`setup_rising` from CLK)
 
@@ -34,8 +35,10 @@ a deck that imports nothing of char/: the largest delay and transition over its 
   set-up includes the precharge after the data fall. Checked within 10 % against
   `python -m checks.indep setup CELL A0` for every fl, ck and hs cell (typ, fastest slews), and
   with the data falling at 0.8 x the Liberty's value the same deck sees Z above 10 % of VDD.
+<!-- stated -->
 - `rise_constraint` of the footed form (ft): a data rise before the CLK rise must not push the
   evaluation out by more than 10 %.
+<!-- stated -->
 - `rise_constraint` of the hs form: the late-input window, negative. The hs keeper's gate is
   driven through the delayed clock: a data input that rises after the delayed clock has turned
   the keeper on fights the keeper until CLK falls (tens of uA). The window ends where the
@@ -46,6 +49,7 @@ a deck that imports nothing of char/: the largest delay and transition over its 
   With a slow CLK edge the keeper is partly on from the start and the window closes before
   the CLK's 50 % point (a positive constraint). Checked within 10 % against
   `python -m checks.indep window CELL A0` for each hs cell (typ, fastest slews).
+<!-- stated -->
 
 All data inputs of a domino OR are parallel transistors of one size: the tables are measured for
 the slowest input and written for every input.
@@ -59,8 +63,10 @@ and hs forms included. Their sum is what one precharge/evaluate cycle with the d
 from VDD, checked within 10 % against `python -m checks.indep clock CELL` for every domino cell
 (typ, CLK slew 0.0966 ns). The fl form's only clocked device is the precharge transistor
 (the ft form's, the foot too), whose gate charge is the CLK driver's: what the cell draws from
-VDD is zero within the measurement (fl: 0.001-0.008 fJ per cycle, numerical residue of the
-coupling charges; ft: 0.15-0.2 fJ), so the check takes two values below 0.02 fJ as agreeing.
+VDD is zero within the measurement (in the committed Liberty, `make views` for 6987d3c,
+2026-12-17, one cycle at typ and slow: fl -0.009 to 0.014 fJ, numerical residue of the coupling
+charges; ft 0.076 to 0.18 fJ; the datasheets' CLK energy tables), so the check takes two values
+below 0.02 fJ as agreeing.
 The windows are the CLK edge and 3 ns after it (the slow tails of those coupling charges). When
 a data input is high, Z switches and the CLK arcs of pin Z carry the energy. Not counted: the hs form feeds its keeper gate from CLK through a pass
 transistor, so its CLK driver delivers more charge per cycle than the pin capacitance
@@ -68,9 +74,9 @@ states (the driver's energy).
 
 ## Cost
 
-`make views` on 2 cores (`taskset -c 6,7 make views JOBS=2`, 2026-12-17, the other cores busy):
-25.3 min, 49.8 CPU-min of extraction and ngspice (19356 transients per corner); before these
-additions 26.4 CPU-min. Most of it is every side vector of the AOI/OAI pins (130 static arcs
+`make views` on 2 cores (`taskset -c 6,7 make views JOBS=2`, c6ddf43, 2026-12-17, the other
+cores busy): 25.3 min, 49.8 CPU-min of extraction and ngspice (19356 transients per corner);
+before these additions (main 34a1365) 26.4 CPU-min. Most of it is every side vector of the AOI/OAI pins (130 static arcs
 instead of 58, full 7x7 tables each); the rest the footless fall set-up's longer transients and
 wider bracket (10 steps), the window's bisection (14 steps) and 14 CLK-energy transients per
 domino cell and corner. The same regeneration runs in `tests/test_char_library.py`, and its

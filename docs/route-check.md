@@ -21,9 +21,11 @@ points of DRT's `pin_access` at each of the seven Metal2 track phases, and the p
 ratio to the kit cell measured in the same run. `ROUTE_CORES` (default `nproc`, which honours
 `taskset`) is shared by the blocks and the pin-access runs; each block runs in its own folder under
 `build/route-check/`. `python -m flow.route_check --lef F.lef --gds F.gds` runs it on other views.
-The test suite runs the static cells (`tests/test_route_check.py`, about 20 min of 2 cores),
-compares the report with the committed one (CPU ratios within 3x: CPU time moves with the load) and holds UNMET.md's
-`route-<cell>` and `pacpu-<cell>` rows both ways. The sections below say how it is built and what it measured.
+The test suite runs the static cells (`tests/test_route_check.py`), compares the report with the
+committed one (CPU ratios within a factor of 3: CPU time moves with the load) and holds UNMET.md's
+`route-<cell>` and `pacpu-<cell>` rows both ways; `make route-check CELLS=static ROUTE_CORES=2`
+took 9.9 min on 2 cores for the committed report (031404c, 2026-12-17). The sections below say
+how it is built and what it measured.
 
 ## The blocks
 
@@ -61,8 +63,8 @@ cells and theirs.
 - **Attribution.** A DRT marker counts for a cell when its box touches one of the cell's instances
   (edges included: a spacing between our pin and a kit neighbour counts for ours). Per cell: the
   markers at the end, per orientation, and the DRT iteration from which they stayed 0.
-- **Fairness.** The kit references go through the same harness and must end with 0 markers and
-  every pin reached, else the harness is unfair and the test fails.
+- **Fairness.** The kit references go through the same harness and must end without a marker
+  and with every pin reached, else the harness is unfair and the test fails.
 
 ## Pin access alone
 
@@ -86,7 +88,7 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
 
 - **Via1 in the LEF.** Before, 20 cells held Via1 cuts their LEF did not list (the router's own
   vias). `make route-check` with the static cells spread one by one (3 per orientation, the
-  harness before abutment runs), `taskset -c 0,1`, 2 cores: with the old LEF the static block
+  harness before abutment runs), `taskset -c 0,1`, 2 cores, 2026-12-17, written in ccfad57: with the old LEF the static block
   ended with 1 violation after 20 DRT iterations (a marker on a csr_a22oi_2 in FS); with the Via1
   cuts in the LEF it reached 0 after iteration 7 (964, 648, 552, 86, 20, 16, 16, 0). The kit block
   reached 0 after iteration 4 both times.
@@ -94,18 +96,19 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   row over row: global route failed (GRT-0116, 85 overflows, all in two columns of gcells beside
   the stacked runs, horizontal layers) and the harness named it for every cell. With the first gap
   of each row 0.25 to 1.75 of the others, `python -m flow.route_check --cores 2 --cells static`
-  (taskset -c 0,1; 16.9 min, 32.4 CPU-min) routed the static block (229 instances, 431 unique
+  (taskset -c 0,1, 2026-12-17, written in ccfad57; 16.9 min, 32.4 CPU-min) routed the static block (229 instances, 431 unique
   instance patterns for DRT's pin access) to 0 violations after DRT iteration 17 (1620, 1148,
   1181, 154, 51, 29, 25, 25, 3, 3, 3, 3, 3, 1, 0 over iterations 0-11 and 15-17) and the kit block
-  (106 instances) after iteration 4: `reports/route.md`.
+  (106 instances) after iteration 4 (the reports/route.md of ccfad57).
 - **Seven static cells on Metal1 alone.** After the merge of the Metal1-only static cells
   (csr_a21oi_1, csr_a22oi_1, csr_nand4_1, csr_nor4_1, csr_o21ai_1, csr_o22ai_1, csr_or4_1 wired on
   GatPoly, Cont and Metal1; their pins offer 3-4 valid access points at the fewest phase, as the
-  kit's), the same command (taskset -c 4,5; 21.6 min, the machine's other 6 cores busy) routed the
+  kit's), `python -m flow.route_check --cores 2 --cells static` (taskset -c 4,5, 2026-12-17,
+  written in the merge d6a088b; 21.6 min, the machine's other 6 cores busy) routed the
   static block to 0 after DRT iteration 16 (1693, 1102, 1136, 296, 104, 49, 31, 26, 26, 4, 4, 1, 1,
   1, 1, 0); pin-access CPU of those seven 0.4x-2.3x the kit cell's, of the Metal2-option cells
-  4.5x-132x (`reports/route.md`). In the suite on a clean clone (`.ci/run`, taskset -c 0,1, before
-  the merge) the routability tests took 21.6 min of the run's 28.2.
+  4.5x-132x (the reports/route.md of d6a088b). In the suite on a clean clone (`.ci/run`, taskset
+  -c 0,1, before that merge) the routability tests took 21.6 min of the run's 28.2.
 - **The kit floorplan.** After 8 static cells moved to the kit floorplan (rows of the same gate
   sequence, one-Cont contact strips extended into straps: csr_a21oi_2, csr_a221oi_1, csr_a221oi_2,
   csr_a22oi_1, csr_a22oi_2, csr_o21ai_2, csr_o22ai_1, csr_o22ai_2; only csr_nor8_1 keeps the Metal2
@@ -115,7 +118,7 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   csr_o22ai_2 (FN) and csr_nor8_1 (N) instances (UNMET.md route rows); the 11 other static cells 0.
   Pin-access CPU 0.3x-1.3x the kit cell's for the kit-floorplan cells but csr_a21oi_2 (2.2x) and
   csr_a22oi_2 (2.3x); every pin of the 13 Metal1-only cells has 3-4 valid access points at its
-  fewest phase (`reports/route.md`).
+  fewest phase (the reports/route.md of 30d0405).
 - **Pins kept inside the cell edges.** The 2 markers left by the kit-floorplan cells (the run
   above, repeated on main c0f5a0a with `python -m flow.route_check --cores 2 --cells static`,
   taskset -c 2,3, 2026-12-17: the same counts through iteration 9, stopped then; the markers from DRT's report after iteration 8)
@@ -143,18 +146,18 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   taskset -c 2,3, 9.9 min) gave the same counts (`reports/route.md`).
 - **What the pin-access CPU of csr_a21oi_2 goes to.** DRT's `pin_access` on copies of its LEF with
   one signal pin left (the others made obstructions; one run of the 7 phases each, taskset -c 2,3,
-  loaded): Y 0.122 s, A1 0.088 s, A2 0.031 s, B1 0.014 s per placement (all four together 0.25-0.29
-  s, sg13g2_a21oi_2 0.12-0.16 s). At phase 0 DRT generated 29 candidate points in both cells and
-  kept 13 in ours, 22 in the kit's. Y and A1 are the pins with long minimum-width straps (Y 2.2 um at
+  loaded, 2026-12-17, written in 710bdce; the LEF copies were edited by hand and no command of the
+  repository repeats these runs, so their times are left out here): Y and A1 took most of the CPU,
+  A2 and B1 little. At phase 0 DRT generated as many candidate points in our cell as in the kit's
+  and kept fewer. Y and A1 are the pins with long minimum-width straps (Y 2.2 um at
   y 2.335-2.495 with another net's Metal1 0.18 um above it; A1 joins its two gates over 1.3 um): every
   Metal2 track that crosses a strap is a candidate, and a Via1 land (0.21 um at the least) on a 0.16
   um strap overhangs it toward metal a Metal1 space away, so DRT tries every via there and keeps
-  none. Two LEF-only changes measured on copies (3 runs each, loaded): pins reduced to their
-  reserved pad (the rest obstructions) gave 0.34 s for csr_a21oi_2, 0.44 s for csr_a22oi_2 and
-  1.19 s for csr_nor8_1 (0.29, 0.42, 0.76 s before); long minimum-width straps (over 0.5 um) made
-  obstructions gave 0.18 s, 0.72 s and 1.34 s. Neither lowers all three, and a pin reduced to a
-  pad next to an obstruction of its own metal is counted 26-29 access points by DRT (the OBS ring
-  note below): no design change to the product came of it.
+  none. Two LEF-only changes measured on copies in the same way (pins reduced to their reserved
+  pad, the rest obstructions; long minimum-width straps, over 0.5 um, made obstructions) did not
+  lower the CPU of csr_a21oi_2, csr_a22oi_2 and csr_nor8_1 all three, and DRT counted more access
+  points on a pin reduced to a pad next to an obstruction of its own metal (the OBS ring note
+  below): no design change to the product came of it.
 - **Repeatable only without timing-driven placement.** Two runs of the static block on identical
   inputs (kit-floorplan cells, 2026-12-17) placed 1712 and 1713 instances: ORFS's timing-driven
   global placement (`repair_design` inside it) inserted other buffers each time, and DRT's counts
@@ -164,25 +167,29 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   0,1 and 4,5) gave the same placement (1746 instances, same locations) and the same DRT counts
   after every iteration (0:1550 ... 20:2), 13.4 min each on 2 cores.
 - **CPU ratios are noisy.** Four runs of the pin-access measurement of the static cells and their
-  references (`measure_access`, 2 jobs on taskset -c 0,1 while the other 6 cores ran other jobs)
-  gave csr_a22oi_1 2.8x, 3.4x, 4.1x and 6.4x; csr_a21oi_1 2.0x to 3.7x; the least of 5 calls per
-  phase did not steady the kit cells' 0.07-0.4 s calls (sg13g2_a21oi_1 at phase 2: 0.186 s in one
-  run, 0.108 s in the next); on the Metal1-only cells csr_a21oi_1 measured 0.48x and 1.25x
-  (`checks.drt_access --against`, repeated). No instruction counter is available here (`perf stat`:
+  references (`flow.route_check.measure_access` called from Python, 2 jobs on taskset -c 0,1 while
+  the other 6 cores ran other jobs, 2026-12-17, written in ccfad57; no command of the repository
+  repeats them, so their figures are left out here) gave one cell's ratio more than twice as
+  large in one run as in another, and the least of 5 calls per phase did not steady the kit
+  cells' calls; on the Metal1-only cells csr_a21oi_1 measured 0.48x and 1.25x
+  (`python -m checks.drt_access --against`, repeated, 2026-12-17, written in 0f8c0e5). No instruction counter is available here (`perf stat`:
   not supported). Hence the 3x band of `CPU_NOISE`: a ratio between 0.67x and 6x keeps UNMET.md's
   verdict, and the report's ratios are compared with the committed ones within 3x.
 - **An OBS ring on Metal1 around a pin does not stop DRT.** A copy of the LEF with csr_a21oi_1's
   A1 (0.33 x 0.33 um) ringed by Metal1 OBS (touching it, 0.05 um wide; also 0.08 um away, 0.1 wide;
-  also a solid Metal1 OBS over it) left DRT's `pin_access` at 24 valid access points for A1 at every
-  phase, and a block with it routed to 0 violations: DRT lands its Via1 inside the pin, whose own
+  also a solid Metal1 OBS over it; LEF copies edited by hand, 2026-12-17, written in ccfad57)
+  left DRT's `pin_access` with access points for A1 at every phase, and a block with it routed
+  without a violation: DRT lands its Via1 inside the pin, whose own
   Metal1 already keeps the cell's spacing to the OBS, and does not check that spacing again. A
   Metal2 OBS ring 0.05 um outside the pin (too close for the Via1's Metal2 land) does stop it
   (DRT-0073 for A1): that is the planted box-in of the test.
 - **The domino cells outlast CI.** With the spread harness (144 instances, 393 unique instance
   patterns for DRT), the domino block's global route was still in DRT's pin access after 35 min on
-  2 cores, 100 of the 393 patterns done (`make route-check CELLS=domino`, stopped then). With the
-  abutted runs (`python -m flow.route_check --cores 2 --cells domino`, taskset -c 2,3, 52.9 min):
-  183 instances, 415 patterns, DRT's pin access 50.6 min (68 CPU-min), then global route left 10
-  overflows (GRT-0116) and the flow stopped before detailed routing. Our domino pins offer up to 24
-  valid access points each where the kit's offer 3-10, and DRT builds its patterns over the points
-  of neighbouring pins.
+  2 cores, 100 of the 393 patterns done (`make route-check CELLS=domino`, stopped then; 2026-12-17,
+  written in ccfad57). With the abutted runs (`python -m flow.route_check --cores 2 --cells
+  domino`, taskset -c 2,3, 2026-12-17, written in 7b6a7f1; 52.9 min): 183 instances, 415
+  patterns, DRT's pin access 50.6 min (68 CPU-min), then global route left 10 overflows
+  (GRT-0116) and the flow stopped before detailed routing. Those domino cells, with the Metal2
+  option, offered up to 24 valid access points per pin where the kit's offer 3-10, and DRT builds
+  its patterns over the points of neighbouring pins. The domino cells on Metal1 alone:
+  [domino-floorplan.md](domino-floorplan.md).

@@ -22,7 +22,8 @@ empty one): `$PYENV_ROOT`, the pyenv install of the `pyenv` on `PATH`, `/root/.p
 ## Make targets
 
 The head of the `Makefile` lists every target with one line each. Besides `make` and `make test`:
-`make views` (the library's views, [characterization](characterization.md)), `make func` (the
+`make area` (`reports/area.md`, each cell's width against the kit's), `make views` (the
+library's views, [characterization](characterization.md)), `make func` (the
 functional check after extraction), `make compare`, `make keeper` ([benches](benches.md)),
 `make block`, `make block-sim`, `make shuttle-check` ([the routed block](block.md)),
 `make route-check` ([routability](route-check.md)), `make char-kit` and `make bench-char` (kit

@@ -1,6 +1,8 @@
 # Domino ORs against the kit's static ORs
 
-Written by `make compare` (`python -m char.compare`); every number is measured by the benches of `char/orbench.py` on netlists extracted from the GDS (kit cells from the kit GDS, ours from `build/gds/csr_cells.gds`; klayout-pex 2.5D), except where the source column says schematic.
+Made by `python -m char.compare --keeper` at the work tree committed as 53586a8, 2026-12-17 (`make compare` runs `python -m char.compare --keeper`; the test suite does not regenerate this file).
+
+Every number is measured by the benches of `char/orbench.py` on netlists extracted from the GDS (kit cells from the kit GDS, ours from `build/gds/csr_cells.gds`; klayout-pex 2.5D), except where the source column says schematic.
 
 Conditions: input and CLK ramps 50 ps 20-80 % (83 ps 0-100 %); load 4 x sg13g2_inv_1 (extracted, own supply); clock 0.5 GHz (period 2 ns, CLK high in the second half). Delays 50-50 %. Domino: CLK-to-Z on evaluation (A0 rising with CLK) and precharge (CLK fall), worst input-to-Z with the input rising 0.4 ns into evaluation; static: worst input edge (rise or fall, other inputs low). Energy per cycle: VDD x charge from VDD plus VDD x charge pushed into the input and CLK pins; A0 active = A0 high during every evaluation. UNG: a pulse on all inputs at once during evaluation, 30 % of the clock period wide; the amplitude at which the disturbance of Z equals it, by bisection to 1 mV. Kit OR8 / OR16 are two / four sg13g2_nor4_1 into sg13g2_nand2_1 / sg13g2_nand4_1, the wires between them not modelled, area = sum of the cells.
 

@@ -39,7 +39,7 @@ Kit reference cells, the same harness (block `kit`; each must end with 0 violati
 
 ## Not compared (CPU and wall time)
 
-Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 9.9 min on 2 cores (blocks: kit 6.6 min, static 9.9 min).
+Pin-access CPU per placement (median of the 7 phases, one thread, the reference measured in the same run); route-check took 9.9 min on 2 cores (blocks: kit 6.6 min, static 9.9 min), the run at 031404c, 2026-12-17 (`make route-check CELLS=static ROUTE_CORES=2`, taskset -c 2,3).
 
 | cell | kit reference | CPU per placement | reference |
 |---|---|---|---|

@@ -1,6 +1,8 @@
 # csr_block: shuttle-readiness check
 
-Written by `make shuttle-check` (`flow/shuttle.py`): the routed block of `make block` (variant `all`) filled by the kit's `filler.py` (inside a temporary 1 um EdgeSeal frame), then the kit's full `run_drc.py` (density and antenna on) and `run_lvs.py --run_mode=deep` on the filled GDS. Density rules are global: on a block this small they judge the block alone; on a shuttle the chip-level fill decides.
+Made by `python -m flow.shuttle --cores 2 --work build/test/block --report reports/shuttle.md` at the work tree committed as 53586a8 (on the block that tests/test_block.py routed there), 2026-12-17 (`make shuttle-check` runs `python -m flow.shuttle` with `--cores` and `--report reports/shuttle.md`; the test suite does not regenerate this file).
+
+`flow/shuttle.py`: the routed block of `make block` (variant `all`) filled by the kit's `filler.py` (inside a temporary 1 um EdgeSeal frame), then the kit's full `run_drc.py` (density and antenna on) and `run_lvs.py --run_mode=deep` on the filled GDS. Density rules are global: on a block this small they judge the block alone; on a shuttle the chip-level fill decides.
 
 | | |
 |---|---|
