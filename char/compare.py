@@ -171,7 +171,7 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
     a = ap.parse_args(argv)
     t0 = time.monotonic()
-    run = runs.stamp()
+    stamp = runs.stamp()
     corners = a.corner.split(",")
     for c in corners:
         get_corner(c)
@@ -196,7 +196,7 @@ def main(argv=None) -> int:
                            "plot in build/keeper_tradeoff.png.", ""] + keeper.table(pts) + ["", ""])
     plot(duts, res, corners, a.png)
     seconds = time.monotonic() - t0
-    text = report(duts, res, notes, corners, seconds, nw, runs.command("char.compare", argv), run)
+    text = report(duts, res, notes, corners, seconds, nw, runs.command("char.compare", argv), stamp)
     if extra:
         text = text.replace("\nRun time:", "\n" + extra + "Run time:")
     write_atomic(Path(a.out), text)
