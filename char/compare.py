@@ -68,13 +68,13 @@ def _area(a):
     return "-" if math.isnan(a) else f"{a:.2f}"
 
 
-def report(duts, res, notes, corners, seconds, cpus, cmd="python -m char.compare", run=None) -> str:
-    """The Markdown report; its first line names the run: the command `cmd` and `run`, the commit
-    and date it ran at (default checks.runs.stamp(), now)."""
-    run = runs.stamp() if run is None else run
+def report(duts, res, notes, corners, seconds, cpus, cmd="python -m char.compare", stamp=None) -> str:
+    """The Markdown report; its first line names the run: the command `cmd` and `stamp`, the
+    commit and date it ran at (default checks.runs.stamp(), now)."""
+    stamp = runs.stamp() if stamp is None else stamp
     L = ["# Domino ORs against the kit's static ORs",
          "",
-         f"Made by `{cmd}` at {run} (`make compare` runs `python -m char.compare --keeper`; the "
+         f"Made by `{cmd}` at {stamp} (`make compare` runs `python -m char.compare --keeper`; the "
          "test suite does not regenerate this file).",
          "",
          "Every number is measured by the "

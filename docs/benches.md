@@ -14,9 +14,10 @@ input and CLK ramps, load 4 x `sg13g2_inv_1` (extracted, own supply), 500 MHz cl
 | `make compare` (`python -m char.compare --keeper`) | every domino cell against the kit OR of its width, typ and slow: CLK-to-Z, precharge, worst input-to-Z / worst static edge, energy per cycle (A0 active, idle), area, UNG; the ratios of survey Table I/Table II printed beside ours for reference; writes `reports/compare.md`, `build/compare.png`, `build/keeper_tradeoff.png` |
 <!-- stated -->
 
-The full comparison with the keeper sweep, for the committed `reports/compare.md`: 266 s on two
-cores, extraction included (`make compare`, taskset -c 6,7, the work tree committed as 53586a8,
-2026-12-17). `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against the kit
+The full comparison with the keeper sweep, for the committed `reports/compare.md`: 380 s on two
+cores, extraction included (`make compare`, taskset -c 6,7, f756937, 2026-12-17, other jobs on
+the machine); the run before it (the work tree committed as 53586a8, 2026-12-17) gave the same
+figures in 266 s. `tests/test_or_benches.py` runs a CI-sized form (typ, OR8 footless against the kit
 OR8, three keeper widths): 74 s on two cores (`python -m pytest -n 2 tests/test_or_benches.py`,
 taskset -c 6,7, 404f983, 2026-12-17).
 

@@ -104,8 +104,10 @@ our 26 cells; footed inputs change 0.120 ns after the footer turns off. Wall tim
 DRC 56 s, LVS 7 s and the test module 300 s in the first; flow 248 s, DRC 82 s, LVS 12 s in the
 second (other jobs on the machine). At 5 ns the slow corner missed set-up by 0.648 ns (a
 half-cycle domino evaluation path; measured before 53586a8, 2026-12-17), hence the stated 7 ns.
-`make shuttle-check` on the full design (`python -m flow.shuttle --cores 2 --work build/test/block`,
-taskset -c 4,5, main 6987d3c's routed run, 2026-12-17; fill 5 s, DRC 76 s, LVS 9 s): FAIL, not
+`make shuttle-check` on the full design (`python -m flow.shuttle --cores 2 --work build/block`,
+taskset -c 6,7, 14e0e3c, 2026-12-17, on the block that `python -m flow.block --cores 2` routed at
+404f983; fill 5 s, DRC 84 s, LVS 16 s; the same figures as the run on main 6987d3c's routed
+block): FAIL, not
 fatal, only the global density rules `M1.j`..`M5.j` (Metal1-5 at 21-31 % after fill, 35 %
 required; Activ, GatPoly and TopMetal pass), LVS still PASS after fill: on a shuttle the chip-level
 fill decides those (UNMET.md `shuttle-drc`).

@@ -1,6 +1,6 @@
 # Domino ORs against the kit's static ORs
 
-Made by `python -m char.compare --keeper` at the work tree committed as 53586a8, 2026-12-17 (`make compare` runs `python -m char.compare --keeper`; the test suite does not regenerate this file).
+Made by `python -m char.compare --keeper` at f756937-dirty, 2026-12-17 (`make compare` runs `python -m char.compare --keeper`; the test suite does not regenerate this file).
 
 Every number is measured by the benches of `char/orbench.py` on netlists extracted from the GDS (kit cells from the kit GDS, ours from `build/gds/csr_cells.gds`; klayout-pex 2.5D), except where the source column says schematic.
 
@@ -94,4 +94,4 @@ The CDL written from the topology with the keeper W/L replaced (schematic, no pa
 | 0.74 | 0.50 | 140.5 | 139.2 | 0.175 | 0.5513 |
 | 1.00 | 0.50 | 155.8 | 154.5 | 0.187 | 0.5724 |
 
-Run time: 266 s on 2 CPUs (extraction included).
+Run time: 380 s on 2 CPUs (extraction included).

@@ -80,7 +80,7 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 | fall (precharge) | 6.849 | 5.512 |
 | one cycle | 7.577 | 6.234 |
 
-UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md, made by `python -m char.compare --keeper` at the work tree committed as 53586a8, 2026-12-17): typ 0.5002 V, slow 0.4846 V (extracted (kpex) netlist).
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md, made by `python -m char.compare --keeper` at f756937-dirty, 2026-12-17): typ 0.5002 V, slow 0.4846 V (extracted (kpex) netlist).
 
 ## Leakage
 

@@ -64,7 +64,7 @@ Energy the cell draws from VDD per CLK edge with every data input low (no output
 | fall (precharge) | 8.833 | 7.032 |
 | one cycle | 12.72 | 10.25 |
 
-UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md, made by `python -m char.compare --keeper` at the work tree committed as 53586a8, 2026-12-17): typ 0.5977 V, slow 0.5681 V (extracted (kpex) netlist).
+UNG (unity noise gain: a pulse on every input during evaluation; the amplitude at which Z's disturbance equals it; `make compare`, reports/compare.md, made by `python -m char.compare --keeper` at f756937-dirty, 2026-12-17): typ 0.5977 V, slow 0.5681 V (extracted (kpex) netlist).
 
 ## Leakage
 
