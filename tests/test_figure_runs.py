@@ -21,8 +21,8 @@ whose header row names one of those units and whose later rows hold a number is 
 
 A run named. A figure block of a page names its run when the block itself, the heading of its
 section or the first block of its section holds both
-  - a command: a backquoted span whose first word is make, python, python3, pytest, taskset, csr
-    or .ci/run (or a path ending in one of them, build/venv/bin/python), and
+  - a command: a backquoted span whose first word is make or .ci/run, or python, python3, pytest,
+    taskset or csr with arguments (a path ending in one of them too, build/venv/bin/python), and
   - a commit (a word of 7 to 40 hex digits with a digit and a letter a-f) or a date YYYY-MM-DD.
 Every commit a page names must be a commit of the repository.
 
@@ -67,7 +67,7 @@ FIGURE = re.compile(rf"{NUMBER}\s?(?:{UNITS})(?![\w^²])|{NUMBER}x(?!\w)")
 MEASURED_ONLY = re.compile(rf"{NUMBER}\s?(?:CPU-min|CPU-s|min|s|h|violations?|markers?|overflows?)(?![\w^²])"
                            rf"|{NUMBER}x(?!\w)")
 HEADER_UNIT = re.compile(rf"(?:^|[\s(])(?:{UNITS})(?:$|[\s),])")
-COMMAND = re.compile(r"`(?:\S*/)?(?:make|python3?|pytest|taskset|csr|\.ci/run)(?:\s[^`]*)?`")
+COMMAND = re.compile(r"`(?:\S*/)?(?:(?:make|\.ci/run)(?:\s[^`]*)?|(?:python3?|pytest|taskset|csr)\s[^`]+)`")
 COMMIT = re.compile(r"\b(?=[0-9a-f]*\d)(?=[0-9a-f]*[a-f])[0-9a-f]{7,40}\b")
 DATE = re.compile(r"\b20\d\d-[01]\d-[0-3]\d\b")
 STATED = "<!-- stated -->"
@@ -276,6 +276,12 @@ def test_a_report_without_its_header_fails():
     assert report_problems("reports/block.md", block) == []
     bad = report_problems("reports/block.md", block.replace("`tests/test_block.py` regenerates it", "it is kept"))
     assert len(bad) == 1 and "tests/test_block.py" in bad[0], bad
+
+
+def test_a_command_is_a_program_with_its_arguments():
+    assert names_run("`make`, 2026-12-17") and names_run("`build/venv/bin/python -m char.views`, 2026-12-17")
+    assert not names_run("`taskset`, 2026-12-17") and not names_run("`python`, 2026-12-17")
+    assert not names_run("`tests/test_block.py`, 2026-12-17") and not names_run("`make views`, main")
 
 
 def test_a_commit_that_does_not_exist_fails():

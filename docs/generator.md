@@ -34,10 +34,11 @@ attempt's ACCESS word), the column of its pin farthest from the pads placed befo
 the pad as a rectangle of its own. An output pin is reserved too: its NMOS contact strip nearest the
 cell's middle is 0.33 um wide over its top 0.415 um (the kit's outputs have such a segment; a
 rectangle whose centre takes a Via1 with its land inside). One pass: place, reserve the pins, route. With pads 0.33 um tall
-(the Metal2-option gate pads) DRT's `pin_access` found 10-24 valid access points per pin and spent
-3.4x the kit cell's CPU on csr_a21oi_1; the same LEF with the input pins 0.42-0.58 um tall: 4-5
-points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
-2026-12-17, branch metal1-static). The static cells are built this way; the 12 domino cells are built with the domino floorplan
+(the Metal2-option gate pads) DRT's `pin_access` found several times the kit's valid access points
+per pin on csr_a21oi_1 and spent several times the kit cell's CPU; the same LEF with the input
+pins 0.42-0.58 um tall, about as many points as the kit's and about its CPU (LEF copies edited by
+hand, `checks.drt_access.phase_access` called from Python, 2026-12-17, branch metal1-static,
+written in 1d23722; no command of the repository repeats them, so their figures are left out). The static cells are built this way; the 12 domino cells are built with the domino floorplan
 ([domino-floorplan.md](domino-floorplan.md), `+domR` attempts).
 In the LEF a signal pin is only its net's Metal1 at least 0.235 um inside the cell's side edges
 (M1.b/2 + V1.a/2 + V1.c1 of the rule table), the rest of that Metal1 an obstruction, so that a
