@@ -34,10 +34,11 @@ attempt's ACCESS word), the column of its pin farthest from the pads placed befo
 the pad as a rectangle of its own. An output pin is reserved too: its NMOS contact strip nearest the
 cell's middle is 0.33 um wide over its top 0.415 um (the kit's outputs have such a segment; a
 rectangle whose centre takes a Via1 with its land inside). One pass: place, reserve the pins, route. With pads 0.33 um tall
-(the Metal2-option gate pads) DRT's `pin_access` found 10-24 valid access points per pin and spent
-3.4x the kit cell's CPU on csr_a21oi_1; the same LEF with the input pins 0.42-0.58 um tall: 4-5
-points and 0.06-0.10 s against the kit's 0.08 s (a LEF experiment, `checks.drt_access.phase_access`,
-2026-12-17, branch metal1-static). The static cells are built this way; the 12 domino cells are built with the domino floorplan
+(the Metal2-option gate pads) DRT's `pin_access` found several times the kit's valid access points
+per pin on csr_a21oi_1 and spent several times the kit cell's CPU; the same LEF with the input
+pins 0.42-0.58 um tall, about as many points as the kit's and about its CPU (LEF copies edited by
+hand, `checks.drt_access.phase_access` called from Python, 2026-12-17, branch metal1-static,
+written in 1d23722; no command of the repository repeats them, so their figures are left out). The static cells are built this way; the 12 domino cells are built with the domino floorplan
 ([domino-floorplan.md](domino-floorplan.md), `+domR` attempts).
 In the LEF a signal pin is only its net's Metal1 at least 0.235 um inside the cell's side edges
 (M1.b/2 + V1.a/2 + V1.c1 of the rule table), the rest of that Metal1 an obstruction, so that a
@@ -96,9 +97,10 @@ from every other Metal2); it passes the kit's cells of our functions (its one fa
 whole kit, SET_B of sg13g2_sdfbbp_1, DRT reaches elsewhere) and named each of those pins.
 `python -m checks.drt_access F.lef [--cells ..]` runs DRT's own `pin_access` on each macro at 28
 placements (four orientations x the seven Metal2 track phases a cell at x = m * 0.48 um sees
-against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (csr_dor16_fl_1: 77 s
-for one placement on one core: 445 valid access points over its 18 pins, and DRT checks each
-pair of neighbouring pins' points), so CI runs it on csr_a21oi_1 and its planted fault
+against the 0.42 um tracks: 0, 0.06 .. 0.36 um). It is slow on wide cells (DRT checks each
+pair of neighbouring pins' points; csr_dor16_fl_1, 20 sites: 76 s for its 28 placements on one
+core, `python -m checks.drt_access build/gds/csr_cells.lef --cells csr_dor16_fl_1`, taskset -c
+6,7, 404f983, 2026-12-17), so CI runs it on csr_a21oi_1 and its planted fault
 (`tests/test_pin_access.py`).
 `make route-check` ([route-check.md](route-check.md)) measures each cell's DRT pin access alone at the seven phases
 (`drt_access.phase_access`) against a kit cell, and routes the cells in every orientation, abutted.
@@ -115,8 +117,9 @@ pairing, reversed net order, the failed net first), and for a routed cell whose 
 landing the repair from all / the first / the last pad of each pin; all of that first with the
 landing above, then with the via's own land (`+any`). `csr cells --report` names
 the attempt that built each cell; a cell's `attempt` statement (`cells/FORMAT.md`, PCell
-parameter `attempt`) starts there, so `make` builds the 26 cells in 10 s on 8 threads instead of
-the search's minutes (`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
+parameter `attempt`) starts there, so `make` builds the 26 cells in 0.55 s on 2 cores instead of
+the search's minutes (the `csr cells` step of `make cells`, taskset -c 6,7, 404f983, 2026-12-17;
+`csr cells` builds cells on one thread per CPU, `CSR_JOBS`; the output does
 not depend on the count). `tests/test_pcell_cells.py` shows that a PCell without the attempt
 searches and finds the same layout.
 `CSR_DEBUG_MAP=1` prints the router's grid, `CSR_DEBUG_PLACE=1` the placer's candidate costs, `CSR_DEBUG_GDS=F.gds` writes an unfinished layout
