@@ -404,15 +404,98 @@ Coord pin_edge_keep(const Tech& t) {
 
 namespace {
 
-Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
-    if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
-    const Coord P = opt.router.pitch;
-    RowGeometry rg = row_geometry(t, P);
+// One attempt at a cell (generate_once) runs these stages in order, each a function of the state
+// they share (CellBuild below) and of what the stages before it returned: frame_rows,
+// fold_for_pads, place_devices, frame_cell, set_up_router, draw_diffusion; then a Metal1-only
+// cell's keep_poly_clear, draw_gate_lines, reserve_input_pads, reserve_output_pads, or a
+// Metal2-option cell's draw_gate_pads; then route_cell, draw_metal, add_signal_pins,
+// add_supply_pins_and_obstructions, fill_report.
+
+// Contact, poly and Metal1 sizes the stages share (rule table and routing pitch).
+struct Dims {
+    Coord P = 0;                          // the routing pitch
+    Coord cs = 0, ch = 0, cspace = 0;     // Cont: size, half size, space
+    Coord box_half = 0, min_box = 0;      // a contact's Activ box (Cont and its enclosure): half, whole
+    Coord endcap = 0, pad_half = 0;       // poly end cap over Activ; half a gate pad (Cont in poly)
+    Coord m1h = 0;                        // half the Metal1 width
+    int min_strip_nodes = 0;              // nodes a lone Metal1 strip needs for the minimum area
+    Coord top_cont_row(Coord h) const { return (h - min_box) / (cs + cspace); }  // index of the last cont
+};
+
+Dims dims_of(const Tech& t, Coord P) {
+    Dims d;
+    d.P = P;
+    d.cs = t["cnt.size"];
+    d.ch = d.cs / 2;
+    d.cspace = t["cnt.space"];
+    d.box_half = d.ch + t["cnt.act_enc"];
+    d.min_box = 2 * d.box_half;
+    d.endcap = t["gat.endcap"];
+    d.pad_half = d.ch + t["cnt.poly_enc"];
+    d.m1h = t["m1.width"] / 2;
+    d.min_strip_nodes = int(((t["m1.area"] + 2 * d.m1h - 1) / (2 * d.m1h) - 2 * d.m1h + P - 1) / P) + 1;
+    return d;
+}
+
+// The state one attempt carries from stage to stage; each field says which stage sets it.
+struct CellBuild {
+    CellBuild(const Tech& tech, const Netlist& netlist, const CellOptions& options)
+        : t(tech), nl(netlist), opt(options), d(dims_of(tech, options.router.pitch)), m1_only(!netlist.metal2) {}
+    const Tech& t;
+    const Netlist& nl;
+    const CellOptions& opt;
+    const Dims d;
+    // A cell without the Metal2 option is wired on GatPoly, Cont and Metal1 (the router's layer 1
+    // is GatPoly); with it, on Metal1 and Metal2 (Via1), its gates reaching Metal1 through pads.
+    const bool m1_only;
+    RowGeometry rg{};         // frame_rows
+    bool foot_bus = false;    // frame_rows: the domino floorplan of a footed stage
+    Netlist folded;           // fold_for_pads
+    Geometry geo;             // fold_for_pads (pad rows), frame_cell (width, offset)
+    PlaceOptions po;          // place_devices
+    Placement pl;             // place_devices
+    int sites = 0;            // frame_cell
+    Coord grid_x0 = 0;        // set_up_router: x of the router's first column
+    int ny = 0;               // set_up_router: the router's rows
+
+    const Device& dev(const RowItem& e) const { return folded.devices[std::size_t(e.device)]; }
+    int col(Coord x) const { return int((x - grid_x0) / d.P); }
+    int row(Coord y) const { return int((y - rg.grid_y0) / d.P); }
+};
+
+// A contact strip of the NMOS row: its net, column and rows.
+struct Strip { std::string net; int i, j0, j1; };
+// Short strips: the contact columns whose Conts are drawn under the routed Metal1.
+struct ContColumn { std::string net; Coord x; int i; std::vector<Coord> cys; };
+
+// What draw_diffusion leaves to the later stages.
+struct Diffusion {
+    std::vector<Box> row_activ[2];        // each row's Activ, for the antenna data
+    std::vector<Box> gate_polys;          // every device's poly with its end caps
+    std::vector<Strip> n_strips;          // the NMOS contact strips' nodes
+    std::vector<AntennaRegion> regions;   // a gate's poly, the diffusion of a junction
+    std::vector<ContColumn> cont_cols;    // short strips (kit floorplan)
+};
+
+// A gate pad of a cell with the Metal2 option.
+struct Pad { std::string net; Coord x, y; };
+
+using PinPads = std::map<std::string, Box>;                     // pin -> its reserved Metal1 pad
+using Landings = std::map<std::string, std::pair<int, int>>;    // pin -> landing node
+
+// The row frame: the rule table's vertical frame of the device rows, the NMOS row raised for a
+// footed domino stage; every device's W and L checked. Sets cb.rg, cb.foot_bus.
+void frame_rows(CellBuild& cb) {
+    const Tech& t = cb.t;
+    const Netlist& nl = cb.nl;
+    const Coord P = cb.d.P;
+    RowGeometry& rg = cb.rg;
+    rg = row_geometry(t, P);
     // The domino floorplan of a footed stage: the footer node's Metal1 bus runs under the NMOS
     // row's contacts, just clear of the VSS rail, and the dynamic node's contacts keep their Cont
     // at the top of the diffusion, a halo above it: the NMOS row starts higher to make room.
-    const bool foot_bus = opt.domino && !nl.metal2 && nl.dynamic.size() == 1 && !nl.dynamic[0].foot.empty();
-    if (foot_bus) {
+    cb.foot_bus = cb.opt.domino && !nl.metal2 && nl.dynamic.size() == 1 && !nl.dynamic[0].foot.empty();
+    if (cb.foot_bus) {
         const Coord rail_top = t["row.rail_width"] / 2 + t["m1.space_wide"];
         const Coord hw = t["m1.width"] / 2;
         const Coord halo_m1 = (2 * hw + t["m1.space"] + P - 1) / P * P;
@@ -424,10 +507,6 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 w_pull = std::max(w_pull, d.w);
         rg.n_y0 = std::max(rg.n_y0, snap_up(cont_bot + t["cnt.size"] + t["cnt.act_enc"] - w_pull, kGrid));
     }
-    const Coord cs = t["cnt.size"], ch = cs / 2, cenc = t["cnt.act_enc"], cspace = t["cnt.space"];
-    const Coord box_half = ch + cenc, min_box = 2 * box_half;
-    const Coord endcap = t["gat.endcap"], pad_half = ch + t["cnt.poly_enc"];
-    const Coord m1h = t["m1.width"] / 2;
     for (const Device& d : nl.devices) {
         if (d.w < t["act.width"] || d.w % kGrid)
             throw Error(kErrArgument, nl.name + ": device " + d.name + " W=" + std::to_string(d.w) + " nm: must be >= " +
@@ -436,28 +515,31 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             throw Error(kErrArgument, nl.name + ": device " + d.name + " L=" + std::to_string(d.l) + " nm: must be >= " +
                                           std::to_string(t["gat.length"]) + " nm on the 5 nm grid");
     }
+}
 
+// Folding: the devices into fingers, the finger limits (the row's room) narrowed until the gate
+// pads fit between the rows. Sets cb.folded and the pad rows cb.geo.pad_lo, pad_hi, split_ok.
+void fold_for_pads(CellBuild& cb) {
+    const Tech& t = cb.t;
+    const CellOptions& opt = cb.opt;
+    const RowGeometry& rg = cb.rg;
+    const Coord P = cb.d.P, cs = cb.d.cs, ch = cb.d.ch, cspace = cb.d.cspace, box_half = cb.d.box_half;
+    const Coord min_box = cb.d.min_box, pad_half = cb.d.pad_half, m1h = cb.d.m1h;
     // Finger limits: the row's room, narrowed until the gate pads fit between the rows.
     Coord n_max = opt.n_max_w ? opt.n_max_w : (rg.n_y1max - rg.n_y0) * opt.fold_pct / 100 / kGrid * kGrid;
-    Coord p_max = opt.p_max_w ? opt.p_max_w : (rg.p_y1 - rg.p_y0min) * (foot_bus ? 100 : opt.fold_pct) / 100 / kGrid * kGrid;
-    Netlist folded;
-    Geometry geo;
-    Placement pl;
-    auto top_cont_row = [&](Coord h) { return (h - min_box) / (cs + cspace); };  // index of the last cont
-    // Nodes a lone Metal1 strip needs for the minimum area.
-    const int min_strip_nodes = int(((t["m1.area"] + 2 * m1h - 1) / (2 * m1h) - 2 * m1h + P - 1) / P) + 1;
+    Coord p_max = opt.p_max_w ? opt.p_max_w : (rg.p_y1 - rg.p_y0min) * (cb.foot_bus ? 100 : opt.fold_pct) / 100 / kGrid * kGrid;
     for (int attempt = 0;; ++attempt) {
-        folded = fold(nl, n_max, p_max);
+        cb.folded = fold(cb.nl, n_max, p_max);
         Coord nt = rg.n_y0, pb = rg.p_y1;  // NMOS top, PMOS bottom
         Coord n_strip = 0, p_strip = rg.p_y1;
-        for (const Device& d : folded.devices) {
+        for (const Device& d : cb.folded.devices) {
             const Coord h = std::max(d.w, min_box);
             if (d.type == MosType::N) {
                 nt = std::max(nt, rg.n_y0 + h);
-                n_strip = std::max(n_strip, rg.n_y0 + box_half + top_cont_row(h) * (cs + cspace) + ch);
+                n_strip = std::max(n_strip, rg.n_y0 + box_half + cb.d.top_cont_row(h) * (cs + cspace) + ch);
             } else {
                 pb = std::min(pb, rg.p_y1 - h);
-                p_strip = std::min(p_strip, rg.p_y1 - box_half - top_cont_row(h) * (cs + cspace) - ch);
+                p_strip = std::min(p_strip, rg.p_y1 - box_half - cb.d.top_cont_row(h) * (cs + cspace) - ch);
             }
         }
         // Pad rows: Cont on poly clear of Activ (Cnt.e), and the pad's Metal1 clear of the contact strips.
@@ -467,11 +549,11 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         Coord strip_top = snap_up(n_strip + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
         Coord strip_bot = snap_down(p_strip - t["m1.cnt_endcap"] + m1h - rg.grid_y0, P) + rg.grid_y0;
         bool has_n = false, has_p = false;
-        for (const Device& d : folded.devices) (d.type == MosType::N ? has_n : has_p) = true;
+        for (const Device& d : cb.folded.devices) (d.type == MosType::N ? has_n : has_p) = true;
         const Coord n_first = snap_down(rg.n_y0 + box_half - ch - t["m1.cnt_endcap"] + m1h - rg.grid_y0, P) + rg.grid_y0;
         const Coord p_first = snap_up(rg.p_y1 - box_half + ch + t["m1.cnt_endcap"] - m1h - rg.grid_y0, P) + rg.grid_y0;
-        if (has_n) strip_top = std::max(strip_top, n_first + (min_strip_nodes - 1) * P);
-        if (has_p) strip_bot = std::min(strip_bot, p_first - (min_strip_nodes - 1) * P);
+        if (has_n) strip_top = std::max(strip_top, n_first + (cb.d.min_strip_nodes - 1) * P);
+        if (has_p) strip_bot = std::min(strip_bot, p_first - (cb.d.min_strip_nodes - 1) * P);
         // The domino floorplan keeps one routing row more above the NMOS strips: the dynamic
         // node's Metal1 bus runs there, a halo above the supply contacts' Metal1.
         Coord lo = std::max(nt + t["cnt.poly_to_act"] + ch, strip_top + (halo + 1 + (opt.domino ? 1 : 0)) * P);
@@ -479,36 +561,45 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         Coord hi = std::min(pb - t["cnt.poly_to_act"] - ch, strip_bot - (halo + 1) * P);
         hi = snap_down(hi - rg.grid_y0, P) + rg.grid_y0;
         if (lo <= hi) {
-            geo.pad_lo = lo;
-            geo.pad_hi = hi;
-            geo.split_ok = hi - lo >= snap_up(2 * pad_half + t["gat.space"], P);
+            cb.geo.pad_lo = lo;
+            cb.geo.pad_hi = hi;
+            cb.geo.split_ok = hi - lo >= snap_up(2 * pad_half + t["gat.space"], P);
             break;
         }
         if (attempt > 40 || n_max <= min_box || p_max <= min_box)
-            throw Error(kErrArgument, nl.name + ": gate pads do not fit between the device rows");
+            throw Error(kErrArgument, cb.nl.name + ": gate pads do not fit between the device rows");
         n_max = std::max(min_box, n_max - P);
         p_max = std::max(min_box, p_max - P);
     }
-    PlaceOptions po;
-    po.grid = P;
+}
+
+// Placement: the rows' items and gate columns, from the domino floorplan's chains or from the
+// placer's search (with the kit floorplan: row pairs of the same gate sequence). Sets cb.po, cb.pl.
+void place_devices(CellBuild& cb) {
+    const Tech& t = cb.t;
+    const Netlist& nl = cb.nl;
+    const CellOptions& opt = cb.opt;
+    PlaceOptions& po = cb.po;
+    Placement& pl = cb.pl;
+    po.grid = cb.d.P;
     // The domino floorplan pairs the short PMOS gates over the pull-down with NMOS gates of other
     // nets: each such column's PMOS pad is placed on its own (high, under the short PMOS).
-    po.split_columns = (geo.split_ok || (opt.domino && !nl.metal2)) && opt.split_columns;
+    po.split_columns = (cb.geo.split_ok || (opt.domino && !nl.metal2)) && opt.split_columns;
     po.matched = !nl.metal2 && opt.kit_rows;
     po.rank = opt.rank;
     if (opt.domino && !nl.metal2) {
         DominoRows dr;
-        if (!domino_chains(folded, opt.rank, &dr))
+        if (!domino_chains(cb.folded, opt.rank, &dr))
             throw Error(kErrArgument, nl.name + ": the domino floorplan needs one dynamic stage with an output inverter");
         po.n_region = dr.n_region;
         po.p_region = dr.p_region;
-        pl = place_chains(t, folded, dr.n, dr.p, po);
+        pl = place_chains(t, cb.folded, dr.n, dr.p, po);
         // The output's contacts one routing step farther from the inverter's gate column, so that
         // the dynamic node's Cont on that column and the output's Metal1 riser keep a halo.
-        spread_after_inverter(pl, folded.dynamic[0].out, P, box_half);
+        spread_after_inverter(pl, cb.folded.dynamic[0].out, cb.d.P, cb.d.box_half);
         // Room at the left edge for the dynamic node's Metal1 riser from the NMOS bus to the PMOS
         // row, a halo left of the first column's pads.
-        if (dr.riser_left) pl.x_min -= P;
+        if (dr.riser_left) pl.x_min -= cb.d.P;
         if (std::getenv("CSR_DEBUG_PLACE")) {
             for (int r = 0; r < 2; ++r) {
                 std::fprintf(stderr, "%s:", r == 0 ? "N" : "P");
@@ -518,39 +609,50 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             }
         }
     } else {
-        pl = place(t, folded, po);
+        pl = place(t, cb.folded, po);
     }
     if (po.matched && opt.rank >= pl.matched_pairs)
         throw Error(kErrArgument, "router: no row pair of rank " + std::to_string(opt.rank) + " (" +
                                       std::to_string(pl.matched_pairs) + " pairs with the same gate sequence)");
+}
 
-    // Horizontal frame: Activ half a space from the edges; content centred in whole sites.
+// The horizontal frame: Activ half a space from the edges, the content centred in whole sites.
+// Sets cb.sites, cb.geo.width, cb.geo.offset; returns the cell with its row frame (row.cpp).
+Cell frame_cell(CellBuild& cb) {
+    const Tech& t = cb.t;
+    const Placement& pl = cb.pl;
+    Geometry& geo = cb.geo;
     const Coord act_margin = snap_up(t["act.space"] / 2, kGrid);
     const Coord site = t["row.site"];
     const Coord need_left = act_margin - pl.x_min, content = pl.x_max - pl.x_min + 2 * act_margin;
-    const int sites = int((content + site - 1) / site) + opt.extra_sites;
-    geo.width = sites * site;
+    cb.sites = int((content + site - 1) / site) + cb.opt.extra_sites;
+    geo.width = cb.sites * site;
     geo.offset = snap_down(need_left + (geo.width - content) / 2, kGrid);
 
     Cell c;
-    c.name = nl.name;
-    draw_row_frame(c, t, sites);
-    const LayerKey activ = t.layer("Activ"), poly = t.layer("GatPoly"), cont = t.layer("Cont");
-    auto dev = [&](const RowItem& e) -> const Device& { return folded.devices[std::size_t(e.device)]; };
+    c.name = cb.nl.name;
+    draw_row_frame(c, t, cb.sites);
+    return c;
+}
 
+// The router over the cell: its grid, the rails as terminals with their bands, the keep-outs
+// along the edges. Sets cb.grid_x0, cb.ny; returns the router.
+GridRouter set_up_router(CellBuild& cb) {
+    const Tech& t = cb.t;
+    const Geometry& geo = cb.geo;
+    const RowGeometry& rg = cb.rg;
+    const Coord P = cb.d.P, m1h = cb.d.m1h;
+    const bool m1_only = cb.m1_only;
     // Router grid over the cell; Metal1 kept half a space from the side edges.
     const Coord xg0 = (geo.offset % P + P) % P;
     const Coord m1_margin = snap_up(t["m1.space"] / 2, kGrid) + m1h;
     const int i0 = int((m1_margin - xg0 + P - 1) / P), i1 = int((geo.width - m1_margin - xg0) / P);
     const int ny = int((t["row.height"] - rg.grid_y0) / P) + 1;
-    // A cell without the Metal2 option is wired on GatPoly, Cont and Metal1 (the router's layer 1
-    // is GatPoly); with it, on Metal1 and Metal2 (Via1), its gates reaching Metal1 through pads.
-    const bool m1_only = !nl.metal2;
-    RouterOptions ropt = opt.router;
+    RouterOptions ropt = cb.opt.router;
     ropt.poly = m1_only;
     GridRouter router(t, xg0 + i0 * P, rg.grid_y0, i1 - i0 + 1, ny, ropt);
-    auto col = [&](Coord x) { return int((x - router.x(0)) / P); };
-    auto row = [&](Coord y) { return int((y - rg.grid_y0) / P); };
+    cb.grid_x0 = router.x(0);
+    cb.ny = ny;
 
     // Rails: nodes whose Metal1 square lies inside a rail are its (virtual) terminal; the band
     // within a spacing of the rail belongs to the rail's net alone.
@@ -581,95 +683,107 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             if (xx < m2_margin || xx > geo.width - m2_margin || yy < m2_margin || yy > h - m2_margin)
                 router.block(1, i, j);
         }
+    return router;
+}
 
-    // Diffusion rows. Each row's Activ and the regions of its items (a gate's poly, the diffusion
-    // of a junction between the gates beside it) are kept for the antenna data.
-    std::vector<Box> row_activ[2];
-    std::vector<Box> gate_polys;  // every device's poly with its end caps
-    struct Strip { std::string net; int i, j0, j1; };
-    std::vector<Strip> n_strips;  // the NMOS contact strips' nodes
-    std::vector<AntennaRegion> regions;
-    // Short strips: the contact columns whose Conts are drawn under the routed Metal1.
-    struct ContColumn { std::string net; Coord x; int i; std::vector<Coord> cys; };
-    std::vector<ContColumn> cont_cols;
-    const bool short_strips = m1_only && opt.kit_rows;
-    std::set<std::string> leaves_row;  // nets that leave a diffusion row: pins, gates, nets on both rows
-    {
-        std::set<std::string> on[2];
-        for (const Device& d : folded.devices) {
-            leaves_row.insert(d.gate);
-            on[d.type == MosType::N ? 0 : 1].insert(d.src);
-            on[d.type == MosType::N ? 0 : 1].insert(d.drn);
-        }
-        for (const std::string& n : on[0])
-            if (on[1].count(n)) leaves_row.insert(n);
-        for (const std::string& pn : nl.pins) leaves_row.insert(pn);
+// Nets that leave a diffusion row: pins, gates, nets on both rows.
+std::set<std::string> nets_leaving_rows(const CellBuild& cb) {
+    std::set<std::string> leaves_row;
+    std::set<std::string> on[2];
+    for (const Device& d : cb.folded.devices) {
+        leaves_row.insert(d.gate);
+        on[d.type == MosType::N ? 0 : 1].insert(d.src);
+        on[d.type == MosType::N ? 0 : 1].insert(d.drn);
     }
-    // Short strips: the level of each signal net's terminal in each row, 0 next to the rail, 1 in
-    // the middle (a row of three Conts or more), 2 next to the channel. Supplies keep the rail side,
-    // nets that leave the row the channel side; the nets inside a row take the levels that leave
-    // the fewest contacts of other nets in the way of their straps (the same level 10, a level
-    // next to it 1; ties: rail, middle, channel), every choice tried (at most 3^6).
-    std::map<std::string, int> level[2];
-    if (short_strips)
-        for (int r = 0; r < 2; ++r) {
-            const auto& items = r == 0 ? pl.n : pl.p;
-            std::vector<std::pair<std::string, Coord>> conts;
-            bool three = false;
-            for (const RowItem& e : items)
-                if (e.kind == RowItem::Contact) {
-                    conts.push_back({e.net, e.x});
-                    three = three || top_cont_row(e.box_h) >= 2;
-                }
-            std::vector<std::string> inner;
-            for (const auto& [net, x] : conts) {
-                if (is_supply(net)) level[r][net] = 0;
-                else if (leaves_row.count(net)) level[r][net] = 2;
-                else if (std::find(inner.begin(), inner.end(), net) == inner.end()) inner.push_back(net);
-            }
-            if (inner.size() > 6) inner.resize(6);  // the rest keep the middle / rail default below
-            for (const auto& [net, x] : conts)
-                if (!level[r].count(net)) level[r][net] = three ? 1 : 0;
-            auto conflicts = [&]() {
-                int sum = 0;
-                std::map<std::string, std::pair<Coord, Coord>> span;
-                for (const auto& [net, x] : conts) {
-                    if (is_supply(net)) continue;
-                    auto it = span.find(net);
-                    if (it == span.end()) span[net] = {x, x};
-                    else it->second = {std::min(it->second.first, x), std::max(it->second.second, x)};
-                }
-                for (const auto& [net, sp] : span)
-                    for (const auto& [other, x] : conts) {
-                        if (other == net || x <= sp.first || x >= sp.second) continue;
-                        const int d = std::abs(level[r][net] - level[r][other]);
-                        sum += d == 0 ? 10 : d == 1 ? 1 : 0;
-                    }
-                return sum;
-            };
-            const std::vector<int> choices = three ? std::vector<int>{0, 1, 2} : std::vector<int>{0, 2};
-            int combos = 1;
-            for (std::size_t k = 0; k < inner.size(); ++k) combos *= int(choices.size());
-            int best = -1, best_combo = 0;
-            for (int m = 0; m < combos; ++m) {
-                int v = m;
-                for (const std::string& net : inner) {
-                    level[r][net] = choices[std::size_t(v % int(choices.size()))];
-                    v /= int(choices.size());
-                }
-                const int cf = conflicts();
-                if (best < 0 || cf < best) { best = cf; best_combo = m; }
-            }
-            int v = best_combo;
-            for (const std::string& net : inner) {
-                level[r][net] = choices[std::size_t(v % int(choices.size()))];
-                v /= int(choices.size());
-            }
+    for (const std::string& n : on[0])
+        if (on[1].count(n)) leaves_row.insert(n);
+    for (const std::string& pn : cb.nl.pins) leaves_row.insert(pn);
+    return leaves_row;
+}
+
+// Short strips: the level of each signal net's terminal in row r (0 NMOS, 1 PMOS), 0 next to the
+// rail, 1 in the middle (a row of three Conts or more), 2 next to the channel. Supplies keep the
+// rail side, nets that leave the row the channel side; the nets inside a row take the levels that
+// leave the fewest contacts of other nets in the way of their straps (the same level 10, a level
+// next to it 1; ties: rail, middle, channel), every choice tried (at most 3^6).
+std::map<std::string, int> strip_levels(const CellBuild& cb, int r, const std::set<std::string>& leaves_row) {
+    std::map<std::string, int> level;
+    const auto& items = r == 0 ? cb.pl.n : cb.pl.p;
+    std::vector<std::pair<std::string, Coord>> conts;
+    bool three = false;
+    for (const RowItem& e : items)
+        if (e.kind == RowItem::Contact) {
+            conts.push_back({e.net, e.x});
+            three = three || cb.d.top_cont_row(e.box_h) >= 2;
         }
-    auto gate_left = [&](const RowItem& g) { return g.x + geo.offset - half5(dev(g).l); };
+    std::vector<std::string> inner;
+    for (const auto& [net, x] : conts) {
+        if (is_supply(net)) level[net] = 0;
+        else if (leaves_row.count(net)) level[net] = 2;
+        else if (std::find(inner.begin(), inner.end(), net) == inner.end()) inner.push_back(net);
+    }
+    if (inner.size() > 6) inner.resize(6);  // the rest keep the middle / rail default below
+    for (const auto& [net, x] : conts)
+        if (!level.count(net)) level[net] = three ? 1 : 0;
+    auto conflicts = [&]() {
+        int sum = 0;
+        std::map<std::string, std::pair<Coord, Coord>> span;
+        for (const auto& [net, x] : conts) {
+            if (is_supply(net)) continue;
+            auto it = span.find(net);
+            if (it == span.end()) span[net] = {x, x};
+            else it->second = {std::min(it->second.first, x), std::max(it->second.second, x)};
+        }
+        for (const auto& [net, sp] : span)
+            for (const auto& [other, x] : conts) {
+                if (other == net || x <= sp.first || x >= sp.second) continue;
+                const int d = std::abs(level[net] - level[other]);
+                sum += d == 0 ? 10 : d == 1 ? 1 : 0;
+            }
+        return sum;
+    };
+    const std::vector<int> choices = three ? std::vector<int>{0, 1, 2} : std::vector<int>{0, 2};
+    int combos = 1;
+    for (std::size_t k = 0; k < inner.size(); ++k) combos *= int(choices.size());
+    int best = -1, best_combo = 0;
+    for (int m = 0; m < combos; ++m) {
+        int v = m;
+        for (const std::string& net : inner) {
+            level[net] = choices[std::size_t(v % int(choices.size()))];
+            v /= int(choices.size());
+        }
+        const int cf = conflicts();
+        if (best < 0 || cf < best) { best = cf; best_combo = m; }
+    }
+    int v = best_combo;
+    for (const std::string& net : inner) {
+        level[net] = choices[std::size_t(v % int(choices.size()))];
+        v /= int(choices.size());
+    }
+    return level;
+}
+
+// Diffusion rows: Activ, each device's poly through it, and the contacts' Conts with their Metal1
+// strips as router terminals. Each row's Activ and the regions of its items (a gate's poly, the
+// diffusion of a junction between the gates beside it) are kept for the antenna data.
+Diffusion draw_diffusion(const CellBuild& cb, Cell& c, GridRouter& router) {
+    const Tech& t = cb.t;
+    const RowGeometry& rg = cb.rg;
+    const Geometry& geo = cb.geo;
+    const Coord P = cb.d.P, cs = cb.d.cs, ch = cb.d.ch, cspace = cb.d.cspace, box_half = cb.d.box_half;
+    const Coord min_box = cb.d.min_box, endcap = cb.d.endcap, m1h = cb.d.m1h;
+    const LayerKey activ = t.layer("Activ"), poly = t.layer("GatPoly"), cont = t.layer("Cont");
+    Diffusion diff;
+    const bool short_strips = cb.m1_only && cb.opt.kit_rows;
+    std::map<std::string, int> level[2];
+    if (short_strips) {
+        const std::set<std::string> leaves_row = nets_leaving_rows(cb);
+        for (int r = 0; r < 2; ++r) level[r] = strip_levels(cb, r, leaves_row);
+    }
+    auto gate_left = [&](const RowItem& g) { return g.x + geo.offset - half5(cb.dev(g).l); };
     for (int r = 0; r < 2; ++r) {
         const bool is_n = r == 0;
-        const auto& items = is_n ? pl.n : pl.p;
+        const auto& items = is_n ? cb.pl.n : cb.pl.p;
         auto yspan = [&](Coord hgt) {
             return is_n ? std::make_pair(rg.n_y0, rg.n_y0 + hgt) : std::make_pair(rg.p_y1 - hgt, rg.p_y1);
         };
@@ -677,26 +791,26 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             const RowItem& e = items[k];
             const Coord x = e.x + geo.offset;
             if (e.kind == RowItem::Gate) {
-                const Device& d = dev(e);
+                const Device& d = cb.dev(e);
                 const Coord left = gate_left(e);
                 const Coord xl = items[k - 1].x + geo.offset, xr = items[k + 1].x + geo.offset;
                 auto [y0, y1] = yspan(d.w);
                 c.add(activ, {xl, y0, xr, y1});
-                row_activ[r].push_back({xl, y0, xr, y1});
+                diff.row_activ[r].push_back({xl, y0, xr, y1});
                 // Poly: through the device with end caps; toward its pad (see the columns below).
                 const Box gate_poly{left, y0 - endcap, left + d.l, y1 + endcap};
                 c.add(poly, gate_poly);
-                gate_polys.push_back(gate_poly);
-                regions.push_back({d.gate, r, true, gate_poly});
+                diff.gate_polys.push_back(gate_poly);
+                diff.regions.push_back({d.gate, r, true, gate_poly});
                 continue;
             }
             // A junction's diffusion reaches the poly of the gates beside it, or its contact box's
             // edge at the end of a chain (across the row: the row's Activ bounds it in y).
             const bool gate_before = k > 0 && items[k - 1].kind == RowItem::Gate;
             const bool gate_after = k + 1 < items.size() && items[k + 1].kind == RowItem::Gate;
-            const Coord lo = gate_before ? gate_left(items[k - 1]) + dev(items[k - 1]).l : x - box_half;
+            const Coord lo = gate_before ? gate_left(items[k - 1]) + cb.dev(items[k - 1]).l : x - box_half;
             const Coord hi = gate_after ? gate_left(items[k + 1]) : x + box_half;
-            regions.push_back({e.net, r, false, {lo, -t["row.height"], hi, 2 * t["row.height"]}});
+            diff.regions.push_back({e.net, r, false, {lo, -t["row.height"], hi, 2 * t["row.height"]}});
             if (e.kind == RowItem::Contact) {
                 // One box as tall as the tallest device beside it (the placer spaced narrower
                 // gates for it).
@@ -704,17 +818,17 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 {
                     auto [y0, y1] = yspan(hmin);
                     c.add(activ, {x - box_half, y0, x + box_half, y1});
-                    row_activ[r].push_back({x - box_half, y0, x + box_half, y1});
+                    diff.row_activ[r].push_back({x - box_half, y0, x + box_half, y1});
                 }
                 // Conts up the strip, and the Metal1 strip over them as a terminal.
                 // Supply contacts stay in the half of the diffusion next to their rail, which frees
                 // the other half for Metal1 tracks across the row.
-                int n_cont = int(top_cont_row(hmin)) + 1;
-                if (is_supply(e.net)) n_cont = std::max(1, int(top_cont_row(std::max(min_box, hmin / 2))) + 1);
+                int n_cont = int(cb.d.top_cont_row(hmin)) + 1;
+                if (is_supply(e.net)) n_cont = std::max(1, int(cb.d.top_cont_row(std::max(min_box, hmin / 2))) + 1);
                 // Footed domino: the footer node's contacts one Cont low (the bus under them), the
                 // dynamic node's one Cont at the top of its diffusion.
-                const bool foot_cont = foot_bus && is_n && e.net == nl.dynamic[0].foot;
-                const bool top_cont = foot_bus && is_n && e.net == nl.dynamic[0].out;
+                const bool foot_cont = cb.foot_bus && is_n && e.net == cb.nl.dynamic[0].foot;
+                const bool top_cont = cb.foot_bus && is_n && e.net == cb.nl.dynamic[0].out;
                 if (foot_cont || top_cont) n_cont = 1;
                 auto cont_y = [&](int q) {
                     if (top_cont) return rg.n_y0 + hmin - box_half;
@@ -729,8 +843,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                     const int lv = level[r][e.net];
                     const int q = lv == 0 ? 0 : lv == 2 || n_cont < 3 ? n_cont - 1 : n_cont / 2;
                     q_lo = q_hi = q;
-                    cont_cols.push_back({e.net, x, col(x), {}});
-                    for (int k = 0; k < n_cont; ++k) cont_cols.back().cys.push_back(cont_y(k));
+                    diff.cont_cols.push_back({e.net, x, cb.col(x), {}});
+                    for (int k = 0; k < n_cont; ++k) diff.cont_cols.back().cys.push_back(cont_y(k));
                 }
                 Coord lo = 0, hi = 0;
                 for (int q = q_lo; q <= q_hi; ++q) {
@@ -742,228 +856,271 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
                 }
                 // Strip nodes cover the conts with the Metal1 end-cap enclosure.
                 const Coord need_lo = lo - ch - t["m1.cnt_endcap"] + m1h, need_hi = hi + ch + t["m1.cnt_endcap"] - m1h;
-                int j0 = row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
-                int j1 = row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0);
-                if (!short_strip && !is_supply(e.net) && !foot_cont && !top_cont && j1 - j0 + 1 < min_strip_nodes) {  // reach the minimum area
-                    if (is_n) j1 = j0 + min_strip_nodes - 1;
-                    else j0 = j1 - min_strip_nodes + 1;
+                int j0 = cb.row(snap_down(need_lo - rg.grid_y0, P) + rg.grid_y0);
+                int j1 = cb.row(snap_up(need_hi - rg.grid_y0, P) + rg.grid_y0);
+                if (!short_strip && !is_supply(e.net) && !foot_cont && !top_cont && j1 - j0 + 1 < cb.d.min_strip_nodes) {  // reach the minimum area
+                    if (is_n) j1 = j0 + cb.d.min_strip_nodes - 1;
+                    else j0 = j1 - cb.d.min_strip_nodes + 1;
                 }
                 std::vector<RouteNode> nodes;
-                for (int j = j0; j <= j1; ++j) nodes.push_back({0, col(x), j});
+                for (int j = j0; j <= j1; ++j) nodes.push_back({0, cb.col(x), j});
                 router.add_terminal(e.net, nodes);
-                if (is_n) n_strips.push_back({e.net, col(x), j0, j1});
+                if (is_n) diff.n_strips.push_back({e.net, cb.col(x), j0, j1});
             }
         }
     }
-    std::map<std::string, Box> pin_pads;  // input pin -> its reserved Metal1 pad (Metal1-only cells)
-    if (m1_only) {
-        // GatPoly as the router's second layer: nowhere near Activ (no gate is made, Gat.d), and no
-        // Cont on poly within Cnt.e of Activ (its poly land within Gat.d).
-        std::vector<Box> act_all = row_activ[0];
-        act_all.insert(act_all.end(), row_activ[1].begin(), row_activ[1].end());
-        act_all.push_back({-geo.width, -t["row.vss_tie_y1"], 2 * geo.width, t["row.vss_tie_y1"]});
-        act_all.push_back({-geo.width, t["row.vdd_tie_y0"], 2 * geo.width, t["row.vdd_tie_y1"]});
-        const Coord gh = t["gat.width"] / 2, to_act = t["gat.to_act"];
-        const Coord via_keep = std::max(ch + t["cnt.poly_to_act"], pad_half + to_act);
-        auto hits = [&](const Box& b) {
-            for (const Box& a : act_all)
-                if (!intersection(a, b).empty()) return true;
-            return false;
-        };
-        // Nor within a poly space of another column's gate (its end caps are not terminals).
-        auto near_gate = [&](const Box& b, Coord xx) {
-            for (const Box& g : gate_polys)
-                if ((xx < g.x0 || xx > g.x1) && !intersection(g, b).empty()) return true;
-            return false;
-        };
+    return diff;
+}
+
+// A Metal1-only cell's GatPoly keep-outs: GatPoly as the router's second layer, nowhere near Activ
+// (no gate is made, Gat.d), and no Cont on poly within Cnt.e of Activ (its poly land within Gat.d).
+void keep_poly_clear(const CellBuild& cb, const Diffusion& diff, GridRouter& router) {
+    const Tech& t = cb.t;
+    const Geometry& geo = cb.geo;
+    const Placement& pl = cb.pl;
+    const Coord ch = cb.d.ch, pad_half = cb.d.pad_half;
+    const int ny = cb.ny;
+    std::vector<Box> act_all = diff.row_activ[0];
+    act_all.insert(act_all.end(), diff.row_activ[1].begin(), diff.row_activ[1].end());
+    act_all.push_back({-geo.width, -t["row.vss_tie_y1"], 2 * geo.width, t["row.vss_tie_y1"]});
+    act_all.push_back({-geo.width, t["row.vdd_tie_y0"], 2 * geo.width, t["row.vdd_tie_y1"]});
+    const Coord gh = t["gat.width"] / 2, to_act = t["gat.to_act"];
+    const Coord via_keep = std::max(ch + t["cnt.poly_to_act"], pad_half + to_act);
+    auto hits = [&](const Box& b) {
+        for (const Box& a : act_all)
+            if (!intersection(a, b).empty()) return true;
+        return false;
+    };
+    // Nor within a poly space of another column's gate (its end caps are not terminals).
+    auto near_gate = [&](const Box& b, Coord xx) {
+        for (const Box& g : diff.gate_polys)
+            if ((xx < g.x0 || xx > g.x1) && !intersection(g, b).empty()) return true;
+        return false;
+    };
+    for (int i = 0; i < router.nx(); ++i)
+        for (int j = 0; j < ny; ++j) {
+            const Coord xx = router.x(i), yy = router.y(j);
+            const Box sq{xx - gh, yy - gh, xx + gh, yy + gh};
+            if (hits(sq.grown(to_act)) || near_gate(sq.grown(t["gat.space"]), xx)) router.block(1, i, j);
+            if (hits(Box{xx, yy, xx, yy}.grown(via_keep))) router.block_via(i, j);
+        }
+    // The domino floorplan: GatPoly only along the gate columns (the gates rise to their pads
+    // and the dynamic node's Cont), every horizontal run on Metal1.
+    // (The block of the other devices, the ck and hs forms' clock delay and keeper control,
+    // keeps GatPoly straps as the kit floorplan's.)
+    if (cb.opt.domino) {
+        std::set<int> cols;
+        for (const GateColumn& gc : pl.columns) cols.insert(cb.col(gc.x + geo.offset));
+        const std::string& out = cb.folded.dynamic[0].out;
+        Coord x0 = geo.width, x1 = 0;  // the pull-down and the inverter: from the first
+        for (const RowItem& e : pl.n)  // contact of the dynamic node to the output's
+            if (e.kind == RowItem::Contact && e.net == out) x0 = std::min(x0, e.x + geo.offset);
+        for (const RowItem& e : pl.n)
+            if (e.kind == RowItem::Gate && e.net == out && e.x + geo.offset >= x0) x1 = std::max(x1, e.x + geo.offset);
+        x0 -= 2 * cb.po.column_pitch;
+        x1 += cb.po.column_pitch;
         for (int i = 0; i < router.nx(); ++i)
-            for (int j = 0; j < ny; ++j) {
-                const Coord xx = router.x(i), yy = router.y(j);
-                const Box sq{xx - gh, yy - gh, xx + gh, yy + gh};
-                if (hits(sq.grown(to_act)) || near_gate(sq.grown(t["gat.space"]), xx)) router.block(1, i, j);
-                if (hits(Box{xx, yy, xx, yy}.grown(via_keep))) router.block_via(i, j);
-            }
-        // The domino floorplan: GatPoly only along the gate columns (the gates rise to their pads
-        // and the dynamic node's Cont), every horizontal run on Metal1.
-        // (The block of the other devices, the ck and hs forms' clock delay and keeper control,
-        // keeps GatPoly straps as the kit floorplan's.)
-        if (opt.domino) {
-            std::set<int> cols;
-            for (const GateColumn& gc : pl.columns) cols.insert(col(gc.x + geo.offset));
-            const std::string& out = folded.dynamic[0].out;
-            Coord x0 = geo.width, x1 = 0;  // the pull-down and the inverter: from the first
-            for (const RowItem& e : pl.n)  // contact of the dynamic node to the output's
-                if (e.kind == RowItem::Contact && e.net == out) x0 = std::min(x0, e.x + geo.offset);
-            for (const RowItem& e : pl.n)
-                if (e.kind == RowItem::Gate && e.net == out && e.x + geo.offset >= x0) x1 = std::max(x1, e.x + geo.offset);
-            x0 -= 2 * po.column_pitch;
-            x1 += po.column_pitch;
-            for (int i = 0; i < router.nx(); ++i)
-                if (!cols.count(i) && router.x(i) >= x0 && router.x(i) <= x1)
-                    for (int j = 0; j < ny; ++j) router.block(1, i, j);
+            if (!cols.count(i) && router.x(i) >= x0 && router.x(i) <= x1)
+                for (int j = 0; j < ny; ++j) router.block(1, i, j);
+    }
+}
+
+// The poly of gate `e` in its column at x, from ya to yb (either order): toward its pad or its
+// routing terminal, or across the channel to the other row's gate of the same net.
+void gate_line(const CellBuild& cb, Cell& c, LayerKey poly, Coord x, const RowItem& e, Coord ya, Coord yb) {
+    const Device& d = cb.dev(e);
+    const Coord left = x - half5(d.l);
+    c.add(poly, {left, std::min(ya, yb), left + d.l, std::max(ya, yb)});
+}
+
+// A Metal1-only cell's gates: each gate's poly reaches the first routing node past its end cap on
+// the channel side, a terminal on GatPoly; an NMOS and a PMOS gate of one net in one column are one
+// poly line across the channel. The router joins them (GatPoly, Cont, Metal1).
+void draw_gate_lines(const CellBuild& cb, Cell& c, GridRouter& router) {
+    const Tech& t = cb.t;
+    const RowGeometry& rg = cb.rg;
+    const Placement& pl = cb.pl;
+    const Coord P = cb.d.P;
+    const LayerKey poly = t.layer("GatPoly");
+    const Coord gh = t["gat.width"] / 2;
+    for (const GateColumn& gc : pl.columns) {
+        const Coord x = gc.x + cb.geo.offset;
+        const RowItem* n = gc.n_item >= 0 ? &pl.n[std::size_t(gc.n_item)] : nullptr;
+        const RowItem* p = gc.p_item >= 0 ? &pl.p[std::size_t(gc.p_item)] : nullptr;
+        const int i = cb.col(x);
+        int jn = -1, jp = -1;  // terminal rows above the NMOS gate, below the PMOS gate
+        if (n) {
+            const Coord top = rg.n_y0 + cb.dev(*n).w;
+            jn = cb.row(snap_up(top + gh - rg.grid_y0, P) + rg.grid_y0);
         }
-        // Gates: each gate's poly reaches the first routing node past its end cap on the channel
-        // side, a terminal on GatPoly; an NMOS and a PMOS gate of one net in one column are one
-        // poly line across the channel. The router joins them (GatPoly, Cont, Metal1).
-        for (const GateColumn& gc : pl.columns) {
-            const Coord x = gc.x + geo.offset;
-            const RowItem* n = gc.n_item >= 0 ? &pl.n[std::size_t(gc.n_item)] : nullptr;
-            const RowItem* p = gc.p_item >= 0 ? &pl.p[std::size_t(gc.p_item)] : nullptr;
-            const int i = col(x);
-            int jn = -1, jp = -1;  // terminal rows above the NMOS gate, below the PMOS gate
-            if (n) {
-                const Coord top = rg.n_y0 + dev(*n).w;
-                jn = row(snap_up(top + gh - rg.grid_y0, P) + rg.grid_y0);
-            }
-            if (p) {
-                const Coord bot = rg.p_y1 - dev(*p).w;
-                jp = row(snap_down(bot - gh - rg.grid_y0, P) + rg.grid_y0);
-            }
-            auto line = [&](const RowItem& e, Coord ya, Coord yb) {
-                const Device& d = dev(e);
-                const Coord left = x - half5(d.l);
-                c.add(poly, {left, std::min(ya, yb), left + d.l, std::max(ya, yb)});
-            };
-            if (n && p && n->net == p->net) {
-                line(*n, rg.n_y0, rg.p_y1);
-                std::vector<RouteNode> nodes;
-                for (int j = jn; j <= jp; ++j) nodes.push_back({1, i, j});
-                router.add_terminal(n->net, nodes);
-                continue;
-            }
-            if (n) {
-                line(*n, rg.n_y0, router.y(jn) + gh);
-                router.add_terminal(n->net, {{1, i, jn}});
-            }
-            if (p) {
-                line(*p, rg.p_y1, router.y(jp) - gh);
-                router.add_terminal(p->net, {{1, i, jp}});
-            }
+        if (p) {
+            const Coord bot = rg.p_y1 - cb.dev(*p).w;
+            jp = cb.row(snap_down(bot - gh - rg.grid_y0, P) + rg.grid_y0);
         }
-        // Pins reserved for access before routing: each input pin is one Metal1 pad of 3 x 5 nodes
-        // (0.33 x 0.50 um, the kit's pins are 0.365 x 0.48 at the median) over one of its gate
-        // columns, in the channel: a low tier above the NMOS strips, a high one below the PMOS
-        // strips. A pin's column is the one of its columns farthest from the pads placed before
-        // (pins by their leftmost column), one pad per column. The plan (attempt's ACCESS word):
-        // all = tiers alternate from left to right, first = the tier of the pin's gate (NMOS
-        // low), last = tiers alternate starting high.
-        std::vector<std::pair<int, std::string>> inputs;  // (leftmost column, pin)
-        for (const std::string& pin : nl.pins) {
-            bool driven = false;
-            for (const Device& d : nl.devices) driven = driven || d.drn == pin || d.src == pin;
-            if (driven) continue;
-            int first = -1;
-            for (std::size_t k = 0; k < pl.columns.size() && first < 0; ++k) {
-                const GateColumn& gc = pl.columns[k];
-                if ((gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin) ||
-                    (gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin))
-                    first = int(k);
-            }
-            if (first >= 0) inputs.push_back({first, pin});
-        }
-        std::stable_sort(inputs.begin(), inputs.end());
-        const int halo_nodes = int((2 * m1h + t["m1.space"] + P - 1) / P);
-        const int jl = row(geo.pad_lo), jh = std::max(jl, row(geo.pad_hi));
-        // Pads taken per column and tier (0 low, 1 high, 2 both): a column gives its pad both
-        // tiers; in the domino floorplan a split column (an NMOS and a PMOS gate of different
-        // nets) gives a tier to each, the NMOS gate's pad low and the PMOS gate's high (their poly
-        // lines end apart).
-        std::vector<std::pair<int, int>> taken;
-        auto tier_free = [&](int k, int tier) {
-            for (const auto& [o, ot] : taken)
-                if (o == k && (ot == 2 || tier == 2 || ot == tier)) return false;
-            return true;
-        };
-        for (std::size_t q = 0; q < inputs.size(); ++q) {
-            const std::string& pin = inputs[q].second;
-            int best = -1, best_d = -1, best_tier = 2;
-            bool best_n = false;
-            for (std::size_t k = 0; k < pl.columns.size(); ++k) {
-                const GateColumn& gc = pl.columns[k];
-                const bool on_n = gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin;
-                const bool on_p = gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin;
-                const bool split = opt.domino && gc.split() && pl.n[std::size_t(gc.n_item)].net != pl.p[std::size_t(gc.p_item)].net;
-                const int tier = split ? (on_n ? 0 : 1) : 2;
-                if ((!on_n && !on_p) || !tier_free(int(k), tier)) continue;
-                int d = 1 << 20;
-                for (const auto& [o, ot] : taken) d = std::min(d, std::abs(o - int(k)));
-                if (d > best_d) { best = int(k); best_d = d; best_n = on_n; best_tier = tier; }
-            }
-            if (best < 0) throw Error(kErrArgument, "router: pin '" + pin + "' has no gate column left for its pad");
-            taken.push_back({best, best_tier});
-            bool low = best_n;
-            if (opt.pad_access == CellOptions::PadAccess::All) low = q % 2 == 0;
-            if (opt.pad_access == CellOptions::PadAccess::Last) low = q % 2 == 1;
-            if (best_tier != 2) low = best_tier == 0;
-            const int i = col(pl.columns[std::size_t(best)].x + geo.offset);
-            int j0 = low ? jl - 1 : std::max(jl - 1, jh - 3), j1 = low ? std::min(jl + 3, jh + 1) : jh + 1;
-            if (opt.domino && best_tier == 1) {
-                // A PMOS gate's pad in a column shared with an NMOS gate of another net: the lowest
-                // place a halo above the NMOS gate's low pad that the PMOS row's strips and the
-                // gate's Activ allow (the PMOS devices over the pull-down are short), which leaves
-                // the room under the PMOS row to the straps.
-                const int id = router.net_id(pin);
-                const int floor_j = jl + 3 + halo_nodes;
-                for (int top = floor_j + 4; top < ny - 1; ++top) {
-                    bool ok = true;
-                    for (int di = -1; di <= 1 && ok; ++di)
-                        for (int j = top - 4; j <= top && ok; ++j) ok = router.can_take(id, 0, i + di, j);
-                    bool via = false;
-                    for (int j = top - 4; j <= top && ok && !via; ++j) via = router.via_legal(id, i, j);
-                    if (ok && via) { j0 = top - 4; j1 = top; break; }
-                }
-            }
+        if (n && p && n->net == p->net) {
+            gate_line(cb, c, poly, x, *n, rg.n_y0, rg.p_y1);
             std::vector<RouteNode> nodes;
-            for (int di = -1; di <= 1; ++di)
-                for (int j = j0; j <= j1; ++j) nodes.push_back({0, i + di, j});
-            router.add_terminal(pin, nodes);
-            pin_pads[pin] = Box{router.x(i - 1) - m1h, router.y(j0) - m1h, router.x(i + 1) + m1h, router.y(j1) + m1h};
+            for (int j = jn; j <= jp; ++j) nodes.push_back({1, i, j});
+            router.add_terminal(n->net, nodes);
+            continue;
         }
-        // An output pin is reserved too: its NMOS contact strip nearest the cell's middle is 3 nodes
-        // wide over its 4 top nodes (0.33 x 0.415 um), a rectangle whose centre takes a Via1 with
-        // its land inside (the kit's outputs have such a segment). Beside the strip lie only the
-        // gates' poly, and the pads start a halo above the strips' top.
-        for (const std::string& pin : nl.pins) {
-            if (pin_pads.count(pin)) continue;
-            const Strip* best = nullptr;
-            for (const Strip& st : n_strips)
-                if (st.net == pin && st.j1 - st.j0 >= (short_strips ? 2 : 3) &&
-                    (!best || std::abs(router.x(st.i) - geo.width / 2) < std::abs(router.x(best->i) - geo.width / 2)))
-                    best = &st;
-            if (!best || best->i < 1 || best->i + 1 >= router.nx()) continue;
-            // With short strips (the kit floorplan) the segment is as tall as the one-Cont strip
-            // (3 nodes, 0.33 x 0.33 um: the Via1's Metal1 land still lies inside): straps pass
-            // next to it on the rail side.
-            const int jb = short_strips ? best->j1 - 2 : best->j1 - 3;
-            std::vector<RouteNode> nodes;
-            for (int di = -1; di <= 1; ++di)
-                for (int j = jb; j <= best->j1; ++j)
-                    if (di != 0) nodes.push_back({0, best->i + di, j});
-            router.add_terminal(pin, nodes);
-            pin_pads[pin] = Box{router.x(best->i - 1) - m1h, router.y(jb) - m1h, router.x(best->i + 1) + m1h,
-                                router.y(best->j1) + m1h};
+        if (n) {
+            gate_line(cb, c, poly, x, *n, rg.n_y0, router.y(jn) + gh);
+            router.add_terminal(n->net, {{1, i, jn}});
+        }
+        if (p) {
+            gate_line(cb, c, poly, x, *p, rg.p_y1, router.y(jp) - gh);
+            router.add_terminal(p->net, {{1, i, jp}});
         }
     }
-    // Gate columns: pads, and the poly from each device to its pad. Pads of one net in neighbouring
-    // columns on the same row are joined by a poly strap and become one terminal.
-    struct Pad { std::string net; Coord x, y; };
+}
+
+// The input pins of a Metal1-only cell (pins no device drives), each with its leftmost gate
+// column, in that order.
+std::vector<std::pair<int, std::string>> inputs_by_column(const CellBuild& cb) {
+    const Placement& pl = cb.pl;
+    std::vector<std::pair<int, std::string>> inputs;  // (leftmost column, pin)
+    for (const std::string& pin : cb.nl.pins) {
+        bool driven = false;
+        for (const Device& d : cb.nl.devices) driven = driven || d.drn == pin || d.src == pin;
+        if (driven) continue;
+        int first = -1;
+        for (std::size_t k = 0; k < pl.columns.size() && first < 0; ++k) {
+            const GateColumn& gc = pl.columns[k];
+            if ((gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin) ||
+                (gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin))
+                first = int(k);
+        }
+        if (first >= 0) inputs.push_back({first, pin});
+    }
+    std::stable_sort(inputs.begin(), inputs.end());
+    return inputs;
+}
+
+// Pins reserved for access before routing (Metal1-only cells): each input pin is one Metal1 pad
+// of 3 x 5 nodes (0.33 x 0.50 um, the kit's pins are 0.365 x 0.48 at the median) over one of its
+// gate columns, in the channel: a low tier above the NMOS strips, a high one below the PMOS
+// strips. A pin's column is the one of its columns farthest from the pads placed before (pins by
+// their leftmost column), one pad per column. The plan (attempt's ACCESS word): all = tiers
+// alternate from left to right, first = the tier of the pin's gate (NMOS low), last = tiers
+// alternate starting high. Returns the pads (pin -> its Metal1 pad).
+PinPads reserve_input_pads(const CellBuild& cb, GridRouter& router) {
+    const Tech& t = cb.t;
+    const CellOptions& opt = cb.opt;
+    const Placement& pl = cb.pl;
+    const Coord P = cb.d.P, m1h = cb.d.m1h;
+    const int ny = cb.ny;
+    PinPads pin_pads;
+    const std::vector<std::pair<int, std::string>> inputs = inputs_by_column(cb);
+    const int halo_nodes = int((2 * m1h + t["m1.space"] + P - 1) / P);
+    const int jl = cb.row(cb.geo.pad_lo), jh = std::max(jl, cb.row(cb.geo.pad_hi));
+    // Pads taken per column and tier (0 low, 1 high, 2 both): a column gives its pad both
+    // tiers; in the domino floorplan a split column (an NMOS and a PMOS gate of different
+    // nets) gives a tier to each, the NMOS gate's pad low and the PMOS gate's high (their poly
+    // lines end apart).
+    std::vector<std::pair<int, int>> taken;
+    auto tier_free = [&](int k, int tier) {
+        for (const auto& [o, ot] : taken)
+            if (o == k && (ot == 2 || tier == 2 || ot == tier)) return false;
+        return true;
+    };
+    for (std::size_t q = 0; q < inputs.size(); ++q) {
+        const std::string& pin = inputs[q].second;
+        int best = -1, best_d = -1, best_tier = 2;
+        bool best_n = false;
+        for (std::size_t k = 0; k < pl.columns.size(); ++k) {
+            const GateColumn& gc = pl.columns[k];
+            const bool on_n = gc.n_item >= 0 && pl.n[std::size_t(gc.n_item)].net == pin;
+            const bool on_p = gc.p_item >= 0 && pl.p[std::size_t(gc.p_item)].net == pin;
+            const bool split = opt.domino && gc.split() && pl.n[std::size_t(gc.n_item)].net != pl.p[std::size_t(gc.p_item)].net;
+            const int tier = split ? (on_n ? 0 : 1) : 2;
+            if ((!on_n && !on_p) || !tier_free(int(k), tier)) continue;
+            int d = 1 << 20;
+            for (const auto& [o, ot] : taken) d = std::min(d, std::abs(o - int(k)));
+            if (d > best_d) { best = int(k); best_d = d; best_n = on_n; best_tier = tier; }
+        }
+        if (best < 0) throw Error(kErrArgument, "router: pin '" + pin + "' has no gate column left for its pad");
+        taken.push_back({best, best_tier});
+        bool low = best_n;
+        if (opt.pad_access == CellOptions::PadAccess::All) low = q % 2 == 0;
+        if (opt.pad_access == CellOptions::PadAccess::Last) low = q % 2 == 1;
+        if (best_tier != 2) low = best_tier == 0;
+        const int i = cb.col(pl.columns[std::size_t(best)].x + cb.geo.offset);
+        int j0 = low ? jl - 1 : std::max(jl - 1, jh - 3), j1 = low ? std::min(jl + 3, jh + 1) : jh + 1;
+        if (opt.domino && best_tier == 1) {
+            // A PMOS gate's pad in a column shared with an NMOS gate of another net: the lowest
+            // place a halo above the NMOS gate's low pad that the PMOS row's strips and the
+            // gate's Activ allow (the PMOS devices over the pull-down are short), which leaves
+            // the room under the PMOS row to the straps.
+            const int id = router.net_id(pin);
+            const int floor_j = jl + 3 + halo_nodes;
+            for (int top = floor_j + 4; top < ny - 1; ++top) {
+                bool ok = true;
+                for (int di = -1; di <= 1 && ok; ++di)
+                    for (int j = top - 4; j <= top && ok; ++j) ok = router.can_take(id, 0, i + di, j);
+                bool via = false;
+                for (int j = top - 4; j <= top && ok && !via; ++j) via = router.via_legal(id, i, j);
+                if (ok && via) { j0 = top - 4; j1 = top; break; }
+            }
+        }
+        std::vector<RouteNode> nodes;
+        for (int di = -1; di <= 1; ++di)
+            for (int j = j0; j <= j1; ++j) nodes.push_back({0, i + di, j});
+        router.add_terminal(pin, nodes);
+        pin_pads[pin] = Box{router.x(i - 1) - m1h, router.y(j0) - m1h, router.x(i + 1) + m1h, router.y(j1) + m1h};
+    }
+    return pin_pads;
+}
+
+// An output pin of a Metal1-only cell is reserved too: its NMOS contact strip nearest the cell's
+// middle is 3 nodes wide over its 4 top nodes (0.33 x 0.415 um), a rectangle whose centre takes a
+// Via1 with its land inside (the kit's outputs have such a segment). Beside the strip lie only the
+// gates' poly, and the pads start a halo above the strips' top. Adds its pad to `pin_pads`.
+void reserve_output_pads(const CellBuild& cb, const Diffusion& diff, GridRouter& router, PinPads& pin_pads) {
+    const Coord m1h = cb.d.m1h, width = cb.geo.width;
+    const bool short_strips = cb.m1_only && cb.opt.kit_rows;
+    for (const std::string& pin : cb.nl.pins) {
+        if (pin_pads.count(pin)) continue;
+        const Strip* best = nullptr;
+        for (const Strip& st : diff.n_strips)
+            if (st.net == pin && st.j1 - st.j0 >= (short_strips ? 2 : 3) &&
+                (!best || std::abs(router.x(st.i) - width / 2) < std::abs(router.x(best->i) - width / 2)))
+                best = &st;
+        if (!best || best->i < 1 || best->i + 1 >= router.nx()) continue;
+        // With short strips (the kit floorplan) the segment is as tall as the one-Cont strip
+        // (3 nodes, 0.33 x 0.33 um: the Via1's Metal1 land still lies inside): straps pass
+        // next to it on the rail side.
+        const int jb = short_strips ? best->j1 - 2 : best->j1 - 3;
+        std::vector<RouteNode> nodes;
+        for (int di = -1; di <= 1; ++di)
+            for (int j = jb; j <= best->j1; ++j)
+                if (di != 0) nodes.push_back({0, best->i + di, j});
+        router.add_terminal(pin, nodes);
+        pin_pads[pin] = Box{router.x(best->i - 1) - m1h, router.y(jb) - m1h, router.x(best->i + 1) + m1h,
+                            router.y(best->j1) + m1h};
+    }
+}
+
+// Gate columns of a cell with the Metal2 option: pads, and the poly from each device to its pad.
+// Pads of one net in neighbouring columns on the same row are joined by a poly strap and become
+// one terminal. Returns the pads.
+std::vector<Pad> draw_gate_pads(const CellBuild& cb, Cell& c, GridRouter& router) {
+    const RowGeometry& rg = cb.rg;
+    const Geometry& geo = cb.geo;
+    const Placement& pl = cb.pl;
+    const Coord ch = cb.d.ch, pad_half = cb.d.pad_half;
+    const LayerKey poly = cb.t.layer("GatPoly"), cont = cb.t.layer("Cont");
     std::vector<Pad> pads;
     for (const GateColumn& gc : pl.columns) {
-        if (m1_only) break;
         const Coord x = gc.x + geo.offset;
         const RowItem* n = gc.n_item >= 0 ? &pl.n[std::size_t(gc.n_item)] : nullptr;
         const RowItem* p = gc.p_item >= 0 ? &pl.p[std::size_t(gc.p_item)] : nullptr;
-        auto poly_line = [&](const RowItem& e, Coord ya, Coord yb) {
-            const Device& d = dev(e);
-            const Coord left = x - half5(d.l);
-            c.add(poly, {left, std::min(ya, yb), left + d.l, std::max(ya, yb)});
-        };
         if (n && p && n->net == p->net) {
-            poly_line(*n, rg.n_y0, rg.p_y1);
+            gate_line(cb, c, poly, x, *n, rg.n_y0, rg.p_y1);
             pads.push_back({n->net, x, geo.pad_lo});
         } else {
-            if (n) { poly_line(*n, rg.n_y0, geo.pad_lo); pads.push_back({n->net, x, geo.pad_lo}); }
-            if (p) { poly_line(*p, rg.p_y1, geo.pad_hi); pads.push_back({p->net, x, geo.pad_hi}); }
+            if (n) { gate_line(cb, c, poly, x, *n, rg.n_y0, geo.pad_lo); pads.push_back({n->net, x, geo.pad_lo}); }
+            if (p) { gate_line(cb, c, poly, x, *p, rg.p_y1, geo.pad_hi); pads.push_back({p->net, x, geo.pad_hi}); }
         }
     }
     std::stable_sort(pads.begin(), pads.end(), [](const Pad& a, const Pad& b) { return a.y != b.y ? a.y < b.y : a.x < b.x; });
@@ -974,9 +1131,9 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         c.add(cont, {pd.x - ch, pd.y - ch, pd.x + ch, pd.y + ch});
         // A 3x3 block of nodes: Metal1 over the Cont with end caps, and the minimum area on its own.
         for (int di = -1; di <= 1; ++di)
-            for (int dj = -1; dj <= 1; ++dj) group.push_back({0, col(pd.x) + di, row(pd.y) + dj});
+            for (int dj = -1; dj <= 1; ++dj) group.push_back({0, cb.col(pd.x) + di, cb.row(pd.y) + dj});
         const bool strap = k + 1 < pads.size() && pads[k + 1].net == pd.net && pads[k + 1].y == pd.y &&
-                           pads[k + 1].x - pd.x <= 2 * po.column_pitch;
+                           pads[k + 1].x - pd.x <= 2 * cb.po.column_pitch;
         if (strap) {
             c.add(poly, {pd.x, pd.y - pad_half, pads[k + 1].x, pd.y + pad_half});
             continue;
@@ -984,15 +1141,24 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         router.add_terminal(pd.net, group);
         group.clear();
     }
-    std::map<std::string, std::pair<int, int>> landings;  // pin -> landing node
+    return pads;
+}
+
+// Routing, then (the Metal2 option) the pins' Via1 landings kept or repaired (ensure_landings)
+// and, in the strict mode, the Metal2 track landings (add_pin_access). Returns the landings.
+Landings route_cell(const CellBuild& cb, const std::vector<Pad>& pads, Cell& c, GridRouter& router) {
+    const Tech& t = cb.t;
+    const Netlist& nl = cb.nl;
+    const CellOptions& opt = cb.opt;
+    Landings landings;  // pin -> landing node
     try {
         router.route();
         std::vector<PadSite> sites_of_pads;
-        for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, col(pd.x), row(pd.y)});
+        for (const Pad& pd : pads) sites_of_pads.push_back({pd.net, cb.col(pd.x), cb.row(pd.y)});
         if (opt.landings && nl.metal2)
             ensure_landings(router, t, nl.pins, sites_of_pads, opt.pad_access, opt.router.max_ripups, opt.any_landing,
                             &landings);
-        if (opt.pin_access) add_pin_access(router, t, nl.pins, geo.width);
+        if (opt.pin_access) add_pin_access(router, t, nl.pins, cb.geo.width);
     } catch (const Error&) {
         // Debug aid: the unfinished layout, for looking at what blocked the router.
         if (std::getenv("CSR_DEBUG_MAP")) router.dump();
@@ -1004,6 +1170,17 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         }
         throw;
     }
+    return landings;
+}
+
+// The routed metal: supply wires in a rail's band join the rail; the metal drawn, and with short
+// strips a Cont wherever the net's Metal1 covers one of its column's places. Returns the metal,
+// which the abstract view takes too (bridges included).
+GridRouter::NetMetal draw_metal(const CellBuild& cb, const Diffusion& diff, Cell& c, GridRouter& router) {
+    const Tech& t = cb.t;
+    const Coord ch = cb.d.ch, m1h = cb.d.m1h;
+    const int ny = cb.ny;
+    const Coord rail = t["row.rail_width"] / 2, h = t["row.height"], sp = t["m1.space_wide"];
     // Supply wires in a rail's band join the rail.
     {
         int vss_top = -1, vdd_bot = ny;
@@ -1019,7 +1196,8 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
     const GridRouter::NetMetal metal = router.metal(t);
     router.draw(c, t, metal);
     // Short strips: a Cont wherever the net's Metal1 covers it with the end-cap enclosure.
-    for (const ContColumn& cc : cont_cols) {
+    const LayerKey cont = t.layer("Cont");
+    for (const ContColumn& cc : diff.cont_cols) {
         const int id = router.net_id(cc.net);
         for (Coord cy : cc.cys) {
             const Coord need_lo = cy - ch - t["m1.cnt_endcap"], need_hi = cy + ch + t["m1.cnt_endcap"];
@@ -1030,24 +1208,33 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
             if (reach >= need_hi) c.add(cont, {cc.x - ch, cy - ch, cc.x + ch, cy + ch});
         }
     }
+    return metal;
+}
 
-    // Pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
-    const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m1 = t.layer("Metal1"),
-                   m2 = t.layer("Metal2"), m2pin = t.layer("Metal2.pin");
-    // The abstract view's signal pin is the Metal1 where the flow's router may land a Via1: the
-    // net's Metal1 at least pin_edge_keep(t) inside the side edges. The rest of the net's Metal1 is
-    // listed as an obstruction (drawn the same, in the GDS pin shape too). A Via1 centred anywhere
-    // on the pin then keeps its Metal1 land half a Metal1 space inside the edge, in any orientation.
+// Signal pins: labels on Metal1.text, the net's Metal1 as pin shape, and the abstract view.
+// The abstract view's signal pin is the Metal1 where the flow's router may land a Via1: the
+// net's Metal1 at least pin_edge_keep(t) inside the side edges. The rest of the net's Metal1 is
+// listed as an obstruction (drawn the same, in the GDS pin shape too). A Via1 centred anywhere
+// on the pin then keeps its Metal1 land half a Metal1 space inside the edge, in any orientation.
+// Returns that edge metal (the obstructions' part of the pins' nets).
+std::vector<Box> add_signal_pins(const CellBuild& cb, const Diffusion& diff, const GridRouter& router,
+                                 const GridRouter::NetMetal& metal, const Landings& landings,
+                                 const PinPads& pin_pads, Cell& c) {
+    const Tech& t = cb.t;
+    const Netlist& nl = cb.nl;
+    const Coord m1h = cb.d.m1h, width = cb.geo.width;
+    const bool m1_only = cb.m1_only;
+    const LayerKey pin = t.layer("Metal1.pin"), txt = t.layer("Metal1.text"), m2pin = t.layer("Metal2.pin");
     const Coord edge_keep = pin_edge_keep(t);
     std::vector<Box> edge_metal;  // signal pins' Metal1 within edge_keep of a side edge
     auto landable = [&](const std::vector<Box>& in, bool keep_edges) {
         std::vector<Box> out;
         for (const Box& b : in) {
-            if (b.x0 >= edge_keep && b.x1 <= geo.width - edge_keep) {
+            if (b.x0 >= edge_keep && b.x1 <= width - edge_keep) {
                 out.push_back(b);
                 continue;
             }
-            const Box mid{std::max(b.x0, edge_keep), b.y0, std::min(b.x1, geo.width - edge_keep), b.y1};
+            const Box mid{std::max(b.x0, edge_keep), b.y0, std::min(b.x1, width - edge_keep), b.y1};
             if (mid.width() < t["m1.width"]) {  // no landable piece of a wire's width: all of it is edge
                 if (keep_edges) edge_metal.push_back(b);
                 continue;
@@ -1059,8 +1246,7 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         }
         return out;
     };
-    std::set<std::string> pin_nets(nl.pins.begin(), nl.pins.end());
-    auto antenna = antenna_areas(regions, row_activ);
+    auto antenna = antenna_areas(diff.regions, diff.row_activ);
     for (const std::string& pname : nl.pins) {
         int id = -1;
         for (int k = 0; k < router.nets(); ++k)
@@ -1092,11 +1278,21 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         info.whole = landable(info.whole, false);
         c.pins.push_back(info);
     }
-    // Supply pins as the kit's: the rail (drawn by the row frame on Metal1 and Metal1.pin) and the
-    // supply's Metal1 joined to it.
+    return edge_metal;
+}
+
+// Supply pins as the kit's: the rail (drawn by the row frame on Metal1 and Metal1.pin) and the
+// supply's Metal1 joined to it. Obstructions: the signal pins' edge metal, Metal1, Via1 and Metal2
+// of internal nets, Via1 and Metal2 of the supplies (the pins' own Via1 and Metal2 are part of the
+// pin).
+void add_supply_pins_and_obstructions(const CellBuild& cb, GridRouter& router, const GridRouter::NetMetal& metal,
+                                      const std::vector<Box>& edge_metal, Cell& c) {
+    const Tech& t = cb.t;
+    const Coord rail = t["row.rail_width"] / 2, h = t["row.height"], width = cb.geo.width;
+    const LayerKey pin = t.layer("Metal1.pin"), m1 = t.layer("Metal1"), m2 = t.layer("Metal2");
     for (int net = 0; net < 2; ++net) {
         const std::string name = net == 0 ? "VSS" : "VDD";
-        const Box rail_box = net == 0 ? Box{0, -rail, geo.width, rail} : Box{0, h - rail, geo.width, h + rail};
+        const Box rail_box = net == 0 ? Box{0, -rail, width, rail} : Box{0, h - rail, width, h + rail};
         PinInfo p{name, "INOUT", net == 0 ? "GROUND" : "POWER", {rail_box}, {}, {}, {rail_box}};
         for (const Box& b : metal[0][std::size_t(router.net_id(name))]) {
             c.add(pin, b);
@@ -1104,29 +1300,57 @@ Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, Cel
         }
         c.pins.push_back(p);
     }
-    // Obstructions: Metal1, Via1 and Metal2 of internal nets, Via1 and Metal2 of the supplies (the
-    // pins' own Via1 and Metal2 are part of the pin).
     const LayerKey v1 = t.layer("Via1");
+    const std::set<std::string> pin_nets(cb.nl.pins.begin(), cb.nl.pins.end());
     for (const Box& b : edge_metal) c.obstructions.push_back({m1, b});
     for (int k = 0; k < router.nets(); ++k) {
         const std::string& n = router.net_name(k);
         if (pin_nets.count(n)) continue;
         if (!is_supply(n))
             for (const Box& b : metal[0][std::size_t(k)]) c.obstructions.push_back({m1, b});
-        if (!m1_only) {
+        if (!cb.m1_only) {
             for (const Box& b : router.via_cuts(k)) c.obstructions.push_back({v1, b});
             for (const Box& b : metal[1][std::size_t(k)]) c.obstructions.push_back({m2, b});
         }
     }
-    if (report) {
-        report->sites = sites;
-        report->n_breaks = pl.n_breaks;
-        report->p_breaks = pl.p_breaks;
-        report->shared_contacts = pl.shared_contacts;
-        report->vias = router.via_count();
-        report->ripups = router.ripups();
-        report->devices = int(folded.devices.size());
+}
+
+// The attempt's figures for `csr cells --report`.
+void fill_report(const CellBuild& cb, const GridRouter& router, CellReport* report) {
+    if (!report) return;
+    report->sites = cb.sites;
+    report->n_breaks = cb.pl.n_breaks;
+    report->p_breaks = cb.pl.p_breaks;
+    report->shared_contacts = cb.pl.shared_contacts;
+    report->vias = router.via_count();
+    report->ripups = router.ripups();
+    report->devices = int(cb.folded.devices.size());
+}
+
+Cell generate_once(const Tech& t, const Netlist& nl, const CellOptions& opt, CellReport* report) {
+    if (nl.devices.empty()) throw Error(kErrArgument, nl.name + ": no devices");
+    CellBuild cb(t, nl, opt);
+    frame_rows(cb);
+    fold_for_pads(cb);
+    place_devices(cb);
+    Cell c = frame_cell(cb);
+    GridRouter router = set_up_router(cb);
+    const Diffusion diff = draw_diffusion(cb, c, router);
+    PinPads pin_pads;        // input and output pins' reserved Metal1 pads (Metal1-only cells)
+    std::vector<Pad> pads;   // gate pads (the Metal2 option)
+    if (cb.m1_only) {
+        keep_poly_clear(cb, diff, router);
+        draw_gate_lines(cb, c, router);
+        pin_pads = reserve_input_pads(cb, router);
+        reserve_output_pads(cb, diff, router, pin_pads);
+    } else {
+        pads = draw_gate_pads(cb, c, router);
     }
+    const Landings landings = route_cell(cb, pads, c, router);
+    const GridRouter::NetMetal metal = draw_metal(cb, diff, c, router);
+    const std::vector<Box> edge_metal = add_signal_pins(cb, diff, router, metal, landings, pin_pads, c);
+    add_supply_pins_and_obstructions(cb, router, metal, edge_metal, c);
+    fill_report(cb, router, report);
     return c;
 }
 

@@ -15,6 +15,21 @@ primitive (nmos_network, precharge, footer, keeper, inverter, nand2). The pipeli
 | pin access | `cellgen.cpp` | Metal1-only cells: reserved before routing (below); cells with the Metal2 option: every signal pin keeps a legal Via1 landing for the flow's router, repaired after routing (below) |
 | views | `gds.cpp`, `lef.cpp` | GDS (byte-identical from run to run), LEF (CORE, CoreSite, Metal1 pins with the pin nets' Via1 and Metal2, merged rectangles, OBS with the other nets' Metal1, Via1 and Metal2: every drawn Metal1, Via1 and Metal2 shape in a pin or the OBS, as the kit's LEF lists its Via1) |
 
+In `cellgen.cpp`, `generate_cell` searches the attempts (`cells/FORMAT.md`, `attempt`); one
+attempt, `generate_once`, runs these stage functions in order on one shared state (`CellBuild`):
+
+1. `frame_rows`: the rows' vertical frame from the rule table (the NMOS row raised for a footed domino stage), every device's W and L checked;
+2. `fold_for_pads`: fingers, their limit narrowed until the gate pads fit between the rows;
+3. `place_devices`: the domino floorplan's chains, or the placer's search;
+4. `frame_cell`: the width in sites, the row frame drawn;
+5. `set_up_router`: the routing grid, the rails as terminals, the keep-outs along the edges;
+6. `draw_diffusion`: Activ, the gates' poly, the contacts' Conts and Metal1 strips as terminals;
+7. Metal1-only cells: `keep_poly_clear` (GatPoly keep-outs), `draw_gate_lines` (gate terminals on GatPoly), `reserve_input_pads`, `reserve_output_pads`; cells with the Metal2 option: `draw_gate_pads`;
+8. `route_cell`: routing, then the Metal2 option's Via1 landings (`ensure_landings`) and the strict mode's track landings (`add_pin_access`);
+9. `draw_metal`: supply wires joined to the rails, the routed metal drawn, the short strips' Conts;
+10. `add_signal_pins`, `add_supply_pins_and_obstructions`: pin shapes and labels, the abstract view (LEF pins, OBS);
+11. `fill_report`: the figures of `csr cells --report`.
+
 `make` builds the cells listed in `cells/library.list` (all 26 library cells).
 
 ## Cells wired on Metal1 alone
