@@ -7,6 +7,7 @@
 #   make bench-char  per-cell characterization time on 2 cores (taskset -c 0,1)
 #   make sizing the domino sizing bench (cells/SIZING.md)
 #   make views  extraction -> Liberty typ/slow/fast (char/lib) -> LEF copy (cells/lef) -> datasheets
+#   make char-corners  Liberty at every model corner (typ/slow/fast/sf/fs) into build/char-corners/
 #   make func   functional check of the extracted netlists (typ, slow) against the Verilog models
 #   make compare    domino ORs against the kit ORs, noise and keeper benches: reports/compare.md, build/*.png
 #   make block      csr_block through OpenROAD-flow-scripts, kit DRC/LVS, timing: reports/block.md
@@ -56,6 +57,12 @@ area: cells
 views: cells
 	$(PY) -m char.library views
 	$(PY) -m char.views --pictures
+
+# Every corner of the kit's models (char/corners.py: typ, slow, fast and the skewed sf and fs at
+# 1.20 V, 25 C): build/char-corners/cellstickrouter_<corner>.lib, not committed (char/lib holds
+# typ, slow and fast); the whole library, about 90 CPU-min.
+char-corners: cells
+	$(PY) -m char.library liberty --corner typ,slow,fast,sf,fs --lib-dir build/char-corners --work build/char-corners/work
 
 # after `make views` (or `python -m char.library extract`): build/views/extract/<cell>.spice
 func: setup

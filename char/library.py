@@ -1,7 +1,7 @@
 """The library's views from its layout: extraction of every cell, Liberty per corner, LEF copy.
 
     python -m char.library extract [--cells a,b]       klayout-pex of every cell -> build/views/extract
-    python -m char.library liberty --corner typ [--out F.lib]
+    python -m char.library liberty --corner typ [--out F.lib]   (or --corner sf,fs --lib-dir D)
     python -m char.library views                        extraction, typ/slow/fast Liberty, LEF copy
 
 Extraction and the corners share one pool of CPU slots (regenerate): a cell's corners start as
@@ -29,7 +29,7 @@ from pathlib import Path
 
 from .bench import cpu_slot, run_parallel, set_slots, workers
 from .characterize import kit_lib_path
-from .corners import CORNERS, corner as get_corner
+from .corners import CORNERS, LIBRARY_CORNERS, corner as get_corner
 from .engine import characterize
 from .extract import extract
 from .liberty import write_library
@@ -383,7 +383,8 @@ def main(argv=None) -> int:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("what", choices=["extract", "liberty", "views"])
     ap.add_argument("--cells", help="comma-separated subset (default cells/library.list)")
-    ap.add_argument("--corner", choices=sorted(CORNERS), help="liberty: one corner (default all)")
+    ap.add_argument("--corner", help=f"liberty: corners, comma-separated, of {', '.join(CORNERS)} "
+                    f"(default {','.join(LIBRARY_CORNERS)})")
     ap.add_argument("--out", help="liberty: output file (one corner)")
     ap.add_argument("--lib-dir", default=str(LIB_DIR))
     ap.add_argument("--work", default=str(WORK))
@@ -400,7 +401,11 @@ def main(argv=None) -> int:
     netlists = None
     if a.what == "liberty" and all(netlist_path(c.name, work).is_file() for c in cells):
         netlists = {c.name: netlist_path(c.name, work) for c in cells}
-    corners = [a.corner] if a.corner else ["typ", "slow", "fast"]
+    corners = a.corner.split(",") if a.corner else list(LIBRARY_CORNERS)
+    bad = [c for c in corners if c not in CORNERS]
+    if bad or (a.out and len(corners) != 1):
+        raise LibraryError(f"--corner {a.corner}: " + (f"unknown {', '.join(bad)}; one of {', '.join(CORNERS)}"
+                                                        if bad else "--out takes one corner"))
     outs = {cn: Path(a.out) if a.out and len(corners) == 1 else lib_path(cn, a.lib_dir) for cn in corners}
     r = regenerate(cells, corners, outs, work, netlists=netlists, nworkers=nw)
     if netlists is None:

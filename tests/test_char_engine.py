@@ -49,9 +49,15 @@ def test_corners():
     assert (CORNERS["typ"].mos, CORNERS["typ"].vdd, CORNERS["typ"].temp) == ("mos_tt", 1.2, 25)
     assert (CORNERS["slow"].mos, CORNERS["slow"].vdd, CORNERS["slow"].temp) == ("mos_ss", 1.08, 125)
     assert (CORNERS["fast"].mos, CORNERS["fast"].vdd, CORNERS["fast"].temp) == ("mos_ff", 1.32, -40)
+    assert [(CORNERS[c].mos, CORNERS[c].vdd, CORNERS[c].temp) for c in ("sf", "fs")] == \
+        [("mos_sf", 1.2, 25), ("mos_fs", 1.2, 25)]
     for c in CORNERS.values():
         assert kit_lib_path(c).is_file()
+    # the library's corners mirror a kit Liberty of the same PVT; the skewed ones take typ's
+    for c in (CORNERS[n] for n in ("typ", "slow", "fast")):
         assert c.lib_suffix in c.kit_lib
+    for c in (CORNERS[n] for n in ("sf", "fs")):
+        assert c.kit_lib == CORNERS["typ"].kit_lib
 
 
 def test_functions_and_senses():

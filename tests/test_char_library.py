@@ -910,3 +910,37 @@ def test_independent_deck_on_a_broken_netlist_fails(tmp_path):
                    "w=1u l=0.13u\n.ENDS\n")
     with pytest.raises(indep.DeckError, match="csr_dor4_hs_1 typ: ngspice measured nothing"):
         indep.clock_energy("csr_dor4_hs_1", "typ", work=tmp_path, netlist=net)
+
+
+# ------------------------------------------------------------------ make char-corners
+def test_skewed_corners_move_each_edge_its_own_way(regen, tmp_path):
+    """`make char-corners`' skewed corners on csr_nor4_1 (the suite's netlist): a slow NMOS with a
+    fast PMOS (sf) makes the fall slower and the rise faster than typ, fs the reverse."""
+    from char.verify import table_value
+    cf = _cell_files()["csr_nor4_1"]
+    outs = {cn: tmp_path / f"{cn}.lib" for cn in ("sf", "fs")}
+    library.regenerate([cf], ["sf", "fs"], outs, tmp_path / "work",
+                       netlists={cf.name: regen["netlists"][cf.name]})
+    libs = {"typ": library.lib_path("typ", regen["lib"]), **outs}
+    v = {(cn, t): table_value(p, cf.name, "Y", "A", t, *RESIM_POINT)[0]
+         for cn, p in libs.items() for t in ("cell_fall", "cell_rise")}
+    assert v[("sf", "cell_fall")] > v[("typ", "cell_fall")] > v[("fs", "cell_fall")], v
+    assert v[("sf", "cell_rise")] < v[("typ", "cell_rise")] < v[("fs", "cell_rise")], v
+    assert 'library (cellstickrouter_sf_1p20V_25C)' in outs["sf"].read_text()
+
+
+def test_char_corners_target_runs_every_model_corner():
+    out = subprocess.run(["make", "-n", "char-corners"], cwd=REPO, capture_output=True, text=True, check=True).stdout
+    assert "-m char.library liberty --corner typ,slow,fast,sf,fs --lib-dir build/char-corners" in out
+    from char.corners import CORNERS as ALL
+    assert {c.mos for c in ALL.values()} == {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"}
+
+
+@pytest.mark.parametrize("arg, message", [("typ,xx", "unknown xx"), ("sf,fs", "--out takes one corner")])
+def test_char_corners_refuses_an_unknown_corner_or_an_out_for_several(arg, message, tmp_path):
+    from char.library import LibraryError
+    argv = ["liberty", "--cells", "csr_nor4_1", "--corner", arg, "--work", str(tmp_path)]
+    if "," in arg and "xx" not in arg:
+        argv += ["--out", str(tmp_path / "x.lib")]
+    with pytest.raises(LibraryError, match=message):
+        library.main(argv)

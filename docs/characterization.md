@@ -68,6 +68,16 @@ both ways. `make bench-char` times the characterization of two kit cells on two 
    committed).
 <!-- stated -->
 
+**Every model corner** (`make char-corners`): the library characterized at the five corners of
+the kit's MOS models (`char/corners.py`): typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V,
+125 C), fast (mos_ff, 1.32 V, -40 C) and the two skewed corners sf (slow NMOS, fast PMOS) and fs
+(the reverse), both at 1.20 V and 25 C, into `build/char-corners/cellstickrouter_<corner>.lib`
+(not committed; `python -m char.library liberty --corner sf,fs --lib-dir D` for some). The kit
+has no Liberty of the skewed corners: theirs takes the typ header and table templates. The suite
+characterizes csr_nor4_1 at sf and fs on its own netlist and asserts that each skew moves its edge
+its own way (the fall slower and the rise faster than typ at sf, the reverse at fs).
+<!-- stated -->
+
 Cell functions are in `char/cells.toml` (pins and their order come from the Verilog model;
 `footless = true` marks domino cells without a clocked footer). Footprints are the cell names.
 
