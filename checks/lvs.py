@@ -9,6 +9,11 @@ matches only when all of these hold:
   * the .lvsdb compare log has no error entry (M(E ...): e.g. "Port mismatch", which leaves the
     circuit status at Match) for the cell or for the whole run.
 
+The .lvsdb is read by KLayout (LayoutVsSchematic.read; its xref() gives the circuit, net, device,
+pin and subcircuit pairs with their status). KLayout 0.30's Python API gives no compare log entry
+of a circuit pair (NetlistCrossReference has no each_log_entry), so compare_log() reads those
+alone from the file's Z block: the one piece of the .lvsdb still read by hand.
+
 In a hierarchical run (`--run_mode=deep`, a top netlist instantiating each cell) the log line is
 global; read_verdicts() then judges each cell from its own circuit pair and error entries, and a
 log that disagrees with an all-clean .lvsdb fails every cell.
@@ -45,77 +50,56 @@ class Verdict:
 
 
 # ------------------------------------------------------------------------------------------------
-# .lvsdb compare log: a small reader of KLayout's s-expression text format.
+# .lvsdb compare log. The cross-reference (circuit, net, device, pin and subcircuit pairs and their
+# status) is read by KLayout (LayoutVsSchematic.read, xref()). KLayout 0.30's Python API does not
+# give the compare log entries of a circuit pair (M(<severity> B('text')) inside X(...) of the Z
+# block; NetlistCrossReference has no each_log_entry), and one of them, "Port mismatch", is the
+# only trace of a pin label renamed in the layout. This is the one piece read by hand: the log
+# entries of the top-level Z(...) block and the circuit entry X(layout schematic ...) they sit in.
 
 _TOKEN = re.compile(r"\s*(?:(\()|(\))|'((?:[^'\\]|\\.)*)'|([^\s()']+))")
 
 
-def _parse(text: str, pos: int):
-    """Parses one parenthesised list starting right after its '('. Returns (items, new pos).
-    Items: str (words), ('q', str) (quoted strings) or lists prefixed by the head word."""
-    items = []
-    while True:
+def compare_log(lvsdb: Path) -> tuple:
+    """({circuit name: [(severity, text)]}, [(severity, text)] of no circuit) from the .lvsdb
+    compare log; the circuit is named by its schematic name (the layout's when it has none).
+    Severity: 'E' error, 'W' warning, 'I' info. A Z block that does not close is an error."""
+    text = Path(lvsdb).read_text(errors="replace")
+    per, glob = {}, []
+    pos = text.rfind("\nZ(")
+    if pos < 0:
+        return per, glob
+    pos += 3
+    stack = [["Z"]]     # open lists: [head word, arguments kept]
+    while stack:
         m = _TOKEN.match(text, pos)
         if not m:
-            if text[pos:].strip() == "":
-                raise ValueError("unexpected end of .lvsdb")
-            raise ValueError(f".lvsdb: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
+            raise ValueError(f"{lvsdb}: cannot read the cross-reference at offset {pos}: {text[pos:pos + 40]!r}")
         pos = m.end()
-        if m.group(2):
-            return items, pos
-        if m.group(4) is not None:
-            word = m.group(4)
-            nxt = _TOKEN.match(text, pos)
-            if nxt and nxt.group(1) and text[pos] == "(":  # head word directly followed by '('
-                sub, pos = _parse(text, nxt.end())
-                items.append([word] + sub)
-            else:
-                items.append(word)
-        elif m.group(3) is not None:
-            items.append(("q", re.sub(r"\\(.)", lambda e: "\n" if e.group(1) == "n" else e.group(1), m.group(3))))
-        else:  # bare '(' (not produced by KLayout, kept for robustness)
-            sub, pos = _parse(text, pos)
-            items.append([""] + sub)
-
-
-def _xref_block(text: str):
-    """The top-level Z(...) block (the cross-reference), parsed; None if absent."""
-    i = text.rfind("\nZ(")
-    if i < 0:
-        return None
-    items, _ = _parse(text, i + 3)
-    return items
-
-
-def _messages(items, out, nested=True):
-    """Log entries M(<severity> B('text') ...) in items (and, if nested, in their sub-lists other
-    than X(...) circuit entries, e.g. the L(...) log block of a circuit)."""
-    for it in items:
-        if not isinstance(it, list) or not it:
-            continue
-        if it[0] == "M":
-            sev = next((x for x in it[1:] if isinstance(x, str)), "")
-            desc = next((x[1][1] for x in it[1:] if isinstance(x, list) and x[0] == "B" and len(x) > 1
-                         and isinstance(x[1], tuple)), "")
-            out.append((sev, desc))
-        elif nested and it[0] != "X":
-            _messages(it[1:], out)
-    return out
-
-
-def compare_log(lvsdb: Path) -> tuple:
-    """({circuit name: [(severity, text)]}, [(severity, text)] global) from the .lvsdb Z block.
-    Severity: 'E' error, 'W' warning, 'I' info."""
-    z = _xref_block(Path(lvsdb).read_text(errors="replace"))
-    per, glob = {}, []
-    if z is None:
-        return per, glob
-    _messages(z, glob)
-    for it in z:
-        if isinstance(it, list) and it and it[0] == "X":
-            names = [x[1] if isinstance(x, tuple) else x for x in it[1:3] if isinstance(x, (str, tuple))]
-            name = names[-1] if names else "?"  # the schematic name (second) when both are there
-            per[name] = _messages(it[1:], [])
+        word, quoted = m.group(4), m.group(3)
+        if m.group(1) or (word is not None and text.startswith("(", pos)):
+            pos += 0 if m.group(1) else 1
+            stack.append([word or ""])
+        elif m.group(2):
+            done = stack.pop()
+            head = done[0]
+            if head == "" and stack and stack[-1][0] == "X":
+                stack[-1].append(None)                   # '()': the side that is missing
+            elif head == "B" and stack and stack[-1][0] == "M":
+                stack[-1].append(("B", done[1] if len(done) > 1 else ""))
+            elif head == "M":
+                sev = next((x for x in done[1:] if isinstance(x, str)), "")
+                desc = next((x[1] for x in done[1:] if isinstance(x, tuple)), "")
+                circuit = next((f for f in stack if f[0] == "X"), None)
+                if circuit is None:
+                    glob.append((sev, desc))
+                else:
+                    names = [n for n in circuit[1:3] if n is not None]
+                    per.setdefault(names[-1] if names else "?", []).append((sev, desc))
+        elif quoted is not None:
+            stack[-1].append(re.sub(r"\\(.)", lambda e: "\n" if e.group(1) == "n" else e.group(1), quoted))
+        elif word is not None:
+            stack[-1].append(word)
     return per, glob
 
 

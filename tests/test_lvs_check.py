@@ -216,3 +216,20 @@ def test_a_skipped_pair_is_not_a_match():
     assert lvs._circuit_reasons(Xref(X.Match), Pair(X.Match), good) == []
     reasons = lvs._circuit_reasons(Xref(X.Skipped), Pair(X.Match), good)
     assert len(reasons) == 1 and reasons[0].startswith("net layout a <-> schematic a:"), reasons
+
+
+def test_compare_log_entries_by_circuit(tmp_path):
+    """The one hand-read piece of the .lvsdb (KLayout's Python API gives no compare log entry):
+    entries go to the circuit they sit in (its schematic name, the layout's when it has none) or to
+    the run; a Z block that does not close is an error naming the file."""
+    db = tmp_path / "x.lvsdb"
+    db.write_text("#%lvsdb-klayout\nJ(\n)\nZ(\n X(INV INV 1\n  L(\n   M(E B('Port mismatch \\'B\\' vs. \\'A\\''))\n"
+                  "   M(W B('w'))\n  )\n  Z(\n   N(1 1 1)\n   X(() 2 0)\n  )\n )\n"
+                  " X('LAY$1' () 0\n  L(\n   M(E B('only in layout'))\n  )\n )\n"
+                  " L(\n  M(E B('global'))\n )\n)\n")
+    per, glob = lvs.compare_log(db)
+    assert per == {"INV": [("E", "Port mismatch 'B' vs. 'A'"), ("W", "w")], "LAY$1": [("E", "only in layout")]}
+    assert glob == [("E", "global")]
+    db.write_text(db.read_text()[:-4])
+    with pytest.raises(ValueError, match="x.lvsdb"):
+        lvs.compare_log(db)

@@ -28,7 +28,8 @@ with the message on its error layer (`pcell.pcell_error(cell)` reads it back). l
 `batch.py` instantiates many PCells in parallel worker processes (one per CPU this process may use,
 so `taskset` is honoured; no time limit: the engine bounds each generation by count, and a worker
 that dies is an error naming its cell) and places them apart in one GDS. `checks/lvs.py` runs the kit's `run_lvs.py` and reads the verdict from the log line *and* the
-`.lvsdb` (circuit/net/device/pin pairs, error entries such as `Port mismatch`; never the exit code);
+`.lvsdb` (circuit/net/device/pin pairs read by KLayout's `LayoutVsSchematic`; error entries such as
+`Port mismatch`, which KLayout's Python API does not give, by `compare_log()`; never the exit code);
 `run_hierarchical()` checks many cells in one `--run_mode=deep` run, verdict per cell (subcircuit
 pins are paired by topology there, so paired pin names are compared too).
 
