@@ -91,19 +91,12 @@ def _fold(w: int, lim: int) -> list:
 
 
 def layout_devices(netlist) -> list:
-    """(kind, w nm, l nm) of every MOS in an extracted netlist."""
-    out = []
-    for line in Path(netlist).read_text().splitlines():
-        w = line.split()
-        if not w or w[0][0] not in "Xx":
-            continue
-        models = [t for t in w if t in ("sg13_lv_nmos", "sg13_lv_pmos")]
-        if not models:
-            continue
-        p = {k.lower(): v for k, _, v in (t.partition("=") for t in w if "=" in t)}
-        out.append(("nmos" if models[0].endswith("nmos") else "pmos",
-                    round(float(p["w"]) * 1e9), round(float(p["l"]) * 1e9)))
-    return out
+    """(kind, w nm, l nm) of every MOS in an extracted netlist (read by KLayout,
+    char.netlist.read_spice)."""
+    from .netlist import read_spice
+    return [("nmos" if d.model.lower().endswith("nmos") else "pmos",
+             round(d.params["w"] * 1e9), round(d.params["l"] * 1e9))
+            for c in read_spice(Path(netlist)).values() for d in c.devices()]
 
 
 def fingered_schematic(cdl, cell: str, layout_netlist, dst) -> Path | None:

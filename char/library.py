@@ -186,27 +186,21 @@ def canonical_netlist(src, cell: str, dst) -> Path:
     """The extracted subckt with canonical inner net names (see _inner_names) and its element
     lines sorted (and renumbered): the same layout gives the same file whatever the extractor
     named and ordered."""
-    from .netlist import _logical_lines
-    lines = _logical_lines(Path(src).read_text())
-    head, body, inside = None, [], False
-    for line in lines:
-        w = line.split()
-        if w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
-            head, inside = line, True
-        elif inside and w[0].lower() == ".ends":
-            break
-        elif inside:
-            body.append(w)
-    if head is None:
+    from .netlist import NetlistError, find, read_spice
+    try:
+        circuit = find(read_spice(Path(src)), cell)
+    except NetlistError as e:
+        raise LibraryError(f"{cell}: extracted netlist: {e}") from None
+    if circuit is None:
         raise LibraryError(f"{cell}: extracted netlist {src} has no .subckt {cell}")
-    other = [w for w in body if w[0][0] not in "XxCc"]
+    other = [e for e in circuit.elements if not (e.kind == "X" and e.is_mos) and e.kind != "C"]
     if other:
-        raise LibraryError(f"{cell}: extracted netlist has elements other than X/C: {other[0]}")
-    ports = [p for p in head.split()[2:] if "=" not in p]
-    devs = [(w[1:5], " ".join(w[5:])) for w in body if w[0][0] in "Xx"]
-    caps = [(w[1], w[2], " ".join(w[3:])) for w in body if w[0][0] in "Cc"]
-    if any(len(nodes) != 4 for nodes, _ in devs):
-        raise LibraryError(f"{cell}: extracted netlist has a device without 4 terminals")
+        raise LibraryError(f"{cell}: extracted netlist has elements other than X/C: {other[0].name} "
+                           f"{' '.join(other[0].nets)} {other[0].model}")
+    head, ports = f".SUBCKT {circuit.name} {' '.join(circuit.ports)}", circuit.ports
+    # nets as KLayout read them; the model and parameters (capacitor values) as written
+    devs = [(list(e.nets), " ".join(e.text.split()[4:])) for e in circuit.elements if e.kind == "X"]
+    caps = [(e.nets[0], e.nets[1], " ".join(e.text.split()[2:])) for e in circuit.elements if e.kind == "C"]
     name = _inner_names(ports, devs, caps)
     rn = lambda n: name.get(n, n)   # noqa: E731
     devs = sorted(" ".join([rn(n) for n in nodes] + [rest]) for nodes, rest in devs)

@@ -1,6 +1,7 @@
 """Reads the source views of a library cell (its .cell topology and its CDL) for cross-checks.
 
-- `parse_cdl`: a small CDL reader (subckt name, ports, M devices with model/W/L/terminals).
+- `parse_cdl`: a cell's CDL read by KLayout's SPICE reader (char.netlist.read_spice): subckt name,
+  ports, M devices with model/W/L/m/terminals as written.
 - `read_cell`: a reader of `cells/<cell>.cell` (cells/FORMAT.md) that expands every statement into
   the devices it stands for, by the format's rules (one NMOS and one PMOS per literal of a
   static gate, times m; one NMOS per literal of a dynamic pull-down, plus the precharge PMOS and the
@@ -15,12 +16,14 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from char.netlist import NetlistError, read_spice
+
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 DEFAULT_L = 130  # nm
 
 
-class FormatError(ValueError):
+class FormatError(NetlistError):
     """A file that does not follow its format; the message names file and line."""
 
 
@@ -64,62 +67,35 @@ class Subckt:
     path: str = ""
 
 
-def _logical_lines(text: str):
-    """(line number, text) with comments dropped and '+' continuations joined."""
-    out = []
-    for no, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and out:
-            out[-1] = (out[-1][0], out[-1][1] + " " + line.lstrip()[1:])
-        else:
-            out.append((no, line.strip()))
-    return out
+def _cdl_card(circuit: str, e) -> str | None:
+    """Why an element is not a CDL device of the kit (None: it is)."""
+    if e.kind != "M":
+        return f"unexpected card {e.name}: a cell's CDL holds M devices only"
+    if not e.is_mos:
+        return f"{e.name}: model {e.model} is not one of {sorted(MODELS)}"
+    if "w" not in e.params:
+        return f"{e.name}: no W"
+    return None
 
 
 def parse_cdl(source, name: str = "") -> dict:
-    """All subckts of a CDL file (a Path) or text, by name."""
-    if isinstance(source, Path):
-        text, name = source.read_text(), name or str(source)
-    else:
-        text = source
-    subckts, cur = {}, None
-    for no, line in _logical_lines(text):
-        tok = line.split()
-        key = tok[0].upper()
-        where = f"{name}:{no}"
-        if key == ".SUBCKT":
-            if cur is not None:
-                raise FormatError(f"{where}: .SUBCKT inside .SUBCKT {cur.name}")
-            if len(tok) < 2:
-                raise FormatError(f"{where}: .SUBCKT without a name")
-            cur = Subckt(tok[1], [t for t in tok[2:] if "=" not in t], path=name)
-        elif key == ".ENDS":
-            if cur is None:
-                raise FormatError(f"{where}: .ENDS without .SUBCKT")
-            subckts[cur.name] = cur
-            cur = None
-        elif key.startswith("M"):
-            if cur is None:
-                raise FormatError(f"{where}: device outside a .SUBCKT")
-            nodes = [t for t in tok[1:] if "=" not in t]
-            params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
-            if len(nodes) != 5:
-                raise FormatError(f"{where}: {tok[0]} needs D G S B and a model, got {nodes}")
-            model = nodes[4]
-            if model not in MODELS:
-                raise FormatError(f"{where}: {tok[0]}: model {model} is not one of {sorted(MODELS)}")
-            if "w" not in params:
-                raise FormatError(f"{where}: {tok[0]}: no W")
-            cur.devices.append(Device(tok[0], MODELS[model], *nodes[:4], to_nm(params["w"]),
-                                      to_nm(params.get("l", "0.13u")), int(params.get("m", "1"))))
-        elif key.startswith("."):
-            continue  # .GLOBAL, .PININFO-like dot cards carry nothing we check
-        else:
-            raise FormatError(f"{where}: unexpected card {tok[0]}")
-    if cur is not None:
-        raise FormatError(f"{name}: .SUBCKT {cur.name} has no .ENDS")
+    """All subckts of a CDL file (a Path) or text, by name, read by KLayout's SPICE reader
+    (char.netlist.read_spice): M devices of the kit's models only, each with its W; names, W, L
+    and m as written. A card that is not one is a FormatError naming the file and line."""
+    try:
+        circuits = read_spice(source, name, check=_cdl_card)
+    except NetlistError as e:
+        raise FormatError(str(e)) from None
+    subckts = {}
+    for c in circuits.values():
+        sub = Subckt(c.name, c.ports, path=c.path)
+        for e in c.elements:
+            if e.kind != "M":
+                raise FormatError(f"{c.path}: .SUBCKT {c.name}: unexpected card {e.name} (a subcircuit instance)")
+            sub.devices.append(Device(e.name, MODELS[e.model], *e.nets, round(e.params["w"] * 1e9),
+                                      round(e.params.get("l", DEFAULT_L * 1e-9) * 1e9),
+                                      int(e.params.get("m", 1))))
+        subckts[c.name] = sub
     return subckts
 
 

@@ -116,8 +116,9 @@ def cut_inner_node(gds: Path, out: Path, cell: str) -> int:
 
 
 # ------------------------------------------------------------------------------------------------
-# Damaged CDL: one device's W or L changed, two ports swapped in the .SUBCKT line. The CDL text is
-# edited line by line (no reader needed: the edit must leave every other byte as it was).
+# Damaged CDL: one device's W or L changed, two ports swapped in the .SUBCKT line. The CDL is read
+# by KLayout (device_value); the damaged copy is the text edited line by line (the edit must leave
+# every other byte as it was).
 
 def _subckt_lines(text: str, cell: str):
     lines = text.splitlines(keepends=True)
@@ -132,17 +133,17 @@ def _subckt_lines(text: str, cell: str):
 
 
 def device_value(text: str, cell: str, device: str, param: str) -> float:
-    """W or L (um) of `device` in `cell`'s CDL, as written (`W=0.74U`)."""
-    lines, start, end = _subckt_lines(text, cell)
-    for l in lines[start + 1:end]:
-        w = l.split()
-        if w and w[0] == device:
-            for tok in w[1:]:
-                k, _, v = tok.partition("=")
-                if k.upper() == param.upper() and v.upper().endswith("U"):
-                    return float(v[:-1])
-            raise ValueError(f"{cell}/{device}: no {param}=...U")
-    raise ValueError(f"{cell}: no device {device}")
+    """W or L (um) of `device` in `cell`'s CDL text, read by KLayout (char.netlist.read_spice)."""
+    from char.netlist import find, read_spice
+    sub = find(read_spice(text, f"the CDL of {cell}"), cell)
+    if sub is None:
+        raise ValueError(f"no .SUBCKT {cell} in the CDL")
+    dev = next((d for d in sub.devices() if d.name == device), None)
+    if dev is None:
+        raise ValueError(f"{cell}: no device {device}")
+    if param.lower() not in dev.params:
+        raise ValueError(f"{cell}/{device}: no {param}=")
+    return round(dev.params[param.lower()] * 1e6, 12)
 
 
 def set_device(text: str, cell: str, device: str, param: str, um: float) -> str:

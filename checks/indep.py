@@ -48,10 +48,12 @@ class DeckError(RuntimeError):
 
 
 def ports(netlist: Path, cell: str) -> list:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text(), re.M | re.I)
-    if not m:
-        raise DeckError(f"{netlist}: no .subckt {cell}")
-    return m.group(1).split()
+    """Ports of `.subckt cell` in the netlist's order, read by KLayout (char.netlist)."""
+    from char.netlist import NetlistError, subckt_ports
+    try:
+        return subckt_ports(netlist, cell)
+    except NetlistError as e:
+        raise DeckError(str(e)) from None
 
 
 def _eval(function: str, values: dict) -> bool:

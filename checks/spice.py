@@ -15,7 +15,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from char.netlist import ModelError, verilog_ports  # the models' port reader
+from char.netlist import ModelError, NetlistError, find, read_spice, verilog_ports
+from char.netlist import subckt_ports as netlist_ports
 
 from . import cdl, kit
 
@@ -287,12 +288,12 @@ CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": (
 
 
 def subckt_ports(netlist: Path, cell: str) -> list:
-    """Ports of `.subckt cell` in the netlist's own order (each extractor has its own)."""
-    for no, line in cdl._logical_lines(Path(netlist).read_text()):
-        w = line.split()
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == cell.lower():
-            return [p for p in w[2:] if "=" not in p]
-    raise SimError(f"{netlist}: no .subckt {cell}")
+    """Ports of `.subckt cell` in the netlist's own order (each extractor has its own), read by
+    KLayout (char.netlist.subckt_ports)."""
+    try:
+        return netlist_ports(netlist, cell)
+    except NetlistError as e:
+        raise SimError(str(e)) from None
 
 
 def netlist_deck(netlist: Path, cell: str, plan: Plan, corner: str, step_ps=10) -> str:
@@ -338,23 +339,33 @@ def functional_check_extracted(cell: str, netlist: Path, vfile: Path, work: Path
 def cut_inner_node(netlist: Path, cell: str, dst: Path) -> str:
     """Planted fault: the extracted netlist with one inner node cut. The inner net (not a port)
     joining the fewest source/drain terminals (at least two: a series node) is split: the first
-    device on it gets a new node `cut_<net>` instead. Returns the net's name."""
-    ports = {p.lower() for p in subckt_ports(netlist, cell)}
-    lines = Path(netlist).read_text().splitlines()
+    device on it gets a new node `cut_<net>` instead. Returns the net's name. The netlist is read
+    by KLayout (char.netlist.read_spice); the device's line is then rewritten in the text."""
+    try:
+        circuit = find(read_spice(Path(netlist)), cell)
+    except NetlistError as e:
+        raise SimError(str(e)) from None
+    if circuit is None:
+        raise SimError(f"{netlist}: no .subckt {cell}")
+    ports = {p.lower() for p in circuit.ports}
     sd = {}
-    for k, line in enumerate(lines):
-        w = line.split()
-        if w and w[0][0] in "Xx" and any(t.startswith("sg13_lv_") for t in w):
-            for pos in (1, 3):            # drain, source
-                if w[pos].lower() not in ports:
-                    sd.setdefault(w[pos], []).append((k, pos))
+    for d in circuit.devices():
+        for pos in (0, 2):                # drain, source
+            if d.nets[pos].lower() not in ports:
+                sd.setdefault(d.nets[pos], []).append((d, pos))
     cands = sorted((len(v), n) for n, v in sd.items() if len(v) >= 2)
     if not cands:
         raise SimError(f"{netlist}: no inner source/drain node to cut in {cell}")
     net = cands[0][1]
-    k, pos = sd[net][0]
-    w = lines[k].split()
-    w[pos] = f"cut_{net.strip(chr(92)).replace('$', 'n')}"
+    dev, pos = sd[net][0]
+    lines = Path(netlist).read_text().splitlines()
+    # the device's card: its first line (a name written with escapes, e.g. X\$1, unescaped as read)
+    k = next((k for k, line in enumerate(lines) if line.split()[:1]
+              and re.sub(r"\\(.)", r"\1", line.split()[0]).lower() == dev.name.lower()), None)
+    w = lines[k].split() if k is not None else []
+    if len(w) <= pos + 1 or re.sub(r"\\(.)", r"\1", w[pos + 1]).lower() != net.lower():
+        raise SimError(f"{netlist}: the card of {dev.name} does not start with its nets on one line")
+    w[pos + 1] = f"cut_{net.replace('$', 'n')}"
     lines[k] = " ".join(w)
     Path(dst).write_text("\n".join(lines) + "\n")
     return net

@@ -186,22 +186,16 @@ def failed_stage(logs: Path) -> str:
 
 
 def cell_usage(cdl: Path) -> Counter:
-    """Instances per master in the flow's netlist (6_final.cdl, continuation lines joined)."""
-    text = Path(cdl).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    use = Counter()
-    in_top = False
-    for line in text.splitlines():
-        w = line.split()
-        if not w:
-            continue
-        if w[0].upper() == ".SUBCKT":
-            in_top = w[1] == DESIGN
-        elif w[0].upper() == ".ENDS":
-            in_top = False
-        elif in_top and w[0].upper().startswith("X"):
-            use[w[-1]] += 1
-    return use
+    """Instances per master in the flow's netlist (6_final.cdl), read by KLayout
+    (char.netlist.read_spice)."""
+    from char.netlist import NetlistError, find, read_spice
+    try:
+        top = find(read_spice(Path(cdl)), DESIGN)
+    except NetlistError as e:
+        raise BlockError(str(e)) from None
+    if top is None:
+        raise BlockError(f"{cdl}: no .SUBCKT {DESIGN}")
+    return Counter(e.model for e in top.elements if e.kind == "X")
 
 
 def report_json(logs: Path) -> dict:

@@ -149,6 +149,44 @@ def test_cdl_reader_reads_kit_style_values():
     assert [(d.kind, d.w, d.l, d.m) for d in sub.devices] == [("pmos", 1120, 130, 2), ("nmos", 740, 130, 1)]
 
 
+def test_cdl_reader_keeps_names_w_and_m_as_written(tmp_path):
+    """KLayout's SPICE reader upper-cases names and folds m into W: the delegate keeps both as
+    written, and reads the kit devices as X instances too (extracted netlists)."""
+    from char.netlist import read_spice
+    sub = cdl.parse_cdl(".SUBCKT csr_t A Y VDD VSS\nMP0 y_n A VDD VDD sg13_lv_pmos m=2 W=1.12U L=0.13U\n"
+                        "MN0 y_n A VSS VSS sg13_lv_nmos W=0.74U L=0.13U\n.ENDS\n")["csr_t"]
+    assert sub.ports == ["A", "Y", "VDD", "VSS"]
+    assert [d.describe() for d in sub.devices] == ["MP0 (pmos y_n A VDD VDD W=1.12u L=0.13u)",
+                                                   "MN0 (nmos y_n A VSS VSS W=0.74u L=0.13u)"]
+    assert sub.devices[0].m == 2
+    ex = read_spice(".SUBCKT c Y A VDD VSS\nX$1 Y A \\$3 VSS sg13_lv_nmos w=7.4e-07 l=1.3e-07\n"
+                    "+ as=1e-13\nC1 A \\$3 0.04561f\n.ENDS\n")["c"]
+    x, c = ex.elements
+    assert (x.name, x.model, x.nets, x.params["w"], x.is_mos) == ("X$1", "sg13_lv_nmos", ("Y", "A", "$3", "VSS"),
+                                                                   7.4e-07, True)
+    assert x.text.split()[4:] == ["sg13_lv_nmos", "w=7.4e-07", "l=1.3e-07", "as=1e-13"]
+    assert (c.kind, c.nets, c.text.split()[2:]) == ("C", ("A", "$3"), ["0.04561f"])
+
+
+@pytest.mark.parametrize("text, why, line", [
+    (".SUBCKT t A VDD VSS\nMP0 A A VDD sg13_lv_pmos W=1U\n.ENDS\n", "four nodes", 2),
+    (".SUBCKT t A VDD VSS\nMP0 A A VDD VDD sg13_hv_pmos W=1U\n.ENDS\n", "model sg13_hv_pmos is not one of", 2),
+    (".SUBCKT t A VDD VSS\nMP0 A A VDD VDD sg13_lv_pmos L=0.13U\n.ENDS\n", "MP0: no W", 2),
+    (".SUBCKT t A VDD VSS\nR1 A VDD 1k\n.ENDS\n", "unexpected card R1", 2),
+    (".SUBCKT t A VDD VSS\n\nMP0 A A VDD VDD sg13_lv_pmos W=1U\n", ".SUBCKT without .ENDS", 1),
+    (".SUBCKT t A VDD VSS\n.SUBCKT u A\n.ENDS\n.ENDS\n", ".SUBCKT inside the .SUBCKT", 2),
+    ("* x\n.ENDS\n", ".ENDS without .SUBCKT", 2),
+    ("MP0 A A VDD VDD sg13_lv_pmos W=1U\n", "MP0 outside a .SUBCKT", 1),
+    (".SUBCKT t A VDD VSS\nMP0 A A VDD VDD sg13_lv_pmos W=(1U\n.ENDS\n", "Expected ')'", 2),
+])
+def test_cdl_that_does_not_read_names_file_and_line(tmp_path, text, why, line):
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(text)
+    with pytest.raises(cdl.FormatError) as err:
+        cdl.parse_cdl(bad)
+    assert f"{bad}:{line}: " in str(err.value) and why in str(err.value), str(err.value)
+
+
 # ---------------------------------------------------------------------------------------------
 # Verilog models
 

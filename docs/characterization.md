@@ -8,7 +8,7 @@
 |---|---|
 | `corners.py` | typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C, each tied to the kit Liberty of the same PVT |
 | `spec.py` | cell description (TOML: inputs, outputs with Liberty functions, footprint, area, `kind = "domino"` + `clock`); arcs, unateness and sensitizing side inputs derived from the functions |
-| `netlist.py` | port order read from the netlist's own `.subckt` line (kpex has its own) |
+| `netlist.py` | SPICE/CDL netlists read by KLayout (`klayout.db.Netlist`, `NetlistSpiceReader` with a delegate that keeps names, W, L and m as written and reads the kit devices as `M` cards or `X` instances): ports in the netlist's own order (kpex has its own), devices, capacitors; `checks/cdl.py`, `checks/spice.py`, `checks/indep.py`, `checks/damage.py`, `char/extract.py`, `char/library.py` (canonical netlist) and `flow/block.py` (cell usage) read through it |
 | `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length, each starting from the DC point of its input state; only the sources that change are altered); time steps from ngspice's truncation-error control (see below); `Session`: one ngspice in pipe mode (`ngspice -p`) for batches that depend on each other (set-up bisection); at most `nproc` ngspice processes (honours `taskset`), one OpenMP thread each; every run in a folder of its own, `<workdir>/<cell>/<corner>/<deck id>/` (deck, log, `.spiceinit`; deterministic names, a second run given a folder in use is an error) |
 | `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state (static cells: one instance, an operating point per state) |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
