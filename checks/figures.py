@@ -3,7 +3,8 @@ UNMET.md (checks/unmet.py) by tests/test_unmet.py.
 
 Every family returns a list of checks.unmet.Figure. The inputs are the library's own views: the
 engine's GDS and LEF (`make cells`), the committed Liberty (char/lib), cells/library.list and the
-kit's LEF. LEF and GDS are read with KLayout; the Liberty with char.libparse.
+kit's LEF. LEF and GDS are read with KLayout; the Liberty with char.libparse (the liberty-parser
+package).
 """
 from __future__ import annotations
 

@@ -1,4 +1,7 @@
-"""char/libdiff.py: the value-by-value comparison finds a changed value and names it."""
+"""char/libdiff.py: the value-by-value comparison finds a changed value and names it; char/libparse.py
+(the liberty-parser package under the API the callers use): values as written, and a truncated or
+garbled file is an error naming it."""
+import pytest
 from conftest import REPO
 
 from char import libdiff
@@ -29,3 +32,40 @@ def test_a_changed_delay_is_the_largest_difference(tmp_path):
     assert "cell_fall" in d.where and d.where.endswith("[0][0]")
     assert abs(d.rel - 0.05) < 1e-4
     assert "+5.00 %" in libdiff.summary(deltas)
+
+
+def test_a_truncated_or_garbled_liberty_is_an_error_naming_the_file(tmp_path):
+    """char/libparse.py reads through the liberty-parser package: a file it cannot read stops with
+    a ValueError that names the file and the line."""
+    from char import libparse
+    text = TYP.read_text()
+    cases = {"half.lib": text[:len(text) // 2], "garbled.lib": text[:5000] + " }{ ;;; " + text[5000:],
+             "unclosed.lib": text.rstrip()[:-1], "empty.lib": ""}
+    for name, body in cases.items():
+        (tmp_path / name).write_text(body)
+        with pytest.raises(ValueError, match=rf"{name}: not a readable Liberty file: Error on line \d+"):
+            libparse.read(tmp_path / name)
+    (tmp_path / "cell.lib").write_text("cell (x) {\n  area : 1;\n}\n")
+    with pytest.raises(ValueError, match="cell.lib: expected one library group"):
+        libparse.read(tmp_path / "cell.lib")
+    with pytest.raises(ValueError, match="none.lib"):
+        libparse.read(tmp_path / "none.lib")
+
+
+def test_liberty_values_read_as_written():
+    """Quoted values without their quotes (a backslash-newline inside joins the lines), numbers as
+    the file writes them, tables as floats."""
+    from char import libparse
+    lib = libparse.parse('library (l) {\n  time_unit : "1ns";\n  default_max_transition : 2.5074;\n'
+                         '  default_fanout_load : 1;\n  capacitive_load_unit (1,pf);\n'
+                         '  cell (c) {\n    pin (Y) {\n      timing () {\n        related_pin : "A";\n'
+                         '        cell_rise (t) {\n          index_1 ("0.1, 0.2");\n'
+                         '          values ("1, 2", \\\n                  "3, 4");\n        }\n      }\n'
+                         '      function : "(A&B) \\\n|C";\n    }\n  }\n}\n', "t.lib")
+    assert (lib.attrs["time_unit"], lib.attrs["default_max_transition"], lib.attrs["default_fanout_load"]) == \
+        ("1ns", "2.5074", "1")
+    assert lib.cplx("capacitive_load_unit") == ["1", "pf"]
+    pin = libparse.cell(lib, "c").one("pin", "Y")
+    assert pin.attrs["function"] == "(A&B) |C"
+    assert libparse.table(libparse.timing(libparse.cell(lib, "c"), "Y", "A").one("cell_rise")) == \
+        ([0.1, 0.2], [], [[1.0, 2.0], [3.0, 4.0]])

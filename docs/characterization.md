@@ -12,6 +12,7 @@
 | `bench.py` | ngspice decks: one instance, one PWL source per input, `.control` loop of `alter` + `tran` + `meas` (many table points per start-up, each transient with its own length, each starting from the DC point of its input state; only the sources that change are altered); time steps from ngspice's truncation-error control (see below); `Session`: one ngspice in pipe mode (`ngspice -p`) for batches that depend on each other (set-up bisection); at most `nproc` ngspice processes (honours `taskset`), one OpenMP thread each; every run in a folder of its own, `<workdir>/<cell>/<corner>/<deck id>/` (deck, log, `.spiceinit`; deterministic names, a second run given a folder in use is an error) |
 | `engine.py` | the 7x7 grid of the kit templates per arc: 50 % delay, 20-80 % transition, internal energy, input capacitance; leakage per input state (static cells: one instance, an operating point per state) |
 | `domino.py` | `setup_rising` constraints of domino data inputs (bisection per 4x4 point) |
+| `libparse.py` | Liberty reading: the `liberty-parser` package (pinned in requirements.txt) under the API the callers use (`read`, `Group.sub/one/cplx/attrs`, `table`, `timing`, `cell`), values as text as the file writes them; a truncated or garbled file is an error naming the file and line (~1.1 s for our typ Liberty, ~1.4 s for the kit's) |
 | `liberty.py` | deterministic writer: kit header, units, thresholds and templates mirrored, fixed order, `%.6g` numbers |
 | `extract.py` | klayout-pex 2.5D with `--schematic` = CDL (LVS must match; its cache is cleared so each run is checked; kpex's LVS keeps folded fingers apart, so when it does not match the kit's `run_lvs.py`, which joins parallel devices, decides); without kpex (build/kpex-venv) extraction is an error naming `make setup`, there is no other extractor |
 | `sta.py` | OpenSTA load check: any `Warning`/`Error` line fails |
