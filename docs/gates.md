@@ -15,7 +15,7 @@ fails the figure). Run: the list as of main, 2026-12-17.
 | cell-drc | library DRC, cells abutting kit cells | `build/gds/csr_cells.gds`, kit `run_drc.py --no_density` | 0 markers per cell | `tests/test_library_cells.py::test_drc_clean_abutting_the_kit` | `tests/test_damaged_copies.py::test_spacing_cut_below_the_rule_fails_drc_as_m1b`, `tests/test_planted_patches.py::test_router_halo_one_step_short_is_caught_as_metal1_spacing` | `tests/test_gate_cases.py::test_drc_of_a_missing_gds_is_an_error`, `tests/test_gate_cases.py::test_drc_of_a_garbled_gds_is_an_error`, `tests/test_gate_cases.py::test_a_drc_run_without_its_result_databases_is_an_error` |
 | cell-lvs | library LVS | GDS and `cells/<cell>.cdl`, kit `run_lvs.py` | match (log and .lvsdb) | `tests/test_library_cells.py::test_lvs_matches_the_cdl`, `tests/test_lvs_damage.py::test_w_within_the_tolerance_matches` | `tests/test_lvs_damage.py::test_w_or_l_past_the_tolerance_fails_naming_the_device`, `tests/test_lvs_damage.py::test_swapped_ports_fail_the_top_circuit_on_the_chain`, `tests/test_damaged_copies.py::test_damaged_copy_fails_lvs_for_the_right_reason` | `tests/test_lvs_check.py::test_no_lvsdb_is_a_mismatch`, `tests/test_lvs_check.py::test_missing_log_line_is_a_mismatch` |
 | lvs-reader | LVS verdict reader | the run's log and `.lvsdb` | every circuit pair a match, no error entry, the log agreeing | `tests/test_lvs_check.py::test_clean_cells_match` | `tests/test_lvs_check.py::test_renamed_pin_caught_from_the_lvsdb_error_entries`, `tests/test_lvs_check.py::test_hierarchical_run_fails_on_a_swapped_header_through_the_top` | `tests/test_lvs_check.py::test_no_lvsdb_is_a_mismatch`, `tests/test_lvs_check.py::test_compare_log_entries_by_circuit` |
-| cdl | CDL against the topology | `cells/<cell>.cell`, `cells/<cell>.cdl` | the same devices, sizes and nets | `tests/test_cells_views.py::test_cdl_agrees_with_topology` | `tests/test_cells_views.py::test_wrong_cdl_is_reported` | `tests/test_cells_views.py::test_cell_reader_rejects_malformed_statements` |
+| cdl | CDL against the topology | `cells/<cell>.cell`, `cells/<cell>.cdl` | the same devices, sizes and nets | `tests/test_cells_views.py::test_cdl_agrees_with_topology` | `tests/test_cells_views.py::test_wrong_cdl_is_reported` | `tests/test_cells_views.py::test_cell_reader_rejects_malformed_statements`, `tests/test_cells_views.py::test_cdl_that_does_not_read_names_file_and_line` |
 | lef-pins | LEF pins on the GDS pin shapes | engine LEF and GDS | every pin rectangle on its net's Metal1 | `tests/test_library_cells.py::test_lef_pins_lie_on_gds_pin_shapes` | `tests/test_library_cells.py::test_lef_pin_moved_off_its_shape_is_caught` | `tests/test_gate_cases.py::test_lef_pin_check_of_a_missing_or_empty_lef_is_an_error`, `tests/test_gate_cases.py::test_lef_pin_check_of_a_truncated_lef_fails`, `tests/test_gate_cases.py::test_lef_pin_check_names_a_cell_the_lef_lacks` |
 | lef-cover | LEF coverage of the drawn metal | engine LEF and GDS | every Metal1, Via1, Metal2 shape in a pin or the OBS | `tests/test_unmet.py::test_figures` | `tests/test_unmet.py::test_lef_check_sees_a_shape_the_lef_leaves_out` | `tests/test_unmet.py::test_lef_check_sees_a_repeated_rectangle` |
 | antenna | LEF antenna areas | engine LEF and GDS | the LEF's gate and diffusion areas the layout's | `tests/test_library_cells.py::test_lef_antenna_areas_are_the_layouts` | `tests/test_library_cells.py::test_lef_antenna_area_off_the_layout_is_caught` | `tests/test_unmet.py::test_lef_check_sees_a_pin_without_antenna_data` |
