@@ -198,12 +198,18 @@ def find(circuits: dict, cell: str):
     return next((c for n, c in circuits.items() if n.lower() == cell.lower()), None)
 
 
-def subckt_ports(netlist, cell: str) -> list:
-    """Ports of subckt `cell` in the netlist's own order (names as written)."""
+def read_circuit(netlist, cell: str, word: str = ".subckt"):
+    """The circuit `cell` of a SPICE file; NetlistError naming the file when it does not read or
+    has no such circuit (`word` spells the card in that message)."""
     c = find(read_spice(Path(netlist)), cell)
     if c is None:
-        raise NetlistError(f"{netlist}: no .subckt {cell}")
-    return c.ports
+        raise NetlistError(f"{netlist}: no {word} {cell}")
+    return c
+
+
+def subckt_ports(netlist, cell: str) -> list:
+    """Ports of subckt `cell` in the netlist's own order (names as written)."""
+    return read_circuit(netlist, cell).ports
 
 
 def port_map(ports: list, pins: list) -> dict:

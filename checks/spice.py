@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from char.netlist import ModelError, NetlistError, find, read_spice, verilog_ports
+from char.netlist import ModelError, NetlistError, read_circuit, verilog_ports
 from char.netlist import subckt_ports as netlist_ports
 
 from . import cdl, kit
@@ -342,11 +342,9 @@ def cut_inner_node(netlist: Path, cell: str, dst: Path) -> str:
     device on it gets a new node `cut_<net>` instead. Returns the net's name. The netlist is read
     by KLayout (char.netlist.read_spice); the device's line is then rewritten in the text."""
     try:
-        circuit = find(read_spice(Path(netlist)), cell)
+        circuit = read_circuit(netlist, cell)
     except NetlistError as e:
         raise SimError(str(e)) from None
-    if circuit is None:
-        raise SimError(f"{netlist}: no .subckt {cell}")
     ports = {p.lower() for p in circuit.ports}
     sd = {}
     for d in circuit.devices():

@@ -188,13 +188,11 @@ def failed_stage(logs: Path) -> str:
 def cell_usage(cdl: Path) -> Counter:
     """Instances per master in the flow's netlist (6_final.cdl), read by KLayout
     (char.netlist.read_spice)."""
-    from char.netlist import NetlistError, find, read_spice
+    from char.netlist import NetlistError, read_circuit
     try:
-        top = find(read_spice(Path(cdl)), DESIGN)
+        top = read_circuit(cdl, DESIGN, ".SUBCKT")
     except NetlistError as e:
         raise BlockError(str(e)) from None
-    if top is None:
-        raise BlockError(f"{cdl}: no .SUBCKT {DESIGN}")
     return Counter(e.model for e in top.elements if e.kind == "X")
 
 
