@@ -233,3 +233,27 @@ def test_compare_log_entries_by_circuit(tmp_path):
     db.write_text(db.read_text()[:-4])
     with pytest.raises(ValueError, match="x.lvsdb"):
         lvs.compare_log(db)
+
+
+def lvsdb_reader_figure(module=lvs):
+    """UNMET.md's reader-lvsdb: the .lvsdb read by KLayout alone, no hand-written reader left."""
+    import klayout.db as kdb
+    from checks.unmet import Figure
+    own = hasattr(module, "compare_log")
+    api = hasattr(kdb.NetlistCrossReference, "each_log_entry")
+    return Figure("reader-lvsdb", "the .lvsdb read by KLayout's LayoutVsSchematic alone (no hand-written reader)",
+                  "no hand-written reader",
+                  ("the compare log's entries read by `checks/lvs.py` compare_log (KLayout's "
+                   f"NetlistCrossReference {'has' if api else 'has no'} each_log_entry)") if own else "none",
+                  not own)
+
+
+def test_figure_lvsdb_reader():
+    from checks import unmet
+    unmet.hold([lvsdb_reader_figure()], "tests/test_lvs_check.py::test_figure_lvsdb_reader")
+
+
+def test_lvsdb_reader_figure_is_met_without_the_hand_reader():
+    class NoReader:
+        pass
+    assert lvsdb_reader_figure(NoReader).met and not lvsdb_reader_figure().met

@@ -25,6 +25,7 @@ command that measures them; the notes below the table give their detail.
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
+| reader-lvsdb | the .lvsdb read by KLayout's LayoutVsSchematic alone (no hand-written reader) | no hand-written reader | the compare log's entries read by `checks/lvs.py` compare_log (KLayout's NetlistCrossReference has no each_log_entry) | `tests/test_lvs_check.py::test_figure_lvsdb_reader` |
 | extract-lvs | cells whose extraction LVS (klayout-pex, devices not combined) matches the CDL written from the topology itself | 26 of 26 | 18 of 26 (8 against their CDL split into fingers by the generator's folding rule: csr_a21oi_2, csr_a221oi_2, csr_a22oi_2, csr_dor16_ft_1, csr_dor4_ft_1, csr_dor8_ft_1, csr_o21ai_2, csr_o22ai_2; 0 decided by the kit LVS) | `tests/test_char_library.py::test_figure_extraction_lvs` |
 | func-hs-pulse | domino cells whose functional check after extraction includes an input pulse that ends inside the evaluation (Z held) | 12 of 12 | 9 of 12 (without it: csr_dor16_hs_1, csr_dor4_hs_1, csr_dor8_hs_1) | `tests/test_char_library.py::test_figure_hs_pulse` |
 | kitproof-sg13g2_inv_1-cell_rise | the kit proof: cell_rise of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 2 of 49 points outside: A->Y (5,0) +10.6 %, A->Y (6,0) +11.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
@@ -107,6 +108,13 @@ command that measures them; the notes below the table give their detail.
   2 shared cores.
   The suite measures the CPU time of its regeneration (`test_char_library`'s children) halved:
   the wall time on 2 idle cores at best, over the target while above 10 min.
+- reader-lvsdb: KLayout (0.30 in the project's venv, 2026-12-17) reads the .lvsdb's netlists and
+  cross-reference (circuit, net, device and pin pairs with their status); its Python API gives no
+  access to the compare log's entries (`NetlistCrossReference` has no `each_log_entry`;
+  `LayoutVsSchematic.each_log_entry` holds the extraction log only). A pin label renamed in the
+  layout leaves its pair "Match" and shows only as a "Port mismatch" error entry, and a cell's
+  swapped `.SUBCKT` ports fail the top circuit the same way, so `checks/lvs.py` keeps a reader of
+  those entries alone (`compare_log`, about 40 lines).
 - extract-lvs: klayout-pex runs the kit's LVS deck with parallel devices not combined (it keeps
   every finger for the extraction), so a cell whose wide devices the generator folds into fingers
   cannot match its CDL there; char/extract.py then compares it with a copy of the CDL in which each
