@@ -63,8 +63,18 @@ command that measures them; the notes below the table give their detail.
   the Metal2 cells: 50.6 min, then GRT-0116), global route with 0 overflow on Metal2-Metal5
   (20 % used); detailed route 6091 violations after iteration 0 (Metal2 spacing 2459, Metal2
   shorts 2480, Metal3 shorts 454, Metal4 shorts 271), 6415 after iteration 1, stopped during
-  iteration 2 at 19.5 min: not within CI's budget, so the domino block stays out of CI. The cause
-  of the Metal2 violations was not analysed. Pin-access CPU per placement against the kit cell
+  iteration 2 at 19.5 min: not within CI's budget, so the domino block stays out of CI.
+  Smaller blocks, `python -m flow.route_check --cores 2 --iterations 3 --copies 1` (taskset -c 0,1,
+  main 404f983 and later, 2026-12-17): `--cells csr_dor4_fl_1,csr_dor4_ck_1` routed to 0 (DRT
+  25/6/1/0 after iterations 0-3, kit block 16/2/0, 2.3 min); `--cells domino` (the 12 cells, one
+  instance per orientation and the abutment runs) 6993/7126/7129 violations after iterations 0-2,
+  iteration 3 unfinished when the run was stopped after 60 min. Its iteration-2 report: 5684 of
+  7129 markers on Metal2 (shorts 4476 and spacing 2649 over all layers), many between two input
+  pins of one instance (A3-A4, A0-A1, A0-A2 ...) or an input pin and a kit cell's net;
+  markers touch every domino cell (csr_dor16_fl_1 1675 ... csr_dor4_fl_1 292) while global route
+  uses 25 % of Metal2 with no overflow. Not tested: the likely cause, the input pads in one tier at
+  the 0.48 um gate pitch against the 0.42 um Metal2 tracks (neighbouring pins' access jogs on
+  Metal2 meeting). Pin-access CPU per placement against the kit cell
   (`python -m checks.drt_access --against`, same day): 0.3x-1.5x for the 12 cells
   (docs/domino-floorplan.md), against 6.3x-161x with the Metal2 option.
 - pacpu-<cell>: ratio of the median CPU of DRT's `pin_access` over the 7 track phases, ours / the
