@@ -72,9 +72,12 @@ command that measures them; the notes below the table give their detail.
   7129 markers on Metal2 (shorts 4476 and spacing 2649 over all layers), many between two input
   pins of one instance (A3-A4, A0-A1, A0-A2 ...) or an input pin and a kit cell's net;
   markers touch every domino cell (csr_dor16_fl_1 1675 ... csr_dor4_fl_1 292) while global route
-  uses 25 % of Metal2 with no overflow. Not tested: the likely cause, the input pads in one tier at
-  the 0.48 um gate pitch against the 0.42 um Metal2 tracks (neighbouring pins' access jogs on
-  Metal2 meeting). Pin-access CPU per placement against the kit cell
+  uses 25 % of Metal2 with no overflow. On-track Via1 landings from the LEF
+  (`checks.pin_access.check`, same day) do not set the domino cells apart: 66-71 % of their
+  (signal pin, track phase) pairs have none, as have 71 % of csr_nor4_1's (which routes to 0) and
+  57-71 % of sg13g2_a21oi_1's, sg13g2_nor4_1's and sg13g2_or4_1's (6 % of sg13g2_nor4_2's). Not
+  tested: the density of input pins (16 in 16-20 sites, each on a net of its own) against the
+  Metal2 tracks over them. Pin-access CPU per placement against the kit cell
   (`python -m checks.drt_access --against`, same day): 0.3x-1.5x for the 12 cells
   (docs/domino-floorplan.md), against 6.3x-161x with the Metal2 option.
 - pacpu-<cell>: ratio of the median CPU of DRT's `pin_access` over the 7 track phases, ours / the
