@@ -75,7 +75,7 @@ command that measures them; the notes below the table give their detail.
   uses 25 % of Metal2 with no overflow. On-track Via1 landings from the LEF
   (`checks.pin_access.check`, same day) do not set the domino cells apart: 66-71 % of their
   (signal pin, track phase) pairs have none, as have 71 % of csr_nor4_1's (which routes to 0) and
-  57-71 % of sg13g2_a21oi_1's, sg13g2_nor4_1's and sg13g2_or4_1's (6 % of sg13g2_nor4_2's). Not
+  54-57 % of sg13g2_a21oi_1's, sg13g2_nor4_1's and sg13g2_or4_1's (6 % of sg13g2_nor4_2's). Not
   tested: the density of input pins (16 in 16-20 sites, each on a net of its own) against the
   Metal2 tracks over them. Pin-access CPU per placement against the kit cell
   (`python -m checks.drt_access --against`, same day): 0.3x-1.5x for the 12 cells
