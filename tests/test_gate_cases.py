@@ -292,3 +292,34 @@ def test_datasheet_writer_without_the_ung_report_writes_nothing(tmp_path, monkey
     with pytest.raises(LibraryError, match=r"compare.md: no UNG of csr_dor"):
         char_views.main(["--docs", str(out), "--no-verilog"])
     assert not out.exists() or not any(out.iterdir())
+
+
+def _path_without(tmp_path, tool: str) -> str:
+    """A PATH holding links to iverilog, vvp and ngspice except `tool`."""
+    import shutil
+    d = tmp_path / "bin"
+    d.mkdir()
+    for t in ("iverilog", "vvp", "ngspice"):
+        if t != tool and shutil.which(t):
+            (d / t).symlink_to(shutil.which(t))
+    return str(d)
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "ngspice"])
+def test_functional_check_without_its_simulator_is_an_error_naming_it(tool, tmp_path, monkeypatch):
+    from checks import spice
+    monkeypatch.setenv("PATH", _path_without(tmp_path, tool))
+    with pytest.raises(FileNotFoundError, match=tool):
+        spice.functional_check_extracted("csr_nor4_1", REPO / "cells" / "csr_nor4_1.cdl",
+                                         REPO / "cells" / "verilog" / "csr_nor4_1.v", tmp_path / "func", "typ")
+
+
+def test_resimulation_without_ngspice_is_an_error_naming_it(tmp_path, monkeypatch):
+    from char import library
+    from char.corners import corner
+    from char.verify import resimulate
+    cf = library.load_cells(["csr_nor4_1"])[0]
+    monkeypatch.setenv("PATH", _path_without(tmp_path, "ngspice"))
+    with pytest.raises(FileNotFoundError, match="ngspice"):
+        resimulate(REPO / "cells" / "csr_nor4_1.cdl", cf.spec, corner("typ"), "A", "Y", "cell_fall", 0.0966,
+                   0.0234, tmp_path / "resim")

@@ -24,9 +24,9 @@ fails the figure). Run: the list as of main, 2026-12-17.
 | drt-access | DRT pin access at the 7 track phases | engine LEF, OpenROAD `pin_access` | >= 2 valid access points per signal pin at each phase | `tests/test_metal1_cells.py::test_two_valid_access_points_per_pin_at_every_phase` | `tests/test_metal1_cells.py::test_access_gate_at_its_limit` | `tests/test_metal1_cells.py::test_access_gate_refuses_a_missing_phase_or_a_failed_run` |
 | landing | Via1 landing check (Metal2-option cells) | engine LEF | a legal Via1 landing per signal pin | `tests/test_pin_access.py::test_every_pin_has_a_via1_landing` | `tests/test_pin_access.py::test_planted_obstruction_fails_the_landing_check`, `tests/test_pin_access.py::test_pin_shrunk_to_one_landing_fails` | `tests/test_gate_cases.py::test_landing_check_of_an_empty_lef_or_a_missing_macro_is_an_error` |
 | route-check | cells routed among kit cells | engine LEF/GDS, ORFS to detailed route | 0 DRT violations per cell, every pin reached | `tests/test_route_check.py::test_blocks_routed_to_the_end` | `tests/test_route_check.py::test_boxed_in_pin_fails_its_cell_and_pin`, `tests/test_route_check.py::test_route_verdict_each_term` | `tests/test_route_check.py::test_missing_or_garbled_views_are_named`, `tests/test_route_check.py::test_openroad_that_crashes_fails_the_cell` |
-| func | function of the extracted netlists | `build/views/extract/*.spice`, Verilog models | every vector's output level the model's, typ, slow and fast | `tests/test_char_library.py::test_extracted_netlist_follows_the_verilog_model` | `tests/test_char_library.py::test_planted_cut_node_fails_the_functional_check` | `tests/test_char_library.py::test_cell_without_cdl_or_model_is_named` |
+| func | function of the extracted netlists | `build/views/extract/*.spice`, Verilog models | every vector's output level the model's, typ, slow and fast | `tests/test_char_library.py::test_extracted_netlist_follows_the_verilog_model` | `tests/test_char_library.py::test_planted_cut_node_fails_the_functional_check` | `tests/test_char_library.py::test_cell_without_cdl_or_model_is_named`, `tests/test_gate_cases.py::test_functional_check_without_its_simulator_is_an_error_naming_it` |
 | liberty | Liberty regenerated | layout, extraction, ngspice | byte-equal to `char/lib/*.lib` (`char.library.first_difference`) | `tests/test_char_library.py::test_liberty_is_what_the_build_regenerates` | `tests/test_gate_cases.py::test_liberty_value_off_in_its_last_digit_fails_the_byte_compare` | `tests/test_char_library.py::test_a_failing_writer_leaves_no_partial_liberty`, `tests/test_gate_cases.py::test_liberty_compare_of_a_missing_or_truncated_liberty_fails_naming_it` |
-| resim | Liberty against an independent deck | `char/lib/*.lib`, extracted netlists | one arc per cell within 10 % either way (typ; fast for csr_or4_1 and csr_dor8_fl_1) | `tests/test_char_library.py::test_one_arc_resimulated_within_10_percent` | `tests/test_char_library.py::test_planted_halved_delay_fails_the_resimulation`, `tests/test_char_library.py::test_resim_tolerance_just_past_each_side`, `tests/test_char_library.py::test_fast_liberty_alone_off_by_11_percent_fails` | `tests/test_char_library.py::test_nonconverging_run_and_untriggered_measurement_are_named` |
+| resim | Liberty against an independent deck | `char/lib/*.lib`, extracted netlists | one arc per cell within 10 % either way (typ; fast for csr_or4_1 and csr_dor8_fl_1) | `tests/test_char_library.py::test_one_arc_resimulated_within_10_percent` | `tests/test_char_library.py::test_planted_halved_delay_fails_the_resimulation`, `tests/test_char_library.py::test_resim_tolerance_just_past_each_side`, `tests/test_char_library.py::test_fast_liberty_alone_off_by_11_percent_fails` | `tests/test_char_library.py::test_nonconverging_run_and_untriggered_measurement_are_named`, `tests/test_gate_cases.py::test_resimulation_without_ngspice_is_an_error_naming_it` |
 | sta-read | OpenSTA reads each Liberty | `char/lib/*.lib` | no warning, no error | `tests/test_char_library.py::test_sta_reads_the_liberty_without_warning` | `tests/test_char_engine.py::test_sta_flags_warnings` | `tests/test_gate_cases.py::test_opensta_read_of_a_missing_or_truncated_liberty_is_an_error`, `tests/test_gate_cases.py::test_opensta_missing_is_an_error` |
 | kit-proof | characterization of kit cells against the kit's Liberty | kit GDS, kit Liberty | every point: delays, transitions and input capacitance within 10 %, energy and leakage within 15 % (misses held in UNMET.md) | `tests/test_char_engine.py::test_kit_proof_figures` | `tests/test_char_engine.py::test_kit_proof_timing_figure_at_its_limit`, `tests/test_char_engine.py::test_planted_fault_is_caught` | `tests/test_char_engine.py::test_missing_kpex_is_an_error`, `tests/test_char_engine.py::test_kit_proof_of_a_liberty_without_the_cell_is_an_error` |
 | specify | Verilog specify delays | `cells/verilog/*.v`, typ Liberty | equal to the typ table at the stated point, printed with 3 decimals (`char.views.specify_faults`) | `tests/test_char_library.py::test_verilog_specify_agrees_with_typ_tables` | `tests/test_gate_cases.py::test_specify_delay_one_printed_step_off_fails` | `tests/test_gate_cases.py::test_specify_of_a_missing_truncated_or_garbled_model_is_an_error`, `tests/test_gate_cases.py::test_a_missing_or_truncated_liberty_is_an_error_naming_it` |
