@@ -4,7 +4,8 @@
 first. It is idempotent: it installs the Debian packages that are missing (`cmake`, `g++`, `make`,
 `libboost-graph-dev`, `klayout`, `iverilog`, `ngspice`, `python3-venv`, after one `apt-get update`)
 and creates `build/venv` with the Python packages of `requirements.txt` (`klayout`, the
-`klayout.db` module that the kit's `run_drc.py` and the checks import; `pytest`, `pytest-xdist`;
+`klayout.db` module that the kit's `run_drc.py` and the checks import; `liberty-parser`, the
+Liberty reader under `char/libparse.py`; `pytest`, `pytest-xdist`;
 `matplotlib` for the PNG plots of `make compare`), and `build/kpex-venv` (Python 3.12 from pyenv,
 `klayout-pex==0.6.12`) for parasitic extraction, the only extractor (`char/extract.py` stops with an
 error when it is missing).
@@ -23,7 +24,8 @@ empty one): `$PYENV_ROOT`, the pyenv install of the `pyenv` on `PATH`, `/root/.p
 
 The head of the `Makefile` lists every target with one line each. Besides `make` and `make test`:
 `make area` (`reports/area.md`, each cell's width against the kit's), `make views` (the
-library's views, [characterization](characterization.md)), `make func` (the
+library's views, [characterization](characterization.md)), `make char-corners` (the library at
+every model corner of the kit into `build/char-corners/`), `make func` (the
 functional check after extraction), `make compare`, `make keeper` ([benches](benches.md)),
 `make block`, `make block-sim`, `make shuttle-check` ([the routed block](block.md)),
 `make route-check` ([routability](route-check.md)), `make char-kit` and `make bench-char` (kit
