@@ -129,7 +129,11 @@ def _delegate(spell: dict, check):
                 self.error(msg)
             self.found.setdefault(circuit.name, []).append(e)
             if not e.is_mos:
-                return super().element(circuit, el, name, model, value, nets, params)
+                if e.kind in ("R", "C", "L", "D", "Q"):
+                    return super().element(circuit, el, name, model, value, nets, params)
+                # another card (a behavioural source B, a controlled source ...): kept as written
+                # in `found`, no device of KLayout's netlist (the caller's `check` may refuse it)
+                return True
             if len(nets) != 4:
                 self.error(f"{e.name}: a MOS device needs D G S B, got {' '.join(e.nets)}")
             nl = circuit.netlist()

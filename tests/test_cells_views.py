@@ -345,3 +345,11 @@ def test_lef_pin_direction_fault_caught(tmp_path):
     bad = tmp_path / "bad.lef"
     bad.write_text(head + sep + macro + sep2 + tail)
     assert _lef_direction_errors(bad, tmp_path) == ["csr_dor8_hs_1/CLK: LEF OUTPUT, Verilog INPUT"]
+
+
+def test_netlist_cards_klayout_has_no_device_for_are_kept_as_written():
+    """An extracted or bench netlist may hold cards KLayout's reader has no device for (a
+    behavioural source): they are read as written; a cell's CDL refuses them (its card check)."""
+    from char.netlist import read_spice
+    c = read_spice(".SUBCKT c Y VSS\nBnc Y VSS V=v(Y)+1\nC1 Y VSS 1f\n.ENDS\n")["c"]
+    assert [(e.kind, e.nets) for e in c.elements] == [("B", ("Y", "VSS")), ("C", ("Y", "VSS"))]
