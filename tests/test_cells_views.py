@@ -352,4 +352,6 @@ def test_netlist_cards_klayout_has_no_device_for_are_kept_as_written():
     behavioural source): they are read as written; a cell's CDL refuses them (its card check)."""
     from char.netlist import read_spice
     c = read_spice(".SUBCKT c Y VSS\nBnc Y VSS V=v(Y)+1\nC1 Y VSS 1f\n.ENDS\n")["c"]
-    assert [(e.kind, e.nets) for e in c.elements] == [("B", ("Y", "VSS")), ("C", ("Y", "VSS"))]
+    b, cap = c.elements
+    assert (b.kind, b.name, cap.kind, cap.nets) == ("B", "Bnc", "C", ("Y", "VSS"))
+    assert "v(Y)+1" in b.text
