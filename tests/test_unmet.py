@@ -21,20 +21,44 @@ def test_figures(family):
     unmet.hold(figures.FAMILIES[family](), NODE.format(family))
 
 
-def test_rows_name_tests_that_exist():
-    """A row measured by the suite names a test that exists; the others name a command."""
-    for r in unmet.read():
+def row_test_problems(rows) -> list:
+    """Rows not measured by a test of the suite that exists: every figure of the list is measured
+    by the suite (a command-measured row could be deleted and no test would notice)."""
+    out = []
+    for r in rows:
         node = r.node()
         if node is None:
-            assert "`" in r.how, f"UNMET.md line {r.line}: {r.id}: `how measured` names no command or test"
+            out.append(f"UNMET.md line {r.line}: {r.id}: `how measured` names no test of the suite ({r.how})")
             continue
         path, _, name = node.partition("::")
         func, _, param = name.partition("[")
-        assert (REPO / path).is_file(), f"UNMET.md line {r.line}: {path} does not exist"
-        assert re.search(rf"^def {func}\(", (REPO / path).read_text(), re.M), \
-            f"UNMET.md line {r.line}: no test {func} in {path}"
-        if path == "tests/test_unmet.py":
-            assert param.rstrip("]") in figures.FAMILIES, f"UNMET.md line {r.line}: no family {param}"
+        if not (REPO / path).is_file():
+            out.append(f"UNMET.md line {r.line}: {path} does not exist")
+        elif not re.search(rf"^def {func}\(", (REPO / path).read_text(), re.M):
+            out.append(f"UNMET.md line {r.line}: no test {func} in {path}")
+        elif path == "tests/test_unmet.py" and param.rstrip("]") not in figures.FAMILIES:
+            out.append(f"UNMET.md line {r.line}: no family {param}")
+    return out
+
+
+def test_rows_name_tests_that_exist():
+    """Every row names the test of the suite that measures it, and that test exists."""
+    assert row_test_problems(unmet.read()) == []
+
+
+def test_a_row_measured_by_a_command_alone_fails(tmp_path):
+    rows = unmet.read()
+    text = unmet.UNMET.read_text()
+    first = rows[0]
+    line = text.splitlines()[first.line - 1]
+    bad = line.replace(f"`{first.node()}`", "`make route-check`")
+    copy = tmp_path / "UNMET.md"
+    copy.write_text(text.replace(line, bad))
+    assert row_test_problems(unmet.read(copy)) == [
+        f"UNMET.md line {first.line}: {first.id}: `how measured` names no test of the suite (`make route-check`)"]
+    gone = text.replace(line, line.replace(first.node(), "tests/test_unmet.py::test_nonesuch"))
+    copy.write_text(gone)
+    assert row_test_problems(unmet.read(copy)) == [f"UNMET.md line {first.line}: no test test_nonesuch in tests/test_unmet.py"]
 
 
 # ------------------------------------------------------------------------------------------ planted

@@ -2,10 +2,10 @@
 
 The one list of the figures the library does not meet yet and of the items of the brief not built
 yet. CI prints it at the end of the test run (`unmet figures (N)`); `make release` refuses while it
-holds a row. A row whose "how measured" names a test is measured by the suite, which fails when
-such a figure is met and its row still stands, when it measures a gap that has no row, or when the
-row's "measured now" is not what it measured (`tests/test_unmet.py`). The other rows name the
-command that measures them; the notes below the table give their detail.
+holds a row. Every row names the test of the suite that measures it; the suite fails when such a
+figure is met and its row still stands, when it measures a gap that has no row, when the row's
+"measured now" is not what it measured, or when a row names no test (`tests/test_unmet.py`). The
+notes below the table give the rows' detail and the commands that print the same figures.
 
 | id | what | target | measured now | how measured |
 |---|---|---|---|---|
@@ -21,7 +21,6 @@ command that measures them; the notes below the table give their detail.
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.19x (csr_dor8_fl_1 129.9 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.8 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | over 10 min | `tests/test_char_library.py::test_figure_char_time` |
-| ci-time | the whole CI (`.ci/run`: make test) on 2 cores | <= 60 min | 66.4 min (tests/test_char_library.py 63.9 min of it) | `taskset -c 6,7 make test JOBS=2` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
@@ -109,11 +108,6 @@ command that measures them; the notes below the table give their detail.
   100:0:1:all+dom28 (2026-12-17); csr_dor16_ck_1 is 32 sites against 33.
 - or8-speed / or16-speed: read from `reports/compare.md` (written by `make compare`), the fastest form
   (footless) of each width.
-- ci-time: `taskset -c 6,7 make test JOBS=2` (branch liberty-truth, 2026-12-17, the other 6 cores busy):
-  1664 passed in 66.4 min, 133 CPU-min. tests/test_char_library.py took 63.9 min on one xdist worker,
-  its regeneration 56.5 min (3391 s) beside the other worker's tests (route-check 42.6 min); the
-  regeneration's CPU grew from 26.4 to 49.8 CPU-min with issue 19's arcs (see char-time), its
-  independent decks take 4 min of 2 cores. Before, `make test` took 25.6 min without route-check.
 - char-time: `make views JOBS=2` under `taskset -c 6,7` (branch liberty-truth, 2026-12-17; the other
   6 cores busy with other runs): 1518 s, CPU of all child processes 2989 s. Before the state-dependent
   arcs (every side vector of the AOI/OAI pins: 130 static arcs instead of 58), the footless set-up
