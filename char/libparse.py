@@ -6,7 +6,7 @@ package cannot read (truncated, garbled, not one library) is a LibertyError (a V
 naming the file and line.
 
 Measured (2 cores): our typ Liberty (1.4 MB) in 1.1 s, the kit's typ Liberty (1.7 MB) in 1.4 s;
-every group, attribute and table the same as the hand-written reader this replaced, but for one
+every group, attribute and table the same as the project's own reader this replaced, but for one
 thing no caller reads: the package takes an unquoted name that starts with a digit and holds an
 underscore for a number (the kit's `wire_load_from_area (0, 635, 0_1k)` reads as `1.0k`, since
 Python's float() takes "0_1").

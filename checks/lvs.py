@@ -12,7 +12,7 @@ matches only when all of these hold:
 The .lvsdb is read by KLayout (LayoutVsSchematic.read; its xref() gives the circuit, net, device,
 pin and subcircuit pairs with their status). KLayout 0.30's Python API gives no compare log entry
 of a circuit pair (NetlistCrossReference has no each_log_entry), so compare_log() reads those
-alone from the file's Z block: the one piece of the .lvsdb still read by hand.
+alone from the file's Z block: the one piece of the .lvsdb the project reads with its own code.
 
 In a hierarchical run (`--run_mode=deep`, a top netlist instantiating each cell) the log line is
 global; read_verdicts() then judges each cell from its own circuit pair and error entries, and a
@@ -54,7 +54,7 @@ class Verdict:
 # status) is read by KLayout (LayoutVsSchematic.read, xref()). KLayout 0.30's Python API does not
 # give the compare log entries of a circuit pair (M(<severity> B('text')) inside X(...) of the Z
 # block; NetlistCrossReference has no each_log_entry), and one of them, "Port mismatch", is the
-# only trace of a pin label renamed in the layout. This is the one piece read by hand: the log
+# only trace of a pin label renamed in the layout. This is the one piece read by the project's code: the log
 # entries of the top-level Z(...) block and the circuit entry X(layout schematic ...) they sit in.
 
 _TOKEN = re.compile(r"\s*(?:(\()|(\))|'((?:[^'\\]|\\.)*)'|([^\s()']+))")

@@ -236,13 +236,13 @@ def test_compare_log_entries_by_circuit(tmp_path):
 
 
 def lvsdb_reader_figure(module=lvs):
-    """UNMET.md's reader-lvsdb: the .lvsdb read by KLayout alone, no hand-written reader left."""
+    """UNMET.md's reader-lvsdb: the .lvsdb read by KLayout alone, no reader of the project's own left."""
     import klayout.db as kdb
     from checks.unmet import Figure
     own = hasattr(module, "compare_log")
     api = hasattr(kdb.NetlistCrossReference, "each_log_entry")
-    return Figure("reader-lvsdb", "the .lvsdb read by KLayout's LayoutVsSchematic alone (no hand-written reader)",
-                  "no hand-written reader",
+    return Figure("reader-lvsdb", "the .lvsdb read by KLayout's LayoutVsSchematic alone (no reader of the project's own)",
+                  "no reader of the project's own",
                   ("the compare log's entries read by `checks/lvs.py` compare_log (KLayout's "
                    f"NetlistCrossReference {'has' if api else 'has no'} each_log_entry)") if own else "none",
                   not own)

@@ -21,14 +21,20 @@ def test_figures(family):
     unmet.hold(figures.FAMILIES[family](), NODE.format(family))
 
 
+# The one figure the suite cannot measure: its own duration on a clean clone (`.ci/run`).
+COMMAND_ROWS = {"ci-time"}
+
+
 def row_test_problems(rows) -> list:
-    """Rows not measured by a test of the suite that exists: every figure of the list is measured
-    by the suite (a command-measured row could be deleted and no test would notice)."""
+    """Rows not measured by a test of the suite that exists: every figure of the list but the
+    CI's own time is measured by the suite (a command-measured row could be deleted and no test
+    would notice)."""
     out = []
     for r in rows:
         node = r.node()
         if node is None:
-            out.append(f"UNMET.md line {r.line}: {r.id}: `how measured` names no test of the suite ({r.how})")
+            if r.id not in COMMAND_ROWS or "`" not in r.how:
+                out.append(f"UNMET.md line {r.line}: {r.id}: `how measured` names no test of the suite ({r.how})")
             continue
         path, _, name = node.partition("::")
         func, _, param = name.partition("[")
@@ -42,7 +48,8 @@ def row_test_problems(rows) -> list:
 
 
 def test_rows_name_tests_that_exist():
-    """Every row names the test of the suite that measures it, and that test exists."""
+    """Every row names the test of the suite that measures it, and that test exists (the CI's own
+    time names its command)."""
     assert row_test_problems(unmet.read()) == []
 
 

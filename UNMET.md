@@ -21,10 +21,11 @@ notes below the table give the rows' detail and the commands that print the same
 | or8-speed | domino OR8 worst input-to-Z against the kit OR8 (2 x sg13g2_nor4_1 into sg13g2_nand2_1), typ, same extraction and bench | >= 2.6x faster | 2.19x (csr_dor8_fl_1 129.9 ps, kit 284.9 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | or16-speed | domino OR16 worst input-to-Z against the kit OR16 (4 x sg13g2_nor4_1 into sg13g2_nand4_1), typ, same extraction and bench | >= 2.8x faster | 2.37x (csr_dor16_fl_1 155.8 ps, kit 368.6 ps) | `tests/test_unmet.py::test_figures[speed]` |
 | char-time | characterization of the whole library (extraction, typ, slow, fast) on 2 cores | <= 10 min | over 10 min | `tests/test_char_library.py::test_figure_char_time` |
+| ci-time | the whole CI (`.ci/run`: make test) on 2 cores, a clean clone | <= 60 min | 62.0 min (tests/test_char_library.py 60.2 min of it on one xdist worker) | `git clone . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` |
 | build-hscd | high-speed clock-delay (HSCD) domino ORs at 4, 8 and 16 inputs (csr_dor4_hscd_1, csr_dor8_hscd_1, csr_dor16_hscd_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-sp | split domino ORs at 4, 8 and 16 inputs (csr_dor4_sp_1, csr_dor8_sp_1, csr_dor16_sp_1) | 3 of 3 built | 0 of 3 built | `tests/test_unmet.py::test_figures[built]` |
 | build-or32 | 32-input domino ORs with their sizing (fl, ft, ck, hs) | 4 of 4 built | 0 of 4 built | `tests/test_unmet.py::test_figures[built]` |
-| reader-lvsdb | the .lvsdb read by KLayout's LayoutVsSchematic alone (no hand-written reader) | no hand-written reader | the compare log's entries read by `checks/lvs.py` compare_log (KLayout's NetlistCrossReference has no each_log_entry) | `tests/test_lvs_check.py::test_figure_lvsdb_reader` |
+| reader-lvsdb | the .lvsdb read by KLayout's LayoutVsSchematic alone (no reader of the project's own) | no reader of the project's own | the compare log's entries read by `checks/lvs.py` compare_log (KLayout's NetlistCrossReference has no each_log_entry) | `tests/test_lvs_check.py::test_figure_lvsdb_reader` |
 | extract-lvs | cells whose extraction LVS (klayout-pex, devices not combined) matches the CDL written from the topology itself | 26 of 26 | 18 of 26 (8 against their CDL split into fingers by the generator's folding rule: csr_a21oi_2, csr_a221oi_2, csr_a22oi_2, csr_dor16_ft_1, csr_dor4_ft_1, csr_dor8_ft_1, csr_o21ai_2, csr_o22ai_2; 0 decided by the kit LVS) | `tests/test_char_library.py::test_figure_extraction_lvs` |
 | func-hs-pulse | domino cells whose functional check after extraction includes an input pulse that ends inside the evaluation (Z held) | 12 of 12 | 9 of 12 (without it: csr_dor16_hs_1, csr_dor4_hs_1, csr_dor8_hs_1) | `tests/test_char_library.py::test_figure_hs_pulse` |
 | kitproof-sg13g2_inv_1-cell_rise | the kit proof: cell_rise of sg13g2_inv_1 at every point of its 7 x 7 tables (every arc) against the kit's Liberty, typ | all within 10% | 2 of 49 points outside: A->Y (5,0) +10.6 %, A->Y (6,0) +11.0 % | `tests/test_char_engine.py::test_kit_proof_figures` |
@@ -108,6 +109,15 @@ notes below the table give the rows' detail and the commands that print the same
   100:0:1:all+dom28 (2026-12-17); csr_dor16_ck_1 is 32 sites against 33.
 - or8-speed / or16-speed: read from `reports/compare.md` (written by `make compare`), the fastest form
   (footless) of each width.
+- ci-time: the suite cannot time itself; the command in the row, on main 62cb123 (2026-12-17, the
+  machine's other 6 cores idle): 62.0 min from clone to exit, pytest 1947 passed in 60.2 min.
+  `tests/test_char_library.py` (the views' regeneration, about 54 CPU-min of extraction and ngspice
+  on 2 slots, then its checks) took 60.2 min on one xdist worker; the other worker's tests ran
+  beside it (route-check 22.1 min, the routed block 10.8 min, the rest under 5 min each). The two
+  runs before it: 25f5c57, 57.6 min with other runs on the machine's other cores (4 failed, the
+  landing rows since); 2371fee, 60.7 min (1 failed, fixed in d677e67). Since 25f5c57 the suite
+  gained the functional check and a re-simulation at fast, the sf/fs case, the primitives' cases
+  and the Liberty and CDL readers of the field.
 - char-time: `make views JOBS=2` under `taskset -c 6,7` (branch liberty-truth, 2026-12-17; the other
   6 cores busy with other runs): 1518 s, CPU of all child processes 2989 s. Before the state-dependent
   arcs (every side vector of the AOI/OAI pins: 130 static arcs instead of 58), the footless set-up

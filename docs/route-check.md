@@ -146,7 +146,7 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   taskset -c 2,3, 9.9 min) gave the same counts (`reports/route.md`).
 - **What the pin-access CPU of csr_a21oi_2 goes to.** DRT's `pin_access` on copies of its LEF with
   one signal pin left (the others made obstructions; one run of the 7 phases each, taskset -c 2,3,
-  loaded, 2026-12-17, written in 710bdce; the LEF copies were edited by hand and no command of the
+  loaded, 2026-12-17, written in 710bdce; the LEF copies were made for that run and no command of the
   repository repeats these runs, so their times are left out here): Y and A1 took most of the CPU,
   A2 and B1 little. At phase 0 DRT generated as many candidate points in our cell as in the kit's
   and kept fewer. Y and A1 are the pins with long minimum-width straps (Y 2.2 um at
@@ -177,7 +177,7 @@ All on this machine (8 cores, other runs on the other cores), 2026-12-17.
   verdict, and the report's ratios are compared with the committed ones within 3x.
 - **An OBS ring on Metal1 around a pin does not stop DRT.** A copy of the LEF with csr_a21oi_1's
   A1 (0.33 x 0.33 um) ringed by Metal1 OBS (touching it, 0.05 um wide; also 0.08 um away, 0.1 wide;
-  also a solid Metal1 OBS over it; LEF copies edited by hand, 2026-12-17, written in ccfad57)
+  also a solid Metal1 OBS over it; LEF copies made for that run, 2026-12-17, written in ccfad57)
   left DRT's `pin_access` with access points for A1 at every phase, and a block with it routed
   without a violation: DRT lands its Via1 inside the pin, whose own
   Metal1 already keeps the cell's spacing to the OBS, and does not check that spacing again. A

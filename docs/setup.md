@@ -34,3 +34,12 @@ cells through the characterization), `make sizing` (the domino sizing bench, `ce
 ([UNMET.md](../UNMET.md)).
 
 Built artefacts (GDS, DRC and LVS runs, extraction, the venvs) stay in `build/`, which git ignores.
+
+## CI time
+
+`.ci/run` is `make test` on a clean clone. On 2 cores (`git clone . ../ci-clone && cd ../ci-clone &&
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, main 62cb123, 2026-12-17, the machine's other
+cores idle) it took 62.0 min, 1947 tests passed: over the 60 min of the brief (UNMET.md
+`ci-time`). The views' regeneration and its checks (`tests/test_char_library.py`) take one pytest
+worker for 60.2 min; route-check (22.1 min), the routed block (10.8 min) and the rest run on the
+other.
