@@ -186,13 +186,11 @@ def canonical_netlist(src, cell: str, dst) -> Path:
     """The extracted subckt with canonical inner net names (see _inner_names) and its element
     lines sorted (and renumbered): the same layout gives the same file whatever the extractor
     named and ordered."""
-    from .netlist import NetlistError, find, read_spice
+    from .netlist import NetlistError, read_circuit
     try:
-        circuit = find(read_spice(Path(src)), cell)
+        circuit = read_circuit(Path(src), cell)
     except NetlistError as e:
         raise LibraryError(f"{cell}: extracted netlist: {e}") from None
-    if circuit is None:
-        raise LibraryError(f"{cell}: extracted netlist {src} has no .subckt {cell}")
     other = [e for e in circuit.elements if not (e.kind == "X" and e.is_mos) and e.kind != "C"]
     if other:
         raise LibraryError(f"{cell}: extracted netlist has elements other than X/C: {other[0].name} "

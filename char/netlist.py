@@ -202,12 +202,13 @@ def find(circuits: dict, cell: str):
     return next((c for n, c in circuits.items() if n.lower() == cell.lower()), None)
 
 
-def read_circuit(netlist, cell: str, word: str = ".subckt"):
-    """The circuit `cell` of a SPICE file; NetlistError naming the file when it does not read or
-    has no such circuit (`word` spells the card in that message)."""
-    c = find(read_spice(Path(netlist)), cell)
+def read_circuit(source, cell: str, word: str = ".subckt", name: str = ""):
+    """The circuit `cell` of a SPICE netlist (a file, or its text named `name`); NetlistError
+    naming the file when it does not read or has no such circuit (`word` spells the card in that
+    message)."""
+    c = find(read_spice(source if isinstance(source, str) else Path(source), name), cell)
     if c is None:
-        raise NetlistError(f"{netlist}: no {word} {cell}")
+        raise NetlistError(f"{name or source}: no {word} {cell}")
     return c
 
 

@@ -343,7 +343,7 @@ def datasheet(cf, libs: dict, ung: dict) -> str:
         u = ung.get(name, {})
         if u:
             src = sorted({v[1] for v in u.values()})
-            made = sorted({v[2] for v in u.values() if len(v) > 2 and v[2]})
+            made = sorted({v[2] for v in u.values() if v[2]})
             figs = ", ".join(f"{c} {u[c][0]} V" for c in ("typ", "slow") if c in u)
             L.append(f"UNG (unity noise gain: a pulse on every input during evaluation; the "
                      f"amplitude at which Z's disturbance equals it; `make compare`, "

@@ -164,10 +164,8 @@ def _subckt_lines(text: str, cell: str):
 
 def device_value(text: str, cell: str, device: str, param: str) -> float:
     """W or L (um) of `device` in `cell`'s CDL text, read by KLayout (char.netlist.read_spice)."""
-    from char.netlist import find, read_spice
-    sub = find(read_spice(text, f"the CDL of {cell}"), cell)
-    if sub is None:
-        raise ValueError(f"no .SUBCKT {cell} in the CDL")
+    from char.netlist import read_circuit
+    sub = read_circuit(text, cell, ".SUBCKT", f"the CDL of {cell}")
     dev = next((d for d in sub.devices() if d.name == device), None)
     if dev is None:
         raise ValueError(f"{cell}: no device {device}")

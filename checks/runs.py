@@ -21,8 +21,8 @@ REPO = Path(__file__).resolve().parents[1]
 def commit(repo: Path = REPO) -> str:
     try:
         r = subprocess.run(["git", "-C", str(repo), "describe", "--always", "--dirty", "--abbrev=7"],
-                           capture_output=True, text=True, timeout=30)
-    except (OSError, subprocess.TimeoutExpired):
+                           capture_output=True, text=True)
+    except OSError:
         return "no commit (not a git checkout)"
     return r.stdout.strip() if r.returncode == 0 and r.stdout.strip() else "no commit (not a git checkout)"
 
