@@ -924,9 +924,31 @@ def test_skewed_corners_move_each_edge_its_own_way(regen, tmp_path):
     libs = {"typ": library.lib_path("typ", regen["lib"]), **outs}
     v = {(cn, t): table_value(p, cf.name, "Y", "A", t, *RESIM_POINT)[0]
          for cn, p in libs.items() for t in ("cell_fall", "cell_rise")}
-    assert v[("sf", "cell_fall")] > v[("typ", "cell_fall")] > v[("fs", "cell_fall")], v
-    assert v[("sf", "cell_rise")] < v[("typ", "cell_rise")] < v[("fs", "cell_rise")], v
+    assert skew_problems(v) == [], v
     assert 'library (cellstickrouter_sf_1p20V_25C)' in outs["sf"].read_text()
+
+
+def skew_problems(v: dict) -> list:
+    """{(corner, table): ns} of typ, sf and fs: a slow NMOS (sf) makes the fall slower and the rise
+    faster than typ, a slow PMOS (fs) the reverse; each order that does not hold, named."""
+    out = []
+    for table, order in (("cell_fall", ("sf", "typ", "fs")), ("cell_rise", ("fs", "typ", "sf"))):
+        for a, b in zip(order, order[1:]):
+            if not v[(a, table)] > v[(b, table)]:
+                out.append(f"{table}: {a} {v[(a, table)]:.4g} ns not above {b} {v[(b, table)]:.4g} ns")
+    return out
+
+
+def test_skew_check_names_a_corner_on_the_wrong_side():
+    good = {("sf", "cell_fall"): 0.30, ("typ", "cell_fall"): 0.25, ("fs", "cell_fall"): 0.21,
+            ("sf", "cell_rise"): 0.40, ("typ", "cell_rise"): 0.45, ("fs", "cell_rise"): 0.52}
+    assert skew_problems(good) == []
+    swapped = {(("fs" if c == "sf" else "sf" if c == "fs" else c), t): x for (c, t), x in good.items()}
+    assert len(skew_problems(swapped)) == 4
+    equal = {**good, ("sf", "cell_fall"): 0.25}     # sf no slower than typ: just past the order
+    assert skew_problems(equal) == ["cell_fall: sf 0.25 ns not above typ 0.25 ns"]
+    late = {**good, ("fs", "cell_rise"): 0.45}       # fs rise no slower than typ
+    assert skew_problems(late) == ["cell_rise: fs 0.45 ns not above typ 0.45 ns"]
 
 
 def test_char_corners_target_runs_every_model_corner():
